@@ -1,0 +1,102 @@
+import os
+import pathlib
+import re
+import subprocess
+
+import numpy as np
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner_includes():
+    """The corner's models, parameters and the listed cells, as signoff hands them to a command bench."""
+    lines = []
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = os.environ.get(variable)
+        if not path or not pathlib.Path(path).is_file():
+            raise SimulationError(f"{variable} is not set to a file; run the bench through signoff")
+        lines.append(f'.include "{path}"')
+    return "\n".join(lines)
+
+
+def work_folder():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "build/bench"))
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def corner_param(name, default=None):
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if value is None:
+        if default is None:
+            raise SimulationError(f"corner parameter {name} is not set")
+        return default
+    return value
+
+
+def run(deck, folder, name, stop=None):
+    """Run one batch deck. The deck writes its vectors with wrdata to NAME.dat.
+
+    ngspice can abort a transient and still exit 0, so the log is searched for
+    the abort messages and the data file must reach the stop time."""
+    folder = pathlib.Path(folder)
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    data_path = folder / f"{name}.dat"
+    data_path.unlink(missing_ok=True)
+    deck_path.write_text(deck)
+    begin = os.times()
+    done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True)
+    end = os.times()
+    log_path.write_text(done.stdout + done.stderr)
+    text = done.stdout + done.stderr
+    bad = re.search(r"(?im)^.*(timestep too small|simulation\(s\) aborted|singular matrix|"
+                    r"error on line|unable to open|no such vector|could not find).*$", text)
+    if done.returncode != 0 or bad:
+        reason = bad.group(0).strip() if bad else f"exit code {done.returncode}"
+        raise SimulationError(f"{name}: {reason} (see {log_path})")
+    if not data_path.is_file():
+        raise SimulationError(f"{name}: ngspice wrote no {data_path.name} (see {log_path})")
+    data = read_wrdata(data_path)
+    if stop is not None and data["time"][-1] < stop * (1 - 1e-6):
+        raise SimulationError(f"{name}: the transient stopped at {data['time'][-1]:.4g} s, before {stop:.4g} s")
+    data["cpu_seconds"] = (end.children_user + end.children_system) - (begin.children_user + begin.children_system)
+    return data
+
+
+def read_wrdata(path):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+    lines = pathlib.Path(path).read_text().splitlines()
+    if not lines:
+        raise SimulationError(f"{path} is empty")
+    names = lines[0].split()
+    try:
+        values = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise SimulationError(f"{path}: unparsed line ({error})") from None
+    if values.ndim != 2 or values.shape[0] < 2 or values.shape[1] != len(names):
+        raise SimulationError(f"{path}: expected {len(names)} columns of data")
+    result = {}
+    for index, name in enumerate(names):
+        key = name.lower()
+        match = re.fullmatch(r"v\((.*)\)", key)
+        key = match.group(1) if match else key
+        result[re.sub(r"^(.*)#branch$", r"i(\1)", key)] = values[:, index]
+    return result
+
+
+def control_block(analysis, vectors, name):
+    """A .control block that runs one analysis and writes the vectors to NAME.dat."""
+    if isinstance(vectors, str):
+        vectors = vectors.split()
+    return "\n".join([
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=12",
+        analysis,
+        f"wrdata {name}.dat {' '.join(vectors)}",
+        ".endc",
+    ])
