@@ -23,6 +23,8 @@ def crossings(time, signal, level, edge="rise"):
     """Times at which the signal crosses level, interpolated linearly between samples."""
     if edge not in ("rise", "fall", "both"):
         raise MeasureError(f"edge must be rise, fall or both, not {edge!r}")
+    if not np.isfinite(level):
+        raise MeasureError(f"the level {level!r} is not finite")
     time, signal = _checked(time, signal)
     above = signal >= level
     index = np.nonzero(above[1:] != above[:-1])[0]
@@ -69,31 +71,40 @@ def duty(time, signal, level, skip=0):
 def phases(time, first, second, level, skip=0):
     """Phase of second behind first in degrees, one value a period of first.
 
-    For each rising crossing of first, the next rising crossing of second is
-    taken, and the delay is scaled by the period that ends at that crossing of
+    Each rising crossing of first is paired with the nearest rising crossing of
+    second, and the delay is scaled by the period that ends at that crossing of
     first (Molainezhad, "Analysis and Design of High-Speed CMOS Frequency
-    Dividers", section 3.1.4). The result lies in [0, 360)."""
+    Dividers", section 3.1.4). The result lies in [0, 360). An edge of first
+    with no crossing of second within one period is left out."""
     reference = crossings(time, first, level, "rise")[skip:]
     other = crossings(time, second, level, "rise")
     if reference.size < 2 or other.size < 1:
         raise MeasureError("too few rising crossings to measure a phase")
-    result = []
-    for previous, edge in zip(reference[:-1], reference[1:]):
-        later = other[other >= edge]
-        if later.size == 0:
-            break
-        period = edge - previous
-        result.append((360.0 * (later[0] - edge) / period) % 360.0)
-    if not result:
-        raise MeasureError("the second signal has no rising crossing after the first's")
-    return np.array(result)
+
+    # taking the next crossing instead would add a period of the second's
+    # jitter whenever its edge falls just before the first's
+    edges, spans = reference[1:], np.diff(reference)
+    after = np.searchsorted(other, edges).clip(max=other.size - 1)
+    before = (after - 1).clip(min=0)
+    delay_after, delay_before = other[after] - edges, other[before] - edges
+    delay = np.where(np.abs(delay_before) < np.abs(delay_after), delay_before, delay_after)
+    near = np.abs(delay) <= spans
+    if not np.any(near):
+        raise MeasureError("the second signal has no rising crossing near the first's")
+    return _wrapped(360.0 * delay[near] / spans[near])
 
 
 def phase(time, first, second, level, skip=0):
     """Mean phase of second behind first in degrees, averaged on the circle."""
     values = np.radians(phases(time, first, second, level, skip))
     mean = np.degrees(np.arctan2(np.mean(np.sin(values)), np.mean(np.cos(values))))
-    return float(mean % 360.0)
+    return float(_wrapped(mean))
+
+
+def _wrapped(degrees):
+    # a tiny negative angle rounds to 360 under mod, so fold that back to 0
+    wrapped = np.mod(degrees, 360.0)
+    return np.where(wrapped >= 360.0, 0.0, wrapped)
 
 
 def worst(values, target):
@@ -101,5 +112,7 @@ def worst(values, target):
     values = np.asarray(values, dtype=float)
     if values.size == 0 or not np.all(np.isfinite(values)):
         raise MeasureError("no finite values to choose the worst from")
+    if not np.isfinite(target):
+        raise MeasureError(f"the target {target!r} is not finite")
     deviation = values - target
     return float(values[np.argmax(np.abs(deviation))])

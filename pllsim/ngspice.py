@@ -48,7 +48,10 @@ def run(deck, folder, name, stop=None):
     data_path.unlink(missing_ok=True)
     deck_path.write_text(deck)
     begin = os.times()
-    done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise SimulationError(f"{name}: ngspice is not on the PATH") from None
     end = os.times()
     log_path.write_text(done.stdout + done.stderr)
     text = done.stdout + done.stderr
@@ -60,6 +63,8 @@ def run(deck, folder, name, stop=None):
     if not data_path.is_file():
         raise SimulationError(f"{name}: ngspice wrote no {data_path.name} (see {log_path})")
     data = read_wrdata(data_path)
+    if stop is not None and "time" not in data:
+        raise SimulationError(f"{name}: {data_path.name} has no time column to check the stop time against")
     if stop is not None and data["time"][-1] < stop * (1 - 1e-6):
         raise SimulationError(f"{name}: the transient stopped at {data['time'][-1]:.4g} s, before {stop:.4g} s")
     data["cpu_seconds"] = (end.children_user + end.children_system) - (begin.children_user + begin.children_system)
@@ -69,22 +74,48 @@ def run(deck, folder, name, stop=None):
 def read_wrdata(path):
     """Read a wrdata file written with wr_singlescale and wr_vecnames."""
     lines = pathlib.Path(path).read_text().splitlines()
-    if not lines:
+    if not lines or not lines[0].strip():
         raise SimulationError(f"{path} is empty")
     names = lines[0].split()
-    try:
-        values = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError as error:
-        raise SimulationError(f"{path}: unparsed line ({error})") from None
-    if values.ndim != 2 or values.shape[0] < 2 or values.shape[1] != len(names):
-        raise SimulationError(f"{path}: expected {len(names)} columns of data")
+    if any(_is_number(name) for name in names):
+        raise SimulationError(f"{path}: the first line holds numbers, not vector names")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            raise SimulationError(f"{path}, line {number}: unparsed value in {line.strip()!r}") from None
+        if len(row) != len(names):
+            raise SimulationError(f"{path}, line {number}: {len(row)} values under {len(names)} names")
+        rows.append(row)
+    if len(rows) < 2:
+        raise SimulationError(f"{path}: fewer than two rows of data")
+    values = np.array(rows)
+    if not np.all(np.isfinite(values)):
+        raise SimulationError(f"{path}: a value is not finite")
+
     result = {}
     for index, name in enumerate(names):
         key = name.lower()
         match = re.fullmatch(r"v\((.*)\)", key)
         key = match.group(1) if match else key
-        result[re.sub(r"^(.*)#branch$", r"i(\1)", key)] = values[:, index]
+        key = re.sub(r"^(.*)#branch$", r"i(\1)", key)
+        if key in result:
+            raise SimulationError(f"{path}: two columns are both read as {key}")
+        result[key] = values[:, index]
     return result
+
+
+def _is_number(word):
+    try:
+        float(word)
+    except ValueError:
+        return False
+    return True
 
 
 def control_block(analysis, vectors, name):
