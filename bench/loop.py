@@ -1,0 +1,242 @@
+import math
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from pllsim import behavioural, measure, ngspice
+from bench import fit
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+REFERENCE = 250e6
+PERIOD = 1 / REFERENCE
+RATIO = 28
+MULT = {26: (0, 0), 28: (1, 0), 30: (0, 1), 32: (1, 1)}
+STEP = 100e-12
+SETTLE_STOP = 2.0e-6
+RELEASE = 40e-9
+WINDOW = 40
+LIMIT = 10e-12
+VMID_PRESET = 0.35
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def logic_source(name, node, levels):
+    """A control line from the logic: 20 ps edges behind 200 Ohm."""
+    points = []
+    level = levels[0][1]
+    points.append(f"0 {level}")
+    for moment, value in levels[1:]:
+        points.append(f"{moment:.6e} {level}")
+        points.append(f"{moment + 20e-12:.6e} {value}")
+        level = value
+    return f"V{name} {node}_src vss PWL({' '.join(points)})\nR{name} {node}_src {node} 200"
+
+
+def static_line(name, node, high):
+    level = "{vdd}" if high else "0"
+    return f"V{name} {node}_src vss {level}\nR{name} {node}_src {node} 200"
+
+
+def reference_source(first_edge):
+    """250 MHz from a 50 Ohm source with 20 ps edges; the first rising edge crosses mid-supply at first_edge."""
+    start = first_edge - 10e-12
+    return (f"Vref ref_src vss PULSE(0 {{vdd}} {start:.6e} 20p 20p {PERIOD / 2 - 20e-12:.6e} {PERIOD:.6e})\n"
+            "Rref ref_src ref 50")
+
+
+def supply(ramp=None):
+    """The supply behind 0.1 Ohm; the whole loop starts from a 1 ns ramp because its operating point does not converge."""
+    level = f"PWL(0 0 {ramp:.3e} {{vdd}})" if ramp else "{vdd}"
+    return f"Vsupply vdd_src 0 {level}\nRsupply vdd_src vdd 0.1\nVground vss 0 0"
+
+
+def phase_errors(data, ref="ref", fb="fb", start=0.0):
+    """fb's rising crossing against the nearest reference crossing, one value a reference edge, in seconds."""
+    level = float(os.environ.get("SIGNOFF_VDD", "0.7")) / 2
+    ref_edges = measure.crossings(data["time"], data[ref], level, "rise")
+    fb_edges = measure.crossings(data["time"], data[fb], level, "rise")
+    ref_edges = ref_edges[ref_edges >= start]
+    if ref_edges.size < 2 or fb_edges.size < 2:
+        raise measure.MeasureError("too few reference or feedback edges")
+    nearest = np.searchsorted(fb_edges, ref_edges)
+    errors, counts = [], []
+    for index, edge in enumerate(ref_edges):
+        options = [fb_edges[k] for k in (nearest[index] - 1, nearest[index]) if 0 <= k < fb_edges.size]
+        closest = min(options, key=lambda moment: abs(moment - edge))
+        errors.append(closest - edge)
+        if index + 1 < ref_edges.size:
+            counts.append(int(np.count_nonzero((fb_edges >= edge - PERIOD / 2) & (fb_edges < ref_edges[index + 1] - PERIOD / 2))))
+    return ref_edges, np.array(errors), np.array(counts)
+
+
+def settle_figures(data, first_ref, fb="fb", prefix="settle"):
+    """Lock is the last 40 reference cycles within 10 ps, one feedback edge each, coarse inside 0.2 to 0.5 V."""
+    edges, errors, counts = phase_errors({"time": data["time"], "ref": data["ref"], "fb": data[fb]},
+                                         start=first_ref - PERIOD / 2)
+    coarse_key = "coarse" if "coarse" in data else "xpll.coarse"
+    fine_key = "fine" if "fine" in data else "xpll.fine"
+    last, last_counts = errors[-WINDOW:], counts[-(WINDOW - 1):]
+    outside = np.nonzero(np.abs(errors) > LIMIT)[0]
+    settled_at = edges[outside[-1] + 1] - first_ref if outside.size and outside[-1] + 1 < edges.size else 0.0
+    coarse = float(np.interp(edges[-1], data["time"], data[coarse_key]))
+    fine = float(np.interp(edges[-1], data["time"], data[fine_key]))
+    locked = bool(errors.size > WINDOW and np.all(np.abs(last) <= LIMIT) and np.all(last_counts == 1)
+                  and 0.2 <= coarse <= 0.5)
+    return edges, errors, {
+        f"{prefix}_locked": int(locked),
+        f"{prefix}_time_us": settled_at * 1e6,
+        f"{prefix}_error_ps": float(np.max(np.abs(last))) * 1e12,
+        f"{prefix}_first_error_ps": float(errors[0]) * 1e12,
+        f"{prefix}_coarse_v": coarse,
+        f"{prefix}_fine_v": fine,
+    }
+
+
+def settling_run(folder, model, band):
+    """Transistor bias, detector, pumps and filter around the behavioural oscillator and dividers."""
+    first_ref = RELEASE + 2e-9
+    first_fb = first_ref - STEP
+    deck = "\n".join([
+        "loop settling run, behavioural oscillator and dividers",
+        ngspice.corner_includes(),
+        f'.include "{ROOT}/analog/pfd.sp"',
+        ".option method=trap",
+        supply(),
+        reference_source(first_ref),
+        logic_source("en", "en", [(0, "{vdd}")]),
+        logic_source("hold", "hold", [(0, "{vdd}"), (RELEASE, "0")]),
+        logic_source("pump", "pump", [(0, "0"), (RELEASE, "{vdd}")]),
+        "Xbias vdd vss en vbn vbp vmid vtail ipump bias",
+        "Xpfd vdd vss ref fb up upb dn dnb pfd",
+        "Xprop vdd vss pump up upb dn dnb ipump fine cp_prop",
+        "Xint vdd vss pump up upb dn dnb ipump coarse cp_int",
+        "Xfilter vdd vss vmid hold fine coarse lpf",
+        behavioural.oscillator_and_dividers(model, RATIO, first_fb),
+        ngspice.control_block(f"tran 5p {SETTLE_STOP:.6e} 0 5p", "v(ref) v(fb) v(fine) v(coarse) v(vmid)", "settle"),
+        ".end",
+    ])
+    data = ngspice.run(deck, folder, "settle", stop=SETTLE_STOP)
+    edges, errors, figures = settle_figures(data, first_ref)
+    np.savetxt(folder / "settle_errors.txt", np.column_stack([edges, errors]), header="reference_edge_s phase_error_s")
+    figures["settle_cpu_seconds"] = data["cpu_seconds"]
+    return figures
+
+
+def pll_deck(title, band, trim, mult, coarse, reference_edge, pump_on, stop, vectors, name, hold_until=None):
+    """The whole loop on transistors, every analog block as drawn in weiqpll.sp."""
+    bits = [(band >> k) & 1 for k in range(4)]
+    trims = [(trim >> k) & 1 for k in range(4)]
+    m0, m1 = MULT[mult]
+    lines = [
+        title,
+        ngspice.corner_includes(),
+        f'.include "{ROOT}/analog/pfd.sp"',
+        f'.include "{ROOT}/analog/fbdiv.sp"',
+        f'.include "{ROOT}/analog/pre.sp"',
+        f'.include "{ROOT}/analog/weiqpll.sp"',
+        ".option method=trap",
+        supply(ramp=1e-9),
+        reference_source(reference_edge) if reference_edge else "Vref ref_src vss 0\nRref ref_src ref 50",
+        logic_source("en", "en", [(0, "{vdd}")]),
+        logic_source("hold", "hold", [(0, "{vdd}"), (hold_until, "0")]) if hold_until else static_line("hold", "hold", False),
+        logic_source("pump", "pump", [(0, "0"), (pump_on, "{vdd}")]) if pump_on else static_line("pump", "pump", False),
+    ]
+    lines += [static_line(f"band{k}", f"band{k}", bits[k]) for k in range(4)]
+    lines += [static_line(f"trim{k}", f"trim{k}", trims[k]) for k in range(4)]
+    lines += [static_line("m0", "m0", m0), static_line("m1", "m1", m1)]
+    lines += [
+        "Xpll vdd vss ref en pump hold band0 band1 band2 band3 trim0 trim1 trim2 trim3 m0 m1"
+        " clk0 clk90 clk180 clk270 vdiv odiv weiqpll",
+        "* lane loads",
+        "Clane0 clk0 vss 20f",
+        "Clane90 clk90 vss 20f",
+        "Clane180 clk180 vss 20f",
+        "Clane270 clk270 vss 20f",
+        "* counter inputs of the logic",
+        "Cvdiv vdiv vss 1f",
+        "Codiv odiv vss 1f",
+        f".ic v(xpll.coarse)={coarse:.6f} v(xpll.fine)={VMID_PRESET}",
+        fit.ring_kick("xpll.xosc"),
+        ngspice.control_block(f"tran 2p {stop:.6e} 0 1p uic", vectors, name),
+        ".end",
+    ]
+    return "\n".join(lines)
+
+
+def transistor_run(folder, band, trim, coarse):
+    """Ten reference cycles on transistors, started in lock with the feedback 100 ps ahead.
+
+    A first run with the pumps off finds where the feedback edges fall. The second
+    run repeats it exactly up to the pumps' turn-on, with the reference placed
+    100 ps behind the feedback edge, so that the loop starts in lock with a step."""
+    vectors = "v(xpll.fb) v(xpll.fine) v(xpll.coarse) v(clk0) v(clk180) v(ref) vsupply#branch"
+    probe_stop = 14e-9
+    probe = ngspice.run(pll_deck("loop, feedback edges", band, trim, RATIO, coarse, None, None, probe_stop,
+                                 vectors, "probe"), folder, "probe", stop=probe_stop)
+    level = float(os.environ.get("SIGNOFF_VDD", "0.7")) / 2
+    fb_edges = measure.crossings(probe["time"], probe["xpll.fb"], level, "rise")
+    fb_edges = fb_edges[fb_edges > 5e-9]
+    if fb_edges.size < 2:
+        raise measure.MeasureError("the transistor loop gave fewer than two feedback edges before 14 ns")
+    first_ref = fb_edges[0] + STEP
+    pump_on = fb_edges[0] - 1e-9
+    stop = first_ref + 10 * PERIOD + 0.5e-9
+    data = ngspice.run(pll_deck("loop, ten reference cycles", band, trim, RATIO, coarse, first_ref, pump_on, stop,
+                                vectors, "cycles"), folder, "cycles", stop=stop)
+    edges, errors, counts = phase_errors({"time": data["time"], "ref": data["ref"], "fb": data["xpll.fb"]},
+                                         start=first_ref - PERIOD / 2)
+    clk_rises = measure.crossings(data["time"], data["clk0"], level, "rise")
+    fb_rises = measure.crossings(data["time"], data["xpll.fb"], level, "rise")
+    fb_rises = fb_rises[fb_rises >= first_ref - PERIOD / 2]
+    per_cycle = [int(np.count_nonzero((clk_rises >= a) & (clk_rises < b))) for a, b in zip(fb_rises[:-1], fb_rises[1:])]
+    count_ok = len(per_cycle) >= 9 and all(count == RATIO // 2 for count in per_cycle) and np.all(counts == 1)
+    # the feedback leads, so its lead must shrink and the fine control must fall
+    fine_start = float(np.interp(first_ref - 0.1e-9, data["time"], data["xpll.fine"]))
+    fine_end = float(np.interp(edges[-1], data["time"], data["xpll.fine"]))
+    sign_ok = bool(errors[0] < 0 and errors[-1] > errors[0] and fine_end < fine_start)
+    window = (data["time"] >= first_ref) & (data["time"] <= edges[-1])
+    current = -np.trapezoid(data["i(vsupply)"][window], data["time"][window]) / (edges[-1] - first_ref)
+    vdd = float(os.environ.get("SIGNOFF_VDD", "0.7"))
+    np.savetxt(folder / "cycles_errors.txt", np.column_stack([edges, errors]), header="reference_edge_s phase_error_s")
+    return {
+        "cycles_count_ok": int(count_ok),
+        "cycles_sign_ok": int(sign_ok),
+        "cycles_first_error_ps": float(errors[0]) * 1e12,
+        "cycles_last_error_ps": float(errors[-1]) * 1e12,
+        "cycles_fine_step_mv": (fine_end - fine_start) * 1e3,
+        "cycles_clk_per_fb_min": min(per_cycle) if per_cycle else 0,
+        "cycles_clk_per_fb_max": max(per_cycle) if per_cycle else 0,
+        "power_mw": current * vdd * 1e3,
+        "cycles_cpu_seconds": probe["cpu_seconds"] + data["cpu_seconds"],
+    }
+
+
+def main():
+    folder = ngspice.work_folder()
+    target = RATIO * REFERENCE
+    band, model = fit.oscillator(folder, target)
+    trim = fit.divider_trim(folder, target, band)
+    log(f"band {band}, trim {trim}, model {model}")
+    figures = {"band": band, "trim": trim, "fit_f0_ghz": model["f0"] / 1e9, "fit_kc_ghz_per_v": model["kc"] / 1e9,
+               "fit_kf_ghz_per_v": model["kf"] / 1e9, "fit_cpu_seconds": model["cpu_seconds"]}
+    figures |= settling_run(folder, model, band)
+    coarse_lock = model["coarse_lock"]
+    figures |= transistor_run(folder, band, trim, coarse_lock)
+    figures["locked"] = int(figures["settle_locked"] and figures["cycles_count_ok"] and figures["cycles_sign_ok"])
+    spent = os.times()
+    figures["cpu_seconds"] = spent.user + spent.system + spent.children_user + spent.children_system
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, measure.MeasureError) as error:
+        log(f"loop bench failed: {error}")
+        sys.exit(1)

@@ -1,0 +1,35 @@
+import os
+import sys
+
+import numpy as np
+
+from bench import fit, loop
+from pllsim import measure, ngspice
+
+STOP = float(os.environ.get("SETTLE_FULL_STOP", "1.5e-6"))
+
+
+def main():
+    """The whole settling run on transistors: preset band, trim and coarse, then release with a 100 ps step."""
+    folder = ngspice.work_folder()
+    target = loop.RATIO * loop.REFERENCE
+    band, model = fit.oscillator(folder, target)
+    trim = fit.divider_trim(folder, target, band)
+    first_ref = loop.RELEASE + 2e-9
+    vectors = "v(xpll.fb) v(xpll.fine) v(xpll.coarse) v(ref) vsupply#branch"
+    deck = loop.pll_deck("whole loop settling run on transistors", band, trim, loop.RATIO, loop.VMID_PRESET,
+                         first_ref, loop.RELEASE, STOP, vectors, "whole", hold_until=loop.RELEASE)
+    data = ngspice.run(deck, folder, "whole", stop=STOP)
+    edges, errors, figures = loop.settle_figures(data, first_ref, fb="xpll.fb", prefix="whole")
+    np.savetxt(folder / "whole_errors.txt", np.column_stack([edges, errors]), header="reference_edge_s phase_error_s")
+    figures.update(band=band, trim=trim, whole_stop_us=STOP * 1e6, whole_cpu_seconds=data["cpu_seconds"])
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, measure.MeasureError) as error:
+        print(f"whole settling run failed: {error}", file=sys.stderr)
+        sys.exit(1)

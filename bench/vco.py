@@ -1,0 +1,189 @@
+import concurrent.futures
+import os
+import sys
+
+import numpy as np
+
+from pllsim import measure, ngspice
+
+STOP = 3.0e-9
+SETTLE = 1.3e-9
+MID_BAND = 8
+RANGE_COARSE = (0.2, 0.35, 0.5)
+VMID = 0.35
+STEP = 0.05
+
+
+def deck(band, coarse, fine, vdd, includes, name):
+    bits = []
+    for bit in range(4):
+        level = vdd if (band >> bit) & 1 else 0.0
+        bits += [f"Vband{bit} bandsrc{bit} 0 pwl(0 0 10p 0 30p {level})",
+                 f"Rband{bit} bandsrc{bit} band{bit} {{1k*rscale}}"]
+
+    # divider tail and prescaler input, one on each of ck and ckb
+    loads = []
+    for node in ("ck", "ckb"):
+        loads += [f"Ccouple_{node} {node} tail_{node} {{30f*cscale}}",
+                  f"Rtail_{node} tail_{node} tailbias {{50k*rscale}}",
+                  f"Ntail_{node} tail_drain tail_{node} 0 0 nmos_lvt nfin=24 l=21n",
+                  f"Cpre_{node} {node} 0 {{1.5f*cscale}}"]
+
+    body = [
+        f"* vco point band {band} coarse {coarse} fine {fine}",
+        includes,
+        f"Vbias vddbias 0 {vdd}",
+        f"Vvco vddvco 0 {vdd}",
+        "Xbias vddbias 0 vddbias vbn vbp vmid vtail ipump bias",
+        f"Vcoarse coarsesrc 0 {coarse}",
+        "Rcoarse coarsesrc coarse {1k*rscale}",
+        f"Vfine finesrc 0 {fine}",
+        "Rfine finesrc fine {1k*rscale}",
+        *bits,
+        "Xvco vddvco 0 coarse fine vbn band0 band1 band2 band3 ck ckb vco",
+        *loads,
+        "Vdrain tail_drain 0 0.45",
+        "Vtailbias tailbias 0 0.42",
+        # kick the ring so that every run starts the same way
+        f".ic v(xvco.p0)=0 v(xvco.n0)={vdd}",
+        ".options method=trap",
+        ngspice.control_block(f"tran 1p {STOP:g} 0 1p", "v(ck) v(ckb) v(tail_ck) i(vvco)", name),
+        ".end",
+    ]
+    return "\n".join(body) + "\n"
+
+
+def peak_to_peak(time, signal, edges):
+    """Mean of the swing within each whole period, so the tail node's slow settling is left out."""
+    spans = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = signal[(time >= start) & (time < stop)]
+        if inside.size:
+            spans.append(inside.max() - inside.min())
+    if not spans:
+        raise measure.MeasureError("no whole period to take a swing from")
+    return float(np.mean(spans))
+
+
+def measure_point(data, vdd):
+    time = data["time"]
+    keep = time >= SETTLE
+    time = time[keep]
+    ck, ckb, tail = data["ck"][keep], data["ckb"][keep], data["tail_ck"][keep]
+    level = vdd / 2
+    rises = measure.crossings(time, ck, level, "rise")
+    falls = measure.crossings(time, ckb, level, "fall")
+    if rises.size < 3 or falls.size < 2:
+        raise measure.MeasureError("ck or ckb has too few crossings after settling")
+    frequency = measure.frequency(time, ck, level)
+
+    # pair each ck rise with the ckb fall beside it, and drop a rise whose partner fell before the window
+    skews = []
+    for edge in rises:
+        nearest = falls[np.argmin(np.abs(falls - edge))]
+        if abs(nearest - edge) < 0.25 / frequency:
+            skews.append(nearest - edge)
+    if not skews:
+        raise measure.MeasureError("no ckb fall lies within a quarter period of a ck rise")
+    return {
+        "frequency": frequency,
+        "duty": measure.duty(time, ck, level),
+        "skew": float(np.mean(skews)),
+        "swing_ck": peak_to_peak(time, ck, rises),
+        "swing_tail": peak_to_peak(time, tail, rises),
+        "supply_current": float(-np.mean(data["i(vvco)"][keep])),
+        "cpu_seconds": data["cpu_seconds"],
+    }
+
+
+def run_points(points, folder, includes=None, vdd=None, workers=2):
+    """Simulate each (band, coarse, fine) and return one dict a point, in order.
+
+    Each dict holds frequency (Hz), duty (share of the period), skew (s, ckb
+    falling after ck rising), swing_ck and swing_tail (V peak to peak),
+    supply_current (A, the oscillator alone) and cpu_seconds."""
+    includes = includes if includes is not None else ngspice.corner_includes()
+    vdd = float(vdd if vdd is not None else ngspice.corner_param("vdd"))
+
+    def one(point):
+        band, coarse, fine = point
+        name = f"vco_b{band:02d}_c{round(coarse * 1000):03d}_f{round(fine * 1000):03d}"
+        data = ngspice.run(deck(band, coarse, fine, vdd, includes, name), folder, name, stop=STOP)
+        try:
+            result = measure_point(data, vdd)
+        except measure.MeasureError as error:
+            raise ngspice.SimulationError(f"{name}: {error}") from None
+        result.update(band=band, coarse=coarse, fine=fine)
+        print(f"{name}: {result['frequency'] / 1e9:.4f} GHz", file=sys.stderr)
+        return result
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(one, points))
+
+
+def overlaps(spans):
+    """Overlap of each adjacent pair of bands as a share of the narrower one's width."""
+    result = []
+    for (low_a, high_a), (low_b, high_b) in zip(spans[:-1], spans[1:]):
+        narrower = min(high_a - low_a, high_b - low_b)
+        if narrower <= 0:
+            raise measure.MeasureError("a band does not rise with coarse")
+        result.append((min(high_a, high_b) - max(low_a, low_b)) / narrower)
+    return result
+
+
+def main():
+    folder = ngspice.work_folder()
+    gain_points = [(MID_BAND, VMID - STEP, VMID), (MID_BAND, VMID + STEP, VMID),
+                   (MID_BAND, VMID, VMID - STEP), (MID_BAND, VMID, VMID + STEP)]
+    range_points = [(band, coarse, VMID) for band in range(16) for coarse in RANGE_COARSE]
+    results = run_points(range_points + gain_points, folder)
+    table = {(r["band"], r["coarse"], r["fine"]): r for r in results}
+    frequency = {key: r["frequency"] / 1e9 for key, r in table.items()}
+
+    spans = [(frequency[(band, RANGE_COARSE[0], VMID)], frequency[(band, RANGE_COARSE[-1], VMID)])
+             for band in range(16)]
+    pair_overlap = overlaps(spans)
+    widths = [(high - low) / ((high + low) / 2) for low, high in spans]
+
+    kc = (frequency[(MID_BAND, VMID + STEP, VMID)] - frequency[(MID_BAND, VMID - STEP, VMID)]) / (2 * STEP)
+    kf = (frequency[(MID_BAND, VMID, VMID + STEP)] - frequency[(MID_BAND, VMID, VMID - STEP)]) / (2 * STEP)
+    low, mid, high = (frequency[(MID_BAND, coarse, VMID)] for coarse in RANGE_COARSE)
+    half_gains = [(mid - low) / (RANGE_COARSE[1] - RANGE_COARSE[0]) / kc,
+                  (high - mid) / (RANGE_COARSE[2] - RANGE_COARSE[1]) / kc]
+
+    range_results = [table[point] for point in range_points]
+    figures = {
+        "fmin_ghz": min(frequency[point] for point in range_points),
+        "fmax_ghz": max(frequency[point] for point in range_points),
+        "overlap_min_pct": 100 * min(pair_overlap),
+    }
+    for band, share in enumerate(pair_overlap):
+        figures[f"overlap_{band:02d}_pct"] = 100 * share
+    figures.update({
+        "width_min_pct": 100 * min(widths),
+        "kc_ghz_per_v": kc,
+        "kf_ghz_per_v": kf,
+        "kc_ratio_min": min(half_gains),
+        "kc_ratio_max": max(half_gains),
+        "fvmid_low_ghz": frequency[(0, VMID, VMID)],
+        "fvmid_high_ghz": frequency[(15, VMID, VMID)],
+        "duty_pct": 100 * measure.worst([r["duty"] for r in range_results], 0.5),
+        "skew_ps": 1e12 * measure.worst([r["skew"] for r in range_results], 0.0),
+        "swing_ck_v": min(r["swing_ck"] for r in range_results),
+        "swing_tail_v": min(r["swing_tail"] for r in range_results),
+        "power_mw": 1e3 * table[(MID_BAND, VMID, VMID)]["supply_current"] * float(ngspice.corner_param("vdd")),
+    })
+    spent = os.times()
+    figures["cpu_seconds"] = spent.user + spent.system + spent.children_user + spent.children_system
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, measure.MeasureError) as error:
+        print(f"vco bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,81 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and were given only the specification and the plan. The faults they could show with a concrete case are R1 to R8. A second reading of the revised plan against the specification gave R9 to R13, which were then checked with the shortest simulation that could show them, where the part exists. Each fault names the test or run that covers it. Where that test belongs to a part that is not built yet (the logic for R3 to R5 and R12 to R13, the model for R6), the table says so, and the part stands in ``signoff/pending`` with the rule it must keep.
+
+Severity is high where the fault loses lock or fails a row at a corner, and medium where it erodes a margin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A binary band bank adds capacitance in equal steps, so its frequency steps are unequal. With 5% bands over 5.4 to 9.8 GHz the top step of 5.3 to 5.7% left the top pair with no overlap, and about half the pairs under 25%.
+     - high
+     - Each band is at least 8% of its frequency wide over coarse 0.2 to 0.5 V, sized for the largest step, which lies at the top.
+     - ``vco`` bench at every corner: row ``band_overlap``, with each pair's overlap (``overlap_NN_pct``) and the narrowest band (``width_min_pct``) printed.
+   * - R2
+     - The range ends did not close with the plan's own spreads. A 9.8 GHz top band at -20% reaches 7.84 GHz at slow, and the divider's slowest trim sat at 3.40 GHz at fast while 3.25 GHz is needed.
+     - high
+     - Bands span about 5.4 to 10.0 GHz at tt, and the four-bit divider trim spans about 2.45 to 5.1 GHz. The lock window at half amplitude must exceed the largest trim step plus one band width.
+     - ``vco`` and ``div`` benches at every corner (rows ``vco_low``, ``vco_high``, ``div_low``, ``div_high``, ``div_gap``), and the crossings run before the corners close.
+   * - R3
+     - A band search that counted 32 feedback edges resolved 3.1% against a band's half reach of about 2.5%, always stopped on one side of the target, and followed the divider when it free-ran.
+     - high
+     - The search counts the oscillator through ``pre`` (ck divided by 16) to 0.5% and ends with a fifth step that keeps the nearer of the chosen band and its neighbour.
+     - Logic bench around the model (not built yet). The ``loop`` bench's oscillator fit already picks its band this way on transistors.
+   * - R4
+     - Trim calibration looked for the closed-loop feedback count with the oscillator open and up to a band step off, and could not tell a locked code from a free-running neighbour.
+     - high
+     - A code divides when the ck/16 and clk180/8 counts agree within one. A binary search finds a dividing code, both window edges are found, and the centre is taken.
+     - Logic bench (not built yet). The ``div`` bench picks its codes by the same rule at full amplitude.
+   * - R5
+     - A 16-cycle feedback count declared a loop railed 1.9% off frequency locked, and sampling the count on the reference edge read 15, 16 or 17 in true lock.
+     - high
+     - The count is sampled on the reference's falling edge. Lock needs four consecutive exact 32-cycle windows and is lost on any window off by one.
+     - Logic bench and Icarus reset test (not built yet).
+   * - R6
+     - The starting loop values gave 1.1 to 1.2 dB of peaking at tt, and 1.5 to 2.1 dB at fast with Kc at the top of the coarse range.
+     - medium
+     - The pump currents follow 1/R of a resistor matched to R_p, so Ip·R_p does not move with the resistor spread, and the coarse path is degenerated to hold Kc within 0.7 to 1.5 times its mid value.
+     - Model bench at every corner (not built yet). The ``vco`` bench prints ``kc_ratio_min`` and ``kc_ratio_max`` now.
+   * - R7
+     - ck and ckb drove the injected tails directly, so a tail averaged 1.4 to 5.6 times its DC current, stages 1 and 3 sank to 0.42 V common mode, and the trim found at full amplitude was off-centre at -6 dB.
+     - high
+     - ck and ckb reach the tail gates of stages 1 and 3 through about 30 fF, and all four tail gates are biased from ``vtail`` through about 50 kΩ.
+     - ``div`` bench at full and -6 dB amplitude, printing each stage's tail current and output common mode.
+   * - R8
+     - A whole transistor settling run was estimated at 50 to 90 minutes a corner, and bisection sweeps of the divider and the quadrature bench at 47 and 17 minutes.
+     - high
+     - The whole run is measured once at tt as a make target. Above 30 minutes the ``loop`` bench takes the two-run form, and the full divider sweeps are make targets.
+     - ``make settle-full`` with its recorded CPU time; every bench prints its own CPU seconds; CI prints its wall time.
+   * - R9
+     - A band chosen at a cold start keeps only about 1.7% of coarse range for drift. A die that then warms from -40 to 125 °C and sees its supply move by 5% can drift further, run out of coarse range and lose lock, while every row passes because each corner calibrates and runs at one temperature.
+     - high
+     - The drift of one fixed band over the supply and temperature range is measured (``bench/vco_drift.py``). The coarse range must cover half a band step plus that drift, and a model bench must calibrate at one extreme and lock at the other.
+     - ``bench/vco_drift.py`` (make target) for the drift. The calibrate-cold, lock-hot bench belongs to the model (not built yet).
+   * - R10
+     - Trim calibration at full amplitude can pick a wrong code when the trim range cuts off one window edge. At slow with mult 32 the centre of the found edges lands 13.6% from 4.0 GHz, outside the half-amplitude window.
+     - high
+     - When an edge lies beyond the trim range, the code is placed half a known full window from the edge that was found. Codes are chosen at full amplitude and tested at half.
+     - ``div`` bench (codes chosen at full amplitude, tested at -6 dB). The logic must keep the same rule (not built yet).
+   * - R11
+     - The quadrature bench as planned drives the divider from ideal ck and ckb, so the oscillator's own ck/ckb skew under mismatch (budgeted at 1.0°) never enters the spacing row.
+     - high
+     - The quadrature bench must be driven by the transistor oscillator with its own seeded mismatch, or apply the worst seeded ck/ckb skew in both directions.
+     - Quadrature bench (not built yet). The ``vco`` bench prints the mismatch-free ck/ckb skew (``skew_ps``).
+   * - R12
+     - The range rows can pass while the band search fails. During the search the controls sit at vmid, so a top band that reaches 8.0 GHz only at coarse 0.5 V is never found at slow, and the sequencer stops with ``band_fail``.
+     - high
+     - The top and bottom bands must reach 8.0 and 6.5 GHz with coarse and fine at vmid at every corner. Cold start must run at all four multipliers.
+     - ``vco`` bench at every corner: rows ``vco_vmid_high`` and ``vco_vmid_low`` of the project's configuration. Cold start at four multipliers belongs to the model (not built yet).
+   * - R13
+     - With ``auto_recal`` clear, a loop 0.1% below its target with its controls at a limit slips one count every 1000 reference cycles. One short window clears lock, four exact windows set it again, and status reads locked about 26 of every 31 windows.
+     - medium
+     - After a loss of lock, lock is held low and a sticky status bit is set until recalibration or an enable cycle.
+     - Logic bench with the target 0.1% out of range (not built yet).
