@@ -4,7 +4,7 @@ import sys
 import numpy as np
 
 from pllsim import measure, ngspice
-from bench import vco
+from bench import div, vco
 
 VMID = 0.35
 FIT_COARSE = (0.25, 0.35, 0.45)
@@ -104,6 +104,5 @@ def oscillator(folder, target):
     return band, model
 
 
-def divider_trim(folder, target, band):
-    from bench import div
-    return div.calibrated_trim(folder, target / 2)
+def divider_trim(folder, target):
+    return div.calibrated_trim(folder, round(target / 1e9, 3))

@@ -1,0 +1,181 @@
+Divider port
+============
+
+The divider halves the oscillator into four phases. It is a ring of four CML stages with resistor loads and no cross-coupled pair, carried from the ring divider of F. Molainezhad, "Analysis and Design of High-Speed CMOS Frequency Dividers" (M.S. thesis, University of California, Irvine, 2015), section 3.2 and Table 3-2, from 65 nm at 1.2 V to the ASAP7 low-threshold FinFETs at 0.7 V. Stage 1 drives I and IB, stage 3 drives Q and QB, and stage 4 feeds stage 1 crossed, which gives the ring its one inversion.
+
+The clock is mixed at the tail, as in the single-balanced mixer of section 3.2 (equations 3-3 to 3-6), but the clock device is itself the tail. The tail of stage 1 takes ck and the tail of stage 3 takes ckb, each through 30 fF, and all four tail gates are biased from vtail through 50 kΩ. Stages 2 and 4 have 30 fF from the tail gate to ground in place of the clock, so every tail sees the same bias network. Because ck and ckb are half a clock period apart, stages 1 and 3 are driven alike a quarter of an output period apart, and I and Q are 90° apart.
+
+A four-bit binary trim on all eight outputs moves the self-oscillation. Each bit is a capacitor of 3.5, 7, 14 or 28 fF with an nmos switch of 4, 8, 16 or 32 fins at its ground end. Switching the ground end gives each switch the full supply on its gate, whereas a switch in series with an output, which sits near 0.52 V, would have about 0.2 V of gate drive. A pull-up resistor from 1.6 MΩ (bit 0) to 200 kΩ (bit 3) holds each open switch node near the supply, so that node never swings below ground and turns its switch back on. A fixed 37 fF on every output sets the top of the range. Resistors and capacitors are ideal and follow the corner's ``rscale`` and ``cscale``.
+
+Each phase is converted to CMOS levels by its own ``c2c`` and driven onto its 20 fF lane load by its own ``drv``.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Block
+     - Port
+     - Function
+   * - div2
+     - ck, ckb
+     - Oscillator outputs. Each drives 30 fF in series with a 40-fin tail gate.
+   * - div2
+     - vtail
+     - Gate of the bias cell's diode (nmos, 4 fins, 21 nm, 50 µA at tt). Each tail is a tenfold copy. The port sees four 50 kΩ resistors and no DC current.
+   * - div2
+     - trim0 to trim3
+     - CMOS levels, trim0 the least significant. A high bit adds capacitance and lowers the frequency.
+   * - div2
+     - i, ib, q, qb
+     - CML outputs, common mode 0.52 to 0.53 V and 0.35 V peak to peak single-ended at tt. Each carries one converter input.
+   * - c2c
+     - inp, inn, out
+     - ``out`` is high while inp is above inn. Each input loads the divider with 60 fF in series with a 144-fin inverter gate.
+   * - drv
+     - in, out
+     - Non-inverting, for the 20 fF lane load. The input is an inverter of 8 nmos and 10 pmos fins.
+
+The four phases are connected as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20
+
+   * - Output
+     - c2c inp
+     - c2c inn
+   * - clk0
+     - i
+     - ib
+   * - clk90
+     - q
+     - qb
+   * - clk180
+     - ib
+     - i
+   * - clk270
+     - qb
+     - q
+
+Changes from the 65 nm design
+-----------------------------
+
+Every figure below is from the ``div`` bench on the schematic at tt unless another corner is named, with the oscillator's own amplitude at the tail gate (0.59 V peak to peak at tt, ``amp_full_v``) and the trim that calibration picks at 7.0 GHz (code 6 at tt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 22 26 22
+
+   * - Item
+     - 65 nm design
+     - weiqpll
+     - Reason
+     - Figure
+   * - Supply
+     - 1.2 V
+     - 0.7 V, 0.665 to 0.735 V over corners
+     - The process.
+     -
+   * - Tail
+     - Clock device carrying Iss and the clock
+     - Clock device is the tail, 40 fins, a tenfold copy of vtail
+     - A current source under the clock device leaves the input pair no headroom at 0.7 V.
+     - Tail drains at 0.21 to 0.23 V (``vsrc_sN_full``), 0.18 to 0.20 V at slow.
+   * - Clock coupling
+     - DC, clock common mode 0.6 V
+     - 30 fF onto a tail gate held at vtail through 50 kΩ
+     - A DC clock sets the mean tail current by its own waveform and pulls the common mode down (design review R7).
+     - Clocked tails 420 µA against 456 µA unclocked, 427 µA at −6 dB. Slow 318 and 378 µA, fast 552 and 480 µA (``tail_ua_sN_full``, ``tail_ua_sN_half``).
+   * - Stage current
+     - 600 µA
+     - 420 to 456 µA
+     - The 2 mW budget.
+     - 1.24 mW at tt, 0.93 mW at slow, 1.54 mW at fast (``power_mw``).
+   * - Loads
+     - 0.9 kΩ
+     - 800 Ω
+     - Puts the common mode near 0.52 V at this current, with the pair and tail in saturation.
+     - Common mode 0.532 V (clocked) and 0.518 V (unclocked), within 0.49 to 0.57 V at every corner and both amplitudes (``vcm_sN_full``, ``vcm_sN_half``).
+   * - Input pair
+     - W/L of 60
+     - 40 fins at 21 nm, W/L of about 134
+     - Steers the stage current at a gate-source voltage that leaves the tail its headroom.
+     - In a DC sweep of one stage at tt, outside the bench, 0.2 V differential steered 88% of the current and 0.3 V steered 96%.
+   * - Swing
+     - 0.4 V, 0.3 of the supply
+     - 0.35 V peak to peak single-ended, 0.31 V at −6 dB
+     - Set by the stage current and the load, with the common mode near 0.52 V.
+     - ``swing_v_full``, ``swing_v_half``. 0.23 V at slow and 0.45 V at fast.
+   * - Load capacitance
+     - Device parasitics only
+     - 37 fF fixed and the trim bank on every output
+     - Sets the frequency with ideal capacitors, so the range follows the RC spread that the trim must cover.
+     -
+   * - Self-oscillation
+     - 27.16 GHz
+     - 2.45 to 5.10 GHz at tt over the trim
+     - The outputs run at 3.25 to 4.0 GHz, and the load RC moves by +26.5% and −23.5% over corners (design review R2).
+     - ``fself_min_ghz`` and ``fself_max_ghz``: 2.45 and 5.10 GHz at tt, 2.26 and 4.70 GHz at slow, 3.21 and 6.70 GHz at fast.
+   * - Trim
+     - None
+     - Four-bit binary switched capacitor, 3.5 fF unit, on all eight outputs
+     - Follows the band and the corner.
+     - Codes picked: 4 to 7 at tt, 1 to 3 at slow, 7 at fast (``trim_NNNNmhz``).
+
+Lock window
+-----------
+
+The 65 nm design locked from 21 to 31.5 GHz at its output with 400 mV of clock (0.77 to 1.16 of its self-oscillation). Here the clock at the tail gate is larger against the supply, and the clocked tails are driven from near cutoff to well above their bias every cycle, so the window is much wider. At full amplitude trim 0 divides at every grid frequency from 6.5 to 8.0 GHz at every corner. The highest dividing code falls from 15 at 6.5 GHz to 9 at 8.0 GHz at tt, and from 6 to 2 at slow, and every code divides at every grid frequency at fast.
+
+A code divides correctly when, after 2 ns of settling and over the following 2 ns, every output period of I−IB is within 2% of two input periods, the phase of the input's zero crossings after each output zero crossing (section 3.1.4 of the thesis) stays within 5°, and clk0 toggles at half the input frequency within 1%. The bench picks codes as calibration does. At each frequency of a 100 MHz grid it finds both edges of the code window at full amplitude and takes the centre. An edge beyond the trim range is replaced by half the nearest window whose edges were both found, and with no such window the centre of the dividing codes within the range is taken. Each chosen code is then run at 6 dB below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (``div`` bench, schematic)
+     - tt
+     - slow
+     - fast
+   * - Oscillator at band 8, coarse and fine 0.35 V (``vco_ghz``)
+     - 6.70 GHz
+     - 5.38 GHz
+     - 8.51 GHz
+   * - Clock at the tail gate (``amp_full_v``)
+     - 0.588 V
+     - 0.527 V
+     - 0.622 V
+   * - Lowest frequency divided at −6 dB (``flow_ghz``)
+     - 6.5 GHz
+     - 6.5 GHz
+     - 6.5 GHz
+   * - Highest frequency divided at −6 dB (``fhigh_ghz``)
+     - 8.0 GHz
+     - 8.0 GHz
+     - 8.0 GHz
+   * - Uncovered input frequency (``gap_mhz``)
+     - 0
+     - 0
+     - 0
+   * - CPU time (``cpu_seconds``)
+     - 446 s
+     - 458 s
+     - 393 s
+
+The grid starts at 6.5 and ends at 8.0 GHz, so ``flow_ghz`` and ``fhigh_ghz`` show coverage of the range and not the margin beyond it. The sensitivity curve over amplitude is a separate sweep.
+
+Converter and driver
+--------------------
+
+``c2c`` couples each input through 60 fF onto an inverter of 64 nmos and 80 pmos fins that is biased at its own switching point by a 40 kΩ feedback resistor. The two inverter outputs are held in antiphase by a cross-coupled pair of 32-fin inverters, which averages the two paths, so the common-mode ripple that the clocked tails leave on I and Q does not reach the duty cycle. An inverter of 32 and 40 fins drives ``out``, and its mirror image on the other path drives a copy of the ``drv`` input. ``drv`` is a taper of four, 8 and 10 fins then 32 and 40 fins, with 20 to 80% edges of 9.1 ps rising and 8.9 ps falling into 20 fF at tt.
+
+At 7.0 GHz in the ``div`` bench each converter takes 0.34 mW at tt, 0.36 mW at slow and 0.45 mW at fast (``c2c_power_mw``), and each driver 0.047, 0.041 and 0.053 mW (``drv_power_mw``).
+
+The converter bias needs about 15 ns after start-up to settle. In a 24 ns transient at tt and 7 GHz, without mismatch, the phases stood at 90.00°, 180.00° and 270.00° and the duty cycle at 49.9% between 18 and 24 ns.
+
+Mismatch was checked over ten fixed seeds at tt and 7 GHz, in 20 ns runs measured over their last 6 ns. Mismatch in the converters and drivers alone gave 0.75° rms and 2.19° worst spacing error, the divider alone 0.56° and 1.02°, and all three together 0.76° and 1.77°, with duty cycles from 49.6% to 50.4%. The converter share is above the 1.0° that the quadrature budget allots to it, because the threshold offset of the input inverters is converted to time by the slope of the divider output. The ``quad`` bench judges the total against the 3° limit.
+
+The settling and mismatch runs above were made outside signoff, on the schematic, with a rail-to-rail clock behind 200 Ω and a stand-in diode carrying 50 µA for vtail.
