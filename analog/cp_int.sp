@@ -1,34 +1,62 @@
 .subckt cp_int vdd vss en up upb dn dnb ipump out
 
-* enable, minimum size
+* enable
+* en only gates the steering. the sources, replica, servo and dummy buffer run whenever ipump
+* does, because the servo needs tens of ns to settle and a pump enabled cold sinks too little
 Nenp enb en vdd vdd pmos_lvt nfin=1 l=21n
 Nenn enb en vss vss nmos_lvt nfin=1 l=21n
 
 * pump current, set here
-* Ii is about 1.95 uA at tt for each fin of Nset, which runs at the density of the ipump diode
-Nset setd ipump vss vss nmos_lvt nfin=2 l=84n $ 10 uA, sets Ii
-Nsetsw pbias en setd vss nmos_lvt nfin=2 l=21n $ in the drain, where its drop does not move the mirror
-Npd pbias pbias vdd vdd pmos_lvt nfin=20 l=84n $ 0.5 uA a fin, low for headroom at the top of the range
-Npoff pbias en vdd vdd pmos_lvt nfin=1 l=21n $ clamp
+* Ii is about 2 uA at tt for each fin of Nset, which runs at the density of the ipump diode
+Nset pbias ipump vss vss nmos_lvt nfin=1 l=84n $ 5 uA, sets Ii
+Npd pbias pbias vdd vdd pmos_lvt nfin=10 l=84n $ 0.5 uA a fin, low for headroom at the top of the range
 
 * source and steering
-Nsrc psrc pbias vdd vdd pmos_lvt nfin=8 l=84n $ 0.4 of Npd, so Ii is 0.4 of the Nset current
-Nupo out upb psrc vdd pmos_lvt nfin=2 l=21n $ about 10 mV across it at 4 uA
-Nupd dummy up psrc vdd pmos_lvt nfin=2 l=21n $ matches Nupo
+Nsrc psrc pbias vdd vdd pmos_lvt nfin=4 l=84n $ 0.4 of Npd, so Ii is 0.4 of the Nset current
+Nupo out steer_upb psrc vdd pmos_lvt nfin=2 l=21n $ a few mV across it at 2 uA
+Nupd dummy steer_up psrc vdd pmos_lvt nfin=2 l=21n $ matches Nupo
 
 * sink and steering
-Ndno out dn nsnk vss nmos_lvt nfin=2 l=21n $ as Nupo
-Ndnd dummy dnb nsnk vss nmos_lvt nfin=2 l=21n $ matches Ndno
-Nsnk nsnk nbias vss vss nmos_lvt nfin=8 l=84n $ 0.5 uA a fin, gate set by the servo
-Nnoff nbias enb vss vss nmos_lvt nfin=1 l=21n $ clamp
+Ndno out steer_dn nsnk vss nmos_lvt nfin=2 l=21n $ as Nupo
+Ndnd dummy steer_dnb nsnk vss nmos_lvt nfin=2 l=21n $ matches Ndno
+Nsnk nsnk nbias vss vss nmos_lvt nfin=4 l=84n $ 0.5 uA a fin, gate set by the servo
 
-* full-size replica, held at the level of out
-Nrsrc rps pbias vdd vdd pmos_lvt nfin=8 l=84n $ matches Nsrc
-Nrup replica vss rps vdd pmos_lvt nfin=2 l=21n $ matches Nupo, always on
-Nrdn replica vdd rns vss nmos_lvt nfin=2 l=21n $ matches Ndno, always on
-Nroff replica en vdd vdd pmos_lvt nfin=1 l=21n $ parks the replica at the supply with en low so that no node floats
-Nrsnk rns nbias vss vss nmos_lvt nfin=8 l=84n $ matches Nsnk
-Cmil nbias replica {200f*cscale}
+* steering gates
+* each switch gate is driven by a tristate inverter with a clamp. the two gates of a complementary
+* pair are alike, so they keep the detector's alignment, and with en low the clamps park both
+* currents on dummy. the pmos stacks are stronger than the nmos to centre the skew over the range
+Nsup1 steer_upb up steer_upb_p vdd pmos_lvt nfin=1 l=21n $ minimum, the switch gates are 2 fins
+Nsup2 steer_upb_p enb vdd vdd pmos_lvt nfin=4 l=21n $ four fins against one centre the up pair's skew
+Nsun1 steer_upb up steer_upb_n vss nmos_lvt nfin=1 l=21n $ as Nsup1
+Nsun2 steer_upb_n en vss vss nmos_lvt nfin=1 l=21n $ as Nsup1
+Nsuc steer_upb en vdd vdd pmos_lvt nfin=1 l=21n $ clamp, holds Nupo off
+Nsbp1 steer_up upb steer_up_p vdd pmos_lvt nfin=1 l=21n $ as Nsup1
+Nsbp2 steer_up_p enb vdd vdd pmos_lvt nfin=4 l=21n $ as Nsup2
+Nsbn1 steer_up upb steer_up_n vss nmos_lvt nfin=1 l=21n $ as Nsun1
+Nsbn2 steer_up_n en vss vss nmos_lvt nfin=1 l=21n $ as Nsup1
+Nsbc steer_up enb vss vss nmos_lvt nfin=1 l=21n $ clamp, holds Nupd on
+Nsdp1 steer_dn dnb steer_dn_p vdd pmos_lvt nfin=1 l=21n $ as Nsup1
+Nsdp2 steer_dn_p enb vdd vdd pmos_lvt nfin=3 l=21n $ three fins centre the down pair's skew
+Nsdn1 steer_dn dnb steer_dn_n vss nmos_lvt nfin=1 l=21n $ as Nsun1
+Nsdn2 steer_dn_n en vss vss nmos_lvt nfin=1 l=21n $ as Nsup1
+Nsdc steer_dn enb vss vss nmos_lvt nfin=1 l=21n $ clamp, holds Ndno off
+Nscp1 steer_dnb dn steer_dnb_p vdd pmos_lvt nfin=1 l=21n $ as Nsdp1
+Nscp2 steer_dnb_p enb vdd vdd pmos_lvt nfin=3 l=21n $ as Nsdp2
+Nscn1 steer_dnb dn steer_dnb_n vss nmos_lvt nfin=1 l=21n $ as Nsun1
+Nscn2 steer_dnb_n en vss vss nmos_lvt nfin=1 l=21n $ as Nsup1
+Nscc steer_dnb en vdd vdd pmos_lvt nfin=1 l=21n $ clamp, holds Ndnd on
+
+* replica at four times, held at the level of out
+* the replica sink must carry more than the servo's full output current, or in a large step the
+* servo pulls the replica the wrong way through Cmil and latches nbias at ground
+Nrsrc rps pbias vdd vdd pmos_lvt nfin=16 l=84n $ four times Nsrc
+Nrup replica vss rps vdd pmos_lvt nfin=8 l=21n $ four times Nupo, always on
+Nrdn replica vdd rns vss nmos_lvt nfin=8 l=21n $ four times Ndno, always on
+Nrsnk rns nbias vss vss nmos_lvt nfin=16 l=84n $ four times Nsnk
+* Rmil puts the Miller zero in the left half plane. without it the zero lies near crossover,
+* because the replica sink has barely more gm than the servo
+Rmil nbias miller {5k*rscale} $ about 1/gm of Nrsnk
+Cmil miller replica {200f*cscale}
 
 * matching servo, replica against out, drives nbias
 * both input pairs are needed to cover 0.15 to 0.55 V at 0.7 V. their currents are summed in diode
@@ -36,8 +64,7 @@ Cmil nbias replica {200f*cscale}
 * is 84 nm long for gain and carries about 2.5 uA
 Nsn1 sp1 out snt vss nmos_lvt nfin=2 l=84n $ inputs long for gain
 Nsn2 sp2 replica snt vss nmos_lvt nfin=2 l=84n
-Nsnt snt ipump snts vss nmos_lvt nfin=1 l=84n $ 5 uA from ipump
-Nsnts snts en vss vss nmos_lvt nfin=2 l=21n $ tail enable
+Nsnt snt ipump vss vss nmos_lvt nfin=1 l=84n $ 5 uA from ipump
 Nspd1 sp1 sp1 vdd vdd pmos_lvt nfin=2 l=84n
 Nspd2 sp2 sp2 vdd vdd pmos_lvt nfin=2 l=84n
 Nspm1 sn2 sp1 vdd vdd pmos_lvt nfin=2 l=84n
@@ -52,18 +79,7 @@ Nsoc sc sn1 vss vss nmos_lvt nfin=2 l=84n
 Nsod sc sc vdd vdd pmos_lvt nfin=2 l=84n
 Nsop nbias sc vdd vdd pmos_lvt nfin=2 l=84n
 
-* servo power-down clamps, minimum size
-* without them the idle amplifier's nodes are set only by leakage, and the operating point fails at fast
-Nsoff1 sp1 en vdd vdd pmos_lvt nfin=1 l=21n
-Nsoff2 sp2 en vdd vdd pmos_lvt nfin=1 l=21n
-Nsoff3 sc en vdd vdd pmos_lvt nfin=1 l=21n
-Nsoff4 spt enb vss vss nmos_lvt nfin=1 l=21n
-Nsoff5 sn1 enb vss vss nmos_lvt nfin=1 l=21n
-Nsoff6 sn2 enb vss vss nmos_lvt nfin=1 l=21n
-
 * dummy buffer, the same amplifier in unity gain
-* the buffer has its own bias and stays on with en low. otherwise the dummy node drifts away from
-* out, and the steering switches, still toggled by the detector, pump charge between the two
 Ndn1 dp1 dummy dnt vss nmos_lvt nfin=2 l=84n
 Ndn2 dp2 out dnt vss nmos_lvt nfin=2 l=84n
 Ndnt dnt ipump vss vss nmos_lvt nfin=1 l=84n $ 5 uA from ipump
@@ -96,6 +112,7 @@ Cw_pbuf pbuf vss {cwire}
 Cw_dummy dummy vss {cwire}
 Cw_enb enb vss {cwire}
 Cw_nbias nbias vss {cwire}
+Cw_miller miller vss {cwire}
 Cw_nsnk nsnk vss {cwire}
 Cw_pbias pbias vss {cwire}
 Cw_psrc psrc vss {cwire}
@@ -103,12 +120,22 @@ Cw_replica replica vss {cwire}
 Cw_rns rns vss {cwire}
 Cw_rps rps vss {cwire}
 Cw_sc sc vss {cwire}
-Cw_setd setd vss {cwire}
 Cw_sn1 sn1 vss {cwire}
 Cw_sn2 sn2 vss {cwire}
 Cw_snt snt vss {cwire}
-Cw_snts snts vss {cwire}
 Cw_sp1 sp1 vss {cwire}
 Cw_sp2 sp2 vss {cwire}
 Cw_spt spt vss {cwire}
+Cw_steer_upb steer_upb vss {cwire}
+Cw_steer_up steer_up vss {cwire}
+Cw_steer_dn steer_dn vss {cwire}
+Cw_steer_dnb steer_dnb vss {cwire}
+Cw_steer_upb_p steer_upb_p vss {cwire}
+Cw_steer_upb_n steer_upb_n vss {cwire}
+Cw_steer_up_p steer_up_p vss {cwire}
+Cw_steer_up_n steer_up_n vss {cwire}
+Cw_steer_dn_p steer_dn_p vss {cwire}
+Cw_steer_dn_n steer_dn_n vss {cwire}
+Cw_steer_dnb_p steer_dnb_p vss {cwire}
+Cw_steer_dnb_n steer_dnb_n vss {cwire}
 .ends cp_int

@@ -155,24 +155,24 @@ Nkp3_ckb x3_ckb sel3 vdd vdd pmos_lvt nfin=1 l=21n
 
 * dummy loads
 * The untapped nodes carry copies of the loads on ck and ckb, a divider tail gate behind 30 fF and
-* a prescaler input. 22 fins at 0.35 V match the 24-fin tail at 0.42 V.
+* a prescaler input. 37 fins at 0.35 V match the 40-fin tail at 0.43 V.
 Rdtop vdd dref {100k*rscale}
 Rdbot dref vss {100k*rscale}
 Cdc_p0 p0 dg_p0 {30f*cscale}
 Rdg_p0 dg_p0 dref {50k*rscale}
-Ndg_p0 vss dg_p0 vss vss nmos_lvt nfin=22 l=21n
+Ndg_p0 vss dg_p0 vss vss nmos_lvt nfin=37 l=21n
 Cdp_p0 p0 vss {1.5f*cscale}
 Cdc_n0 n0 dg_n0 {30f*cscale}
 Rdg_n0 dg_n0 dref {50k*rscale}
-Ndg_n0 vss dg_n0 vss vss nmos_lvt nfin=22 l=21n
+Ndg_n0 vss dg_n0 vss vss nmos_lvt nfin=37 l=21n
 Cdp_n0 n0 vss {1.5f*cscale}
 Cdc_p1 p1 dg_p1 {30f*cscale}
 Rdg_p1 dg_p1 dref {50k*rscale}
-Ndg_p1 vss dg_p1 vss vss nmos_lvt nfin=22 l=21n
+Ndg_p1 vss dg_p1 vss vss nmos_lvt nfin=37 l=21n
 Cdp_p1 p1 vss {1.5f*cscale}
 Cdc_n1 n1 dg_n1 {30f*cscale}
 Rdg_n1 dg_n1 dref {50k*rscale}
-Ndg_n1 vss dg_n1 vss vss nmos_lvt nfin=22 l=21n
+Ndg_n1 vss dg_n1 vss vss nmos_lvt nfin=37 l=21n
 Cdp_n1 n1 vss {1.5f*cscale}
 
 * wire load

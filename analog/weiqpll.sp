@@ -44,21 +44,4 @@ Xload180 vdd vss clk180 phase_load
 Xload270a vdd vss clk270 phase_load
 Xload270b vdd vss clk270 phase_load
 
-Cw_fb fb vss {cwire}
-Cw_up up vss {cwire}
-Cw_upb upb vss {cwire}
-Cw_dn dn vss {cwire}
-Cw_dnb dnb vss {cwire}
-Cw_fine fine vss {cwire}
-Cw_coarse coarse vss {cwire}
-Cw_ck ck vss {cwire}
-Cw_ckb ckb vss {cwire}
-Cw_i i vss {cwire}
-Cw_ib ib vss {cwire}
-Cw_q q vss {cwire}
-Cw_qb qb vss {cwire}
-Cw_p0 p0 vss {cwire}
-Cw_p90 p90 vss {cwire}
-Cw_p180 p180 vss {cwire}
-Cw_p270 p270 vss {cwire}
 .ends weiqpll

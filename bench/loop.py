@@ -97,33 +97,51 @@ def settle_figures(data, first_ref, fb="fb", prefix="settle"):
     }
 
 
-def settling_run(folder, model, band):
-    """Transistor bias, detector, pumps and filter around the behavioural oscillator and dividers."""
-    first_ref = RELEASE + 2e-9
-    first_fb = first_ref - STEP
-    deck = "\n".join([
+def settling_deck(model, first_fb, first_ref, stop, name, pumps=True):
+    return "\n".join([
         "loop settling run, behavioural oscillator and dividers",
         ngspice.corner_includes(),
         f'.include "{ROOT}/analog/pfd.sp"',
         ".option method=trap",
         supply(),
-        reference_source(first_ref),
+        reference_source(first_ref) if first_ref else "Vref ref_src vss 0\nRref ref_src ref 50",
         logic_source("en", "en", [(0, "{vdd}")]),
         logic_source("hold", "hold", [(0, "{vdd}"), (RELEASE, "0")]),
-        logic_source("pump", "pump", [(0, "0"), (RELEASE, "{vdd}")]),
+        logic_source("pump", "pump", [(0, "0"), (RELEASE, "{vdd}")]) if pumps else static_line("pump", "pump", False),
         "Xbias vdd vss en vbn vbp vmid vtail ipump bias",
         "Xpfd vdd vss ref fb up upb dn dnb pfd",
         "Xprop vdd vss pump up upb dn dnb ipump fine cp_prop",
         "Xint vdd vss pump up upb dn dnb ipump coarse cp_int",
         "Xfilter vdd vss vmid hold fine coarse lpf",
         behavioural.oscillator_and_dividers(model, RATIO, first_fb),
-        ngspice.control_block(f"tran 5p {SETTLE_STOP:.6e} 0 5p", "v(ref) v(fb) v(fine) v(coarse) v(vmid)", "settle"),
+        ngspice.control_block(f"tran 5p {stop:.6e} 0 5p", "v(ref) v(fb) v(fine) v(coarse) v(vmid)", name),
         ".end",
     ])
-    data = ngspice.run(deck, folder, "settle", stop=SETTLE_STOP)
+
+
+def settling_run(folder, model, band):
+    """Transistor bias, detector, pumps and filter around the behavioural oscillator and dividers.
+
+    The controls move while the bias starts, so a short run without the reference finds
+    where the first feedback edge after release falls, with the pumps off. The reference then runs from the
+    start, placed so that this edge leads it by 100 ps, and the detector has paired every
+    edge before the pumps turn on."""
+    planned = RELEASE + 2e-9
+    probe_stop = RELEASE + PERIOD + 1e-9
+    probe = ngspice.run(settling_deck(model, planned - STEP, None, probe_stop, "settle_probe", pumps=False), folder,
+                        "settle_probe", stop=probe_stop)
+    level = float(os.environ.get("SIGNOFF_VDD", "0.7")) / 2
+    edges = measure.crossings(probe["time"], probe["fb"], level, "rise")
+    edges = edges[edges > RELEASE + 0.5e-9]
+    if edges.size == 0:
+        raise measure.MeasureError("the behavioural feedback gave no edge after release")
+    first_ref = float(edges[0]) + STEP
+    reference_start = first_ref - math.floor((first_ref - 1e-9) / PERIOD) * PERIOD
+    data = ngspice.run(settling_deck(model, planned - STEP, reference_start, SETTLE_STOP, "settle"), folder, "settle",
+                       stop=SETTLE_STOP)
     edges, errors, figures = settle_figures(data, first_ref)
     np.savetxt(folder / "settle_errors.txt", np.column_stack([edges, errors]), header="reference_edge_s phase_error_s")
-    figures["settle_cpu_seconds"] = data["cpu_seconds"]
+    figures["settle_cpu_seconds"] = probe["cpu_seconds"] + data["cpu_seconds"]
     return figures
 
 
@@ -175,18 +193,22 @@ def transistor_run(folder, band, trim, coarse):
     run repeats it exactly up to the pumps' turn-on, with the reference placed
     100 ps behind the feedback edge, so that the loop starts in lock with a step."""
     vectors = "v(xpll.fb) v(xpll.fine) v(xpll.coarse) v(clk0) v(clk180) v(ref) vsupply#branch"
-    probe_stop = 14e-9
+    probe_stop = 24e-9
     probe = ngspice.run(pll_deck("loop, feedback edges", band, trim, RATIO, coarse, None, None, probe_stop,
                                  vectors, "probe"), folder, "probe", stop=probe_stop)
     level = float(os.environ.get("SIGNOFF_VDD", "0.7")) / 2
     fb_edges = measure.crossings(probe["time"], probe["xpll.fb"], level, "rise")
-    fb_edges = fb_edges[fb_edges > 5e-9]
-    if fb_edges.size < 2:
-        raise measure.MeasureError("the transistor loop gave fewer than two feedback edges before 14 ns")
-    first_ref = fb_edges[0] + STEP
-    pump_on = fb_edges[0] - 1e-9
+
+    # the divider's first count after start-up is short or long, so start from the first steady pair
+    pairs = [(earlier, later) for earlier, later in zip(fb_edges[:-1], fb_edges[1:]) if abs(later - earlier - PERIOD) < 0.02 * PERIOD]
+    steady = [later for _, later in pairs]
+    if len(steady) < 2:
+        raise measure.MeasureError(f"the transistor loop gave no two steady feedback periods before {probe_stop * 1e9:.0f} ns")
+    first_ref = steady[1] + STEP
+    reference_start = first_ref - PERIOD
+    pump_on = steady[1] - 1e-9
     stop = first_ref + 10 * PERIOD + 0.5e-9
-    data = ngspice.run(pll_deck("loop, ten reference cycles", band, trim, RATIO, coarse, first_ref, pump_on, stop,
+    data = ngspice.run(pll_deck("loop, ten reference cycles", band, trim, RATIO, coarse, reference_start, pump_on, stop,
                                 vectors, "cycles"), folder, "cycles", stop=stop)
     edges, errors, counts = phase_errors({"time": data["time"], "ref": data["ref"], "fb": data["xpll.fb"]},
                                          start=first_ref - PERIOD / 2)
@@ -195,10 +217,13 @@ def transistor_run(folder, band, trim, coarse):
     fb_rises = fb_rises[fb_rises >= first_ref - PERIOD / 2]
     per_cycle = [int(np.count_nonzero((clk_rises >= a) & (clk_rises < b))) for a, b in zip(fb_rises[:-1], fb_rises[1:])]
     count_ok = len(per_cycle) >= 9 and all(count == RATIO // 2 for count in per_cycle) and np.all(counts == 1)
-    # the feedback leads, so its lead must shrink and the fine control must fall
+    # the feedback leads, so the first correction must pull fine down and shrink the lead faster than the
+    # free-running drift measured with the pumps off
+    drift = float(np.mean([later - earlier for earlier, later in pairs])) - PERIOD
     fine_start = float(np.interp(first_ref - 0.1e-9, data["time"], data["xpll.fine"]))
-    fine_end = float(np.interp(edges[-1], data["time"], data["xpll.fine"]))
-    sign_ok = bool(errors[0] < 0 and errors[-1] > errors[0] and fine_end < fine_start)
+    fine_after = float(np.interp(edges[1] - 0.1e-9, data["time"], data["xpll.fine"]))
+    correction = float(errors[3] - errors[0] - 3 * drift)
+    sign_ok = bool(errors[0] < 0 and fine_after < fine_start and correction > 0)
     window = (data["time"] >= first_ref) & (data["time"] <= edges[-1])
     current = -np.trapezoid(data["i(vsupply)"][window], data["time"][window]) / (edges[-1] - first_ref)
     vdd = float(os.environ.get("SIGNOFF_VDD", "0.7"))
@@ -208,7 +233,9 @@ def transistor_run(folder, band, trim, coarse):
         "cycles_sign_ok": int(sign_ok),
         "cycles_first_error_ps": float(errors[0]) * 1e12,
         "cycles_last_error_ps": float(errors[-1]) * 1e12,
-        "cycles_fine_step_mv": (fine_end - fine_start) * 1e3,
+        "cycles_fine_step_mv": (fine_after - fine_start) * 1e3,
+        "cycles_correction_ps": correction * 1e12,
+        "cycles_free_drift_ps": drift * 1e12,
         "cycles_clk_per_fb_min": min(per_cycle) if per_cycle else 0,
         "cycles_clk_per_fb_max": max(per_cycle) if per_cycle else 0,
         "power_mw": current * vdd * 1e3,
@@ -220,7 +247,7 @@ def main():
     folder = ngspice.work_folder()
     target = RATIO * REFERENCE
     band, model = fit.oscillator(folder, target)
-    trim = fit.divider_trim(folder, target, band)
+    trim = fit.divider_trim(folder, target)
     log(f"band {band}, trim {trim}, model {model}")
     figures = {"band": band, "trim": trim, "fit_f0_ghz": model["f0"] / 1e9, "fit_kc_ghz_per_v": model["kc"] / 1e9,
                "fit_kf_ghz_per_v": model["kf"] / 1e9, "fit_cpu_seconds": model["cpu_seconds"]}

@@ -14,7 +14,7 @@ def main():
     folder = ngspice.work_folder()
     target = loop.RATIO * loop.REFERENCE
     band, model = fit.oscillator(folder, target)
-    trim = fit.divider_trim(folder, target, band)
+    trim = fit.divider_trim(folder, target)
     first_ref = loop.RELEASE + 2e-9
     vectors = "v(xpll.fb) v(xpll.fine) v(xpll.coarse) v(ref) vsupply#branch"
     deck = loop.pll_deck("whole loop settling run on transistors", band, trim, loop.RATIO, loop.VMID_PRESET,

@@ -1,5 +1,6 @@
 import concurrent.futures
 import os
+import pathlib
 import sys
 
 import numpy as np
@@ -12,6 +13,8 @@ MID_BAND = 8
 RANGE_COARSE = (0.2, 0.35, 0.5)
 VMID = 0.35
 STEP = 0.05
+TRIM = 8
+ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 
 def deck(band, coarse, fine, vdd, includes, name):
@@ -21,17 +24,26 @@ def deck(band, coarse, fine, vdd, includes, name):
         bits += [f"Vband{bit} bandsrc{bit} 0 pwl(0 0 10p 0 30p {level})",
                  f"Rband{bit} bandsrc{bit} band{bit} {{1k*rscale}}"]
 
-    # divider tail and prescaler input, one on each of ck and ckb
-    loads = []
-    for node in ("ck", "ckb"):
-        loads += [f"Ccouple_{node} {node} tail_{node} {{30f*cscale}}",
-                  f"Rtail_{node} tail_{node} tailbias {{50k*rscale}}",
-                  f"Ntail_{node} tail_drain tail_{node} 0 0 nmos_lvt nfin=24 l=21n",
-                  f"Cpre_{node} {node} 0 {{1.5f*cscale}}"]
+    # the real next stages on their own supply: divider with its converters, and the prescaler
+    # their supply ramps, because the prescaler's toggle flops have no clean operating point
+    trims = [f"Vtrim{bit} trim{bit} 0 {vdd if (TRIM >> bit) & 1 else 0.0}" for bit in range(4)]
+    loads = [
+        f"Vload vddload 0 pwl(0 0 100p {vdd})",
+        *trims,
+        "Xdiv vddload 0 ck ckb vtail trim0 trim1 trim2 trim3 i ib q qb div2",
+        "Xc2c0 vddload 0 i ib p0 c2c",
+        "Xc2c90 vddload 0 q qb p90 c2c",
+        "Xc2c180 vddload 0 ib i p180 c2c",
+        "Xc2c270 vddload 0 qb q p270 c2c",
+        "Xpre vddload 0 ck ckb p180 vdiv odiv pre",
+        "Cvdiv vdiv 0 1f",
+        "Codiv odiv 0 1f",
+    ]
 
     body = [
         f"* vco point band {band} coarse {coarse} fine {fine}",
         includes,
+        f'.include "{ROOT}/analog/pre.sp"',
         f"Vbias vddbias 0 {vdd}",
         f"Vvco vddvco 0 {vdd}",
         "Xbias vddbias 0 vddbias vbn vbp vmid vtail ipump bias",
@@ -42,12 +54,10 @@ def deck(band, coarse, fine, vdd, includes, name):
         *bits,
         "Xvco vddvco 0 coarse fine vbn band0 band1 band2 band3 ck ckb vco",
         *loads,
-        "Vdrain tail_drain 0 0.45",
-        "Vtailbias tailbias 0 0.42",
         # kick the ring so that every run starts the same way
         f".ic v(xvco.p0)=0 v(xvco.n0)={vdd}",
         ".options method=trap",
-        ngspice.control_block(f"tran 1p {STOP:g} 0 1p", "v(ck) v(ckb) v(tail_ck) i(vvco)", name),
+        ngspice.control_block(f"tran 1p {STOP:g} 0 1p", "v(ck) v(ckb) v(xdiv.tail1) i(vvco)", name),
         ".end",
     ]
     return "\n".join(body) + "\n"
@@ -69,7 +79,7 @@ def measure_point(data, vdd):
     time = data["time"]
     keep = time >= SETTLE
     time = time[keep]
-    ck, ckb, tail = data["ck"][keep], data["ckb"][keep], data["tail_ck"][keep]
+    ck, ckb, tail = data["ck"][keep], data["ckb"][keep], data["xdiv.tail1"][keep]
     level = vdd / 2
     rises = measure.crossings(time, ck, level, "rise")
     falls = measure.crossings(time, ckb, level, "fall")

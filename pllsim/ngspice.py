@@ -127,6 +127,7 @@ def control_block(analysis, vectors, name):
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=12",
+        f"save {' '.join(vectors)}",
         analysis,
         f"wrdata {name}.dat {' '.join(vectors)}",
         ".endc",

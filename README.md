@@ -1,0 +1,68 @@
+# weiqpll
+
+weiqpll is the four-phase forwarded clock of a die-to-die link transmitter. A dual-path charge-pump PLL locks a ring oscillator at 6.5 to 8.0 GHz to a 250 MHz reference, and a tail-injected CML ring divider halves it into four phases at 3.25 to 4.0 GHz (0°, 90°, 180° and 270°), each driving a 20 fF lane load. The design is pre-layout, on the ASAP7 predictive FinFET models (nmos_lvt, pmos_lvt) at 0.7 V, with ideal resistors and capacitors scaled by each corner's spread and 0.15 fF of wire load on every local net. Every block is a hand-written SPICE subcircuit for ngspice in `analog/`.
+
+```
+ ref ──► pfd ──up/dn──► cp_prop ──► fine ──┐  R_p to vmid, C_rip
+          ▲    └──────► cp_int  ──► coarse ┤  C_int
+          │                                ▼
+          │                 band[3:0] ──► vco ──ck/ckb──┬──► div2 ◄── trim[3:0], vtail
+          │                                             │     │ i, q, ib, qb
+          │                                      pre ◄──┘   c2c ×4 ──► drv ×4 ──► clk0 clk90 clk180 clk270
+          │                                       │ vdiv = ck/16, odiv = clk180/8
+          └────── fb ◄── fbdiv (÷13..16) ◄── clk0
+ bias: vbn, vbp, vmid, vtail, ipump
+```
+
+The divider is carried from a 65 nm, 1.2 V design ("Analysis and Design of High-Speed CMOS Frequency Dividers", section 3.2) to 0.7 V. At this supply a tail current source has no headroom, so the clock device is the tail. The oscillator's ck and ckb reach the tails of stages 1 and 3 through 30 fF, and all four tails are biased from `vtail` through 50 kΩ. Each change from the 65 nm design is listed in `doc/divider_port.rst`.
+
+## Running it
+
+Two commands do all the set-up on a fresh machine. The first runs the main job, the closed loop on transistors at the typical corner, and prints its figures. The second runs the unit tests, prints the open list and runs the whole sign-off.
+
+```
+make lock
+make test
+```
+
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45, the ASAP7 kit under `$PDK_ROOT` and Python 3 with NumPy. `make` installs the Python packages in `requirements.txt`. `signoff run signoff/weiqpll.toml` judges every row of the specification at the tt, slow and fast corners. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the open list, `signoff/pending`, which `make test` prints first.
+
+RESULTS
+
+## Blocks
+
+| block | file | ports |
+|---|---|---|
+| bias | `analog/bias.sp` | vdd vss en vbn vbp vmid vtail ipump |
+| TSPC flop | `analog/tspc_dff.sp` | vdd vss clk d rst q qb |
+| detector | `analog/pfd.sp` | vdd vss ref fb up upb dn dnb |
+| proportional pump | `analog/cp_prop.sp` | vdd vss en up upb dn dnb ipump out |
+| integral pump | `analog/cp_int.sp` | vdd vss en up upb dn dnb ipump out |
+| loop filter | `analog/lpf.sp` | vdd vss vmid hold fine coarse |
+| oscillator | `analog/vco.sp` | vdd vss coarse fine vbn band0 band1 band2 band3 ck ckb |
+| divider | `analog/div2.sp` | vdd vss ck ckb vtail trim0 trim1 trim2 trim3 i ib q qb |
+| CML to CMOS | `analog/c2c.sp` | vdd vss inp inn out |
+| driver | `analog/drv.sp` | vdd vss in out |
+| feedback divider | `analog/fbdiv.sp` | vdd vss clk m0 m1 fb |
+| prescalers | `analog/pre.sp` | vdd vss ck ckb clk180 vdiv odiv |
+| top level | `analog/weiqpll.sp` | vdd vss ref en pump hold band0..3 trim0..3 m0 m1 clk0 clk90 clk180 clk270 vdiv odiv |
+
+`pfd`, `fbdiv`, `pre` and `weiqpll` are built of the listed cells and are included by the benches. The top level's `en` enables the bias, `pump` enables both pumps (the sequencer's close step), `hold` ties fine and coarse to vmid for the open-loop searches, and `m1 m0` select a feedback divide of 13, 14, 15 or 16 (multiplier 26, 28, 30 or 32).
+
+## Benches
+
+The benches are Python command scripts in `bench/` that write ngspice decks, run them at the corner that `signoff` hands them and print `name = number` figures. Edge times, frequency, duty cycle and the phase from zero crossings (section 3.1.4 of the divider thesis) are measured by `pllsim/measure.py`, which has its own tests in `tests/`.
+
+| bench | what it runs |
+|---|---|
+| `vco` | 16 bands at coarse 0.2, 0.35 and 0.5 V with fine at vmid, the gains at mid-band, the end bands at vmid, and ck against ckb |
+| `div` | the oscillator's delivered swing at the divider's tail, then each trim's window over 6.5 to 8.0 GHz at full swing, the calibrated code for each frequency, and that code at 6 dB below |
+| `loop` | the two-run form: a settling run with transistor bias, detector, pumps and filter around a behavioural oscillator and dividers fitted at the corner, then ten reference cycles of the whole loop on transistors started in lock with a 100 ps step |
+
+`make settle-full` runs the whole settling run on transistors at tt, and `python3 bench/vco_drift.py` (after `make vco`, with the same environment) measures how far one band moves over supply and temperature.
+
+## Documents
+
+- `doc/design_review.rst`: the faults found in the plan, their fixes and the test or run for each.
+- `doc/divider_port.rst`: what changed from the 65 nm divider, and why.
+- `doc/notes/`: one short note for each design failure met, with its cause and fix.
