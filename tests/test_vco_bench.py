@@ -22,7 +22,7 @@ def data(skew=0.0, tail_gain=0.9, drift=0.0):
     ck = square(TIME, 0.0)
     ckb = square(TIME, skew, rising_first=False)
     tail = 0.42 + tail_gain * (ck - VDD / 2) + drift * np.exp(-TIME / 1.5e-9)
-    return {"time": TIME, "ck": ck, "ckb": ckb, "tail_ck": tail,
+    return {"time": TIME, "ck": ck, "ckb": ckb, "xdiv.tail1": tail,
             "i(vvco)": np.full_like(TIME, -2e-3), "cpu_seconds": 1.0}
 
 
@@ -54,7 +54,7 @@ def test_flat_clock_fails():
 
 def test_missing_tail_fails():
     partial = data()
-    del partial["tail_ck"]
+    del partial["xdiv.tail1"]
     with pytest.raises(KeyError):
         vco.measure_point(partial, VDD)
 
