@@ -82,7 +82,13 @@ def settle_figures(data, first_ref, fb="fb", prefix="settle"):
     fine_key = "fine" if "fine" in data else "xpll.fine"
     last, last_counts = errors[-WINDOW:], counts[-(WINDOW - 1):]
     outside = np.nonzero(np.abs(errors) > LIMIT)[0]
-    settled_at = edges[outside[-1] + 1] - first_ref if outside.size and outside[-1] + 1 < edges.size else 0.0
+    # a loop still outside at its last edge has not settled within the run: report the run plus a cycle
+    if not outside.size:
+        settled_at = 0.0
+    elif outside[-1] + 1 < edges.size:
+        settled_at = edges[outside[-1] + 1] - first_ref
+    else:
+        settled_at = edges[-1] - first_ref + PERIOD
     coarse = float(np.interp(edges[-1], data["time"], data[coarse_key]))
     fine = float(np.interp(edges[-1], data["time"], data[fine_key]))
     locked = bool(errors.size > WINDOW and np.all(np.abs(last) <= LIMIT) and np.all(last_counts == 1)
@@ -217,7 +223,7 @@ def transistor_run(folder, band, trim, coarse):
     fb_rises = fb_rises[fb_rises >= first_ref - PERIOD / 2]
     per_cycle = [int(np.count_nonzero((clk_rises >= a) & (clk_rises < b))) for a, b in zip(fb_rises[:-1], fb_rises[1:])]
     count_ok = len(per_cycle) >= 9 and all(count == RATIO // 2 for count in per_cycle) and np.all(counts == 1)
-    # the feedback leads, so the first correction must pull fine down and shrink the lead faster than the
+    # the feedback leads, so the first correction must pull fine down and shrink the phase lead faster than the
     # free-running drift measured with the pumps off
     drift = float(np.mean([later - earlier for earlier, later in pairs])) - PERIOD
     fine_start = float(np.interp(first_ref - 0.1e-9, data["time"], data["xpll.fine"]))

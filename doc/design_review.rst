@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and were given only the specification and the plan. The faults they could show with a concrete case are R1 to R8. A second reading of the revised plan against the specification gave R9 to R13, which were then checked with the shortest simulation that could show them, where the part exists. Each fault names the test or run that covers it. Where that test belongs to a part that is not built yet (the logic for R3 to R5 and R12 to R13, the model for R6), the table says so, and the part stands in ``signoff/pending`` with the rule it must keep.
+The plan was reviewed against the specification alone before any circuit was drawn. The faults that could be shown with a concrete case are R1 to R8, and the plan was revised for each. A second reading of the revised plan gave R9 to R13. Of these, R9 and R12 were checked by simulation (the band drift run and the ``vco`` bench), R10 is checked by the ``div`` bench's choice of codes, and R11 and R13 concern parts that are not built yet, so they rest on the arithmetic of the case. Where the test of a fault belongs to a part that is not built yet (the logic for R3 to R5, R10 and R13, the model for R6, R9 and R12, the quadrature bench for R11), the table says so, and the part stands in ``signoff/pending`` with the rule it must keep.
 
 Severity is high where the fault loses lock or fails a row at a corner, and medium where it erodes a margin.
 
@@ -58,12 +58,12 @@ Severity is high where the fault loses lock or fails a row at a corner, and medi
      - A band chosen at a cold start keeps only about 1.7% of coarse range for drift. A die that then warms from -40 to 125 °C and sees its supply move by 5% can drift further, run out of coarse range and lose lock, while every row passes because each corner calibrates and runs at one temperature.
      - high
      - The drift of one fixed band over the supply and temperature range is measured (``bench/vco_drift.py``). The coarse range must cover half a band step plus that drift, and a model bench must calibrate at one extreme and lock at the other.
-     - ``bench/vco_drift.py`` (make target) for the drift. The calibrate-cold, lock-hot bench belongs to the model (not built yet).
+     - ``bench/vco_drift.py`` (outside CI, schematic, tt process): band 9 moves by -7.1% to +12.9% over 0.665 to 0.735 V and -40 to 125 °C, so the case holds and stays open. The calibrate-cold, lock-hot bench belongs to the model (not built yet).
    * - R10
      - Trim calibration at full amplitude can pick a wrong code when the trim range cuts off one window edge. At slow with mult 32 the centre of the found edges lands 13.6% from 4.0 GHz, outside the half-amplitude window.
      - high
      - When an edge lies beyond the trim range, the code is placed half a known full window from the edge that was found. Codes are chosen at full amplitude and tested at half.
-     - ``div`` bench (codes chosen at full amplitude, tested at -6 dB). The logic must keep the same rule (not built yet).
+     - ``div`` bench (codes chosen at full amplitude, tested at -6 dB). The measured window is wide enough that trim 0 divides over the whole range at every corner, so the lone-edge rule has not yet been exercised on transistors. The logic must keep the same rule (not built yet).
    * - R11
      - The quadrature bench as planned drives the divider from ideal ck and ckb, so the oscillator's own ck/ckb skew under mismatch (budgeted at 1.0°) never enters the spacing row.
      - high
