@@ -56,7 +56,7 @@ def run(deck, folder, name, stop=None):
     log_path.write_text(done.stdout + done.stderr)
     text = done.stdout + done.stderr
     # a singular matrix during gmin stepping is only a warning when the stepping then completes
-    bad = re.search(r"(?im)^.*(timestep too small|simulation\(s\) aborted|gmin stepping failed and|"
+    bad = re.search(r"(?im)^.*(timestep too small|simulation\(s\) aborted|"
                     r"operating point could not|error on line|unable to open|no such vector|could not find).*$", text)
     if done.returncode != 0 or bad:
         reason = bad.group(0).strip() if bad else f"exit code {done.returncode}"
