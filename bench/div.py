@@ -370,10 +370,19 @@ def calibrated_trim(folder, ghz):
     vdd = float(ngspice.corner_param("vdd"))
     wave, divider, full, _ = delivered(folder, includes, vdd)
     free = {trim: free_running(divider, trim) for trim in (0, 15)}
-    code = choose(sweep(divider, [ghz], full, predicted_trim(free, ghz)))[ghz]
-    if code is None:
+    guess = predicted_trim(free, ghz)
+
+    # injection pulls the window off the free-running centre, so the steered search can miss it
+    inside = find_dividing(divider, ghz, full, guess)
+    if inside is None:
+        inside = next((code for code in sorted(range(16), key=lambda code: (abs(code - guess), code))
+                       if divider.divides(ghz, code, full)), None)
+    if inside is None:
         raise measure.MeasureError(f"no trim code divides {ghz} GHz at full swing")
-    return code
+    high, high_open = edge(divider, ghz, full, inside, inside + 1, +1)
+    low, low_open = edge(divider, ghz, full, inside, inside - 1, -1)
+    window = {"low": low, "high": high, "low_open": low_open, "high_open": high_open}
+    return choose({ghz: window})[ghz]
 
 
 def main():

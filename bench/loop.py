@@ -50,7 +50,8 @@ def reference_source(first_edge):
 
 
 def supply(ramp=None):
-    """The supply behind 0.1 Ohm; the whole loop starts from a 1 ns ramp because its operating point does not converge."""
+    """The supply behind 0.1 Ohm. Loop runs start from a 1 ns ramp, because the whole loop's operating point does
+    not converge and the settling deck's transient fails at fast from its operating point."""
     level = f"PWL(0 0 {ramp:.3e} {{vdd}})" if ramp else "{vdd}"
     return f"Vsupply vdd_src 0 {level}\nRsupply vdd_src vdd 0.1\nVground vss 0 0"
 
@@ -109,7 +110,7 @@ def settling_deck(model, first_fb, first_ref, stop, name, pumps=True):
         ngspice.corner_includes(),
         f'.include "{ROOT}/analog/pfd.sp"',
         ".option method=trap",
-        supply(),
+        supply(ramp=1e-9),
         reference_source(first_ref) if first_ref else "Vref ref_src vss 0\nRref ref_src ref 50",
         logic_source("en", "en", [(0, "{vdd}")]),
         logic_source("hold", "hold", [(0, "{vdd}"), (RELEASE, "0")]),
@@ -120,7 +121,7 @@ def settling_deck(model, first_fb, first_ref, stop, name, pumps=True):
         "Xint vdd vss pump up upb dn dnb ipump coarse cp_int",
         "Xfilter vdd vss vmid hold fine coarse lpf",
         behavioural.oscillator_and_dividers(model, RATIO, first_fb),
-        ngspice.control_block(f"tran 5p {stop:.6e} 0 5p", "v(ref) v(fb) v(fine) v(coarse) v(vmid)", name),
+        ngspice.control_block(f"tran 5p {stop:.6e} 0 5p uic", "v(ref) v(fb) v(fine) v(coarse) v(vmid)", name),
         ".end",
     ])
 
