@@ -53,7 +53,8 @@ def supply(ramp=None):
     """The supply behind 0.1 Ohm. Loop runs start from a 1 ns ramp, because the whole loop's operating point does
     not converge and the settling deck's transient fails at fast from its operating point."""
     level = f"PWL(0 0 {ramp:.3e} {{vdd}})" if ramp else "{vdd}"
-    return f"Vsupply vdd_src 0 {level}\nRsupply vdd_src vdd 0.1\nVground vss 0 0"
+    # on-chip decoupling; without it the settling deck's transient stopped at fast on a supply step
+    return f"Vsupply vdd_src 0 {level}\nRsupply vdd_src vdd 0.1\nCdecouple vdd vss 20p\nVground vss 0 0"
 
 
 def phase_errors(data, ref="ref", fb="fb", start=0.0):
