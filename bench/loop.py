@@ -53,7 +53,7 @@ def supply(ramp=None):
     """The supply behind 0.1 Ohm. Loop runs start from a 1 ns ramp, because the whole loop's operating point does
     not converge and the settling deck's transient fails at fast from its operating point."""
     level = f"PWL(0 0 {ramp:.3e} {{vdd}})" if ramp else "{vdd}"
-    # on-chip decoupling; without it the settling deck's transient stopped at fast on a supply step
+    # on-chip decoupling
     return f"Vsupply vdd_src 0 {level}\nRsupply vdd_src vdd 0.1\nCdecouple vdd vss 20p\nVground vss 0 0"
 
 
@@ -122,7 +122,8 @@ def settling_deck(model, first_fb, first_ref, stop, name, pumps=True):
         "Xint vdd vss pump up upb dn dnb ipump coarse cp_int",
         "Xfilter vdd vss vmid hold fine coarse lpf",
         behavioural.oscillator_and_dividers(model, RATIO, first_fb),
-        ngspice.control_block(f"tran 5p {stop:.6e} 0 5p uic", "v(ref) v(fb) v(fine) v(coarse) v(vmid)", name),
+        # a 5 ps step limit stopped the transient at fast on a supply step, so 3 ps
+        ngspice.control_block(f"tran 3p {stop:.6e} 0 3p uic", "v(ref) v(fb) v(fine) v(coarse) v(vmid)", name),
         ".end",
     ])
 
