@@ -1,12 +1,11 @@
 import concurrent.futures
-import os
 import sys
 import threading
 
 import numpy as np
 
 from bench.vco import peak_to_peak
-from pllsim import measure, ngspice
+from pllsim import measure, ngspice, report
 
 GRID_GHZ = [round(6.5 + 0.1 * step, 1) for step in range(16)]
 MID_GHZ = 7.0
@@ -445,15 +444,9 @@ def main():
             for key in ("power_mw", "c2c_power_mw", "drv_power_mw"):
                 figures[key] = result.get(key, float("nan"))
 
-    spent = os.times()
-    figures["cpu_seconds"] = spent.user + spent.system + spent.children_user + spent.children_system
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    figures["cpu_seconds"] = report.cpu_seconds()
+    report.emit(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, measure.MeasureError) as error:
-        print(f"div bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    report.run(main, "div bench")

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from pllsim import behavioural, measure, ngspice
+from pllsim import behavioural, measure, ngspice, report
 from bench import fit
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -264,15 +264,9 @@ def main():
     coarse_lock = model["coarse_lock"]
     figures |= transistor_run(folder, band, trim, coarse_lock)
     figures["locked"] = int(figures["settle_locked"] and figures["cycles_count_ok"] and figures["cycles_sign_ok"])
-    spent = os.times()
-    figures["cpu_seconds"] = spent.user + spent.system + spent.children_user + spent.children_system
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+    figures["cpu_seconds"] = report.cpu_seconds()
+    report.emit(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, measure.MeasureError) as error:
-        log(f"loop bench failed: {error}")
-        sys.exit(1)
+    report.run(main, "loop bench")

@@ -1,10 +1,9 @@
 import os
-import sys
 
 import numpy as np
 
 from bench import fit, loop
-from pllsim import measure, ngspice
+from pllsim import ngspice, report
 
 STOP = float(os.environ.get("SETTLE_FULL_STOP", "1.5e-6"))
 
@@ -23,13 +22,8 @@ def main():
     edges, errors, figures = loop.settle_figures(data, first_ref, fb="xpll.fb", prefix="whole")
     np.savetxt(folder / "whole_errors.txt", np.column_stack([edges, errors]), header="reference_edge_s phase_error_s")
     figures.update(band=band, trim=trim, whole_stop_us=STOP * 1e6, whole_cpu_seconds=data["cpu_seconds"])
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+    report.emit(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, measure.MeasureError) as error:
-        print(f"whole settling run failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    report.run(main, "whole settling run")

@@ -1,11 +1,10 @@
 import concurrent.futures
-import os
 import pathlib
 import sys
 
 import numpy as np
 
-from pllsim import measure, ngspice
+from pllsim import measure, ngspice, report
 
 STOP = 3.0e-9
 SETTLE = 1.3e-9
@@ -184,16 +183,9 @@ def main():
         "swing_tail_v": min(r["swing_tail"] for r in range_results),
         "power_mw": 1e3 * table[(MID_BAND, VMID, VMID)]["supply_current"] * float(ngspice.corner_param("vdd")),
     })
-    spent = os.times()
-    figures["cpu_seconds"] = spent.user + spent.system + spent.children_user + spent.children_system
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    figures["cpu_seconds"] = report.cpu_seconds()
+    report.emit(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, measure.MeasureError) as error:
-        print(f"vco bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    report.run(main, "vco bench")

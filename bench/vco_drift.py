@@ -1,9 +1,8 @@
 import os
 import pathlib
-import sys
 
 from bench import vco
-from pllsim import measure, ngspice
+from pllsim import ngspice, report
 
 VMID = 0.35
 TARGET = 7.0e9
@@ -65,8 +64,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, measure.MeasureError) as error:
-        print(f"vco drift failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    report.run(main, "vco drift")

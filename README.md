@@ -27,7 +27,37 @@ make test
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45, the ASAP7 kit under `$PDK_ROOT` and Python 3 with NumPy. `make` installs the Python packages in `requirements.txt`. `signoff run signoff/weiqpll.toml` judges every row of the specification at the tt, slow and fast corners. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the open list, `signoff/pending`, which `make test` prints first.
 
-RESULTS
+## Results
+
+Every figure below comes from the schematic (no layout is drawn), from the named bench run through `signoff` at each corner: tt (0.70 V, 25 °C), slow (ss, 0.665 V, 125 °C, R +15%, C +10%) and fast (ff, 0.735 V, −40 °C, R −15%, C −10%). The limits are the specification's.
+
+| row | limit | tt | slow | fast | run |
+|---|---|---|---|---|---|
+| lowest band, lowest frequency (`vco_low`) | ≤ 6.5 GHz | 4.30 | 3.34 | 5.71 | `vco` bench |
+| highest band, highest frequency (`vco_high`) | ≥ 8.0 GHz | 10.84 | 9.12 | 12.90 | `vco` bench |
+| least band overlap (`band_overlap`) | ≥ 25% | 49.9 | 47.6 | 53.7 | `vco` bench |
+| top band with controls at vmid (`vco_vmid_high`) | ≥ 8.0 GHz | 10.23 | 8.61 | 12.18 | `vco` bench |
+| bottom band with controls at vmid (`vco_vmid_low`) | ≤ 6.5 GHz | 4.72 | 3.66 | 6.24 | `vco` bench |
+| lowest input divided at −6 dB (`div_low`) | ≤ 6.5 GHz | 6.5 | 6.5 | 6.5 | `div` bench, grid 6.5 to 8.0 GHz |
+| highest input divided at −6 dB (`div_high`) | ≥ 8.0 GHz | 8.0 | 8.0 | 8.0 | `div` bench |
+| input not divided by any code (`div_gap`) | ≤ 0 MHz | 0 | 0 | 0 | `div` bench |
+LOOPROWS
+
+The `vco_vmid_high` and `vco_vmid_low` rows are the project's own, added because the band search runs with both controls at vmid. The `div` rows read 6.5 and 8.0 GHz because the bench's grid ends there; the window is wider than the grid at every corner.
+
+Other figures from the same runs:
+
+| figure | tt | slow | fast | run |
+|---|---|---|---|---|
+| Kc, Kf at band 8 (GHz/V) | 3.53, 0.913 | 2.88, 0.752 | 4.33, 1.088 | `vco` bench |
+| Kc over coarse 0.2 to 0.5 V, against mid value | 0.81 to 1.10 | 0.84 to 1.08 | 0.81 to 1.08 | `vco` bench |
+| ck duty, ck against ckb skew (no mismatch) | 49.7%, 0.57 ps | 50.4%, 1.12 ps | 49.6%, 0.33 ps | `vco` bench |
+| oscillator power, band 8 | 1.93 mW | 1.34 mW | 2.86 mW | `vco` bench |
+| oscillator swing at the divider's tail gate | 0.589 V | 0.528 V | 0.623 V | `div` bench |
+| divider self-oscillation, trim 15 to trim 0 | 2.45 to 5.10 GHz | 2.26 to 4.70 GHz | 3.21 to 6.70 GHz | `div` bench |
+| divider power, c2c and drv power each | 1.24, 0.34, 0.047 mW | 0.93, 0.36, 0.041 mW | 1.54, 0.45, 0.053 mW | `div` bench |
+
+The loop's bandwidth, peaking, lock time and jitter rows belong to the model bench, and spacing and duty under mismatch to the quadrature bench. Neither exists yet, so those rows are open and listed in `signoff/pending`, together with the logic, the flow, the faults and the reports that are not built yet. Random jitter and phase noise will be estimates from simulated sensitivities and device noise when they are given.
 
 ## Blocks
 
