@@ -44,4 +44,5 @@ Xload180 vdd vss clk180 phase_load
 Xload270a vdd vss clk270 phase_load
 Xload270b vdd vss clk270 phase_load
 
+* the joining nets carry their wire load inside the blocks that drive them
 .ends weiqpll
