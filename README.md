@@ -42,9 +42,9 @@ Every figure below comes from the schematic (no layout is drawn), from the named
 | highest input divided at −6 dB (`div_high`) | ≥ 8.0 GHz | 8.0 | 8.0 | 8.0 | `div` bench |
 | input not divided by any code (`div_gap`) | ≤ 0 MHz | 0 | 0 | 0 | `div` bench |
 | closed loop locks on transistors (`lock_typical` at tt, `lock_corners`) | ≥ 1 | 1 | (1) | not yet judged | `loop` bench |
-| supply power in lock (`power`, tt only) | ≤ 20 mW | 5.04 | (4.14) | | `loop` bench, ten-cycle run |
+| supply power in lock (`power`, tt only) | ≤ 20 mW | 5.05 | (4.14) | | `loop` bench, ten-cycle run |
 
-The loop figures at tt come from `signoff sim signoff/weiqpll.toml loop --corner tt` with the settling run at a 5 ps step limit (the bench now uses 3 ps, which the fast corner needs): band 9 and trim 6 chosen, Kf 0.975 and Kc 3.71 GHz/V fitted at the lock point, the settling run within ±10 ps after 0.47 µs and 2.8 ps off at its end, and in the ten-cycle run 14 clk0 cycles in every feedback cycle and the 100 ps feedback lead corrected by 51 ps more than the free-running drift over three cycles. The slow figures in parentheses come from one run of the same bench at slow (band 12, trim 2, within ±10 ps after 1.35 µs). The row `lock_corners` is judged at all three corners in CI. At fast the loop bench had not been run to its end when this was written, because its settling run stopped on a supply step at a 5 ps step limit and now runs at 3 ps. The whole transistor settling run was stopped unfinished after 79.8 CPU minutes, so the loop bench takes the two-run form (`doc/notes/loop-whole-run.md`).
+The loop figures at tt come from `signoff sim signoff/weiqpll.toml loop --corner tt` on the final benches (schematic, 1247 CPU seconds): band 9 and trim 6 chosen, Kf 0.970 and Kc 3.69 GHz/V fitted at the lock point, the settling run starting 100.0 ps behind and staying within ±10 ps after 0.77 µs (1.6 ps at its end), and in the ten-cycle run 14 clk0 cycles in every feedback cycle, the 100 ps feedback lead corrected by 58 ps more than the free-running drift over three cycles, and 5.05 mW from the supply. The slow figures in parentheses come from one run of the same bench at slow (band 12, trim 2, within ±10 ps after 1.35 µs). The row `lock_corners` is judged at all three corners in CI. At fast the loop bench had not been run to its end when this was written, because its settling run stopped on a supply step at a 5 ps step limit and now runs at 3 ps. The whole transistor settling run was stopped unfinished after 79.8 CPU minutes, so the loop bench takes the two-run form (`doc/notes/loop-whole-run.md`).
 
 The `vco_vmid_high` and `vco_vmid_low` rows are the project's own, added because the band search runs with both controls at vmid. The `div` rows read 6.5 and 8.0 GHz because the bench's grid ends there; the window is wider than the grid at every corner.
 
