@@ -1,3 +1,4 @@
+import concurrent.futures
 import math
 import os
 import pathlib
@@ -5,7 +6,7 @@ import sys
 
 import numpy as np
 
-from pllsim import behavioural, measure, ngspice, report
+from pllsim import behavioural, measure, ngspice, report, shared
 from bench import fit
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -105,7 +106,13 @@ def settle_figures(data, first_ref, fb="fb", prefix="settle"):
     }
 
 
-def settling_deck(model, first_fb, first_ref, stop, name, pumps=True):
+SETTLE_ANALYSIS = "tran 3p {stop:.6e} 0 3p uic"
+SETTLE_VECTORS = "v(ref) v(fb) v(fine) v(coarse) v(vmid)"
+# the settling run is judged every 0.1 us from 0.5 us on, and ends once it has settled
+SETTLE_CHECKS = [0.5e-6 + 0.1e-6 * k for k in range(15)]
+
+
+def settling_deck(model, first_fb, first_ref, stop, name, pumps=True, control=True):
     return "\n".join([
         "loop settling run, behavioural oscillator and dividers",
         ngspice.corner_includes(),
@@ -123,7 +130,7 @@ def settling_deck(model, first_fb, first_ref, stop, name, pumps=True):
         "Xfilter vdd vss vmid hold fine coarse lpf",
         behavioural.oscillator_and_dividers(model, RATIO, first_fb),
         # a 5 ps step limit stopped the transient at fast on a supply step, so 3 ps
-        ngspice.control_block(f"tran 3p {stop:.6e} 0 3p uic", "v(ref) v(fb) v(fine) v(coarse) v(vmid)", name),
+        ngspice.control_block(SETTLE_ANALYSIS.format(stop=stop), SETTLE_VECTORS, name) if control else "",
         ".end",
     ])
 
@@ -146,9 +153,13 @@ def settling_run(folder, model, band):
         raise measure.MeasureError("the behavioural feedback gave no edge after release")
     first_ref = float(edges[0]) + STEP
     reference_start = first_ref - math.floor((first_ref - 1e-9) / PERIOD) * PERIOD
-    data = ngspice.run(settling_deck(model, planned - STEP, reference_start, SETTLE_STOP, "settle"), folder, "settle",
-                       stop=SETTLE_STOP)
+    # the run ends at the first check that finds it settled, as the whole run would be judged there
+    data = shared.run_until(settling_deck(model, planned - STEP, reference_start, SETTLE_STOP, "settle", control=False),
+                            folder, "settle", SETTLE_ANALYSIS.format(stop=SETTLE_STOP), SETTLE_STOP,
+                            SETTLE_VECTORS.split(), SETTLE_CHECKS,
+                            lambda partial: bool(settle_figures(partial, first_ref)[2]["settle_locked"]))
     edges, errors, figures = settle_figures(data, first_ref)
+    figures["settle_stop_us"] = data["time"][-1] * 1e6
     np.savetxt(folder / "settle_errors.txt", np.column_stack([edges, errors]), header="reference_edge_s phase_error_s")
     figures["settle_cpu_seconds"] = probe["cpu_seconds"] + data["cpu_seconds"]
     return figures
@@ -260,9 +271,12 @@ def main():
     log(f"band {band}, trim {trim}, model {model}")
     figures = {"band": band, "trim": trim, "fit_f0_ghz": model["f0"] / 1e9, "fit_kc_ghz_per_v": model["kc"] / 1e9,
                "fit_kf_ghz_per_v": model["kf"] / 1e9, "fit_cpu_seconds": model["cpu_seconds"]}
-    figures |= settling_run(folder, model, band)
-    coarse_lock = model["coarse_lock"]
-    figures |= transistor_run(folder, band, trim, coarse_lock)
+    # the two runs share only the fit, so they run side by side: the bench takes two cores
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        settling = pool.submit(settling_run, folder, model, band)
+        cycles = pool.submit(transistor_run, folder, band, trim, model["coarse_lock"])
+        figures |= settling.result()
+        figures |= cycles.result()
     figures["locked"] = int(figures["settle_locked"] and figures["cycles_count_ok"] and figures["cycles_sign_ok"])
     figures["cpu_seconds"] = report.cpu_seconds()
     report.emit(figures)

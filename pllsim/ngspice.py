@@ -47,19 +47,21 @@ def run(deck, folder, name, stop=None):
     data_path = folder / f"{name}.dat"
     data_path.unlink(missing_ok=True)
     deck_path.write_text(deck)
-    begin = os.times()
+    # the run's own CPU time comes from wait4, so that runs in parallel threads each report their own
     try:
-        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True)
+        with open(log_path, "w") as stream:
+            process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdin=subprocess.DEVNULL,
+                                       stdout=stream, stderr=subprocess.STDOUT, text=True)
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
     except FileNotFoundError:
         raise SimulationError(f"{name}: ngspice is not on the PATH") from None
-    end = os.times()
-    log_path.write_text(done.stdout + done.stderr)
-    text = done.stdout + done.stderr
+    text = log_path.read_text(errors="replace")
     # a singular matrix during gmin stepping is only a warning when the stepping then completes
     bad = re.search(r"(?im)^.*(timestep too small|simulation\(s\) aborted|"
                     r"operating point could not|error on line|unable to open|no such vector|could not find).*$", text)
-    if done.returncode != 0 or bad:
-        reason = bad.group(0).strip() if bad else f"exit code {done.returncode}"
+    if process.returncode != 0 or bad:
+        reason = bad.group(0).strip() if bad else f"exit code {process.returncode}"
         raise SimulationError(f"{name}: {reason} (see {log_path})")
     if not data_path.is_file():
         raise SimulationError(f"{name}: ngspice wrote no {data_path.name} (see {log_path})")
@@ -68,7 +70,7 @@ def run(deck, folder, name, stop=None):
         raise SimulationError(f"{name}: {data_path.name} has no time column to check the stop time against")
     if stop is not None and data["time"][-1] < stop * (1 - 1e-6):
         raise SimulationError(f"{name}: the transient stopped at {data['time'][-1]:.4g} s, before {stop:.4g} s")
-    data["cpu_seconds"] = (end.children_user + end.children_system) - (begin.children_user + begin.children_system)
+    data["cpu_seconds"] = usage.ru_utime + usage.ru_stime
     return data
 
 
