@@ -266,8 +266,12 @@ def transistor_run(folder, band, trim, coarse):
 def main():
     folder = ngspice.work_folder()
     target = RATIO * REFERENCE
-    band, model = fit.oscillator(folder, target)
-    trim = fit.divider_trim(folder, target)
+    # the oscillator's fit and the divider's trim are found side by side, from the target alone
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        oscillator = pool.submit(fit.oscillator, folder, target)
+        divider = pool.submit(fit.divider_trim, folder, target)
+        band, model = oscillator.result()
+        trim = divider.result()
     log(f"band {band}, trim {trim}, model {model}")
     figures = {"band": band, "trim": trim, "fit_f0_ghz": model["f0"] / 1e9, "fit_kc_ghz_per_v": model["kc"] / 1e9,
                "fit_kf_ghz_per_v": model["kf"] / 1e9, "fit_cpu_seconds": model["cpu_seconds"]}
