@@ -106,6 +106,7 @@ def settle_figures(data, first_ref, fb="fb", prefix="settle"):
     }
 
 
+# a 5 ps step limit stopped the transient at fast on a supply step, and 10 ps at the first feedback edge, so 3 ps
 SETTLE_ANALYSIS = "tran 3p {stop:.6e} 0 3p uic"
 SETTLE_VECTORS = "v(ref) v(fb) v(fine) v(coarse) v(vmid)"
 # the settling run is judged every 0.1 us from 0.5 us on, and ends once it has settled
@@ -129,7 +130,6 @@ def settling_deck(model, first_fb, first_ref, stop, name, pumps=True, control=Tr
         "Xint vdd vss pump up upb dn dnb ipump coarse cp_int",
         "Xfilter vdd vss vmid hold fine coarse lpf",
         behavioural.oscillator_and_dividers(model, RATIO, first_fb),
-        # a 5 ps step limit stopped the transient at fast on a supply step, so 3 ps
         ngspice.control_block(SETTLE_ANALYSIS.format(stop=stop), SETTLE_VECTORS, name) if control else "",
         ".end",
     ])

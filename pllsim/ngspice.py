@@ -10,6 +10,12 @@ class SimulationError(RuntimeError):
     pass
 
 
+# lines of an ngspice log that void a run, whatever its exit code; a singular matrix during gmin
+# stepping is only a warning when the stepping then completes, so it is not among them
+ABORT = re.compile(r"(?im)^.*(timestep too small|simulation\(s\) aborted|operating point could not|error on line|"
+                   r"unable to find|unable to open|no such vector|could not find|unknown model type).*$")
+
+
 def corner_includes():
     """The corner's models, parameters and the listed cells, as signoff hands them to a command bench."""
     lines = []
@@ -57,9 +63,7 @@ def run(deck, folder, name, stop=None):
     except FileNotFoundError:
         raise SimulationError(f"{name}: ngspice is not on the PATH") from None
     text = log_path.read_text(errors="replace")
-    # a singular matrix during gmin stepping is only a warning when the stepping then completes
-    bad = re.search(r"(?im)^.*(timestep too small|simulation\(s\) aborted|"
-                    r"operating point could not|error on line|unable to open|no such vector|could not find).*$", text)
+    bad = ABORT.search(text)
     if process.returncode != 0 or bad:
         reason = bad.group(0).strip() if bad else f"exit code {process.returncode}"
         raise SimulationError(f"{name}: {reason} (see {log_path})")

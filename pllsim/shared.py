@@ -4,6 +4,7 @@ A settling run only has to go on until the loop has settled, so it stops at a br
 waveforms are read and judged, and it resumes only when they are not yet enough. The library holds
 one circuit at a time for the whole process, so runs here take turns.
 """
+import contextlib
 import ctypes
 import ctypes.util
 import os
@@ -14,11 +15,8 @@ import time as clock
 
 import numpy as np
 
-from pllsim.ngspice import SimulationError
+from pllsim.ngspice import ABORT, SimulationError
 
-_ABORT = re.compile(r"(?im)^.*(timestep too small|simulation\(s\) aborted|operating point could not|"
-                    r"error on line|unable to find|unable to open|no such vector|could not find|"
-                    r"unknown model type).*$")
 
 
 class _Vector(ctypes.Structure):
@@ -132,7 +130,7 @@ def run_until(circuit, folder, name, analysis, stop, vectors, checks, done):
                     break
         finally:
             # a circuit left loaded would be the next run's
-            with _ignored():
+            with contextlib.suppress(SimulationError):
                 _command(library, "delete all")
                 _command(library, "remcirc")
             (folder / f"{name}.log").write_text("\n".join(_lines) + "\n")
@@ -144,14 +142,7 @@ def run_until(circuit, folder, name, analysis, stop, vectors, checks, done):
 def _fail_on_output(name, folder):
     if _exited:
         raise SimulationError(f"{name}: the ngspice library exited with status {_exited[0]} (see {folder / name}.log)")
-    bad = _ABORT.search("\n".join(_lines))
+    bad = ABORT.search("\n".join(_lines))
     if bad:
         raise SimulationError(f"{name}: {bad.group(0).strip()} (see {folder / name}.log)")
 
-
-class _ignored:
-    def __enter__(self):
-        return self
-
-    def __exit__(self, kind, error, trace):
-        return kind is SimulationError

@@ -8,20 +8,7 @@ from pllsim.ngspice import SimulationError
 
 CASES = pathlib.Path(__file__).parent / "cases"
 MODELS = "/opt/pdk/asap7/models/ngspice/7nm_TT.pm"
-OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
 TAU = 1e-9
-
-
-@pytest.fixture
-def folder(tmp_path, monkeypatch):
-    # a private .spiceinit loads the kit's devices without touching the user's own
-    init = tmp_path / "init"
-    init.mkdir()
-    (init / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {OSDI}\n")
-    monkeypatch.setenv("SPICE_USERINIT_DIR", str(init))
-    work = tmp_path / "work"
-    work.mkdir()
-    return work
 
 
 def rc_deck(stop):

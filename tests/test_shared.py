@@ -5,20 +5,8 @@ from pllsim import shared
 from pllsim.ngspice import SimulationError
 
 MODELS = "/opt/pdk/asap7/models/ngspice/7nm_TT.pm"
-OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
 TAU = 1e-9
 RC = "\n".join(["rc step", "v1 in 0 pwl(0 0 1p 1)", "r1 in out 1k", "c1 out 0 1p", ".end"])
-
-
-@pytest.fixture
-def folder(tmp_path, monkeypatch):
-    init = tmp_path / "init"
-    init.mkdir()
-    (init / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {OSDI}\n")
-    monkeypatch.setenv("SPICE_USERINIT_DIR", str(init))
-    work = tmp_path / "work"
-    work.mkdir()
-    return work
 
 
 def half_way(data):

@@ -29,7 +29,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn), from the named bench run through `signoff` at each corner: tt (0.70 V, 25 °C), slow (ss, 0.665 V, 125 °C, R +15%, C +10%) and fast (ff, 0.735 V, −40 °C, R −15%, C −10%). The limits are the specification's.
+Every figure below comes from the schematic (no layout is drawn), from the named bench run through `signoff` at each corner, and the `vco` and `div` figures were given again, to the digits shown, by the CI run of 2100 s named below: tt (0.70 V, 25 °C), slow (ss, 0.665 V, 125 °C, R +15%, C +10%) and fast (ff, 0.735 V, −40 °C, R −15%, C −10%). The limits are the specification's.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
