@@ -1,0 +1,347 @@
+Control logic
+=============
+
+The control logic starts the loop from cold, picks the oscillator band and the divider trim, closes the loop and watches it for lock. It is synthesisable SystemVerilog in ``logic/``, one module a file, with ``weiqpll_ctrl`` at the top. Everything except three small counters runs on the buffered reference (``ref_clk``, 250 MHz). The counters run on the prescaler outputs ``vdiv`` (ck/16) and ``odiv`` (clk180/8) and on the feedback divider output ``fb``, and their counts are read into the reference domain in Gray code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Module
+     - Function
+   * - ``weiqpll_ctrl``
+     - Top level, reset synchroniser, registers and read multiplexer
+   * - ``weiqpll_sequencer``
+     - State machine and the ``en``, ``hold`` and ``pump`` outputs
+   * - ``weiqpll_band_search``
+     - Successive-approximation band search with the nearer-neighbour step
+   * - ``weiqpll_trim_cal``
+     - Trim search, window edges and the choice of code
+   * - ``weiqpll_meter``
+     - Count windows on vdiv and odiv, shared by the band search and the trim calibration
+   * - ``weiqpll_lock_detect``
+     - Feedback count on the falling edge, lock and loss of lock
+   * - ``weiqpll_gray_counter``
+     - Free-running Gray counter in a foreign clock domain
+   * - ``weiqpll_gray_sync``
+     - Two-flop synchroniser of a Gray count into the reference domain
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 8 68
+
+   * - Port
+     - Dir
+     - Width
+     - Function
+   * - ref_clk
+     - in
+     - 1
+     - Buffered 250 MHz reference, the clock of the logic
+   * - rst_n
+     - in
+     - 1
+     - Asynchronous reset, active low. It is asserted asynchronously and released on the second ``ref_clk`` edge.
+   * - vdiv
+     - in
+     - 1
+     - ck/16 from the prescaler, 406 to 500 MHz in lock and up to about 810 MHz during the band search
+   * - odiv
+     - in
+     - 1
+     - clk180/8 from the prescaler. It runs at the rate of vdiv while the divider divides.
+   * - fb
+     - in
+     - 1
+     - Feedback divider output, 250 MHz in lock
+   * - reg_we
+     - in
+     - 1
+     - Register write strobe, sampled on ``ref_clk``
+   * - reg_addr
+     - in
+     - 3
+     - Register address
+   * - reg_wdata
+     - in
+     - 8
+     - Write data
+   * - reg_rdata
+     - out
+     - 8
+     - Read data, combinational from ``reg_addr``. Unused addresses read zero.
+   * - en
+     - out
+     - 1
+     - Bias enable
+   * - hold
+     - out
+     - 1
+     - Ties fine and coarse to vmid. It is high except while the loop is closed.
+   * - pump
+     - out
+     - 1
+     - Enables both charge pumps
+   * - band
+     - out
+     - 4
+     - Oscillator band. A higher code is a lower frequency.
+   * - trim
+     - out
+     - 4
+     - Divider trim. A higher code is a lower self-oscillation.
+   * - m0, m1
+     - out
+     - 1 each
+     - Feedback divide select, equal to ``mult`` (``{m1, m0}`` = 0 to 3 for N = 26, 28, 30, 32)
+   * - lock
+     - out
+     - 1
+     - Lock status
+
+Every output comes from a flop, except ``reg_rdata``.
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 8 50 20
+
+   * - Addr
+     - Name
+     - Access
+     - Fields
+     - Reset
+   * - 0
+     - ctrl
+     - RW
+     - [0] enable, [1] auto_recal, [3:2] mult (0 to 3 for N = 26, 28, 30, 32)
+     - 0x06
+   * - 1
+     - band_ovr
+     - RW
+     - [3:0] band, [4] override
+     - 0x08
+   * - 2
+     - trim_ovr
+     - RW
+     - [3:0] trim, [4] override
+     - 0x08
+   * - 3
+     - status
+     - RO
+     - [0] lock, [1] lost, [2] band_fail, [3] trim_fail, [4] busy, [7:5] state
+     - 0x00
+   * - 4
+     - result
+     - RO
+     - [3:0] band, [7:4] trim, the codes on the outputs
+     - 0x88
+   * - 5
+     - recal
+     - RO
+     - Number of recalibrations after a loss of lock since enable was last set, saturating at 255
+     - 0x00
+
+Bits above those listed read zero and are not stored. The band and trim codes of ``band_ovr`` and ``trim_ovr`` are loaded at every preset, and the override bits are read when the search or the calibration would start. A change of ``mult`` reaches m0 and m1 at once. ``lost`` is set when a window misses after lock was declared, and is cleared when a recalibration starts or when enable is cleared. ``band_fail`` and ``trim_fail`` are cleared when enable is cleared. ``busy`` is high from the bias step to the end of the settle step.
+
+Sequence
+--------
+
+A cold start is a release of ``rst_n`` followed by a write of ctrl with enable set. Clearing enable returns the sequencer to idle from any state within one cycle, with the bias off, hold high and the pumps off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 10 6 6 6 45 20
+
+   * - State
+     - Name
+     - en
+     - hold
+     - pump
+     - Action and exit
+     - Time
+   * - 0
+     - idle
+     - 0
+     - 1
+     - 0
+     - Waits for enable
+     - 
+   * - 1
+     - bias
+     - 1
+     - 1
+     - 0
+     - Waits for the bias to settle
+     - 25 cycles, 0.10 µs
+   * - 2
+     - preset
+     - 1
+     - 1
+     - 0
+     - Loads band and trim from band_ovr and trim_ovr
+     - 4 cycles
+   * - 3
+     - band
+     - 1
+     - 1
+     - 0
+     - Band search, skipped when band_ovr[4] is set. A miss ends in state 7 with band_fail.
+     - 177 cycles, 0.71 µs, and 59 cycles for each extra band of the walk
+   * - 4
+     - trim
+     - 1
+     - 1
+     - 0
+     - Trim calibration, skipped when trim_ovr[4] is set. No dividing code ends in state 7 with trim_fail.
+     - 21 cycles a code, at most 9 codes and 0.77 µs
+   * - 5
+     - settle
+     - 1
+     - 0
+     - 0, then 1
+     - Opens the hold switches, turns the pumps on two cycles later, and waits for the loop to settle
+     - 250 cycles, 1.0 µs
+   * - 6
+     - detect
+     - 1
+     - 0
+     - 1
+     - Lock detection. A loss of lock returns to state 2 when auto_recal is set, and otherwise leaves lock low with lost set.
+     - lock after 128 cycles, 0.51 µs
+   * - 7
+     - fail
+     - 1
+     - 1
+     - 0
+     - End state after band_fail or trim_fail, left only by clearing enable
+     - 
+
+Every wait is bounded by a count. Detection is a monitoring state and does not time out. With auto_recal clear, a loop that was never declared locked stays in state 6 with lock low and busy low. The times above follow from the default parameters. From enable to the closing of the loop they add up to at most 1.35 µs when the divider's window runs past code 0, as that of the transistor divider does at every corner, and to at most 1.60 µs when the search does not walk. The plan's budget for the bias, the search and the calibration is 1.3 µs. The difference comes from the trim window, which is twice as long as a first sizing, as the note on the trim window explains.
+
+Band search
+-----------
+
+The search runs with hold high, so both controls sit at vmid and the oscillator runs at the frequency of its band alone. It counts vdiv over a window of W reference cycles and compares the count with the target W·N/16, which is a whole number for every multiplier when W is a multiple of 8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - N
+     - 26
+     - 28
+     - 30
+     - 32
+   * - Target, 16 cycles
+     - 26
+     - 28
+     - 30
+     - 32
+   * - Target, 56 cycles
+     - 91
+     - 98
+     - 105
+     - 112
+   * - One count, 56 cycles
+     - 1.1%
+     - 1.0%
+     - 0.95%
+     - 0.89%
+
+Four successive-approximation steps set bits 3 to 0 of the band. A count above the target keeps the bit, because a higher code is a lower frequency. Bits 3 to 1 use the 16-cycle window. A wrong decision there only happens when the tested band lies within about one count (3 to 4%) of the target, so the final band stays next to it. Bit 0 uses the 56-cycle window. A fifth step then counts the neighbour of the last band on the side its count points to, again over 56 cycles, and keeps the band whose count is nearer the target (R3 of the design review). If both counts lie on the same side of the target, an earlier decision was wrong, and the search walks on to the next band in that direction, at most ``BAND_WALK`` bands in all, before it keeps the nearer of the last two. If the kept band misses the target by more than ``BAND_TOLERANCE`` counts of the long window, the sequencer stops with band_fail. With a working oscillator this happens only when even the end band of the range misses the target.
+
+Trim calibration
+----------------
+
+The calibration runs with hold high on the band just chosen. A trim code divides when the vdiv and odiv counts over a 16-cycle window differ by at most one (R4). Otherwise odiv above vdiv means that the divider runs fast and needs a higher code. A binary search over codes 0 to 15, steered by that sign, finds a dividing code. Two more binary searches then find the last dividing code on each side of it. Each of them tries the end of the range first, because the divider's window usually runs past code 0, and codes that have failed bound each search, so no code is tried twice.
+
+When both edges lie inside the range, the code is the centre of the two, rounded down. When code 0 or code 15 still divides, that edge lies beyond the range, and the code is placed ``TRIM_FULL_WIDTH``/2 codes from the edge that was found and clipped to the range (R10). The default full width of 12 codes must be replaced by the width measured on the divider once a window with both edges inside the range is known. If the first search runs out of codes, the sequencer stops with trim_fail.
+
+Lock detection
+--------------
+
+The feedback counter is read on the falling edge of the reference. In lock the feedback edge lands on the rising edge, so the falling edge is 2 ns from any change of the count and every read is exact (R5). The detector compares reads 32 reference cycles apart. Lock is declared after four consecutive windows of exactly 32 feedback edges, counted from the entry to state 6, and is lost on the first window that differs by one or more. After a loss, lock stays low and lost stays set until a recalibration starts or enable is cleared (R13), so with auto_recal clear the loop is never declared locked again on its own.
+
+Clock-domain crossing
+---------------------
+
+The vdiv, odiv and fb counters are free-running Gray counters with a registered Gray output. They are never cleared, stopped or enabled, so no control crosses into their domains. The logic takes the difference of two reads, and the start value does not matter. Each counter is reset by ``rst_n`` and starts two of its own edges after the release, so that no counter flop changes on the edge at which its reset is released.
+
+Each Gray count is read through two flops on ``ref_clk`` (on its falling edge for fb) and turned into binary in the reference domain. Because only one bit changes on each count, a read that coincides with a change gives either the old or the new count. The crossing holds only if the skew between the bits of one Gray bus is below one period of its source clock (about 1.2 ns at the fastest vdiv), which the synthesis constraints must set as a maximum delay on these paths. The falling-edge flops of the fb synchroniser hand their value to the rising-edge logic in half a reference period (2 ns).
+
+Parameters
+----------
+
+The parameters of ``weiqpll_ctrl`` are counts of reference cycles unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 64
+
+   * - Parameter
+     - Default
+     - Function
+   * - BIAS_CYCLES
+     - 25
+     - Bias wait
+   * - PRESET_CYCLES
+     - 4
+     - Preset wait, for the hold switches to pull coarse to vmid after a loss of lock
+   * - BAND_SETTLE, TRIM_SETTLE
+     - 1, 3
+     - Cycles from a code change to the start of its window, as seen at the prescaler outputs
+   * - BAND_SHORT, BAND_LONG
+     - 16, 56
+     - Windows of bits 3 to 1 and of bit 0 and the neighbour step, multiples of 8
+   * - BAND_TOLERANCE
+     - 3
+     - Largest miss of the kept band, in counts of the long window
+   * - BAND_WALK
+     - 2
+     - Most bands counted after the successive-approximation steps
+   * - TRIM_WINDOW
+     - 16
+     - Trim window
+   * - TRIM_FULL_WIDTH
+     - 12
+     - Full dividing window, in codes, for the lone-edge rule
+   * - CLOSE_CYCLES
+     - 2
+     - Delay from hold low to pump high
+   * - SETTLE_CYCLES
+     - 250
+     - Settle wait before detection
+   * - LOCK_WINDOW, LOCK_WINDOWS
+     - 32, 4
+     - Detection window (a power of 2) and the exact windows needed for lock
+   * - COUNT_BITS, FB_BITS
+     - 10, 8
+     - Counter widths
+
+Verification
+------------
+
+``pllsim/logic_rtl.py`` holds two checks, and ``tests/test_logic_rtl.py`` runs them with their own known-answer cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Check
+     - What it does
+   * - ``reset_test``
+     - Compiles ``logic/tb/reset_tb.sv`` with Icarus (``iverilog -g2012``). The testbench holds every input at X, asserts reset first with ``ref_clk`` at X and then with it running, reads every address, releases reset with writes held off, and prints ``reset_unknowns`` as the number of output bits that were ever X or Z. On this revision it reads 0.
+   * - ``synth_check``
+     - Synthesises the RTL with yosys (``read_slang``, ``synth -flatten``) and counts cells, flops and latches. On this revision the generic netlist has 1800 cells, 297 of them flops, and no latch.
+   * - ``lock_detect_tb``
+     - Feedback edges on the reference's rising edge with 1 ps of seeded jitter. Lock comes after four windows and holds for 40, one missing edge or one extra edge loses it for good, and a clear re-arms it. With the feedback edge on the falling edge instead, the same testbench fails.
+   * - ``gray_sync_tb``
+     - Counts through the crossing at 1243.7, 2461.3 and 3998.7 ps against the reference, each window within one count of the clock ratio, and checks that every Gray step changes one bit.
+
+The RTL is lint-clean under ``verilator --lint-only -Wall``. The self-checking bench around the model is ``logic/tb/logic_tb.sv`` with ``bench/logic.py``, and the stock-flow script is separate. The planted fault ``tests/faults/logic_lock_rising_edge.patch`` moves the feedback read to the rising edge.

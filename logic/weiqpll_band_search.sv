@@ -1,0 +1,159 @@
+`timescale 1ps/1fs
+
+module weiqpll_band_search #(
+  parameter int WIDTH = 10,
+  parameter int SHORT_WINDOW = 16,
+  parameter int LONG_WINDOW = 56,
+  parameter int TOLERANCE = 3,
+  parameter int WALK = 2
+) (
+  input  logic             ref_clk,
+  input  logic             reset_n,
+  input  logic             abort,
+  input  logic             load,
+  input  logic [3:0]       load_code,
+  input  logic             start,
+  input  logic [1:0]       mult,
+  output logic             measure,
+  output logic [7:0]       window,
+  input  logic             measured,
+  input  logic [WIDTH-1:0] count,
+  output logic [3:0]       band,
+  output logic             done,
+  output logic             fail
+);
+
+  // target counts
+  // on target vdiv gives N/16 edges a reference cycle, so a window of W cycles holds (W/8)*(13 + mult),
+  // a whole number when W is a multiple of 8
+  logic [WIDTH-1:0] short_target;
+  logic [WIDTH-1:0] long_target;
+  logic [WIDTH-1:0] half_multiplier;
+
+  assign half_multiplier = WIDTH'(5'd13 + 5'(mult));
+  assign short_target = WIDTH'(SHORT_WINDOW / 8) * half_multiplier;
+  assign long_target = WIDTH'(LONG_WINDOW / 8) * half_multiplier;
+
+  function automatic logic [WIDTH-1:0] distance(input logic [WIDTH-1:0] value, input logic [WIDTH-1:0] target);
+    return value > target ? value - target : target - value;
+  endfunction
+
+  typedef enum logic [1:0] {
+    IDLE,
+    STEPS,
+    NEIGHBOUR
+  } phase_t;
+
+  phase_t phase;
+  logic [3:0] result;
+  logic [1:0] bit_index;
+  logic [3:0] walk;
+  logic [3:0] kept_code;
+  logic [WIDTH-1:0] kept_count;
+  logic kept_above;
+
+  logic above;
+  logic [3:0] next_result;
+  logic at_end;
+  logic neighbour_nearer;
+
+  assign above = count > ((phase == STEPS && bit_index != 2'd0) ? short_target : long_target);
+  assign next_result = above ? band : result;
+  assign at_end = kept_above ? band == 4'd15 : band == 4'd0;
+  assign neighbour_nearer = distance(count, long_target) < distance(kept_count, long_target);
+
+  always_ff @(posedge ref_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      phase <= IDLE;
+      band <= 4'd8;
+      result <= '0;
+      bit_index <= '0;
+      walk <= '0;
+      kept_code <= '0;
+      kept_count <= '0;
+      kept_above <= 1'b0;
+      measure <= 1'b0;
+      window <= 8'(SHORT_WINDOW);
+      done <= 1'b0;
+      fail <= 1'b0;
+    end else begin
+      measure <= 1'b0;
+      done <= 1'b0;
+
+      if (abort) begin
+        phase <= IDLE;
+      end else if (load) begin
+        band <= load_code;
+        fail <= 1'b0;
+        phase <= IDLE;
+      end else begin
+        case (phase)
+          IDLE:
+            if (start) begin
+              result <= '0;
+              bit_index <= 2'd3;
+              band <= 4'b1000;
+              fail <= 1'b0;
+              measure <= 1'b1;
+              window <= 8'(SHORT_WINDOW);
+              phase <= STEPS;
+            end
+
+          // successive approximation, higher code is lower frequency
+          STEPS:
+            if (measured) begin
+              if (bit_index != 2'd0) begin
+                result <= next_result;
+                band <= next_result | (4'd1 << (bit_index - 2'd1));
+                bit_index <= bit_index - 2'd1;
+                window <= 8'(bit_index == 2'd1 ? LONG_WINDOW : SHORT_WINDOW);
+                measure <= 1'b1;
+              end else begin
+                kept_code <= band;
+                kept_count <= count;
+                kept_above <= above;
+                if (above && band == 4'd15) begin
+                  fail <= distance(count, long_target) > WIDTH'(TOLERANCE);
+                  done <= 1'b1;
+                  phase <= IDLE;
+                end else begin
+                  band <= above ? band + 4'd1 : band - 4'd1;
+                  walk <= 4'(WALK - 1);
+                  window <= 8'(LONG_WINDOW);
+                  measure <= 1'b1;
+                  phase <= NEIGHBOUR;
+                end
+              end
+            end
+
+          // nearer of the last band and its neighbour on the target's side
+          // two counts on one side of the target mean that a short-window decision was wrong, so the search
+          // walks on towards the target, at most WALK bands in all
+          NEIGHBOUR:
+            if (measured) begin
+              if (above == kept_above && walk != 4'd0 && !at_end) begin
+                kept_code <= band;
+                kept_count <= count;
+                band <= kept_above ? band + 4'd1 : band - 4'd1;
+                walk <= walk - 4'd1;
+                measure <= 1'b1;
+              end else begin
+                if (neighbour_nearer) begin
+                  fail <= distance(count, long_target) > WIDTH'(TOLERANCE);
+                end else begin
+                  band <= kept_code;
+                  fail <= distance(kept_count, long_target) > WIDTH'(TOLERANCE);
+                end
+                done <= 1'b1;
+                phase <= IDLE;
+              end
+            end
+
+          default:
+            phase <= IDLE;
+        endcase
+      end
+    end
+  end
+
+endmodule
