@@ -88,7 +88,7 @@ Ports
    * - band
      - out
      - 4
-     - Oscillator band. A higher code is a lower frequency.
+     - Oscillator band. A higher code is a higher frequency, because a set bit removes its bank capacitors.
    * - trim
      - out
      - 4
@@ -254,7 +254,7 @@ The search runs with hold high, so both controls sit at vmid and the oscillator 
      - 0.95%
      - 0.89%
 
-Four successive-approximation steps set bits 3 to 0 of the band. A count above the target keeps the bit, because a higher code is a lower frequency. Bits 3 to 1 use the 16-cycle window. A wrong decision there only happens when the tested band lies within about one count (3 to 4%) of the target, so the final band stays next to it. Bit 0 uses the 56-cycle window. A fifth step then counts the neighbour of the last band on the side its count points to, again over 56 cycles, and keeps the band whose count is nearer the target (R3 of the design review). If both counts lie on the same side of the target, an earlier decision was wrong, and the search walks on to the next band in that direction, at most ``BAND_WALK`` bands in all, before it keeps the nearer of the last two. If the kept band misses the target by more than ``BAND_TOLERANCE`` counts of the long window, the sequencer stops with band_fail. With a working oscillator this happens only when even the end band of the range misses the target.
+Four successive-approximation steps set bits 3 to 0 of the band. A count at or below the target keeps the bit, because a higher code is a higher frequency. Bits 3 to 1 use the 16-cycle window. A wrong decision there only happens when the tested band lies within about one count (3 to 4%) of the target, so the final band stays next to it. Bit 0 uses the 56-cycle window. A fifth step then counts the neighbour of the last band on the side its count points to, again over 56 cycles, and keeps the band whose count is nearer the target (R3 of the design review). If both counts lie on the same side of the target, an earlier decision was wrong, and the search walks on to the next band in that direction, at most ``BAND_WALK`` bands in all, before it keeps the nearer of the last two. A band with a neighbour beyond the target is never a failure, because the coarse range covers half a band step. Only when the kept band is an end band (0 or 15) and misses the target on the far side by more than ``BAND_TOLERANCE`` counts of the long window does the sequencer stop with band_fail.
 
 Trim calibration
 ----------------
@@ -301,7 +301,7 @@ The parameters of ``weiqpll_ctrl`` are counts of reference cycles unless stated.
      - Windows of bits 3 to 1 and of bit 0 and the neighbour step, multiples of 8
    * - BAND_TOLERANCE
      - 3
-     - Largest miss of the kept band, in counts of the long window
+     - Largest miss of an end band beyond the target, in counts of the long window
    * - BAND_WALK
      - 2
      - Most bands counted after the successive-approximation steps

@@ -56,11 +56,23 @@ module weiqpll_band_search #(
   logic [3:0] next_result;
   logic at_end;
   logic neighbour_nearer;
+  logic kept_beyond;
+  logic neighbour_beyond;
 
   assign above = count > ((phase == STEPS && bit_index != 2'd0) ? short_target : long_target);
-  assign next_result = above ? band : result;
-  assign at_end = kept_above ? band == 4'd15 : band == 4'd0;
+  assign next_result = above ? result : band;
+  assign at_end = kept_above ? band == 4'd0 : band == 4'd15;
   assign neighbour_nearer = distance(count, long_target) < distance(kept_count, long_target);
+
+  // a band between two others is never a failure, since the next band lies beyond the target; only an end band
+  // that misses the target on the far side by more than the tolerance is
+  function automatic logic beyond(input logic [3:0] code, input logic [WIDTH-1:0] value);
+    return (code == 4'd15 && value + WIDTH'(TOLERANCE) < long_target) ||
+           (code == 4'd0 && value > long_target + WIDTH'(TOLERANCE));
+  endfunction
+
+  assign kept_beyond = beyond(kept_code, kept_count);
+  assign neighbour_beyond = beyond(band, count);
 
   always_ff @(posedge ref_clk or negedge reset_n) begin
     if (!reset_n) begin
@@ -99,7 +111,7 @@ module weiqpll_band_search #(
               phase <= STEPS;
             end
 
-          // successive approximation, higher code is lower frequency
+          // successive approximation, higher code is higher frequency
           STEPS:
             if (measured) begin
               if (bit_index != 2'd0) begin
@@ -112,12 +124,12 @@ module weiqpll_band_search #(
                 kept_code <= band;
                 kept_count <= count;
                 kept_above <= above;
-                if (above && band == 4'd15) begin
-                  fail <= distance(count, long_target) > WIDTH'(TOLERANCE);
+                if (!above && band == 4'd15) begin
+                  fail <= beyond(band, count);
                   done <= 1'b1;
                   phase <= IDLE;
                 end else begin
-                  band <= above ? band + 4'd1 : band - 4'd1;
+                  band <= above ? band - 4'd1 : band + 4'd1;
                   walk <= 4'(WALK - 1);
                   window <= 8'(LONG_WINDOW);
                   measure <= 1'b1;
@@ -134,15 +146,15 @@ module weiqpll_band_search #(
               if (above == kept_above && walk != 4'd0 && !at_end) begin
                 kept_code <= band;
                 kept_count <= count;
-                band <= kept_above ? band + 4'd1 : band - 4'd1;
+                band <= kept_above ? band - 4'd1 : band + 4'd1;
                 walk <= walk - 4'd1;
                 measure <= 1'b1;
               end else begin
                 if (neighbour_nearer) begin
-                  fail <= distance(count, long_target) > WIDTH'(TOLERANCE);
+                  fail <= neighbour_beyond;
                 end else begin
                   band <= kept_code;
-                  fail <= distance(kept_count, long_target) > WIDTH'(TOLERANCE);
+                  fail <= kept_beyond;
                 end
                 done <= 1'b1;
                 phase <= IDLE;
