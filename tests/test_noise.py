@@ -1,0 +1,341 @@
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+from pllsim import noise
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+# integration
+
+def test_white_fm_shape_gives_closed_form_jitter():
+    carrier = 3.5e9
+    frequency = np.logspace(3, 9, 601)
+    level = -90.0
+    ssb = level - 20 * np.log10(frequency / 1e6)
+    low, high = noise.BAND
+    expected = math.sqrt(2 * 10 ** (level / 10) * 1e12 * (1 / low - 1 / high)) / (2 * math.pi * carrier)
+    assert noise.jitter_from_phase_noise(frequency, ssb, carrier) == pytest.approx(expected, rel=2e-3)
+
+
+def test_flat_phase_noise_gives_closed_form_jitter():
+    carrier = 4.0e9
+    frequency = np.array([1e3, 1e9])
+    ssb = np.full(2, -120.0)
+    band = (1e6, 101e6)
+    expected = math.sqrt(2 * 1e-12 * 100e6) / (2 * math.pi * carrier)
+    assert noise.jitter_from_phase_noise(frequency, ssb, carrier, band) == pytest.approx(expected, rel=1e-3)
+
+
+def test_phase_noise_and_timing_psd_are_inverse():
+    carrier = 3.5e9
+    timing = np.array([1e-30, 4e-34])
+    ssb = noise.phase_noise_dbc(timing, carrier)
+    back = 2 * 10 ** (ssb / 10) / (2 * math.pi * carrier) ** 2
+    assert back == pytest.approx(timing, rel=1e-9)
+
+
+def test_sampled_edges_keep_their_variance_up_to_nyquist():
+    rate = 250e6
+    frequency = noise.frequency_grid((1.0, rate / 2))
+    psd = noise.sampled_psd(frequency, (1e-12) ** 2, rate)
+    assert noise.rms(frequency, psd, (1.0, rate / 2)) == pytest.approx(1e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("frequency, psd", [
+    ([1e3, 1e5], [1e-30, 1e-30]),
+    ([1e3, 1e9], [1e-30, -1e-30]),
+    ([1e9, 1e3], [1e-30, 1e-30]),
+    ([1e3, 1e9], [1e-30, float("nan")]),
+])
+def test_bad_spectrum_fails(frequency, psd):
+    with pytest.raises(noise.NoiseError):
+        noise.rms(frequency, psd)
+
+
+# loop
+
+def plain_loop(**changes):
+    values = dict(kf=1e9, kc=3.7e9, ip=33.6e-6, ii=2e-6, rp=45e3, crip=56e-15, cint=1.5e-12, n=28)
+    values.update(changes)
+    return noise.Loop(**values, sampled=False)
+
+
+def test_first_order_loop_shapes_as_its_closed_form():
+    # with a negligible integral path and ripple capacitor the loop is wc/s
+    loop = plain_loop(ii=1e-18, crip=1e-24)
+    wc = loop.kf * loop.ip * loop.rp / loop.n
+    frequency = np.array([1e5, wc / (2 * math.pi), 1e8])
+    ratio = (2 * math.pi * frequency / wc) ** 2
+    shaping = loop.shaping(frequency)
+    assert shaping["osc"] == pytest.approx(ratio / (1 + ratio), rel=1e-6)
+    assert shaping["input"] == pytest.approx(1 / (1 + ratio), rel=1e-6)
+    assert shaping["osc"][1] == pytest.approx(0.5, rel=1e-6)
+
+
+def test_fine_current_reaches_the_output_as_charge_over_the_pump_current():
+    # a current i into fine stands for a detector timing error of i/(Ip*fref), then low-passed
+    loop = plain_loop(ii=1e-18, crip=1e-24)
+    frequency = np.array([1e5, 1e7, 1e8])
+    shaping = loop.shaping(frequency)
+    expected = shaping["input"] / (loop.ip * loop.reference) ** 2
+    assert shaping["fine"] == pytest.approx(expected, rel=1e-6)
+
+
+def test_loop_bandwidth_follows_the_plan_at_tt():
+    loop = plain_loop(kf=0.97e9, kc=3.69e9)
+    frequency = noise.frequency_grid((1e6, 1e8), 400)
+    closed = np.sqrt(loop.shaping(frequency)["input"])
+    bandwidth = frequency[np.nonzero(closed < 1 / math.sqrt(2))[0][0]]
+    assert 9e6 < bandwidth < 12e6
+
+
+def test_sampling_adds_peaking():
+    frequency = noise.frequency_grid((1e6, 1e8), 400)
+    plain = plain_loop().shaping(frequency)["input"].max()
+    sampled = noise.Loop(kf=1e9, kc=3.7e9, ip=33.6e-6, ii=2e-6, rp=45e3, crip=56e-15, cint=1.5e-12, n=28).shaping(frequency)
+    assert sampled["input"].max() > plain
+
+
+def test_missing_loop_parameter_fails():
+    params = {"osc_kf_09": 1e9, "osc_kc_09": 3.7e9, "ip_up": 3e-5, "ip_dn": 3e-5, "ii_up": 2e-6, "rp": 45e3,
+              "crip": 5.6e-14, "cint": 1.5e-12}
+    with pytest.raises(noise.NoiseError, match="ii_dn"):
+        noise.Loop.from_params(params, 9, 28)
+    with pytest.raises(noise.NoiseError):
+        noise.Loop(kf=1e9, kc=-1.0, ip=3e-5, ii=2e-6, rp=45e3, crip=5.6e-14, cint=1.5e-12, n=28)
+
+
+# kicks
+
+def kicked_record(steps, kick_times, period=142.857e-12, drift=2e-18, skew=0.6e-12, ringing=3e-13):
+    """ck and ckb rising edges of an oscillator whose edges move by steps after each kick,
+    with a slow drift of the period and a disturbance on the first edge after a kick."""
+    count = 200
+    n = np.arange(count)
+    ck = 1e-9 + n * period + drift * n ** 2
+    ckb = ck + period / 2 + skew
+    edges = np.concatenate([ck, ckb])
+    series = np.concatenate([np.zeros(count, int), np.ones(count, int)])
+    for time, step in zip(kick_times, steps):
+        edges = edges + np.where(edges > time, step, 0.0)
+        soon = (edges > time) & (edges < time + period)
+        edges = edges + np.where(soon, ringing, 0.0)
+    return edges, series, period
+
+
+def test_kick_steps_recovered_in_any_order_and_sign():
+    rng = np.random.default_rng(7)
+    steps = np.array([0.12e-12, -0.07e-12, 0.3e-12, -0.21e-12, 0.05e-12, -0.15e-12])
+    times = 1.3e-9 + np.arange(steps.size) * 3 * 142.857e-12 + rng.uniform(0, 142e-12, steps.size)
+    order = rng.permutation(steps.size)
+    edges, series, period = kicked_record(steps, times)
+    shuffled = rng.permutation(edges.size)
+    found, residual = noise.kick_steps(edges[shuffled], series[shuffled], times[order], 1.2 * period)
+    assert found == pytest.approx(steps[order], abs=1e-16)
+    assert residual < 1e-16
+
+
+def test_kick_steps_fail_when_kicks_are_too_close():
+    steps = np.array([0.1e-12, 0.2e-12])
+    times = np.array([1.3e-9, 1.35e-9])
+    edges, series, period = kicked_record(steps, times)
+    with pytest.raises(noise.NoiseError):
+        noise.kick_steps(edges, series, times, 1.2 * period)
+
+
+def test_kick_steps_fail_on_a_missing_or_garbled_record():
+    with pytest.raises(noise.NoiseError):
+        noise.kick_steps([], [], [1e-9], 1e-10)
+    with pytest.raises(noise.NoiseError):
+        noise.kick_steps([1e-9, float("nan")], [0, 0], [1e-9], 1e-10)
+
+
+def test_periodic_interpolation_wraps():
+    phases = np.array([0.9, 0.1, 0.5])
+    values = np.array([2.0, 0.0, 1.0])
+    assert noise.periodic(phases, values, [0.0, 1.0, 0.3, -0.7]) == pytest.approx([1.0, 1.0, 0.5, 0.5])
+
+
+# combination
+
+def test_white_noise_through_a_constant_sensitivity():
+    sensitivity = np.full((1, 8), 2e-3 / 1e-15 * 1e-12)
+    white = np.full((1, 8), 1e-24)
+    psd = noise.oscillator_psd([1e6], sensitivity, white, np.zeros((1, 8)))
+    assert psd[0] == pytest.approx(sensitivity[0, 0] ** 2 * 1e-24 / (2 * math.pi * 1e6) ** 2)
+
+
+def test_flicker_follows_the_mean_of_the_sensitivity_and_white_its_rms():
+    phases = (np.arange(16) + 0.5) / 16
+    odd = np.sin(2 * math.pi * phases)[None, :] * 1e3
+    shifted = odd + 1e3
+    flicker = np.full((1, 16), 1e-17)
+    white = np.full((1, 16), 1e-24)
+    assert noise.oscillator_psd([1e3], odd, 0 * white, flicker)[0] == pytest.approx(0.0, abs=1e-40)
+    expected = (1e3 ** 2 * 1e-17 / 1e3) / (2 * math.pi * 1e3) ** 2
+    assert noise.oscillator_psd([1e3], shifted, 0 * white, flicker)[0] == pytest.approx(expected, rel=1e-9)
+    rms_only = noise.oscillator_psd([1e3], odd, white, 0 * flicker)[0]
+    assert rms_only == pytest.approx(0.5e6 * 1e-24 / (2 * math.pi * 1e3) ** 2, rel=1e-9)
+
+
+def test_two_devices_add_in_power():
+    one = noise.oscillator_psd([1e6], np.ones((1, 4)), np.full((1, 4), 2.0), np.zeros((1, 4)))
+    two = noise.oscillator_psd([1e6], np.ones((2, 4)), np.full((2, 4), 2.0), np.zeros((2, 4)))
+    assert two[0] == pytest.approx(2 * one[0])
+
+
+def test_edge_variance_of_a_known_edge():
+    # 2 fF moving 0.7 V in 20 ps, white noise 1e-23 A^2/Hz over the 10 ps up to the crossing
+    variance = noise.edge_variance(1e-23, 2e-15, 0.7, 0.7 / 20e-12)
+    assert variance == pytest.approx(1e-23 / 2 * 10e-12 / (2e-15 * 0.7 / 20e-12) ** 2)
+    assert math.sqrt(variance) == pytest.approx(10.1e-15, rel=0.01)
+    with pytest.raises(noise.NoiseError):
+        noise.edge_variance(1e-23, 0.0, 0.7, 1.0)
+
+
+def test_edge_variance_settles_on_a_resistive_node():
+    # 2 fF against 2 mS settles within 1 ps, so a 10 ps window gives white / (4 G C)
+    slope = 0.7 / 20e-12
+    settled = noise.edge_variance(1e-23, 2e-15, 0.7, slope, 2e-3)
+    assert settled == pytest.approx(1e-23 / (4 * 2e-3 * 2e-15) / slope ** 2, rel=1e-6)
+    slow = noise.edge_variance(1e-23, 2e-15, 0.7, slope, 1e-9)
+    assert slow == pytest.approx(noise.edge_variance(1e-23, 2e-15, 0.7, slope), rel=1e-3)
+
+
+def test_averaged_white_noise_of_a_50_ohm_source():
+    # 4kTR of 50 Ohm at 300 K averaged over 10 ps is about 0.2 mV rms
+    psd = 4 * noise.BOLTZMANN * 300 * 50
+    assert math.sqrt(noise.averaged_variance(psd, 10e-12)) == pytest.approx(2.03e-4, rel=0.01)
+    with pytest.raises(noise.NoiseError):
+        noise.averaged_variance(psd, 0.0)
+
+
+def test_spectrum_fit_separates_white_and_flicker():
+    frequency = np.logspace(3, 9, 7)
+    density = np.sqrt(4e-24 + 3e-18 / frequency)
+    white, flicker = noise.fit_spectrum(frequency, density)
+    assert white == pytest.approx(4e-24, rel=1e-2)
+    assert flicker == pytest.approx(3e-18, rel=1e-2)
+
+
+# netlists and files
+
+def test_netlist_is_flattened_with_ngspice_names():
+    text = """
+.subckt inner vdd vss a y
+Np y a vdd vdd pmos_lvt nfin=2 l=21n $ comment
+Nn y a mid vss nmos_lvt nfin=2 l=21n
+Rs mid vss {1k*rscale}
+Cw mid vss {cwire}
+.ends inner
+.subckt outer vdd vss in out
+Xa vdd vss in out inner
+.ends outer
+"""
+    library = noise.read_library([text])
+    devices, resistors, capacitors = noise.flatten(library, "outer", "xo", ["vdd", "0", "in", "out"])
+    assert [(d["name"], d["d"], d["g"], d["s"]) for d in devices] == [
+        ("xo.xa.np", "out", "in", "vdd"), ("xo.xa.nn", "out", "in", "xo.xa.mid")]
+    assert (resistors[0]["a"], resistors[0]["b"]) == ("xo.xa.mid", "0")
+    assert noise.component_value(resistors[0]["value"], {"rscale": 1.15}) == pytest.approx(1150.0)
+    assert noise.component_value(capacitors[0]["value"], {"cwire": 0.15e-15}) == pytest.approx(0.15e-15)
+    with pytest.raises(noise.NoiseError):
+        noise.flatten(library, "outer", "xo", ["vdd", "0", "in"])
+    with pytest.raises(noise.NoiseError):
+        noise.component_value("{1q*rscale}", {"rscale": 1.0})
+
+
+def test_spectra_file_is_read_by_name():
+    table = noise.read_spectra_file(CASES / "noise_spectra.txt")
+    assert table["frequency_hz"][0] == pytest.approx(1e4)
+    assert table["total"][-1] == pytest.approx(-140.0)
+
+
+@pytest.mark.parametrize("name", ["noise_spectra_garbled.txt", "noise_spectra_no_names.txt", "noise_absent.txt"])
+def test_bad_spectra_file_fails(name):
+    with pytest.raises(noise.NoiseError):
+        noise.read_spectra_file(CASES / name)
+
+
+def test_device_sweep_with_a_missing_row_fails(tmp_path):
+    path = tmp_path / "sweep_spectra.dat"
+    path.write_text("\n".join(f"{10 ** (3 + k):.3e} 1e-12" for k in range(noise.NOISE_POINTS - 1)) + "\n")
+    with pytest.raises(noise.NoiseError):
+        noise.read_spectra(path, 1)
+    path.write_text("1e3 1e-12\n1e4 junk\n")
+    with pytest.raises(noise.NoiseError):
+        noise.read_spectra(path, 1)
+
+
+def test_lock_point_picks_the_nearest_band_and_solves_for_coarse():
+    params = {"vmid": 0.35, "osc_f_08": 6.65e9, "osc_f_09": 6.95e9, "osc_f_10": 7.40e9,
+              "osc_kc_09": 3.7e9, "osc_kc2_09": -3.4e9, "osc_kf_09": 0.97e9}
+    band, coarse, fine = noise.lock_point(params, 28)
+    shift = coarse - 0.35
+    assert band == 9 and fine == 0.35
+    assert 6.95e9 + 3.7e9 * shift - 3.4e9 * shift ** 2 == pytest.approx(7.0e9, rel=1e-9)
+    reordered = dict(reversed(list(params.items())))
+    assert noise.lock_point(reordered, 28) == (band, coarse, fine)
+    params["osc_f_10"] = 7.04e9
+    params.update({"osc_kc_10": 3.9e9, "osc_kf_10": 1.0e9})
+    assert noise.lock_point(params, 28)[0] == 10
+    with pytest.raises(noise.NoiseError):
+        noise.lock_point({"vmid": 0.35}, 28)
+
+
+def test_kick_plan_spreads_its_kicks_and_groups_the_linearity_kicks():
+    period = 1 / 7e9
+    plan, stop = noise.kick_plan(period)
+    assert 20 <= len(plan) <= 50
+    times = [kick["time"] for kick in plan]
+    assert times == sorted(times) and stop > times[-1]
+    assert min(np.diff(times)) > 2 * period
+    group = [kick for kick in plan if kick["role"] == "linearity0"]
+    assert [kick["charge"] for kick in group] == [noise.KICK_CHARGE, -noise.KICK_CHARGE, 2 * noise.KICK_CHARGE]
+    fractions = [(kick["time"] - noise.SETTLE) / period % 1.0 for kick in group]
+    assert max(fractions) - min(fractions) < 1e-6
+    ring = [(kick["time"] - noise.SETTLE) / period % 1.0 for kick in plan if kick["node"] in noise.RING]
+    assert np.histogram(ring, bins=4, range=(0, 1))[0].min() >= 2
+
+
+def test_linearity_separates_the_second_order_part():
+    # a = 400, b q = 20: the q kick reads 420, the -q kick 380, and the 2q kick 440
+    q = noise.KICK_CHARGE
+    kicks = [{"role": "linearity0", "charge": q, "sensitivity": 420.0, "phase": 0.99},
+             {"role": "linearity0", "charge": -q, "sensitivity": 380.0, "phase": 0.01},
+             {"role": "linearity0", "charge": 2 * q, "sensitivity": 450.0, "phase": 0.98},
+             {"role": "isf", "charge": q, "sensitivity": 1.0, "phase": 0.5}]
+    second, miss, spread = noise.linearity(kicks, 200.0)
+    assert second == pytest.approx(0.1)
+    assert miss == pytest.approx(0.05)
+    assert spread == pytest.approx(0.03)
+    swapped = [dict(kicks[0], sensitivity=380.0), dict(kicks[1], sensitivity=420.0)] + kicks[2:]
+    assert noise.linearity(swapped, 200.0)[0] == pytest.approx(0.1)
+    worse = [dict(kick, role="linearity1", sensitivity=kick["sensitivity"] * 2 - 400.0) for kick in kicks[:3]]
+    assert noise.linearity(kicks + worse, 200.0)[0] == pytest.approx(0.2)
+    assert noise.linearity(worse + kicks, 200.0)[0] == pytest.approx(0.2)
+    with pytest.raises(noise.NoiseError):
+        noise.linearity(kicks[1:], 200.0)
+
+
+def test_budget_refuses_bad_input_before_simulating(tmp_path, monkeypatch):
+    params = {"vmid": 0.35, "osc_f_09": 6.95e9, "osc_kc_09": 3.7e9, "osc_kf_09": 0.97e9, "ip_up": 3.36e-5,
+              "ip_dn": 3.36e-5, "ii_up": 2e-6, "ii_dn": 2e-6, "rp": 45e3, "crip": 5.6e-14, "cint": 1.5e-12,
+              "pfd_reset": 88e-12}
+    with pytest.raises(noise.NoiseError):
+        noise.budget(tmp_path, params, mult=27)
+    with pytest.raises(noise.NoiseError, match="pfd_reset"):
+        noise.budget(tmp_path, {key: value for key, value in params.items() if key != "pfd_reset"})
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(noise.ngspice.SimulationError):
+        noise.budget(tmp_path, params)
+
+
+def test_repeated_last_time_point_is_dropped():
+    data = {"time": np.array([0.0, 1.0, 2.0, 2.0]), "ck": np.array([0.0, 0.7, 0.0, 0.0]), "cpu_seconds": 1.0}
+    kept = noise.increasing(data)
+    assert kept["time"].tolist() == [0.0, 1.0, 2.0] and kept["ck"].size == 3 and kept["cpu_seconds"] == 1.0
