@@ -1,0 +1,259 @@
+import math
+
+import numpy as np
+import pytest
+
+from bench import characterise
+from pllsim.measure import MeasureError
+
+VDD = 0.7
+
+
+def ramp_clock(time, rises, width, edge=20e-12):
+    corners, levels = [0.0], [0.0]
+    for rise in sorted(rises):
+        corners += [rise - edge / 2, rise + edge / 2, rise + width - edge / 2, rise + width + edge / 2]
+        levels += [0.0, VDD, VDD, 0.0]
+    return np.interp(time, corners, levels)
+
+
+# settling_time
+
+@pytest.mark.parametrize("final, sign", [(0.35, 1), (0.35, -1)])
+def test_settling_time_of_an_exponential(final, sign):
+    tau, start = 10e-9, 1e-9
+    time = np.linspace(0, 200e-9, 20001)
+    step = np.where(time > start, np.exp(-(time - start) / tau), 1.0)
+    signal = final * (1 - sign * step)
+    expected = tau * math.log(1 / 0.01)
+    assert characterise.settling_time(time, signal, start, 0.01) == pytest.approx(expected, rel=2e-3)
+
+
+def test_settling_time_of_a_ramp_fails():
+    time = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(MeasureError):
+        characterise.settling_time(time, 0.1 + time / 100e-9, 1e-9, 0.01)
+
+
+def test_settling_time_of_too_short_a_waveform_fails():
+    with pytest.raises(MeasureError):
+        characterise.settling_time([0.0], [0.35], 0.0, 0.01)
+
+
+# chain_delays
+
+def test_chain_adds_the_stage_delays():
+    source = np.arange(20) * 100e-12
+    middle = source + 30e-12
+    output = middle[::4] + 25e-12
+    assert characterise.chain_delays(output, [middle, source]) == pytest.approx(np.full(5, 55e-12), abs=1e-16)
+
+
+def test_chain_takes_a_leading_source_when_nearest():
+    source = np.arange(20) * 100e-12
+    locked = source[2:] - 5e-12
+    output = locked[::4] + 40e-12
+    delays = characterise.chain_delays(output, [locked, source], nearest_source=True)
+    assert delays == pytest.approx(np.full(delays.size, 35e-12), abs=1e-16)
+    latest = characterise.chain_delays(output, [locked, source])
+    assert latest == pytest.approx(np.full(latest.size, 135e-12), abs=1e-16)
+
+
+def test_chain_with_an_empty_stage_fails():
+    with pytest.raises(MeasureError):
+        characterise.chain_delays([1e-9], [[0.5e-9], []])
+
+
+# detector_timing
+
+def detector_waves(up_delay, dn_delay, overlap):
+    period = 4e-9
+    rises = 2e-9 + period * np.arange(4)
+    time = np.arange(0, rises[-1] + period / 2, 1e-12)
+    end = np.maximum(up_delay, dn_delay) + overlap
+    up = ramp_clock(time, rises + up_delay, end - up_delay)
+    dn = ramp_clock(time, rises + dn_delay, end - dn_delay)
+    return time, ramp_clock(time, rises, period / 2), up, dn
+
+
+@pytest.mark.parametrize("up_delay, dn_delay", [(36e-12, 44e-12), (44e-12, 36e-12)])
+def test_detector_delay_and_overlap(up_delay, dn_delay):
+    time, ref, up, dn = detector_waves(up_delay, dn_delay, 88e-12)
+    delay, overlap = characterise.detector_timing(time, ref, up, dn, VDD / 2)
+    assert delay == pytest.approx(up_delay, abs=0.2e-12)
+    assert overlap == pytest.approx(88e-12, abs=0.2e-12)
+
+
+def test_detector_with_no_down_pulse_fails():
+    time, ref, up, _ = detector_waves(36e-12, 40e-12, 88e-12)
+    with pytest.raises(MeasureError):
+        characterise.detector_timing(time, ref, up, np.zeros_like(time), VDD / 2)
+
+
+# pulse_current
+
+@pytest.mark.parametrize("amplitude", [33.6e-6, -2.0e-6])
+def test_pulse_current_removes_the_baseline(amplitude):
+    time = np.arange(0, 8e-9, 2e-12)
+    leak = 3e-9
+    current = leak + amplitude * np.interp(time, [0, 1.99e-9, 2.01e-9, 2.99e-9, 3.01e-9, 8e-9], [0, 0, 1, 1, 0, 0])
+    found = characterise.pulse_current(time, current, (1.5e-9, 4e-9), (0.5e-9, 1.5e-9), 1e-9)
+    assert found == pytest.approx(amplitude, rel=1e-3)
+
+
+def test_pulse_current_with_an_empty_window_fails():
+    time = np.arange(0, 8e-9, 1e-9)
+    with pytest.raises(MeasureError):
+        characterise.pulse_current(time, np.zeros_like(time), (1.1e-9, 1.2e-9), (0, 2e-9), 1e-9)
+
+
+# compliance
+
+LEVELS = [round(0.05 + 0.05 * k, 2) for k in range(13)]
+
+
+def test_compliance_interpolates_both_ends():
+    # zero mismatch from 0.15 to 0.55 V, rising by 1 per volt outside
+    mismatch = [max(0.0, 0.15 - level, level - 0.55) for level in LEVELS]
+    low, high = characterise.compliance(LEVELS, mismatch, 0.35, 0.05)
+    assert low == pytest.approx(0.10, abs=1e-9)
+    assert high == pytest.approx(0.60, abs=1e-9)
+
+
+def test_compliance_ignores_the_order_of_the_levels():
+    mismatch = [max(0.0, 0.15 - level, level - 0.55) * (-1) ** k for k, level in enumerate(LEVELS)]
+    forward = characterise.compliance(LEVELS, mismatch, 0.35, 0.05)
+    backward = characterise.compliance(LEVELS[::-1], mismatch[::-1], 0.35, 0.05)
+    assert forward == pytest.approx(backward)
+    assert forward == pytest.approx((0.10, 0.60), abs=1e-9)
+
+
+def test_compliance_stops_at_the_first_failure_from_the_centre():
+    mismatch = [0.0] * len(LEVELS)
+    mismatch[LEVELS.index(0.5)] = 0.09
+    low, high = characterise.compliance(LEVELS, mismatch, 0.35, 0.05)
+    assert low == pytest.approx(0.05)
+    assert high == pytest.approx(0.45 + 0.05 * 5 / 9, abs=1e-9)
+
+
+def test_compliance_failing_at_the_centre_fails():
+    with pytest.raises(MeasureError):
+        characterise.compliance(LEVELS, [0.2] * len(LEVELS), 0.35, 0.05)
+
+
+def test_compliance_with_a_value_not_finite_fails():
+    mismatch = [0.0] * len(LEVELS)
+    mismatch[0] = float("nan")
+    with pytest.raises(MeasureError):
+        characterise.compliance(LEVELS, mismatch, 0.35, 0.05)
+
+
+# pump_figures
+
+def pump_points(prop_range, int_range):
+    """Up and down part by twice the distance outside each pump's range, so 5% is reached 25 mV beyond it."""
+    points = {}
+    for level in LEVELS + [0.351]:
+        currents = {}
+        for pump, (low, high), size in (("prop", prop_range, 33e-6), ("int", int_range, 2e-6)):
+            error = max(0.0, low - level, level - high)
+            currents[pump] = (size * (1 + error), size * (1 - error))
+        points[level] = currents
+    return points
+
+
+@pytest.mark.parametrize("prop_range, int_range", [((0.15, 0.55), (0.20, 0.50)), ((0.20, 0.50), (0.15, 0.55))])
+def test_pump_figures_take_the_narrower_range_of_both_pumps(prop_range, int_range):
+    found = characterise.pump_figures(pump_points(prop_range, int_range), 0.351)
+    assert found["comp_low"] == pytest.approx(0.175, abs=1e-9)
+    assert found["comp_high"] == pytest.approx(0.525, abs=1e-9)
+    assert found["ip_up"] == pytest.approx(33e-6) and found["ii_dn"] == pytest.approx(2e-6)
+
+
+def test_pump_figures_keep_up_and_down_apart():
+    points = {level: {"prop": (34e-6, 33e-6), "int": (2.0e-6, 2.05e-6)} for level in LEVELS + [0.351]}
+    found = characterise.pump_figures(points, 0.351)
+    assert (found["ip_up"], found["ip_dn"], found["ii_up"], found["ii_dn"]) == (34e-6, 33e-6, 2.0e-6, 2.05e-6)
+
+
+# coarse_gain
+
+def test_coarse_gain_recovers_a_quadratic():
+    f0, kc, kc2, vmid = 6.95e9, 3.7e9, -1.2e9, 0.3513
+    low, high = 0.2 - vmid, 0.5 - vmid
+    curve = lambda x: f0 + kc * x + kc2 * x * x
+    assert characterise.coarse_gain(curve(low), f0, curve(high), low, high) == pytest.approx((kc, kc2), rel=1e-9)
+
+
+# bisect_edge
+
+def test_bisect_finds_a_high_edge_from_inside():
+    edge = 7.3e9
+    found = characterise.bisect_edge(lambda f: f <= edge, 5e9, 11e9, 8)
+    assert edge / (11 / 5) ** (1 / 256) <= found <= edge
+
+
+def test_bisect_finds_a_low_edge_from_inside():
+    edge = 3.1e9
+    found = characterise.bisect_edge(lambda f: f >= edge, 9e9, 2e9, 8)
+    assert edge <= found <= edge * (9 / 2) ** (1 / 256)
+
+
+# interpolate
+
+def test_interpolate_between_unordered_points():
+    assert characterise.interpolate([5e9, 6e9, 9e9], {9e9: 3.0, 5e9: 1.0}) == pytest.approx([1.0, 1.5, 3.0])
+
+
+# Windows.inside and Windows.edge
+
+def fake_windows(low, high):
+    windows = characterise.Windows.__new__(characterise.Windows)
+    windows.run = lambda frequency, trim, swing: {"divides": low <= frequency <= high}
+    return windows
+
+
+@pytest.mark.parametrize("side, edge", [("low", 3.1e9), ("high", 7.3e9), ("high", 13.0e9), ("low", 1.2e9)])
+def test_window_edge_from_twice_the_self_oscillation(side, edge):
+    fself = 2.5e9
+    windows = fake_windows(edge if side == "low" else 1e9, edge if side == "high" else 30e9)
+    found = windows.edge(15, fself, windows.inside(15, fself, 0.6), 0.6, side)
+    # four halvings in log frequency of a bracket no wider than a ratio of 7
+    resolution = 7 ** (1 / 16)
+    assert edge / resolution <= found <= edge if side == "high" else edge <= found <= edge * resolution
+
+
+def test_window_inside_off_twice_the_self_oscillation():
+    windows = fake_windows(3.9e9, 4.2e9)
+    assert windows.inside(15, 2.25e9, 0.6) == pytest.approx(4.05e9)
+
+
+def test_window_edge_that_never_ends_fails():
+    windows = fake_windows(0.0, 1e12)
+    with pytest.raises(MeasureError):
+        windows.edge(15, 2.5e9, windows.inside(15, 2.5e9, 0.6), 0.6, "high")
+
+
+def test_window_with_no_dividing_input_fails():
+    with pytest.raises(MeasureError):
+        fake_windows(6.5e9, 7e9).inside(15, 2.5e9, 0.6)
+
+
+# with_analysis
+
+DECK = "* title\nV1 a 0 1\n.control\ntran 1p 3e-09 0 1p\nwrdata x.dat v(a)\n.endc\n.end\n"
+
+
+def test_analysis_gets_the_new_stop_and_step():
+    assert "\ntran 1p 1.3e-09 0 1.5e-12\n" in characterise.with_analysis(DECK, "x", 1.3e-9, 1.5e-12)
+
+
+def test_analysis_keeps_what_is_not_given():
+    assert "\ntran 1p 3e-09 0 1p\n" in characterise.with_analysis(DECK, "x", None, None)
+    assert "\ntran 1p 4e-09 0 1p\n" in characterise.with_analysis(DECK, "x", 4e-9, None)
+
+
+@pytest.mark.parametrize("deck", [DECK.replace("tran 1p 3e-09 0 1p\n", ""), DECK.replace("wrdata", "tran 1p 2n 0 1p\nwrdata")])
+def test_analysis_needs_exactly_one_tran_line(deck):
+    with pytest.raises(Exception, match="tran lines"):
+        characterise.with_analysis(deck, "x", 1e-9, 1e-12)
