@@ -6,10 +6,11 @@ import sys
 
 import numpy as np
 
-from pllsim import behavioural, measure, ngspice, report, shared
+from pllsim import behavioural, measure, model, ngspice, params, report, shared
 from bench import fit
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 REFERENCE = 250e6
 PERIOD = 1 / REFERENCE
 RATIO = 28
@@ -206,6 +207,17 @@ def pll_deck(title, band, trim, mult, coarse, reference_edge, pump_on, stop, vec
     return "\n".join(lines)
 
 
+def free_drift(fb_edges):
+    """The steady feedback edges with the pumps off, and how much longer than a reference period they are apart."""
+    # the divider's first count after start-up is short or long, so start from the first steady pair
+    pairs = [(earlier, later) for earlier, later in zip(fb_edges[:-1], fb_edges[1:])
+             if abs(later - earlier - PERIOD) < 0.02 * PERIOD]
+    steady = [later for _, later in pairs]
+    if len(steady) < 2:
+        raise measure.MeasureError("the transistor loop gave no two steady feedback periods with the pumps off")
+    return steady, float(np.mean([later - earlier for earlier, later in pairs])) - PERIOD
+
+
 def transistor_run(folder, band, trim, coarse):
     """Ten reference cycles on transistors, started in lock with the feedback 100 ps ahead.
 
@@ -217,13 +229,7 @@ def transistor_run(folder, band, trim, coarse):
     probe = ngspice.run(pll_deck("loop, feedback edges", band, trim, RATIO, coarse, None, None, probe_stop,
                                  vectors, "probe"), folder, "probe", stop=probe_stop)
     level = float(os.environ.get("SIGNOFF_VDD", "0.7")) / 2
-    fb_edges = measure.crossings(probe["time"], probe["xpll.fb"], level, "rise")
-
-    # the divider's first count after start-up is short or long, so start from the first steady pair
-    pairs = [(earlier, later) for earlier, later in zip(fb_edges[:-1], fb_edges[1:]) if abs(later - earlier - PERIOD) < 0.02 * PERIOD]
-    steady = [later for _, later in pairs]
-    if len(steady) < 2:
-        raise measure.MeasureError(f"the transistor loop gave no two steady feedback periods before {probe_stop * 1e9:.0f} ns")
+    steady, drift = free_drift(measure.crossings(probe["time"], probe["xpll.fb"], level, "rise"))
     first_ref = steady[1] + STEP
     reference_start = first_ref - PERIOD
     pump_on = steady[1] - 1e-9
@@ -239,7 +245,6 @@ def transistor_run(folder, band, trim, coarse):
     count_ok = len(per_cycle) >= 9 and all(count == RATIO // 2 for count in per_cycle) and np.all(counts == 1)
     # the feedback leads, so the first correction must pull fine down and shrink the phase lead faster than the
     # free-running drift measured with the pumps off
-    drift = float(np.mean([later - earlier for earlier, later in pairs])) - PERIOD
     fine_start = float(np.interp(first_ref - 0.1e-9, data["time"], data["xpll.fine"]))
     fine_after = float(np.interp(edges[1] - 0.1e-9, data["time"], data["xpll.fine"]))
     correction = float(errors[3] - errors[0] - 3 * drift)
@@ -248,7 +253,7 @@ def transistor_run(folder, band, trim, coarse):
     current = -np.trapezoid(data["i(vsupply)"][window], data["time"][window]) / (edges[-1] - first_ref)
     vdd = float(os.environ.get("SIGNOFF_VDD", "0.7"))
     np.savetxt(folder / "cycles_errors.txt", np.column_stack([edges, errors]), header="reference_edge_s phase_error_s")
-    return {
+    return errors, {
         "cycles_count_ok": int(count_ok),
         "cycles_sign_ok": int(sign_ok),
         "cycles_first_error_ps": float(errors[0]) * 1e12,
@@ -263,28 +268,89 @@ def transistor_run(folder, band, trim, coarse):
     }
 
 
+def model_parameters(corner, cases=CASES):
+    """The parameter file that the model bench fitted at this corner; it must exist and read cleanly."""
+    if not corner:
+        raise params.ParamsError("no corner is named, so no fitted parameter file can be chosen")
+    path = pathlib.Path(cases) / f"params_{corner}.txt"
+    params.read(path)
+    return path
+
+
+def model_agreement(transistor, behaviour, step=STEP):
+    """Largest difference of the two phase-error records over every paired edge, the first included, in percent
+    of the step."""
+    transistor = np.asarray(transistor, dtype=float)
+    behaviour = np.asarray(behaviour, dtype=float)
+    if transistor.ndim != 1 or transistor.shape != behaviour.shape or transistor.size == 0:
+        raise measure.MeasureError(f"{transistor.size} transistor and {behaviour.size} model phase errors do not pair")
+    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(behaviour))):
+        raise measure.MeasureError("a transistor or model phase error is not finite")
+    if not (math.isfinite(step) and step > 0):
+        raise measure.MeasureError(f"the step {step!r} is not a positive number")
+    return 100 * float(np.max(np.abs(transistor - behaviour))) / step
+
+
+def model_comparison(folder, binary, path, band, trim, coarse, errors, drift):
+    """The model's phase step from the transistor run's start, edge by edge against the transistors."""
+    spent = os.times()
+    behaviour = np.array(model.phase_step(binary, path, band, trim, RATIO, coarse, VMID_PRESET, drift, STEP,
+                                          edges=10, folder=folder / "phase_step"))
+    after = os.times()
+    agreement = model_agreement(errors, behaviour)
+    np.savetxt(folder / "model_errors.txt", np.column_stack([np.arange(errors.size), errors, behaviour]),
+               header="edge transistor_error_s model_error_s")
+    for edge, (measured, predicted) in enumerate(zip(errors, behaviour)):
+        log(f"edge {edge}: transistors {measured * 1e12:8.2f} ps, model {predicted * 1e12:8.2f} ps")
+    return {
+        "model_err_pct": agreement,
+        "model_first_error_ps": float(behaviour[0]) * 1e12,
+        "model_last_error_ps": float(behaviour[-1]) * 1e12,
+        # every ngspice run has been waited for by now, so the children's time over the call is the model's alone
+        "model_cpu_seconds": after.children_user + after.children_system - spent.children_user - spent.children_system,
+    }
+
+
 def main():
     folder = ngspice.work_folder()
     target = RATIO * REFERENCE
-    # the oscillator's fit and the divider's trim are found side by side, from the target alone
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        oscillator = pool.submit(fit.oscillator, folder, target)
-        divider = pool.submit(fit.divider_trim, folder, target)
-        band, model = oscillator.result()
-        trim = divider.result()
-    log(f"band {band}, trim {trim}, model {model}")
-    figures = {"band": band, "trim": trim, "fit_f0_ghz": model["f0"] / 1e9, "fit_kc_ghz_per_v": model["kc"] / 1e9,
-               "fit_kf_ghz_per_v": model["kf"] / 1e9, "fit_cpu_seconds": model["cpu_seconds"]}
-    # the two runs share only the fit, so they run side by side: the bench takes two cores
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        settling = pool.submit(settling_run, folder, model, band)
-        cycles = pool.submit(transistor_run, folder, band, trim, model["coarse_lock"])
-        figures |= settling.result()
-        figures |= cycles.result()
+    path = model_parameters(os.environ.get("SIGNOFF_CORNER"))
+    log(f"model parameters from {path}")
+
+    # the model builds beside the fits and the transistor runs
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as builder:
+        build = builder.submit(model.build, folder / "model")
+
+        # the oscillator's fit and the divider's trim are found side by side, from the target alone
+        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+            oscillator = pool.submit(fit.oscillator, folder, target)
+            divider = pool.submit(fit.divider_trim, folder, target)
+            band, fitted = oscillator.result()
+            trim = divider.result()
+        log(f"band {band}, trim {trim}, model {fitted}")
+        figures = {"band": band, "trim": trim, "fit_f0_ghz": fitted["f0"] / 1e9,
+                   "fit_kc_ghz_per_v": fitted["kc"] / 1e9, "fit_kf_ghz_per_v": fitted["kf"] / 1e9,
+                   "fit_cpu_seconds": fitted["cpu_seconds"]}
+
+        # the two runs share only the fit, so they run side by side: the bench takes two cores
+        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+            settling = pool.submit(settling_run, folder, fitted, band)
+            cycles = pool.submit(transistor_run, folder, band, trim, fitted["coarse_lock"])
+            figures |= settling.result()
+            errors, cycle_figures = cycles.result()
+            figures |= cycle_figures
+        binary = build.result()
+
+    figures |= model_comparison(folder, binary, path, band, trim, fitted["coarse_lock"], errors,
+                                figures["cycles_free_drift_ps"] * 1e-12)
     figures["locked"] = int(figures["settle_locked"] and figures["cycles_count_ok"] and figures["cycles_sign_ok"])
     figures["cpu_seconds"] = report.cpu_seconds()
     report.emit(figures)
 
 
 if __name__ == "__main__":
-    report.run(main, "loop bench")
+    try:
+        report.run(main, "loop bench")
+    except (model.ModelError, params.ParamsError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification alone before any circuit was drawn. The faults that could be shown with a concrete case are R1 to R8, and the plan was revised for each. A second reading of the revised plan gave R9 to R13. Of these, R9 and R12 were checked by simulation (the band drift run and the ``vco`` bench), R10 is checked by the ``div`` bench's choice of codes, and R11 and R13 concern parts that are not built yet, so they rest on the arithmetic of the case. Where the test of a fault belongs to a part that is not built yet (the logic for R3 to R5, R10 and R13, the model for R6, R9 and R12, the quadrature bench for R11), the table says so, and the part stands in ``signoff/pending`` with the rule it must keep.
+The plan was reviewed against the specification alone before any circuit was drawn. The faults that could be shown with a concrete case are R1 to R8, and the plan was revised for each. A second reading of the revised plan gave R9 to R13. Each now has a test that runs in the sign-off, named in the table, except R11. The logic cases run in the ``logic`` bench, where the control logic closes its loops around the real-number model with the parameters fitted at each corner, and the loop figures in the ``model`` bench, which fits the model from block simulations at the corner. R11 concerns the quadrature bench, which is not built yet, so it still rests on the arithmetic of the case and stands in ``signoff/pending``. R9 has its test, and the test fails, so it is open there too.
 
 Severity is high where the fault loses lock or fails a row at a corner, and medium where it erodes a margin.
 
@@ -28,22 +28,22 @@ Severity is high where the fault loses lock or fails a row at a corner, and medi
      - A band search that counted 32 feedback edges resolved 3.1% against a band's half reach of about 2.5%, always stopped on one side of the target, and followed the divider when it free-ran.
      - high
      - The search counts the oscillator through ``pre`` (ck divided by 16) to 0.5% and ends with a fifth step that keeps the nearer of the chosen band and its neighbour.
-     - Logic bench around the model (not built yet). The ``loop`` bench's oscillator fit already picks its band this way on transistors.
+     - ``logic`` bench: ``cold_tt_26`` to ``cold_fast_32`` (each corner's parameters at every multiplier, band within the search's 0.5% of the nearest), ``cold_midway`` (target half way across the widest band step, either band right) and ``band_fail_fast`` and ``band_fail_slow`` (a target that no band reaches). The ``loop`` bench's oscillator fit picks its band the same way on transistors.
    * - R4
      - Trim calibration looked for the closed-loop feedback count with the oscillator open and up to a band step off, and could not tell a locked code from a free-running neighbour.
      - high
      - A code divides when the ck/16 and clk180/8 counts agree within one. A binary search finds a dividing code, both window edges are found, and the centre is taken.
-     - Logic bench (not built yet). The ``div`` bench picks its codes by the same rule at full amplitude.
+     - ``logic`` bench: the cold starts, which must end on a code whose measured window holds the target, ``trim_fail_low`` and ``trim_fail_high`` (windows that miss every code) and ``trim_single``, ``trim_off_low`` and ``trim_off_high`` (windows one or five codes wide, away from the default code). The ``div`` bench picks its codes by the same rule at full amplitude.
    * - R5
      - A 16-cycle feedback count declared a loop railed 1.9% off frequency locked, and sampling the count on the reference edge read 15, 16 or 17 in true lock.
      - high
      - The count is sampled on the reference's falling edge. Lock needs four consecutive exact 32-cycle windows and is lost on any window off by one.
-     - Logic bench and Icarus reset test (not built yet).
+     - ``logic`` bench: ``lock_hold`` (20 µs in lock with no drop), ``slip_1pct`` and ``slip_2pct`` (a loop slipping at 1% and 2% never asserts lock) and ``lock_step`` (after a 12% jump of the oscillator lock falls within 1 µs, and ``auto_recal`` finds the band again). The count on the reference's rising edge is the planted fault ``logic_lock_rising_edge``, which the ``logic`` bench catches. The Icarus reset test (row ``logic_reset``) checks every output for X and Z after reset with every input unknown.
    * - R6
      - The starting loop values gave 1.1 to 1.2 dB of peaking at tt, and 1.5 to 2.1 dB at fast with Kc at the top of the coarse range.
      - medium
      - The pump currents follow 1/R of a resistor matched to R_p, so Ip·R_p does not move with the resistor spread, and the coarse path is degenerated to hold Kc within 0.7 to 1.5 times its mid value.
-     - Model bench at every corner (not built yet). The ``vco`` bench prints ``kc_ratio_min`` and ``kc_ratio_max`` now.
+     - ``model`` bench at every corner: rows ``bandwidth_low``, ``bandwidth_high`` and ``peaking`` over coarse at 0.2, 0.35 and 0.5 V and the four multipliers, with each case printed (``bw_mhz_n28_c0p20`` and so on). The proportional pump's current-setting device at twice its fins is the planted fault ``model_prop_pump_double``, which the ``bandwidth_high`` row catches. The ``vco`` bench prints ``kc_ratio_min`` and ``kc_ratio_max``.
    * - R7
      - ck and ckb drove the injected tails directly, so a tail averaged 1.4 to 5.6 times its DC current, stages 1 and 3 sank to 0.42 V common mode, and the trim found at full amplitude was off-centre at -6 dB.
      - high
@@ -58,12 +58,12 @@ Severity is high where the fault loses lock or fails a row at a corner, and medi
      - A band chosen at a cold start keeps only about 1.7% of coarse range for drift. A die that then warms from -40 to 125 °C and sees its supply move by 5% can drift further, run out of coarse range and lose lock, while every row passes because each corner calibrates and runs at one temperature.
      - high
      - The drift of one fixed band over the supply and temperature range is measured (``bench/vco_drift.py``). The coarse range must cover half a band step plus that drift, and a model bench must calibrate at one extreme and lock at the other.
-     - ``bench/vco_drift.py`` (outside CI, schematic, tt process): band 9 moves by -7.1% to +12.9% over 0.665 to 0.735 V and -40 to 125 °C, so the case holds and stays open. The calibrate-cold, lock-hot bench belongs to the model (not built yet).
+     - ``logic`` bench, row ``band_drift_hold``: at each corner's parameters the loop is calibrated at one end of the temperature range and the oscillator is then moved to the other end at a fixed supply over 40 µs, with the target placed so that the drift pushes coarse further from vmid (``drift_tt_cold_to_hot`` to ``drift_fast_hot_to_cold``). Lock must hold with coarse inside the pumps' compliance. The drift comes from ``bench/vco_drift.py`` on the schematic (band 8 at 0.70 V, −0.8% at −40 °C and +6.5% at 125 °C against 25 °C at tt). The three cases calibrated hot fail at every corner, because coarse must rise beyond the compliance range (to 0.63 to 0.70 V), so the fault stays open.
    * - R10
      - Trim calibration at full amplitude can pick a wrong code when the trim range cuts off one window edge. At slow with mult 32 the centre of the found edges lands 13.6% from 4.0 GHz, outside the half-amplitude window.
      - high
      - When an edge lies beyond the trim range, the code is placed half a known full window from the edge that was found. Codes are chosen at full amplitude and tested at half.
-     - ``div`` bench (codes chosen at full amplitude, tested at -6 dB). The measured window is wide enough that trim 0 divides over the whole range at every corner, so the lone-edge rule has not yet been exercised on transistors. The logic must keep the same rule (not built yet).
+     - ``logic`` bench: ``trim_end_low``, ``trim_end_high`` and ``trim_single_low`` (windows cut off by the end of the trim range, where the lone-edge rule places the code). The ``div`` bench chooses codes at full amplitude and tests them at −6 dB. On transistors trim 0 divides over the whole range at every corner, so the lone-edge rule is exercised on the model only.
    * - R11
      - The quadrature bench as planned drives the divider from ideal ck and ckb, so the oscillator's own ck/ckb skew under mismatch (budgeted at 1.0°) never enters the spacing row.
      - high
@@ -73,9 +73,9 @@ Severity is high where the fault loses lock or fails a row at a corner, and medi
      - The range rows can pass while the band search fails. During the search the controls sit at vmid, so a top band that reaches 8.0 GHz only at coarse 0.5 V is never found at slow, and the sequencer stops with ``band_fail``.
      - high
      - The top and bottom bands must reach 8.0 and 6.5 GHz with coarse and fine at vmid at every corner. Cold start must run at all four multipliers.
-     - ``vco`` bench at every corner: rows ``vco_vmid_high`` and ``vco_vmid_low`` of the project's configuration, met on the schematic with the top band at vmid at 8.61 GHz (slow) and the bottom band at 6.24 GHz (fast). Cold start at four multipliers belongs to the model (not built yet).
+     - ``vco`` bench at every corner: rows ``vco_vmid_high`` and ``vco_vmid_low`` of the project's configuration, met on the schematic with the top band at vmid at 8.61 GHz (slow) and the bottom band at 6.24 GHz (fast). ``model`` bench at every corner: row ``lock_time``, the worst cold start from reset over the four multipliers. The ``logic`` bench's cold starts run at the four multipliers with each corner's parameters.
    * - R13
      - With ``auto_recal`` clear, a loop 0.1% below its target with its controls at a limit slips one count every 1000 reference cycles. One short window clears lock, four exact windows set it again, and status reads locked about 26 of every 31 windows.
      - medium
      - After a loss of lock, lock is held low and a sticky status bit is set until recalibration or an enable cycle.
-     - Logic bench with the target 0.1% out of range (not built yet).
+     - ``logic`` bench: ``recal_off_slip``, with ``auto_recal`` clear, lets the loop lock, stops both pumps and moves the oscillator 0.1% so that the loop slips. Lock must fall and stay low with ``lost`` set. ``reset_in_search``, ``reset_in_trim`` and ``disable_in_search`` check that a reset or an enable cycle in the middle of calibration clears the status and that the loop then locks again.

@@ -285,4 +285,4 @@ Phase step at tt (``phase_step`` with band 9, trim 6, N = 28, coarse 0.363 V, fi
 
 The model corrects 48.5 ps more than the drift over the first three cycles, and the transistors 57.8 ps. The fine control falls by 13.6 mV in the model over the first cycle and by 16.3 mV on transistors, so the model's proportional kick is about 17% smaller than the circuit's. The largest difference of the two trajectories is 10.7 ps.
 
-A cold start with ``tests/cases/params_tt.txt`` does not lock. The band search steps towards lower codes and stops with band_fail at code 1, because in the file, as in the oscillator's bank where a high bit removes capacitors, the frequency rises with the band code, while the logic searches for a code that falls in frequency as it rises.
+The ``loop`` bench runs the same phase step beside its transistor run at every corner and prints the largest difference as ``model_err_pct`` (row ``model_agreement``), with the model read from ``tests/cases/params_<corner>.txt``.

@@ -2,7 +2,9 @@ import numpy as np
 import pytest
 
 from bench import loop
+from pllsim import model
 from pllsim.measure import MeasureError
+from pllsim.params import ParamsError
 
 VDD = 0.7
 PERIOD = loop.PERIOD
@@ -44,6 +46,12 @@ def waves(errors, coarse=0.35, extra=(), missing=(), names=("fb", "coarse", "fin
         coarse_name: np.full_like(time, coarse),
         fine_name: np.full_like(time, 0.31),
     }
+
+
+EDGES = np.arange(11)
+TRANSISTOR = np.array([-100.1, -74.4, -48.7, -28.7, -13.6, -1.9, 7.3, 14.4, 19.8, 23.8, 26.8]) * 1e-12
+MODEL = np.array([-100.0, -78.3, -56.4, -38.0, -23.4, -12.0, -3.1, 3.8, 9.1, 13.2, 16.3]) * 1e-12
+DRIFT = 4.5e-12
 
 
 def decaying(count=60, first=-100e-12, ratio=0.8):
@@ -226,3 +234,108 @@ def test_unsettled_loop_reports_no_settling_time():
     assert figures["settle_locked"] == 0
     span_us = 59 * PERIOD * 1e6
     assert not figures["settle_time_us"] < span_us
+
+
+# free_drift
+
+def test_feedback_falling_behind_gives_a_positive_drift():
+    # a short first count after start-up is left out
+    edges = np.concatenate([[0.0], 3.1e-9 + (PERIOD + 4.5e-12) * np.arange(6)])
+    steady, drift = loop.free_drift(edges)
+    assert steady == pytest.approx(edges[2:], abs=1e-18)
+    assert drift == pytest.approx(4.5e-12, abs=1e-18)
+
+
+def test_drift_moves_the_error_the_way_the_model_applies_it():
+    # the model's free-running feedback period is the reference period plus the drift
+    drift = -3e-12
+    _, measured = loop.free_drift(FIRST + (PERIOD + drift) * np.arange(8))
+    expected = -100e-12 + measured * np.arange(8)
+    _, errors, _ = loop.phase_errors(waves(expected))
+    assert np.diff(errors) == pytest.approx(np.full(7, drift), abs=1e-15)
+
+
+def test_no_steady_feedback_fails():
+    with pytest.raises(MeasureError):
+        loop.free_drift(FIRST + 1.5 * PERIOD * np.arange(6))
+
+
+def test_model_and_transistor_errors_share_their_sign():
+    _, measured, _ = loop.phase_errors(waves(TRANSISTOR))
+    predicted = model.phase_errors(reference_edges(TRANSISTOR.size), reference_edges(TRANSISTOR.size) + TRANSISTOR,
+                                   period=PERIOD)
+    assert measured == pytest.approx(TRANSISTOR, abs=1e-15)
+    assert predicted == pytest.approx(TRANSISTOR, abs=1e-15)
+    assert loop.model_agreement(measured, predicted) == pytest.approx(0, abs=1e-9)
+
+
+# model_agreement
+
+def test_agreement_is_the_largest_difference_in_percent_of_the_step():
+    assert loop.model_agreement(TRANSISTOR, MODEL) == pytest.approx(10.7, abs=1e-9)
+    assert loop.model_agreement(MODEL, TRANSISTOR) == pytest.approx(10.7, abs=1e-9)
+    assert loop.model_agreement(TRANSISTOR, TRANSISTOR) == 0
+
+
+def test_an_offset_at_the_first_edge_counts():
+    shifted = TRANSISTOR.copy()
+    shifted[0] += 30e-12
+    assert loop.model_agreement(TRANSISTOR, shifted) == pytest.approx(30.0, abs=1e-9)
+
+
+def test_a_model_with_the_sign_swapped_fails_the_limit():
+    assert loop.model_agreement(TRANSISTOR, -TRANSISTOR) == pytest.approx(200.2, abs=1e-9)
+
+
+@pytest.mark.parametrize("gain", [0.5, 2.0])
+def test_a_correction_off_by_a_factor_of_two_fails_the_limit(gain):
+    free = TRANSISTOR[0] + DRIFT * EDGES
+    scaled = free + gain * (TRANSISTOR - free)
+    assert loop.model_agreement(TRANSISTOR, scaled) > 20
+
+
+def test_a_drift_applied_the_wrong_way_fails_the_limit():
+    reversed_drift = MODEL - 2 * DRIFT * EDGES
+    assert loop.model_agreement(TRANSISTOR, reversed_drift) > 20
+
+
+@pytest.mark.parametrize("transistor, behaviour", [
+    (TRANSISTOR, MODEL[:-1]),
+    (TRANSISTOR[1:], MODEL),
+    ([], []),
+    (np.column_stack([TRANSISTOR, TRANSISTOR]), np.column_stack([MODEL, MODEL])),
+    (np.where(EDGES == 4, np.nan, TRANSISTOR), MODEL),
+    (TRANSISTOR, np.where(EDGES == 10, np.inf, MODEL)),
+])
+def test_unpaired_or_unfinite_errors_fail(transistor, behaviour):
+    with pytest.raises(MeasureError):
+        loop.model_agreement(transistor, behaviour)
+
+
+@pytest.mark.parametrize("step", [0.0, -100e-12, float("nan")])
+def test_a_step_that_is_not_positive_fails(step):
+    with pytest.raises(MeasureError):
+        loop.model_agreement(TRANSISTOR, MODEL, step=step)
+
+
+# model_parameters
+
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_every_corner_has_its_fitted_parameters(corner):
+    path = loop.model_parameters(corner)
+    assert path.name == f"params_{corner}.txt"
+    assert path.is_file()
+
+
+@pytest.mark.parametrize("corner", ["ss", "", None])
+def test_a_corner_without_a_parameter_file_fails(corner):
+    with pytest.raises(ParamsError):
+        loop.model_parameters(corner)
+
+
+def test_a_missing_or_garbled_parameter_file_fails(tmp_path):
+    with pytest.raises(ParamsError, match="cannot read"):
+        loop.model_parameters("tt", tmp_path)
+    (tmp_path / "params_tt.txt").write_text("vdd 0.7\nvmid\n")
+    with pytest.raises(ParamsError):
+        loop.model_parameters("tt", tmp_path)
