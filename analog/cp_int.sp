@@ -7,19 +7,19 @@ Nenp enb en vdd vdd pmos_lvt nfin=1 l=21n
 Nenn enb en vss vss nmos_lvt nfin=1 l=21n
 
 * pump current, set here
-* Ii is about 2 uA at tt for each fin of Nset, which runs at the density of the ipump diode
+* Ii is about 1.7 uA at tt for each fin of Nset, which runs at the density of the ipump diode
 Nset pbias ipump vss vss nmos_lvt nfin=1 l=84n $ 5 uA, sets Ii
-Npd pbias pbias vdd vdd pmos_lvt nfin=10 l=84n $ 0.5 uA a fin, low for headroom at the top of the range
+Npd pbias pbias vdd vdd pmos_lvt nfin=12 l=84n $ about 0.4 uA a fin, low for headroom at the top of the range
 
 * source and steering
-Nsrc psrc pbias vdd vdd pmos_lvt nfin=4 l=84n $ 0.4 of Npd, so Ii is 0.4 of the Nset current
-Nupo out steer_upb psrc vdd pmos_lvt nfin=2 l=21n $ a few mV across it at 2 uA
+Nsrc psrc pbias vdd vdd pmos_lvt nfin=4 l=84n $ a third of Npd, so Ii falls as far as the coarse gain rose
+Nupo out steer_upb psrc vdd pmos_lvt nfin=2 l=21n $ a few mV across it at 1.7 uA
 Nupd dummy steer_up psrc vdd pmos_lvt nfin=2 l=21n $ matches Nupo
 
 * sink and steering
 Ndno out steer_dn nsnk vss nmos_lvt nfin=2 l=21n $ as Nupo
 Ndnd dummy steer_dnb nsnk vss nmos_lvt nfin=2 l=21n $ matches Ndno
-Nsnk nsnk nbias vss vss nmos_lvt nfin=4 l=84n $ 0.5 uA a fin, gate set by the servo
+Nsnk nsnk nbias vss vss nmos_lvt nfin=4 l=84n $ about 0.4 uA a fin, gate set by the servo
 
 * steering gates
 * each switch gate is driven by a tristate inverter with a clamp. the two gates of a complementary
@@ -71,7 +71,7 @@ Nspm1 sn2 sp1 vdd vdd pmos_lvt nfin=2 l=84n
 Nspm2 sn1 sp2 vdd vdd pmos_lvt nfin=2 l=84n
 Nsp1 sn1 out spt vdd pmos_lvt nfin=2 l=84n
 Nsp2 sn2 replica spt vdd pmos_lvt nfin=2 l=84n
-Nspt spt pbias vdd vdd pmos_lvt nfin=10 l=84n $ 5 uA from pbias
+Nspt spt pbias vdd vdd pmos_lvt nfin=12 l=84n $ 5 uA from pbias, matches Npd
 Nsnd1 sn1 sn1 vss vss nmos_lvt nfin=2 l=84n
 Nsnd2 sn2 sn2 vss vss nmos_lvt nfin=2 l=84n
 Nson nbias sn2 vss vss nmos_lvt nfin=2 l=84n

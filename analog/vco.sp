@@ -1,25 +1,28 @@
 .subckt vco vdd vss coarse fine vbn band0 band1 band2 band3 ck ckb
 
 * control current
-* The floor from vbn rises with temperature and falls with rscale. Nsupply, in strong inversion
-* with its gate on the supply, falls with temperature and ignores rscale, so the sum holds the
-* bands within reach across the corners and the crossings between them.
+* At a fixed control current the ring runs faster as it warms, so the current must fall with
+* temperature. Nsupply, in strong inversion with its gate on the supply, falls with temperature and
+* ignores rscale. The floor from vbn and the current that Ncoarse takes away both rise with
+* temperature, and the three are sized so that a band holds within about 3% of its 25 C frequency.
+* The whole control path, mirrors included, runs at twice the current the ring needs and the
+* headers copy it six times, which halves the mirror noise that reaches the ring.
 * Coarse is a pmos that takes current away from the summing diode, so the gain stays positive.
 * An nmos in its place ran out of drain headroom near coarse = 0.5 V at the slow corner.
-Nfloor pc vbn vss vss nmos_lvt nfin=8 l=42n $ two vbn units, about 40 uA
-Nsupply pc vdd vss vss nmos_lvt nfin=4 l=84n $ about 80 uA, long for flicker noise and a small drain conductance
-Ncoarse pc coarse scoarse vdd pmos_lvt nfin=48 l=42n $ wide, so the resistor sets the gain
-Rcoarse vdd scoarse {8.2k*rscale} $ bands about 15% wide at tt
-Nfine pc fine sfine vss nmos_lvt nfin=12 l=42n $ with Rfine, a quarter of the coarse gain
-Rfine sfine vss {33k*rscale}
+Nfloor pc vbn vss vss nmos_lvt nfin=12 l=42n $ three vbn units, about 60 uA, small for a low temperature slope
+Nsupply pc vdd vss vss nmos_lvt nfin=10 l=84n $ about 200 uA, long for flicker noise and a small drain conductance
+Ncoarse pc coarse scoarse vdd pmos_lvt nfin=192 l=21n $ wide and short, so the gain holds near coarse = 0.5 V at ss and cold
+Rcoarse vdd scoarse {3.4k*rscale} $ coarse gain about 1.25 times that of 16.4k, to cover the drift
+Nfine pc fine sfine vss nmos_lvt nfin=24 l=42n $ with Rfine, a fifth of the coarse gain
+Rfine sfine vss {16.5k*rscale}
 
 * mirrors, twice minimum length for flicker noise
-Npd pc pc vdd vdd pmos_lvt nfin=24 l=42n $ summing diode
-Npm nc pc vdd vdd pmos_lvt nfin=24 l=42n $ one to one
-Nnd nc nc vss vss nmos_lvt nfin=24 l=42n $ footer diode
+Npd pc pc vdd vdd pmos_lvt nfin=48 l=42n $ summing diode
+Npm nc pc vdd vdd pmos_lvt nfin=48 l=42n $ one to one
+Nnd nc nc vss vss nmos_lvt nfin=48 l=42n $ footer diode
 
 * ring
-* Headers copy pc twelve times. Footers have 252 fins against 288 because the nmos is stronger,
+* Headers copy pc six times. Footers have 252 fins against 288 because the nmos is stronger,
 * which centres the duty cycle of ck. The inverters are wide against the node load, so the
 * starving sets the delay, and each latch is under a third of its inverter.
 Nhead0 vp0 pc vdd vdd pmos_lvt nfin=288 l=42n
@@ -66,90 +69,93 @@ Nsp3 sel3 band3 vdd vdd pmos_lvt nfin=4 l=21n $ six switch gates
 Nsn3 sel3 band3 vss vss nmos_lvt nfin=4 l=21n
 
 * band bank
-* Each switch has 6 fins for every 4.4 fF, an on time constant near 2.5 ps. A keeper lifts an open
+* The slow corner is hot and the fast corner cold, and the flat temperature response no longer
+* narrows the spread between them, so the unit is 4.8 fF. Band 15 at vmid then stays above
+* 8.0 GHz at the slow corner and band 0 below 6.5 GHz at the fast one.
+* Each switch has 6 fins for every 4.8 fF, an on time constant near 2.7 ps. A keeper lifts an open
 * switch node to the supply, so the node never swings below ground and the switch stays off. One
 * short fin settles a newly opened node within about 2 ns.
 Cfix_p0 p0 vss {1.5f*cscale} $ sets the top band
-Cb0_p0 p0 x0_p0 {4.4f*cscale}
+Cb0_p0 p0 x0_p0 {4.8f*cscale}
 Nsw0_p0 x0_p0 sel0 vss vss nmos_lvt nfin=6 l=21n
 Nkp0_p0 x0_p0 sel0 vdd vdd pmos_lvt nfin=1 l=21n
-Cb1_p0 p0 x1_p0 {8.8f*cscale}
+Cb1_p0 p0 x1_p0 {9.6f*cscale}
 Nsw1_p0 x1_p0 sel1 vss vss nmos_lvt nfin=12 l=21n
 Nkp1_p0 x1_p0 sel1 vdd vdd pmos_lvt nfin=1 l=21n
-Cb2_p0 p0 x2_p0 {17.6f*cscale}
+Cb2_p0 p0 x2_p0 {19.2f*cscale}
 Nsw2_p0 x2_p0 sel2 vss vss nmos_lvt nfin=24 l=21n
 Nkp2_p0 x2_p0 sel2 vdd vdd pmos_lvt nfin=1 l=21n
-Cb3_p0 p0 x3_p0 {35.2f*cscale}
+Cb3_p0 p0 x3_p0 {38.4f*cscale}
 Nsw3_p0 x3_p0 sel3 vss vss nmos_lvt nfin=48 l=21n
 Nkp3_p0 x3_p0 sel3 vdd vdd pmos_lvt nfin=1 l=21n
 
 Cfix_n0 n0 vss {1.5f*cscale} $ sets the top band
-Cb0_n0 n0 x0_n0 {4.4f*cscale}
+Cb0_n0 n0 x0_n0 {4.8f*cscale}
 Nsw0_n0 x0_n0 sel0 vss vss nmos_lvt nfin=6 l=21n
 Nkp0_n0 x0_n0 sel0 vdd vdd pmos_lvt nfin=1 l=21n
-Cb1_n0 n0 x1_n0 {8.8f*cscale}
+Cb1_n0 n0 x1_n0 {9.6f*cscale}
 Nsw1_n0 x1_n0 sel1 vss vss nmos_lvt nfin=12 l=21n
 Nkp1_n0 x1_n0 sel1 vdd vdd pmos_lvt nfin=1 l=21n
-Cb2_n0 n0 x2_n0 {17.6f*cscale}
+Cb2_n0 n0 x2_n0 {19.2f*cscale}
 Nsw2_n0 x2_n0 sel2 vss vss nmos_lvt nfin=24 l=21n
 Nkp2_n0 x2_n0 sel2 vdd vdd pmos_lvt nfin=1 l=21n
-Cb3_n0 n0 x3_n0 {35.2f*cscale}
+Cb3_n0 n0 x3_n0 {38.4f*cscale}
 Nsw3_n0 x3_n0 sel3 vss vss nmos_lvt nfin=48 l=21n
 Nkp3_n0 x3_n0 sel3 vdd vdd pmos_lvt nfin=1 l=21n
 
 Cfix_p1 p1 vss {1.5f*cscale} $ sets the top band
-Cb0_p1 p1 x0_p1 {4.4f*cscale}
+Cb0_p1 p1 x0_p1 {4.8f*cscale}
 Nsw0_p1 x0_p1 sel0 vss vss nmos_lvt nfin=6 l=21n
 Nkp0_p1 x0_p1 sel0 vdd vdd pmos_lvt nfin=1 l=21n
-Cb1_p1 p1 x1_p1 {8.8f*cscale}
+Cb1_p1 p1 x1_p1 {9.6f*cscale}
 Nsw1_p1 x1_p1 sel1 vss vss nmos_lvt nfin=12 l=21n
 Nkp1_p1 x1_p1 sel1 vdd vdd pmos_lvt nfin=1 l=21n
-Cb2_p1 p1 x2_p1 {17.6f*cscale}
+Cb2_p1 p1 x2_p1 {19.2f*cscale}
 Nsw2_p1 x2_p1 sel2 vss vss nmos_lvt nfin=24 l=21n
 Nkp2_p1 x2_p1 sel2 vdd vdd pmos_lvt nfin=1 l=21n
-Cb3_p1 p1 x3_p1 {35.2f*cscale}
+Cb3_p1 p1 x3_p1 {38.4f*cscale}
 Nsw3_p1 x3_p1 sel3 vss vss nmos_lvt nfin=48 l=21n
 Nkp3_p1 x3_p1 sel3 vdd vdd pmos_lvt nfin=1 l=21n
 
 Cfix_n1 n1 vss {1.5f*cscale} $ sets the top band
-Cb0_n1 n1 x0_n1 {4.4f*cscale}
+Cb0_n1 n1 x0_n1 {4.8f*cscale}
 Nsw0_n1 x0_n1 sel0 vss vss nmos_lvt nfin=6 l=21n
 Nkp0_n1 x0_n1 sel0 vdd vdd pmos_lvt nfin=1 l=21n
-Cb1_n1 n1 x1_n1 {8.8f*cscale}
+Cb1_n1 n1 x1_n1 {9.6f*cscale}
 Nsw1_n1 x1_n1 sel1 vss vss nmos_lvt nfin=12 l=21n
 Nkp1_n1 x1_n1 sel1 vdd vdd pmos_lvt nfin=1 l=21n
-Cb2_n1 n1 x2_n1 {17.6f*cscale}
+Cb2_n1 n1 x2_n1 {19.2f*cscale}
 Nsw2_n1 x2_n1 sel2 vss vss nmos_lvt nfin=24 l=21n
 Nkp2_n1 x2_n1 sel2 vdd vdd pmos_lvt nfin=1 l=21n
-Cb3_n1 n1 x3_n1 {35.2f*cscale}
+Cb3_n1 n1 x3_n1 {38.4f*cscale}
 Nsw3_n1 x3_n1 sel3 vss vss nmos_lvt nfin=48 l=21n
 Nkp3_n1 x3_n1 sel3 vdd vdd pmos_lvt nfin=1 l=21n
 
 Cfix_ck ck vss {1.5f*cscale} $ sets the top band
-Cb0_ck ck x0_ck {4.4f*cscale}
+Cb0_ck ck x0_ck {4.8f*cscale}
 Nsw0_ck x0_ck sel0 vss vss nmos_lvt nfin=6 l=21n
 Nkp0_ck x0_ck sel0 vdd vdd pmos_lvt nfin=1 l=21n
-Cb1_ck ck x1_ck {8.8f*cscale}
+Cb1_ck ck x1_ck {9.6f*cscale}
 Nsw1_ck x1_ck sel1 vss vss nmos_lvt nfin=12 l=21n
 Nkp1_ck x1_ck sel1 vdd vdd pmos_lvt nfin=1 l=21n
-Cb2_ck ck x2_ck {17.6f*cscale}
+Cb2_ck ck x2_ck {19.2f*cscale}
 Nsw2_ck x2_ck sel2 vss vss nmos_lvt nfin=24 l=21n
 Nkp2_ck x2_ck sel2 vdd vdd pmos_lvt nfin=1 l=21n
-Cb3_ck ck x3_ck {35.2f*cscale}
+Cb3_ck ck x3_ck {38.4f*cscale}
 Nsw3_ck x3_ck sel3 vss vss nmos_lvt nfin=48 l=21n
 Nkp3_ck x3_ck sel3 vdd vdd pmos_lvt nfin=1 l=21n
 
 Cfix_ckb ckb vss {1.5f*cscale} $ sets the top band
-Cb0_ckb ckb x0_ckb {4.4f*cscale}
+Cb0_ckb ckb x0_ckb {4.8f*cscale}
 Nsw0_ckb x0_ckb sel0 vss vss nmos_lvt nfin=6 l=21n
 Nkp0_ckb x0_ckb sel0 vdd vdd pmos_lvt nfin=1 l=21n
-Cb1_ckb ckb x1_ckb {8.8f*cscale}
+Cb1_ckb ckb x1_ckb {9.6f*cscale}
 Nsw1_ckb x1_ckb sel1 vss vss nmos_lvt nfin=12 l=21n
 Nkp1_ckb x1_ckb sel1 vdd vdd pmos_lvt nfin=1 l=21n
-Cb2_ckb ckb x2_ckb {17.6f*cscale}
+Cb2_ckb ckb x2_ckb {19.2f*cscale}
 Nsw2_ckb x2_ckb sel2 vss vss nmos_lvt nfin=24 l=21n
 Nkp2_ckb x2_ckb sel2 vdd vdd pmos_lvt nfin=1 l=21n
-Cb3_ckb ckb x3_ckb {35.2f*cscale}
+Cb3_ckb ckb x3_ckb {38.4f*cscale}
 Nsw3_ckb x3_ckb sel3 vss vss nmos_lvt nfin=48 l=21n
 Nkp3_ckb x3_ckb sel3 vdd vdd pmos_lvt nfin=1 l=21n
 

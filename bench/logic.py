@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import pathlib
 import re
@@ -19,7 +20,7 @@ CODES = range(16)
 RESOLUTION = 0.005
 
 # band 8 at -40 and 125 C against 25 C at 0.70 V, from python3 bench/vco_drift.py on the schematic of each process
-DRIFT = {"tt": (-0.008, 0.065), "slow": (-0.005, 0.060), "fast": (-0.008, 0.063)}
+DRIFT = {"tt": (0.0230, 0.0302), "slow": (0.0271, 0.0265), "fast": (0.0234, 0.0267)}
 DRIFT_RAMP_US = 40.0
 DRIFT_PREFIX = "drift_"
 
@@ -132,20 +133,19 @@ def midway_case(params):
     return mult, 2 * target(mult) / (table[fast] + table[slow]), sorted((fast, slow))
 
 
-def drift_case(params, direction, cold, hot):
-    """Multiplier, calibration scale, end scale and band for a drift across the temperature range.
+def drift_case(params, ratio):
+    """Multiplier, calibration scale, end scale and band for a drift of the oscillator by ratio.
 
     The target is placed between two neighbouring bands, nearer by twice the search's resolution to the one
     that leaves the lock point on the side the drift then pushes it further. Of every such pair, the one that
     needs the largest coarse excursion is taken."""
+    if not (math.isfinite(ratio) and ratio > 0):
+        raise BenchError(f"drift ratio {ratio!r} is not a positive number")
     table = bands(params)
     worst = None
     for mult, fast, slow in straddling_pairs(params):
         frequency = target(mult)
         middle = 2 * frequency / (table[fast] + table[slow])
-        ratio = (1 + hot) / (1 + cold)
-        if direction == "hot_to_cold":
-            ratio = 1 / ratio
         if ratio > 1:
             band = fast
             start = middle * (1 - RESOLUTION)
@@ -159,6 +159,21 @@ def drift_case(params, direction, cold, hot):
     if worst is None:
         raise BenchError("no pair of neighbouring bands straddles any multiplier's target")
     return worst[1:]
+
+
+def drift_moves(cold, hot):
+    """The moves between calibration and operating temperatures that a drift case runs, as (name, ratio).
+
+    Both ends of the range always run. A band that is fastest or slowest at room temperature moves further
+    between room and one end, so the largest rise and the largest fall over every pair are added."""
+    levels = {"cold": 1 + cold, "room": 1.0, "hot": 1 + hot}
+    moves = {(start, end): levels[end] / levels[start] for start in levels for end in levels if start != end}
+    chosen = [("cold", "hot"), ("hot", "cold")]
+    for pick in (max, min):
+        pair = pick(moves, key=moves.get)
+        if pair not in chosen:
+            chosen.append(pair)
+    return [(f"{start}_to_{end}", moves[(start, end)]) for start, end in chosen]
 
 
 def cases(corner_params, folder, write_params):
@@ -220,9 +235,9 @@ def cases(corner_params, folder, write_params):
     # compliance once lock is flagged
     for corner in CORNERS:
         corner_values, corner_path = corner_params[corner]
-        for direction in ("cold_to_hot", "hot_to_cold"):
-            mult, start, end, worst = drift_case(corner_values, direction, *DRIFT[corner])
-            add(f"drift_{corner}_{direction}", corner_path, "strict", case="drift", mult=mult,
+        for move, ratio in drift_moves(*DRIFT[corner]):
+            mult, start, end, worst = drift_case(corner_values, ratio)
+            add(f"drift_{corner}_{move}", corner_path, "strict", case="drift", mult=mult,
                 vco_scale=f"{start:.6f}", vco_scale_end=f"{end:.6f}", ramp_us=DRIFT_RAMP_US,
                 band_ok=f"{mask([worst]):x}", trim_ok=f"{mask(trim_choices(corner_values, target(mult))):x}")
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification alone before any circuit was drawn. The faults that could be shown with a concrete case are R1 to R8, and the plan was revised for each. A second reading of the revised plan gave R9 to R13. Each now has a test that runs in the sign-off, named in the table, except R11. The logic cases run in the ``logic`` bench, where the control logic closes its loops around the real-number model with the parameters fitted at each corner, and the loop figures in the ``model`` bench, which fits the model from block simulations at the corner. R11 concerns the quadrature bench, which is not built yet, so it still rests on the arithmetic of the case and stands in ``signoff/pending``. R9 has its test, and the test fails, so it is open there too.
+The plan was reviewed against the specification alone before any circuit was drawn. The faults that could be shown with a concrete case are R1 to R8, and the plan was revised for each. A second reading of the revised plan gave R9 to R13. Each now has a test that runs in the sign-off, named in the table, except R11. The logic cases run in the ``logic`` bench, where the control logic closes its loops around the real-number model with the parameters fitted at each corner, and the loop figures in the ``model`` bench, which fits the model from block simulations at the corner. R11 concerns the quadrature bench, which is not built yet, so it still rests on the arithmetic of the case and stands in ``signoff/pending``.
 
 Severity is high where the fault loses lock or fails a row at a corner, and medium where it erodes a margin.
 
@@ -58,7 +58,7 @@ Severity is high where the fault loses lock or fails a row at a corner, and medi
      - A band chosen at a cold start keeps only about 1.7% of coarse range for drift. A die that then warms from -40 to 125 °C and sees its supply move by 5% can drift further, run out of coarse range and lose lock, while every row passes because each corner calibrates and runs at one temperature.
      - high
      - The drift of one fixed band over the supply and temperature range is measured (``bench/vco_drift.py``). The coarse range must cover half a band step plus that drift, and a model bench must calibrate at one extreme and lock at the other.
-     - ``logic`` bench, row ``band_drift_hold``: at each corner's parameters the loop is calibrated at one end of the temperature range and the oscillator is then moved to the other end at a fixed supply over 40 µs, with the target placed so that the drift pushes coarse further from vmid (``drift_tt_cold_to_hot`` to ``drift_fast_hot_to_cold``). Lock must hold with coarse inside the pumps' compliance. The drift comes from ``bench/vco_drift.py`` on the schematic (band 8 at 0.70 V, −0.8% at −40 °C and +6.5% at 125 °C against 25 °C at tt). The three cases calibrated hot fail at every corner, because coarse must rise beyond the compliance range (to 0.63 to 0.70 V), so the fault stays open.
+     - ``logic`` bench, row ``band_drift_hold``: at each corner's parameters the loop is calibrated at one temperature and the oscillator is then moved to another at a fixed supply over 40 µs, with the target placed so that the drift pushes coarse further from vmid. The moves are between the two ends of the range both ways, and from room temperature to the end that differs most and back (``drift_tt_cold_to_hot`` to ``drift_fast_hot_to_room``). Lock must hold with coarse inside the pumps' compliance. The drift comes from ``bench/vco_drift.py`` on the schematic of each process (band 8 at 0.70 V). With the first control current (band 8 at tt −0.8% at −40 °C and +6.5% at 125 °C) the three cases calibrated hot failed at every corner, because coarse had to rise to 0.63 to 0.70 V. The control current was rebalanced and the coarse gain raised (vco band drift note), and band 8 now moves +2.3% and +3.0% at tt, so every case holds.
    * - R10
      - Trim calibration at full amplitude can pick a wrong code when the trim range cuts off one window edge. At slow with mult 32 the centre of the found edges lands 13.6% from 4.0 GHz, outside the half-amplitude window.
      - high

@@ -200,8 +200,9 @@ def rising(params):
 @pytest.mark.parametrize("direction", ["cold_to_hot", "hot_to_cold"])
 def test_drift_leaves_the_lock_point_on_the_side_the_drift_pushes(direction, order):
     params = PARAMS if order == "falling" else rising(PARAMS)
-    cold, hot = logic.DRIFT["tt"]
-    mult, start, end, band = logic.drift_case(params, direction, cold, hot)
+    cold, hot = -0.008, 0.065
+    drift = (1 + hot) / (1 + cold)
+    mult, start, end, band = logic.drift_case(params, drift if direction == "cold_to_hot" else 1 / drift)
     frequency = logic.target(mult)
     mine = params[f"osc_f_{band:02d}"] * start
     neighbours = [code for code in (band - 1, band + 1) if f"osc_f_{code:02d}" in params]
@@ -210,7 +211,6 @@ def test_drift_leaves_the_lock_point_on_the_side_the_drift_pushes(direction, ord
     assert len(other) == 1
     assert abs(other[0] - frequency) - abs(mine - frequency) == pytest.approx(
         2 * logic.RESOLUTION * frequency, rel=1e-6)
-    drift = (1 + hot) / (1 + cold)
     if direction == "cold_to_hot":
         assert end / start == pytest.approx(drift)
     else:
@@ -224,7 +224,7 @@ def test_drift_leaves_the_lock_point_on_the_side_the_drift_pushes(direction, ord
 def test_drift_takes_the_largest_excursion(order, expected):
     # the 7.5 GHz pair needs 0.083 V of coarse, against 0.078 V at 6.5 GHz and 0.074 V at 7.0 GHz
     params = PARAMS if order == "falling" else rising(PARAMS)
-    mult, _, _, band = logic.drift_case(params, "cold_to_hot", 0.024, 0.033)
+    mult, _, _, band = logic.drift_case(params, 1.033 / 1.024)
     assert (mult, band) == (30, expected)
 
 
@@ -239,8 +239,7 @@ def test_midway_takes_the_widest_step(order, expected):
 
 def test_drift_needs_a_straddling_pair():
     with pytest.raises(logic.BenchError):
-        logic.drift_case({"osc_f_00": 9e9, "osc_kc_00": 4e9, "osc_f_01": 8.5e9, "osc_kc_01": 4e9}, "cold_to_hot",
-                         -0.008, 0.065)
+        logic.drift_case({"osc_f_00": 9e9, "osc_kc_00": 4e9, "osc_f_01": 8.5e9, "osc_kc_01": 4e9}, 1.07)
 
 
 @pytest.mark.parametrize("curvature, expected", [(-3.5e9, 8.11125e9), (-7.0e9, 7.7523e9)])
@@ -259,7 +258,31 @@ def test_drift_cases_are_counted_apart():
     assert list(others) == ["cold_tt_28"]
 
 
-def test_every_corner_has_a_drift_that_rises_with_temperature():
+def test_every_corner_has_a_drift_of_a_few_percent():
     assert sorted(logic.DRIFT) == sorted(logic.CORNERS)
     for cold, hot in logic.DRIFT.values():
-        assert cold < hot
+        assert 0 < abs(cold) < 0.2 and 0 < abs(hot) < 0.2
+
+
+@pytest.mark.parametrize("ratio", [0.0, -1.07, float("nan")])
+def test_a_drift_ratio_must_be_positive(ratio):
+    with pytest.raises(logic.BenchError):
+        logic.drift_case(PARAMS, ratio)
+
+
+def test_a_steady_drift_runs_between_the_ends_only():
+    moves = dict(logic.drift_moves(-0.008, 0.065))
+    assert list(moves) == ["cold_to_hot", "hot_to_cold"]
+    assert moves["cold_to_hot"] == pytest.approx(1.065 / 0.992)
+    assert moves["hot_to_cold"] == pytest.approx(0.992 / 1.065)
+
+
+@pytest.mark.parametrize("cold, hot, rise, fall", [
+    (0.023, 0.030, "room_to_hot", "hot_to_room"),
+    (0.030, 0.023, "room_to_cold", "cold_to_room"),
+])
+def test_a_band_slowest_at_room_temperature_adds_the_moves_from_room(cold, hot, rise, fall):
+    moves = dict(logic.drift_moves(cold, hot))
+    assert list(moves) == ["cold_to_hot", "hot_to_cold", rise, fall]
+    assert moves[rise] == pytest.approx(1 + max(cold, hot))
+    assert moves[fall] == pytest.approx(1 / (1 + max(cold, hot)))

@@ -86,6 +86,32 @@ A whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 210
 
 `pfd`, `fbdiv`, `pre` and `weiqpll` are built of the listed cells and are included by the benches. The top level's `en` enables the bias, `pump` enables both pumps (the sequencer's close step), `hold` ties fine and coarse to vmid for the open-loop searches, and `m1 m0` select a feedback divide of 13, 14, 15 or 16 (multiplier 26, 28, 30 or 32).
 
+## Control logic
+
+The control logic (`logic/`, top `weiqpll_ctrl`) is synthesisable SystemVerilog clocked by the 250 MHz reference. It enables the bias, holds both controls at vmid while it searches the band and calibrates the trim, closes the loop and watches the feedback count for lock. `doc/logic.rst` describes the sequence, the search, the calibration, the lock rule and the clock-domain crossing.
+
+| port | dir | width | function |
+|---|---|---|---|
+| `ref_clk` | in | 1 | reference, the clock of the logic |
+| `rst_n` | in | 1 | asynchronous reset, active low, released on the second `ref_clk` edge |
+| `vdiv`, `odiv` | in | 1 each | ck/16 and clk180/8 from the prescalers, counted in Gray code |
+| `fb` | in | 1 | feedback divider output, counted on the reference's falling edge |
+| `reg_we`, `reg_addr`, `reg_wdata` | in | 1, 3, 8 | register write |
+| `reg_rdata` | out | 8 | register read, combinational from `reg_addr` |
+| `en`, `hold`, `pump` | out | 1 each | bias enable, controls held at vmid, pumps enabled |
+| `band`, `trim` | out | 4 each | oscillator band (higher is faster) and divider trim |
+| `m0`, `m1` | out | 1 each | feedback divide select (N = 26, 28, 30, 32) |
+| `lock` | out | 1 | lock status |
+
+| addr | register | access | fields | reset |
+|---|---|---|---|---|
+| 0 | `ctrl` | RW | [0] enable, [1] auto_recal, [3:2] mult | 0x06 |
+| 1 | `band_ovr` | RW | [3:0] band, [4] override | 0x08 |
+| 2 | `trim_ovr` | RW | [3:0] trim, [4] override | 0x08 |
+| 3 | `status` | RO | [0] lock, [1] lost (sticky), [2] band_fail, [3] trim_fail, [4] busy, [7:5] state | 0x00 |
+| 4 | `result` | RO | [3:0] band, [7:4] trim in use | 0x88 |
+| 5 | `recal` | RO | recalibrations after a loss of lock since enable, saturating | 0x00 |
+
 ## Benches
 
 The benches are Python command scripts in `bench/` that write ngspice decks, run them at the corner that `signoff` hands them and print `name = number` figures. Edge times, frequency, duty cycle and the phase from zero crossings (section 3.1.4 of the divider thesis) are measured by `pllsim/measure.py`, which has its own tests in `tests/`.
@@ -94,6 +120,8 @@ The benches are Python command scripts in `bench/` that write ngspice decks, run
 |---|---|
 | `vco` | 16 bands at coarse 0.2, 0.35 and 0.5 V with fine at vmid, the gains at mid-band, the end bands at vmid, and ck against ckb |
 | `div` | the oscillator's delivered swing at the divider's tail, then each trim's window over 6.5 to 8.0 GHz at full swing, the calibrated code for each frequency, and that code at 6 dB below |
+| `model` | the blocks measured at the corner with short runs, the real-number model fitted to them and run under Verilator: bandwidth and peaking over coarse 0.2, 0.35 and 0.5 V and the four multipliers, cold start from reset at the four multipliers, and the jitter estimate of the noise budget |
+| `logic` | the control logic around the model with each corner's fitted parameters (`tests/cases/params_*.txt`): cold starts, failures, trim windows, lock and slips, drift across the temperature range, overrides and resets, then the Icarus reset test |
 | `loop` | the two-run form: a settling run with transistor bias, detector, pumps and filter around a behavioural oscillator and dividers fitted at the corner, judged every 0.1 µs from 0.5 µs and ended once settled (2 µs at most), and beside it ten reference cycles of the whole loop on transistors started in lock with a 100 ps step |
 
 `make settle-full` runs the whole settling run on transistors at tt, and `python3 bench/vco_drift.py` (after `make vco`, with the same environment) measures how far one band moves over supply and temperature.
