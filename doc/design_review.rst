@@ -73,7 +73,7 @@ Severity is high where the fault loses lock or fails a row at a corner, and medi
      - The range rows can pass while the band search fails. During the search the controls sit at vmid, so a top band that reaches 8.0 GHz only at coarse 0.5 V is never found at slow, and the sequencer stops with ``band_fail``.
      - high
      - The top and bottom bands must reach 8.0 and 6.5 GHz with coarse and fine at vmid at every corner. Cold start must run at all four multipliers.
-     - ``vco`` bench at every corner: rows ``vco_vmid_high`` and ``vco_vmid_low`` of the project's configuration, met on the schematic with the top band at vmid at 8.61 GHz (slow) and the bottom band at 6.24 GHz (fast). ``model`` bench at every corner: row ``lock_time``, the worst cold start from reset over the four multipliers. The ``logic`` bench's cold starts run at the four multipliers with each corner's parameters.
+     - ``vco`` bench at every corner: rows ``vco_vmid_high`` and ``vco_vmid_low`` of the project's configuration, met on the schematic in the CI run of the README with the top band at vmid at 8.36 GHz (slow) and the bottom band at 6.32 GHz (fast). ``model`` bench at every corner: row ``lock_time``, the worst cold start from reset over the four multipliers. The ``logic`` bench's cold starts run at the four multipliers with each corner's parameters.
    * - R13
      - With ``auto_recal`` clear, a loop 0.1% below its target with its controls at a limit slips one count every 1000 reference cycles. One short window clears lock, four exact windows set it again, and status reads locked about 26 of every 31 windows.
      - medium

@@ -192,7 +192,7 @@ The lock time is the time from the write of enable to the first reference edge a
 Results
 -------
 
-Every figure here is from the model, with the parameters of ``tests/cases/params_tt.txt``, which the characterisation wrote from block simulations on the schematic at tt.
+Every figure here is from the model, with the parameters of ``tests/cases/params_tt.txt``, which the characterisation wrote from block simulations on the schematic at tt. These runs were made with the first oscillator control current, before it was rebalanced for the temperature drift (vco band drift note), so they describe that revision. The figures of the current revision, from the ``model`` and ``loop`` benches, are in the README.
 
 Closed loop at tt, 5 ps step (``closed_loop`` for each multiplier and coarse voltage):
 

@@ -72,7 +72,7 @@ Figures
 Results
 -------
 
-The figures are estimates for multiplier 28, on the schematic, from ``pllsim.noise.budget`` called outside CI at each corner with the ``SIGNOFF_*`` variables of that corner. The tt corner files are those of ``signoff sim signoff/weiqpll.toml loop --corner tt``. The slow and fast headers were written in the same form from the corners of the limits file, and the slow one is identical to the header of ``signoff sim signoff/weiqpll.toml model --corner slow``. At tt and slow ``budget`` read the parameter files that the block characterisation wrote at those corners (``tests/cases/params_tt.txt``, ``tests/cases/params_slow.txt``). At fast no such file existed yet, so it read a provisional file with the band that the ``loop`` bench chose, that band's frequency at vmid from a first noise run, the gains of the oscillator gains note scaled to 7.0 GHz and the currents of the pump currents note. The limit is the specification's 4.0 ps.
+The figures in this section were made with the first oscillator control current, before it was rebalanced for the temperature drift (vco band drift note). The current revision runs its control path at twice the current with half the header ratio, which lowers the oscillator's share, and its figures from the ``model`` bench are in the README. The figures are estimates for multiplier 28, on the schematic, from ``pllsim.noise.budget`` called outside CI at each corner with the ``SIGNOFF_*`` variables of that corner. The tt corner files are those of ``signoff sim signoff/weiqpll.toml loop --corner tt``. The slow and fast headers were written in the same form from the corners of the limits file, and the slow one is identical to the header of ``signoff sim signoff/weiqpll.toml model --corner slow``. At tt and slow ``budget`` read the parameter files that the block characterisation wrote at those corners (``tests/cases/params_tt.txt``, ``tests/cases/params_slow.txt``). At fast no such file existed yet, so it read a provisional file with the band that the ``loop`` bench chose, that band's frequency at vmid from a first noise run, the gains of the oscillator gains note scaled to 7.0 GHz and the currents of the pump currents note. The limit is the specification's 4.0 ps.
 
 .. list-table::
    :header-rows: 1

@@ -29,42 +29,55 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn), from the named bench run through `signoff` at each corner, and the `vco` and `div` figures were given again, to the digits shown, by the CI run of 2100 s named below: tt (0.70 V, 25 °C), slow (ss, 0.665 V, 125 °C, R +15%, C +10%) and fast (ff, 0.735 V, −40 °C, R −15%, C −10%). The limits are the specification's.
+Every figure below comes from the `.ci/run` of a clean clone of this revision (8 cores, empty HOME, CI=true), whose `signoff run` ran each bench at tt (0.70 V, 25 °C), slow (ss, 0.665 V, 125 °C, R +15%, C +10%) and fast (ff, 0.735 V, −40 °C, R −15%, C −10%). The source is the schematic (no layout is drawn), or the real-number model fitted to block simulations of the schematic at the same corner where the run column says model. The limits are the specification's.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
-| lowest band, lowest frequency (`vco_low`) | ≤ 6.5 GHz | 4.30 | 3.34 | 5.71 | `vco` bench |
-| highest band, highest frequency (`vco_high`) | ≥ 8.0 GHz | 10.84 | 9.12 | 12.90 | `vco` bench |
-| least band overlap (`band_overlap`) | ≥ 25% | 49.9 | 47.6 | 53.7 | `vco` bench |
-| top band with controls at vmid (`vco_vmid_high`) | ≥ 8.0 GHz | 10.23 | 8.61 | 12.18 | `vco` bench |
-| bottom band with controls at vmid (`vco_vmid_low`) | ≤ 6.5 GHz | 4.72 | 3.66 | 6.24 | `vco` bench |
+| lowest band, lowest frequency (`vco_low`) | ≤ 6.5 GHz | 4.07 | 2.98 | 5.72 | `vco` bench |
+| highest band, highest frequency (`vco_high`) | ≥ 8.0 GHz | 11.17 | 9.08 | 13.79 | `vco` bench |
+| least band overlap (`band_overlap`) | ≥ 25% | 59.0 | 59.3 | 59.3 | `vco` bench |
+| top band with controls at vmid (`vco_vmid_high`) | ≥ 8.0 GHz | 10.37 | 8.36 | 12.87 | `vco` bench |
+| bottom band with controls at vmid (`vco_vmid_low`) | ≤ 6.5 GHz | 4.56 | 3.37 | 6.32 | `vco` bench |
 | lowest input divided at −6 dB (`div_low`) | ≤ 6.5 GHz | 6.5 | 6.5 | 6.5 | `div` bench, grid 6.5 to 8.0 GHz |
 | highest input divided at −6 dB (`div_high`) | ≥ 8.0 GHz | 8.0 | 8.0 | 8.0 | `div` bench |
 | input not divided by any code (`div_gap`) | ≤ 0 MHz | 0 | 0 | 0 | `div` bench |
 | closed loop locks on transistors (`lock_typical` at tt, `lock_corners`) | ≥ 1 | 1 | 1 | 1 | `loop` bench |
-| supply power in lock (`power`, tt only) | ≤ 20 mW | 5.05 | (4.14) | (6.67) | `loop` bench, ten-cycle run |
+| supply power in lock (`power`, tt only) | ≤ 20 mW | 5.28 | (4.18) | (7.20) | `loop` bench, ten-cycle run |
+| model against the ten transistor cycles (`model_agreement`) | ≤ 20% | 11.4 | 3.1 | 13.2 | `loop` bench, model and schematic |
+| least bandwidth (`bandwidth_low`) | ≥ 7 MHz | 9.06 | 9.18 | 8.82 | `model` bench, model |
+| largest bandwidth (`bandwidth_high`) | ≤ 13 MHz | 12.17 | 12.39 | 11.30 | `model` bench, model |
+| peaking (`peaking`) | ≤ 1.5 dB | 0.51 | 0.41 | 0.65 | `model` bench, model |
+| cold start to lock, worst multiplier (`lock_time`) | ≤ 3 µs | 2.29 | 2.68 | 1.99 | `model` bench, model with the logic's RTL |
+| integrated jitter, 10 kHz to 125 MHz (`jitter`) | ≤ 4 ps | 2.67 | 3.33 | 2.24 | `model` bench, estimate |
+| logic cases failed (`logic_bench`, tt only) | 0 | 0 | | | `logic` bench, model with every corner's parameters |
+| outputs unknown after reset (`logic_reset`, tt only) | 0 | 0 | | | `logic` bench, Icarus |
+| temperature drift cases that lose lock (`band_drift_hold`, tt only) | 0 | 0 | | | `logic` bench, model with every corner's parameters |
 
-The loop figures at tt come from `signoff sim signoff/weiqpll.toml loop --corner tt` with the settling run ending once settled (schematic, 2309 CPU seconds and 23 minutes beside other simulations): band 9 and trim 6 chosen, Kf 0.970 and Kc 3.69 GHz/V fitted at the lock point, the settling run starting 100.0 ps behind, within ±10 ps after 0.77 µs and ended at its check at 1.0 µs (8.9 ps the largest error of its last 40 cycles), and in the ten-cycle run 14 clk0 cycles in every feedback cycle, the 100 ps feedback lead corrected by 58 ps more than the free-running drift over three cycles, and 5.05 mW from the supply. The slow and fast figures come from the loop bench of the CI run named below (schematic): at slow band 12 and trim 2, the settling run within ±10 ps after 1.37 µs and ended at 1.6 µs, 4.14 mW; at fast band 4 and trim 7, within ±10 ps after 0.84 µs and ended at 1.1 µs, 6.67 mW; both with 14 clk0 cycles in every feedback cycle and a correction of the right sign in the ten-cycle run (41 and 68 ps more than the drift over three cycles). The tt run of that CI run gave the same figures as the run above. The figures in parentheses are printed for information; the `power` row holds at tt only. The whole transistor settling run was stopped unfinished after 79.8 CPU minutes, so the loop bench takes the two-run form (`doc/notes/loop-whole-run.md`).
+The bandwidth and peaking rows are the extremes over coarse at 0.2, 0.35 and 0.5 V and the four multipliers. The lock time is the worst cold start from reset over the four multipliers, from the enable write to the phase error staying within 10 ps, with the band search and trim calibration of the control logic. The jitter is an estimate for multiplier 28 from simulated sensitivities and device noise (`doc/noise.rst`), not a noise simulation of the closed loop. The oscillator's share is 2.49, 3.07 and 2.12 ps. `doc/plots/phase_noise_tt.png` shows the phase noise by source at tt.
 
-The `vco_vmid_high` and `vco_vmid_low` rows are the project's own, added because the band search runs with both controls at vmid. The `div` rows read 6.5 and 8.0 GHz because the bench's grid ends there; the window is wider than the grid at every corner.
+The loop figures come from the `loop` bench of the same run. At tt it chose band 9 and trim 6 (Kc 4.60 and Kf 0.926 GHz/V fitted at the lock point), and the settling run started 100 ps behind, stayed within ±10 ps after 1.00 µs and ended at its check at 1.3 µs. At slow it chose band 13 and trim 2 (within ±10 ps after 0.90 µs, ended at 1.2 µs), and at fast band 3 and trim 7 (after 0.54 µs, ended at 0.8 µs). In each ten-cycle run on transistors 14 clk0 cycles fall in every feedback cycle, and the 100 ps feedback lead is corrected by 57, 48 and 63 ps more than the free-running drift over three cycles. That drift, measured with the pumps off because the preset coarse voltage of the behavioural fit leaves a small frequency error, is +2.18, +6.59 and −3.34 ps a reference period at tt, slow and fast. The model starts from the same band, trim, control voltages, drift and step, with the parameters that the `model` bench fitted at that corner (`tests/cases/params_*.txt`). Its phase error at the tenth edge is 5.9, 25.8 and −18.0 ps against 17.4, 28.5 and −5.3 ps on transistors (`doc/notes/loop-model-agreement.md`). The figures in parentheses are printed for information, because the `power` row holds at tt only. The whole transistor settling run was stopped unfinished after 79.8 CPU minutes, so the loop bench takes the two-run form (`doc/notes/loop-whole-run.md`).
+
+The `vco_vmid_high`, `vco_vmid_low` and `band_drift_hold` rows are the project's own, added because the band search runs with both controls at vmid and because a band must hold over temperature after calibration (R9). The `div` rows read 6.5 and 8.0 GHz because the bench's grid ends there, and the window is wider than the grid at every corner. The logic bench runs 34 cases of the logic and 12 temperature drift cases; `trim_off_high` is a listed miss (`tests/cases/logic_misses.txt`, `doc/notes/logic-trim-narrow-window.md`).
 
 Other figures from the same runs:
 
 | figure | tt | slow | fast | run |
 |---|---|---|---|---|
-| Kc, Kf at band 8 (GHz/V) | 3.53, 0.913 | 2.88, 0.752 | 4.33, 1.088 | `vco` bench |
-| Kc over coarse 0.2 to 0.5 V, against mid value | 0.81 to 1.10 | 0.84 to 1.08 | 0.81 to 1.08 | `vco` bench |
-| ck duty, ck against ckb skew (no mismatch) | 49.7%, 0.57 ps | 50.4%, 1.12 ps | 49.6%, 0.33 ps | `vco` bench |
-| oscillator power, band 8 | 1.93 mW | 1.34 mW | 2.86 mW | `vco` bench |
-| oscillator swing at the divider's tail gate | 0.589 V | 0.528 V | 0.623 V | `div` bench |
+| Kc, Kf at band 8 (GHz/V) | 4.36, 0.868 | 3.76, 0.745 | 5.14, 1.020 | `vco` bench |
+| Kc over coarse 0.2 to 0.5 V, against mid value | 0.86 to 1.08 | 0.88 to 1.03 | 0.87 to 1.07 | `vco` bench |
+| ck duty, ck against ckb skew (no mismatch) | 49.7%, 0.67 ps | 50.6%, 1.55 ps | 49.5%, −0.35 ps | `vco` bench |
+| oscillator power, band 8 | 2.13 mW | 1.41 mW | 3.29 mW | `vco` bench |
+| oscillator swing at the divider's tail gate | 0.588 V | 0.525 V | 0.622 V | `div` bench |
 | divider self-oscillation, trim 15 to trim 0 | 2.45 to 5.10 GHz | 2.26 to 4.70 GHz | 3.21 to 6.70 GHz | `div` bench |
 | divider power, c2c and drv power each | 1.24, 0.34, 0.047 mW | 0.93, 0.36, 0.041 mW | 1.54, 0.45, 0.053 mW | `div` bench |
 
-The loop's bandwidth, peaking, lock time and jitter rows belong to the model bench, and spacing and duty under mismatch to the quadrature bench. Neither exists yet, so those rows are open and listed in `signoff/pending`, together with the logic, the flow, the faults and the reports that are not built yet. Random jitter and phase noise will be estimates from simulated sensitivities and device noise when they are given.
+A band drifts by at most +3.6% between 25 °C and either end of the temperature range at a fixed supply, and every case of calibration at one temperature and operation at another keeps coarse within 0.22 to 0.50 V at every process and supply (`python3 bench/vco_drift.py --process P`, schematic, outside CI; `doc/notes/vco-band-drift.md`). With the first control current a band moved up to 8.2% between the ends, and a die calibrated hot then ran out of coarse range when cooled.
 
-`doc/plots/tuning_tt.png` shows the 16 bands at tt from a `vco` bench run, and `doc/plots/lock_tt.png` the phase error of the two loop runs at tt from the loop run named above. Both are generated by `doc/plots.py` (`make plots`, or `python3 doc/plots.py VCO_SPEC LOOP_SPEC` for two `signoff sim` runs).
+Spacing and duty under mismatch belong to the quadrature bench, which does not exist yet, so those rows are open and listed in `signoff/pending`, together with the flow, the faults and the reports that are not built yet.
 
-A whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 2100 s. In it the `vco` and `div` benches ended within about 17 minutes at all three corners (about 650 to 1060 CPU seconds a run). The loop bench was the critical path: 2305, 2698 and 2473 CPU seconds at tt, slow and fast, with the settling run ending at 1.0, 1.6 and 1.1 µs. `.ci/run` prints its own wall time at the end. The earlier form of the loop bench, whose runs went in series, made CI overrun its 120 minutes (`doc/notes/loop-bench-cost.md`).
+`doc/plots/tuning_tt.png` shows the 16 bands at tt from the `vco` bench, `doc/plots/lock_tt.png` the phase error of the two loop runs at tt, and `doc/plots/phase_noise_tt.png` the phase noise by source from the `model` bench's noise budget at tt, all from the CI run above. They are generated by `doc/plots.py` (`make plots`, or `python3 doc/plots.py SPEC_FOLDER [LOOP_SPEC_FOLDER [NOISE_SPECTRA]]` for `signoff sim` runs).
+
+That CI run took 3367 s of wall time and ended SIGNOFF OPEN, with only the rows of `signoff/pending` failing. Other simulations shared the machine for its first quarter of an hour. Its benches took, in CPU seconds at tt, slow and fast: `vco` 1094, 1036 and 1158, `div` 990, 998 and 746, `loop` 2420, 2300 and 1986, `model` 844, 786 and 979, and `logic` 58 in its one run. The `model` and `logic` benches add about 21% to the CPU seconds of the other three. The two planted faults, each rerunning the row it must fail, took 424 s. `.ci/run` prints its own wall time at the end. The earlier form of the loop bench, whose runs went in series, made CI overrun its 120 minutes (`doc/notes/loop-bench-cost.md`).
 
 ## Blocks
 
@@ -124,10 +137,13 @@ The benches are Python command scripts in `bench/` that write ngspice decks, run
 | `logic` | the control logic around the model with each corner's fitted parameters (`tests/cases/params_*.txt`): cold starts, failures, trim windows, lock and slips, drift across the temperature range, overrides and resets, then the Icarus reset test |
 | `loop` | the two-run form: a settling run with transistor bias, detector, pumps and filter around a behavioural oscillator and dividers fitted at the corner, judged every 0.1 µs from 0.5 µs and ended once settled (2 µs at most), and beside it ten reference cycles of the whole loop on transistors started in lock with a 100 ps step |
 
-`make settle-full` runs the whole settling run on transistors at tt, and `python3 bench/vco_drift.py` (after `make vco`, with the same environment) measures how far one band moves over supply and temperature.
+`make settle-full` runs the whole settling run on transistors at tt, and `PYTHONPATH=. python3 bench/vco_drift.py --process P` (P is tt, ss or ff) measures how far bands 0, 8 and 15 move over supply and temperature and whether coarse holds every case of calibration at one temperature and operation at another.
 
 ## Documents
 
 - `doc/design_review.rst`: the faults found in the plan, their fixes and the test or run for each.
 - `doc/divider_port.rst`: what changed from the 65 nm divider, and why.
+- `doc/logic.rst`: the control logic, its sequence, registers and parameters.
+- `doc/model.rst`: the real-number model, its equations, parameters and assertions.
+- `doc/noise.rst`: the noise budget and how the jitter estimate is made.
 - `doc/notes/`: one short note for each design failure met, with its cause and fix.

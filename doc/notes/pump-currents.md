@@ -1,8 +1,8 @@
 # Pump currents
 
-Both pumps are mirrored from ipump of the bias cell. Nset runs at the density of the ipump diode and feeds the PMOS diode Npd, Nsrc copies Npd, and the servo sets the sink to match the source. Ip is set by the fins of Nset (7 in cp_prop, with Nsrc equal to Npd) and Ii by Nset of cp_int (1 fin, with Nsrc at 0.4 of Npd). Ip·R_p follows only the supply, because ipump follows 1/R of a resistor matched to R_p.
+Both pumps are mirrored from ipump of the bias cell. Nset runs at the density of the ipump diode and feeds the PMOS diode Npd, Nsrc copies Npd, and the servo sets the sink to match the source. Ip is set by the fins of Nset (7 in cp_prop, with Nsrc equal to Npd) and Ii by Nset of cp_int (1 fin, with Nsrc at a third of Npd). Ip·R_p follows only the supply, because ipump follows 1/R of a resistor matched to R_p.
 
-The currents were lowered from Ip = 65 µA and Ii = 3.9 µA when the oscillator's measured gains (Oscillator gains against the starting loop values) came out at Kf ≈ 0.96 GHz/V at 7 GHz and Kc ≈ 3.6 GHz/V, about twice the values the loop was started from. Halving Ip holds the crossover Kf·Ip·R_p/N, and Ii of about 2 µA then keeps the zero Kc·Ii/(Kf·Ip·R_p·C_int) where it was.
+The currents were lowered from Ip = 65 µA and Ii = 3.9 µA when the oscillator's measured gains (Oscillator gains against the starting loop values) came out at Kf ≈ 0.96 GHz/V at 7 GHz and Kc ≈ 3.6 GHz/V, about twice the values the loop was started from. Halving Ip holds the crossover Kf·Ip·R_p/N, and Ii of about 2 µA then keeps the zero Kc·Ii/(Kf·Ip·R_p·C_int) where it was. Npd of cp_int was later widened from 10 to 12 fins when the coarse gain rose by about a quarter (Oscillator band drift over temperature). The model bench's characterisation then gives Ii of 1.67 µA at tt, 1.41 µA at slow and 2.07 µA at fast. The results below are from before that change.
 
 ## Results
 

@@ -14,3 +14,5 @@ The crossings were run outside CI with the vco bench's point function at each co
 | ff, 0.735 V, −40 °C, slow passives | 4.96 | 5.33 | 11.61 | 12.19 | 42% |
 
 The thinnest margins are band 15 at vmid in the slow and cold case (0.38 GHz above 8.0) and band 0 at vmid at the fast corner (6.26 GHz, 0.24 GHz below 6.5).
+
+These crossings were run with the control path and band bank of that time. Both have changed since (Oscillator band drift over temperature), and the crossings have not been run again.

@@ -9,3 +9,5 @@ The plan started the loop from Kc ≈ 1.9 GHz/V and Kf ≈ 0.5 GHz/V (weiqpll ar
 | fast | 8.51 | 4.36 | 1.095 | 0.512 | 0.129 | 1.08 | 0.81 |
 
 Both gains are close to proportional to frequency, so at a given lock frequency the band search picks a different band at each corner and the gain there stays within about 6% of its tt value (Kf ≈ 0.96 GHz/V at 7.0 GHz at tt). Band 8 itself moves −18% and +19% in Kf over the corners. Kc stays within 0.81 to 1.10 of its mid-range value over coarse 0.2 to 0.5 V. The loop values must be redone from these gains.
+
+With the control path and band bank of Oscillator band drift over temperature the vco bench gives, at band 8, Kc of 4.36, 3.76 and 5.14 GHz/V and Kf of 0.868, 0.745 and 1.020 GHz/V at tt, slow and fast. Kf is now about a fifth of Kc, and each half of the coarse range lies within 0.86 to 1.08 of the mid-range gain. The integral pump was lowered with Kc, so Kc·Ii moved by less than the gain did.
