@@ -259,6 +259,18 @@ def interpolate(at, known):
 
 # bias
 
+def idle_detector():
+    return [loop.static_line("up", "up", False), loop.static_line("upb", "upb", True),
+            loop.static_line("dn", "dn", False), loop.static_line("dnb", "dnb", True)]
+
+
+def control_path():
+    return ["Xbias vdd vss en vbn vbp vmid vtail ipump bias",
+            "Xprop vdd vss pump up upb dn dnb ipump fine cp_prop",
+            "Xint vdd vss pump up upb dn dnb ipump coarse cp_int",
+            "Xfilter vdd vss vmid hold fine coarse lpf"]
+
+
 def bias_deck(name, vdd):
     return "\n".join([
         "bias start-up, vmid into the filter with hold high",
@@ -269,14 +281,8 @@ def bias_deck(name, vdd):
         loop.logic_source("en", "en", [(0, "0"), (BIAS_ENABLE - 10e-12, "{vdd}")]),
         loop.static_line("hold", "hold", True),
         loop.static_line("pump", "pump", False),
-        loop.static_line("up", "up", False),
-        loop.static_line("upb", "upb", True),
-        loop.static_line("dn", "dn", False),
-        loop.static_line("dnb", "dnb", True),
-        "Xbias vdd vss en vbn vbp vmid vtail ipump bias",
-        "Xprop vdd vss pump up upb dn dnb ipump fine cp_prop",
-        "Xint vdd vss pump up upb dn dnb ipump coarse cp_int",
-        "Xfilter vdd vss vmid hold fine coarse lpf",
+        *idle_detector(),
+        *control_path(),
         ngspice.control_block(f"tran 20p {BIAS_STOP:g} 0 20p uic", "v(en) v(vmid) v(ipump)", name),
         ".end",
     ])
@@ -683,15 +689,9 @@ def filter_deck(name, vdd, vmid, node):
         loop.static_line("en", "en", True),
         loop.static_line("pump", "pump", True),
         loop.static_line("hold", "hold", False),
-        loop.static_line("up", "up", False),
-        loop.static_line("upb", "upb", True),
-        loop.static_line("dn", "dn", False),
-        loop.static_line("dnb", "dnb", True),
+        *idle_detector(),
         *[f"Vband{bit} band{bit} 0 0" for bit in range(4)],
-        "Xbias vdd vss en vbn vbp vmid vtail ipump bias",
-        "Xprop vdd vss pump up upb dn dnb ipump fine cp_prop",
-        "Xint vdd vss pump up upb dn dnb ipump coarse cp_int",
-        "Xfilter vdd vss vmid hold fine coarse lpf",
+        *control_path(),
         "Xvco vdd vss coarse fine vbn band0 band1 band2 band3 ck ckb vco",
         "Cck ck 0 2f",
         "Cckb ckb 0 2f",
