@@ -12,7 +12,7 @@
 Nfloor pc vbn vss vss nmos_lvt nfin=12 l=42n $ three vbn units, about 60 uA, small for a low temperature slope
 Nsupply pc vdd vss vss nmos_lvt nfin=10 l=84n $ about 200 uA, long for flicker noise and a small drain conductance
 Ncoarse pc coarse scoarse vdd pmos_lvt nfin=192 l=21n $ wide and short, so the gain holds near coarse = 0.5 V at ss and cold
-Rcoarse vdd scoarse {3.4k*rscale} $ coarse gain about 1.25 times that of 16.4k, to cover the drift
+Rcoarse vdd scoarse {3.4k*rscale} $ kc about 1.23 times that of the first 8.2k design, to cover the drift
 Nfine pc fine sfine vss nmos_lvt nfin=24 l=42n $ with Rfine, a fifth of the coarse gain
 Rfine sfine vss {16.5k*rscale}
 

@@ -141,7 +141,7 @@ def settling_run(folder, model, band):
 
     The controls move while the bias starts, so a short run without the reference finds
     where the first feedback edge after release falls, with the pumps off. The reference then runs from the
-    start, placed so that this edge leads it by 100 ps, and the detector has paired every
+    start, placed so that this edge comes 100 ps ahead of it, and the detector has paired every
     edge before the pumps turn on."""
     planned = RELEASE + 2e-9
     probe_stop = RELEASE + PERIOD + 1e-9
@@ -243,7 +243,7 @@ def transistor_run(folder, band, trim, coarse):
     fb_rises = fb_rises[fb_rises >= first_ref - PERIOD / 2]
     per_cycle = [int(np.count_nonzero((clk_rises >= a) & (clk_rises < b))) for a, b in zip(fb_rises[:-1], fb_rises[1:])]
     count_ok = len(per_cycle) >= 9 and all(count == RATIO // 2 for count in per_cycle) and np.all(counts == 1)
-    # the feedback leads, so the first correction must pull fine down and shrink the phase lead faster than the
+    # the feedback is ahead, so the first correction must pull fine down and shrink the phase error faster than the
     # free-running drift measured with the pumps off
     fine_start = float(np.interp(first_ref - 0.1e-9, data["time"], data["xpll.fine"]))
     fine_after = float(np.interp(edges[1] - 0.1e-9, data["time"], data["xpll.fine"]))

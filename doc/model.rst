@@ -240,7 +240,7 @@ The bandwidth moves with coarse because vco_scale, which sets the lock point, sc
 
 The hand evaluation of the loop (Loop values redone from the measured oscillator gain) gives 10.3 MHz and 0.42 dB at tt. The same continuous-time loop gain, evaluated with this file's parameters at N = 28 and coarse 0.35 V, gives 10.20 MHz and 0.40 dB, and the model gives 10.75 MHz and 0.41 dB, 5% wider. The difference comes from sampling. The detector delivers the proportional charge once a reference period as a short pulse, and a linear sampled-data evaluation of the same loop, with that charge decaying through R_p·C_rip over each period, gives 10.65 MHz and 0.41 dB. The last 1% is the detector delay and the finite width of the pulses, which only the model holds.
 
-Phase step at tt (``phase_step`` with band 9, trim 6, N = 28, coarse 0.363 V, fine 0.35 V, drift 4.50 ps and a 100 ps lead, against the ten-cycle transistor run of ``signoff sim signoff/weiqpll.toml loop --corner tt``, schematic):
+Phase step at tt (``phase_step`` with band 9, trim 6, N = 28, coarse 0.363 V, fine 0.35 V, drift 4.50 ps and the feedback 100 ps ahead, against the ten-cycle transistor run of ``signoff sim signoff/weiqpll.toml loop --corner tt``, schematic):
 
 .. list-table::
    :header-rows: 1

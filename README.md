@@ -55,7 +55,7 @@ Every figure below comes from the `.ci/run` of a clean clone of this revision (8
 
 The bandwidth and peaking rows are the extremes over coarse at 0.2, 0.35 and 0.5 V and the four multipliers. The lock time is the worst cold start from reset over the four multipliers, from the enable write to the phase error staying within 10 ps, with the band search and trim calibration of the control logic. The jitter is an estimate for multiplier 28 from simulated sensitivities and device noise (`doc/noise.rst`), not a noise simulation of the closed loop. The oscillator's share is 2.49, 3.07 and 2.12 ps. `doc/plots/phase_noise_tt.png` shows the phase noise by source at tt.
 
-The loop figures come from the `loop` bench of the same run. At tt it chose band 9 and trim 6 (Kc 4.60 and Kf 0.926 GHz/V fitted at the lock point), and the settling run started 100 ps behind, stayed within ±10 ps after 1.00 µs and ended at its check at 1.3 µs. At slow it chose band 13 and trim 2 (within ±10 ps after 0.90 µs, ended at 1.2 µs), and at fast band 3 and trim 7 (after 0.54 µs, ended at 0.8 µs). In each ten-cycle run on transistors 14 clk0 cycles fall in every feedback cycle, and the 100 ps feedback lead is corrected by 57, 48 and 63 ps more than the free-running drift over three cycles. That drift, measured with the pumps off because the preset coarse voltage of the behavioural fit leaves a small frequency error, is +2.18, +6.59 and −3.34 ps a reference period at tt, slow and fast. The model starts from the same band, trim, control voltages, drift and step, with the parameters that the `model` bench fitted at that corner (`tests/cases/params_*.txt`). Its phase error at the tenth edge is 5.9, 25.8 and −18.0 ps against 17.4, 28.5 and −5.3 ps on transistors (`doc/notes/loop-model-agreement.md`). The figures in parentheses are printed for information, because the `power` row holds at tt only. The whole transistor settling run was stopped unfinished after 79.8 CPU minutes, so the loop bench takes the two-run form (`doc/notes/loop-whole-run.md`).
+The loop figures come from the `loop` bench of the same run. At tt it chose band 9 and trim 6 (Kc 4.60 and Kf 0.926 GHz/V fitted at the lock point), and the settling run started 100 ps behind, stayed within ±10 ps after 1.00 µs and ended at its check at 1.3 µs. At slow it chose band 13 and trim 2 (within ±10 ps after 0.90 µs, ended at 1.2 µs), and at fast band 3 and trim 7 (after 0.54 µs, ended at 0.8 µs). In each ten-cycle run on transistors 14 clk0 cycles fall in every feedback cycle, and the feedback's 100 ps head start is corrected by 57, 48 and 63 ps more than the free-running drift over three cycles. That drift, measured with the pumps off because the preset coarse voltage of the behavioural fit leaves a small frequency error, is +2.18, +6.59 and −3.34 ps a reference period at tt, slow and fast. The model starts from the same band, trim, control voltages, drift and step, with the parameters that the `model` bench fitted at that corner (`tests/cases/params_*.txt`). Its phase error at the tenth edge is 5.9, 25.8 and −18.0 ps against 17.4, 28.5 and −5.3 ps on transistors (`doc/notes/loop-model-agreement.md`). The figures in parentheses are printed for information, because the `power` row holds at tt only. The whole transistor settling run was stopped unfinished after 79.8 CPU minutes, so the loop bench takes the two-run form (`doc/notes/loop-whole-run.md`).
 
 The `vco_vmid_high`, `vco_vmid_low` and `band_drift_hold` rows are the project's own, added because the band search runs with both controls at vmid and because a band must hold over temperature after calibration (R9). The `div` rows read 6.5 and 8.0 GHz because the bench's grid ends there, and the window is wider than the grid at every corner. The logic bench runs 34 cases of the logic and 12 temperature drift cases; `trim_off_high` is a listed miss (`tests/cases/logic_misses.txt`, `doc/notes/logic-trim-narrow-window.md`).
 

@@ -2,7 +2,7 @@
 
 The loop bench checks the real-number model against its ten-cycle transistor run. After the transistor run, the model runs its `phase_step` scenario from the same start: the band and trim that the bench chose, N = 28, coarse preset to the oscillator fit's lock point, fine preset to 0.35 V, the free-running drift that the transistor probe measured with the pumps off, and the feedback 100 ps ahead of the first reference edge. The model reads the parameters that the model bench fitted at the same corner (`tests/cases/params_tt.txt`, `params_slow.txt` or `params_fast.txt`). The bench fails before any simulation if the file for its corner is missing or does not read.
 
-Both records give the phase error as the feedback edge minus the reference edge, so the lead at the first edge is negative in both. The drift is the free-running feedback period minus the reference period in both, so a positive drift raises the error by that amount each cycle with the pumps off.
+Both records give the phase error as the feedback edge minus the reference edge, so the feedback's 100 ps head start at the first edge gives a negative error in both. The drift is the free-running feedback period minus the reference period in both, so a positive drift raises the error by that amount each cycle with the pumps off.
 
 `model_err_pct` is the largest difference between the transistor and model errors over all eleven paired edges, the first included, as a percentage of the 100 ps step. The limit is 20% (`model_agreement`). Both runs place the first edge by construction, and it differs by at most 0.1 ps at every corner, so the figure over the ten edges after it would be the same. Records of unequal length or a value that is not finite fail the bench. The bench also prints `model_last_error_ps` beside `cycles_last_error_ps`, and `model_cpu_seconds`, and writes both records to `model_errors.txt`.
 

@@ -25,6 +25,6 @@ Over all three supplies the widest band span between the ends is −1.2% to −3
 | Nfloor 6, Nsupply 5, Ncoarse 96 at 21 nm, 6.8 kΩ, bank 4.8 fF, Ii × 0.83 | +2.3% / +3.0% | yes at every process and supply | jitter 4.14 ps at slow (limit 4.0) |
 | the same with the whole control path at twice the current and headers at six copies | +2.3% / +3.0% | yes | every row met |
 
-The figures of the third and fourth designs come from `bench/vco_drift.py` at tt, ss and ff, `signoff sim signoff/weiqpll.toml vco --corner C` and `signoff sim signoff/weiqpll.toml model --corner C` (schematic). With the first design the logic bench's three cases calibrated hot ran coarse to 0.63 to 0.70 V. The second design's figures were not kept, so only its outcome is given. With the fourth design the `loop` bench locks at tt, slow and fast with 5.28, 4.18 and 7.20 mW from the supply.
+The figures of the third and fourth designs come from `bench/vco_drift.py` at tt, ss and ff, `signoff sim signoff/weiqpll.toml vco --corner C` and `signoff sim signoff/weiqpll.toml model --corner C` (schematic). With the first design the logic bench's three cases calibrated hot ran coarse to 0.63 to 0.70 V. The second design's figures were not kept, so only its outcome is given. With the fourth design the `loop` bench locks at tt, slow and fast with 5.28, 4.18 and 7.20 mW from the supply (`signoff sim signoff/weiqpll.toml loop --corner C`, schematic, and the same figures in the CI run that the README names).
 
 A band still follows the supply, because Nsupply does: band 8 at tt and 25 °C runs at 6.047 GHz at 0.665 V and 7.011 GHz at 0.735 V. A supply that moves after calibration is not covered by the coarse range, and recalibration on loss of lock (`auto_recal`) covers that case.
