@@ -12,6 +12,7 @@ The chain is kept as it is. The `pfdcp` bench (`signoff sim signoff/weiqpll.toml
 |---|---|---|---|---|
 | tt | 87.1 ps | 2.06% | +2.36 ps | −75.2 dBc |
 | slow | 121.0 ps | 1.51% | +1.64 ps | −78.0 dBc |
+| fast | 65.8 ps | 2.87% | +2.74 ps | −71.2 dBc |
 
 The longer pulse at slow only lengthens the time during which both pumps run against each other, and with the pumps matched to within 1.5% that leaves a fine ripple whose spur is 43 dB under the specification's −35 dBc stretch limit. Neither the spur nor the mismatch needs a shorter chain, so the 78 ps stays as a recorded excess over the 40 to 60 ps of the plan.
 
