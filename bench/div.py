@@ -8,6 +8,12 @@ from bench.vco import peak_to_peak
 from pllsim import measure, ngspice, report
 
 GRID_GHZ = [round(6.5 + 0.1 * step, 1) for step in range(16)]
+
+# the window's own edges lie outside the grid: walk out in coarse steps, then bisect to the fine step
+LOW_BOUND_MHZ = 2500
+HIGH_BOUND_MHZ = 16000
+COARSE_MHZ = 1600
+FINE_MHZ = 50
 MID_GHZ = 7.0
 MID_BAND = 8
 MID_TRIM = 8
@@ -268,26 +274,33 @@ def edge(divider, ghz, swing, inside, guess, step):
     return inside, beyond == end + step
 
 
+def window_at(divider, ghz, swing, guess, first_guess):
+    """Window of dividing codes at one frequency, searched from a guessed window when there is one."""
+    inside = None
+    if guess is not None:
+        for probe in (guess["high"], guess["low"]):
+            if divider.divides(ghz, probe, swing):
+                inside = probe
+                break
+    if inside is None:
+        inside = find_dividing(divider, ghz, swing, guess["centre"] if guess else first_guess)
+    if inside is None:
+        return None
+    high, high_open = edge(divider, ghz, swing, inside, guess["high"] if guess else inside + 1, +1)
+    low, low_open = edge(divider, ghz, swing, inside, guess["low"] if guess else inside - 1, -1)
+    return {"low": low, "high": high, "low_open": low_open, "high_open": high_open}
+
+
 def sweep(divider, frequencies, swing, first_guess):
-    """Window of dividing codes at each frequency, each search starting from the last one's edges."""
+    """Window of dividing codes at each frequency, each search starting from the last one's edges.
+    The first starts from the ends of the trim range, since the window is often open at one of them."""
     windows = {}
-    guess = None
+    guess = {"centre": first_guess, "low": 0, "high": 15}
     for ghz in frequencies:
-        inside = None
-        if guess is not None:
-            for probe in (guess["high"], guess["low"]):
-                if divider.divides(ghz, probe, swing):
-                    inside = probe
-                    break
-        if inside is None:
-            inside = find_dividing(divider, ghz, swing, guess["centre"] if guess else first_guess)
-        if inside is None:
-            windows[ghz] = None
-            continue
-        high, high_open = edge(divider, ghz, swing, inside, guess["high"] if guess else inside + 1, +1)
-        low, low_open = edge(divider, ghz, swing, inside, guess["low"] if guess else inside - 1, -1)
-        windows[ghz] = {"low": low, "high": high, "low_open": low_open, "high_open": high_open}
-        guess = {"centre": (low + high) // 2, "low": low, "high": high}
+        found = window_at(divider, ghz, swing, guess, first_guess)
+        windows[ghz] = found
+        if found is not None:
+            guess = {"centre": (found["low"] + found["high"]) // 2, "low": found["low"], "high": found["high"]}
     return windows
 
 
@@ -312,6 +325,105 @@ def choose(windows):
         else:
             codes[ghz] = min(15, w["low"] + width // 2)
     return codes
+
+
+def nearby(windows, ghz):
+    """A guessed window at ghz, on the line through the nearest known window and one at least
+    half a gigahertz from it, since neighbours 0.1 GHz apart differ by the code's rounding alone."""
+    known = sorted((abs(other - ghz), other) for other, found in windows.items() if found is not None)
+    if not known:
+        return None
+    nearest = known[0][1]
+    first = windows[nearest]
+    far = [other for _, other in known if abs(other - nearest) >= 0.5]
+    guess = {"low": first["low"], "high": first["high"]}
+    if far:
+        partner = min(far, key=lambda other: abs(other - nearest))
+        second = windows[partner]
+        share = (ghz - nearest) / (partner - nearest)
+        for side in ("low", "high"):
+            guess[side] = round(first[side] + share * (second[side] - first[side]))
+    guess = {side: min(15, max(0, code)) for side, code in guess.items()}
+    if guess["low"] > guess["high"]:
+        guess["low"] = guess["high"] = (guess["low"] + guess["high"]) // 2
+    guess["centre"] = (guess["low"] + guess["high"]) // 2
+    return guess
+
+
+def calibrated(divider, windows, ghz, swing, first_guess):
+    """The code that calibration picks at ghz, from its window at full swing and the windows known so far."""
+    if ghz not in windows:
+        windows[ghz] = window_at(divider, ghz, swing, nearby(windows, ghz), first_guess)
+    return choose(windows)[ghz]
+
+
+def outer_edge(passes, start_mhz, bound_mhz):
+    """Last passing frequency outward from a passing start, and the first failing one beyond it,
+    within FINE_MHZ. The walk takes COARSE_MHZ steps up to the bound, then bisects the step that
+    failed. Where nothing fails up to the bound the failing frequency is None, and the bound is
+    not an edge."""
+    direction = 1 if bound_mhz > start_mhz else -1
+    inside, beyond = start_mhz, None
+    while inside != bound_mhz:
+        probe = inside + direction * COARSE_MHZ
+        if (probe - bound_mhz) * direction > 0:
+            probe = bound_mhz
+        if not passes(probe):
+            beyond = probe
+            break
+        inside = probe
+    if beyond is None:
+        return inside, None
+    while abs(beyond - inside) > FINE_MHZ:
+        steps = max(1, abs(beyond - inside) // FINE_MHZ // 2)
+        probe = inside + direction * steps * FINE_MHZ
+        if passes(probe):
+            inside = probe
+        else:
+            beyond = probe
+    return inside, beyond
+
+
+def window_edge(divider, windows, start_ghz, bound_mhz, full, half, free):
+    """Edge of the band divided at 6 dB below with the code calibration picks, outward from a
+    grid end that passes. Each side works on its own copy of the windows."""
+    windows = dict(windows)
+    start_mhz = round(start_ghz * 1000)
+    codes = {start_mhz: choose(windows)[start_ghz]}
+
+    def passes(mhz):
+        ghz = mhz / 1000
+        code = calibrated(divider, windows, ghz, full, predicted_trim(free, ghz))
+        codes[mhz] = code
+        result = code is not None and divider.divides(ghz, code, half)
+        print(f"{ghz:.2f} GHz: window {windows[ghz]}, code {code}, -6 dB {'divides' if result else 'fails'}",
+              file=sys.stderr)
+        return result
+
+    inside, beyond = outer_edge(passes, start_mhz, bound_mhz)
+    return {"edge_ghz": inside / 1000, "fail_ghz": None if beyond is None else beyond / 1000, "trim": codes[inside]}
+
+
+def edge_figures(found, good):
+    """flow_ghz and fhigh_ghz with their codes. A side that reached its search bound prints the
+    bound with NAME_is_bound = 1 and no NAME_fail_ghz. A side whose grid end fails was not
+    searched, and keeps the grid's own extreme."""
+    figures = {}
+    for name, pick in (("flow", min), ("fhigh", max)):
+        side = found.get(name)
+        if side is None:
+            figures[f"{name}_ghz"] = pick(good) if good else float("nan")
+            figures[f"{name}_is_bound"] = 0
+            continue
+        figures[f"{name}_ghz"] = side["edge_ghz"]
+        figures[f"{name}_is_bound"] = int(side["fail_ghz"] is None)
+        figures[f"trim_{name}"] = side["trim"] if side["trim"] is not None else -1
+        if side["fail_ghz"] is None:
+            print(f"{name}_ghz: nothing failed up to the search bound of {side['edge_ghz']:.2f} GHz, "
+                  f"so the figure is that bound and the edge lies beyond it", file=sys.stderr)
+        else:
+            figures[f"{name}_fail_ghz"] = side["fail_ghz"]
+    return figures
 
 
 def predicted_trim(free, ghz):
@@ -414,9 +526,15 @@ def main():
             return codes[ghz] is not None and divider.divides(ghz, codes[ghz], half)
         passed = dict(zip(GRID_GHZ, pool.map(check, GRID_GHZ)))
 
+        # the window's own edges beyond the grid, both sides at once
+        sides = {"flow": (GRID_GHZ[0], LOW_BOUND_MHZ), "fhigh": (GRID_GHZ[-1], HIGH_BOUND_MHZ)}
+        searched = [name for name, (end, _) in sides.items() if passed[end]]
+        found = dict(zip(searched, pool.map(
+            lambda name: window_edge(divider, windows, *sides[name], full, half, free), searched)))
+
     good = [ghz for ghz in GRID_GHZ if passed[ghz]]
-    figures["flow_ghz"] = min(good) if good else float("nan")
-    figures["fhigh_ghz"] = max(good) if good else float("nan")
+    figures.update(edge_figures(found, good))
+
     step = 1000 * (GRID_GHZ[1] - GRID_GHZ[0])
     gap = 0.0
     for index, ghz in enumerate(GRID_GHZ):

@@ -290,3 +290,133 @@ def test_sweep_marks_a_frequency_with_no_window():
     assert windows[6.6] is None
     assert windows[6.5] == expected(spans)[6.5]
     assert windows[6.7] == expected(spans)[6.7]
+
+
+# window edges beyond the grid
+
+FULL, HALF = 0.6, 0.3
+
+
+class BandDivider(FakeDivider):
+    """Divides at full swing inside span(mhz), a pair of codes that may run past the trim range, and
+    at half swing only where the frequency lies in the band as well."""
+
+    def __init__(self, span, band=(0, 10 ** 6)):
+        super().__init__({})
+        self.span, self.band = span, band
+
+    def run(self, ghz, trim, swing):
+        mhz = round(ghz * 1000)
+        self.windows = {ghz: self.span(mhz)}
+        result = super().run(ghz, trim, swing)
+        if swing == HALF and not self.band[0] <= mhz <= self.band[1]:
+            return {"divides": False, "fout": result["fout"] * 1.1}
+        return result
+
+
+def grid_windows(divider):
+    return div.sweep(divider, GRID, FULL, 8)
+
+
+def search(divider, side):
+    windows = grid_windows(divider)
+    free = {0: 5.1e9, 15: 2.45e9}
+    start, bound = (GRID[0], div.LOW_BOUND_MHZ) if side == "flow" else (GRID[-1], div.HIGH_BOUND_MHZ)
+    return div.window_edge(divider, windows, start, bound, FULL, HALF, free)
+
+
+def sliding(mhz):
+    centre = (12000 - mhz) // 400
+    return centre - 4, centre + 4
+
+
+@pytest.mark.parametrize("low, high, expected", [(5230, 9870, (5250, 5200, 9850, 9900)),
+                                                 (6470, 8030, (6500, 6450, 8000, 8050)),
+                                                 (4100, 12345, (4100, 4050, 12300, 12350))])
+def test_outer_edge_brackets_a_known_band(low, high, expected):
+    calls = []
+
+    def passes(mhz):
+        calls.append(mhz)
+        return low <= mhz <= high
+
+    assert div.outer_edge(passes, 6500, div.LOW_BOUND_MHZ) == expected[:2]
+    down = len(calls)
+    assert div.outer_edge(passes, 8000, div.HIGH_BOUND_MHZ) == expected[2:]
+
+    # coarse steps to the first failure, then halvings of a step down to the fine one
+    halvings = (div.COARSE_MHZ // div.FINE_MHZ).bit_length() - 1
+    assert down <= -(-(6500 - low) // div.COARSE_MHZ) + 1 + halvings
+    assert len(calls) - down <= -(-(high - 8000) // div.COARSE_MHZ) + 1 + halvings
+
+
+def test_outer_edge_stops_at_the_bound():
+    calls = []
+    assert div.outer_edge(lambda mhz: calls.append(mhz) or True, 6500, div.LOW_BOUND_MHZ) == (div.LOW_BOUND_MHZ, None)
+    assert calls[-1] == div.LOW_BOUND_MHZ and min(calls) == div.LOW_BOUND_MHZ
+    assert div.outer_edge(lambda mhz: True, 8000, div.HIGH_BOUND_MHZ) == (div.HIGH_BOUND_MHZ, None)
+
+
+def test_outer_edge_takes_a_short_last_step_to_the_bound():
+    assert div.outer_edge(lambda mhz: mhz >= 6020, 6500, 6000) == (6050, 6000)
+    assert div.outer_edge(lambda mhz: mhz <= 8610, 8000, 8700) == (8600, 8650)
+
+
+def test_band_edges_with_the_calibrated_code():
+    divider = BandDivider(sliding, band=(5230, 9870))
+    low, high = search(divider, "flow"), search(divider, "fhigh")
+    assert (low["edge_ghz"], low["fail_ghz"]) == (5.25, 5.2)
+    assert (high["edge_ghz"], high["fail_ghz"]) == (9.85, 9.9)
+
+    # 9.85 GHz: window 1 to 9, centred; 5.25 GHz: window 12 up, half a full window above its low edge
+    assert high["trim"] == 5
+    assert low["trim"] == 15
+
+
+def test_window_leaving_the_trim_range_ends_the_band():
+    # the window's high edge reaches code 0 at 10.0 GHz, and its low edge passes 15 below 5.65 GHz
+    def falling(mhz):
+        high = (10000 - mhz) // 200
+        return high - 6, high
+
+    divider = BandDivider(falling)
+    high = search(divider, "fhigh")
+    assert (high["edge_ghz"], high["fail_ghz"], high["trim"]) == (10.0, 10.05, 0)
+    low = search(divider, "flow")
+    assert (low["edge_ghz"], low["fail_ghz"], low["trim"]) == (5.65, 5.6, 15)
+
+
+def test_search_that_never_fails_reports_its_bound():
+    divider = BandDivider(lambda mhz: (-10, 30))
+    low, high = search(divider, "flow"), search(divider, "fhigh")
+    assert (low["edge_ghz"], low["fail_ghz"]) == (div.LOW_BOUND_MHZ / 1000, None)
+    assert (high["edge_ghz"], high["fail_ghz"]) == (div.HIGH_BOUND_MHZ / 1000, None)
+
+    figures = div.edge_figures({"flow": low, "fhigh": high}, GRID)
+    assert figures["flow_ghz"] == 2.5 and figures["flow_is_bound"] == 1
+    assert figures["fhigh_ghz"] == 16.0 and figures["fhigh_is_bound"] == 1
+    assert "flow_fail_ghz" not in figures and "fhigh_fail_ghz" not in figures
+
+
+def test_edge_figures_name_the_first_failure():
+    found = {"flow": {"edge_ghz": 5.25, "fail_ghz": 5.2, "trim": 15},
+             "fhigh": {"edge_ghz": 9.85, "fail_ghz": 9.9, "trim": None}}
+    figures = div.edge_figures(found, GRID)
+    assert figures == {"flow_ghz": 5.25, "flow_is_bound": 0, "trim_flow": 15, "flow_fail_ghz": 5.2,
+                       "fhigh_ghz": 9.85, "fhigh_is_bound": 0, "trim_fhigh": -1, "fhigh_fail_ghz": 9.9}
+
+
+def test_unsearched_side_keeps_the_grid_extreme():
+    figures = div.edge_figures({"fhigh": {"edge_ghz": 9.0, "fail_ghz": 9.05, "trim": 3}}, [6.7, 7.5, 8.0])
+    assert figures["flow_ghz"] == 6.7 and figures["flow_is_bound"] == 0
+    assert figures["fhigh_ghz"] == 9.0
+    assert np.isnan(div.edge_figures({}, [])["flow_ghz"])
+
+
+def test_nearby_guess_follows_the_trend():
+    windows = {6.5: window(9, 15, high_open=True), 7.0: window(7, 13), 8.0: window(3, 9), 7.5: None}
+    guess = div.nearby(windows, 8.8)
+    assert (guess["low"], guess["high"]) == (0, 6)
+    guess = div.nearby(windows, 5.7)
+    assert (guess["low"], guess["high"]) == (12, 15)
+    assert div.nearby({7.0: None}, 8.0) is None
