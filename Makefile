@@ -1,8 +1,9 @@
 PYTHON ?= python3
 CONFIG := signoff/weiqpll.toml
 LOOP_RUN := build/signoff/weiqpll.sim.loop/spec/loop/tt
+WIRE_CONFIG := build/wire2x/weiqpll.toml
 
-.PHONY: setup test lock vco div loop settle-full plots clean
+.PHONY: setup test lock vco div loop settle-full plots wire-load clean
 
 setup:
 	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
@@ -29,6 +30,13 @@ settle-full: $(LOOP_RUN)/header.spice
 
 $(LOOP_RUN)/header.spice:
 	$(MAKE) lock
+
+# every row again with cwire doubled, then doc/wire_load.rst against the report of the last `make test`;
+# a row that fails at twice the load must still reach the page, so the run's own verdict is not final here
+wire-load: setup
+	$(PYTHON) signoff/wire2x.py
+	-signoff run $(WIRE_CONFIG) --only spec
+	$(PYTHON) doc/wire_load.py build/signoff/weiqpll/report.json build/signoff/weiqpll-wire2x/report.json
 
 plots: setup
 	PYTHONPATH=. $(PYTHON) doc/plots.py
