@@ -29,6 +29,10 @@ FREE_SETTLE = 2.0e-9
 STOP = 4.0e-9
 SETTLE = 2.0e-9
 
+# below 6.5 GHz the 2 ns after settling would hold too few output cycles to judge, so a run
+# there lasts long enough for this many input periods after settling
+JUDGED_PERIODS = 13
+
 # a division is accepted only within these bounds over the measured cycles
 PERIOD_TOLERANCE = 0.02
 PHASE_SPREAD_DEG = 5.0
@@ -201,6 +205,10 @@ def judge(data, frequency, vdd, level):
     return result
 
 
+def stop_time(ghz):
+    return SETTLE + max(STOP - SETTLE, round(JUDGED_PERIODS / ghz, 3) * 1e-9)
+
+
 class Divider:
     """Runs of the divider, each simulated once."""
 
@@ -215,8 +223,9 @@ class Divider:
             if key in self.results:
                 return self.results[key]
         name = f"div_{round(ghz * 1000)}mhz_t{trim:02d}_{round(swing * 1000):03d}mv"
-        deck = divider_deck(name, self.vdd, self.includes, trim, (ghz * 1e9, swing, self.wave), STOP, PROBES)
-        data = ngspice.run(deck, self.folder, name, stop=STOP)
+        stop = stop_time(ghz)
+        deck = divider_deck(name, self.vdd, self.includes, trim, (ghz * 1e9, swing, self.wave), stop, PROBES)
+        data = ngspice.run(deck, self.folder, name, stop=stop)
         result = judge(data, ghz * 1e9, self.vdd, self.wave["dc"])
         result["cpu_seconds"] = data["cpu_seconds"]
         result["data"] = data

@@ -420,3 +420,8 @@ def test_nearby_guess_follows_the_trend():
     guess = div.nearby(windows, 5.7)
     assert (guess["low"], guess["high"]) == (12, 15)
     assert div.nearby({7.0: None}, 8.0) is None
+
+
+@pytest.mark.parametrize("ghz, stop", [(8.0, 4.0e-9), (6.5, 4.0e-9), (4.0, 5.25e-9), (3.25, 6.0e-9)])
+def test_runs_below_the_grid_keep_their_judged_periods(ghz, stop):
+    assert div.stop_time(ghz) == pytest.approx(stop, abs=1e-13)
