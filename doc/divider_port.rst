@@ -130,7 +130,7 @@ Lock window
 
 The 65 nm design locked from 21 to 31.5 GHz at its output with 400 mV of clock (0.77 to 1.16 of its self-oscillation). Here the clock at the tail gate is larger against the supply, and the clocked tails are driven from near cutoff to well above their bias every cycle, so the window is much wider. At full amplitude trim 0 divides at every grid frequency from 6.5 to 8.0 GHz at every corner. The highest dividing code falls from 15 at 6.5 GHz to 9 at 8.0 GHz at tt, and from 6 to 2 at slow, and every code divides at every grid frequency at fast.
 
-A code divides correctly when, after 2 ns of settling and over the following 2 ns, every output period of I−IB is within 2% of two input periods, the phase of the input's zero crossings after each output zero crossing (section 3.1.4 of the thesis) stays within 5°, and clk0 toggles at half the input frequency within 1%. The bench picks codes as calibration does. At each frequency of a 100 MHz grid it finds both edges of the code window at full amplitude and takes the centre. An edge beyond the trim range is replaced by half the nearest window whose edges were both found, and with no such window the centre of the dividing codes within the range is taken. Each chosen code is then run at 6 dB below.
+A code divides correctly when, after 2 ns of settling and over the following 2 ns, every output period of I−IB is within 2% of two input periods, the phase of the input's zero crossings after each output zero crossing (section 3.1.4 of the thesis) stays within 5°, and clk0 toggles at half the input frequency within 1%. The bench picks codes as calibration does. At each frequency of a 100 MHz grid it finds both edges of the code window at full amplitude and takes the centre. An edge beyond the trim range is replaced by half the nearest window whose edges were both found, and with no such window the centre of the dividing codes within the range is taken. Each chosen code is then run at 6 dB below. Beyond each end of the grid the bench walks out in 1.6 GHz steps, down to 2.5 GHz and up to 16 GHz, picks the code in the same way at each step, and bisects the first step that fails at 6 dB below down to 50 MHz (``doc/notes/div-window-edges.md``). A run below 6.5 GHz lasts long enough to judge 13 input periods after settling.
 
 .. list-table::
    :header-rows: 1
@@ -141,31 +141,39 @@ A code divides correctly when, after 2 ns of settling and over the following 2 n
      - slow
      - fast
    * - Oscillator at band 8, coarse and fine 0.35 V (``vco_ghz``)
-     - 6.70 GHz
-     - 5.38 GHz
-     - 8.51 GHz
+     - 6.55 GHz
+     - 5.02 GHz
+     - 8.72 GHz
    * - Clock at the tail gate (``amp_full_v``)
      - 0.588 V
-     - 0.527 V
+     - 0.525 V
      - 0.622 V
-   * - Lowest frequency divided at −6 dB (``flow_ghz``)
-     - 6.5 GHz
-     - 6.5 GHz
-     - 6.5 GHz
-   * - Highest frequency divided at −6 dB (``fhigh_ghz``)
-     - 8.0 GHz
-     - 8.0 GHz
-     - 8.0 GHz
+   * - Lowest frequency divided at −6 dB (``flow_ghz``), code picked (``trim_flow``)
+     - 3.95 GHz, 9
+     - 4.10 GHz, 9
+     - 3.95 GHz, 10
+   * - First failure below it (``flow_fail_ghz``)
+     - 3.90 GHz
+     - 4.05 GHz
+     - 3.90 GHz
+   * - Highest frequency divided at −6 dB (``fhigh_ghz``), code picked (``trim_fhigh``)
+     - 13.00 GHz, 0
+     - 8.70 GHz, 0
+     - 16.0 GHz, 1 (the search bound, ``fhigh_is_bound = 1``)
+   * - First failure above it (``fhigh_fail_ghz``)
+     - 13.05 GHz
+     - 8.75 GHz
+     - none up to 16 GHz
    * - Uncovered input frequency (``gap_mhz``)
      - 0
      - 0
      - 0
    * - CPU time (``cpu_seconds``)
-     - 446 s
-     - 458 s
-     - 393 s
+     - 1655 s
+     - 1733 s
+     - 1269 s
 
-The grid starts at 6.5 and ends at 8.0 GHz, so ``flow_ghz`` and ``fhigh_ghz`` show coverage of the range and not the margin beyond it. The sensitivity curve over amplitude is a separate sweep.
+The figures come from ``signoff sim signoff/weiqpll.toml div --corner C`` at each corner, run one after another on two cores. The slow corner keeps 0.70 GHz above the range, and at fast the window reaches past the search's 16 GHz bound. The sensitivity curve over amplitude is a separate sweep.
 
 Converter and driver
 --------------------
