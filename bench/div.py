@@ -365,23 +365,38 @@ def delivered(folder, includes, vdd):
 
 def calibrated_trim(folder, ghz):
     """The code that calibration picks at one input frequency, at the oscillator's full swing."""
+    code = calibrated_trims(folder, [ghz])[ghz]
+    if code is None:
+        raise measure.MeasureError(f"no trim code divides {ghz} GHz at full swing")
+    return code
+
+
+def calibrated_trims(folder, frequencies):
+    """The code that calibration picks at each input frequency, at the oscillator's full swing, or None
+    where no code divides."""
     includes = ngspice.corner_includes()
     vdd = float(ngspice.corner_param("vdd"))
     wave, divider, full, _ = delivered(folder, includes, vdd)
     free = {trim: free_running(divider, trim) for trim in (0, 15)}
-    guess = predicted_trim(free, ghz)
 
-    # injection pulls the window off the free-running centre, so the steered search can miss it
-    inside = find_dividing(divider, ghz, full, guess)
-    if inside is None:
-        inside = next((code for code in sorted(range(16), key=lambda code: (abs(code - guess), code))
-                       if divider.divides(ghz, code, full)), None)
-    if inside is None:
-        raise measure.MeasureError(f"no trim code divides {ghz} GHz at full swing")
-    high, high_open = edge(divider, ghz, full, inside, inside + 1, +1)
-    low, low_open = edge(divider, ghz, full, inside, inside - 1, -1)
-    window = {"low": low, "high": high, "low_open": low_open, "high_open": high_open}
-    return choose({ghz: window})[ghz]
+    def one(ghz):
+        guess = predicted_trim(free, ghz)
+
+        # injection pulls the window off the free-running centre, so the steered search can miss it
+        inside = find_dividing(divider, ghz, full, guess)
+        if inside is None:
+            inside = next((code for code in sorted(range(16), key=lambda code: (abs(code - guess), code))
+                           if divider.divides(ghz, code, full)), None)
+        if inside is None:
+            return None
+        high, high_open = edge(divider, ghz, full, inside, inside + 1, +1)
+        low, low_open = edge(divider, ghz, full, inside, inside - 1, -1)
+        window = {"low": low, "high": high, "low_open": low_open, "high_open": high_open}
+        return choose({ghz: window})[ghz]
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(frequencies)) as pool:
+        codes = dict(zip(frequencies, pool.map(one, frequencies)))
+    return codes
 
 
 def main():

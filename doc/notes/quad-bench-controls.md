@@ -1,0 +1,9 @@
+# Quadrature bench controls under mismatch
+
+**Failure.** The first quad bench held band and coarse at the values found without mismatch for each target frequency. With `delvtrand` on every device the oscillator then ran far from its target, because the control current comes from a few small devices (`Nsupply` has 10 fins of 84 nm, σ of 4.9 mV). In a `signoff sim` run at tt (schematic, 2 ps step, 12 ns settling), seeds 0 to 16 ran at 5.53 to 6.95 GHz for 6.5 GHz and at 6.87 to 8.54 GHz for 8.0 GHz. The divider then sat at the edge of the window that its calibrated code had been chosen for. Seed 12 at 8.0 GHz ran at 6.87 GHz with spacing errors up to 11.2° and a duty cycle of 46.1%, and at 6.5 GHz seed 16 did not divide, which ended that run.
+
+**Cause.** The loop would pull the oscillator back to its target, through coarse, and the band search would pick another band where coarse runs out. The frozen controls left both out, so the bench judged an oscillator that the loop never presents to the divider.
+
+**Fix.** Each seed starts from the nominal band and coarse, and a 2 ns probe of the whole mismatched deck measures the clock from 1 ns on. The probe scales the nominal band's fitted coarse curve to what it measured and solves it for coarse. When coarse would leave 0.2 to 0.5 V, the band moves by as many steps as the remaining ratio needs, and the next probe runs there at vmid. Every seeded run must then run within 2% of its target, or the bench fails. The divider keeps the code that calibration chose without mismatch.
+
+**Result.** In the tt run of the finished bench every seed ran within 0.1% of 6.5 and 8.0 GHz (figures in the bench note).
