@@ -231,7 +231,7 @@ def spacing_error(phase_deg):
 def measure_run(data, vdd, start=SETTLE):
     """Clock frequency, spacing error of each adjacent pair and duty of each output after start.
 
-    The run must divide by two: every clk0 period within PERIOD_TOLERANCE of two clock periods and
+    The run must divide by two: every output period within PERIOD_TOLERANCE of two clock periods and
     clk0 steady against the clock within PHASE_SPREAD_DEG."""
     for key in ("time", "ck", "ckb", *OUTPUTS):
         if key not in data:
@@ -241,13 +241,14 @@ def measure_run(data, vdd, start=SETTLE):
     level = vdd / 2
     frequency = measure.frequency(time, clock, 0.0)
 
-    edges = measure.crossings(time, part["clk0"], level, "rise")
-    if edges.size < 4:
-        raise measure.MeasureError(f"clk0 has {edges.size} rising edges after {start * 1e9:.1f} ns")
-    periods = np.diff(edges) * frequency / 2
-    if np.max(np.abs(periods - 1)) > PERIOD_TOLERANCE:
-        raise measure.MeasureError(f"clk0 periods span {periods.min():.4f} to {periods.max():.4f} of two clock "
-                                   "periods, so the divider does not divide")
+    for output in OUTPUTS:
+        edges = measure.crossings(time, part[output], level, "rise")
+        if edges.size < 4:
+            raise measure.MeasureError(f"{output} has {edges.size} rising edges after {start * 1e9:.1f} ns")
+        periods = np.diff(edges) * frequency / 2
+        if np.max(np.abs(periods - 1)) > PERIOD_TOLERANCE:
+            raise measure.MeasureError(f"{output} periods span {periods.min():.4f} to {periods.max():.4f} of two "
+                                       "clock periods, so the divider does not divide")
     # the clock repeats twice in an output period, so the phase is taken modulo 180 degrees
     against = measure.phases(time, part["clk0"] - level, clock, 0.0)
     unwrapped = np.degrees(np.unwrap(np.radians(2 * against))) / 2
@@ -407,9 +408,21 @@ def main():
         figures[f"trim_{tag}"] = trims[ghz]
 
     cases = [(ghz, seed) for seed in [None, *range(seeds)] for ghz in FREQUENCIES_GHZ]
+    # every run finishes, so that one failed seed does not hide the others
+    runs, failures = [], []
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        runs = list(pool.map(lambda case: simulate(folder, vdd, cells, avt, case[0], points[case[0]], trims[case[0]],
-                                                   case[1]), cases))
+        futures = [pool.submit(simulate, folder, vdd, cells, avt, ghz, points[ghz], trims[ghz], seed)
+                   for ghz, seed in cases]
+        for future in futures:
+            try:
+                runs.append(future.result())
+            except (ngspice.SimulationError, measure.MeasureError) as error:
+                failures.append(str(error))
+    if failures:
+        seeded = [run for run in runs if run["seed"] is not None]
+        if seeded:
+            log("runs that passed: " + ", ".join(f"{name} = {value:.6g}" for name, value in worst_cases(seeded).items()))
+        raise measure.MeasureError(f"{len(failures)} of {len(cases)} runs failed: " + "; ".join(failures))
 
     nominal = [run for run in runs if run["seed"] is None]
     seeded = [run for run in runs if run["seed"] is not None]

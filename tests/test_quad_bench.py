@@ -204,6 +204,13 @@ def test_divider_not_dividing_fails(ratio):
         quad.measure_run(run_data(ratio=ratio), VDD, START)
 
 
+def test_one_output_at_another_rate_fails():
+    data = run_data()
+    data["clk90"] = square(OUTPUT / 3, 90)
+    with pytest.raises(MeasureError, match="clk90"):
+        quad.measure_run(data, VDD, START)
+
+
 def test_garbled_netlist_fails():
     with pytest.raises(Exception):
         quad.device_size("N1 a b c d nmos_lvt nfin=4 l=21q".split())

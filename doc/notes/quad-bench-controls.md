@@ -6,4 +6,4 @@
 
 **Fix.** Each seed starts from the nominal band and coarse, and a 2 ns probe of the whole mismatched deck measures the clock from 1 ns on. The probe scales the nominal band's fitted coarse curve to what it measured and solves it for coarse. When coarse would leave 0.2 to 0.5 V, the band moves by as many steps as the remaining ratio needs, and the next probe runs there at vmid. Every seeded run must then run within 2% of its target, or the bench fails. The divider keeps the code that calibration chose without mismatch.
 
-**Result.** In the tt run of the finished bench every seed ran within 0.1% of 6.5 and 8.0 GHz (figures in the bench note).
+**Result.** In the tt run of the retuning bench (`signoff sim signoff/weiqpll.toml quad --corner tt`, schematic), the 27 seeded runs that completed ran at 6.465 to 6.556 GHz and 7.963 to 8.048 GHz, in bands 8 and 10 for 6.5 GHz and 11 and 13 for 8.0 GHz. Seed 12 needed three band steps at both frequencies (5.53 GHz in band 8, 6.87 GHz in band 11).
