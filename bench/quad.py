@@ -19,10 +19,10 @@ COARSE_LIMITS = (0.2, 0.5)
 WORKERS = 4
 
 # The converters' self-bias settles with 40 kOhm and 60 fF, about 2 ns, from a start 6 degrees off.
-# A 2 ps step keeps 60 steps in the fastest clock period and takes 60% of the time of a 1 ps step.
+# A 2 ps step limit stopped every run at fast on "timestep too small", so 1 ps.
 SETTLE = 12e-9
 STOP = 13.5e-9
-STEP = "2p"
+STEP = "1p"
 PROBE_START = 1.0e-9
 PROBE_STOP = 2.0e-9
 RETUNE_PROBES = 5
@@ -99,7 +99,7 @@ def sigma_volts(avt_mv_um, fins, length_um):
 
 
 class Mismatch:
-    """Copies of every subcircuit under the top instances, one a placed instance, each transistor
+    """Copies of every subcircuit under the top instances, one for each placed instance, each transistor
     with its own delvtrand. A rng of None gives the copies without mismatch."""
 
     def __init__(self, cells, avt_mv_um, rng):

@@ -7,7 +7,7 @@
 | tt | seed 12 at 6.5 GHz | 3.27° (seed 13, 8.0 GHz, clk270 to clk0) | 1.10° | 48.92 to 50.52% | 0.20°, 49.89 to 50.05% |
 | slow | seeds 12, 13, 16, 18 and 19 at 8.0 GHz, 16, 18 and 19 at 6.5 GHz | 9.84° (seed 2, 8.0 GHz, clk0 to clk90) | 2.28° | 47.64 to 50.53% | 0.42°, 49.30 to 49.90% |
 
-The tt figures come from the first 29 runs of the tt bench, which then stopped at the failed run. The slow figures come from the 34 runs that divided. The spacing without mismatch includes up to 0.14° of unsettled converter bias (`quad-bench-settling.md`).
+Both runs used a 2 ps step limit. At fast every run stopped on "timestep too small" with that limit, so nothing was measured there (`quad-bench-settling.md`). The tt figures come from the first 29 runs of the tt bench, which then stopped at the failed run. The slow figures come from the 34 runs that divided. The spacing without mismatch includes up to 0.14° of unsettled converter bias (`quad-bench-settling.md`).
 
 At tt, seed 12 at 6.5 GHz ran band 11, coarse 0.329 V and trim 7. Its clk0 and clk180 settled at 1.076 GHz, a sixth of the 6.45 GHz clock, while clk90 and clk270 toggled near 3.2 GHz with periods of 0.29 to 0.33 ns. At slow the failed runs show clk0 periods up to 4.5% off two clock periods, or a few edges only, in the last 1.5 ns.
 
