@@ -16,4 +16,6 @@ At tt, seed 12 at 6.5 GHz ran band 11, coarse 0.329 V and trim 7. Its clk0 and c
 - The divider keeps the code that calibration picks without mismatch. The seed's own divider mismatch and the oscillator's swing in the band that the seed needs (up to three bands from the nominal one) move the lock window, so some seeds sit at or past its edge. A divider near the edge of its window shows a large spacing error before it stops dividing. The loop's own trim calibration runs on each die with its mismatch, which the bench does not repeat.
 - The converters' input inverters, which gave up to 2.19° in ten seeds with mismatch in converters and drivers alone (`div-c2c-mismatch.md`). At slow the divider swing and the edge rate are lower, so the same offset gives more phase.
 
+The tt deck of seed 12 at 6.5 GHz was rerun outside the bench with other codes (2 ps step, 13.5 ns, measured from 12 ns). Trim 8 did not divide either, trim 6 divided with spacing errors up to 6.92° and duty down to 47.08%, and trim 5 divided with up to 4.13° and 49.03 to 49.31%. The window of this seed lies below the nominal code 7, and the error grows toward its edge. Codes under 5 were not run.
+
 **Fix.** None yet. The next runs are the failed and worst seeds with mismatch on one block at a time, and the same seeds with the trim code recalibrated for the mismatched divider. `quad_spacing`, `duty_low` and `duty_high` stay in `signoff/pending`.
