@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from bench import characterise, loop
+from bench import characterise, loop, vco
 from pllsim import measure, ngspice, report
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -26,6 +26,8 @@ SLOPE_SPAN = 5e-12
 DEAD_ZONE_FRACTION = 0.5
 
 LOCK_CYCLES = 3
+# the gain search's decks also load ck and ckb with the converters and the prescaler
+OSCILLATOR_TOLERANCE = 0.03
 HARMONICS = 10
 COARSE_LEVELS = (0.2, 0.35, 0.5)
 # the highest multiplier, where the oscillator's gains are largest
@@ -34,6 +36,7 @@ GAIN_STEP = 0.05
 OUTPUT_DIVIDE_DB = 20 * math.log10(2)
 
 VECTORS = "v(ref) v(fb) v(up) v(dn) v(fine) v(coarse) i(vprop) i(vint)"
+OSCILLATOR_VECTORS = "v(ck)"
 
 
 def log(text):
@@ -189,6 +192,22 @@ def spur(coarse, fine, kc, kf, reference=REFERENCE):
     return float(levels[worst]), worst + 1
 
 
+def ring_frequency(time, ck, start, stop, level, expected, tolerance):
+    """Frequency of ck over start to stop. A ring that is not running over the whole window, or that runs more
+    than tolerance (a share) away from expected, fails."""
+    if not (expected > 0 and stop > start):
+        raise measure.MeasureError("a ring frequency needs a window and a positive expected frequency")
+    edges = measure.crossings(time, ck, level, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 2 or edges[0] - start > 2 / expected or stop - edges[-1] > 2 / expected:
+        raise measure.MeasureError(f"ck does not run from {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+    frequency = (edges.size - 1) / (edges[-1] - edges[0])
+    if abs(frequency / expected - 1) > tolerance:
+        raise measure.MeasureError(f"ck runs at {frequency / 1e9:.4f} GHz, not within {tolerance:.0%} "
+                                   f"of {expected / 1e9:.4f} GHz")
+    return float(frequency)
+
+
 # decks
 
 def feedback_driver(edges):
@@ -211,10 +230,30 @@ def feedback_driver(edges):
     ])
 
 
-def detector_deck(name, offsets, coarse, vmid):
-    """Detector and both pumps into the loop filter, fb offset from each reference edge in turn."""
+def oscillator_load(band):
+    """The oscillator on coarse and fine, with the divider on ck and ckb.
+
+    The oscillator runs from the supply ramp on, although it costs the lock run more than twice its time. Started
+    three periods before the measured period from a supply of its own, it kicked the bias, and the proportional
+    pump's net charge per cycle was still half its settled value in the measured period."""
+    bits = [loop.static_line(f"band{bit}", f"band{bit}", (band >> bit) & 1) for bit in range(4)]
+    trims = [loop.static_line(f"trim{bit}", f"trim{bit}", (vco.TRIM >> bit) & 1) for bit in range(4)]
+    return [
+        "* oscillator and divider",
+        *bits,
+        *trims,
+        "Xosc vdd vss coarse fine vbn band0 band1 band2 band3 ck ckb vco",
+        "Xdiv vdd vss ck ckb vtail trim0 trim1 trim2 trim3 i ib q qb div2",
+    ]
+
+
+def detector_deck(name, offsets, coarse, vmid, band=None):
+    """Detector and both pumps into the loop filter, fb offset from each reference edge in turn; with a band,
+    the oscillator at that band loads the filter."""
     edges = [FIRST_EDGE + k * PERIOD + offset - FEEDBACK_LEAD for k, offset in enumerate(offsets)]
     stop = FIRST_EDGE + (len(offsets) - 0.25) * PERIOD
+    load = [] if band is None else oscillator_load(band)
+    vectors = VECTORS if band is None else f"{VECTORS} {OSCILLATOR_VECTORS}"
     deck = "\n".join([
         "detector and pumps into the loop filter",
         ngspice.corner_includes(),
@@ -235,17 +274,18 @@ def detector_deck(name, offsets, coarse, vmid):
         "Vprop propout fine 0",
         "Vint intout coarse 0",
         "Xfilter vdd vss vmid hold fine coarse lpf",
+        *load,
         # the dummy nodes sit on 2 pF and 0.5 pF, so they start at their outputs' levels
         f".ic v(fine)={vmid:.6f} v(coarse)={coarse:.6f} v(vmid)={vmid:.6f}",
         f".ic v(xprop.dummy)={vmid:.6f} v(xint.dummy)={coarse:.6f}",
-        ngspice.control_block(f"tran 1p {stop:.6e} 0 {MAX_STEP} uic", VECTORS, name),
+        ngspice.control_block(f"tran 1p {stop:.6e} 0 {MAX_STEP} uic", vectors, name),
         ".end",
     ])
     return deck, stop
 
 
-def detector_run(folder, name, offsets, coarse, vmid):
-    deck, stop = detector_deck(name, offsets, coarse, vmid)
+def detector_run(folder, name, offsets, coarse, vmid, band=None):
+    deck, stop = detector_deck(name, offsets, coarse, vmid, band)
     data = characterise.simulate(deck, folder, name, stop)
     ref_edges, errors, _ = loop.phase_errors(data)
     if ref_edges.size != len(offsets):
@@ -276,15 +316,20 @@ def transfer(folder, vmid, vdd):
     }
 
 
-def lock(folder, vmid, offset):
-    """Detector, pumps and filter held at the static phase offset; the ripple of the last reference period."""
-    data, edges, errors = detector_run(folder, "pfdcp_lock", [offset] * (WARM_CYCLES + LOCK_CYCLES), vmid, vmid)
+def lock(folder, vmid, offset, gains, vdd):
+    """Detector, pumps and filter held at the static phase offset with the oscillator as the filter's load; the
+    ripple of the last reference period and of the one before it."""
+    cycles = WARM_CYCLES + LOCK_CYCLES
+    data, edges, errors = detector_run(folder, "pfdcp_lock", [offset] * cycles, vmid, vmid, gains["band"])
+    time = data["time"]
     start = edges[-1] - PERIOD / 2
-    result = {"cpu_seconds": data["cpu_seconds"], "phase": float(errors[-1])}
+    result = {"cpu_seconds": data["cpu_seconds"], "phase": float(errors[-1]),
+              "frequency": ring_frequency(time, data["ck"], start, start + PERIOD, vdd / 2, gains["frequency"],
+                                          OSCILLATOR_TOLERANCE)}
     for node in ("coarse", "fine"):
-        result[node] = ripple_harmonics(data["time"], data[node], start, PERIOD, HARMONICS)
-    drift = (np.interp(edges[-1] + PERIOD / 2, data["time"], data["coarse"])
-             - np.interp(start, data["time"], data["coarse"]))
+        result[node] = ripple_harmonics(time, data[node], start, PERIOD, HARMONICS)
+        result[f"{node}_before"] = ripple_harmonics(time, data[node], start - PERIOD, PERIOD, HARMONICS)
+    drift = np.interp(start + PERIOD, time, data["coarse"]) - np.interp(start, time, data["coarse"])
     result["coarse_drift"] = float(drift)
     return result
 
@@ -345,13 +390,17 @@ def main():
     log(f"transfer: in-phase cycles at {swept['in_phase'] * 1e12:+.2f} ps, fb stage lead {swept['lead'] * 1e12:.2f} ps, "
         f"integral path balanced at {offset * 1e12:+.2f} ps")
 
-    held = lock(folder, vmid, offset - swept["lead"])
     gains = oscillator_gains(folder, vmid, SPUR_TARGET)
+    held = lock(folder, vmid, offset - swept["lead"], gains, vdd)
     spur_dbc, harmonic = spur(held["coarse"], held["fine"], gains["kc"], gains["kf"])
+    spur_before_dbc, _ = spur(held["coarse_before"], held["fine_before"], gains["kc"], gains["kf"])
     log(f"lock: phase {held['phase'] * 1e12:+.2f} ps, coarse moved {held['coarse_drift'] * 1e6:+.2f} uV in the period; "
-        f"band {gains['band']} at {gains['frequency'] / 1e9:.3f} GHz; worst spur at harmonic {harmonic}")
-    for order, (coarse, fine) in enumerate(zip(held["coarse"], held["fine"]), start=1):
-        log(f"ripple harmonic {order}: coarse {abs(coarse) * 1e6:.3f} uV, fine {abs(fine) * 1e6:.2f} uV")
+        f"band {gains['band']} at {gains['frequency'] / 1e9:.3f} GHz, {held['frequency'] / 1e9:.3f} GHz in the lock run; "
+        f"worst spur at harmonic {harmonic}, {spur_before_dbc:.2f} dBc the period before")
+    for order, (coarse, fine, coarse_before, fine_before) in enumerate(
+            zip(held["coarse"], held["fine"], held["coarse_before"], held["fine_before"]), start=1):
+        log(f"ripple harmonic {order}: coarse {abs(coarse) * 1e6:.3f} uV, fine {abs(fine) * 1e6:.2f} uV; "
+            f"the period before {abs(coarse_before) * 1e6:.3f} uV, {abs(fine_before) * 1e6:.2f} uV")
 
     mismatches = {f"mismatch_{label.split()[0]}_{round(float(label.split()[2]) * 1000):03d}mv_pct": share
                   for label, share in shares.items()}
@@ -376,6 +425,10 @@ def main():
         "spur_harmonic": harmonic,
         "spur_dbc": spur_dbc,
         "spur_out_dbc": spur_dbc - OUTPUT_DIVIDE_DB,
+        "spur_before_dbc": spur_before_dbc,
+        "lock_osc_ghz": held["frequency"] / 1e9,
+        "ripple_fine_uv": abs(held["fine"][harmonic - 1]) * 1e6,
+        "ripple_coarse_uv": abs(held["coarse"][harmonic - 1]) * 1e6,
         "transfer_cpu_seconds": swept["cpu_seconds"],
         "lock_cpu_seconds": held["cpu_seconds"],
         "pump_cpu_seconds": pump_cpu,

@@ -245,3 +245,43 @@ def test_spur_with_a_gain_not_positive_fails():
 def test_spur_of_no_ripple_fails():
     with pytest.raises(MeasureError):
         pfdcp.spur(np.zeros(3), np.zeros(3), 5e9, 1e9)
+
+
+# ring_frequency
+
+def ring(time, frequency, start=0.0):
+    return np.where(time >= start, VDD / 2 * (1 + np.sin(2 * math.pi * frequency * (time - start))), 0.0)
+
+
+def test_ring_frequency_of_a_known_ring():
+    time = np.arange(0, 10e-9, 0.5e-12)
+    found = pfdcp.ring_frequency(time, ring(time, 7.75e9), 4e-9, 8e-9, VDD / 2, 7.7e9, 0.03)
+    assert found == pytest.approx(7.75e9, rel=1e-3)
+
+
+@pytest.mark.parametrize("frequency, expected", [(7.75e9, 3.875e9), (3.875e9, 7.75e9)])
+def test_ring_frequency_off_by_a_factor_of_two_fails(frequency, expected):
+    time = np.arange(0, 10e-9, 0.5e-12)
+    with pytest.raises(MeasureError):
+        pfdcp.ring_frequency(time, ring(time, frequency), 4e-9, 8e-9, VDD / 2, expected, 0.03)
+
+
+def test_ring_frequency_of_a_ring_that_starts_late_fails():
+    time = np.arange(0, 10e-9, 0.5e-12)
+    with pytest.raises(MeasureError):
+        pfdcp.ring_frequency(time, ring(time, 7.75e9, 6e-9), 4e-9, 8e-9, VDD / 2, 7.75e9, 0.03)
+
+
+def test_ring_frequency_of_a_stopped_ring_fails():
+    time = np.arange(0, 10e-9, 0.5e-12)
+    with pytest.raises(MeasureError):
+        pfdcp.ring_frequency(time, np.full_like(time, VDD), 4e-9, 8e-9, VDD / 2, 7.75e9, 0.03)
+
+
+# oscillator_load
+
+@pytest.mark.parametrize("band, levels", [(11, ["{vdd}", "{vdd}", "0", "{vdd}"]), (4, ["0", "0", "{vdd}", "0"])])
+def test_oscillator_load_sets_the_band_bits(band, levels):
+    lines = "\n".join(pfdcp.oscillator_load(band)).splitlines()
+    assert [line.split()[-1] for line in lines if line.startswith("Vband")] == levels
+    assert any(line.startswith("Xosc vdd vss coarse fine vbn band0 band1 band2 band3 ck ckb") for line in lines)
