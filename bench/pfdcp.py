@@ -231,19 +231,24 @@ def feedback_driver(edges):
 
 
 def oscillator_load(band):
-    """The oscillator on coarse and fine, with the divider on ck and ckb.
+    """The oscillator on coarse and fine, with the divider on ck and ckb, on a supply of its own.
 
-    The oscillator runs from the supply ramp on, although it costs the lock run more than twice its time. Started
-    three periods before the measured period from a supply of its own, it kicked the bias, and the proportional
-    pump's net charge per cycle was still half its settled value in the measured period."""
+    The ring is not locked to the reference here, so on the detector's supply its current beat with the
+    reference and the ripple changed by 0.5 dB from one period to the next. It runs from the supply ramp on,
+    although that costs the lock run more than twice its time. Started three periods before the measured
+    period, it kicked the bias, and the proportional pump's net charge per cycle was still half its settled
+    value in the measured period."""
     bits = [loop.static_line(f"band{bit}", f"band{bit}", (band >> bit) & 1) for bit in range(4)]
     trims = [loop.static_line(f"trim{bit}", f"trim{bit}", (vco.TRIM >> bit) & 1) for bit in range(4)]
     return [
         "* oscillator and divider",
+        "Vosc vddosc_src vss PWL(0 0 1n {vdd})",
+        "Rosc vddosc_src vddosc 0.1",
+        "Cdecouple_osc vddosc vss 20p",
         *bits,
         *trims,
-        "Xosc vdd vss coarse fine vbn band0 band1 band2 band3 ck ckb vco",
-        "Xdiv vdd vss ck ckb vtail trim0 trim1 trim2 trim3 i ib q qb div2",
+        "Xosc vddosc vss coarse fine vbn band0 band1 band2 band3 ck ckb vco",
+        "Xdiv vddosc vss ck ckb vtail trim0 trim1 trim2 trim3 i ib q qb div2",
     ]
 
 

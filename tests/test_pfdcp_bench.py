@@ -284,4 +284,4 @@ def test_ring_frequency_of_a_stopped_ring_fails():
 def test_oscillator_load_sets_the_band_bits(band, levels):
     lines = "\n".join(pfdcp.oscillator_load(band)).splitlines()
     assert [line.split()[-1] for line in lines if line.startswith("Vband")] == levels
-    assert any(line.startswith("Xosc vdd vss coarse fine vbn band0 band1 band2 band3 ck ckb") for line in lines)
+    assert any(line.startswith("Xosc vddosc vss coarse fine vbn band0 band1 band2 band3 ck ckb") for line in lines)
