@@ -192,6 +192,20 @@ def spur(coarse, fine, kc, kf, reference=REFERENCE):
     return float(levels[worst]), worst + 1
 
 
+def ring_average(time, signal, period, step=0.05e-12):
+    """signal averaged over a sliding window of one ring period, which takes out the ring's feedthrough and its
+    harmonics; on a uniform grid of step, each value placed at its window's middle."""
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or time.size < 2 or not np.all(np.isfinite(signal)):
+        raise measure.MeasureError("an average needs a finite signal sampled with its time")
+    count = int(round(period / step))
+    if count < 4 or time[-1] - time[0] <= 2 * period:
+        raise measure.MeasureError(f"a window of {period * 1e12:.3g} ps does not fit the run or the grid")
+    grid = np.arange(time[0], time[-1], step)
+    sums = np.cumsum(np.concatenate([[0.0], np.interp(grid, time, signal)]))
+    return grid[:grid.size - count + 1] + count * step / 2, (sums[count:] - sums[:-count]) / count
+
+
 def ring_frequency(time, ck, start, stop, level, expected, tolerance):
     """Frequency of ck over start to stop. A ring that is not running over the whole window, or that runs more
     than tolerance (a share) away from expected, fails."""
@@ -331,9 +345,13 @@ def lock(folder, vmid, offset, gains, vdd):
     result = {"cpu_seconds": data["cpu_seconds"], "phase": float(errors[-1]),
               "frequency": ring_frequency(time, data["ck"], start, start + PERIOD, vdd / 2, gains["frequency"],
                                           OSCILLATOR_TOLERANCE)}
+    # the ring's feedthrough on fine is about 0.6 mV peak to peak, and where a period's ends fall on it moved the
+    # first harmonic by 0.5 dB, so the ripple is taken from the average over one ring period, corrected for its sinc
+    correction = np.sinc(np.arange(1, HARMONICS + 1) * REFERENCE / result["frequency"])
     for node in ("coarse", "fine"):
-        result[node] = ripple_harmonics(time, data[node], start, PERIOD, HARMONICS)
-        result[f"{node}_before"] = ripple_harmonics(time, data[node], start - PERIOD, PERIOD, HARMONICS)
+        averaged = ring_average(time, data[node], 1 / result["frequency"])
+        result[node] = ripple_harmonics(*averaged, start, PERIOD, HARMONICS) / correction
+        result[f"{node}_before"] = ripple_harmonics(*averaged, start - PERIOD, PERIOD, HARMONICS) / correction
     drift = np.interp(start + PERIOD, time, data["coarse"]) - np.interp(start, time, data["coarse"])
     result["coarse_drift"] = float(drift)
     return result

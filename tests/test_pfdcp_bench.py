@@ -285,3 +285,29 @@ def test_oscillator_load_sets_the_band_bits(band, levels):
     lines = "\n".join(pfdcp.oscillator_load(band)).splitlines()
     assert [line.split()[-1] for line in lines if line.startswith("Vband")] == levels
     assert any(line.startswith("Xosc vddosc vss coarse fine vbn band0 band1 band2 band3 ck ckb") for line in lines)
+
+
+# ring_average
+
+def test_ring_average_takes_out_the_ring_and_keeps_the_ripple():
+    time = np.arange(0, 12e-9, 0.5e-12)
+    signal = ripple(time, 84e-6) + 1e-3 * np.sin(2 * math.pi * 7.76e9 * time)
+    raw = abs(pfdcp.ripple_harmonics(time, signal, 4e-9, PERIOD, 1)[0])
+    averaged = pfdcp.ring_average(time, signal, 1 / 7.76e9)
+    found = abs(pfdcp.ripple_harmonics(*averaged, 4e-9, PERIOD, 1)[0]) / np.sinc(REFERENCE / 7.76e9)
+    assert found == pytest.approx(84e-6, rel=0.01)
+    assert abs(raw - 84e-6) > 5e-6
+
+
+def test_ring_average_of_a_garbled_signal_fails():
+    time = np.arange(0, 12e-9, 0.5e-12)
+    signal = ripple(time, 84e-6)
+    signal[7] = np.nan
+    with pytest.raises(MeasureError):
+        pfdcp.ring_average(time, signal, 1 / 7.76e9)
+
+
+def test_ring_average_wider_than_the_run_fails():
+    time = np.arange(0, 1e-9, 0.5e-12)
+    with pytest.raises(MeasureError):
+        pfdcp.ring_average(time, ripple(time, 84e-6), 0.6e-9)
