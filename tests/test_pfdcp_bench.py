@@ -245,3 +245,69 @@ def test_spur_with_a_gain_not_positive_fails():
 def test_spur_of_no_ripple_fails():
     with pytest.raises(MeasureError):
         pfdcp.spur(np.zeros(3), np.zeros(3), 5e9, 1e9)
+
+
+# ring_frequency
+
+def ring(time, frequency, start=0.0):
+    return np.where(time >= start, VDD / 2 * (1 + np.sin(2 * math.pi * frequency * (time - start))), 0.0)
+
+
+def test_ring_frequency_of_a_known_ring():
+    time = np.arange(0, 10e-9, 0.5e-12)
+    found = pfdcp.ring_frequency(time, ring(time, 7.75e9), 4e-9, 8e-9, VDD / 2, 7.7e9, 0.03)
+    assert found == pytest.approx(7.75e9, rel=1e-3)
+
+
+@pytest.mark.parametrize("frequency, expected", [(7.75e9, 3.875e9), (3.875e9, 7.75e9)])
+def test_ring_frequency_off_by_a_factor_of_two_fails(frequency, expected):
+    time = np.arange(0, 10e-9, 0.5e-12)
+    with pytest.raises(MeasureError):
+        pfdcp.ring_frequency(time, ring(time, frequency), 4e-9, 8e-9, VDD / 2, expected, 0.03)
+
+
+def test_ring_frequency_of_a_ring_that_starts_late_fails():
+    time = np.arange(0, 10e-9, 0.5e-12)
+    with pytest.raises(MeasureError):
+        pfdcp.ring_frequency(time, ring(time, 7.75e9, 6e-9), 4e-9, 8e-9, VDD / 2, 7.75e9, 0.03)
+
+
+def test_ring_frequency_of_a_stopped_ring_fails():
+    time = np.arange(0, 10e-9, 0.5e-12)
+    with pytest.raises(MeasureError):
+        pfdcp.ring_frequency(time, np.full_like(time, VDD), 4e-9, 8e-9, VDD / 2, 7.75e9, 0.03)
+
+
+# oscillator_load
+
+@pytest.mark.parametrize("band, levels", [(11, ["{vdd}", "{vdd}", "0", "{vdd}"]), (4, ["0", "0", "{vdd}", "0"])])
+def test_oscillator_load_sets_the_band_bits(band, levels):
+    lines = "\n".join(pfdcp.oscillator_load(band)).splitlines()
+    assert [line.split()[-1] for line in lines if line.startswith("Vband")] == levels
+    assert any(line.startswith("Xosc vddosc vss coarse fine vbn band0 band1 band2 band3 ck ckb") for line in lines)
+
+
+# ring_average
+
+def test_ring_average_takes_out_the_ring_and_keeps_the_ripple():
+    time = np.arange(0, 12e-9, 0.5e-12)
+    signal = ripple(time, 84e-6) + 1e-3 * np.sin(2 * math.pi * 7.76e9 * time)
+    raw = abs(pfdcp.ripple_harmonics(time, signal, 4e-9, PERIOD, 1)[0])
+    averaged = pfdcp.ring_average(time, signal, 1 / 7.76e9)
+    found = abs(pfdcp.ripple_harmonics(*averaged, 4e-9, PERIOD, 1)[0]) / np.sinc(REFERENCE / 7.76e9)
+    assert found == pytest.approx(84e-6, rel=0.01)
+    assert abs(raw - 84e-6) > 5e-6
+
+
+def test_ring_average_of_a_garbled_signal_fails():
+    time = np.arange(0, 12e-9, 0.5e-12)
+    signal = ripple(time, 84e-6)
+    signal[7] = np.nan
+    with pytest.raises(MeasureError):
+        pfdcp.ring_average(time, signal, 1 / 7.76e9)
+
+
+def test_ring_average_wider_than_the_run_fails():
+    time = np.arange(0, 1e-9, 0.5e-12)
+    with pytest.raises(MeasureError):
+        pfdcp.ring_average(time, ripple(time, 84e-6), 0.6e-9)
