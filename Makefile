@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/weiqpll.toml
 LOOP_RUN := build/signoff/weiqpll.sim.loop/spec/loop/tt
 
-.PHONY: setup test lock vco div loop settle-full plots clean
+.PHONY: setup test lock vco div loop settle-full crossings plots clean
 
 setup:
 	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
@@ -29,6 +29,30 @@ settle-full: $(LOOP_RUN)/header.spice
 
 $(LOOP_RUN)/header.spice:
 	$(MAKE) lock
+
+# corner crossings, run once outside CI: each block's shortest bench at each crossing, one run at a time;
+# the pfdcp and quad benches join CROSSING_BENCHES once signoff/weiqpll.toml carries them
+CROSSINGS := ss_cold ff_hot ss_fast_rc ff_slow_rc
+CROSSING_BENCHES := vco div model
+CROSSING_CONFIG := build/crossings/weiqpll-crossings.toml
+# the model bench starts up to four ngspice runs at once, so every run is held to two processors
+CROSSING_CPUS ?= 0,1
+CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench).$(corner).log))
+
+crossings: setup $(CROSSING_LOGS)
+	@grep -H "^exit " $(CROSSING_LOGS) || true
+	@grep -H "^cpu_seconds = " build/crossings/*/spec/*/*/command.log || true
+
+$(CROSSING_CONFIG): signoff/weiqpll.toml signoff/weiqpll.limits.toml pllsim/crossings.py
+	PYTHONPATH=. $(PYTHON) -m pllsim.crossings $@
+	signoff validate $@
+
+# a missed row still leaves its log, so the remaining runs go on; the exit code ends the log, and each
+# run keeps its own folder of decks and logs
+build/crossings/%.log: | $(CROSSING_CONFIG)
+	taskset -c $(CROSSING_CPUS) signoff sim $(CROSSING_CONFIG) $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+		--out build/crossings/$* > $@.part 2>&1; echo "exit $$?" >> $@.part
+	mv $@.part $@
 
 plots: setup
 	PYTHONPATH=. $(PYTHON) doc/plots.py

@@ -105,6 +105,18 @@ def simulate_stepped(deck, folder, name, stop, step):
         return simulate(with_analysis(deck, name, stop, None), folder, name, stop)
 
 
+def simulate_divider(make_deck, folder, name, stop, step):
+    """simulate_stepped for a divider deck, run once more without the converter nodeset if it finds
+    no operating point (see div.run_deck)."""
+    try:
+        return simulate_stepped(make_deck(True), folder, name, stop, step)
+    except ngspice.SimulationError as error:
+        if not div.no_operating_point(error):
+            raise
+        log(f"{name}: no operating point with the converter nodeset, run again without it")
+        return simulate_stepped(make_deck(False), folder, name, stop, step)
+
+
 def supply_level():
     return float(ngspice.corner_param("vdd"))
 
@@ -358,8 +370,9 @@ def oscillator(folder, vmid, pool):
 def free_running(folder, trim):
     vdd = supply_level()
     name = f"char_div_free_t{trim:02d}"
-    deck = div.divider_deck(name, vdd, ngspice.corner_includes(), trim, None, FREE_STOP, div.PROBES)
-    data = simulate_stepped(deck, folder, name, FREE_STOP, FREE_MAX_STEP)
+    includes = ngspice.corner_includes()
+    data = simulate_divider(lambda hint: div.divider_deck(name, vdd, includes, trim, None, FREE_STOP, div.PROBES, hint),
+                            folder, name, FREE_STOP, FREE_MAX_STEP)
     keep = data["time"] >= FREE_SETTLE
     try:
         frequency = measure.frequency(data["time"][keep], data["i"][keep] - data["ib"][keep], 0.0)
@@ -386,8 +399,10 @@ class Windows:
             if key in self.results:
                 return self.results[key]
         name = f"char_div_{round(frequency / 1e6)}mhz_t{trim:02d}_{round(swing * 1000):03d}mv"
-        deck = div.divider_deck(name, self.vdd, self.includes, trim, (frequency, swing, self.wave), div.STOP, div.PROBES)
-        data = simulate_stepped(deck, self.folder, name, div.STOP, min(DRIVEN_MAX_STEP, 1 / (50 * frequency)))
+        clock = (frequency, swing, self.wave)
+        data = simulate_divider(
+            lambda hint: div.divider_deck(name, self.vdd, self.includes, trim, clock, div.STOP, div.PROBES, hint),
+            self.folder, name, div.STOP, min(DRIVEN_MAX_STEP, 1 / (50 * frequency)))
         result = div.judge(data, frequency, self.vdd, self.wave["dc"])
         result["data"] = data
         log(f"{name}: " + ("divides" if result["divides"] else f"free at {result['fout'] / 1e9:.4f} GHz"))

@@ -1,4 +1,5 @@
 import concurrent.futures
+import re
 import sys
 import threading
 
@@ -75,7 +76,7 @@ def harmonic_source(node, shape, dc, swing, frequency):
     return lines
 
 
-def divider_deck(name, vdd, includes, trim, clock, stop, probes):
+def divider_deck(name, vdd, includes, trim, clock, stop, probes, hint=True):
     """clock is None for a free-running divider, else (frequency, swing, waveform)."""
     if clock is None:
         sources = [f"Vck cksrc 0 {vdd / 2}", f"Vckb ckbsrc 0 {vdd / 2}"]
@@ -97,7 +98,7 @@ def divider_deck(name, vdd, includes, trim, clock, stop, probes):
         *loads(vdd),
         # start the ring away from its balanced point, the same way every run
         f".ic v(i)={vdd - 0.1} v(ib)={vdd - 0.25}",
-        nodeset(vdd),
+        nodeset(vdd) if hint else "",
         f".save {' '.join(probes)}",
         ".options method=trap",
         ngspice.control_block(f"tran 1p {stop:g} 0 1p", probes, name),
@@ -106,7 +107,7 @@ def divider_deck(name, vdd, includes, trim, clock, stop, probes):
     return "\n".join(body) + "\n"
 
 
-def vco_deck(name, vdd, includes, trim, probes):
+def vco_deck(name, vdd, includes, trim, probes, hint=True):
     bands = []
     for bit in range(4):
         level = vdd if (MID_BAND >> bit) & 1 else 0.0
@@ -128,13 +129,32 @@ def vco_deck(name, vdd, includes, trim, probes):
         "Xdiv vdddiv 0 ck ckb vtail trim0 trim1 trim2 trim3 i ib q qb div2",
         *loads(vdd),
         f".ic v(xvco.p0)=0 v(xvco.n0)={vdd} v(i)={vdd - 0.1} v(ib)={vdd - 0.25}",
-        nodeset(vdd),
+        nodeset(vdd) if hint else "",
         f".save {' '.join(probes)}",
         ".options method=trap",
         ngspice.control_block(f"tran 1p {VCO_STOP:g} 0 1p", probes, name),
         ".end",
     ]
     return "\n".join(body) + "\n"
+
+
+def no_operating_point(error):
+    return bool(re.search(r"(?i)op failed|operating point could not", str(error)))
+
+
+def run_deck(make_deck, folder, name, stop):
+    """Run a deck with the converter nodeset, and once more without it if no operating point is found.
+
+    At ss, 0.665 V and -40 C the nodeset leaves the free-running divider with no operating point
+    through gmin and source stepping, and the same deck without it converges. The retry is taken
+    only on that failure, so every deck that converges runs as written."""
+    try:
+        return ngspice.run(make_deck(True), folder, name, stop=stop)
+    except ngspice.SimulationError as error:
+        if not no_operating_point(error):
+            raise
+        print(f"{name}: no operating point with the converter nodeset, run again without it", file=sys.stderr)
+        return ngspice.run(make_deck(False), folder, name, stop=stop)
 
 
 def window(data, start):
@@ -209,8 +229,9 @@ class Divider:
             if key in self.results:
                 return self.results[key]
         name = f"div_{round(ghz * 1000)}mhz_t{trim:02d}_{round(swing * 1000):03d}mv"
-        deck = divider_deck(name, self.vdd, self.includes, trim, (ghz * 1e9, swing, self.wave), STOP, PROBES)
-        data = ngspice.run(deck, self.folder, name, stop=STOP)
+        clock = (ghz * 1e9, swing, self.wave)
+        data = run_deck(lambda hint: divider_deck(name, self.vdd, self.includes, trim, clock, STOP, PROBES, hint),
+                        self.folder, name, STOP)
         result = judge(data, ghz * 1e9, self.vdd, self.wave["dc"])
         result["cpu_seconds"] = data["cpu_seconds"]
         result["data"] = data
@@ -315,7 +336,10 @@ def choose(windows):
 
 
 def predicted_trim(free, ghz):
-    """Code whose free-running output is nearest half the input, with 1/f linear in the code."""
+    """Code whose free-running output is nearest half the input, with 1/f linear in the code, or the
+    middle code when either end does not run free."""
+    if free.get(0) is None or free.get(15) is None:
+        return MID_TRIM
     slope = (1 / free[15] - 1 / free[0]) / 15
     trim = round((2 / (ghz * 1e9) - 1 / free[0]) / slope)
     return int(min(15, max(0, trim)))
@@ -341,16 +365,26 @@ def record_wave(data, vdd):
 
 def free_running(divider, trim):
     name = f"div_free_t{trim:02d}"
-    deck = divider_deck(name, divider.vdd, divider.includes, trim, None, FREE_STOP, PROBES)
-    data = ngspice.run(deck, divider.folder, name, stop=FREE_STOP)
+    data = run_deck(lambda hint: divider_deck(name, divider.vdd, divider.includes, trim, None, FREE_STOP, PROBES, hint),
+                    divider.folder, name, FREE_STOP)
     part = window(data, FREE_SETTLE)
     return measure.frequency(part["time"], part["i"] - part["ib"], 0.0)
+
+
+def free_or_none(divider, trim):
+    """Self-oscillation of one code, or None when the ring does not run free there. No row judges
+    the self-oscillation, and the search for dividing codes then starts from the middle code."""
+    try:
+        return free_running(divider, trim)
+    except measure.MeasureError as error:
+        print(f"div_free_t{trim:02d}: {error}, the ring does not run free at this code", file=sys.stderr)
+        return None
 
 
 def delivered(folder, includes, vdd):
     """The oscillator's swing at the tail gate, and the source swings that give it (full) and 6 dB below (half)."""
     name = f"div_vco_b{MID_BAND:02d}"
-    data = ngspice.run(vco_deck(name, vdd, includes, MID_TRIM, PROBES), folder, name, stop=VCO_STOP)
+    data = run_deck(lambda hint: vco_deck(name, vdd, includes, MID_TRIM, PROBES, hint), folder, name, VCO_STOP)
     wave = record_wave(data, vdd)
     divider = Divider(folder, includes, vdd, wave)
 
@@ -397,9 +431,11 @@ def main():
     figures["amp_half_v"] = wave["tail"] / 2
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        free = dict(zip((0, 15), pool.map(lambda trim: free_running(divider, trim), (0, 15))))
-        figures["fself_max_ghz"] = free[0] / 1e9
-        figures["fself_min_ghz"] = free[15] / 1e9
+        free = dict(zip((0, 15), pool.map(lambda trim: free_or_none(divider, trim), (0, 15))))
+        for key, trim in (("fself_max_ghz", 0), ("fself_min_ghz", 15)):
+            if free[trim] is not None:
+                figures[key] = free[trim] / 1e9
+        figures["free_ends_stalled"] = sum(frequency is None for frequency in free.values())
 
         # full amplitude, searched from both ends of the grid at once
         half_way = len(GRID_GHZ) // 2

@@ -290,3 +290,76 @@ def test_sweep_marks_a_frequency_with_no_window():
     assert windows[6.6] is None
     assert windows[6.5] == expected(spans)[6.5]
     assert windows[6.7] == expected(spans)[6.7]
+
+
+# operating-point retry
+
+def fake_runs(monkeypatch, errors):
+    """ngspice.run raising each of errors in turn (None runs), recording the decks it was given."""
+    decks = []
+    queue = list(errors)
+
+    def run(deck, folder, name, stop=None):
+        decks.append(deck)
+        error = queue.pop(0)
+        if error:
+            raise div.ngspice.SimulationError(error)
+        return {"deck": deck}
+    monkeypatch.setattr(div.ngspice, "run", run)
+    return decks
+
+
+def free_deck(hint):
+    return div.divider_deck("free", VDD, "* corner", 0, None, div.FREE_STOP, div.PROBES, hint)
+
+
+def test_converging_deck_runs_once_with_its_nodeset(monkeypatch):
+    decks = fake_runs(monkeypatch, [None])
+    div.run_deck(free_deck, "folder", "free", div.FREE_STOP)
+    assert len(decks) == 1 and ".nodeset" in decks[0]
+
+
+@pytest.mark.parametrize("message", ["free: Error: Transient op failed, timestep too small (see free.log)",
+                                     "free: Error: The operating point could not be simulated successfully."])
+def test_missing_operating_point_retries_without_the_nodeset(monkeypatch, message):
+    decks = fake_runs(monkeypatch, [message, None])
+    result = div.run_deck(free_deck, "folder", "free", div.FREE_STOP)
+    assert len(decks) == 2
+    assert ".nodeset" in decks[0] and ".nodeset" not in decks[1]
+    assert result["deck"] == decks[1]
+
+
+@pytest.mark.parametrize("message", ["free: Error: no such vector v(i)", "free: exit code 1",
+                                     "free: the transient stopped at 1e-09 s, before 4e-09 s"])
+def test_other_failures_are_not_retried(monkeypatch, message):
+    decks = fake_runs(monkeypatch, [message])
+    with pytest.raises(div.ngspice.SimulationError):
+        div.run_deck(free_deck, "folder", "free", div.FREE_STOP)
+    assert len(decks) == 1
+
+
+def test_failed_retry_fails(monkeypatch):
+    message = "free: Error: Transient op failed, timestep too small"
+    decks = fake_runs(monkeypatch, [message, message])
+    with pytest.raises(div.ngspice.SimulationError):
+        div.run_deck(free_deck, "folder", "free", div.FREE_STOP)
+    assert len(decks) == 2
+
+
+@pytest.mark.parametrize("stalled", [0, 15])
+def test_prediction_without_a_free_running_end_takes_the_middle_code(stalled):
+    assert div.predicted_trim(FREE | {stalled: None}, input_for(3)) == div.MID_TRIM
+    assert div.predicted_trim({0: FREE[0]} if stalled == 15 else {15: FREE[15]}, input_for(3)) == div.MID_TRIM
+
+
+def test_stalled_ring_gives_none_and_other_failures_raise(monkeypatch):
+    def flat(divider, trim):
+        raise MeasureError("fewer than two rising crossings")
+    monkeypatch.setattr(div, "free_running", flat)
+    assert div.free_or_none(None, 15) is None
+
+    def crashed(divider, trim):
+        raise div.ngspice.SimulationError("div_free_t15: exit code 1")
+    monkeypatch.setattr(div, "free_running", crashed)
+    with pytest.raises(div.ngspice.SimulationError):
+        div.free_or_none(None, 15)

@@ -1,0 +1,3 @@
+include = "tests/cases/crossings/limits.toml"
+[[bench]
+name = "vco"

@@ -1,0 +1,3 @@
+[[bench]]
+name = "vco"
+command = "PYTHONPATH=. python3 bench/vco.py"
