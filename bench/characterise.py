@@ -472,14 +472,14 @@ def divider(folder, wave, pool):
 
 # feedback path and prescaler
 
-def path_deck(name, vdd, vmid, band):
+def path_deck(name, vdd, vmid, band, trim=PATH_TRIM):
     bits = []
     for bit in range(4):
         level = vdd if (band >> bit) & 1 else 0.0
         bits += [f"Vband{bit} bandsrc{bit} 0 {level}", f"Rband{bit} bandsrc{bit} band{bit} {{1k*rscale}}"]
     m0, m1 = loop.MULT[28]
     lines = [
-        f"feedback path, band {band}, trim {PATH_TRIM}, divide by 28",
+        f"feedback path, band {band}, trim {trim}, divide by 28",
         ngspice.corner_includes(),
         f'.include "{ROOT}/analog/pfd.sp"',
         f'.include "{ROOT}/analog/fbdiv.sp"',
@@ -496,7 +496,7 @@ def path_deck(name, vdd, vmid, band):
         "Rfine finesrc fine {1k*rscale}",
         *bits,
         "Xvco vddvco 0 coarse fine vbn band0 band1 band2 band3 ck ckb vco",
-        *div.trim_sources(PATH_TRIM, vdd),
+        *div.trim_sources(trim, vdd),
         "Xdiv vddpath 0 ck ckb vtail trim0 trim1 trim2 trim3 i ib q qb div2",
         "Xc2c0 vddpath 0 i ib p0 c2c",
         "Xc2c90 vddpath 0 q qb p90 c2c",
@@ -534,12 +534,23 @@ def path_deck(name, vdd, vmid, band):
     return "\n".join(lines)
 
 
-def feedback_path(folder, vmid, band):
+class PathNotDividing(measure.MeasureError):
+    pass
+
+
+def path_trim(fself, ck):
+    """Code whose self-oscillation is nearest half the oscillator's rate."""
+    if not fself:
+        raise measure.MeasureError("no self-oscillation to choose the feedback path's code from")
+    return min(sorted(fself), key=lambda trim: abs(2 * fself[trim] - ck))
+
+
+def feedback_path(folder, vmid, band, trim=PATH_TRIM):
     """ck to fb and ck to vdiv on the oscillator, divider, converter, driver, feedback divider and
     prescaler; also the oscillator's waveform at the divider for the window runs."""
     vdd = supply_level()
-    name = "char_path"
-    data = simulate(path_deck(name, vdd, vmid, band), folder, name, PATH_STOP)
+    name = "char_path" if trim == PATH_TRIM else f"char_path_t{trim:02d}"
+    data = simulate(path_deck(name, vdd, vmid, band, trim), folder, name, PATH_STOP)
     time = data["time"]
     level = vdd / 2
 
@@ -552,7 +563,7 @@ def feedback_path(folder, vmid, band):
     ck_rate = measure.frequency(time[settled], data["ck"][settled], level)
     clk_rate = measure.frequency(time[settled], data["clk0"][settled], level)
     if abs(2 * clk_rate / ck_rate - 1) > 0.01:
-        raise measure.MeasureError(f"the divider does not divide at trim {PATH_TRIM}: ck {ck_rate / 1e9:.4f} GHz, "
+        raise PathNotDividing(f"the divider does not divide at trim {trim}: ck {ck_rate / 1e9:.4f} GHz, "
                                    f"clk0 {clk_rate / 1e9:.4f} GHz")
     divider_output = measure.crossings(time, data["i"] - data["ib"], 0.0, "both")
 
@@ -784,7 +795,15 @@ def measure_all(folder):
 
         fself = {trim: job.result()[0] for trim, job in free_jobs.items()}
         cpu["divider"] = sum(job.result()[1] for job in free_jobs.values())
-        delays, wave, cpu["path"] = path_job.result()
+        # trim 0 divides the lock band's rate at tt, slow and fast; where it does not, as at ff
+        # and 0.665 V, the path is run again at the code that calibration would be near
+        path_code = PATH_TRIM
+        try:
+            delays, wave, cpu["path"] = path_job.result()
+        except PathNotDividing as error:
+            path_code = path_trim(fself, centre[lock_band])
+            log(f"char_path: {error}, run again at trim {path_code}")
+            delays, wave, cpu["path"] = feedback_path(folder, vmid, lock_band, path_code)
         windows = Windows(folder, wave)
         params |= {f"div_fself_{trim:02d}": fself[trim] for trim in TRIMS}
         params |= divider_windows(windows, fself, windows.delivered(), pool)
@@ -816,7 +835,7 @@ def measure_all(folder):
         f"mismatch of either pump reaches {MISMATCH_LIMIT:.0%}, interpolated over {PUMP_LEVELS[0]} to "
         f"{PUMP_LEVELS[-1]} V",
         "pfd_reset, pfd_delay: reference and feedback in phase, both pumps as load",
-        f"fb_delay, pre_delay: band {lock_band} at vmid into the divider at trim {PATH_TRIM}, converters, "
+        f"fb_delay, pre_delay: band {lock_band} at vmid into the divider at trim {path_code}, converters, "
         "drivers, feedback divider by 28 and prescaler",
         "bias_settle: en rising to vmid within 1% of its final value, with hold high into the filter",
         "rp, crip, cint: small-signal impedance at fine and coarse with the bias, pumps and oscillator attached",

@@ -257,3 +257,31 @@ def test_analysis_keeps_what_is_not_given():
 def test_analysis_needs_exactly_one_tran_line(deck):
     with pytest.raises(Exception, match="tran lines"):
         characterise.with_analysis(deck, "x", 1e-9, 1e-12)
+
+
+# feedback path's code
+
+FSELF = {0: 4.34e9, 3: 3.7e9, 4: 3.55e9, 8: 2.70e9, 15: 2.02e9}
+
+
+@pytest.mark.parametrize("ck, expected", [(7.1e9, 4), (7.4e9, 3), (5.4e9, 8), (9.0e9, 0), (3.0e9, 15)])
+def test_path_code_is_the_nearest_self_oscillation(ck, expected):
+    assert characterise.path_trim(FSELF, ck) == expected
+    assert characterise.path_trim(dict(reversed(list(FSELF.items()))), ck) == expected
+
+
+def test_path_code_without_self_oscillation_fails():
+    with pytest.raises(MeasureError):
+        characterise.path_trim({}, 7.0e9)
+
+
+def test_path_deck_keeps_trim_zero_unless_told(tmp_path, monkeypatch):
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = tmp_path / variable
+        path.write_text("* corner\n")
+        monkeypatch.setenv(variable, str(path))
+    deck = characterise.path_deck("p", 0.7, 0.35, 8)
+    assert deck == characterise.path_deck("p", 0.7, 0.35, 8, characterise.PATH_TRIM)
+    moved = characterise.path_deck("p", 0.7, 0.35, 8, 5)
+    assert "trim 5," in moved and "Vtrim0 trimsrc0 0 0.7" in moved and "Vtrim2 trimsrc2 0 0.7" in moved
+    assert "Vtrim0 trimsrc0 0 0.0" in deck
