@@ -30,8 +30,9 @@ settle-full: $(LOOP_RUN)/header.spice
 $(LOOP_RUN)/header.spice:
 	$(MAKE) lock
 
-# corner crossings, run once outside CI: each block's shortest bench at each crossing, one run at a time;
-# the pfdcp and quad benches join CROSSING_BENCHES once signoff/weiqpll.toml carries them
+# corner crossings, run once outside CI
+# Each block's shortest bench runs at each crossing, one run at a time. The pfdcp and quad benches
+# join CROSSING_BENCHES once signoff/weiqpll.toml carries them.
 CROSSINGS := ss_cold ff_hot ss_fast_rc ff_slow_rc
 CROSSING_BENCHES := vco div model
 CROSSING_CONFIG := build/crossings/weiqpll-crossings.toml
@@ -47,8 +48,8 @@ $(CROSSING_CONFIG): signoff/weiqpll.toml signoff/weiqpll.limits.toml pllsim/cros
 	PYTHONPATH=. $(PYTHON) -m pllsim.crossings $@
 	signoff validate $@
 
-# a missed row still leaves its log, so the remaining runs go on; the exit code ends the log, and each
-# run keeps its own folder of decks and logs
+# A missed row still leaves its log and the remaining runs go on. The exit code ends the log, and each
+# run keeps its own folder of decks and logs.
 build/crossings/%.log: | $(CROSSING_CONFIG)
 	taskset -c $(CROSSING_CPUS) signoff sim $(CROSSING_CONFIG) $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
 		--out build/crossings/$* > $@.part 2>&1; echo "exit $$?" >> $@.part

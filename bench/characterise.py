@@ -795,8 +795,8 @@ def measure_all(folder):
 
         fself = {trim: job.result()[0] for trim, job in free_jobs.items()}
         cpu["divider"] = sum(job.result()[1] for job in free_jobs.values())
-        # trim 0 divides the lock band's rate at tt, slow and fast; where it does not, as at ff
-        # and 0.665 V, the path is run again at the code that calibration would be near
+        # trim 0 divides the lock band's rate at tt, slow and fast. Where it does not (ff at 0.665 V),
+        # the path is run again near the code that calibration would pick.
         path_code = PATH_TRIM
         try:
             delays, wave, cpu["path"] = path_job.result()
