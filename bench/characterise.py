@@ -534,6 +534,14 @@ def path_deck(name, vdd, vmid, band, trim=PATH_TRIM):
     return "\n".join(lines)
 
 
+def median_rate(rises, start):
+    """Rate from the median period of the rising edges at or after start."""
+    periods = np.diff(np.asarray(rises, dtype=float)[np.asarray(rises, dtype=float) >= start])
+    if periods.size < 2 or not np.all(periods > 0):
+        raise measure.MeasureError(f"too few rising edges after {start * 1e9:g} ns for a rate, or edges out of order")
+    return 1 / float(np.median(periods))
+
+
 class PathNotDividing(measure.MeasureError):
     pass
 
@@ -561,10 +569,16 @@ def feedback_path(folder, vmid, band, trim=PATH_TRIM):
     ck_falls = edges("ck", "fall")
     settled = time >= PATH_SETTLE
     ck_rate = measure.frequency(time[settled], data["ck"][settled], level)
-    clk_rate = measure.frequency(time[settled], data["clk0"][settled], level)
-    if abs(2 * clk_rate / ck_rate - 1) > 0.01:
+    # clk0 from the median period, because the converters can still add an edge just after PATH_SETTLE
+    # (ff, 0.735 V, -40 C, slow passives) while the divider already divides
+    clk_rate = median_rate(edges("clk0", "rise"), PATH_SETTLE)
+    divider_rate = measure.frequency(time[settled], data["i"][settled] - data["ib"][settled], 0.0)
+    if abs(2 * divider_rate / ck_rate - 1) > 0.01:
         raise PathNotDividing(f"the divider does not divide at trim {trim}: ck {ck_rate / 1e9:.4f} GHz, "
-                                   f"clk0 {clk_rate / 1e9:.4f} GHz")
+                              f"i-ib {divider_rate / 1e9:.4f} GHz")
+    if abs(2 * clk_rate / ck_rate - 1) > 0.01:
+        raise measure.MeasureError(f"clk0 runs at {clk_rate / 1e9:.4f} GHz from ck {ck_rate / 1e9:.4f} GHz although "
+                                   f"the divider divides at trim {trim}")
     divider_output = measure.crossings(time, data["i"] - data["ib"], 0.0, "both")
 
     fb_rises = edges("fb", "rise")

@@ -285,3 +285,20 @@ def test_path_deck_keeps_trim_zero_unless_told(tmp_path, monkeypatch):
     moved = characterise.path_deck("p", 0.7, 0.35, 8, 5)
     assert "trim 5," in moved and "Vtrim0 trimsrc0 0 0.7" in moved and "Vtrim2 trimsrc2 0 0.7" in moved
     assert "Vtrim0 trimsrc0 0 0.0" in deck
+
+
+def test_median_rate_ignores_one_early_short_period():
+    rises = [1.304e-9, 1.562e-9, 1.771e-9] + [2.046e-9 + 0.2789e-9 * step for step in range(13)]
+    assert characterise.median_rate(rises, 1.5e-9) == pytest.approx(1 / 0.2789e-9, rel=1e-3)
+    assert characterise.median_rate(rises, 1.5e-9) < 1.01 * 3.5855e9
+
+
+def test_median_rate_of_a_wrong_ratio_is_kept():
+    rises = [step * 0.25e-9 for step in range(20)]
+    assert characterise.median_rate(rises, 1.5e-9) == pytest.approx(4.0e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("rises", [[], [2e-9], [1e-9, 1.2e-9, 2e-9], [2e-9, 1.9e-9, 2.2e-9]])
+def test_median_rate_with_too_few_or_unordered_edges_fails(rises):
+    with pytest.raises(MeasureError):
+        characterise.median_rate(rises, 1.5e-9)
