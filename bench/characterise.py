@@ -105,6 +105,18 @@ def simulate_stepped(deck, folder, name, stop, step):
         return simulate(with_analysis(deck, name, stop, None), folder, name, stop)
 
 
+def simulate_divider(make_deck, folder, name, stop, step):
+    """simulate_stepped for a divider deck, run once more without the converter nodeset if it finds
+    no operating point (see div.run_deck)."""
+    try:
+        return simulate_stepped(make_deck(True), folder, name, stop, step)
+    except ngspice.SimulationError as error:
+        if not div.no_operating_point(error):
+            raise
+        log(f"{name}: no operating point with the converter nodeset, run again without it")
+        return simulate_stepped(make_deck(False), folder, name, stop, step)
+
+
 def supply_level():
     return float(ngspice.corner_param("vdd"))
 
@@ -358,8 +370,9 @@ def oscillator(folder, vmid, pool):
 def free_running(folder, trim):
     vdd = supply_level()
     name = f"char_div_free_t{trim:02d}"
-    deck = div.divider_deck(name, vdd, ngspice.corner_includes(), trim, None, FREE_STOP, div.PROBES)
-    data = simulate_stepped(deck, folder, name, FREE_STOP, FREE_MAX_STEP)
+    includes = ngspice.corner_includes()
+    data = simulate_divider(lambda hint: div.divider_deck(name, vdd, includes, trim, None, FREE_STOP, div.PROBES, hint),
+                            folder, name, FREE_STOP, FREE_MAX_STEP)
     keep = data["time"] >= FREE_SETTLE
     try:
         frequency = measure.frequency(data["time"][keep], data["i"][keep] - data["ib"][keep], 0.0)
@@ -386,8 +399,10 @@ class Windows:
             if key in self.results:
                 return self.results[key]
         name = f"char_div_{round(frequency / 1e6)}mhz_t{trim:02d}_{round(swing * 1000):03d}mv"
-        deck = div.divider_deck(name, self.vdd, self.includes, trim, (frequency, swing, self.wave), div.STOP, div.PROBES)
-        data = simulate_stepped(deck, self.folder, name, div.STOP, min(DRIVEN_MAX_STEP, 1 / (50 * frequency)))
+        clock = (frequency, swing, self.wave)
+        data = simulate_divider(
+            lambda hint: div.divider_deck(name, self.vdd, self.includes, trim, clock, div.STOP, div.PROBES, hint),
+            self.folder, name, div.STOP, min(DRIVEN_MAX_STEP, 1 / (50 * frequency)))
         result = div.judge(data, frequency, self.vdd, self.wave["dc"])
         result["data"] = data
         log(f"{name}: " + ("divides" if result["divides"] else f"free at {result['fout'] / 1e9:.4f} GHz"))
@@ -457,14 +472,14 @@ def divider(folder, wave, pool):
 
 # feedback path and prescaler
 
-def path_deck(name, vdd, vmid, band):
+def path_deck(name, vdd, vmid, band, trim=PATH_TRIM):
     bits = []
     for bit in range(4):
         level = vdd if (band >> bit) & 1 else 0.0
         bits += [f"Vband{bit} bandsrc{bit} 0 {level}", f"Rband{bit} bandsrc{bit} band{bit} {{1k*rscale}}"]
     m0, m1 = loop.MULT[28]
     lines = [
-        f"feedback path, band {band}, trim {PATH_TRIM}, divide by 28",
+        f"feedback path, band {band}, trim {trim}, divide by 28",
         ngspice.corner_includes(),
         f'.include "{ROOT}/analog/pfd.sp"',
         f'.include "{ROOT}/analog/fbdiv.sp"',
@@ -481,7 +496,7 @@ def path_deck(name, vdd, vmid, band):
         "Rfine finesrc fine {1k*rscale}",
         *bits,
         "Xvco vddvco 0 coarse fine vbn band0 band1 band2 band3 ck ckb vco",
-        *div.trim_sources(PATH_TRIM, vdd),
+        *div.trim_sources(trim, vdd),
         "Xdiv vddpath 0 ck ckb vtail trim0 trim1 trim2 trim3 i ib q qb div2",
         "Xc2c0 vddpath 0 i ib p0 c2c",
         "Xc2c90 vddpath 0 q qb p90 c2c",
@@ -519,12 +534,31 @@ def path_deck(name, vdd, vmid, band):
     return "\n".join(lines)
 
 
-def feedback_path(folder, vmid, band):
+def median_rate(rises, start):
+    """Rate from the median period of the rising edges at or after start."""
+    periods = np.diff(np.asarray(rises, dtype=float)[np.asarray(rises, dtype=float) >= start])
+    if periods.size < 2 or not np.all(periods > 0):
+        raise measure.MeasureError(f"too few rising edges after {start * 1e9:g} ns for a rate, or edges out of order")
+    return 1 / float(np.median(periods))
+
+
+class PathNotDividing(measure.MeasureError):
+    pass
+
+
+def path_trim(fself, ck):
+    """Code whose self-oscillation is nearest half the oscillator's rate."""
+    if not fself:
+        raise measure.MeasureError("no self-oscillation to choose the feedback path's code from")
+    return min(sorted(fself), key=lambda trim: abs(2 * fself[trim] - ck))
+
+
+def feedback_path(folder, vmid, band, trim=PATH_TRIM):
     """ck to fb and ck to vdiv on the oscillator, divider, converter, driver, feedback divider and
     prescaler; also the oscillator's waveform at the divider for the window runs."""
     vdd = supply_level()
-    name = "char_path"
-    data = simulate(path_deck(name, vdd, vmid, band), folder, name, PATH_STOP)
+    name = "char_path" if trim == PATH_TRIM else f"char_path_t{trim:02d}"
+    data = simulate(path_deck(name, vdd, vmid, band, trim), folder, name, PATH_STOP)
     time = data["time"]
     level = vdd / 2
 
@@ -535,10 +569,16 @@ def feedback_path(folder, vmid, band):
     ck_falls = edges("ck", "fall")
     settled = time >= PATH_SETTLE
     ck_rate = measure.frequency(time[settled], data["ck"][settled], level)
-    clk_rate = measure.frequency(time[settled], data["clk0"][settled], level)
+    # clk0 from the median period, because the converters can still add an edge just after PATH_SETTLE
+    # (ff, 0.735 V, -40 C, slow passives) while the divider already divides
+    clk_rate = median_rate(edges("clk0", "rise"), PATH_SETTLE)
+    divider_rate = measure.frequency(time[settled], data["i"][settled] - data["ib"][settled], 0.0)
+    if abs(2 * divider_rate / ck_rate - 1) > 0.01:
+        raise PathNotDividing(f"the divider does not divide at trim {trim}: ck {ck_rate / 1e9:.4f} GHz, "
+                              f"i-ib {divider_rate / 1e9:.4f} GHz")
     if abs(2 * clk_rate / ck_rate - 1) > 0.01:
-        raise measure.MeasureError(f"the divider does not divide at trim {PATH_TRIM}: ck {ck_rate / 1e9:.4f} GHz, "
-                                   f"clk0 {clk_rate / 1e9:.4f} GHz")
+        raise measure.MeasureError(f"clk0 runs at {clk_rate / 1e9:.4f} GHz from ck {ck_rate / 1e9:.4f} GHz although "
+                                   f"the divider divides at trim {trim}")
     divider_output = measure.crossings(time, data["i"] - data["ib"], 0.0, "both")
 
     fb_rises = edges("fb", "rise")
@@ -769,7 +809,15 @@ def measure_all(folder):
 
         fself = {trim: job.result()[0] for trim, job in free_jobs.items()}
         cpu["divider"] = sum(job.result()[1] for job in free_jobs.values())
-        delays, wave, cpu["path"] = path_job.result()
+        # trim 0 divides the lock band's rate at tt, slow and fast. Where it does not (ff at 0.665 V),
+        # the path is run again near the code that calibration would pick.
+        path_code = PATH_TRIM
+        try:
+            delays, wave, cpu["path"] = path_job.result()
+        except PathNotDividing as error:
+            path_code = path_trim(fself, centre[lock_band])
+            log(f"char_path: {error}, run again at trim {path_code}")
+            delays, wave, cpu["path"] = feedback_path(folder, vmid, lock_band, path_code)
         windows = Windows(folder, wave)
         params |= {f"div_fself_{trim:02d}": fself[trim] for trim in TRIMS}
         params |= divider_windows(windows, fself, windows.delivered(), pool)
@@ -801,7 +849,7 @@ def measure_all(folder):
         f"mismatch of either pump reaches {MISMATCH_LIMIT:.0%}, interpolated over {PUMP_LEVELS[0]} to "
         f"{PUMP_LEVELS[-1]} V",
         "pfd_reset, pfd_delay: reference and feedback in phase, both pumps as load",
-        f"fb_delay, pre_delay: band {lock_band} at vmid into the divider at trim {PATH_TRIM}, converters, "
+        f"fb_delay, pre_delay: band {lock_band} at vmid into the divider at trim {path_code}, converters, "
         "drivers, feedback divider by 28 and prescaler",
         "bias_settle: en rising to vmid within 1% of its final value, with hold high into the filter",
         "rp, crip, cint: small-signal impedance at fine and coarse with the bias, pumps and oscillator attached",
