@@ -101,9 +101,9 @@ Every figure below is from the ``div`` bench on the schematic at tt unless anoth
      - Common mode 0.532 V (clocked) and 0.518 V (unclocked), within 0.49 to 0.57 V at every corner and both amplitudes (``vcm_sN_full``, ``vcm_sN_half``).
    * - Input pair
      - W/L of 60
-     - 40 fins at 21 nm, W/L of about 134
-     - Steers the stage current at a gate-source voltage that leaves the tail its headroom.
-     - In a DC sweep of one stage at tt, outside the bench, 0.2 V differential steered 88% of the current and 0.3 V steered 96%.
+     - 80 fins at 21 nm, W/L of about 270
+     - Steers the stage current at a gate-source voltage that leaves the tail its headroom, and keeps the stage gain above the ring's threshold at ss and 125 °C with fast passives, where 40 fins left it at 1.41 (``doc/notes/div-ring-gain.md``).
+     - Stage gain 2.04 to 3.68 over the corners and crossings, from the operating point outside the bench. The DC sweep of the 40-fin stage at tt (0.2 V differential steered 88% of the current, 0.3 V steered 96%) was not repeated, and the figures of the other rows come from the 40-fin pairs.
    * - Swing
      - 0.4 V, 0.3 of the supply
      - 0.35 V peak to peak single-ended, 0.31 V at −6 dB
