@@ -55,7 +55,7 @@ Every row is met at every crossing. The least margins over the four are 1.36 GHz
 | `power_mw`, `c2c_power_mw`, `drv_power_mw` | | 0.87, 0.20, 0.041 | 1.40, 0.49, 0.044 | 1.07, 0.50, 0.010 | 1.21, 0.58, 0.053 |
 | CPU seconds | | 893 | 664 | 696 | 963 |
 
-The rows are met at `ss_cold`, `ff_hot` and `ff_slow_rc`, where the grid ends inside the window at both ends (the printed 6.5 and 8.0 GHz are the grid's ends). At `ss_cold` the first run stopped on a divider operating point, which the bench now retries without the converter nodeset (Divider operating point at ss and −40 °C). At `ss_fast_rc` the divider divides nothing on the grid, so `div_low`, `div_high` and `div_gap` are missed. Its ring is below its oscillation threshold at the higher codes, because the load resistors are 15% low while the devices are slow and hot (Divider ring gain with fast passives at ss and 125 °C). The `ss_fast_rc` figures are from the second run, after the bench learned to go on when an end code does not run free. The first run stopped at that point and printed no row.
+The rows are met at `ss_cold`, `ff_hot` and `ff_slow_rc`, where the grid ends inside the window at both ends (the printed 6.5 and 8.0 GHz are the grid's ends). At `ss_cold` the first run stopped on a divider operating point, which the bench now retries without the converter nodeset (Divider operating point at ss and −40 °C). At `ss_fast_rc` the divider divides nothing on the grid, so `div_low`, `div_high` and `div_gap` are missed. Its ring is below its oscillation threshold at the higher codes, because the load resistors are 15% low while the devices are slow and hot (Divider ring gain with fast passives at ss and 125 °C). The `ss_fast_rc` figures are from the second run, after the bench learned to go on when an end code does not run free. The first run stopped at that point and printed no row. With the pairs widened to 80 fins the div bench meets `div_low`, `div_high` and `div_gap` at `ss_fast_rc` (6.15 GHz, 15.9 GHz, 0 MHz, codes 8 to 7), and the other crossings have not been rerun with them (Divider ring gain over corners).
 
 ## Blocks and loop model (`model` bench)
 

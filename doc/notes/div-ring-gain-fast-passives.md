@@ -15,6 +15,6 @@ The ring barely runs on its own at this condition. Free-running runs of the div 
 
 The resistors, not the capacitors, stop the ring. The load resistors follow rscale, while the tail current from the bias cell rises only 15% when they fall by 26% from slow passives to fast, so the stage gain falls. At 125 °C on ss devices the gain is already low: the slow corner's ring swings ±0.11 V against ±0.16 V at the cold crossings, and still divides over the whole grid. With the resistors 15% low the ring drops below its oscillation threshold at the higher codes, and the tail-injected clock then has no oscillation to lock.
 
-No mend is made. A larger load resistor or a tail current that follows the load resistor would raise the gain, but either moves the trim range and the common mode at every corner, and needs the `div`, `vco`, `model` and `loop` benches to be rerun at tt, slow and fast. The case stands on the open list.
+The pairs were then widened from 40 to 80 fins, which lifts the stage gain at this crossing from 1.41 to 2.04, and the div bench meets its rows here (Divider ring gain over corners). The figures above are from the 40-fin pairs.
 
 The `div` bench used to stop when an end code did not run free, because its first trim guess comes from the self-oscillation at codes 0 and 15. It now prints `free_ends_stalled` (how many of the two end codes do not run free, 0 at `ff_slow_rc`, where it was first printed), leaves out the missing `fself_` figure and starts the search from code 8, so that the rows are judged by the driven runs. The characterisation of the `model` bench still needs every code's self-oscillation, so the `model` bench cannot run at this crossing.

@@ -64,7 +64,7 @@ Free-running rate of the ring (trim 0 and trim 15, I−IB from 2 to 4 ns, same r
 | `ss_fast_rc` | 6.51 GHz, does not run | 6.65, 3.29 GHz |
 | `ff_slow_rc` | 4.34, 2.02 GHz | 4.43, 2.11 GHz |
 
-The range moves by up to 6% and still spans 3.25 to 4.0 GHz except at fast, where trim 15 now runs at 3.39 GHz free. Injection pulls the ring over more than that, and the div bench at fast is the judge. At slow the rate at trim 0 falls by 12%, most likely because the doubled swing takes longer to slew, which was not checked further.
+The range moves by up to 6% except at slow, and still spans 3.25 to 4.0 GHz except at fast (3.39 GHz at trim 15) and `ss_fast_rc` (3.29 GHz), where the lowest free rate lies just above 3.25 GHz. Injection pulls the ring over more than that. At `ss_fast_rc` the div bench divides 6.5 GHz at code 8, and at fast the div bench is the judge. At slow the rate at trim 0 falls by 12%, most likely because the doubled swing takes longer to slew, which was not checked further.
 
 ## Div bench with 80-fin pairs
 
@@ -72,20 +72,20 @@ The range moves by up to 6% and still spans 3.25 to 4.0 GHz except at fast, wher
 
 | figure | limit | slow | `ss_fast_rc` |
 |---|---|---|---|
-| `flow_ghz` (`div_low`) | ≤ 6.5 | SLOW_FLOW | 6.15 |
-| `fhigh_ghz` (`div_high`) | ≥ 8.0 | SLOW_FHIGH | 15.9 |
-| `gap_mhz` (`div_gap`) | ≤ 0 | SLOW_GAP | 0 |
-| codes chosen, 6.5 to 8.0 GHz | | SLOW_CODES | 8 to 7 |
-| `fself_max_ghz`, `fself_min_ghz` | | SLOW_FSELF | 6.65, 3.29 |
-| `swing_v_full`, `swing_v_half` (I at 7.0 GHz) | | SLOW_SWING | 0.300, 0.247 |
-| `vcm_s1_full`, `vsrc_s1_full` | | SLOW_VCM | 0.518, 0.248 V |
-| `tail_ua_s1_full`, `tail_ua_s2_full` | | SLOW_TAIL | 433, 469 µA |
-| `power_mw`, `c2c_power_mw` | | SLOW_POWER | 1.22, 0.30 |
-| CPU seconds | | SLOW_CPU | 1765 |
+| `flow_ghz` (`div_low`) | ≤ 6.5 | 3.6 | 6.15 |
+| `fhigh_ghz` (`div_high`) | ≥ 8.0 | 10.4 | 15.9 |
+| `gap_mhz` (`div_gap`) | ≤ 0 | 0 | 0 |
+| codes chosen, 6.5 to 8.0 GHz | | 5 to 3 | 8 to 7 |
+| `fself_max_ghz`, `fself_min_ghz` | | 4.12, 2.02 | 6.65, 3.29 |
+| `swing_v_full`, `swing_v_half` (I at 7.0 GHz) | | 0.328, 0.277 | 0.300, 0.247 |
+| `vcm_s1_full`, `vsrc_s1_full` | | 0.490, 0.235 V | 0.518, 0.248 V |
+| `tail_ua_s1_full`, `tail_ua_s2_full` | | 381, 405 µA | 433, 469 µA |
+| `power_mw`, `c2c_power_mw` | | 1.05, 0.28 | 1.22, 0.30 |
+| CPU seconds | | 1865 | 1765 |
 
-At `ss_fast_rc` the swing of I at 7.0 GHz rose from 0.092 V to 0.300 V. The window at the grid is wide (codes 1 to 15 at 6.5 GHz), and the upper edge walks out to 15.9 GHz at code 0, which accounts for the run's CPU time (696 s before, when the search stopped at the grid).
+At slow the window now reaches from 3.6 to 10.4 GHz at −6 dB, against 4.10 to 8.70 GHz with 40-fin pairs (Divider window edges), so the margin above 8.0 GHz grows from 0.70 to 2.4 GHz. The codes picked over the grid moved from 3 to 1 toward the middle of the bank (windows of codes 0 to 10 at 6.5 GHz and 0 to 6 at 8.0 GHz at full amplitude), and the swing of I at 7.0 GHz rose from 0.23 V to 0.328 V (Divider port from 65 nm). At `ss_fast_rc` the swing of I at 7.0 GHz rose from 0.092 V to 0.300 V. The full-amplitude windows there are wide (codes 2 to 15 at 6.5 GHz, every code at 8.0 GHz), and the upper edge walks out to 15.9 GHz at code 0, which accounts for the run's CPU time (696 s before, when nothing on the grid divided and no edge was searched).
 
-The divider's power stays within its 2 mW share. The converters are AC-coupled through 60 fF and bias themselves, so the common mode only has to keep the pair and tail in saturation. It moves by less than 15 mV at any condition.
+The pairs draw their current through a higher tail drain, so the stage current rises by 1 to 8% at the operating points above. The divider takes 1.31 mW free-running at tt against 1.25 mW (free runs above), and 1.05 mW in the slow bench against 0.93 mW (Divider port from 65 nm), within its 2 mW share. The converters are AC-coupled through 60 fF and bias themselves, so the common mode only has to keep the pair and tail in saturation. It moves by less than 15 mV at any condition.
 
 ## Not run
 
