@@ -13,31 +13,29 @@ Cgnd2 tail2 vss {30f*cscale}
 Cgnd4 tail4 vss {30f*cscale}
 
 * ring
-* Loads of 800 ohm at 420 to 470 uA put the outputs near 0.52 V. Tails of 40 fins copy vtail ten
+* Loads of 800 ohm at about 450 uA put the outputs near 0.52 V. Tails of 40 fins copy vtail ten
 * times.
-* The pairs have 80 fins. At ss and 125 C their gm, not the tail current, sets the stage gain,
-* and 40 fins left it at 1.4 with fast passives, the threshold of a four-stage ring. A wider pair
-* runs at a lower current density with more gm for the same current, and adds little capacitance
-* beside the fixed load.
+* At ss and 125 C the pair's gm, not the tail current, sets the stage gain. Pairs of 40 fins left
+* it at 1.4 with fast passives, the threshold of a four-stage ring, and 80 fins give 2.0.
 Rp1 vdd i {800*rscale}
 Rn1 vdd ib {800*rscale}
-Na1 ib s4n src1 vss nmos_lvt nfin=80 l=21n
-Nb1 i s4p src1 vss nmos_lvt nfin=80 l=21n
+Na1 ib s4n src1 vss nmos_lvt nfin=80 l=21n $ wide, more gm at the same current
+Nb1 i s4p src1 vss nmos_lvt nfin=80 l=21n $ matches Na1
 Nt1 src1 tail1 vss vss nmos_lvt nfin=40 l=21n
 Rp2 vdd s2p {800*rscale}
 Rn2 vdd s2n {800*rscale}
-Na2 s2n i src2 vss nmos_lvt nfin=80 l=21n
-Nb2 s2p ib src2 vss nmos_lvt nfin=80 l=21n
+Na2 s2n i src2 vss nmos_lvt nfin=80 l=21n $ as stage 1
+Nb2 s2p ib src2 vss nmos_lvt nfin=80 l=21n $ as stage 1
 Nt2 src2 tail2 vss vss nmos_lvt nfin=40 l=21n
 Rp3 vdd q {800*rscale}
 Rn3 vdd qb {800*rscale}
-Na3 qb s2p src3 vss nmos_lvt nfin=80 l=21n
-Nb3 q s2n src3 vss nmos_lvt nfin=80 l=21n
+Na3 qb s2p src3 vss nmos_lvt nfin=80 l=21n $ as stage 1
+Nb3 q s2n src3 vss nmos_lvt nfin=80 l=21n $ as stage 1
 Nt3 src3 tail3 vss vss nmos_lvt nfin=40 l=21n
 Rp4 vdd s4p {800*rscale}
 Rn4 vdd s4n {800*rscale}
-Na4 s4n q src4 vss nmos_lvt nfin=80 l=21n
-Nb4 s4p qb src4 vss nmos_lvt nfin=80 l=21n
+Na4 s4n q src4 vss nmos_lvt nfin=80 l=21n $ as stage 1
+Nb4 s4p qb src4 vss nmos_lvt nfin=80 l=21n $ as stage 1
 Nt4 src4 tail4 vss vss nmos_lvt nfin=40 l=21n
 
 * fixed load, sets 5.1 GHz at trim 0
