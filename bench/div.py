@@ -492,7 +492,7 @@ def calibrated_trim(folder, ghz):
     return code
 
 
-def calibrated_trims(folder, frequencies):
+def calibrated_trims(folder, frequencies, with_windows=False):
     """The code that calibration picks at each input frequency, at the oscillator's full swing, or None
     where no code divides."""
     includes = ngspice.corner_includes()
@@ -512,12 +512,13 @@ def calibrated_trims(folder, frequencies):
             return None
         high, high_open = edge(divider, ghz, full, inside, inside + 1, +1)
         low, low_open = edge(divider, ghz, full, inside, inside - 1, -1)
-        window = {"low": low, "high": high, "low_open": low_open, "high_open": high_open}
-        return choose({ghz: window})[ghz]
+        return {"low": low, "high": high, "low_open": low_open, "high_open": high_open}
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(frequencies)) as pool:
-        codes = dict(zip(frequencies, pool.map(one, frequencies)))
-    return codes
+        windows = dict(zip(frequencies, pool.map(one, frequencies)))
+    if with_windows:
+        return {ghz: choose({ghz: found})[ghz] for ghz, found in windows.items()}, windows
+    return {ghz: choose({ghz: found})[ghz] for ghz, found in windows.items()}
 
 
 def main():

@@ -19,13 +19,22 @@ COARSE_LIMITS = (0.2, 0.5)
 WORKERS = 4
 
 # The converters' self-bias settles with 40 kOhm and 60 fF, about 2 ns, from a start 6 degrees off.
-# A 2 ps step limit stopped every run at fast on "timestep too small", so 1 ps.
+# The nominal run starts cold with the flops' supply ramping, which stopped at fast on "timestep too
+# small" with a 2 ps limit, so it keeps 1 ps.
 SETTLE = 12e-9
 STOP = 13.5e-9
 STEP = "1p"
-PROBE_START = 1.0e-9
-PROBE_STOP = 2.0e-9
+
+# seeded runs start from the nominal run's last point, with every supply already up
+WARM_STEP = "2p"
+PROBE_START = 0.3e-9
+PROBE_STOP = 1.0e-9
+TRIAL_SETTLE = 0.5e-9
+TRIAL_STOP = 1.5e-9
+MEASURE_SETTLE = 2.0e-9
+MEASURE_STOP = 3.5e-9
 RETUNE_PROBES = 5
+TRIM_FULL_WIDTH = 12
 
 OUTPUTS = ("clk0", "clk90", "clk180", "clk270")
 PAIRS = tuple(zip(OUTPUTS, OUTPUTS[1:] + OUTPUTS[:1]))
@@ -40,6 +49,8 @@ DROPPED = {"pfd", "cp_prop", "cp_int", "lpf"}
 # flops have no clean operating point, so their supply ramps
 RAMPED = {"fbdiv", "pre"}
 SOURCES = ("fbdiv", "pre", "weiqpll")
+# nets that the deck's own sources hold, so a settled state leaves them out
+HELD = re.compile(r"(vdd|vss|vddload|en|band\d|trim\d|m0|m1|coarse|fine)(src)?")
 
 UNIT = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -176,7 +187,15 @@ def static_source(name, node, level):
 PROBES = ["v(ck)", "v(ckb)", *[f"v({output})" for output in OUTPUTS], "v(fb)"]
 
 
-def deck(name, vdd, point, trim, blocks, stop=STOP, vectors=PROBES):
+def initial_conditions(state, coarse):
+    """.ic lines that start a run from a settled state, with the filtered coarse at its new source value."""
+    values = {node: level for node, level in state.items() if not HELD.fullmatch(node)}
+    values["coarse"], values["fine"] = coarse, VMID
+    entries = [f"v({node})={level:.6g}" for node, level in sorted(values.items())]
+    return [".ic " + " ".join(entries[start:start + 8]) for start in range(0, len(entries), 8)]
+
+
+def deck(name, vdd, point, trim, blocks, stop=STOP, vectors=PROBES, state=None, control=None):
     mismatch, instances = blocks
     band, coarse = point
     lines = [
@@ -185,7 +204,7 @@ def deck(name, vdd, point, trim, blocks, stop=STOP, vectors=PROBES):
         *mismatch.copies,
         "Vground vss 0 0",
         f"Vsupply vdd 0 {vdd}",
-        f"Vload vddload 0 pwl(0 0 100p {vdd})",
+        f"Vload vddload 0 {vdd}" if state else f"Vload vddload 0 pwl(0 0 100p {vdd})",
         *static_source("en", "en", vdd),
         # the controls as the loop filter holds them
         f"Vcoarse coarsesrc 0 {coarse:.6f}",
@@ -206,13 +225,67 @@ def deck(name, vdd, point, trim, blocks, stop=STOP, vectors=PROBES):
         "Cfb fb 0 1f",
         "Cvdiv vdiv 0 1f",
         "Codiv odiv 0 1f",
-        f".ic v(xosc.p0)=0 v(xosc.n0)={vdd} v(i)={vdd - 0.1} v(ib)={vdd - 0.25}",
-        div.nodeset(vdd),
+    ]
+    if state:
+        lines += initial_conditions(state, coarse)
+        step = WARM_STEP
+    else:
+        lines += [f".ic v(xosc.p0)=0 v(xosc.n0)={vdd} v(i)={vdd - 0.1} v(ib)={vdd - 0.25}", div.nodeset(vdd)]
+        step = STEP
+    lines += [
         ".options method=trap",
-        ngspice.control_block(f"tran {STEP} {stop:g} 0 {STEP}", vectors, name),
+        control or ngspice.control_block(f"tran {step} {stop:g} 0 {step}", vectors, name),
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def state_control(name, stop, start):
+    """A .control block that writes the probes from start and every node into NAME.raw."""
+    return "\n".join([
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=12",
+        "save all",
+        f"tran {STEP} {stop:g} {start:g} {STEP}",
+        f"wrdata {name}.dat {' '.join(PROBES)}",
+        f"write {name}.raw",
+        ".endc",
+    ])
+
+
+def read_state(path):
+    """Node voltages at the last point of a binary ngspice raw file, by node name. Device-internal nodes
+    and branch currents are left out."""
+    raw = pathlib.Path(path).read_bytes()
+    marker = raw.find(b"Binary:\n")
+    if marker < 0:
+        raise ngspice.SimulationError(f"{path} is not a binary raw file")
+    header = raw[:marker].decode(errors="replace").splitlines()
+    fields = {line.split(":", 1)[0].strip(): line.split(":", 1)[1].strip() for line in header if ":" in line}
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise ngspice.SimulationError(f"{path} states no variable or point count") from None
+    if "complex" in fields.get("Flags", ""):
+        raise ngspice.SimulationError(f"{path} holds complex data")
+    start = header.index("Variables:") + 1
+    names = [line.split()[1] for line in header[start:start + count]]
+    kinds = [line.split()[2] for line in header[start:start + count]]
+    body = raw[marker + len(b"Binary:\n"):]
+    values = np.frombuffer(body[:len(body) - len(body) % 8], dtype="<f8")
+    if len(names) != count or values.size != count * points or points < 1:
+        raise ngspice.SimulationError(f"{path} holds {values.size} values for {count} variables and {points} points")
+    last = values.reshape(points, count)[-1]
+    state = {}
+    for name, kind, level in zip(names, kinds, last):
+        match = re.fullmatch(r"v\(([^#()]+)\)", name.lower())
+        if kind == "voltage" and match:
+            state[match.group(1)] = float(level)
+    if not state or not all(math.isfinite(level) for level in state.values()):
+        raise ngspice.SimulationError(f"{path} gives no finite node voltages")
+    return state
 
 
 # measurement
@@ -344,40 +417,153 @@ def retune(point, target, probe):
     raise measure.MeasureError(f"no band and coarse reach {target / 1e9} GHz in {RETUNE_PROBES} probes")
 
 
-def simulate(folder, vdd, cells, avt, ghz, point, trim, seed):
-    label = "nominal" if seed is None else f"s{seed:02d}"
-    name = f"quad_{round(ghz * 1000)}mhz_{label}"
-    blocks = mismatched_blocks(cells, avt, seed)
-    probes = []
+def run_warm(text, folder, name, stop, retries):
+    """A run from the settled state at the 2 ps limit, rerun once at 1 ps if that stops on a small step."""
+    try:
+        return ngspice.run(text, folder, name, stop=stop)
+    except ngspice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+    retries.append(name)
+    log(f"{name}: timestep too small at {WARM_STEP}, rerun at {STEP}")
+    return ngspice.run(text.replace(f"tran {WARM_STEP} ", f"tran {STEP} ").replace(f" 0 {WARM_STEP}\n", f" 0 {STEP}\n"),
+                       folder, name, stop=stop)
 
-    def probe(band, coarse):
-        probe_name = f"{name}_p{len(probes)}"
-        data = ngspice.run(deck(probe_name, vdd, (band, coarse), trim, blocks, PROBE_STOP, PROBES[:2]), folder, probe_name,
-                           stop=PROBE_STOP)
-        part = window(data, PROBE_START)
-        frequency = measure.frequency(part["time"], part["ck"] - part["ckb"], 0.0)
-        probes.append(data["cpu_seconds"])
-        log(f"{probe_name}: band {band} coarse {coarse:.4f} V, {frequency / 1e9:.4f} GHz")
-        return frequency
 
-    if seed is None:
-        band, coarse = point["band"], point["coarse"]
-    else:
-        band, coarse = retune(point, ghz * 1e9, probe)
-    data = ngspice.run(deck(name, vdd, (band, coarse), trim, blocks), folder, name, stop=STOP)
+def judge(data, vdd, start):
+    """Whether a run divides after start, the output frequency that steers the trim search when it
+    does not, and the measured figures when it does."""
+    for key in ("time", "ck", "ckb", *OUTPUTS):
+        if key not in data:
+            raise measure.MeasureError(f"the run holds no {key} waveform")
+    part = window(data, start)
+    clock = measure.frequency(part["time"], part["ck"] - part["ckb"], 0.0)
+    try:
+        return {"divides": True, "fout": clock / 2, "result": measure_run(data, vdd, start)}
+    except measure.MeasureError as error:
+        edges = measure.crossings(part["time"], part["clk0"], vdd / 2, "rise")
+        # a stalled output counts as slow, which steers the search to lower codes
+        fout = (edges.size - 1) / (edges[-1] - edges[0]) if edges.size > 1 else 0.0
+        return {"divides": False, "fout": fout, "reason": str(error), "clock": clock}
+
+
+class SeedDivider:
+    """Trim trials of one seed's whole path, each code simulated once, in the form that div.find_dividing
+    and div.edge call."""
+
+    def __init__(self, trial):
+        self.trial = trial
+        self.results = {}
+
+    def run(self, ghz, trim, swing):
+        if trim not in self.results:
+            self.results[trim] = self.trial(trim)
+        return self.results[trim]
+
+    def divides(self, ghz, trim, swing):
+        return self.run(ghz, trim, swing)["divides"]
+
+
+def pick(window, width):
+    """The code that calibration takes from a window: its centre when both edges or neither lie in the
+    range, else half a full window from the lone edge, clipped to the range."""
+    if window is None:
+        return None
+    if window["low_open"] == window["high_open"]:
+        return (window["low"] + window["high"]) // 2
+    half = (width if width is not None else TRIM_FULL_WIDTH) // 2
+    if window["low_open"]:
+        return max(0, window["high"] - half)
+    return min(15, window["low"] + half)
+
+
+def calibrate(divider, ghz, known):
+    """Trim calibration on one path: a steered search for a dividing code, the last dividing code on each
+    side, and the pick. known is the window found without mismatch, which seeds the searches and gives
+    the full width. Returns the code and the window, or None and None when no code divides."""
+    guess = (known["low"] + known["high"]) // 2
+    inside = next((code for code in (guess, known["high"], known["low"]) if divider.divides(ghz, code, None)), None)
+    if inside is None:
+        inside = div.find_dividing(divider, ghz, None, guess)
+    if inside is None:
+        return None, None
+    high, high_open = div.edge(divider, ghz, None, inside, max(known["high"], inside + 1), +1)
+    low, low_open = div.edge(divider, ghz, None, inside, min(known["low"], inside - 1), -1)
+    found = {"low": low, "high": high, "low_open": low_open, "high_open": high_open}
+    width = known["high"] - known["low"] if not (known["low_open"] or known["high_open"]) else None
+    return pick(found, width), found
+
+
+def nominal_run(folder, vdd, cells, avt, ghz, point, trim):
+    """The run without mismatch from a cold start, its figures and its last point as the seeds' start."""
+    name = f"quad_{round(ghz * 1000)}mhz_nominal"
+    blocks = mismatched_blocks(cells, avt, None)
+    control = state_control(name, STOP, SETTLE)
+    data = ngspice.run(deck(name, vdd, (point["band"], point["coarse"]), trim, blocks, control=control), folder,
+                       name, stop=STOP)
+    state = read_state(folder / f"{name}.raw")
+    (folder / f"{name}.raw").unlink()
     try:
         result = measure_run(data, vdd)
     except measure.MeasureError as error:
         raise measure.MeasureError(f"{name}: {error}") from None
+    result.update(seed=None, ghz=ghz, band=point["band"], coarse=point["coarse"], trim=trim, probes=0,
+                  trials=0, cpu_seconds=data["cpu_seconds"])
+    log(f"{name}: {result['frequency'] / 1e9:.4f} GHz, spacing "
+        + " ".join(f"{error:+.3f}" for error in result["spacing"].values()))
+    return result, state
+
+
+def simulate(folder, vdd, cells, avt, ghz, point, known, state, seed):
+    """One seed at one frequency: retune, calibrate the trim on the seed's own path and measure there."""
+    name = f"quad_{round(ghz * 1000)}mhz_s{seed:02d}"
+    blocks = mismatched_blocks(cells, avt, seed)
+    cpu, retries = [], []
+
+    def probe(band, coarse):
+        probe_name = f"{name}_p{len(cpu)}"
+        data = run_warm(deck(probe_name, vdd, (band, coarse), known["trim"], blocks, PROBE_STOP, PROBES[:2], state),
+                        folder, probe_name, PROBE_STOP, retries)
+        part = window(data, PROBE_START)
+        frequency = measure.frequency(part["time"], part["ck"] - part["ckb"], 0.0)
+        cpu.append(data["cpu_seconds"])
+        log(f"{probe_name}: band {band} coarse {coarse:.4f} V, {frequency / 1e9:.4f} GHz")
+        return frequency
+
+    band, coarse = retune(point, ghz * 1e9, probe)
+    probes = len(cpu)
+
+    def run(trim, stop, start, tag):
+        run_name = f"{name}_{tag}{trim:02d}"
+        data = run_warm(deck(run_name, vdd, (band, coarse), trim, blocks, stop, PROBES, state), folder, run_name, stop,
+                        retries)
+        cpu.append(data["cpu_seconds"])
+        verdict = judge(data, vdd, start)
+        log(f"{run_name}: " + ("divides" if verdict["divides"] else verdict["reason"]))
+        return verdict
+
+    divider = SeedDivider(lambda trim: run(trim, TRIAL_STOP, TRIAL_SETTLE, "t"))
+    trim, found = calibrate(divider, ghz, known)
+    trials = len(divider.results)
+    outcome = {"seed": seed, "ghz": ghz, "band": band, "coarse": coarse, "trim": trim, "window": found,
+               "probes": probes, "trials": trials}
+    verdict = run(trim, MEASURE_STOP, MEASURE_SETTLE, "m") if trim is not None else None
+    outcome["cpu_seconds"] = sum(cpu)
+    outcome["retries"] = len(retries)
+    if verdict is None or not verdict["divides"]:
+        why = "no trim code divides" if verdict is None else f"trim {trim} does not divide: {verdict['reason']}"
+        log(f"{name}: band {band} coarse {coarse:.4f} V, {why}")
+        return dict(outcome, divides=False, reason=why)
+
+    result = verdict["result"]
     offset = result["frequency"] / (ghz * 1e9) - 1
     if abs(offset) > FREQUENCY_TOLERANCE:
         raise measure.MeasureError(f"{name}: the clock runs {100 * offset:+.2f}% from {ghz} GHz")
-    result.update(seed=seed, ghz=ghz, band=band, coarse=coarse, probes=len(probes),
-                  cpu_seconds=data["cpu_seconds"] + sum(probes))
-    log(f"{name}: band {band} coarse {coarse:.4f} V, {result['frequency'] / 1e9:.4f} GHz, spacing "
+    log(f"{name}: band {band} coarse {coarse:.4f} V, trim {trim} of {found['low']} to {found['high']}, "
+        f"{result['frequency'] / 1e9:.4f} GHz, spacing "
         + " ".join(f"{error:+.3f}" for error in result["spacing"].values())
         + ", duty " + " ".join(f"{pct:.2f}" for pct in result["duty"].values()))
-    return result
+    return dict(outcome, **result, divides=True)
 
 
 def main():
@@ -395,9 +581,9 @@ def main():
         path.mkdir(exist_ok=True)
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         points = {ghz: pool.submit(control_point, folders[ghz], ghz) for ghz in FREQUENCIES_GHZ}
-        trims = pool.submit(div.calibrated_trims, folder, FREQUENCIES_GHZ)
+        trims = pool.submit(div.calibrated_trims, folder, FREQUENCIES_GHZ, True)
         points = {ghz: future.result() for ghz, future in points.items()}
-        trims = trims.result()
+        trims, windows = trims.result()
     figures = {}
     for ghz in FREQUENCIES_GHZ:
         if trims[ghz] is None:
@@ -406,12 +592,19 @@ def main():
         figures[f"band_{tag}"] = points[ghz]["band"]
         figures[f"coarse_{tag}_v"] = points[ghz]["coarse"]
         figures[f"trim_{tag}"] = trims[ghz]
+        windows[ghz]["trim"] = trims[ghz]
 
-    cases = [(ghz, seed) for seed in [None, *range(seeds)] for ghz in FREQUENCIES_GHZ]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(FREQUENCIES_GHZ)) as pool:
+        started = {ghz: pool.submit(nominal_run, folder, vdd, cells, avt, ghz, points[ghz], trims[ghz])
+                   for ghz in FREQUENCIES_GHZ}
+        started = {ghz: future.result() for ghz, future in started.items()}
+    nominal = [result for result, _ in started.values()]
+
+    cases = [(ghz, seed) for seed in range(seeds) for ghz in FREQUENCIES_GHZ]
     # every run finishes, so that one failed seed does not hide the others
     runs, failures = [], []
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = [pool.submit(simulate, folder, vdd, cells, avt, ghz, points[ghz], trims[ghz], seed)
+        futures = [pool.submit(simulate, folder, vdd, cells, avt, ghz, points[ghz], windows[ghz], started[ghz][1], seed)
                    for ghz, seed in cases]
         for future in futures:
             try:
@@ -419,13 +612,14 @@ def main():
             except (ngspice.SimulationError, measure.MeasureError) as error:
                 failures.append(str(error))
     if failures:
-        seeded = [run for run in runs if run["seed"] is not None]
-        if seeded:
-            log("runs that passed: " + ", ".join(f"{name} = {value:.6g}" for name, value in worst_cases(seeded).items()))
-        raise measure.MeasureError(f"{len(failures)} of {len(cases)} runs failed: " + "; ".join(failures))
+        raise measure.MeasureError(f"{len(failures)} of {len(cases)} seeded runs failed: " + "; ".join(failures))
 
-    nominal = [run for run in runs if run["seed"] is None]
-    seeded = [run for run in runs if run["seed"] is not None]
+    undivided = [run for run in runs if not run["divides"]]
+    seeded = [run for run in runs if run["divides"]]
+    for run in undivided:
+        log(f"undivided: seed {run['seed']} at {run['ghz']} GHz, {run['reason']}")
+    if not seeded:
+        raise measure.MeasureError(f"none of the {len(runs)} seeded runs divides")
     for run in nominal:
         tag = f"{round(run['ghz'] * 1000)}mhz"
         figures[f"nominal_{tag}_ghz"] = run["frequency"] / 1e9
@@ -433,18 +627,23 @@ def main():
     figures["nominal_spacing_err_deg"] = nominal_worst["spacing_err_deg"]
     figures["nominal_duty_min_pct"] = nominal_worst["duty_min_pct"]
     figures["nominal_duty_max_pct"] = nominal_worst["duty_max_pct"]
+    figures["undivided_runs"] = len(undivided)
     figures |= worst_cases(seeded)
     errors = [error for run in seeded for error in run["spacing"].values()]
     figures["spacing_rms_deg"] = float(np.sqrt(np.mean(np.square(errors))))
     figures["clock_min_ghz"] = min(run["frequency"] for run in seeded) / 1e9
     figures["clock_max_ghz"] = max(run["frequency"] for run in seeded) / 1e9
-    figures["band_min"] = min(run["band"] for run in seeded)
-    figures["band_max"] = max(run["band"] for run in seeded)
-    figures["coarse_min_v"] = min(run["coarse"] for run in seeded)
-    figures["coarse_max_v"] = max(run["coarse"] for run in seeded)
-    figures["probes"] = sum(run["probes"] for run in seeded)
-    figures["spacing_drift_deg"] = max(abs(drift) for run in runs for drift in run["drift"].values())
-    figures["runs"] = len(runs)
+    figures["band_min"] = min(run["band"] for run in runs)
+    figures["band_max"] = max(run["band"] for run in runs)
+    figures["coarse_min_v"] = min(run["coarse"] for run in runs)
+    figures["coarse_max_v"] = max(run["coarse"] for run in runs)
+    figures["trim_min"] = min(run["trim"] for run in seeded)
+    figures["trim_max"] = max(run["trim"] for run in seeded)
+    figures["probes"] = sum(run["probes"] for run in runs)
+    figures["trials"] = sum(run["trials"] for run in runs)
+    figures["step_retries"] = sum(run["retries"] for run in runs)
+    figures["spacing_drift_deg"] = max(abs(drift) for run in nominal + seeded for drift in run["drift"].values())
+    figures["runs"] = len(runs) + len(nominal)
     figures["cpu_seconds"] = report.cpu_seconds()
     report.emit(figures)
 

@@ -259,3 +259,117 @@ def test_solve_stays_inside_the_coarse_range():
     assert quad.solve(POINT["curve"], 6.5e9) == pytest.approx(0.35)
     assert quad.solve(POINT["curve"], 6.5e9 + 4.4e9 * 0.1) == pytest.approx(0.45)
     assert quad.solve(POINT["curve"], 6.5e9 + 4.4e9 * 0.2) is None
+
+
+# trim calibration on a seed's own path
+
+class FakeDivider:
+    """Divides at the codes of window, and otherwise runs fast below it and slow above it."""
+
+    def __init__(self, codes):
+        self.codes = set(codes)
+        self.tried = []
+
+    def run(self, ghz, trim, swing):
+        self.tried.append(trim)
+        divides = trim in self.codes
+        fout = ghz * 1e9 / 2 * (1.0 if divides else (1.1 if not self.codes or trim < min(self.codes) else 0.9))
+        return {"divides": divides, "fout": fout}
+
+    def divides(self, ghz, trim, swing):
+        return self.run(ghz, trim, swing)["divides"]
+
+
+KNOWN = {"low": 4, "high": 10, "low_open": False, "high_open": False, "trim": 7}
+
+
+@pytest.mark.parametrize("codes, trim", [(range(2, 7), 4), (range(5, 7), 5), (range(9, 14), 11)])
+def test_calibration_takes_the_window_centre(codes, trim):
+    found, window = quad.calibrate(FakeDivider(codes), 6.5, KNOWN)
+    assert (window["low"], window["high"]) == (min(codes), max(codes))
+    assert not window["low_open"] and not window["high_open"]
+    assert found == trim
+
+
+def test_calibration_from_a_lone_edge_takes_half_the_known_width():
+    found, window = quad.calibrate(FakeDivider(range(0, 5)), 6.5, KNOWN)
+    assert window == {"low": 0, "high": 4, "low_open": True, "high_open": False}
+    assert found == 4 - 3
+    found, window = quad.calibrate(FakeDivider(range(12, 16)), 6.5, KNOWN)
+    assert window["high_open"] and not window["low_open"]
+    assert found == 15
+
+
+def test_lone_edge_without_a_known_width_takes_the_default():
+    assert quad.pick({"low": 0, "high": 9, "low_open": True, "high_open": False}, None) == 9 - quad.TRIM_FULL_WIDTH // 2
+    assert quad.pick({"low": 6, "high": 15, "low_open": False, "high_open": True}, None) == 12
+    assert quad.pick({"low": 10, "high": 15, "low_open": False, "high_open": True}, None) == 15
+
+
+def test_no_dividing_code_gives_none():
+    divider = FakeDivider([])
+    assert quad.calibrate(divider, 6.5, KNOWN) == (None, None)
+    assert len(set(divider.tried)) <= 8
+
+
+def test_seed_divider_runs_each_code_once():
+    calls = []
+    divider = quad.SeedDivider(lambda trim: calls.append(trim) or {"divides": trim == 3, "fout": 1.0})
+    assert divider.divides(6.5, 3, None) and not divider.divides(6.5, 4, None)
+    assert divider.divides(6.5, 3, None)
+    assert calls == [3, 4]
+
+
+def test_judge_tells_division_and_steers():
+    verdict = quad.judge(run_data(), VDD, START)
+    assert verdict["divides"] and verdict["result"]["spacing"]["clk0"] == pytest.approx(0, abs=0.5)
+    fast = quad.judge(run_data(ratio=1.2), VDD, START)
+    slow = quad.judge(run_data(ratio=0.8), VDD, START)
+    assert not fast["divides"] and not slow["divides"]
+    assert fast["fout"] == pytest.approx(1.2 * OUTPUT, rel=0.01)
+    assert slow["fout"] == pytest.approx(0.8 * OUTPUT, rel=0.01)
+
+
+def test_judge_of_a_missing_waveform_fails():
+    data = run_data()
+    del data["clk90"]
+    with pytest.raises(MeasureError):
+        quad.judge(data, VDD, START)
+
+
+# settled-state start
+
+def write_raw(path, names, rows, kinds=None):
+    kinds = kinds or ["time", *(["voltage"] * (len(names) - 1))]
+    header = ["Title: test", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+              f"No. Points: {len(rows)}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{kind}" for index, (name, kind) in enumerate(zip(names, kinds))]
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + np.array(rows, dtype="<f8").tobytes())
+
+
+def test_state_is_the_last_point_of_the_nodes(tmp_path):
+    names = ["time", "v(ck)", "v(xosc.p0)", "v(n.xosc.n1#di)", "vsupply#branch"]
+    write_raw(tmp_path / "run.raw", names, [[0, 0.1, 0.2, 0.3, 1e-3], [1e-12, 0.6, 0.5, 0.4, 2e-3]],
+              ["time", "voltage", "voltage", "voltage", "current"])
+    assert quad.read_state(tmp_path / "run.raw") == {"ck": 0.6, "xosc.p0": 0.5}
+
+
+def test_truncated_raw_fails(tmp_path):
+    path = tmp_path / "run.raw"
+    write_raw(path, ["time", "v(ck)"], [[0, 0.1], [1e-12, 0.6]])
+    path.write_bytes(path.read_bytes()[:-4])
+    with pytest.raises(quad.ngspice.SimulationError):
+        quad.read_state(path)
+    path.write_text("Title: test\nNo. Variables: 2\n")
+    with pytest.raises(quad.ngspice.SimulationError):
+        quad.read_state(path)
+
+
+def test_initial_conditions_leave_the_held_nets_to_their_sources():
+    state = {"ck": 0.61, "xosc.p0": 0.2, "coarse": 0.33, "coarsesrc": 0.33, "band2": 0.7, "vdd": 0.7, "fine": 0.3,
+             "trim0src": 0.0, "xdiv.s2p": 0.45}
+    text = " ".join(quad.initial_conditions(state, 0.41))
+    assert "v(ck)=0.61" in text and "v(xosc.p0)=0.2" in text and "v(xdiv.s2p)=0.45" in text
+    assert "v(coarse)=0.41" in text and f"v(fine)={quad.VMID:g}" in text
+    for held in ("coarsesrc", "band2", "vdd", "trim0src"):
+        assert f"v({held})" not in text
