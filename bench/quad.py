@@ -19,20 +19,19 @@ COARSE_LIMITS = (0.2, 0.5)
 WORKERS = 4
 
 # The converters' self-bias settles with 40 kOhm and 60 fF, about 2 ns, from a start 6 degrees off.
-# The nominal run starts cold with the flops' supply ramping, which stopped at fast on "timestep too
-# small" with a 2 ps limit, so it keeps 1 ps.
 SETTLE = 12e-9
 STOP = 13.5e-9
-STEP = "1p"
+STEP = "2p"
+FINE_STEP = "1p"
 
-# seeded runs start from the nominal run's last point, with every supply already up
-WARM_STEP = "2p"
+# Seeded runs start from the nominal run's last point with every supply up. The spacing repeats
+# with the prescaler's 16 clock cycles, so the measured window spans exactly that many.
 PROBE_START = 0.3e-9
 PROBE_STOP = 1.0e-9
 TRIAL_SETTLE = 0.5e-9
-TRIAL_STOP = 1.5e-9
+TRIAL_CYCLES = 10
 MEASURE_SETTLE = 2.0e-9
-MEASURE_STOP = 3.5e-9
+MEASURE_CYCLES = 16
 RETUNE_PROBES = 5
 TRIM_FULL_WIDTH = 12
 
@@ -228,13 +227,11 @@ def deck(name, vdd, point, trim, blocks, stop=STOP, vectors=PROBES, state=None, 
     ]
     if state:
         lines += initial_conditions(state, coarse)
-        step = WARM_STEP
     else:
         lines += [f".ic v(xosc.p0)=0 v(xosc.n0)={vdd} v(i)={vdd - 0.1} v(ib)={vdd - 0.25}", div.nodeset(vdd)]
-        step = STEP
     lines += [
         ".options method=trap",
-        control or ngspice.control_block(f"tran {step} {stop:g} 0 {step}", vectors, name),
+        control or ngspice.control_block(f"tran {STEP} {stop:g} 0 {STEP}", vectors, name),
         ".end",
     ]
     return "\n".join(lines) + "\n"
@@ -417,17 +414,17 @@ def retune(point, target, probe):
     raise measure.MeasureError(f"no band and coarse reach {target / 1e9} GHz in {RETUNE_PROBES} probes")
 
 
-def run_warm(text, folder, name, stop, retries):
-    """A run from the settled state at the 2 ps limit, rerun once at 1 ps if that stops on a small step."""
+def run_stepped(text, folder, name, stop, retries):
+    """A run at the 2 ps step limit, rerun once at 1 ps if it stops on "timestep too small"."""
     try:
         return ngspice.run(text, folder, name, stop=stop)
     except ngspice.SimulationError as error:
         if "timestep too small" not in str(error).lower():
             raise
     retries.append(name)
-    log(f"{name}: timestep too small at {WARM_STEP}, rerun at {STEP}")
-    return ngspice.run(text.replace(f"tran {WARM_STEP} ", f"tran {STEP} ").replace(f" 0 {WARM_STEP}\n", f" 0 {STEP}\n"),
-                       folder, name, stop=stop)
+    log(f"{name}: timestep too small at {STEP}, rerun at {FINE_STEP}")
+    finer = re.sub(r"(?m)^tran \S+ (\S+) (\S+) \S+$", rf"tran {FINE_STEP} \1 \2 {FINE_STEP}", text)
+    return ngspice.run(finer, folder, name, stop=stop)
 
 
 def judge(data, vdd, start):
@@ -499,8 +496,9 @@ def nominal_run(folder, vdd, cells, avt, ghz, point, trim):
     name = f"quad_{round(ghz * 1000)}mhz_nominal"
     blocks = mismatched_blocks(cells, avt, None)
     control = state_control(name, STOP, SETTLE)
-    data = ngspice.run(deck(name, vdd, (point["band"], point["coarse"]), trim, blocks, control=control), folder,
-                       name, stop=STOP)
+    retries = []
+    data = run_stepped(deck(name, vdd, (point["band"], point["coarse"]), trim, blocks, control=control), folder, name,
+                       STOP, retries)
     state = read_state(folder / f"{name}.raw")
     (folder / f"{name}.raw").unlink()
     try:
@@ -508,7 +506,7 @@ def nominal_run(folder, vdd, cells, avt, ghz, point, trim):
     except measure.MeasureError as error:
         raise measure.MeasureError(f"{name}: {error}") from None
     result.update(seed=None, ghz=ghz, band=point["band"], coarse=point["coarse"], trim=trim, probes=0,
-                  trials=0, cpu_seconds=data["cpu_seconds"])
+                  trials=0, retries=len(retries), cpu_seconds=data["cpu_seconds"])
     log(f"{name}: {result['frequency'] / 1e9:.4f} GHz, spacing "
         + " ".join(f"{error:+.3f}" for error in result["spacing"].values()))
     return result, state
@@ -522,7 +520,7 @@ def simulate(folder, vdd, cells, avt, ghz, point, known, state, seed):
 
     def probe(band, coarse):
         probe_name = f"{name}_p{len(cpu)}"
-        data = run_warm(deck(probe_name, vdd, (band, coarse), known["trim"], blocks, PROBE_STOP, PROBES[:2], state),
+        data = run_stepped(deck(probe_name, vdd, (band, coarse), known["trim"], blocks, PROBE_STOP, PROBES[:2], state),
                         folder, probe_name, PROBE_STOP, retries)
         part = window(data, PROBE_START)
         frequency = measure.frequency(part["time"], part["ck"] - part["ckb"], 0.0)
@@ -535,19 +533,22 @@ def simulate(folder, vdd, cells, avt, ghz, point, known, state, seed):
 
     def run(trim, stop, start, tag):
         run_name = f"{name}_{tag}{trim:02d}"
-        data = run_warm(deck(run_name, vdd, (band, coarse), trim, blocks, stop, PROBES, state), folder, run_name, stop,
+        data = run_stepped(deck(run_name, vdd, (band, coarse), trim, blocks, stop, PROBES, state), folder, run_name, stop,
                         retries)
         cpu.append(data["cpu_seconds"])
         verdict = judge(data, vdd, start)
         log(f"{run_name}: " + ("divides" if verdict["divides"] else verdict["reason"]))
         return verdict
 
-    divider = SeedDivider(lambda trim: run(trim, TRIAL_STOP, TRIAL_SETTLE, "t"))
+    cycle = 1 / (ghz * 1e9)
+    trial_stop = round(TRIAL_SETTLE + (TRIAL_CYCLES + 0.5) * cycle, 12)
+    measure_stop = round(MEASURE_SETTLE + MEASURE_CYCLES * cycle, 12)
+    divider = SeedDivider(lambda trim: run(trim, trial_stop, TRIAL_SETTLE, "t"))
     trim, found = calibrate(divider, ghz, known)
     trials = len(divider.results)
     outcome = {"seed": seed, "ghz": ghz, "band": band, "coarse": coarse, "trim": trim, "window": found,
                "probes": probes, "trials": trials}
-    verdict = run(trim, MEASURE_STOP, MEASURE_SETTLE, "m") if trim is not None else None
+    verdict = run(trim, measure_stop, MEASURE_SETTLE, "m") if trim is not None else None
     outcome["cpu_seconds"] = sum(cpu)
     outcome["retries"] = len(retries)
     if verdict is None or not verdict["divides"]:
@@ -641,7 +642,7 @@ def main():
     figures["trim_max"] = max(run["trim"] for run in seeded)
     figures["probes"] = sum(run["probes"] for run in runs)
     figures["trials"] = sum(run["trials"] for run in runs)
-    figures["step_retries"] = sum(run["retries"] for run in runs)
+    figures["step_retries"] = sum(run["retries"] for run in runs + nominal)
     figures["spacing_drift_deg"] = max(abs(drift) for run in nominal + seeded for drift in run["drift"].values())
     figures["runs"] = len(runs) + len(nominal)
     figures["cpu_seconds"] = report.cpu_seconds()
