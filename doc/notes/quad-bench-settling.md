@@ -1,16 +1,33 @@
 # Quadrature bench settling and step
 
-The bench measures spacing and duty from 12.0 to 13.5 ns of each run, with a 1 ps step limit. After the operating point the four converters start with their self-bias away from the running point and the spacing error decays with a time constant of about 2 ns, from about ±6° at 3 ns. A start that kicked an inner divider stage by 10 mV instead of the outputs by 150 mV decayed the same way, so the error comes from the converters' own bias and not from the kick.
+The bench runs the whole path without mismatch once at each frequency from a cold start, for 13.5 ns, and measures it from 12 ns. The last point of that run holds every node of the path. Every seeded run (frequency probes, trim trials and the measurement) starts from it through `.ic`, with the supplies already up, coarse at its new source value and band and trim set by their sources. The clock, the divider, the converters and the flops then start at their running state and at one clock phase, so a seeded run needs no cold start.
 
-Two 24 ns runs at tt (schematic, band 8, coarse 0.35 V, trim 6, about 6.54 GHz, controls not retuned) measured in 1 ns windows gave these spacing errors:
-
-| run | 12 to 13 ns | 22 to 23 ns |
+| run | length | judged over |
 |---|---|---|
-| no mismatch, 2 ps | +0.084, −0.064, +0.063, −0.066° | +0.011, +0.006, −0.006, +0.005° |
-| seed 3, 2 ps | −0.853, +0.379, −0.078, +0.562° | −0.989, +0.456, −0.091, +0.634° |
+| nominal, cold start | 13.5 ns | 12 to 13.5 ns |
+| frequency probe | 1.0 ns | 0.3 to 1.0 ns |
+| trim trial | 0.5 ns and 10.5 clock cycles | the 10.5 clock cycles |
+| measurement | 2.0 ns and 16 clock cycles | the 16 clock cycles |
 
-The window from 12 ns is within 0.14° of the settled value, so the bench may read a seed's error up to about 0.14° low. A window from 11 ns was up to 0.20° off in 18 ns runs of the same case with the inner-stage kick. Duty cycle settled within 0.03% by 12 ns.
+The measured window spans 16 clock cycles because the spacing error moves from one output cycle to the next by up to ±0.25°, with a pattern that repeats within the prescaler's 16 clock cycles (seed 13 at 8.0 GHz, per-cycle spacing of clk270 to clk0 from 2.85 to 3.38° in a 4.5 ns warm run at tt). A 1.5 ns window does not span it, so two windows of the same run differed by up to 0.2°.
 
-The same run with a 1 ps step limit gave 6.5467 GHz against 6.5440 GHz and the same spacing within 0.01° at 22 ns, for 160 CPU seconds against 100. The tt and slow runs of `quad-divider-lock-mismatch.md` used the 2 ps limit. At fast every run with that limit stopped on "timestep too small", on the nodes en or coarse, with trap or gear alike and with en driven through 1 Ω. The nominal 6.5 GHz deck of that run completed with a 1 ps limit (6.498 GHz, spacing within 0.014°, duty 50.24%), so the bench now uses 1 ps at every corner. The whole bench has not been run with it.
+## Step limit
 
-A 13.5 ns run of the whole path (518 transistors) took about 60 to 75 CPU seconds with the 2 ps limit on a loaded machine, and each seed's frequency probe another 10 to 15. The 1 ps limit takes about 1.6 times as long. At tt, with the machine's eight cores loaded by other work, the band, coarse and trim searches took about 3 minutes, and 31 of the 42 runs had finished on four workers after 16 minutes (56 CPU minutes), when the first bench stopped at a failed run. The slow bench took 18.5 minutes and 63 CPU minutes for all 42 runs. With the 1 ps limit the bench should take about 30 minutes on such a machine, twice the 15 minutes aimed for, and `minutes` is 60.
+Every run steps at 2 ps. A run that stops on "timestep too small" is run again once at 1 ps, and the bench prints the number of such reruns as `step_retries`. With the old cold start at fast every seeded run stopped with 2 ps, on the nodes en or coarse, with trap or gear alike and with en driven through 1 Ω. The warm start removes the supply ramp of the flops and the first edge of every source, which is where those runs stopped.
+
+## Warm start against the cold form
+
+The four worst seeds of the tt run in `quad-divider-lock-mismatch.md` were rerun from the settled state (schematic, tt, 2 ps, band, coarse and trim of the cold runs, nominal state from a 1 ps cold run). The cold runs are the 13.5 ns runs of that bench, measured again over their last 16 clock cycles. The figures are the spacing errors of the four pairs (clk0 to clk90 first).
+
+| seed | cold, last 16 cycles to 13.5 ns | warm, 16 cycles from 2.0 ns | worst pair |
+|---|---|---|---|
+| 13 at 8.0 GHz | +0.601, −2.231, −1.591, +3.264° | +0.614, −2.093, −1.530, +3.034° | −0.23° |
+| 6 at 8.0 GHz | −0.013, −1.061, +3.167, −2.112° | −0.043, −0.897, +3.031, −2.069° | −0.14° |
+| 13 at 6.5 GHz | +0.242, −1.635, −1.613, +2.977° | +0.244, −1.641, −1.583, +2.921° | −0.06° |
+| 6 at 6.5 GHz | +0.150, −1.048, +2.854, −1.966° | +0.086, −0.910, +2.616, −1.795° | −0.24° |
+
+The warm form reads the worst pair up to 0.24° low, so it does not meet the 0.2° aimed for on two of the four seeds. The difference is not the window, because the warm windows from 2.0 and 2.5 ns agree within 0.05° and show no trend over a 6 ns warm run. The cold form is not settled either. Its 16 cycles from 10 ns differ from those ending at 13.5 ns by up to 0.12° (seed 13 at 8.0 GHz, 3.14 against 3.26°), and in earlier 24 ns runs the error of seed 3 still grew by about 0.1° between 12 and 22 ns. A node with a time constant well above the converters' 2 ns keeps part of each seed's offset. It starts at its nominal value in the warm form and is still on its way in the cold one, so both forms read low. That node has not been found. Until it is, the bench's spacing errors can be about 0.25° under the settled value.
+
+## Cost
+
+A 6 ns warm run of the whole path (518 transistors) took 44 to 51 CPU seconds at 2 ps on a loaded machine, about 8 CPU seconds a nanosecond. The cold 13.5 ns run with a 1 ps limit took about four minutes.
