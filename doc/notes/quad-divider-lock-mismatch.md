@@ -18,4 +18,21 @@ At tt, seed 12 at 6.5 GHz ran band 11, coarse 0.329 V and trim 7. Its clk0 and c
 
 The tt deck of seed 12 at 6.5 GHz was rerun outside the bench with other codes (2 ps step, 13.5 ns, measured from 12 ns). Trim 8 did not divide either, trim 6 divided with spacing errors up to 6.92° and duty down to 47.08%, and trim 5 divided with up to 4.13° and 49.03 to 49.31%. The window of this seed lies below the nominal code 7, and the error grows toward its edge. Codes under 5 were not run.
 
-**Fix.** None yet. The next runs are the failed and worst seeds with mismatch on one block at a time, and the same seeds with the trim code recalibrated for the mismatched divider. `quad_spacing`, `duty_low` and `duty_high` stay in `signoff/pending`.
+**Fix.** The bench now calibrates the trim of every seeded run on its own mismatched path, by the rule of the trim calibration in `doc/logic.rst`. A trial runs the whole path from the settled nominal state (`quad-bench-settling.md`) at one code, and the code divides when every output period over 10.5 clock cycles is within 2% of two clock periods and clk0 moves by at most 5° against the clock. The search tries the centre and the two edges of the window found without mismatch, then a binary search steered by the output frequency, then `edge` of the div bench on each side. The code is the centre of a window with both edges or neither inside the range, or half the full window found without mismatch from a lone edge, or half of the default 12 codes when that window is open too. A run with no dividing code, or whose code does not divide over the 16 measured cycles, is counted in `undivided_runs` (row `quad_undivided`, max 0) and left out of the spacing and duty figures.
+
+**Result at tt.** The tt run of this bench (`signoff sim signoff/weiqpll.toml quad --corner tt`, schematic, 2 ps, commit ba94e48) stopped at its end on two runs whose clock ran 2.3% below 8.0 GHz (seeds 1 and 18), so it printed no figures. The bench now prints that offset instead of stopping on it. The figures below come from its per-run lines.
+
+| figure | tt |
+|---|---|
+| runs that divide | 31 of 40, and seeds 1 and 18 at 8.0 GHz divided but were not logged |
+| undivided runs | 7: seed 12 at both frequencies and 16 at 6.5 GHz with no dividing code, 16 at 8.0 GHz, 18 at 6.5 GHz and 19 at both with the picked code not locked |
+| worst spacing | 2.894° (seed 13, 6.5 GHz, clk270 to clk0, trim 7) and 2.893° (seed 13, 8.0 GHz) |
+| rms spacing | 1.00° |
+| duty | 49.43% (seed 13, 6.5 GHz, clk90) to 50.59% (seed 9, 8.0 GHz, clk0) |
+| picked codes | 7 and 8 at 6.5 GHz, 1 and 2 at 8.0 GHz |
+| windows | 0 to 13, 14 or 15 at 6.5 GHz, 0 to 7 or 8 at 8.0 GHz |
+| no mismatch | 0.20°, 6.494 and 7.994 GHz |
+
+The windows that the trials find are much wider than those of the cold 13.5 ns runs, in which seed 12 at 6.5 GHz divided at codes 5 and 6 only. A trial starts with the divider locked, and a divider just outside its window slips slowly, so 10.5 clock cycles often do not show it. The trials are also not monotonic near an edge (seed 16 at 8.0 GHz divided at codes 1, 4 and 7, failed at 0, 8 and 9, and the picked code 4 moved by 9.6° over the 16 measured cycles), and seed 12 failed at every code tried (7, 15, 0, 3 and 1 at 6.5 GHz) because the steering sign of a slipping divider is noisy over so few cycles. Codes 5 and 6 were not tried. The trial is therefore shorter than the 16-cycle count window of the calibration itself (256 clock cycles), and the undivided runs at tt are not yet a finding about the design.
+
+Not run yet: slow with this bench, and the split of the error by putting mismatch on one block at a time. `quad_spacing`, `duty_low`, `duty_high` and `quad_undivided` stay in `signoff/pending`.
