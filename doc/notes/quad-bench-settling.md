@@ -28,6 +28,10 @@ The four worst seeds of the tt run in `quad-divider-lock-mismatch.md` were rerun
 
 The warm form reads the worst pair up to 0.24° low, so it does not meet the 0.2° aimed for on two of the four seeds. The difference is not the window, because the warm windows from 2.0 and 2.5 ns agree within 0.05° and show no trend over a 6 ns warm run. The cold form is not settled either. Its 16 cycles from 10 ns differ from those ending at 13.5 ns by up to 0.12° (seed 13 at 8.0 GHz, 3.14 against 3.26°), and in earlier 24 ns runs the error of seed 3 still grew by about 0.1° between 12 and 22 ns. A node with a time constant well above the converters' 2 ns keeps part of each seed's offset. It starts at its nominal value in the warm form and is still on its way in the cold one, so both forms read low. That node has not been found. Until it is, the bench's spacing errors can be about 0.25° under the settled value.
 
+## Band changes
+
+The settled state belongs to the nominal band. A seed that the retune moves to another band starts with the oscillator's internal nodes at the nominal band's levels, and its clock then drifts for several nanoseconds. Seed 12 at 6.5 GHz in the tt run of commit ba94e48 (band 10 against the nominal 8, coarse 0.333 V) started near 7.0 GHz and fell to 6.59, 6.38, 6.28, 6.23 and 6.20 GHz over its first six output periods. A 6 ns warm run of the same case in a scratch deck was still at 6.149 GHz at 4.5 ns. Its frequency probe read 6.576 GHz at 0.35 V, and every trim trial ran during the drift, so no code divided. Starting the band's capacitor switch nodes from the operating point instead of the state gave the same drift (6.206 GHz at 1.0 ns against 6.206 GHz), so the drift does not come from those nodes. Seeds in the nominal band settle within about 2.5 ns (seed 13 at 6.5 GHz, 6.588 GHz at 0.5 ns and 6.555 GHz from 2.0 ns). Until a seed in another band starts from a state of its own band, the bench's results for such seeds (seed 12 and 16 at both frequencies at tt) are not valid.
+
 ## Cost
 
 A 6 ns warm run of the whole path (518 transistors) took 44 to 51 CPU seconds at 2 ps on a loaded machine, about 8 CPU seconds a nanosecond. The cold 13.5 ns run with a 1 ps limit took about four minutes.
