@@ -13,7 +13,7 @@ The measured window spans 16 clock cycles because the spacing error moves from o
 
 ## Step limit
 
-Every run steps at 2 ps. A run that stops on "timestep too small" is run again once at 1 ps, and the bench prints the number of such reruns as `step_retries`. With the old cold start at fast every seeded run stopped with 2 ps, on the nodes en or coarse, with trap or gear alike and with en driven through 1 Ω. The warm start removes the supply ramp of the flops and the first edge of every source, which is where those runs stopped.
+Every run steps at 2 ps. A run that stops on "timestep too small" is run again once at 1 ps, and the bench prints the number of such reruns as `step_retries`. At tt no run needed it. At fast both cold nominal runs and about half of the warm runs stopped at 2 ps, so the warm start does not remove the cause. A warm trial of seed 2 at 6.5 GHz (fast, trim 15) stopped at 0.740 ns with the trouble on node en, far from any source edge. The same deck with `{cwire}` on en stopped at 0.819 ns on en. With the earlier cold start, en driven through 1 Ω and gear instead of trap did not help either. The cause is not known, and at fast the reruns roughly double the cost of the bench.
 
 ## Warm start against the cold form
 
