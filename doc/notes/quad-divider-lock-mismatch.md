@@ -35,4 +35,6 @@ The tt deck of seed 12 at 6.5 GHz was rerun outside the bench with other codes (
 
 The windows that the trials find are much wider than those of the cold 13.5 ns runs, in which seed 12 at 6.5 GHz divided at codes 5 and 6 only. A trial starts with the divider locked, and a divider just outside its window slips slowly, so 10.5 clock cycles often do not show it. The trials are also not monotonic near an edge (seed 16 at 8.0 GHz divided at codes 1, 4 and 7, failed at 0, 8 and 9, and the picked code 4 moved by 9.6° over the 16 measured cycles), and seed 12 failed at every code tried (7, 15, 0, 3 and 1 at 6.5 GHz) because the steering sign of a slipping divider is noisy over so few cycles. Codes 5 and 6 were not tried. Seeds 12 and 16 also run in another band than the nominal one, and their clock drifts by several percent through every trial (`quad-bench-settling.md`). The trial is shorter than the 16-cycle count window of the calibration itself (256 clock cycles), and the undivided runs at tt are not yet a finding about the design.
 
+At fast (`signoff sim signoff/weiqpll.toml quad --corner fast`, schematic, commit f546f91) the run was stopped after 30 of its 40 seeded runs (seeds 0 to 14), because about half of its runs stopped at 2 ps and were rerun at 1 ps. In those 30 runs seed 12 did not divide at either frequency (bands 4 and 9 against the nominal 1 and 6), the worst spacing was 3.565° (seed 13, 8.0 GHz, clk270 to clk0, trim 7), the rms 0.99° and the duty 49.10 to 50.58%. Without mismatch the spacing was within 0.032° (6.498 and 7.998 GHz).
+
 Not run yet: slow with this bench, and the split of the error by putting mismatch on one block at a time. `quad_spacing`, `duty_low`, `duty_high` and `quad_undivided` stay in `signoff/pending`.
