@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification alone before any circuit was drawn. The faults that could be shown with a concrete case are R1 to R8, and the plan was revised for each. A second reading of the revised plan gave R9 to R13. Each now has a test that runs in the sign-off, named in the table, except R11. The logic cases run in the ``logic`` bench, where the control logic closes its loops around the real-number model with the parameters fitted at each corner, and the loop figures in the ``model`` bench, which fits the model from block simulations at the corner. R11 concerns the quadrature bench, which is not built yet, so it still rests on the arithmetic of the case and stands in ``signoff/pending``.
+The plan was reviewed against the specification alone before any circuit was drawn. The faults that could be shown with a concrete case are R1 to R8, and the plan was revised for each. A second reading of the revised plan gave R9 to R13. Each now has a test that runs in the sign-off, named in the table, except R11. The logic cases run in the ``logic`` bench, where the control logic closes its loops around the real-number model with the parameters fitted at each corner, and the loop figures in the ``model`` bench, which fits the model from block simulations at the corner. R11 concerns the quadrature bench, which is built but not yet in the sign-off, so it stands in ``signoff/pending``.
 
 Severity is high where the fault loses lock or fails a row at a corner, and medium where it erodes a margin.
 
@@ -68,7 +68,7 @@ Severity is high where the fault loses lock or fails a row at a corner, and medi
      - The quadrature bench as planned drives the divider from ideal ck and ckb, so the oscillator's own ck/ckb skew under mismatch (budgeted at 1.0°) never enters the spacing row.
      - high
      - The quadrature bench must be driven by the transistor oscillator with its own seeded mismatch, or apply the worst seeded ck/ckb skew in both directions.
-     - Quadrature bench (not built yet). The ``vco`` bench prints the mismatch-free ck/ckb skew (``skew_ps``).
+     - ``quad`` bench (``bench/quad.py``): the transistor oscillator with ``delvtrand`` on every device drives the divider, converters, drivers and their loads at 6.5 and 8.0 GHz over the 20 fixed seeds, each seed retuned to its target through coarse and band and calibrated for trim on its own path. The bench is not in the sign-off yet, because of its cost and because its short trials are not yet reliable, so R11 stands in ``signoff/pending`` (``quad_bench``). The ``vco`` bench prints the mismatch-free ck/ckb skew (``skew_ps``).
    * - R12
      - The range rows can pass while the band search fails. During the search the controls sit at vmid, so a top band that reaches 8.0 GHz only at coarse 0.5 V is never found at slow, and the sequencer stops with ``band_fail``.
      - high

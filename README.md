@@ -73,7 +73,7 @@ Other figures from the same runs:
 
 A band drifts by at most +3.6% between 25 °C and either end of the temperature range at a fixed supply, and every case of calibration at one temperature and operation at another keeps coarse within 0.22 to 0.50 V at every process and supply (`python3 bench/vco_drift.py --process P`, schematic, outside CI; `doc/notes/vco-band-drift.md`). With the first control current a band moved up to 8.2% between the ends, and a die calibrated hot then ran out of coarse range when cooled.
 
-Spacing and duty under mismatch belong to the quadrature bench, which does not exist yet, so those rows are open and listed in `signoff/pending`, together with the flow, the faults and the reports that are not built yet.
+Spacing and duty under mismatch belong to the `quad` bench (`bench/quad.py`), which runs the transistor oscillator with its own seeded mismatch into the divider, converters, drivers and their loads and calibrates each seed's trim on its own path (R11). It is not in the sign-off yet, because it took about 5000 CPU seconds a corner and its short trials from a settled state are not yet reliable after a band change or near a window edge (`doc/notes/quad-bench-settling.md`, `doc/notes/quad-divider-lock-mismatch.md`). With the divider's earlier 40-fin pairs, the seeded runs that divided reached 2.89° at tt and 3.57° at fast (30 of 40 runs) with each seed's own trim, and 9.84° at slow with the trim calibrated without mismatch, and some seeds found no dividing code. The spacing and duty rows are therefore open and listed in `signoff/pending`, together with the flow and the reports that are not built yet.
 
 ### Corner crossings
 
@@ -147,7 +147,7 @@ The benches are Python command scripts in `bench/` that write ngspice decks, run
 | `vco` | 16 bands at coarse 0.2, 0.35 and 0.5 V with fine at vmid, the gains at mid-band, the end bands at vmid, and ck against ckb |
 | `div` | the oscillator's delivered swing at the divider's tail, then each trim's window over 6.5 to 8.0 GHz at full swing, the calibrated code for each frequency, and that code at 6 dB below, then outward from each end of the grid in 1.6 GHz steps and by bisection to 50 MHz until the calibrated code at 6 dB below stops dividing (2.5 and 16 GHz bound the search) |
 | `pfdcp` | the detector and both pumps into the loop filter, with the reference from a 50 Ω source and the feedback edge through a copy of the feedback divider's output stage: reset pulse, pump currents at coarse 0.2, 0.35 and 0.5 V and vmid, charge per cycle from −25 to +25 ps, and the ripple in lock with the oscillator and divider as the filter's load, turned into the reference spur with the oscillator's Kc and Kf measured by the bench |
-| `quad` | the transistor oscillator, divider, converters, drivers, lane loads, feedback divider and prescalers with `delvtrand` on every device, over the corner's 20 fixed seeds at 6.5 and 8.0 GHz, each seed retuned to its target through coarse and band and calibrated for trim on its own mismatched path; spacing and duty of the four lane outputs |
+| `quad` (not in the sign-off yet) | the transistor oscillator, divider, converters, drivers, lane loads, feedback divider and prescalers with `delvtrand` on every device, over the corner's 20 fixed seeds at 6.5 and 8.0 GHz, each seed retuned to its target through coarse and band and calibrated for trim on its own mismatched path; spacing and duty of the four lane outputs |
 | `model` | the blocks measured at the corner with short runs, the real-number model fitted to them and run under Verilator: bandwidth and peaking over coarse 0.2, 0.35 and 0.5 V and the four multipliers, cold start from reset at the four multipliers, and the jitter estimate of the noise budget |
 | `logic` | the control logic around the model with each corner's fitted parameters (`tests/cases/params_*.txt`): cold starts, failures, trim windows, lock and slips, drift across the temperature range, overrides and resets, then the Icarus reset test |
 | `loop` | the two-run form: a settling run with transistor bias, detector, pumps and filter around a behavioural oscillator and dividers fitted at the corner, judged every 0.1 µs from 0.5 µs and ended once settled (2 µs at most), and beside it ten reference cycles of the whole loop on transistors started in lock with a 100 ps step |
