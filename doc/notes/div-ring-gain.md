@@ -36,7 +36,7 @@ Each candidate was run free for 4 ns at trims 0 and 15 at the three corners and 
 
 **Tail current from a resistor.** The vtail diode was fed from a copy of ipump (an nmos of 10 or 12 fins at 84 nm on the ipump gate and a pmos mirror in place of Ntl1), so that the tail current follows vdd/R of a resistor matched to the loads and drops the constant-gm cell's rise with temperature. At 50 µA the tails carried 411 µA at tt, 314 µA at slow and 366 µA at `ss_fast_rc`, and at 60 µA 459, 340 and 391 µA. The ring still decays at `ss_fast_rc` and at slow trim 15 it weakens, because holding I·R fixed does not hold gm·R when gm grows as the square root of the current or less. A current that held gm·R against the 26% resistor spread would have to nearly double, which the tail and pair cannot take at 0.665 V. The copy also rose only 17% from slow to `ss_fast_rc`, against 35% for vdd/R, and the difference was not traced. A replica half-stage with a servo on its load drop was not built, because it holds the same product I·R and meets the same limit.
 
-**More tail fins.** Tails of 48 fins raise the stage current by about 11% at every corner (slow 399 µA, `ss_fast_rc` 464 µA at the operating point). gm rose by 4.5%, the gain at `ss_fast_rc` only from 1.41 to 1.46, and the common mode fell by 16 mV, which took the tail drain down to 0.147 V. The ring at `ss_fast_rc` still decays. A different load to tail ratio meets the same wall from the other side: a larger load moves the self-oscillation and the trim range at every corner and lowers the common mode by the same amount.
+**More tail fins.** Tails of 48 fins raise the stage current by about 11% at every corner (slow 399 µA, `ss_fast_rc` 464 µA at the operating point). gm rose by 4.5%, the gain at `ss_fast_rc` only from 1.41 to 1.46, and the common mode fell by 16 mV, which took the tail drain down to 0.147 V. The ring at `ss_fast_rc` still decays. A different load to tail ratio was not run. A larger load would raise gm·R directly, but it moves the self-oscillation and the trim range at every corner, and it lowers the common mode unless the current falls with it, which gives back part of the gm.
 
 **Wider pairs.** At the same current a wider pair runs at a lower density and has more gm. The tail drain rises, because the pair needs less gate-source voltage, so the tail gains headroom. The added gate and drain capacitance of the pair is small beside the 37 fF fixed load and the trim bank. With 80 fins the operating points become:
 
@@ -64,29 +64,31 @@ Free-running rate of the ring (trim 0 and trim 15, I−IB from 2 to 4 ns, same r
 | `ss_fast_rc` | 6.51 GHz, does not run | 6.65, 3.29 GHz |
 | `ff_slow_rc` | 4.34, 2.02 GHz | 4.43, 2.11 GHz |
 
-The range moves by up to 6% except at slow, and still spans 3.25 to 4.0 GHz except at fast (3.39 GHz at trim 15) and `ss_fast_rc` (3.29 GHz), where the lowest free rate lies just above 3.25 GHz. Injection pulls the ring over more than that. At `ss_fast_rc` the div bench divides 6.5 GHz at code 8, and at fast the div bench is the judge. At slow the rate at trim 0 falls by 12%, most likely because the doubled swing takes longer to slew, which was not checked further.
+The range moves by up to 6% except at slow, and still spans 3.25 to 4.0 GHz except at fast (3.39 GHz at trim 15) and `ss_fast_rc` (3.29 GHz), where the lowest free rate lies just above 3.25 GHz. Injection pulls the ring over more than that. At `ss_fast_rc` the div bench divides 6.5 GHz at code 8, and at fast it divides the whole grid at code 7. At slow the rate at trim 0 falls by 12%, most likely because the doubled swing takes longer to slew, which was not checked further.
 
 ## Div bench with 80-fin pairs
 
-`signoff sim build/crossings/weiqpll-crossings.toml div --corner ss_fast_rc --out build/runs/div.ss_fast_rc` and `signoff sim signoff/weiqpll.toml div --corner slow --out build/runs/div.slow` (schematic):
+`signoff sim build/crossings/weiqpll-crossings.toml div --corner ss_fast_rc --out build/runs/div.ss_fast_rc` and `signoff sim signoff/weiqpll.toml div --corner slow --out build/runs/div.slow`, then the same at fast (schematic):
 
-| figure | limit | slow | `ss_fast_rc` |
-|---|---|---|---|
-| `flow_ghz` (`div_low`) | ≤ 6.5 | 3.6 | 6.15 |
-| `fhigh_ghz` (`div_high`) | ≥ 8.0 | 10.4 | 15.9 |
-| `gap_mhz` (`div_gap`) | ≤ 0 | 0 | 0 |
-| codes chosen, 6.5 to 8.0 GHz | | 5 to 3 | 8 to 7 |
-| `fself_max_ghz`, `fself_min_ghz` | | 4.12, 2.02 | 6.65, 3.29 |
-| `swing_v_full`, `swing_v_half` (I at 7.0 GHz) | | 0.328, 0.277 | 0.300, 0.247 |
-| `vcm_s1_full`, `vsrc_s1_full` | | 0.490, 0.235 V | 0.518, 0.248 V |
-| `tail_ua_s1_full`, `tail_ua_s2_full` | | 381, 405 µA | 433, 469 µA |
-| `power_mw`, `c2c_power_mw` | | 1.05, 0.28 | 1.22, 0.30 |
-| CPU seconds | | 1865 | 1765 |
+| figure | limit | slow | `ss_fast_rc` | fast |
+|---|---|---|---|---|
+| `flow_ghz` (`div_low`) | ≤ 6.5 | 3.6 | 6.15 | 3.7 |
+| `fhigh_ghz` (`div_high`) | ≥ 8.0 | 10.4 | 15.9 | 16 (bound) |
+| `gap_mhz` (`div_gap`) | ≤ 0 | 0 | 0 | 0 |
+| codes chosen, 6.5 to 8.0 GHz | | 5 to 3 | 8 to 7 | 7 |
+| `fself_max_ghz`, `fself_min_ghz` | | 4.12, 2.02 | 6.65, 3.29 | 6.87, 3.39 |
+| `swing_v_full`, `swing_v_half` (I at 7.0 GHz) | | 0.328, 0.277 | 0.300, 0.247 | 0.498, 0.435 |
+| `vcm_s1_full`, `vsrc_s1_full` | | 0.490, 0.235 V | 0.518, 0.248 V | 0.527, 0.284 V |
+| `tail_ua_s1_full`, `tail_ua_s2_full` | | 381, 405 µA | 433, 469 µA | 611, 490 µA |
+| `power_mw`, `c2c_power_mw` | | 1.05, 0.28 | 1.22, 0.30 | 1.64, 0.40 |
+| CPU seconds | | 1865 | 1765 | 1269 |
 
 At slow the window now reaches from 3.6 to 10.4 GHz at −6 dB, against 4.10 to 8.70 GHz with 40-fin pairs (Divider window edges), so the margin above 8.0 GHz grows from 0.70 to 2.4 GHz. The codes picked over the grid moved from 3 to 1 toward the middle of the bank (windows of codes 0 to 10 at 6.5 GHz and 0 to 6 at 8.0 GHz at full amplitude), and the swing of I at 7.0 GHz rose from 0.23 V to 0.328 V (Divider port from 65 nm). At `ss_fast_rc` the swing of I at 7.0 GHz rose from 0.092 V to 0.300 V. The full-amplitude windows there are wide (codes 2 to 15 at 6.5 GHz, every code at 8.0 GHz), and the upper edge walks out to 15.9 GHz at code 0, which accounts for the run's CPU time (696 s before, when nothing on the grid divided and no edge was searched).
+
+At fast every code divides the grid at full amplitude and code 7 is picked throughout, as before. The window reaches from 3.7 GHz to the search's 16 GHz bound, against 3.95 to 16 GHz with 40-fin pairs (Divider window edges), although trim 15 runs free at 3.39 GHz.
 
 The pairs draw their current through a higher tail drain, so the stage current rises by 1 to 8% at the operating points above. The divider takes 1.31 mW free-running at tt against 1.25 mW (free runs above), and 1.05 mW in the slow bench against 0.93 mW (Divider port from 65 nm), within its 2 mW share. The converters are AC-coupled through 60 fF and bias themselves, so the common mode only has to keep the pair and tail in saturation. It moves by less than 15 mV at any condition.
 
 ## Not run
 
-The div bench at tt and fast, the `vco`, `model` and `quad` benches, and the crossings `ss_cold`, `ff_hot` and `ff_slow_rc` were not rerun with 80-fin pairs. The pairs add gate capacitance to the trim-dependent lock window and the pair's σ of threshold mismatch falls by √2 (3.5 mV from 4.9 mV), so the quad bench's failures at slow may change, and they stay on the open list until it is run.
+The div bench at tt, the `vco`, `model` and `quad` benches, and the crossings `ss_cold`, `ff_hot` and `ff_slow_rc` were not rerun with 80-fin pairs. The pairs add gate capacitance to the trim-dependent lock window and the pair's σ of threshold mismatch falls by √2 (3.5 mV from 4.9 mV), so the quad bench's failures at slow may change, and they stay on the open list until it is run.
