@@ -91,4 +91,4 @@ The pairs draw their current through a higher tail drain, so the stage current r
 
 ## Not run
 
-The div bench at tt, the `vco`, `model` and `quad` benches, and the crossings `ss_cold`, `ff_hot` and `ff_slow_rc` were not rerun with 80-fin pairs. The pairs add gate capacitance to the trim-dependent lock window and the pair's σ of threshold mismatch falls by √2 (3.5 mV from 4.9 mV), so the quad bench's failures at slow may change, and they stay on the open list until it is run.
+The div bench at tt, the `vco`, `model`, `loop`, `pfdcp` and `quad` benches, and the crossings `ss_cold`, `ff_hot` and `ff_slow_rc` were not rerun with 80-fin pairs. The oscillator drives only the tail gates through 30 fF, which did not change, so its load is the same. Each pair device's threshold mismatch falls by √2 (σ of 3.5 mV against 4.9 mV) and the window at slow is wider, so the quad bench's failures at slow may change. They stay on the open list until the quad bench is run.
