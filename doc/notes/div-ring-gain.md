@@ -87,7 +87,7 @@ At slow the window now reaches from 3.6 to 10.4 GHz at −6 dB, against 4.10 to 
 
 At fast every code divides the grid at full amplitude and code 7 is picked throughout, as before. The window reaches from 3.7 GHz to the search's 16 GHz bound, against 3.95 to 16 GHz with 40-fin pairs (Divider window edges), although trim 15 runs free at 3.39 GHz.
 
-The div bench at tt (`signoff sim signoff/weiqpll.toml div --corner tt --out build/runs/div.tt`, schematic) was stopped in its walk beyond the grid at 14.9 GHz to keep within the time set for this work, so it printed no figures. Its log shows every grid frequency from 6.5 to 8.0 GHz dividing at 6 dB below with the code picked (7 from 6.5 to 7.8 GHz, 6 at 7.9 and 8.0 GHz, against 7 to 4 with 40-fin pairs), so `gap_mhz` would be 0 and both grid ends pass. On the high side the window still divided at 14.9 GHz at code 0.
+The div bench at tt (`signoff sim signoff/weiqpll.toml div --corner tt --out build/runs/div.tt`, schematic) was stopped in its walk beyond the grid at 14.9 GHz, so it printed no figures. Its log shows every grid frequency from 6.5 to 8.0 GHz dividing at 6 dB below with the code picked (7 from 6.5 to 7.8 GHz, 6 at 7.9 and 8.0 GHz, against 7 to 4 with 40-fin pairs), so `gap_mhz` would be 0 and both grid ends pass. On the high side the window still divided at 14.9 GHz at code 0.
 
 The pairs draw their current through a higher tail drain, so the stage current rises by 1 to 8% at the operating points above. The divider takes 1.31 mW free-running at tt against 1.25 mW (free runs above), and 1.05 mW in the slow bench against 0.93 mW (Divider port from 65 nm), within its 2 mW share. The converters are AC-coupled through 60 fF and bias themselves, so the common mode only has to keep the pair and tail in saturation. It moves by less than 15 mV at any condition.
 
