@@ -29,47 +29,50 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Results
 
-Every figure below comes from the `.ci/run` of a clean clone of this revision (8 cores, empty HOME, CI=true), whose `signoff run` ran each bench at tt (0.70 V, 25 °C), slow (ss, 0.665 V, 125 °C, R +15%, C +10%) and fast (ff, 0.735 V, −40 °C, R −15%, C −10%). The source is the schematic (no layout is drawn), or the real-number model fitted to block simulations of the schematic at the same corner where the run column says model. The limits are the specification's.
+Every figure below comes from the `.ci/run` of a clean clone of fc28595 (8 cores, empty HOME, CI=true), except the `pfdcp` rows. In that run the `pfdcp` bench was stopped by its 8-minute limit at every corner and gave no figures, so the limit is now 25 minutes and its rows come from `signoff sim signoff/weiqpll.toml pfdcp --corner tt,slow,fast -j 3` of the next revision, 367, 361 and 406 CPU seconds a corner. That CI run's `signoff run` ran each bench at tt (0.70 V, 25 °C), slow (ss, 0.665 V, 125 °C, R +15%, C +10%) and fast (ff, 0.735 V, −40 °C, R −15%, C −10%). The source is the schematic (no layout is drawn), or the real-number model fitted to block simulations of the schematic at the same corner where the run column says model. The limits are the specification's.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
 | lowest band, lowest frequency (`vco_low`) | ≤ 6.5 GHz | 4.07 | 2.98 | 5.72 | `vco` bench |
-| highest band, highest frequency (`vco_high`) | ≥ 8.0 GHz | 11.17 | 9.08 | 13.79 | `vco` bench |
-| least band overlap (`band_overlap`) | ≥ 25% | 59.0 | 59.3 | 59.3 | `vco` bench |
-| top band with controls at vmid (`vco_vmid_high`) | ≥ 8.0 GHz | 10.37 | 8.36 | 12.87 | `vco` bench |
-| bottom band with controls at vmid (`vco_vmid_low`) | ≤ 6.5 GHz | 4.56 | 3.37 | 6.32 | `vco` bench |
-| lowest input divided at −6 dB (`div_low`) | ≤ 6.5 GHz | 6.5 | 6.5 | 6.5 | `div` bench, grid 6.5 to 8.0 GHz |
-| highest input divided at −6 dB (`div_high`) | ≥ 8.0 GHz | 8.0 | 8.0 | 8.0 | `div` bench |
+| highest band, highest frequency (`vco_high`) | ≥ 8.0 GHz | 11.18 | 9.08 | 13.80 | `vco` bench |
+| least band overlap (`band_overlap`) | ≥ 25% | 58.9 | 59.3 | 59.3 | `vco` bench |
+| top band with controls at vmid (`vco_vmid_high`) | ≥ 8.0 GHz | 10.37 | 8.37 | 12.88 | `vco` bench |
+| bottom band with controls at vmid (`vco_vmid_low`) | ≤ 6.5 GHz | 4.56 | 3.37 | 6.33 | `vco` bench |
+| lowest input divided at −6 dB (`div_low`) | ≤ 6.5 GHz | 3.70 | 3.60 | 3.70 | `div` bench, window edge within 50 MHz |
+| highest input divided at −6 dB (`div_high`) | ≥ 8.0 GHz | 14.90 | 10.40 | ≥ 16 | `div` bench, window edge within 50 MHz (search bound at fast) |
 | input not divided by any code (`div_gap`) | ≤ 0 MHz | 0 | 0 | 0 | `div` bench |
 | closed loop locks on transistors (`lock_typical` at tt, `lock_corners`) | ≥ 1 | 1 | 1 | 1 | `loop` bench |
-| supply power in lock (`power`, tt only) | ≤ 20 mW | 5.28 | (4.18) | (7.20) | `loop` bench, ten-cycle run |
-| model against the ten transistor cycles (`model_agreement`) | ≤ 20% | 11.4 | 3.1 | 13.2 | `loop` bench, model and schematic |
-| least bandwidth (`bandwidth_low`) | ≥ 7 MHz | 9.06 | 9.18 | 8.82 | `model` bench, model |
-| largest bandwidth (`bandwidth_high`) | ≤ 13 MHz | 12.17 | 12.39 | 11.30 | `model` bench, model |
-| peaking (`peaking`) | ≤ 1.5 dB | 0.51 | 0.41 | 0.65 | `model` bench, model |
-| cold start to lock, worst multiplier (`lock_time`) | ≤ 3 µs | 2.29 | 2.68 | 1.99 | `model` bench, model with the logic's RTL |
-| integrated jitter, 10 kHz to 125 MHz (`jitter`) | ≤ 4 ps | 2.67 | 3.33 | 2.24 | `model` bench, estimate |
+| supply power in lock (`power`, tt only) | ≤ 20 mW | 5.21 | (4.00) | (7.13) | `loop` bench, ten-cycle run |
+| model against the ten transistor cycles (`model_agreement`) | ≤ 20% | 8.3 | **31.6**, listed | 13.3 | `loop` bench, model and schematic |
+| detector and pump dead zone (`pfdcp_dead_zone`) | ≤ 2.5 ps | 0 | 0 | 0 | `pfdcp` bench, `signoff sim` of 85ea44e with `minutes = 25` |
+| worst up and down current mismatch (`pfdcp_mismatch`) | ≤ 5% | 2.06 | 1.51 | 2.87 | `pfdcp` bench, as above |
+| reference spur at the oscillator (`spur`, stretch) | ≤ −35 dBc | −75.2 | −78.0 | −71.3 | `pfdcp` bench, as above |
+| least bandwidth (`bandwidth_low`) | ≥ 7 MHz | 9.07 | 9.19 | 9.06 | `model` bench, model |
+| largest bandwidth (`bandwidth_high`) | ≤ 13 MHz | 12.16 | 12.40 | 11.45 | `model` bench, model |
+| peaking (`peaking`) | ≤ 1.5 dB | 0.51 | 0.40 | 0.63 | `model` bench, model |
+| cold start to lock, worst multiplier (`lock_time`) | ≤ 3 µs | 2.44 | 2.84 | 1.98 | `model` bench, model with the logic's RTL |
+| integrated jitter, 10 kHz to 125 MHz (`jitter`) | ≤ 4 ps | 2.66 | 3.32 | 2.23 | `model` bench, estimate |
 | logic cases failed (`logic_bench`, tt only) | 0 | 0 | | | `logic` bench, model with every corner's parameters |
 | outputs unknown after reset (`logic_reset`, tt only) | 0 | 0 | | | `logic` bench, Icarus |
 | temperature drift cases that lose lock (`band_drift_hold`, tt only) | 0 | 0 | | | `logic` bench, model with every corner's parameters |
 
-The bandwidth and peaking rows are the extremes over coarse at 0.2, 0.35 and 0.5 V and the four multipliers. The lock time is the worst cold start from reset over the four multipliers, from the enable write to the phase error staying within 10 ps, with the band search and trim calibration of the control logic. The jitter is an estimate for multiplier 28 from simulated sensitivities and device noise (`doc/noise.rst`), not a noise simulation of the closed loop. The oscillator's share is 2.49, 3.07 and 2.12 ps. `doc/plots/phase_noise_tt.png` shows the phase noise by source at tt.
+The bandwidth and peaking rows are the extremes over coarse at 0.2, 0.35 and 0.5 V and the four multipliers. The lock time is the worst cold start from reset over the four multipliers, from the enable write to the phase error staying within 10 ps, with the band search and trim calibration of the control logic. The jitter is an estimate for multiplier 28 from simulated sensitivities and device noise (`doc/noise.rst`), not a noise simulation of the closed loop. The oscillator's share is 2.49, 3.07 and 2.11 ps. `doc/plots/phase_noise_tt.png` shows the phase noise by source at tt.
 
-The loop figures come from the `loop` bench of the same run. At tt it chose band 9 and trim 6 (Kc 4.60 and Kf 0.926 GHz/V fitted at the lock point), and the settling run started 100 ps behind, stayed within ±10 ps after 1.00 µs and ended at its check at 1.3 µs. At slow it chose band 13 and trim 2 (within ±10 ps after 0.90 µs, ended at 1.2 µs), and at fast band 3 and trim 7 (after 0.54 µs, ended at 0.8 µs). In each ten-cycle run on transistors 14 clk0 cycles fall in every feedback cycle, and the feedback's 100 ps head start is corrected by 57, 48 and 63 ps more than the free-running drift over three cycles. That drift, measured with the pumps off because the preset coarse voltage of the behavioural fit leaves a small frequency error, is +2.18, +6.59 and −3.34 ps a reference period at tt, slow and fast. The model starts from the same band, trim, control voltages, drift and step, with the parameters that the `model` bench fitted at that corner (`tests/cases/params_*.txt`). Its phase error at the tenth edge is 5.9, 25.8 and −18.0 ps against 17.4, 28.5 and −5.3 ps on transistors (`doc/notes/loop-model-agreement.md`). The figures in parentheses are printed for information, because the `power` row holds at tt only. The whole transistor settling run was stopped unfinished after 79.8 CPU minutes, so the loop bench takes the two-run form (`doc/notes/loop-whole-run.md`).
+The loop figures come from the `loop` bench of the same run. At tt it chose band 9 and trim 7, and the settling run started 100 ps behind, stayed within ±10 ps after 1.00 µs and ended at its check at 1.2 µs. At slow it chose band 13 and trim 4 (within ±10 ps after 0.92 µs, ended at 1.2 µs), and at fast band 3 and trim 7 (after 0.53 µs, ended at 0.8 µs). In each ten-cycle run on transistors 14 clk0 cycles fall in every feedback cycle, and the feedback's 100 ps head start is corrected by 54, 21 and 64 ps more than the free-running drift over three cycles. That drift, measured with the pumps off because the preset coarse voltage of the behavioural fit leaves a small frequency error, is +2.65, +13.66 and −3.63 ps a reference period at tt, slow and fast. The model starts from the same band, trim, control voltages, drift and step, with the parameters that the `model` bench fitted at that corner (`tests/cases/params_*.txt`). Its phase error at the tenth edge is 8.0, 56.5 and −18.8 ps against 16.3, 24.9 and −5.7 ps on transistors (`doc/notes/loop-model-agreement.md`). At slow that misses the 20% row. It is the first run with the divider's 80-fin pairs, and the drift at slow doubled from 6.6 ps in the run before, so the row stands in `signoff/pending` until the comparison is traced. The figures in parentheses are printed for information, because the `power` row holds at tt only. The whole transistor settling run was stopped unfinished after 79.8 CPU minutes, so the loop bench takes the two-run form (`doc/notes/loop-whole-run.md`).
 
-The `vco_vmid_high`, `vco_vmid_low` and `band_drift_hold` rows are the project's own, added because the band search runs with both controls at vmid and because a band must hold over temperature after calibration (R9). The `div` rows read 6.5 and 8.0 GHz because the bench's grid ends there, and the window is wider than the grid at every corner. The logic bench runs 34 cases of the logic and 12 temperature drift cases; `trim_off_high` is a listed miss (`tests/cases/logic_misses.txt`, `doc/notes/logic-trim-narrow-window.md`).
+The `vco_vmid_high`, `vco_vmid_low` and `band_drift_hold` rows are the project's own, added because the band search runs with both controls at vmid and because a band must hold over temperature after calibration (R9). The `div` rows are the edges of the band that the calibrated code divides at 6 dB below, found by walking out from the 6.5 to 8.0 GHz grid and bisecting to 50 MHz. At fast nothing failed up to the search's 16 GHz bound (`fhigh_is_bound = 1`), so that figure is the bound and not an edge (`doc/notes/div-window-edges.md`). The logic bench runs 34 cases of the logic and 12 temperature drift cases; `trim_off_high` is a listed miss (`tests/cases/logic_misses.txt`, `doc/notes/logic-trim-narrow-window.md`).
 
 Other figures from the same runs:
 
 | figure | tt | slow | fast | run |
 |---|---|---|---|---|
-| Kc, Kf at band 8 (GHz/V) | 4.36, 0.868 | 3.76, 0.745 | 5.14, 1.020 | `vco` bench |
+| Kc, Kf at band 8 (GHz/V) | 4.36, 0.869 | 3.76, 0.745 | 5.14, 1.020 | `vco` bench |
 | Kc over coarse 0.2 to 0.5 V, against mid value | 0.86 to 1.08 | 0.88 to 1.03 | 0.87 to 1.07 | `vco` bench |
-| ck duty, ck against ckb skew (no mismatch) | 49.7%, 0.67 ps | 50.6%, 1.55 ps | 49.5%, −0.35 ps | `vco` bench |
+| ck duty, ck against ckb skew (no mismatch) | 49.7%, 0.68 ps | 50.6%, 1.54 ps | 49.5%, −0.35 ps | `vco` bench |
 | oscillator power, band 8 | 2.13 mW | 1.41 mW | 3.29 mW | `vco` bench |
-| oscillator swing at the divider's tail gate | 0.588 V | 0.525 V | 0.622 V | `div` bench |
-| divider self-oscillation, trim 15 to trim 0 | 2.45 to 5.10 GHz | 2.26 to 4.70 GHz | 3.21 to 6.70 GHz | `div` bench |
-| divider power, c2c and drv power each | 1.24, 0.34, 0.047 mW | 0.93, 0.36, 0.041 mW | 1.54, 0.45, 0.053 mW | `div` bench |
+| oscillator swing at the divider's tail gate | 0.589 V | 0.526 V | 0.623 V | `div` bench |
+| divider self-oscillation, trim 15 to trim 0 | 2.59 to 5.28 GHz | 2.02 to 4.12 GHz | 3.39 to 6.87 GHz | `div` bench |
+| divider power, c2c and drv power each | 1.37, 0.30, 0.047 mW | 1.05, 0.28, 0.041 mW | 1.64, 0.40, 0.053 mW | `div` bench |
 
 A band drifts by at most +3.6% between 25 °C and either end of the temperature range at a fixed supply, and every case of calibration at one temperature and operation at another keeps coarse within 0.22 to 0.50 V at every process and supply (`python3 bench/vco_drift.py --process P`, schematic, outside CI; `doc/notes/vco-band-drift.md`). With the first control current a band moved up to 8.2% between the ends, and a die calibrated hot then ran out of coarse range when cooled.
 
@@ -90,7 +93,7 @@ With its first 40-fin pairs the divider's ring fell below its oscillation thresh
 
 `doc/plots/tuning_tt.png` shows the 16 bands at tt from the `vco` bench, `doc/plots/lock_tt.png` the phase error of the two loop runs at tt, and `doc/plots/phase_noise_tt.png` the phase noise by source from the `model` bench's noise budget at tt, all from the CI run above. They are generated by `doc/plots.py` (`make plots`, or `python3 doc/plots.py SPEC_FOLDER [LOOP_SPEC_FOLDER [NOISE_SPECTRA]]` for `signoff sim` runs).
 
-That CI run took 3367 s of wall time and ended SIGNOFF OPEN, with only the rows of `signoff/pending` failing. Other simulations shared the machine for its first quarter of an hour. Its benches took, in CPU seconds at tt, slow and fast: `vco` 1094, 1036 and 1158, `div` 990, 998 and 746, `loop` 2420, 2300 and 1986, `model` 844, 786 and 979, and `logic` 58 in its one run. The `model` and `logic` benches add about 21% to the CPU seconds of the other three. The two planted faults, each rerunning the row it must fail, took 424 s. `.ci/run` prints its own wall time at the end. The earlier form of the loop bench, whose runs went in series, made CI overrun its 120 minutes (`doc/notes/loop-bench-cost.md`).
+That CI run ended SIGNOFF FAIL. Its spec check took 2789 s of wall time, and besides the rows of `signoff/pending` it failed the three `pfdcp` rows on the bench's time-out and `model_agreement` at slow, which is now listed. Its benches took, in CPU seconds at tt, slow and fast: `vco` 1160, 1104 and 1254, `div` 1744, 1995 and 1364, `loop` 2512, 2453 and 2144, `model` 893, 825 and 1155, and `logic` 68 in its one run. The `div` bench costs about 1.6 times its earlier 1000 CPU seconds since it searches the window's edges beyond the grid. The whole CI was not run again after the `pfdcp` limit was raised, so its wall time with the `pfdcp` bench and its fault is not measured yet. `.ci/run` prints its own wall time at the end. The earlier form of the loop bench, whose runs went in series, made CI overrun its 120 minutes (`doc/notes/loop-bench-cost.md`).
 
 ## Blocks
 
