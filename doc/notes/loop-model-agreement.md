@@ -35,3 +35,7 @@ Phase error at each reference edge (ps):
 | 10 | 26.8 | 16.3 | 35.2 | 35.6 | 8.7 | −2.6 |
 
 At tt and fast the difference builds up over the first three cycles and from then on stays within 1.5 ps of its largest value. A drift error would add the same amount every cycle, so the difference comes from the size of the first corrections. It follows the fine control's step over the first cycle, which is 13.6 mV in the model and 16.3 mV on transistors at tt, 14.0 and 13.1 mV at slow, and 11.8 and 16.3 mV at fast. At slow, with the largest drift, the two records agree within 1.3 ps at every edge, which also confirms the drift's sign.
+
+## Slow corner with the divider's 80-fin pairs
+
+The CI run of fc28595, the first with the divider's input pairs widened to 80 fins (Divider ring gain over corners) and the model refitted for them, missed the row at slow with 31.6% (8.3% at tt, 13.3% at fast). The loop bench chose band 13 and trim 4 there, against trim 2 before. The ten transistor cycles drifted +13.66 ps a reference period with the pumps off, against +6.59 ps in the run before, so the behavioural fit's preset coarse left about twice the frequency error. The transistor phase error at the tenth edge was +24.9 ps and the model's +56.5 ps, after a correction of 21 ps beyond the drift against 48 ps before. The cause was not traced in this run. The drift figure and the size of the correction point at the preset, not at the model's gains, which the `model` bench fitted at the same corner and which give bandwidth and peaking within their rows. The row stands in `signoff/pending`.
