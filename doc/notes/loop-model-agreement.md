@@ -38,4 +38,4 @@ At tt and fast the difference builds up over the first three cycles and from the
 
 ## Slow corner with the divider's 80-fin pairs
 
-The CI run of fc28595, the first with the divider's input pairs widened to 80 fins (Divider ring gain over corners) and the model refitted for them, missed the row at slow with 31.6% (8.3% at tt, 13.3% at fast). The loop bench chose band 13 and trim 4 there, against trim 2 before. The ten transistor cycles drifted +13.66 ps a reference period with the pumps off, against +6.59 ps in the run before, so the behavioural fit's preset coarse left about twice the frequency error. The transistor phase error at the tenth edge was +24.9 ps and the model's +56.5 ps, after a correction of 21 ps beyond the drift against 48 ps before. The cause was not traced in this run. The drift figure and the size of the correction point at the preset, not at the model's gains, which the `model` bench fitted at the same corner and which give bandwidth and peaking within their rows. The row stands in `signoff/pending`.
+The CI run of fc28595, the first with the divider's input pairs widened to 80 fins (Divider ring gain over corners) and the model refitted for them, missed the row at slow with 31.6% (8.3% at tt, 13.3% at fast). The loop bench chose band 13 and trim 4 there, against trim 2 before. The ten transistor cycles drifted +13.66 ps a reference period with the pumps off, against +6.59 ps in the run before, so the behavioural fit's preset coarse left about twice the frequency error. The transistor phase error at the tenth edge was +24.9 ps and the model's +56.5 ps, after a correction of 21 ps beyond the drift against 48 ps before. The cause was not traced in this run. The doubled drift suggests the preset rather than the model's gains, but no run has checked that. The row stands in `signoff/pending`.
