@@ -38,7 +38,7 @@ Na4 s4n q src4 vss nmos_lvt nfin=80 l=21n $ as stage 1
 Nb4 s4p qb src4 vss nmos_lvt nfin=80 l=21n $ as stage 1
 Nt4 src4 tail4 vss vss nmos_lvt nfin=40 l=21n
 
-* fixed load, sets 5.1 GHz at trim 0
+* fixed load, sets about 5.3 GHz at trim 0 at tt
 Cf_i i vss {37f*cscale}
 Cf_ib ib vss {37f*cscale}
 Cf_s2p s2p vss {37f*cscale}

@@ -27,13 +27,19 @@ def band_search(folder, target):
             seen[band] = vco.run_points([(band, VMID, VMID)], folder, workers=1)[0]["frequency"]
         return seen[band]
 
+    return nearest_band(at, target), seen
+
+
+def nearest_band(frequency, target):
+    """The band search of the logic on any frequency(band): four successive-approximation steps, then the
+    nearer of the last band and its neighbour."""
     band = 0
     for bit in (8, 4, 2, 1):
-        if at(band | bit) <= target:
+        if frequency(band | bit) <= target:
             band |= bit
-    if at(band) < target and band < 15 and abs(at(band + 1) - target) < abs(at(band) - target):
+    if frequency(band) < target and band < 15 and abs(frequency(band + 1) - target) < abs(frequency(band) - target):
         band += 1
-    return band, seen
+    return band
 
 
 def input_capacitance(folder, coarse):

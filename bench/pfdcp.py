@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from bench import characterise, loop, vco
+from bench import characterise, fit, loop, vco
 from pllsim import measure, ngspice, report
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -383,12 +383,7 @@ def oscillator_gains(folder, vmid, target):
             cpu += spent
         return found[key]
 
-    band = 0
-    for bit in (8, 4, 2, 1):
-        if frequency(band | bit) <= target:
-            band |= bit
-    if frequency(band) < target and band < 15 and abs(frequency(band + 1) - target) < abs(frequency(band) - target):
-        band += 1
+    band = fit.nearest_band(frequency, target)
     kc = (frequency(band, coarse=vmid + GAIN_STEP) - frequency(band, coarse=vmid - GAIN_STEP)) / (2 * GAIN_STEP)
     kf = (frequency(band, fine=vmid + GAIN_STEP) - frequency(band, fine=vmid - GAIN_STEP)) / (2 * GAIN_STEP)
     return {"band": band, "frequency": frequency(band), "kc": kc, "kf": kf, "cpu_seconds": cpu}

@@ -62,3 +62,13 @@ def test_above_band_fifteen(asked):
     assert search(BANDS[15] + 300e6) == 15
     assert asked == [8, 12, 14, 15]
 
+
+
+def test_nearest_band_picks_the_closer_neighbour():
+    from bench.fit import nearest_band
+    bands = {band: 4.0e9 + 0.5e9 * band for band in range(16)}
+    assert nearest_band(bands.get, 7.0e9) == 6
+    assert nearest_band(bands.get, 7.1e9) == 6
+    assert nearest_band(bands.get, 7.4e9) == 7
+    assert nearest_band(bands.get, 20e9) == 15
+    assert nearest_band(bands.get, 1e9) == 0
