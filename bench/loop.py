@@ -22,6 +22,22 @@ WINDOW = 40
 LIMIT = 10e-12
 VMID_PRESET = 0.35
 
+# bias start-up: settling is judged within 1% of the final level, as bias_settle is
+BIAS_STOP = 150e-9
+BIAS_TOLERANCE = 0.01
+BIAS_WAITS = 3
+BIAS_NODES = ("vmid", "vbn", "vbp", "vtail", "ipump", "xbias.cn", "xbias.cp", "xbias.rs", "xbias.su1", "xbias.su2",
+              "xbias.start", "xbias.vrefh", "xbias.rbot", "xbias.vtop", "xbias.om", "xbias.o1", "xbias.oa",
+              "xbias.rx", "xbias.mtop")
+# R4 of the bias cell carries the whole pump reference current
+PUMP_REFERENCE_OHMS = 22.5e3
+PROBE_STOP = 57e-9
+DRIFT_PERIODS = 2
+CYCLES = 10
+START_TOLERANCE = 0.02
+# below this the model's rate is no scale to judge the transistors' against
+LEAST_RATE = 0.01
+
 
 def log(text):
     print(text, file=sys.stderr, flush=True)
@@ -166,11 +182,83 @@ def settling_run(folder, model, band):
     return figures
 
 
-def pll_deck(title, band, trim, mult, coarse, reference_edge, pump_on, stop, vectors, name, hold_until=None):
-    """The whole loop on transistors, every analog block as drawn in weiqpll.sp."""
+def bias_levels(data, vdd, rscale, prefix=""):
+    """vmid and vbn in volts and the pump reference current in amperes, one value a sample."""
+    current = (vdd - data[f"{prefix}xbias.rx"]) / (PUMP_REFERENCE_OHMS * rscale)
+    return {"vmid": data[f"{prefix}vmid"], "vbn": data[f"{prefix}vbn"], "ipump": current}
+
+
+def settling_time(time, levels, start=0.0, tolerance=BIAS_TOLERANCE, until=None):
+    """The latest time after start at which any of the levels lies outside tolerance of its value at until
+    (the end of the record by default); 0 if none ever does."""
+    time = np.asarray(time, dtype=float)
+    end = time[-1] if until is None else until
+    if time.size < 2 or not start <= end <= time[-1]:
+        raise measure.MeasureError("the record does not reach the time its levels are judged at")
+    latest = start
+    for name, values in levels.items():
+        values = np.asarray(values, dtype=float)
+        if values.shape != time.shape or not np.all(np.isfinite(values)):
+            raise measure.MeasureError(f"{name} does not pair with the time axis or is not finite")
+        final = float(np.interp(end, time, values))
+        if final == 0:
+            raise measure.MeasureError(f"{name} ends at zero, so no tolerance can be set on it")
+        outside = np.nonzero((time >= start) & (time <= end) & (np.abs(values - final) > tolerance * abs(final)))[0]
+        if outside.size:
+            latest = max(latest, float(time[min(outside[-1] + 1, time.size - 1)]))
+    return latest - start
+
+
+def bias_deck(stop, name):
+    return "\n".join([
+        "bias start-up with both pumps and the filter as its load",
+        ngspice.corner_includes(),
+        ".option method=trap",
+        supply(ramp=1e-9),
+        logic_source("en", "en", [(0, "{vdd}")]),
+        static_line("hold", "hold", False),
+        static_line("pump", "pump", False),
+        static_line("up", "up", False),
+        static_line("upb", "upb", True),
+        static_line("dn", "dn", False),
+        static_line("dnb", "dnb", True),
+        "Xbias vdd vss en vbn vbp vmid vtail ipump bias",
+        "Xprop vdd vss pump up upb dn dnb ipump fine cp_prop",
+        "Xint vdd vss pump up upb dn dnb ipump coarse cp_int",
+        "Xfilter vdd vss vmid hold fine coarse lpf",
+        f".ic v(coarse)={VMID_PRESET} v(fine)={VMID_PRESET}",
+        ngspice.control_block(f"tran 20p {stop:.6e} 0 20p uic", " ".join(f"v({node})" for node in BIAS_NODES + ("vdd",)),
+                              name),
+        ".end",
+    ])
+
+
+def bias_start(folder):
+    """The bias cell from en, loaded as in the loop; returns its settled node voltages for the loop's start.
+
+    The gates of the oscillator, divider and pumps draw no DC current, and Rp carries none once fine sits at
+    vmid, so the settled state of this run is the state that the loop's own bias reaches."""
+    name = "bias_start"
+    data = ngspice.run(bias_deck(BIAS_STOP, name), folder, name, stop=BIAS_STOP)
+    vdd = float(np.mean(data["vdd"][data["time"] >= BIAS_STOP / 2]))
+    levels = bias_levels(data, data["vdd"], float(ngspice.corner_param("rscale")))
+    settle = settling_time(data["time"], levels)
+    if BIAS_WAITS * settle > BIAS_STOP:
+        raise measure.MeasureError(f"the bias settles {settle * 1e9:.1f} ns after en, too late for a "
+                                   f"{BIAS_STOP * 1e9:.0f} ns run to show its final state")
+    preset = {node: float(data[node][-1]) for node in BIAS_NODES}
+    log(f"bias alone: settled {settle * 1e9:.1f} ns after en, vmid {preset['vmid']:.4f} V, vdd {vdd:.4f} V")
+    return preset, {"bias_alone_settle_ns": settle * 1e9, "bias_cpu_seconds": data["cpu_seconds"]}
+
+
+def pll_deck(title, band, trim, mult, coarse, reference_edge, pump_on, stop, vectors, name, hold_until=None,
+             preset=None):
+    """The whole loop on transistors, every analog block as drawn in weiqpll.sp. preset gives the bias cell's
+    node voltages at the start, and fine then starts at vmid."""
     bits = [(band >> k) & 1 for k in range(4)]
     trims = [(trim >> k) & 1 for k in range(4)]
     m0, m1 = MULT[mult]
+    vdd = float(ngspice.corner_param("vdd"))
     lines = [
         title,
         ngspice.corner_includes(),
@@ -179,7 +267,7 @@ def pll_deck(title, band, trim, mult, coarse, reference_edge, pump_on, stop, vec
         f'.include "{ROOT}/analog/pre.sp"',
         f'.include "{ROOT}/analog/weiqpll.sp"',
         ".option method=trap",
-        supply(ramp=1e-9),
+        supply(ramp=None if preset else 1e-9),
         reference_source(reference_edge) if reference_edge else "Vref ref_src vss 0\nRref ref_src ref 50",
         logic_source("en", "en", [(0, "{vdd}")]),
         logic_source("hold", "hold", [(0, "{vdd}"), (hold_until, "0")]) if hold_until else static_line("hold", "hold", False),
@@ -199,7 +287,9 @@ def pll_deck(title, band, trim, mult, coarse, reference_edge, pump_on, stop, vec
         "* counter inputs of the logic",
         "Cvdiv vdiv vss 1f",
         "Codiv odiv vss 1f",
-        f".ic v(xpll.coarse)={coarse:.6f} v(xpll.fine)={VMID_PRESET}",
+        f".ic v(xpll.coarse)={coarse:.6f} v(xpll.fine)={preset['vmid'] if preset else VMID_PRESET:.6f}",
+        *([" ".join([".ic", f"v(vdd)={vdd:.6f}", f"v(en)={vdd:.6f}"]
+                    + [f"v(xpll.{node})={level:.6f}" for node, level in preset.items()])] if preset else []),
         fit.ring_kick("xpll.xosc"),
         ngspice.control_block(f"tran 2p {stop:.6e} 0 1p uic", vectors, name),
         ".end",
@@ -207,35 +297,66 @@ def pll_deck(title, band, trim, mult, coarse, reference_edge, pump_on, stop, vec
     return "\n".join(lines)
 
 
-def free_drift(fb_edges):
-    """The steady feedback edges with the pumps off, and how much longer than a reference period they are apart."""
-    # the divider's first count after start-up is short or long, so start from the first steady pair
-    pairs = [(earlier, later) for earlier, later in zip(fb_edges[:-1], fb_edges[1:])
-             if abs(later - earlier - PERIOD) < 0.02 * PERIOD]
-    steady = [later for _, later in pairs]
-    if len(steady) < 2:
-        raise measure.MeasureError("the transistor loop gave no two steady feedback periods with the pumps off")
-    return steady, float(np.mean([later - earlier for earlier, later in pairs])) - PERIOD
+def start_edge(fb_edges, settle, lead=1e-9, periods=DRIFT_PERIODS):
+    """The feedback edge that the step is placed on, and the free-running drift just before it.
+
+    It is the first edge whose pump turn-on, lead ahead of it, comes BIAS_WAITS bias settling times after en,
+    with periods steady feedback periods before it that all start after the bias has settled. The drift is
+    how much longer than a reference period those periods are."""
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if not (math.isfinite(settle) and settle >= 0):
+        raise measure.MeasureError(f"the bias settling time {settle!r} is not a time")
+    steady = np.abs(np.diff(fb_edges) - PERIOD) < 0.02 * PERIOD
+    for index in range(periods, fb_edges.size):
+        if (fb_edges[index] - lead >= BIAS_WAITS * settle and fb_edges[index - periods] >= settle
+                and np.all(steady[index - periods:index])):
+            drift = (fb_edges[index] - fb_edges[index - periods]) / periods - PERIOD
+            return float(fb_edges[index]), float(drift)
+    raise measure.MeasureError(f"no feedback edge with {periods} steady periods before it comes "
+                               f"{BIAS_WAITS} bias settling times ({BIAS_WAITS * settle * 1e9:.1f} ns) after en")
 
 
-def transistor_run(folder, band, trim, coarse):
+def free_errors(fb_edges, target, count=CYCLES):
+    """The phase errors that the reference edges of the step would see with the pumps off: the feedback edges from
+    target on, against a reference that starts STEP behind target."""
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    start = np.nonzero(np.abs(fb_edges - target) < 1e-15)[0]
+    if start.size != 1 or start[0] + count >= fb_edges.size:
+        raise measure.MeasureError(f"the run with the pumps off holds no {count} feedback periods after the step's edge")
+    following = fb_edges[start[0]:start[0] + count + 1]
+    if np.any(np.abs(np.diff(following) - PERIOD) >= 0.02 * PERIOD):
+        raise measure.MeasureError("a feedback period with the pumps off is not steady")
+    return following - target - STEP - PERIOD * np.arange(count + 1)
+
+
+def transistor_run(folder, band, trim, coarse, preset):
     """Ten reference cycles on transistors, started in lock with the feedback 100 ps ahead.
 
-    A first run with the pumps off finds where the feedback edges fall. The second
-    run repeats it exactly up to the pumps' turn-on, with the reference placed
-    100 ps behind the feedback edge, so that the loop starts in lock with a step."""
-    vectors = "v(xpll.fb) v(xpll.fine) v(xpll.coarse) v(clk0) v(clk180) v(ref) vsupply#branch"
-    probe_stop = 24e-9
-    probe = ngspice.run(pll_deck("loop, feedback edges", band, trim, RATIO, coarse, None, None, probe_stop,
-                                 vectors, "probe"), folder, "probe", stop=probe_stop)
+    A first run with the pumps off finds how long the bias takes to settle and where the feedback edges fall.
+    The second run repeats it exactly up to the pumps' turn-on, BIAS_WAITS settling times after en at least,
+    with the reference placed 100 ps behind a feedback edge, so that the loop starts in lock with a step."""
+    vectors = ("v(xpll.fb) v(xpll.fine) v(xpll.coarse) v(clk0) v(clk180) v(ref) vsupply#branch "
+               "v(xpll.vmid) v(xpll.vbn) v(xpll.xbias.rx) v(vdd)")
+    rscale = float(ngspice.corner_param("rscale"))
+    probe = ngspice.run(pll_deck("loop, feedback edges", band, trim, RATIO, coarse, None, None, PROBE_STOP,
+                                 vectors, "probe", preset=preset), folder, "probe", stop=PROBE_STOP)
     level = float(os.environ.get("SIGNOFF_VDD", "0.7")) / 2
-    steady, drift = free_drift(measure.crossings(probe["time"], probe["xpll.fb"], level, "rise"))
-    first_ref = steady[1] + STEP
+    settle = settling_time(probe["time"], bias_levels(probe, probe["vdd"], rscale, "xpll."))
+    fb_free = measure.crossings(probe["time"], probe["xpll.fb"], level, "rise")
+    target, drift_before = start_edge(fb_free, settle)
+    # the ring, divider and converters still settle after the bias does, so the free-running drift is taken over the
+    # ten cycles themselves, and the transistors' record is compared with what the pumps added to it
+    free = free_errors(fb_free, target)
+    drift = float(free[-1] - free[0]) / CYCLES
+    bend = free - free[0] - drift * np.arange(free.size)
+    first_ref = target + STEP
     reference_start = first_ref - PERIOD
-    pump_on = steady[1] - 1e-9
-    stop = first_ref + 10 * PERIOD + 0.5e-9
+    pump_on = target - 1e-9
+    stop = first_ref + CYCLES * PERIOD + 0.5e-9
+    log(f"loop bias settled {settle * 1e9:.2f} ns after en, pumps on at {pump_on * 1e9:.2f} ns, drift "
+        f"{drift_before * 1e12:+.2f} ps a period before the step and {drift * 1e12:+.2f} over the ten cycles")
     data = ngspice.run(pll_deck("loop, ten reference cycles", band, trim, RATIO, coarse, reference_start, pump_on, stop,
-                                vectors, "cycles"), folder, "cycles", stop=stop)
+                                vectors, "cycles", preset=preset), folder, "cycles", stop=stop)
     edges, errors, counts = phase_errors({"time": data["time"], "ref": data["ref"], "fb": data["xpll.fb"]},
                                          start=first_ref - PERIOD / 2)
     clk_rises = measure.crossings(data["time"], data["clk0"], level, "rise")
@@ -243,17 +364,22 @@ def transistor_run(folder, band, trim, coarse):
     fb_rises = fb_rises[fb_rises >= first_ref - PERIOD / 2]
     per_cycle = [int(np.count_nonzero((clk_rises >= a) & (clk_rises < b))) for a, b in zip(fb_rises[:-1], fb_rises[1:])]
     count_ok = len(per_cycle) >= 9 and all(count == RATIO // 2 for count in per_cycle) and np.all(counts == 1)
-    # the feedback is ahead, so the first correction must pull fine down and shrink the phase error faster than the
-    # free-running drift measured with the pumps off
+    # the feedback is ahead, so the first correction must pull fine down and leave the phase error above the one
+    # that the same edge has with the pumps off
     fine_start = float(np.interp(first_ref - 0.1e-9, data["time"], data["xpll.fine"]))
     fine_after = float(np.interp(edges[1] - 0.1e-9, data["time"], data["xpll.fine"]))
-    correction = float(errors[3] - errors[0] - 3 * drift)
+    if errors.size != free.size:
+        raise measure.MeasureError(f"{errors.size} phase errors with the pumps on against {free.size} with them off")
+    correction = float(errors[3] - free[3])
     sign_ok = bool(errors[0] < 0 and fine_after < fine_start and correction > 0)
     window = (data["time"] >= first_ref) & (data["time"] <= edges[-1])
     current = -np.trapezoid(data["i(vsupply)"][window], data["time"][window]) / (edges[-1] - first_ref)
     vdd = float(os.environ.get("SIGNOFF_VDD", "0.7"))
+    bias = bias_levels(data, data["vdd"], rscale, "xpll.")
+    at_edges = {name: np.interp([edges[0], edges[-1]], data["time"], values) for name, values in bias.items()}
     np.savetxt(folder / "cycles_errors.txt", np.column_stack([edges, errors]), header="reference_edge_s phase_error_s")
-    return errors, {
+    np.savetxt(folder / "free_errors.txt", np.column_stack([edges, free]), header="reference_edge_s free_error_s")
+    return errors - bend, {
         "cycles_count_ok": int(count_ok),
         "cycles_sign_ok": int(sign_ok),
         "cycles_first_error_ps": float(errors[0]) * 1e12,
@@ -261,6 +387,16 @@ def transistor_run(folder, band, trim, coarse):
         "cycles_fine_step_mv": (fine_after - fine_start) * 1e3,
         "cycles_correction_ps": correction * 1e12,
         "cycles_free_drift_ps": drift * 1e12,
+        "cycles_drift_before_ps": drift_before * 1e12,
+        "cycles_drift_bend_ps": float(np.max(np.abs(bend))) * 1e12,
+        "cycles_bias_settle_ns": settle * 1e9,
+        "cycles_pump_on_ns": pump_on * 1e9,
+        "vmid_first_v": float(at_edges["vmid"][0]),
+        "vmid_last_v": float(at_edges["vmid"][1]),
+        "vbn_first_v": float(at_edges["vbn"][0]),
+        "vbn_last_v": float(at_edges["vbn"][1]),
+        "ipump_first_ua": float(at_edges["ipump"][0]) * 1e6,
+        "ipump_last_ua": float(at_edges["ipump"][1]) * 1e6,
         "cycles_clk_per_fb_min": min(per_cycle) if per_cycle else 0,
         "cycles_clk_per_fb_max": max(per_cycle) if per_cycle else 0,
         "power_mw": current * vdd * 1e3,
@@ -277,33 +413,53 @@ def model_parameters(corner, cases=CASES):
     return path
 
 
-def model_agreement(transistor, behaviour, step=STEP):
-    """Largest difference of the two phase-error records over every paired edge, the first included, in percent
-    of the step."""
+def correction_rate(errors, drift):
+    """The share of its phase error that the loop takes back each reference cycle, fitted by least squares over the
+    record to e[n+1] - e[n] - drift = -rate * e[n]."""
+    errors = np.asarray(errors, dtype=float)
+    before = errors[:-1]
+    change = np.diff(errors) - drift
+    return float(-np.sum(change * before) / np.sum(before ** 2))
+
+
+def model_agreement(transistor, behaviour, drift, step=STEP):
+    """How far the transistors' correction rate lies from the model's, in percent of the model's."""
     transistor = np.asarray(transistor, dtype=float)
     behaviour = np.asarray(behaviour, dtype=float)
-    if transistor.ndim != 1 or transistor.shape != behaviour.shape or transistor.size == 0:
+    if transistor.ndim != 1 or transistor.shape != behaviour.shape or transistor.size < 3:
         raise measure.MeasureError(f"{transistor.size} transistor and {behaviour.size} model phase errors do not pair")
     if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(behaviour))):
         raise measure.MeasureError("a transistor or model phase error is not finite")
     if not (math.isfinite(step) and step > 0):
         raise measure.MeasureError(f"the step {step!r} is not a positive number")
-    return 100 * float(np.max(np.abs(transistor - behaviour))) / step
+    if not math.isfinite(drift):
+        raise measure.MeasureError(f"the drift {drift!r} is not a number")
+    # both runs place the first edge by construction, so records that part there did not start from the same step
+    if abs(transistor[0] - behaviour[0]) > START_TOLERANCE * step:
+        raise measure.MeasureError(f"the records start {transistor[0] * 1e12:.2f} ps and {behaviour[0] * 1e12:.2f} ps "
+                                   "from their reference edges, not from the same step")
+    expected = correction_rate(behaviour, drift)
+    if not expected > LEAST_RATE:
+        raise measure.MeasureError(f"the model's correction rate {expected:.4f} does not reduce its phase error")
+    return 100 * abs(correction_rate(transistor, drift) - expected) / expected
 
 
-def model_comparison(folder, binary, path, band, trim, coarse, errors, drift):
-    """The model's phase step from the transistor run's start, edge by edge against the transistors."""
+def model_comparison(folder, binary, path, band, trim, coarse, fine, errors, drift):
+    """The model's phase step from the transistor run's start, compared with the transistors' by correction rate."""
     spent = os.times()
-    behaviour = np.array(model.phase_step(binary, path, band, trim, RATIO, coarse, VMID_PRESET, drift, STEP,
+    behaviour = np.array(model.phase_step(binary, path, band, trim, RATIO, coarse, fine, drift, STEP,
                                           edges=10, folder=folder / "phase_step"))
     after = os.times()
-    agreement = model_agreement(errors, behaviour)
+    agreement = model_agreement(errors, behaviour, drift)
     np.savetxt(folder / "model_errors.txt", np.column_stack([np.arange(errors.size), errors, behaviour]),
                header="edge transistor_error_s model_error_s")
     for edge, (measured, predicted) in enumerate(zip(errors, behaviour)):
         log(f"edge {edge}: transistors {measured * 1e12:8.2f} ps, model {predicted * 1e12:8.2f} ps")
     return {
         "model_err_pct": agreement,
+        "cycles_rate": correction_rate(errors, drift),
+        "model_rate": correction_rate(behaviour, drift),
+        "model_largest_difference_ps": float(np.max(np.abs(errors - behaviour))) * 1e12,
         "model_first_error_ps": float(behaviour[0]) * 1e12,
         "model_last_error_ps": float(behaviour[-1]) * 1e12,
         # every ngspice run has been waited for by now, so the children's time over the call is the model's alone
@@ -335,13 +491,15 @@ def main():
         # the two runs share only the fit, so they run side by side: the bench takes two cores
         with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
             settling = pool.submit(settling_run, folder, fitted, band)
-            cycles = pool.submit(transistor_run, folder, band, trim, fitted["coarse_lock"])
+            preset, bias_figures = bias_start(folder)
+            figures |= bias_figures
+            cycles = pool.submit(transistor_run, folder, band, trim, fitted["coarse_lock"], preset)
             figures |= settling.result()
             errors, cycle_figures = cycles.result()
             figures |= cycle_figures
         binary = build.result()
 
-    figures |= model_comparison(folder, binary, path, band, trim, fitted["coarse_lock"], errors,
+    figures |= model_comparison(folder, binary, path, band, trim, fitted["coarse_lock"], preset["vmid"], errors,
                                 figures["cycles_free_drift_ps"] * 1e-12)
     figures["locked"] = int(figures["settle_locked"] and figures["cycles_count_ok"] and figures["cycles_sign_ok"])
     figures["cpu_seconds"] = report.cpu_seconds()

@@ -236,20 +236,78 @@ def test_unsettled_loop_reports_no_settling_time():
     assert not figures["settle_time_us"] < span_us
 
 
-# free_drift
+# start_edge
+
+def steady_edges(count=8, drift=4.5e-12, first=3.1e-9):
+    # a short first count after start-up comes ahead of the steady edges
+    return np.concatenate([[0.0], first + (PERIOD + drift) * np.arange(count)])
+
 
 def test_feedback_falling_behind_gives_a_positive_drift():
-    # a short first count after start-up is left out
-    edges = np.concatenate([[0.0], 3.1e-9 + (PERIOD + 4.5e-12) * np.arange(6)])
-    steady, drift = loop.free_drift(edges)
-    assert steady == pytest.approx(edges[2:], abs=1e-18)
+    edges = steady_edges()
+    target, drift = loop.start_edge(edges, settle=1e-9)
+    assert target == pytest.approx(edges[1 + loop.DRIFT_PERIODS], abs=1e-18)
     assert drift == pytest.approx(4.5e-12, abs=1e-18)
+
+
+@pytest.mark.parametrize("drift", [-3e-12, 13.7e-12])
+def test_drift_is_measured_just_before_the_step(drift):
+    # the first periods run fast while the bias settles, and only those after it count
+    early = 1e-9 + (PERIOD - 20e-12) * np.arange(3)
+    late = early[-1] + np.cumsum(np.full(8, PERIOD + drift))
+    target, measured = loop.start_edge(np.concatenate([early, late]), settle=early[-1] + 1e-12)
+    assert measured == pytest.approx(drift, abs=1e-17)
+    # three settling times end near 27 ns, so the step lands on the fifth steady edge near 29 ns
+    assert target == pytest.approx(late[4], abs=1e-18)
+
+
+@pytest.mark.parametrize("drift", [0.0, 4.5e-12, -3.6e-12])
+def test_free_errors_follow_the_drift_from_the_step(drift):
+    edges = steady_edges(count=16, drift=drift)
+    free = loop.free_errors(edges, edges[4])
+    assert free == pytest.approx(-loop.STEP + drift * np.arange(loop.CYCLES + 1), abs=1e-17)
+
+
+def test_free_errors_keep_a_bend():
+    periods = PERIOD + np.array([-8, -6, -4, -3, -2, -1.5, -1, -0.5, -0.2, 0, 0, 0, 0]) * 1e-12
+    edges = np.concatenate([[1e-9], 1e-9 + np.cumsum(periods)])
+    free = loop.free_errors(edges, edges[1])
+    assert free[1] - free[0] == pytest.approx(-6e-12, abs=1e-17)
+    assert free[-1] - free[0] == pytest.approx(np.sum(periods[1:11] - PERIOD), abs=1e-17)
+
+
+@pytest.mark.parametrize("count, target_index", [(12, 4), (16, 8)])
+def test_free_errors_need_ten_periods_after_the_step(count, target_index):
+    edges = steady_edges(count=count)
+    with pytest.raises(MeasureError):
+        loop.free_errors(edges, edges[target_index])
+
+
+def test_free_errors_need_the_step_edge_itself():
+    edges = steady_edges(count=16)
+    with pytest.raises(MeasureError):
+        loop.free_errors(edges, edges[4] + 1e-12)
+
+
+def test_free_errors_fail_on_a_missing_edge():
+    edges = np.delete(steady_edges(count=16), 9)
+    with pytest.raises(MeasureError):
+        loop.free_errors(edges, edges[4])
+
+
+@pytest.mark.parametrize("settle, index", [(2e-9, 3), (6e-9, 5), (9e-9, 8)])
+def test_pumps_turn_on_three_settling_times_after_en(settle, index):
+    # edges at 0, then 3.1 ns and every period on: at 2 ns the drift's two periods set the edge, later the
+    # pumps' turn-on 1 ns ahead of it at 18 and 27 ns
+    edges = steady_edges(count=20)
+    target, _ = loop.start_edge(edges, settle=settle)
+    assert target == pytest.approx(edges[index], abs=1e-18)
 
 
 def test_drift_moves_the_error_the_way_the_model_applies_it():
     # the model's free-running feedback period is the reference period plus the drift
     drift = -3e-12
-    _, measured = loop.free_drift(FIRST + (PERIOD + drift) * np.arange(8))
+    _, measured = loop.start_edge(FIRST + (PERIOD + drift) * np.arange(8), settle=0.0)
     expected = -100e-12 + measured * np.arange(8)
     _, errors, _ = loop.phase_errors(waves(expected))
     assert np.diff(errors) == pytest.approx(np.full(7, drift), abs=1e-15)
@@ -257,7 +315,72 @@ def test_drift_moves_the_error_the_way_the_model_applies_it():
 
 def test_no_steady_feedback_fails():
     with pytest.raises(MeasureError):
-        loop.free_drift(FIRST + 1.5 * PERIOD * np.arange(6))
+        loop.start_edge(FIRST + 1.5 * PERIOD * np.arange(6), settle=0.0)
+
+
+def test_a_bias_settling_past_the_probe_fails():
+    with pytest.raises(MeasureError):
+        loop.start_edge(steady_edges(), settle=12e-9)
+
+
+@pytest.mark.parametrize("settle", [float("nan"), -1e-9])
+def test_a_settling_time_that_is_not_a_time_fails(settle):
+    with pytest.raises(MeasureError):
+        loop.start_edge(steady_edges(), settle=settle)
+
+
+# settling_time
+
+SETTLE_TIME = np.arange(0, 60e-9, 10e-12)
+
+
+def rising(tau, level=0.35):
+    return level * (1 - np.exp(-SETTLE_TIME / tau))
+
+
+@pytest.mark.parametrize("tau", [2e-9, 5e-9])
+def test_settling_is_within_one_percent_of_the_final_level(tau):
+    assert loop.settling_time(SETTLE_TIME, {"vmid": rising(tau)}) == pytest.approx(tau * np.log(100), abs=20e-12)
+
+
+@pytest.mark.parametrize("order", [(2e-9, 5e-9), (5e-9, 2e-9)])
+def test_settling_is_the_latest_of_the_levels(order):
+    levels = {"vmid": rising(order[0]), "ipump": rising(order[1], 20e-6)}
+    assert loop.settling_time(SETTLE_TIME, levels) == pytest.approx(5e-9 * np.log(100), abs=20e-12)
+
+
+def test_a_falling_level_and_a_later_start_count():
+    falling = 0.4 + 0.1 * np.exp(-SETTLE_TIME / 3e-9)
+    # 0.1 exp(-t / 3 ns) falls below 1% of 0.4 at 3 ns x ln 25
+    assert loop.settling_time(SETTLE_TIME, {"vbn": falling}, start=1e-9) == pytest.approx(3e-9 * np.log(25) - 1e-9,
+                                                                                         abs=20e-12)
+
+
+def test_a_flat_level_settles_at_once():
+    assert loop.settling_time(SETTLE_TIME, {"vbn": np.full_like(SETTLE_TIME, 0.38)}) == 0
+
+
+@pytest.mark.parametrize("levels", [
+    {"vmid": rising(2e-9)[:-1]},
+    {"vmid": np.where(SETTLE_TIME > 30e-9, np.nan, rising(2e-9))},
+    {"vmid": np.zeros_like(SETTLE_TIME)},
+])
+def test_unpaired_unfinite_or_zero_levels_fail(levels):
+    with pytest.raises(MeasureError):
+        loop.settling_time(SETTLE_TIME, levels)
+
+
+def test_a_record_short_of_its_judging_time_fails():
+    with pytest.raises(MeasureError):
+        loop.settling_time(SETTLE_TIME, {"vmid": rising(2e-9)}, until=80e-9)
+
+
+def test_pump_reference_current_is_the_resistor_drop():
+    data = {"xpll.vmid": np.array([0.35]), "xpll.vbn": np.array([0.38]), "xpll.xbias.rx": np.array([0.45])}
+    levels = loop.bias_levels(data, np.array([0.665]), 1.15, "xpll.")
+    assert levels["ipump"] == pytest.approx([0.215 / (22.5e3 * 1.15)], rel=1e-12)
+    assert levels["vmid"] == pytest.approx([0.35])
+    assert levels["vbn"] == pytest.approx([0.38])
 
 
 def test_model_and_transistor_errors_share_their_sign():
@@ -266,56 +389,131 @@ def test_model_and_transistor_errors_share_their_sign():
                                    period=PERIOD)
     assert measured == pytest.approx(TRANSISTOR, abs=1e-15)
     assert predicted == pytest.approx(TRANSISTOR, abs=1e-15)
-    assert loop.model_agreement(measured, predicted) == pytest.approx(0, abs=1e-9)
+    assert loop.model_agreement(measured, predicted, DRIFT) == pytest.approx(0, abs=1e-9)
 
 
-# model_agreement
+# correction_rate and model_agreement
 
-def test_agreement_is_the_largest_difference_in_percent_of_the_step():
-    assert loop.model_agreement(TRANSISTOR, MODEL) == pytest.approx(10.7, abs=1e-9)
-    assert loop.model_agreement(MODEL, TRANSISTOR) == pytest.approx(10.7, abs=1e-9)
-    assert loop.model_agreement(TRANSISTOR, TRANSISTOR) == 0
-
-
-def test_an_offset_at_the_first_edge_counts():
-    shifted = TRANSISTOR.copy()
-    shifted[0] += 30e-12
-    assert loop.model_agreement(TRANSISTOR, shifted) == pytest.approx(30.0, abs=1e-9)
+def geometric(rate, drift=DRIFT, count=11, first=-100e-12):
+    errors = [first]
+    for _ in range(count - 1):
+        errors.append((1 - rate) * errors[-1] + drift)
+    return np.array(errors)
 
 
-def test_a_model_with_the_sign_swapped_fails_the_limit():
-    assert loop.model_agreement(TRANSISTOR, -TRANSISTOR) == pytest.approx(200.2, abs=1e-9)
+@pytest.mark.parametrize("rate", [0.1, 0.2, 0.4])
+@pytest.mark.parametrize("drift", [0.0, DRIFT, -3.6e-12, 13.7e-12])
+def test_rate_of_a_first_order_loop(rate, drift):
+    assert loop.correction_rate(geometric(rate, drift), drift) == pytest.approx(rate, rel=1e-9)
+
+
+@pytest.mark.parametrize("transistor, behaviour, expected", [
+    (0.3, 0.2, 50.0),
+    (0.2, 0.3, 100 / 3),
+    (0.22, 0.2, 10.0),
+    (0.18, 0.2, 10.0),
+])
+def test_agreement_is_the_rate_error_in_percent_of_the_model(transistor, behaviour, expected):
+    assert loop.model_agreement(geometric(transistor), geometric(behaviour), DRIFT) == pytest.approx(expected, rel=1e-9)
+
+
+def test_equal_records_agree():
+    assert loop.model_agreement(TRANSISTOR, TRANSISTOR, DRIFT) == 0
 
 
 @pytest.mark.parametrize("gain", [0.5, 2.0])
-def test_a_correction_off_by_a_factor_of_two_fails_the_limit(gain):
-    free = TRANSISTOR[0] + DRIFT * EDGES
-    scaled = free + gain * (TRANSISTOR - free)
-    assert loop.model_agreement(TRANSISTOR, scaled) > 20
+@pytest.mark.parametrize("first", [True, False])
+def test_a_rate_off_by_a_factor_of_two_fails_the_limit(gain, first):
+    pair = (geometric(0.2 * gain), geometric(0.2))
+    assert loop.model_agreement(*(pair if first else pair[::-1]), DRIFT) >= 50
 
 
 def test_a_drift_applied_the_wrong_way_fails_the_limit():
-    reversed_drift = MODEL - 2 * DRIFT * EDGES
-    assert loop.model_agreement(TRANSISTOR, reversed_drift) > 20
+    reversed_drift = geometric(0.2) - 2 * DRIFT * EDGES
+    assert loop.model_agreement(reversed_drift, geometric(0.2), DRIFT) > 20
+
+
+@pytest.mark.parametrize("shift", [30e-12, -3e-12, 200e-12])
+def test_records_from_different_steps_fail(shift):
+    with pytest.raises(MeasureError, match="same step"):
+        loop.model_agreement(TRANSISTOR, np.concatenate([[TRANSISTOR[0] + shift], TRANSISTOR[1:]]), DRIFT)
+
+
+def test_a_model_with_the_sign_swapped_fails():
+    with pytest.raises(MeasureError):
+        loop.model_agreement(TRANSISTOR, -TRANSISTOR, DRIFT)
+
+
+@pytest.mark.parametrize("rate", [0.0, 0.005, -0.1])
+def test_a_model_that_does_not_correct_fails(rate):
+    with pytest.raises(MeasureError, match="correction rate"):
+        loop.model_agreement(geometric(0.2), geometric(rate), DRIFT)
 
 
 @pytest.mark.parametrize("transistor, behaviour", [
     (TRANSISTOR, MODEL[:-1]),
     (TRANSISTOR[1:], MODEL),
     ([], []),
+    (TRANSISTOR[:2], MODEL[:2]),
     (np.column_stack([TRANSISTOR, TRANSISTOR]), np.column_stack([MODEL, MODEL])),
     (np.where(EDGES == 4, np.nan, TRANSISTOR), MODEL),
     (TRANSISTOR, np.where(EDGES == 10, np.inf, MODEL)),
 ])
 def test_unpaired_or_unfinite_errors_fail(transistor, behaviour):
     with pytest.raises(MeasureError):
-        loop.model_agreement(transistor, behaviour)
+        loop.model_agreement(transistor, behaviour, DRIFT)
 
 
 @pytest.mark.parametrize("step", [0.0, -100e-12, float("nan")])
 def test_a_step_that_is_not_positive_fails(step):
     with pytest.raises(MeasureError):
-        loop.model_agreement(TRANSISTOR, MODEL, step=step)
+        loop.model_agreement(TRANSISTOR, MODEL, DRIFT, step=step)
+
+
+@pytest.mark.parametrize("drift", [float("nan"), float("inf")])
+def test_a_drift_that_is_not_a_number_fails(drift):
+    with pytest.raises(MeasureError):
+        loop.model_agreement(TRANSISTOR, MODEL, drift)
+
+
+# model_agreement on the model itself
+
+# band, trim and drift of the loop bench's ten-cycle runs in the CI run of fc28595
+PHASE_STEPS = {"tt": (9, 7, 2.65e-12), "slow": (13, 4, 13.66e-12), "fast": (3, 7, -3.63e-12)}
+
+
+@pytest.fixture(scope="module")
+def model_binary(tmp_path_factory):
+    return model.build(tmp_path_factory.mktemp("model"))
+
+
+def scaled_pumps(corner, gain, folder):
+    """The corner's fitted parameters with both proportional pump currents scaled."""
+    lines = []
+    for line in (loop.CASES / f"params_{corner}.txt").read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0] in ("ip_up", "ip_dn"):
+            line = f"{words[0]} {float(words[1]) * gain!r}"
+        lines.append(line)
+    path = folder / f"params_{corner}_{gain}.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("corner", sorted(PHASE_STEPS))
+def test_a_proportional_gain_error_reads_at_its_own_size(model_binary, tmp_path, corner):
+    band, trim, drift = PHASE_STEPS[corner]
+
+    def record(gain):
+        return model.phase_step(model_binary, scaled_pumps(corner, gain, tmp_path), band, trim, loop.RATIO, 0.35,
+                                loop.VMID_PRESET, drift, loop.STEP, folder=tmp_path)
+
+    nominal = record(1.0)
+    readings = {gain: loop.model_agreement(record(gain), nominal, drift) for gain in (0.7, 0.9, 1.1, 1.4)}
+    assert readings[0.7] > 20 and readings[1.4] > 20
+    assert readings[0.9] < 20 and readings[1.1] < 20
+    for gain, reading in readings.items():
+        assert reading == pytest.approx(100 * abs(gain - 1), rel=0.25)
 
 
 # model_parameters
