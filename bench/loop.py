@@ -22,7 +22,7 @@ WINDOW = 40
 LIMIT = 10e-12
 VMID_PRESET = 0.35
 
-# bias start-up: settling is judged within 1% of the final level, as bias_settle is
+# bias start-up, judged within 1% of the final level as bias_settle is
 BIAS_STOP = 150e-9
 BIAS_TOLERANCE = 0.01
 BIAS_WAITS = 3

@@ -285,4 +285,61 @@ Phase step at tt (``phase_step`` with band 9, trim 6, N = 28, coarse 0.363 V, fi
 
 The model corrects 48.5 ps more than the drift over the first three cycles, and the transistors 57.8 ps. The fine control falls by 13.6 mV in the model over the first cycle and by 16.3 mV on transistors, so the model's proportional kick is about 17% smaller than the circuit's. The largest difference of the two trajectories is 10.7 ps.
 
-The ``loop`` bench runs the same phase step beside its transistor run at every corner and prints the largest difference as ``model_err_pct`` (row ``model_agreement``), with the model read from ``tests/cases/params_<corner>.txt``.
+That table is from an earlier form of the ``loop`` bench, which started the transistor run from a supply ramp with the bias unsettled and judged the largest difference of the two records.
+
+Comparison with the transistors
+-------------------------------
+
+The ``loop`` bench runs the ``phase_step`` scenario beside its ten-cycle transistor run at every corner, with the model read from ``tests/cases/params_<corner>.txt``, and prints the agreement as ``model_err_pct`` (row ``model_agreement``, at most 20%). Both records hold the phase error e[n] at the first reference edge (n = 0, about −100 ps) and at the ten that follow. Both start from the same band, trim, coarse and fine voltages and the same free-running drift d, which the transistor run measures with the pumps off over the same ten cycles.
+
+Each record is reduced to its correction rate ρ, the share of the phase error that the loop takes back in one reference cycle, fitted by least squares to e[n+1] − e[n] − d = −ρ·e[n] for n = 0 to 9:
+
+.. math::
+
+   \rho = -\frac{\sum_{n=0}^{9} \left(e[n+1] - e[n] - d\right)\, e[n]}{\sum_{n=0}^{9} e[n]^2}
+   \qquad
+   \mathrm{model\_err\_pct} = 100\,\frac{\lvert \rho_t - \rho_m \rvert}{\rho_m}
+
+with ρ_t from the transistors and ρ_m from the model. The first errors of the two records must agree within 2 ps, because both runs place that edge by construction, and ρ_m must exceed 0.01. A record of other than the other's length, a value that is not finite or a model that fails either condition stops the bench.
+
+Over ten cycles the loop acts through its proportional path. A detector pulse of width |e| leaves the charge I_p·|e| on the fine node, which returns to vmid through R_p. While it does, the oscillator moves the feedback edge by K_f·I_p·R_p·|e|/f in all (f the oscillator frequency), most of it within the same reference cycle and the rest, exp(−T/(R_p·C_rip)) of it, in the next. While the error changes little from one cycle to the next, ρ is therefore close to K_f·I_p·R_p/f, so an error in K_f, I_p or R_p appears in ρ at its own size, and one in C_rip only through how the kick divides between two cycles. With ``tests/cases/params_tt.txt`` at band 9, trim 7, coarse 0.36 V, a drift of +2.65 ps and vco_scale 1.0137, K_f·I_p·R_p/f is 0.201 and the rate fitted to the model's own record 0.204. The largest difference of the two records, which the bench also prints (``model_largest_difference_ps``), reads a gain error at about a third of its size, because both records end near the same phase.
+
+Both proportional pump currents of the model were scaled in its parameter file alone and compared with the unscaled model at each corner's band, trim and drift of the CI run of fc28595 (band 9, trim 7, +2.65 ps at tt, band 13, trim 4, +13.66 ps at slow, band 3, trim 7, −3.63 ps at fast, coarse 0.36 V at tt and 0.35 V elsewhere):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - I_p scaled by
+     - 0.7
+     - 0.9
+     - 1.1
+     - 1.4
+   * - tt
+     - 26.6%
+     - 8.8%
+     - 8.7%
+     - 34.4%
+   * - slow
+     - 28.8%
+     - 9.6%
+     - 9.6%
+     - 38.0%
+   * - fast
+     - 26.8%
+     - 8.9%
+     - 8.8%
+     - 34.9%
+   * - old figure, tt
+     - 13.8%
+     - 4.3%
+     - 4.0%
+     - 14.4%
+
+The last row is the largest difference in percent of the step, as the bench judged it before. ``tests/test_loop_bench.py`` repeats the scaled runs on a model built as the bench builds it, at coarse 0.35 V, and requires 0.7 and 1.4 above 20%, 0.9 and 1.1 below.
+
+The drift enters both fits, so an error δ in it moves ρ_t by δ·Σe[n]/Σe[n]². In the tt record above, 1 ps a cycle more drift lowers ρ by 0.015, about 7% of it. The transistor run therefore starts with its bias settled and takes the drift from the ten cycles themselves (``doc/notes/loop-model-agreement.md``).
+
+In ``taskset -c 5,7 signoff sim signoff/weiqpll.toml loop --corner slow`` at d92ada5 (schematic against ``params_slow.txt``) ρ_t was 0.2403 and ρ_m 0.1979, so ``model_err_pct`` read 21.4%. The transistors' first corrections are 1.22 to 1.24 times the model's, in step with the fine control's fall over the first cycle (16.7 mV against 13.9 mV). ``doc/notes/loop-model-agreement.md`` gives the records.
+
+Ten cycles are far shorter than the integral path's time constant (its zero lies near 0.55 MHz), so the comparison does not test K_c, I_i or C_int. Those are compared with the circuit only through the block benches that fit them (the oscillator, pump and filter runs of the ``model`` bench) and through the settling run of the ``loop`` bench, which closes the loop on transistor pumps and filter around the behavioural oscillator.
