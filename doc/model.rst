@@ -302,9 +302,9 @@ Each record is reduced to its correction rate ρ, the share of the phase error t
 
 with ρ_t from the transistors and ρ_m from the model. The first errors of the two records must agree within 2 ps, because both runs place that edge by construction, and ρ_m must exceed 0.01. A record of other than the other's length, a value that is not finite or a model that fails either condition stops the bench.
 
-Over ten cycles the loop acts through its proportional path. A detector pulse of width |e| leaves the charge I_p·|e| on the fine node, which returns to vmid through R_p. While it does, the oscillator moves the feedback edge by K_f·I_p·R_p·|e|/f in all (f the oscillator frequency), most of it within the same reference cycle and the rest, exp(−T/(R_p·C_rip)) of it, in the next. While the error changes little from one cycle to the next, ρ is therefore close to K_f·I_p·R_p/f, so an error in K_f, I_p or R_p appears in ρ at its own size, and one in C_rip only through how the kick divides between two cycles. With ``tests/cases/params_tt.txt`` at band 9, trim 7, coarse 0.36 V, a drift of +2.65 ps and vco_scale 1.0137, K_f·I_p·R_p/f is 0.201 and the rate fitted to the model's own record 0.204. The largest difference of the two records, which the bench also prints (``model_largest_difference_ps``), reads a gain error at about a third of its size, because both records end near the same phase.
+Over ten cycles the loop acts through its proportional path. A detector pulse of width |e| leaves the charge I_p·|e| on the fine node, which returns to vmid through R_p. While it does, the oscillator moves the feedback edge by K_f·I_p·R_p·|e|/f in all (f the oscillator frequency), most of it within the same reference cycle and the rest, exp(−T/(R_p·C_rip)) of it, in the next. While the error changes little from one cycle to the next, ρ is therefore close to K_f·I_p·R_p/f, so an error in K_f, I_p or R_p appears in ρ at its own size, and one in C_rip only through how the kick divides between two cycles. With ``tests/cases/params_tt.txt`` at band 9, trim 7, coarse 0.36 V, a drift of +2.65 ps and vco_scale 1.0137, K_f·I_p·R_p/f is 0.201 and the rate fitted to the model's own record 0.204. The largest difference of the two records, which the bench also prints (``model_largest_difference_ps``), reads a gain error at a third to a half of its size, because both records end near the same phase.
 
-Both proportional pump currents of the model were scaled in its parameter file alone and compared with the unscaled model at each corner's band, trim and drift of the CI run of fc28595 (band 9, trim 7, +2.65 ps at tt, band 13, trim 4, +13.66 ps at slow, band 3, trim 7, −3.63 ps at fast, coarse 0.36 V at tt and 0.35 V elsewhere):
+Both proportional pump currents of the model were scaled in its parameter file alone and compared with the unscaled model at each corner's band, trim and drift of the CI run of fc28595, in ``phase_step`` runs of the model built at c1e5790 (model only, no bench) (band 9, trim 7, +2.65 ps at tt, band 13, trim 4, +13.66 ps at slow, band 3, trim 7, −3.63 ps at fast, coarse 0.36 V at tt and 0.35 V elsewhere):
 
 .. list-table::
    :header-rows: 1
