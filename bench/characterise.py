@@ -330,19 +330,37 @@ def oscillator_point(folder, band, coarse, fine):
     return frequency, data["cpu_seconds"]
 
 
+def fine_gains(vmid, frequency):
+    """Kf at GAIN_BANDS with coarse at COARSE_LOW, vmid and COARSE_HIGH, from fine at vmid +- FINE_STEP."""
+    result = {}
+    for band in GAIN_BANDS:
+        for coarse in (COARSE_LOW, vmid, COARSE_HIGH):
+            points = [(band, coarse, vmid + step) for step in (FINE_STEP, -FINE_STEP)]
+            missing = [point for point in points if point not in frequency]
+            if missing:
+                raise measure.MeasureError(f"no oscillator run at band, coarse, fine {missing[0]}")
+            kf = (frequency[points[0]] - frequency[points[1]]) / (2 * FINE_STEP)
+            if not kf > 0:
+                raise measure.MeasureError(f"band {band}, coarse {coarse:.3f} V: Kf is not positive ({kf:.4g} Hz/V)")
+            result[(band, coarse)] = kf
+    return result
+
+
 def gains(vmid, centre, frequency):
-    """Coarse gain and curvature, and fine gain, at GAIN_BANDS; the other bands are interpolated
-    against their frequency at vmid."""
+    """Coarse gain and curvature, fine gain, and the fine gain's slope and curvature against coarse, at
+    GAIN_BANDS; the other bands are interpolated against their frequency at vmid."""
+    fine = fine_gains(vmid, frequency)
     measured = {}
     for band in GAIN_BANDS:
         kc, kc2 = coarse_gain(frequency[(band, COARSE_LOW, vmid)], centre[band], frequency[(band, COARSE_HIGH, vmid)],
                               COARSE_LOW - vmid, COARSE_HIGH - vmid)
-        kf = (frequency[(band, vmid, vmid + FINE_STEP)] - frequency[(band, vmid, vmid - FINE_STEP)]) / (2 * FINE_STEP)
-        if kc <= 0 or kf <= 0:
-            raise measure.MeasureError(f"band {band}: a gain is not positive (kc {kc:.4g}, kf {kf:.4g} Hz/V)")
-        measured[band] = (kc, kc2, kf)
+        if kc <= 0:
+            raise measure.MeasureError(f"band {band}: the coarse gain is not positive ({kc:.4g} Hz/V)")
+        kfc, kfc2 = coarse_gain(fine[(band, COARSE_LOW)], fine[(band, vmid)], fine[(band, COARSE_HIGH)],
+                                COARSE_LOW - vmid, COARSE_HIGH - vmid)
+        measured[band] = (kc, kc2, fine[(band, vmid)], kfc, kfc2)
     result = {}
-    for position, key in enumerate(("osc_kc", "osc_kc2", "osc_kf")):
+    for position, key in enumerate(("osc_kc", "osc_kc2", "osc_kf", "osc_kfc", "osc_kfc2")):
         values = interpolate([centre[band] for band in BANDS],
                              {centre[band]: measured[band][position] for band in GAIN_BANDS})
         result |= {f"{key}_{band:02d}": value for band, value in zip(BANDS, values)}
@@ -351,7 +369,8 @@ def gains(vmid, centre, frequency):
 
 def gain_points(vmid):
     points = [(band, coarse, vmid) for band in GAIN_BANDS for coarse in (COARSE_LOW, COARSE_HIGH)]
-    return points + [(band, vmid, vmid + step) for band in GAIN_BANDS for step in (-FINE_STEP, FINE_STEP)]
+    return points + [(band, coarse, vmid + step) for band in GAIN_BANDS for coarse in (COARSE_LOW, vmid, COARSE_HIGH)
+                     for step in (-FINE_STEP, FINE_STEP)]
 
 
 def oscillator(folder, vmid, pool):
@@ -839,7 +858,8 @@ def measure_all(folder):
         f"oscillator: every band with coarse and fine at vmid, {OSC_STOP * 1e9:g} ns runs loaded by the divider, "
         "converters and prescaler",
         f"osc_kc, osc_kc2 from coarse at {COARSE_LOW} V, vmid and {COARSE_HIGH} V, osc_kf from fine at vmid "
-        f"+-{FINE_STEP} V, measured at bands {', '.join(str(band) for band in GAIN_BANDS)}; the other bands "
+        f"+-{FINE_STEP} V, osc_kfc, osc_kfc2 from osc_kf with coarse at the same three points, measured at "
+        f"bands {', '.join(str(band) for band in GAIN_BANDS)}; the other bands "
         "are interpolated against their frequency at vmid",
         "div_fself: every trim free-running, output rate of stage 1",
         f"div_flo, div_fhi: bisected at trims {', '.join(str(trim) for trim in EDGE_TRIMS)} with the oscillator's "

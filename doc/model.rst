@@ -82,8 +82,8 @@ In the equations below vm is the parameter ``vmid``, and V_mid(t) is the bias ou
      - rp, crip, cint, vdd, comp_low, comp_high, optional hold_r_fine, hold_r_coarse
    * - oscillator
      - ``osc_model.sv``
-     - f = vco_scale·(f0 + kc·(V_c − vm) + kc2·(V_c − vm)² + kf·(V_f − vm)) from the entries of the band. ck and ckb toggle at every half cycle of the integrated phase.
-     - osc_f_NN, osc_kc_NN, osc_kc2_NN, osc_kf_NN
+     - f = vco_scale·(f0 + kc·(V_c − vm) + kc2·(V_c − vm)² + K_f·(V_f − vm)) with K_f = kf + kfc·(V_c − vm) + kfc2·(V_c − vm)², from the entries of the band. ck and ckb toggle at every half cycle of the integrated phase.
+     - osc_f_NN, osc_kc_NN, osc_kc2_NN, osc_kf_NN, osc_kfc_NN, osc_kfc2_NN
    * - divider
      - ``div_model.sv``
      - At each ck rising edge the input frequency is taken as the inverse of the last whole ck period, rising edge to rising edge. Inside [div_flo, div_fhi]·div_scale of the trim, i toggles on ck rising and q follows i on ck falling. Outside it, the same steps run on a clock of 2·div_fself·div_scale. ib and qb are the complements.
@@ -100,6 +100,8 @@ In the equations below vm is the parameter ``vmid``, and V_mid(t) is the bias ou
      - ``fbdiv_model.sv``
      - fb rises every 13 to 16 clk0 rising edges and is high for the lower half of the count. The ratio is taken at the end of each count. fb follows its count by fb_delay.
      - fb_delay
+
+The characterisation measures kc and kc2 from coarse at 0.2 V, vmid and 0.5 V, and the fine gain at the same three coarse voltages, each from fine at vmid ± 50 mV. kfc and kfc2 are the slope and curvature of that fine gain against coarse, so K_f at the coarse points of the bandwidth and peaking extremes is the measured one. Both are measured at bands 0, 8 and 15 and interpolated against frequency for the others. A file without ``osc_kfc_NN`` and ``osc_kfc2_NN`` gives a K_f that does not follow coarse, and a file that gives only one of the two stops the run.
 
 Because clk0 rises on a ck rising edge in the model, fb_delay and pre_delay carry the whole delay of the divider, converter, driver and divider or prescaler path.
 

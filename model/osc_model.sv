@@ -11,7 +11,7 @@ module osc_model (
 );
 
   real vmid;
-  real f0, kc, kc2, kf;
+  real f0, kc, kc2, kf, kfc, kfc2;
   real frequency;
   logic [3:0] loaded_band;
 
@@ -33,7 +33,7 @@ module osc_model (
   function automatic real tuning();
     real dc = coarse - vmid;
     real df = fine - vmid;
-    return vco_scale * (f0 + kc * dc + kc2 * dc * dc + kf * df);
+    return vco_scale * (f0 + kc * dc + kc2 * dc * dc + (kf + kfc * dc + kfc2 * dc * dc) * df);
   endfunction
 
   task automatic load_band();
@@ -41,6 +41,13 @@ module osc_model (
     kc = model_params::entry("osc_kc", int'(band));
     kc2 = model_params::entry("osc_kc2", int'(band));
     kf = model_params::entry("osc_kf", int'(band));
+    // files written before Kf was measured at the coarse ends give a Kf that ignores coarse
+    kfc = 0.0;
+    kfc2 = 0.0;
+    if (model_params::has_entry("osc_kfc", int'(band)) || model_params::has_entry("osc_kfc2", int'(band))) begin
+      kfc = model_params::entry("osc_kfc", int'(band));
+      kfc2 = model_params::entry("osc_kfc2", int'(band));
+    end
     loaded_band = band;
   endtask
 

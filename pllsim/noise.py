@@ -7,13 +7,16 @@ import re
 import numpy as np
 
 from pllsim import measure, ngspice
+from pllsim import params as parameter_file
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BOLTZMANN = 1.380649e-23
 REFERENCE = 250e6
 BAND = (10e3, 125e6)
 MULTIPLIERS = {26: (0, 0), 28: (1, 0), 30: (0, 1), 32: (1, 1)}
-SOURCES = ("osc", "pump", "rp", "ref", "pfd_fb", "div_buf")
+SOURCES = ("osc", "bias", "pump", "rp", "ref", "pfd_fb", "div_buf")
+# sensitivity figure, not a row: the model cards carry no flicker parameters
+FLICKER_SCALE = 10.0
 
 # oscillator kicks
 SETTLE = 1.5e-9
@@ -41,6 +44,14 @@ NOISE_SWEEP = "dec 1 1k 1g"
 NOISE_SOLVER = ".options sparse"
 NOISE_POINTS = 7
 CELLS_PER_DECK = 60
+
+# bias noise on vbn, and the oscillator's gain from vbn by a current pushed into it
+VBN_SWEEP = "dec 1 1k 100meg"
+VBN_POINTS = 6
+VBN_CURRENT = 3e-6
+VBN_STOP = 1.3e-9
+VBN_SETTLE = 0.5e-9
+VBN_STEP = 1.5e-12
 
 # edges outside the oscillator
 PFD_STOP = 10e-9
@@ -107,13 +118,22 @@ class Loop:
         self.sampled = sampled
 
     @classmethod
-    def from_params(cls, params, band, n, **options):
+    def from_params(cls, params, band, n, coarse=None, **options):
+        """The loop at a band; with coarse, Kf and the local Kc at that coarse voltage, else at vmid."""
         key = f"{band:02d}"
         names = [f"osc_kf_{key}", f"osc_kc_{key}", "ip_up", "ip_dn", "ii_up", "ii_dn", "rp", "crip", "cint"]
+        names += ["vmid"] if coarse is not None else []
         missing = [name for name in names if name not in params]
         if missing:
             raise NoiseError(f"the parameter file lacks {', '.join(missing)}")
-        return cls(kf=params[f"osc_kf_{key}"], kc=params[f"osc_kc_{key}"],
+        kf, kc = params[f"osc_kf_{key}"], params[f"osc_kc_{key}"]
+        if coarse is not None:
+            try:
+                kf = parameter_file.fine_gain(params, band, coarse)
+            except parameter_file.ParamsError as error:
+                raise NoiseError(str(error)) from None
+            kc += 2 * params.get(f"osc_kc2_{key}", 0.0) * (coarse - params["vmid"])
+        return cls(kf=kf, kc=kc,
                    ip=(params["ip_up"] + params["ip_dn"]) / 2, ii=(params["ii_up"] + params["ii_dn"]) / 2,
                    rp=params["rp"], crip=params["crip"], cint=params["cint"], n=n, **options)
 
@@ -481,7 +501,7 @@ def lock_point(params, mult):
     return band, params["vmid"] + shift, params["vmid"]
 
 
-def kick_plan(period):
+def kick_plan(period, linearity_groups=LINEARITY_GROUPS):
     """Kick times, nodes and charges. Fractions of a period follow the golden ratio so
     that each node's kicks fall at spread phases. The linearity kicks come in threes
     at one fraction (q, -q, 2q) so that they meet nearly the same phase."""
@@ -495,7 +515,7 @@ def kick_plan(period):
         plan.append({"node": node, "charge": charge, "time": time + (slot * golden % 1.0) * period, "role": "isf"})
         time += RING_SPACING * period
         slot += 1
-    for index in range(LINEARITY_GROUPS):
+    for index in range(linearity_groups):
         node = LINEARITY_NODES[index % len(LINEARITY_NODES)]
         fraction = slot * golden % 1.0
         slot += 1
@@ -556,12 +576,12 @@ def crossing_times(data, node, edge="rise", start=0.0):
     return measure.crossings(time[keep], signal[keep], level, edge)
 
 
-def oscillator(folder, params, mult, includes, corner, library):
+def oscillator(folder, params, mult, includes, corner, library, linearity_groups=LINEARITY_GROUPS):
     """The kicked run's deck at the multiplier's lock point, with the devices whose noise it weighs."""
     vdd = corner["vdd"]
     band, coarse, fine = lock_point(params, mult)
     period = 1 / (mult * REFERENCE)
-    plan, stop = kick_plan(period)
+    plan, stop = kick_plan(period, linearity_groups)
     step = period / STEPS_PER_CYCLE
 
     ports = ["vddvco", "0", "coarse", "fine", "vbn", "band0", "band1", "band2", "band3", "ck", "ckb"]
@@ -897,16 +917,104 @@ def pump_deck(cell, output, includes, vdd, name):
     return "\n".join(lines) + "\n"
 
 
-def pumps(folder, params, coarse, includes, corner):
-    """White PSD and flicker coefficient of each pump's output while it conducts."""
+def pumps(folder, params, coarse_points, includes, corner):
+    """White PSD and flicker coefficient of each pump's output while it conducts; the proportional pump at
+    vmid under "cp_prop", the integral pump at each coarse point under ("cp_int", coarse)."""
     results = {}
     seconds = 0.0
-    for cell, output in (("cp_prop", params["vmid"]), ("cp_int", coarse)):
-        name = f"{cell}_noise"
+    runs = [("cp_prop", params["vmid"], "cp_prop")]
+    runs += [(("cp_int", coarse), coarse, "cp_int") for coarse in sorted(set(coarse_points))]
+    for index, (key, output, cell) in enumerate(runs):
+        name = f"{cell}_noise" if cell == "cp_prop" else f"cp_int_noise_{index}"
         data = ngspice.run(pump_deck(cell, output, includes, corner["vdd"], name), folder, name)
-        results[cell] = fit_spectrum(data["frequency"], data["onoise_spectrum"])
+        results[key] = fit_spectrum(data["frequency"], data["onoise_spectrum"])
         seconds += data["cpu_seconds"]
     return results, seconds
+
+
+# bias noise into the oscillator
+
+def bias_noise_deck(floor, pc, includes, vdd, name):
+    """The bias cell with both pumps idle on ipump, and vbn loaded by a copy of the oscillator's floor
+    device with its drain held at pc."""
+    lines = [
+        "* vbn noise of the bias cell",
+        includes,
+        NOISE_SOLVER,
+        f"Vdd vdd 0 {vdd}",
+        "Xbias vdd 0 vdd vbn vbp vmid vtail ipump bias",
+        "Vup up 0 0", f"Vupb upb 0 {vdd}", "Vdn dn 0 0", f"Vdnb dnb 0 {vdd}",
+        "Xprop vdd 0 vdd up upb dn dnb ipump fine cp_prop",
+        "Xint vdd 0 vdd up upb dn dnb ipump coarse cp_int",
+        f"Vfine fine 0 {vdd / 2}",
+        f"Vcoarse coarse 0 {vdd / 2}",
+        f"Vpc pc 0 {pc:.6f}",
+        f"Nfloor pc vbn 0 0 {floor['model']} {floor['size']}",
+        "Vin in 0 dc 0 ac 1",
+        "Rin in 0 1k",
+        ".control",
+        "set wr_singlescale", "set wr_vecnames", "set numdgt=10",
+        f"noise v(vbn) vin {VBN_SWEEP}",
+        "setplot noise1",
+        f"wrdata {name}.dat onoise_spectrum",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def bias_noise(folder, floor, pc, includes, corner):
+    """White PSD (V^2/Hz) and flicker coefficient (V^2) of vbn."""
+    if floor["g"] != "vbn" or floor["s"] not in RAILS:
+        raise NoiseError(f"{floor['name']} does not take its gate from vbn with its source on ground")
+    name = "vbn_noise"
+    data = ngspice.run(bias_noise_deck(floor, pc, includes, corner["vdd"], name), folder, name)
+    if data["frequency"].size != VBN_POINTS:
+        raise NoiseError(f"{name}: {data['frequency'].size} points, not {VBN_POINTS}")
+    return fit_spectrum(data["frequency"], data["onoise_spectrum"]), data["cpu_seconds"]
+
+
+def vbn_deck(setup, current, vdd, includes, name):
+    """The kicked run's oscillator at its lock point, without kicks, with current pushed into vbn."""
+    from bench import vco
+
+    base = vco.deck(setup["band"], setup["coarse"], setup["fine"], vdd, includes, name)
+    head, marker, _ = base.partition(".options method=trap")
+    if not marker or "Xvco vddvco 0 coarse fine vbn " not in head:
+        raise NoiseError("the vco bench's deck no longer has the expected oscillator and analysis lines")
+    lines = [head.rstrip(),
+             f"Ivbn 0 vbn dc {current:.6e}",
+             ".options method=trap",
+             ngspice.control_block(f"tran 1p {VBN_STOP:g} 0 {VBN_STEP:.3g}", "v(ck) v(vbn)", name),
+             ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def vbn_point(folder, setup, current, includes, corner):
+    """Oscillator frequency and mean vbn with current pushed into vbn."""
+    name = f"vbn_{setup['name']}_{'up' if current > 0 else 'down'}"
+    data = increasing(ngspice.run(vbn_deck(setup, current, corner["vdd"], includes, name), folder, name, VBN_STOP))
+    keep = data["time"] >= VBN_SETTLE
+    try:
+        frequency = measure.frequency(data["time"][keep], data["ck"][keep], corner["vdd"] / 2)
+    except measure.MeasureError as error:
+        raise NoiseError(f"{name}: {error}") from None
+    level = float(np.trapezoid(data["vbn"][keep], data["time"][keep]) / (data["time"][keep][-1] - data["time"][keep][0]))
+    return {"frequency": frequency, "vbn": level, "cpu_seconds": data["cpu_seconds"]}
+
+
+def vbn_gain(low, high):
+    """Oscillator gain from vbn (Hz/V) between two points of frequency and vbn."""
+    for point in (low, high):
+        if not all(key in point and math.isfinite(point[key]) for key in ("frequency", "vbn")):
+            raise NoiseError(f"a vbn point lacks a finite frequency or vbn: {point}")
+    step = high["vbn"] - low["vbn"]
+    if abs(step) < 1e-4:
+        raise NoiseError(f"vbn moved by {step * 1e3:.3g} mV between the two points, too little for a gain")
+    gain = (high["frequency"] - low["frequency"]) / step
+    if not gain > 0:
+        raise NoiseError(f"the oscillator's gain from vbn is not positive ({gain:.4g} Hz/V)")
+    return gain
 
 
 # the budget
@@ -930,58 +1038,82 @@ def library_texts():
 
 def load_params(params):
     if isinstance(params, (str, os.PathLike)):
-        from pllsim import params as parameter_file
-
         return parameter_file.read(params)
     return dict(params)
 
 
-def budget(folder, params, mult=28, band=None):
-    """Integrated jitter estimate of the output clock over band (10 kHz to 125 MHz by default).
+def budget(folder, params, mults=None, band=None):
+    """Integrated jitter estimate of the output clock over band (10 kHz to 125 MHz by default), at
+    each multiplier of mults (all four by default), with the worst of them as jitter_ps.
 
     Runs its simulations at the corner signoff hands over and writes the spectra to
-    noise_spectra_mNN.txt in folder. Figures are estimates from simulated
-    sensitivities and device noise, never a noise simulation of the closed loop."""
-    if mult not in MULTIPLIERS:
-        raise NoiseError(f"multiplier {mult} is not one of {sorted(MULTIPLIERS)}")
+    noise_spectra_mNN.txt in folder. Figures are estimates from simulated sensitivities and
+    device noise, never a noise simulation of the closed loop."""
+    mults = tuple(MULTIPLIERS) if mults is None else tuple(mults)
+    if not mults or any(mult not in MULTIPLIERS for mult in mults) or len(set(mults)) != len(mults):
+        raise NoiseError(f"multipliers {mults} are not distinct members of {sorted(MULTIPLIERS)}")
     band = tuple(band) if band is not None else BAND
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     params = load_params(params)
     if "pfd_reset" not in params:
         raise NoiseError("the parameter file lacks pfd_reset")
-    loop = Loop.from_params(params, lock_point(params, mult)[0], mult)
+    loops = {}
+    for mult in mults:
+        lock_band, lock_coarse, _ = lock_point(params, mult)
+        loops[mult] = Loop.from_params(params, lock_band, mult, coarse=lock_coarse)
     includes = ngspice.corner_includes()
     corner = corner_values()
     library = read_library(library_texts())
+    # the detector and the buffer chain take their edges at one multiplier, since the divide ratio and the
+    # oscillator's band move them little
+    edge_mult = 28 if 28 in mults else mults[0]
 
-    # transients: the kicked oscillator and the detector with feedback divider
-    setup = oscillator(folder, params, mult, includes, corner, library)
-    detector_setup = detector(library, mult, includes, corner)
+    # transients: the kicked oscillator and its vbn offsets at each lock point, the detector
+    # the linearity kicks, a check of the method, go into one run only to save its cost at the others
+    setups = {mult: oscillator(folder, params, mult, includes, corner, library,
+                               LINEARITY_GROUPS if mult == edge_mult else 0) for mult in mults}
+    detector_setup = detector(library, edge_mult, includes, corner)
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        kicked_future = pool.submit(ngspice.run, setup["deck"], folder, setup["name"], setup["stop"])
-        detector_future = pool.submit(ngspice.run, detector_setup["deck"], folder, detector_setup["name"], PFD_STOP)
-        kicked, detector_data = increasing(kicked_future.result()), increasing(detector_future.result())
-    seconds = kicked["cpu_seconds"] + detector_data["cpu_seconds"]
-    try:
-        kicks, offsets, anchor, period, residual = analyse_kicks(kicked, setup)
-    except measure.MeasureError as error:
-        raise NoiseError(f"kicked oscillator: {error}") from None
-    functions = sensitivity_functions(kicks)
+        kicked_jobs = {mult: pool.submit(ngspice.run, setup["deck"], folder, setup["name"], setup["stop"])
+                       for mult, setup in setups.items()}
+        detector_job = pool.submit(ngspice.run, detector_setup["deck"], folder, detector_setup["name"], PFD_STOP)
+        offset_jobs = {(mult, current): pool.submit(vbn_point, folder, setup, current, includes, corner)
+                       for mult, setup in setups.items() for current in (-VBN_CURRENT, VBN_CURRENT)}
+        kicked = {mult: increasing(job.result()) for mult, job in kicked_jobs.items()}
+        detector_data = increasing(detector_job.result())
+        offsets_run = {key: job.result() for key, job in offset_jobs.items()}
+    seconds = sum(data["cpu_seconds"] for data in kicked.values()) + detector_data["cpu_seconds"]
+    seconds += sum(point["cpu_seconds"] for point in offsets_run.values())
 
-    # device noise at the oscillator's bias samples
-    phases = (np.arange(SAMPLES) + 0.5) / SAMPLES
-    instants = anchor - period + phases * period
-    voltages = [{key: float(np.interp(t, kicked["time"], values)) for key, values in kicked.items()
-                 if isinstance(values, np.ndarray) and key != "time"} | {"0": 0.0} for t in instants]
-    kicked_nodes = {global_node(node) for node in RING + tuple(STAGE_OUTPUT) + CONTROL}
-    cells = [cell_for(device, voltages[k], setup["resistors"], corner, kicked_nodes)
-             for device in setup["noisy"] for k in range(SAMPLES)]
+    per_mult = {}
+    cells = []
+    for mult in mults:
+        setup, data = setups[mult], kicked[mult]
+        try:
+            kicks, offsets, anchor, period, residual = analyse_kicks(data, setup)
+        except measure.MeasureError as error:
+            raise NoiseError(f"kicked oscillator, multiplier {mult}: {error}") from None
+        phases = (np.arange(SAMPLES) + 0.5) / SAMPLES
+        instants = anchor - period + phases * period
+        voltages = [{key: float(np.interp(t, data["time"], values)) for key, values in data.items()
+                     if isinstance(values, np.ndarray) and key != "time"} | {"0": 0.0} for t in instants]
+        kicked_nodes = {global_node(node) for node in RING + tuple(STAGE_OUTPUT) + CONTROL}
+        first = len(cells)
+        cells += [cell_for(device, voltages[k], setup["resistors"], corner, kicked_nodes)
+                  for device in setup["noisy"] for k in range(SAMPLES)]
+        low, high = offsets_run[(mult, -VBN_CURRENT)], offsets_run[(mult, VBN_CURRENT)]
+        per_mult[mult] = {"kicks": kicks, "offsets": offsets, "anchor": anchor, "period": period, "residual": residual,
+                          "functions": sensitivity_functions(kicks), "phases": phases, "cells": (first, len(cells)),
+                          "kvbn": vbn_gain(low, high),
+                          "pc": float(np.mean([sample[global_node("pc")] for sample in voltages]))}
 
     # edges of the buffers, detector and feedback divider
-    output_period = 2 * period
-    clk_rise = last_rise(kicked, "clk0", before=setup["plan"][0]["time"])
-    buffer_edges = path_edges(kicked, BUFFER_PATH, "clk0", clk_rise, output_period / 2, setup["chain"], corner)
+    reference_setup, reference_run = setups[edge_mult], kicked[edge_mult]
+    clk_rise = last_rise(reference_run, "clk0", before=reference_setup["plan"][0]["time"])
+    output_period = 2 * per_mult[edge_mult]["period"]
+    buffer_edges = path_edges(reference_run, BUFFER_PATH, "clk0", clk_rise, output_period / 2,
+                              reference_setup["chain"], corner)
     detector_edges = []
     for path, anchor_node in ((REFERENCE_PATH, "up"), (FEEDBACK_PATH, "dn"), (DIVIDER_PATH, "fb")):
         instant = last_rise(detector_data, anchor_node)
@@ -990,67 +1122,128 @@ def budget(folder, params, mult=28, band=None):
     edge_list = buffer_edges + detector_edges
     edge_cell_list = [cell for edge in edge_list for cell in edge["cells"]]
 
-    results, noise_seconds = device_noise(cells + edge_cell_list, folder, f"devices_m{mult}", includes)
+    results, noise_seconds = device_noise(cells + edge_cell_list, folder, "devices", includes)
     seconds += noise_seconds
     oscillator_results, edge_results = results[:len(cells)], results[len(cells):]
 
-    count = len(setup["noisy"])
-    white = np.array([r["white"] for r in oscillator_results]).reshape(count, SAMPLES)
-    flicker = np.array([r["flicker"] for r in oscillator_results]).reshape(count, SAMPLES)
-    sensitivity = np.array([node_sensitivity(functions, offsets, d["d"], phases)
-                            - node_sensitivity(functions, offsets, d["s"], phases) for d in setup["noisy"]])
-
-    admittances, admittance_seconds = edge_admittances(edge_list, folder, f"edges_m{mult}", includes)
+    admittances, admittance_seconds = edge_admittances(edge_list, folder, "edges", includes)
     seconds += admittance_seconds
     figures_of_edges = edge_variances(edge_list, edge_results, admittances, corner)
     buffer_figures, detector_figures = figures_of_edges[:len(buffer_edges)], figures_of_edges[len(buffer_edges):]
+    buffer_variance = sum(f["variance"] for f in buffer_figures)
+    detector_variance = sum(f["variance"] for f in detector_figures)
     reference_var = reference_variance(detector_data, corner)
 
-    # pumps and the loop
-    pump_noise, pump_seconds = pumps(folder, params, setup["coarse"], includes, corner)
+    # the bias cell's noise on vbn, with the floor device at the oscillator's pc as its load
+    floor = next((d for d in setups[edge_mult]["noisy"] if d["name"] == "xvco.nfloor"), None)
+    if floor is None:
+        raise NoiseError("the oscillator has no floor device xvco.nfloor on vbn")
+    vbn_noise, vbn_seconds = bias_noise(folder, floor, per_mult[edge_mult]["pc"], includes, corner)
+    seconds += vbn_seconds
+
+    # pumps: the proportional pump holds vmid at every multiplier, the integral pump its lock point's coarse
+    pump_noise, pump_seconds = pumps(folder, params, [setups[mult]["coarse"] for mult in mults], includes, corner)
     seconds += pump_seconds
     duty = params["pfd_reset"] * REFERENCE
 
     grid = frequency_grid(band)
-    shaping = loop.shaping(grid)
     temperature = corner["temperature"] + 273.15
-    free_running = oscillator_psd(grid, sensitivity, white, flicker)
-    prop_white, prop_flicker = pump_noise["cp_prop"]
-    int_white, int_flicker = pump_noise["cp_int"]
-    spectra = {
-        "osc": free_running * shaping["osc"],
-        "pump": ((prop_white * duty + prop_flicker * duty ** 2 / grid) * shaping["fine"]
-                 + (int_white * duty + int_flicker * duty ** 2 / grid) * shaping["coarse"]),
-        "rp": 4 * BOLTZMANN * temperature / params["rp"] * shaping["fine"],
-        "ref": sampled_psd(grid, reference_var, REFERENCE) * shaping["input"],
-        "pfd_fb": sampled_psd(grid, sum(f["variance"] for f in detector_figures), REFERENCE) * shaping["input"],
-        "div_buf": sampled_psd(grid, sum(f["variance"] for f in buffer_figures), 1 / output_period),
-    }
-    total = sum(spectra.values())
-    write_spectra(folder / f"noise_spectra_m{mult}.txt", grid, spectra, total, 1 / output_period, mult, setup, free_running)
+    by_mult = {}
+    for mult in mults:
+        part, setup = per_mult[mult], setups[mult]
+        first, last = part["cells"]
+        count = len(setup["noisy"])
+        white = np.array([r["white"] for r in oscillator_results[first:last]]).reshape(count, SAMPLES)
+        flicker = np.array([r["flicker"] for r in oscillator_results[first:last]]).reshape(count, SAMPLES)
+        sensitivity = np.array([node_sensitivity(part["functions"], part["offsets"], d["d"], part["phases"])
+                                - node_sensitivity(part["functions"], part["offsets"], d["s"], part["phases"])
+                                for d in setup["noisy"]])
+        noise_sources = {"white": white, "flicker": flicker, "sensitivity": sensitivity,
+                         "prop": pump_noise["cp_prop"], "int": pump_noise[("cp_int", setup["coarse"])],
+                         "vbn": vbn_noise, "kvbn": part["kvbn"], "carrier": 1 / part["period"],
+                         "reference": reference_var, "detector": detector_variance, "buffer": buffer_variance,
+                         "output_period": 2 * part["period"]}
+        spectra, free_running = source_spectra(grid, loops[mult], noise_sources, duty, params["rp"], temperature)
+        louder, _ = source_spectra(grid, loops[mult], noise_sources, duty, params["rp"], temperature, FLICKER_SCALE)
+        total = sum(spectra.values())
+        write_spectra(folder / f"noise_spectra_m{mult}.txt", grid, spectra, total, 1 / (2 * part["period"]), mult, setup,
+                      free_running)
+        write_kicks(folder / f"noise_kicks_m{mult}.txt", part["kicks"])
+        write_details(folder / f"noise_details_m{mult}.txt", setup["noisy"], sensitivity, white, flicker,
+                      buffer_figures + detector_figures, reference_var)
+        ring_rms = float(np.sqrt(np.mean(part["functions"]["ring"][1] ** 2)))
+        figures = {"jitter": rms(grid, total, band) * 1e12, "flicker10": rms(grid, sum(louder.values()), band) * 1e12}
+        for source in SOURCES:
+            figures[source] = rms(grid, spectra[source], band) * 1e12
+        figures.update({
+            "band": setup["band"],
+            "coarse": setup["coarse"],
+            "kf": loops[mult].kf,
+            "kvbn": part["kvbn"],
+            "free_dbc": float(phase_noise_dbc(oscillator_psd([1e6], sensitivity, white, flicker), 1 / part["period"])[0]),
+            "corner": flicker_corner(sensitivity, white, flicker),
+            "kicks": len(part["kicks"]),
+            "residual": part["residual"] * 1e15,
+            "ring_rms": ring_rms * 1e12 * 1e-15,
+        })
+        if mult == edge_mult:
+            second, miss, spread = linearity(part["kicks"], ring_rms)
+        by_mult[mult] = figures
 
-    figures = {"jitter_ps": rms(grid, total, band) * 1e12}
-    for source in SOURCES:
-        figures[f"jitter_{source}_ps"] = rms(grid, spectra[source], band) * 1e12
-    ring_rms = float(np.sqrt(np.mean(functions["ring"][1] ** 2)))
-    second, miss, spread = linearity(kicks, ring_rms)
-    figures.update({
-        "noise_osc_band": setup["band"],
-        "noise_coarse_v": setup["coarse"],
-        "vco_free_dbc_1mhz": float(phase_noise_dbc(oscillator_psd([1e6], sensitivity, white, flicker), 1 / period)[0]),
-        "osc_flicker_corner_hz": flicker_corner(sensitivity, white, flicker),
-        "isf_kicks": len(kicks),
-        "isf_residual_fs": residual * 1e15,
-        "isf_ring_rms_ps_per_fc": ring_rms * 1e12 * 1e-15,
+    worst = worst_multiplier({mult: figures["jitter"] for mult, figures in by_mult.items()})
+    chosen = by_mult[worst]
+    result = {"jitter_ps": chosen["jitter"], "jitter_mult": worst}
+    result |= {f"jitter_m{mult}_ps": by_mult[mult]["jitter"] for mult in mults}
+    result |= {f"jitter_{source}_ps": chosen[source] for source in SOURCES}
+    result["jitter_flicker10_ps"] = chosen["flicker10"]
+    result |= {
+        "noise_osc_band": chosen["band"],
+        "noise_coarse_v": chosen["coarse"],
+        "noise_kf_ghz_v": chosen["kf"] / 1e9,
+        "vco_vbn_gain_ghz_v": chosen["kvbn"] / 1e9,
+        "vbn_noise_nv_rthz_1mhz": math.sqrt(vbn_noise[0] + vbn_noise[1] / 1e6) * 1e9,
+        "vco_free_dbc_1mhz": chosen["free_dbc"],
+        "osc_flicker_corner_hz": chosen["corner"],
+        "isf_kicks": chosen["kicks"],
+        "isf_residual_fs": max(by_mult[mult]["residual"] for mult in mults),
+        "isf_ring_rms_ps_per_fc": chosen["ring_rms"],
+        "isf_linearity_mult": edge_mult,
         "isf_second_order": second,
         "isf_double_miss": miss,
         "isf_group_spread": spread,
         "noise_cpu_seconds": seconds,
-    })
-    write_kicks(folder / f"noise_kicks_m{mult}.txt", kicks)
-    write_details(folder / f"noise_details_m{mult}.txt", setup["noisy"], sensitivity, white, flicker,
-                  buffer_figures + detector_figures, reference_var)
-    return figures
+    }
+    return result
+
+
+def worst_multiplier(jitters):
+    """The multiplier of the largest jitter, the higher multiplier on a tie."""
+    if not jitters or not all(math.isfinite(value) and value >= 0 for value in jitters.values()):
+        raise NoiseError(f"no jitter to choose the worst multiplier from, or one not finite: {jitters}")
+    return max(jitters, key=lambda mult: (jitters[mult], mult))
+
+
+def source_spectra(grid, loop, sources, duty, rp, temperature, flicker_scale=1.0):
+    """Timing PSD of the output clock from each source, and the free-running oscillator's; flicker_scale
+    multiplies the flicker of every device (oscillator, vbn and pumps)."""
+    shaping = loop.shaping(grid)
+    free_running = oscillator_psd(grid, sources["sensitivity"], sources["white"], flicker_scale * sources["flicker"])
+    vbn_white, vbn_flicker = sources["vbn"]
+    vbn_psd = vbn_white + flicker_scale * vbn_flicker / grid
+    bias = (sources["kvbn"] / sources["carrier"]) ** 2 * vbn_psd / (2 * math.pi * grid) ** 2
+    prop_white, prop_flicker = sources["prop"]
+    int_white, int_flicker = sources["int"]
+    spectra = {
+        "osc": free_running * shaping["osc"],
+        "bias": bias * shaping["osc"],
+        "pump": ((prop_white * duty + flicker_scale * prop_flicker * duty ** 2 / grid) * shaping["fine"]
+                 + (int_white * duty + flicker_scale * int_flicker * duty ** 2 / grid) * shaping["coarse"]),
+        "rp": 4 * BOLTZMANN * temperature / rp * shaping["fine"],
+        "ref": sampled_psd(grid, sources["reference"], REFERENCE) * shaping["input"],
+        "pfd_fb": sampled_psd(grid, sources["detector"], REFERENCE) * shaping["input"],
+        "div_buf": sampled_psd(grid, sources["buffer"], 1 / sources["output_period"]),
+    }
+    return spectra, free_running
 
 
 def flicker_corner(sensitivity, white, flicker):

@@ -8,10 +8,28 @@ class ParamsError(ValueError):
 
 
 # every name the model reads; per-band and per-trim entries carry a two-digit index
-NAMES = re.compile(r"vdd|vmid|osc_(f|kc|kc2|kf)_(0\d|1[0-5])|div_(fself|flo|fhi)_(0\d|1[0-5])|ip_up|ip_dn|ii_up|ii_dn"
+NAMES = re.compile(r"vdd|vmid|osc_(f|kc|kc2|kf|kfc|kfc2)_(0\d|1[0-5])|div_(fself|flo|fhi)_(0\d|1[0-5])|ip_up|ip_dn|ii_up|ii_dn"
                    r"|rp|crip|cint|comp_low|comp_high|pfd_reset|pfd_delay|fb_delay|pre_delay|bias_settle")
 # the SystemVerilog reader takes plain decimal or exponent notation only
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+
+
+def fine_gain(params, band, coarse):
+    """Kf of a band (Hz/V) at a coarse voltage, from osc_kf and its coarse slope and curvature.
+
+    A file written before Kf was measured away from vmid has no osc_kfc entries and gives osc_kf."""
+    key = f"{band:02d}"
+    for name in (f"osc_kf_{key}", "vmid"):
+        if name not in params:
+            raise ParamsError(f"the parameters lack {name}")
+    slope, curvature = f"osc_kfc_{key}", f"osc_kfc2_{key}"
+    if (slope in params) != (curvature in params):
+        raise ParamsError(f"the parameters give only one of {slope} and {curvature}")
+    offset = coarse - params["vmid"]
+    value = params[f"osc_kf_{key}"] + params.get(slope, 0.0) * offset + params.get(curvature, 0.0) * offset ** 2
+    if not value > 0:
+        raise ParamsError(f"band {band}: Kf at coarse {coarse:.3f} V is not positive ({value:.4g} Hz/V)")
+    return value
 
 
 def write(params, path, header_lines=()):

@@ -185,6 +185,62 @@ def test_coarse_gain_recovers_a_quadratic():
     assert characterise.coarse_gain(curve(low), f0, curve(high), low, high) == pytest.approx((kc, kc2), rel=1e-9)
 
 
+# oscillator gains
+
+VMID = 0.3513
+BAND_SHAPES = {0: (4.6e9, 2.4e9, -1.1e9, 0.50e9, -0.40e9, 0.30e9),
+               8: (6.7e9, 4.4e9, -2.0e9, 0.87e9, -0.80e9, 0.60e9),
+               15: (10.3e9, 6.6e9, -3.1e9, 1.30e9, -1.20e9, 0.90e9)}
+
+
+def tuning(band, coarse, fine):
+    f0, kc, kc2, kf, kfc, kfc2 = BAND_SHAPES[band]
+    dc, df = coarse - VMID, fine - VMID
+    return f0 + kc * dc + kc2 * dc * dc + (kf + kfc * dc + kfc2 * dc * dc) * df
+
+
+def gain_runs():
+    points = characterise.gain_points(VMID)
+    return {point: tuning(*point) for point in points}, {band: tuning(band, VMID, VMID) for band in BAND_SHAPES}
+
+
+def test_fine_gain_at_each_coarse_point_of_a_known_tuning():
+    frequency, _ = gain_runs()
+    fine = characterise.fine_gains(VMID, frequency)
+    for band, (_, _, _, kf, kfc, kfc2) in BAND_SHAPES.items():
+        for coarse in (0.2, VMID, 0.5):
+            dc = coarse - VMID
+            assert fine[(band, coarse)] == pytest.approx(kf + kfc * dc + kfc2 * dc * dc, rel=1e-9)
+    # Kf falls by over a third from coarse 0.2 to 0.5 V, so a swapped pair of points would show
+    assert fine[(8, 0.2)] > 1.3 * fine[(8, 0.5)]
+
+
+def test_gains_give_the_kf_slope_and_curvature_of_the_measured_bands():
+    frequency, centre = gain_runs()
+    centre |= {band: centre[0] + (centre[15] - centre[0]) * band / 15 for band in range(1, 15) if band != 8}
+    found = characterise.gains(VMID, centre, frequency)
+    for band, (_, kc, kc2, kf, kfc, kfc2) in BAND_SHAPES.items():
+        key = f"{band:02d}"
+        assert (found[f"osc_kc_{key}"], found[f"osc_kc2_{key}"]) == pytest.approx((kc, kc2), rel=1e-9)
+        assert (found[f"osc_kf_{key}"], found[f"osc_kfc_{key}"], found[f"osc_kfc2_{key}"]) == pytest.approx(
+            (kf, kfc, kfc2), rel=1e-9)
+    assert min(BAND_SHAPES[0][4], BAND_SHAPES[8][4]) < found["osc_kfc_04"] < max(BAND_SHAPES[0][4], BAND_SHAPES[8][4])
+
+
+def test_fine_gain_with_a_missing_run_fails():
+    frequency, _ = gain_runs()
+    del frequency[(8, 0.5, VMID + characterise.FINE_STEP)]
+    with pytest.raises(MeasureError, match="no oscillator run"):
+        characterise.fine_gains(VMID, frequency)
+
+
+def test_fine_gain_that_falls_with_fine_fails():
+    frequency, _ = gain_runs()
+    frequency[(15, 0.2, VMID - characterise.FINE_STEP)] = 20e9
+    with pytest.raises(MeasureError, match="not positive"):
+        characterise.fine_gains(VMID, frequency)
+
+
 # bisect_edge
 
 def test_bisect_finds_a_high_edge_from_inside():

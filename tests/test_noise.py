@@ -327,7 +327,11 @@ def test_budget_refuses_bad_input_before_simulating(tmp_path, monkeypatch):
               "ip_dn": 3.36e-5, "ii_up": 2e-6, "ii_dn": 2e-6, "rp": 45e3, "crip": 5.6e-14, "cint": 1.5e-12,
               "pfd_reset": 88e-12}
     with pytest.raises(noise.NoiseError):
-        noise.budget(tmp_path, params, mult=27)
+        noise.budget(tmp_path, params, mults=(26, 27))
+    with pytest.raises(noise.NoiseError):
+        noise.budget(tmp_path, params, mults=(28, 28))
+    with pytest.raises(noise.NoiseError):
+        noise.budget(tmp_path, params, mults=())
     with pytest.raises(noise.NoiseError, match="pfd_reset"):
         noise.budget(tmp_path, {key: value for key, value in params.items() if key != "pfd_reset"})
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
@@ -339,3 +343,93 @@ def test_repeated_last_time_point_is_dropped():
     data = {"time": np.array([0.0, 1.0, 2.0, 2.0]), "ck": np.array([0.0, 0.7, 0.0, 0.0]), "cpu_seconds": 1.0}
     kept = noise.increasing(data)
     assert kept["time"].tolist() == [0.0, 1.0, 2.0] and kept["ck"].size == 3 and kept["cpu_seconds"] == 1.0
+
+
+# worst multiplier, bias noise and the loop at a coarse point
+
+@pytest.mark.parametrize("jitters, worst", [
+    ({26: 2.1, 28: 2.6, 30: 2.4, 32: 2.5}, 28),
+    ({32: 2.5, 30: 2.4, 28: 2.6, 26: 2.1}, 28),
+    ({26: 3.0, 28: 2.6, 30: 2.4, 32: 2.5}, 26),
+    ({26: 2.5, 32: 2.5}, 32),
+])
+def test_worst_multiplier_is_the_largest_jitter_in_any_order(jitters, worst):
+    assert noise.worst_multiplier(jitters) == worst
+
+
+@pytest.mark.parametrize("jitters", [{}, {28: float("nan"), 32: 2.0}, {28: -1.0}])
+def test_worst_multiplier_of_no_or_bad_figures_fails(jitters):
+    with pytest.raises(noise.NoiseError):
+        noise.worst_multiplier(jitters)
+
+
+def test_vbn_gain_from_two_points_in_either_order():
+    low = {"frequency": 6.85e9, "vbn": 0.3640}
+    high = {"frequency": 7.17e9, "vbn": 0.3860}
+    assert noise.vbn_gain(low, high) == pytest.approx(0.32e9 / 0.022, rel=1e-9)
+    assert noise.vbn_gain(high, low) == pytest.approx(0.32e9 / 0.022, rel=1e-9)
+
+
+@pytest.mark.parametrize("low, high", [
+    ({"frequency": 6.85e9, "vbn": 0.364}, {"frequency": 7.17e9, "vbn": 0.36405}),
+    ({"frequency": 7.17e9, "vbn": 0.364}, {"frequency": 6.85e9, "vbn": 0.386}),
+    ({"frequency": 6.85e9}, {"frequency": 7.17e9, "vbn": 0.386}),
+    ({"frequency": float("nan"), "vbn": 0.364}, {"frequency": 7.17e9, "vbn": 0.386}),
+])
+def test_vbn_gain_of_a_flat_falling_or_garbled_pair_fails(low, high):
+    with pytest.raises(noise.NoiseError):
+        noise.vbn_gain(low, high)
+
+
+def spectra_sources(**changes):
+    sources = {"white": np.full((1, 4), 1e-24), "flicker": np.full((1, 4), 1e-18), "sensitivity": np.full((1, 4), 1e-3),
+               "prop": (1e-24, 1e-18), "int": (1e-25, 1e-19), "vbn": (4e-16, 2e-10), "kvbn": 14e9, "carrier": 7e9,
+               "reference": 1e-28, "detector": 1e-27, "buffer": 1e-28, "output_period": 1 / 3.5e9}
+    return sources | changes
+
+
+def test_bias_noise_reaches_the_output_through_the_oscillator_gain_and_high_pass():
+    frequency = noise.frequency_grid((1e4, 1e8), 50)
+    loop = plain_loop()
+    spectra, _ = noise.source_spectra(frequency, loop, spectra_sources(), 6.4e-11 * 250e6, 45e3, 300.0)
+    expected = (14e9 / 7e9) ** 2 * (4e-16 + 2e-10 / frequency) / (2 * math.pi * frequency) ** 2
+    assert np.allclose(spectra["bias"], expected * loop.shaping(frequency)["osc"], rtol=1e-12)
+    doubled, _ = noise.source_spectra(frequency, loop, spectra_sources(kvbn=28e9), 6.4e-11 * 250e6, 45e3, 300.0)
+    assert np.allclose(doubled["bias"], 4 * spectra["bias"], rtol=1e-12)
+
+
+def test_ten_times_the_flicker_leaves_the_white_noise():
+    frequency = noise.frequency_grid((1e4, 1e8), 50)
+    loop = plain_loop()
+    plain, free = noise.source_spectra(frequency, loop, spectra_sources(), 0.016, 45e3, 300.0)
+    louder, louder_free = noise.source_spectra(frequency, loop, spectra_sources(), 0.016, 45e3, 300.0, 10.0)
+    white_only, white_free = noise.source_spectra(frequency, loop, spectra_sources(flicker=np.zeros((1, 4)),
+                                                  vbn=(4e-16, 0.0)), 0.016, 45e3, 300.0)
+    assert np.allclose(louder_free - white_free, 10 * (free - white_free), rtol=1e-9)
+    assert np.allclose(louder["bias"] - white_only["bias"], 10 * (plain["bias"] - white_only["bias"]), rtol=1e-9)
+    for source in ("rp", "ref", "pfd_fb", "div_buf"):
+        assert np.array_equal(louder[source], plain[source])
+
+
+def test_loop_at_a_coarse_point_takes_its_own_gains():
+    params = {"vmid": 0.35, "osc_kf_09": 1e9, "osc_kfc_09": -0.8e9, "osc_kfc2_09": 0.0, "osc_kc_09": 3.7e9,
+              "osc_kc2_09": -2e9, "ip_up": 3e-5, "ip_dn": 3e-5, "ii_up": 2e-6, "ii_dn": 2e-6, "rp": 45e3,
+              "crip": 5.6e-14, "cint": 1.5e-12}
+    at_vmid = noise.Loop.from_params(params, 9, 28)
+    low = noise.Loop.from_params(params, 9, 28, coarse=0.2)
+    assert (at_vmid.kf, at_vmid.kc) == (1e9, 3.7e9)
+    assert low.kf == pytest.approx(1e9 + 0.8e9 * 0.15, rel=1e-12)
+    assert low.kc == pytest.approx(3.7e9 + 2 * 2e9 * 0.15, rel=1e-12)
+    with pytest.raises(noise.NoiseError):
+        noise.Loop.from_params({key: value for key, value in params.items() if key != "osc_kfc2_09"}, 9, 28, coarse=0.2)
+
+
+def test_kick_plan_without_linearity_groups_is_shorter_and_keeps_the_rest():
+    period = 1 / 7e9
+    full, full_stop = noise.kick_plan(period)
+    bare, bare_stop = noise.kick_plan(period, 0)
+    assert not any(kick["role"].startswith("linearity") for kick in bare)
+    assert len(full) - len(bare) == 3 * noise.LINEARITY_GROUPS
+    assert full_stop - bare_stop == pytest.approx(3 * noise.LINEARITY_GROUPS * noise.RING_SPACING * period, rel=1e-9)
+    with pytest.raises(noise.NoiseError):
+        noise.linearity(bare, 1.0)

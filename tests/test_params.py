@@ -106,3 +106,34 @@ def test_corner_files_read(corner):
         assert name in values, name
     for index in range(16):
         assert f"osc_f_{index:02d}" in values and f"div_fself_{index:02d}" in values
+
+
+# Kf against coarse
+
+def test_fine_gain_follows_its_slope_and_curvature():
+    values = {"vmid": 0.35, "osc_kf_09": 0.9e9, "osc_kfc_09": -0.8e9, "osc_kfc2_09": 0.6e9}
+    assert params.fine_gain(values, 9, 0.35) == pytest.approx(0.9e9, rel=1e-12)
+    assert params.fine_gain(values, 9, 0.2) == pytest.approx(0.9e9 + 0.8e9 * 0.15 + 0.6e9 * 0.15 ** 2, rel=1e-12)
+    assert params.fine_gain(values, 9, 0.5) == pytest.approx(0.9e9 - 0.8e9 * 0.15 + 0.6e9 * 0.15 ** 2, rel=1e-12)
+
+
+def test_fine_gain_of_a_file_without_the_coarse_terms_is_flat():
+    values = {"vmid": 0.35, "osc_kf_09": 0.9e9}
+    assert params.fine_gain(values, 9, 0.2) == params.fine_gain(values, 9, 0.5) == 0.9e9
+
+
+@pytest.mark.parametrize("values", [
+    {"vmid": 0.35, "osc_kf_09": 0.9e9, "osc_kfc_09": -0.8e9},
+    {"vmid": 0.35, "osc_kf_09": 0.9e9, "osc_kfc2_09": 0.6e9},
+    {"vmid": 0.35, "osc_kf_08": 0.9e9},
+    {"osc_kf_09": 0.9e9},
+    {"vmid": 0.35, "osc_kf_09": 0.1e9, "osc_kfc_09": 3e9, "osc_kfc2_09": 0.0},
+])
+def test_fine_gain_with_a_missing_term_or_a_negative_result_fails(values):
+    with pytest.raises(ParamsError):
+        params.fine_gain(values, 9, 0.2)
+
+
+def test_coarse_terms_are_parameter_names(tmp_path):
+    path = write_text(tmp_path, "osc_kfc_09 -8e8\nosc_kfc2_09 6e8\n")
+    assert params.read(path) == {"osc_kfc_09": -8e8, "osc_kfc2_09": 6e8}
