@@ -17,6 +17,8 @@ SLOTS = threading.BoundedSemaphore(3)
 
 # oscillator: every band at vmid, the gains at a few bands
 GAIN_BANDS = (0, 8, 15)
+# Kf against coarse at the middle band only, as a share of its Kf at vmid, to save runs
+KF_BANDS = (8,)
 COARSE_LOW, COARSE_HIGH = 0.2, 0.5
 FINE_STEP = 0.05
 # a ring kicked by .ic is within 0.05% of its period from 0.5 ns on
@@ -331,10 +333,12 @@ def oscillator_point(folder, band, coarse, fine):
 
 
 def fine_gains(vmid, frequency):
-    """Kf at GAIN_BANDS with coarse at COARSE_LOW, vmid and COARSE_HIGH, from fine at vmid +- FINE_STEP."""
+    """Kf with coarse at COARSE_LOW, vmid and COARSE_HIGH at KF_BANDS, and at vmid only at the other
+    GAIN_BANDS, each from fine at vmid +- FINE_STEP."""
     result = {}
-    for band in GAIN_BANDS:
-        for coarse in (COARSE_LOW, vmid, COARSE_HIGH):
+    for band, coarse_points in [(band, (COARSE_LOW, vmid, COARSE_HIGH) if band in KF_BANDS else (vmid,))
+                                for band in GAIN_BANDS]:
+        for coarse in coarse_points:
             points = [(band, coarse, vmid + step) for step in (FINE_STEP, -FINE_STEP)]
             missing = [point for point in points if point not in frequency]
             if missing:
@@ -347,8 +351,9 @@ def fine_gains(vmid, frequency):
 
 
 def gains(vmid, centre, frequency):
-    """Coarse gain and curvature, fine gain, and the fine gain's slope and curvature against coarse, at
-    GAIN_BANDS; the other bands are interpolated against their frequency at vmid."""
+    """Coarse gain and curvature and fine gain at GAIN_BANDS, interpolated against the frequency at vmid
+    for the other bands. The fine gain's slope and curvature against coarse, as shares of its value at
+    vmid, come from KF_BANDS and scale each band's own Kf."""
     fine = fine_gains(vmid, frequency)
     measured = {}
     for band in GAIN_BANDS:
@@ -356,20 +361,27 @@ def gains(vmid, centre, frequency):
                               COARSE_LOW - vmid, COARSE_HIGH - vmid)
         if kc <= 0:
             raise measure.MeasureError(f"band {band}: the coarse gain is not positive ({kc:.4g} Hz/V)")
+        measured[band] = (kc, kc2, fine[(band, vmid)])
+    shares = {}
+    for band in KF_BANDS:
         kfc, kfc2 = coarse_gain(fine[(band, COARSE_LOW)], fine[(band, vmid)], fine[(band, COARSE_HIGH)],
                                 COARSE_LOW - vmid, COARSE_HIGH - vmid)
-        measured[band] = (kc, kc2, fine[(band, vmid)], kfc, kfc2)
+        shares[band] = (kfc / fine[(band, vmid)], kfc2 / fine[(band, vmid)])
     result = {}
-    for position, key in enumerate(("osc_kc", "osc_kc2", "osc_kf", "osc_kfc", "osc_kfc2")):
+    for position, key in enumerate(("osc_kc", "osc_kc2", "osc_kf")):
         values = interpolate([centre[band] for band in BANDS],
                              {centre[band]: measured[band][position] for band in GAIN_BANDS})
         result |= {f"{key}_{band:02d}": value for band, value in zip(BANDS, values)}
+    for position, key in enumerate(("osc_kfc", "osc_kfc2")):
+        values = interpolate([centre[band] for band in BANDS], {centre[band]: shares[band][position] for band in KF_BANDS})
+        result |= {f"{key}_{band:02d}": share * result[f"osc_kf_{band:02d}"] for band, share in zip(BANDS, values)}
     return result
 
 
 def gain_points(vmid):
     points = [(band, coarse, vmid) for band in GAIN_BANDS for coarse in (COARSE_LOW, COARSE_HIGH)]
-    return points + [(band, coarse, vmid + step) for band in GAIN_BANDS for coarse in (COARSE_LOW, vmid, COARSE_HIGH)
+    points += [(band, vmid, vmid + step) for band in GAIN_BANDS for step in (-FINE_STEP, FINE_STEP)]
+    return points + [(band, coarse, vmid + step) for band in KF_BANDS for coarse in (COARSE_LOW, COARSE_HIGH)
                      for step in (-FINE_STEP, FINE_STEP)]
 
 
@@ -858,9 +870,10 @@ def measure_all(folder):
         f"oscillator: every band with coarse and fine at vmid, {OSC_STOP * 1e9:g} ns runs loaded by the divider, "
         "converters and prescaler",
         f"osc_kc, osc_kc2 from coarse at {COARSE_LOW} V, vmid and {COARSE_HIGH} V, osc_kf from fine at vmid "
-        f"+-{FINE_STEP} V, osc_kfc, osc_kfc2 from osc_kf with coarse at the same three points, measured at "
-        f"bands {', '.join(str(band) for band in GAIN_BANDS)}; the other bands "
-        "are interpolated against their frequency at vmid",
+        f"+-{FINE_STEP} V, measured at "
+        f"bands {', '.join(str(band) for band in GAIN_BANDS)}, the other bands interpolated against their frequency "
+        f"at vmid; osc_kfc, osc_kfc2 from osc_kf with coarse at the same three points at band "
+        f"{', '.join(str(band) for band in KF_BANDS)}, as shares of its Kf at vmid that scale every band's Kf",
         "div_fself: every trim free-running, output rate of stage 1",
         f"div_flo, div_fhi: bisected at trims {', '.join(str(trim) for trim in EDGE_TRIMS)} with the oscillator's "
         f"waveform at a tail swing of {wave['tail']:.3f} V; the other trims are scaled from their self-oscillation "

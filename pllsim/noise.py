@@ -49,7 +49,7 @@ CELLS_PER_DECK = 60
 VBN_SWEEP = "dec 1 1k 100meg"
 VBN_POINTS = 6
 VBN_CURRENT = 3e-6
-VBN_STOP = 1.3e-9
+VBN_STOP = 1.1e-9
 VBN_SETTLE = 0.5e-9
 VBN_STEP = 1.5e-12
 
@@ -501,11 +501,11 @@ def lock_point(params, mult):
     return band, params["vmid"] + shift, params["vmid"]
 
 
-def kick_plan(period, linearity_groups=LINEARITY_GROUPS):
+def kick_plan(period, linearity_groups=LINEARITY_GROUPS, ring_kicks=RING_KICKS):
     """Kick times, nodes and charges. Fractions of a period follow the golden ratio so
     that each node's kicks fall at spread phases. The linearity kicks come in threes
     at one fraction (q, -q, 2q) so that they meet nearly the same phase."""
-    ring = [(RING[index % len(RING)], KICK_CHARGE) for index in range(RING_KICKS)]
+    ring = [(RING[index % len(RING)], KICK_CHARGE) for index in range(ring_kicks)]
     rails = [(("vp0", "vn0", "vp1", "vn1", "vp2", "vn2")[index % 6], KICK_CHARGE) for index in range(RAIL_KICKS)]
     golden = (math.sqrt(5) - 1) / 2
     plan = []
@@ -576,12 +576,13 @@ def crossing_times(data, node, edge="rise", start=0.0):
     return measure.crossings(time[keep], signal[keep], level, edge)
 
 
-def oscillator(folder, params, mult, includes, corner, library, linearity_groups=LINEARITY_GROUPS):
+def oscillator(folder, params, mult, includes, corner, library, linearity_groups=LINEARITY_GROUPS,
+               ring_kicks=RING_KICKS):
     """The kicked run's deck at the multiplier's lock point, with the devices whose noise it weighs."""
     vdd = corner["vdd"]
     band, coarse, fine = lock_point(params, mult)
     period = 1 / (mult * REFERENCE)
-    plan, stop = kick_plan(period, linearity_groups)
+    plan, stop = kick_plan(period, linearity_groups, ring_kicks)
     step = period / STEPS_PER_CYCLE
 
     ports = ["vddvco", "0", "coarse", "fine", "vbn", "band0", "band1", "band2", "band3", "ck", "ckb"]
@@ -1070,9 +1071,11 @@ def budget(folder, params, mults=None, band=None):
     edge_mult = 28 if 28 in mults else mults[0]
 
     # transients: the kicked oscillator and its vbn offsets at each lock point, the detector
-    # the linearity kicks, a check of the method, go into one run only to save its cost at the others
-    setups = {mult: oscillator(folder, params, mult, includes, corner, library,
-                               LINEARITY_GROUPS if mult == edge_mult else 0) for mult in mults}
+    # The other multipliers' runs have one kick on each ring node and no linearity kicks, a check of the
+    # method, so that the four runs fit the bench's time. The mirror, which sets the oscillator's share,
+    # keeps its every kick.
+    setups = {mult: oscillator(folder, params, mult, includes, corner, library, *((LINEARITY_GROUPS, RING_KICKS)
+                               if mult == edge_mult else (0, len(RING)))) for mult in mults}
     detector_setup = detector(library, edge_mult, includes, corner)
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         kicked_jobs = {mult: pool.submit(ngspice.run, setup["deck"], folder, setup["name"], setup["stop"])

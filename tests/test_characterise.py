@@ -188,15 +188,20 @@ def test_coarse_gain_recovers_a_quadratic():
 # oscillator gains
 
 VMID = 0.3513
-BAND_SHAPES = {0: (4.6e9, 2.4e9, -1.1e9, 0.50e9, -0.40e9, 0.30e9),
-               8: (6.7e9, 4.4e9, -2.0e9, 0.87e9, -0.80e9, 0.60e9),
-               15: (10.3e9, 6.6e9, -3.1e9, 1.30e9, -1.20e9, 0.90e9)}
+# Kf falls against coarse by the same share in every band
+KF_SLOPE, KF_CURVATURE = -0.92, 0.69
+BAND_SHAPES = {0: (4.6e9, 2.4e9, -1.1e9, 0.50e9), 8: (6.7e9, 4.4e9, -2.0e9, 0.87e9), 15: (10.3e9, 6.6e9, -3.1e9, 1.30e9)}
+
+
+def kf_at(band, coarse):
+    dc = coarse - VMID
+    return BAND_SHAPES[band][3] * (1 + KF_SLOPE * dc + KF_CURVATURE * dc * dc)
 
 
 def tuning(band, coarse, fine):
-    f0, kc, kc2, kf, kfc, kfc2 = BAND_SHAPES[band]
-    dc, df = coarse - VMID, fine - VMID
-    return f0 + kc * dc + kc2 * dc * dc + (kf + kfc * dc + kfc2 * dc * dc) * df
+    f0, kc, kc2, _ = BAND_SHAPES[band]
+    dc = coarse - VMID
+    return f0 + kc * dc + kc2 * dc * dc + kf_at(band, coarse) * (fine - VMID)
 
 
 def gain_runs():
@@ -204,27 +209,33 @@ def gain_runs():
     return {point: tuning(*point) for point in points}, {band: tuning(band, VMID, VMID) for band in BAND_SHAPES}
 
 
+def test_gain_points_measure_kf_at_the_coarse_ends_of_the_kf_bands_only():
+    points = characterise.gain_points(VMID)
+    ends = {(band, coarse) for band, coarse, fine in points if fine != VMID and coarse != VMID}
+    assert ends == {(band, coarse) for band in characterise.KF_BANDS for coarse in (0.2, 0.5)}
+    assert len(points) == len(set(points))
+
+
 def test_fine_gain_at_each_coarse_point_of_a_known_tuning():
     frequency, _ = gain_runs()
     fine = characterise.fine_gains(VMID, frequency)
-    for band, (_, _, _, kf, kfc, kfc2) in BAND_SHAPES.items():
-        for coarse in (0.2, VMID, 0.5):
-            dc = coarse - VMID
-            assert fine[(band, coarse)] == pytest.approx(kf + kfc * dc + kfc2 * dc * dc, rel=1e-9)
-    # Kf falls by over a third from coarse 0.2 to 0.5 V, so a swapped pair of points would show
-    assert fine[(8, 0.2)] > 1.3 * fine[(8, 0.5)]
+    assert set(fine) == {(band, VMID) for band in BAND_SHAPES} | {(8, 0.2), (8, 0.5)}
+    for (band, coarse), value in fine.items():
+        assert value == pytest.approx(kf_at(band, coarse), rel=1e-9)
+    # Kf falls by over a quarter from coarse 0.2 to 0.5 V, so a swapped pair of points would show
+    assert fine[(8, 0.2)] > 1.25 * fine[(8, 0.5)]
 
 
-def test_gains_give_the_kf_slope_and_curvature_of_the_measured_bands():
+def test_gains_give_the_kf_slope_and_curvature_of_every_band():
     frequency, centre = gain_runs()
     centre |= {band: centre[0] + (centre[15] - centre[0]) * band / 15 for band in range(1, 15) if band != 8}
     found = characterise.gains(VMID, centre, frequency)
-    for band, (_, kc, kc2, kf, kfc, kfc2) in BAND_SHAPES.items():
+    for band, (_, kc, kc2, kf) in BAND_SHAPES.items():
         key = f"{band:02d}"
         assert (found[f"osc_kc_{key}"], found[f"osc_kc2_{key}"]) == pytest.approx((kc, kc2), rel=1e-9)
         assert (found[f"osc_kf_{key}"], found[f"osc_kfc_{key}"], found[f"osc_kfc2_{key}"]) == pytest.approx(
-            (kf, kfc, kfc2), rel=1e-9)
-    assert min(BAND_SHAPES[0][4], BAND_SHAPES[8][4]) < found["osc_kfc_04"] < max(BAND_SHAPES[0][4], BAND_SHAPES[8][4])
+            (kf, KF_SLOPE * kf, KF_CURVATURE * kf), rel=1e-9)
+    assert found["osc_kfc_04"] == pytest.approx(KF_SLOPE * found["osc_kf_04"], rel=1e-9)
 
 
 def test_fine_gain_with_a_missing_run_fails():
@@ -236,7 +247,7 @@ def test_fine_gain_with_a_missing_run_fails():
 
 def test_fine_gain_that_falls_with_fine_fails():
     frequency, _ = gain_runs()
-    frequency[(15, 0.2, VMID - characterise.FINE_STEP)] = 20e9
+    frequency[(8, 0.2, VMID - characterise.FINE_STEP)] = 20e9
     with pytest.raises(MeasureError, match="not positive"):
         characterise.fine_gains(VMID, frequency)
 
