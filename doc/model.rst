@@ -101,7 +101,7 @@ In the equations below vm is the parameter ``vmid``, and V_mid(t) is the bias ou
      - fb rises every 13 to 16 clk0 rising edges and is high for the lower half of the count. The ratio is taken at the end of each count. fb follows its count by fb_delay.
      - fb_delay
 
-The characterisation measures kc and kc2 from coarse at 0.2 V, vmid and 0.5 V, and the fine gain at the same three coarse voltages, each from fine at vmid ± 50 mV. kfc and kfc2 are the slope and curvature of that fine gain against coarse, so K_f at the coarse points of the bandwidth and peaking extremes is the measured one. Both are measured at bands 0, 8 and 15 and interpolated against frequency for the others. A file without ``osc_kfc_NN`` and ``osc_kfc2_NN`` gives a K_f that does not follow coarse, and a file that gives only one of the two stops the run.
+The characterisation measures kc and kc2 from coarse at 0.2 V, vmid and 0.5 V, and kf from fine at vmid ± 50 mV, at bands 0, 8 and 15, and interpolates them against frequency for the other bands. At band 8 it also measures the fine gain with coarse at 0.2 and 0.5 V. kfc and kfc2 are the slope and curvature of the fine gain against coarse through those three points, taken as shares of band 8's kf and scaled by each band's own kf, so K_f at the coarse points of the bandwidth and peaking extremes is the measured one. The ``model`` bench prints K_f at band 8 and coarse 0.2, 0.35 and 0.5 V (``kf_b08_c0p20_ghz_v`` and the like). At tt they were 0.941, 0.865 and 0.818 GHz/V in the bench of commit b675ad9 (``taskset -c 6 signoff sim build/weiqpll-patience.toml model --corner tt``, the project's configuration with ``patience = 3``), from block simulations on the schematic. A file without ``osc_kfc_NN`` and ``osc_kfc2_NN`` gives a K_f that does not follow coarse, and a file that gives only one of the two stops the run.
 
 Because clk0 rises on a ck rising edge in the model, fb_delay and pre_delay carry the whole delay of the divider, converter, driver and divider or prescaler path.
 
@@ -238,7 +238,7 @@ Closed loop at tt, 5 ps step (``closed_loop`` for each multiplier and coarse vol
      - 9.56 MHz, 0.32 dB
      - 0.07%
 
-The bandwidth moves with coarse because vco_scale, which sets the lock point, scales Kf as well, and kc2 raises Kc at low coarse. Each case took 0.6 to 1.0 CPU seconds for its three runs.
+The bandwidth moves with coarse because vco_scale, which sets the lock point, scales Kf as well, and kc2 raises Kc at low coarse. Since the model follows K_f against coarse, the same bench of commit b675ad9 at tt gives 13.36 MHz at N = 26 and coarse 0.2 V and 8.55 MHz at N = 32 and coarse 0.5 V, with 0.47 dB of peaking at most, so the largest bandwidth misses the 13 MHz row (Bandwidth above its range at coarse 0.2 V). Each case took 0.6 to 1.0 CPU seconds for its three runs.
 
 The hand evaluation of the loop (Loop values redone from the measured oscillator gain) gives 10.3 MHz and 0.42 dB at tt. The same continuous-time loop gain, evaluated with this file's parameters at N = 28 and coarse 0.35 V, gives 10.20 MHz and 0.40 dB, and the model gives 10.75 MHz and 0.41 dB, 5% wider. The difference comes from sampling. The detector delivers the proportional charge once a reference period as a short pulse, and a linear sampled-data evaluation of the same loop, with that charge decaying through R_p·C_rip over each period, gives 10.65 MHz and 0.41 dB. The last 1% is the detector delay and the finite width of the pulses, which only the model holds.
 

@@ -92,7 +92,57 @@ Figures
 Results
 -------
 
-RESULTS
+The figures below are estimates on the schematic from the ``model`` bench of commit b675ad9 at tt, run as ``taskset -c 6 signoff sim build/weiqpll-patience.toml model --corner tt``, where that file includes ``signoff/weiqpll.toml`` and only sets ``patience = 3``, because on one core the bench needs more than its 30 minutes. The bench was not run at slow or fast with this budget. The limit is the specification's 4.0 ps, and the row misses it at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - rms jitter, 10 kHz to 125 MHz (ps)
+     - N = 26
+     - N = 28
+     - N = 30
+     - N = 32
+   * - total
+     - 4.36
+     - **4.46**
+     - 4.41
+     - 4.29
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - at N = 28, the worst multiplier
+     - tt
+   * - oscillator, high-passed
+     - 2.51
+   * - bias noise on vbn, high-passed
+     - 3.57
+   * - pumps
+     - 0.88
+   * - R_p
+     - 0.26
+   * - reference
+     - 0.002
+   * - detector and feedback divider
+     - 0.11
+   * - divider, converter, driver
+     - 0.04
+   * - total
+     - 4.46
+   * - every flicker coefficient ten times higher (sensitivity)
+     - 6.15
+   * - band, coarse (V), Kf (GHz/V)
+     - 9, 0.383, 0.883
+   * - oscillator's gain from vbn (GHz/V), vbn noise at 1 MHz (nV/√Hz)
+     - 14.7, 25.3
+   * - free-running oscillator at 1 MHz (dBc/Hz), flicker corner (MHz)
+     - −74.6, 0.57
+   * - CPU seconds of ``budget``, of the whole bench
+     - 892, 1971
+
+The bias cell's noise on vbn is the largest source. It reaches the ring through the floor device, a three-to-one copy of the vbn diode, and the oscillator's gain from vbn (14.7 GHz/V, twice its frequency per volt) is about 17 times its fine gain. At 1 MHz vbn carries 25 nV/√Hz, so the free-running oscillator's phase noise from vbn alone lies about 3 dB above that of its own devices (Oscillator noise from the bias on vbn). Without it the total would be about 2.7 ps. The oscillator's own share matches the 2.49 ps of the earlier budget at multiplier 28. The linearity checks at N = 28 gave b·q at 7% of the ring's rms sensitivity and a miss of the +2 fC kick of 14%, with a group spread of 0.016 cycles, and the step fits left 6 fs rms at most.
 
 Accuracy and omissions
 ----------------------
