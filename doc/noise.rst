@@ -13,7 +13,7 @@ The ASAP7 model cards set no flicker parameters, so ``.noise`` takes the BSIM-CM
 Oscillator
 ----------
 
-The oscillator runs as the ``vco`` bench builds it, with its bias cell, the divider, four converters and the prescaler as loads, plus a driver and its 20 fF lane load on phase 0. It runs in the band whose ``osc_f_NN`` lies nearest the target at vmid, with fine at vmid and coarse at the voltage that the parameter file's fit puts on target (for example 7.0 GHz for multiplier 28). The transient takes 200 steps a cycle. After 1.5 ns of settling, 28 charge kicks are placed in the one run. Each is a 2 ps triangle. The kicks go onto the six ring nodes (12 kicks of 1 fC), the starved rails ``vp0`` to ``vn2`` (6 of 1 fC), the control mirror's gates ``pc`` and ``nc`` (4 of 0.5 fC), and two linearity groups of +1, −1 and +2 fC at one phase each. A kick's fraction of the period follows the golden ratio, so each node is kicked at spread phases.
+The oscillator runs as the ``vco`` bench builds it, with its bias cell, the divider, four converters and the prescaler as loads, plus a driver and its 20 fF lane load on phase 0. It runs in the band whose ``osc_f_NN`` lies nearest the target at vmid, with fine at vmid and coarse at the voltage that the parameter file's fit puts on target (for example 7.0 GHz for multiplier 28). The transient takes 200 steps a cycle. After 1.5 ns of settling, 28 charge kicks are placed in the one run. Each is a 2 ps triangle. The kicks go onto the six ring nodes (12 kicks of 1 fC), the starved rails ``vp0`` to ``vn2`` (6 of 1 fC), the control mirror's gates ``pc`` and ``nc`` (4 of 0.5 fC), and two linearity groups of +1, −1 and +2 fC at one phase each. A kick's fraction of the period follows the golden ratio, so each node is kicked at spread phases. That is the run at multiplier 28. The runs at the other multipliers have one kick on each ring node and no linearity groups (16 kicks), so that the four runs fit the bench's time, and the mirror's kicks, which set the oscillator's share, are kept.
 
 The timing step of each kick is fitted from the ck and ckb rising edges on both sides of it, with one period, one offset for each series and one for each side. Edges within 1.2 periods after a ring kick, or 2.1 periods after a control kick, are left out. The local fit keeps the slow drift of the period during the run out of the steps, so no unkicked run is needed. The six ring nodes share one sensitivity function of the phase after the node's own rising crossing, and so do the three ``vp`` rails and the three ``vn`` rails. The ``pc`` and ``nc`` sensitivities do not depend on phase.
 
@@ -26,7 +26,7 @@ Bias noise on vbn
 
 The floor device ``Nfloor`` takes its gate from the bias cell's ``vbn``, a diode-connected copy of the bias core's current, so the noise of the core and of the vbn branch modulates the oscillator's control current. Its noise voltage is found by ``.noise`` of ``v(vbn)`` (``dec 1 1k 100meg``) on the bias cell with both pumps idle on ``ipump`` and a copy of ``Nfloor`` as its load, that device's drain held at the mean ``pc`` voltage of the kicked run. The PSD at 100 MHz is taken as white, below the pole of ``vbn``'s 100 fF and diode, and the flicker coefficient is found as for the devices. The copy's own channel noise goes into the source that holds its drain, so it is not counted twice.
 
-The oscillator's gain from vbn is measured at each multiplier's lock point, in two 1.3 ns runs of the same oscillator deck without kicks, with 3 µA pushed into and drawn out of ``vbn`` through the bias cell's own output impedance. The gain is the change of frequency over the change of the mean ``vbn``, both taken after 0.5 ns. The fractional frequency noise is (gain / f_osc)² times the vbn PSD, and it reaches the output clock through the same high-pass as the oscillator's own noise.
+The oscillator's gain from vbn is measured at each multiplier's lock point, in two 1.1 ns runs of the same oscillator deck without kicks, with 3 µA pushed into and drawn out of ``vbn`` through the bias cell's own output impedance. The gain is the change of frequency over the change of the mean ``vbn``, both taken after 0.5 ns. The fractional frequency noise is (gain / f_osc)² times the vbn PSD, and it reaches the output clock through the same high-pass as the oscillator's own noise.
 
 Loop
 ----
@@ -83,9 +83,9 @@ Figures
    * - ``vco_free_dbc_1mhz``, ``osc_flicker_corner_hz``
      - the free-running oscillator's phase noise at 1 MHz and its flicker corner
    * - ``isf_kicks``, ``isf_residual_fs``, ``isf_ring_rms_ps_per_fc``
-     - kicks in the run, rms residual of the step fits (the largest over the multipliers), rms sensitivity of the ring nodes
-   * - ``isf_second_order``, ``isf_double_miss``, ``isf_group_spread``
-     - the linearity checks below and the spread of phase within a linearity group (cycles)
+     - kicks in the run at the worst multiplier, rms residual of the step fits (the largest over the multipliers), rms sensitivity of the ring nodes
+   * - ``isf_linearity_mult``, ``isf_second_order``, ``isf_double_miss``, ``isf_group_spread``
+     - the multiplier of the linearity groups (28), the linearity checks below and the spread of phase within a group (cycles)
    * - ``noise_cpu_seconds``
      - CPU time of the simulations
 

@@ -6,4 +6,4 @@ The cause is the oscillator's control mirror. The ring takes its frequency from 
 
 The fix belongs to the oscillator. The mirror's noise must fall against its current. Longer and wider mirror devices lower the flicker part, source degeneration of the diodes and their copies lowers both parts, and one mirror stage fewer between the control inputs and the footers removes the noise of `Npm` and `Nnd`. A capacitor on `pc` alone does not help, because a charge on `pc` moves the edges by the same amount whatever the node's capacitance, and a filter between the diode and the header gates would put a pole in the control path. A loop bandwidth nearer the top of the 7 to 13 MHz range would also suppress more of the oscillator's noise.
 
-The control path, mirrors included, is now twice as wide and the headers copy `pc` six times, which halves the mirror noise at the ring for the same frequencies (Oscillator band drift over temperature). The model bench gives the oscillator 2.49 ps at tt, 3.07 ps at slow and 2.12 ps at fast, and the total 2.67, 3.33 and 2.24 ps. Multiplier 32 was not run again.
+The control path, mirrors included, is now twice as wide and the headers copy `pc` six times, which halves the mirror noise at the ring for the same frequencies (Oscillator band drift over temperature). The model bench gives the oscillator 2.49 ps at tt, 3.07 ps at slow and 2.12 ps at fast, and the total 2.67, 3.33 and 2.24 ps. The budget of the `model` bench of commit b675ad9 at tt, which takes every multiplier and now counts the bias cell's noise on vbn, finds multiplier 28 the worst, with the oscillator at 2.51 ps and the total at 4.46 ps, and multiplier 32 at 4.29 ps (Oscillator noise from the bias on vbn).
