@@ -3,7 +3,7 @@ CONFIG := signoff/weiqpll.toml
 LOOP_RUN := build/signoff/weiqpll.sim.loop/spec/loop/tt
 WIRE_CONFIG := build/wire2x/weiqpll.toml
 
-.PHONY: setup test lock vco div loop settle-full crossings plots wire-load clean
+.PHONY: setup test lock vco div loop settle-full crossings quad-split quad-check plots wire-load clean
 
 setup:
 	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
@@ -62,6 +62,35 @@ build/crossings/%.log: | $(CROSSING_CONFIG)
 	taskset -c $(CROSSING_CPUS) signoff sim $(CROSSING_CONFIG) $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
 		--out build/crossings/$* > $@.part 2>&1; echo "exit $$?" >> $@.part
 	mv $@.part $@
+
+# quadrature error by block, run once outside CI
+# Mismatch goes on one block at a time, then on the bias together with each other block, at tt and at
+# QUAD_CORNER. Each run keeps its folder, and its figures go to build/quad-split/CORNER.BLOCKS.txt.
+CORES ?= 0,1,2,3
+QUAD_CORNER ?= slow
+QUAD_SPLIT_BLOCKS := bias vco div2 c2c drv bias,vco bias,div2 bias,c2c bias,drv
+QUAD_SPLIT := $(foreach corner,tt $(QUAD_CORNER),$(foreach blocks,$(QUAD_SPLIT_BLOCKS),build/quad-split/$(corner).$(blocks).txt))
+
+quad-split: setup $(QUAD_SPLIT)
+	@grep -H "^exit \|^spacing_err_deg \|^duty_m[a-z]*_pct \|^undivided_runs \|^cpu_seconds " $(QUAD_SPLIT) || true
+
+build/quad-split/%.txt:
+	mkdir -p build/quad-split
+	QUAD_BLOCKS=$(word 2,$(subst ., ,$*)) taskset -c $(CORES) signoff sim $(CONFIG) quad --corner $(word 1,$(subst ., ,$*)) \
+		--out build/quad-split/$* > build/quad-split/$*.log 2>&1; echo "exit $$?" > $@.part
+	grep -h " = " build/quad-split/$*/spec/quad/*/command.log >> $@.part || true
+	mv $@.part $@
+
+# the replayed clock against the whole path with the transistor oscillator, two seeds a corner
+QUAD_CHECK_CORNERS ?= tt slow fast
+
+quad-check: setup
+	mkdir -p build/quad-check
+	for corner in $(QUAD_CHECK_CORNERS); do \
+		QUAD_CHECK=1 taskset -c $(CORES) signoff sim $(CONFIG) quad --corner $$corner --out build/quad-check/$$corner \
+			> build/quad-check/$$corner.log 2>&1; echo "$$corner: exit $$?"; \
+		grep -h "^check_\|^cpu_seconds " build/quad-check/$$corner/spec/quad/*/command.log || true; \
+	done
 
 plots: setup
 	PYTHONPATH=. $(PYTHON) doc/plots.py

@@ -3,11 +3,13 @@ import math
 import os
 import pathlib
 import re
+import subprocess
 import sys
+import threading
 
 import numpy as np
 
-from bench import div, fit, vco
+from bench import div, fit
 from pllsim import measure, ngspice, report
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -16,40 +18,50 @@ FIN_PITCH_UM = 0.0705
 VMID = 0.35
 COARSE_POINTS = (0.25, 0.45)
 COARSE_LIMITS = (0.2, 0.5)
+SEARCH_TRIM = 8
+TRIM_FULL_WIDTH = 12
 WORKERS = 4
 
-# The converters' self-bias settles with 40 kOhm and 60 fF, about 2 ns, from a start 6 degrees off.
-SETTLE = 12e-9
-STOP = 13.5e-9
 STEP = "2p"
 FINE_STEP = "1p"
 
-# Seeded runs start from the nominal run's last point with every supply up. The spacing repeats
-# with the prescaler's 16 clock cycles, so the measured window spans exactly that many.
-PROBE_START = 0.3e-9
-PROBE_STOP = 1.0e-9
-TRIAL_SETTLE = 0.5e-9
-TRIAL_CYCLES = 10
-MEASURE_SETTLE = 2.0e-9
-MEASURE_CYCLES = 16
-RETUNE_PROBES = 5
-TRIM_FULL_WIDTH = 12
+# The recording starts cold. The ring and the bias cell settle within about 1.3 ns, and the clock is
+# read over the last 1.2 ns.
+RECORD_STOP = 3.0e-9
+RECORD_FROM = 1.8e-9
+RETUNE_RUNS = 4
+CLOCK_TOLERANCE = 0.005
+
+# The replay source stands for the ring's last stage behind its output resistance. The source voltage
+# is the recorded node voltage plus that resistance times the recorded load current, so the loaded node
+# repeats the recording.
+SOURCE_OHMS = 200.0
+SAMPLES = 48
+LEAD = 20e-12
+HARMONICS = 16
+KICK = 0.002
+
+# the replay starts cold and is measured over the last 16 clock cycles, one prescaler count
+SETTLE = 6.0e-9
+MEASURED_CYCLES = 16
 
 OUTPUTS = ("clk0", "clk90", "clk180", "clk270")
 PAIRS = tuple(zip(OUTPUTS, OUTPUTS[1:] + OUTPUTS[:1]))
+PHASE_NETS = ("ck", "ckb", *OUTPUTS)
 
 # a division is accepted only within these bounds over the measured cycles
 PERIOD_TOLERANCE = 0.02
-FREQUENCY_TOLERANCE = 0.02
 PHASE_SPREAD_DEG = 5.0
 
+# mismatch blocks, by the top cell that holds them
+BLOCKS = ("bias", "vco", "div2", "c2c", "drv", "load")
+BLOCK_OF = {"bias": "bias", "vco": "vco", "div2": "div2", "c2c": "c2c", "drv": "drv",
+            "fbdiv": "load", "pre": "load", "phase_load": "load"}
 # blocks of the loop that the phases do not pass through
 DROPPED = {"pfd", "cp_prop", "cp_int", "lpf"}
-# flops have no clean operating point, so their supply ramps
-RAMPED = {"fbdiv", "pre"}
 SOURCES = ("fbdiv", "pre", "weiqpll")
-# nets that the deck's own sources hold, so a settled state leaves them out
-HELD = re.compile(r"(vdd|vss|vddload|en|band\d|trim\d|m0|m1|coarse|fine)(src)?")
+# only the input devices of these see a phase, so the rest of them is left out
+INPUT_ONLY = {"fbdiv", "pre"}
 
 UNIT = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -108,18 +120,34 @@ def sigma_volts(avt_mv_um, fins, length_um):
     return avt_mv_um / math.sqrt(fins * FIN_PITCH_UM * length_um) * 1e-3
 
 
+def parse_blocks(text):
+    """Block names from a comma list such as QUAD_BLOCKS; empty or None means every block."""
+    if not text or not text.strip():
+        return set(BLOCKS)
+    names = {name.strip().lower() for name in text.split(",") if name.strip()}
+    unknown = names - set(BLOCKS)
+    if unknown:
+        raise measure.MeasureError(f"unknown mismatch blocks {sorted(unknown)}; the blocks are {', '.join(BLOCKS)}")
+    return names
+
+
 class Mismatch:
     """Copies of every subcircuit under the top instances, one for each placed instance, each transistor
-    with its own delvtrand. A rng of None gives the copies without mismatch."""
+    with its own delvtrand. Every transistor takes a draw in the same order whatever the blocks, and a
+    block left out keeps zero, so a seed's draws in one block do not depend on the others. A rng of None
+    gives the copies without mismatch."""
 
-    def __init__(self, cells, avt_mv_um, rng):
-        self.cells, self.avt, self.rng = cells, avt_mv_um, rng
-        self.copies = []
+    def __init__(self, cells, avt_mv_um, rng, blocks=BLOCKS):
+        self.cells, self.avt, self.rng, self.blocks = cells, avt_mv_um, rng, set(blocks)
+        self.copies = {}
         self.draws = []
 
-    def place(self, cell, path):
+    def place(self, cell, path, block=None):
         if cell not in self.cells:
             raise ngspice.SimulationError(f"no subcircuit {cell} for {path}")
+        block = block or BLOCK_OF.get(cell)
+        if block is None:
+            raise ngspice.SimulationError(f"{cell} at {path} belongs to no mismatch block")
         name = f"{cell}_{path.replace('.', '_')}"
         body = []
         for line in self.cells[cell]["body"]:
@@ -129,41 +157,103 @@ class Mismatch:
                 fins, length = device_size(words)
                 sigma = sigma_volts(self.avt, fins, length)
                 shift = float(self.rng.normal(0.0, sigma)) if self.rng is not None else 0.0
-                self.draws.append({"path": f"{path}.{words[0].lower()}", "sigma": sigma, "delvtrand": shift})
+                if block not in self.blocks:
+                    shift = 0.0
+                self.draws.append({"path": f"{path}.{words[0].lower()}", "block": block, "sigma": sigma,
+                                   "delvtrand": shift})
                 line = f"{line} delvtrand={shift:.6e}"
             elif kind == "x":
                 child = words[-1].lower()
-                words[-1] = self.place(child, f"{path}.{words[0].lower()}")
+                words[-1] = self.place(child, f"{path}.{words[0].lower()}", block)
                 line = " ".join(words)
             body.append(line)
-        self.copies.append("\n".join([f".subckt {name} {' '.join(self.cells[cell]['ports'])}", *body,
-                                      f".ends {name}"]))
+        self.copies[name] = {"ports": self.cells[cell]["ports"], "body": body}
         return name
+
+    def input_stage(self, name, nets, driven):
+        """A copy of only the transistors of copy name whose gates see a driven net, with the wire load
+        of their outputs. nets maps the copy's ports to the nets of its instance."""
+        ports = self.copies[name]["ports"]
+        if len(ports) != len(nets):
+            raise ngspice.SimulationError(f"{name} has {len(ports)} ports and its instance {len(nets)} nets")
+        inputs = {port.lower() for port, net in zip(ports, nets) if net.lower() in driven}
+        kept, outputs = [], set()
+        for line in self.copies[name]["body"]:
+            words = line.split()
+            if words[0][0].lower() == "n" and words[2].lower() in inputs:
+                kept.append(line)
+                outputs.add(words[1].lower())
+        if not kept:
+            raise ngspice.SimulationError(f"{name} has no transistor on {sorted(driven)}")
+        for line in self.copies[name]["body"]:
+            words = line.split()
+            if words[0][0].lower() == "c" and words[1].lower() in outputs and "cwire" in line.lower():
+                kept.append(line)
+        used = {word.lower() for line in kept for word in line.split()[1:5]}
+        pairs = [(port, net) for port, net in zip(ports, nets) if port.lower() in used]
+        stage = f"{name}_in_{'_'.join(sorted(net.lower() for net in driven & {net.lower() for net in nets}))}"
+        self.copies[stage] = {"ports": [port for port, _ in pairs], "body": kept}
+        return stage, [net for _, net in pairs]
+
+    def text(self, names):
+        """The copies that the named subcircuits need, children first."""
+        wanted, order = set(), []
+
+        def visit(name):
+            if name in wanted:
+                return
+            wanted.add(name)
+            for line in self.copies[name]["body"]:
+                words = line.split()
+                if words[0][0].lower() == "x":
+                    visit(words[-1])
+            order.append(name)
+
+        for name in names:
+            visit(name)
+        return "\n".join(f".subckt {name} {' '.join(self.copies[name]['ports'])}\n"
+                         + "\n".join(self.copies[name]["body"]) + f"\n.ends {name}" for name in order)
 
 
 def top_instances(cells):
-    """The instances of weiqpll that carry or load the phases, with their cell names."""
-    result = []
-    for line in cells["weiqpll"]["body"]:
-        words = line.split()
-        if words[0][0].lower() != "x" or words[-1].lower() in DROPPED:
-            continue
-        result.append(words)
-    return result
+    """The instances of weiqpll that carry or load the phases, as word lists."""
+    return [line.split() for line in cells["weiqpll"]["body"]
+            if line[0].lower() == "x" and line.split()[-1].lower() not in DROPPED]
 
 
-def mismatched_blocks(cells, avt_mv_um, seed):
-    """Subcircuit copies and the top instance lines for one seed (None for no mismatch)."""
-    rng = np.random.default_rng(seed) if seed is not None else None
-    mismatch = Mismatch(cells, avt_mv_um, rng)
-    lines = []
-    for words in top_instances(cells):
-        cell = words[-1].lower()
-        nets = words[1:-1]
-        if cell in RAMPED:
-            nets = ["vddload" if net == "vdd" else net for net in nets]
-        lines.append(" ".join([words[0], *nets, mismatch.place(cell, words[0].lower())]))
-    return mismatch, lines
+class Path:
+    """One seed's mismatched path (None for no mismatch): copies, and the instance lines of the recording
+    and of the replay decks."""
+
+    def __init__(self, cells, avt_mv_um, seed, blocks=BLOCKS):
+        rng = np.random.default_rng(seed) if seed is not None else None
+        self.seed = seed
+        self.mismatch = Mismatch(cells, avt_mv_um, rng, blocks)
+        self.placed = []
+        for words in top_instances(cells):
+            self.placed.append((words, self.mismatch.place(words[-1].lower(), words[0].lower())))
+
+    def instances(self, wanted, driven):
+        """Instance lines of the wanted top cells, the input-only ones cut to the devices on driven nets."""
+        lines, names = [], []
+        for words, name in self.placed:
+            cell = words[-1].lower()
+            if cell not in wanted:
+                continue
+            nets = words[1:-1]
+            if cell in INPUT_ONLY:
+                if not driven & {net.lower() for net in nets}:
+                    continue
+                name, nets = self.mismatch.input_stage(name, nets, driven)
+            lines.append(" ".join([words[0], *nets, name]))
+            names.append(name)
+        return self.mismatch.text(names), lines
+
+    def recording(self):
+        return self.instances({"bias", "vco", "div2", "pre"}, {"ck", "ckb"})
+
+    def replay(self):
+        return self.instances({"bias", "div2", "c2c", "drv", "fbdiv", "pre", "phase_load"}, set(PHASE_NETS))
 
 
 def all_cells():
@@ -177,112 +267,195 @@ def all_cells():
     return cells
 
 
-# deck
+# decks
 
 def static_source(name, node, level):
     return [f"V{name} {node}src 0 {level}", f"R{name} {node}src {node} {{1k*rscale}}"]
 
 
-PROBES = ["v(ck)", "v(ckb)", *[f"v({output})" for output in OUTPUTS], "v(fb)"]
+def code_sources(prefix, code, vdd):
+    lines = []
+    for bit in range(4):
+        lines += static_source(f"{prefix}{bit}", f"{prefix}{bit}", vdd if (code >> bit) & 1 else 0)
+    return lines
 
 
-def initial_conditions(state, coarse):
-    """.ic lines that start a run from a settled state, with the filtered coarse at its new source value."""
-    values = {node: level for node, level in state.items() if not HELD.fullmatch(node)}
-    values["coarse"], values["fine"] = coarse, VMID
-    entries = [f"v({node})={level:.6g}" for node, level in sorted(values.items())]
-    return [".ic " + " ".join(entries[start:start + 8]) for start in range(0, len(entries), 8)]
+def transient(name, stop, vectors):
+    return ngspice.control_block(f"tran {STEP} {stop:g} 0 {STEP}", vectors, name)
 
 
-def deck(name, vdd, point, trim, blocks, stop=STOP, vectors=PROBES, state=None, control=None):
-    mismatch, instances = blocks
-    band, coarse = point
+RECORD_PROBES = ["v(ck)", "v(ckb)", "i(vprobeck)", "i(vprobeckb)"]
+
+
+def recording_deck(name, vdd, path, band, coarse, trim, stop=RECORD_STOP):
+    """The oscillator with the bias cell and its real loads on ck and ckb: the divider at the trim and the
+    prescaler's input stage. Zero-volt probes between the ring and its loads read the load current."""
+    copies, instances = path.recording()
     lines = [
-        f"* quadrature, band {band} coarse {coarse:.4f} trim {trim}",
+        f"* quadrature recording, seed {path.seed}, band {band} coarse {coarse:.4f} trim {trim}",
         ngspice.corner_includes(),
-        *mismatch.copies,
+        copies,
         "Vground vss 0 0",
         f"Vsupply vdd 0 {vdd}",
-        f"Vload vddload 0 {vdd}" if state else f"Vload vddload 0 pwl(0 0 100p {vdd})",
         *static_source("en", "en", vdd),
-        # the controls as the loop filter holds them
         f"Vcoarse coarsesrc 0 {coarse:.6f}",
         "Rcoarse coarsesrc coarse {1k*rscale}",
-        "Ccoarse coarse 0 {1.5p*cscale}",
         f"Vfine finesrc 0 {VMID}",
-        "Rfine finesrc fine {45k*rscale}",
-        "Cfine fine 0 {53f*cscale}",
+        "Rfine finesrc fine {1k*rscale}",
+        *code_sources("band", band, vdd),
+        *code_sources("trim", trim, vdd),
     ]
-    for bit in range(4):
-        lines += static_source(f"band{bit}", f"band{bit}", vdd if (band >> bit) & 1 else 0)
-        lines += static_source(f"trim{bit}", f"trim{bit}", vdd if (trim >> bit) & 1 else 0)
-    lines += static_source("m0", "m0", vdd) + static_source("m1", "m1", 0)
+    for words in (line.split() for line in instances):
+        if words[-1].startswith("vco_"):
+            words = [("ckring" if net == "ck" else "ckbring" if net == "ckb" else net) for net in words]
+        lines.append(" ".join(words))
     lines += [
-        *instances,
-        *[f"Clane{output[3:]} {output} 0 20f" for output in OUTPUTS],
-        # the detector and the logic's counters
-        "Cfb fb 0 1f",
-        "Cvdiv vdiv 0 1f",
-        "Codiv odiv 0 1f",
-    ]
-    if state:
-        lines += initial_conditions(state, coarse)
-    else:
-        lines += [f".ic v(xosc.p0)=0 v(xosc.n0)={vdd} v(i)={vdd - 0.1} v(ib)={vdd - 0.25}", div.nodeset(vdd)]
-    lines += [
+        "Vprobeck ckring ck 0",
+        "Vprobeckb ckbring ckb 0",
+        "Cw_ckload ck vss {cwire}",
+        "Cw_ckbload ckb vss {cwire}",
+        f".ic v(xosc.p0)=0 v(xosc.n0)={vdd} v(i)={vdd - 0.1} v(ib)={vdd - 0.25}",
         ".options method=trap",
-        control or ngspice.control_block(f"tran {STEP} {stop:g} 0 {STEP}", vectors, name),
+        transient(name, stop, RECORD_PROBES),
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def state_control(name, stop, start):
-    """A .control block that writes the probes from start and every node into NAME.raw."""
-    return "\n".join([
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "set numdgt=12",
-        "save all",
-        f"tran {STEP} {stop:g} {start:g} {STEP}",
-        f"wrdata {name}.dat {' '.join(PROBES)}",
-        f"write {name}.raw",
-        ".endc",
-    ])
+def pwl(times, levels, repeat):
+    pairs = [f"{time:.9e} {level:.6f}" for time, level in zip(times, levels)]
+    rows = [" ".join(pairs[start:start + 6]) for start in range(0, len(pairs), 6)]
+    return "pwl(\n+ " + "\n+ ".join(rows) + f"\n+ ) r={repeat:.9e}"
 
 
-def read_state(path):
-    """Node voltages at the last point of a binary ngspice raw file, by node name. Device-internal nodes
-    and branch currents are left out."""
-    raw = pathlib.Path(path).read_bytes()
-    marker = raw.find(b"Binary:\n")
-    if marker < 0:
-        raise ngspice.SimulationError(f"{path} is not a binary raw file")
-    header = raw[:marker].decode(errors="replace").splitlines()
-    fields = {line.split(":", 1)[0].strip(): line.split(":", 1)[1].strip() for line in header if ":" in line}
+def replay_source(wave, period, rscale):
+    """Source waveforms of ck and ckb: the mean for the operating point, then after LEAD the recorded
+    period, time-scaled to exactly period and repeated. The last point repeats the first, so the waveform
+    is continuous at the wrap. Starting at the mean leaves the divider's coupling capacitors charged as
+    they run."""
+    times = np.concatenate([[0.0], LEAD + period * np.arange(SAMPLES + 1) / SAMPLES])
+    ohms = SOURCE_OHMS * rscale
+    sources = {}
+    for net in ("ck", "ckb"):
+        levels = wave[net] + ohms * wave[f"i_{net}"]
+        sources[net] = (times, np.concatenate([[np.mean(levels)], levels, levels[:1]]), LEAD)
+    return sources
+
+
+def harmonic_sources(wave, frequency, rscale):
+    """The recorded period as its first HARMONICS harmonics, sine sources in series from NET src to ground.
+    Sine sources set no breakpoints, which a PWL source sets at every sample."""
+    ohms = SOURCE_OHMS * rscale
+    lines = []
+    for net in ("ck", "ckb"):
+        levels = wave[net] + ohms * wave[f"i_{net}"]
+        spectrum = np.fft.rfft(levels) / levels.size
+        top = f"{net}src"
+        for order in range(1, HARMONICS + 1):
+            bottom = f"{net}h{order}" if order < HARMONICS else "0"
+            offset = spectrum[0].real if order == 1 else 0.0
+            amplitude = 2 * abs(spectrum[order])
+            phase = np.degrees(np.angle(spectrum[order])) + 90
+            lines.append(f"V{net}{order} {top} {bottom} sin({offset:.6f} {amplitude:.6f} {order * frequency:.9e} "
+                         f"0 0 {phase:.5f})")
+            top = bottom
+    return lines
+
+
+REPLAY_PROBES = ["v(ck)", "v(ckb)", *[f"v({output})" for output in OUTPUTS]]
+
+
+def replay_deck(name, vdd, path, wave, ghz, trim, stop, rscale, hint=True, level=None):
+    """The recorded clock behind the ring's output resistance into the divider, its converters, drivers,
+    lane loads and the input stages of the feedback divider and prescaler, with the bias cell."""
+    copies, instances = path.replay()
+    sources = replay_source(wave, 1 / (ghz * 1e9), rscale)
+    lines = [
+        f"* quadrature replay, seed {path.seed}, {ghz} GHz, trim {trim}",
+        ngspice.corner_includes(),
+        copies,
+        "Vground vss 0 0",
+        f"Vsupply vdd 0 {vdd}",
+        *static_source("en", "en", vdd),
+        *code_sources("trim", trim, vdd),
+        *(harmonic_sources(wave, ghz * 1e9, rscale) if HARMONICS else
+          [f"Vck cksrc 0 {pwl(*sources['ck'])}", f"Vckb ckbsrc 0 {pwl(*sources['ckb'])}"]),
+        f"Rck cksrc ck {{{SOURCE_OHMS:g}*rscale}}",
+        f"Rckb ckbsrc ckb {{{SOURCE_OHMS:g}*rscale}}",
+        "Cw_ckload ck vss {cwire}",
+        "Cw_ckbload ckb vss {cwire}",
+        *instances,
+        *[f"Clane{output[3:]} {output} vss 20f" for output in OUTPUTS],
+        kick(level) if level is not None else "",
+        converter_nodeset(vdd) if hint else "",
+        ".options method=trap",
+        transient(name, stop, REPLAY_PROBES) if level is not None else operating_point(name),
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def kick(levels):
+    """Start a balanced divider ring a few millivolts off its operating point; mismatch already starts it
+    off balance. The converters' coupling capacitors charge to the operating point, so a larger kick leaves
+    them tens of millivolts off, which takes nanoseconds to decay through the self-bias resistors."""
+    if abs(levels[0] - levels[1]) >= KICK:
+        return ""
+    middle = sum(levels) / 2
+    return f".ic v(i)={middle + KICK:.6f} v(ib)={middle - KICK:.6f}"
+
+
+def operating_point(name):
+    return "\n".join([".control", "op", f"print v(i) v(ib) > {name}.op", ".endc"])
+
+
+def read_level(path):
+    """Balanced level of the divider's first stage from an operating point printout."""
+    text = pathlib.Path(path).read_text() if pathlib.Path(path).is_file() else ""
+    found = dict(re.findall(r"(?im)^\s*v\((i|ib)\)\s*=\s*([-+0-9.e]+)\s*$", text))
+    if set(found) != {"i", "ib"}:
+        raise ngspice.SimulationError(f"{path} gives no level of i and ib")
+    levels = (float(found["i"]), float(found["ib"]))
+    if not all(math.isfinite(level) for level in levels):
+        raise ngspice.SimulationError(f"{path} gives a level that is not finite")
+    return levels
+
+
+def converter_nodeset(vdd):
+    """Every converter node at half the supply. The operating point then takes the balanced solution of
+    each converter's cross-coupled pair, not a latched one that takes nanoseconds to decay."""
+    nodes = [f"p{phase}" for phase in (0, 90, 180, 270)]
+    nodes += [f"xc2c{phase}.{node}" for phase in (0, 90, 180, 270) for node in ("ap", "an", "bp", "bn")]
+    return ".nodeset " + " ".join(f"v({node})={vdd / 2}" for node in nodes)
+
+
+def run_stepped(make_deck, folder, name, stop, retries):
+    """A run at the 2 ps step limit, rerun once at 1 ps if it stops on "timestep too small", and once
+    without the converter nodeset if that finds no operating point."""
+    def attempt(step, hint):
+        text = make_deck(hint)
+        if step != STEP:
+            text = re.sub(r"(?m)^tran \S+ (\S+) (\S+) \S+$", rf"tran {step} \1 \2 {step}", text)
+        return ngspice.run(text, folder, name, stop=stop)
+
+    def with_hint(step):
+        try:
+            return attempt(step, True)
+        except ngspice.SimulationError as error:
+            if not div.no_operating_point(error):
+                raise
+        retries.append(f"{name} without nodeset")
+        log(f"{name}: no operating point with the converter nodeset, run again without it")
+        return attempt(step, False)
+
     try:
-        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
-    except (KeyError, ValueError):
-        raise ngspice.SimulationError(f"{path} states no variable or point count") from None
-    if "complex" in fields.get("Flags", ""):
-        raise ngspice.SimulationError(f"{path} holds complex data")
-    start = header.index("Variables:") + 1
-    names = [line.split()[1] for line in header[start:start + count]]
-    kinds = [line.split()[2] for line in header[start:start + count]]
-    body = raw[marker + len(b"Binary:\n"):]
-    values = np.frombuffer(body[:len(body) - len(body) % 8], dtype="<f8")
-    if len(names) != count or values.size != count * points or points < 1:
-        raise ngspice.SimulationError(f"{path} holds {values.size} values for {count} variables and {points} points")
-    last = values.reshape(points, count)[-1]
-    state = {}
-    for name, kind, level in zip(names, kinds, last):
-        match = re.fullmatch(r"v\(([^#()]+)\)", name.lower())
-        if kind == "voltage" and match:
-            state[match.group(1)] = float(level)
-    if not state or not all(math.isfinite(level) for level in state.values()):
-        raise ngspice.SimulationError(f"{path} gives no finite node voltages")
-    return state
+        return with_hint(STEP)
+    except ngspice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+    retries.append(f"{name} at {FINE_STEP}")
+    log(f"{name}: timestep too small at {STEP}, rerun at {FINE_STEP}")
+    return with_hint(FINE_STEP)
 
 
 # measurement
@@ -292,13 +465,58 @@ def window(data, start, stop=math.inf):
     return {key: item[keep] for key, item in data.items() if isinstance(item, np.ndarray)}
 
 
+def clock_edges(data, start):
+    for key in ("time", "ck", "ckb"):
+        if key not in data:
+            raise measure.MeasureError(f"the run holds no {key} waveform")
+    part = window(data, start)
+    edges = measure.crossings(part["time"], part["ck"] - part["ckb"], 0.0, "rise")
+    if edges.size < 3:
+        raise measure.MeasureError(f"the clock has {edges.size} rising edges after {start * 1e9:.2f} ns")
+    return edges
+
+
+def record_wave(data, start=RECORD_FROM):
+    """The clock frequency after start and the last whole period of ck, ckb and their load currents,
+    resampled on SAMPLES points from a rising crossing of ck - ckb."""
+    for key in ("i(vprobeck)", "i(vprobeckb)"):
+        if key not in data:
+            raise measure.MeasureError(f"the recording holds no {key}")
+    edges = clock_edges(data, start)
+    frequency = (edges.size - 1) / (edges[-1] - edges[0])
+    first, last = edges[-2], edges[-1]
+    grid = first + (last - first) * np.arange(SAMPLES) / SAMPLES
+    wave = {"frequency": frequency, "period": last - first, "start": first}
+    inside = (data["time"] >= first) & (data["time"] <= last)
+    wave["share"] = np.concatenate([[0.0], (data["time"][inside] - first) / (last - first), [1.0]])
+    for net in ("ck", "ckb"):
+        wave[net] = np.interp(grid, data["time"], data[net])
+        ends = np.interp([first, last], data["time"], data[net])
+        wave[f"raw_{net}"] = np.concatenate([[ends[0]], data[net][inside], [ends[1]]])
+        wave[f"i_{net}"] = np.interp(grid, data["time"], data[f"i(vprobe{net})"])
+    return wave
+
+
+def replay_error(data, wave, ghz):
+    """Largest difference in volts between the replayed ck and ckb and the recording over the last period,
+    the recording's time scaled to the replay's period."""
+    period = 1 / (ghz * 1e9)
+    part = window(data, data["time"][-1] - period)
+    share = np.mod(part["time"] - (0.0 if HARMONICS else LEAD), period) / period
+    worst = 0.0
+    for net in ("ck", "ckb"):
+        recorded = np.interp(share, wave["share"], wave[f"raw_{net}"])
+        worst = max(worst, float(np.max(np.abs(part[net] - recorded))))
+    return worst
+
+
 def spacing_error(phase_deg):
     """Signed distance of a phase from 90 degrees, within (-180, 180]."""
     error = (phase_deg - 90.0 + 180.0) % 360.0 - 180.0
     return 180.0 if error == -180.0 else error
 
 
-def measure_run(data, vdd, start=SETTLE):
+def measure_run(data, vdd, start):
     """Clock frequency, spacing error of each adjacent pair and duty of each output after start.
 
     The run must divide by two: every output period within PERIOD_TOLERANCE of two clock periods and
@@ -326,42 +544,39 @@ def measure_run(data, vdd, start=SETTLE):
     if spread > PHASE_SPREAD_DEG:
         raise measure.MeasureError(f"clk0 moves by {spread:.1f} degrees against the clock, so the divider is not locked")
 
-    spacing, drift = {}, {}
-    middle = time[0] + (time[-1] - time[0]) / 2
-    for first, second in PAIRS:
-        spacing[first] = spacing_error(measure.phase(time, part[first], part[second], level))
-        early, late = (spacing_error(measure.phase(half["time"], half[first], half[second], level))
-                       for half in (window(part, time[0], middle), window(part, middle)))
-        drift[first] = late - early
+    spacing = {first: spacing_error(measure.phase(time, part[first], part[second], level)) for first, second in PAIRS}
     duty = {output: 100 * measure.duty(time, part[output], level) for output in OUTPUTS}
-    return {"frequency": frequency, "spacing": spacing, "duty": duty, "drift": drift, "spread": spread}
+    return {"frequency": frequency, "spacing": spacing, "duty": duty, "spread": spread}
 
 
 def worst_cases(results):
     """Worst spacing error and duty extremes over every seed, pair or output, and frequency.
-
-    results holds dicts of seed, ghz, spacing {first output: signed error} and duty {output: %}."""
-    if not results:
-        raise measure.MeasureError("no runs to choose the worst from")
-    spacing = [(abs(error), run["seed"], first, run["ghz"]) for run in results for first, error in run["spacing"].items()]
-    duties = [(pct, run["seed"], output, run["ghz"]) for run in results for output, pct in run["duty"].items()]
-    if not spacing or not duties or not all(math.isfinite(entry[0]) for entry in spacing + duties):
-        raise measure.MeasureError("a run has no finite spacing or duty")
-    error, seed, first, ghz = max(spacing, key=lambda entry: entry[0])
-    low = min(duties, key=lambda entry: entry[0])
-    high = max(duties, key=lambda entry: entry[0])
+    Ties keep the first."""
+    spacing, low, high = [], [], []
+    for result in results:
+        for output, error in result["spacing"].items():
+            spacing.append((abs(error), result["seed"], output, result["ghz"]))
+        for output, pct in result["duty"].items():
+            low.append((pct, result["seed"], output, result["ghz"]))
+            high.append((pct, result["seed"], output, result["ghz"]))
+    values = [entry[0] for entry in spacing + low]
+    if not values or not all(math.isfinite(item) for item in values):
+        raise measure.MeasureError("no finite spacing or duty to choose the worst from")
+    worst = max(spacing, key=lambda entry: entry[0])
+    low = min(low, key=lambda entry: entry[0])
+    high = max(high, key=lambda entry: entry[0])
     return {
-        "spacing_err_deg": error,
-        "spacing_worst_seed": seed,
-        "spacing_worst_pair_deg": int(first[3:]),
-        "spacing_worst_ghz": ghz,
+        "spacing_err_deg": worst[0],
+        "spacing_worst_seed": worst[1],
+        "spacing_worst_pair": int(worst[2][3:]),
+        "spacing_worst_ghz": worst[3],
         "duty_min_pct": low[0],
         "duty_min_seed": low[1],
-        "duty_min_output_deg": int(low[2][3:]),
+        "duty_min_output": int(low[2][3:]),
         "duty_min_ghz": low[3],
         "duty_max_pct": high[0],
         "duty_max_seed": high[1],
-        "duty_max_output_deg": int(high[2][3:]),
+        "duty_max_output": int(high[2][3:]),
         "duty_max_ghz": high[3],
     }
 
@@ -377,93 +592,38 @@ def solve(curve, frequency):
     return min(inside, key=lambda root: abs(root - VMID)) if inside else None
 
 
-def control_point(folder, ghz):
-    """The band that the search picks at vmid, its coarse curve and coarse at the target, and the
-    band step ratio, all from the vco bench's runs."""
-    target = ghz * 1e9
-    band, seen = fit.band_search(folder, target)
-    results = vco.run_points([(band, coarse, VMID) for coarse in COARSE_POINTS], folder, workers=1)
-    coarse = np.array([COARSE_POINTS[0], VMID, COARSE_POINTS[1]])
-    frequency = np.array([results[0]["frequency"], seen[band], results[1]["frequency"]])
-    curve = np.polyfit(coarse - VMID, frequency, 2)
-    result = solve(curve, target)
-    if result is None:
-        raise measure.MeasureError(f"band {band} does not reach {ghz} GHz with coarse inside {COARSE_LIMITS} V")
-    codes = sorted(seen)
-    step = float(np.exp(np.polyfit(codes, np.log([seen[code] for code in codes]), 1)[0]))
-    log(f"{ghz} GHz: band {band}, coarse {result:.4f} V, band step ratio {step:.4f}")
-    return {"band": band, "coarse": result, "curve": curve, "step": step}
+def on_target(frequency, target):
+    return abs(frequency / target - 1) <= CLOCK_TOLERANCE
 
 
-def retune(point, target, probe):
-    """Band and coarse that bring an oscillator with mismatch to the target, as the loop would.
+def retune(point, target, probe, runs=RETUNE_RUNS):
+    """Band and coarse that bring an oscillator with mismatch within CLOCK_TOLERANCE of the target, as the
+    loop would, and the last probe's result.
 
-    Mismatch scales the whole tuning map, so each probe scales the nominal band's coarse curve to
-    what it measured. When coarse would leave its range, the band moves by as many band steps as
-    the remaining ratio asks for, and the next probe runs there at vmid."""
+    Mismatch scales the whole tuning map, so each probe scales the nominal band's coarse curve to what it
+    measured and solves it again. When coarse would leave its range, the band moves by as many band steps
+    as the remaining ratio asks for, and the next probe runs there at vmid. Fails after runs probes."""
     band, coarse = point["band"], point["coarse"]
-    for _ in range(RETUNE_PROBES):
-        measured = probe(band, coarse)
+    for _ in range(runs):
+        result = probe(band, coarse)
+        measured = result["frequency"]
+        if on_target(measured, target):
+            return band, coarse, result
         scale = measured / np.polyval(point["curve"], coarse - VMID)
         found = solve(point["curve"], target / scale)
         if found is not None:
-            return band, found
+            coarse = found
+            continue
         ratio = target / (scale * np.polyval(point["curve"], 0.0))
         move = int(round(math.log(ratio) / math.log(point["step"]))) or (1 if ratio > 1 else -1)
         band, coarse = min(15, max(0, band + move)), VMID
-    raise measure.MeasureError(f"no band and coarse reach {target / 1e9} GHz in {RETUNE_PROBES} probes")
-
-
-def run_stepped(text, folder, name, stop, retries):
-    """A run at the 2 ps step limit, rerun once at 1 ps if it stops on "timestep too small"."""
-    try:
-        return ngspice.run(text, folder, name, stop=stop)
-    except ngspice.SimulationError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-    retries.append(name)
-    log(f"{name}: timestep too small at {STEP}, rerun at {FINE_STEP}")
-    finer = re.sub(r"(?m)^tran \S+ (\S+) (\S+) \S+$", rf"tran {FINE_STEP} \1 \2 {FINE_STEP}", text)
-    return ngspice.run(finer, folder, name, stop=stop)
-
-
-def judge(data, vdd, start):
-    """Whether a run divides after start, the output frequency that steers the trim search when it
-    does not, and the measured figures when it does."""
-    for key in ("time", "ck", "ckb", *OUTPUTS):
-        if key not in data:
-            raise measure.MeasureError(f"the run holds no {key} waveform")
-    part = window(data, start)
-    clock = measure.frequency(part["time"], part["ck"] - part["ckb"], 0.0)
-    try:
-        return {"divides": True, "fout": clock / 2, "result": measure_run(data, vdd, start)}
-    except measure.MeasureError as error:
-        edges = measure.crossings(part["time"], part["clk0"], vdd / 2, "rise")
-        # a stalled output counts as slow, which steers the search to lower codes
-        fout = (edges.size - 1) / (edges[-1] - edges[0]) if edges.size > 1 else 0.0
-        return {"divides": False, "fout": fout, "reason": str(error), "clock": clock}
-
-
-class SeedDivider:
-    """Trim trials of one seed's whole path, each code simulated once, in the form that div.find_dividing
-    and div.edge call."""
-
-    def __init__(self, trial):
-        self.trial = trial
-        self.results = {}
-
-    def run(self, ghz, trim, swing):
-        if trim not in self.results:
-            self.results[trim] = self.trial(trim)
-        return self.results[trim]
-
-    def divides(self, ghz, trim, swing):
-        return self.run(ghz, trim, swing)["divides"]
+    raise measure.MeasureError(f"the clock is not within {100 * CLOCK_TOLERANCE:g}% of {target / 1e9} GHz "
+                               f"after {runs} runs")
 
 
 def pick(window, width):
     """The code that calibration takes from a window: its centre when both edges or neither lie in the
-    range, else half a full window from the lone edge, clipped to the range."""
+    range, else half the full width from the lone edge, clipped to the range."""
     if window is None:
         return None
     if window["low_open"] == window["high_open"]:
@@ -474,181 +634,231 @@ def pick(window, width):
     return min(15, window["low"] + half)
 
 
-def calibrate(divider, ghz, known):
-    """Trim calibration on one path: a steered search for a dividing code, the last dividing code on each
-    side, and the pick. known is the window found without mismatch, which seeds the searches and gives
-    the full width. Returns the code and the window, or None and None when no code divides."""
-    guess = (known["low"] + known["high"]) // 2
-    inside = next((code for code in (guess, known["high"], known["low"]) if divider.divides(ghz, code, None)), None)
+def full_width(windows):
+    """Width of a window with both edges inside the range, nearest the middle of the list, or None."""
+    for found in windows:
+        if found is not None and not found["low_open"] and not found["high_open"]:
+            return found["high"] - found["low"]
+    return None
+
+
+class Runs:
+    """Every ngspice run of the bench, with its CPU seconds; aborted runs count through the process total."""
+
+    def __init__(self, folder, vdd, rscale):
+        self.folder, self.vdd, self.rscale = folder, vdd, rscale
+        self.lock = threading.Lock()
+        self.cpu = {}
+        self.retries = []
+
+    def run(self, make_deck, name, stop):
+        data = run_stepped(make_deck, self.folder, name, stop, self.retries)
+        with self.lock:
+            self.cpu[name] = data["cpu_seconds"]
+        return data
+
+    def level(self, make_deck, name):
+        """The divider's balanced level from the replay deck's operating point."""
+        for hint in (True, False):
+            deck = make_deck(hint).replace(f"> {name[:-3]}.op", f"> {name}.txt")
+            (self.folder / f"{name}.sp").write_text(deck)
+            (self.folder / f"{name}.txt").unlink(missing_ok=True)
+            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, capture_output=True, text=True,
+                                  stdin=subprocess.DEVNULL)
+            (self.folder / f"{name}.log").write_text(done.stdout + done.stderr)
+            if done.returncode == 0 and not ngspice.ABORT.search(done.stdout + done.stderr):
+                return read_level(self.folder / f"{name}.txt")
+            if not hint or not div.no_operating_point(done.stdout + done.stderr):
+                break
+        raise ngspice.SimulationError(f"{name}: no operating point (see {self.folder / name}.log)")
+
+    def record(self, path, band, coarse, trim, tag):
+        name = f"{tag}_b{band:02d}_c{round(coarse * 10000):04d}"
+        data = self.run(lambda hint: recording_deck(name, self.vdd, path, band, coarse, trim), name, RECORD_STOP)
+        wave = record_wave(data)
+        log(f"{name}: {wave['frequency'] / 1e9:.4f} GHz")
+        return wave
+
+    def replay(self, path, wave, ghz, trim, tag, settle=SETTLE):
+        name = f"{tag}_t{trim:02d}"
+        period = 1 / (ghz * 1e9)
+        stop = round(settle + MEASURED_CYCLES * period, 13)
+        level = self.level(lambda hint: replay_deck(name, self.vdd, path, wave, ghz, trim, stop, self.rscale, hint),
+                           f"{name}_op")
+        data = self.run(lambda hint: replay_deck(name, self.vdd, path, wave, ghz, trim, stop, self.rscale, hint,
+                                                 level), name, stop)
+        start = stop - MEASURED_CYCLES * period - 0.25 * period
+        outcome = {"name": name, "trim": trim, "ghz": ghz, "seed": path.seed,
+                   "replay_error_v": replay_error(data, wave, ghz)}
+        try:
+            outcome.update(measure_run(data, self.vdd, start), divides=True)
+        except measure.MeasureError as error:
+            edges = measure.crossings(window(data, start)["time"], window(data, start)["clk0"], self.vdd / 2, "rise")
+            # a stalled output counts as slow, which steers the search to lower codes
+            fout = (edges.size - 1) / (edges[-1] - edges[0]) if edges.size > 1 else 0.0
+            outcome.update(divides=False, reason=str(error), fout=fout)
+            log(f"{name}: {error}")
+            return outcome
+        outcome["data"] = data
+        outcome["fout"] = outcome["frequency"] / 2
+        log(f"{name}: spacing " + " ".join(f"{error:+.3f}" for error in outcome["spacing"].values())
+            + ", duty " + " ".join(f"{pct:.2f}" for pct in outcome["duty"].values())
+            + f", replay within {1e3 * outcome['replay_error_v']:.2f} mV")
+        return outcome
+
+
+class NominalDivider:
+    """Trim trials on the replay deck without mismatch, each code run once, in the form that
+    div.find_dividing and div.edge call."""
+
+    def __init__(self, runs, path, wave, ghz):
+        self.runs, self.path, self.wave, self.ghz = runs, path, wave, ghz
+        self.results = {}
+
+    def run(self, ghz, trim, swing):
+        if trim not in self.results:
+            tag = f"quad_{round(self.ghz * 1000)}mhz_nominal"
+            self.results[trim] = self.runs.replay(self.path, self.wave, self.ghz, trim, tag)
+        return self.results[trim]
+
+    def divides(self, ghz, trim, swing):
+        return self.run(ghz, trim, swing)["divides"]
+
+
+def search_window(divider, ghz):
+    """Dividing window on one path by the calibration's search: a binary search steered by the output
+    frequency, then the last dividing code on each side, each side trying the end of the range first."""
+    inside = div.find_dividing(divider, ghz, None, 7)
     if inside is None:
-        inside = div.find_dividing(divider, ghz, None, guess)
-    if inside is None:
-        return None, None
-    high, high_open = div.edge(divider, ghz, None, inside, max(known["high"], inside + 1), +1)
-    low, low_open = div.edge(divider, ghz, None, inside, min(known["low"], inside - 1), -1)
-    found = {"low": low, "high": high, "low_open": low_open, "high_open": high_open}
-    width = known["high"] - known["low"] if not (known["low_open"] or known["high_open"]) else None
-    return pick(found, width), found
+        return None
+    high, high_open = div.edge(divider, ghz, None, inside, 15, +1)
+    low, low_open = div.edge(divider, ghz, None, inside, 0, -1)
+    return {"low": low, "high": high, "low_open": low_open, "high_open": high_open}
 
 
-def nominal_run(folder, vdd, cells, avt, ghz, point, trim):
-    """The run without mismatch from a cold start, its figures and its last point as the seeds' start."""
-    name = f"quad_{round(ghz * 1000)}mhz_nominal"
-    blocks = mismatched_blocks(cells, avt, None)
-    control = state_control(name, STOP, SETTLE)
-    retries = []
-    data = run_stepped(deck(name, vdd, (point["band"], point["coarse"]), trim, blocks, control=control), folder, name,
-                       STOP, retries)
-    state = read_state(folder / f"{name}.raw")
-    (folder / f"{name}.raw").unlink()
-    try:
-        result = measure_run(data, vdd)
-    except measure.MeasureError as error:
-        raise measure.MeasureError(f"{name}: {error}") from None
-    result.update(seed=None, ghz=ghz, band=point["band"], coarse=point["coarse"], trim=trim, probes=0,
-                  trials=0, retries=len(retries), cpu_seconds=data["cpu_seconds"])
-    log(f"{name}: {result['frequency'] / 1e9:.4f} GHz, spacing "
-        + " ".join(f"{error:+.3f}" for error in result["spacing"].values()))
-    return result, state
+def control_point(runs, path, ghz):
+    """Nominal band by the calibration's band search at vmid, its coarse curve, the coarse at the target
+    and the band step ratio, on the recording deck without mismatch."""
+    target = ghz * 1e9
+    tag = f"quad_{round(ghz * 1000)}mhz_band"
+    seen = {}
+
+    def at(band):
+        if band not in seen:
+            seen[band] = runs.record(path, band, VMID, SEARCH_TRIM, tag)["frequency"]
+        return seen[band]
+
+    band = fit.nearest_band(at, target)
+    curve_points = [runs.record(path, band, coarse, SEARCH_TRIM, tag)["frequency"] for coarse in COARSE_POINTS]
+    coarse = np.array([COARSE_POINTS[0], VMID, COARSE_POINTS[1]])
+    frequency = np.array([curve_points[0], seen[band], curve_points[1]])
+    curve = np.polyfit(coarse - VMID, frequency, 2)
+    result = solve(curve, target)
+    if result is None:
+        raise measure.MeasureError(f"band {band} does not reach {ghz} GHz with coarse inside {COARSE_LIMITS} V")
+    codes = sorted(seen)
+    step = float(np.exp(np.polyfit(codes, np.log([seen[code] for code in codes]), 1)[0])) if len(codes) > 1 else 1.07
+    log(f"{ghz} GHz: band {band}, coarse {result:.4f} V, band step ratio {step:.4f}")
+    return {"band": band, "coarse": result, "curve": curve, "step": step}
 
 
-def simulate(folder, vdd, cells, avt, ghz, point, known, state, seed):
-    """One seed at one frequency: retune, calibrate the trim on the seed's own path and measure there."""
-    name = f"quad_{round(ghz * 1000)}mhz_s{seed:02d}"
-    blocks = mismatched_blocks(cells, avt, seed)
-    cpu, retries = [], []
+def nominal(runs, cells, avt, ghz):
+    """Band, coarse and trim that calibration picks without mismatch, and the nominal replay's figures."""
+    path = Path(cells, avt, None)
+    point = control_point(runs, path, ghz)
+    tag = f"quad_{round(ghz * 1000)}mhz_nominal"
+    band, coarse, wave = retune(point, ghz * 1e9, lambda band, coarse: runs.record(path, band, coarse, SEARCH_TRIM, tag))
+    point.update(band=band, coarse=coarse)
+    divider = NominalDivider(runs, path, wave, ghz)
+    found = search_window(divider, ghz)
+    return point, found, divider
 
-    def probe(band, coarse):
-        probe_name = f"{name}_p{len(cpu)}"
-        data = run_stepped(deck(probe_name, vdd, (band, coarse), known["trim"], blocks, PROBE_STOP, PROBES[:2], state),
-                        folder, probe_name, PROBE_STOP, retries)
-        part = window(data, PROBE_START)
-        frequency = measure.frequency(part["time"], part["ck"] - part["ckb"], 0.0)
-        cpu.append(data["cpu_seconds"])
-        log(f"{probe_name}: band {band} coarse {coarse:.4f} V, {frequency / 1e9:.4f} GHz")
-        return frequency
 
-    band, coarse = retune(point, ghz * 1e9, probe)
-    probes = len(cpu)
-
-    def run(trim, stop, start, tag):
-        run_name = f"{name}_{tag}{trim:02d}"
-        data = run_stepped(deck(run_name, vdd, (band, coarse), trim, blocks, stop, PROBES, state), folder, run_name, stop,
-                        retries)
-        cpu.append(data["cpu_seconds"])
-        verdict = judge(data, vdd, start)
-        log(f"{run_name}: " + ("divides" if verdict["divides"] else verdict["reason"]))
-        return verdict
-
-    cycle = 1 / (ghz * 1e9)
-    trial_stop = round(TRIAL_SETTLE + (TRIAL_CYCLES + 0.5) * cycle, 12)
-    measure_stop = round(MEASURE_SETTLE + MEASURE_CYCLES * cycle, 12)
-    divider = SeedDivider(lambda trim: run(trim, trial_stop, TRIAL_SETTLE, "t"))
-    trim, found = calibrate(divider, ghz, known)
-    trials = len(divider.results)
-    outcome = {"seed": seed, "ghz": ghz, "band": band, "coarse": coarse, "trim": trim, "window": found,
-               "probes": probes, "trials": trials}
-    verdict = run(trim, measure_stop, MEASURE_SETTLE, "m") if trim is not None else None
-    outcome["cpu_seconds"] = sum(cpu)
-    outcome["retries"] = len(retries)
-    if verdict is None or not verdict["divides"]:
-        why = "no trim code divides" if verdict is None else f"trim {trim} does not divide: {verdict['reason']}"
-        log(f"{name}: band {band} coarse {coarse:.4f} V, {why}")
-        return dict(outcome, divides=False, reason=why)
-
-    result = verdict["result"]
-    # the probes read the clock before it has settled, so the measured offset is printed, not enforced
-    offset = result["frequency"] / (ghz * 1e9) - 1
-    if abs(offset) > FREQUENCY_TOLERANCE:
-        log(f"{name}: the clock runs {100 * offset:+.2f}% from {ghz} GHz")
-    log(f"{name}: band {band} coarse {coarse:.4f} V, trim {trim} of {found['low']} to {found['high']}, "
-        f"{result['frequency'] / 1e9:.4f} GHz, spacing "
-        + " ".join(f"{error:+.3f}" for error in result["spacing"].values())
-        + ", duty " + " ".join(f"{pct:.2f}" for pct in result["duty"].values()))
-    return dict(outcome, **result, divides=True)
+def simulate(runs, cells, avt, blocks, ghz, point, trim, seed):
+    """One seed at one frequency: retune on the recording deck, then replay at the nominal trim."""
+    tag = f"quad_{round(ghz * 1000)}mhz_s{seed:02d}"
+    path = Path(cells, avt, seed, blocks)
+    band, coarse, wave = retune(point, ghz * 1e9, lambda band, coarse: runs.record(path, band, coarse, trim, tag))
+    outcome = runs.replay(path, wave, ghz, trim, tag)
+    outcome.update(band=band, coarse=coarse, clock=wave["frequency"])
+    outcome.pop("data", None)
+    return outcome
 
 
 def main():
     folder = ngspice.work_folder()
     vdd = float(ngspice.corner_param("vdd"))
     avt = float(ngspice.corner_param("avt_mv_um"))
+    rscale = float(ngspice.corner_param("rscale"))
     seeds = int(ngspice.corner_param("mismatch_seeds"))
+    blocks = parse_blocks(os.environ.get("QUAD_BLOCKS"))
     if seeds < 1:
         raise measure.MeasureError(f"mismatch_seeds is {seeds}")
+    log(f"mismatch on {', '.join(block for block in BLOCKS if block in blocks)}")
     cells = all_cells()
+    runs = Runs(folder, vdd, rscale)
 
-    # band, coarse and trim at each frequency, without mismatch
-    folders = {ghz: folder / f"search_{round(ghz * 1000)}mhz" for ghz in FREQUENCIES_GHZ}
-    for path in folders.values():
-        path.mkdir(exist_ok=True)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-        points = {ghz: pool.submit(control_point, folders[ghz], ghz) for ghz in FREQUENCIES_GHZ}
-        trims = pool.submit(div.calibrated_trims, folder, FREQUENCIES_GHZ, True)
-        points = {ghz: future.result() for ghz, future in points.items()}
-        trims, windows = trims.result()
-    figures = {}
-    for ghz in FREQUENCIES_GHZ:
-        if trims[ghz] is None:
-            raise measure.MeasureError(f"no trim code divides {ghz} GHz")
-        tag = f"{round(ghz * 1000)}mhz"
-        figures[f"band_{tag}"] = points[ghz]["band"]
-        figures[f"coarse_{tag}_v"] = points[ghz]["coarse"]
-        figures[f"trim_{tag}"] = trims[ghz]
-        windows[ghz]["trim"] = trims[ghz]
-
+    # band, coarse and the calibrated trim without mismatch
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(FREQUENCIES_GHZ)) as pool:
-        started = {ghz: pool.submit(nominal_run, folder, vdd, cells, avt, ghz, points[ghz], trims[ghz])
-                   for ghz in FREQUENCIES_GHZ}
-        started = {ghz: future.result() for ghz, future in started.items()}
-    nominal = [result for result, _ in started.values()]
+        found = dict(zip(FREQUENCIES_GHZ, pool.map(lambda ghz: nominal(runs, cells, avt, ghz), FREQUENCIES_GHZ)))
+    width = full_width([found[ghz][1] for ghz in FREQUENCIES_GHZ])
+    figures, points, trims, nominal_runs = {}, {}, {}, []
+    for ghz in FREQUENCIES_GHZ:
+        point, window_found, divider = found[ghz]
+        trim = pick(window_found, width)
+        if trim is None:
+            raise measure.MeasureError(f"no trim code divides {ghz} GHz without mismatch")
+        tag = f"{round(ghz * 1000)}mhz"
+        log(f"{ghz} GHz without mismatch: window {window_found}, trim {trim}")
+        points[ghz], trims[ghz] = point, trim
+        figures[f"band_{tag}"] = point["band"]
+        figures[f"coarse_{tag}_v"] = point["coarse"]
+        figures[f"trim_{tag}"] = trim
+        figures[f"window_low_{tag}"] = window_found["low"]
+        figures[f"window_high_{tag}"] = window_found["high"]
+        result = divider.run(ghz, trim, None)
+        if not result["divides"]:
+            raise measure.MeasureError(f"the picked trim {trim} does not divide {ghz} GHz without mismatch")
+        nominal_runs.append(dict(result, seed=-1))
 
     cases = [(ghz, seed) for seed in range(seeds) for ghz in FREQUENCIES_GHZ]
     # every run finishes, so that one failed seed does not hide the others
-    runs, failures = [], []
+    outcomes, failures = [], []
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = [pool.submit(simulate, folder, vdd, cells, avt, ghz, points[ghz], windows[ghz], started[ghz][1], seed)
+        futures = [pool.submit(simulate, runs, cells, avt, blocks, ghz, points[ghz], trims[ghz], seed)
                    for ghz, seed in cases]
-        for future in futures:
+        for (ghz, seed), future in zip(cases, futures):
             try:
-                runs.append(future.result())
+                outcomes.append(future.result())
             except (ngspice.SimulationError, measure.MeasureError) as error:
-                failures.append(str(error))
+                failures.append(f"seed {seed} at {ghz} GHz: {error}")
     if failures:
         raise measure.MeasureError(f"{len(failures)} of {len(cases)} seeded runs failed: " + "; ".join(failures))
 
-    undivided = [run for run in runs if not run["divides"]]
-    seeded = [run for run in runs if run["divides"]]
-    for run in undivided:
-        log(f"undivided: seed {run['seed']} at {run['ghz']} GHz, {run['reason']}")
-    if not seeded:
-        raise measure.MeasureError(f"none of the {len(runs)} seeded runs divides")
-    for run in nominal:
-        tag = f"{round(run['ghz'] * 1000)}mhz"
-        figures[f"nominal_{tag}_ghz"] = run["frequency"] / 1e9
-    nominal_worst = worst_cases([dict(run, seed=-1) for run in nominal])
+    undivided = [outcome for outcome in outcomes if not outcome["divides"]]
+    divided = [outcome for outcome in outcomes if outcome["divides"]]
+    for outcome in undivided:
+        log(f"undivided: seed {outcome['seed']} at {outcome['ghz']} GHz, trim {outcome['trim']}, {outcome['reason']}")
+    if not divided:
+        raise measure.MeasureError(f"none of the {len(outcomes)} seeded runs divides")
+
+    nominal_worst = worst_cases(nominal_runs)
     figures["nominal_spacing_err_deg"] = nominal_worst["spacing_err_deg"]
     figures["nominal_duty_min_pct"] = nominal_worst["duty_min_pct"]
     figures["nominal_duty_max_pct"] = nominal_worst["duty_max_pct"]
     figures["undivided_runs"] = len(undivided)
-    figures |= worst_cases(seeded)
-    errors = [error for run in seeded for error in run["spacing"].values()]
+    figures |= worst_cases(divided)
+    errors = [error for outcome in divided for error in outcome["spacing"].values()]
     figures["spacing_rms_deg"] = float(np.sqrt(np.mean(np.square(errors))))
-    offsets = [run["frequency"] / (run["ghz"] * 1e9) - 1 for run in seeded]
+    offsets = [outcome["clock"] / (outcome["ghz"] * 1e9) - 1 for outcome in outcomes]
     figures["clock_offset_max_pct"] = 100 * max(abs(offset) for offset in offsets)
-    figures["off_target_runs"] = sum(abs(offset) > FREQUENCY_TOLERANCE for offset in offsets)
-    figures["clock_min_ghz"] = min(run["frequency"] for run in seeded) / 1e9
-    figures["clock_max_ghz"] = max(run["frequency"] for run in seeded) / 1e9
-    figures["band_min"] = min(run["band"] for run in runs)
-    figures["band_max"] = max(run["band"] for run in runs)
-    figures["coarse_min_v"] = min(run["coarse"] for run in runs)
-    figures["coarse_max_v"] = max(run["coarse"] for run in runs)
-    figures["trim_min"] = min(run["trim"] for run in seeded)
-    figures["trim_max"] = max(run["trim"] for run in seeded)
-    figures["probes"] = sum(run["probes"] for run in runs)
-    figures["trials"] = sum(run["trials"] for run in runs)
-    figures["step_retries"] = sum(run["retries"] for run in runs + nominal)
-    figures["spacing_drift_deg"] = max(abs(drift) for run in nominal + seeded for drift in run["drift"].values())
-    figures["runs"] = len(runs) + len(nominal)
+    figures["band_min"] = min(outcome["band"] for outcome in outcomes)
+    figures["band_max"] = max(outcome["band"] for outcome in outcomes)
+    figures["coarse_min_v"] = min(outcome["coarse"] for outcome in outcomes)
+    figures["coarse_max_v"] = max(outcome["coarse"] for outcome in outcomes)
+    figures["replay_error_mv"] = 1e3 * max(outcome["replay_error_v"] for outcome in outcomes + nominal_runs)
+    figures["step_retries"] = len(runs.retries)
+    figures["runs"] = len(runs.cpu)
     figures["cpu_seconds"] = report.cpu_seconds()
     report.emit(figures)
 

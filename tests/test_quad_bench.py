@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -64,48 +65,77 @@ def test_sigma_falls_with_length_and_fins():
 
 
 def test_every_instance_has_its_own_copy_and_draw():
-    cells = analog_cells()
-    mismatch, lines = quad.mismatched_blocks(cells, 1.2, 7)
-    names = [line.split()[-1] for line in lines]
+    path = quad.Path(analog_cells(), 1.2, 7)
+    names = [name for _, name in path.placed]
     assert len(names) == len(set(names))
-    for cell in ("vco", "bias", "div2", "fbdiv", "pre"):
+    for cell in ("vco", "bias", "div2", "c2c", "drv", "fbdiv", "pre", "phase_load"):
         assert any(name.startswith(cell + "_") for name in names)
     assert not any(name.split("_")[0] in quad.DROPPED for name in names)
-    copies = [copy.splitlines()[0].split()[1] for copy in mismatch.copies]
-    assert len(copies) == len(set(copies))
 
-    draws = {entry["path"]: entry["delvtrand"] for entry in mismatch.draws}
-    assert len(draws) == len(mismatch.draws)
+    draws = {entry["path"]: entry["delvtrand"] for entry in path.mismatch.draws}
+    assert len(draws) == len(path.mismatch.draws)
     converters = [draws[f"xc2c{phase}.nna"] for phase in (0, 90, 180, 270)]
     drivers = [draws[f"xdrv{phase}.nnb"] for phase in (0, 90, 180, 270)]
     assert len(set(converters)) == 4 and len(set(drivers)) == 4
-    flops = [path for path in draws if path.startswith("xfbdiv.xs1.")]
-    assert flops and draws["xfbdiv.xs1.nn2"] != draws["xfbdiv.xs2.nn2"]
     # every transistor line of every copy carries its draw
-    for copy in mismatch.copies:
-        for line in copy.splitlines()[1:-1]:
+    for copy in path.mismatch.copies.values():
+        for line in copy["body"]:
             if line[0].lower() == "n":
                 assert "delvtrand=" in line
 
 
 def test_draws_repeat_by_seed_and_vanish_without_one():
     cells = analog_cells()
-    first = quad.mismatched_blocks(cells, 1.2, 3)[0].draws
-    again = quad.mismatched_blocks(cells, 1.2, 3)[0].draws
-    other = quad.mismatched_blocks(cells, 1.2, 4)[0].draws
-    nominal = quad.mismatched_blocks(cells, 1.2, None)[0].draws
+    first = quad.Path(cells, 1.2, 3).mismatch.draws
+    again = quad.Path(cells, 1.2, 3).mismatch.draws
+    other = quad.Path(cells, 1.2, 4).mismatch.draws
+    nominal = quad.Path(cells, 1.2, None).mismatch.draws
     assert first == again
     assert [entry["delvtrand"] for entry in first] != [entry["delvtrand"] for entry in other]
     assert all(entry["delvtrand"] == 0.0 for entry in nominal)
 
 
-def test_ramped_blocks_take_the_load_supply():
-    lines = quad.mismatched_blocks(analog_cells(), 1.2, None)[1]
-    for line in lines:
-        words = line.split()
-        ramped = words[-1].split("_")[0] in quad.RAMPED
-        assert ("vddload" in words) == ramped
-        assert ("vdd" in words) != ramped
+def test_blocks_left_out_keep_zero_and_the_others_keep_their_draws():
+    cells = analog_cells()
+    every = quad.Path(cells, 1.2, 5).mismatch.draws
+    some = quad.Path(cells, 1.2, 5, quad.parse_blocks("bias, div2")).mismatch.draws
+    assert [entry["path"] for entry in every] == [entry["path"] for entry in some]
+    for full, part in zip(every, some):
+        if part["block"] in ("bias", "div2"):
+            assert part["delvtrand"] == full["delvtrand"] != 0.0
+        else:
+            assert part["delvtrand"] == 0.0
+    blocks = {entry["block"] for entry in every}
+    assert blocks == set(quad.BLOCKS)
+    assert {entry["block"] for entry in every if entry["path"].startswith("xfbdiv.")} == {"load"}
+
+
+def test_block_names_are_checked():
+    assert quad.parse_blocks(None) == set(quad.BLOCKS)
+    assert quad.parse_blocks("") == set(quad.BLOCKS)
+    assert quad.parse_blocks("C2C,drv") == {"c2c", "drv"}
+    with pytest.raises(MeasureError):
+        quad.parse_blocks("bias,divider")
+
+
+def test_input_stages_keep_only_the_devices_on_a_phase():
+    path = quad.Path(analog_cells(), 1.2, 2)
+    copies, lines = path.replay()
+    instances = {line.split()[0].lower(): line.split() for line in lines}
+    assert instances["xfbdiv"][1:-1] == ["vdd", "vss", "clk0"]
+    assert instances["xpre"][1:-1] == ["vdd", "vss", "ck", "ckb", "clk180"]
+    stage = path.mismatch.copies[instances["xfbdiv"][-1]]["body"]
+    assert sorted(line.split()[0] for line in stage if line[0] in "Nn") == ["NNC", "NPC"]
+    assert any(line.startswith("Cw_clkb") for line in stage)
+    stage = path.mismatch.copies[instances["xpre"][-1]]["body"]
+    assert sorted(line.split()[0] for line in stage if line[0] in "Nn") == ["NNH", "NNI", "NNJ", "NPH", "NPI", "NPJ"]
+    assert {"xbias", "xdiv", "xc2c0", "xdrv270", "xload90b"} <= set(instances)
+    assert "xosc" not in instances
+
+    copies, lines = path.recording()
+    instances = {line.split()[0].lower(): line.split() for line in lines}
+    assert set(instances) == {"xbias", "xosc", "xdiv", "xpre"}
+    assert instances["xpre"][1:-1] == ["vdd", "vss", "ck", "ckb"]
 
 
 # spacing and duty
@@ -160,11 +190,11 @@ RUNS = [
 def test_worst_cases_in_either_order(runs):
     worst = quad.worst_cases(runs)
     assert worst["spacing_err_deg"] == pytest.approx(2.5)
-    assert (worst["spacing_worst_seed"], worst["spacing_worst_pair_deg"], worst["spacing_worst_ghz"]) == (0, 90, 6.5)
+    assert (worst["spacing_worst_seed"], worst["spacing_worst_pair"], worst["spacing_worst_ghz"]) == (0, 90, 6.5)
     assert worst["duty_min_pct"] == pytest.approx(48.1)
-    assert (worst["duty_min_seed"], worst["duty_min_output_deg"], worst["duty_min_ghz"]) == (1, 0, 8.0)
+    assert (worst["duty_min_seed"], worst["duty_min_output"], worst["duty_min_ghz"]) == (1, 0, 8.0)
     assert worst["duty_max_pct"] == pytest.approx(52.4)
-    assert (worst["duty_max_seed"], worst["duty_max_output_deg"], worst["duty_max_ghz"]) == (1, 270, 8.0)
+    assert (worst["duty_max_seed"], worst["duty_max_output"], worst["duty_max_ghz"]) == (1, 270, 8.0)
 
 
 def test_worst_of_nothing_fails():
@@ -218,41 +248,168 @@ def test_garbled_netlist_fails():
         quad.read_subckts("+ continued first\n.subckt x a\n.ends x\n")
 
 
+
+def test_swapped_outputs_are_caught():
+    data = run_data()
+    data["clk90"], data["clk270"] = data["clk270"], data["clk90"]
+    result = quad.measure_run(data, VDD, START)
+    assert abs(result["spacing"]["clk0"]) == pytest.approx(180.0, abs=0.05)
+
+
+# the replayed clock
+
+WAVE_TIME = np.arange(quad.SAMPLES) / quad.SAMPLES
+WAVE = {
+    "ck": 0.35 + 0.28 * np.sin(2 * np.pi * WAVE_TIME) + 0.03 * np.sin(6 * np.pi * WAVE_TIME + 0.4),
+    "i_ck": 1e-4 * np.cos(2 * np.pi * WAVE_TIME),
+}
+WAVE["ckb"] = 0.7 - WAVE["ck"]
+WAVE["i_ckb"] = -WAVE["i_ck"]
+
+
+def sine_value(lines, net, time):
+    total = 0.0
+    for line in lines:
+        words = line.split()
+        if not re.fullmatch(rf"v{net}\d+", words[0].lower()):
+            continue
+        offset, amplitude, frequency, delay, damping, phase = (float(word) for word in
+                                                               " ".join(words[3:])[4:-1].split())
+        assert delay == 0 and damping == 0
+        total += offset + amplitude * np.sin(2 * np.pi * frequency * time + np.radians(phase))
+    return total
+
+
+def test_harmonic_source_repeats_the_recorded_period_at_the_target():
+    frequency = 7.3e9
+    lines = quad.harmonic_sources(WAVE, frequency, 1.0)
+    assert len(lines) == 2 * quad.HARMONICS
+    times = np.arange(quad.SAMPLES) / quad.SAMPLES / frequency
+    expected = WAVE["ck"] + quad.SOURCE_OHMS * WAVE["i_ck"]
+    values = np.array([sine_value(lines, "ck", time) for time in times])
+    assert values == pytest.approx(expected, abs=1e-5)
+    # exactly periodic, so continuous at the wrap
+    later = np.array([sine_value(lines, "ck", time + 5 / frequency) for time in times])
+    assert later == pytest.approx(values, abs=1e-9)
+    orders = sorted(float(line.split()[5]) / frequency for line in lines if line.lower().startswith("vck") and
+                    not line.lower().startswith("vckb"))
+    assert orders == pytest.approx(list(range(1, quad.HARMONICS + 1)), abs=1e-9)
+    # the sources form one series chain from cksrc to ground
+    chain = [line.split()[1:3] for line in lines if line.lower().startswith("vck") and not line.lower().startswith("vckb")]
+    assert chain[0][0] == "cksrc" and chain[-1][1] == "0"
+    assert all(first[1] == second[0] for first, second in zip(chain, chain[1:]))
+
+
+def test_source_resistance_scales_the_load_current():
+    lines = quad.harmonic_sources(WAVE, 7.0e9, 1.15)
+    value = sine_value(lines, "ck", 0.0)
+    assert value == pytest.approx(WAVE["ck"][0] + quad.SOURCE_OHMS * 1.15 * WAVE["i_ck"][0], abs=1e-5)
+
+
+def test_pwl_source_has_exactly_the_period_and_closes():
+    period = 1 / 6.5e9
+    sources = quad.replay_source(WAVE, period, 1.0)
+    times, levels, repeat = sources["ck"]
+    assert times[-1] - repeat == pytest.approx(period, rel=1e-12)
+    assert levels[-1] == levels[1]
+    assert levels[0] == pytest.approx(np.mean(WAVE["ck"] + quad.SOURCE_OHMS * WAVE["i_ck"]))
+    text = quad.pwl(times, levels, repeat)
+    assert text.startswith("pwl(") and text.endswith(f"r={repeat:.9e}")
+
+
+def recording(frequency=6.6e9, stop=3e-9, step=1e-12):
+    time = np.arange(0, stop, step)
+    ck = 0.35 + 0.3 * np.sin(2 * np.pi * frequency * time)
+    return {"time": time, "ck": ck, "ckb": 0.7 - ck, "i(vprobeck)": 1e-4 * np.cos(2 * np.pi * frequency * time),
+            "i(vprobeckb)": -1e-4 * np.cos(2 * np.pi * frequency * time)}
+
+
+def test_recorded_period_and_frequency():
+    wave = quad.record_wave(recording())
+    assert wave["frequency"] == pytest.approx(6.6e9, rel=1e-5)
+    assert wave["period"] == pytest.approx(1 / 6.6e9, rel=1e-4)
+    # the period starts at a rising crossing of ck - ckb
+    assert wave["ck"][0] == pytest.approx(0.35, abs=2e-3)
+    assert wave["ck"][quad.SAMPLES // 4] == pytest.approx(0.65, abs=2e-3)
+
+
+def test_replay_error_of_an_exact_replay_is_small_and_a_wrong_one_shows():
+    wave = quad.record_wave(recording())
+    ghz = 8.0
+    time = np.arange(0, 2e-9, 0.5e-12)
+    shift = 0.0 if quad.HARMONICS else quad.LEAD
+    ck = 0.35 + 0.3 * np.sin(2 * np.pi * ghz * 1e9 * (time - shift))
+    data = {"time": time, "ck": ck, "ckb": 0.7 - ck}
+    assert quad.replay_error(data, wave, ghz) < 2e-3
+    data["ckb"] = 0.7 - 0.35 - 0.2 * np.sin(2 * np.pi * ghz * 1e9 * (time - shift))
+    assert quad.replay_error(data, wave, ghz) > 0.05
+
+
+def test_recording_without_load_current_fails():
+    data = recording()
+    del data["i(vprobeckb)"]
+    with pytest.raises(MeasureError):
+        quad.record_wave(data)
+
+
+def test_recording_without_clock_fails():
+    data = recording()
+    data["ck"] = np.full_like(data["time"], 0.35)
+    data["ckb"] = np.full_like(data["time"], 0.35)
+    with pytest.raises(MeasureError):
+        quad.record_wave(data)
+
+
 # retuning under mismatch
 
 POINT = {"band": 8, "coarse": 0.35, "curve": np.array([0.0, 4.4e9, 6.5e9]), "step": 1.065}
 
 
-def fake_oscillator(scale):
+def fake_oscillator(scale, curvature=0.0):
     """A tuning map of 6.5% band steps and 4.4 GHz/V, scaled by mismatch; records each probe."""
     probes = []
 
     def probe(band, coarse):
         probes.append((band, coarse))
-        return scale * 1.065 ** (band - 8) * (6.5e9 + 4.4e9 * (coarse - 0.35))
+        offset = coarse - 0.35
+        return {"frequency": scale * 1.065 ** (band - 8) * (6.5e9 + 4.4e9 * offset + curvature * offset ** 2)}
     return probe, probes
 
 
 def test_retune_keeps_the_band_for_a_small_shift():
     probe, probes = fake_oscillator(0.97)
-    band, coarse = quad.retune(POINT, 6.5e9, probe)
-    assert band == 8 and len(probes) == 1
-    assert probe(band, coarse) == pytest.approx(6.5e9, rel=1e-6)
+    band, coarse, result = quad.retune(POINT, 6.5e9, probe)
+    assert band == 8 and len(probes) == 2
+    assert result["frequency"] == pytest.approx(6.5e9, rel=quad.CLOCK_TOLERANCE)
+
+
+def test_retune_takes_another_run_when_the_shape_differs():
+    probe, probes = fake_oscillator(0.9, curvature=2e10)
+    band, coarse, result = quad.retune(POINT, 6.5e9, probe)
+    assert len(probes) >= 3
+    assert quad.on_target(result["frequency"], 6.5e9)
 
 
 @pytest.mark.parametrize("scale, band", [(0.86, 10), (1.15, 6)])
 def test_retune_moves_the_band_the_right_way(scale, band):
     probe, probes = fake_oscillator(scale)
-    found_band, coarse = quad.retune(POINT, 6.5e9, probe)
+    found_band, coarse, result = quad.retune(POINT, 6.5e9, probe)
     assert found_band == band
     assert quad.COARSE_LIMITS[0] <= coarse <= quad.COARSE_LIMITS[1]
-    assert probe(found_band, coarse) == pytest.approx(6.5e9, rel=0.01)
+    assert quad.on_target(result["frequency"], 6.5e9)
 
 
 def test_retune_out_of_reach_fails():
-    probe, _ = fake_oscillator(0.2)
-    with pytest.raises(MeasureError):
+    probe, probes = fake_oscillator(0.2)
+    with pytest.raises(MeasureError, match="not within"):
         quad.retune(POINT, 6.5e9, probe)
+    assert len(probes) == quad.RETUNE_RUNS
+
+
+def test_clock_check_is_tight():
+    assert quad.on_target(6.5e9 * 1.0049, 6.5e9) and quad.on_target(6.5e9 * 0.9951, 6.5e9)
+    assert not quad.on_target(6.5e9 * 1.0051, 6.5e9) and not quad.on_target(6.5e9 * 0.9949, 6.5e9)
+    assert not quad.on_target(3.25e9, 6.5e9)
 
 
 def test_solve_stays_inside_the_coarse_range():
@@ -261,7 +418,7 @@ def test_solve_stays_inside_the_coarse_range():
     assert quad.solve(POINT["curve"], 6.5e9 + 4.4e9 * 0.2) is None
 
 
-# trim calibration on a seed's own path
+# the nominal trim
 
 class FakeDivider:
     """Divides at the codes of window, and otherwise runs fast below it and slow above it."""
@@ -280,96 +437,57 @@ class FakeDivider:
         return self.run(ghz, trim, swing)["divides"]
 
 
-KNOWN = {"low": 4, "high": 10, "low_open": False, "high_open": False, "trim": 7}
+@pytest.mark.parametrize("codes, window", [
+    (range(0, 14), {"low": 0, "high": 13, "low_open": True, "high_open": False}),
+    (range(2, 9), {"low": 2, "high": 8, "low_open": False, "high_open": False}),
+    (range(9, 16), {"low": 9, "high": 15, "low_open": False, "high_open": True}),
+])
+def test_window_search_finds_both_edges(codes, window):
+    divider = FakeDivider(codes)
+    assert quad.search_window(divider, 6.5) == window
+    assert len(set(divider.tried)) <= 10
 
 
-@pytest.mark.parametrize("codes, trim", [(range(2, 7), 4), (range(5, 7), 5), (range(9, 14), 11)])
-def test_calibration_takes_the_window_centre(codes, trim):
-    found, window = quad.calibrate(FakeDivider(codes), 6.5, KNOWN)
-    assert (window["low"], window["high"]) == (min(codes), max(codes))
-    assert not window["low_open"] and not window["high_open"]
-    assert found == trim
+def test_window_search_without_a_dividing_code_gives_none():
+    assert quad.search_window(FakeDivider([]), 6.5) is None
 
 
-def test_calibration_from_a_lone_edge_takes_half_the_known_width():
-    found, window = quad.calibrate(FakeDivider(range(0, 5)), 6.5, KNOWN)
-    assert window == {"low": 0, "high": 4, "low_open": True, "high_open": False}
-    assert found == 4 - 3
-    found, window = quad.calibrate(FakeDivider(range(12, 16)), 6.5, KNOWN)
-    assert window["high_open"] and not window["low_open"]
-    assert found == 15
-
-
-def test_lone_edge_without_a_known_width_takes_the_default():
-    assert quad.pick({"low": 0, "high": 9, "low_open": True, "high_open": False}, None) == 9 - quad.TRIM_FULL_WIDTH // 2
+def test_pick_follows_the_calibration_rule():
+    assert quad.pick({"low": 2, "high": 9, "low_open": False, "high_open": False}, None) == 5
+    assert quad.pick({"low": 0, "high": 13, "low_open": True, "high_open": False}, None) == 13 - 6
+    assert quad.pick({"low": 0, "high": 13, "low_open": True, "high_open": False}, 8) == 9
+    assert quad.pick({"low": 0, "high": 4, "low_open": True, "high_open": False}, None) == 0
     assert quad.pick({"low": 6, "high": 15, "low_open": False, "high_open": True}, None) == 12
-    assert quad.pick({"low": 10, "high": 15, "low_open": False, "high_open": True}, None) == 15
+    assert quad.pick({"low": 0, "high": 15, "low_open": True, "high_open": True}, None) == 7
+    assert quad.pick(None, None) is None
 
 
-def test_no_dividing_code_gives_none():
-    divider = FakeDivider([])
-    assert quad.calibrate(divider, 6.5, KNOWN) == (None, None)
-    assert len(set(divider.tried)) <= 8
+def test_full_width_takes_a_closed_window_only():
+    open_low = {"low": 0, "high": 13, "low_open": True, "high_open": False}
+    closed = {"low": 3, "high": 11, "low_open": False, "high_open": False}
+    assert quad.full_width([open_low, None]) is None
+    assert quad.full_width([open_low, closed]) == 8
+    assert quad.full_width([closed, open_low]) == 8
 
 
-def test_seed_divider_runs_each_code_once():
-    calls = []
-    divider = quad.SeedDivider(lambda trim: calls.append(trim) or {"divides": trim == 3, "fout": 1.0})
-    assert divider.divides(6.5, 3, None) and not divider.divides(6.5, 4, None)
-    assert divider.divides(6.5, 3, None)
-    assert calls == [3, 4]
+# operating point of the replay
+
+def test_level_is_read_from_the_printout(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text("v(i) = 5.1723e-01\nv(ib) = 5.1700e-01\n")
+    assert quad.read_level(path) == pytest.approx((0.51723, 0.517))
+    assert quad.kick((0.51723, 0.517)).startswith(".ic v(i)=0.519")
+    assert quad.kick((0.52, 0.51)) == ""
 
 
-def test_judge_tells_division_and_steers():
-    verdict = quad.judge(run_data(), VDD, START)
-    assert verdict["divides"] and verdict["result"]["spacing"]["clk0"] == pytest.approx(0, abs=0.5)
-    fast = quad.judge(run_data(ratio=1.2), VDD, START)
-    slow = quad.judge(run_data(ratio=0.8), VDD, START)
-    assert not fast["divides"] and not slow["divides"]
-    assert fast["fout"] == pytest.approx(1.2 * OUTPUT, rel=0.01)
-    assert slow["fout"] == pytest.approx(0.8 * OUTPUT, rel=0.01)
-
-
-def test_judge_of_a_missing_waveform_fails():
-    data = run_data()
-    del data["clk90"]
-    with pytest.raises(MeasureError):
-        quad.judge(data, VDD, START)
-
-
-# settled-state start
-
-def write_raw(path, names, rows, kinds=None):
-    kinds = kinds or ["time", *(["voltage"] * (len(names) - 1))]
-    header = ["Title: test", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
-              f"No. Points: {len(rows)}", "Variables:"]
-    header += [f"\t{index}\t{name}\t{kind}" for index, (name, kind) in enumerate(zip(names, kinds))]
-    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + np.array(rows, dtype="<f8").tobytes())
-
-
-def test_state_is_the_last_point_of_the_nodes(tmp_path):
-    names = ["time", "v(ck)", "v(xosc.p0)", "v(n.xosc.n1#di)", "vsupply#branch"]
-    write_raw(tmp_path / "run.raw", names, [[0, 0.1, 0.2, 0.3, 1e-3], [1e-12, 0.6, 0.5, 0.4, 2e-3]],
-              ["time", "voltage", "voltage", "voltage", "current"])
-    assert quad.read_state(tmp_path / "run.raw") == {"ck": 0.6, "xosc.p0": 0.5}
-
-
-def test_truncated_raw_fails(tmp_path):
-    path = tmp_path / "run.raw"
-    write_raw(path, ["time", "v(ck)"], [[0, 0.1], [1e-12, 0.6]])
-    path.write_bytes(path.read_bytes()[:-4])
+@pytest.mark.parametrize("text", ["", "v(i) = 5.1e-01\n", "v(i) = nan\nv(ib) = 0.5\n", "v(i) = 0.5x\nv(ib) = 0.5\n"])
+def test_garbled_level_fails(tmp_path, text):
+    path = tmp_path / "op.txt"
+    path.write_text(text)
     with pytest.raises(quad.ngspice.SimulationError):
-        quad.read_state(path)
-    path.write_text("Title: test\nNo. Variables: 2\n")
+        quad.read_level(path)
+
+
+def test_missing_level_fails(tmp_path):
     with pytest.raises(quad.ngspice.SimulationError):
-        quad.read_state(path)
-
-
-def test_initial_conditions_leave_the_held_nets_to_their_sources():
-    state = {"ck": 0.61, "xosc.p0": 0.2, "coarse": 0.33, "coarsesrc": 0.33, "band2": 0.7, "vdd": 0.7, "fine": 0.3,
-             "trim0src": 0.0, "xdiv.s2p": 0.45}
-    text = " ".join(quad.initial_conditions(state, 0.41))
-    assert "v(ck)=0.61" in text and "v(xosc.p0)=0.2" in text and "v(xdiv.s2p)=0.45" in text
-    assert "v(coarse)=0.41" in text and f"v(fine)={quad.VMID:g}" in text
-    for held in ("coarsesrc", "band2", "vdd", "trim0src"):
-        assert f"v({held})" not in text
+        quad.read_level(tmp_path / "none.txt")
