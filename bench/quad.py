@@ -26,9 +26,11 @@ STEP = "2p"
 FINE_STEP = "1p"
 
 # The recording starts cold. The ring and the bias cell settle within about 1.3 ns, and the clock is
-# read over the last 1.2 ns.
+# read over the last 1.2 ns. A probe that only steers the search reads it from 1.3 ns, about 0.1% high.
 RECORD_STOP = 3.0e-9
 RECORD_FROM = 1.8e-9
+PROBE_STOP = 2.2e-9
+PROBE_FROM = 1.3e-9
 RETUNE_RUNS = 4
 CLOCK_TOLERANCE = 0.005
 
@@ -37,13 +39,16 @@ CLOCK_TOLERANCE = 0.005
 # repeats the recording.
 SOURCE_OHMS = 200.0
 SAMPLES = 48
-LEAD = 20e-12
 HARMONICS = 16
 KICK = 0.002
 
 # the replay starts cold and is measured over the last 16 clock cycles, one prescaler count
-SETTLE = 6.0e-9
+SETTLE = 5.0e-9
 MEASURED_CYCLES = 16
+
+# the whole path starts cold with the oscillator, which settles more slowly than the replay
+CHECK_SEEDS = (0, 1)
+CHECK_SETTLE = 12.0e-9
 
 OUTPUTS = ("clk0", "clk90", "clk180", "clk270")
 PAIRS = tuple(zip(OUTPUTS, OUTPUTS[1:] + OUTPUTS[:1]))
@@ -255,6 +260,9 @@ class Path:
     def replay(self):
         return self.instances({"bias", "div2", "c2c", "drv", "fbdiv", "pre", "phase_load"}, set(PHASE_NETS))
 
+    def whole(self):
+        return self.instances({"bias", "vco", "div2", "c2c", "drv", "fbdiv", "pre", "phase_load"}, set(PHASE_NETS))
+
 
 def all_cells():
     cells = {}
@@ -322,24 +330,33 @@ def recording_deck(name, vdd, path, band, coarse, trim, stop=RECORD_STOP):
     return "\n".join(lines) + "\n"
 
 
-def pwl(times, levels, repeat):
-    pairs = [f"{time:.9e} {level:.6f}" for time, level in zip(times, levels)]
-    rows = [" ".join(pairs[start:start + 6]) for start in range(0, len(pairs), 6)]
-    return "pwl(\n+ " + "\n+ ".join(rows) + f"\n+ ) r={repeat:.9e}"
-
-
-def replay_source(wave, period, rscale):
-    """Source waveforms of ck and ckb: the mean for the operating point, then after LEAD the recorded
-    period, time-scaled to exactly period and repeated. The last point repeats the first, so the waveform
-    is continuous at the wrap. Starting at the mean leaves the divider's coupling capacitors charged as
-    they run."""
-    times = np.concatenate([[0.0], LEAD + period * np.arange(SAMPLES + 1) / SAMPLES])
-    ohms = SOURCE_OHMS * rscale
-    sources = {}
-    for net in ("ck", "ckb"):
-        levels = wave[net] + ohms * wave[f"i_{net}"]
-        sources[net] = (times, np.concatenate([[np.mean(levels)], levels, levels[:1]]), LEAD)
-    return sources
+def whole_deck(name, vdd, path, band, coarse, trim, stop, hint=True, level=None):
+    """The transistor oscillator straight into the same path as the replay, from a cold start."""
+    copies, instances = path.whole()
+    lines = [
+        f"* quadrature whole path, seed {path.seed}, band {band} coarse {coarse:.4f} trim {trim}",
+        ngspice.corner_includes(),
+        copies,
+        "Vground vss 0 0",
+        f"Vsupply vdd 0 {vdd}",
+        *static_source("en", "en", vdd),
+        f"Vcoarse coarsesrc 0 {coarse:.6f}",
+        "Rcoarse coarsesrc coarse {1k*rscale}",
+        f"Vfine finesrc 0 {VMID}",
+        "Rfine finesrc fine {1k*rscale}",
+        *code_sources("band", band, vdd),
+        *code_sources("trim", trim, vdd),
+        *instances,
+        *[f"Clane{output[3:]} {output} vss 20f" for output in OUTPUTS],
+        kick(level) if level is not None else "",
+        converter_nodeset(vdd) if hint else "",
+        ".options method=trap",
+    ]
+    if level is None:
+        lines.append(operating_point(name))
+    else:
+        lines += [f".ic v(xosc.p0)=0 v(xosc.n0)={vdd}", transient(name, stop, REPLAY_PROBES)]
+    return "\n".join(lines + [".end"]) + "\n"
 
 
 def harmonic_sources(wave, frequency, rscale):
@@ -369,7 +386,6 @@ def replay_deck(name, vdd, path, wave, ghz, trim, stop, rscale, hint=True, level
     """The recorded clock behind the ring's output resistance into the divider, its converters, drivers,
     lane loads and the input stages of the feedback divider and prescaler, with the bias cell."""
     copies, instances = path.replay()
-    sources = replay_source(wave, 1 / (ghz * 1e9), rscale)
     lines = [
         f"* quadrature replay, seed {path.seed}, {ghz} GHz, trim {trim}",
         ngspice.corner_includes(),
@@ -378,8 +394,7 @@ def replay_deck(name, vdd, path, wave, ghz, trim, stop, rscale, hint=True, level
         f"Vsupply vdd 0 {vdd}",
         *static_source("en", "en", vdd),
         *code_sources("trim", trim, vdd),
-        *(harmonic_sources(wave, ghz * 1e9, rscale) if HARMONICS else
-          [f"Vck cksrc 0 {pwl(*sources['ck'])}", f"Vckb ckbsrc 0 {pwl(*sources['ckb'])}"]),
+        *harmonic_sources(wave, ghz * 1e9, rscale),
         f"Rck cksrc ck {{{SOURCE_OHMS:g}*rscale}}",
         f"Rckb ckbsrc ckb {{{SOURCE_OHMS:g}*rscale}}",
         "Cw_ckload ck vss {cwire}",
@@ -502,12 +517,31 @@ def replay_error(data, wave, ghz):
     the recording's time scaled to the replay's period."""
     period = 1 / (ghz * 1e9)
     part = window(data, data["time"][-1] - period)
-    share = np.mod(part["time"] - (0.0 if HARMONICS else LEAD), period) / period
+    share = np.mod(part["time"], period) / period
     worst = 0.0
     for net in ("ck", "ckb"):
         recorded = np.interp(share, wave["share"], wave[f"raw_{net}"])
         worst = max(worst, float(np.max(np.abs(part[net] - recorded))))
     return worst
+
+
+def replay_skew(data, wave, ghz, vdd):
+    """Largest shift in seconds of a ck or ckb crossing of half the supply in the replay's last period
+    against the recording, after the mean shift of all of them, which moves no phase between outputs."""
+    period = 1 / (ghz * 1e9)
+    part = window(data, data["time"][-1] - 2 * period)
+    shifts = []
+    for net in ("ck", "ckb"):
+        for edge in ("rise", "fall"):
+            recorded = measure.crossings(wave["share"] * period, wave[f"raw_{net}"], vdd / 2, edge)
+            replayed = measure.crossings(part["time"], part[net], vdd / 2, edge)
+            if recorded.size != 1 or replayed.size < 1:
+                raise measure.MeasureError(f"{net} has {replayed.size} {edge} crossings in the replay's last two "
+                                           f"periods and {recorded.size} in the recording's period")
+            wrapped = np.mod(replayed - recorded[0] + period / 2, period) - period / 2
+            shifts.append(float(wrapped[np.argmin(np.abs(wrapped))]))
+    shifts = np.array(shifts)
+    return float(np.max(np.abs(shifts - np.mean(shifts))))
 
 
 def spacing_error(phase_deg):
@@ -596,24 +630,38 @@ def on_target(frequency, target):
     return abs(frequency / target - 1) <= CLOCK_TOLERANCE
 
 
-def retune(point, target, probe, runs=RETUNE_RUNS):
+def retune(point, target, probe, runs=RETUNE_RUNS, first_full=True):
     """Band and coarse that bring an oscillator with mismatch within CLOCK_TOLERANCE of the target, as the
-    loop would, and the last probe's result.
+    loop would, and the last run's result. probe(band, coarse, full) runs a recording, or a short frequency
+    probe when full is false, which never ends the search. With first_full false the first run is a probe.
 
-    Mismatch scales the whole tuning map, so each probe scales the nominal band's coarse curve to what it
-    measured and solves it again. When coarse would leave its range, the band moves by as many band steps
-    as the remaining ratio asks for, and the next probe runs there at vmid. Fails after runs probes."""
+    Mismatch scales the whole tuning map, so the first run in a band scales the nominal band's coarse curve
+    to what it measured and solves it again, and later runs in the same band take the slope between the
+    last two. When coarse would leave its range, the band moves by as many band steps as the remaining
+    ratio asks for, and the next run is at vmid. Fails after runs runs."""
     band, coarse = point["band"], point["coarse"]
-    for _ in range(runs):
-        result = probe(band, coarse)
+    history = []
+    for count in range(runs):
+        full = first_full or count > 0
+        result = probe(band, coarse, full)
         measured = result["frequency"]
         if on_target(measured, target):
-            return band, coarse, result
-        scale = measured / np.polyval(point["curve"], coarse - VMID)
-        found = solve(point["curve"], target / scale)
+            if full:
+                return band, coarse, result
+            continue
+        same = [(level, frequency) for code, level, frequency in history if code == band]
+        history.append((band, coarse, measured))
+        found = None
+        if same and abs(coarse - same[-1][0]) > 1e-4 and (measured > same[-1][1]) == (coarse > same[-1][0]):
+            found = coarse + (target - measured) * (coarse - same[-1][0]) / (measured - same[-1][1])
+            found = found if COARSE_LIMITS[0] <= found <= COARSE_LIMITS[1] else None
+        else:
+            scale = measured / np.polyval(point["curve"], coarse - VMID)
+            found = solve(point["curve"], target / scale)
         if found is not None:
             coarse = found
             continue
+        scale = measured / np.polyval(point["curve"], coarse - VMID)
         ratio = target / (scale * np.polyval(point["curve"], 0.0))
         move = int(round(math.log(ratio) / math.log(point["step"]))) or (1 if ratio > 1 else -1)
         band, coarse = min(15, max(0, band + move)), VMID
@@ -672,10 +720,12 @@ class Runs:
                 break
         raise ngspice.SimulationError(f"{name}: no operating point (see {self.folder / name}.log)")
 
-    def record(self, path, band, coarse, trim, tag):
-        name = f"{tag}_b{band:02d}_c{round(coarse * 10000):04d}"
-        data = self.run(lambda hint: recording_deck(name, self.vdd, path, band, coarse, trim), name, RECORD_STOP)
-        wave = record_wave(data)
+    def record(self, path, band, coarse, trim, tag, full=True):
+        """A recording, or with full false a shorter run that only reads the clock frequency."""
+        name = f"{tag}_b{band:02d}_c{round(coarse * 10000):04d}{'' if full else '_p'}"
+        stop, start = (RECORD_STOP, RECORD_FROM) if full else (PROBE_STOP, PROBE_FROM)
+        data = self.run(lambda hint: recording_deck(name, self.vdd, path, band, coarse, trim, stop), name, stop)
+        wave = record_wave(data, start)
         log(f"{name}: {wave['frequency'] / 1e9:.4f} GHz")
         return wave
 
@@ -689,7 +739,8 @@ class Runs:
                                                  level), name, stop)
         start = stop - MEASURED_CYCLES * period - 0.25 * period
         outcome = {"name": name, "trim": trim, "ghz": ghz, "seed": path.seed,
-                   "replay_error_v": replay_error(data, wave, ghz)}
+                   "replay_error_v": replay_error(data, wave, ghz),
+                   "replay_skew_s": replay_skew(data, wave, ghz, self.vdd)}
         try:
             outcome.update(measure_run(data, self.vdd, start), divides=True)
         except measure.MeasureError as error:
@@ -703,7 +754,7 @@ class Runs:
         outcome["fout"] = outcome["frequency"] / 2
         log(f"{name}: spacing " + " ".join(f"{error:+.3f}" for error in outcome["spacing"].values())
             + ", duty " + " ".join(f"{pct:.2f}" for pct in outcome["duty"].values())
-            + f", replay within {1e3 * outcome['replay_error_v']:.2f} mV")
+            + f", replay within {1e3 * outcome['replay_error_v']:.2f} mV and {1e15 * outcome['replay_skew_s']:.0f} fs")
         return outcome
 
 
@@ -745,11 +796,11 @@ def control_point(runs, path, ghz):
 
     def at(band):
         if band not in seen:
-            seen[band] = runs.record(path, band, VMID, SEARCH_TRIM, tag)["frequency"]
+            seen[band] = runs.record(path, band, VMID, SEARCH_TRIM, tag, False)["frequency"]
         return seen[band]
 
     band = fit.nearest_band(at, target)
-    curve_points = [runs.record(path, band, coarse, SEARCH_TRIM, tag)["frequency"] for coarse in COARSE_POINTS]
+    curve_points = [runs.record(path, band, coarse, SEARCH_TRIM, tag, False)["frequency"] for coarse in COARSE_POINTS]
     coarse = np.array([COARSE_POINTS[0], VMID, COARSE_POINTS[1]])
     frequency = np.array([curve_points[0], seen[band], curve_points[1]])
     curve = np.polyfit(coarse - VMID, frequency, 2)
@@ -767,7 +818,8 @@ def nominal(runs, cells, avt, ghz):
     path = Path(cells, avt, None)
     point = control_point(runs, path, ghz)
     tag = f"quad_{round(ghz * 1000)}mhz_nominal"
-    band, coarse, wave = retune(point, ghz * 1e9, lambda band, coarse: runs.record(path, band, coarse, SEARCH_TRIM, tag))
+    band, coarse, wave = retune(point, ghz * 1e9,
+                                lambda band, coarse, full: runs.record(path, band, coarse, SEARCH_TRIM, tag, full))
     point.update(band=band, coarse=coarse)
     divider = NominalDivider(runs, path, wave, ghz)
     found = search_window(divider, ghz)
@@ -778,11 +830,76 @@ def simulate(runs, cells, avt, blocks, ghz, point, trim, seed):
     """One seed at one frequency: retune on the recording deck, then replay at the nominal trim."""
     tag = f"quad_{round(ghz * 1000)}mhz_s{seed:02d}"
     path = Path(cells, avt, seed, blocks)
-    band, coarse, wave = retune(point, ghz * 1e9, lambda band, coarse: runs.record(path, band, coarse, trim, tag))
+    band, coarse, wave = retune(point, ghz * 1e9,
+                                lambda band, coarse, full: runs.record(path, band, coarse, trim, tag, full), first_full=False)
     outcome = runs.replay(path, wave, ghz, trim, tag)
     outcome.update(band=band, coarse=coarse, clock=wave["frequency"])
     outcome.pop("data", None)
     return outcome
+
+
+def compare(runs, cells, avt, ghz, point, trim, seed):
+    """One seed through the replay as the bench runs it and through the whole path with the transistor
+    oscillator, both at the same band, coarse and trim and both measured over the last 16 clock cycles."""
+    tag = f"quad_{round(ghz * 1000)}mhz_s{seed:02d}"
+    path = Path(cells, avt, seed)
+    band, coarse, wave = retune(point, ghz * 1e9,
+                                lambda band, coarse, full: runs.record(path, band, coarse, trim, tag, full), first_full=False)
+    replayed = runs.replay(path, wave, ghz, trim, tag)
+    replayed.pop("data", None)
+
+    name = f"{tag}_whole_t{trim:02d}"
+    period = 1 / (ghz * 1e9)
+    stop = round(CHECK_SETTLE + MEASURED_CYCLES * period, 13)
+    level = runs.level(lambda hint: whole_deck(name, runs.vdd, path, band, coarse, trim, stop, hint), f"{name}_op")
+    data = runs.run(lambda hint: whole_deck(name, runs.vdd, path, band, coarse, trim, stop, hint, level), name, stop)
+    whole = {"seed": seed, "ghz": ghz}
+    for label, end in (("", stop), ("_short", SETTLE + MEASURED_CYCLES * period)):
+        try:
+            whole[f"result{label}"] = measure_run(window(data, 0.0, end), runs.vdd,
+                                                  end - (MEASURED_CYCLES + 0.25) * period)
+        except measure.MeasureError as error:
+            whole[f"result{label}"] = None
+            log(f"{name}: to {end * 1e9:.2f} ns, {error}")
+    for end in np.arange(SETTLE + MEASURED_CYCLES * period, stop + 1e-12, 1e-9):
+        try:
+            part = window(data, 0.0, end)
+            result = measure_run(part, runs.vdd, end - (MEASURED_CYCLES + 0.25) * period)
+            log(f"{name}: to {end * 1e9:.2f} ns, spacing " + " ".join(f"{error:+.3f}" for error in result["spacing"].values())
+                + ", duty " + " ".join(f"{pct:.2f}" for pct in result["duty"].values()))
+        except measure.MeasureError as error:
+            log(f"{name}: to {end * 1e9:.2f} ns, {error}")
+    return {"seed": seed, "ghz": ghz, "band": band, "coarse": coarse, "replay": replayed, "whole": whole}
+
+
+def check(runs, cells, avt, points, trims):
+    """Figures of the replay against the whole path for CHECK_SEEDS at both frequencies."""
+    cases = [(ghz, seed) for seed in CHECK_SEEDS for ghz in FREQUENCIES_GHZ]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        found = list(pool.map(lambda case: compare(runs, cells, avt, case[0], points[case[0]], trims[case[0]], case[1]),
+                              cases))
+    figures = {}
+    for case in found:
+        tag = f"check_s{case['seed']:02d}_{round(case['ghz'] * 1000)}mhz"
+        forms = {"replay": case["replay"] if case["replay"]["divides"] else None,
+                 "whole": case["whole"]["result"], "whole_short": case["whole"]["result_short"]}
+        for label, result in forms.items():
+            figures[f"{tag}_{label}_divides"] = int(result is not None)
+            if result is None:
+                continue
+            figures[f"{tag}_{label}_spacing_deg"] = max(abs(error) for error in result["spacing"].values())
+            figures[f"{tag}_{label}_duty_min_pct"] = min(result["duty"].values())
+            figures[f"{tag}_{label}_duty_max_pct"] = max(result["duty"].values())
+            log(f"{tag} {label}: spacing " + " ".join(f"{error:+.3f}" for error in result["spacing"].values())
+                + ", duty " + " ".join(f"{pct:.2f}" for pct in result["duty"].values()))
+        if forms["replay"] is not None and forms["whole"] is not None:
+            figures[f"{tag}_pair_diff_deg"] = max(abs(forms["replay"]["spacing"][output] - forms["whole"]["spacing"][output])
+                                                  for output in OUTPUTS)
+            figures[f"{tag}_duty_diff_pct"] = max(abs(forms["replay"]["duty"][output] - forms["whole"]["duty"][output])
+                                                  for output in OUTPUTS)
+        if forms["whole"] is not None:
+            figures[f"{tag}_whole_clock_ghz"] = forms["whole"]["frequency"] / 1e9
+    return figures
 
 
 def main():
@@ -821,6 +938,12 @@ def main():
             raise measure.MeasureError(f"the picked trim {trim} does not divide {ghz} GHz without mismatch")
         nominal_runs.append(dict(result, seed=-1))
 
+    if os.environ.get("QUAD_CHECK"):
+        figures |= check(runs, cells, avt, points, trims)
+        figures["cpu_seconds"] = report.cpu_seconds()
+        report.emit(figures)
+        return
+
     cases = [(ghz, seed) for seed in range(seeds) for ghz in FREQUENCIES_GHZ]
     # every run finishes, so that one failed seed does not hide the others
     outcomes, failures = [], []
@@ -857,6 +980,7 @@ def main():
     figures["coarse_min_v"] = min(outcome["coarse"] for outcome in outcomes)
     figures["coarse_max_v"] = max(outcome["coarse"] for outcome in outcomes)
     figures["replay_error_mv"] = 1e3 * max(outcome["replay_error_v"] for outcome in outcomes + nominal_runs)
+    figures["replay_skew_fs"] = 1e15 * max(outcome["replay_skew_s"] for outcome in outcomes + nominal_runs)
     figures["step_retries"] = len(runs.retries)
     figures["runs"] = len(runs.cpu)
     figures["cpu_seconds"] = report.cpu_seconds()

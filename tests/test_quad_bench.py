@@ -306,17 +306,6 @@ def test_source_resistance_scales_the_load_current():
     assert value == pytest.approx(WAVE["ck"][0] + quad.SOURCE_OHMS * 1.15 * WAVE["i_ck"][0], abs=1e-5)
 
 
-def test_pwl_source_has_exactly_the_period_and_closes():
-    period = 1 / 6.5e9
-    sources = quad.replay_source(WAVE, period, 1.0)
-    times, levels, repeat = sources["ck"]
-    assert times[-1] - repeat == pytest.approx(period, rel=1e-12)
-    assert levels[-1] == levels[1]
-    assert levels[0] == pytest.approx(np.mean(WAVE["ck"] + quad.SOURCE_OHMS * WAVE["i_ck"]))
-    text = quad.pwl(times, levels, repeat)
-    assert text.startswith("pwl(") and text.endswith(f"r={repeat:.9e}")
-
-
 def recording(frequency=6.6e9, stop=3e-9, step=1e-12):
     time = np.arange(0, stop, step)
     ck = 0.35 + 0.3 * np.sin(2 * np.pi * frequency * time)
@@ -336,13 +325,26 @@ def test_recorded_period_and_frequency():
 def test_replay_error_of_an_exact_replay_is_small_and_a_wrong_one_shows():
     wave = quad.record_wave(recording())
     ghz = 8.0
-    time = np.arange(0, 2e-9, 0.5e-12)
-    shift = 0.0 if quad.HARMONICS else quad.LEAD
-    ck = 0.35 + 0.3 * np.sin(2 * np.pi * ghz * 1e9 * (time - shift))
+    time = np.arange(0, 2e-9, 0.25e-12)
+    ck = 0.35 + 0.3 * np.sin(2 * np.pi * ghz * 1e9 * time)
     data = {"time": time, "ck": ck, "ckb": 0.7 - ck}
     assert quad.replay_error(data, wave, ghz) < 2e-3
-    data["ckb"] = 0.7 - 0.35 - 0.2 * np.sin(2 * np.pi * ghz * 1e9 * (time - shift))
+    assert quad.replay_skew(data, wave, ghz, VDD) < 20e-15
+    # ckb 0.5 ps late against ck shows as a skew, and a smaller swing as an error
+    late = 0.7 - (0.35 + 0.3 * np.sin(2 * np.pi * ghz * 1e9 * (time - 0.5e-12)))
+    assert quad.replay_skew(dict(data, ckb=late), wave, ghz, VDD) == pytest.approx(0.25e-12, rel=0.05)
+    assert quad.replay_skew(dict(data, ck=0.35 + 0.3 * np.sin(2 * np.pi * ghz * 1e9 * (time - 0.5e-12))), wave, ghz,
+                            VDD) == pytest.approx(0.25e-12, rel=0.05)
+    data["ckb"] = 0.7 - 0.35 - 0.2 * np.sin(2 * np.pi * ghz * 1e9 * time)
     assert quad.replay_error(data, wave, ghz) > 0.05
+
+
+def test_replay_skew_of_a_flat_node_fails():
+    wave = quad.record_wave(recording())
+    time = np.arange(0, 2e-9, 0.25e-12)
+    data = {"time": time, "ck": np.full_like(time, 0.6), "ckb": np.full_like(time, 0.1)}
+    with pytest.raises(MeasureError):
+        quad.replay_skew(data, wave, 8.0, VDD)
 
 
 def test_recording_without_load_current_fails():
@@ -366,11 +368,11 @@ POINT = {"band": 8, "coarse": 0.35, "curve": np.array([0.0, 4.4e9, 6.5e9]), "ste
 
 
 def fake_oscillator(scale, curvature=0.0):
-    """A tuning map of 6.5% band steps and 4.4 GHz/V, scaled by mismatch; records each probe."""
+    """A tuning map of 6.5% band steps and 4.4 GHz/V, scaled by mismatch; records each run."""
     probes = []
 
-    def probe(band, coarse):
-        probes.append((band, coarse))
+    def probe(band, coarse, full):
+        probes.append((band, coarse, full))
         offset = coarse - 0.35
         return {"frequency": scale * 1.065 ** (band - 8) * (6.5e9 + 4.4e9 * offset + curvature * offset ** 2)}
     return probe, probes
@@ -379,15 +381,26 @@ def fake_oscillator(scale, curvature=0.0):
 def test_retune_keeps_the_band_for_a_small_shift():
     probe, probes = fake_oscillator(0.97)
     band, coarse, result = quad.retune(POINT, 6.5e9, probe)
-    assert band == 8 and len(probes) == 2
+    assert band == 8 and len(probes) == 2 and all(full for _, _, full in probes)
     assert result["frequency"] == pytest.approx(6.5e9, rel=quad.CLOCK_TOLERANCE)
 
 
-def test_retune_takes_another_run_when_the_shape_differs():
-    probe, probes = fake_oscillator(0.9, curvature=2e10)
+def test_retune_ends_on_a_recording_only():
+    probe, probes = fake_oscillator(1.0)
+    band, coarse, result = quad.retune(POINT, 6.5e9, probe, first_full=False)
+    assert [full for _, _, full in probes] == [False, True]
+    assert probes[0][:2] == probes[1][:2] == (8, 0.35)
+    probe, probes = fake_oscillator(0.95)
+    quad.retune(POINT, 6.5e9, probe, first_full=False)
+    assert [full for _, _, full in probes] == [False, True]
+
+
+def test_retune_takes_the_slope_when_the_shape_differs():
+    probe, probes = fake_oscillator(0.9, curvature=-4e10)
     band, coarse, result = quad.retune(POINT, 6.5e9, probe)
     assert len(probes) >= 3
     assert quad.on_target(result["frequency"], 6.5e9)
+    assert result["frequency"] == pytest.approx(6.5e9, rel=1e-3)
 
 
 @pytest.mark.parametrize("scale, band", [(0.86, 10), (1.15, 6)])

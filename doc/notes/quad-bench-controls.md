@@ -1,5 +1,7 @@
 # Quadrature bench controls under mismatch
 
+The whole-path form of the bench described here was replaced by the replay form in `quad-bench-replay.md`. Its retune by scaling the nominal band's coarse curve is kept there, on the recording deck.
+
 **Failure.** The first quad bench held band and coarse at the values found without mismatch for each target frequency. With `delvtrand` on every device the oscillator then ran far from its target, because the control current comes from a few small devices (`Nsupply` has 10 fins of 84 nm, σ of 4.9 mV). In a `signoff sim` run at tt (schematic, 2 ps step, 12 ns settling), seeds 0 to 16 ran at 5.53 to 6.95 GHz for 6.5 GHz and at 6.87 to 8.54 GHz for 8.0 GHz. The divider then sat at the edge of the window that its calibrated code had been chosen for. Seed 12 at 8.0 GHz ran at 6.87 GHz with spacing errors up to 11.2° and a duty cycle of 46.1%, and at 6.5 GHz seed 16 did not divide, which ended that run.
 
 **Cause.** The loop would pull the oscillator back to its target, through coarse, and the band search would pick another band where coarse runs out. The frozen controls left both out, so the bench judged an oscillator that the loop never presents to the divider.

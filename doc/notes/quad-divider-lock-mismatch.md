@@ -1,5 +1,7 @@
 # Divider lock and spacing under mismatch
 
+These runs used the earlier whole-path form of the bench and the divider's 40-fin pairs. The replay form in `quad-bench-replay.md` judges every seed at the trim that calibration picks without mismatch, and its figures replace these.
+
 **Failure.** The quad bench fails at tt and at slow (`signoff sim signoff/weiqpll.toml quad --corner tt` and `--corner slow`, schematic). Some seeded runs do not divide with the trim code that calibration picks without mismatch, and among the runs that do divide the spacing error exceeds 3°.
 
 | corner | runs that did not divide | worst spacing of the others | rms | duty of the others | no mismatch |
