@@ -535,11 +535,13 @@ def replay_skew(data, wave, ghz, vdd):
         for edge in ("rise", "fall"):
             recorded = measure.crossings(wave["share"] * period, wave[f"raw_{net}"], vdd / 2, edge)
             replayed = measure.crossings(part["time"], part[net], vdd / 2, edge)
-            if recorded.size != 1 or replayed.size < 1:
+            if recorded.size < 1 or replayed.size < 1:
                 raise measure.MeasureError(f"{net} has {replayed.size} {edge} crossings in the replay's last two "
                                            f"periods and {recorded.size} in the recording's period")
-            wrapped = np.mod(replayed - recorded[0] + period / 2, period) - period / 2
-            shifts.append(float(wrapped[np.argmin(np.abs(wrapped))]))
+            # a slow edge at fast can cross twice, so each recorded crossing takes its nearest replayed one
+            for crossing in recorded:
+                wrapped = np.mod(replayed - crossing + period / 2, period) - period / 2
+                shifts.append(float(wrapped[np.argmin(np.abs(wrapped))]))
     shifts = np.array(shifts)
     return float(np.max(np.abs(shifts - np.mean(shifts))))
 

@@ -69,17 +69,17 @@ The worst pair read 0.06° and 0.07° higher in the replay than in the whole pat
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| worst spacing error (`spacing_err_deg`) | **5.27°** (seed 18, 8.0 GHz, clk270 to clk0) | **3.27°** (seed 6, 8.0 GHz, clk180 to clk270) | not finished, **3.61°** (seed 13, 6.5 GHz) in 27 dividing runs |
-| duty (`duty_min_pct` to `duty_max_pct`) | 47.34% (seed 19, 8.0 GHz, clk0) to 50.55% (seed 9, 6.5 GHz, clk0) | 49.20% (seed 19, 8.0 GHz, clk0) to 50.58% (seed 9, 6.5 GHz, clk0) | not finished, 49.56 to 50.80% in 27 dividing runs |
-| runs not divided at the nominal trim | 0 | 0 | not finished, **seed 12 at both frequencies** (clk0 stalled) |
-| rms spacing of all seeded pairs | 1.30° | 1.05° | not finished |
+| worst spacing error (`spacing_err_deg`) | **5.27°** (seed 18, 8.0 GHz, clk270 to clk0) | **3.27°** (seed 6, 8.0 GHz, clk180 to clk270) | no figure, **3.61°** (seed 13, 6.5 GHz) in 31 dividing runs |
+| duty (`duty_min_pct` to `duty_max_pct`) | 47.34% (seed 19, 8.0 GHz, clk0) to 50.55% (seed 9, 6.5 GHz, clk0) | 49.20% (seed 19, 8.0 GHz, clk0) to 50.58% (seed 9, 6.5 GHz, clk0) | no figure, 49.56 to 50.80% in 31 dividing runs |
+| runs not divided at the nominal trim | 0 | 0 | no figure, **seed 12 at both frequencies** (clk0 stalled) |
+| rms spacing of all seeded pairs | 1.30° | 1.05° | no figure |
 | without mismatch | 0.24°, 49.80 to 50.14% | 0.21°, 49.97 to 50.02% | within 0.07° |
 | nominal band and trim, 6.5 and 8.0 GHz | 8 and 11, trim 7 and 8 (windows 0 to 15, 0 to 14) | 12 and 14, trim 5 and 1 (windows 0 to 11, 0 to 7) | band 1 and 6, trim 7 and 7 (windows 0 to 15 at both) |
-| largest clock offset after retuning | 0.49% | 0.45% | not finished |
-| replay against the recording | 2.66 mV, 76 fs | 2.25 mV, 66 fs | not finished |
-| CPU seconds | 2012 | 2020 | not finished |
+| largest clock offset after retuning | 0.49% | 0.45% | no figure |
+| replay against the recording | 2.66 mV, 76 fs | 2.25 mV, 66 fs | no figure |
+| CPU seconds | 2012 | 2020 | not printed |
 
-At fast every replay stopped on "timestep too small" at the 2 ps step limit within the first 5 ps, on node en, trim0 or ck, and ran again at 1 ps. A cwire load on en and the trim nets, supplies tied straight to en and the trim nets, gear, xmu = 0.4, itl4 = 100, rshunt and a lower gmin did not remove the stop in a copy of the nominal 6.5 GHz deck. The reruns make the fast corner the most expensive. Its run had finished 33 of its 40 seeded runs when this note was written, and the fast column comes from the bench's per-run lines of that run. Its CPU time, including the reruns, is not known yet.
+At fast every replay stopped on "timestep too small" at the 2 ps step limit within the first 5 ps, on node en, trim0 or ck, and ran again at 1 ps. A cwire load on en and the trim nets, supplies tied straight to en and the trim nets, gear, xmu = 0.4, itl4 = 100, rshunt and a lower gmin did not remove the stop in a copy of the nominal 6.5 GHz deck. The reruns make the fast corner the most expensive. The fast run of commit 69183bb ended without figures. Seed 4 at 6.5 GHz recorded a ck edge that crossed half the supply twice, and the replay check then required exactly one crossing and failed the bench. The check now matches every recorded crossing with its nearest replayed one, and the fast corner has not been run again since. The fast column comes from the per-run lines of the failed run (33 of 40 seeded runs judged).
 
 ## Cost
 
