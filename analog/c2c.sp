@@ -2,40 +2,46 @@
 
 * input coupling and self-bias
 * Each inverter is biased at its own switching point through its feedback resistor, which
-* cancels part of its threshold offset. A larger resistor loads the divider less but leaves the
-* bias unsettled for tens of nanoseconds after start-up.
+* cancels about half of its threshold offset. A larger resistor loads the divider less but leaves
+* the bias unsettled for tens of nanoseconds after start-up. 24 kOhm keeps the settling time
+* constant near 2 ns with the larger inverter gate below.
 Ccp inp ap {60f*cscale}
 Ccn inn an {60f*cscale}
-Rfp ap bp {40k*rscale}
-Rfn an bn {40k*rscale}
+Rfp ap bp {24k*rscale}
+Rfn an bn {24k*rscale}
 
 * input inverters
-* Their threshold mismatch sets most of the spacing error, so they are wide. The pmos has 5 fins
-* for every 4 nmos fins because it is about 0.8 times as strong.
-Npa bp ap vdd vdd pmos_lvt nfin=80 l=21n
-Nna bp ap vss vss nmos_lvt nfin=64 l=21n
-Npb bn an vdd vdd pmos_lvt nfin=80 l=21n
-Nnb bn an vss vss nmos_lvt nfin=64 l=21n
+* Their threshold mismatch sets most of the spacing error. At 42 nm they have four times the gate
+* area of the former 64 and 80 fins at 21 nm, which halves the offset, while the larger gate
+* lowers the swing at ap from 0.84 to 0.65 of the divider's, so the error falls by about 1.6.
+* The cost is 21 fF in series on each divider output, where 12 fF of fixed load was taken off,
+* and about 0.1 mW a converter. The pmos has 5 fins for every 4 nmos fins because it is about
+* 0.8 times as strong.
+Npa bp ap vdd vdd pmos_lvt nfin=160 l=42n
+Nna bp ap vss vss nmos_lvt nfin=128 l=42n
+Npb bn an vdd vdd pmos_lvt nfin=160 l=42n
+Nnb bn an vss vss nmos_lvt nfin=128 l=42n
 
 * cross-coupled pair
 * Ties bp and bn into antiphase, which averages the two paths, so the common-mode ripple that the
 * clocked tails leave on the divider outputs does not reach the duty cycle. About half the input
-* inverter, so it does not latch.
-Npx bn bp vdd vdd pmos_lvt nfin=32 l=21n
-Nnx bn bp vss vss nmos_lvt nfin=32 l=21n
-Npy bp bn vdd vdd pmos_lvt nfin=32 l=21n
-Nny bp bn vss vss nmos_lvt nfin=32 l=21n
+* inverter, so it does not latch. Its offset moves both edges, so it is long for twice the gate
+* area of 21 nm fins.
+Npx bn bp vdd vdd pmos_lvt nfin=32 l=42n
+Nnx bn bp vss vss nmos_lvt nfin=32 l=42n
+Npy bp bn vdd vdd pmos_lvt nfin=32 l=42n
+Nny bp bn vss vss nmos_lvt nfin=32 l=42n
 
 * output and its mirror image
-* Edges of about 2 ps into drv, so the stages after the cross-coupled pair add little skew.
+* Fast edges into drv, so the stages after the cross-coupled pair add little skew.
 Npc out bp vdd vdd pmos_lvt nfin=40 l=21n
 Nnc out bp vss vss nmos_lvt nfin=32 l=21n
 Npd outb bn vdd vdd pmos_lvt nfin=40 l=21n
 Nnd outb bn vss vss nmos_lvt nfin=32 l=21n
 
 * dummy load on outb, equal to the input of drv
-Npe dum outb vdd vdd pmos_lvt nfin=10 l=21n
-Nne dum outb vss vss nmos_lvt nfin=8 l=21n
+Npe dum outb vdd vdd pmos_lvt nfin=30 l=21n
+Nne dum outb vss vss nmos_lvt nfin=24 l=21n
 
 * wire load
 Cw_ap ap vss {cwire}

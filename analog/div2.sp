@@ -13,145 +13,152 @@ Cgnd2 tail2 vss {30f*cscale}
 Cgnd4 tail4 vss {30f*cscale}
 
 * ring
-* Loads of 800 ohm at about 450 uA put the outputs near 0.52 V. Tails of 40 fins copy vtail ten
-* times.
+* Loads of 800 ohm at about 450 uA put the outputs near 0.52 V. Each tail copies vtail ten times.
 * At ss and 125 C the pair's gm, not the tail current, sets the stage gain. Pairs of 40 fins left
 * it at 1.4 with fast passives, the threshold of a four-stage ring, and 80 fins give 2.0.
 Rp1 vdd i {800*rscale}
 Rn1 vdd ib {800*rscale}
 Na1 ib s4n src1 vss nmos_lvt nfin=80 l=21n $ wide, more gm at the same current
 Nb1 i s4p src1 vss nmos_lvt nfin=80 l=21n $ matches Na1
-Nt1 src1 tail1 vss vss nmos_lvt nfin=40 l=21n
+Nt1 src1 tail1 vss vss nmos_lvt nfin=56 l=42n $ long, see below
 Rp2 vdd s2p {800*rscale}
 Rn2 vdd s2n {800*rscale}
 Na2 s2n i src2 vss nmos_lvt nfin=80 l=21n $ as stage 1
 Nb2 s2p ib src2 vss nmos_lvt nfin=80 l=21n $ as stage 1
-Nt2 src2 tail2 vss vss nmos_lvt nfin=40 l=21n
+Nt2 src2 tail2 vss vss nmos_lvt nfin=56 l=42n $ as Nt1
 Rp3 vdd q {800*rscale}
 Rn3 vdd qb {800*rscale}
 Na3 qb s2p src3 vss nmos_lvt nfin=80 l=21n $ as stage 1
 Nb3 q s2n src3 vss nmos_lvt nfin=80 l=21n $ as stage 1
-Nt3 src3 tail3 vss vss nmos_lvt nfin=40 l=21n
+Nt3 src3 tail3 vss vss nmos_lvt nfin=56 l=42n $ as Nt1
 Rp4 vdd s4p {800*rscale}
 Rn4 vdd s4n {800*rscale}
 Na4 s4n q src4 vss nmos_lvt nfin=80 l=21n $ as stage 1
 Nb4 s4p qb src4 vss nmos_lvt nfin=80 l=21n $ as stage 1
-Nt4 src4 tail4 vss vss nmos_lvt nfin=40 l=21n
+Nt4 src4 tail4 vss vss nmos_lvt nfin=56 l=42n $ as Nt1
+
+* The clocked tails turn on near threshold every cycle, so their threshold offset moves stage 1
+* against stage 3 in time and was the divider's largest share of the quadrature error. 56 fins at
+* 42 nm carry the current of the former 40 fins at 21 nm within 1% at every corner and have 2.8
+* times the gate area. The larger gate takes about 7% of the clock swing at the tail.
 
 * fixed load, sets about 5.3 GHz at trim 0 at tt
-Cf_i i vss {37f*cscale}
-Cf_ib ib vss {37f*cscale}
+* The converters load I, IB, Q and QB with about 21 fF in series, so these four carry less.
+Cf_i i vss {25f*cscale}
+Cf_ib ib vss {25f*cscale}
 Cf_s2p s2p vss {37f*cscale}
 Cf_s2n s2n vss {37f*cscale}
-Cf_q q vss {37f*cscale}
-Cf_qb qb vss {37f*cscale}
+Cf_q q vss {25f*cscale}
+Cf_qb qb vss {25f*cscale}
 Cf_s4p s4p vss {37f*cscale}
 Cf_s4n s4n vss {37f*cscale}
 
 * trim bank
 * The switches sit at the ground end of each capacitor, so they see the full supply on the gate
 * although the outputs sit near 0.5 V. Each has 4 fins for every 3.5 fF, an on time constant
-* near 5 ps. A pull-up holds an open switch node near the supply, so it never swings below
-* ground and turns the switch back on. Its time constant is 5.6 ns at every bit.
+* near 5 ps. A resistor from the output to each switch node holds an open node at the output's
+* common mode, so it never swings below ground, where it would turn its switch back on, nor above
+* the supply. Its time constant is 5.6 ns at every bit. Tied to vdd, the open node swung up to
+* 0.84 V at tt.
 Ct0_i i x0_i {3.5f*cscale}
 Ns0_i x0_i trim0 vss vss nmos_lvt nfin=4 l=21n
-Rk0_i vdd x0_i {1600k*rscale}
+Rk0_i i x0_i {1600k*rscale}
 Ct0_ib ib x0_ib {3.5f*cscale}
 Ns0_ib x0_ib trim0 vss vss nmos_lvt nfin=4 l=21n
-Rk0_ib vdd x0_ib {1600k*rscale}
+Rk0_ib ib x0_ib {1600k*rscale}
 Ct0_s2p s2p x0_s2p {3.5f*cscale}
 Ns0_s2p x0_s2p trim0 vss vss nmos_lvt nfin=4 l=21n
-Rk0_s2p vdd x0_s2p {1600k*rscale}
+Rk0_s2p s2p x0_s2p {1600k*rscale}
 Ct0_s2n s2n x0_s2n {3.5f*cscale}
 Ns0_s2n x0_s2n trim0 vss vss nmos_lvt nfin=4 l=21n
-Rk0_s2n vdd x0_s2n {1600k*rscale}
+Rk0_s2n s2n x0_s2n {1600k*rscale}
 Ct0_q q x0_q {3.5f*cscale}
 Ns0_q x0_q trim0 vss vss nmos_lvt nfin=4 l=21n
-Rk0_q vdd x0_q {1600k*rscale}
+Rk0_q q x0_q {1600k*rscale}
 Ct0_qb qb x0_qb {3.5f*cscale}
 Ns0_qb x0_qb trim0 vss vss nmos_lvt nfin=4 l=21n
-Rk0_qb vdd x0_qb {1600k*rscale}
+Rk0_qb qb x0_qb {1600k*rscale}
 Ct0_s4p s4p x0_s4p {3.5f*cscale}
 Ns0_s4p x0_s4p trim0 vss vss nmos_lvt nfin=4 l=21n
-Rk0_s4p vdd x0_s4p {1600k*rscale}
+Rk0_s4p s4p x0_s4p {1600k*rscale}
 Ct0_s4n s4n x0_s4n {3.5f*cscale}
 Ns0_s4n x0_s4n trim0 vss vss nmos_lvt nfin=4 l=21n
-Rk0_s4n vdd x0_s4n {1600k*rscale}
+Rk0_s4n s4n x0_s4n {1600k*rscale}
 
 Ct1_i i x1_i {7f*cscale}
 Ns1_i x1_i trim1 vss vss nmos_lvt nfin=8 l=21n
-Rk1_i vdd x1_i {800k*rscale}
+Rk1_i i x1_i {800k*rscale}
 Ct1_ib ib x1_ib {7f*cscale}
 Ns1_ib x1_ib trim1 vss vss nmos_lvt nfin=8 l=21n
-Rk1_ib vdd x1_ib {800k*rscale}
+Rk1_ib ib x1_ib {800k*rscale}
 Ct1_s2p s2p x1_s2p {7f*cscale}
 Ns1_s2p x1_s2p trim1 vss vss nmos_lvt nfin=8 l=21n
-Rk1_s2p vdd x1_s2p {800k*rscale}
+Rk1_s2p s2p x1_s2p {800k*rscale}
 Ct1_s2n s2n x1_s2n {7f*cscale}
 Ns1_s2n x1_s2n trim1 vss vss nmos_lvt nfin=8 l=21n
-Rk1_s2n vdd x1_s2n {800k*rscale}
+Rk1_s2n s2n x1_s2n {800k*rscale}
 Ct1_q q x1_q {7f*cscale}
 Ns1_q x1_q trim1 vss vss nmos_lvt nfin=8 l=21n
-Rk1_q vdd x1_q {800k*rscale}
+Rk1_q q x1_q {800k*rscale}
 Ct1_qb qb x1_qb {7f*cscale}
 Ns1_qb x1_qb trim1 vss vss nmos_lvt nfin=8 l=21n
-Rk1_qb vdd x1_qb {800k*rscale}
+Rk1_qb qb x1_qb {800k*rscale}
 Ct1_s4p s4p x1_s4p {7f*cscale}
 Ns1_s4p x1_s4p trim1 vss vss nmos_lvt nfin=8 l=21n
-Rk1_s4p vdd x1_s4p {800k*rscale}
+Rk1_s4p s4p x1_s4p {800k*rscale}
 Ct1_s4n s4n x1_s4n {7f*cscale}
 Ns1_s4n x1_s4n trim1 vss vss nmos_lvt nfin=8 l=21n
-Rk1_s4n vdd x1_s4n {800k*rscale}
+Rk1_s4n s4n x1_s4n {800k*rscale}
 
 Ct2_i i x2_i {14f*cscale}
 Ns2_i x2_i trim2 vss vss nmos_lvt nfin=16 l=21n
-Rk2_i vdd x2_i {400k*rscale}
+Rk2_i i x2_i {400k*rscale}
 Ct2_ib ib x2_ib {14f*cscale}
 Ns2_ib x2_ib trim2 vss vss nmos_lvt nfin=16 l=21n
-Rk2_ib vdd x2_ib {400k*rscale}
+Rk2_ib ib x2_ib {400k*rscale}
 Ct2_s2p s2p x2_s2p {14f*cscale}
 Ns2_s2p x2_s2p trim2 vss vss nmos_lvt nfin=16 l=21n
-Rk2_s2p vdd x2_s2p {400k*rscale}
+Rk2_s2p s2p x2_s2p {400k*rscale}
 Ct2_s2n s2n x2_s2n {14f*cscale}
 Ns2_s2n x2_s2n trim2 vss vss nmos_lvt nfin=16 l=21n
-Rk2_s2n vdd x2_s2n {400k*rscale}
+Rk2_s2n s2n x2_s2n {400k*rscale}
 Ct2_q q x2_q {14f*cscale}
 Ns2_q x2_q trim2 vss vss nmos_lvt nfin=16 l=21n
-Rk2_q vdd x2_q {400k*rscale}
+Rk2_q q x2_q {400k*rscale}
 Ct2_qb qb x2_qb {14f*cscale}
 Ns2_qb x2_qb trim2 vss vss nmos_lvt nfin=16 l=21n
-Rk2_qb vdd x2_qb {400k*rscale}
+Rk2_qb qb x2_qb {400k*rscale}
 Ct2_s4p s4p x2_s4p {14f*cscale}
 Ns2_s4p x2_s4p trim2 vss vss nmos_lvt nfin=16 l=21n
-Rk2_s4p vdd x2_s4p {400k*rscale}
+Rk2_s4p s4p x2_s4p {400k*rscale}
 Ct2_s4n s4n x2_s4n {14f*cscale}
 Ns2_s4n x2_s4n trim2 vss vss nmos_lvt nfin=16 l=21n
-Rk2_s4n vdd x2_s4n {400k*rscale}
+Rk2_s4n s4n x2_s4n {400k*rscale}
 
 Ct3_i i x3_i {28f*cscale}
 Ns3_i x3_i trim3 vss vss nmos_lvt nfin=32 l=21n
-Rk3_i vdd x3_i {200k*rscale}
+Rk3_i i x3_i {200k*rscale}
 Ct3_ib ib x3_ib {28f*cscale}
 Ns3_ib x3_ib trim3 vss vss nmos_lvt nfin=32 l=21n
-Rk3_ib vdd x3_ib {200k*rscale}
+Rk3_ib ib x3_ib {200k*rscale}
 Ct3_s2p s2p x3_s2p {28f*cscale}
 Ns3_s2p x3_s2p trim3 vss vss nmos_lvt nfin=32 l=21n
-Rk3_s2p vdd x3_s2p {200k*rscale}
+Rk3_s2p s2p x3_s2p {200k*rscale}
 Ct3_s2n s2n x3_s2n {28f*cscale}
 Ns3_s2n x3_s2n trim3 vss vss nmos_lvt nfin=32 l=21n
-Rk3_s2n vdd x3_s2n {200k*rscale}
+Rk3_s2n s2n x3_s2n {200k*rscale}
 Ct3_q q x3_q {28f*cscale}
 Ns3_q x3_q trim3 vss vss nmos_lvt nfin=32 l=21n
-Rk3_q vdd x3_q {200k*rscale}
+Rk3_q q x3_q {200k*rscale}
 Ct3_qb qb x3_qb {28f*cscale}
 Ns3_qb x3_qb trim3 vss vss nmos_lvt nfin=32 l=21n
-Rk3_qb vdd x3_qb {200k*rscale}
+Rk3_qb qb x3_qb {200k*rscale}
 Ct3_s4p s4p x3_s4p {28f*cscale}
 Ns3_s4p x3_s4p trim3 vss vss nmos_lvt nfin=32 l=21n
-Rk3_s4p vdd x3_s4p {200k*rscale}
+Rk3_s4p s4p x3_s4p {200k*rscale}
 Ct3_s4n s4n x3_s4n {28f*cscale}
 Ns3_s4n x3_s4n trim3 vss vss nmos_lvt nfin=32 l=21n
-Rk3_s4n vdd x3_s4n {200k*rscale}
+Rk3_s4n s4n x3_s4n {200k*rscale}
 
 * wire load
 Cw_i i vss {cwire}
