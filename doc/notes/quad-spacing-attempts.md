@@ -1,0 +1,65 @@
+# Quadrature spacing under mismatch, by block
+
+The spacing error of the four phases comes from the divider, the converters and the drivers, with the bias cell acting through vtail. This note splits it by block and records each resizing.
+
+## Replay deck
+
+Every figure here comes from a scratch deck outside the project's benches (schematic, not committed), run through `signoff sim` of a scratch configuration with the corner's header and the listed cells. The clock is the `div` bench's recorded oscillator period (band 8, coarse and fine at 0.35 V), rebuilt from seven harmonics at the target frequency, scaled to the oscillator's swing at the tail gate (`amp_full_v`) and driven through 200 Ω into ck and ckb. Behind it are the bias cell, div2, four c2c, four drv, 20 fF on each phase and two copies of `phase_load` on each phase (the input of fbdiv or pre stands in as its copy). Each run starts cold, lasts 12 ns at a 2 ps step (1 ps after a "timestep too small") and is measured over its last 16 clock cycles with the quad bench's `measure_run`. A run that does not divide is counted and left out of the figures.
+
+Mismatch is `delvtrand` with σ = 1.2 mV·µm / sqrt(fins × 0.0705 µm × L). Each block instance draws from its own generator, seeded by the seed and the instance, so a block carries the same draws whether or not the others carry mismatch. Seeds 0 to 19 are therefore other dies than seeds 0 to 19 of the quad bench. The trim is fixed at 4 for 8.0 GHz and 7 for 6.5 GHz at tt, the codes that calibration picked without mismatch before these changes. The quad bench calibrates each seed's own code instead.
+
+## Split before the changes
+
+Commit c1e5790, tt, 8.0 GHz, trim 4. Worst and rms are taken over the four adjacent pairs of every seed.
+
+| mismatch on | seeds | worst | rms | duty |
+|---|---|---|---|---|
+| bias, divider, converters, drivers | 19 of 20 divide | 4.70° (seed 7) | 1.53° | 49.17 to 50.58% |
+| bias | 19 of 20 | 0.20° | 0.10° | 49.49 to 50.16% |
+| divider | 20 | 1.16° | 0.53° | 49.88 to 50.18% |
+| converters | 20 | 1.86° (seed 7) | 0.74° | 49.57 to 50.47% |
+| drivers | 20 | 1.15° | 0.42° | 49.71 to 50.34% |
+| bias and divider | 19 of 20 | 4.64° (seed 9) | 1.13° | 49.23 to 50.17% |
+| converter input inverters | 10 | 1.37° | 0.62° | 49.73 to 50.38% |
+| converter cross-coupled pair | 10 | 0.74° | 0.30° | 49.81 to 50.21% |
+| converter output and dummy | 10 | 0.36° | 0.13° | 49.92 to 50.11% |
+| divider input pairs | 10 | 0.39° | 0.13° | 49.95 to 50.13% |
+| divider tails | 10 | 1.27° | 0.60° | 49.98 to 50.11% |
+
+Seed 16 did not divide at trim 4 whenever the bias carried mismatch. The bias alone adds little, but with the divider it gave 4.64° at seed 9 against 0.20° and 0.26° for the two alone, because the bias moves vtail and with it the divider's window, and a divider near its window's edge turns its own mismatch into a much larger spacing error. A fixed code therefore overstates the error of such seeds, and a code calibrated on each die's own path lowers it. Within the divider the tails carry the error, not the pairs. Within the converter the input inverters carry most of it, then the cross-coupled pair.
+
+## Attempt 1 (commit 5e48a0a)
+
+- Divider tails of 56 fins at 42 nm instead of 40 fins at 21 nm (the same current within 1% at tt, slow and fast, 2.8 times the gate area). The clock swing at the tail falls from 0.589 to 0.546 V peak to peak at tt.
+- Converter input inverters of 128 and 160 fins at 42 nm instead of 64 and 80 at 21 nm, feedback resistors of 24 kΩ instead of 40 kΩ, cross-coupled pair at 42 nm. The swing at the inverter gate falls from 0.84 to 0.65 of the divider's, and each converter loads its divider output with about 21 fF in series instead of 9 fF, so the fixed load on I, IB, Q and QB was cut from 37 to 25 fF.
+- Drivers of 24 and 30 fins, then 80 and 100 fins, three times the former sizes (2.5 times in the second stage), and the converter's dummy load to match.
+- Trim plates pulled up to their outputs instead of vdd (`div-trim-plate-rail.md`).
+
+| mismatch on | GHz | seeds | worst | rms | duty |
+|---|---|---|---|---|---|
+| all four blocks | 8.0 | 19 of 20 | 2.60° (seed 7) | 0.81° | 49.36 to 50.58% |
+| all four blocks | 6.5 | 19 of 20 | 2.15° (seed 7) | 0.68° | 50.05 to 50.81% |
+| clocked tails (stages 1 and 3) | 8.0 | 10 | 0.50° | 0.27° | 50.25 to 50.28% |
+| other tails (stages 2 and 4) | 8.0 | 10 | 0.16° | 0.08° | 50.25 to 50.28% |
+| converter input inverters | 8.0 | 10 | 0.80° | 0.41° | 50.09 to 50.47% |
+| drivers | 8.0 | 10 | 0.47° | 0.24° | 50.10 to 50.39% |
+
+Seed 16 did not divide at either end with the fixed code. The clocked tails turn on near threshold every cycle, so their threshold offset moves stage 1 against stage 3 in time, while stages 2 and 4 add little. Without mismatch, in a run with 21 fF instead of 25 fF of fixed load on I, IB, Q and QB, the spacing error was 0.08° at both ends and the duty 50.63% at 6.5 GHz and 50.34% at 8.0 GHz. The swing at the inverter gate (0.65 of the divider's) comes from the same run.
+
+Seed 7 stays near 2° at every code tried: 1.98, 2.17 and 2.38° at codes 1, 2 and 3 against 2.60° at code 4 (8.0 GHz). Seed 9 gave 0.92, 1.31 and 1.65° at codes 1 to 3 against 1.94° at code 4, so the code that calibration picks for each die matters by up to 1°.
+
+## Attempt 2 (not kept)
+
+Attempt 1 with input inverters of 208 and 256 fins at 84 nm (as strong as attempt 1, 3.25 times the gate area), feedback resistors of 15 kΩ, a cross-coupled pair of 52 fins at 84 nm and 10 fF of fixed load on I, IB, Q and QB. The swing at the inverter gate fell to 0.41 of the divider's, and the divider's own swing at I fell from 0.412 to 0.352 V peak to peak, because the self-biased inverter presents its feedback resistor divided by its gain as a resistive load through the coupling capacitor.
+
+At tt and 8.0 GHz with code 4, the first 14 seeds reached 3.27° (seed 9) with 1.07° rms and a duty cycle down to 47.18%, against 1.94° and 50.4% for the same seed in attempt 1. Seeds 7 and 9 stayed worse at codes 1 to 3 (2.41 to 3.05°), and seed 9 reached 3.46° and 46.8% duty at code 5. The converters' gain in offset did not make up for the divider's lower swing, and the attempt was reverted.
+
+## Slow corner
+
+Attempt 1 at slow, 8.0 GHz, code 1 (the code picked at 8.0 GHz at slow in the last CI before these changes): 19 of 20 seeds divide, and the worst spacing error is 2.47° (seed 7) with 0.79° rms and a duty cycle of 49.26 to 50.33%. Seed 16 did not divide. The run at 6.5 GHz was stopped after one seed to free the cores for the `div` bench, so slow at 6.5 GHz and the fast corner were not run with the replay deck.
+
+## Where it stands
+
+Attempt 1 meets the 3.0° limit in every run made (2.60° worst at tt, 2.47° at slow at 8.0 GHz) and misses the 2.0° target, with seed 7 as the outlier at every code and corner tried. Its error sits on clk90, and the blocks alone account for less than half of it (on the clk0 to clk90 pair at tt, 0.80° from the converter input inverters, 0.31° from the clocked tails and 0.05° from the drivers, against 2.60° with every block), so the rest comes from parts not split with the new sizes (the converters' cross-coupled pair and output stage, the divider's pairs and the bias) and from their interaction through the divider's swing. The next steps are a split of seed 7 by device group and a converter whose offset is cancelled by more than the self-bias's factor of about two, for example a duty-cycle loop around the pair of inverters. The replay's fixed code also leaves out the calibration of each die's own code, which lowered seed 9 from 1.94° to 0.92° at tt.
+
+The replay runs took 3786 CPU s (first split), 1618 (split inside the blocks), 2282 and 2257 (attempt 1 and its split), 732 (attempt 2), 500 (plates to vdd) and 701 (slow) by ngspice's own count, and the code scans of seeds 7 and 9 954 more.
