@@ -3,9 +3,9 @@ Divider port
 
 The divider halves the oscillator into four phases. It is a ring of four CML stages with resistor loads and no cross-coupled pair, carried from the ring divider of F. Molainezhad, "Analysis and Design of High-Speed CMOS Frequency Dividers" (M.S. thesis, University of California, Irvine, 2015), section 3.2 and Table 3-2, from 65 nm at 1.2 V to the ASAP7 low-threshold FinFETs at 0.7 V. Stage 1 drives I and IB, stage 3 drives Q and QB, and stage 4 feeds stage 1 crossed, which gives the ring its one inversion.
 
-The clock is mixed at the tail, as in the single-balanced mixer of section 3.2 (equations 3-3 to 3-6), but the clock device is itself the tail. The tail of stage 1 takes ck and the tail of stage 3 takes ckb, each through 30 fF, and all four tail gates are biased from vtail through 50 kΩ. Stages 2 and 4 have 30 fF from the tail gate to ground in place of the clock, so every tail sees the same bias network. Because ck and ckb are half a clock period apart, stages 1 and 3 are driven alike a quarter of an output period apart, and I and Q are 90° apart.
+The clock is mixed at the tail, as in the single-balanced mixer of section 3.2 (equations 3-3 to 3-6), but the clock device is itself the tail. The tail of stage 1 takes ck and the tail of stage 3 takes ckb, each through 30 fF, and all four tail gates are biased from vtail through 50 kΩ. Each tail has 56 fins at 42 nm. Stages 2 and 4 have 30 fF from the tail gate to ground in place of the clock, so every tail sees the same bias network. Because ck and ckb are half a clock period apart, stages 1 and 3 are driven alike a quarter of an output period apart, and I and Q are 90° apart.
 
-A four-bit binary trim on all eight outputs moves the self-oscillation. Each bit is a capacitor of 3.5, 7, 14 or 28 fF with an nmos switch of 4, 8, 16 or 32 fins at its ground end. Switching the ground end gives each switch the full supply on its gate, whereas a switch in series with an output, which sits near 0.52 V, would have about 0.2 V of gate drive. A pull-up resistor from 1.6 MΩ (bit 0) to 200 kΩ (bit 3) holds each open switch node near the supply, so that node never swings below ground and turns its switch back on. A fixed 37 fF on every output sets the top of the range. Resistors and capacitors are ideal and follow the corner's ``rscale`` and ``cscale``.
+A four-bit binary trim on all eight outputs moves the self-oscillation. Each bit is a capacitor of 3.5, 7, 14 or 28 fF with an nmos switch of 4, 8, 16 or 32 fins at its ground end. Switching the ground end gives each switch the full supply on its gate, whereas a switch in series with an output, which sits near 0.52 V, would have about 0.2 V of gate drive. A resistor from 1.6 MΩ (bit 0) to 200 kΩ (bit 3) between each output and its switch node holds an open node at the output's common mode, so that node never swings below ground, where it would turn its switch back on, nor above the supply (``doc/notes/div-trim-plate-rail.md``). A fixed 37 fF on S2 and S4 and 25 fF on I, IB, Q and QB, which also carry the converters, sets the top of the range. Resistors and capacitors are ideal and follow the corner's ``rscale`` and ``cscale``.
 
 Each phase is converted to CMOS levels by its own ``c2c`` and driven onto its 20 fF lane load by its own ``drv``.
 
@@ -21,7 +21,7 @@ Ports
      - Function
    * - div2
      - ck, ckb
-     - Oscillator outputs. Each drives 30 fF in series with a 40-fin tail gate.
+     - Oscillator outputs. Each drives 30 fF in series with a tail gate of 56 fins at 42 nm.
    * - div2
      - vtail
      - Gate of the bias cell's diode (nmos, 4 fins, 21 nm, 50 µA at tt). Each tail is a tenfold copy. The port sees four 50 kΩ resistors and no DC current.
@@ -33,10 +33,10 @@ Ports
      - CML outputs, common mode 0.52 to 0.53 V and 0.35 V peak to peak single-ended at tt. Each carries one converter input.
    * - c2c
      - inp, inn, out
-     - ``out`` is high while inp is above inn. Each input loads the divider with 60 fF in series with a 144-fin inverter gate.
+     - ``out`` is high while inp is above inn. Each input loads the divider with 60 fF in series with an inverter gate of 288 fins at 42 nm, about 21 fF in all.
    * - drv
      - in, out
-     - Non-inverting, for the 20 fF lane load. The input is an inverter of 8 nmos and 10 pmos fins.
+     - Non-inverting, for the 20 fF lane load. The input is an inverter of 24 nmos and 30 pmos fins.
 
 The four phases are connected as follows.
 
@@ -81,8 +81,8 @@ Every figure below is from the ``div`` bench on the schematic at tt unless anoth
      -
    * - Tail
      - Clock device carrying Iss and the clock
-     - Clock device is the tail, 40 fins, a tenfold copy of vtail
-     - A current source under the clock device leaves the input pair no headroom at 0.7 V.
+     - Clock device is the tail, 56 fins at 42 nm, a tenfold copy of vtail
+     - A current source under the clock device leaves the input pair no headroom at 0.7 V. The long gate quarters the variance of the clocked tails' turn-on, which set most of the divider's quadrature error (``doc/notes/quad-spacing-attempts.md``).
      - Tail drains at 0.21 to 0.23 V (``vsrc_sN_full``), 0.18 to 0.20 V at slow.
    * - Clock coupling
      - DC, clock common mode 0.6 V
@@ -111,8 +111,8 @@ Every figure below is from the ``div`` bench on the schematic at tt unless anoth
      - ``swing_v_full``, ``swing_v_half``. 0.23 V at slow and 0.45 V at fast.
    * - Load capacitance
      - Device parasitics only
-     - 37 fF fixed and the trim bank on every output
-     - Sets the frequency with ideal capacitors, so the range follows the RC spread that the trim must cover.
+     - 37 fF fixed on S2 and S4, 25 fF on I, IB, Q and QB, and the trim bank on every output
+     - Sets the frequency with ideal capacitors, so the range follows the RC spread that the trim must cover. The outputs that carry a converter get less, to make room for the converters' larger input.
      -
    * - Self-oscillation
      - 27.16 GHz
@@ -178,12 +178,10 @@ The figures come from ``signoff sim signoff/weiqpll.toml div --corner C`` at eac
 Converter and driver
 --------------------
 
-``c2c`` couples each input through 60 fF onto an inverter of 64 nmos and 80 pmos fins that is biased at its own switching point by a 40 kΩ feedback resistor. The two inverter outputs are held in antiphase by a cross-coupled pair of 32-fin inverters, which averages the two paths, so the common-mode ripple that the clocked tails leave on I and Q does not reach the duty cycle. An inverter of 32 and 40 fins drives ``out``, and its mirror image on the other path drives a copy of the ``drv`` input. ``drv`` is a taper of four, 8 and 10 fins then 32 and 40 fins, with 20 to 80% edges of 9.1 ps rising and 8.9 ps falling into 20 fF at tt.
+``c2c`` couples each input through 60 fF onto an inverter of 128 nmos and 160 pmos fins at 42 nm that is biased at its own switching point by a 24 kΩ feedback resistor. The two inverter outputs are held in antiphase by a cross-coupled pair of 32-fin inverters at 42 nm, which averages the two paths, so the common-mode ripple that the clocked tails leave on I and Q does not reach the duty cycle. An inverter of 32 and 40 fins drives ``out``, and its mirror image on the other path drives a copy of the ``drv`` input. ``drv`` is a taper of 24 and 30 fins, then 80 and 100 fins, into 20 fF.
 
-At 7.0 GHz in the ``div`` bench each converter takes 0.34 mW at tt, 0.36 mW at slow and 0.45 mW at fast (``c2c_power_mw``), and each driver 0.047, 0.041 and 0.053 mW (``drv_power_mw``).
+The input inverters, the cross-coupled pair and the drivers were sized for the quadrature error under mismatch, since threshold offset falls only with the square root of gate area. The input inverters have four times the gate area of the former 64 and 80 fins at 21 nm. Their larger gate lowers the swing at the inverter from 0.84 to 0.65 of the divider's and loads each divider output with about 21 fF in series, for which the fixed load on I, IB, Q and QB was lowered. Wider or longer inverters than these lowered the divider's own swing and raised the error (attempt 2 in ``doc/notes/quad-spacing-attempts.md``).
 
-The converter bias needs about 15 ns after start-up to settle. In a 24 ns transient at tt and 7 GHz, without mismatch, the phases stood at 90.00°, 180.00° and 270.00° and the duty cycle at 49.9% between 18 and 24 ns.
+In the replay deck of ``doc/notes/quad-spacing-attempts.md`` at tt and 8.0 GHz (mean of 19 seeded runs), each converter takes 0.42 mW against 0.32 mW before the resizing, each driver 0.074 mW against 0.055 mW, and the divider 1.36 mW.
 
-Mismatch was checked over ten fixed seeds at tt and 7 GHz, in 20 ns runs measured over their last 6 ns. Mismatch in the converters and drivers alone gave 0.75° rms and 2.19° worst spacing error, the divider alone 0.56° and 1.02°, and all three together 0.76° and 1.77°, with duty cycles from 49.6% to 50.4%. The converter share is above the 1.0° that the quadrature budget allots to it, because the threshold offset of the input inverters is converted to time by the slope of the divider output. The ``quad`` bench judges the total against the 3° limit.
-
-The settling and mismatch runs above were made outside signoff, on the schematic, with a rail-to-rail clock behind 200 Ω and a stand-in diode carrying 50 µA for vtail.
+With mismatch on the bias, the divider, the converters and the drivers, over 20 fixed seeds at tt with the code that calibration picks without mismatch, the worst spacing error was 2.60° at 8.0 GHz and 2.15° at 6.5 GHz, against 4.70° before the resizing (scratch replay deck, schematic, ``doc/notes/quad-spacing-attempts.md``). The ``quad`` bench, which calibrates each seed's own code on the whole path, judges the rows.
