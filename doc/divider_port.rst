@@ -118,12 +118,12 @@ Every figure below is from the ``div`` bench on the schematic at tt unless anoth
      - 27.16 GHz
      - 2.45 to 5.10 GHz at tt over the trim
      - The outputs run at 3.25 to 4.0 GHz, and the load RC moves by +26.5% and −23.5% over corners (design review R2).
-     - ``fself_min_ghz`` and ``fself_max_ghz``: 2.45 and 5.10 GHz at tt, 2.26 and 4.70 GHz at slow, 3.21 and 6.70 GHz at fast.
+     - ``fself_min_ghz`` and ``fself_max_ghz``: 2.37 and 4.77 GHz at tt, 1.89 and 3.79 GHz at slow, 2.97 and 6.18 GHz at fast (commit 5e48a0a).
    * - Trim
      - None
      - Four-bit binary switched capacitor, 3.5 fF unit, on all eight outputs
      - Follows the band and the corner.
-     - Codes picked: 4 to 7 at tt, 1 to 3 at slow, 7 at fast (``trim_NNNNmhz``).
+     - Codes picked: 7 to 5 at tt, 4 to 2 at slow, 7 at fast (``trim_NNNNmhz``, commit 5e48a0a).
 
 Lock window
 -----------
@@ -141,39 +141,39 @@ A code divides correctly when, after 2 ns of settling and over the following 2 n
      - slow
      - fast
    * - Oscillator at band 8, coarse and fine 0.35 V (``vco_ghz``)
-     - 6.55 GHz
-     - 5.02 GHz
-     - 8.72 GHz
+     - 6.51 GHz
+     - 4.99 GHz
+     - 8.66 GHz
    * - Clock at the tail gate (``amp_full_v``)
-     - 0.588 V
-     - 0.525 V
-     - 0.622 V
+     - 0.546 V
+     - 0.494 V
+     - 0.568 V
    * - Lowest frequency divided at −6 dB (``flow_ghz``), code picked (``trim_flow``)
-     - 3.95 GHz, 9
-     - 4.10 GHz, 9
-     - 3.95 GHz, 10
+     - 3.30 GHz, 7
+     - 3.35 GHz, 8
+     - 2.75 GHz, 10
    * - First failure below it (``flow_fail_ghz``)
-     - 3.90 GHz
-     - 4.05 GHz
-     - 3.90 GHz
+     - 3.25 GHz
+     - 3.30 GHz
+     - 2.70 GHz
    * - Highest frequency divided at −6 dB (``fhigh_ghz``), code picked (``trim_fhigh``)
-     - 13.00 GHz, 0
-     - 8.70 GHz, 0
+     - 13.65 GHz, 0
+     - 9.70 GHz, 0
      - 16.0 GHz, 1 (the search bound, ``fhigh_is_bound = 1``)
    * - First failure above it (``fhigh_fail_ghz``)
-     - 13.05 GHz
-     - 8.75 GHz
+     - 13.70 GHz
+     - 9.75 GHz
      - none up to 16 GHz
    * - Uncovered input frequency (``gap_mhz``)
      - 0
      - 0
      - 0
    * - CPU time (``cpu_seconds``)
-     - 1655 s
-     - 1733 s
-     - 1269 s
+     - 2645 s
+     - 2626 s
+     - 2218 s
 
-The figures come from ``signoff sim signoff/weiqpll.toml div --corner C`` at each corner, run one after another on two cores. The slow corner keeps 0.70 GHz above the range, and at fast the window reaches past the search's 16 GHz bound. The sensitivity curve over amplitude is a separate sweep.
+The figures come from ``signoff sim signoff/weiqpll.toml div --corner C`` at each corner on commit 5e48a0a (the three at once on three loaded cores, so the CPU times include contention). The slow corner keeps 1.70 GHz above the range, and at fast the window reaches past the search's 16 GHz bound. The sensitivity curve over amplitude is a separate sweep.
 
 Converter and driver
 --------------------
