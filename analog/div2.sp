@@ -42,7 +42,7 @@ Nt4 src4 tail4 vss vss nmos_lvt nfin=56 l=42n $ as Nt1
 * 42 nm carry the current of the former 40 fins at 21 nm within 1% at every corner and have 2.8
 * times the gate area. The larger gate takes about 7% of the clock swing at the tail.
 
-* fixed load, sets about 5.3 GHz at trim 0 at tt
+* fixed load, sets about 4.8 GHz at trim 0 at tt
 * The converters load I, IB, Q and QB with about 21 fF in series, so these four carry less.
 Cf_i i vss {25f*cscale}
 Cf_ib ib vss {25f*cscale}

@@ -116,7 +116,7 @@ Every figure below is from the ``div`` bench on the schematic at tt unless anoth
      -
    * - Self-oscillation
      - 27.16 GHz
-     - 2.45 to 5.10 GHz at tt over the trim
+     - 2.37 to 4.77 GHz at tt over the trim
      - The outputs run at 3.25 to 4.0 GHz, and the load RC moves by +26.5% and −23.5% over corners (design review R2).
      - ``fself_min_ghz`` and ``fself_max_ghz``: 2.37 and 4.77 GHz at tt, 1.89 and 3.79 GHz at slow, 2.97 and 6.18 GHz at fast (commit 5e48a0a).
    * - Trim
@@ -128,7 +128,7 @@ Every figure below is from the ``div`` bench on the schematic at tt unless anoth
 Lock window
 -----------
 
-The 65 nm design locked from 21 to 31.5 GHz at its output with 400 mV of clock (0.77 to 1.16 of its self-oscillation). Here the clock at the tail gate is larger against the supply, and the clocked tails are driven from near cutoff to well above their bias every cycle, so the window is much wider. At full amplitude trim 0 divides at every grid frequency from 6.5 to 8.0 GHz at every corner. The highest dividing code falls from 15 at 6.5 GHz to 9 at 8.0 GHz at tt, and from 6 to 2 at slow, and every code divides at every grid frequency at fast.
+The 65 nm design locked from 21 to 31.5 GHz at its output with 400 mV of clock (0.77 to 1.16 of its self-oscillation). Here the clock at the tail gate is larger against the supply, and the clocked tails are driven from near cutoff to well above their bias every cycle, so the window is much wider. At full amplitude trim 0 divides at every grid frequency from 6.5 to 8.0 GHz at every corner. The code windows per grid frequency were last listed before the resizing of commit 5e48a0a and are not repeated here.
 
 A code divides correctly when, after 2 ns of settling and over the following 2 ns, every output period of I−IB is within 2% of two input periods, the phase of the input's zero crossings after each output zero crossing (section 3.1.4 of the thesis) stays within 5°, and clk0 toggles at half the input frequency within 1%. The bench picks codes as calibration does. At each frequency of a 100 MHz grid it finds both edges of the code window at full amplitude and takes the centre. An edge beyond the trim range is replaced by half the nearest window whose edges were both found, and with no such window the centre of the dividing codes within the range is taken. Each chosen code is then run at 6 dB below. Beyond each end of the grid the bench walks out in 1.6 GHz steps, down to 2.5 GHz and up to 16 GHz, picks the code in the same way at each step, and bisects the first step that fails at 6 dB below down to 50 MHz (``doc/notes/div-window-edges.md``). A run below 6.5 GHz lasts long enough to judge 13 input periods after settling.
 
