@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification alone before any circuit was drawn. The faults that could be shown with a concrete case are R1 to R8, and the plan was revised for each. A second reading of the revised plan gave R9 to R13. Each now has a test that runs in the sign-off, named in the table, except R11. The logic cases run in the ``logic`` bench, where the control logic closes its loops around the real-number model with the parameters fitted at each corner, and the loop figures in the ``model`` bench, which fits the model from block simulations at the corner. R11 concerns the quadrature bench, which is built but not yet in the sign-off, so it stands in ``signoff/pending``.
+The plan was reviewed against the specification alone before any circuit was drawn. The faults that could be shown with a concrete case are R1 to R8, and the plan was revised for each. A second reading of the revised plan gave R9 to R13, and a reading of the quadrature bench, the loop comparison and the noise budget against the built design gave R14 to R21. Each now has a test that runs in the sign-off, named in the table. The logic cases run in the ``logic`` bench, where the control logic closes its loops around the real-number model with the parameters fitted at each corner, and the loop figures in the ``model`` bench, which fits the model from block simulations at the corner.
 
 Severity is high where the fault loses lock or fails a row at a corner, and medium where it erodes a margin.
 
@@ -68,7 +68,7 @@ Severity is high where the fault loses lock or fails a row at a corner, and medi
      - The quadrature bench as planned drives the divider from ideal ck and ckb, so the oscillator's own ck/ckb skew under mismatch (budgeted at 1.0°) never enters the spacing row.
      - high
      - The quadrature bench must be driven by the transistor oscillator with its own seeded mismatch, or apply the worst seeded ck/ckb skew in both directions.
-     - ``quad`` bench (``bench/quad.py``): the transistor oscillator with ``delvtrand`` on every device drives the divider, converters, drivers and their loads at 6.5 and 8.0 GHz over the 20 fixed seeds, each seed retuned to its target through coarse and band and calibrated for trim on its own path. The bench is not in the sign-off yet, because of its cost and because its short trials are not yet reliable, so R11 stands in ``signoff/pending`` (``quad_bench``). The ``vco`` bench prints the mismatch-free ck/ckb skew (``skew_ps``).
+     - ``quad`` bench at every corner (rows ``quad_spacing``, ``duty_low``, ``duty_high`` and ``quad_undivided``): each seed's own bias cell and oscillator, with ``delvtrand`` on every device, are retuned to 6.5 and 8.0 GHz, and one settled period of their ck and ckb is replayed into the same seed's divider, converters, drivers and loads. The ``vco`` bench prints the mismatch-free ck/ckb skew (``skew_ps``).
    * - R12
      - The range rows can pass while the band search fails. During the search the controls sit at vmid, so a top band that reaches 8.0 GHz only at coarse 0.5 V is never found at slow, and the sequencer stops with ``band_fail``.
      - high
@@ -79,3 +79,43 @@ Severity is high where the fault loses lock or fails a row at a corner, and medi
      - medium
      - After a loss of lock, lock is held low and a sticky status bit is set until recalibration or an enable cycle.
      - ``logic`` bench: ``recal_off_slip``, with ``auto_recal`` clear, lets the loop lock, stops both pumps and moves the oscillator 0.1% so that the loop slips. Lock must fall and stay low with ``lost`` set. ``reset_in_search``, ``reset_in_trim`` and ``disable_in_search`` check that a reset or an enable cycle in the middle of calibration clears the status and that the loop then locks again.
+   * - R14
+     - Under bias and oscillator mismatch a seed's clock moves by −8 to −15% at a fixed band and coarse, and a seeded run started from the nominal band's settled state drifts for nanoseconds after a band change. The quadrature bench then judged dividers that ran off their target or were still settling.
+     - high
+     - Each seed is retuned on its own oscillator to within 0.5% of 6.5 and 8.0 GHz, and its recorded period is replayed at exactly the target into a cold start of the rest of the path, which is measured after it settles. The trim is the code calibrated without mismatch, which is the conservative choice while the seed divides there.
+     - ``quad`` bench at every corner: ``clock_offset_max_pct`` (every seed within 0.5% or the bench stops), the replay's own check (``replay_error_mv``, ``replay_skew_fs``), and row ``quad_undivided``. ``make quad-check`` compares two seeds with the whole path on transistors.
+   * - R15
+     - The trim bank's open plates were pulled to vdd and swung 0.34 to 0.82 V with the outputs, so an off switch saw up to 0.84 V from drain to gate, and its leakage against the pull-up set a plate level that settled over 5.6 ns.
+     - medium
+     - Each pull-up returns to the output above its own capacitor, so an open plate rides at the output's common mode inside the supply.
+     - ``div`` and ``quad`` benches at every corner. The drift of the spacing error between two windows 2 ns apart is recorded in the trim plate note.
+   * - R16
+     - The ten transistor cycles of the ``loop`` bench began 10 to 15 ns after ``en``, while the bias cell's pump reference settles in about 32 ns at slow, so the drift probe and the step saw a moving bias and the drift at slow doubled.
+     - high
+     - The bias starts from its own settled state, the pumps turn on after three measured settling times, and the free-running drift is taken with the pumps off over the same ten cycles.
+     - ``loop`` bench at every corner: the bias settling time and vmid, vbn and the pump reference current at the first and tenth edge are printed.
+   * - R17
+     - ``model_err_pct`` as the largest difference of the two phase records in percent of the step read any loop from 6.4 to 16.6 MHz of bandwidth under 20% against the nominal model.
+     - high
+     - The agreement compares the correction rates fitted to the two ten-cycle records, which read a proportional gain error at about its own size (``doc/model.rst``).
+     - ``tests/test_loop_bench.py``: the model with its proportional current at 0.7 and 1.4 times must read above 20% against itself, and at 0.9 and 1.1 times below, at each corner's parameters. ``loop`` bench at every corner, row ``model_agreement``.
+   * - R18
+     - The jitter row was computed at multiplier 28 alone.
+     - medium
+     - The budget is made at all four multipliers, each at its own lock point, and the worst is the row.
+     - ``model`` bench at every corner: ``jitter_ps`` with ``jitter_mult`` and ``jitter_m26_ps`` to ``jitter_m32_ps``.
+   * - R19
+     - The ASAP7 model cards carry no flicker parameters, so the oscillator's flicker corner of about 0.6 MHz rests on the BSIM-CMG defaults.
+     - medium
+     - The noise budget says so, and the jitter with every flicker coefficient ten times higher is printed beside the row as a sensitivity.
+     - ``model`` bench at every corner: ``jitter_flicker10_ps``.
+   * - R20
+     - The bias cell's noise on vbn, which modulates the oscillator's floor current, was left out of the budget. Once counted it gave 3.57 ps at tt, more than the oscillator's own devices, and the total reached 4.46 ps.
+     - high
+     - VBN_FIX
+     - ``model`` bench at every corner: ``jitter_bias_ps`` and row ``jitter``.
+   * - R21
+     - Kf was measured at coarse = vmid only, while it is 9% higher at 0.2 V. With Kf followed over coarse the largest bandwidth at tt reached 13.36 MHz.
+     - medium
+     - Kf is measured at coarse 0.2, 0.35 and 0.5 V, and the model follows it. BW_FIX
+     - ``model`` bench at every corner: rows ``bandwidth_low``, ``bandwidth_high`` and ``peaking``, with ``kf_bNN_cX_ghz_v`` printed.
