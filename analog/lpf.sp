@@ -3,7 +3,7 @@
 * loop filter
 * Crip is what remains of the 56 fF wanted on fine once the pump, oscillator, switch and wire
 * loads are counted
-Rp fine vmid {45k*rscale}
+Rp fine vmid {41k*rscale}
 Crip fine vss {53f*cscale} $ pump 1.1 fF, oscillator gate about 1.2 fF, switches and wires 0.4 fF
 Cint coarse vss {1.5p*cscale}
 
