@@ -28,7 +28,7 @@ Ninj cp start cn vss nmos_lvt nfin=2 l=21n $ small, only has to leave the zero-c
 Nbn1 vbn cp vdd vdd pmos_lvt nfin=4 l=42n $ copy of N3
 Nbn2 vbn vbn vss vss nmos_lvt nfin=4 l=42n $ interface diode
 Nbnoff vbn enb vss vss nmos_lvt nfin=1 l=21n $ clamp
-Cbn vbn vss {2p*cscale} $ pole near 25 MHz, as low as the 0.1 us bias wait allows. vbn is within 0.2% 83 ns after en at slow
+Cbn vbn vss {2p*cscale} $ pole near 22 MHz, as low as the 0.1 us bias wait allows. vbn is within 0.2% 83 ns after en at slow
 
 * vbp output, 20 uA
 Nbp1 vbp cn vss vss nmos_lvt nfin=4 l=42n $ copy of N1
