@@ -28,7 +28,7 @@ Ninj cp start cn vss nmos_lvt nfin=2 l=21n $ small, only has to leave the zero-c
 Nbn1 vbn cp vdd vdd pmos_lvt nfin=4 l=42n $ copy of N3
 Nbn2 vbn vbn vss vss nmos_lvt nfin=4 l=42n $ interface diode
 Nbnoff vbn enb vss vss nmos_lvt nfin=1 l=21n $ clamp
-Cbn vbn vss {2p*cscale} $ pole near 22 MHz, as low as the 0.1 us bias wait allows. vbn is within 0.2% 83 ns after en at slow
+Cbn vbn vss {100f*cscale}
 
 * vbp output, 20 uA
 Nbp1 vbp cn vss vss nmos_lvt nfin=4 l=42n $ copy of N1
@@ -63,7 +63,7 @@ Nsink oa cn vss vss nmos_lvt nfin=2 l=42n $ half of N1
 Noff1 o1 en vdd vdd pmos_lvt nfin=1 l=21n $ clamp
 Noaoff oa en vdd vdd pmos_lvt nfin=1 l=21n $ clamp, turns Nser off
 Cc oa o1 {100f*cscale}
-R4 vdd rx {22.5k*rscale} $ two R_p units in parallel
+R4 vdd rx {22.5k*rscale} $ two 45k units in parallel, tracks Rp through rscale
 Nser ipump oa rx vdd pmos_lvt nfin=32 l=21n $ wide, works in triode with about 65 mV across it
 Npump ipump ipump vss vss nmos_lvt nfin=2 l=84n $ interface diode, 10 uA
 Npoff ipump enb vss vss nmos_lvt nfin=1 l=21n $ clamp

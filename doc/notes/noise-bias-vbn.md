@@ -42,3 +42,7 @@ The bias figure is too low. The budget fits the vbn spectrum as a white level, t
 At slow the same bench on the same commit (`taskset -c 5,6,7 signoff sim signoff/weiqpll.toml model --corner slow --out build/sim-model-slow`, 1771 CPU s) prints 3.62 ps at multiplier 28, with 3.17 ps from the oscillator, 1.24 ps from the bias on vbn and 1.15 ps from the pumps. The same correction raises the bias share to about 2.7 ps and the totals to about 4.21, 4.33, 4.20 and 4.15 ps at multipliers 26, 28, 30 and 32. Fast has not been run.
 
 A lower pole needs a longer wait for the bias in the sequencer or a quieter vbn reference, for instance a floor current taken from a source other than the constant-gm core. Neither has been made or simulated.
+
+## Decoupling taken out again
+
+`Cbn` is back at 100 fF and R_p stays at 41 kΩ. The 2 pF removed only about a tenth of the bias share, it left vbn settling for 83 ns at slow against the sequencer's 0.1 µs wait, and it put the pole of vbn below the 100 MHz point from which the budget takes its white level, so the bench printed a jitter figure that was too low. With 100 fF the pole lies above that point again and the printed bias share is the one that `.noise` gives. The jitter row stays open until vbn is quieter at the oscillator within the bias wait.
