@@ -65,3 +65,15 @@ Attempt 1 meets the 3.0° limit in every run made (2.60° worst at tt, 2.47° at
 The replay runs took 3786 CPU s (first split), 1618 (split inside the blocks), 2282 and 2257 (attempt 1 and its split), 732 (attempt 2), 500 (plates to vdd) and 701 (slow) by ngspice's own count, and the code scans of seeds 7 and 9 954 more.
 
 The `div` bench on commit 5e48a0a (`signoff sim signoff/weiqpll.toml div --corner C`, schematic) meets its rows at every corner: `flow_ghz` 3.30, 3.35 and 2.75 GHz, `fhigh_ghz` 13.65, 9.70 and 16.0 GHz (the bound), `gap_mhz` 0 at tt, slow and fast, with self-oscillation from 2.37 to 4.77 GHz at tt, 1.89 to 3.79 GHz at slow and 2.97 to 6.18 GHz at fast. The divider's core and the load on its outputs changed, so the model's divider window parameters fitted before no longer describe it.
+
+## Quad bench on attempt 1
+
+The `quad` bench (`signoff sim signoff/weiqpll.toml quad --corner C`, schematic, replay form, 20 seeds at 6.5 and 8.0 GHz, each at the code calibrated without mismatch) ran on the design of attempt 1 at commit f6cae20 (tt and slow) and a406880 (fast), whose divider, converters and drivers are those of the release candidate.
+
+| corner | codes 6.5 / 8.0 GHz | worst spacing | duty | undivided runs | CPU s |
+|---|---|---|---|---|---|
+| tt | 7 / 6 | 2.58° (seed 13, clk270 to clk0, 6.5 GHz) | 48.11 to 50.88% | 3 | 3454 |
+| slow | 4 / 0 | 2.51° (seed 13, clk270 to clk0, 8.0 GHz) | 49.48 to 50.68% | 0 | 2110 |
+| fast | 7 / 7 | 5.14° (seed 2, clk270 to clk0, 6.5 GHz) | 50.27 to 56.01% | 8 | 3107 |
+
+At fast the code is 7 at both ends because every code divides without mismatch at full amplitude, and the centre of the codes is taken. At 6.5 GHz that code runs the divider near the edge of its window, where a seed's own offsets either stop the division (seeds 12, 16, 18 and 19) or give a large spacing and duty error. The figures of every run were taken with other simulations on the machine, so the CPU seconds are high by an unknown share, and the tt and fast runs reran 45 and 50 of their transients at a 1 ps step.
