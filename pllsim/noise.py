@@ -975,7 +975,7 @@ def bias_noise(folder, floor, pc, includes, corner):
     return fit_spectrum(data["frequency"], data["onoise_spectrum"]), data["cpu_seconds"]
 
 
-def vbn_deck(setup, current, vdd, includes, name):
+def vbn_deck(setup, current, vdd, includes, name, step=VBN_STEP):
     """The kicked run's oscillator at its lock point, without kicks, with current pushed into vbn."""
     from bench import vco
 
@@ -986,7 +986,7 @@ def vbn_deck(setup, current, vdd, includes, name):
     lines = [head.rstrip(),
              f"Ivbn 0 vbn dc {current:.6e}",
              ".options method=trap",
-             ngspice.control_block(f"tran 1p {VBN_STOP:g} 0 {VBN_STEP:.3g}", "v(ck) v(vbn)", name),
+             ngspice.control_block(f"tran 1p {VBN_STOP:g} 0 {step:.3g}", "v(ck) v(vbn)", name),
              ".end"]
     return "\n".join(lines) + "\n"
 
@@ -994,7 +994,14 @@ def vbn_deck(setup, current, vdd, includes, name):
 def vbn_point(folder, setup, current, includes, corner):
     """Oscillator frequency and mean vbn with current pushed into vbn."""
     name = f"vbn_{setup['name']}_{'up' if current > 0 else 'down'}"
-    data = increasing(ngspice.run(vbn_deck(setup, current, corner["vdd"], includes, name), folder, name, VBN_STOP))
+    try:
+        data = ngspice.run(vbn_deck(setup, current, corner["vdd"], includes, name), folder, name, VBN_STOP)
+    except ngspice.SimulationError as error:
+        # at fast the pull out of vbn stopped a 1.5 ps step on the bias cell's enable node, so it runs once at half
+        if "timestep too small" not in str(error).lower():
+            raise
+        data = ngspice.run(vbn_deck(setup, current, corner["vdd"], includes, name, VBN_STEP / 2), folder, name, VBN_STOP)
+    data = increasing(data)
     keep = data["time"] >= VBN_SETTLE
     try:
         frequency = measure.frequency(data["time"][keep], data["ck"][keep], corner["vdd"] / 2)

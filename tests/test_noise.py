@@ -433,3 +433,31 @@ def test_kick_plan_without_linearity_groups_is_shorter_and_keeps_the_rest():
     assert full_stop - bare_stop == pytest.approx(3 * noise.LINEARITY_GROUPS * noise.RING_SPACING * period, rel=1e-9)
     with pytest.raises(noise.NoiseError):
         noise.linearity(bare, 1.0)
+
+
+def test_vbn_point_reruns_once_at_half_step(monkeypatch, tmp_path):
+    decks = []
+
+    def fake_run(deck, folder, name, stop=None):
+        decks.append(deck)
+        if len(decks) == 1:
+            raise noise.ngspice.SimulationError(f"{name}: doAnalyses: TRAN:  Timestep too small; time = 7.7e-10")
+        time = np.linspace(0, noise.VBN_STOP, 2201)
+        return {"time": time, "ck": 0.35 + 0.35 * np.sin(2 * np.pi * 7e9 * time), "vbn": np.full(time.size, 0.38),
+                "cpu_seconds": 1.0}
+
+    monkeypatch.setattr(noise.ngspice, "run", fake_run)
+    monkeypatch.setattr(noise, "vbn_deck", lambda setup, current, vdd, includes, name, step=noise.VBN_STEP: f"step {step:.3g}")
+    point = noise.vbn_point(tmp_path, {"name": "m28"}, -3e-6, [], {"vdd": 0.7})
+    assert decks == [f"step {noise.VBN_STEP:.3g}", f"step {noise.VBN_STEP / 2:.3g}"]
+    assert point["frequency"] == pytest.approx(7e9, rel=1e-3)
+
+
+def test_vbn_point_passes_other_errors(monkeypatch, tmp_path):
+    def fake_run(deck, folder, name, stop=None):
+        raise noise.ngspice.SimulationError(f"{name}: exit code 1")
+
+    monkeypatch.setattr(noise.ngspice, "run", fake_run)
+    monkeypatch.setattr(noise, "vbn_deck", lambda *args, **kwargs: "deck")
+    with pytest.raises(noise.ngspice.SimulationError):
+        noise.vbn_point(tmp_path, {"name": "m28"}, 3e-6, [], {"vdd": 0.7})
