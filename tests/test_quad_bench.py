@@ -41,8 +41,11 @@ def run_data(delays=(0, 90, 180, 270), duties=(0.5,) * 4, ratio=1.0):
 # mismatch draws
 
 def test_sigma_follows_the_area_formula():
-    cells = analog_cells()
-    # c2c input nmos: 64 fins of 21 nm
+    # a converter with a 64-fin input nmos of 21 nm, apart from the product's own sizes
+    cells = quad.read_subckts(".subckt c2c vdd vss inp inn out\n"
+                              "Nna bp ap vss vss nmos_lvt nfin=64 l=21n\n"
+                              "Npa bp ap vdd vdd pmos_lvt nfin=80 l=21n\n"
+                              ".ends c2c\n")
     expected = 1.2 / math.sqrt(64 * 0.0705 * 0.021) * 1e-3
     assert expected == pytest.approx(3.898e-3, rel=1e-3)
     values = []
