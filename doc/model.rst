@@ -238,7 +238,7 @@ Closed loop at tt, 5 ps step (``closed_loop`` for each multiplier and coarse vol
      - 9.56 MHz, 0.32 dB
      - 0.07%
 
-The bandwidth moves with coarse because vco_scale, which sets the lock point, scales Kf as well, and kc2 raises Kc at low coarse. Since the model follows K_f against coarse, the same bench of commit b675ad9 at tt gives 13.36 MHz at N = 26 and coarse 0.2 V and 8.55 MHz at N = 32 and coarse 0.5 V, with 0.47 dB of peaking at most, so the largest bandwidth misses the 13 MHz row (Bandwidth above its range at coarse 0.2 V). Each case took 0.6 to 1.0 CPU seconds for its three runs.
+The bandwidth moves with coarse because vco_scale, which sets the lock point, scales Kf as well, and kc2 raises Kc at low coarse. Once the model followed K_f against coarse, the same bench of commit b675ad9 at tt gave 13.36 MHz at N = 26 and coarse 0.2 V and 8.55 MHz at N = 32 and coarse 0.5 V, with 0.47 dB of peaking at most, so the largest bandwidth missed the 13 MHz row (Bandwidth above its range at coarse 0.2 V). R_p was then lowered from 45 to 41 kΩ, and the bench of commit 20bcfbb gives 7.62 to 11.91 MHz at tt and 7.19 to 11.48 MHz at slow, with 0.55 and 0.49 dB of peaking at most. Each case took 0.6 to 1.0 CPU seconds for its three runs.
 
 The hand evaluation of the loop (Loop values redone from the measured oscillator gain) gives 10.3 MHz and 0.42 dB at tt. The same continuous-time loop gain, evaluated with this file's parameters at N = 28 and coarse 0.35 V, gives 10.20 MHz and 0.40 dB, and the model gives 10.75 MHz and 0.41 dB, 5% wider. The difference comes from sampling. The detector delivers the proportional charge once a reference period as a short pulse, and a linear sampled-data evaluation of the same loop, with that charge decaying through R_p·C_rip over each period, gives 10.65 MHz and 0.41 dB. The last 1% is the detector delay and the finite width of the pulses, which only the model holds.
 
@@ -304,7 +304,7 @@ Each record is reduced to its correction rate ρ, the share of the phase error t
 
 with ρ_t from the transistors and ρ_m from the model. The first errors of the two records must agree within 2 ps, because both runs place that edge by construction, and ρ_m must exceed 0.01. A record of other than the other's length, a value that is not finite or a model that fails either condition stops the bench.
 
-Over ten cycles the loop acts through its proportional path. A detector pulse of width |e| leaves the charge I_p·|e| on the fine node, which returns to vmid through R_p. While it does, the oscillator moves the feedback edge by K_f·I_p·R_p·|e|/f in all (f the oscillator frequency), most of it within the same reference cycle and the rest, exp(−T/(R_p·C_rip)) of it, in the next. While the error changes little from one cycle to the next, ρ is therefore close to K_f·I_p·R_p/f, so an error in K_f, I_p or R_p appears in ρ at its own size, and one in C_rip only through how the kick divides between two cycles. With ``tests/cases/params_tt.txt`` at band 9, trim 7, coarse 0.36 V, a drift of +2.65 ps and vco_scale 1.0137, K_f·I_p·R_p/f is 0.201 and the rate fitted to the model's own record 0.204. The largest difference of the two records, which the bench also prints (``model_largest_difference_ps``), reads a gain error at a third to a half of its size, because both records end near the same phase.
+Over ten cycles the loop acts through its proportional path. A detector pulse of width |e| leaves the charge I_p·|e| on the fine node, which returns to vmid through R_p. While it does, the oscillator moves the feedback edge by K_f·I_p·R_p·|e|/f in all (f the oscillator frequency), most of it within the same reference cycle and the rest, exp(−T/(R_p·C_rip)) of it, in the next. While the error changes little from one cycle to the next, ρ is therefore close to K_f·I_p·R_p/f, so an error in K_f, I_p or R_p appears in ρ at its own size, and one in C_rip only through how the kick divides between two cycles. With the tt parameters of c1e5790 at band 9, trim 7, coarse 0.36 V, a drift of +2.65 ps and vco_scale 1.0137, K_f·I_p·R_p/f is 0.201 and the rate fitted to the model's own record 0.204. The largest difference of the two records, which the bench also prints (``model_largest_difference_ps``), reads a gain error at a third to a half of its size, because both records end near the same phase.
 
 Both proportional pump currents of the model were scaled in its parameter file alone and compared with the unscaled model at each corner's band, trim and drift of the CI run of fc28595, in ``phase_step`` runs of the model built at c1e5790 (model only, no bench) (band 9, trim 7, +2.65 ps at tt, band 13, trim 4, +13.66 ps at slow, band 3, trim 7, −3.63 ps at fast, coarse 0.36 V at tt and 0.35 V elsewhere):
 

@@ -92,7 +92,7 @@ Figures
 Results
 -------
 
-The figures below are estimates on the schematic from the ``model`` bench of commit b675ad9 at tt, run as ``taskset -c 6 signoff sim build/weiqpll-patience.toml model --corner tt``, where that file includes ``signoff/weiqpll.toml`` and only sets ``patience = 3``, because on one core the bench needs more than its 30 minutes. The bench was not run at slow or fast with this budget. The limit is the specification's 4.0 ps, and the row misses it at tt.
+The figures below are estimates on the schematic from the ``model`` bench of commit 20bcfbb (``signoff sim signoff/weiqpll.toml model --corner tt`` and ``--corner slow``), with R_p at 41 kΩ and the resized divider, converters and drivers. The run at fast stopped in the budget, when a vbn gain run failed on its time step, and the bench now reruns that run once at half the step, so fast has no figure from this commit. The limit is the specification's 4.0 ps, and the row misses it at tt and slow.
 
 .. list-table::
    :header-rows: 1
@@ -103,46 +103,62 @@ The figures below are estimates on the schematic from the ``model`` bench of com
      - N = 28
      - N = 30
      - N = 32
-   * - total
-     - 4.36
-     - **4.46**
-     - 4.41
-     - 4.29
+   * - tt
+     - 4.46
+     - 4.59
+     - 4.70
+     - **4.82**
+   * - slow
+     - 4.48
+     - **4.60**
+     - 4.45
+     - 4.50
 
 .. list-table::
    :header-rows: 1
-   :widths: 60 20
+   :widths: 50 25 25
 
-   * - at N = 28, the worst multiplier
-     - tt
+   * - at the worst multiplier
+     - tt (N = 32)
+     - slow (N = 28)
    * - oscillator, high-passed
-     - 2.51
-   * - bias noise on vbn, high-passed
-     - 3.57
+     - 2.86
+     - 3.20
+   * - bias cell's noise on vbn
+     - 3.76
+     - 3.09
    * - pumps
      - 0.88
+     - 1.13
    * - R_p
-     - 0.26
-   * - reference
-     - 0.002
+     - 0.27
+     - 0.34
    * - detector and feedback divider
-     - 0.11
+     - 0.10
+     - 0.16
    * - divider, converter, driver
      - 0.04
+     - 0.11
    * - total
-     - 4.46
+     - 4.82
+     - 4.60
    * - every flicker coefficient ten times higher (sensitivity)
-     - 6.15
+     - 6.55
+     - 6.31
    * - band, coarse (V), Kf (GHz/V)
-     - 9, 0.383, 0.883
+     - 12, 0.299, 1.063
+     - 13, 0.354, 0.938
    * - oscillator's gain from vbn (GHz/V), vbn noise at 1 MHz (nV/√Hz)
-     - 14.7, 25.3
+     - 17.5, 25.3
+     - 13.7, 22.9
    * - free-running oscillator at 1 MHz (dBc/Hz), flicker corner (MHz)
-     - −74.6, 0.57
-   * - CPU seconds of ``budget``, of the whole bench
-     - 892, 1971
+     - −72.6, 0.47
+     - −73.3, 0.37
+   * - CPU seconds of ``budget``
+     - 839
+     - 916
 
-The bias cell's noise on vbn is the largest source. It reaches the ring through the floor device, a three-to-one copy of the vbn diode, and the oscillator's gain from vbn (14.7 GHz/V, twice its frequency per volt) is about 17 times its fine gain. At 1 MHz vbn carries 25 nV/√Hz, so the free-running oscillator's phase noise from vbn alone lies about 3 dB above that of its own devices (Oscillator noise from the bias on vbn). Without it the total would be about 2.7 ps. The oscillator's own share matches the 2.49 ps of the earlier budget at multiplier 28. The linearity checks at N = 28 gave b·q at 7% of the ring's rms sensitivity and a miss of the +2 fC kick of 14%, with a group spread of 0.016 cycles, and the step fits left 6 fs rms at most.
+The bias cell's noise on vbn is the largest source at tt. It reaches the ring through the floor device, a three-to-one copy of the vbn diode, and the oscillator's gain from vbn is about 17 times its fine gain. Without it the total would be about 3.0 ps at tt. A decoupling of 2 pF on vbn was tried and taken out again, because it removed only about a tenth of this share within the sequencer's 0.1 µs bias wait (Oscillator noise from the bias on vbn). R_p was lowered from 45 to 41 kΩ to hold the largest bandwidth under 13 MHz, which lowers the bandwidth by about 9% and lets a little more of the oscillator's own noise through. In the run of commit b675ad9, with R_p at 45 kΩ, the budget gave 4.46 ps at tt (N = 28), with 2.51 ps from the oscillator and 3.57 ps from vbn.
 
 Accuracy and omissions
 ----------------------
