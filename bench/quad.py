@@ -295,12 +295,10 @@ def transient(name, stop, vectors):
 RECORD_PROBES = ["v(ck)", "v(ckb)", "i(vprobeck)", "i(vprobeckb)"]
 
 
-def recording_deck(name, vdd, path, band, coarse, trim, stop=RECORD_STOP):
-    """The oscillator with the bias cell and its real loads on ck and ckb: the divider at the trim and the
-    prescaler's input stage. Zero-volt probes between the ring and its loads read the load current."""
-    copies, instances = path.recording()
-    lines = [
-        f"* quadrature recording, seed {path.seed}, band {band} coarse {coarse:.4f} trim {trim}",
+def controls(title, copies, vdd, band, coarse, trim):
+    """Title, corner, cells, supplies and the oscillator's and divider's control sources of a deck."""
+    return [
+        title,
         ngspice.corner_includes(),
         copies,
         "Vground vss 0 0",
@@ -313,6 +311,14 @@ def recording_deck(name, vdd, path, band, coarse, trim, stop=RECORD_STOP):
         *code_sources("band", band, vdd),
         *code_sources("trim", trim, vdd),
     ]
+
+
+def recording_deck(name, vdd, path, band, coarse, trim, stop=RECORD_STOP):
+    """The oscillator with the bias cell and its real loads on ck and ckb: the divider at the trim and the
+    prescaler's input stage. Zero-volt probes between the ring and its loads read the load current."""
+    copies, instances = path.recording()
+    lines = controls(f"* quadrature recording, seed {path.seed}, band {band} coarse {coarse:.4f} trim {trim}",
+                     copies, vdd, band, coarse, trim)
     for words in (line.split() for line in instances):
         if words[-1].startswith("vco_"):
             words = [("ckring" if net == "ck" else "ckbring" if net == "ckb" else net) for net in words]
@@ -333,19 +339,8 @@ def recording_deck(name, vdd, path, band, coarse, trim, stop=RECORD_STOP):
 def whole_deck(name, vdd, path, band, coarse, trim, stop, hint=True, level=None):
     """The transistor oscillator straight into the same path as the replay, from a cold start."""
     copies, instances = path.whole()
-    lines = [
-        f"* quadrature whole path, seed {path.seed}, band {band} coarse {coarse:.4f} trim {trim}",
-        ngspice.corner_includes(),
-        copies,
-        "Vground vss 0 0",
-        f"Vsupply vdd 0 {vdd}",
-        *static_source("en", "en", vdd),
-        f"Vcoarse coarsesrc 0 {coarse:.6f}",
-        "Rcoarse coarsesrc coarse {1k*rscale}",
-        f"Vfine finesrc 0 {VMID}",
-        "Rfine finesrc fine {1k*rscale}",
-        *code_sources("band", band, vdd),
-        *code_sources("trim", trim, vdd),
+    lines = controls(f"* quadrature whole path, seed {path.seed}, band {band} coarse {coarse:.4f} trim {trim}",
+                     copies, vdd, band, coarse, trim) + [
         *instances,
         *[f"Clane{output[3:]} {output} vss 20f" for output in OUTPUTS],
         kick(level) if level is not None else "",
