@@ -29,54 +29,77 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Results
 
-Every figure below comes from the `.ci/run` of a clean clone of fc28595 (8 cores, empty HOME, CI=true), except the `pfdcp` rows. In that run the `pfdcp` bench was stopped by its 8-minute limit at every corner and gave no figures, so the limit is now 25 minutes and its rows come from `signoff sim signoff/weiqpll.toml pfdcp --corner tt,slow,fast -j 3` of the next revision, 367, 361 and 406 CPU seconds a corner. That CI run's `signoff run` ran each bench at tt (0.70 V, 25 °C), slow (ss, 0.665 V, 125 °C, R +15%, C +10%) and fast (ff, 0.735 V, −40 °C, R −15%, C −10%). The source is the schematic (no layout is drawn), or the real-number model fitted to block simulations of the schematic at the same corner where the run column says model. The limits are the specification's.
+Each bench runs at tt (0.70 V, 25 °C), slow (ss, 0.665 V, 125 °C, R +15%, C +10%) and fast (ff, 0.735 V, −40 °C, R −15%, C −10%). The figures below come from `signoff sim` runs of one bench at one corner on the current design, named in the run column: the `vco` rows from the `.ci/run` of a clean clone of 8e39af4, the `div` rows from 5e48a0a, the `quad` rows from f6cae20 (tt and slow) and a406880 (fast), and the `model` rows from 20bcfbb. These commits share the analog blocks that each bench holds. The `loop`, `pfdcp` and `logic` rows have not been run to their end on the current design, and the figures given for them are older, as marked. The source is the schematic (no layout is drawn), or the real-number model fitted to block simulations of the schematic at the same corner where the run column says model. The limits are the specification's. A figure in bold misses its limit and stands in `signoff/pending`.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
-| lowest band, lowest frequency (`vco_low`) | ≤ 6.5 GHz | 4.07 | 2.98 | 5.72 | `vco` bench |
-| highest band, highest frequency (`vco_high`) | ≥ 8.0 GHz | 11.18 | 9.08 | 13.80 | `vco` bench |
-| least band overlap (`band_overlap`) | ≥ 25% | 58.9 | 59.3 | 59.3 | `vco` bench |
-| top band with controls at vmid (`vco_vmid_high`) | ≥ 8.0 GHz | 10.37 | 8.37 | 12.88 | `vco` bench |
-| bottom band with controls at vmid (`vco_vmid_low`) | ≤ 6.5 GHz | 4.56 | 3.37 | 6.33 | `vco` bench |
-| lowest input divided at −6 dB (`div_low`) | ≤ 6.5 GHz | 3.70 | 3.60 | 3.70 | `div` bench, window edge within 50 MHz |
-| highest input divided at −6 dB (`div_high`) | ≥ 8.0 GHz | 14.90 | 10.40 | ≥ 16 | `div` bench, window edge within 50 MHz (search bound at fast) |
+| lowest band, lowest frequency (`vco_low`) | ≤ 6.5 GHz | 4.05 | 2.97 | 5.69 | `vco` bench |
+| highest band, highest frequency (`vco_high`) | ≥ 8.0 GHz | 11.05 | 8.98 | 13.63 | `vco` bench |
+| least band overlap (`band_overlap`) | ≥ 25% | 59.33 | 59.66 | 59.72 | `vco` bench |
+| top band with controls at vmid (`vco_vmid_high`) | ≥ 8.0 GHz | 10.25 | 8.28 | 12.72 | `vco` bench |
+| bottom band with controls at vmid (`vco_vmid_low`) | ≤ 6.5 GHz | 4.54 | 3.36 | 6.29 | `vco` bench |
+| lowest input divided at −6 dB (`div_low`) | ≤ 6.5 GHz | 3.30 | 3.35 | 2.75 | `div` bench, window edge within 50 MHz |
+| highest input divided at −6 dB (`div_high`) | ≥ 8.0 GHz | 13.65 | 9.70 | ≥ 16 | `div` bench, window edge within 50 MHz, 16 GHz is the search bound |
 | input not divided by any code (`div_gap`) | ≤ 0 MHz | 0 | 0 | 0 | `div` bench |
-| closed loop locks on transistors (`lock_typical` at tt, `lock_corners`) | ≥ 1 | 1 | 1 | 1 | `loop` bench |
-| supply power in lock (`power`, tt only) | ≤ 20 mW | 5.21 | (4.00) | (7.13) | `loop` bench, ten-cycle run |
-| model against the ten transistor cycles (`model_agreement`) | ≤ 20% | 8.3 | **31.6**, listed | 13.3 | `loop` bench, model and schematic |
-| detector and pump dead zone (`pfdcp_dead_zone`) | ≤ 2.5 ps | 0 | 0 | 0 | `pfdcp` bench, `signoff sim` of 85ea44e with `minutes = 25` |
-| worst up and down current mismatch (`pfdcp_mismatch`) | ≤ 5% | 2.06 | 1.51 | 2.87 | `pfdcp` bench, as above |
-| reference spur at the oscillator (`spur`, stretch) | ≤ −35 dBc | −75.2 | −78.0 | −71.3 | `pfdcp` bench, as above |
-| least bandwidth (`bandwidth_low`) | ≥ 7 MHz | 9.07 | 9.19 | 9.06 | `model` bench, model |
-| largest bandwidth (`bandwidth_high`) | ≤ 13 MHz | 12.16 | 12.40 | 11.45 | `model` bench, model |
-| peaking (`peaking`) | ≤ 1.5 dB | 0.51 | 0.40 | 0.63 | `model` bench, model |
-| cold start to lock, worst multiplier (`lock_time`) | ≤ 3 µs | 2.44 | 2.84 | 1.98 | `model` bench, model with the logic's RTL |
-| integrated jitter, 10 kHz to 125 MHz (`jitter`) | ≤ 4 ps | 2.66 | 3.32 | 2.23 | `model` bench, estimate |
-| logic cases failed (`logic_bench`, tt only) | 0 | 0 | | | `logic` bench, model with every corner's parameters |
-| outputs unknown after reset (`logic_reset`, tt only) | 0 | 0 | | | `logic` bench, Icarus |
-| temperature drift cases that lose lock (`band_drift_hold`, tt only) | 0 | 0 | | | `logic` bench, model with every corner's parameters |
+| worst quadrature spacing error under mismatch (`quad_spacing`) | ≤ 3.0° | 2.58 | 2.51 | **5.14** | `quad` bench (`make quad`, outside the sign-off), 20 seeds at 6.5 and 8.0 GHz |
+| lowest duty cycle under mismatch (`duty_low`) | ≥ 47% | 48.11 | 49.48 | 50.27 | `quad` bench |
+| highest duty cycle under mismatch (`duty_high`) | ≤ 53% | 50.88 | 50.68 | **56.01** | `quad` bench |
+| seeded runs not divided at the nominal trim (`quad_undivided`, `bench/quad.toml`) | 0 | **3** | 0 | **8** | `quad` bench |
+| closed loop locks on transistors (`lock_typical` at tt, `lock_corners`) | ≥ 1 | 1 | 1 | 1 | `loop` bench: tt and fast from the CI of fc28595, slow at d92ada5, both before the divider resizing and R_p of 41 kΩ |
+| supply power in lock (`power`, tt only) | ≤ 20 mW | 5.21 | (4.01) | | `loop` bench, ten-cycle run, as above |
+| model against the ten transistor cycles (`model_agreement`) | ≤ 20% | not run | **21.4** | not run | `loop` bench at d92ada5, correction rates, model and schematic |
+| detector and pump dead zone (`pfdcp_dead_zone`) | ≤ 2.5 ps | 0 | 0 | 0 | `pfdcp` bench at 85ea44e, before the divider resizing |
+| worst up and down current mismatch (`pfdcp_mismatch`) | ≤ 5% | 2.06 | 1.51 | 2.87 | `pfdcp` bench at 85ea44e |
+| reference spur at the oscillator (`spur`, stretch) | ≤ −35 dBc | −75.2 | −78.0 | −71.3 | `pfdcp` bench at 85ea44e |
+| least bandwidth (`bandwidth_low`) | ≥ 7 MHz | 7.62 | 7.19 | 7.73 | `model` bench, model |
+| largest bandwidth (`bandwidth_high`) | ≤ 13 MHz | 11.91 | 11.48 | 10.82 | `model` bench, model |
+| peaking (`peaking`) | ≤ 1.5 dB | 0.553 | 0.493 | 0.683 | `model` bench, model |
+| cold start to lock, worst multiplier (`lock_time`) | ≤ 3 µs | 2.38 | 2.50 | 1.82 | `model` bench, model with the logic's RTL |
+| integrated jitter, 10 kHz to 125 MHz, worst multiplier (`jitter`) | ≤ 4 ps | **4.82** | **4.60** | not run | `model` bench, estimate; the fast run stopped in the budget before its repair, and its other figures were printed before that |
+| logic cases failed (`logic_bench`, tt only) | 0 | 0 | | | `logic` bench at 8d30a26, model with every corner's parameters |
+| outputs unknown after reset (`logic_reset`, tt only) | 0 | 0 | | | `logic` bench at 8d30a26, Icarus |
+| drift cases that lose lock, leave compliance or pick an unexpected band (`band_drift_hold`, tt only) | 0 | **4** | | | `logic` bench at 8d30a26 |
 
-The bandwidth and peaking rows are the extremes over coarse at 0.2, 0.35 and 0.5 V and the four multipliers. The lock time is the worst cold start from reset over the four multipliers, from the enable write to the phase error staying within 10 ps, with the band search and trim calibration of the control logic. The jitter is an estimate for multiplier 28 from simulated sensitivities and device noise (`doc/noise.rst`), not a noise simulation of the closed loop. The oscillator's share is 2.49, 3.07 and 2.11 ps. `doc/plots/phase_noise_tt.png` shows the phase noise by source at tt.
+The bandwidth and peaking rows are the extremes over coarse at 0.2, 0.35 and 0.5 V and the four multipliers, with the fine gain Kf measured at each of those coarse points (0.941, 0.865 and 0.818 GHz/V at band 8 at tt in the `model` bench of b675ad9 and 20bcfbb), because Kf is 9% higher at 0.2 V than at vmid. With Kf followed over coarse and R_p at 45 kΩ the largest bandwidth reached 13.36 MHz at tt (`model` bench of b675ad9), so R_p is now 41 kΩ (`doc/notes/loop-bandwidth-coarse-kf.md`). The lock time is the worst cold start from reset over the four multipliers, from the enable write to the phase error staying within 10 ps.
 
-The loop figures come from the `loop` bench of the same run. At tt it chose band 9 and trim 7, and the settling run started 100 ps behind, stayed within ±10 ps after 1.00 µs and ended at its check at 1.2 µs. At slow it chose band 13 and trim 4 (within ±10 ps after 0.92 µs, ended at 1.2 µs), and at fast band 3 and trim 7 (after 0.53 µs, ended at 0.8 µs). In each ten-cycle run on transistors 14 clk0 cycles fall in every feedback cycle, and the feedback's 100 ps head start is corrected by 54, 21 and 64 ps more than the free-running drift over three cycles. That drift, measured with the pumps off because the preset coarse voltage of the behavioural fit leaves a small frequency error, is +2.65, +13.66 and −3.63 ps a reference period at tt, slow and fast. The model starts from the same band, trim, control voltages, drift and step, with the parameters that the `model` bench fitted at that corner (`tests/cases/params_*.txt`). Its phase error at the tenth edge is 8.0, 56.5 and −18.8 ps against 16.3, 24.9 and −5.7 ps on transistors (`doc/notes/loop-model-agreement.md`). At slow that misses the 20% row. It is the first run with the divider's 80-fin pairs, and the drift at slow doubled from 6.6 ps in the run before, so the row stands in `signoff/pending` until the comparison is traced. The figures in parentheses are printed for information, because the `power` row holds at tt only. The whole transistor settling run was stopped unfinished after 79.8 CPU minutes, so the loop bench takes the two-run form (`doc/notes/loop-whole-run.md`).
+The jitter is an estimate from simulated sensitivities and device noise (`doc/noise.rst`), made at all four multipliers, and the row takes the worst (multiplier 32 at tt and 28 at slow). It now counts the bias cell's noise on vbn, which modulates the oscillator's floor current and gives 3.76 ps at tt against 2.86 ps from the oscillator's own devices. That source moved the row from the 2.66 ps of the CI of fc28595 to above its limit, and a quieter vbn that still settles within the sequencer's 0.1 µs bias wait is not designed yet (`doc/notes/noise-bias-vbn.md`). The ASAP7 cards carry no flicker parameters, so the flicker part rests on the BSIM-CMG defaults. With every flicker coefficient ten times higher the estimate is 6.55 ps at tt, printed as a sensitivity and not judged. `doc/plots/phase_noise_tt.png` shows the phase noise by source at tt from an earlier run, before the bias source was counted.
 
-The `vco_vmid_high`, `vco_vmid_low` and `band_drift_hold` rows are the project's own, added because the band search runs with both controls at vmid and because a band must hold over temperature after calibration (R9). The `div` rows are the edges of the band that the calibrated code divides at 6 dB below, found by walking out from the 6.5 to 8.0 GHz grid and bisecting to 50 MHz. At fast nothing failed up to the search's 16 GHz bound (`fhigh_is_bound = 1`), so that figure is the bound and not an edge (`doc/notes/div-window-edges.md`). The logic bench runs 34 cases of the logic and 12 temperature drift cases; `trim_off_high` is a listed miss (`tests/cases/logic_misses.txt`, `doc/notes/logic-trim-narrow-window.md`).
+The `loop` bench starts the bias from its own settled state, turns the pumps on after three measured settling times, and takes the free-running drift with the pumps off over the same ten cycles. `model_err_pct` compares the correction rates fitted to the transistor and model records, which reads a proportional gain error at about its own size (the model with its proportional current at 0.7 or 1.4 times reads above 20% against itself, and at 0.9 or 1.1 times below). On transistors the first corrections are about 1.2 times the model's, which points at charge that short pump pulses carry beyond Ip times their width, while the model's Ip is fitted from 1 ns pulses (`doc/notes/loop-model-agreement.md`). The whole transistor settling run was stopped unfinished after 79.8 CPU minutes, so the loop bench takes the two-run form (`doc/notes/loop-whole-run.md`).
 
-Other figures from the same runs:
+The `vco_vmid_high`, `vco_vmid_low`, `pfdcp_dead_zone`, `pfdcp_mismatch`, `quad_undivided` and `band_drift_hold` rows are the project's own. With the model's parameters refitted on the current design (`tests/cases/params_*.txt`), four of the twelve drift cases pick the band next to the one that the case expects, while lock holds and coarse stays within 0.30 to 0.42 V, so `band_drift_hold` is listed until the search's choice near the midpoint of two bands is traced. The `div` rows are the edges of the band that the calibrated code divides at 6 dB below, found by walking out from the 6.5 to 8.0 GHz grid and bisecting to 50 MHz (`doc/notes/div-window-edges.md`). The logic bench runs the logic's cases and temperature drift cases, and `trim_off_high` is a listed miss (`tests/cases/logic_misses.txt`).
 
-| figure | tt | slow | fast | run |
+### Quadrature under mismatch
+
+The `quad` bench (`make quad`, configuration `bench/quad.toml`) retunes each of the corner's 20 seeds, with `delvtrand` on every device, to 6.5 and 8.0 GHz on its own bias cell and oscillator, records one settled period of ck and ckb and replays it through 200 Ω into a cold start of the same seed's divider, converters, drivers, 20 fF lane loads and the input stages of the feedback divider and prescaler. It measures the last 16 clock cycles after a 5 ns settle at the code that calibration picks without mismatch (`doc/notes/quad-bench-replay.md`). A seed that does not divide at that code counts in `quad_undivided`. The bench is not in the sign-off, because with it the whole sign-off ran past CI's 120 minutes (CPU below).
+
+The error was split by block at tt and 8.0 GHz over 20 seeds, before the resizing, on a replay deck outside the benches at commit c1e5790 (`doc/notes/quad-spacing-attempts.md`, schematic):
+
+| mismatch on | worst | rms |
+|---|---|---|
+| bias, divider, converters and drivers | 4.70° | 1.53° |
+| bias | 0.20° | 0.10° |
+| divider (tails 1.27°, pairs 0.39°, 10 seeds) | 1.16° | 0.53° |
+| converters (input inverters 1.37°, cross-coupled pair 0.74°, 10 seeds) | 1.86° | 0.74° |
+| drivers | 1.15° | 0.42° |
+| bias and divider | 4.64° | 1.13° |
+
+The bias alone adds little, but it moves vtail and with it the divider's window, and a divider near its window's edge turns its own mismatch into a much larger error. The divider's clocked tails, the converters' input inverters and the drivers were enlarged (tails of 56 fins at 42 nm, input inverters of 128 and 160 fins at 42 nm, drivers three times wider), which lowered the worst error on that deck to 2.60° at tt and 2.47° at slow (8.0 GHz), for about 0.5 mW, and the `quad` bench then gave the figures of the table. At fast the code that calibration picks without mismatch is 7 at both ends of the range and sits near the edge of the window at 6.5 GHz. There the duty cycle reached 56% and eight seeded runs did not divide. A code placed by the free-running frequency rather than by the centre of the codes that divide, and a converter that cancels more of its own offset, are the next steps.
+
+### Cost
+
+The benches print their own CPU seconds. These are the figures of the runs in the results table, each taken with other simulations on the same 8 cores, which raises the count by an unknown share.
+
+| bench | tt | slow | fast | run |
 |---|---|---|---|---|
-| Kc, Kf at band 8 (GHz/V) | 4.36, 0.869 | 3.76, 0.745 | 5.14, 1.020 | `vco` bench |
-| Kc over coarse 0.2 to 0.5 V, against mid value | 0.86 to 1.08 | 0.88 to 1.03 | 0.87 to 1.07 | `vco` bench |
-| ck duty, ck against ckb skew (no mismatch) | 49.7%, 0.68 ps | 50.6%, 1.54 ps | 49.5%, −0.35 ps | `vco` bench |
-| oscillator power, band 8 | 2.13 mW | 1.41 mW | 3.29 mW | `vco` bench |
-| oscillator swing at the divider's tail gate | 0.589 V | 0.526 V | 0.623 V | `div` bench |
-| divider self-oscillation, trim 15 to trim 0 | 2.59 to 5.28 GHz | 2.02 to 4.12 GHz | 3.39 to 6.87 GHz | `div` bench |
-| divider power, c2c and drv power each | 1.37, 0.30, 0.047 mW | 1.05, 0.28, 0.041 mW | 1.64, 0.40, 0.053 mW | `div` bench |
+| `vco` | 1947 | 1852 | 2080 | `.ci/run` of 8e39af4 |
+| `div` | 2645 | 2626 | 2218 | `signoff sim` of 5e48a0a, three corners at once |
+| `quad` | 3715 | 2294 | 3107 | `.ci/run` of 8e39af4 (tt, slow), `signoff sim` of a406880 (fast) |
+| `model` | 2156 | 2016 | 2740 | `signoff sim` of 20bcfbb (fast up to its stop in the budget) |
+| `loop` | | 5047 | | `signoff sim` of d92ada5 |
+| `pfdcp` | 367 | 361 | 406 | `signoff sim` of 85ea44e |
+| `logic` | 126 | | | `signoff sim` of 8d30a26 |
 
-A band drifts by at most +3.6% between 25 °C and either end of the temperature range at a fixed supply, and every case of calibration at one temperature and operation at another keeps coarse within 0.22 to 0.50 V at every process and supply (`python3 bench/vco_drift.py --process P`, schematic, outside CI; `doc/notes/vco-band-drift.md`). With the first control current a band moved up to 8.2% between the ends, and a die calibrated hot then ran out of coarse range when cooled.
-
-Spacing and duty under mismatch belong to the `quad` bench (`bench/quad.py`), which runs the transistor oscillator with its own seeded mismatch into the divider, converters, drivers and their loads and calibrates each seed's trim on its own path (R11). It is not in the sign-off yet, because it took about 5000 CPU seconds a corner and its short trials from a settled state are not yet reliable after a band change or near a window edge (`doc/notes/quad-bench-settling.md`, `doc/notes/quad-divider-lock-mismatch.md`). With the divider's earlier 40-fin pairs, the seeded runs that divided reached 2.89° at tt and 3.57° at fast (30 of 40 runs) with each seed's own trim, and 9.84° at slow with the trim calibrated without mismatch, and some seeds found no dividing code. The spacing and duty rows are therefore open and listed in `signoff/pending`, together with the flow and the reports that are not built yet.
+The `.ci/run` of 8e39af4, with the `quad` bench in the sign-off, had finished only the `vco` runs and two `quad` runs after 53 minutes and was on course to take well over CI's 120 minutes, so the `quad` bench was moved out of the sign-off. The whole CI of the current commit has not been run here. Its benches and faults add up to about 42,000 CPU seconds by the figures above (the `loop` bench taken at its slow figure at every corner), which needs about 90 minutes on 8 cores at best and far more than 120 minutes on 2 cores. The earlier CI of fc28595 took 3624 s.
 
 ### Corner crossings
 
