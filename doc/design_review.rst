@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification alone before any circuit was drawn. The faults that could be shown with a concrete case are R1 to R8, and the plan was revised for each. A second reading of the revised plan gave R9 to R13, and a reading of the quadrature bench, the loop comparison and the noise budget against the built design gave R14 to R21. Each now has a test that runs in the sign-off, named in the table. The logic cases run in the ``logic`` bench, where the control logic closes its loops around the real-number model with the parameters fitted at each corner, and the loop figures in the ``model`` bench, which fits the model from block simulations at the corner.
+The plan was reviewed against the specification alone before any circuit was drawn. The faults that could be shown with a concrete case are R1 to R8, and the plan was revised for each. A second reading of the revised plan gave R9 to R13, and a reading of the quadrature bench, the loop comparison and the noise budget against the built design gave R14 to R21. Each now has a test that runs in the sign-off, named in the table, except R11 and R14, whose ``quad`` bench runs outside the sign-off (``make quad``, ``bench/quad.toml``) because the sign-off with it ran past CI's 120 minutes. The logic cases run in the ``logic`` bench, where the control logic closes its loops around the real-number model with the parameters fitted at each corner, and the loop figures in the ``model`` bench, which fits the model from block simulations at the corner.
 
 Severity is high where the fault loses lock or fails a row at a corner, and medium where it erodes a margin.
 
@@ -68,7 +68,7 @@ Severity is high where the fault loses lock or fails a row at a corner, and medi
      - The quadrature bench as planned drives the divider from ideal ck and ckb, so the oscillator's own ck/ckb skew under mismatch (budgeted at 1.0°) never enters the spacing row.
      - high
      - The quadrature bench must be driven by the transistor oscillator with its own seeded mismatch, or apply the worst seeded ck/ckb skew in both directions.
-     - ``quad`` bench at every corner (rows ``quad_spacing``, ``duty_low``, ``duty_high`` and ``quad_undivided``): each seed's own bias cell and oscillator, with ``delvtrand`` on every device, are retuned to 6.5 and 8.0 GHz, and one settled period of their ck and ckb is replayed into the same seed's divider, converters, drivers and loads. The ``vco`` bench prints the mismatch-free ck/ckb skew (``skew_ps``).
+     - ``quad`` bench at every corner, by ``make quad`` (rows ``quad_spacing``, ``duty_low``, ``duty_high`` and ``quad_undivided``): each seed's own bias cell and oscillator, with ``delvtrand`` on every device, are retuned to 6.5 and 8.0 GHz, and one settled period of their ck and ckb is replayed into the same seed's divider, converters, drivers and loads. The ``vco`` bench prints the mismatch-free ck/ckb skew (``skew_ps``).
    * - R12
      - The range rows can pass while the band search fails. During the search the controls sit at vmid, so a top band that reaches 8.0 GHz only at coarse 0.5 V is never found at slow, and the sequencer stops with ``band_fail``.
      - high
@@ -83,7 +83,7 @@ Severity is high where the fault loses lock or fails a row at a corner, and medi
      - Under bias and oscillator mismatch a seed's clock moves by −8 to −15% at a fixed band and coarse, and a seeded run started from the nominal band's settled state drifts for nanoseconds after a band change. The quadrature bench then judged dividers that ran off their target or were still settling.
      - high
      - Each seed is retuned on its own oscillator to within 0.5% of 6.5 and 8.0 GHz, and its recorded period is replayed at exactly the target into a cold start of the rest of the path, which is measured after it settles. The trim is the code calibrated without mismatch, which is the conservative choice while the seed divides there.
-     - ``quad`` bench at every corner: ``clock_offset_max_pct`` (every seed within 0.5% or the bench stops), the replay's own check (``replay_error_mv``, ``replay_skew_fs``), and row ``quad_undivided``. ``make quad-check`` compares two seeds with the whole path on transistors.
+     - ``quad`` bench at every corner, by ``make quad``: ``clock_offset_max_pct`` (every seed within 0.5% or the bench stops), the replay's own check (``replay_error_mv``, ``replay_skew_fs``), and row ``quad_undivided``. ``make quad-check`` compares two seeds with the whole path on transistors.
    * - R15
      - The trim bank's open plates were pulled to vdd and swung 0.34 to 0.82 V with the outputs, so an off switch saw up to 0.84 V from drain to gate, and its leakage against the pull-up set a plate level that settled over 5.6 ns.
      - medium
