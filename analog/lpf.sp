@@ -3,7 +3,7 @@
 * loop filter
 * Crip is what remains of the 56 fF wanted on fine once the pump, oscillator, switch and wire
 * loads are counted
-Rp fine vmid {41k*rscale}
+Rp fine vmid {41k*rscale} $ below the 45k of the bias units, so the bandwidth stays under 13 MHz where Kf peaks at coarse 0.2 V
 Crip fine vss {53f*cscale} $ pump 1.1 fF, oscillator gate about 1.2 fF, switches and wires 0.4 fF
 Cint coarse vss {1.5p*cscale}
 
