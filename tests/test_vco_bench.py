@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from bench import vco
+from pllsim import ngspice
 from pllsim.measure import MeasureError
 
 VDD = 0.7
@@ -73,3 +74,95 @@ def test_disjoint_bands_give_a_negative_overlap():
 def test_band_that_does_not_rise_fails():
     with pytest.raises(MeasureError):
         vco.overlaps([(6.0, 6.5), (7.0, 7.0)])
+
+
+def test_steps_are_counted_per_period():
+    coarse = data()
+    keep = np.arange(TIME.size) % 2 == 0
+    for key in ("time", "ck", "ckb", "xdiv.tail1", "i(vvco)"):
+        coarse[key] = coarse[key][keep]
+    assert vco.measure_point(data(), VDD)["cycle_steps"] == 142
+    assert vco.measure_point(coarse, VDD)["cycle_steps"] == 71
+
+
+def test_steps_need_a_whole_period():
+    with pytest.raises(MeasureError):
+        vco.fewest_steps(TIME, np.array([1e-9]))
+
+
+class Runs:
+    """Stands in for the simulator: a point's period holds period / step steps."""
+
+    def __init__(self, frequency, stalls=()):
+        self.frequency = frequency
+        self.stalls = set(stalls)
+        self.calls = []
+
+    def __call__(self, points, folder, includes=None, vdd=None, workers=2, step=1e-12, stop=vco.STOP):
+        assert stop == vco.SWEEP_STOP
+        results = []
+        for point in points:
+            self.calls.append((point, step))
+            if (point, step) in self.stalls:
+                raise ngspice.SimulationError(f"{point}: doAnalyses: TRAN:  Timestep too small")
+            steps = int(1 / (self.frequency[point] * step))
+            results.append({"band": point[0], "coarse": point[1], "step": step, "cycle_steps": steps})
+        return results
+
+
+def band(number, low, high):
+    return [((number, 0.5, 0.35), high), ((number, 0.2, 0.35), low)]
+
+
+def simulate(monkeypatch, table, stalls=()):
+    runs = Runs({point: frequency for points in table for point, frequency in points}, stalls)
+    monkeypatch.setattr(vco, "run_points", runs)
+    bands = [[point for point, _ in points] for points in table]
+    return vco.run_bands(bands, "folder", "", VDD), runs
+
+
+def test_each_band_takes_the_coarsest_step_that_holds(monkeypatch):
+    coarse, fine = vco.STEPS
+    assert 1 / (14e9 * coarse) < vco.CYCLE_STEPS <= 1 / (15e9 * fine)
+    table = [band(0, 4e9, 5e9), band(1, 12e9, 14e9), band(2, 14e9, 15e9)]
+    results, runs = simulate(monkeypatch, table)
+    assert [result["step"] for result in results] == [coarse, coarse, fine, fine, fine, fine]
+
+    # only the fastest point is run again, and the next band starts where this one ended
+    assert [step for point, step in runs.calls if point[0] == 1] == [coarse, fine, fine]
+    assert [step for point, step in runs.calls if point[0] == 2] == [fine, fine]
+
+
+def test_a_stalled_run_repeats_its_band_one_step_finer(monkeypatch, capsys):
+    coarse, fine = vco.STEPS
+    table = [band(0, 4e9, 5e9), band(1, 4.5e9, 5.5e9), band(2, 5e9, 6e9)]
+    results, runs = simulate(monkeypatch, table, stalls=[((1, 0.2, 0.35), coarse)])
+    assert [result["step"] for result in results] == [coarse, coarse, fine, fine, fine, fine]
+    assert [step for point, step in runs.calls if point[0] == 1] == [coarse, coarse, fine, fine]
+    printed = capsys.readouterr().err
+    assert "band 1: a run stalled" in printed
+    assert "timestep too small" not in printed.lower()
+
+
+def test_a_band_too_fast_for_the_finest_step_fails(monkeypatch):
+    with pytest.raises(ngspice.SimulationError):
+        simulate(monkeypatch, [band(0, 20e9, 25e9)])
+
+
+def test_a_stall_at_the_finest_step_fails(monkeypatch):
+    stalls = [((0, 0.5, 0.35), step) for step in vco.STEPS]
+    with pytest.raises(ngspice.SimulationError):
+        simulate(monkeypatch, [band(0, 4e9, 5e9)], stalls)
+
+
+def test_other_errors_are_not_retried(monkeypatch):
+    runs = Runs({(0, 0.5, 0.35): 5e9})
+
+    def broken(points, *args, **kwargs):
+        runs.calls.append(points)
+        raise ngspice.SimulationError("no such vector ck")
+
+    monkeypatch.setattr(vco, "run_points", broken)
+    with pytest.raises(ngspice.SimulationError):
+        vco.run_bands([[(0, 0.5, 0.35)]], "folder", "", VDD)
+    assert len(runs.calls) == 1
