@@ -18,13 +18,17 @@ def ring_kick(instance):
     return f".ic v({instance}.p0)=0 v({instance}.n0)={vdd}"
 
 
-def band_search(folder, target):
-    """Four successive-approximation steps at coarse and fine = vmid, then the nearer of the last band and its neighbour."""
+def band_search(folder, target, runs=None):
+    """Four successive-approximation steps at coarse and fine = vmid, then the nearer of the last band and its
+    neighbour. Each run's whole result goes into runs, keyed by its (band, coarse, fine) point, when it is given."""
     seen = {}
 
     def at(band):
         if band not in seen:
-            seen[band] = vco.run_points([(band, VMID, VMID)], folder, workers=1)[0]["frequency"]
+            result = vco.run_points([(band, VMID, VMID)], folder, workers=1)[0]
+            seen[band] = result["frequency"]
+            if runs is not None:
+                runs[(band, VMID, VMID)] = result
         return seen[band]
 
     return nearest_band(at, target), seen
@@ -82,9 +86,15 @@ def input_capacitance(folder, coarse):
 
 def oscillator(folder, target):
     """Band search, then f(coarse, fine) fitted around vmid in the chosen band."""
-    band, searched = band_search(folder, target)
+    runs = {}
+    band, searched = band_search(folder, target, runs)
+    search_cpu = sum(result["cpu_seconds"] for result in runs.values())
+
+    # the search has already run the chosen band at vmid
     points = [(band, coarse, VMID) for coarse in FIT_COARSE] + [(band, VMID, fine) for fine in FIT_FINE]
-    results = vco.run_points(points, folder)
+    fresh = [point for point in points if point not in runs]
+    runs |= dict(zip(fresh, vco.run_points(fresh, folder)))
+    results = [runs[point] for point in points]
     coarse = np.array([point[1] for point in points])
     fine = np.array([point[2] for point in points])
     frequency = np.array([result["frequency"] for result in results])
@@ -105,7 +115,8 @@ def oscillator(folder, target):
         "f0": float(f0), "kc": float(kc), "kc2": float(kc2), "kf": float(kf), "vc0": VMID, "vf0": VMID,
         "c_coarse": capacitance["coarse"], "c_fine": capacitance["fine"], "coarse_lock": coarse_lock,
         "fit_residual": residual, "searched": searched,
-        "cpu_seconds": sum(result["cpu_seconds"] for result in results),
+        "cpu_seconds": sum(runs[point]["cpu_seconds"] for point in fresh),
+        "search_cpu_seconds": search_cpu,
     }
     return band, model
 

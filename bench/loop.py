@@ -3,6 +3,7 @@ import math
 import os
 import pathlib
 import sys
+import time as clock
 
 import numpy as np
 
@@ -123,19 +124,33 @@ def settle_figures(data, first_ref, fb="fb", prefix="settle"):
     }
 
 
-# a 5 ps step limit stopped the transient at fast on a supply step, and 10 ps at the first feedback edge, so 3 ps
-SETTLE_ANALYSIS = "tran 3p {stop:.6e} 0 3p uic"
+# 6 and 10 ps stopped on a step too small at tt, so 4 ps, and a run that stops under it is made again at 3 ps
+SETTLE_STEPS = (4e-12, 3e-12)
 SETTLE_VECTORS = "v(ref) v(fb) v(fine) v(coarse) v(vmid)"
-# the settling run is judged every 0.1 us from 0.5 us on, and ends once it has settled
-SETTLE_CHECKS = [0.5e-6 + 0.1e-6 * k for k in range(15)]
+# judged every five reference cycles from 0.3 us on, ending at the first check that finds it settled
+SETTLE_CHECKS = [0.3e-6 + 5 * PERIOD * k for k in range(85)]
+# the transistor runs take 1 ps where 2 ps stops on a step too small
+CYCLE_STEPS = (2e-12, 1e-12)
 
 
-def settling_deck(model, first_fb, first_ref, stop, name, pumps=True, control=True):
+def settle_analysis(stop, step):
+    return f"tran {step * 1e12:g}p {stop:.6e} 0 {step * 1e12:g}p uic"
+
+
+def too_small(error):
+    return "timestep too small" in str(error).lower()
+
+
+def log_retry(name, step, finer):
+    log(f"{name}: step too small under a {step * 1e12:g} ps limit, run again at {finer * 1e12:g} ps")
+
+
+def settling_deck(model, first_fb, first_ref, pumps=True):
     return "\n".join([
         "loop settling run, behavioural oscillator and dividers",
         ngspice.corner_includes(),
         f'.include "{ROOT}/analog/pfd.sp"',
-        ".option method=trap",
+        ".option method=trap klu",
         supply(ramp=1e-9),
         reference_source(first_ref) if first_ref else "Vref ref_src vss 0\nRref ref_src ref 50",
         logic_source("en", "en", [(0, "{vdd}")]),
@@ -147,7 +162,6 @@ def settling_deck(model, first_fb, first_ref, stop, name, pumps=True, control=Tr
         "Xint vdd vss pump up upb dn dnb ipump coarse cp_int",
         "Xfilter vdd vss vmid hold fine coarse lpf",
         behavioural.oscillator_and_dividers(model, RATIO, first_fb),
-        ngspice.control_block(SETTLE_ANALYSIS.format(stop=stop), SETTLE_VECTORS, name) if control else "",
         ".end",
     ])
 
@@ -159,10 +173,26 @@ def settling_run(folder, model, band):
     where the first feedback edge after release falls, with the pumps off. The reference then runs from the
     start, placed so that this edge comes 100 ps ahead of it, and the detector has paired every
     edge before the pumps turn on."""
+    begin = clock.thread_time()
+    for number, step in enumerate(SETTLE_STEPS):
+        try:
+            figures = settling_attempt(folder, model, step)
+            break
+        except ngspice.SimulationError as error:
+            if number + 1 == len(SETTLE_STEPS) or not too_small(error):
+                raise
+            log_retry("settle", step, SETTLE_STEPS[number + 1])
+    # both runs are in this thread's library, so its time holds every attempt
+    figures["settle_cpu_seconds"] = clock.thread_time() - begin
+    return figures
+
+
+def settling_attempt(folder, model, step):
     planned = RELEASE + 2e-9
     probe_stop = RELEASE + PERIOD + 1e-9
-    probe = ngspice.run(settling_deck(model, planned - STEP, None, probe_stop, "settle_probe", pumps=False), folder,
-                        "settle_probe", stop=probe_stop)
+    probe = shared.run_until(settling_deck(model, planned - STEP, None, pumps=False), folder, "settle_probe",
+                             settle_analysis(probe_stop, step), probe_stop, SETTLE_VECTORS.split(), [],
+                             lambda partial: False)
     level = float(os.environ.get("SIGNOFF_VDD", "0.7")) / 2
     edges = measure.crossings(probe["time"], probe["fb"], level, "rise")
     edges = edges[edges > RELEASE + 0.5e-9]
@@ -171,14 +201,13 @@ def settling_run(folder, model, band):
     first_ref = float(edges[0]) + STEP
     reference_start = first_ref - math.floor((first_ref - 1e-9) / PERIOD) * PERIOD
     # the run ends at the first check that finds it settled, as the whole run would be judged there
-    data = shared.run_until(settling_deck(model, planned - STEP, reference_start, SETTLE_STOP, "settle", control=False),
-                            folder, "settle", SETTLE_ANALYSIS.format(stop=SETTLE_STOP), SETTLE_STOP,
-                            SETTLE_VECTORS.split(), SETTLE_CHECKS,
+    data = shared.run_until(settling_deck(model, planned - STEP, reference_start), folder, "settle",
+                            settle_analysis(SETTLE_STOP, step), SETTLE_STOP, SETTLE_VECTORS.split(), SETTLE_CHECKS,
                             lambda partial: bool(settle_figures(partial, first_ref)[2]["settle_locked"]))
     edges, errors, figures = settle_figures(data, first_ref)
     figures["settle_stop_us"] = data["time"][-1] * 1e6
+    figures["settle_step_ps"] = step * 1e12
     np.savetxt(folder / "settle_errors.txt", np.column_stack([edges, errors]), header="reference_edge_s phase_error_s")
-    figures["settle_cpu_seconds"] = probe["cpu_seconds"] + data["cpu_seconds"]
     return figures
 
 
@@ -213,7 +242,7 @@ def bias_deck(stop, name):
     return "\n".join([
         "bias start-up with both pumps and the filter as its load",
         ngspice.corner_includes(),
-        ".option method=trap",
+        ".option method=trap klu",
         supply(ramp=1e-9),
         logic_source("en", "en", [(0, "{vdd}")]),
         static_line("hold", "hold", False),
@@ -252,7 +281,7 @@ def bias_start(folder):
 
 
 def pll_deck(title, band, trim, mult, coarse, reference_edge, pump_on, stop, vectors, name, hold_until=None,
-             preset=None):
+             preset=None, step=1e-12):
     """The whole loop on transistors, every analog block as drawn in weiqpll.sp. preset gives the bias cell's
     node voltages at the start, and fine then starts at vmid."""
     bits = [(band >> k) & 1 for k in range(4)]
@@ -266,7 +295,7 @@ def pll_deck(title, band, trim, mult, coarse, reference_edge, pump_on, stop, vec
         f'.include "{ROOT}/analog/fbdiv.sp"',
         f'.include "{ROOT}/analog/pre.sp"',
         f'.include "{ROOT}/analog/weiqpll.sp"',
-        ".option method=trap",
+        ".option method=trap klu",
         supply(ramp=None if preset else 1e-9),
         reference_source(reference_edge) if reference_edge else "Vref ref_src vss 0\nRref ref_src ref 50",
         logic_source("en", "en", [(0, "{vdd}")]),
@@ -291,7 +320,7 @@ def pll_deck(title, band, trim, mult, coarse, reference_edge, pump_on, stop, vec
         *([" ".join([".ic", f"v(vdd)={vdd:.6f}", f"v(en)={vdd:.6f}"]
                     + [f"v(xpll.{node})={level:.6f}" for node, level in preset.items()])] if preset else []),
         fit.ring_kick("xpll.xosc"),
-        ngspice.control_block(f"tran 2p {stop:.6e} 0 1p uic", vectors, name),
+        ngspice.control_block(f"tran 2p {stop:.6e} 0 {step * 1e12:g}p uic", vectors, name),
         ".end",
     ]
     return "\n".join(lines)
@@ -334,12 +363,30 @@ def transistor_run(folder, band, trim, coarse, preset):
 
     A first run with the pumps off finds how long the bias takes to settle and where the feedback edges fall.
     The second run repeats it exactly up to the pumps' turn-on, BIAS_WAITS settling times after en at least,
-    with the reference placed 100 ps behind a feedback edge, so that the loop starts in lock with a step."""
+    with the reference placed 100 ps behind a feedback edge, so that the loop starts in lock with a step.
+    Both runs take the same step limit, because the drift of the first is applied to the second."""
+    # no other simulation runs beside these, so the children's time over them is theirs and a failed attempt's
+    spent = os.times()
+    for number, step in enumerate(CYCLE_STEPS):
+        try:
+            errors, figures = transistor_attempt(folder, band, trim, coarse, preset, step)
+            break
+        except ngspice.SimulationError as error:
+            if number + 1 == len(CYCLE_STEPS) or not too_small(error):
+                raise
+            log_retry("cycles", step, CYCLE_STEPS[number + 1])
+    after = os.times()
+    figures["cycles_cpu_seconds"] = (after.children_user + after.children_system
+                                     - spent.children_user - spent.children_system)
+    return errors, figures
+
+
+def transistor_attempt(folder, band, trim, coarse, preset, step):
     vectors = ("v(xpll.fb) v(xpll.fine) v(xpll.coarse) v(clk0) v(clk180) v(ref) vsupply#branch "
                "v(xpll.vmid) v(xpll.vbn) v(xpll.xbias.rx) v(vdd)")
     rscale = float(ngspice.corner_param("rscale"))
     probe = ngspice.run(pll_deck("loop, feedback edges", band, trim, RATIO, coarse, None, None, PROBE_STOP,
-                                 vectors, "probe", preset=preset), folder, "probe", stop=PROBE_STOP)
+                                 vectors, "probe", preset=preset, step=step), folder, "probe", stop=PROBE_STOP)
     level = float(os.environ.get("SIGNOFF_VDD", "0.7")) / 2
     settle = settling_time(probe["time"], bias_levels(probe, probe["vdd"], rscale, "xpll."))
     fb_free = measure.crossings(probe["time"], probe["xpll.fb"], level, "rise")
@@ -356,7 +403,7 @@ def transistor_run(folder, band, trim, coarse, preset):
     log(f"loop bias settled {settle * 1e9:.2f} ns after en, pumps on at {pump_on * 1e9:.2f} ns, drift "
         f"{drift_before * 1e12:+.2f} ps a period before the step and {drift * 1e12:+.2f} over the ten cycles")
     data = ngspice.run(pll_deck("loop, ten reference cycles", band, trim, RATIO, coarse, reference_start, pump_on, stop,
-                                vectors, "cycles", preset=preset), folder, "cycles", stop=stop)
+                                vectors, "cycles", preset=preset, step=step), folder, "cycles", stop=stop)
     edges, errors, counts = phase_errors({"time": data["time"], "ref": data["ref"], "fb": data["xpll.fb"]},
                                          start=first_ref - PERIOD / 2)
     clk_rises = measure.crossings(data["time"], data["clk0"], level, "rise")
@@ -400,7 +447,7 @@ def transistor_run(folder, band, trim, coarse, preset):
         "cycles_clk_per_fb_min": min(per_cycle) if per_cycle else 0,
         "cycles_clk_per_fb_max": max(per_cycle) if per_cycle else 0,
         "power_mw": current * vdd * 1e3,
-        "cycles_cpu_seconds": probe["cpu_seconds"] + data["cpu_seconds"],
+        "cycles_step_ps": step * 1e12,
     }
 
 
@@ -473,7 +520,7 @@ def main():
     path = model_parameters(os.environ.get("SIGNOFF_CORNER"))
     log(f"model parameters from {path}")
 
-    # the model builds beside the fits and the transistor runs
+    # the model builds beside the fits
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as builder:
         build = builder.submit(model.build, folder / "model")
 
@@ -482,22 +529,22 @@ def main():
             oscillator = pool.submit(fit.oscillator, folder, target)
             divider = pool.submit(fit.divider_trim, folder, target)
             band, fitted = oscillator.result()
-            trim = divider.result()
-        log(f"band {band}, trim {trim}, model {fitted}")
-        figures = {"band": band, "trim": trim, "fit_f0_ghz": fitted["f0"] / 1e9,
-                   "fit_kc_ghz_per_v": fitted["kc"] / 1e9, "fit_kf_ghz_per_v": fitted["kf"] / 1e9,
-                   "fit_cpu_seconds": fitted["cpu_seconds"]}
+            log(f"band {band}, model {fitted}")
 
-        # the two runs share only the fit, so they run side by side: the bench takes two cores
-        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+            # the settling run needs the oscillator's fit alone, so it takes the core that the fit leaves
             settling = pool.submit(settling_run, folder, fitted, band)
+            trim = divider.result()
+            log(f"trim {trim}")
             preset, bias_figures = bias_start(folder)
-            figures |= bias_figures
+            binary = build.result()
             cycles = pool.submit(transistor_run, folder, band, trim, fitted["coarse_lock"], preset)
+            figures = {"band": band, "trim": trim, "fit_f0_ghz": fitted["f0"] / 1e9,
+                       "fit_kc_ghz_per_v": fitted["kc"] / 1e9, "fit_kf_ghz_per_v": fitted["kf"] / 1e9,
+                       "fit_cpu_seconds": fitted["cpu_seconds"], "search_cpu_seconds": fitted["search_cpu_seconds"]}
+            figures |= bias_figures
             figures |= settling.result()
             errors, cycle_figures = cycles.result()
             figures |= cycle_figures
-        binary = build.result()
 
     figures |= model_comparison(folder, binary, path, band, trim, fitted["coarse_lock"], preset["vmid"], errors,
                                 figures["cycles_free_drift_ps"] * 1e-12)

@@ -1,8 +1,12 @@
+import subprocess
+import sys
+import time
+
 import numpy as np
 import pytest
 
-from bench import loop
-from pllsim import model
+from bench import fit, loop, vco
+from pllsim import model, ngspice
 from pllsim.measure import MeasureError
 from pllsim.params import ParamsError
 
@@ -474,6 +478,116 @@ def test_a_step_that_is_not_positive_fails(step):
 def test_a_drift_that_is_not_a_number_fails(drift):
     with pytest.raises(MeasureError):
         loop.model_agreement(TRANSISTOR, MODEL, drift)
+
+
+# step retries
+
+def failing(messages, result, burn=None):
+    """An attempt that burns some CPU and raises one SimulationError for each message in turn, then returns result."""
+    steps = []
+
+    def attempt(*args):
+        steps.append(args[-1])
+        if len(steps) <= len(messages):
+            if burn:
+                burn()
+            raise ngspice.SimulationError(messages[len(steps) - 1])
+        return result
+    return attempt, steps
+
+
+def burn_here():
+    begin = time.thread_time()
+    while time.thread_time() - begin < 0.2:
+        pass
+
+
+def burn_in_a_child():
+    subprocess.run([sys.executable, "-c", "import time\nb = time.process_time()\nwhile time.process_time() - b < 0.2: pass"],
+                   check=True)
+
+
+def test_settling_run_takes_the_coarser_step_first(monkeypatch):
+    attempt, steps = failing([], {"settle_locked": 1})
+    monkeypatch.setattr(loop, "settling_attempt", attempt)
+    figures = loop.settling_run("folder", {}, 9)
+    assert steps == [loop.SETTLE_STEPS[0]]
+    assert figures["settle_locked"] == 1
+
+
+def test_a_step_too_small_reruns_the_settling_run_finer_and_counts_both(monkeypatch):
+    attempt, steps = failing(["settle: doAnalyses: TRAN:  Timestep too small; time = 4.1e-08"], {"settle_locked": 1},
+                             burn_here)
+    monkeypatch.setattr(loop, "settling_attempt", attempt)
+    figures = loop.settling_run("folder", {}, 9)
+    assert steps == list(loop.SETTLE_STEPS) and steps[1] < steps[0]
+    assert figures["settle_cpu_seconds"] >= 0.15
+
+
+@pytest.mark.parametrize("messages", [["settle: error on line 12"], ["timestep too small"] * len(loop.SETTLE_STEPS)])
+def test_other_errors_and_a_failing_finest_step_fail_the_settling_run(monkeypatch, messages):
+    attempt, _ = failing(messages, {"settle_locked": 1})
+    monkeypatch.setattr(loop, "settling_attempt", attempt)
+    with pytest.raises(ngspice.SimulationError):
+        loop.settling_run("folder", {}, 9)
+
+
+def test_a_step_too_small_reruns_both_transistor_runs_finer_and_counts_both(monkeypatch):
+    attempt, steps = failing(["probe: timestep too small"], (np.zeros(11), {"power_mw": 1.0}), burn_in_a_child)
+    monkeypatch.setattr(loop, "transistor_attempt", attempt)
+    errors, figures = loop.transistor_run("folder", 9, 7, 0.39, {})
+    assert steps == list(loop.CYCLE_STEPS) and steps[1] < steps[0]
+    assert figures["power_mw"] == 1.0 and figures["cycles_cpu_seconds"] >= 0.15
+
+
+@pytest.mark.parametrize("messages", [["cycles: the transient stopped at 3e-08 s, before 6e-08 s"],
+                                      ["timestep too small"] * len(loop.CYCLE_STEPS)])
+def test_other_errors_and_a_failing_finest_step_fail_the_transistor_run(monkeypatch, messages):
+    attempt, _ = failing(messages, (np.zeros(11), {}))
+    monkeypatch.setattr(loop, "transistor_attempt", attempt)
+    with pytest.raises(ngspice.SimulationError):
+        loop.transistor_run("folder", 9, 7, 0.39, {})
+
+
+def test_the_transistor_step_gives_fifty_steps_a_cycle_at_the_fastest_clock():
+    assert max(loop.CYCLE_STEPS) * 8.0e9 <= 1 / 50
+
+
+def test_settling_analysis_sets_its_step_as_the_limit():
+    assert loop.settle_analysis(1.5e-6, 6e-12) == "tran 6p 1.500000e-06 0 6p uic"
+
+
+def test_settling_checks_lie_inside_the_run_and_rise():
+    checks = np.array(loop.SETTLE_CHECKS)
+    assert np.all(np.diff(checks) > 0) and checks[-1] < loop.SETTLE_STOP
+    assert np.max(np.diff(checks)) <= 5 * loop.PERIOD * (1 + 1e-9)
+
+
+# the oscillator's fit
+
+FIT_FREQUENCY = {8: 6.50e9, 12: 8.28e9, 10: 7.27e9, 9: 6.81e9}
+
+
+def test_the_fit_reuses_the_searched_point(monkeypatch):
+    runs = []
+
+    def run_points(points, folder, includes=None, vdd=None, workers=2):
+        runs.extend(points)
+        results = []
+        for band, coarse, fine in points:
+            frequency = FIT_FREQUENCY[band] + 4.5e9 * (coarse - fit.VMID) + 0.9e9 * (fine - fit.VMID)
+            results.append({"frequency": frequency, "cpu_seconds": 10.0})
+        return results
+
+    monkeypatch.setattr(vco, "run_points", run_points)
+    monkeypatch.setattr(fit, "input_capacitance", lambda folder, coarse: {"coarse": 3e-15, "fine": 4e-16})
+    band, fitted = fit.oscillator("folder", 7.0e9)
+    assert band == 9
+    assert len(runs) == len(set(runs)) == 8
+    assert runs.count((9, fit.VMID, fit.VMID)) == 1
+    assert fitted["f0"] == pytest.approx(6.81e9) and fitted["kc"] == pytest.approx(4.5e9)
+    assert fitted["kf"] == pytest.approx(0.9e9)
+    assert fitted["search_cpu_seconds"] == 40.0 and fitted["cpu_seconds"] == 40.0
 
 
 # model_agreement on the model itself
