@@ -129,8 +129,6 @@ SETTLE_STEPS = (4e-12, 3e-12)
 SETTLE_VECTORS = "v(ref) v(fb) v(fine) v(coarse) v(vmid)"
 # judged every five reference cycles from 0.3 us on, ending at the first check that finds it settled
 SETTLE_CHECKS = [0.3e-6 + 5 * PERIOD * k for k in range(85)]
-# the transistor runs take 1 ps where 2 ps stops on a step too small
-CYCLE_STEPS = (2e-12, 1e-12)
 
 
 def settle_analysis(stop, step):
@@ -281,7 +279,7 @@ def bias_start(folder):
 
 
 def pll_deck(title, band, trim, mult, coarse, reference_edge, pump_on, stop, vectors, name, hold_until=None,
-             preset=None, step=1e-12):
+             preset=None):
     """The whole loop on transistors, every analog block as drawn in weiqpll.sp. preset gives the bias cell's
     node voltages at the start, and fine then starts at vmid."""
     bits = [(band >> k) & 1 for k in range(4)]
@@ -320,7 +318,8 @@ def pll_deck(title, band, trim, mult, coarse, reference_edge, pump_on, stop, vec
         *([" ".join([".ic", f"v(vdd)={vdd:.6f}", f"v(en)={vdd:.6f}"]
                     + [f"v(xpll.{node})={level:.6f}" for node, level in preset.items()])] if preset else []),
         fit.ring_kick("xpll.xosc"),
-        ngspice.control_block(f"tran 2p {stop:.6e} 0 {step * 1e12:g}p uic", vectors, name),
+        # a 2 ps limit stopped on a step too small at tt and fast
+        ngspice.control_block(f"tran 2p {stop:.6e} 0 1p uic", vectors, name),
         ".end",
     ]
     return "\n".join(lines)
@@ -363,30 +362,12 @@ def transistor_run(folder, band, trim, coarse, preset):
 
     A first run with the pumps off finds how long the bias takes to settle and where the feedback edges fall.
     The second run repeats it exactly up to the pumps' turn-on, BIAS_WAITS settling times after en at least,
-    with the reference placed 100 ps behind a feedback edge, so that the loop starts in lock with a step.
-    Both runs take the same step limit, because the drift of the first is applied to the second."""
-    # no other simulation runs beside these, so the children's time over them is theirs and a failed attempt's
-    spent = os.times()
-    for number, step in enumerate(CYCLE_STEPS):
-        try:
-            errors, figures = transistor_attempt(folder, band, trim, coarse, preset, step)
-            break
-        except ngspice.SimulationError as error:
-            if number + 1 == len(CYCLE_STEPS) or not too_small(error):
-                raise
-            log_retry("cycles", step, CYCLE_STEPS[number + 1])
-    after = os.times()
-    figures["cycles_cpu_seconds"] = (after.children_user + after.children_system
-                                     - spent.children_user - spent.children_system)
-    return errors, figures
-
-
-def transistor_attempt(folder, band, trim, coarse, preset, step):
+    with the reference placed 100 ps behind a feedback edge, so that the loop starts in lock with a step."""
     vectors = ("v(xpll.fb) v(xpll.fine) v(xpll.coarse) v(clk0) v(clk180) v(ref) vsupply#branch "
                "v(xpll.vmid) v(xpll.vbn) v(xpll.xbias.rx) v(vdd)")
     rscale = float(ngspice.corner_param("rscale"))
     probe = ngspice.run(pll_deck("loop, feedback edges", band, trim, RATIO, coarse, None, None, PROBE_STOP,
-                                 vectors, "probe", preset=preset, step=step), folder, "probe", stop=PROBE_STOP)
+                                 vectors, "probe", preset=preset), folder, "probe", stop=PROBE_STOP)
     level = float(os.environ.get("SIGNOFF_VDD", "0.7")) / 2
     settle = settling_time(probe["time"], bias_levels(probe, probe["vdd"], rscale, "xpll."))
     fb_free = measure.crossings(probe["time"], probe["xpll.fb"], level, "rise")
@@ -403,7 +384,7 @@ def transistor_attempt(folder, band, trim, coarse, preset, step):
     log(f"loop bias settled {settle * 1e9:.2f} ns after en, pumps on at {pump_on * 1e9:.2f} ns, drift "
         f"{drift_before * 1e12:+.2f} ps a period before the step and {drift * 1e12:+.2f} over the ten cycles")
     data = ngspice.run(pll_deck("loop, ten reference cycles", band, trim, RATIO, coarse, reference_start, pump_on, stop,
-                                vectors, "cycles", preset=preset, step=step), folder, "cycles", stop=stop)
+                                vectors, "cycles", preset=preset), folder, "cycles", stop=stop)
     edges, errors, counts = phase_errors({"time": data["time"], "ref": data["ref"], "fb": data["xpll.fb"]},
                                          start=first_ref - PERIOD / 2)
     clk_rises = measure.crossings(data["time"], data["clk0"], level, "rise")
@@ -447,7 +428,7 @@ def transistor_attempt(folder, band, trim, coarse, preset, step):
         "cycles_clk_per_fb_min": min(per_cycle) if per_cycle else 0,
         "cycles_clk_per_fb_max": max(per_cycle) if per_cycle else 0,
         "power_mw": current * vdd * 1e3,
-        "cycles_step_ps": step * 1e12,
+        "cycles_cpu_seconds": probe["cpu_seconds"] + data["cpu_seconds"],
     }
 
 

@@ -1,5 +1,3 @@
-import subprocess
-import sys
 import time
 
 import numpy as np
@@ -502,11 +500,6 @@ def burn_here():
         pass
 
 
-def burn_in_a_child():
-    subprocess.run([sys.executable, "-c", "import time\nb = time.process_time()\nwhile time.process_time() - b < 0.2: pass"],
-                   check=True)
-
-
 def test_settling_run_takes_the_coarser_step_first(monkeypatch):
     attempt, steps = failing([], {"settle_locked": 1})
     monkeypatch.setattr(loop, "settling_attempt", attempt)
@@ -530,27 +523,6 @@ def test_other_errors_and_a_failing_finest_step_fail_the_settling_run(monkeypatc
     monkeypatch.setattr(loop, "settling_attempt", attempt)
     with pytest.raises(ngspice.SimulationError):
         loop.settling_run("folder", {}, 9)
-
-
-def test_a_step_too_small_reruns_both_transistor_runs_finer_and_counts_both(monkeypatch):
-    attempt, steps = failing(["probe: timestep too small"], (np.zeros(11), {"power_mw": 1.0}), burn_in_a_child)
-    monkeypatch.setattr(loop, "transistor_attempt", attempt)
-    errors, figures = loop.transistor_run("folder", 9, 7, 0.39, {})
-    assert steps == list(loop.CYCLE_STEPS) and steps[1] < steps[0]
-    assert figures["power_mw"] == 1.0 and figures["cycles_cpu_seconds"] >= 0.15
-
-
-@pytest.mark.parametrize("messages", [["cycles: the transient stopped at 3e-08 s, before 6e-08 s"],
-                                      ["timestep too small"] * len(loop.CYCLE_STEPS)])
-def test_other_errors_and_a_failing_finest_step_fail_the_transistor_run(monkeypatch, messages):
-    attempt, _ = failing(messages, (np.zeros(11), {}))
-    monkeypatch.setattr(loop, "transistor_attempt", attempt)
-    with pytest.raises(ngspice.SimulationError):
-        loop.transistor_run("folder", 9, 7, 0.39, {})
-
-
-def test_the_transistor_step_gives_fifty_steps_a_cycle_at_the_fastest_clock():
-    assert max(loop.CYCLE_STEPS) * 8.0e9 <= 1 / 50
 
 
 def test_settling_analysis_sets_its_step_as_the_limit():
