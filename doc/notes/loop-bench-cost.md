@@ -9,3 +9,28 @@
 Each run now reports its own CPU time, which `wait4` reads for the ngspice process or the thread reads for the library, so figures from runs that ran side by side do not mix.
 
 **Result.** The oscillator's fit and the divider's trim also run side by side now. A whole `.ci/run` on a clean clone then took 2100 s on 8 cores. The loop bench took 2305, 2698 and 2473 CPU seconds at tt, slow and fast, and its settling runs ended at 1.0, 1.6 and 1.1 µs. Every corner locked.
+
+## Cost on the resized divider
+
+With the resized divider and R_p at 41k, the bench at tt (`signoff sim signoff/weiqpll.toml loop --corner tt` on two cores, schematic) took 4880 CPU seconds at ea798af and 4014 at b3c45a5 of branch cpu-loop. Other simulations shared the two cores for part of both runs, so both figures read high and their wall times (59.6 and 57.7 minutes) are not the bench's own. The rows did not move: `locked` stayed 1, `model_err_pct` went from 23.9451 to 23.9459 and `power_mw` from 5.66484 to 5.66483.
+
+| Run | ea798af | b3c45a5 |
+|---|---|---|
+| band search (vco runs) | not printed | 153 s |
+| oscillator fit points | 143 s (5 runs) | 122 s (4 runs) |
+| bias start | 16 s | 20 s |
+| settling run | 1981 s (3 ps, stopped at 1.30 µs) | 1354 s (4 ps, stopped at 1.24 µs) |
+| transistor probe and ten cycles | 2309 s | 1996 s |
+| whole bench | 4880 s | 4014 s |
+
+The transistor runs and the settling run take about nine tenths of the bench. The changes are these:
+
+- The band search has already run the chosen band with coarse and fine at vmid, so the fit takes that run as its centre point and runs four points.
+- Every loop deck solves with KLU. On 4 ns of the transistor probe it took 8% less CPU than Sparse, and the edges of clk0 moved by less than 0.02 ps.
+- The settling run is judged every five reference cycles from 0.3 µs on instead of every 0.1 µs from 0.5 µs, with the same test of lock.
+- The settling run starts as soon as the oscillator fit is done, while the divider trim is still searched.
+- The settling run takes a 4 ps step limit and is made again at 3 ps when it stops on "timestep too small". Its phase errors over the first 20 reference cycles stayed within 1.1 ps of the 3 ps run's. Limits of 6 and 10 ps stopped at tt at 40 ns (release) and 3.5 ns, both with "trouble with node vdd".
+
+Because the run now ends at the first check that finds lock, the 40 cycles that `settle_error_ps` is taken over begin just after the last excursion, so it read 9.89 ps against 6.30 ps when the run went on to 1.3 µs. `settle_time_us` moved from 1.012 to 1.036 µs, and `settle_coarse_v` and `settle_fine_v` by less than 0.4 mV. Every transistor figure stayed within 0.02 ps and 0.001 mW.
+
+A 2 ps limit on the transistor runs stopped on a step too small at tt, early in the probe, so they stay at 1 ps. The b3c45a5 run still made that attempt, and its transistor figure includes it. At fast, the 4 ps settling run stopped at 40.01 ns on a step too small and was being run again at 3 ps when the fast run was stopped unfinished, so no fast figure exists for this form. Neither the slow corner nor a run on quiet cores has been made.
