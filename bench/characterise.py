@@ -13,7 +13,13 @@ from pllsim import measure, ngspice, report
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BANDS = range(16)
 TRIMS = range(16)
-SLOTS = threading.BoundedSemaphore(3)
+SLOTS_COUNT = 3
+SLOTS = threading.BoundedSemaphore(SLOTS_COUNT)
+# the tasks only wait for SLOTS, so a pool a little larger than SLOTS keeps every slot busy
+WORKERS = SLOTS_COUNT + 2
+# Tried last before a deck's own 1 ps. At tt and fast a 2 ps limit stops the divider and path decks on the
+# bias cell's enable node, some only after most of their run, and 1.5 ps runs through.
+FALLBACK_STEP = 1.5e-12
 
 # oscillator: every band at vmid, the gains at a few bands
 GAIN_BANDS = (0, 8, 15)
@@ -24,7 +30,8 @@ FINE_STEP = 0.05
 # a ring kicked by .ic is within 0.05% of its period from 0.5 ns on
 OSC_STOP = 1.3e-9
 OSC_SETTLE = 0.5e-9
-# 50 steps a cycle up to 13 GHz
+# 50 steps a cycle up to 13 GHz. A 2 ps limit lowers the frequency by 0.02% at band 7 and 0.045% at band 15,
+# which moves the curvature of Kf against coarse by 2.8%, so it is not used.
 OSC_MAX_STEP = 1.5e-12
 LOCK_TARGET = 28 * loop.REFERENCE
 
@@ -44,6 +51,7 @@ BRACKET_WIDENING = 1.5
 BRACKET_WIDENINGS = 3
 # 50 steps a cycle of the input, and never above 2 ps
 DRIVEN_MAX_STEP = 2e-12
+DRIVEN_STEPS = 50
 
 # feedback path, at the code that divides the whole range at every corner
 PATH_TRIM = 0
@@ -95,28 +103,63 @@ def with_analysis(deck, name, stop, step):
     return deck.replace(lines[0], line)
 
 
-def simulate_stepped(deck, folder, name, stop, step):
-    """Run deck to stop under a coarser step limit. A few runs at fast stop on a step too small under it,
-    and those are run again at the deck's own limit."""
-    try:
-        return simulate(with_analysis(deck, name, stop, step), folder, name, stop)
-    except ngspice.SimulationError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-        log(f"{name}: step too small under a {step * 1e12:g} ps limit, run again at the deck's own")
-        return simulate(with_analysis(deck, name, stop, None), folder, name, stop)
+def step_ladder(steps):
+    """Step limits to try in turn, coarsest first, each at most the one before and none repeated."""
+    ladder = []
+    for step in steps:
+        if not step > 0:
+            raise ngspice.SimulationError(f"a step limit of {step!r} s is not positive")
+        if not ladder or step < ladder[-1]:
+            ladder.append(step)
+    return tuple(ladder)
 
 
-def simulate_divider(make_deck, folder, name, stop, step):
+def simulate_stepped(deck, folder, name, stop, steps):
+    """Run deck to stop under each coarser step limit of steps in turn, and last at the deck's own.
+
+    A limit that stops on a step too small is logged and the next one is run. The data's "step" is the
+    limit that ran through, None for the deck's own."""
+    ladder = step_ladder(steps)
+    for step in (*ladder, None):
+        try:
+            data = simulate(with_analysis(deck, name, stop, step), folder, name, stop)
+        except ngspice.SimulationError as error:
+            if step is None or "timestep too small" not in str(error).lower():
+                raise
+            following = ladder.index(step) + 1
+            finer = f"{ladder[following] * 1e12:g} ps" if following < len(ladder) else "the deck's own"
+            log(f"{name}: step too small under a {step * 1e12:g} ps limit, run again at {finer}")
+            continue
+        data["step"] = step
+        return data
+
+
+def simulate_divider(make_deck, folder, name, stop, steps):
     """simulate_stepped for a divider deck, run once more without the converter nodeset if it finds
     no operating point (see div.run_deck)."""
     try:
-        return simulate_stepped(make_deck(True), folder, name, stop, step)
+        return simulate_stepped(make_deck(True), folder, name, stop, steps)
     except ngspice.SimulationError as error:
         if not div.no_operating_point(error):
             raise
         log(f"{name}: no operating point with the converter nodeset, run again without it")
-        return simulate_stepped(make_deck(False), folder, name, stop, step)
+        return simulate_stepped(make_deck(False), folder, name, stop, steps)
+
+
+def divider_steps(probe_step):
+    """Step limits of the divider decks after the probe (trim 0 free-running) ran through at probe_step.
+
+    A limit that stopped the probe on a step too small is not tried again, so the other decks do not
+    repeat a failing run. The probe's outcome is fixed by the corner, so every invocation picks the same."""
+    ladder = step_ladder((FREE_MAX_STEP, FALLBACK_STEP))
+    return ladder[ladder.index(probe_step):] if probe_step in ladder else ()
+
+
+def steps_for(steps, frequency, count):
+    """The limits of steps capped at count steps a cycle of frequency. The cap is floored to 0.01 ps, so
+    the limit printed into the deck still gives count steps."""
+    cap = math.floor(1e14 / (count * frequency)) / 1e14
+    return step_ladder(sorted({min(step, cap) for step in steps}, reverse=True))
 
 
 def supply_level():
@@ -322,7 +365,7 @@ def oscillator_point(folder, band, coarse, fine):
     name = f"char_osc_b{band:02d}_c{round(coarse * 1000):03d}_f{round(fine * 1000):03d}"
     # the oscillator bench's own deck, with its transient cut short
     deck = vco.deck(band, coarse, fine, vdd, ngspice.corner_includes(), name)
-    data = simulate_stepped(deck, folder, name, OSC_STOP, OSC_MAX_STEP)
+    data = simulate_stepped(deck, folder, name, OSC_STOP, (OSC_MAX_STEP,))
     keep = data["time"] >= OSC_SETTLE
     try:
         frequency = measure.frequency(data["time"][keep], data["ck"][keep], vdd / 2)
@@ -398,27 +441,28 @@ def oscillator(folder, vmid, pool):
 
 # divider
 
-def free_running(folder, trim):
+def free_running(folder, trim, steps=(FREE_MAX_STEP, FALLBACK_STEP)):
+    """Self-oscillation of one trim, the CPU seconds of its runs and the step limit that ran through."""
     vdd = supply_level()
     name = f"char_div_free_t{trim:02d}"
     includes = ngspice.corner_includes()
     data = simulate_divider(lambda hint: div.divider_deck(name, vdd, includes, trim, None, FREE_STOP, div.PROBES, hint),
-                            folder, name, FREE_STOP, FREE_MAX_STEP)
+                            folder, name, FREE_STOP, steps)
     keep = data["time"] >= FREE_SETTLE
     try:
         frequency = measure.frequency(data["time"][keep], data["i"][keep] - data["ib"][keep], 0.0)
     except measure.MeasureError as error:
         raise ngspice.SimulationError(f"{name}: {error}") from None
     log(f"{name}: {frequency / 1e9:.4f} GHz")
-    return frequency, data["cpu_seconds"]
+    return frequency, data["cpu_seconds"], data["step"]
 
 
 class Windows:
     """Driven divider runs of the div bench's deck and judge, at the waveform that the oscillator
     delivers to the tail gate."""
 
-    def __init__(self, folder, wave):
-        self.folder, self.wave = folder, wave
+    def __init__(self, folder, wave, steps=(DRIVEN_MAX_STEP, FALLBACK_STEP)):
+        self.folder, self.wave, self.steps = folder, wave, steps
         self.includes, self.vdd = ngspice.corner_includes(), supply_level()
         self.results = {}
         self.cpu = 0.0
@@ -433,7 +477,7 @@ class Windows:
         clock = (frequency, swing, self.wave)
         data = simulate_divider(
             lambda hint: div.divider_deck(name, self.vdd, self.includes, trim, clock, div.STOP, div.PROBES, hint),
-            self.folder, name, div.STOP, min(DRIVEN_MAX_STEP, 1 / (50 * frequency)))
+            self.folder, name, div.STOP, steps_for(self.steps, frequency, DRIVEN_STEPS))
         result = div.judge(data, frequency, self.vdd, self.wave["dc"])
         result["data"] = data
         log(f"{name}: " + ("divides" if result["divides"] else f"free at {result['fout'] / 1e9:.4f} GHz"))
@@ -492,12 +536,14 @@ def divider_windows(windows, fself, swing, pool):
 def divider(folder, wave, pool):
     """Self-oscillation at every trim, then the window edges at the swing of wave (see record_wave in
     the div bench)."""
-    runs = list(pool.map(lambda trim: free_running(folder, trim), TRIMS))
-    fself = {trim: frequency for trim, (frequency, _) in zip(TRIMS, runs)}
-    windows = Windows(folder, wave)
+    probe = free_running(folder, TRIMS[0])
+    steps = divider_steps(probe[2])
+    runs = [probe] + list(pool.map(lambda trim: free_running(folder, trim, steps), TRIMS[1:]))
+    fself = {trim: frequency for trim, (frequency, _, _) in zip(TRIMS, runs)}
+    windows = Windows(folder, wave, steps)
     result = {f"div_fself_{trim:02d}": fself[trim] for trim in TRIMS}
     result |= divider_windows(windows, fself, windows.delivered(), pool)
-    result["cpu_seconds"] = sum(spent for _, spent in runs) + windows.cpu
+    result["cpu_seconds"] = sum(spent for _, spent, _ in runs) + windows.cpu
     return result
 
 
@@ -589,7 +635,7 @@ def feedback_path(folder, vmid, band, trim=PATH_TRIM):
     prescaler; also the oscillator's waveform at the divider for the window runs."""
     vdd = supply_level()
     name = "char_path" if trim == PATH_TRIM else f"char_path_t{trim:02d}"
-    data = simulate(path_deck(name, vdd, vmid, band, trim), folder, name, PATH_STOP)
+    data = simulate_stepped(path_deck(name, vdd, vmid, band, trim), folder, name, PATH_STOP, (FALLBACK_STEP,))
     time = data["time"]
     level = vdd / 2
 
@@ -825,12 +871,16 @@ def measure_all(folder):
 
     # every simulation is its own task and waits for one of SLOTS, in the order submitted, so the
     # bands that choose the feedback path's band go first
-    with concurrent.futures.ThreadPoolExecutor(max_workers=64) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         centre_jobs = {band: pool.submit(oscillator_point, folder, band, vmid, vmid) for band in BANDS}
-        free_jobs = {trim: pool.submit(free_running, folder, trim) for trim in TRIMS}
+        free_jobs = {TRIMS[0]: pool.submit(free_running, folder, TRIMS[0])}
         pump_jobs = {level: pool.submit(pump_point, folder, level) for level in pump_levels(vmid)}
         detector_job = pool.submit(detector, folder, vmid)
         filter_job = pool.submit(loop_filter, folder, vmid)
+
+        # trim 0 free-running finds the step limit of every other divider deck
+        steps = divider_steps(free_jobs[TRIMS[0]].result()[2])
+        free_jobs |= {trim: pool.submit(free_running, folder, trim, steps) for trim in TRIMS[1:]}
 
         centre = {band: job.result()[0] for band, job in centre_jobs.items()}
         cpu["oscillator"] = sum(job.result()[1] for job in centre_jobs.values())
@@ -849,7 +899,7 @@ def measure_all(folder):
             path_code = path_trim(fself, centre[lock_band])
             log(f"char_path: {error}, run again at trim {path_code}")
             delays, wave, cpu["path"] = feedback_path(folder, vmid, lock_band, path_code)
-        windows = Windows(folder, wave)
+        windows = Windows(folder, wave, steps)
         params |= {f"div_fself_{trim:02d}": fself[trim] for trim in TRIMS}
         params |= divider_windows(windows, fself, windows.delivered(), pool)
         cpu["divider"] += windows.cpu

@@ -54,8 +54,11 @@ VBN_SETTLE = 0.5e-9
 VBN_STEP = 1.5e-12
 
 # edges outside the oscillator
-PFD_STOP = 10e-9
 RAMP = 1e-9
+# the edges read are those after the second reference edge (6.0 to 6.7 ns at tt), so the run ends 1.5 ns
+# after it; up to there it is the same run as one to 10 ns
+SECOND_REFERENCE = 2 * RAMP + 1 / REFERENCE
+PFD_STOP = SECOND_REFERENCE + 1.5e-9
 PFD_STEP = 1e-12
 REFERENCE_EDGE = 20e-12
 SOURCE_OHMS = 50.0
@@ -881,12 +884,15 @@ def reference_variance(data, corner):
     return averaged_variance(4 * BOLTZMANN * temperature * SOURCE_OHMS, window) / slope ** 2
 
 
-def last_rise(data, node, before=None):
+def last_rise(data, node, before=None, after=None):
+    """The last rise of node before a time, which must come after another where one is given."""
     rises = crossing_times(data, node, "rise", start=0.0)
     if before is not None:
         rises = rises[rises < before]
     if rises.size == 0:
         raise NoiseError(f"{node} never rises")
+    if after is not None and rises[-1] <= after:
+        raise NoiseError(f"the last rise of {node} at {rises[-1] * 1e9:.3f} ns is not after {after * 1e9:.3f} ns")
     return float(rises[-1])
 
 
@@ -1126,7 +1132,7 @@ def budget(folder, params, mults=None, band=None):
                               reference_setup["chain"], corner)
     detector_edges = []
     for path, anchor_node in ((REFERENCE_PATH, "up"), (FEEDBACK_PATH, "dn"), (DIVIDER_PATH, "fb")):
-        instant = last_rise(detector_data, anchor_node)
+        instant = last_rise(detector_data, anchor_node, after=SECOND_REFERENCE)
         detector_edges += path_edges(detector_data, path, anchor_node, instant, DETECTOR_WINDOW,
                                      detector_setup["netlist"], corner)
     edge_list = buffer_edges + detector_edges

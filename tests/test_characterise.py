@@ -326,6 +326,78 @@ def test_analysis_needs_exactly_one_tran_line(deck):
         characterise.with_analysis(deck, "x", 1e-9, 1e-12)
 
 
+
+# step limits
+
+def test_step_ladder_keeps_finer_limits_in_order():
+    assert characterise.step_ladder((2e-12, 2e-12, 1.5e-12, 1.8e-12, 1e-12)) == (2e-12, 1.5e-12, 1e-12)
+
+
+@pytest.mark.parametrize("step", [0.0, -1e-12, float("nan")])
+def test_step_ladder_refuses_a_limit_that_is_not_positive(step):
+    with pytest.raises(Exception, match="not positive"):
+        characterise.step_ladder((2e-12, step))
+
+
+@pytest.mark.parametrize("probe, expected", [(2e-12, (2e-12, 1.5e-12)), (1.5e-12, (1.5e-12,)), (None, ())])
+def test_divider_decks_skip_the_limits_that_stopped_the_probe(probe, expected):
+    assert characterise.divider_steps(probe) == expected
+
+
+def test_steps_for_a_fast_input_are_capped_at_fifty_a_cycle():
+    assert characterise.steps_for((2e-12, 1.5e-12), 6.8e9, 50) == (2e-12, 1.5e-12)
+    assert characterise.steps_for((2e-12, 1.5e-12), 11.27e9, 50) == (1.77e-12, 1.5e-12)
+    steps = characterise.steps_for((2e-12, 1.5e-12), 20.97e9, 50)
+    assert steps == (9.5e-13,)
+    assert 1 / (20.97e9 * steps[0]) >= 50
+
+
+
+def stepped(monkeypatch, failing):
+    """simulate_stepped over a fake simulation that stops on a step too small under the limits in failing."""
+    tried = []
+
+    def simulate(deck, folder, name, stop=None):
+        step = deck.split("\ntran ")[1].split()[3]
+        tried.append(step)
+        if step in failing:
+            raise characterise.ngspice.SimulationError(f"{name}: doAnalyses: TRAN:  Timestep too small")
+        return {"time": np.array([0.0, stop])}
+
+    monkeypatch.setattr(characterise, "simulate", simulate)
+    monkeypatch.setattr(characterise, "log", lambda text: None)
+    return tried
+
+
+def test_stepped_run_goes_down_the_ladder(monkeypatch):
+    tried = stepped(monkeypatch, {"2e-12"})
+    data = characterise.simulate_stepped(DECK, ".", "x", 3e-9, (2e-12, 1.5e-12))
+    assert tried == ["2e-12", "1.5e-12"]
+    assert data["step"] == 1.5e-12
+
+
+def test_stepped_run_ends_at_the_deck_own_limit(monkeypatch):
+    tried = stepped(monkeypatch, {"2e-12", "1.5e-12"})
+    assert characterise.simulate_stepped(DECK, ".", "x", 3e-9, (2e-12, 1.5e-12))["step"] is None
+    assert tried == ["2e-12", "1.5e-12", "1p"]
+
+
+def test_stepped_run_that_fails_at_every_limit_fails(monkeypatch):
+    stepped(monkeypatch, {"2e-12", "1p"})
+    with pytest.raises(characterise.ngspice.SimulationError, match="too small"):
+        characterise.simulate_stepped(DECK, ".", "x", 3e-9, (2e-12,))
+
+
+def test_stepped_run_passes_on_other_errors(monkeypatch):
+    def simulate(deck, folder, name, stop=None):
+        raise characterise.ngspice.SimulationError(f"{name}: no such vector v(a)")
+
+    monkeypatch.setattr(characterise, "simulate", simulate)
+    with pytest.raises(characterise.ngspice.SimulationError, match="no such vector"):
+        characterise.simulate_stepped(DECK, ".", "x", 3e-9, (2e-12, 1.5e-12))
+
+
+
 # feedback path's code
 
 FSELF = {0: 4.34e9, 3: 3.7e9, 4: 3.55e9, 8: 2.70e9, 15: 2.02e9}

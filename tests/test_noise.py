@@ -461,3 +461,30 @@ def test_vbn_point_passes_other_errors(monkeypatch, tmp_path):
     monkeypatch.setattr(noise, "vbn_deck", lambda *args, **kwargs: "deck")
     with pytest.raises(noise.ngspice.SimulationError):
         noise.vbn_point(tmp_path, {"name": "m28"}, 3e-6, [], {"vdd": 0.7})
+
+
+# detector run
+
+def square(time, rises, width=200e-12):
+    return np.where(np.any([(time >= rise) & (time < rise + width) for rise in rises], axis=0), 0.7, 0.0)
+
+
+def test_last_rise_is_the_latest_edge():
+    time = np.linspace(0, 7.5e-9, 7501)
+    data = {"time": time, "fb": square(time, [2.63e-9, 6.63e-9])}
+    assert noise.last_rise(data, "fb", after=noise.SECOND_REFERENCE) == pytest.approx(6.6305e-9, abs=2e-12)
+    assert noise.last_rise(data, "fb", before=5e-9) == pytest.approx(2.6305e-9, abs=2e-12)
+
+
+def test_last_rise_before_the_second_reference_edge_fails():
+    time = np.linspace(0, 7.5e-9, 7501)
+    data = {"time": time, "fb": square(time, [3.7e-9])}
+    with pytest.raises(noise.NoiseError, match="not after"):
+        noise.last_rise(data, "fb", after=noise.SECOND_REFERENCE)
+    with pytest.raises(noise.NoiseError, match="never rises"):
+        noise.last_rise({"time": time, "fb": np.zeros_like(time)}, "fb")
+
+
+def test_detector_run_covers_the_second_reference_cycle():
+    assert noise.SECOND_REFERENCE == pytest.approx(6e-9)
+    assert noise.SECOND_REFERENCE + 0.7e-9 < noise.PFD_STOP <= 10e-9
