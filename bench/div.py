@@ -30,6 +30,14 @@ FREE_SETTLE = 2.0e-9
 STOP = 4.0e-9
 SETTLE = 2.0e-9
 
+# 70 steps an input cycle, between 1 and 1.8 ps. At 2 ps the driven deck stops on a step too small at the
+# bias cell's enable inverter 0.2 ns in. At 50 steps a cycle code 0 divided 13.70 GHz at 6 dB below at tt,
+# which fails at 1 ps, so the edge searches above the grid keep 70. A run that stops on a step too small
+# runs again at 1 ps.
+COARSE_STEP = 1.8e-12
+FINE_STEP = 1e-12
+STEPS_PER_CYCLE = 70
+
 # below 6.5 GHz the 2 ns after settling would hold too few output cycles to judge, so a run
 # there lasts long enough for this many input periods after settling
 JUDGED_PERIODS = 13
@@ -86,7 +94,15 @@ def harmonic_source(node, shape, dc, swing, frequency):
     return lines
 
 
-def divider_deck(name, vdd, includes, trim, clock, stop, probes, hint=True):
+def step_limit(ghz, largest=COARSE_STEP):
+    return min(largest, max(FINE_STEP, 1 / (STEPS_PER_CYCLE * ghz * 1e9)))
+
+
+def tran_line(stop, step):
+    return f"tran 1p {stop:g} 0 {step * 1e12:.3g}p"
+
+
+def divider_deck(name, vdd, includes, trim, clock, stop, probes, hint=True, step=FINE_STEP):
     """clock is None for a free-running divider, else (frequency, swing, waveform)."""
     if clock is None:
         sources = [f"Vck cksrc 0 {vdd / 2}", f"Vckb ckbsrc 0 {vdd / 2}"]
@@ -111,13 +127,13 @@ def divider_deck(name, vdd, includes, trim, clock, stop, probes, hint=True):
         nodeset(vdd) if hint else "",
         f".save {' '.join(probes)}",
         ".options method=trap",
-        ngspice.control_block(f"tran 1p {stop:g} 0 1p", probes, name),
+        ngspice.control_block(tran_line(stop, step), probes, name),
         ".end",
     ]
     return "\n".join(body) + "\n"
 
 
-def vco_deck(name, vdd, includes, trim, probes, hint=True):
+def vco_deck(name, vdd, includes, trim, probes, hint=True, step=FINE_STEP):
     bands = []
     for bit in range(4):
         level = vdd if (MID_BAND >> bit) & 1 else 0.0
@@ -142,7 +158,7 @@ def vco_deck(name, vdd, includes, trim, probes, hint=True):
         nodeset(vdd) if hint else "",
         f".save {' '.join(probes)}",
         ".options method=trap",
-        ngspice.control_block(f"tran 1p {VCO_STOP:g} 0 1p", probes, name),
+        ngspice.control_block(tran_line(VCO_STOP, step), probes, name),
         ".end",
     ]
     return "\n".join(body) + "\n"
@@ -152,19 +168,28 @@ def no_operating_point(error):
     return bool(re.search(r"(?i)op failed|operating point could not", str(error)))
 
 
-def run_deck(make_deck, folder, name, stop):
-    """Run a deck with the converter nodeset, and once more without it if no operating point is found.
+def step_too_small(error):
+    return "timestep too small" in str(error).lower() and not no_operating_point(error)
+
+
+def run_deck(make_deck, folder, name, stop, step=FINE_STEP, hint=True):
+    """Run make_deck(hint, step) with the converter nodeset, and once more without it if no operating
+    point is found. A transient that stops on a step too small runs again at FINE_STEP.
 
     At ss, 0.665 V and -40 C the nodeset leaves the free-running divider with no operating point
-    through gmin and source stepping, and the same deck without it converges. The retry is taken
-    only on that failure, so every deck that converges runs as written."""
+    through gmin and source stepping, and the same deck without it converges. Each retry is taken
+    only on its own failure, so every deck that converges runs as written."""
     try:
-        return ngspice.run(make_deck(True), folder, name, stop=stop)
+        return ngspice.run(make_deck(hint, step), folder, name, stop=stop)
     except ngspice.SimulationError as error:
-        if not no_operating_point(error):
-            raise
-        print(f"{name}: no operating point with the converter nodeset, run again without it", file=sys.stderr)
-        return ngspice.run(make_deck(False), folder, name, stop=stop)
+        if hint and no_operating_point(error):
+            print(f"{name}: no operating point with the converter nodeset, run again without it", file=sys.stderr)
+            return run_deck(make_deck, folder, name, stop, step, hint=False)
+        if step > FINE_STEP and step_too_small(error):
+            print(f"{name}: step too small under a {step * 1e12:.3g} ps limit, run again at "
+                  f"{FINE_STEP * 1e12:g} ps ({error})", file=sys.stderr)
+            return run_deck(make_deck, folder, name, stop, FINE_STEP, hint)
+        raise
 
 
 def window(data, start):
@@ -232,8 +257,9 @@ def stop_time(ghz):
 class Divider:
     """Runs of the divider, each simulated once."""
 
-    def __init__(self, folder, includes, vdd, wave):
+    def __init__(self, folder, includes, vdd, wave, largest=COARSE_STEP):
         self.folder, self.includes, self.vdd, self.wave = folder, includes, vdd, wave
+        self.largest = largest
         self.results = {}
         self.lock = threading.Lock()
 
@@ -245,8 +271,9 @@ class Divider:
         name = f"div_{round(ghz * 1000)}mhz_t{trim:02d}_{round(swing * 1000):03d}mv"
         clock = (ghz * 1e9, swing, self.wave)
         stop = stop_time(ghz)
-        data = run_deck(lambda hint: divider_deck(name, self.vdd, self.includes, trim, clock, stop, PROBES, hint),
-                        self.folder, name, stop)
+        data = run_deck(lambda hint, step: divider_deck(name, self.vdd, self.includes, trim, clock, stop, PROBES,
+                                                        hint, step),
+                        self.folder, name, stop, step_limit(ghz, self.largest))
         result = judge(data, ghz * 1e9, self.vdd, self.wave["dc"])
         result["cpu_seconds"] = data["cpu_seconds"]
         result["data"] = data
@@ -280,14 +307,15 @@ def find_dividing(divider, ghz, swing, guess):
 
 def edge(divider, ghz, swing, inside, guess, step):
     """Last dividing code from inside in the direction of step (+1 or -1), and whether the window
-    runs past the end of the trim range. The walk starts at the guess, then bisects."""
+    runs past the end of the trim range. The walk starts at the guess, or next to inside when the guess
+    does not lie beyond it, then bisects."""
     end = 15 if step > 0 else 0
     beyond = end + step
 
     def between(probe):
         return min(inside, beyond) < probe < max(inside, beyond)
 
-    probe = guess
+    probe = guess if between(guess) else inside + step
     for _ in range(3):
         if not between(probe):
             break
@@ -486,8 +514,9 @@ def record_wave(data, vdd):
 
 def free_running(divider, trim):
     name = f"div_free_t{trim:02d}"
-    data = run_deck(lambda hint: divider_deck(name, divider.vdd, divider.includes, trim, None, FREE_STOP, PROBES, hint),
-                    divider.folder, name, FREE_STOP)
+    data = run_deck(lambda hint, step: divider_deck(name, divider.vdd, divider.includes, trim, None, FREE_STOP,
+                                                    PROBES, hint, step),
+                    divider.folder, name, FREE_STOP, divider.largest)
     part = window(data, FREE_SETTLE)
     return measure.frequency(part["time"], part["i"] - part["ib"], 0.0)
 
@@ -502,12 +531,13 @@ def free_or_none(divider, trim):
         return None
 
 
-def delivered(folder, includes, vdd):
+def delivered(folder, includes, vdd, largest=COARSE_STEP):
     """The oscillator's swing at the tail gate, and the source swings that give it (full) and 6 dB below (half)."""
     name = f"div_vco_b{MID_BAND:02d}"
-    data = run_deck(lambda hint: vco_deck(name, vdd, includes, MID_TRIM, PROBES, hint), folder, name, VCO_STOP)
+    data = run_deck(lambda hint, step: vco_deck(name, vdd, includes, MID_TRIM, PROBES, hint, step),
+                    folder, name, VCO_STOP, largest)
     wave = record_wave(data, vdd)
-    divider = Divider(folder, includes, vdd, wave)
+    divider = Divider(folder, includes, vdd, wave, largest)
 
     # scale the source so the tail gate sees what the oscillator gave it
     trial = divider.run(round(wave["frequency"] / 1e9, 3), MID_TRIM, wave["swing"])["data"]
@@ -531,7 +561,8 @@ def calibrated_trims(folder, frequencies, with_windows=False):
     where no code divides."""
     includes = ngspice.corner_includes()
     vdd = float(ngspice.corner_param("vdd"))
-    wave, divider, full, _ = delivered(folder, includes, vdd)
+    # the model bench's fit takes its codes from here, at the 1 ps step it was fitted with
+    wave, divider, full, _ = delivered(folder, includes, vdd, FINE_STEP)
     free = {trim: free_running(divider, trim) for trim in (0, 15)}
 
     def one(ghz):

@@ -238,6 +238,14 @@ def test_edge_finds_both_ends_from_any_start():
                 assert len(divider.calls) <= 14
 
 
+@pytest.mark.parametrize("span, inside, step, edge", [((0, 0), 0, +1, (0, False)), ((3, 7), 7, +1, (7, False)),
+                                                      ((3, 7), 3, -1, (3, False)), ((0, 4), 0, -1, (0, True))])
+def test_edge_next_to_a_guess_on_it_takes_one_run(span, inside, step, edge):
+    divider = FakeDivider({7.0: span})
+    assert div.edge(divider, 7.0, 0.5, inside, inside, step) == edge
+    assert len(divider.calls) <= 1
+
+
 def test_find_dividing_reaches_any_window_within_five_runs():
     for span in SPANS:
         low, high, _, _ = clipped(span)
@@ -425,7 +433,25 @@ def test_nearby_guess_follows_the_trend():
 @pytest.mark.parametrize("ghz, stop", [(8.0, 4.0e-9), (6.5, 4.0e-9), (4.0, 5.25e-9), (3.25, 6.0e-9)])
 def test_runs_below_the_grid_keep_their_judged_periods(ghz, stop):
     assert div.stop_time(ghz) == pytest.approx(stop, abs=1e-13)
-# operating-point retry
+
+
+@pytest.mark.parametrize("ghz, step", [(2.5, 1.8e-12), (7.9, 1.8e-12), (8.0, 1.786e-12), (11.2, 1.276e-12),
+                                       (13.7, 1.043e-12), (16.0, 1e-12)])
+def test_step_keeps_seventy_steps_an_input_cycle(ghz, step):
+    assert div.step_limit(ghz) == pytest.approx(step, rel=1e-3)
+    assert div.step_limit(ghz, div.FINE_STEP) == pytest.approx(1e-12)
+    assert 1 / (ghz * 1e9 * div.step_limit(ghz)) >= min(70, 1 / (ghz * 1e9 * div.FINE_STEP)) - 1e-9
+
+
+def test_deck_carries_its_step_and_stop():
+    wave = {"ck": np.sin(2 * np.pi * np.arange(64) / 64), "ckb": -np.sin(2 * np.pi * np.arange(64) / 64), "dc": DC}
+    deck = div.divider_deck("driven", VDD, "* corner", 3, (13.65e9, 0.6, wave), div.STOP, div.PROBES, True,
+                            div.step_limit(13.65))
+    assert "tran 1p 4e-09 0 1.05p" in deck.splitlines()
+    assert step_of(free_deck(True, div.FINE_STEP)) == pytest.approx(1e-12)
+
+
+# operating-point and step retries
 
 def fake_runs(monkeypatch, errors):
     """ngspice.run raising each of errors in turn (None runs), recording the decks it was given."""
@@ -442,8 +468,13 @@ def fake_runs(monkeypatch, errors):
     return decks
 
 
-def free_deck(hint):
-    return div.divider_deck("free", VDD, "* corner", 0, None, div.FREE_STOP, div.PROBES, hint)
+def free_deck(hint, step):
+    return div.divider_deck("free", VDD, "* corner", 0, None, div.FREE_STOP, div.PROBES, hint, step)
+
+
+def step_of(deck):
+    line = next(line for line in deck.splitlines() if line.startswith("tran "))
+    return float(line.split()[-1].removesuffix("p")) * 1e-12
 
 
 def test_converging_deck_runs_once_with_its_nodeset(monkeypatch):
@@ -462,12 +493,34 @@ def test_missing_operating_point_retries_without_the_nodeset(monkeypatch, messag
     assert result["deck"] == decks[1]
 
 
+def test_step_too_small_retries_at_the_fine_step(monkeypatch):
+    decks = fake_runs(monkeypatch, ["free: Error: timestep too small; time = 2.1e-09, timestep = 1.25e-20", None])
+    result = div.run_deck(free_deck, "folder", "free", div.FREE_STOP, div.COARSE_STEP)
+    assert [step_of(deck) for deck in decks] == [pytest.approx(div.COARSE_STEP), pytest.approx(1e-12)]
+    assert ".nodeset" in decks[1] and result["deck"] == decks[1]
+
+
+def test_step_too_small_at_the_fine_step_fails(monkeypatch):
+    decks = fake_runs(monkeypatch, ["free: Error: timestep too small; time = 2.1e-09, timestep = 1.25e-20"])
+    with pytest.raises(div.ngspice.SimulationError):
+        div.run_deck(free_deck, "folder", "free", div.FREE_STOP, div.FINE_STEP)
+    assert len(decks) == 1
+
+
+def test_both_retries_in_turn(monkeypatch):
+    decks = fake_runs(monkeypatch, ["free: Error: Transient op failed, timestep too small",
+                                    "free: Error: timestep too small; time = 2.1e-09", None])
+    div.run_deck(free_deck, "folder", "free", div.FREE_STOP, div.COARSE_STEP)
+    assert [(".nodeset" in deck, step_of(deck)) for deck in decks] == [
+        (True, pytest.approx(div.COARSE_STEP)), (False, pytest.approx(div.COARSE_STEP)), (False, pytest.approx(1e-12))]
+
+
 @pytest.mark.parametrize("message", ["free: Error: no such vector v(i)", "free: exit code 1",
                                      "free: the transient stopped at 1e-09 s, before 4e-09 s"])
 def test_other_failures_are_not_retried(monkeypatch, message):
     decks = fake_runs(monkeypatch, [message])
     with pytest.raises(div.ngspice.SimulationError):
-        div.run_deck(free_deck, "folder", "free", div.FREE_STOP)
+        div.run_deck(free_deck, "folder", "free", div.FREE_STOP, div.COARSE_STEP)
     assert len(decks) == 1
 
 
