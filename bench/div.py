@@ -180,16 +180,22 @@ def run_deck(make_deck, folder, name, stop, step=FINE_STEP, hint=True):
     through gmin and source stepping, and the same deck without it converges. Each retry is taken
     only on its own failure, so every deck that converges runs as written."""
     try:
-        return ngspice.run(make_deck(hint, step), folder, name, stop=stop)
+        data = ngspice.run(make_deck(hint, step), folder, name, stop=stop)
     except ngspice.SimulationError as error:
         if hint and no_operating_point(error):
             print(f"{name}: no operating point with the converter nodeset, run again without it", file=sys.stderr)
             return run_deck(make_deck, folder, name, stop, step, hint=False)
         if step > FINE_STEP and step_too_small(error):
             print(f"{name}: step too small under a {step * 1e12:.3g} ps limit, run again at "
-                  f"{FINE_STEP * 1e12:g} ps ({error})", file=sys.stderr)
+                  f"{FINE_STEP * 1e12:g} ps", file=sys.stderr)
             return run_deck(make_deck, folder, name, stop, FINE_STEP, hint)
         raise
+
+    # some step limits make ngspice write the stop time twice
+    if "time" in data:
+        keep = np.concatenate([[True], np.diff(data["time"]) > 0])
+        data = {key: value[keep] if isinstance(value, np.ndarray) else value for key, value in data.items()}
+    return data
 
 
 def window(data, start):

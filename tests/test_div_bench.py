@@ -500,6 +500,15 @@ def test_step_too_small_retries_at_the_fine_step(monkeypatch):
     assert ".nodeset" in decks[1] and result["deck"] == decks[1]
 
 
+def test_repeated_stop_time_is_dropped(monkeypatch):
+    time = np.array([0.0, 1e-12, 2e-12, 3e-12, 3e-12])
+    monkeypatch.setattr(div.ngspice, "run", lambda deck, folder, name, stop=None: {
+        "time": time, "v(i)": np.arange(5.0), "cpu_seconds": 1.0})
+    data = div.run_deck(free_deck, "folder", "free", 3e-12, div.COARSE_STEP)
+    assert list(data["time"]) == [0.0, 1e-12, 2e-12, 3e-12]
+    assert list(data["v(i)"]) == [0.0, 1.0, 2.0, 3.0] and data["cpu_seconds"] == 1.0
+
+
 def test_step_too_small_at_the_fine_step_fails(monkeypatch):
     decks = fake_runs(monkeypatch, ["free: Error: timestep too small; time = 2.1e-09, timestep = 1.25e-20"])
     with pytest.raises(div.ngspice.SimulationError):
