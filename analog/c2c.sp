@@ -40,8 +40,12 @@ Npd outb bn vdd vdd pmos_lvt nfin=40 l=21n
 Nnd outb bn vss vss nmos_lvt nfin=32 l=21n
 
 * dummy load on outb, equal to the input of drv
+* Cdum stands for the gate of drv's second stage, about 10 fF at tt, which loads drv's mid. With
+* the wire load alone the dummy's output was stiff enough to run away at a 2 ps time step, and
+* the transient stopped on "timestep too small".
 Npe dum outb vdd vdd pmos_lvt nfin=30 l=21n
 Nne dum outb vss vss nmos_lvt nfin=24 l=21n
+Cdum dum vss {10f*cscale}
 
 * wire load
 Cw_ap ap vss {cwire}

@@ -627,19 +627,23 @@ def on_target(frequency, target):
     return abs(frequency / target - 1) <= CLOCK_TOLERANCE
 
 
-def retune(point, target, probe, runs=RETUNE_RUNS, first_full=True):
+def retune(point, target, probe, runs=RETUNE_RUNS, first_full=True, scale=None):
     """Band and coarse that bring an oscillator with mismatch within CLOCK_TOLERANCE of the target, as the
     loop would, and the last run's result. probe(band, coarse, full) runs a recording, or a short frequency
     probe when full is false, which never ends the search. With first_full false the first run is a probe.
+    A scale already measured on the same oscillator (its clock against the nominal coarse curve) takes the
+    place of that probe, and every run is then a recording.
 
     Mismatch scales the whole tuning map, so the first run in a band scales the nominal band's coarse curve
     to what it measured and solves it again, and later runs in the same band take the slope between the
     last two. When coarse would leave its range, the band moves by as many band steps as the remaining
     ratio asks for, and the next run is at vmid. Fails after runs runs."""
     band, coarse = point["band"], point["coarse"]
+    if scale is not None:
+        band, coarse = rescaled(point, target, band, scale)
     history = []
     for count in range(runs):
-        full = first_full or count > 0
+        full = first_full or scale is not None or count > 0
         result = probe(band, coarse, full)
         measured = result["frequency"]
         if on_target(measured, target):
@@ -651,19 +655,29 @@ def retune(point, target, probe, runs=RETUNE_RUNS, first_full=True):
         found = None
         if same and abs(coarse - same[-1][0]) > 1e-4 and (measured > same[-1][1]) == (coarse > same[-1][0]):
             found = coarse + (target - measured) * (coarse - same[-1][0]) / (measured - same[-1][1])
-            found = found if COARSE_LIMITS[0] <= found <= COARSE_LIMITS[1] else None
-        else:
-            scale = measured / np.polyval(point["curve"], coarse - VMID)
-            found = solve(point["curve"], target / scale)
-        if found is not None:
-            coarse = found
+            if COARSE_LIMITS[0] <= found <= COARSE_LIMITS[1]:
+                coarse = found
+            else:
+                band, coarse = band_step(point, target, band, measured / np.polyval(point["curve"], coarse - VMID))
             continue
-        scale = measured / np.polyval(point["curve"], coarse - VMID)
-        ratio = target / (scale * np.polyval(point["curve"], 0.0))
-        move = int(round(math.log(ratio) / math.log(point["step"]))) or (1 if ratio > 1 else -1)
-        band, coarse = min(15, max(0, band + move)), VMID
+        band, coarse = rescaled(point, target, band, measured / np.polyval(point["curve"], coarse - VMID))
     raise measure.MeasureError(f"the clock is not within {100 * CLOCK_TOLERANCE:g}% of {target / 1e9} GHz "
                                f"after {runs} runs")
+
+
+def rescaled(point, target, band, scale):
+    """Band and coarse from the nominal coarse curve scaled by scale, the band moved when coarse leaves its range."""
+    found = solve(point["curve"], target / scale)
+    if found is not None:
+        return band, found
+    return band_step(point, target, band, scale)
+
+
+def band_step(point, target, band, scale):
+    """The band as many steps away as the remaining ratio asks for, at vmid."""
+    ratio = target / (scale * np.polyval(point["curve"], 0.0))
+    move = int(round(math.log(ratio) / math.log(point["step"]))) or (1 if ratio > 1 else -1)
+    return min(15, max(0, band + move)), VMID
 
 
 def pick(window, width):
@@ -695,6 +709,21 @@ class Runs:
         self.lock = threading.Lock()
         self.cpu = {}
         self.retries = []
+        self.shared = {}
+
+    def once(self, key, make):
+        """make() run once for each key within one invocation; a second caller waits for the first."""
+        with self.lock:
+            future = self.shared.get(key)
+            first = future is None
+            if first:
+                future = self.shared[key] = concurrent.futures.Future()
+        if first:
+            try:
+                future.set_result(make())
+            except BaseException as error:
+                future.set_exception(error)
+        return future.result()
 
     def run(self, make_deck, name, stop):
         data = run_stepped(make_deck, self.folder, name, stop, self.retries)
@@ -791,9 +820,11 @@ def control_point(runs, path, ghz):
     tag = f"quad_{round(ghz * 1000)}mhz_band"
     seen = {}
 
+    # both frequencies' searches start from the same bands, so each probe at vmid runs once
     def at(band):
         if band not in seen:
-            seen[band] = runs.record(path, band, VMID, SEARCH_TRIM, tag, False)["frequency"]
+            seen[band] = runs.once(("band", band), lambda: runs.record(path, band, VMID, SEARCH_TRIM, "quad_band",
+                                                                        False))["frequency"]
         return seen[band]
 
     band = fit.nearest_band(at, target)
@@ -823,12 +854,20 @@ def nominal(runs, cells, avt, ghz):
     return point, found, divider
 
 
-def simulate(runs, cells, avt, blocks, ghz, point, trim, seed):
+def simulate(runs, cells, avt, blocks, ghz, points, trims, seed):
     """One seed at one frequency: retune on the recording deck, then replay at the nominal trim."""
     tag = f"quad_{round(ghz * 1000)}mhz_s{seed:02d}"
+    point, trim = points[ghz], trims[ghz]
     path = Path(cells, avt, seed, blocks)
+
+    # one probe a seed steers both frequencies, because mismatch scales every band alike
+    first = FREQUENCIES_GHZ[0]
+    probed = runs.once(("probe", seed), lambda: runs.record(path, points[first]["band"], points[first]["coarse"],
+                                                            trims[first], f"quad_{round(first * 1000)}mhz_s{seed:02d}",
+                                                            False))
+    scale = probed["frequency"] / np.polyval(points[first]["curve"], points[first]["coarse"] - VMID)
     band, coarse, wave = retune(point, ghz * 1e9,
-                                lambda band, coarse, full: runs.record(path, band, coarse, trim, tag, full), first_full=False)
+                                lambda band, coarse, full: runs.record(path, band, coarse, trim, tag, full), scale=scale)
     outcome = runs.replay(path, wave, ghz, trim, tag)
     outcome.update(band=band, coarse=coarse, clock=wave["frequency"])
     outcome.pop("data", None)
@@ -945,8 +984,7 @@ def main():
     # every run finishes, so that one failed seed does not hide the others
     outcomes, failures = [], []
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = [pool.submit(simulate, runs, cells, avt, blocks, ghz, points[ghz], trims[ghz], seed)
-                   for ghz, seed in cases]
+        futures = [pool.submit(simulate, runs, cells, avt, blocks, ghz, points, trims, seed) for ghz, seed in cases]
         for (ghz, seed), future in zip(cases, futures):
             try:
                 outcomes.append(future.result())

@@ -415,6 +415,25 @@ def test_retune_moves_the_band_the_right_way(scale, band):
     assert quad.on_target(result["frequency"], 6.5e9)
 
 
+@pytest.mark.parametrize("scale, band", [(0.97, 8), (0.86, 10), (1.15, 6)])
+def test_retune_from_a_known_scale_starts_on_a_recording(scale, band):
+    probe, probes = fake_oscillator(scale)
+    found_band, coarse, result = quad.retune(POINT, 6.5e9, probe, first_full=False, scale=scale)
+    assert all(full for _, _, full in probes)
+    # a band move lands at vmid, so one more run solves the new band
+    assert len(probes) == (1 if band == 8 else 2)
+    assert found_band == band
+    assert quad.on_target(result["frequency"], 6.5e9)
+
+
+def test_retune_from_a_wrong_scale_still_reaches_the_target():
+    for known, actual in ((0.95, 0.90), (0.90, 0.95)):
+        probe, probes = fake_oscillator(actual)
+        band, coarse, result = quad.retune(POINT, 6.5e9, probe, scale=known)
+        assert quad.on_target(result["frequency"], 6.5e9)
+        assert len(probes) >= 2
+
+
 def test_retune_out_of_reach_fails():
     probe, probes = fake_oscillator(0.2)
     with pytest.raises(MeasureError, match="not within"):
@@ -507,3 +526,31 @@ def test_garbled_level_fails(tmp_path, text):
 def test_missing_level_fails(tmp_path):
     with pytest.raises(quad.ngspice.SimulationError):
         quad.read_level(tmp_path / "none.txt")
+
+
+# shared runs
+
+def test_a_shared_run_is_made_once_for_every_caller(tmp_path):
+    runs = quad.Runs(tmp_path, VDD, 1.0)
+    calls = []
+
+    def make():
+        calls.append(1)
+        return {"frequency": 6.5e9}
+
+    with quad.concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+        found = list(pool.map(lambda _: runs.once(("band", 8), make)["frequency"], range(8)))
+    assert found == [6.5e9] * 8
+    assert len(calls) == 1
+    assert runs.once(("band", 9), lambda: {"frequency": 7.0e9})["frequency"] == 7.0e9
+
+
+def test_a_failed_shared_run_fails_every_caller(tmp_path):
+    runs = quad.Runs(tmp_path, VDD, 1.0)
+
+    def broken():
+        raise quad.ngspice.SimulationError("timestep too small")
+
+    for _ in range(2):
+        with pytest.raises(quad.ngspice.SimulationError):
+            runs.once(("band", 3), broken)
