@@ -19,7 +19,7 @@ A seed is measured at that nominal code, as a die calibrated on the nominal wind
 
 ## Retuning
 
-A seed's bias and oscillator draws move its clock by −8 to −15% at the nominal band and coarse, so each seed is retuned. The first run is a probe at the nominal band and coarse. It scales the nominal band's coarse curve to the measured frequency and solves it for the target. Later runs in the same band take the slope between the last two runs. When coarse would leave 0.2 to 0.5 V, the band moves by as many steps as the remaining ratio asks for, and the next run is at vmid. Only a recording within 0.5% of the target ends the search, and a seed that takes more than four runs fails the bench. The bench prints the largest remaining offset as `clock_offset_max_pct`. In 6 ns recordings of seeds 18 and 19 at tt, the clock read from 1.8 to 3.0 ns lay 0.04% above its value from 5 to 6 ns, and a probe read from 1.3 to 2.2 ns lay 0.08% above it.
+A seed's bias and oscillator draws move its clock by −8 to −15% at the nominal band and coarse, so each seed is retuned. The first run is a probe at the nominal band and coarse of 6.5 GHz, and it serves both frequencies, because the draws scale every band alike (seeds 2 and 13 at tt read 0.9786 and 0.9224 of the nominal clock in band 8 and 0.9778 and 0.9202 in band 12). It scales the nominal band's coarse curve to the measured frequency and solves it for the target. Later runs in the same band take the slope between the last two runs. When coarse would leave 0.2 to 0.5 V, the band moves by as many steps as the remaining ratio asks for, and the next run is at vmid. Only a recording within 0.5% of the target ends the search, and a seed that takes more than four runs fails the bench. The bench prints the largest remaining offset as `clock_offset_max_pct`. In 6 ns recordings of seeds 18 and 19 at tt, the clock read from 1.8 to 3.0 ns lay 0.04% above its value from 5 to 6 ns, and a probe read from 1.3 to 2.2 ns lay 0.08% above it.
 
 ## Why the replay is exact
 
@@ -47,6 +47,17 @@ The settle was chosen from the worst pair of two seeds in 10.46 ns replays (harm
 | seed 6, worst pair | 2.582° | 2.496° | 2.464° | 2.445° | 2.449° | 2.427° |
 
 At 5 ns every pair of both seeds lies within 0.07° of its value at 8 ns, and the worst pair within +0.04°. The readings at 6 to 8 ns differ by up to 0.03° from window to window with no trend. The bench uses 5 ns.
+
+With the converters of attempt 1 (`quad-spacing-attempts.md`) the settling is slower and not one-sided. Replays of 10 ns and 16 cycles (scratch runs of the bench's functions at tt, schematic, branch quad3, design of commit a80ee43, each seed's own recording and nominal code) gave these worst pairs:
+
+| settle before the 16 cycles | 3 ns | 4 ns | 5 ns | 6 ns | 8 ns | 10 ns |
+|---|---|---|---|---|---|---|
+| seed 13, 6.5 GHz, trim 7 | 2.865° | 2.694° | 2.594° | 2.537° | 2.471° | 2.452° |
+| seed 2, 6.5 GHz, trim 7 | 2.012° | 1.851° | 1.751° | 1.692° | 1.630° | 1.606° |
+| seed 9, 6.5 GHz, trim 7 | 0.827° | 0.774° | 0.717° | 0.677° | 0.626° | 0.611° |
+| seed 12, 8.0 GHz, trim 6 | 2.060° | 1.665° | 1.690° | 1.792° | 1.876° | 1.899° |
+
+Three of the seeds read high at 5 ns, by up to 0.15°, but seed 12 at 8.0 GHz reads 0.21° low, because its clk180 pair still grows after 5 ns. The duty moved by at most 0.03% between 5 and 10 ns. The worst figure of the tt run (seed 13) is conservative, but a seed's figure can be up to about 0.2° under its settled value, so a shorter settle is not taken and the 5 ns settle stays an open limitation.
 
 ## Restricting mismatch
 
@@ -79,8 +90,8 @@ The worst pair read 0.06° and 0.07° higher in the replay than in the whole pat
 | replay against the recording | 2.66 mV, 76 fs | 2.25 mV, 66 fs | no figure |
 | CPU seconds | 2012 | 2020 | not printed |
 
-At fast every replay stopped on "timestep too small" at the 2 ps step limit within the first 5 ps, on node en, trim0 or ck, and ran again at 1 ps. A cwire load on en and the trim nets, supplies tied straight to en and the trim nets, gear, xmu = 0.4, itl4 = 100, rshunt and a lower gmin did not remove the stop in a copy of the nominal 6.5 GHz deck. The reruns make the fast corner the most expensive. The fast run of commit 69183bb ended without figures. Seed 4 at 6.5 GHz recorded a ck edge that crossed half the supply twice, and the replay check then required exactly one crossing and failed the bench. The check now matches every recorded crossing with its nearest replayed one, and the fast corner has not been run again since. The fast column comes from the per-run lines of the failed run (33 of 40 seeded runs judged).
+At fast every replay stopped on "timestep too small" at the 2 ps step limit within the first 5 ps, on node en, trim0 or ck, and ran again at 1 ps. A cwire load on en and the trim nets, supplies tied straight to en and the trim nets, gear, xmu = 0.4, itl4 = 100, rshunt and a lower gmin did not remove the stop in a copy of the nominal 6.5 GHz deck. The stop came from the converter's dummy output, which now carries a load (`quad-converter-dummy-step.md`). The reruns make the fast corner the most expensive. The fast run of commit 69183bb ended without figures. Seed 4 at 6.5 GHz recorded a ck edge that crossed half the supply twice, and the replay check then required exactly one crossing and failed the bench. The check now matches every recorded crossing with its nearest replayed one, and the fast corner has not been run again since. The fast column comes from the per-run lines of the failed run (33 of 40 seeded runs judged).
 
 ## Cost
 
-At tt the bench took 2012 CPU seconds in 163 runs (probes, recordings and replays) and one operating point a replay. A probe took about 7 CPU seconds, a recording about 8 to 12 and a replay 17 to 26. `cpu_seconds` counts the bench and every ngspice run it waited for, failed ones included.
+At tt the bench of commit 69183bb took 2012 CPU seconds in 163 runs (probes, recordings and replays) and one operating point a replay. A probe took about 7 CPU seconds, a recording about 8 to 12 and a replay 17 to 26. `cpu_seconds` counts the bench and every ngspice run it waited for, failed ones included. The cost of the current bench is in `quad-bench-cpu.md`.

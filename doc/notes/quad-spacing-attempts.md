@@ -77,3 +77,29 @@ The `quad` bench (`signoff sim signoff/weiqpll.toml quad --corner C`, schematic,
 | fast | 7 / 7 | 5.14° (seed 2, clk270 to clk0, 6.5 GHz) | 50.27 to 56.01% | 8 | 3107 |
 
 At fast the code is 7 at both ends because every code divides without mismatch at full amplitude, and the centre of the codes is taken. At 6.5 GHz that code runs the divider near the edge of its window, where a seed's own offsets either stop the division (seeds 12, 16, 18 and 19) or give a large spacing and duty error. The figures of every run were taken with other simulations on the machine, so the CPU seconds are high by an unknown share, and the tt and fast runs reran 45 and 50 of their transients at a 1 ps step.
+
+## Attempt 3 (not kept)
+
+When every code divides, calibration takes the centre code 7. At fast that holds at both frequencies, and at tt at 6.5 GHz. Without mismatch the top code did better at fast (0.107° and 50.58% at 6.5 GHz, 0.170° and 49.78 to 49.87% at 8.0 GHz, against 0.163°, 51.19%, 0.269° and 50.59% at code 7), so the attempt was a rule that takes a higher code when both edges lie outside the range. Before any change to `logic/weiqpll_trim_cal.sv`, the worst and the undivided seeds of the fast run were replayed at other codes from their own recordings.
+
+| fast, seed | code 7 | other codes | duty at code 15 |
+|---|---|---|---|
+| 1, 6.5 GHz | 3.26° | 2.53° (11), 2.01° (12), 0.67° (15) | 50.68 to 50.92% |
+| 2, 6.5 GHz | 5.14° | 5.60° (9), 6.29° (11), 6.37° (13), 4.49° (15) | 51.01 to 52.03% |
+| 5, 6.5 GHz | 3.06° | 2.30° (11), 0.89° (15) | 50.89 to 51.20% |
+| 13, 6.5 GHz | 5.09° | 7.57° (12), 6.33° (15) | 50.81 to 52.21% |
+| 2, 8.0 GHz | 3.19° | 2.11° (11), 2.18° (13), 2.56° (15) | 48.67 to 48.81% |
+| 13, 8.0 GHz | 5.16° | 4.06° (11), 3.98° (13), 4.08° (15) | 48.00 to 48.99% |
+
+Seeds 12, 16, 18 and 19 divided at none of the codes tried. At 6.5 GHz their outputs ran fast at codes 7 and 12 and locked to a third of the clock at code 15 (seeds 12 and 16 also at 12), and at 8.0 GHz seeds 12, 16 and 19 locked to a quarter of the clock at codes 13 and 15, while seed 18 slipped at 10, 13 and 15. Their windows are closed, not misplaced, so no choice of code can count them as divided. At tt, code 15 at 6.5 GHz lowered seed 13 from 2.59 to 2.39° and seed 2 from 1.75 to 1.38°, and seed 19 did not divide at 7, 11 or 15.
+
+Code 15 would bring the fast duty from 56.01% down to about 52.2%, inside the 47 to 53% rows, but it raises seed 13 at 6.5 GHz from 5.09 to 6.33°, and the codes between 11 and 13 are worse still for seeds 2 and 13 there. No code tried brings the fast spacing under 4.5°, so the calibration rule was left as it is, and `pick()` still mirrors it. The largest errors at fast and the undivided seeds come from something other than the code's place in the window. A split of seeds 2, 13 and the four undivided seeds by block at fast is the next step, ahead of a trim bank of another span or a converter with better offset cancellation.
+
+The replays were scratch runs of the quad bench's own functions through `signoff sim` at fast and tt (schematic, branch quad3, design of commit a80ee43), each from the seed's last recording in the runs of the next table, 39 replays and 961 CPU seconds in all.
+
+| corner | codes 6.5 / 8.0 GHz | worst spacing | duty | undivided runs | CPU s |
+|---|---|---|---|---|---|
+| tt | 7 / 6 | 2.59° (seed 13, clk270 to clk0, 6.5 GHz) | 48.08 to 50.89% | 3 | 2046 |
+| fast | 7 / 7 | 5.15° (seed 13, clk270 to clk0, 8.0 GHz) | 50.29 to 56.01% | 8 | 2266 |
+
+These are `signoff sim bench/quad.toml quad --corner C` of the bench of commit ea798af on the loaded converter dummy of `quad-converter-dummy-step.md` (schematic, branch quad3). At fast, seed 2 at 6.5 GHz read 5.14° as in the run on attempt 1, and seed 13 at 8.0 GHz now reads 5.15°. Slow was not run.
