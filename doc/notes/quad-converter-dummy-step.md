@@ -17,4 +17,4 @@
 
 The load on dum moved no pair by more than 0.001° and no duty by more than 0.001% at a fixed step. The 2 ps step moved the pairs by at most 0.005° and raised the duty by up to 0.03% against 1 ps. These were scratch decks of the quad bench (schematic, nominal path, band 8 and coarse 0.389 V at tt, band 1 and coarse 0.35 V at fast, branch quad3), each replay taking 34 CPU seconds at 1 ps against 17 to 19 at 2 ps.
 
-The div, vco, loop and model benches and the characteriser also hold the converter. They were not run again with the loaded dummy.
+The div, vco, loop and model benches and the characteriser also hold the converter. Of these only the div bench was run with the loaded dummy, at tt, and it was stopped before its figures (`signoff sim signoff/weiqpll.toml div --corner tt`, branch quad3). Its 82 trials that the partial tt run of commit 16a870b also made gave the same verdict, and the free-running frequencies of the failing ones moved by at most 0.08%.
