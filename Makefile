@@ -2,7 +2,6 @@ PYTHON ?= python3
 CONFIG := signoff/weiqpll.toml
 LOOP_RUN := build/signoff/weiqpll.sim.loop/spec/loop/tt
 WIRE_CONFIG := build/wire2x/weiqpll.toml
-QUAD_CONFIG := bench/quad.toml
 
 .PHONY: setup test lock vco div loop settle-full crossings quad quad-split quad-check plots wire-load clean
 
@@ -41,7 +40,7 @@ wire-load: setup
 
 # corner crossings, run once outside CI
 # Each block's shortest bench runs at each crossing, one run at a time. The pfdcp and quad benches
-# join CROSSING_BENCHES once signoff/weiqpll.toml carries them.
+# are not among them yet.
 CROSSINGS := ss_cold ff_hot ss_fast_rc ff_slow_rc
 CROSSING_BENCHES := vco div model
 CROSSING_CONFIG := build/crossings/weiqpll-crossings.toml
@@ -64,9 +63,9 @@ build/crossings/%.log: | $(CROSSING_CONFIG)
 		--out build/crossings/$* > $@.part 2>&1; echo "exit $$?" >> $@.part
 	mv $@.part $@
 
-# quadrature bench at the three corners, outside the sign-off until CI has room for it
+# quadrature bench alone at the three corners
 quad: setup
-	signoff sim $(QUAD_CONFIG) quad --corner tt,slow,fast --out build/quad
+	signoff sim $(CONFIG) quad --corner tt,slow,fast --out build/quad
 
 # quadrature error by block, run once outside CI
 # Mismatch goes on one block at a time, then on the bias together with each other block, at tt and at
@@ -81,7 +80,7 @@ quad-split: setup $(QUAD_SPLIT)
 
 build/quad-split/%.txt:
 	mkdir -p build/quad-split
-	QUAD_BLOCKS=$(word 2,$(subst ., ,$*)) taskset -c $(CORES) signoff sim $(QUAD_CONFIG) quad --corner $(word 1,$(subst ., ,$*)) \
+	QUAD_BLOCKS=$(word 2,$(subst ., ,$*)) taskset -c $(CORES) signoff sim $(CONFIG) quad --corner $(word 1,$(subst ., ,$*)) \
 		--out build/quad-split/$* > build/quad-split/$*.log 2>&1; echo "exit $$?" > $@.part
 	grep -h " = " build/quad-split/$*/spec/quad/*/command.log >> $@.part || true
 	mv $@.part $@
@@ -92,7 +91,7 @@ QUAD_CHECK_CORNERS ?= tt slow fast
 quad-check: setup
 	mkdir -p build/quad-check
 	for corner in $(QUAD_CHECK_CORNERS); do \
-		QUAD_CHECK=1 taskset -c $(CORES) signoff sim $(QUAD_CONFIG) quad --corner $$corner --out build/quad-check/$$corner \
+		QUAD_CHECK=1 taskset -c $(CORES) signoff sim $(CONFIG) quad --corner $$corner --out build/quad-check/$$corner \
 			> build/quad-check/$$corner.log 2>&1; echo "$$corner: exit $$?"; \
 		grep -h "^check_\|^cpu_seconds " build/quad-check/$$corner/spec/quad/*/command.log || true; \
 	done

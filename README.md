@@ -41,13 +41,13 @@ Each bench runs at tt (0.70 V, 25 °C), slow (ss, 0.665 V, 125 °C, R +15%, C +1
 | lowest input divided at −6 dB (`div_low`) | ≤ 6.5 GHz | 3.30 | 3.35 | 2.75 | `div` bench, window edge within 50 MHz |
 | highest input divided at −6 dB (`div_high`) | ≥ 8.0 GHz | 13.65 | 9.70 | ≥ 16 | `div` bench, window edge within 50 MHz, 16 GHz is the search bound |
 | input not divided by any code (`div_gap`) | ≤ 0 MHz | 0 | 0 | 0 | `div` bench |
-| worst quadrature spacing error under mismatch (`quad_spacing`) | ≤ 3.0° | 2.58 | 2.51 | **5.14** | `quad` bench (`make quad`, outside the sign-off), 20 seeds at 6.5 and 8.0 GHz |
-| lowest duty cycle under mismatch (`duty_low`) | ≥ 47% | 48.11 | 49.48 | 50.27 | `quad` bench |
-| highest duty cycle under mismatch (`duty_high`) | ≤ 53% | 50.88 | 50.68 | **56.01** | `quad` bench |
-| seeded runs not divided at the nominal trim (`quad_undivided`, `bench/quad.toml`) | 0 | **3** | 0 | **8** | `quad` bench |
-| closed loop locks on transistors (`lock_typical` at tt, `lock_corners`) | ≥ 1 | 1 | 1 | 1 | `loop` bench: tt and fast from the CI of fc28595, slow at d92ada5, both before the divider resizing and R_p of 41 kΩ |
-| supply power in lock (`power`, tt only) | ≤ 20 mW | 5.21 | (4.01) | | `loop` bench, ten-cycle run, as above |
-| model against the ten transistor cycles (`model_agreement`) | ≤ 20% | not run | **21.4** | not run | `loop` bench at d92ada5, correction rates, model and schematic |
+| worst quadrature spacing error under mismatch (`quad_spacing`) | ≤ 3.0° | 2.60 | (2.51) | **5.15** | `quad` bench of a80ee43, 20 seeds at 6.5 and 8.0 GHz; slow at f6cae20, before the converter dummy's load |
+| lowest duty cycle under mismatch (`duty_low`) | ≥ 47% | 48.08 | (49.48) | 50.29 | `quad` bench, as above |
+| highest duty cycle under mismatch (`duty_high`) | ≤ 53% | 50.89 | (50.68) | **56.01** | `quad` bench, as above |
+| seeded runs not divided at the nominal trim (`quad_undivided`) | 0 | **3** | (0) | **8** | `quad` bench, as above |
+| closed loop locks on transistors (`lock_typical` at tt, `lock_corners`) | ≥ 1 | 1 | (1) | (1) | `loop` bench: tt at b3c45a5, fast from the CI of fc28595 and slow at d92ada5, both before the divider resizing and R_p of 41 kΩ |
+| supply power in lock (`power`, tt only) | ≤ 20 mW | 5.66 | (4.01) | | `loop` bench, ten-cycle run, as above |
+| model against the ten transistor cycles (`model_agreement`) | ≤ 20% | **23.9** | **(21.4)** | not run | `loop` bench, correction rates, model and schematic: tt at b3c45a5, slow at d92ada5 |
 | detector and pump dead zone (`pfdcp_dead_zone`) | ≤ 2.5 ps | 0 | 0 | 0 | `pfdcp` bench at 85ea44e, before the divider resizing |
 | worst up and down current mismatch (`pfdcp_mismatch`) | ≤ 5% | 2.06 | 1.51 | 2.87 | `pfdcp` bench at 85ea44e |
 | reference spur at the oscillator (`spur`, stretch) | ≤ −35 dBc | −75.2 | −78.0 | −71.3 | `pfdcp` bench at 85ea44e |
@@ -70,7 +70,7 @@ The `vco_vmid_high`, `vco_vmid_low`, `pfdcp_dead_zone`, `pfdcp_mismatch`, `quad_
 
 ### Quadrature under mismatch
 
-The `quad` bench (`make quad`, configuration `bench/quad.toml`) retunes each of the corner's 20 seeds, with `delvtrand` on every device, to 6.5 and 8.0 GHz on its own bias cell and oscillator, records one settled period of ck and ckb and replays it through 200 Ω into a cold start of the same seed's divider, converters, drivers, 20 fF lane loads and the input stages of the feedback divider and prescaler. It measures the last 16 clock cycles after a 5 ns settle at the code that calibration picks without mismatch (`doc/notes/quad-bench-replay.md`). A seed that does not divide at that code counts in `quad_undivided`. The bench is not in the sign-off, because with it the whole sign-off ran past CI's 120 minutes (CPU below).
+The `quad` bench (`make quad` runs it alone) retunes each of the corner's 20 seeds, with `delvtrand` on every device, to 6.5 and 8.0 GHz on its own bias cell and oscillator, records one settled period of ck and ckb and replays it through 200 Ω into a cold start of the same seed's divider, converters, drivers, 20 fF lane loads and the input stages of the feedback divider and prescaler. It measures the last 16 clock cycles after a 5 ns settle at the code that calibration picks without mismatch (`doc/notes/quad-bench-replay.md`). A seed that does not divide at that code counts in `quad_undivided`. It runs in the sign-off at every corner.
 
 The error was split by block at tt and 8.0 GHz over 20 seeds, before the resizing, on a replay deck outside the benches at commit c1e5790 (`doc/notes/quad-spacing-attempts.md`, schematic):
 
@@ -91,15 +91,15 @@ The benches print their own CPU seconds. These are the figures of the runs in th
 
 | bench | tt | slow | fast | run |
 |---|---|---|---|---|
-| `vco` | 1947 | 1852 | 2080 | `.ci/run` of 8e39af4 |
-| `div` | 2645 | 2626 | 2218 | `signoff sim` of 5e48a0a, three corners at once |
-| `quad` | 3715 | 2294 | 3107 | `.ci/run` of 8e39af4 (tt, slow), `signoff sim` of a406880 (fast) |
-| `model` | 2156 | 2016 | 2740 | `signoff sim` of 20bcfbb (fast up to its stop in the budget) |
-| `loop` | | 5047 | | `signoff sim` of d92ada5 |
+| `vco` | 919 | | 1260 | `signoff sim` of 7986635 (fast fell back to a 1 ps step) |
+| `div` | 1392 | | | `signoff sim` of e0d5d00, bench output (the run was voided on a retry message since reworded) |
+| `quad` | 1623 | | 1666 | `signoff sim` of a80ee43 |
+| `model` | 1618 | 1466 | | `signoff sim` of fc95c57 |
+| `loop` | 4014 | | | `signoff sim` of b3c45a5 |
 | `pfdcp` | 367 | 361 | 406 | `signoff sim` of 85ea44e |
 | `logic` | 126 | | | `signoff sim` of 8d30a26 |
 
-The `.ci/run` of 8e39af4, with the `quad` bench in the sign-off, had finished only the `vco` runs and two `quad` runs after 53 minutes and was on course to take well over CI's 120 minutes, so the `quad` bench was moved out of the sign-off. The whole CI of the current commit has not been run here. Its benches and faults add up to about 42,000 CPU seconds by the figures above (the `loop` bench taken at its slow figure at every corner), which needs about 90 minutes on 8 cores at best and far more than 120 minutes on 2 cores. The earlier CI of fc28595 took 3624 s.
+Each run shared the machine with other simulations pinned to other processors. Before the step and solver changes of `doc/notes/vco-cpu.md`, `div-bench-cpu.md`, `quad-bench-cpu.md`, `model-bench-cpu.md` and `loop-bench-cost.md`, the same benches took 1825, 2645, 3454, 2252 and about 4900 CPU seconds at tt. Most of the saving is a longer time step. It is limited by the bias cell's enable node, which sits at ground with `en` high and stops ngspice at a 2 ps step in every bench that holds the bias cell, so each bench keeps the longest step that ran and reruns finer on a stop, counting both attempts. The `.ci/run` of ea798af, without the `quad` bench, took 7139 s.
 
 ### Corner crossings
 
