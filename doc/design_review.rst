@@ -119,3 +119,8 @@ Severity is high where the fault loses lock or fails a row at a corner, and medi
      - medium
      - Kf is measured at coarse 0.2, 0.35 and 0.5 V, and the model follows it. R_p was lowered from 45 to 41 kΩ, which puts the largest bandwidth at 11.9 MHz at tt.
      - ``model`` bench at every corner: rows ``bandwidth_low``, ``bandwidth_high`` and ``peaking``, with ``kf_bNN_cX_ghz_v`` printed.
+   * - R22
+     - The converter's dummy inverter drove nothing but its wire load, so at a 1.5 ps step its output ran away to 13 V and nearly every replay of the ``quad`` bench stopped and ran again at 1 ps, which put the bench over its CPU budget.
+     - low
+     - The dummy's output carries 10 fF, about the gate of the driver's second stage that its twin in the driver drives. No spacing moved by more than 0.001° at a fixed step.
+     - ``quad`` bench at every corner: ``cpu_seconds`` and ``step_retries``.
