@@ -29,36 +29,36 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Results
 
-Each bench runs at tt (0.70 V, 25 °C), slow (ss, 0.665 V, 125 °C, R +15%, C +10%) and fast (ff, 0.735 V, −40 °C, R −15%, C −10%). The figures below come from `signoff sim` runs of one bench at one corner on the current design, named in the run column: the `vco` rows from the `.ci/run` of a clean clone of 8e39af4, the `div` rows from 5e48a0a, the `quad` rows from f6cae20 (tt and slow) and a406880 (fast), and the `model` rows from 20bcfbb. These commits share the analog blocks that each bench holds. The `loop`, `pfdcp` and `logic` rows have not been run to their end on the current design, and the figures given for them are older, as marked. The source is the schematic (no layout is drawn), or the real-number model fitted to block simulations of the schematic at the same corner where the run column says model. The limits are the specification's. A figure in bold misses its limit and stands in `signoff/pending`.
+Each bench runs at tt (0.70 V, 25 °C), slow (ss, 0.665 V, 125 °C, R +15%, C +10%) and fast (ff, 0.735 V, −40 °C, R −15%, C −10%). The figures below come from the `.ci/run` of a clean clone of b0cc50a, whose spec check ended OPEN with only the rows of `signoff/pending` failing. The source is the schematic (no layout is drawn), or the real-number model fitted to block simulations of the schematic at the same corner where the run column says model. The jitter figures are estimates from simulated sensitivities and device noise. The limits are the specification's. A figure in bold misses its limit and stands in `signoff/pending`.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
 | lowest band, lowest frequency (`vco_low`) | ≤ 6.5 GHz | 4.05 | 2.97 | 5.69 | `vco` bench |
-| highest band, highest frequency (`vco_high`) | ≥ 8.0 GHz | 11.05 | 8.98 | 13.63 | `vco` bench |
-| least band overlap (`band_overlap`) | ≥ 25% | 59.33 | 59.66 | 59.72 | `vco` bench |
-| top band with controls at vmid (`vco_vmid_high`) | ≥ 8.0 GHz | 10.25 | 8.28 | 12.72 | `vco` bench |
+| highest band, highest frequency (`vco_high`) | ≥ 8.0 GHz | 11.05 | 8.98 | 13.64 | `vco` bench |
+| least band overlap (`band_overlap`) | ≥ 25% | 59.28 | 59.67 | 59.68 | `vco` bench |
+| top band with controls at vmid (`vco_vmid_high`) | ≥ 8.0 GHz | 10.25 | 8.27 | 12.73 | `vco` bench |
 | bottom band with controls at vmid (`vco_vmid_low`) | ≤ 6.5 GHz | 4.54 | 3.36 | 6.29 | `vco` bench |
 | lowest input divided at −6 dB (`div_low`) | ≤ 6.5 GHz | 3.30 | 3.35 | 2.75 | `div` bench, window edge within 50 MHz |
 | highest input divided at −6 dB (`div_high`) | ≥ 8.0 GHz | 13.65 | 9.70 | ≥ 16 | `div` bench, window edge within 50 MHz, 16 GHz is the search bound |
 | input not divided by any code (`div_gap`) | ≤ 0 MHz | 0 | 0 | 0 | `div` bench |
-| worst quadrature spacing error under mismatch (`quad_spacing`) | ≤ 3.0° | 2.60 | (2.51) | **5.15** | `quad` bench of a80ee43, 20 seeds at 6.5 and 8.0 GHz; slow at f6cae20, before the converter dummy's load |
-| lowest duty cycle under mismatch (`duty_low`) | ≥ 47% | 48.08 | (49.48) | 50.29 | `quad` bench, as above |
-| highest duty cycle under mismatch (`duty_high`) | ≤ 53% | 50.89 | (50.68) | **56.01** | `quad` bench, as above |
-| seeded runs not divided at the nominal trim (`quad_undivided`) | 0 | **3** | (0) | **8** | `quad` bench, as above |
-| closed loop locks on transistors (`lock_typical` at tt, `lock_corners`) | ≥ 1 | 1 | (1) | (1) | `loop` bench: tt at b3c45a5, fast from the CI of fc28595 and slow at d92ada5, both before the divider resizing and R_p of 41 kΩ |
-| supply power in lock (`power`, tt only) | ≤ 20 mW | 5.66 | (4.01) | | `loop` bench, ten-cycle run, as above |
-| model against the ten transistor cycles (`model_agreement`) | ≤ 20% | **23.9** | **(21.4)** | not run | `loop` bench, correction rates, model and schematic: tt at b3c45a5, slow at d92ada5 |
-| detector and pump dead zone (`pfdcp_dead_zone`) | ≤ 2.5 ps | 0 | 0 | 0 | `pfdcp` bench at 85ea44e, before the divider resizing |
-| worst up and down current mismatch (`pfdcp_mismatch`) | ≤ 5% | 2.06 | 1.51 | 2.87 | `pfdcp` bench at 85ea44e |
-| reference spur at the oscillator (`spur`, stretch) | ≤ −35 dBc | −75.2 | −78.0 | −71.3 | `pfdcp` bench at 85ea44e |
-| least bandwidth (`bandwidth_low`) | ≥ 7 MHz | 7.62 | 7.19 | 7.73 | `model` bench, model |
-| largest bandwidth (`bandwidth_high`) | ≤ 13 MHz | 11.91 | 11.48 | 10.82 | `model` bench, model |
-| peaking (`peaking`) | ≤ 1.5 dB | 0.553 | 0.493 | 0.683 | `model` bench, model |
-| cold start to lock, worst multiplier (`lock_time`) | ≤ 3 µs | 2.38 | 2.50 | 1.82 | `model` bench, model with the logic's RTL |
-| integrated jitter, 10 kHz to 125 MHz, worst multiplier (`jitter`) | ≤ 4 ps | **4.82** | **4.60** | not run | `model` bench, estimate; the fast run stopped in the budget before its repair, and its other figures were printed before that |
-| logic cases failed (`logic_bench`, tt only) | 0 | 0 | | | `logic` bench at 8d30a26, model with every corner's parameters |
-| outputs unknown after reset (`logic_reset`, tt only) | 0 | 0 | | | `logic` bench at 8d30a26, Icarus |
-| drift cases that lose lock, leave compliance or pick an unexpected band (`band_drift_hold`, tt only) | 0 | **4** | | | `logic` bench at 8d30a26 |
+| worst quadrature spacing error under mismatch (`quad_spacing`) | ≤ 3.0° | 2.60 | 2.52 | **5.15** | `quad` bench, 20 seeds at 6.5 and 8.0 GHz |
+| lowest duty cycle under mismatch (`duty_low`) | ≥ 47% | 48.08 | 49.48 | 50.29 | `quad` bench |
+| highest duty cycle under mismatch (`duty_high`) | ≤ 53% | 50.89 | 50.68 | **56.01** | `quad` bench |
+| seeded runs not divided at the nominal trim (`quad_undivided`) | 0 | **3** | 0 | **8** | `quad` bench |
+| closed loop locks on transistors (`lock_typical` at tt, `lock_corners`) | ≥ 1 | 1 | 1 | 1 | `loop` bench, settling and ten-cycle runs |
+| supply power in lock (`power`, tt only) | ≤ 20 mW | 5.74 |  |  | `loop` bench, ten-cycle run |
+| model against the ten transistor cycles (`model_agreement`) | ≤ 20% | **24.3** | **23.4** | **23.1** | `loop` bench, correction rates, model and schematic |
+| detector and pump dead zone (`pfdcp_dead_zone`) | ≤ 2.5 ps | 0.00 | 0.00 | 0.00 | `pfdcp` bench |
+| worst up and down current mismatch (`pfdcp_mismatch`) | ≤ 5% | 2.06 | 1.51 | 2.87 | `pfdcp` bench |
+| reference spur at the oscillator (`spur`, stretch) | ≤ −35 dBc | −74.9 | −78.5 | −71.5 | `pfdcp` bench |
+| least bandwidth (`bandwidth_low`) | ≥ 7 MHz | 7.61 | 7.18 | 7.86 | `model` bench, model |
+| largest bandwidth (`bandwidth_high`) | ≤ 13 MHz | 11.89 | 11.49 | 10.80 | `model` bench, model |
+| peaking (`peaking`) | ≤ 1.5 dB | 0.556 | 0.491 | 0.674 | `model` bench, model |
+| cold start to lock, worst multiplier (`lock_time`) | ≤ 3 µs | 2.38 | 2.50 | 1.80 | `model` bench, model with the logic's RTL |
+| integrated jitter, 10 kHz to 125 MHz, worst multiplier (`jitter`) | ≤ 4 ps | **4.82 (N 32)** | **4.61 (N 28)** | 3.97 (N 30) | `model` bench, estimate from simulated sensitivities and device noise |
+| logic cases failed (`logic_bench`, tt only) | 0 | 0 |  |  | `logic` bench, model with every corner's parameters |
+| outputs unknown after reset (`logic_reset`, tt only) | 0 | 0 |  |  | `logic` bench, Icarus |
+| drift cases that lose lock, leave compliance or pick an unexpected band (`band_drift_hold`, tt only) | 0 | **4** |  |  | `logic` bench |
 
 The bandwidth and peaking rows are the extremes over coarse at 0.2, 0.35 and 0.5 V and the four multipliers, with the fine gain Kf measured at each of those coarse points (0.941, 0.865 and 0.818 GHz/V at band 8 at tt in the `model` bench of b675ad9 and 20bcfbb), because Kf is 9% higher at 0.2 V than at vmid. With Kf followed over coarse and R_p at 45 kΩ the largest bandwidth reached 13.36 MHz at tt (`model` bench of b675ad9), so R_p is now 41 kΩ (`doc/notes/loop-bandwidth-coarse-kf.md`). The lock time is the worst cold start from reset over the four multipliers, from the enable write to the phase error staying within 10 ps.
 
@@ -87,19 +87,19 @@ The bias alone adds little, but it moves vtail and with it the divider's window,
 
 ### Cost
 
-The benches print their own CPU seconds. These are the figures of the runs in the results table, each taken with other simulations on the same 8 cores, which raises the count by an unknown share.
+The benches print their own CPU seconds. These are the figures of the `.ci/run` of b0cc50a on 8 cores, where up to eight benches ran at once and each started several ngspice runs, which raises every count by an unknown share.
 
-| bench | tt | slow | fast | run |
-|---|---|---|---|---|
-| `vco` | 919 | | 1260 | `signoff sim` of 7986635 (fast fell back to a 1 ps step) |
-| `div` | 1392 | | | `signoff sim` of e0d5d00, bench output (the run was voided on a retry message since reworded) |
-| `quad` | 1623 | | 1666 | `signoff sim` of a80ee43 |
-| `model` | 1618 | 1466 | | `signoff sim` of fc95c57 |
-| `loop` | 4014 | | | `signoff sim` of b3c45a5 |
-| `pfdcp` | 367 | 361 | 406 | `signoff sim` of 85ea44e |
-| `logic` | 126 | | | `signoff sim` of 8d30a26 |
+| bench | tt | slow | fast |
+|---|---|---|---|
+| `vco` | 883 | 810 | 1056 |
+| `div` | 1377 | 1242 | 1290 |
+| `quad` | 1646 | 1625 | 1817 |
+| `model` | 1577 | 1484 | 1727 |
+| `pfdcp` | 618 | 599 | 634 |
+| `loop` | 4184 | 3267 | 4215 |
+| `logic` | 124 | | |
 
-Each run shared the machine with other simulations pinned to other processors. Before the step and solver changes of `doc/notes/vco-cpu.md`, `div-bench-cpu.md`, `quad-bench-cpu.md`, `model-bench-cpu.md` and `loop-bench-cost.md`, the same benches took 1825, 2645, 3454, 2252 and about 4900 CPU seconds at tt. Most of the saving is a longer time step. It is limited by the bias cell's enable node, which sits at ground with `en` high and stops ngspice at a 2 ps step in every bench that holds the bias cell, so each bench keeps the longest step that ran and reruns finer on a stop, counting both attempts. The `.ci/run` of ea798af, without the `quad` bench, took 7139 s.
+The spec check took 4890 s of wall time and about 30,000 CPU seconds. The faults rerun the `model`, `pfdcp` and `logic` benches at their rows' corners. Before the step and solver changes of `doc/notes/vco-cpu.md`, `div-bench-cpu.md`, `quad-bench-cpu.md`, `model-bench-cpu.md` and `loop-bench-cost.md`, the same benches took 1825, 2645, 3454, 2252 and about 4900 CPU seconds at tt, and the `.ci/run` of ea798af, without the `quad` bench, took 7139 s. Most of the saving is a longer time step. It is limited by the bias cell's enable node, which sits at ground with `en` high and stops ngspice at a 2 ps step in every bench that holds the bias cell, so each bench keeps the longest step that ran and reruns finer on a stop, counting both attempts (`doc/notes/bias-enable-node-step.md`). The `loop` bench starts last, since signoff runs the benches in the order of the locked rows, and its transistor runs go in series (a 57 ns probe, then the ten cycles), so it sets the end of the spec check. In the run above its three corners started 28 to 40 minutes into the spec check and took 40 to 47 minutes each.
 
 ### Corner crossings
 
