@@ -59,7 +59,7 @@ def deck(band, coarse, fine, vdd, includes, name, step=1e-12, stop=STOP):
         *loads,
         # kick the ring so that every run starts the same way
         f".ic v(xvco.p0)=0 v(xvco.n0)={vdd}",
-        ".options method=trap klu",
+        ".options method=trap",
         ngspice.control_block(f"tran {step:g} {stop:g} 0 {step:g}", "v(ck) v(ckb) v(xdiv.tail1) i(vvco)", name),
         ".end",
     ]

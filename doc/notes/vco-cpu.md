@@ -8,9 +8,9 @@ The step limit is now 1.5 ps. Every run counts the time points in each whole per
 
 The runs now stop at 2.5 ns instead of 3 ns. In 1 ps runs at tt (bands 0 and 15), the frequency measured from 1.3 to 2.5 ns is 0.013 to 0.017 % above the one measured from 1.3 to 3 ns. The shift is nearly the same in every band, so the overlaps and gains keep it out.
 
-The decks use the KLU solver. At band 15, coarse 0.5 V and a 1 ps step, every figure of the run matched the default solver's to the printed digits, and the run took 11 % less CPU.
+The decks use the default solver. KLU matched its figures to the printed digits at band 15, coarse 0.5 V and a 1 ps step, and took 11 % less CPU, but at fast it failed the transient's operating point of the `pfdcp` and `model` benches' oscillator decks (band 8 and band 0 at coarse 0.361 V) on the bias cell's enable node, in the faults of the `.ci/run` of b0cc50a, while the same decks ran with the default solver at 1 and 1.5 ps. KLU was taken out of these decks.
 
-The fit of the model and loop benches and the drift bench call the same runs, which still last 3 ns at a 1 ps step and now use KLU as well.
+The fit of the model and loop benches and the drift bench call the same runs, which still last 3 ns at a 1 ps step.
 
 ## Step limits that failed
 
