@@ -99,7 +99,7 @@ The benches print their own CPU seconds. These are the figures of the `.ci/run` 
 | `loop` | 4184 | 3267 | 4215 |
 | `logic` | 124 | | |
 
-The spec check took 4890 s of wall time and about 30,000 CPU seconds. The faults rerun the `model`, `pfdcp` and `logic` benches at their rows' corners. Before the step and solver changes of `doc/notes/vco-cpu.md`, `div-bench-cpu.md`, `quad-bench-cpu.md`, `model-bench-cpu.md` and `loop-bench-cost.md`, the same benches took 1825, 2645, 3454, 2252 and about 4900 CPU seconds at tt, and the `.ci/run` of ea798af, without the `quad` bench, took 7139 s. Most of the saving is a longer time step. It is limited by the bias cell's enable node, which sits at ground with `en` high and stops ngspice at a 2 ps step in every bench that holds the bias cell, so each bench keeps the longest step that ran and reruns finer on a stop, counting both attempts (`doc/notes/bias-enable-node-step.md`). The `loop` bench starts last, since signoff runs the benches in the order of the locked rows, and its transistor runs go in series (a 57 ns probe, then the ten cycles), so it sets the end of the spec check. In the run above its three corners started 28 to 40 minutes into the spec check and took 40 to 47 minutes each.
+The spec check took 4890 s of wall time and about 30,000 CPU seconds, and the whole `.ci/run` 5854 s. Its faults check failed: under the `pfdcp` and `model` faults, an oscillator deck at fast failed its operating point with the KLU solver, which the `vco` decks had taken on. The decks are back on the default solver (26bee00, `doc/notes/vco-cpu.md`), and `signoff sim` of the two faulted benches at fast then caught both faults (`mismatch_pct` 21.7%, `bw_max_mhz` 22.9 MHz). The whole CI was not run again after that change. The faults rerun the `model`, `pfdcp` and `logic` benches at their rows' corners. Before the step and solver changes of `doc/notes/vco-cpu.md`, `div-bench-cpu.md`, `quad-bench-cpu.md`, `model-bench-cpu.md` and `loop-bench-cost.md`, the same benches took 1825, 2645, 3454, 2252 and about 4900 CPU seconds at tt, and the `.ci/run` of ea798af, without the `quad` bench, took 7139 s. Most of the saving is a longer time step. It is limited by the bias cell's enable node, which sits at ground with `en` high and stops ngspice at a 2 ps step in every bench that holds the bias cell, so each bench keeps the longest step that ran and reruns finer on a stop, counting both attempts (`doc/notes/bias-enable-node-step.md`). The `loop` bench starts last, since signoff runs the benches in the order of the locked rows, and its transistor runs go in series (a 57 ns probe, then the ten cycles), so it sets the end of the spec check. In the run above its three corners started 28 to 40 minutes into the spec check and took 40 to 47 minutes each.
 
 ### Corner crossings
 
