@@ -16,7 +16,7 @@ The fit of the model and loop benches and the drift bench call the same runs, wh
 
 A 2 ps limit stopped on "timestep too small" (trouble at xbias.enb) in 9 of 34 runs of a whole tt sweep, at times from 1.5 to 2.9 ns, in bands 1, 5, 6, 7, 8, 9, 11, 12 and 13. That sweep had a 1 TΩ shunt on every node. Repeating the stalled bands at 1.5 ps cost more than the larger step saved, and the sweep took 1491 CPU seconds. With gmin = 1e-11, three of five stalled points still stalled at the same times. Every stalled point ran through at 1.5 ps. A 3 ps limit stopped in band 0 as well.
 
-At fast (−40 °C, 0.735 V) xbias.enb sits within 0.2 µV of ground and crosses it, and the runs stalled at both 1.25 and 1.5 ps. The lead point of each of bands 0 to 3 stalled at 1.5 ps, and four points of bands 0, 3, 8 and 12 stalled at 1.25 ps. A run that stalls therefore makes its band repeat at 1 ps, and the bands above it stay at 1 ps. The bench prints which band stalled, and its CPU time counts the stalled run. A stall at 1 ps fails the bench.
+At fast (−40 °C, 0.735 V) xbias.enb sits within 0.2 µV of ground and crosses it, and the runs stalled at both 1.25 and 1.5 ps. The first point of each of bands 0 to 3 stalled at 1.5 ps, and four points of bands 0, 3, 8 and 12 stalled at 1.25 ps. A run that stalls therefore makes its band repeat at 1 ps, and the bands above it stay at 1 ps. The bench prints which band stalled, and its CPU time counts the stalled run. A stall at 1 ps fails the bench.
 
 ## Results
 
