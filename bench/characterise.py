@@ -17,8 +17,8 @@ SLOTS_COUNT = 3
 SLOTS = threading.BoundedSemaphore(SLOTS_COUNT)
 # the tasks only wait for SLOTS, so a pool a little larger than SLOTS keeps every slot busy
 WORKERS = SLOTS_COUNT + 2
-# Tried last before a deck's own 1 ps. At tt and fast a 2 ps limit stops the divider and path decks on the
-# bias cell's enable node, some only after most of their run, and 1.5 ps runs through.
+# Tried last before a deck's own 1 ps. At tt and fast a 2 ps limit stopped the divider and path decks, some
+# only after most of their run, and 1.5 ps runs through.
 FALLBACK_STEP = 1.5e-12
 
 # oscillator: every band at vmid, the gains at a few bands

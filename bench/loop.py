@@ -3,6 +3,7 @@ import math
 import os
 import pathlib
 import sys
+import threading
 import time as clock
 
 import numpy as np
@@ -33,6 +34,10 @@ BIAS_NODES = ("vmid", "vbn", "vbp", "vtail", "ipump", "xbias.cn", "xbias.cp", "x
 # R4 of the bias cell carries the whole pump reference current
 PUMP_REFERENCE_OHMS = 22.5e3
 PROBE_STOP = 57e-9
+TRANSISTOR_STEP = 1e-12
+# the probe is read as it runs, so that the ten cycles can start once their edge is known
+PROBE_CHECKS = tuple(moment * 1e-9 for moment in range(10, 42, 2))
+PROBE_WATCHED = "v(xpll.fb) v(xpll.vmid) v(xpll.vbn) v(xpll.xbias.rx) v(vdd)"
 DRIFT_PERIODS = 2
 CYCLES = 10
 START_TOLERANCE = 0.02
@@ -278,8 +283,13 @@ def bias_start(folder):
     return preset, {"bias_alone_settle_ns": settle * 1e9, "bias_cpu_seconds": data["cpu_seconds"]}
 
 
+def transistor_tran(stop):
+    # 1.5 ps lengthened the free-running feedback period by 0.8 ps and moved model_err_pct by up to a point
+    return f"tran 2p {stop:.6e} 0 {TRANSISTOR_STEP * 1e12:g}p uic"
+
+
 def pll_deck(title, band, trim, mult, coarse, reference_edge, pump_on, stop, vectors, name, hold_until=None,
-             preset=None):
+             preset=None, checks=(), watched=()):
     """The whole loop on transistors, every analog block as drawn in weiqpll.sp. preset gives the bias cell's
     node voltages at the start, and fine then starts at vmid."""
     bits = [(band >> k) & 1 for k in range(4)]
@@ -318,8 +328,8 @@ def pll_deck(title, band, trim, mult, coarse, reference_edge, pump_on, stop, vec
         *([" ".join([".ic", f"v(vdd)={vdd:.6f}", f"v(en)={vdd:.6f}"]
                     + [f"v(xpll.{node})={level:.6f}" for node, level in preset.items()])] if preset else []),
         fit.ring_kick("xpll.xosc"),
-        # a 2 ps limit stopped on a step too small at tt and fast
-        ngspice.control_block(f"tran 2p {stop:.6e} 0 1p uic", vectors, name),
+        ngspice.checkpoint_block(transistor_tran(stop), vectors, name, checks, watched) if checks
+        else ngspice.control_block(transistor_tran(stop), vectors, name),
         ".end",
     ]
     return "\n".join(lines)
@@ -357,34 +367,94 @@ def free_errors(fb_edges, target, count=CYCLES):
     return following - target - STEP - PERIOD * np.arange(count + 1)
 
 
+def step_edge(probe, rscale, level):
+    """The bias settling time, the feedback edges, the step's edge and the drift before it, from a probe record."""
+    settle = settling_time(probe["time"], bias_levels(probe, probe["vdd"], rscale, "xpll."))
+    fb_free = measure.crossings(probe["time"], probe["xpll.fb"], level, "rise")
+    target, drift_before = start_edge(fb_free, settle)
+    return settle, fb_free, target, drift_before
+
+
+def early_start(run_probe, decide, run_step):
+    """Run the probe, and start the step as soon as a checkpoint of the probe gives its edge.
+
+    run_probe(watch) runs the probe and calls watch with the record of each checkpoint; decide(record) gives the
+    edge or raises MeasureError; run_step(edge, cancel) makes the step. The step stands only if the whole probe
+    gives the same edge, and is otherwise cancelled and made again on the whole probe's edge. Returns the probe,
+    the step and the CPU seconds of a step that did not stand."""
+    early = {}
+    cancel = threading.Event()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        def watch(partial):
+            if early:
+                return
+            try:
+                edge = decide(partial)
+            except measure.MeasureError:
+                return
+            early.update(edge=edge, at=float(partial["time"][-1]), run=pool.submit(run_step, edge, cancel))
+
+        try:
+            probe = run_probe(watch)
+            edge = decide(probe)
+        except BaseException:
+            cancel.set()
+            raise
+        if early and abs(early["edge"] - edge) < 1e-15:
+            log(f"loop step started at {early['at'] * 1e9:.1f} ns of the probe, on the edge the whole probe gives")
+            return probe, early["run"].result(), 0.0
+        wasted = 0.0
+        if early:
+            cancel.set()
+            try:
+                wasted = early["run"].result()["cpu_seconds"]
+            except ngspice.Cancelled as stopped:
+                wasted = stopped.cpu_seconds
+            log(f"loop step started on the edge at {early['edge'] * 1e9:.3f} ns, but the whole probe gives "
+                f"{edge * 1e9:.3f} ns, so it is made again")
+    return probe, run_step(edge, None), wasted
+
+
 def transistor_run(folder, band, trim, coarse, preset):
     """Ten reference cycles on transistors, started in lock with the feedback 100 ps ahead.
 
     A first run with the pumps off finds how long the bias takes to settle and where the feedback edges fall.
     The second run repeats it exactly up to the pumps' turn-on, BIAS_WAITS settling times after en at least,
-    with the reference placed 100 ps behind a feedback edge, so that the loop starts in lock with a step."""
+    with the reference placed 100 ps behind a feedback edge, so that the loop starts in lock with a step.
+    The second run starts as soon as the probe's record so far gives an edge, and is made again if the whole
+    probe gives another."""
     vectors = ("v(xpll.fb) v(xpll.fine) v(xpll.coarse) v(clk0) v(clk180) v(ref) vsupply#branch "
                "v(xpll.vmid) v(xpll.vbn) v(xpll.xbias.rx) v(vdd)")
     rscale = float(ngspice.corner_param("rscale"))
-    probe = ngspice.run(pll_deck("loop, feedback edges", band, trim, RATIO, coarse, None, None, PROBE_STOP,
-                                 vectors, "probe", preset=preset), folder, "probe", stop=PROBE_STOP)
     level = float(os.environ.get("SIGNOFF_VDD", "0.7")) / 2
-    settle = settling_time(probe["time"], bias_levels(probe, probe["vdd"], rscale, "xpll."))
-    fb_free = measure.crossings(probe["time"], probe["xpll.fb"], level, "rise")
-    target, drift_before = start_edge(fb_free, settle)
+
+    def cycles_run(target, cancel=None):
+        first_ref = target + STEP
+        stop = first_ref + CYCLES * PERIOD + 0.5e-9
+        return ngspice.run(pll_deck("loop, ten reference cycles", band, trim, RATIO, coarse, first_ref - PERIOD,
+                                    target - 1e-9, stop, vectors, "cycles", preset=preset),
+                           folder, "cycles", stop=stop, cancel=cancel)
+
+    def decide(record):
+        return step_edge(record, rscale, level)[2]
+
+    probe, data, wasted = early_start(
+        lambda watch: ngspice.run(pll_deck("loop, feedback edges", band, trim, RATIO, coarse, None, None, PROBE_STOP,
+                                           vectors, "probe", preset=preset, checks=PROBE_CHECKS,
+                                           watched=PROBE_WATCHED),
+                                  folder, "probe", stop=PROBE_STOP, watch=watch),
+        decide, cycles_run)
+    settle, fb_free, target, drift_before = step_edge(probe, rscale, level)
+
     # the ring, divider and converters still settle after the bias does, so the free-running drift is taken over the
     # ten cycles themselves, and the transistors' record is compared with what the pumps added to it
     free = free_errors(fb_free, target)
     drift = float(free[-1] - free[0]) / CYCLES
     bend = free - free[0] - drift * np.arange(free.size)
     first_ref = target + STEP
-    reference_start = first_ref - PERIOD
     pump_on = target - 1e-9
-    stop = first_ref + CYCLES * PERIOD + 0.5e-9
     log(f"loop bias settled {settle * 1e9:.2f} ns after en, pumps on at {pump_on * 1e9:.2f} ns, drift "
         f"{drift_before * 1e12:+.2f} ps a period before the step and {drift * 1e12:+.2f} over the ten cycles")
-    data = ngspice.run(pll_deck("loop, ten reference cycles", band, trim, RATIO, coarse, reference_start, pump_on, stop,
-                                vectors, "cycles", preset=preset), folder, "cycles", stop=stop)
     edges, errors, counts = phase_errors({"time": data["time"], "ref": data["ref"], "fb": data["xpll.fb"]},
                                          start=first_ref - PERIOD / 2)
     clk_rises = measure.crossings(data["time"], data["clk0"], level, "rise")
@@ -428,7 +498,7 @@ def transistor_run(folder, band, trim, coarse, preset):
         "cycles_clk_per_fb_min": min(per_cycle) if per_cycle else 0,
         "cycles_clk_per_fb_max": max(per_cycle) if per_cycle else 0,
         "power_mw": current * vdd * 1e3,
-        "cycles_cpu_seconds": probe["cpu_seconds"] + data["cpu_seconds"],
+        "cycles_cpu_seconds": probe["cpu_seconds"] + data["cpu_seconds"] + wasted,
     }
 
 

@@ -17,6 +17,7 @@ RANGE_COARSE = (0.2, 0.35, 0.5)
 VMID = 0.35
 STEP = 0.05
 TRIM = 8
+PHASES = (0, 90, 180, 270)
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 
@@ -27,8 +28,9 @@ def deck(band, coarse, fine, vdd, includes, name, step=1e-12, stop=STOP):
         bits += [f"Vband{bit} bandsrc{bit} 0 pwl(0 0 10p 0 30p {level})",
                  f"Rband{bit} bandsrc{bit} band{bit} {{1k*rscale}}"]
 
-    # the real next stages on their own supply: divider with its converters, and the prescaler
+    # the real next stages on their own supply: divider, converters, drivers and lane loads, and the prescaler
     # their supply ramps, because the prescaler's toggle flops have no clean operating point
+    # a converter output left without its driver ran away at a 2 ps step, and the stop named the bias cell
     trims = [f"Vtrim{bit} trim{bit} 0 {vdd if (TRIM >> bit) & 1 else 0.0}" for bit in range(4)]
     loads = [
         f"Vload vddload 0 pwl(0 0 100p {vdd})",
@@ -38,7 +40,8 @@ def deck(band, coarse, fine, vdd, includes, name, step=1e-12, stop=STOP):
         "Xc2c90 vddload 0 q qb p90 c2c",
         "Xc2c180 vddload 0 ib i p180 c2c",
         "Xc2c270 vddload 0 qb q p270 c2c",
-        "Xpre vddload 0 ck ckb p180 vdiv odiv pre",
+        *[f"Xdrv{phase} vddload 0 p{phase} clk{phase} drv\nClane{phase} clk{phase} 0 20f" for phase in PHASES],
+        "Xpre vddload 0 ck ckb clk180 vdiv odiv pre",
         "Cvdiv vdiv 0 1f",
         "Codiv odiv 0 1f",
     ]

@@ -2,12 +2,21 @@ import os
 import pathlib
 import re
 import subprocess
+import time
 
 import numpy as np
 
 
 class SimulationError(RuntimeError):
     pass
+
+
+class Cancelled(SimulationError):
+    """A run stopped by its caller, with the CPU seconds it had taken."""
+
+    def __init__(self, message, cpu_seconds):
+        super().__init__(message)
+        self.cpu_seconds = cpu_seconds
 
 
 # lines of an ngspice log that void a run, whatever its exit code; a singular matrix during gmin
@@ -42,23 +51,35 @@ def corner_param(name, default=None):
     return value
 
 
-def run(deck, folder, name, stop=None):
+def run(deck, folder, name, stop=None, watch=None, poll=0.5, cancel=None):
     """Run one batch deck. The deck writes its vectors with wrdata to NAME.dat.
 
     ngspice can abort a transient and still exit 0, so the log is searched for
-    the abort messages and the data file must reach the stop time."""
+    the abort messages and the data file must reach the stop time. watch, if
+    given, is called in order with the data of each checkpoint that a control
+    block of checkpoint_block writes, while the run goes on. Setting the event cancel
+    kills the run, which then raises Cancelled."""
     folder = pathlib.Path(folder)
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
     data_path = folder / f"{name}.dat"
     data_path.unlink(missing_ok=True)
+    for stale in folder.glob(f"{name}_[0-9][0-9].*"):
+        stale.unlink()
     deck_path.write_text(deck)
     # the run's own CPU time comes from wait4, so that runs in parallel threads each report their own
     try:
         with open(log_path, "w") as stream:
             process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdin=subprocess.DEVNULL,
                                        stdout=stream, stderr=subprocess.STDOUT, text=True)
-            _, status, usage = os.wait4(process.pid, 0)
+            try:
+                status, usage = _wait(process, folder, name, watch, poll, cancel)
+            except Cancelled:
+                raise
+            except BaseException:
+                process.kill()
+                os.wait4(process.pid, 0)
+                raise
             process.returncode = os.waitstatus_to_exitcode(status)
     except FileNotFoundError:
         raise SimulationError(f"{name}: ngspice is not on the PATH") from None
@@ -76,6 +97,26 @@ def run(deck, folder, name, stop=None):
         raise SimulationError(f"{name}: the transient stopped at {data['time'][-1]:.4g} s, before {stop:.4g} s")
     data["cpu_seconds"] = usage.ru_utime + usage.ru_stime
     return data
+
+
+def _wait(process, folder, name, watch, poll, cancel):
+    if watch is None and cancel is None:
+        _, status, usage = os.wait4(process.pid, 0)
+        return status, usage
+    seen = 0
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid == 0 and cancel is not None and cancel.is_set():
+            process.kill()
+            _, status, usage = os.wait4(process.pid, 0)
+            raise Cancelled(f"{name}: cancelled", usage.ru_utime + usage.ru_stime)
+        # a checkpoint's data are whole once its marker exists, and each is read, even after the run has ended
+        while watch is not None and (folder / f"{name}_{seen:02d}.done").is_file():
+            watch(read_wrdata(folder / f"{name}_{seen:02d}.dat"))
+            seen += 1
+        if pid:
+            return status, usage
+        time.sleep(poll)
 
 
 def read_wrdata(path):
@@ -139,3 +180,24 @@ def control_block(analysis, vectors, name):
         f"wrdata {name}.dat {' '.join(vectors)}",
         ".endc",
     ])
+
+
+def checkpoint_block(analysis, vectors, name, checks, watched):
+    """A .control block like control_block's that also halts at each time of checks, writes the watched vectors
+    to NAME_KK.dat and then the marker NAME_KK.done, and goes on. run's watch reads them as the run goes."""
+    if isinstance(vectors, str):
+        vectors = vectors.split()
+    if isinstance(watched, str):
+        watched = watched.split()
+    if not set(watched) <= set(vectors):
+        raise SimulationError(f"{name}: a watched vector is not among the saved ones")
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12", f"save {' '.join(vectors)}"]
+    checks = sorted(checks)
+    if len(checks) > 100:
+        raise SimulationError(f"{name}: more than 100 checkpoints")
+    for index, moment in enumerate(checks):
+        lines += [f"stop when time > {moment:.6e}", analysis if index == 0 else "resume",
+                  f"wrdata {name}_{index:02d}.dat {' '.join(watched)}", f"shell touch {name}_{index:02d}.done",
+                  "delete all"]
+    lines += ["resume" if checks else analysis, f"wrdata {name}.dat {' '.join(vectors)}", ".endc"]
+    return "\n".join(lines)

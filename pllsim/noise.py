@@ -546,7 +546,7 @@ def kick_sources(plan):
 
 
 def oscillator_deck(band, coarse, fine, vdd, includes, plan, stop, step, vectors, name):
-    """The vco bench's deck with its loads, a driver and lane load on phase 0, and the kicks."""
+    """The vco bench's deck with its loads, and the kicks."""
     from bench import vco
 
     base = vco.deck(band, coarse, fine, vdd, includes, name)
@@ -555,9 +555,6 @@ def oscillator_deck(band, coarse, fine, vdd, includes, plan, stop, step, vectors
         raise NoiseError("the vco bench's deck no longer has the expected analysis line")
     lines = [head.rstrip(),
              f'.include "{ROOT}/analog/pre.sp"' if "pre.sp" not in head else "",
-             f"Vdrv vdddrv 0 {vdd}",
-             "Xdrv0 vdddrv 0 p0 clk0 drv",
-             "Clane0 clk0 0 20f",
              *kick_sources(plan),
              ".options method=trap",
              ngspice.control_block(f"tran {step:.4e} {stop:.6e} 0 {step:.4e}", vectors, name),
@@ -710,7 +707,7 @@ def buffer_chain(library):
         ("div2", "xdiv", ["vddload", "0", "ck", "ckb", "vtail", "trim0", "trim1", "trim2", "trim3", "i", "ib", "q", "qb"]),
         ("c2c", "xc2c0", ["vddload", "0", "i", "ib", "p0"]),
         ("c2c", "xc2c180", ["vddload", "0", "ib", "i", "p180"]),
-        ("drv", "xdrv0", ["vdddrv", "0", "p0", "clk0"]))]
+        ("drv", "xdrv0", ["vddload", "0", "p0", "clk0"]))]
     devices, resistors, capacitors = (sum((part[index] for part in parts), []) for index in range(3))
     return devices, resistors, capacitors + [{"name": "clane0", "a": "clk0", "b": "0", "value": "20f"}]
 
@@ -1003,7 +1000,7 @@ def vbn_point(folder, setup, current, includes, corner):
     try:
         data = ngspice.run(vbn_deck(setup, current, corner["vdd"], includes, name), folder, name, VBN_STOP)
     except ngspice.SimulationError as error:
-        # at fast the pull out of vbn stopped a 1.5 ps step on the bias cell's enable node, so it runs once at half
+        # at fast the pull out of vbn stopped a 1.5 ps step, so it runs once at half
         if "timestep too small" not in str(error).lower():
             raise
         data = ngspice.run(vbn_deck(setup, current, corner["vdd"], includes, name, VBN_STEP / 2), folder, name, VBN_STOP)

@@ -623,3 +623,97 @@ def test_a_missing_or_garbled_parameter_file_fails(tmp_path):
     (tmp_path / "params_tt.txt").write_text("vdd 0.7\nvmid\n")
     with pytest.raises(ParamsError):
         loop.model_parameters("tt", tmp_path)
+
+
+# the step started from the probe's checkpoints
+
+def fake_probe(checkpoints, final):
+    """A probe whose checkpoints decide on the edges in checkpoints (None for no decision yet) and whose whole
+    record decides on final."""
+    def run_probe(watch):
+        for end, edge in checkpoints:
+            watch({"time": np.array([0.0, end]), "edge": edge})
+            time.sleep(0.02)
+        return {"time": np.array([0.0, 57e-9]), "edge": final, "cpu_seconds": 1.0}
+    return run_probe
+
+
+def decide(record):
+    if record["edge"] is None:
+        raise MeasureError("no edge yet")
+    return record["edge"]
+
+
+def test_the_step_starts_at_the_first_checkpoint_that_decides():
+    started = []
+
+    def run_step(edge, cancel):
+        started.append((edge, cancel is not None))
+        return {"edge": edge, "cpu_seconds": 2.0}
+
+    probe, step, wasted = loop.early_start(fake_probe([(10e-9, None), (12e-9, 14e-9), (14e-9, 15e-9)], 14e-9),
+                                           decide, run_step)
+    assert started == [(14e-9, True)]
+    assert step["edge"] == 14e-9 and probe["edge"] == 14e-9
+    assert wasted == 0.0
+
+
+def test_a_step_on_another_edge_is_cancelled_and_made_again():
+    started = []
+
+    def run_step(edge, cancel):
+        started.append(edge)
+        if cancel is not None:
+            while not cancel.is_set():
+                time.sleep(0.01)
+            raise ngspice.Cancelled("cycles: cancelled", 3.5)
+        return {"edge": edge, "cpu_seconds": 2.0}
+
+    _, step, wasted = loop.early_start(fake_probe([(12e-9, 14e-9)], 18e-9), decide, run_step)
+    assert started == [14e-9, 18e-9]
+    assert step["edge"] == 18e-9
+    assert wasted == 3.5
+
+
+def test_a_step_that_ends_before_the_probe_still_counts_when_it_does_not_stand():
+    def run_step(edge, cancel):
+        return {"edge": edge, "cpu_seconds": 2.5 if cancel is not None else 2.0}
+
+    _, step, wasted = loop.early_start(fake_probe([(12e-9, 18e-9), (14e-9, 18e-9)], 14e-9), decide, run_step)
+    assert step["edge"] == 14e-9
+    assert wasted == 2.5
+
+
+def test_no_checkpoint_decides_so_the_step_follows_the_probe():
+    started = []
+
+    def run_step(edge, cancel):
+        started.append((edge, cancel))
+        return {"edge": edge, "cpu_seconds": 2.0}
+
+    _, step, wasted = loop.early_start(fake_probe([(10e-9, None), (12e-9, None)], 16e-9), decide, run_step)
+    assert started == [(16e-9, None)]
+    assert wasted == 0.0
+
+
+def test_a_failing_probe_cancels_the_early_step():
+    seen = {}
+
+    def run_step(edge, cancel):
+        seen["cancel"] = cancel
+        cancel.wait(5)
+        raise ngspice.Cancelled("cycles: cancelled", 1.0)
+
+    def run_probe(watch):
+        watch({"time": np.array([0.0, 12e-9]), "edge": 14e-9})
+        time.sleep(0.05)
+        raise ngspice.SimulationError("probe: timestep too small")
+
+    with pytest.raises(ngspice.SimulationError, match="probe"):
+        loop.early_start(run_probe, decide, run_step)
+    assert seen["cancel"].is_set()
+
+
+def test_a_probe_that_never_decides_fails():
+    with pytest.raises(MeasureError):
+        loop.early_start(fake_probe([(12e-9, None)], None), decide, lambda edge, cancel: {"cpu_seconds": 0.0})

@@ -103,6 +103,55 @@ def test_run_inverter_on_the_kit_models(folder):
     assert forward + backward == pytest.approx(360, abs=1e-6)
 
 
+def checked_rc_deck(stop, checks):
+    return "\n".join([
+        "rc step",
+        "v1 in 0 pwl(0 0 1p 1)",
+        "r1 in out 1k",
+        "c1 out 0 1p",
+        ngspice.checkpoint_block(f"tran 1p {stop}", "v(out) v(in)", "rc", checks, "v(out)"),
+        ".end",
+    ])
+
+
+def test_run_reads_each_checkpoint_while_running(folder):
+    seen = []
+    data = ngspice.run(checked_rc_deck("3n", [2e-9, 1e-9]), folder, "rc", stop=3e-9,
+                       watch=lambda partial: seen.append(partial), poll=0.01)
+
+    # in order of time, each a whole record up to its checkpoint and no further
+    assert [partial["time"][-1] for partial in seen] == pytest.approx([1e-9, 2e-9], rel=1e-3)
+    assert all(set(partial) == {"time", "out"} for partial in seen)
+    assert data["time"][-1] == pytest.approx(3e-9)
+    assert np.interp(TAU, data["time"], data["out"]) == pytest.approx(1 - np.exp(-1), abs=2e-3)
+    early = seen[0]
+    assert np.interp(0.5e-9, early["time"], early["out"]) == pytest.approx(
+        np.interp(0.5e-9, data["time"], data["out"]), abs=1e-9)
+
+
+def test_a_watched_vector_must_be_saved():
+    with pytest.raises(SimulationError, match="watched"):
+        ngspice.checkpoint_block("tran 1p 1n", "v(out)", "rc", [0.5e-9], "v(in)")
+
+
+def test_a_failing_watch_stops_the_run(folder):
+    def watch(partial):
+        raise ValueError("seen enough")
+
+    with pytest.raises(ValueError, match="seen enough"):
+        ngspice.run(checked_rc_deck("3n", [1e-9]), folder, "rc", stop=3e-9, watch=watch, poll=0.01)
+
+
+def test_a_cancelled_run_raises_with_its_cpu_seconds(folder):
+    import threading
+    cancel = threading.Event()
+    cancel.set()
+    with pytest.raises(ngspice.Cancelled) as stopped:
+        ngspice.run(rc_deck("2u"), folder, "rc", stop=2e-6, cancel=cancel, poll=0.01)
+    assert stopped.value.cpu_seconds >= 0
+    assert not (folder / "rc.dat").is_file()
+
+
 # runs that must fail
 
 def test_run_unknown_model(folder):

@@ -166,3 +166,12 @@ def test_other_errors_are_not_retried(monkeypatch):
     with pytest.raises(ngspice.SimulationError):
         vco.run_bands([[(0, 0.5, 0.35)]], "folder", "", VDD)
     assert len(runs.calls) == 1
+
+
+def test_every_converter_drives_its_driver_into_a_lane_load():
+    deck = vco.deck(8, 0.35, 0.35, 0.7, "* corner", "point")
+    for phase in (0, 90, 180, 270):
+        assert f"Xdrv{phase} vddload 0 p{phase} clk{phase} drv" in deck
+        assert f"Clane{phase} clk{phase} 0 20f" in deck
+    # the prescaler takes clk180 from its driver, as in weiqpll.sp
+    assert "Xpre vddload 0 ck ckb clk180 vdiv odiv pre" in deck

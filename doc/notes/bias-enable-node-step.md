@@ -1,7 +1,17 @@
-# Bias enable node and the time step
+# Step stops named at the bias enable node
 
-**Failure.** Every bench that holds the bias cell stops on "timestep too small" above a certain step limit, and ngspice names `xbias.enb`. In the `vco` bench at tt, 9 of 34 runs of a 2 ps sweep stopped (bands 1, 5 to 9 and 11 to 13), and at fast runs stopped at 1.5 and 1.25 ps in bands 0 to 3 (`vco-cpu.md`). The `div` bench's driven decks stopped 0.2 ns into a 2 ps run at tt, and the `model` bench's free-running divider decks all stopped at 2 ps at tt and none at slow (`div-bench-cpu.md`, `model-bench-cpu.md`).
+**Failure.** Benches that hold the bias cell stopped on "timestep too small" above a certain step limit, and ngspice named `xbias.enb`. In the `vco` bench at tt, 9 of 34 runs of a 2 ps sweep stopped (bands 1, 5 to 9 and 11 to 13), and at fast runs stopped at 1.5 and 1.25 ps in bands 0 to 3, so the fast sweep ran at 1 ps (`vco-cpu.md`). The `div` bench's driven decks stopped 0.2 ns into a 2 ps run at tt, and the `model` bench's free-running divider decks all stopped at 2 ps at tt and none at slow (`div-bench-cpu.md`, `model-bench-cpu.md`). The last step before each stop was 2.5e-24 s, so Newton's iteration failed outright rather than the truncation error check.
 
-**Cause.** With `en` high, `enb` is the output of a 2-fin inverter held at vss and loaded only by gates and its wire load. At fast and −40 °C it sits within 0.2 µV of ground and crosses it, where the pull-down device runs at zero drain voltage. A 1 TΩ shunt on every node and gmin of 1e-11 did not remove the stops, in runs of the `vco` bench's decks at tt.
+**The named node is not the cause.** With `en` high, `enb` is the output of a 2-fin inverter held at ground. Four fast `vco` decks that stopped at 2 ps (bands 3, 5 and 14 at coarse 0.5 V, schematic, run by hand from the decks of `signoff sim signoff/weiqpll.toml vco --corner fast`) were run again with the cell changed in a copy. Every one of these still stopped at 2 ps with `xbias.enb` named, mostly at the same time:
 
-**State.** Not mended in the cell. Each bench keeps the longest step that ran at every corner tried, reruns finer on a stop and counts the CPU seconds of both attempts. The settling run of the `loop` bench stops on its supply node instead, which is fed through 0.1 Ω into 20 pF, a 2 ps time constant (`loop-bench-cost.md`). A cell that holds `enb` off its rail, or a bench supply of a longer time constant, could let 2 ps run everywhere and would roughly halve the CPU of the transistor runs. Neither has been tried.
+- 2 fF more on `enb`, or its pull-down at 4 fins
+- the clamps' gates on ground instead of `enb`, or the pull-ups' gates on ground
+- every load taken off `enb` but its own inverter
+- `enb` held 6 mV off ground by a weak pmos, or by 500 kΩ or 5 MΩ to the supply
+- Gear integration, `vntol` of 10 µV, `abstol` of 0.1 nA (one deck of three ran through with each of the last two)
+
+A 1 TΩ shunt on every node and gmin of 1e-11 had not removed the stops either (`vco-cpu.md`).
+
+**Cause.** The `vco` deck left the four converter outputs with nothing but their wire load, and p180 drove the prescaler directly, while in `analog/weiqpll.sp` each converter drives its driver, and the prescaler takes clk180. A converter's output stage (40 and 32 fins) into 0.15 fF is a node far stiffer than the step, the same fault as the converter's dummy output (`quad-converter-dummy-step.md`). Without the converters, or with each converter driving its driver into a 20 fF lane load and the prescaler on clk180, the same four decks ran through at 2 ps.
+
+**Fix.** The `vco` deck, which the `model`, `pfdcp` and `loop` benches also use, now loads each converter with its driver and lane load and feeds the prescaler from clk180. The `vco` bench at fast then ran every band at 1.5 ps, or at 1 ps where the 50-steps-a-period rule asks for it, with no stop, in 629 CPU seconds on two cores, and its rows moved by at most 0.014 percentage points (`vco-cpu.md`). The `div` decks already carried the drivers, and their 2 ps stops predate the dummy's load. The decks of the `div` and `quad` benches were not run again at 2 ps after these changes.

@@ -34,3 +34,21 @@ The transistor runs and the settling run take about nine tenths of the bench. Th
 Because the run now ends at the first check that finds lock, the 40 cycles that `settle_error_ps` is taken over begin just after the last excursion, so it read 9.89 ps against 6.30 ps when the run went on to 1.3 µs. `settle_time_us` moved from 1.012 to 1.036 µs, and `settle_coarse_v` and `settle_fine_v` by less than 0.4 mV. Every transistor figure stayed within 0.02 ps and 0.001 mW.
 
 A 2 ps limit on the transistor runs stopped on a step too small at tt, early in the probe, so they stay at 1 ps. The b3c45a5 run still made that attempt, and its transistor figure includes it. At fast, the 4 ps settling run stopped at 40.01 ns on a step too small and was being run again at 3 ps when the fast run was stopped unfinished, so no fast figure exists for this form. Neither the slow corner nor a run on quiet cores has been made.
+
+## Early start of the ten cycles
+
+In the CI run of b0cc50a the three loop runs started 28 to 40 minutes into the spec check and took 40 to 47 minutes each, so the loop set the end of CI. The probe (57 ns with the pumps off) and the ten-cycle run (about 55 ns) went one after the other, although the ten cycles need only the probe's edge, which is known 14 to 16 ns in.
+
+The probe now halts every 2 ns from 10 to 40 ns, writes the feedback and bias vectors so far, and goes on (`ngspice.checkpoint_block`). The bench reads each checkpoint while the probe runs, and the ten-cycle run starts at the first one whose record gives the step's edge. The edge is then taken again from the whole probe, as before, and the ten cycles stand only if it is the same edge. Otherwise they are stopped and made again, and both attempts count in `cycles_cpu_seconds`. The halts add time points to the probe, which moved no printed figure.
+
+Runs of `signoff sim signoff/weiqpll.toml loop --corner C` at the three corners side by side, two cores each, schematic, against the CI run of b0cc50a:
+
+| Corner | started at | model_err_pct (CI) | power_mw | cpu_seconds | wall time |
+|---|---|---|---|---|---|
+| tt | 14 ns | 24.3148 (24.3) | 5.73662 | 2454 | 21.0 min |
+| slow | 16 ns | 23.4045 (23.4) | 4.46935 | 1895 | 16.4 min |
+| fast | 14 ns | 23.1297 (23.1) | 7.92641 | 2555 | 22.5 min |
+
+At every corner the whole probe gave the edge of the early start. The wall times are on idle cores and are not CI's.
+
+A 1.5 ps limit on the probe and the ten cycles was tried as well, with the oscillator deck's converter loads of `bias-enable-node-step.md`. It ran at every corner and saved 13 to 18% of `cycles_cpu_seconds`, but it lengthened the free-running feedback period by 0.8 ps (2 ps by 1.9 ps, in a probe at tt run by hand) and moved `model_err_pct` to 23.78, 22.41 and 23.81% at tt, slow and fast. The limit stays at 1 ps.
