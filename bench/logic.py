@@ -31,8 +31,15 @@ WINDOW_HALF = 0.10
 SLIP_PROBES = (0.025, 0.01)
 
 # sequencer states in the status register
+PRESET_STATE = 2
 BAND_STATE = 3
 TRIM_STATE = 4
+DETECT_STATE = 6
+
+# cycles from the first read of the preset state to the write that lands on the edge leaving it, and from the
+# first read of the band state to a write in the second step of the search
+PRESET_EXIT = 1
+SEARCH_STEP = 20
 
 VERDICT = re.compile(r"^logic_tb (\S+) (pass|fail: (.+))$")
 FIGURES = re.compile(r"^logic_tb (\S+)((?: \w+=\S+)+)$")
@@ -219,12 +226,13 @@ def cases(corner_params, folder, write_params):
         add(name, changed_path, "strict", case="cold", band_ok=band_ok,
             trim_ok=f"{mask(trim_choices(changed, frequency)):x}")
 
-    # lock detection, with the band held where even its top can't reach the target
+    # lock detection, with the band held where even its top can't reach the target, so the lock time limit
+    # passes without a recalibration
     band = nearest[0]
     reach = frequency / highest(params, band)
     add("lock_hold", path, "strict", case="cold", hold_us=20, band_ok=band_ok, trim_ok=trim_ok)
     for name, slip in (("slip_1pct", 0.01), ("slip_2pct", 0.02)):
-        add(name, path, "errors", case="slip", slip=slip, band_override=band,
+        add(name, path, "errors", case="slip", slip=slip, band_override=band, auto_recal=0,
             vco_scale=f"{reach * (1 - slip - SLIP_PROBES[0]):.6f}",
             vco_scale_end=f"{reach * (1 - slip - SLIP_PROBES[1]):.6f}")
     add("recal_off_slip", path, "strict", case="freeze", slip=0.001, auto_recal=0, band_ok=band_ok, trim_ok=trim_ok)
@@ -254,6 +262,30 @@ def cases(corner_params, folder, write_params):
     for name, kind, state in (("reset_in_search", "reset", BAND_STATE), ("reset_in_trim", "reset", TRIM_STATE),
                               ("disable_in_search", "disable", BAND_STATE)):
         add(name, path, "strict", case=kind, event_state=state, band_ok=band_ok, trim_ok=trim_ok)
+
+    # override writes in the middle of the sequence, which act at the next preset
+    add("override_late_band", path, "strict", case="write", event_state=BAND_STATE, event_offset=SEARCH_STEP,
+        event_address=1, event_value=0x10 | 5, band_ok_after=band_ok, trim_ok_after=trim_ok)
+    add("override_late_trim", path, "strict", case="write", event_state=TRIM_STATE, event_address=2,
+        event_value=0x10 | dividing[0], band_ok_after=band_ok, trim_ok_after=trim_ok)
+    add("override_cleared_band", path, "strict", case="write", band_override=band, event_state=PRESET_STATE,
+        event_offset=PRESET_EXIT, event_address=1, event_value=band, band_ok_after=f"{mask([band]):x}",
+        trim_ok_after=trim_ok)
+    add("override_cleared_trim", path, "strict", case="write", band_override=band, trim_override=trim,
+        event_state=PRESET_STATE, event_offset=PRESET_EXIT + 1, event_address=2, event_value=trim,
+        band_ok_after=f"{mask([band]):x}", trim_ok_after=f"{mask([trim]):x}")
+
+    # a new multiplier in calibration and in lock
+    after = target(30)
+    for name, state in (("mult_in_trim", TRIM_STATE), ("mult_in_lock", DETECT_STATE)):
+        add(name, path, "strict", case="write", event_state=state, event_address=0, mult_after=30,
+            band_ok_after=f"{mask(band_choices(params, after)):x}",
+            trim_ok_after=f"{mask(trim_choices(params, after)):x}")
+
+    # a loop that never locks, and a stopped prescaler
+    add("fb_cut_recal", path, "errors", case="timeout", cut_fb=1)
+    add("fb_cut_hold", path, "errors", case="timeout", cut_fb=1, auto_recal=0)
+    add("prescaler_dead", path, "errors", case="fail", expect="trim_fail", band_override=band, dead_prescaler=1)
     return runs
 
 

@@ -133,8 +133,8 @@ Registers
      - 0x08
    * - 3
      - status
-     - RO
-     - [0] lock, [1] lost, [2] band_fail, [3] trim_fail, [4] busy, [7:5] state
+     - RO, W1C
+     - [0] lock, [1] lost, [2] band_fail, [3] trim_fail, [4] busy, [7:5] state. Writing one to bit 1 clears lost.
      - 0x00
    * - 4
      - result
@@ -144,10 +144,39 @@ Registers
    * - 5
      - recal
      - RO
-     - Number of recalibrations after a loss of lock since enable was last set, saturating at 255
+     - Number of recalibrations after a loss of lock or a lock timeout since enable was last set, saturating at 255
+     - 0x00
+   * - 6
+     - alarm
+     - RO, W1C
+     - [0] timeout, set when lock is not declared within ``LOCK_LIMIT`` cycles of entering state 6. Writing one to bit 0 clears it.
      - 0x00
 
-Bits above those listed read zero and are not stored. The band and trim codes of ``band_ovr`` and ``trim_ovr`` are loaded at every preset, and the override bits are read when the search or the calibration would start. A change of ``mult`` reaches m0 and m1 at once. ``lost`` is set when a window misses after lock was declared, and is cleared when a recalibration starts or when enable is cleared. ``band_fail`` and ``trim_fail`` are cleared when enable is cleared. ``busy`` is high from the bias step to the end of the settle step.
+Bits above those listed read zero and are not stored. The band and trim codes of ``band_ovr`` and ``trim_ovr`` are loaded at every preset, and both override bits are taken on the last cycle of the preset. A write to either register during the search or the calibration therefore acts at the next preset and never cuts a step short. A change of ``mult`` reaches m0 and m1 at once and, in states 2 to 6, returns the sequencer to the preset, so the band and trim are found again for the new multiplier. The preset and the bias do not count as recalibrations.
+
+The status bits clear as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - Bit
+     - Set
+     - Cleared
+   * - lock
+     - Four exact windows in state 6
+     - First window that misses, or leaving state 6
+   * - lost
+     - A window misses after lock was declared
+     - A write of one to status bit 1, or clearing enable. While the detector still holds its loss (auto_recal clear), the bit reads set.
+   * - band_fail, trim_fail
+     - The search or the calibration fails
+     - Clearing enable
+   * - timeout
+     - No lock within ``LOCK_LIMIT`` cycles of entering state 6
+     - A write of one to alarm bit 0, or clearing enable
+
+A recalibration does not clear ``lost``, so software that polls the status sees every loss even when auto_recal has already locked the loop again. ``busy`` is high from the bias step to the end of the settle step.
 
 Sequence
 --------
@@ -212,8 +241,8 @@ A cold start is a release of ``rst_n`` followed by a write of ctrl with enable s
      - 1
      - 0
      - 1
-     - Lock detection. A loss of lock returns to state 2 when auto_recal is set, and otherwise leaves lock low with lost set.
-     - lock after 128 cycles, 0.51 µs
+     - Lock detection. A loss of lock, or no lock within ``LOCK_LIMIT`` cycles, returns to state 2 when auto_recal is set. Otherwise a loss leaves lock low with lost set, and a timeout sets the timeout alarm while detection goes on.
+     - lock after 128 cycles, 0.51 µs, time limit 512 cycles, 2.05 µs
    * - 7
      - fail
      - 1
@@ -222,7 +251,7 @@ A cold start is a release of ``rst_n`` followed by a write of ctrl with enable s
      - End state after band_fail or trim_fail, left only by clearing enable
      - 
 
-Every wait is bounded by a count. Detection is a monitoring state and does not time out. With auto_recal clear, a loop that was never declared locked stays in state 6 with lock low and busy low. The times above follow from the default parameters. From enable to the closing of the loop they add up to at most 1.35 µs when the divider's window runs past code 0, as that of the transistor divider does at every corner, and to at most 1.60 µs when the search does not walk. The plan's budget for the bias, the search and the calibration is 1.3 µs. The difference comes from the trim window, which is twice as long as a first sizing, as the note on the trim window explains.
+Every wait is bounded by a count. The first lock after each entry to state 6 is bounded by ``LOCK_LIMIT``, four times the shortest lock time, so a loop that never locks (a cut feedback line, or a trim that does not divide at the target) sets the timeout alarm and, with auto_recal set, calibrates again. Once lock has been declared, detection is a monitoring state without a time limit. The times above follow from the default parameters. From enable to the closing of the loop they add up to at most 1.35 µs when the divider's window runs past code 0, as that of the transistor divider does at every corner, and to at most 1.60 µs when the search does not walk. The plan's budget for the bias, the search and the calibration is 1.3 µs. The difference comes from the trim window, which is twice as long as a first sizing, as the note on the trim window explains.
 
 Band search
 -----------
@@ -259,14 +288,14 @@ Four successive-approximation steps set bits 3 to 0 of the band. A count at or b
 Trim calibration
 ----------------
 
-The calibration runs with hold high on the band just chosen. A trim code divides when the vdiv and odiv counts over a 16-cycle window differ by at most one (R4). Otherwise odiv above vdiv means that the divider runs fast and needs a higher code. A binary search over codes 0 to 15, steered by that sign, finds a dividing code. Two more binary searches then find the last dividing code on each side of it. Each of them tries the end of the range first, because the divider's window usually runs past code 0, and codes that have failed bound each search, so no code is tried twice.
+The calibration runs with hold high on the band just chosen. A trim code divides when the vdiv and odiv counts over a 16-cycle window differ by at most one and both reach ``TRIM_WINDOW`` counts, one a reference cycle (R4, R29). The minimum lies well below the 26 counts of the slowest target and keeps a stopped prescaler (no count against no count) from passing as a dividing code. Otherwise odiv above vdiv means that the divider runs fast and needs a higher code. A binary search over codes 0 to 15, steered by that sign, finds a dividing code. Two more binary searches then find the last dividing code on each side of it. Each of them tries the end of the range first, because the divider's window usually runs past code 0, and codes that have failed bound each search, so no code is tried twice.
 
 When both edges lie inside the range, the code is the centre of the two, rounded down. When code 0 or code 15 still divides, that edge lies beyond the range, and the code is placed ``TRIM_FULL_WIDTH``/2 codes from the edge that was found and clipped to the range (R10). The default full width of 12 codes must be replaced by the width measured on the divider once a window with both edges inside the range is known. If the first search runs out of codes, the sequencer stops with trim_fail.
 
 Lock detection
 --------------
 
-The feedback counter is read on the falling edge of the reference. In lock the feedback edge lands on the rising edge, so the falling edge is 2 ns from any change of the count and every read is exact (R5). The detector compares reads 32 reference cycles apart. Lock is declared after four consecutive windows of exactly 32 feedback edges, counted from the entry to state 6, and is lost on the first window that differs by one or more. After a loss, lock stays low and lost stays set until a recalibration starts or enable is cleared (R13), so with auto_recal clear the loop is never declared locked again on its own.
+The feedback counter is read on the falling edge of the reference. In lock the feedback edge lands on the rising edge, so the falling edge is 2 ns from any change of the count and every read is exact (R5). The detector compares reads 32 reference cycles apart. Lock is declared after four consecutive windows of exactly 32 feedback edges, counted from the entry to state 6, and is lost on the first window that differs by one or more. After a loss, the detector holds lock low until a recalibration starts or enable is cleared (R13), so with auto_recal clear the loop is never declared locked again on its own. The status bit lost is kept apart from the detector and stays set until it is cleared (R25).
 
 Clock-domain crossing
 ---------------------
@@ -320,6 +349,9 @@ The parameters of ``weiqpll_ctrl`` are counts of reference cycles unless stated.
    * - LOCK_WINDOW, LOCK_WINDOWS
      - 32, 4
      - Detection window (a power of 2) and the exact windows needed for lock
+   * - LOCK_LIMIT
+     - 512
+     - Time limit for the first lock after each entry to state 6
    * - COUNT_BITS, FB_BITS
      - 10, 8
      - Counter widths
@@ -338,12 +370,69 @@ Verification
    * - ``reset_test``
      - Compiles ``logic/tb/reset_tb.sv`` with Icarus (``iverilog -g2012``). The testbench holds every input at X, asserts reset first with ``ref_clk`` at X and then with it running, reads every address, releases reset with writes held off, and prints ``reset_unknowns`` as the number of output bits that were ever X or Z. On this revision it reads 0.
    * - ``synth_check``
-     - Synthesises the RTL with yosys (``read_slang``, ``synth -flatten``) and counts cells, flops and latches. On this revision the generic netlist has 1800 cells, 297 of them flops, and no latch.
+     - Synthesises the RTL with yosys (``read_slang``, ``synth -flatten``) and counts cells, flops and latches. On this revision the generic netlist has 1983 cells, 303 of them flops, and no latch.
    * - ``lock_detect_tb``
      - Feedback edges on the reference's rising edge with 1 ps of seeded jitter. Lock comes after four windows and holds for 40, one missing edge or one extra edge loses it for good, and a clear re-arms it. With the feedback edge on the falling edge instead, the same testbench fails.
    * - ``gray_sync_tb``
      - Counts through the crossing at 1243.7, 2461.3 and 3998.7 ps against the reference, each window within one count of the clock ratio, and checks that every Gray step changes one bit.
 
-The RTL is lint-clean under ``verilator --lint-only -Wall``. The self-checking bench around the model is ``logic/tb/logic_tb.sv`` with ``bench/logic.py`` (the ``logic`` bench of the sign-off). It builds the logic and the model into one Verilator binary and runs every case with the parameters that the ``model`` bench fitted at tt, slow and fast, kept in ``tests/cases/params_*.txt``. Each case prints its own verdict, and an assertion of the model outside its measured range fails the case. The bench prints ``failures`` over the logic's cases and, apart from them, ``drift_failures`` over the six temperature drift cases, because those judge the oscillator's coarse range rather than the logic (row ``band_drift_hold``). A case that fails and cannot be mended in the logic is listed with its reason in ``tests/cases/logic_misses.txt``, which is empty on this revision. The design review names the cases that test each of its faults.
+The RTL is lint-clean under ``verilator --lint-only -Wall``. The self-checking bench around the model is ``logic/tb/logic_tb.sv`` with ``bench/logic.py`` (the ``logic`` bench of the sign-off). It builds the logic and the model into one Verilator binary and runs every case with the parameters that the ``model`` bench fitted at tt, slow and fast, kept in ``tests/cases/params_*.txt``. Each case prints its own verdict, and an assertion of the model outside its measured range fails the case. The bench prints ``failures`` over the logic's cases and, apart from them, ``drift_failures`` over the twelve temperature drift cases, because those judge the oscillator's coarse range rather than the logic (row ``band_drift_hold``). A case that fails and cannot be mended in the logic is listed with its reason in ``tests/cases/logic_misses.txt``, which holds ``trim_off_high`` on this revision. The design review names the cases that test each of its faults.
 
-The stock-flow script is separate. The planted fault ``tests/faults/logic_lock_rising_edge.patch`` moves the feedback read to the rising edge.
+The planted fault ``tests/faults/logic_lock_rising_edge.patch`` moves the feedback read to the rising edge.
+
+Stock flow
+----------
+
+``flow/run.sh`` takes the RTL in ``logic/`` as it stands through the stock OpenROAD-flow-scripts flow for asap7 (``make finish`` with ``flow/config.mk`` and ``flow/constraint.sdc``), from synthesis to a routed and filled block. It runs in ``build/flow`` by default, or in the folder given as its argument, and writes nothing into the repository or the flow's installation. ``make lvs`` fails as installed and is not run. The ``flow`` bench (``signoff sim signoff/weiqpll.toml flow --corner tt``) runs the script, reads the flow's reports and prints the worst of the two corners for rows ``flow_violations``, ``flow_setup`` and ``flow_hold``.
+
+Synthesis maps to the kit's slow library (SS, 0.63 V, 100 °C). Placement, the clock tree, timing repair and the final report use two corners, ``slow`` with that library and ``fast`` with the FF library (0.77 V, 25 °C), which are the conditions at which the kit's Liberty files are given. Hold is repaired to a margin of 15 ps. Every delay carries a 5% derate (0.95 early, 1.05 late). The final timing reads the parasitics that OpenRCX extracts from the routed block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Constraint
+     - Value
+   * - ``ref_clk``
+     - 4000 ps
+   * - ``vdiv``, ``odiv``
+     - 1170 ps, the top of the oscillator's range (13.64 GHz at fast) divided by 16
+   * - ``fb``
+     - 1900 ps, the same top divided by 26
+   * - Gray buses to their first synchroniser stage
+     - Maximum delay of one source period (1170 ps from vdiv and odiv, 1900 ps from fb), clock latency left out, no hold check across the crossing
+   * - Register inputs and all outputs
+     - 800 ps on ``ref_clk``
+   * - ``rst_n``
+     - False path, since every domain releases reset through its own pipe
+
+The die is 30 µm square with the core 1.08 µm inside its edge, at a placement density of 0.55.
+
+The figures below come from ``signoff sim signoff/weiqpll.toml flow --corner tt`` at commit c0168be, on the extracted layout of the stock flow, in 503 CPU seconds. The same command at f5182b0 gave the same figures in 504 CPU seconds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - slow
+     - fast
+     - Row
+   * - Setup slack (ns)
+     - 0.477
+     - 0.849
+     - ``flow_setup``, at least 0
+   * - Hold slack (ns)
+     - 0.048
+     - 0.021
+     - ``flow_hold``, at least 0
+   * - Detailed-route violations
+     - 0
+     -
+     - ``flow_violations``, at most 0
+
+The worst setup path ends at bit 8 of the odiv counter at slow, and the worst hold path at the fb synchroniser at fast. The block holds 297 flops, 1396 other logic cells, 376 inverters, 77 repair buffers and 55 clock buffers and inverters, 321 µm² in all with taps and ties, at 42% of the core.
+
+``doc/plots/logic_layout.png`` shows the routed block of that run, with metal 1 to 7. ``$PYTHON_EXE flow/plot.py [FLOW_FOLDER [PNG]]`` draws it from the flow's ``6_final.gds``.
+
+The planted fault ``tests/faults/flow_vdiv_period_ns.patch`` writes the vdiv period in nanoseconds. With it, the bench run by hand on a patched copy of e9d098f printed a setup slack of −0.646 ns at slow and −0.294 ns at fast, in 542 CPU seconds.

@@ -16,7 +16,8 @@ module weiqpll_ctrl #(
   parameter int CLOSE_CYCLES = 2,
   parameter int SETTLE_CYCLES = 250,
   parameter int LOCK_WINDOW = 32,
-  parameter int LOCK_WINDOWS = 4
+  parameter int LOCK_WINDOWS = 4,
+  parameter int LOCK_LIMIT = 512
 ) (
   input  logic       ref_clk,
   input  logic       rst_n,
@@ -75,6 +76,10 @@ module weiqpll_ctrl #(
     end
   end
 
+  logic mult_changed;
+
+  assign mult_changed = reg_we && reg_addr == 3'd0 && reg_wdata[3:2] != mult;
+
   assign m0 = mult[0];
   assign m1 = mult[1];
 
@@ -108,19 +113,41 @@ module weiqpll_ctrl #(
   logic trim_done;
   logic trim_fail;
   logic lost;
+  logic timeout;
 
   weiqpll_sequencer #(
     .BIAS_CYCLES(BIAS_CYCLES),
     .PRESET_CYCLES(PRESET_CYCLES),
     .CLOSE_CYCLES(CLOSE_CYCLES),
-    .SETTLE_CYCLES(SETTLE_CYCLES)
+    .SETTLE_CYCLES(SETTLE_CYCLES),
+    .LOCK_LIMIT(LOCK_LIMIT)
   ) sequencer (
     .ref_clk, .reset_n, .enable, .auto_recal,
     .band_override(band_register[4]), .trim_override(trim_register[4]),
-    .band_done, .band_fail, .trim_done, .trim_fail, .lost,
+    .band_done, .band_fail, .trim_done, .trim_fail, .lost, .lock, .restart(mult_changed),
     .en, .hold, .pump, .state, .busy, .band_failed, .trim_failed,
-    .preset, .band_start, .trim_start, .detect, .clear_lost, .recal_count
+    .preset, .band_start, .trim_start, .detect, .clear_lost, .timeout, .recal_count
   );
+
+  // sticky alarms, cleared by writing one or by clearing enable
+  // the detector's own lost is cleared at every preset, so the status bit is kept apart from it
+  logic lost_seen;
+  logic timed_out;
+
+  always_ff @(posedge ref_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      lost_seen <= 1'b0;
+      timed_out <= 1'b0;
+    end else if (!enable) begin
+      lost_seen <= 1'b0;
+      timed_out <= 1'b0;
+    end else begin
+      if (lost) lost_seen <= 1'b1;
+      else if (reg_we && reg_addr == 3'd3 && reg_wdata[1]) lost_seen <= 1'b0;
+      if (timeout) timed_out <= 1'b1;
+      else if (reg_we && reg_addr == 3'd6 && reg_wdata[0]) timed_out <= 1'b0;
+    end
+  end
 
   // band search and trim calibration share one meter
   logic band_measure;
@@ -133,8 +160,9 @@ module weiqpll_ctrl #(
 
   assign abort = !enable;
 
+  // a restart from preset can leave a window open
   weiqpll_meter #(.WIDTH(COUNT_BITS)) meter (
-    .ref_clk, .reset_n, .abort,
+    .ref_clk, .reset_n, .abort(abort || preset),
     .start(band_measure || trim_measure),
     .settle(band_measure ? 8'(BAND_SETTLE) : 8'(TRIM_SETTLE)),
     .window(band_measure ? band_window : 8'(TRIM_WINDOW)),
@@ -159,7 +187,8 @@ module weiqpll_ctrl #(
 
   weiqpll_trim_cal #(
     .WIDTH(COUNT_BITS),
-    .FULL_WIDTH(TRIM_FULL_WIDTH)
+    .FULL_WIDTH(TRIM_FULL_WIDTH),
+    .MIN_COUNT(TRIM_WINDOW)
   ) trim_cal (
     .ref_clk, .reset_n, .abort,
     .load(preset), .load_code(trim_register[3:0]),
@@ -186,9 +215,10 @@ module weiqpll_ctrl #(
       3'd0: reg_rdata = {4'd0, mult, auto_recal, enable};
       3'd1: reg_rdata = {3'd0, band_register};
       3'd2: reg_rdata = {3'd0, trim_register};
-      3'd3: reg_rdata = {state, busy, trim_failed, band_failed, lost, lock};
+      3'd3: reg_rdata = {state, busy, trim_failed, band_failed, lost || lost_seen, lock};
       3'd4: reg_rdata = {trim, band};
       3'd5: reg_rdata = recal_count;
+      3'd6: reg_rdata = {7'd0, timed_out};
       default: reg_rdata = 8'd0;
     endcase
   end

@@ -2,7 +2,8 @@
 
 module weiqpll_trim_cal #(
   parameter int WIDTH = 10,
-  parameter int FULL_WIDTH = 12
+  parameter int FULL_WIDTH = 12,
+  parameter int MIN_COUNT = 16
 ) (
   input  logic             ref_clk,
   input  logic             reset_n,
@@ -41,7 +42,8 @@ module weiqpll_trim_cal #(
   logic fast;
 
   assign difference = $signed({1'b0, odiv_count}) - $signed({1'b0, vdiv_count});
-  assign divides = difference >= -(WIDTH+1)'(1) && difference <= (WIDTH+1)'(1);
+  assign divides = difference >= -(WIDTH+1)'(1) && difference <= (WIDTH+1)'(1) &&
+                   vdiv_count >= WIDTH'(MIN_COUNT) && odiv_count >= WIDTH'(MIN_COUNT);
   assign fast = difference > (WIDTH+1)'(1);
 
   // next bounds and the next step

@@ -286,3 +286,39 @@ def test_a_band_slowest_at_room_temperature_adds_the_moves_from_room(cold, hot, 
     assert list(moves) == ["cold_to_hot", "hot_to_cold", rise, fall]
     assert moves[rise] == pytest.approx(1 + max(cold, hot))
     assert moves[fall] == pytest.approx(1 / (1 + max(cold, hot)))
+
+
+# cases of the sequencer's faults
+
+def project_cases(tmp_path):
+    corner_params = {}
+    for corner in logic.CORNERS:
+        path = CASES / f"params_{corner}.txt"
+        corner_params[corner] = (logic.parameters.read(path), path)
+    runs = logic.cases(corner_params, tmp_path, lambda values, path, title: path)
+    return {name: dict(argument[1:].split("=", 1) for argument in plusargs) for name, plusargs, _ in runs}
+
+
+def test_fault_cases_are_run(tmp_path):
+    runs = project_cases(tmp_path)
+    assert runs["fb_cut_recal"]["cut_fb"] == "1" and "auto_recal" not in runs["fb_cut_recal"]
+    assert runs["fb_cut_hold"]["auto_recal"] == "0"
+    assert runs["prescaler_dead"]["expect"] == "trim_fail" and runs["prescaler_dead"]["dead_prescaler"] == "1"
+    assert runs["override_cleared_band"]["event_offset"] == "1"
+    assert runs["override_cleared_trim"]["event_offset"] == "2"
+    assert runs["override_late_band"]["event_value"] == str(0x15)
+    assert runs["mult_in_trim"]["event_state"] == "4" and runs["mult_in_lock"]["event_state"] == "6"
+
+
+def test_a_new_multiplier_is_judged_on_its_own_bands(tmp_path):
+    runs = project_cases(tmp_path)
+    params = logic.parameters.read(CASES / "params_tt.txt")
+    expected = f"{logic.mask(logic.band_choices(params, logic.target(30))):x}"
+    assert runs["mult_in_trim"]["mult_after"] == "30"
+    assert runs["mult_in_trim"]["band_ok_after"] == expected
+    assert expected != runs["cold_tt_28"]["band_ok"]
+
+
+def test_slip_cases_run_without_recalibration(tmp_path):
+    runs = project_cases(tmp_path)
+    assert runs["slip_1pct"]["auto_recal"] == "0" and runs["slip_2pct"]["auto_recal"] == "0"

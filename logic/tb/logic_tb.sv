@@ -26,6 +26,13 @@ module logic_tb;
   logic [15:0] band_ok = 16'hffff;
   logic [15:0] trim_ok = 16'hffff;
   logic [15:0] band_ok_after = 16'hffff;
+  logic [15:0] trim_ok_after = 16'hffff;
+  int mult_after = 30;
+  int event_offset = 8;
+  int event_address = 1;
+  int event_value = 0;
+  int cut_fb = 0;
+  int dead_prescaler = 0;
 
   // design
   logic ref_clk = 1'b0;
@@ -47,8 +54,14 @@ module logic_tb;
   logic model_pump;
   assign model_pump = pump & !freeze_controls;
 
+  // a cut feedback line or a stopped prescaler, seen by the logic alone
+  logic vdiv_seen, odiv_seen, fb_seen;
+  assign vdiv_seen = vdiv & !dead_prescaler[0];
+  assign odiv_seen = odiv & !dead_prescaler[0];
+  assign fb_seen = fb & !cut_fb[0];
+
   weiqpll_ctrl ctrl (
-    .ref_clk, .rst_n, .vdiv, .odiv, .fb,
+    .ref_clk, .rst_n, .vdiv(vdiv_seen), .odiv(odiv_seen), .fb(fb_seen),
     .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
     .en, .hold, .pump, .band, .trim, .m0, .m1, .lock
   );
@@ -387,6 +400,7 @@ module logic_tb;
     check(error < 0.8 * goal && error > 1.2 * goal,
           $sformatf("slip rate %.4f%% against %.4f%%", 100.0 * error, 100.0 * goal));
     check(lock_rises == 0, $sformatf("lock asserted %0d times", lock_rises));
+    check_timeout(1'b1, 1'b0);
     $display("logic_tb %s band=%0d trim=%0d coarse_v=%.4f error_pct=%.4f rises=%0d", name, band, trim, coarse,
              100.0 * error, lock_rises);
   endtask
@@ -438,6 +452,11 @@ module logic_tb;
       wait_us(hold_us);
       check(lock_falls == 0, "lock fell after relocking");
       check_result(band_ok_after, trim_ok);
+      check(status_latest[1], "lost cleared by the recalibration");
+      write_register(3'd3, 8'h02);
+      repeat (2) @(negedge ref_clk);
+      check(!status_latest[1], "lost still set after a write of one");
+      check(lock, "lock fell when lost was cleared");
     end
     $display("logic_tb %s drop_us=%.4f relock_us=%.4f band=%0d trim=%0d", name,
              microseconds(drop_time - step_time),
@@ -467,6 +486,82 @@ module logic_tb;
       $display("logic_tb %s coarse_low_v=%.4f coarse_high_v=%.4f falls=%0d", name, coarse_low, coarse_high,
                lock_falls);
     end
+  endtask
+
+  logic [7:0] recal_count = 8'd0;
+
+  task automatic check_timeout(input bit expected, input bit recalibrated);
+    logic [7:0] alarm;
+    read_register(3'd6, alarm);
+    read_register(3'd5, recal_count);
+    check(alarm[0] == expected, $sformatf("timeout alarm %b", alarm[0]));
+    check((recal_count != 0) == recalibrated, $sformatf("%0d recalibrations", recal_count));
+  endtask
+
+  // a loop that never locks must say so, and recalibrate when auto_recal is set
+  task automatic run_timeout();
+    logic [7:0] value;
+    cold_start();
+    wait_us(limit_us);
+    check(lock_rises == 0, $sformatf("lock asserted %0d times", lock_rises));
+    check_timeout(1'b1, auto_recal != 0);
+    if (auto_recal == 0) check(status_latest[7:5] == 3'd6 && pump, "left detection with auto_recal clear");
+    write_register(3'd6, 8'h01);
+    read_register(3'd6, value);
+    check(auto_recal != 0 || !value[0], "timeout alarm set after a write of one");
+    $display("logic_tb %s state=%0d alarm_cleared=%0d recal=%0d", name, status_latest[7:5], !value[0],
+             recal_count);
+  endtask
+
+  // a register write at a set point of the sequence, after which the loop must still lock on the right codes
+  task automatic run_write();
+    real write_time;
+    logic [3:0] closed_band, closed_trim;
+    bit closed = 1'b0, moved = 1'b0, restarted = 1'b0;
+    cold_start();
+    if (event_state == 6) wait_lock(enable_time + limit_us * 1.0e6);
+    while (status_latest[7:5] != 3'(event_state) && $realtime < enable_time + limit_us * 1.0e6)
+      @(negedge ref_clk);
+    check(status_latest[7:5] == 3'(event_state), $sformatf("state %0d never reached", event_state));
+    repeat (event_offset) @(negedge ref_clk);
+    write_time = $realtime;
+    if (event_address == 0) begin
+      mult = mult_after;
+      write_register(3'd0, {4'd0, mult_code(), 1'(auto_recal), 1'b1});
+      repeat (2) begin
+        @(negedge ref_clk);
+        if (status_latest[7:5] == 3'd2) restarted = 1'b1;
+      end
+      check(restarted, "no restart from preset after a change of mult");
+    end else begin
+      write_register(3'(event_address), 8'(event_value));
+    end
+    clear_history();
+    compliance_at_lock = -1;
+
+    while ($realtime < write_time + limit_us * 1.0e6 && !(lock && closed)) begin
+      @(negedge ref_clk);
+      if (pump && !closed) begin
+        closed = 1'b1;
+        closed_band = band;
+        closed_trim = trim;
+      end
+      if (!pump) closed = 1'b0;
+      if (closed && (band !== closed_band || trim !== closed_trim)) moved = 1'b1;
+    end
+    check(lock, $sformatf("no lock %.1f us after the write%s", limit_us, failure_flags()));
+    if (lock) begin
+      fork
+        wait_us(hold_us);
+        forever @(negedge ref_clk) if (band !== closed_band || trim !== closed_trim) moved = 1'b1;
+      join_any
+      disable fork;
+      check(!moved, "band or trim moved with the loop closed");
+      check(lock_falls == 0, $sformatf("lock fell %0d times while held", lock_falls));
+      check_result(band_ok_after, trim_ok_after);
+    end
+    $display("logic_tb %s write_us=%.4f band=%0d trim=%0d coarse_v=%.4f", name, microseconds(write_time - enable_time),
+             band, trim, coarse);
   endtask
 
   task automatic run_restart();
@@ -528,6 +623,13 @@ module logic_tb;
     void'($value$plusargs("band_ok=%h", band_ok));
     void'($value$plusargs("trim_ok=%h", trim_ok));
     void'($value$plusargs("band_ok_after=%h", band_ok_after));
+    void'($value$plusargs("trim_ok_after=%h", trim_ok_after));
+    void'($value$plusargs("mult_after=%d", mult_after));
+    void'($value$plusargs("event_offset=%d", event_offset));
+    void'($value$plusargs("event_address=%d", event_address));
+    void'($value$plusargs("event_value=%d", event_value));
+    void'($value$plusargs("cut_fb=%d", cut_fb));
+    void'($value$plusargs("dead_prescaler=%d", dead_prescaler));
     random_state = seed == 0 ? 1 : seed;
     vco_scale = start_scale;
 
@@ -539,6 +641,8 @@ module logic_tb;
       "freeze": run_freeze();
       "step": run_step();
       "drift": run_drift();
+      "timeout": run_timeout();
+      "write": run_write();
       "reset", "disable": run_restart();
       default: check(1'b0, {"unknown case ", kind});
     endcase
