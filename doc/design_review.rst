@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification alone before any circuit was drawn. The faults that could be shown with a concrete case are R1 to R8, and the plan was revised for each. A second reading of the revised plan gave R9 to R13, and a reading of the quadrature bench, the loop comparison and the noise budget against the built design gave R14 to R21. Each now has a test that runs in the sign-off, named in the table. The logic cases run in the ``logic`` bench, where the control logic closes its loops around the real-number model with the parameters fitted at each corner, and the loop figures in the ``model`` bench, which fits the model from block simulations at the corner.
+The plan was reviewed against the specification alone before any circuit was drawn. The faults that could be shown with a concrete case are R1 to R8, and the plan was revised for each. A second reading of the revised plan gave R9 to R13, and a reading of the quadrature bench, the loop comparison and the noise budget against the built design gave R14 to R21. R22 and R23 came from later runs of the benches. R24 to R29 came from cases of the ``logic`` bench that cut a signal or write a register in the middle of the sequence. Their failing figures are from the model at tt's parameters, with the testbench of the repair run on the logic before it (``python3 -m bench.logic --only NAME`` on the logic of a6fad2a). Each now has a test that runs in the sign-off, named in the table. The logic cases run in the ``logic`` bench, where the control logic closes its loops around the real-number model with the parameters fitted at each corner, and the loop figures in the ``model`` bench, which fits the model from block simulations at the corner.
 
 Severity is high where the fault loses lock or fails a row at a corner, and medium where it erodes a margin.
 
@@ -124,3 +124,38 @@ Severity is high where the fault loses lock or fails a row at a corner, and medi
      - low
      - The dummy's output carries 10 fF, about the gate of the driver's second stage that its twin in the driver drives. No spacing moved by more than 0.001° at a fixed step.
      - ``quad`` bench at every corner: ``cpu_seconds`` and ``step_retries``.
+   * - R23
+     - The oscillator deck that the ``vco``, ``model``, ``pfdcp`` and ``loop`` benches share left the converter outputs with only their wire load and fed the prescaler from p180, so at fast the sweep stopped at 1.5 ps in bands 0 to 3 and ran at 1 ps. ngspice named the bias cell's enable node, which changes to that node did not affect.
+     - low
+     - Each converter drives its driver into a 20 fF lane load, and the prescaler takes clk180, as in ``analog/weiqpll.sp``. The fast sweep runs at 1.5 ps, and its rows moved by at most 0.014 points of overlap.
+     - ``tests/test_vco_bench.py``: every converter drives its driver and lane load. ``vco`` bench at every corner: ``cpu_seconds``.
+   * - R24
+     - A loop that never locked stayed in state 6 with every status bit clear, even with ``auto_recal`` set. With ``fb`` cut before the first lock, status read state 6 with busy, lock, lost and both fail bits low after 10 µs and no recalibration. ``trim_off_high`` ended the same way.
+     - high
+     - The first lock after each entry to state 6 has a limit of 512 cycles (``LOCK_LIMIT``). A timeout sets the timeout alarm (alarm bit 0, write one to clear) and recalibrates when ``auto_recal`` is set.
+     - ``logic`` bench: ``fb_cut_recal`` (alarm set and at least one recalibration), ``fb_cut_hold`` (``auto_recal`` clear, alarm set, still in state 6 with the pumps on), ``slip_1pct`` and ``slip_2pct`` (alarm set in a slipping loop). ``trim_off_high`` stays a listed miss and now recalibrates on the timeout.
+   * - R25
+     - With ``auto_recal`` set, ``lost`` was high for two reference cycles before the restart cleared it, so software that polls the status never saw a loss.
+     - medium
+     - The status bit is kept apart from the detector and stays set until a one is written to status bit 1 or enable is cleared.
+     - ``logic`` bench: ``lock_step``, in which lost must still read set after the loop has locked again and must clear on a write of one. Before the repair it failed with lost cleared by the recalibration.
+   * - R26
+     - The sequencer read ``band_override`` and ``trim_override`` on every cycle, so an override written during the search or the calibration cut it short while the search went on. A band override of 5 written 20 cycles into the search left the band moving after the loop closed, and the loop locked on band 10 at coarse 0.294 V. A trim override written in the calibration moved the trim with the loop closed, and the model's divider left its window 604 times.
+     - high
+     - Both override bits are taken on the last cycle of the preset, so a later write acts at the next preset.
+     - ``logic`` bench: ``override_late_band`` and ``override_late_trim``, in which band and trim must not move once the loop is closed and the loop must lock on the codes that calibration finds.
+   * - R27
+     - An override cleared on the edge that leaves the preset left the band state waiting for a search that was never started, and the sequencer stayed busy with no lock 10 µs after the write. The trim state had the same hole on the edge that leaves the band state.
+     - high
+     - Mended by the repair of R26, since the band and trim states wait on the bits taken at the preset.
+     - ``logic`` bench: ``override_cleared_band`` and ``override_cleared_trim``, with the write timed on those edges.
+   * - R28
+     - A ``mult`` written during calibration reached the feedback divider at once, but nothing recalibrated. Changed from 28 to 30 in the trim state, the loop locked on band 9, chosen for 28, with coarse at 0.535 V, outside 0.2 to 0.5 V, and status read locked.
+     - high
+     - A change of ``mult`` in states 2 to 6 returns the sequencer to the preset.
+     - ``logic`` bench: ``mult_in_trim`` and ``mult_in_lock``, in which the sequencer must enter the preset within two cycles of the write and lock on a band and trim chosen for 30.
+   * - R29
+     - The trim test took a stopped prescaler (no count against no count) for a dividing code. With the band overridden and vdiv and odiv held low, calibration ended on trim 7 without trim_fail and the loop closed.
+     - medium
+     - A code divides only when both counts reach ``TRIM_WINDOW`` counts, one a reference cycle.
+     - ``logic`` bench: ``prescaler_dead``, which must end in state 7 with trim_fail.

@@ -29,13 +29,13 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Results
 
-Each bench runs at tt (0.70 V, 25 °C), slow (ss, 0.665 V, 125 °C, R +15%, C +10%) and fast (ff, 0.735 V, −40 °C, R −15%, C −10%). The figures below come from the `.ci/run` of a clean clone of b0cc50a, whose spec check ended OPEN with only the rows of `signoff/pending` failing. The source is the schematic (no layout is drawn), or the real-number model fitted to block simulations of the schematic at the same corner where the run column says model. The jitter figures are estimates from simulated sensitivities and device noise. The limits are the specification's. A figure in bold misses its limit and stands in `signoff/pending`.
+Each bench runs at tt (0.70 V, 25 °C), slow (ss, 0.665 V, 125 °C, R +15%, C +10%) and fast (ff, 0.735 V, −40 °C, R −15%, C −10%). The figures below come from the `.ci/run` of a clean clone of a6fad2a, whose spec check ended OPEN with only the rows of `signoff/pending` failing, and the `flow` rows from that of 6108562, which gave the same figure for every other row. The source is the schematic (no layout is drawn), or the real-number model fitted to block simulations of the schematic at the same corner where the run column says model. The jitter figures are estimates from simulated sensitivities and device noise. The limits are the specification's. A figure in bold misses its limit and stands in `signoff/pending`.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
 | lowest band, lowest frequency (`vco_low`) | ≤ 6.5 GHz | 4.05 | 2.97 | 5.69 | `vco` bench |
 | highest band, highest frequency (`vco_high`) | ≥ 8.0 GHz | 11.05 | 8.98 | 13.64 | `vco` bench |
-| least band overlap (`band_overlap`) | ≥ 25% | 59.28 | 59.67 | 59.68 | `vco` bench |
+| least band overlap (`band_overlap`) | ≥ 25% | 59.28 | 59.67 | 59.67 | `vco` bench |
 | top band with controls at vmid (`vco_vmid_high`) | ≥ 8.0 GHz | 10.25 | 8.27 | 12.73 | `vco` bench |
 | bottom band with controls at vmid (`vco_vmid_low`) | ≤ 6.5 GHz | 4.54 | 3.36 | 6.29 | `vco` bench |
 | lowest input divided at −6 dB (`div_low`) | ≤ 6.5 GHz | 3.30 | 3.35 | 2.75 | `div` bench, window edge within 50 MHz |
@@ -47,22 +47,25 @@ Each bench runs at tt (0.70 V, 25 °C), slow (ss, 0.665 V, 125 °C, R +15%, C +1
 | seeded runs not divided at the nominal trim (`quad_undivided`) | 0 | **3** | 0 | **8** | `quad` bench |
 | closed loop locks on transistors (`lock_typical` at tt, `lock_corners`) | ≥ 1 | 1 | 1 | 1 | `loop` bench, settling and ten-cycle runs |
 | supply power in lock (`power`, tt only) | ≤ 20 mW | 5.74 |  |  | `loop` bench, ten-cycle run |
-| model against the ten transistor cycles (`model_agreement`) | ≤ 20% | **24.3** | **23.4** | **23.1** | `loop` bench, correction rates, model and schematic |
+| model against the ten transistor cycles (`model_agreement`) | ≤ 20% | **24.3** | **23.3** | **23.1** | `loop` bench, correction rates, model and schematic |
 | detector and pump dead zone (`pfdcp_dead_zone`) | ≤ 2.5 ps | 0.00 | 0.00 | 0.00 | `pfdcp` bench |
 | worst up and down current mismatch (`pfdcp_mismatch`) | ≤ 5% | 2.06 | 1.51 | 2.87 | `pfdcp` bench |
-| reference spur at the oscillator (`spur`, stretch) | ≤ −35 dBc | −74.9 | −78.5 | −71.5 | `pfdcp` bench |
-| least bandwidth (`bandwidth_low`) | ≥ 7 MHz | 7.61 | 7.18 | 7.86 | `model` bench, model |
-| largest bandwidth (`bandwidth_high`) | ≤ 13 MHz | 11.89 | 11.49 | 10.80 | `model` bench, model |
+| reference spur at the oscillator (`spur`, stretch) | ≤ −35 dBc | −74.9 | −78.5 | −71.4 | `pfdcp` bench |
+| least bandwidth (`bandwidth_low`) | ≥ 7 MHz | 7.59 | 7.19 | 7.87 | `model` bench, model |
+| largest bandwidth (`bandwidth_high`) | ≤ 13 MHz | 11.89 | 11.49 | 10.81 | `model` bench, model |
 | peaking (`peaking`) | ≤ 1.5 dB | 0.556 | 0.491 | 0.674 | `model` bench, model |
 | cold start to lock, worst multiplier (`lock_time`) | ≤ 3 µs | 2.38 | 2.50 | 1.80 | `model` bench, model with the logic's RTL |
-| integrated jitter, 10 kHz to 125 MHz, worst multiplier (`jitter`) | ≤ 4 ps | **4.82 (N 32)** | **4.61 (N 28)** | 3.97 (N 30) | `model` bench, estimate from simulated sensitivities and device noise |
+| integrated jitter, 10 kHz to 125 MHz, worst multiplier (`jitter`) | ≤ 4 ps | **4.81 (N 32)** | **4.60 (N 28)** | 3.97 (N 30) | `model` bench, estimate from simulated sensitivities and device noise |
 | logic cases failed (`logic_bench`, tt only) | 0 | 0 |  |  | `logic` bench, model with every corner's parameters |
 | outputs unknown after reset (`logic_reset`, tt only) | 0 | 0 |  |  | `logic` bench, Icarus |
 | drift cases that lose lock, leave compliance or pick an unexpected band (`band_drift_hold`, tt only) | 0 | **4** |  |  | `logic` bench |
+| detailed-route violations of the logic (`flow_violations`) | 0 | 0 |  |  | `flow` bench, stock flow, routed layout |
+| worst setup slack, slow and fast libraries, 5% derate (`flow_setup`) | ≥ 0 ns | 0.489 |  |  | `flow` bench, extracted routed layout |
+| worst hold slack, slow and fast libraries, 5% derate (`flow_hold`) | ≥ 0 ns | 0.019 |  |  | `flow` bench, extracted routed layout |
 
 The bandwidth and peaking rows are the extremes over coarse at 0.2, 0.35 and 0.5 V and the four multipliers, with the fine gain Kf measured at each of those coarse points (0.941, 0.865 and 0.818 GHz/V at band 8 at tt in the `model` bench of b675ad9 and 20bcfbb), because Kf is 9% higher at 0.2 V than at vmid. With Kf followed over coarse and R_p at 45 kΩ the largest bandwidth reached 13.36 MHz at tt (`model` bench of b675ad9), so R_p is now 41 kΩ (`doc/notes/loop-bandwidth-coarse-kf.md`). The lock time is the worst cold start from reset over the four multipliers, from the enable write to the phase error staying within 10 ps.
 
-The jitter is an estimate from simulated sensitivities and device noise (`doc/noise.rst`), made at all four multipliers, and the row takes the worst (multiplier 32 at tt and 28 at slow). It now counts the bias cell's noise on vbn, which modulates the oscillator's floor current and gives 3.76 ps at tt against 2.86 ps from the oscillator's own devices. That source moved the row from the 2.66 ps of the CI of fc28595 to above its limit, and a quieter vbn that still settles within the sequencer's 0.1 µs bias wait is not designed yet (`doc/notes/noise-bias-vbn.md`). The ASAP7 cards carry no flicker parameters, so the flicker part rests on the BSIM-CMG defaults. With every flicker coefficient ten times higher the estimate is 6.55 ps at tt, printed as a sensitivity and not judged. `doc/plots/phase_noise_tt.png` shows the phase noise by source at tt from an earlier run, before the bias source was counted.
+The jitter is an estimate from simulated sensitivities and device noise (`doc/noise.rst`), made at all four multipliers, and the row takes the worst (multiplier 32 at tt and 28 at slow). It now counts the bias cell's noise on vbn, which modulates the oscillator's floor current and gives 3.76 ps at tt against 2.85 ps from the oscillator's own devices in the CI run of a6fad2a. That source moved the row from the 2.66 ps of the CI of fc28595 to above its limit, and a quieter vbn that still settles within the sequencer's 0.1 µs bias wait is not designed yet (`doc/notes/noise-bias-vbn.md`). The ASAP7 cards carry no flicker parameters, so the flicker part rests on the BSIM-CMG defaults. With every flicker coefficient ten times higher the estimate is 6.55 ps at tt, printed as a sensitivity and not judged. `doc/plots/phase_noise_tt.png` shows the phase noise by source at tt from an earlier run, before the bias source was counted.
 
 The `loop` bench starts the bias from its own settled state, turns the pumps on after three measured settling times, and takes the free-running drift with the pumps off over the same ten cycles. `model_err_pct` compares the correction rates fitted to the transistor and model records, which reads a proportional gain error at about its own size (the model with its proportional current at 0.7 or 1.4 times reads above 20% against itself, and at 0.9 or 1.1 times below). On transistors the first corrections are about 1.2 times the model's, which points at charge that short pump pulses carry beyond Ip times their width, while the model's Ip is fitted from 1 ns pulses (`doc/notes/loop-model-agreement.md`). The whole transistor settling run was stopped unfinished after 79.8 CPU minutes, so the loop bench takes the two-run form (`doc/notes/loop-whole-run.md`).
 
@@ -87,19 +90,22 @@ The bias alone adds little, but it moves vtail and with it the divider's window,
 
 ### Cost
 
-The benches print their own CPU seconds. These are the figures of the `.ci/run` of b0cc50a on 8 cores, where up to eight benches ran at once and each started several ngspice runs, which raises every count by an unknown share.
+The benches print their own CPU seconds. These are the figures of the `.ci/run` of a clean clone of a6fad2a on 8 cores, with an empty HOME, where up to eight benches ran at once and each started several ngspice runs, which raises every count by an unknown share.
 
 | bench | tt | slow | fast |
 |---|---|---|---|
-| `vco` | 883 | 810 | 1056 |
-| `div` | 1377 | 1242 | 1290 |
-| `quad` | 1646 | 1625 | 1817 |
-| `model` | 1577 | 1484 | 1727 |
-| `pfdcp` | 618 | 599 | 634 |
-| `loop` | 4184 | 3267 | 4215 |
-| `logic` | 124 | | |
+| `vco` | 675 | 594 | 762 |
+| `div` | 953 | 822 | 872 |
+| `quad` | 1165 | 1116 | 1219 |
+| `model` | 1059 | 1003 | 1095 |
+| `pfdcp` | 362 | 339 | 350 |
+| `loop` | 2196 | 1686 | 2148 |
+| `logic` | 57 | | |
+| `flow` | 683 | | |
 
-The spec check took 4890 s of wall time and about 30,000 CPU seconds, and the whole `.ci/run` 5854 s. Its faults check failed: under the `pfdcp` and `model` faults, an oscillator deck at fast failed its operating point with the KLU solver, which the `vco` decks had taken on. The decks are back on the default solver (26bee00, `doc/notes/vco-cpu.md`), and `signoff sim` of the two faulted benches at fast then caught both faults (`mismatch_pct` 21.7%, `bw_max_mhz` 22.9 MHz). The whole CI was not run again after that change. The faults rerun the `model`, `pfdcp` and `logic` benches at their rows' corners. Before the step and solver changes of `doc/notes/vco-cpu.md`, `div-bench-cpu.md`, `quad-bench-cpu.md`, `model-bench-cpu.md` and `loop-bench-cost.md`, the same benches took 1825, 2645, 3454, 2252 and about 4900 CPU seconds at tt, and the `.ci/run` of ea798af, without the `quad` bench, took 7139 s. Most of the saving is a longer time step. It is limited by the bias cell's enable node, which sits at ground with `en` high and stops ngspice at a 2 ps step in every bench that holds the bias cell, so each bench keeps the longest step that ran and reruns finer on a stop, counting both attempts (`doc/notes/bias-enable-node-step.md`). The `loop` bench starts last, since signoff runs the benches in the order of the locked rows, and its transistor runs go in series (a 57 ns probe, then the ten cycles), so it sets the end of the spec check. In the run above its three corners started 28 to 40 minutes into the spec check and took 40 to 47 minutes each.
+The spec check took 2564 s of wall time and about 18,500 CPU seconds in the benches, the faults check 734 s, and the whole `.ci/run` 3337 s (56 minutes). The `flow` bench and its fault came in the `.ci/run` of 6108562, where the `flow` bench took 683 CPU seconds, the spec check 2952 s, the four faults 1032 s and the whole run 4024 s (67 minutes). The faults rerun the `model`, `pfdcp` and `logic` benches at their rows' corners, about 4,300 CPU seconds more by the figures above, so that CI needed about 22,700 CPU seconds, or about 3.2 hours on 2 cores. The `flow` bench and its fault add about 1,400 more.
+
+The same benches took 883 to 4215 CPU seconds a corner in the `.ci/run` of b0cc50a on this machine's kind, which ended after 5854 s, and a later CI run of ddfa409 took 6850 s. Part of the fall is the machine's load and cannot be told apart from the changes. Two changes made between those runs and a6fad2a cut time outright. The oscillator deck now loads each converter with its driver, so the fast sweep no longer falls back to a 1 ps step (`doc/notes/bias-enable-node-step.md`). The `loop` bench starts its ten transistor cycles as soon as the probe's record gives their edge, instead of after the whole probe, and its three corners ended 39 to 43 minutes into the spec check, against up to 81 minutes in the run of b0cc50a (`doc/notes/loop-bench-cost.md`). The `loop` bench still starts last, since signoff runs the benches in the order of the locked rows, and still ends the spec check.
 
 ### Corner crossings
 
@@ -113,10 +119,8 @@ The specification's ranges also allow four crossings that the sign-off corners d
 
 With its first 40-fin pairs the divider's ring fell below its oscillation threshold at `ss_fast_rc`, because the load resistors were 15% low while the devices were slow and hot, and it divided nothing from 6.5 to 8.0 GHz (`doc/notes/div-ring-gain-fast-passives.md`). The pairs were widened to 80 fins, which lifts the least stage gain over the corners and crossings from 1.41 to 2.04, and the `div` bench then met its rows there and at slow and fast (`doc/notes/div-ring-gain.md`). The `vco` and `model` columns and the other `div` columns were run with 40-fin pairs and were not rerun. The `lock_time` miss at `ff_slow_rc` stands in `signoff/pending`. The `loop`, `pfdcp`, `quad` and `logic` benches were not run at the crossings.
 
+`doc/plots/tuning_tt.png` shows the 16 bands at tt from the `vco` bench, `doc/plots/lock_tt.png` the phase error of the two loop runs at tt, and `doc/plots/phase_noise_tt.png` the phase noise by source from the `model` bench's noise budget at tt, all from the CI run of b0cc50a. They are generated by `doc/plots.py` (`make plots`, or `python3 doc/plots.py SPEC_FOLDER [LOOP_SPEC_FOLDER [NOISE_SPECTRA]]` for `signoff sim` runs).
 
-`doc/plots/tuning_tt.png` shows the 16 bands at tt from the `vco` bench, `doc/plots/lock_tt.png` the phase error of the two loop runs at tt, and `doc/plots/phase_noise_tt.png` the phase noise by source from the `model` bench's noise budget at tt, all from the CI run above. They are generated by `doc/plots.py` (`make plots`, or `python3 doc/plots.py SPEC_FOLDER [LOOP_SPEC_FOLDER [NOISE_SPECTRA]]` for `signoff sim` runs).
-
-That CI run ended SIGNOFF FAIL after 3624 s of wall time. Its spec check took 2789 s, and besides the rows of `signoff/pending` it failed the three `pfdcp` rows on the bench's time-out and `model_agreement` at slow, which is now listed. Its benches took, in CPU seconds at tt, slow and fast: `vco` 1160, 1104 and 1254, `div` 1744, 1995 and 1364, `loop` 2512, 2453 and 2144, `model` 893, 825 and 1155, and `logic` 68 in its one run. The `div` bench costs about 1.6 times its earlier 1000 CPU seconds since it searches the window's edges beyond the grid. Its faults check took 824 s and caught the logic and model faults. The `pfdcp` fault was not judged, because its row had no figure without the fault either. The whole CI was not run again after the `pfdcp` limit was raised. The fault was checked by hand instead: with the patch applied to a copy, `signoff sim` of the `pfdcp` bench at tt printed `mismatch_pct` 20.6 against the row's 5. `.ci/run` prints its own wall time at the end. The earlier form of the loop bench, whose runs went in series, made CI overrun its 120 minutes (`doc/notes/loop-bench-cost.md`).
 
 ## Blocks
 
@@ -142,6 +146,10 @@ That CI run ended SIGNOFF FAIL after 3624 s of wall time. Its spec check took 27
 
 The control logic (`logic/`, top `weiqpll_ctrl`) is synthesisable SystemVerilog clocked by the 250 MHz reference. It enables the bias, holds both controls at vmid while it searches the band and calibrates the trim, closes the loop and watches the feedback count for lock. `doc/logic.rst` describes the sequence, the search, the calibration, the lock rule and the clock-domain crossing.
 
+The first lock after each calibration must come within 512 reference cycles. Otherwise the logic sets the timeout alarm, and with `auto_recal` set it calibrates again. A loss of lock stays visible in status bit 1 until software writes one to it or clears enable. The override bits are taken at the end of the preset, so a write during the search or the calibration acts at the next preset, and a change of `mult` while busy or locked starts again from the preset. A trim code divides only when both prescaler counts reach a minimum. Each of these has a case in the `logic` bench (design review R24 to R29).
+
+The logic also goes through the stock OpenROAD-flow-scripts flow for asap7 (`flow/run.sh`, run in `build/flow`), synthesised on the slow library and timed at the kit's slow and fast libraries with a 5% derate, with every clock constrained at the top of its range and the Gray crossings held to one source period (`doc/logic.rst`, Stock flow). `doc/plots/logic_layout.png` shows the routed block.
+
 | port | dir | width | function |
 |---|---|---|---|
 | `ref_clk` | in | 1 | reference, the clock of the logic |
@@ -160,9 +168,10 @@ The control logic (`logic/`, top `weiqpll_ctrl`) is synthesisable SystemVerilog 
 | 0 | `ctrl` | RW | [0] enable, [1] auto_recal, [3:2] mult | 0x06 |
 | 1 | `band_ovr` | RW | [3:0] band, [4] override | 0x08 |
 | 2 | `trim_ovr` | RW | [3:0] trim, [4] override | 0x08 |
-| 3 | `status` | RO | [0] lock, [1] lost (sticky), [2] band_fail, [3] trim_fail, [4] busy, [7:5] state | 0x00 |
+| 3 | `status` | RO, [1] W1C | [0] lock, [1] lost (held until a write of one or an enable cycle), [2] band_fail, [3] trim_fail, [4] busy, [7:5] state | 0x00 |
 | 4 | `result` | RO | [3:0] band, [7:4] trim in use | 0x88 |
-| 5 | `recal` | RO | recalibrations after a loss of lock since enable, saturating | 0x00 |
+| 5 | `recal` | RO | recalibrations after a loss of lock or a lock timeout since enable, saturating | 0x00 |
+| 6 | `alarm` | RO, [0] W1C | [0] timeout, no lock within `LOCK_LIMIT` (512) reference cycles of closing the loop | 0x00 |
 
 ## Benches
 
