@@ -1,6 +1,7 @@
 import os
 import pathlib
 import re
+import signal
 import subprocess
 import time
 
@@ -77,8 +78,9 @@ def run(deck, folder, name, stop=None, watch=None, poll=0.5, cancel=None):
             except Cancelled:
                 raise
             except BaseException:
-                process.kill()
-                os.wait4(process.pid, 0)
+                # a watch can fail after the run has ended and been reaped
+                if process.returncode is None:
+                    _kill(process)
                 raise
             process.returncode = os.waitstatus_to_exitcode(status)
     except FileNotFoundError:
@@ -106,9 +108,10 @@ def _wait(process, folder, name, watch, poll, cancel):
     seen = 0
     while True:
         pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            process.returncode = os.waitstatus_to_exitcode(status)
         if pid == 0 and cancel is not None and cancel.is_set():
-            process.kill()
-            _, status, usage = os.wait4(process.pid, 0)
+            usage = _kill(process)
             raise Cancelled(f"{name}: cancelled", usage.ru_utime + usage.ru_stime)
         # a checkpoint's data are whole once its marker exists, and each is read, even after the run has ended
         while watch is not None and (folder / f"{name}_{seen:02d}.done").is_file():
@@ -117,6 +120,20 @@ def _wait(process, folder, name, watch, poll, cancel):
         if pid:
             return status, usage
         time.sleep(poll)
+
+
+def _kill(process):
+    """Kill and reap an unreaped run; returns its resource usage.
+
+    Popen.kill polls first and can reap the run itself, after which wait4 finds no child, so the
+    signal goes to the pid directly, which stays reserved until wait4 reaps it."""
+    try:
+        os.kill(process.pid, signal.SIGKILL)
+    except ProcessLookupError:
+        pass
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return usage
 
 
 def read_wrdata(path):

@@ -142,6 +142,15 @@ def test_a_failing_watch_stops_the_run(folder):
         ngspice.run(checked_rc_deck("3n", [1e-9]), folder, "rc", stop=3e-9, watch=watch, poll=0.01)
 
 
+def test_a_watch_that_fails_after_the_run_has_ended_raises_its_own_error(folder):
+    def watch(partial):
+        raise ValueError("seen enough")
+
+    # the short run ends within the first poll, so the watch first sees a run that is already reaped
+    with pytest.raises(ValueError, match="seen enough"):
+        ngspice.run(checked_rc_deck("3n", [1e-9]), folder, "rc", stop=3e-9, watch=watch, poll=2.0)
+
+
 def test_a_cancelled_run_raises_with_its_cpu_seconds(folder):
     import threading
     cancel = threading.Event()

@@ -52,3 +52,5 @@ Runs of `signoff sim signoff/weiqpll.toml loop --corner C` at the three corners 
 At every corner the whole probe gave the edge of the early start. The wall times are on idle cores and are not CI's.
 
 A 1.5 ps limit on the probe and the ten cycles was tried as well, with the oscillator deck's converter loads of `bias-enable-node-step.md`. It ran at every corner and saved 13 to 18% of `cycles_cpu_seconds`, but it lengthened the free-running feedback period by 0.8 ps (2 ps by 1.9 ps, in a probe at tt run by hand) and moved `model_err_pct` to 23.78, 22.41 and 23.81% at tt, slow and fast. The limit stays at 1 ps.
+
+The first `.ci/run` of this form failed one unit test, `test_a_failing_watch_stops_the_run`. A 3 ns deck can end before its first checkpoint is read, and when the watch then raised, the run was killed with `Popen.kill`, which reaps an ended process itself, so the `wait4` that followed found no child. A run is now killed by its pid and reaped once, and only when it has not been reaped yet, and `test_a_watch_that_fails_after_the_run_has_ended_raises_its_own_error` holds the ended case. The test suite of `tests/test_ngspice.py` passed eight times in a row after the change.
