@@ -408,7 +408,7 @@ Synthesis maps to the kit's slow library (SS, 0.63 V, 100 °C). Placement, the c
 
 The die is 30 µm square with the core 1.08 µm inside its edge, at a placement density of 0.55.
 
-The figures below come from ``signoff sim signoff/weiqpll.toml flow --corner tt`` at commit c0168be, on the extracted layout of the stock flow, in 503 CPU seconds. The same command at f5182b0 gave the same figures in 504 CPU seconds.
+The figures below come from the ``flow`` bench in the ``.ci/run`` of 1062e49, on the extracted layout of the stock flow, in 508 CPU seconds.
 
 .. list-table::
    :header-rows: 1
@@ -419,20 +419,20 @@ The figures below come from ``signoff sim signoff/weiqpll.toml flow --corner tt`
      - fast
      - Row
    * - Setup slack (ns)
-     - 0.477
-     - 0.849
+     - 0.489
+     - 0.854
      - ``flow_setup``, at least 0
    * - Hold slack (ns)
-     - 0.048
-     - 0.021
+     - 0.044
+     - 0.019
      - ``flow_hold``, at least 0
    * - Detailed-route violations
      - 0
      -
      - ``flow_violations``, at most 0
 
-The worst setup path ends at bit 8 of the odiv counter at slow, and the worst hold path at the fb synchroniser at fast. The block holds 297 flops, 1396 other logic cells, 376 inverters, 77 repair buffers and 55 clock buffers and inverters, 321 µm² in all with taps and ties, at 42% of the core.
+The worst setup path ends at bit 8 of the odiv counter's Gray register at slow, and the worst hold path at the odiv synchroniser at fast. The block holds 303 flops, 1440 other logic cells, 382 inverters, 80 repair buffers and 58 clock buffers and inverters, 331 µm² in all with taps and ties, at 43% of the core, by the flow's final report in the same run.
 
 ``doc/plots/logic_layout.png`` shows the routed block of that run, with metal 1 to 7. ``$PYTHON_EXE flow/plot.py [FLOW_FOLDER [PNG]]`` draws it from the flow's ``6_final.gds``.
 
-The planted fault ``tests/faults/flow_vdiv_period_ns.patch`` writes the vdiv period in nanoseconds. With it, the bench run by hand on a patched copy of e9d098f printed a setup slack of −0.646 ns at slow and −0.294 ns at fast, in 542 CPU seconds.
+The planted fault ``tests/faults/flow_vdiv_period_ns.patch`` writes the vdiv period in nanoseconds. In the faults check of the ``.ci/run`` of 1062e49 the bench printed a setup slack of −0.654 ns at slow and −0.296 ns at fast with it, in 610 CPU seconds, and ``flow_setup`` failed as the fault requires.

@@ -1,6 +1,6 @@
 # Sequencer faults under cut signals and late writes
 
-Six faults of the control logic showed up in cases of the `logic` bench that cut a signal or write a register in the middle of the sequence (rows R24 to R29 of the design review). Each was run in Verilator on the model with the tt parameters of `tests/cases/params_tt.txt`, first on the logic of a6fad2a and then on the repaired logic, by `python3 -m bench.logic --only NAME`.
+Six faults of the control logic showed up in cases of the `logic` bench that cut a signal or write a register in the middle of the sequence (rows R24 to R29 of the design review). Each was run in Verilator on the model with the tt parameters of `tests/cases/params_tt.txt`, first on the logic of ddfa409 and then on the repaired logic, by `python3 -m bench.logic --only NAME`.
 
 Detection had no time limit. With `fb` cut before the first lock (`fb_cut_recal`, `fb_cut_hold`) the sequencer stayed in state 6 with every status bit clear, and `trim_off_high` ended the same way. The sequencer now counts `LOCK_LIMIT` (512) cycles from each entry to state 6. If lock has not been declared by then it sets the timeout alarm (register 6, bit 0) and recalibrates when auto_recal is set. With auto_recal clear it stays in detection, so a loop that locks late is still declared. The slip cases now run with auto_recal clear, because a recalibration on the timeout would interrupt the slip they measure, and they check the alarm.
 

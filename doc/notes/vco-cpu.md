@@ -18,7 +18,7 @@ A 2 ps limit stopped on "timestep too small" (trouble at xbias.enb) in 9 of 34 r
 
 At fast (−40 °C, 0.735 V) xbias.enb sits within 0.2 µV of ground and crosses it, and the runs stalled at both 1.25 and 1.5 ps. The first point of each of bands 0 to 3 stalled at 1.5 ps, and four points of bands 0, 3, 8 and 12 stalled at 1.25 ps. A run that stalls therefore makes its band repeat at 1 ps, and the bands above it stay at 1 ps. The bench prints which band stalled, and its CPU time counts the stalled run. A stall at 1 ps fails the bench.
 
-The stalls at fast came from the converter outputs, which the deck had left without their drivers, not from the bias cell that ngspice named (`bias-enable-node-step.md`). With each converter driving its driver and lane load, and the prescaler on clk180, the fast sweep ran every band at 1.5 ps (bands 14 and 15 at 1 ps, for the 50 steps a period) with no stall. It took 629 CPU seconds on two cores otherwise idle, against 1056 in the CI run of b0cc50a, where the sweep ran at 1 ps under load. Its rows against that CI run's, as the README gives them: `vco_low` 5.693 (5.69) GHz, `vco_high` 13.637 (13.64) GHz, `band_overlap` 59.666 (59.68) %, `vco_vmid_high` 12.727 (12.73) GHz and `vco_vmid_low` 6.290 (6.29) GHz (`signoff sim signoff/weiqpll.toml vco --corner fast` on the tree committed as a6fad2a, schematic).
+The stalls at fast came from the converter outputs, which the deck had left without their drivers, not from the bias cell that ngspice named (`bias-enable-node-step.md`). With each converter driving its driver and lane load, and the prescaler on clk180, the fast sweep ran every band at 1.5 ps (bands 14 and 15 at 1 ps, for the 50 steps a period) with no stall. It took 629 CPU seconds on two cores otherwise idle, against 1056 in the CI run of b0cc50a, where the sweep ran at 1 ps under load. Its rows against that CI run's, as the README gives them: `vco_low` 5.693 (5.69) GHz, `vco_high` 13.637 (13.64) GHz, `band_overlap` 59.666 (59.68) %, `vco_vmid_high` 12.727 (12.73) GHz and `vco_vmid_low` 6.290 (6.29) GHz (`signoff sim signoff/weiqpll.toml vco --corner fast` on the tree committed as 86519f1, schematic).
 
 ## Results
 
