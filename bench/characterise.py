@@ -57,6 +57,10 @@ DRIVEN_STEPS = 50
 PATH_TRIM = 0
 PATH_STOP = 5.6e-9
 PATH_SETTLE = 1.5e-9
+# At ff, 0.735 V, -40 C with slow passives the divider follows ck in common mode until about 2.2 ns, while the
+# tail gates settle from the oscillator's start, so division is judged from where it holds to the run's end.
+# It must hold for this many output periods.
+PATH_DIVIDED_PERIODS = 8
 PATH_VECTORS = ("v(ck) v(ckb) v(xdiv.tail1) v(i) v(ib) v(p0) v(clk0) v(xfbdiv.clkb) v(fb) v(vdiv) v(xpre.ckn)"
                 " v(xpre.v1) v(xpre.v2) v(xpre.v3)")
 
@@ -623,6 +627,21 @@ class PathNotDividing(measure.MeasureError):
     pass
 
 
+def divided_from(rises, ck_rate, periods=PATH_DIVIDED_PERIODS, tolerance=div.PERIOD_TOLERANCE):
+    """First rising edge of the divider's output from which every period lasts two periods of ck within
+    tolerance, up to the last edge."""
+    rises = np.asarray(rises, dtype=float)
+    if not ck_rate > 0 or not np.all(np.isfinite(rises)) or not np.all(np.diff(rises) > 0):
+        raise measure.MeasureError("the divider's edges are out of order or not finite, or ck has no rate")
+    errors = np.abs(np.diff(rises) * ck_rate / 2 - 1)
+    off = np.flatnonzero(errors > tolerance)
+    first = int(off[-1]) + 1 if off.size else 0
+    if errors.size - first < periods:
+        raise PathNotDividing(f"the divider divides for {max(errors.size - first, 0)} output periods at the run's "
+                              f"end, fewer than {periods}")
+    return float(rises[first])
+
+
 def path_trim(fself, ck):
     """Code whose self-oscillation is nearest half the oscillator's rate."""
     if not fself:
@@ -646,20 +665,26 @@ def feedback_path(folder, vmid, band, trim=PATH_TRIM):
     ck_falls = edges("ck", "fall")
     settled = time >= PATH_SETTLE
     ck_rate = measure.frequency(time[settled], data["ck"][settled], level)
-    # clk0 from the median period, because the converters can still add an edge just after PATH_SETTLE
-    # (ff, 0.735 V, -40 C, slow passives) while the divider already divides
-    clk_rate = median_rate(edges("clk0", "rise"), PATH_SETTLE)
-    divider_rate = measure.frequency(time[settled], data["i"][settled] - data["ib"][settled], 0.0)
+    divider_difference = data["i"] - data["ib"]
+    try:
+        start = max(PATH_SETTLE, divided_from(measure.crossings(time, divider_difference, 0.0, "rise"), ck_rate))
+    except PathNotDividing as error:
+        raise PathNotDividing(f"the divider does not divide at trim {trim}: {error}") from None
+    divided = time >= start
+    # clk0 from the median period, because the converters can still add an edge just after the divider
+    # starts to divide
+    clk_rate = median_rate(edges("clk0", "rise"), start)
+    divider_rate = measure.frequency(time[divided], divider_difference[divided], 0.0)
     if abs(2 * divider_rate / ck_rate - 1) > 0.01:
         raise PathNotDividing(f"the divider does not divide at trim {trim}: ck {ck_rate / 1e9:.4f} GHz, "
-                              f"i-ib {divider_rate / 1e9:.4f} GHz")
+                              f"i-ib {divider_rate / 1e9:.4f} GHz from {start * 1e9:.3f} ns")
     if abs(2 * clk_rate / ck_rate - 1) > 0.01:
         raise measure.MeasureError(f"clk0 runs at {clk_rate / 1e9:.4f} GHz from ck {ck_rate / 1e9:.4f} GHz although "
                                    f"the divider divides at trim {trim}")
-    divider_output = measure.crossings(time, data["i"] - data["ib"], 0.0, "both")
+    divider_output = measure.crossings(time, divider_difference, 0.0, "both")
 
     fb_rises = edges("fb", "rise")
-    fb_rises = fb_rises[fb_rises >= PATH_SETTLE]
+    fb_rises = fb_rises[fb_rises >= start]
     vdiv_rises = edges("vdiv", "rise")
     vdiv_rises = vdiv_rises[vdiv_rises >= PATH_SETTLE]
     # fbdiv's flops clock on clkb rising, which is clk0 falling; pre's first flop clocks on ckn rising
@@ -668,8 +693,8 @@ def feedback_path(folder, vmid, band, trim=PATH_TRIM):
     pre = chain_delays(vdiv_rises, [edges("xpre.v3", "rise"), edges("xpre.v2", "rise"), edges("xpre.v1", "rise"),
                                     edges("xpre.ckn", "rise"), ck_falls, ck_rises])
     wave = div.record_wave(data, vdd)
-    log(f"feedback path at {ck_rate / 1e9:.4f} GHz: fb {np.median(fb) * 1e12:.1f} ps ({fb.size} edges), "
-        f"vdiv {np.median(pre) * 1e12:.1f} ps ({pre.size} edges)")
+    log(f"feedback path at {ck_rate / 1e9:.4f} GHz, trim {trim} dividing from {start * 1e9:.3f} ns: "
+        f"fb {np.median(fb) * 1e12:.1f} ps ({fb.size} edges), vdiv {np.median(pre) * 1e12:.1f} ps ({pre.size} edges)")
     return {"fb_delay": float(np.median(fb)), "pre_delay": float(np.median(pre))}, wave, data["cpu_seconds"]
 
 

@@ -1,4 +1,5 @@
 import math
+import pathlib
 
 import numpy as np
 import pytest
@@ -7,6 +8,7 @@ from bench import characterise
 from pllsim.measure import MeasureError
 
 VDD = 0.7
+CASES = pathlib.Path(__file__).parent / "cases"
 
 
 def ramp_clock(time, rises, width, edge=20e-12):
@@ -441,3 +443,65 @@ def test_median_rate_of_a_wrong_ratio_is_kept():
 def test_median_rate_with_too_few_or_unordered_edges_fails(rises):
     with pytest.raises(MeasureError):
         characterise.median_rate(rises, 1.5e-9)
+
+
+# divider's first dividing edge of the path run
+
+PATH_CK = 7.125819e9
+
+
+def path_rises():
+    lines = (CASES / "path_divider_rises.txt").read_text().splitlines()
+    return [float(line) for line in lines if line and not line.startswith("#")]
+
+
+def test_path_divides_from_the_edge_after_its_last_slip():
+    rises = path_rises()
+    # the period from 1.880 ns holds three ck rises but lasts 1.4% over two ck periods
+    assert characterise.divided_from(rises, PATH_CK) == pytest.approx(1.880079e-9, abs=1e-15)
+    late = [rise for rise in rises if rise >= 1.880079e-9]
+    assert abs(2 * (len(late) - 1) / (late[-1] - late[0]) / PATH_CK - 1) < 0.01
+    early = [rise for rise in rises if rise >= characterise.PATH_SETTLE]
+    assert abs(2 * (len(early) - 1) / (early[-1] - early[0]) / PATH_CK - 1) > 0.01
+
+
+def test_steady_division_starts_at_the_first_edge():
+    rises = [0.3e-9 + step * 2 / PATH_CK for step in range(20)]
+    assert characterise.divided_from(rises, PATH_CK) == pytest.approx(0.3e-9)
+
+
+@pytest.mark.parametrize("ratio", [1, 4, 1.03, 0.97])
+def test_output_at_another_ratio_does_not_divide(ratio):
+    rises = [0.3e-9 + step * ratio / PATH_CK for step in range(40)]
+    with pytest.raises(characterise.PathNotDividing):
+        characterise.divided_from(rises, PATH_CK)
+
+
+@pytest.mark.parametrize("factor", [1.03, 0.97])
+def test_division_starts_after_a_period_off_by_three_percent(factor):
+    period = 2 / PATH_CK
+    rises = [0.3e-9 + step * period for step in range(6)]
+    rises.append(rises[-1] + factor * period)
+    rises += [rises[-1] + step * period for step in range(1, 12)]
+    assert characterise.divided_from(rises, PATH_CK) == pytest.approx(rises[6])
+
+
+@pytest.mark.parametrize("steady, divides", [(characterise.PATH_DIVIDED_PERIODS, True),
+                                             (characterise.PATH_DIVIDED_PERIODS - 1, False)])
+def test_division_must_hold_for_enough_periods_at_the_end(steady, divides):
+    period = 2 / PATH_CK
+    rises = [0.3e-9 + step * period / 3 for step in range(10)]
+    rises += [rises[-1] + step * period for step in range(1, steady + 1)]
+    if divides:
+        assert characterise.divided_from(rises, PATH_CK) == pytest.approx(rises[9])
+    else:
+        with pytest.raises(characterise.PathNotDividing):
+            characterise.divided_from(rises, PATH_CK)
+
+
+@pytest.mark.parametrize("rises, ck", [([], PATH_CK), ([1e-9], PATH_CK), ([1e-9, 0.9e-9, 1.2e-9], PATH_CK),
+                                       ([1e-9, float("nan"), 1.3e-9], PATH_CK), ([1e-9, 1.3e-9], 0.0),
+                                       ([1e-9, 1.3e-9], float("nan"))])
+def test_divided_from_with_garbled_edges_fails(rises, ck):
+    with pytest.raises(MeasureError):
+        characterise.divided_from(rises, ck)
