@@ -59,30 +59,40 @@ The rows are met at `ss_cold`, `ff_hot` and `ff_slow_rc`, where the grid ends in
 
 ## Blocks and loop model (`model` bench)
 
-The `model` bench characterises the bias cell, detector and flop, pumps, filter, feedback divider and prescaler, oscillator and divider at the crossing, fits the model to them and runs the loop rows on the model.
+The `model` bench characterises the bias cell, detector and flop, pumps, filter, feedback divider and prescaler, oscillator and divider on the schematic at the crossing, fits the model to them and runs the loop rows on the model. Each run below was made with
+
+    taskset -c 6,7 signoff sim build/crossings/weiqpll-crossings.toml model --corner CROSSING --out build/crossings/model.CROSSING
+
+one crossing at a time, on the analog design and benches of the commit given in the table. The `ss_cold` run predates the feedback path judge of Feedback path start-up at ff and −40 °C with slow passives. That judge gives the same figures on its path run. The other three commits differ only in a comment. Lock times are the model's cold starts with the control logic's RTL. Jitter is an estimate from simulated sensitivities and device noise.
 
 | figure | limit | ss_cold | ff_hot | ss_fast_rc | ff_slow_rc |
 |---|---|---|---|---|---|
-| `bw_min_mhz` (`bandwidth_low`) | ≥ 7 | 9.32 | 8.23 | not run | 7.32 |
-| `bw_max_mhz` (`bandwidth_high`) | ≤ 13 | 12.73 | 10.41 | not run | 8.75 |
-| `peaking_db` (`peaking`) | ≤ 1.5 | 0.45 | 0.65 | not run | 0.50 |
-| `lock_us` (`lock_time`) | ≤ 3.0 | 2.91 | 2.23 | not run | **3.08** |
-| `flag_us` (lock flag, no row) | | 2.86 | 3.09 | not run | 3.09 |
-| `jitter_ps` (`jitter`) | ≤ 4.0 | 3.02 | 2.57 | not run | 2.46 |
-| vmid, bias settling | | 0.334 V, 24.0 ns | 0.339 V, 12.2 ns | | 0.361 V, 10.4 ns |
-| Ip up and down | | 26.9, 27.3 µA | 38.0, 38.9 µA | | 31.7, 32.5 µA |
-| Ii up and down | | 1.339, 1.340 µA | 1.924, 1.932 µA | | 1.548, 1.552 µA |
-| pump compliance | | 0.078 to 0.608 V | 0.090 to 0.551 V | | 0.05 to 0.65 V (the measured range) |
-| detector reset | | 97 ps | 92 ps | | 67 ps |
-| ck to fb, ck to vdiv | | 88 ps, 184 ps (trim 0) | 82 ps, 170 ps (trim 12) | | 60 ps, 152 ps (trim 0) |
-| divider self-oscillation, trim 0 and 15 | | 4.39, 2.03 GHz | 6.48, 3.12 GHz | | 4.34, 2.02 GHz |
-| CPU seconds (characterisation, noise, whole) | | 458, 152, 663 | 511, 167, 789 | | 832, 176, 1207 |
+| `bw_min_mhz` (`bandwidth_low`) | ≥ 7 | 8.22 | **6.96** | 8.60 | **6.42** |
+| `bw_max_mhz` (`bandwidth_high`) | ≤ 13 | 12.44 | 9.93 | **15.54** | 8.15 |
+| `peaking_db` (`peaking`) | ≤ 1.5 | 0.45 | 0.78 | 0.64 | 0.54 |
+| `lock_us` (`lock_time`) | ≤ 3.0 | 2.748 | 1.872 | 2.120 | 2.940 |
+| `lock_us_n26`, `_n28`, `_n30`, `_n32` | | 2.060, 2.124, 2.748, 2.588 | 1.840, 1.732, 1.872, 1.584 | 2.024, 1.580, 2.096, 2.120 | 2.460, 2.940, 2.480, 2.460 |
+| `flag_us` (lock flag, no row) | | 2.858 | 2.842 | 2.858 | 3.094 |
+| `jitter_ps` (`jitter`) | ≤ 4.0 | **54.74** | **4.07** | 3.69 | **4.17** |
+| jitter at multipliers 26, 28, 30, 32 | | 5.13, 54.74, 5.15, 4.79 ps | 4.07, 4.00, 4.00, 3.95 ps | 3.69, 3.67, 3.65, 3.32 ps | 4.00, 3.97, 4.17, 3.81 ps |
+| band and trim calibrated at 26, 28, 30, 32 | | 12/5, 13/3, 14/1, 15/0 | 4/7, 6/7, 7/7, 9/7 | 11/11, 13/7, 14/7, 15/5 | 4/5, 6/2, 7/1, 8/0 |
+| vmid, bias settling | | 0.334 V, 24.0 ns | 0.339 V, 12.2 ns | 0.344 V, 20.4 ns | 0.361 V, 10.4 ns |
+| Ip up and down | | 26.9, 27.3 µA | 38.0, 38.9 µA | 34.2, 34.7 µA | 31.7, 32.5 µA |
+| Ii up and down | | 1.339, 1.340 µA | 1.924, 1.932 µA | 1.797, 1.803 µA | 1.548, 1.552 µA |
+| pump compliance | | 0.078 to 0.608 V | 0.090 to 0.551 V | 0.100 to 0.560 V | 0.05 to 0.65 V (the measured range) |
+| detector reset | | 97 ps | 92 ps | 121 ps | 67 ps |
+| ck to fb, ck to vdiv (trim 0) | | 75.7, 185.7 ps | 56.7, 171.0 ps | 78.4, 197.0 ps | 55.4, 152.5 ps |
+| divider self-oscillation, trim 0 and 15 | | 4.47, 2.02 GHz | 5.67, 2.95 GHz | 7.27, 3.01 GHz | 3.86, 1.81 GHz |
+| CPU seconds (characterisation, noise, whole) | | 566, 466, 1101 | 461, 402, 914 | 444, 379, 872 | 509, 430, 1003 |
+| commit | | 1062e49 | 923ec33 | 923ec33 | 7f6b0e4 |
 
-Every row is met at `ss_cold` and `ff_hot`. At `ff_slow_rc` the lock time is missed by 0.08 µs (3.08 µs at multiplier 26, limit 3.0), and the least bandwidth is 7.32 MHz, 0.32 MHz above its limit and the lowest of any corner or crossing. The fit there has a low coarse gain (3.56 GHz/V at band 8) and pump currents a quarter below the fast corner's, which slows the loop. The cause was not traced further and no mend was made. The margins are thin at `ss_cold` on the lock time (2.91 µs, 0.09 µs below 3.0, worst at multiplier 32) and the largest bandwidth (12.73 MHz, 0.27 MHz below 13). At `ff_hot` the lock flag of multiplier 28 rises at 3.09 µs, although its phase error stays within 10 ps from 1.87 µs. The flag time is printed for information and no row judges it.
+The lock time is met at every crossing. The longest is 2.940 µs at `ff_slow_rc` (multiplier 28), 0.06 µs below the limit, and the next is 2.748 µs at `ss_cold` (multiplier 30).
 
-The first runs at `ff_hot` and `ff_slow_rc` stopped in the characterisation. Its feedback path run drove the divider at trim 0 from the oscillator's band nearest 7 GHz and checked that clk0 ran at half the oscillator's rate from 1.5 ns. At `ff_hot` trim 0 lies outside the divider's window (the `div` bench's window at 7.0 GHz runs from code 1 to 15), and I−IB ran free at 5.42 GHz from 7.09 GHz. The characterisation now runs the path again at the code whose self-oscillation is nearest half the oscillator's rate whenever the divider's own output does not divide, which was code 12 at `ff_hot`. At `ff_slow_rc` the divider divided at trim 0 from 1.5 ns (I−IB at 3.578 GHz from 7.170 GHz), but the converter and driver started late, and clk0 had one 208 ps period at 1.56 ns before it settled to 279 ps by 2.05 ns. Its mean rate from 1.5 ns was 2% high, so the check failed, and a second run at code 3 failed the same way. Division is now judged on I−IB, and clk0 on its median period. The delays are measured from the one fb edge at 2.77 ns as before. The `ff_hot` figures come from a run made before the check moved to I−IB. Its recorded path runs fail the new check at trim 0 and pass it at code 12 (I−IB at 3.541 GHz, clk0 at 3.545 GHz from 7.087 GHz), so the outcome is the same. Trim 0 divides at tt, slow and fast, and the check's outcome there does not change, so those decks and figures are as they were.
+Six figures miss, and none of them was traced. At `ss_cold` the jitter of multiplier 28 is 54.74 ps, and the other three multipliers also miss at 4.79 to 5.15 ps. At `ff_hot` the least bandwidth is 6.96 MHz (multiplier 32, coarse 0.5 V) and the jitter 4.07 ps (multiplier 26). At `ss_fast_rc` the largest bandwidth is 15.54 MHz (multiplier 26, coarse 0.2 V). At `ff_slow_rc` the least bandwidth is 6.42 MHz (multiplier 28, coarse 0.5 V) and the jitter 4.17 ps (multiplier 30). At `ss_fast_rc` the self-oscillation is not monotonic in the trim (code 4 at 7.68 GHz above code 0 at 7.27 GHz, code 7 at 5.43 GHz above code 6 at 5.29 GHz), as in a stopped run on an earlier form of the design. No row judges it.
 
-The `model` bench was not run to its end at `ss_fast_rc`. The characterisation measures the self-oscillation of every code to place the divider's windows. A run that was stopped in its characterisation to free the processors for the `ff_hot` and `ff_slow_rc` reruns had logged rates out of order (code 4 at 4.69 GHz above code 3 at 3.72 GHz, code 7 at 3.03 GHz above code 6 at 1.84 GHz) and none yet for codes 5 and 11 to 15, which agrees with the weak ring that the `div` bench found. The divider does not divide at this crossing, so the loop rows cannot hold there either.
+The feedback path run used to judge division from 1.5 ns. At `ff_slow_rc` the divider divides only from 1.880 ns at trim 0 and 2.164 ns at trim 1, so that check failed at both codes and the bench stopped before its loop rows. Division is now judged from the divider's first edge that holds two ck periods to the end of the run (Feedback path start-up at ff and −40 °C with slow passives). Trim 0 then serves as at the corners. At `ss_fast_rc` the divider divides from 2.262 ns. The former judge passed there as well but also took the fb edge at 1.52 ns, which gives 78.5 ps against 78.4 ps from the later edge alone. At `ss_cold` and `ff_hot` the divider divides from 0.633 and 1.469 ns, and the figures are the same under either judge.
+
+The runs in this section replace those of an earlier form of the design, which gave 3.08 µs at `ff_slow_rc` and had no `ss_fast_rc` run to its end.
 
 ## Not run
 
