@@ -57,13 +57,15 @@ Every row is met at every crossing. The least margins over the four are 1.36 GHz
 
 The rows are met at `ss_cold`, `ff_hot` and `ff_slow_rc`, where the grid ends inside the window at both ends (the printed 6.5 and 8.0 GHz are the grid's ends). At `ss_cold` the first run stopped on a divider operating point, which the bench now retries without the converter nodeset (Divider operating point at ss and −40 °C). At `ss_fast_rc` the divider divides nothing on the grid, so `div_low`, `div_high` and `div_gap` are missed. Its ring is below its oscillation threshold at the higher codes, because the load resistors are 15% low while the devices are slow and hot (Divider ring gain with fast passives at ss and 125 °C). The `ss_fast_rc` figures are from the second run, after the bench learned to go on when an end code does not run free. The first run stopped at that point and printed no row. With the pairs widened to 80 fins the div bench meets `div_low`, `div_high` and `div_gap` at `ss_fast_rc` (6.15 GHz, 15.9 GHz, 0 MHz, codes 8 to 7), and the other crossings have not been rerun with them (Divider ring gain over corners).
 
+The table's columns come from an earlier form of the design. A `div` run at `ff_slow_rc` on the design of 923ec33 (`taskset -c 6,7 signoff sim build/crossings/weiqpll-crossings.toml div --corner ff_slow_rc --out build/crossings/div.ff_slow_rc`, schematic) meets its rows with `flow_ghz` 2.5 (the search's lower bound), `fhigh_ghz` 11.7 and `gap_mhz` 0. It picks codes 6 to 3 from 6.5 to 8.0 GHz (code 5 at 7.0 GHz, in a window of codes 0 to 10). Trims 0 and 15 run free at 3.86 and 1.81 GHz (4.34 and 2.02 GHz in the table), `swing_v_full` is 0.377 V and `power_mw` 1.32 mW. It took 771 CPU seconds.
+
 ## Blocks and loop model (`model` bench)
 
 The `model` bench characterises the bias cell, detector and flop, pumps, filter, feedback divider and prescaler, oscillator and divider on the schematic at the crossing, fits the model to them and runs the loop rows on the model. Each run below was made with
 
     taskset -c 6,7 signoff sim build/crossings/weiqpll-crossings.toml model --corner CROSSING --out build/crossings/model.CROSSING
 
-one crossing at a time, on the analog design and benches of the commit given in the table. The `ss_cold` run predates the feedback path judge of Feedback path start-up at ff and −40 °C with slow passives. That judge gives the same figures on its path run. The other three commits differ only in a comment. Lock times are the model's cold starts with the control logic's RTL. Jitter is an estimate from simulated sensitivities and device noise.
+one crossing at a time, on the analog design and benches of the commit given in the table. The `ss_cold` run predates the feedback path judge of Feedback path start-up at ff and −40 °C with slow passives. That judge gives the same figures on its path run. Commits 7f6b0e4 and 923ec33 differ only in a comment. Lock times are the model's cold starts with the control logic's RTL. Jitter is an estimate from simulated sensitivities and device noise.
 
 | figure | limit | ss_cold | ff_hot | ss_fast_rc | ff_slow_rc |
 |---|---|---|---|---|---|
@@ -88,7 +90,7 @@ one crossing at a time, on the analog design and benches of the commit given in 
 
 The lock time is met at every crossing. The longest is 2.940 µs at `ff_slow_rc` (multiplier 28), 0.06 µs below the limit, and the next is 2.748 µs at `ss_cold` (multiplier 30).
 
-Six figures miss, and none of them was traced. At `ss_cold` the jitter of multiplier 28 is 54.74 ps, and the other three multipliers also miss at 4.79 to 5.15 ps. At `ff_hot` the least bandwidth is 6.96 MHz (multiplier 32, coarse 0.5 V) and the jitter 4.07 ps (multiplier 26). At `ss_fast_rc` the largest bandwidth is 15.54 MHz (multiplier 26, coarse 0.2 V). At `ff_slow_rc` the least bandwidth is 6.42 MHz (multiplier 28, coarse 0.5 V) and the jitter 4.17 ps (multiplier 30). At `ss_fast_rc` the self-oscillation is not monotonic in the trim (code 4 at 7.68 GHz above code 0 at 7.27 GHz, code 7 at 5.43 GHz above code 6 at 5.29 GHz), as in a stopped run on an earlier form of the design. No row judges it.
+Six figures miss, and none of them was traced. At `ss_cold` the jitter of multiplier 28 is 54.74 ps, and the other three multipliers are also above the limit at 4.79 to 5.15 ps. At `ff_hot` the least bandwidth is 6.96 MHz (multiplier 32, coarse 0.5 V) and the jitter 4.07 ps (multiplier 26). At `ss_fast_rc` the largest bandwidth is 15.54 MHz (multiplier 26, coarse 0.2 V). At `ff_slow_rc` the least bandwidth is 6.42 MHz (multiplier 28, coarse 0.5 V) and the jitter 4.17 ps (multiplier 30). At `ss_fast_rc` the self-oscillation is not monotonic in the trim (code 4 at 7.68 GHz above code 0 at 7.27 GHz, code 7 at 5.43 GHz above code 6 at 5.29 GHz), as in a stopped run on an earlier form of the design. No row judges it.
 
 The feedback path run used to judge division from 1.5 ns. At `ff_slow_rc` the divider divides only from 1.880 ns at trim 0 and 2.164 ns at trim 1, so that check failed at both codes and the bench stopped before its loop rows. Division is now judged from the divider's first edge that holds two ck periods to the end of the run (Feedback path start-up at ff and −40 °C with slow passives). Trim 0 then serves as at the corners. At `ss_fast_rc` the divider divides from 2.262 ns. The former judge passed there as well but also took the fb edge at 1.52 ns, which gives 78.5 ps against 78.4 ps from the later edge alone. At `ss_cold` and `ff_hot` the divider divides from 0.633 and 1.469 ns, and the figures are the same under either judge.
 

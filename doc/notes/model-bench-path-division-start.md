@@ -8,6 +8,8 @@ The divider starts to divide late there. For about the first 1.3 ns, I and IB mo
 
 Once started, both codes divide. At trim 0 the output periods are 281.7 to 280.9 ps from 2.165 ns, against 280.6 to 280.8 ps for two ck periods, and trim 1 runs at 3.5564 GHz from 2.164 ns. Neither the oscillator's rate nor the self-oscillation is at fault. Trim 0 runs free at 3.856 GHz and trim 1 at 3.561 GHz, so twice their rates (7.71 and 7.12 GHz) bracket ck. The window edges that the same characterisation bisects put ck well inside both codes (4.27 to 11.44 GHz at trim 0 and 4.30 to 10.66 GHz at trim 1, in the `model` run below).
 
+The `div` bench agrees (`taskset -c 6,7 signoff sim build/crossings/weiqpll-crossings.toml div --corner ff_slow_rc --out build/crossings/div.ff_slow_rc` at 923ec33, schematic, 771 CPU seconds). Its window at 7.1 GHz runs from code 0 to code 10, and calibration picks code 5 there.
+
 The same measure on path runs at the three corners and at `ss_cold` and `ff_hot` finds the divider dividing before 1.5 ns:
 
 | corner | band, ck | divides from | I−IB peak to peak at 0.5 ns |
