@@ -22,6 +22,7 @@ HEADER = re.compile(r"^(Required\s+Actual|Endpoint\s+Delay\s+Delay\s+Slack|-+)$"
 TIME_UNIT = re.compile(r"^time (\S+)$")
 UNIT = re.compile(r"^\w+ \S+$")
 VIOLATION = "violation type:"
+CHECK = re.compile(r"^Warning: There (?:is|are) (\d+) (.+?)\.$")
 
 
 class FlowError(RuntimeError):
@@ -93,6 +94,29 @@ def route_violations(drc_text, metrics_text):
     return count
 
 
+def setup_checks(text):
+    """Items of each finding in the flow's check_setup report, which must be whole; no finding is no entry."""
+    lines = [line.rstrip() for line in text.splitlines() if line.strip()]
+    if not lines or lines[0] != "check_setup" or lines[-1] != "end":
+        raise FlowError("the setup check report is not whole")
+    counts = {}
+    finding, left = None, 0
+    for number, line in enumerate(lines[1:-1], 2):
+        match = CHECK.match(line)
+        if match:
+            if left:
+                raise FlowError(f"setup check line {number}: {left} items of {finding} not listed")
+            finding, left = match.group(2), int(match.group(1))
+            counts[finding] = counts.get(finding, 0) + left
+        elif line[0].isspace() and left:
+            left -= 1
+        else:
+            raise FlowError(f"setup check line {number}: unread line: {line}")
+    if left:
+        raise FlowError(f"{left} items of {finding} not listed in the setup check report")
+    return counts
+
+
 def figures(work):
     reports = work / "reports" / DESIGN
     logs = work / "logs" / DESIGN
@@ -100,8 +124,14 @@ def figures(work):
         corners = (reports / "6_corners.rpt").read_text()
         drc = (reports / "5_route_drc.rpt").read_text()
         metrics = (logs / "5_2_route.json").read_text()
+        checks = (reports / "6_checks.rpt").read_text()
     except OSError as error:
         raise FlowError(f"missing report: {error}") from error
+    # a clock or endpoint left out of the constraints has no slack, so the corners would not cover it
+    findings = setup_checks(checks)
+    if any(findings.values()):
+        left = ", ".join(f"{count} {finding}" for finding, count in findings.items())
+        raise FlowError(f"the constraints leave {left}")
     slacks = corner_slacks(corners)
     result = {"route_violations": route_violations(drc, metrics)}
     result["setup_slack_ns"] = min(slacks[corner, "max"] for corner in CORNERS)

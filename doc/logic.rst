@@ -408,6 +408,8 @@ Synthesis maps to the kit's slow library (SS, 0.63 V, 100 °C). Placement, the c
 
 The die is 30 µm square with the core 1.08 µm inside its edge, at a placement density of 0.55.
 
+After the corner report the flow runs ``check_setup`` for register clock pins with no clock, endpoints that no constraint reaches, combinational loops, unconnected generated clocks and clock pins with more than one clock, into ``6_checks.rpt``. The bench fails on any finding, because a clock left out of the SDC has no slack to report and the rows would then pass on the paths that remain. ``rst_n`` has no input delay, by its false path, and that check is not asked for. With the ``odiv`` clock deleted from the routed block's constraints, ``check_setup`` listed 21 unclocked register pins and 30 unconstrained endpoints, which is the case ``tests/cases/flow_checks_unclocked.rpt``.
+
 The figures below come from ``signoff sim signoff/weiqpll.toml flow --corner tt`` at commit c0168be, on the extracted layout of the stock flow, in 503 CPU seconds. The same command at f5182b0 gave the same figures in 504 CPU seconds.
 
 .. list-table::

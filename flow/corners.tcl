@@ -9,3 +9,11 @@ foreach corner $::env(CORNERS) {
   }
 }
 sta::redirect_file_end
+
+# clocks and endpoints that no constraint reaches
+set checks $::env(REPORTS_DIR)/6_checks.rpt
+sta::redirect_file_begin $checks
+puts "check_setup"
+check_setup -verbose -no_clock -unconstrained_endpoints -loops -generated_clocks -multiple_clock
+puts "end"
+sta::redirect_file_end

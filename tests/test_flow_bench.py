@@ -37,6 +37,7 @@ def test_worst_corner_in_both_orders(tmp_path):
         shutil.copy(CASES / name, reports / "6_corners.rpt")
         shutil.copy(CASES / "flow_route_drc_empty.rpt", reports / "5_route_drc.rpt")
         shutil.copy(CASES / "flow_route_clean.json", logs / "5_2_route.json")
+        shutil.copy(CASES / "flow_checks_clean.rpt", reports / "6_checks.rpt")
         result = flow.figures(work)
         assert result["setup_slack_ns"] == pytest.approx(setup)
         assert result["hold_slack_ns"] == pytest.approx(hold)
@@ -72,6 +73,38 @@ def test_route_violations_counted():
 def test_bad_route_reports_fail(drc, metrics):
     with pytest.raises(flow.FlowError):
         flow.route_violations(case(drc), case(metrics))
+
+
+# setup checks
+
+def test_setup_checks_counted():
+    assert flow.setup_checks(case("flow_checks_clean.rpt")) == {}
+    assert flow.setup_checks(case("flow_checks_unclocked.rpt")) == {
+        "unclocked register/latch pins": 21, "unconstrained endpoints": 30}
+
+
+@pytest.mark.parametrize("name", [
+    "flow_checks_truncated.rpt",
+    "flow_checks_short_list.rpt",
+    "flow_checks_garbled.rpt",
+    "empty.dat",
+])
+def test_bad_setup_check_reports_fail(name):
+    with pytest.raises(flow.FlowError):
+        flow.setup_checks(case(name))
+
+
+def test_unclocked_counter_fails_the_bench(tmp_path):
+    reports = tmp_path / "reports" / flow.DESIGN
+    logs = tmp_path / "logs" / flow.DESIGN
+    reports.mkdir(parents=True)
+    logs.mkdir(parents=True)
+    shutil.copy(CASES / "flow_corners.rpt", reports / "6_corners.rpt")
+    shutil.copy(CASES / "flow_route_drc_empty.rpt", reports / "5_route_drc.rpt")
+    shutil.copy(CASES / "flow_route_clean.json", logs / "5_2_route.json")
+    shutil.copy(CASES / "flow_checks_unclocked.rpt", reports / "6_checks.rpt")
+    with pytest.raises(flow.FlowError, match="21 unclocked register/latch pins, 30 unconstrained endpoints"):
+        flow.figures(tmp_path)
 
 
 def test_missing_report_fails(tmp_path):
