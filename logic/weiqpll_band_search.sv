@@ -2,7 +2,8 @@
 
 module weiqpll_band_search #(
   parameter int WIDTH = 10,
-  parameter int SHORT_WINDOW = 16,
+  parameter int SHORT_WINDOW = 8,
+  parameter int MIDDLE_WINDOW = 16,
   parameter int LONG_WINDOW = 56,
   parameter int TOLERANCE = 3,
   parameter int WALK = 2
@@ -26,13 +27,18 @@ module weiqpll_band_search #(
   // target counts
   // on target vdiv gives N/16 edges a reference cycle, so a window of W cycles holds (W/8)*(13 + mult),
   // a whole number when W is a multiple of 8
-  logic [WIDTH-1:0] short_target;
-  logic [WIDTH-1:0] long_target;
   logic [WIDTH-1:0] half_multiplier;
+  logic [WIDTH-1:0] short_target;
+  logic [WIDTH-1:0] middle_target;
+  logic [WIDTH-1:0] long_target;
+  logic [WIDTH-1:0] window_target;
 
   assign half_multiplier = WIDTH'(5'd13 + 5'(mult));
   assign short_target = WIDTH'(SHORT_WINDOW / 8) * half_multiplier;
+  assign middle_target = WIDTH'(MIDDLE_WINDOW / 8) * half_multiplier;
   assign long_target = WIDTH'(LONG_WINDOW / 8) * half_multiplier;
+  assign window_target = window == 8'(LONG_WINDOW) ? long_target :
+                         window == 8'(MIDDLE_WINDOW) ? middle_target : short_target;
 
   function automatic logic [WIDTH-1:0] distance(input logic [WIDTH-1:0] value, input logic [WIDTH-1:0] target);
     return value > target ? value - target : target - value;
@@ -59,7 +65,7 @@ module weiqpll_band_search #(
   logic kept_beyond;
   logic neighbour_beyond;
 
-  assign above = count > ((phase == STEPS && bit_index != 2'd0) ? short_target : long_target);
+  assign above = count > window_target;
   assign next_result = above ? result : band;
   assign at_end = kept_above ? band == 4'd0 : band == 4'd15;
   assign neighbour_nearer = distance(count, long_target) < distance(kept_count, long_target);
@@ -74,6 +80,25 @@ module weiqpll_band_search #(
   assign kept_beyond = beyond(kept_code, kept_count);
   assign neighbour_beyond = beyond(band, count);
 
+  // neighbour already counted in the bit 1 step
+  // its short count stands in for a long window only when the neighbour lies farther from the target than the
+  // last band for any count error under one edge in each window
+  localparam int PRODUCT = WIDTH + 5;
+
+  logic [3:0] middle_code;
+  logic [WIDTH-1:0] middle_count;
+  logic [3:0] neighbour_code;
+  logic [PRODUCT-1:0] kept_distance;
+  logic [PRODUCT-1:0] middle_distance;
+  logic neighbour_farther;
+
+  assign neighbour_code = above ? band - 4'd1 : band + 4'd1;
+  assign kept_distance = PRODUCT'(distance(count, long_target));
+  assign middle_distance = PRODUCT'(distance(middle_count, middle_target));
+  assign neighbour_farther = middle_distance != '0 &&
+                             (middle_distance - 1'b1) * PRODUCT'(LONG_WINDOW / 8) >
+                             (kept_distance + 1'b1) * PRODUCT'(MIDDLE_WINDOW / 8);
+
   always_ff @(posedge ref_clk or negedge reset_n) begin
     if (!reset_n) begin
       phase <= IDLE;
@@ -84,6 +109,8 @@ module weiqpll_band_search #(
       kept_code <= '0;
       kept_count <= '0;
       kept_above <= 1'b0;
+      middle_code <= '0;
+      middle_count <= '0;
       measure <= 1'b0;
       window <= 8'(SHORT_WINDOW);
       done <= 1'b0;
@@ -115,10 +142,14 @@ module weiqpll_band_search #(
           STEPS:
             if (measured) begin
               if (bit_index != 2'd0) begin
+                if (bit_index == 2'd1) begin
+                  middle_code <= band;
+                  middle_count <= count;
+                end
                 result <= next_result;
                 band <= next_result | (4'd1 << (bit_index - 2'd1));
                 bit_index <= bit_index - 2'd1;
-                window <= 8'(bit_index == 2'd1 ? LONG_WINDOW : SHORT_WINDOW);
+                window <= 8'(bit_index == 2'd1 ? LONG_WINDOW : bit_index == 2'd2 ? MIDDLE_WINDOW : SHORT_WINDOW);
                 measure <= 1'b1;
               end else begin
                 kept_code <= band;
@@ -128,8 +159,12 @@ module weiqpll_band_search #(
                   fail <= beyond(band, count);
                   done <= 1'b1;
                   phase <= IDLE;
+                end else if (neighbour_code == middle_code && neighbour_farther) begin
+                  fail <= beyond(band, count);
+                  done <= 1'b1;
+                  phase <= IDLE;
                 end else begin
-                  band <= above ? band - 4'd1 : band + 4'd1;
+                  band <= neighbour_code;
                   walk <= 4'(WALK - 1);
                   window <= 8'(LONG_WINDOW);
                   measure <= 1'b1;

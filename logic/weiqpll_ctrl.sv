@@ -3,10 +3,11 @@
 module weiqpll_ctrl #(
   parameter int COUNT_BITS = 10,
   parameter int FB_BITS = 8,
-  parameter int BIAS_CYCLES = 25,
+  parameter int BIAS_CYCLES = 20,
   parameter int PRESET_CYCLES = 4,
   parameter int BAND_SETTLE = 1,
-  parameter int BAND_SHORT = 16,
+  parameter int BAND_SHORT = 8,
+  parameter int BAND_MIDDLE = 16,
   parameter int BAND_LONG = 56,
   parameter int BAND_TOLERANCE = 3,
   parameter int BAND_WALK = 2,
@@ -173,6 +174,7 @@ module weiqpll_ctrl #(
   weiqpll_band_search #(
     .WIDTH(COUNT_BITS),
     .SHORT_WINDOW(BAND_SHORT),
+    .MIDDLE_WINDOW(BAND_MIDDLE),
     .LONG_WINDOW(BAND_LONG),
     .TOLERANCE(BAND_TOLERANCE),
     .WALK(BAND_WALK)

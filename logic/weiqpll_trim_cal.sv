@@ -54,6 +54,8 @@ module weiqpll_trim_cal #(
   logic signed [5:0] next_high_fail;
   logic signed [5:0] next_probe;
   logic signed [5:0] centre;
+  logic low_known;
+  logic high_known;
   logic next_measure;
   logic next_fail;
 
@@ -86,6 +88,12 @@ module weiqpll_trim_cal #(
     else if (next_low_pass == 6'sd0) centre = next_high_pass > HALF_WIDTH ? next_high_pass - HALF_WIDTH : 6'sd0;
     else centre = next_low_pass + HALF_WIDTH < 6'sd15 ? next_low_pass + HALF_WIDTH : 6'sd15;
 
+    // an edge that the code no longer depends on is left unresolved, as the lone-edge rule clips to the range
+    low_known = next_low_pass - next_low_fail <= 6'sd1 ||
+                (next_high_pass == 6'sd15 && next_low_fail + 6'sd1 + HALF_WIDTH >= 6'sd15);
+    high_known = next_high_fail - next_high_pass <= 6'sd1 ||
+                 (next_low_pass == 6'sd0 && next_high_fail - 6'sd1 <= HALF_WIDTH);
+
     next_measure = 1'b1;
     next_fail = 1'b0;
     if (phase == FIND && !divides) begin
@@ -94,9 +102,9 @@ module weiqpll_trim_cal #(
         next_measure = 1'b0;
         next_fail = 1'b1;
       end
-    end else if (next_low_pass - next_low_fail > 6'sd1) begin
+    end else if (!low_known) begin
       next_probe = next_low_fail == -6'sd1 ? 6'sd0 : (next_low_fail + next_low_pass) >>> 1;
-    end else if (next_high_fail - next_high_pass > 6'sd1) begin
+    end else if (!high_known) begin
       next_probe = next_high_fail == 6'sd16 ? 6'sd15 : (next_high_pass + next_high_fail) >>> 1;
     end else begin
       next_probe = centre;
@@ -112,7 +120,7 @@ module weiqpll_trim_cal #(
       low_pass <= 6'sd0;
       high_pass <= 6'sd0;
       high_fail <= 6'sd16;
-      probe <= 6'sd7;
+      probe <= 6'sd0;
       measure <= 1'b0;
       done <= 1'b0;
       fail <= 1'b0;
@@ -132,8 +140,8 @@ module weiqpll_trim_cal #(
             if (start) begin
               low_fail <= -6'sd1;
               high_fail <= 6'sd16;
-              probe <= 6'sd7;
-              trim <= 4'd7;
+              probe <= 6'sd0;
+              trim <= 4'd0;
               fail <= 1'b0;
               measure <= 1'b1;
               phase <= FIND;
