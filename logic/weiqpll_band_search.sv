@@ -52,6 +52,7 @@ module weiqpll_band_search #(
 
   phase_t phase;
   logic [3:0] result;
+  logic result_at_target;
   logic [1:0] bit_index;
   logic [3:0] walk;
   logic [3:0] kept_code;
@@ -60,6 +61,7 @@ module weiqpll_band_search #(
 
   logic above;
   logic [3:0] next_result;
+  logic next_at_target;
   logic at_end;
   logic neighbour_nearer;
   logic kept_beyond;
@@ -67,6 +69,7 @@ module weiqpll_band_search #(
 
   assign above = count > window_target;
   assign next_result = above ? result : band;
+  assign next_at_target = above ? result_at_target : count == window_target;
   assign at_end = kept_above ? band == 4'd0 : band == 4'd15;
   assign neighbour_nearer = distance(count, long_target) < distance(kept_count, long_target);
 
@@ -104,6 +107,7 @@ module weiqpll_band_search #(
       phase <= IDLE;
       band <= 4'd8;
       result <= '0;
+      result_at_target <= 1'b0;
       bit_index <= '0;
       walk <= '0;
       kept_code <= '0;
@@ -130,6 +134,7 @@ module weiqpll_band_search #(
           IDLE:
             if (start) begin
               result <= '0;
+              result_at_target <= 1'b0;
               bit_index <= 2'd3;
               band <= 4'b1000;
               fail <= 1'b0;
@@ -139,6 +144,9 @@ module weiqpll_band_search #(
             end
 
           // successive approximation, higher code is higher frequency
+          // a short count exactly at its target may come from a band just above it, so when the kept result
+          // rests on such a count, the long window counts that band itself rather than the next one up, and the
+          // neighbour step then looks on the side its long count points to
           STEPS:
             if (measured) begin
               if (bit_index != 2'd0) begin
@@ -147,7 +155,8 @@ module weiqpll_band_search #(
                   middle_count <= count;
                 end
                 result <= next_result;
-                band <= next_result | (4'd1 << (bit_index - 2'd1));
+                result_at_target <= next_at_target;
+                band <= next_result | (bit_index == 2'd1 && next_at_target ? 4'd0 : 4'd1 << (bit_index - 2'd1));
                 bit_index <= bit_index - 2'd1;
                 window <= 8'(bit_index == 2'd1 ? LONG_WINDOW : bit_index == 2'd2 ? MIDDLE_WINDOW : SHORT_WINDOW);
                 measure <= 1'b1;
