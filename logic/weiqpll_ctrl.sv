@@ -3,7 +3,7 @@
 module weiqpll_ctrl #(
   parameter int COUNT_BITS = 10,
   parameter int FB_BITS = 8,
-  parameter int BIAS_CYCLES = 25,
+  parameter int BIAS_CYCLES = 20,
   parameter int PRESET_CYCLES = 4,
   parameter int BAND_SETTLE = 1,
   parameter int BAND_SHORT = 8,

@@ -1,7 +1,7 @@
 `timescale 1ps/1fs
 
 module weiqpll_sequencer #(
-  parameter int BIAS_CYCLES = 25,
+  parameter int BIAS_CYCLES = 20,
   parameter int PRESET_CYCLES = 4,
   parameter int CLOSE_CYCLES = 2,
   parameter int SETTLE_CYCLES = 250,
