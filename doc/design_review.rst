@@ -112,7 +112,7 @@ Severity is high where the fault loses lock or fails a row at a corner, and medi
    * - R20
      - The bias cell's noise on vbn, which modulates the oscillator's floor current, was left out of the budget. Once counted it gave 3.57 ps at tt, more than the oscillator's own devices, and the total reached 4.46 ps.
      - high
-     - None yet. A 2 pF decoupling on vbn removed only a tenth of the share within the sequencer's 0.1 µs bias wait and was taken out. The row stands in ``signoff/pending`` until vbn is quieter at the oscillator within that wait.
+     - None yet. A 2 pF decoupling on vbn removed only a tenth of the share within the sequencer's bias wait, then 0.1 µs, and was taken out. The row stands in ``signoff/pending`` until vbn is quieter at the oscillator within that wait, which is now 0.08 µs.
      - ``model`` bench at every corner: ``jitter_bias_ps`` and row ``jitter``.
    * - R21
      - Kf was measured at coarse = vmid only, while it is 9% higher at 0.2 V. With Kf followed over coarse the largest bandwidth at tt reached 13.36 MHz.

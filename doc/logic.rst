@@ -207,7 +207,7 @@ A cold start is a release of ``rst_n`` followed by a write of ctrl with enable s
      - 1
      - 0
      - Waits for the bias to settle
-     - 25 cycles, 0.10 µs
+     - 20 cycles, 0.08 µs
    * - 2
      - preset
      - 1
@@ -221,14 +221,14 @@ A cold start is a release of ``rst_n`` followed by a write of ctrl with enable s
      - 1
      - 0
      - Band search, skipped when band_ovr[4] is set. A miss ends in state 7 with band_fail.
-     - 177 cycles, 0.71 µs, and 59 cycles for each extra band of the walk
+     - 161 cycles, 0.64 µs, or 102 cycles when the neighbour needs no count, and 59 cycles for each extra band of the walk
    * - 4
      - trim
      - 1
      - 1
      - 0
      - Trim calibration, skipped when trim_ovr[4] is set. No dividing code ends in state 7 with trim_fail.
-     - 21 cycles a code, at most 9 codes and 0.77 µs
+     - 21 cycles a code, 2 codes when codes 0 and 15 divide, at most 9 codes and 0.76 µs
    * - 5
      - settle
      - 1
@@ -251,7 +251,7 @@ A cold start is a release of ``rst_n`` followed by a write of ctrl with enable s
      - End state after band_fail or trim_fail, left only by clearing enable
      - 
 
-Every wait is bounded by a count. The first lock after each entry to state 6 is bounded by ``LOCK_LIMIT``, four times the shortest lock time, so a loop that never locks (a cut feedback line, or a trim that does not divide at the target) sets the timeout alarm and, with auto_recal set, calibrates again. Once lock has been declared, detection is a monitoring state without a time limit. The times above follow from the default parameters. From enable to the closing of the loop they add up to at most 1.35 µs when the divider's window runs past code 0, as that of the transistor divider does at every corner, and to at most 1.60 µs when the search does not walk. The plan's budget for the bias, the search and the calibration is 1.3 µs. The difference comes from the trim window, which is twice as long as a first sizing, as the note on the trim window explains.
+Every wait is bounded by a count. The first lock after each entry to state 6 is bounded by ``LOCK_LIMIT``, four times the shortest lock time, so a loop that never locks (a cut feedback line, or a trim that does not divide at the target) sets the timeout alarm and, with auto_recal set, calibrates again. Once lock has been declared, detection is a monitoring state without a time limit. The times above follow from the default parameters. From enable to the closing of the loop they add up to 0.92 µs when codes 0 and 15 both divide, to at most 1.26 µs when the divider's window runs past one end of the trim range, and to at most 1.51 µs when both of its edges lie inside the range. Each band of the walk adds 0.24 µs, and a neighbour that needs no count saves as much. The plan's budget for the bias, the search and the calibration is 1.3 µs, which is met unless the window lies inside the range or the search walks. The bias wait is three settling times of the bias cell at the slowest corner or crossing (25.0 ns at slow), with one cycle to spare.
 
 Band search
 -----------
@@ -267,6 +267,11 @@ The search runs with hold high, so both controls sit at vmid and the oscillator 
      - 28
      - 30
      - 32
+   * - Target, 8 cycles
+     - 13
+     - 14
+     - 15
+     - 16
    * - Target, 16 cycles
      - 26
      - 28
@@ -283,12 +288,16 @@ The search runs with hold high, so both controls sit at vmid and the oscillator 
      - 0.95%
      - 0.89%
 
-Four successive-approximation steps set bits 3 to 0 of the band. A count at or below the target keeps the bit, because a higher code is a higher frequency. Bits 3 to 1 use the 16-cycle window. A wrong decision there only happens when the tested band lies within about one count (3 to 4%) of the target, so the final band stays next to it. Bit 0 uses the 56-cycle window. A fifth step then counts the neighbour of the last band on the side its count points to, again over 56 cycles, and keeps the band whose count is nearer the target (R3 of the design review). If both counts lie on the same side of the target, an earlier decision was wrong, and the search walks on to the next band in that direction, at most ``BAND_WALK`` bands in all, before it keeps the nearer of the last two. A band with a neighbour beyond the target is never a failure, because the coarse range covers half a band step. Only when the kept band is an end band (0 or 15) and misses the target on the far side by more than ``BAND_TOLERANCE`` counts of the long window does the sequencer stop with band_fail.
+Four successive-approximation steps set bits 3 to 0 of the band. A count at or below the target keeps the bit, because a higher code is a higher frequency. The window lengthens as the step narrows. Bits 3 and 2 use 8 cycles and bit 1 uses 16 cycles. A count is off by less than one edge and the target is a whole number, so a band at or below the target never counts above it, and a wrong decision there only happens when the tested band lies less than one count (6 to 8% over 8 cycles, 3 to 4% over 16) above the target and its count equals the target. The final band then stays next to the target. Bit 0 uses the 56-cycle window. A fifth step then counts the neighbour of the last band on the side its count points to, again over 56 cycles, and keeps the band whose count is nearer the target (R3 of the design review).
+
+When the band kept by bits 3 to 1 rests on a count equal to its target, the bit 0 step counts that band itself instead of the next one up, because it may lie just above the target. The fifth step then counts its neighbour on the side that the long count points to, so a band just above the target costs no walk.
+
+The neighbour of the bit 0 step has always been counted in an earlier step, and in half of the cases it is the band of bit 1. Its 16-cycle count then stands in for the fifth step when it puts that neighbour farther from the target than the band of bit 0 for any error under one edge in each window, that is when (d16 − 1)·56 > (d56 + 1)·16 for the distances d16 and d56 of the two counts from their targets. The search then keeps the band of bit 0 without a fifth count. The two long counts of the last step are taken apart, so the difference of their distances from the target is exact to within two counts, and two bands whose distances differ by less than that (2% at N = 28) can be picked either way. If both counts lie on the same side of the target, an earlier decision was wrong, and the search walks on to the next band in that direction, at most ``BAND_WALK`` bands in all, before it keeps the nearer of the last two. A band with a neighbour beyond the target is never a failure, because the coarse range covers half a band step. Only when the kept band is an end band (0 or 15) and misses the target on the far side by more than ``BAND_TOLERANCE`` counts of the long window does the sequencer stop with band_fail.
 
 Trim calibration
 ----------------
 
-The calibration runs with hold high on the band just chosen. A trim code divides when the vdiv and odiv counts over a 16-cycle window differ by at most one and both reach ``TRIM_WINDOW`` counts, one a reference cycle (R4, R29). The minimum lies well below the 26 counts of the slowest target and keeps a stopped prescaler (no count against no count) from passing as a dividing code. Otherwise odiv above vdiv means that the divider runs fast and needs a higher code. A binary search over codes 0 to 15, steered by that sign, finds a dividing code. Two more binary searches then find the last dividing code on each side of it. Each of them tries the end of the range first, because the divider's window usually runs past code 0, and codes that have failed bound each search, so no code is tried twice.
+The calibration runs with hold high on the band just chosen. A trim code divides when the vdiv and odiv counts over a 16-cycle window differ by at most one and both reach ``TRIM_WINDOW`` counts, one a reference cycle (R4, R29). The minimum lies well below the 26 counts of the slowest target and keeps a stopped prescaler (no count against no count) from passing as a dividing code. Otherwise odiv above vdiv means that the divider runs fast and needs a higher code. The first code tried is 0. If it does not divide, a binary search over codes 1 to 15, steered by that sign, finds a dividing code. Two more binary searches then find the last dividing code on each side of it. Each of them tries the end of the range first, because the divider's window often runs past one end, and codes that have failed bound each search, so no code is tried twice. When codes 0 and 15 both divide, the code is found after two trials. A search also ends once the code no longer depends on the edge that is still open, which happens when code 0 divides and the upper edge is known to lie at code ``TRIM_FULL_WIDTH``/2 or below, or in the mirror case at the top.
 
 When both edges lie inside the range, the code is the centre of the two, rounded down. When code 0 or code 15 still divides, that edge lies beyond the range, and the code is placed ``TRIM_FULL_WIDTH``/2 codes from the edge that was found and clipped to the range (R10). The default full width of 12 codes must be replaced by the width measured on the divider once a window with both edges inside the range is known. If the first search runs out of codes, the sequencer stops with trim_fail.
 
@@ -317,17 +326,17 @@ The parameters of ``weiqpll_ctrl`` are counts of reference cycles unless stated.
      - Default
      - Function
    * - BIAS_CYCLES
-     - 25
-     - Bias wait
+     - 20
+     - Bias wait, at least three settling times of the bias cell at every corner and crossing
    * - PRESET_CYCLES
      - 4
      - Preset wait, for the hold switches to pull coarse to vmid after a loss of lock
    * - BAND_SETTLE, TRIM_SETTLE
      - 1, 3
      - Cycles from a code change to the start of its window, as seen at the prescaler outputs
-   * - BAND_SHORT, BAND_LONG
-     - 16, 56
-     - Windows of bits 3 to 1 and of bit 0 and the neighbour step, multiples of 8
+   * - BAND_SHORT, BAND_MIDDLE, BAND_LONG
+     - 8, 16, 56
+     - Windows of bits 3 and 2, of bit 1, and of bit 0 and the neighbour step, multiples of 8
    * - BAND_TOLERANCE
      - 3
      - Largest miss of an end band beyond the target, in counts of the long window
@@ -370,7 +379,7 @@ Verification
    * - ``reset_test``
      - Compiles ``logic/tb/reset_tb.sv`` with Icarus (``iverilog -g2012``). The testbench holds every input at X, asserts reset first with ``ref_clk`` at X and then with it running, reads every address, releases reset with writes held off, and prints ``reset_unknowns`` as the number of output bits that were ever X or Z. On this revision it reads 0.
    * - ``synth_check``
-     - Synthesises the RTL with yosys (``read_slang``, ``synth -flatten``) and counts cells, flops and latches. On this revision the generic netlist has 1983 cells, 303 of them flops, and no latch.
+     - Synthesises the RTL with yosys (``read_slang``, ``synth -flatten``) and counts cells, flops and latches. On this revision the generic netlist has 2289 cells, 321 of them flops, and no latch.
    * - ``lock_detect_tb``
      - Feedback edges on the reference's rising edge with 1 ps of seeded jitter. Lock comes after four windows and holds for 40, one missing edge or one extra edge loses it for good, and a clear re-arms it. With the feedback edge on the falling edge instead, the same testbench fails.
    * - ``gray_sync_tb``
