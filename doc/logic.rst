@@ -444,4 +444,6 @@ The worst setup path ends at bit 8 of the odiv counter at slow, and the worst ho
 
 ``doc/plots/logic_layout.png`` shows the routed block of that run, with metal 1 to 7. ``$PYTHON_EXE flow/plot.py [FLOW_FOLDER [PNG]]`` draws it from the flow's ``6_final.gds``.
 
+The bench's script run by hand (``PYTHONPATH=. python3 bench/flow.py``) on the logic of 2217229, with the shorter band search and trim calibration, gave 0.480 and 0.848 ns of setup slack at slow and fast, 0.051 and 0.021 ns of hold slack and no detailed-route violation, in 519 CPU seconds.
+
 The planted fault ``tests/faults/flow_vdiv_period_ns.patch`` writes the vdiv period in nanoseconds. With it, the bench run by hand on a patched copy of e9d098f printed a setup slack of −0.646 ns at slow and −0.294 ns at fast, in 542 CPU seconds.
