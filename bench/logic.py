@@ -23,6 +23,9 @@ RESOLUTION = 0.005
 DRIFT = {"tt": (0.0230, 0.0302), "slow": (0.0271, 0.0265), "fast": (0.0234, 0.0267)}
 DRIFT_RAMP_US = 40.0
 DRIFT_PREFIX = "drift_"
+# the oscillator's first edge late by 0, 4, 8 and 12 ck cycles, which puts the vdiv edges at four phases a
+# quarter of a period apart, since a count of a few edges can pick either of two bands by where its window falls
+DRIFT_STARTS = (0, 4, 8, 12)
 
 # half width of the trim windows built around the target
 WINDOW_HALF = 0.10
@@ -245,9 +248,10 @@ def cases(corner_params, folder, write_params):
         corner_values, corner_path = corner_params[corner]
         for move, ratio in drift_moves(*DRIFT[corner]):
             mult, start, end, worst = drift_case(corner_values, ratio)
-            add(f"drift_{corner}_{move}", corner_path, "strict", case="drift", mult=mult,
-                vco_scale=f"{start:.6f}", vco_scale_end=f"{end:.6f}", ramp_us=DRIFT_RAMP_US,
-                band_ok=f"{mask([worst]):x}", trim_ok=f"{mask(trim_choices(corner_values, target(mult))):x}")
+            for offset in DRIFT_STARTS:
+                add(f"drift_{corner}_{move}_s{offset:02d}", corner_path, "strict", case="drift", mult=mult,
+                    vco_scale=f"{start:.6f}", vco_scale_end=f"{end:.6f}", ramp_us=DRIFT_RAMP_US, osc_start=offset,
+                    band_ok=f"{mask([worst]):x}", trim_ok=f"{mask(trim_choices(corner_values, target(mult))):x}")
 
     # overrides, reset and disable in the middle of calibration
     if not dividing:

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification alone before any circuit was drawn. The faults that could be shown with a concrete case are R1 to R8, and the plan was revised for each. A second reading of the revised plan gave R9 to R13, and a reading of the quadrature bench, the loop comparison and the noise budget against the built design gave R14 to R21. R22 and R23 came from later runs of the benches. R24 to R29 came from cases of the ``logic`` bench that cut a signal or write a register in the middle of the sequence. Their failing figures are from the model at tt's parameters, with the testbench of the repair run on the logic before it (``python3 -m bench.logic --only NAME`` on the logic of a6fad2a). Each now has a test that runs in the sign-off, named in the table. The logic cases run in the ``logic`` bench, where the control logic closes its loops around the real-number model with the parameters fitted at each corner, and the loop figures in the ``model`` bench, which fits the model from block simulations at the corner.
+The plan was reviewed against the specification alone before any circuit was drawn. The faults that could be shown with a concrete case are R1 to R8, and the plan was revised for each. A second reading of the revised plan gave R9 to R13, and a reading of the quadrature bench, the loop comparison and the noise budget against the built design gave R14 to R21. R22 and R23 came from later runs of the benches. R24 to R29 came from cases of the ``logic`` bench that cut a signal or write a register in the middle of the sequence, and R30 from the shorter band search. Their failing figures are from the model at tt's parameters, with the testbench of the repair run on the logic before it (``python3 -m bench.logic --only NAME`` on the logic of a6fad2a). Each now has a test that runs in the sign-off, named in the table. The logic cases run in the ``logic`` bench, where the control logic closes its loops around the real-number model with the parameters fitted at each corner, and the loop figures in the ``model`` bench, which fits the model from block simulations at the corner.
 
 Severity is high where the fault loses lock or fails a row at a corner, and medium where it erodes a margin.
 
@@ -159,3 +159,8 @@ Severity is high where the fault loses lock or fails a row at a corner, and medi
      - medium
      - A code divides only when both counts reach ``TRIM_WINDOW`` counts, one a reference cycle.
      - ``logic`` bench: ``prescaler_dead``, which must end in state 7 with trim_fail.
+   * - R30
+     - The last step of the band search keeps the nearer of two bands from two 56-cycle counts taken one after the other. Each count is off by less than one edge, so their difference is off by less than two counts, 2.0% of the frequency at N = 28, while each drift case of R9 places its target 1% nearer one band. The drift cases passed or failed by where their windows happened to fall among the vdiv edges. Run with the oscillator's first edge 0, 4, 8 and 12 ck cycles late, 6 of the 48 runs picked the farther band, at slow (band 13 for 14) and at fast (band 3 for 4 and band 4 for 3). Lock held and coarse stayed inside the pumps' compliance in all six.
+     - medium
+     - None yet. A resolution of 1% needs the two counts to share a window edge (a count over both windows less that of the gap between them) and windows of about 64 cycles. Row ``band_drift_hold`` stands in ``signoff/pending``.
+     - ``logic`` bench: every drift case at four phases of the prescaler (``drift_tt_cold_to_hot_s00`` to ``drift_fast_hot_to_room_s12``), row ``band_drift_hold``.

@@ -385,7 +385,7 @@ Verification
    * - ``gray_sync_tb``
      - Counts through the crossing at 1243.7, 2461.3 and 3998.7 ps against the reference, each window within one count of the clock ratio, and checks that every Gray step changes one bit.
 
-The RTL is lint-clean under ``verilator --lint-only -Wall``. The self-checking bench around the model is ``logic/tb/logic_tb.sv`` with ``bench/logic.py`` (the ``logic`` bench of the sign-off). It builds the logic and the model into one Verilator binary and runs every case with the parameters that the ``model`` bench fitted at tt, slow and fast, kept in ``tests/cases/params_*.txt``. Each case prints its own verdict, and an assertion of the model outside its measured range fails the case. The bench prints ``failures`` over the logic's cases and, apart from them, ``drift_failures`` over the twelve temperature drift cases, because those judge the oscillator's coarse range rather than the logic (row ``band_drift_hold``). A case that fails and cannot be mended in the logic is listed with its reason in ``tests/cases/logic_misses.txt``, which holds ``trim_off_high`` on this revision. The design review names the cases that test each of its faults.
+The RTL is lint-clean under ``verilator --lint-only -Wall``. The self-checking bench around the model is ``logic/tb/logic_tb.sv`` with ``bench/logic.py`` (the ``logic`` bench of the sign-off). It builds the logic and the model into one Verilator binary and runs every case with the parameters that the ``model`` bench fitted at tt, slow and fast, kept in ``tests/cases/params_*.txt``. Each case prints its own verdict, and an assertion of the model outside its measured range fails the case. The bench prints ``failures`` over the logic's cases and, apart from them, ``drift_failures`` over the 48 temperature drift cases (twelve moves, each with the oscillator's first edge 0, 4, 8 and 12 ck cycles late, which places the vdiv edges at four phases a quarter period apart), because those judge the oscillator's coarse range rather than the logic (row ``band_drift_hold``). A case that fails and cannot be mended in the logic is listed with its reason in ``tests/cases/logic_misses.txt``, which holds ``trim_off_high`` on this revision. The design review names the cases that test each of its faults.
 
 The planted fault ``tests/faults/logic_lock_rising_edge.patch`` moves the feedback read to the rising edge.
 

@@ -82,7 +82,7 @@ In the equations below vm is the parameter ``vmid``, and V_mid(t) is the bias ou
      - rp, crip, cint, vdd, comp_low, comp_high, optional hold_r_fine, hold_r_coarse
    * - oscillator
      - ``osc_model.sv``
-     - f = vco_scale·(f0 + kc·(V_c − vm) + kc2·(V_c − vm)² + K_f·(V_f − vm)) with K_f = kf + kfc·(V_c − vm) + kfc2·(V_c − vm)², from the entries of the band. ck and ckb toggle at every half cycle of the integrated phase.
+     - f = vco_scale·(f0 + kc·(V_c − vm) + kc2·(V_c − vm)² + K_f·(V_f − vm)) with K_f = kf + kfc·(V_c − vm) + kfc2·(V_c − vm)², from the entries of the band. ck and ckb toggle at every half cycle of the integrated phase. With ``+osc_start=C`` the phase starts at −C, so the first edge comes C cycles late and the prescaler's edges fall elsewhere among the reference edges.
      - osc_f_NN, osc_kc_NN, osc_kc2_NN, osc_kf_NN, osc_kfc_NN, osc_kfc2_NN
    * - divider
      - ``div_model.sv``

@@ -80,8 +80,12 @@ module osc_model (
     scale_seen = vco_scale;
   endtask
 
+  // first edge late by this many ck cycles, to place the prescaler's edges among the reference edges
+  real start_cycles = 0.0;
+
   initial begin
     vmid = model_params::get("vmid");
+    void'($value$plusargs("osc_start=%f", start_cycles));
     ck = 1'b0;
     frequency = 0.0;
 
@@ -90,7 +94,7 @@ module osc_model (
       load_band();
       frequency = tuning();
       check_frequency();
-      phase = 0.0;
+      phase = -start_cycles;
       next_edge = 0.5;
       update_time = $realtime;
       coarse_seen = coarse;

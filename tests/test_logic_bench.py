@@ -322,3 +322,14 @@ def test_a_new_multiplier_is_judged_on_its_own_bands(tmp_path):
 def test_slip_cases_run_without_recalibration(tmp_path):
     runs = project_cases(tmp_path)
     assert runs["slip_1pct"]["auto_recal"] == "0" and runs["slip_2pct"]["auto_recal"] == "0"
+
+
+def test_each_drift_runs_at_four_prescaler_phases(tmp_path):
+    runs = project_cases(tmp_path)
+    drifts = {name: arguments for name, arguments in runs.items() if name.startswith(logic.DRIFT_PREFIX)}
+    moves = {name.rsplit("_s", 1)[0] for name in drifts}
+    assert len(drifts) == 4 * len(moves)
+    for move in moves:
+        starts = sorted(float(drifts[f"{move}_s{offset:02d}"]["osc_start"]) for offset in logic.DRIFT_STARTS)
+        assert starts == [0.0, 4.0, 8.0, 12.0]
+        assert len({drifts[f"{move}_s{offset:02d}"]["vco_scale"] for offset in logic.DRIFT_STARTS}) == 1

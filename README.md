@@ -148,7 +148,7 @@ The control logic (`logic/`, top `weiqpll_ctrl`) is synthesisable SystemVerilog 
 
 The first lock after each calibration must come within 512 reference cycles. Otherwise the logic sets the timeout alarm, and with `auto_recal` set it calibrates again. A loss of lock stays visible in status bit 1 until software writes one to it or clears enable. The override bits are taken at the end of the preset, so a write during the search or the calibration acts at the next preset, and a change of `mult` while busy or locked starts again from the preset. A trim code divides only when both prescaler counts reach a minimum. Each of these has a case in the `logic` bench (design review R24 to R29).
 
-The logic also goes through the stock OpenROAD-flow-scripts flow for asap7 (`flow/run.sh`, run in `build/flow`), synthesised on the slow library and timed at the kit's slow and fast libraries with a 5% derate, with every clock constrained at the top of its range and the Gray crossings held to one source period (`doc/logic.rst`, Stock flow). `doc/plots/logic_layout.png` shows the routed block.
+The logic also goes through the stock OpenROAD-flow-scripts flow for asap7 (`flow/run.sh`, run in `build/flow`), synthesised on the slow library and timed at the kit's slow and fast libraries with a 5% derate, with every clock constrained at the top of its range and the Gray crossings held to one source period (`doc/logic.rst`, Stock flow). The bench fails when the flow's `check_setup` finds an unclocked register or an unconstrained endpoint. `doc/plots/logic_layout.png` shows the routed block.
 
 | port | dir | width | function |
 |---|---|---|---|

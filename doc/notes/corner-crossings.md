@@ -88,7 +88,7 @@ one crossing at a time, on the analog design and benches of the commit given in 
 | CPU seconds (characterisation, noise, whole) | | 566, 466, 1101 | 461, 402, 914 | 444, 379, 872 | 509, 430, 1003 |
 | commit | | 1062e49 | 923ec33 | 923ec33 | 7f6b0e4 |
 
-The lock time is met at every crossing. The longest is 2.940 µs at `ff_slow_rc` (multiplier 28), 0.06 µs below the limit, and the next is 2.748 µs at `ss_cold` (multiplier 30).
+The lock time is met at every crossing. The longest is 2.940 µs at `ff_slow_rc` (multiplier 28), 0.06 µs below the limit, and the next is 2.748 µs at `ss_cold` (multiplier 30). These runs had the logic of 1062e49. The shorter search and calibration of 2217229, run in the model on the same four parameter files, gave 2.528, 1.648, 2.044 and 2.652 µs at `ss_cold`, `ff_hot`, `ss_fast_rc` and `ff_slow_rc`, and 2.892 µs at worst when the oscillator scale was also swept from 0.998 to 1.002 (Cold start time).
 
 Six figures miss, and none of them was traced. At `ss_cold` the jitter of multiplier 28 is 54.74 ps, and the other three multipliers are also above the limit at 4.79 to 5.15 ps. At `ff_hot` the least bandwidth is 6.96 MHz (multiplier 32, coarse 0.5 V) and the jitter 4.07 ps (multiplier 26). At `ss_fast_rc` the largest bandwidth is 15.54 MHz (multiplier 26, coarse 0.2 V). At `ff_slow_rc` the least bandwidth is 6.42 MHz (multiplier 28, coarse 0.5 V) and the jitter 4.17 ps (multiplier 30). At `ss_fast_rc` the self-oscillation is not monotonic in the trim (code 4 at 7.68 GHz above code 0 at 7.27 GHz, code 7 at 5.43 GHz above code 6 at 5.29 GHz), as in a stopped run on an earlier form of the design. No row judges it.
 
