@@ -419,7 +419,7 @@ The die is 30 µm square with the core 1.08 µm inside its edge, at a placement 
 
 After the corner report the flow runs ``check_setup`` for register clock pins with no clock, endpoints that no constraint reaches, combinational loops, unconnected generated clocks and clock pins with more than one clock, into ``6_checks.rpt``. The bench fails on any finding, because a clock left out of the SDC has no slack to report and the rows would then pass on the paths that remain. ``rst_n`` has no input delay, by its false path, and that check is not asked for. With the ``odiv`` clock deleted from the routed block's constraints, ``check_setup`` listed 21 unclocked register pins and 30 unconstrained endpoints, which is the case ``tests/cases/flow_checks_unclocked.rpt``.
 
-The figures below come from the ``flow`` bench in the ``.ci/run`` of 1062e49, on the extracted layout of the stock flow, in 508 CPU seconds.
+The figures below come from the ``flow`` bench in the ``.ci/run`` of b3d3fa9, on the extracted layout of the stock flow, in 501 CPU seconds. Its ``check_setup`` found nothing.
 
 .. list-table::
    :header-rows: 1
@@ -430,22 +430,20 @@ The figures below come from the ``flow`` bench in the ``.ci/run`` of 1062e49, on
      - fast
      - Row
    * - Setup slack (ns)
-     - 0.489
-     - 0.854
+     - 0.480
+     - 0.848
      - ``flow_setup``, at least 0
    * - Hold slack (ns)
-     - 0.044
-     - 0.019
+     - 0.051
+     - 0.021
      - ``flow_hold``, at least 0
    * - Detailed-route violations
      - 0
      -
      - ``flow_violations``, at most 0
 
-The worst setup path ends at bit 8 of the odiv counter's Gray register at slow, and the worst hold path at the odiv synchroniser at fast. The block holds 303 flops, 1440 other logic cells, 382 inverters, 80 repair buffers and 58 clock buffers and inverters, 331 µm² in all with taps and ties, at 43% of the core, by the flow's final report in the same run.
+The worst setup path ends at bit 8 of the vdiv counter's Gray register at slow, and the worst hold path at the odiv synchroniser at fast. The block holds 321 flops, 1722 other logic cells, 453 inverters, 81 repair buffers and 59 clock buffers and inverters, 373 µm² in all with taps and ties, at 48% of the core, by the flow's final report in the same run.
 
 ``doc/plots/logic_layout.png`` shows the routed block of that run, with metal 1 to 7. ``$PYTHON_EXE flow/plot.py [FLOW_FOLDER [PNG]]`` draws it from the flow's ``6_final.gds``.
 
-The bench's script run by hand (``PYTHONPATH=. python3 bench/flow.py``) on the logic of 2217229, with the shorter band search and trim calibration, gave 0.480 and 0.848 ns of setup slack at slow and fast, 0.051 and 0.021 ns of hold slack and no detailed-route violation, in 519 CPU seconds.
-
-The planted fault ``tests/faults/flow_vdiv_period_ns.patch`` writes the vdiv period in nanoseconds. In the faults check of the ``.ci/run`` of 1062e49 the bench printed a setup slack of −0.654 ns at slow and −0.296 ns at fast with it, in 610 CPU seconds, and ``flow_setup`` failed as the fault requires.
+The planted fault ``tests/faults/flow_vdiv_period_ns.patch`` writes the vdiv period in nanoseconds. In the faults check of the ``.ci/run`` of b3d3fa9 the bench printed a setup slack of −0.658 ns at slow and −0.299 ns at fast with it, in 522 CPU seconds, and ``flow_setup`` failed as the fault requires.

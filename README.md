@@ -29,7 +29,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Results
 
-Each bench runs at tt (0.70 V, 25 °C), slow (ss, 0.665 V, 125 °C, R +15%, C +10%) and fast (ff, 0.735 V, −40 °C, R −15%, C −10%). The figures below come from the `.ci/run` of a clean clone of 1062e49, whose spec check ended OPEN with only the rows of `signoff/pending` failing. The source is the schematic (no layout is drawn), or the real-number model fitted to block simulations of the schematic at the same corner where the run column says model. The jitter figures are estimates from simulated sensitivities and device noise. The limits are the specification's. A figure in bold misses its limit and stands in `signoff/pending`.
+Each bench runs at tt (0.70 V, 25 °C), slow (ss, 0.665 V, 125 °C, R +15%, C +10%) and fast (ff, 0.735 V, −40 °C, R −15%, C −10%). The figures below come from the `.ci/run` of a clean clone of b3d3fa9, whose spec check ended OPEN with only the rows of `signoff/pending` failing. The source is the schematic (no layout is drawn), or the real-number model fitted to block simulations of the schematic at the same corner where the run column says model. The jitter figures are estimates from simulated sensitivities and device noise. The limits are the specification's. A figure in bold misses its limit and stands in `signoff/pending`.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
@@ -54,18 +54,18 @@ Each bench runs at tt (0.70 V, 25 °C), slow (ss, 0.665 V, 125 °C, R +15%, C +1
 | least bandwidth (`bandwidth_low`) | ≥ 7 MHz | 7.59 | 7.19 | 7.87 | `model` bench, model |
 | largest bandwidth (`bandwidth_high`) | ≤ 13 MHz | 11.89 | 11.49 | 10.81 | `model` bench, model |
 | peaking (`peaking`) | ≤ 1.5 dB | 0.552 | 0.491 | 0.674 | `model` bench, model |
-| cold start to lock, worst multiplier (`lock_time`) | ≤ 3 µs | 2.38 | 2.50 | 1.80 | `model` bench, model with the logic's RTL |
+| cold start to lock, worst multiplier (`lock_time`) | ≤ 3 µs | 2.25 | 2.36 | 1.74 | `model` bench, model with the logic's RTL |
 | integrated jitter, 10 kHz to 125 MHz, worst multiplier (`jitter`) | ≤ 4 ps | **4.81 (N 32)** | **4.60 (N 28)** | 3.97 (N 30) | `model` bench, estimate from simulated sensitivities and device noise |
 | logic cases failed (`logic_bench`, tt only) | 0 | 0 |  |  | `logic` bench, model with every corner's parameters |
 | outputs unknown after reset (`logic_reset`, tt only) | 0 | 0 |  |  | `logic` bench, Icarus |
-| drift cases that lose lock, leave compliance or pick an unexpected band (`band_drift_hold`, tt only) | 0 | **4** |  |  | `logic` bench |
+| drift cases that lose lock, leave compliance or pick an unexpected band (`band_drift_hold`, tt only) | 0 | **6** (of 48) |  |  | `logic` bench |
 | detailed-route violations of the logic (`flow_violations`) | 0 | 0 |  |  | `flow` bench, stock flow, routed layout |
-| worst setup slack, slow and fast libraries, 5% derate (`flow_setup`) | ≥ 0 ns | 0.489 |  |  | `flow` bench, extracted routed layout |
-| worst hold slack, slow and fast libraries, 5% derate (`flow_hold`) | ≥ 0 ns | 0.019 |  |  | `flow` bench, extracted routed layout |
+| worst setup slack, slow and fast libraries, 5% derate (`flow_setup`) | ≥ 0 ns | 0.480 |  |  | `flow` bench, extracted routed layout |
+| worst hold slack, slow and fast libraries, 5% derate (`flow_hold`) | ≥ 0 ns | 0.021 |  |  | `flow` bench, extracted routed layout |
 
-The bandwidth and peaking rows are the extremes over coarse at 0.2, 0.35 and 0.5 V and the four multipliers, with the fine gain Kf measured at each of those coarse points (0.941, 0.865 and 0.818 GHz/V at band 8 at tt in the `model` bench of b675ad9 and 20bcfbb), because Kf is 9% higher at 0.2 V than at vmid. With Kf followed over coarse and R_p at 45 kΩ the largest bandwidth reached 13.36 MHz at tt (`model` bench of b675ad9), so R_p is now 41 kΩ (`doc/notes/loop-bandwidth-coarse-kf.md`). The lock time is the worst cold start from reset over the four multipliers, from the enable write to the phase error staying within 10 ps.
+The bandwidth and peaking rows are the extremes over coarse at 0.2, 0.35 and 0.5 V and the four multipliers, with the fine gain Kf measured at each of those coarse points (0.941, 0.865 and 0.818 GHz/V at band 8 at tt in the `model` bench of b675ad9 and 20bcfbb), because Kf is 9% higher at 0.2 V than at vmid. With Kf followed over coarse and R_p at 45 kΩ the largest bandwidth reached 13.36 MHz at tt (`model` bench of b675ad9), so R_p is now 41 kΩ (`doc/notes/loop-bandwidth-coarse-kf.md`). The lock time is the worst cold start from reset over the four multipliers, from the enable write to the phase error staying within 10 ps. The aim of 2.0 µs is not reached. The shorter band search and trim calibration close the loop at 0.92 to 1.26 µs, and the pull-in that follows is set by the integral path's zero, which takes up the band's residual frequency error over a tail of about 0.25 µs time constant. At the four corner crossings the model on their own parameter files gives 2.65 µs at worst (`ff_slow_rc`). An integral pump at twice its current while the loop pulls in brought every corner under 2.0 µs in the model, but `ss_cold` and `ff_slow_rc` stay at 2.01 to 2.04 µs, and it is not designed (`doc/notes/cold-start.md`). The drift cases run at four phases of the prescaler's edges, and 6 of 48 pick the farther of two bands, because the search's last step resolves two counts, about 2%, against the 1% by which each case places its target (design review R30).
 
-The jitter is an estimate from simulated sensitivities and device noise (`doc/noise.rst`), made at all four multipliers, and the row takes the worst (multiplier 32 at tt and 28 at slow). It now counts the bias cell's noise on vbn, which modulates the oscillator's floor current and gives 3.76 ps at tt against 2.85 ps from the oscillator's own devices in the CI run of 1062e49. That source moved the row from the 2.66 ps of the CI of fc28595 to above its limit, and a quieter vbn that still settles within the sequencer's 0.1 µs bias wait is not designed yet (`doc/notes/noise-bias-vbn.md`). The ASAP7 cards carry no flicker parameters, so the flicker part rests on the BSIM-CMG defaults. With every flicker coefficient ten times higher the estimate is 6.55 ps at tt, printed as a sensitivity and not judged. `doc/plots/phase_noise_tt.png` shows the phase noise by source at tt from an earlier run, before the bias source was counted.
+The jitter is an estimate from simulated sensitivities and device noise (`doc/noise.rst`), made at all four multipliers, and the row takes the worst (multiplier 32 at tt and 28 at slow). It now counts the bias cell's noise on vbn, which modulates the oscillator's floor current and gives 3.76 ps at tt against 2.85 ps from the oscillator's own devices in the CI run of b3d3fa9. That source moved the row from the 2.66 ps of the CI of fc28595 to above its limit, and a quieter vbn that still settles within the sequencer's 0.1 µs bias wait is not designed yet (`doc/notes/noise-bias-vbn.md`). The ASAP7 cards carry no flicker parameters, so the flicker part rests on the BSIM-CMG defaults. With every flicker coefficient ten times higher the estimate is 6.55 ps at tt, printed as a sensitivity and not judged. `doc/plots/phase_noise_tt.png` shows the phase noise by source at tt from an earlier run, before the bias source was counted.
 
 The `loop` bench starts the bias from its own settled state, turns the pumps on after three measured settling times, and takes the free-running drift with the pumps off over the same ten cycles. `model_err_pct` compares the correction rates fitted to the transistor and model records, which reads a proportional gain error at about its own size (the model with its proportional current at 0.7 or 1.4 times reads above 20% against itself, and at 0.9 or 1.1 times below). On transistors the first corrections are about 1.2 times the model's, which points at charge that short pump pulses carry beyond Ip times their width, while the model's Ip is fitted from 1 ns pulses (`doc/notes/loop-model-agreement.md`). The whole transistor settling run was stopped unfinished after 79.8 CPU minutes, so the loop bench takes the two-run form (`doc/notes/loop-whole-run.md`).
 
@@ -90,22 +90,22 @@ The bias alone adds little, but it moves vtail and with it the divider's window,
 
 ### Cost
 
-The benches print their own CPU seconds. These are the figures of the `.ci/run` of a clean clone of 1062e49 on 8 cores, with an empty HOME, where up to eight benches ran at once and each started several ngspice runs, which raises every count by an unknown share. For most of that run a stock flow run and two model runs held three more of the eight cores.
+The benches print their own CPU seconds. These are the figures of the `.ci/run` of a clean clone of b3d3fa9 on 8 cores, with an empty HOME, where up to eight benches ran at once and each started several ngspice runs, which raises every count by an unknown share. Other runs shared the machine: a sweep held three of the cores throughout, and three more bench runs at the lowest priority took what CI left.
 
 | bench | tt | slow | fast |
 |---|---|---|---|
-| `vco` | 687 | 613 | 759 |
-| `div` | 980 | 870 | 914 |
-| `quad` | 1186 | 1154 | 1143 |
-| `model` | 1026 | 962 | 1049 |
-| `pfdcp` | 354 | 331 | 357 |
-| `loop` | 2292 | 1815 | 2316 |
-| `logic` | 59 | | |
-| `flow` | 508 | | |
+| `vco` | 565 | 497 | 630 |
+| `div` | 847 | 730 | 773 |
+| `quad` | 978 | 946 | 1111 |
+| `model` | 999 | 944 | 1047 |
+| `pfdcp` | 350 | 328 | 355 |
+| `loop` | 2216 | 1716 | 2154 |
+| `logic` | 115 | | |
+| `flow` | 501 | | |
 
-The spec check took 3612 s of wall time and about 19,400 CPU seconds in the benches, the faults check 763 s and about 4,300 CPU seconds (the `model`, `pfdcp`, `logic` and `flow` benches again at their rows' corners), and the whole `.ci/run` 4417 s (74 minutes). CI thus needed about 23,700 CPU seconds, or about 3.3 hours on 2 cores.
+The spec check took 2912 s of wall time and about 17,800 CPU seconds in the benches, the faults check 802 s and about 4,100 CPU seconds (the `model`, `pfdcp`, `logic` and `flow` benches again at their rows' corners), and the whole `.ci/run` 3761 s (63 minutes). CI thus needed about 21,900 CPU seconds, or about 3.0 hours on 2 cores. The `logic` bench doubled from 59 CPU seconds since its drift cases run at four phases of the prescaler.
 
-The same benches took 883 to 4215 CPU seconds a corner in the `.ci/run` of b0cc50a on this machine's kind, which ended after 5854 s, and a later CI run of ddfa409 took 6850 s. Part of the fall is the machine's load and cannot be told apart from the changes. Two changes made between those runs and 1062e49 cut time outright. The oscillator deck now loads each converter with its driver, so the fast sweep no longer falls back to a 1 ps step (`doc/notes/bias-enable-node-step.md`). The `loop` bench starts its ten transistor cycles as soon as the probe's record gives their edge, instead of after the whole probe, and in the run of 1062e49 its three corners ended 57 to 60 minutes into the spec check, on the shared cores above, against up to 81 minutes in the run of b0cc50a (`doc/notes/loop-bench-cost.md`). The `loop` bench still starts last, since signoff runs the benches in the order of the locked rows, and still ends the spec check.
+The same benches took 883 to 4215 CPU seconds a corner in the `.ci/run` of b0cc50a on this machine's kind, which ended after 5854 s, and a later CI run of ddfa409 took 6850 s. Part of the fall is the machine's load and cannot be told apart from the changes. Two changes made between those runs and b3d3fa9 cut time outright. The oscillator deck now loads each converter with its driver, so the fast sweep no longer falls back to a 1 ps step (`doc/notes/bias-enable-node-step.md`). The `loop` bench starts its ten transistor cycles as soon as the probe's record gives their edge, instead of after the whole probe, and in the run of b3d3fa9 its three corners ended 45 to 49 minutes into the spec check, on the shared cores above, against up to 81 minutes in the run of b0cc50a (`doc/notes/loop-bench-cost.md`). The `loop` bench still starts last, since signoff runs the benches in the order of the locked rows, and still ends the spec check.
 
 ### Corner crossings
 
