@@ -73,7 +73,7 @@ The `vco_vmid_high`, `vco_vmid_low`, `pfdcp_dead_zone`, `pfdcp_mismatch`, `quad_
 
 ### Quadrature under mismatch
 
-The `quad` bench (`make quad` runs it alone) retunes each of the corner's 20 seeds, with `delvtrand` on every device, to 6.5 and 8.0 GHz on its own bias cell and oscillator, records one settled period of ck and ckb and replays it through 200 Ω into a cold start of the same seed's divider, converters, drivers, 20 fF lane loads and the input stages of the feedback divider and prescaler. It measures the last 16 clock cycles after a 5 ns settle at the code that calibration picks without mismatch (`doc/notes/quad-bench-replay.md`). A seed that does not divide at that code counts in `quad_undivided`. It runs in the sign-off at every corner.
+The `quad` bench (`make quad` runs it alone) retunes each of the corner's 20 seeds, with `delvtrand` on every device, to 6.5 and 8.0 GHz on its own bias cell and oscillator, records one settled period of ck and ckb and replays it through 200 Ω into a cold start of the same seed's divider, converters, drivers, 20 fF lane loads and the input stages of the feedback divider and prescaler. It measures the last 16 clock cycles after a 5 ns settle at the code that calibration picks without mismatch (`doc/notes/quad-bench-replay.md`). A seed that does not divide at that code counts in `quad_undivided`. It runs in the sign-off at every corner. Against the whole path from the transistor oscillator (`make quad-check`, two seeds at both frequencies, design of b3d3fa9), the replay read every worst pair higher at slow and up to 0.21° lower at fast. At tt only scratch runs of one seed were made, 0.06 to 0.07° higher (`doc/notes/quad-bench-replay.md`).
 
 The error was split by block at tt and 8.0 GHz over 20 seeds, before the resizing, on a replay deck outside the benches at commit c1e5790 (`doc/notes/quad-spacing-attempts.md`, schematic):
 
@@ -86,7 +86,7 @@ The error was split by block at tt and 8.0 GHz over 20 seeds, before the resizin
 | drivers | 1.15° | 0.42° |
 | bias and divider | 4.64° | 1.13° |
 
-The bias alone adds little, but it moves vtail and with it the divider's window, and a divider near its window's edge turns its own mismatch into a much larger error. The divider's clocked tails, the converters' input inverters and the drivers were enlarged (tails of 56 fins at 42 nm, input inverters of 128 and 160 fins at 42 nm, drivers three times wider), which lowered the worst error on that deck to 2.60° at tt and 2.47° at slow (8.0 GHz), for about 0.5 mW, and the `quad` bench then gave the figures of the table. At fast the code that calibration picks without mismatch is 7 at both ends of the range and sits near the edge of the window at 6.5 GHz. There the duty cycle reached 56% and eight seeded runs did not divide. A code placed by the free-running frequency rather than by the centre of the codes that divide, and a converter that cancels more of its own offset, are the next steps.
+The bias alone adds little, but it moves vtail and with it the divider's window, and a divider near its window's edge turns its own mismatch into a much larger error. The divider's clocked tails, the converters' input inverters and the drivers were enlarged (tails of 56 fins at 42 nm, input inverters of 128 and 160 fins at 42 nm, drivers three times wider), which lowered the worst error on that deck to 2.60° at tt and 2.47° at slow (8.0 GHz), for about 0.5 mW, and the `quad` bench then gave the figures of the table. At fast the code that calibration picks without mismatch is 7 at both ends of the range and sits near the edge of the window at 6.5 GHz. There the duty cycle reached 56% and eight seeded runs did not divide. The same split at fast on the present design (`make quad-split`, b3d3fa9, `doc/notes/quad-spacing-attempts.md`) puts the cause there in the bias cell. Its mismatch alone leaves all eight undivided runs and 55.6% duty, and with it the divider or the converters reach 3.34° and 3.20°, against 1.43° and 1.41° without it. The bias cell's tail reference is the next step at fast.
 
 ### Cost
 

@@ -65,7 +65,7 @@ Three of the seeds read high at 5 ns, by up to 0.15°, but seed 12 at 8.0 GHz re
 
 ## Check against the whole path
 
-`make quad-check` runs seeds 0 and 1 at both frequencies through the replay and through the whole path, a cold 12 ns run of the transistor oscillator into the same path, at the seed's retuned band and coarse. The make target was not run to its end at any corner, because the three corner runs below took the cores. In its place, scratch runs at tt (the bench's own functions, schematic, commit 69183bb) compared seed 0 at both frequencies, at the band, coarse and trim of its bench run. The whole path was still settling at its end, by up to 0.04° a nanosecond, and each pair was moving toward its replay value.
+`make quad-check` runs seeds 0 and 1 at both frequencies through the replay and through the whole path, a cold 12 ns run of the transistor oscillator into the same path, at the seed's retuned band and coarse. It was first not run to its end, because the three corner runs below took the cores, and tt has only the scratch runs described here. In its place, scratch runs at tt (the bench's own functions, schematic, commit 69183bb) compared seed 0 at both frequencies, at the band, coarse and trim of its bench run. The whole path was still settling at its end, by up to 0.04° a nanosecond, and each pair was moving toward its replay value.
 
 | seed 0 | replay, 5 ns settle | whole path, 16 cycles to 14.46 ns | largest pair difference |
 |---|---|---|---|
@@ -73,6 +73,15 @@ Three of the seeds read high at 5 ns, by up to 0.15°, but seed 12 at 8.0 GHz re
 | 8.0 GHz, band 11, coarse 0.457 V, trim 8 | −1.18, +0.22, −0.34, +1.31°, duty 49.43 to 49.86% | −1.00, −0.04, −0.21, +1.23°, duty 49.47 to 49.88% (to 14.0 ns) | 0.26° |
 
 The worst pair read 0.06° and 0.07° higher in the replay than in the whole path, and the duty agreed within 0.04%. The pair differences are of the size of the whole path's own drift over its last 2 ns, so the runs do not separate the replay's error from the whole path's settling. The replays took 26 and 18 CPU seconds with 12 and 8 for their recordings, against 65 and 55 for the whole path.
+
+`make quad-check QUAD_CHECK_CORNERS="slow fast"` then ran to its end at slow and fast on the design of b3d3fa9 (schematic, 380 and 366 CPU seconds). Each seed runs through the replay (5 ns settle) and through the whole path, a cold run of the transistor oscillator into the same path measured over the 16 clock cycles to 12 ns plus those cycles. The worst pair of each run, in degrees:
+
+| corner | seed 0, 6.5 GHz | seed 0, 8.0 GHz | seed 1, 6.5 GHz | seed 1, 8.0 GHz |
+|---|---|---|---|---|
+| slow, replay against whole path | 0.51 against 0.43 | 0.66 against 0.53 | 0.52 against 0.20 | 0.61 against 0.28 |
+| fast, replay against whole path | 1.59 against 1.80 | 0.37 against 0.58 | 3.26 against 2.81 | 0.63 against 0.34 |
+
+The largest difference of a single pair was 0.69° at slow and 0.48° at fast, and the duty agreed within 0.09%. At slow the replay reads every worst pair higher. At fast it reads seed 0 0.21° lower at both frequencies, so the replay is not conservative there by up to that much. Measured over the same 5 ns as the replay, the whole path reads 2.6 to 7.0°, because the transistor oscillator is still settling then, which is why the check measures it later. The miss of `quad_spacing` at fast (5.15°) is 2.15° over its limit and does not turn on that difference.
 
 ## Results
 

@@ -103,3 +103,22 @@ The replays were scratch runs of the quad bench's own functions through `signoff
 | fast | 7 / 7 | 5.15° (seed 13, clk270 to clk0, 8.0 GHz) | 50.29 to 56.01% | 8 | 2266 |
 
 These are `signoff sim bench/quad.toml quad --corner C` of the bench of commit ea798af on the loaded converter dummy of `quad-converter-dummy-step.md` (schematic, branch quad3). At fast, seed 2 at 6.5 GHz read 5.14° as in the run on attempt 1, and seed 13 at 8.0 GHz now reads 5.15°. Slow was not run.
+
+## Split at fast
+
+`make quad-split` ran at fast, the corner of the largest error, on the design of b3d3fa9 (`QUAD_BLOCKS` set per run, the `quad` bench's 20 seeds at 6.5 and 8.0 GHz, schematic, 777 to 949 CPU seconds a run). Without mismatch the worst pair is 0.27° and the highest duty 51.19%.
+
+| mismatch on | worst spacing | highest duty | undivided runs |
+|---|---|---|---|
+| bias | 0.48° | 55.63% | 8 |
+| oscillator | 0.48° | 51.21% | 0 |
+| divider | 1.43° | 51.43% | 0 |
+| converters | 1.41° | 51.54% | 0 |
+| drivers | 0.49° | 51.26% | 0 |
+| bias and oscillator | 0.48° | 55.16% | 8 |
+| bias and divider | 3.34° | 56.25% | 8 |
+| bias and converters | 3.20° | 56.19% | 8 |
+| bias and drivers | 0.63° | 55.63% | 8 |
+| every block (`quad` bench in CI) | 5.15° | 56.01% | 8 |
+
+At fast the bias cell's mismatch alone leaves all eight undivided runs and raises the duty to 55.6%. It moves vtail, and with it the divider's window, while the code that calibration picks without mismatch (7) sits near the window's edge at 6.5 GHz. On that shifted operating point the divider's and the converters' own mismatch add up to more than 3°, against 1.4° each without the bias. The next attempt at fast is therefore the bias cell's tail reference (its mirror devices' area, or vtail taken from a replica of the divider's operating point), before any further change to the divider or the converters.
