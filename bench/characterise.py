@@ -57,9 +57,8 @@ DRIVEN_STEPS = 50
 PATH_TRIM = 0
 PATH_STOP = 5.6e-9
 PATH_SETTLE = 1.5e-9
-# At ff, 0.735 V, -40 C with slow passives the divider's outputs follow ck in common mode at first and divide
-# only from 1.9 ns (0.6 to 0.8 ns at the corners), so division is judged from the edge where it holds to the
-# run's end. It must hold for this many output periods.
+# at ff_slow_rc the divider starts to divide only at 1.9 ns, so division is judged from the first edge
+# that holds to the end of the run, over at least this many periods
 PATH_DIVIDED_PERIODS = 8
 PATH_VECTORS = ("v(ck) v(ckb) v(xdiv.tail1) v(i) v(ib) v(p0) v(clk0) v(xfbdiv.clkb) v(fb) v(vdiv) v(xpre.ckn)"
                 " v(xpre.v1) v(xpre.v2) v(xpre.v3)")
