@@ -65,7 +65,7 @@ def lock(corner="tt"):
     figure.savefig(OUT / f"lock_{corner}.png", metadata=stamp(LOOP_RUNS))
 
 
-def phase_noise(corner="tt", mult=28):
+def phase_noise(corner="tt", mult=32):
     path = NOISE_SPECTRA
     if path is None:
         found = sorted((RUNS / "model" / corner).rglob(f"noise_spectra_m{mult}.txt"))
@@ -74,7 +74,7 @@ def phase_noise(corner="tt", mult=28):
         path = found[0]
     table = noise.read_spectra_file(path)
     frequency = table["frequency_hz"]
-    labels = {"osc": "oscillator", "pump": "pumps", "rp": "R_p", "ref": "reference",
+    labels = {"osc": "oscillator", "bias": "bias cell (vbn)", "pump": "pumps", "rp": "R_p", "ref": "reference",
               "pfd_fb": "detector, feedback divider", "div_buf": "divider, converter, driver"}
     figure, axes = plt.subplots(figsize=(7.2, 3.8), dpi=100)
     axes.semilogx(frequency, table["osc_free"], color="0.6", linestyle="--", linewidth=1, label="oscillator, open loop")
@@ -84,7 +84,7 @@ def phase_noise(corner="tt", mult=28):
     axes.set_ylim(-170, float(np.max(table["total"])) + 30)
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) at the output (dBc/Hz)")
-    axes.set_title(f"phase noise by source at {corner}, estimate, schematic", fontsize=9)
+    axes.set_title(f"phase noise by source at {corner}, multiplier {mult}, estimate, schematic", fontsize=9)
     axes.grid(True, which="both", color="0.92")
     axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0))
     figure.tight_layout()

@@ -63,13 +63,13 @@ Each bench runs at tt (0.70 V, 25 °C), slow (ss, 0.665 V, 125 °C, R +15%, C +1
 | worst setup slack, slow and fast libraries, 5% derate (`flow_setup`) | ≥ 0 ns | 0.480 |  |  | `flow` bench, extracted routed layout |
 | worst hold slack, slow and fast libraries, 5% derate (`flow_hold`) | ≥ 0 ns | 0.021 |  |  | `flow` bench, extracted routed layout |
 
-The bandwidth and peaking rows are the extremes over coarse at 0.2, 0.35 and 0.5 V and the four multipliers, with the fine gain Kf measured at each of those coarse points (0.941, 0.865 and 0.818 GHz/V at band 8 at tt in the `model` bench of b675ad9 and 20bcfbb), because Kf is 9% higher at 0.2 V than at vmid. With Kf followed over coarse and R_p at 45 kΩ the largest bandwidth reached 13.36 MHz at tt (`model` bench of b675ad9), so R_p is now 41 kΩ (`doc/notes/loop-bandwidth-coarse-kf.md`). The lock time is the worst cold start from reset over the four multipliers, from the enable write to the phase error staying within 10 ps. The aim of 2.0 µs is not reached. The shorter band search and trim calibration close the loop at 0.92 to 1.26 µs, and the pull-in that follows is set by the integral path's zero, which takes up the band's residual frequency error over a tail of about 0.25 µs time constant. At the four corner crossings the model on their own parameter files gives 2.65 µs at worst (`ff_slow_rc`). An integral pump at twice its current while the loop pulls in brought every corner under 2.0 µs in the model, but `ss_cold` and `ff_slow_rc` stay at 2.01 to 2.04 µs, and it is not designed (`doc/notes/cold-start.md`). The drift cases run at four phases of the prescaler's edges, and 6 of 48 pick the farther of two bands, because the search's last step resolves two counts, about 2%, against the 1% by which each case places its target (design review R30).
+The bandwidth and peaking rows are the extremes over coarse at 0.2, 0.35 and 0.5 V and the four multipliers, with Kf measured at each of those points (`doc/notes/loop-bandwidth-coarse-kf.md`). The lock time runs from the enable write to the phase error staying within 10 ps, and its aim of 2.0 µs is not reached, because the integral path's zero sets the pull-in after the loop closes (`doc/notes/cold-start.md`).
 
-The jitter is an estimate from simulated sensitivities and device noise (`doc/noise.rst`), made at all four multipliers, and the row takes the worst (multiplier 32 at tt and 28 at slow). It now counts the bias cell's noise on vbn, which modulates the oscillator's floor current and gives 3.76 ps at tt against 2.85 ps from the oscillator's own devices in the CI run of b3d3fa9. That source moved the row from the 2.66 ps of the CI of fc28595 to above its limit, and a quieter vbn that still settles within the sequencer's 0.1 µs bias wait is not designed yet (`doc/notes/noise-bias-vbn.md`). The ASAP7 cards carry no flicker parameters, so the flicker part rests on the BSIM-CMG defaults. With every flicker coefficient ten times higher the estimate is 6.55 ps at tt, printed as a sensitivity and not judged. `doc/plots/phase_noise_tt.png` shows the phase noise by source at tt from an earlier run, before the bias source was counted.
+The jitter is an estimate from simulated sensitivities and device noise at all four multipliers (`doc/noise.rst`). Its largest share is the bias cell's noise on vbn (3.76 ps at tt against 2.85 ps from the oscillator), and a quieter vbn that settles within the 0.08 µs bias wait is not designed yet (`doc/notes/noise-bias-vbn.md`). The flicker part rests on the BSIM-CMG defaults, since the ASAP7 cards carry no flicker parameters, and with every flicker coefficient ten times higher the estimate is 6.55 ps at tt, a sensitivity that is not judged.
 
-The `loop` bench starts the bias from its own settled state, turns the pumps on after three measured settling times, and takes the free-running drift with the pumps off over the same ten cycles. `model_err_pct` compares the correction rates fitted to the transistor and model records, which reads a proportional gain error at about its own size (the model with its proportional current at 0.7 or 1.4 times reads above 20% against itself, and at 0.9 or 1.1 times below). On transistors the first corrections are about 1.2 times the model's, which points at charge that short pump pulses carry beyond Ip times their width, while the model's Ip is fitted from 1 ns pulses (`doc/notes/loop-model-agreement.md`). The whole transistor settling run was stopped unfinished after 79.8 CPU minutes, so the loop bench takes the two-run form (`doc/notes/loop-whole-run.md`).
+`model_err_pct` compares the correction rates fitted to ten transistor cycles and to the model, and the transistors' first corrections are about 1.2 times the model's (`doc/notes/loop-model-agreement.md`). The whole transistor settling run was stopped unfinished after 79.8 CPU minutes, so the `loop` bench takes the two-run form (`doc/notes/loop-whole-run.md`).
 
-The `vco_vmid_high`, `vco_vmid_low`, `pfdcp_dead_zone`, `pfdcp_mismatch`, `quad_undivided` and `band_drift_hold` rows are the project's own. With the model's parameters refitted on the current design (`tests/cases/params_*.txt`), four of the twelve drift cases pick the band next to the one that the case expects, while lock holds and coarse stays within 0.30 to 0.42 V, so `band_drift_hold` is listed until the search's choice near the midpoint of two bands is traced. The `div` rows are the edges of the band that the calibrated code divides at 6 dB below, found by walking out from the 6.5 to 8.0 GHz grid and bisecting to 50 MHz (`doc/notes/div-window-edges.md`). The logic bench runs the logic's cases and temperature drift cases, and `trim_off_high` is a listed miss (`tests/cases/logic_misses.txt`).
+The `vco_vmid_high`, `vco_vmid_low`, `pfdcp_dead_zone`, `pfdcp_mismatch`, `quad_undivided` and `band_drift_hold` rows are the project's own. The `div` rows are the window edges of the calibrated code at 6 dB below the delivered swing (`doc/notes/div-window-edges.md`). The drift cases that pick the farther band come from the band search's resolution (design review R30), and `trim_off_high` is a listed miss of the `logic` bench (`tests/cases/logic_misses.txt`).
 
 ### Quadrature under mismatch
 
@@ -119,7 +119,7 @@ The specification's ranges also allow four crossings that the sign-off corners d
 
 With its first 40-fin pairs the divider's ring fell below its oscillation threshold at `ss_fast_rc`, because the load resistors were 15% low while the devices were slow and hot, and it divided nothing from 6.5 to 8.0 GHz (`doc/notes/div-ring-gain-fast-passives.md`). The pairs were widened to 80 fins, which lifts the least stage gain over the corners and crossings from 1.41 to 2.04, and the `div` bench then met its rows there and at slow and fast (`doc/notes/div-ring-gain.md`). The `vco` and `model` columns and the other `div` columns were run with 40-fin pairs and were not rerun. The `lock_time` miss at `ff_slow_rc` stands in `signoff/pending`. The `loop`, `pfdcp`, `quad` and `logic` benches were not run at the crossings.
 
-`doc/plots/tuning_tt.png` shows the 16 bands at tt from the `vco` bench, `doc/plots/lock_tt.png` the phase error of the two loop runs at tt, and `doc/plots/phase_noise_tt.png` the phase noise by source from the `model` bench's noise budget at tt, all from the CI run of b0cc50a. They are generated by `doc/plots.py` (`make plots`, or `python3 doc/plots.py SPEC_FOLDER [LOOP_SPEC_FOLDER [NOISE_SPECTRA]]` for `signoff sim` runs).
+`doc/plots/tuning_tt.png` shows the 16 bands at tt from the `vco` bench, `doc/plots/lock_tt.png` the phase error of the two loop runs at tt, and `doc/plots/phase_noise_tt.png` the phase noise by source from the `model` bench's noise budget at tt and multiplier 32, the row's worst, with the bias cell's vbn as a source of its own, all from the CI run of b3d3fa9. They are generated by `doc/plots.py` (`make plots`, or `python3 doc/plots.py SPEC_FOLDER [LOOP_SPEC_FOLDER [NOISE_SPECTRA]]` for `signoff sim` runs).
 
 
 ## Blocks
