@@ -105,7 +105,7 @@ The benches print their own CPU seconds. These are the figures of the `.ci/run` 
 
 The spec check took 2912 s of wall time and about 17,800 CPU seconds in the benches, the faults check 802 s and about 4,100 CPU seconds (the `model`, `pfdcp`, `logic` and `flow` benches again at their rows' corners), and the whole `.ci/run` 3761 s (63 minutes). CI thus needed about 21,900 CPU seconds, or about 3.0 hours on 2 cores. The `logic` bench doubled from 59 CPU seconds since its drift cases run at four phases of the prescaler.
 
-The same benches took 883 to 4215 CPU seconds a corner in the `.ci/run` of b0cc50a on this machine's kind, which ended after 5854 s, and a later CI run of ddfa409 took 6850 s. Part of the fall is the machine's load and cannot be told apart from the changes. Two changes made between those runs and b3d3fa9 cut time outright. The oscillator deck now loads each converter with its driver, so the fast sweep no longer falls back to a 1 ps step (`doc/notes/bias-enable-node-step.md`). The `loop` bench starts its ten transistor cycles as soon as the probe's record gives their edge, instead of after the whole probe, and in the run of b3d3fa9 its three corners ended 45 to 49 minutes into the spec check, on the shared cores above, against up to 81 minutes in the run of b0cc50a (`doc/notes/loop-bench-cost.md`). The `loop` bench still starts last, since signoff runs the benches in the order of the locked rows, and still ends the spec check.
+The `loop` bench starts last, since signoff runs the benches in the order of the locked rows, and its three corners ended 45 to 49 minutes into that spec check. The cuts of the bench time since the `.ci/run` of b0cc50a (5854 s) are recorded in `doc/notes/vco-cpu.md`, `div-bench-cpu.md`, `quad-bench-cpu.md`, `model-bench-cpu.md` and `loop-bench-cost.md`.
 
 ### Corner crossings
 
