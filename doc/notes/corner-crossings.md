@@ -21,43 +21,40 @@ The printed figures go to `build/crossings/BENCH.CROSSING.log`, and each run kee
 
 The four `vco` runs, the `div` run at `ff_hot` and the first `div` runs at `ss_cold` and `ss_fast_rc` were made with an earlier form of the target that had no `--out`, so each run folder was emptied by the next run. Their printed figures were saved, and the `div` runs' own output was copied out while they ran, but the CPU seconds of the `vco` runs at `ss_cold`, `ff_hot` and `ss_fast_rc` were lost. Their wall time is given instead (the bench runs two ngspice runs at once, about two CPU seconds a wall second at `ff_slow_rc`).
 
-## Oscillator (`vco` bench)
+## Oscillator, divider, pumps and quadrature
+
+Schematic, `signoff sim build/crossings/weiqpll-crossings.toml BENCH --corner CROSSING` with the benches of b3d3fa9, one run at a time on three processors. The `quad` runs started three seeded runs at a time instead of four, which changes no figure. These runs replace the `vco` and `div` tables of earlier forms of the design, whose divider had 40-fin pairs.
 
 | figure | limit | ss_cold | ff_hot | ss_fast_rc | ff_slow_rc |
 |---|---|---|---|---|---|
-| `fmin_ghz` (`vco_low`) | ≤ 6.5 | 2.94 | 5.14 | 3.23 | 5.13 |
-| `fmax_ghz` (`vco_high`) | ≥ 8.0 | 9.18 | 12.25 | 9.39 | 13.24 |
-| `overlap_min_pct` (`band_overlap`) | ≥ 25 | 53.0 | 61.7 | 73.0 | 40.0 |
-| `fvmid_high_ghz` (`vco_vmid_high`) | ≥ 8.0 | 8.61 | 11.43 | 8.48 | 12.53 |
-| `fvmid_low_ghz` (`vco_vmid_low`) | ≤ 6.5 | 3.35 | 5.68 | 3.80 | 5.54 |
-| `width_min_pct` | | 18.8 | 15.7 | 25.0 | 12.5 |
-| `kc_ghz_per_v`, `kf_ghz_per_v` | | 3.65, 0.774 | 4.70, 0.947 | 5.15, 1.020 | 3.72, 0.743 |
-| `kc_ratio_min`, `kc_ratio_max` | | 0.66, 1.14 | 0.89, 1.03 | 0.86, 1.06 | 0.89, 1.06 |
-| `duty_pct`, `skew_ps` | | 50.3, 1.27 | 50.3, 0.69 | 50.6, 1.59 | 49.5, −0.40 |
-| `swing_ck_v`, `swing_tail_v` | | 0.620, 0.582 | 0.528, 0.478 | 0.533, 0.494 | 0.660, 0.609 |
-| `power_mw` | | 1.47 | 2.29 | 1.42 | 3.20 |
-| CPU seconds | | not kept (6.7 min wall) | not kept (6.3 min wall) | not kept (6.1 min wall) | 836 |
+| `fmin_ghz` (`vco_low`) | ≤ 6.5 | 2.93 | 5.11 | 3.22 | 5.11 |
+| `fmax_ghz` (`vco_high`) | ≥ 8.0 | 9.07 | 12.10 | 9.29 | 13.10 |
+| `overlap_min_pct` (`band_overlap`) | ≥ 25 | 53.4 | 62.0 | 73.2 | 40.4 |
+| `fvmid_high_ghz` (`vco_vmid_high`) | ≥ 8.0 | 8.51 | 11.29 | 8.38 | 12.40 |
+| `fvmid_low_ghz` (`vco_vmid_low`) | ≤ 6.5 | 3.34 | 5.64 | 3.79 | 5.52 |
+| `vco` CPU seconds | | 500 | 488 | 459 | 593 |
+| `flow_ghz` (`div_low`) | ≤ 6.5 | 2.50 | 5.40 | 5.65 | 2.50 |
+| `fhigh_ghz` (`div_high`) | ≥ 8.0 | 12.15 | 14.15 | 13.30 | 11.70 |
+| `gap_mhz` (`div_gap`) | ≤ 0 | 0 | 0 | 0 | 0 |
+| `div` CPU seconds | | 675 | 655 | 721 | 723 |
+| `dead_zone_ps` (`pfdcp_dead_zone`) | ≤ 2.5 | 0 | 0 | 0 | stopped |
+| `mismatch_pct` (`pfdcp_mismatch`) | ≤ 5 | 1.41 | 2.34 | 1.60 | stopped |
+| `spur_dbc` (`spur`, stretch) | ≤ −35 | −86.9 | −75.6 | −69.1 | stopped |
+| `pfdcp` CPU seconds | | 306 | 277 | 269 | not printed |
+| `spacing_err_deg` (`quad_spacing`) | ≤ 3.0 | stopped | 2.24 | 2.25 | stopped |
+| `duty_min_pct`, `duty_max_pct` | 47 to 53 | stopped | 50.01, 51.63 | 49.88, 51.37 | stopped |
+| `undivided_runs` (`quad_undivided`) | 0 | stopped | 0 | 0 | stopped |
+| `quad` CPU seconds | | not printed | 755 | 852 | not printed |
 
-Every row is met at every crossing. The least margins over the four are 1.36 GHz for `vco_low` (`ff_hot`), 1.18 GHz for `vco_high` (`ss_cold`), 15.0 points for `band_overlap` (`ff_slow_rc`), 0.48 GHz for `vco_vmid_high` (`ss_fast_rc`) and 0.82 GHz for `vco_vmid_low` (`ff_hot`). Both vmid margins are wider than the fast corner's 0.18 GHz for band 0 at vmid (6.32 GHz, `vco` bench in the CI run that the README names). The thinnest overlap is bands 13 and 14 at `ff_slow_rc` (40%). At `ss_cold` the coarse gain of band 8 is uneven over 0.2 to 0.5 V (half-range gains of 0.66 and 1.14 times the gain at vmid, against 0.86 to 1.08 at the corners). No row judges it, and the `model` bench at `ss_cold` fits the gain and meets its rows.
+The `vco` and `div` rows are met at every crossing. The least margins are 0.38 GHz for `vco_vmid_high` at `ss_fast_rc` and 15.4 points of overlap at `ff_slow_rc`, and the divider's window reaches from 5.65 GHz at `ss_fast_rc` to 11.70 GHz at `ff_slow_rc`. `quad_spacing` is met at `ff_hot` and `ss_fast_rc`, where the 1.5° stretch row is missed.
 
-## Divider, converters and drivers (`div` bench)
+Three runs stopped without a figure, so their rows count as failed:
 
-| figure | limit | ss_cold | ff_hot | ss_fast_rc | ff_slow_rc |
-|---|---|---|---|---|---|
-| `flow_ghz` (`div_low`) | ≤ 6.5 | 6.5 | 6.5 | none | 6.5 |
-| `fhigh_ghz` (`div_high`) | ≥ 8.0 | 8.0 | 8.0 | none | 8.0 |
-| `gap_mhz` (`div_gap`) | ≤ 0 | 0 | 0 | **1500** | 0 |
-| codes chosen, 6.5 to 8.0 GHz | | 5 to 3 | 9 to 6 | none | 5 to 3 |
-| codes from the chosen code to the nearer window edge | | ≥ 3 | ≥ 6 | | ≥ 3 |
-| `vco_ghz` (band 8 at 0.35 V), `amp_full_v` | | 5.02, 0.598 | 7.83, 0.501 | 5.44, 0.519 | 7.94, 0.632 |
-| `fself_max_ghz`, `fself_min_ghz` | | 4.39, 2.03 | 6.49, 3.12 | 6.51, does not run | 4.34, 2.02 |
-| `swing_v_full`, `swing_v_half` (I at 7.0 GHz) | | 0.294, 0.258 | 0.314, 0.266 | 0.092, none | 0.403, 0.356 |
-| `power_mw`, `c2c_power_mw`, `drv_power_mw` | | 0.87, 0.20, 0.041 | 1.40, 0.49, 0.044 | 1.07, 0.50, 0.010 | 1.21, 0.58, 0.053 |
-| CPU seconds | | 893 | 664 | 696 | 963 |
+- `pfdcp` at `ff_slow_rc` stopped in its lock run (detector and pumps at the static offset, with the oscillator as the filter's load) on "timestep too small" at 17.987 ns, with the 2 ps step limit. The same deck run alone at a 1 ps limit finished in 257 CPU seconds, so a 1 ps retry of that run is the likely mend. It is not in the bench yet.
+- `quad` at `ss_cold` stopped because 8 of its 40 seeded runs did not simulate. Seeds 12, 16 and 19 stopped at the first time point of their band runs on a step too small at the bias enable node `en`, and seed 9's 6.5 GHz replay failed its operating point at the same node. The 32 runs that finished gave 4.33° and 2 undivided runs.
+- `quad` at `ff_slow_rc` stopped because seed 10 at 6.5 GHz failed the replay check (two ckb falls in the replay's last two periods against none in the recorded period). The 39 other runs gave 3.26°, duty up to 56.96% and 17 undivided runs, which miss `quad_spacing`, `duty_high` and `quad_undivided` there in any case.
 
-The rows are met at `ss_cold`, `ff_hot` and `ff_slow_rc`, where the grid ends inside the window at both ends (the printed 6.5 and 8.0 GHz are the grid's ends). At `ss_cold` the first run stopped on a divider operating point, which the bench now retries without the converter nodeset (Divider operating point at ss and −40 °C). At `ss_fast_rc` the divider divides nothing on the grid, so `div_low`, `div_high` and `div_gap` are missed. Its ring is below its oscillation threshold at the higher codes, because the load resistors are 15% low while the devices are slow and hot (Divider ring gain with fast passives at ss and 125 °C). The `ss_fast_rc` figures are from the second run, after the bench learned to go on when an end code does not run free. The first run stopped at that point and printed no row. With the pairs widened to 80 fins the div bench meets `div_low`, `div_high` and `div_gap` at `ss_fast_rc` (6.15 GHz, 15.9 GHz, 0 MHz, codes 8 to 7), and the other crossings have not been rerun with them (Divider ring gain over corners).
-
-The table's columns come from an earlier form of the design. A `div` run at `ff_slow_rc` on the design of 923ec33 (`taskset -c 6,7 signoff sim build/crossings/weiqpll-crossings.toml div --corner ff_slow_rc --out build/crossings/div.ff_slow_rc`, schematic) meets its rows with `flow_ghz` 2.5 (the search's lower bound), `fhigh_ghz` 11.7 and `gap_mhz` 0. It picks codes 6 to 3 from 6.5 to 8.0 GHz (code 5 at 7.0 GHz, in a window of codes 0 to 10). Trims 0 and 15 run free at 3.86 and 1.81 GHz (4.34 and 2.02 GHz in the table), `swing_v_full` is 0.377 V and `power_mw` 1.32 mW. It took 771 CPU seconds.
+The `loop` bench ran at `ff_slow_rc`, where the model leaves the least margin (lock 2.94 µs, least bandwidth 6.42 MHz, the latest start of division), with the parameters that the `model` bench fitted there. Its settling run settled, with a phase error of −5.44 ps at 1.44 µs, but the bench stopped after 20.8 minutes without a figure. The feedback edges of its 57 ns pumps-off probe settle only at 10.3 ns, so the step's edge falls at 18.30 ns and the tenth period after it ends near 58.3 ns, after the probe. A probe that runs until ten periods follow the step would mend it. `lock_corners` and `model_agreement` therefore have no value there, and the bench was not run at the other crossings.
 
 ## Blocks and loop model (`model` bench)
 
@@ -90,7 +87,7 @@ one crossing at a time, on the analog design and benches of the commit given in 
 
 The lock time is met at every crossing. The longest is 2.940 µs at `ff_slow_rc` (multiplier 28), 0.06 µs below the limit, and the next is 2.748 µs at `ss_cold` (multiplier 30). These runs had the logic of 1062e49. The shorter search and calibration of 2217229, run in the model on the same four parameter files, gave 2.528, 1.648, 2.044 and 2.652 µs at `ss_cold`, `ff_hot`, `ss_fast_rc` and `ff_slow_rc`, and 2.892 µs at worst when the oscillator scale was also swept from 0.998 to 1.002 (Cold start time).
 
-Six figures miss, and none of them was traced. At `ss_cold` the jitter of multiplier 28 is 54.74 ps, and the other three multipliers are also above the limit at 4.79 to 5.15 ps. At `ff_hot` the least bandwidth is 6.96 MHz (multiplier 32, coarse 0.5 V) and the jitter 4.07 ps (multiplier 26). At `ss_fast_rc` the largest bandwidth is 15.54 MHz (multiplier 26, coarse 0.2 V). At `ff_slow_rc` the least bandwidth is 6.42 MHz (multiplier 28, coarse 0.5 V) and the jitter 4.17 ps (multiplier 30). At `ss_fast_rc` the self-oscillation is not monotonic in the trim (code 4 at 7.68 GHz above code 0 at 7.27 GHz, code 7 at 5.43 GHz above code 6 at 5.29 GHz), as in a stopped run on an earlier form of the design. No row judges it.
+Six figures miss. At `ss_cold` the jitter of multiplier 28 is 54.74 ps, and the other three multipliers are also above the limit at 4.79 to 5.15 ps. Read from that run's stored simulations, 54.57 ps of it is the oscillator's own share, from a sensitivity of 17.8 ps/fC against 0.09 to 0.23 ps/fC elsewhere. A 1 fC kick into ckb at 3.799 ns fell on ckb's falling crossing and pushed it back over the mid-level for about a picosecond, and the kick analysis of `pllsim/noise.py` counted that glitch as an edge, so the ck kick before it read a half-period step. The figure is therefore a fault of the measurement, not of the oscillator, and only multiplier 28 had a kick that close to a crossing. Dropping crossings closer than a tenth of a period is the mend, and it is not in the tree yet. The row misses at `ss_cold` in any case, with the bias cell's noise on vbn as its largest share. At `ff_hot` the least bandwidth is 6.96 MHz (multiplier 32, coarse 0.5 V) and the jitter 4.07 ps (multiplier 26). At `ss_fast_rc` the largest bandwidth is 15.54 MHz (multiplier 26, coarse 0.2 V). At `ff_slow_rc` the least bandwidth is 6.42 MHz (multiplier 28, coarse 0.5 V) and the jitter 4.17 ps (multiplier 30). The loop gain goes as Kf·Ip·R_p, and Ip·R_p stays between 1.24 and 1.53 V at every corner and crossing, read from the parameter files. Against the fast corner, Kf is 15% lower at `ff_slow_rc` (0.651 against 0.770 GHz/V), and at `ff_hot` Kf is unchanged while Ip is 10% lower (38.4 against 42.7 µA). Against slow, Kf is 33% higher at `ss_fast_rc` (1.256 against 0.946 GHz/V). Kf moves against the resistor scale, so a pump current that follows the fine control's resistor would cancel most of it. That is not designed. At `ss_fast_rc` the self-oscillation is not monotonic in the trim (code 4 at 7.68 GHz above code 0 at 7.27 GHz, code 7 at 5.43 GHz above code 6 at 5.29 GHz), as in a stopped run on an earlier form of the design. No row judges it.
 
 The feedback path run used to judge division from 1.5 ns. At `ff_slow_rc` the divider divides only from 1.880 ns at trim 0 and 2.164 ns at trim 1, so that check failed at both codes and the bench stopped before its loop rows. Division is now judged from the divider's first edge that holds two ck periods to the end of the run (Feedback path start-up at ff and −40 °C with slow passives). Trim 0 then serves as at the corners. At `ss_fast_rc` the divider divides from 2.262 ns. The former judge passed there as well but also took the fb edge at 1.52 ns, which gives 78.5 ps against 78.4 ps from the later edge alone. At `ss_cold` and `ff_hot` the divider divides from 0.633 and 1.469 ns, and the figures are the same under either judge.
 
@@ -98,7 +95,7 @@ The runs in this section replace those of an earlier form of the design, which g
 
 ## Not run
 
-The `pfdcp` and `quad` benches do not exist yet and were not run. The `loop` bench (closed loop on transistors) and the `logic` bench were not run at the crossings. The bench changes above leave every converging deck at tt, slow and fast as it was, and the benches were not rerun at those corners.
+The `loop` bench was run at `ff_slow_rc` only, and the `logic` bench at no crossing. The stopped `pfdcp` and `quad` runs were not repeated with a mend. The bench changes above leave every converging deck at tt, slow and fast as it was, and the benches were not rerun at those corners for them.
 
 ## History
 
