@@ -38,11 +38,9 @@ wire-load: setup
 	-signoff run $(WIRE_CONFIG) --only spec
 	$(PYTHON) doc/wire_load.py build/signoff/weiqpll/report.json build/signoff/weiqpll-wire2x/report.json
 
-# corner crossings, run once outside CI
-# Each block's shortest bench runs at each crossing, one run at a time. The pfdcp and quad benches
-# are not among them yet.
+# corner crossings, run once outside CI, one run at a time
 CROSSINGS := ss_cold ff_hot ss_fast_rc ff_slow_rc
-CROSSING_BENCHES := vco div model
+CROSSING_BENCHES := vco div pfdcp quad model
 CROSSING_CONFIG := build/crossings/weiqpll-crossings.toml
 # the model bench starts up to four ngspice runs at once, so every run is held to two processors
 CROSSING_CPUS ?= 0,1
