@@ -17,7 +17,7 @@ Every crossing carries cwire 0.15f, avt_mv_um 1.2 and mismatch_seeds 20, as the 
 
     taskset -c 0,1 signoff sim build/crossings/weiqpll-crossings.toml BENCH --corner CROSSING --out build/crossings/BENCH.CROSSING
 
-The printed figures go to `build/crossings/BENCH.CROSSING.log`, and each run keeps its decks, logs and `command.log` (every figure, CPU seconds included) in its own folder. `signoff sim` accepts the generated configuration, so no header or cells file is written by hand. The benches run in the order `vco`, `div`, `model`. The `pfdcp` and `quad` benches join the list in the Makefile once `signoff/weiqpll.toml` carries them.
+The printed figures go to `build/crossings/BENCH.CROSSING.log`, and each run keeps its decks, logs and `command.log` (every figure, CPU seconds included) in its own folder. `signoff sim` accepts the generated configuration, so no header or cells file is written by hand. The benches run in the order `vco`, `div`, `pfdcp`, `quad`, `model`. The `loop` bench is run by hand at one crossing with the same command.
 
 The four `vco` runs, the `div` run at `ff_hot` and the first `div` runs at `ss_cold` and `ss_fast_rc` were made with an earlier form of the target that had no `--out`, so each run folder was emptied by the next run. Their printed figures were saved, and the `div` runs' own output was copied out while they ran, but the CPU seconds of the `vco` runs at `ss_cold`, `ff_hot` and `ss_fast_rc` were lost. Their wall time is given instead (the bench runs two ngspice runs at once, about two CPU seconds a wall second at `ff_slow_rc`).
 
