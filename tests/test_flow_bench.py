@@ -27,18 +27,21 @@ def test_report_in_nanoseconds():
     assert worst["slow", "max"] == pytest.approx(487.10)
 
 
+def flow_folder(work, corners="flow_corners.rpt", checks="flow_checks_clean.rpt"):
+    reports = work / "reports" / flow.DESIGN
+    logs = work / "logs" / flow.DESIGN
+    reports.mkdir(parents=True)
+    logs.mkdir(parents=True)
+    shutil.copy(CASES / corners, reports / "6_corners.rpt")
+    shutil.copy(CASES / "flow_route_drc_empty.rpt", reports / "5_route_drc.rpt")
+    shutil.copy(CASES / "flow_route_clean.json", logs / "5_2_route.json")
+    shutil.copy(CASES / checks, reports / "6_checks.rpt")
+    return work
+
+
 def test_worst_corner_in_both_orders(tmp_path):
     for name, setup, hold in (("flow_corners.rpt", 0.48710, 0.02091), ("flow_corners_swapped.rpt", -0.11225, 0.00600)):
-        work = tmp_path / name
-        reports = work / "reports" / flow.DESIGN
-        logs = work / "logs" / flow.DESIGN
-        reports.mkdir(parents=True)
-        logs.mkdir(parents=True)
-        shutil.copy(CASES / name, reports / "6_corners.rpt")
-        shutil.copy(CASES / "flow_route_drc_empty.rpt", reports / "5_route_drc.rpt")
-        shutil.copy(CASES / "flow_route_clean.json", logs / "5_2_route.json")
-        shutil.copy(CASES / "flow_checks_clean.rpt", reports / "6_checks.rpt")
-        result = flow.figures(work)
+        result = flow.figures(flow_folder(tmp_path / name, corners=name))
         assert result["setup_slack_ns"] == pytest.approx(setup)
         assert result["hold_slack_ns"] == pytest.approx(hold)
         assert result["route_violations"] == 0
@@ -95,16 +98,8 @@ def test_bad_setup_check_reports_fail(name):
 
 
 def test_unclocked_counter_fails_the_bench(tmp_path):
-    reports = tmp_path / "reports" / flow.DESIGN
-    logs = tmp_path / "logs" / flow.DESIGN
-    reports.mkdir(parents=True)
-    logs.mkdir(parents=True)
-    shutil.copy(CASES / "flow_corners.rpt", reports / "6_corners.rpt")
-    shutil.copy(CASES / "flow_route_drc_empty.rpt", reports / "5_route_drc.rpt")
-    shutil.copy(CASES / "flow_route_clean.json", logs / "5_2_route.json")
-    shutil.copy(CASES / "flow_checks_unclocked.rpt", reports / "6_checks.rpt")
     with pytest.raises(flow.FlowError, match="21 unclocked register/latch pins, 30 unconstrained endpoints"):
-        flow.figures(tmp_path)
+        flow.figures(flow_folder(tmp_path, checks="flow_checks_unclocked.rpt"))
 
 
 def test_missing_report_fails(tmp_path):
