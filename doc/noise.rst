@@ -158,7 +158,7 @@ The figures below are estimates on the schematic from the ``model`` bench of com
      - 839
      - 916
 
-The bias cell's noise on vbn is the largest source at tt. It reaches the ring through the floor device, a three-to-one copy of the vbn diode, and the oscillator's gain from vbn is about 17 times its fine gain. Without it the total would be about 3.0 ps at tt. A decoupling of 2 pF on vbn was tried and taken out again, because it removed only about a tenth of this share within the sequencer's 0.1 µs bias wait (Oscillator noise from the bias on vbn). R_p was lowered from 45 to 41 kΩ to hold the largest bandwidth under 13 MHz, which lowers the bandwidth by about 9% and lets a little more of the oscillator's own noise through. In the run of commit b675ad9, with R_p at 45 kΩ, the budget gave 4.46 ps at tt (N = 28), with 2.51 ps from the oscillator and 3.57 ps from vbn.
+The bias cell's noise on vbn is the largest source at tt. It reaches the ring through the floor device, a three-to-one copy of the vbn diode, and the oscillator's gain from vbn is about 17 times its fine gain. Without it the total would be about 3.0 ps at tt. A decoupling of 2 pF on vbn was tried and taken out again, because it removed only about a tenth of this share within the sequencer's bias wait, then 0.1 µs and now 0.08 µs (Oscillator noise from the bias on vbn). R_p was lowered from 45 to 41 kΩ to hold the largest bandwidth under 13 MHz, which lowers the bandwidth by about 9% and lets a little more of the oscillator's own noise through. In the run of commit b675ad9, with R_p at 45 kΩ, the budget gave 4.46 ps at tt (N = 28), with 2.51 ps from the oscillator and 3.57 ps from vbn.
 
 Accuracy and omissions
 ----------------------

@@ -46,3 +46,5 @@ A lower pole needs a longer wait for the bias in the sequencer or a quieter vbn 
 ## Decoupling taken out again
 
 `Cbn` is back at 100 fF and R_p stays at 41 kΩ. The 2 pF removed only about a tenth of the bias share, it left vbn settling for 83 ns at slow against the sequencer's 0.1 µs wait, and it put the pole of vbn below the 100 MHz point from which the budget takes its white level, so the bench printed a jitter figure that was too low. With 100 fF the pole lies above that point again and the printed bias share is the one that `.noise` gives. The jitter row stays open until vbn is quieter at the oscillator within the bias wait.
+
+The sequencer's bias wait is now 20 cycles, 0.08 µs, since the shorter cold start (Cold start time), so a quieter vbn has 80 ns to settle. The runs above were made with the 0.1 µs wait.
