@@ -1,4 +1,5 @@
 import concurrent.futures
+import contextlib
 import re
 import sys
 import threading
@@ -13,7 +14,7 @@ GRID_GHZ = [round(6.5 + 0.1 * step, 1) for step in range(16)]
 # the window's own edges lie outside the grid: walk out in coarse steps, then bisect to the fine step
 LOW_BOUND_MHZ = 2500
 HIGH_BOUND_MHZ = 16000
-COARSE_MHZ = 1600
+COARSE_MHZ = 3200
 FINE_MHZ = 50
 MID_GHZ = 7.0
 MID_BAND = 8
@@ -260,20 +261,96 @@ def stop_time(ghz):
     return SETTLE + max(STOP - SETTLE, round(JUDGED_PERIODS / ghz, 3) * 1e-9)
 
 
+def implied_verdict(verdicts, ghz):
+    """Whether one code divides at ghz, from its verdicts {ghz: divides} at other input frequencies at one
+    swing, or None when they leave it open. The code's locking range is taken to be one interval of
+    input frequency, as a window is taken to be one interval of codes. Verdicts that contradict this raise."""
+    if not all(isinstance(verdict, (bool, np.bool_)) for verdict in verdicts.values()):
+        raise measure.MeasureError(f"a divider verdict is missing or garbled: {verdicts}")
+    verdicts = {ghz: bool(verdict) for ghz, verdict in verdicts.items()}
+    if ghz in verdicts:
+        return verdicts[ghz]
+    dividing = sorted(other for other, verdict in verdicts.items() if verdict)
+    failing = [other for other, verdict in verdicts.items() if not verdict]
+    if not dividing:
+        return None
+    low, high = dividing[0], dividing[-1]
+    if any(low < other < high for other in failing):
+        raise measure.MeasureError(f"a code divides at {low} and {high} GHz but not at {failing} GHz between, "
+                                   "so its locking range is not one interval")
+    if low <= ghz <= high:
+        return True
+    if any(high < other < ghz or ghz < other < low for other in failing):
+        return False
+    return None
+
+
 class Divider:
-    """Runs of the divider, each simulated once."""
+    """Runs of the divider, each simulated once. At the swing inferred_swing, a verdict that the code's
+    earlier runs decide (see implied_verdict) is taken without a run. Inside seeing(keys) a thread infers
+    only from those runs and its own, so that what it simulates does not hang on another thread's timing."""
 
     def __init__(self, folder, includes, vdd, wave, largest=COARSE_STEP):
         self.folder, self.includes, self.vdd, self.wave = folder, includes, vdd, wave
         self.largest = largest
         self.results = {}
         self.lock = threading.Lock()
+        self.inferred_swing = None
+        self.scope = threading.local()
+        self.facts = {}
+
+    @contextlib.contextmanager
+    def seeing(self, keys):
+        self.scope.keys = set(keys)
+        try:
+            yield
+        finally:
+            del self.scope.keys
+
+    def known(self):
+        with self.lock:
+            return set(self.results) | set(self.facts)
+
+    def record_window(self, ghz, swing, found):
+        """Every code's verdict at ghz from the window found there, for later inference."""
+        level = round(swing, 6)
+        for code in range(16):
+            key = (ghz, code, level)
+            with self.lock:
+                self.facts[key] = found["low"] <= code <= found["high"]
+            self.seen(key)
+
+    def seen(self, key):
+        keys = getattr(self.scope, "keys", None)
+        if keys is not None:
+            keys.add(key)
+
+    def verdicts(self, trim, swing):
+        keys = getattr(self.scope, "keys", None)
+        level = round(swing, 6)
+        with self.lock:
+            items = list(self.facts.items()) + [(key, result.get("divides")) for key, result in self.results.items()]
+        verdicts = {}
+        for (ghz, code, key_level), verdict in items:
+            if code != trim or key_level != level or (keys is not None and (ghz, code, key_level) not in keys):
+                continue
+            if verdicts.get(ghz, verdict) != verdict:
+                raise measure.MeasureError(f"code {trim} at {ghz} GHz both divides and fails")
+            verdicts[ghz] = verdict
+        return verdicts
 
     def run(self, ghz, trim, swing):
         key = (ghz, trim, round(swing, 6))
+        self.seen(key)
         with self.lock:
             if key in self.results:
                 return self.results[key]
+        result = self.simulate(ghz, trim, swing)
+        with self.lock:
+            self.results[key] = result
+        return result
+
+    def simulate(self, ghz, trim, swing):
         name = f"div_{round(ghz * 1000)}mhz_t{trim:02d}_{round(swing * 1000):03d}mv"
         clock = (ghz * 1e9, swing, self.wave)
         stop = stop_time(ghz)
@@ -284,13 +361,31 @@ class Divider:
         result["cpu_seconds"] = data["cpu_seconds"]
         result["data"] = data
         verdict = "divides" if result["divides"] else f"free at {result['fout'] / 1e9:.4f} GHz"
-        print(f"{name}: {verdict}", file=sys.stderr)
-        with self.lock:
-            self.results[key] = result
+        print(f"{name}: {verdict}, {data['cpu_seconds']:.1f} CPU s", file=sys.stderr)
         return result
 
     def divides(self, ghz, trim, swing):
-        return self.run(ghz, trim, swing)["divides"]
+        if self.inferred_swing is not None and round(swing, 6) == round(self.inferred_swing, 6):
+            verdict = implied_verdict(self.verdicts(trim, swing), ghz)
+            if verdict is not None:
+                if (ghz, trim, round(swing, 6)) not in self.results:
+                    print(f"div_{round(ghz * 1000)}mhz_t{trim:02d}_{round(swing * 1000):03d}mv: "
+                          f"{'divides' if verdict else 'fails'} by the code's other runs", file=sys.stderr)
+                return verdict
+        verdict = self.run(ghz, trim, swing).get("divides")
+        if not isinstance(verdict, (bool, np.bool_)):
+            raise measure.MeasureError(f"run at {ghz} GHz, code {trim} gave no verdict")
+        return bool(verdict)
+
+
+def scoped(divider, function):
+    """function run with the divider's runs so far and its own as the only ones it infers from."""
+    keys = divider.known()
+
+    def call(*args):
+        with divider.seeing(keys):
+            return function(*args)
+    return call
 
 
 def find_dividing(divider, ghz, swing, guess):
@@ -352,20 +447,37 @@ def window_at(divider, ghz, swing, guess, first_guess):
         return None
     high, high_open = edge(divider, ghz, swing, inside, guess["high"] if guess else inside + 1, +1)
     low, low_open = edge(divider, ghz, swing, inside, guess["low"] if guess else inside - 1, -1)
-    return {"low": low, "high": high, "low_open": low_open, "high_open": high_open}
+    found = {"low": low, "high": high, "low_open": low_open, "high_open": high_open}
+    if getattr(divider, "inferred_swing", None) is not None:
+        divider.record_window(ghz, swing, found)
+    return found
 
 
-def sweep(divider, frequencies, swing, first_guess):
-    """Window of dividing codes at each frequency, each search starting from the last one's edges.
-    The first starts from the ends of the trim range, since the window is often open at one of them."""
+def bisection_levels(items):
+    """items in rounds: both ends, then the middle of every gap left between items already taken."""
+    if len(items) <= 2:
+        return [list(items)] if items else []
+    levels, taken = [[items[0], items[-1]]], [0, len(items) - 1]
+    while len(taken) < len(items):
+        middles = [(low + high) // 2 for low, high in zip(taken, taken[1:]) if high - low > 1]
+        levels.append([items[index] for index in middles])
+        taken = sorted(taken + middles)
+    return levels
+
+
+def grid_windows(divider, pool, grid, swing, free):
+    """Window of dividing codes at each grid frequency, in rounds of bisection over the grid. The ends are
+    sought from the ends of the trim range and every other frequency from the nearest windows found, so
+    that the codes' runs at neighbouring frequencies bracket its verdicts."""
     windows = {}
-    guess = {"centre": first_guess, "low": 0, "high": 15}
-    for ghz in frequencies:
-        found = window_at(divider, ghz, swing, guess, first_guess)
-        windows[ghz] = found
-        if found is not None:
-            guess = {"centre": (found["low"] + found["high"]) // 2, "low": found["low"], "high": found["high"]}
-    return windows
+    for level in bisection_levels(grid):
+        known = dict(windows)
+
+        def one(ghz):
+            guess = nearby(known, ghz) or {"centre": predicted_trim(free, ghz), "low": 0, "high": 15}
+            return window_at(divider, ghz, swing, guess, predicted_trim(free, ghz))
+        windows.update(zip(level, pool.map(scoped(divider, one), level)))
+    return {ghz: windows[ghz] for ghz in grid}
 
 
 def choose(windows):
@@ -611,12 +723,9 @@ def main():
                 figures[key] = free[trim] / 1e9
         figures["free_ends_stalled"] = sum(frequency is None for frequency in free.values())
 
-        # full amplitude, searched from both ends of the grid at once
-        half_way = len(GRID_GHZ) // 2
-        lower, upper = GRID_GHZ[:half_way], GRID_GHZ[:half_way - 1:-1]
-        windows = {}
-        for part in pool.map(lambda grid: sweep(divider, grid, full, predicted_trim(free, grid[0])), (lower, upper)):
-            windows.update(part)
+        # full amplitude, inferring what each code's other runs decide
+        divider.inferred_swing = full
+        windows = grid_windows(divider, pool, GRID_GHZ, full, free)
         codes = choose(windows)
 
         # the chosen codes at 6 dB below
@@ -628,7 +737,7 @@ def main():
         sides = {"flow": (GRID_GHZ[0], LOW_BOUND_MHZ), "fhigh": (GRID_GHZ[-1], HIGH_BOUND_MHZ)}
         searched = [name for name, (end, _) in sides.items() if passed[end]]
         found = dict(zip(searched, pool.map(
-            lambda name: window_edge(divider, windows, *sides[name], full, half, free), searched)))
+            scoped(divider, lambda name: window_edge(divider, windows, *sides[name], full, half, free)), searched)))
 
     good = [ghz for ghz in GRID_GHZ if passed[ghz]]
     figures.update(edge_figures(found, good))

@@ -1,4 +1,6 @@
+import concurrent.futures
 import itertools
+import threading
 
 import numpy as np
 import pytest
@@ -280,24 +282,147 @@ def expected(spans):
     return result
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_sweep_follows_a_moving_window(order):
-    grid = GRID[::order]
-    divider = FakeDivider(MOVING)
-    windows = div.sweep(divider, grid, 0.5, 3 if order > 0 else 12)
-    assert windows == expected(MOVING)
+class SimulatedDivider(div.Divider):
+    """The bench's Divider with FakeDivider's windows in place of ngspice."""
 
-    # following the last window costs about five runs a frequency
-    assert len(set(divider.calls)) <= 6 * len(grid)
+    def __init__(self, windows):
+        super().__init__("folder", "* corner", VDD, {"dc": DC})
+        self.fake = FakeDivider(windows)
+
+    def simulate(self, ghz, trim, swing):
+        # judge gives numpy booleans
+        result = dict(self.fake.run(ghz, trim, swing))
+        if "divides" in result:
+            result["divides"] = np.bool_(result["divides"])
+        return result
 
 
-def test_sweep_marks_a_frequency_with_no_window():
-    spans = {6.5: (3, 8), 6.7: (5, 10)}
-    divider = FakeDivider(spans)
-    windows = div.sweep(divider, [6.5, 6.6, 6.7], 0.5, 5)
+def grid_search(divider, grid=GRID, swing=0.5, free=None):
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        return div.grid_windows(divider, pool, grid, swing, free or {})
+
+
+# the window's edges fall by about a code every 0.2 GHz, one side up and the other down the trim range
+FALLING = {ghz: (11 - step // 2, 17 - step // 2) for step, ghz in enumerate(GRID)}
+RISING = {ghz: (-3 + step // 2, 6 + step // 2) for step, ghz in enumerate(GRID)}
+
+
+@pytest.mark.parametrize("spans, share", [(MOVING, 1.0), (FALLING, 0.8), (RISING, 0.8)])
+def test_grid_search_finds_every_window(spans, share):
+    plain = SimulatedDivider(spans)
+    assert grid_search(plain) == expected(spans)
+
+    inferring = SimulatedDivider(spans)
+    inferring.inferred_swing = 0.5
+    assert grid_search(inferring) == expected(spans)
+
+    # where an edge holds over neighbouring frequencies, the codes' runs there decide it
+    assert len(inferring.fake.calls) <= share * len(plain.fake.calls)
+    assert len(plain.fake.calls) <= 5 * len(GRID)
+
+
+@pytest.mark.parametrize("spans, infer", [({6.5: (3, 8), 6.7: (5, 10)}, False), ({6.5: (3, 6), 6.7: (9, 13)}, True)])
+def test_grid_search_marks_a_frequency_with_no_window(spans, infer):
+    divider = SimulatedDivider(spans)
+    divider.inferred_swing = 0.5 if infer else None
+    windows = grid_search(divider, [6.5, 6.6, 6.7])
     assert windows[6.6] is None
     assert windows[6.5] == expected(spans)[6.5]
     assert windows[6.7] == expected(spans)[6.7]
+
+
+def test_grid_search_runs_the_same_whatever_the_threads_timing():
+    runs = []
+    for delayed in (6.5, 8.0):
+        class Slow(SimulatedDivider):
+            def simulate(self, ghz, trim, swing):
+                if ghz == delayed:
+                    threading.Event().wait(0.01)
+                return super().simulate(ghz, trim, swing)
+        divider = Slow(FALLING)
+        divider.inferred_swing = 0.5
+        grid_search(divider)
+        runs.append(sorted(divider.fake.calls))
+    assert runs[0] == runs[1]
+
+
+@pytest.mark.parametrize("size, levels", [(0, []), (1, [[0]]), (2, [[0, 1]]), (3, [[0, 2], [1]]),
+                                          (16, [[0, 15], [7], [3, 11], [1, 5, 9, 13], [2, 4, 6, 8, 10, 12, 14]])])
+def test_bisection_levels(size, levels):
+    assert div.bisection_levels(list(range(size))) == levels
+
+
+# verdicts taken from a code's other runs
+
+@pytest.mark.parametrize("verdicts, ghz, verdict", [
+    ({6.5: True, 7.5: True}, 7.0, True),
+    ({6.5: True, 7.5: True}, 7.5, True),
+    ({6.5: True, 7.5: True}, 8.0, None),
+    ({6.5: True, 7.5: False}, 8.0, False),
+    ({6.5: True, 7.5: False}, 7.0, None),
+    ({7.5: True, 6.5: False}, 6.0, False),
+    ({7.5: True, 6.5: False}, 7.0, None),
+    ({7.5: False, 6.5: False}, 7.0, None),
+    ({7.0: False, 8.0: True, 6.0: True}, 7.0, False),
+    ({}, 7.0, None),
+])
+def test_implied_verdict(verdicts, ghz, verdict):
+    assert div.implied_verdict(verdicts, ghz) is verdict
+    assert div.implied_verdict(dict(reversed(list(verdicts.items()))), ghz) is verdict
+
+
+def test_implied_verdict_takes_the_judge_verdicts():
+    assert div.implied_verdict({6.5: np.True_, 7.5: np.True_, 8.0: np.False_}, 7.0) is True
+    assert div.implied_verdict({6.5: np.True_, 7.5: np.False_}, 8.0) is False
+
+
+def test_implied_verdict_refuses_a_broken_locking_range():
+    with pytest.raises(MeasureError):
+        div.implied_verdict({6.5: True, 7.0: False, 7.5: True}, 8.0)
+
+
+@pytest.mark.parametrize("garbled", [None, "divides", 1, float("nan")])
+def test_implied_verdict_refuses_a_garbled_verdict(garbled):
+    with pytest.raises(MeasureError):
+        div.implied_verdict({6.5: True, 7.0: garbled}, 6.8)
+
+
+def test_divider_takes_implied_verdicts_at_its_swing_only():
+    divider = SimulatedDivider({6.5: (2, 9), 7.5: (4, 12), 7.0: (3, 10)})
+    divider.inferred_swing = 0.5
+    assert divider.divides(6.5, 5, 0.5) and divider.divides(7.5, 5, 0.5)
+    assert divider.divides(7.0, 5, 0.5)
+    assert divider.fake.calls == [(6.5, 5), (7.5, 5)]
+    assert divider.divides(7.0, 5, 0.25)
+    assert divider.fake.calls[-1] == (7.0, 5)
+
+
+def test_divider_without_a_verdict_fails():
+    divider = SimulatedDivider({})
+    divider.inferred_swing = 0.5
+    divider.fake.run = lambda ghz, trim, swing: {"fout": 3.5e9}
+    with pytest.raises(MeasureError):
+        divider.divides(7.0, 5, 0.5)
+
+
+def test_window_and_run_that_disagree_fail():
+    divider = SimulatedDivider({7.0: (3, 10)})
+    divider.inferred_swing = 0.5
+    divider.record_window(7.0, 0.5, window(3, 6))
+    divider.run(7.0, 8, 0.5)
+    with pytest.raises(MeasureError):
+        divider.divides(7.2, 8, 0.5)
+
+
+def test_scope_hides_other_runs():
+    divider = SimulatedDivider({6.5: (2, 9), 7.5: (4, 12), 7.0: (3, 10)})
+    divider.inferred_swing = 0.5
+    divider.divides(6.5, 5, 0.5)
+    start = divider.known()
+    divider.divides(7.5, 5, 0.5)
+    with divider.seeing(start):
+        assert divider.divides(7.0, 5, 0.5)
+    assert divider.fake.calls == [(6.5, 5), (7.5, 5), (7.0, 5)]
 
 
 # window edges beyond the grid
@@ -305,11 +430,11 @@ def test_sweep_marks_a_frequency_with_no_window():
 FULL, HALF = 0.6, 0.3
 
 
-class BandDivider(FakeDivider):
+class BandFake(FakeDivider):
     """Divides at full swing inside span(mhz), a pair of codes that may run past the trim range, and
     at half swing only where the frequency lies in the band as well."""
 
-    def __init__(self, span, band=(0, 10 ** 6)):
+    def __init__(self, span, band):
         super().__init__({})
         self.span, self.band = span, band
 
@@ -322,15 +447,20 @@ class BandDivider(FakeDivider):
         return result
 
 
-def grid_windows(divider):
-    return div.sweep(divider, GRID, FULL, 8)
+class BandDivider(SimulatedDivider):
+    def __init__(self, span, band=(0, 10 ** 6), infer=True):
+        super().__init__({})
+        self.fake = BandFake(span, band)
+        self.inferred_swing = FULL if infer else None
+
+
+FREE_ENDS = {0: 5.1e9, 15: 2.45e9}
 
 
 def search(divider, side):
-    windows = grid_windows(divider)
-    free = {0: 5.1e9, 15: 2.45e9}
+    windows = grid_search(divider, GRID, FULL, FREE_ENDS)
     start, bound = (GRID[0], div.LOW_BOUND_MHZ) if side == "flow" else (GRID[-1], div.HIGH_BOUND_MHZ)
-    return div.window_edge(divider, windows, start, bound, FULL, HALF, free)
+    return div.scoped(divider, div.window_edge)(divider, windows, start, bound, FULL, HALF, FREE_ENDS)
 
 
 def sliding(mhz):
@@ -370,8 +500,9 @@ def test_outer_edge_takes_a_short_last_step_to_the_bound():
     assert div.outer_edge(lambda mhz: mhz <= 8610, 8000, 8700) == (8600, 8650)
 
 
-def test_band_edges_with_the_calibrated_code():
-    divider = BandDivider(sliding, band=(5230, 9870))
+@pytest.mark.parametrize("infer", [True, False])
+def test_band_edges_with_the_calibrated_code(infer):
+    divider = BandDivider(sliding, band=(5230, 9870), infer=infer)
     low, high = search(divider, "flow"), search(divider, "fhigh")
     assert (low["edge_ghz"], low["fail_ghz"]) == (5.25, 5.2)
     assert (high["edge_ghz"], high["fail_ghz"]) == (9.85, 9.9)
@@ -379,6 +510,17 @@ def test_band_edges_with_the_calibrated_code():
     # 9.85 GHz: window 1 to 9, centred; 5.25 GHz: window 12 up, half a full window above its low edge
     assert high["trim"] == 5
     assert low["trim"] == 15
+
+
+def test_edge_search_infers_at_full_swing_only():
+    plain, inferring = BandDivider(sliding, (5230, 9870), infer=False), BandDivider(sliding, (5230, 9870))
+    for divider in (plain, inferring):
+        search(divider, "flow")
+        search(divider, "fhigh")
+    halves = [sorted(call for call in divider.fake.calls if call[1] is not None and divider is not None)
+              for divider in (plain, inferring)]
+    assert len(inferring.fake.calls) < len(plain.fake.calls)
+    assert halves[0] and halves[1]
 
 
 def test_window_leaving_the_trim_range_ends_the_band():
