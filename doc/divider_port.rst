@@ -130,7 +130,7 @@ Lock window
 
 The 65 nm design locked from 21 to 31.5 GHz at its output with 400 mV of clock (0.77 to 1.16 of its self-oscillation). Here the clock at the tail gate is larger against the supply, and the clocked tails are driven from near cutoff to well above their bias every cycle, so the window is much wider. At full amplitude trim 0 divides at every grid frequency from 6.5 to 8.0 GHz at every corner. The code windows per grid frequency were last listed before the resizing of commit 5e48a0a and are not repeated here.
 
-A code divides correctly when, after 2 ns of settling and over the following 2 ns, every output period of I−IB is within 2% of two input periods, the phase of the input's zero crossings after each output zero crossing (section 3.1.4 of the thesis) stays within 5°, and clk0 toggles at half the input frequency within 1%. The bench picks codes as calibration does. At each frequency of a 100 MHz grid it finds both edges of the code window at full amplitude and takes the centre. An edge beyond the trim range is replaced by half the nearest window whose edges were both found, and with no such window the centre of the dividing codes within the range is taken. Each chosen code is then run at 6 dB below. Beyond each end of the grid the bench walks out in 1.6 GHz steps, down to 2.5 GHz and up to 16 GHz, picks the code in the same way at each step, and bisects the first step that fails at 6 dB below down to 50 MHz (``doc/notes/div-window-edges.md``). A run below 6.5 GHz lasts long enough to judge 13 input periods after settling.
+A code divides correctly when, after 2 ns of settling and over the following 2 ns, every output period of I−IB is within 2% of two input periods, the phase of the input's zero crossings after each output zero crossing (section 3.1.4 of the thesis) stays within 5°, and clk0 toggles at half the input frequency within 1%. The bench picks codes as calibration does. At each frequency of a 100 MHz grid it finds both edges of the code window at full amplitude and takes the centre. A code's full-amplitude verdict that its runs at a lower and a higher frequency already decide is taken without a run, because a code's locking range is one interval of input frequency (``doc/notes/div-bench-cpu.md``). An edge beyond the trim range is replaced by half the nearest window whose edges were both found, and with no such window the centre of the dividing codes within the range is taken. Each chosen code is then run at 6 dB below. Beyond each end of the grid the bench walks out in 3.2 GHz steps, down to 2.5 GHz and up to 16 GHz, picks the code in the same way at each step, and bisects the first step that fails at 6 dB below down to 50 MHz (``doc/notes/div-window-edges.md``). A run below 6.5 GHz lasts long enough to judge 13 input periods after settling.
 
 .. list-table::
    :header-rows: 1

@@ -37,3 +37,40 @@ The figures are from the schematic, by `signoff sim signoff/weiqpll.toml div --c
 At tt the bench ran to its end and printed every figure, with `fhigh_fail_ghz` 13.70 GHz, `trim_flow` 7, `trim_fhigh` 0 and `trim_mid` 7, but `signoff sim` voided the run, because the retry line on stderr then quoted ngspice's message, whose "time = ..." reads as a figure. The line now names the run and the step alone, and that form was not run again. The 1392 s were taken alone on one core, about half of the CI figure, which carried load, and above the 1200 s aimed at.
 
 The slow run shared its core with a tt run and stopped at 11.2 GHz on the repeated stop time, after its grid and its low edge. Every grid verdict at 6 dB below matched the 1 ps run at both corners. The fast corner was not run.
+
+## Locking ranges
+
+At e2180ba every transient of the bench costs about the same, 4 to 5 s of CPU at 4 ns and 6 to 9 s below the grid or above 11 GHz, so the CPU follows the count of runs. The operating point and the parse take 0.35 s of a 4.75 s run at 8.0 GHz, so several runs in one ngspice process would save about 7%. Ending a failing run once a period is out of tolerance was not taken either. The stop and resume of a checkpoint restart ngspice's step sequence, and the same deck with checkpoints every 0.25 ns moved i−ib by up to 0.5 mV after the first one, so a verdict would no longer be the plain run's. The runs at full swing were the bulk, and many of them asked again what a code's runs at other frequencies already said.
+
+A code divides over one interval of input frequency (its locking range), as a window is one interval of codes. At full swing the bench therefore takes a code's verdict without a run when the code divides at a lower and at a higher frequency (it divides), or fails at a frequency between the one asked and one where it divides (it fails). A window found at a frequency gives every code's verdict there. Verdicts that contradict the interval stop the bench with an error. No verdict at 6 dB below is inferred, so `gap_mhz` and the edge figures come from runs alone. The log names each inferred verdict ("divides by the code's other runs").
+
+The grid is searched in rounds of bisection over frequency (6.5 and 8.0 GHz, then 7.2 GHz, then the quarters and so on), each frequency from the nearest windows already found, so that most verdicts are bracketed by the neighbours' runs. The two searches of a round run side by side, and each infers only from the runs made before the round and its own, so the set of runs does not depend on the threads' timing. The walk outward from the grid takes 3.2 GHz steps instead of 1.6 GHz and then bisects to 50 MHz. At tt and fast it skips the probes at 4.9 and 9.6 GHz, which pass, and at fast it reaches 16 GHz in three probes instead of five. At slow the first step fails on both sides, and the bisection probes the same frequencies as before. As before, the walk stops at the first failure it meets. `edge`, `find_dividing` and `calibrated_trim`, which the quad, loop and model benches call, are unchanged, and so are their decks.
+
+The runs by phase at tt (before e2180ba, after 9de018d, CPU seconds of the runs alone, `signoff sim signoff/weiqpll.toml div --corner tt`, schematic):
+
+| phase | runs before | CPU s before | runs after | CPU s after |
+|---|---|---|---|---|
+| oscillator and two free-running runs | 3 | 17 | 3 | not printed |
+| swing trial | 1 | 5 | 1 | 5 |
+| grid at full swing | 50 | 216 | 25 | 104 |
+| grid at 6 dB below | 16 | 73 | 16 | 69 |
+| edge below the grid, full swing | 23 | 152 | 15 | 100 |
+| edge below the grid, 6 dB below | 7 | 45 | 6 | 39 |
+| edge above the grid, full swing | 25 | 163 | 13 | 80 |
+| edge above the grid, 6 dB below | 9 | 59 | 8 | 54 |
+| driven runs | 131 | 711 | 84 | 451 |
+
+Every printed figure of the three corners is the same before and after, to the last digit, except `cpu_seconds`: the grid codes, `flow_ghz`, `fhigh_ghz`, their failing frequencies and codes, `gap_mhz`, the free-running ends, the swings and the tail, common-mode and power figures at 7.0 GHz. The window and the 6 dB verdict at every frequency searched in both runs are the same too. The edge figures, `gap_mhz` and the grid codes also match the CI of b3d3fa9.
+
+| figure | tt before | tt after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| `flow_ghz` (`trim_flow`) | 3.30 (7) | 3.30 (7) | 3.35 (8) | 3.35 (8) | 2.75 (10) | 2.75 (10) |
+| `flow_fail_ghz` | 3.25 | 3.25 | 3.30 | 3.30 | 2.70 | 2.70 |
+| `fhigh_ghz` (`trim_fhigh`) | 13.65 (0) | 13.65 (0) | 9.70 (0) | 9.70 (0) | 16 bound (1) | 16 bound (1) |
+| `fhigh_fail_ghz` | 13.70 | 13.70 | 9.75 | 9.75 | none | none |
+| `gap_mhz` | 0 | 0 | 0 | 0 | 0 | 0 |
+| grid codes, 6.5 to 8.0 GHz | 7, 6, 5 | 7, 6, 5 | 4, 3, 2 | 4, 3, 2 | 7 | 7 |
+| transients | 134 | 87 | 134 | 84 | 115 | 70 |
+| `cpu_seconds` | 732 | 472 | 659 | 422 | 698 | 479 |
+
+Before is e2180ba, with one line on stderr a run giving its CPU seconds, and after 9de018d, each by `signoff sim signoff/weiqpll.toml div --corner C --out build/...` on the schematic, one bench at a time on a machine shared with other simulations (load average about 25 on 8 cores). The load moves a run's CPU seconds by 10 to 20%, so the accepted time points are a steadier measure of the work: they fell by 34% at tt, 38% at slow and 35% at fast. The CPU seconds fell by 36%, 36% and 31%, 34% over the three corners. In the CI of b3d3fa9 the bench took 847, 730 and 773 s.

@@ -1,6 +1,6 @@
 # Divider window edges beyond the grid
 
-The div bench judged the −6 dB check on its grid of 6.5 to 8.0 GHz alone, and the window was wider than the grid at every corner, so `flow_ghz` and `fhigh_ghz` read 6.5 and 8.0 GHz and showed no margin. The bench now walks out from each end of the grid in 1.6 GHz steps, down to 2.5 GHz and up to 16 GHz, and bisects the step in which the check first fails down to 50 MHz. At each frequency it finds the full-amplitude code window, starting from a guess on the line through the nearest known windows, picks the code with `choose` over every window found so far on that side, and runs that code at 6 dB below. The grid and `gap_mhz` are unchanged.
+The div bench judged the −6 dB check on its grid of 6.5 to 8.0 GHz alone, and the window was wider than the grid at every corner, so `flow_ghz` and `fhigh_ghz` read 6.5 and 8.0 GHz and showed no margin. The bench now walks out from each end of the grid in coarse steps (1.6 GHz when this note was written, 3.2 GHz since `div-bench-cpu.md`), down to 2.5 GHz and up to 16 GHz, and bisects the step in which the check first fails down to 50 MHz. At each frequency it finds the full-amplitude code window, starting from a guess on the line through the nearest known windows, picks the code with `choose` over every window found so far on that side, and runs that code at 6 dB below. The grid and `gap_mhz` are unchanged.
 
 `flow_ghz` and `fhigh_ghz` are now the last frequencies that pass, `flow_fail_ghz` and `fhigh_fail_ghz` the first that fail beyond them, and `trim_flow` and `trim_fhigh` the codes picked at the edges. A side that passes all the way to its bound prints the bound, with `fhigh_is_bound = 1` (or `flow_is_bound = 1`) and no failing frequency, and its log says that the edge lies beyond the bound. The walk stops at the first failure it meets, so a passing band beyond a failure is not looked for.
 
