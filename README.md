@@ -16,17 +16,6 @@ weiqpll is the four-phase forwarded clock of a die-to-die link transmitter. A du
 
 The divider is carried from a 65 nm, 1.2 V design ("Analysis and Design of High-Speed CMOS Frequency Dividers", section 3.2) to 0.7 V. At this supply a tail current source has no headroom, so the clock device is the tail. The oscillator's ck and ckb reach the tails of stages 1 and 3 through 30 fF, and all four tails are biased from `vtail` through 50 kΩ. Each change from the 65 nm design is listed in `doc/divider_port.rst`.
 
-## Running it
-
-Two commands do all the set-up on a fresh machine. The first runs the main job, the closed loop on transistors at the typical corner, and prints its figures. The second runs the unit tests, prints the open list and runs the whole sign-off.
-
-```
-make lock
-make test
-```
-
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45, the ASAP7 kit under `$PDK_ROOT` and Python 3 with NumPy. `make` installs the Python packages in `requirements.txt`. `signoff run signoff/weiqpll.toml` judges every row of the specification at the tt, slow and fast corners. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the open list, `signoff/pending`, which `make test` prints first.
-
 ## Results
 
 Each bench runs at tt (0.70 V, 25 °C), slow (ss, 0.665 V, 125 °C, R +15%, C +10%) and fast (ff, 0.735 V, −40 °C, R −15%, C −10%). The figures below come from the `.ci/run` of a clean clone of b3d3fa9, whose spec check ended OPEN with only the rows of `signoff/pending` failing. The source is the schematic (no layout is drawn), or the real-number model fitted to block simulations of the schematic at the same corner where the run column says model. The jitter figures are estimates from simulated sensitivities and device noise. The limits are the specification's. A figure in bold misses its limit and stands in `signoff/pending`.
@@ -63,19 +52,24 @@ Each bench runs at tt (0.70 V, 25 °C), slow (ss, 0.665 V, 125 °C, R +15%, C +1
 | worst setup slack, slow and fast libraries, 5% derate (`flow_setup`) | ≥ 0 ns | 0.480 |  |  | `flow` bench, extracted routed layout |
 | worst hold slack, slow and fast libraries, 5% derate (`flow_hold`) | ≥ 0 ns | 0.021 |  |  | `flow` bench, extracted routed layout |
 
-The bandwidth and peaking rows are the extremes over coarse at 0.2, 0.35 and 0.5 V and the four multipliers, with Kf measured at each of those points (`doc/notes/loop-bandwidth-coarse-kf.md`). The lock time runs from the enable write to the phase error staying within 10 ps, and its aim of 2.0 µs is not reached, because the integral path's zero sets the pull-in after the loop closes (`doc/notes/cold-start.md`).
+The `vco_vmid_high`, `vco_vmid_low`, `pfdcp_dead_zone`, `pfdcp_mismatch`, `quad_undivided` and `band_drift_hold` rows are the project's own. The whole transistor settling run was stopped unfinished after 79.8 CPU minutes, so the `loop` bench takes the two-run form (`doc/notes/loop-whole-run.md`).
 
-The jitter is an estimate from simulated sensitivities and device noise at all four multipliers (`doc/noise.rst`). Its largest share is the bias cell's noise on vbn (3.76 ps at tt against 2.85 ps from the oscillator), and a quieter vbn that settles within the 0.08 µs bias wait is not designed yet (`doc/notes/noise-bias-vbn.md`). The flicker part rests on the BSIM-CMG defaults, since the ASAP7 cards carry no flicker parameters, and with every flicker coefficient ten times higher the estimate is 6.55 ps at tt, a sensitivity that is not judged.
+The `div` rows are the window edges of the calibrated code at 6 dB below the delivered swing (`doc/notes/div-window-edges.md`). `model_agreement` compares the correction rates fitted to the ten transistor cycles and to the model, and the transistors' first corrections are about 1.2 times the model's (`doc/notes/loop-model-agreement.md`). The bandwidth and peaking rows are the extremes over coarse at 0.2, 0.35 and 0.5 V and the four multipliers, with Kf measured at each point (`doc/notes/loop-bandwidth-coarse-kf.md`). The lock time runs from the enable write until the phase error stays within 10 ps (`doc/notes/cold-start.md`). The jitter estimate takes the BSIM-CMG flicker defaults, because the ASAP7 cards set none, and its largest share is the bias cell's noise on vbn, which stays open until a quieter vbn settles within the 0.08 µs bias wait (`doc/noise.rst`, `doc/notes/noise-bias-vbn.md`). The `logic` bench has `trim_off_high` as a listed miss (`tests/cases/logic_misses.txt`). The drift cases that miss pick the farther of two bands because of the band search's resolution (design review R30, `doc/notes/cold-start.md`).
 
-`model_err_pct` compares the correction rates fitted to ten transistor cycles and to the model, and the transistors' first corrections are about 1.2 times the model's (`doc/notes/loop-model-agreement.md`). The whole transistor settling run was stopped unfinished after 79.8 CPU minutes, so the `loop` bench takes the two-run form (`doc/notes/loop-whole-run.md`).
+## Running it
 
-The `vco_vmid_high`, `vco_vmid_low`, `pfdcp_dead_zone`, `pfdcp_mismatch`, `quad_undivided` and `band_drift_hold` rows are the project's own. The `div` rows are the window edges of the calibrated code at 6 dB below the delivered swing (`doc/notes/div-window-edges.md`). The drift cases that pick the farther band come from the band search's resolution (design review R30), and `trim_off_high` is a listed miss of the `logic` bench (`tests/cases/logic_misses.txt`).
+Two commands do all the set-up on a fresh machine. The first runs the main job, the closed loop on transistors at the typical corner, and prints its figures. The second runs the unit tests, prints the open list and runs the whole sign-off.
 
-### Quadrature under mismatch
+```
+make lock
+make test
+```
 
-The `quad` bench (`make quad` runs it alone) retunes each of the corner's 20 seeds, with `delvtrand` on every device, to 6.5 and 8.0 GHz on its own bias cell and oscillator, records one settled period of ck and ckb and replays it through 200 Ω into a cold start of the same seed's divider, converters, drivers, 20 fF lane loads and the input stages of the feedback divider and prescaler. It measures the last 16 clock cycles after a 5 ns settle at the code that calibration picks without mismatch (`doc/notes/quad-bench-replay.md`). A seed that does not divide at that code counts in `quad_undivided`. It runs in the sign-off at every corner. Against the whole path from the transistor oscillator (`make quad-check`, two seeds at both frequencies, design of b3d3fa9), the replay read every worst pair higher at slow and up to 0.21° lower at fast. At tt only scratch runs of one seed were made, 0.06 to 0.07° higher (`doc/notes/quad-bench-replay.md`).
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45, the ASAP7 kit under `$PDK_ROOT` and Python 3 with NumPy. `make` installs the Python packages in `requirements.txt`. `signoff run signoff/weiqpll.toml` judges every row of the specification at the tt, slow and fast corners. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the open list, `signoff/pending`, which `make test` prints first.
 
-The error was split by block at tt and 8.0 GHz over 20 seeds, before the resizing, on a replay deck outside the benches at commit c1e5790 (`doc/notes/quad-spacing-attempts.md`, schematic):
+## Quadrature under mismatch
+
+The error was split by block at tt and 8.0 GHz over 20 seeds, before the blocks were resized, on a replay deck outside the benches at commit c1e5790 (schematic, `doc/notes/quad-spacing-attempts.md`):
 
 | mismatch on | worst | rms |
 |---|---|---|
@@ -86,11 +80,11 @@ The error was split by block at tt and 8.0 GHz over 20 seeds, before the resizin
 | drivers | 1.15° | 0.42° |
 | bias and divider | 4.64° | 1.13° |
 
-The bias alone adds little, but it moves vtail and with it the divider's window, and a divider near its window's edge turns its own mismatch into a much larger error. The divider's clocked tails, the converters' input inverters and the drivers were enlarged (tails of 56 fins at 42 nm, input inverters of 128 and 160 fins at 42 nm, drivers three times wider), which lowered the worst error on that deck to 2.60° at tt and 2.47° at slow (8.0 GHz), for about 0.5 mW, and the `quad` bench then gave the figures of the table. At fast the code that calibration picks without mismatch is 7 at both ends of the range and sits near the edge of the window at 6.5 GHz. There the duty cycle reached 56% and eight seeded runs did not divide. The same split at fast on the present design (`make quad-split`, b3d3fa9, `doc/notes/quad-spacing-attempts.md`) puts the cause there in the bias cell. Its mismatch alone leaves all eight undivided runs and 55.6% duty, and with it the divider or the converters reach 3.34° and 3.20°, against 1.43° and 1.41° without it. The bias cell's tail reference is the next step at fast.
+The bias moves vtail and with it the divider's window, and a divider near its window's edge turns its own mismatch into a much larger error. With the divider's clocked tails, the converters' input inverters and the drivers enlarged, the same deck gave 2.60° at tt and 2.47° at slow (8.0 GHz), and the `quad` bench then gave the figures of the results table. At fast the bias cell's mismatch alone leaves all eight undivided runs and 55.6% duty (`make quad-split` on b3d3fa9, schematic), so its tail reference is the next step there.
 
-### Cost
+## Cost
 
-The benches print their own CPU seconds. These are the figures of the `.ci/run` of a clean clone of b3d3fa9 on 8 cores, with an empty HOME, where up to eight benches ran at once and each started several ngspice runs, which raises every count by an unknown share. Other runs shared the machine: a sweep held three of the cores throughout, and three more bench runs at the lowest priority took what CI left.
+The benches print their own CPU seconds. These are from the `.ci/run` of a clean clone of b3d3fa9 on 8 cores shared with other runs, so every count reads high by an unknown share (`doc/notes/loop-bench-cost.md`).
 
 | bench | tt | slow | fast |
 |---|---|---|---|
@@ -103,11 +97,9 @@ The benches print their own CPU seconds. These are the figures of the `.ci/run` 
 | `logic` | 115 | | |
 | `flow` | 501 | | |
 
-The spec check took 2912 s of wall time and about 17,800 CPU seconds in the benches, the faults check 802 s and about 4,100 CPU seconds (the `model`, `pfdcp`, `logic` and `flow` benches again at their rows' corners), and the whole `.ci/run` 3761 s (63 minutes). CI thus needed about 21,900 CPU seconds, or about 3.0 hours on 2 cores. The `logic` bench doubled from 59 CPU seconds since its drift cases run at four phases of the prescaler.
+The cuts since the `.ci/run` of b0cc50a are recorded in the notes on each bench's CPU time (`vco-cpu.md`, `div-bench-cpu.md`, `quad-bench-cpu.md`, `model-bench-cpu.md` and `loop-bench-cost.md` in `doc/notes/`).
 
-The `loop` bench starts last, since signoff runs the benches in the order of the locked rows, and its three corners ended 45 to 49 minutes into that spec check. The cuts of the bench time since the `.ci/run` of b0cc50a (5854 s) are recorded in `doc/notes/vco-cpu.md`, `div-bench-cpu.md`, `quad-bench-cpu.md`, `model-bench-cpu.md` and `loop-bench-cost.md`.
-
-### Corner crossings
+## Corner crossings
 
 The specification's ranges also allow four crossings that the sign-off corners do not cover: ss at 0.665 V and −40 °C with slow passives (`ss_cold`), ff at 0.665 V and 125 °C with fast passives (`ff_hot`), ss at 0.665 V and 125 °C with fast passives (`ss_fast_rc`) and ff at 0.735 V and −40 °C with slow passives (`ff_slow_rc`). Each bench ran there once, outside CI, on the schematic, by `signoff sim` of the configuration that `pllsim/crossings.py` writes (`doc/notes/corner-crossings.md`). The `vco`, `div`, `pfdcp`, `quad` and `loop` runs used the benches of b3d3fa9, and the `model` runs the same analog blocks.
 
@@ -121,10 +113,7 @@ The specification's ranges also allow four crossings that the sign-off corners d
 | `model`, other rows | **jitter** | **bandwidth_low 6.96 MHz**, **jitter 4.07 ps** | **bandwidth_high 15.54 MHz** | **bandwidth_low 6.42 MHz**, **jitter 4.17 ps** |
 | `loop` | not run | not run | not run | **stopped**, its probe ends before ten feedback periods follow the step |
 
-At `ss_cold` the jitter printed 54.7 ps at multiplier 28, because a kick of the noise budget landed on a crossing of ckb and the glitch it made was counted as an edge. The other multipliers read 4.79 to 5.15 ps, so the row misses there as well. The bandwidth misses follow Kf, which moves against the resistor scale (15% below fast at `ff_slow_rc`, 33% above slow at `ss_fast_rc`), and at `ff_hot` a pump current 10% below fast's. None of these is mended yet, and the `crossings` entry of `signoff/pending` holds them. The lock times above are with the logic of 1062e49; the shorter search gives 2.65 µs at worst there (`doc/notes/cold-start.md`).
-
-`doc/plots/tuning_tt.png` shows the 16 bands at tt from the `vco` bench, `doc/plots/lock_tt.png` the phase error of the two loop runs at tt, and `doc/plots/phase_noise_tt.png` the phase noise by source from the `model` bench's noise budget at tt and multiplier 32, the row's worst, with the bias cell's vbn as a source of its own, all from the CI run of b3d3fa9. They are generated by `doc/plots.py` (`make plots`, or `python3 doc/plots.py SPEC_FOLDER [LOOP_SPEC_FOLDER [NOISE_SPECTRA]]` for `signoff sim` runs).
-
+The lock times are with the logic of 1062e49. None of the misses is mended yet, and the `crossings` entry of `signoff/pending` holds them.
 
 ## Blocks
 
@@ -191,7 +180,17 @@ The benches are Python command scripts in `bench/` that write ngspice decks, run
 | `logic` | the control logic around the model with each corner's fitted parameters (`tests/cases/params_*.txt`): cold starts, failures, trim windows, lock and slips, drift across the temperature range, overrides and resets, then the Icarus reset test |
 | `loop` | the two-run form: a settling run with transistor bias, detector, pumps and filter around a behavioural oscillator and dividers fitted at the corner, judged every 0.1 µs from 0.5 µs and ended once settled (2 µs at most), and beside it ten reference cycles of the whole loop on transistors started in lock with a 100 ps step |
 
-`make crossings` runs the `vco`, `div`, `pfdcp`, `quad` and `model` benches at the four corner crossings (`pllsim/crossings.py` writes their configuration), and `make wire-load` runs the sign-off's rows again with `cwire` doubled and writes `doc/wire_load.rst` from the two reports (`signoff/wire2x.py`, `doc/wire_load.py`). `doc/wire_load.rst` compares the `.ci/run` of b3d3fa9 (1×) with `make wire-load` on the design of b3d3fa9 (2×, schematic and model), whose spec run took 3206 s on five to eight shared cores, against 2912 s for the CI run's spec check. At 2× the `quad` bench stopped at slow on one seed's retune, `model_agreement` rose to 26.9% at slow, and the top band at vmid kept 0.14 GHz at slow. Both are sweeps outside CI. `make settle-full` runs the whole settling run on transistors at tt, and `PYTHONPATH=. python3 bench/vco_drift.py --process P` (P is tt, ss or ff) measures how far bands 0, 8 and 15 move over supply and temperature and whether coarse holds every case of calibration at one temperature and operation at another. `make quad-split` runs the `quad` bench with mismatch on one block at a time, and on the bias with each block, at tt and at `QUAD_CORNER`, and `make quad-check` compares two seeds a corner of the replay with the whole path on transistors.
+The Makefile also has these targets, which run outside CI:
+
+- `make quad` runs the `quad` bench alone at the three corners.
+- `make quad-split` runs it with mismatch on one block at a time, and on the bias with each block, at tt and at `QUAD_CORNER`.
+- `make quad-check` compares two seeds a corner of the replay with the whole path on transistors (`doc/notes/quad-bench-replay.md`).
+- `make crossings` runs the `vco`, `div`, `pfdcp`, `quad` and `model` benches at the four corner crossings.
+- `make wire-load` runs the sign-off's rows again with `cwire` doubled and writes `doc/wire_load.rst` from the two reports (`doc/notes/wire-load-check.md`).
+- `make settle-full` runs the whole settling run on transistors at tt.
+- `make plots` draws `doc/plots/`, and `python3 doc/plots.py SPEC_FOLDER [LOOP_SPEC_FOLDER [NOISE_SPECTRA]]` draws them from `signoff sim` runs.
+
+`PYTHONPATH=. python3 bench/vco_drift.py --process P` (P is tt, ss or ff) measures how far bands 0, 8 and 15 move over supply and temperature and whether coarse holds every case of calibration at one temperature and operation at another (`doc/notes/vco-band-drift.md`).
 
 ## Documents
 
@@ -200,4 +199,6 @@ The benches are Python command scripts in `bench/` that write ngspice decks, run
 - `doc/logic.rst`: the control logic, its sequence, registers and parameters.
 - `doc/model.rst`: the real-number model, its equations, parameters and assertions.
 - `doc/noise.rst`: the noise budget and how the jitter estimate is made.
+- `doc/wire_load.rst`: every row at the locked wire load and at twice it.
+- `doc/plots/`: the 16 bands at tt from the `vco` bench (`tuning_tt.png`), the phase error of the two loop runs at tt (`lock_tt.png`) and the phase noise by source at tt and multiplier 32 from the `model` bench's noise budget (`phase_noise_tt.png`), all from the CI run of b3d3fa9, and the routed logic block (`logic_layout.png`).
 - `doc/notes/`: one short note for each design failure met, with its cause and fix.

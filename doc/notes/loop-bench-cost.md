@@ -54,3 +54,11 @@ At every corner the whole probe gave the edge of the early start. The wall times
 A 1.5 ps limit on the probe and the ten cycles was tried as well, with the oscillator deck's converter loads of `bias-enable-node-step.md`. It ran at every corner and saved 13 to 18% of `cycles_cpu_seconds`, but it lengthened the free-running feedback period by 0.8 ps (2 ps by 1.9 ps, in a probe at tt run by hand) and moved `model_err_pct` to 23.78, 22.41 and 23.81% at tt, slow and fast. The limit stays at 1 ps.
 
 The first `.ci/run` of this form failed one unit test, `test_a_failing_watch_stops_the_run`. A 3 ns deck can end before its first checkpoint is read, and when the watch then raised, the run was killed with `Popen.kill`, which reaps an ended process itself, so the `wait4` that followed found no child. A run is now killed by its pid and reaped once, and only when it has not been reaped yet, and `test_a_watch_that_fails_after_the_run_has_ended_raises_its_own_error` holds the ended case. The test suite of `tests/test_ngspice.py` passed eight times in a row after the change.
+
+## The `.ci/run` of b3d3fa9
+
+The `.ci/run` of a clean clone of b3d3fa9 ran on 8 cores with an empty HOME. Up to eight benches ran at once and each started several ngspice runs, which raises every CPU count by an unknown share. Other runs shared the machine as well: a sweep held three of the cores throughout, and three more bench runs at the lowest priority took what CI left.
+
+The spec check took 2912 s of wall time and about 17,800 CPU seconds in the benches. The faults check, which runs the `model`, `pfdcp`, `logic` and `flow` benches again at their rows' corners, took 802 s and about 4,100 CPU seconds. The whole `.ci/run` took 3761 s (63 minutes), against 5854 s for that of b0cc50a, and about 21,900 CPU seconds, or about 3.0 hours on 2 cores.
+
+The `loop` bench starts last, because `signoff` runs the benches in the order of the locked rows, and its three corners ended 45 to 49 minutes into the spec check. The `logic` bench took 115 CPU seconds, twice the 59 it took before its drift cases ran at four phases of the prescaler (Cold start time).

@@ -48,3 +48,7 @@ A lower pole needs a longer wait for the bias in the sequencer or a quieter vbn 
 `Cbn` is back at 100 fF and R_p stays at 41 kΩ. The 2 pF removed only about a tenth of the bias share, it left vbn settling for 83 ns at slow against the sequencer's 0.1 µs wait, and it put the pole of vbn below the 100 MHz point from which the budget takes its white level, so the bench printed a jitter figure that was too low. With 100 fF the pole lies above that point again and the printed bias share is the one that `.noise` gives. The jitter row stays open until vbn is quieter at the oscillator within the bias wait.
 
 The sequencer's bias wait is now 20 cycles, 0.08 µs, since the shorter cold start (Cold start time), so a quieter vbn has 80 ns to settle. The runs above were made with the 0.1 µs wait.
+
+## Share in CI
+
+In the `model` bench of the `.ci/run` of b3d3fa9 (schematic characterisation and model, `Cbn` at 100 fF, 0.08 µs bias wait), the bias cell's noise on vbn gives 3.76 ps of the 4.81 ps at tt and multiplier 32, against 2.85 ps from the oscillator's own devices. With every flicker coefficient ten times higher the estimate at tt is 6.55 ps. That figure is a sensitivity and no row judges it, because the flicker parts rest on the BSIM-CMG defaults.

@@ -60,7 +60,7 @@ Attempt 1 at slow, 8.0 GHz, code 1 (the code picked at 8.0 GHz at slow in the la
 
 ## Where it stands
 
-Attempt 1 meets the 3.0° limit in every run made (2.60° worst at tt, 2.47° at slow at 8.0 GHz) and misses the 2.0° target, with seed 7 as the outlier at every code and corner tried. Its error sits on clk90, and the blocks alone account for less than half of it (on the clk0 to clk90 pair at tt, 0.80° from the converter input inverters, 0.31° from the clocked tails and 0.05° from the drivers, against 2.60° with every block), so the rest comes from parts not split with the new sizes (the converters' cross-coupled pair and output stage, the divider's pairs and the bias) and from their interaction through the divider's swing. The next steps are a split of seed 7 by device group and a converter whose offset is cancelled by more than the self-bias's factor of about two, for example a duty-cycle loop around the pair of inverters. The replay's fixed code also leaves out the calibration of each die's own code, which lowered seed 9 from 1.94° to 0.92° at tt.
+Attempt 1 meets the 3.0° limit in every run made (2.60° worst at tt, 2.47° at slow at 8.0 GHz) and misses the 2.0° target, with seed 7 as the outlier at every code and corner tried. The larger devices cost about 0.5 mW of supply power. Its error sits on clk90, and the blocks alone account for less than half of it (on the clk0 to clk90 pair at tt, 0.80° from the converter input inverters, 0.31° from the clocked tails and 0.05° from the drivers, against 2.60° with every block), so the rest comes from parts not split with the new sizes (the converters' cross-coupled pair and output stage, the divider's pairs and the bias) and from their interaction through the divider's swing. The next steps are a split of seed 7 by device group and a converter whose offset is cancelled by more than the self-bias's factor of about two, for example a duty-cycle loop around the pair of inverters. The replay's fixed code also leaves out the calibration of each die's own code, which lowered seed 9 from 1.94° to 0.92° at tt.
 
 The replay runs took 3786 CPU s (first split), 1618 (split inside the blocks), 2282 and 2257 (attempt 1 and its split), 732 (attempt 2), 500 (plates to vdd) and 701 (slow) by ngspice's own count, and the code scans of seeds 7 and 9 954 more.
 

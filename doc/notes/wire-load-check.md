@@ -2,7 +2,7 @@
 
 `make wire-load` runs `signoff/wire2x.py`, which writes `build/wire2x/weiqpll.limits.toml` (the locked limits with `cwire` at 0.3 fF at every corner) and `build/wire2x/weiqpll.toml` (the project's configuration under the name `weiqpll-wire2x`, including those limits). Both files say that they are generated and are not committed. The target then runs `signoff run build/wire2x/weiqpll.toml --only spec`, which runs every bench at every corner and leaves out the lock and the faults, and `doc/wire_load.py`, which writes `doc/wire_load.rst` from the 1× report of the last `make test` and the 2× report in `build/signoff/weiqpll-wire2x/`. The signoff verdict is ignored there, so that a row that fails at 2× still reaches the page. Remarks on single rows go in `doc/wire_load_remarks.txt`.
 
-The whole sweep has not been run. As a check of the generated configuration, the `vco` bench was run at tt through it (`signoff sim build/wire2x/weiqpll.toml vco --corner tt`, schematic, `.param cwire=0.3f` in its header). Against the CI run of this schematic at 1× load:
+The whole sweep had not been run at first. As a check of the generated configuration, the `vco` bench was run at tt through it (`signoff sim build/wire2x/weiqpll.toml vco --corner tt`, schematic, `.param cwire=0.3f` in its header). Against the CI run of this schematic at 1× load:
 
 | figure | 1× (CI) | 2× | change |
 |---|---|---|---|
@@ -18,3 +18,7 @@ The whole sweep has not been run. As a check of the generated configuration, the
 The top band loses most, as expected of the fastest ring, whose stage delay has the largest share of wire capacitance. The CPU seconds of one run vary with the machine's load by some tens of percent, so the two CPU figures only show that the doubled load does not make the bench slower.
 
 A whole sweep costs about the CPU time of one CI spec check. From the last CI (vco about 1100, loop about 2300 and model about 850 CPU s a corner, logic 60 once) and the div bench with its edge search (1655 CPU s at tt, `doc/notes/div-window-edges.md`), the benches that exist take about 5900 CPU s a corner, 17 800 CPU s in all. The last CI ran its spec check at about 5.3 CPU s a second on 8 cores, so these take about 56 minutes. The quad bench (about 15 minutes a corner) and the pfdcp bench (about 5 minutes a corner), which are being built elsewhere, add up to an hour if they run alone and much less if they overlap the others, so a whole sweep takes between one and two hours of wall time.
+
+## Whole sweep
+
+`make wire-load` was run on the design of b3d3fa9 (schematic, and the model where the `model` and `logic` benches use it), against the `.ci/run` of b3d3fa9 at 1×. Its spec run took 3206 s of wall time on five to eight shared cores, against 2912 s for the spec check of that `.ci/run`, within the estimate above. `doc/wire_load.rst` gives every row at both loads. At 2× the `quad` bench stopped at slow on one seed's retune, `model_agreement` rose to 26.9% at slow, and the top band at vmid kept 0.14 GHz above 8.0 GHz at slow.
