@@ -2,8 +2,7 @@ import concurrent.futures
 import os
 import sys
 
-from bench import characterise
-from pllsim import measure, model, ngspice, noise, params, report
+from pllsim import characterise, measure, model, ngspice, noise, params, report
 
 MULTIPLIERS = (26, 28, 30, 32)
 COARSE = (0.2, 0.35, 0.5)

@@ -4,12 +4,11 @@ import sys
 
 import numpy as np
 
-from bench import characterise, fit, loop, vco
-from pllsim import measure, ngspice, report
+from pllsim import characterise, fit, loopdeck, measure, ngspice, oscillation, report
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-REFERENCE = loop.REFERENCE
-PERIOD = loop.PERIOD
+REFERENCE = loopdeck.REFERENCE
+PERIOD = loopdeck.PERIOD
 FIRST_EDGE = 2e-9
 
 # the pump servos settle within about 30 ns of the supply ramp, so the detector runs in phase until then
@@ -252,8 +251,8 @@ def oscillator_load(band):
     although that costs the lock run more than twice its time. Started three periods before the measured
     period, it kicked the bias, and the proportional pump's net charge per cycle was still half its settled
     value in the measured period."""
-    bits = [loop.static_line(f"band{bit}", f"band{bit}", (band >> bit) & 1) for bit in range(4)]
-    trims = [loop.static_line(f"trim{bit}", f"trim{bit}", (vco.TRIM >> bit) & 1) for bit in range(4)]
+    bits = [loopdeck.static_line(f"band{bit}", f"band{bit}", (band >> bit) & 1) for bit in range(4)]
+    trims = [loopdeck.static_line(f"trim{bit}", f"trim{bit}", (oscillation.TRIM >> bit) & 1) for bit in range(4)]
     return [
         "* oscillator and divider",
         "Vosc vddosc_src vss PWL(0 0 1n {vdd})",
@@ -279,12 +278,12 @@ def detector_deck(name, offsets, coarse, vmid, band=None):
         f'.include "{ROOT}/analog/pfd.sp"',
         ".option method=trap",
         # the flops have no clean operating point, so the run starts from a supply ramp
-        loop.supply(ramp=1e-9),
-        loop.reference_source(FIRST_EDGE),
+        loopdeck.supply(ramp=1e-9),
+        loopdeck.reference_source(FIRST_EDGE),
         feedback_driver(edges),
-        loop.static_line("en", "en", True),
-        loop.static_line("pump", "pump", True),
-        loop.static_line("hold", "hold", False),
+        loopdeck.static_line("en", "en", True),
+        loopdeck.static_line("pump", "pump", True),
+        loopdeck.static_line("hold", "hold", False),
         "Xbias vdd vss en vbn vbp vmid vtail ipump bias",
         "Xpfd vdd vss ref fb up upb dn dnb pfd",
         "Xprop vdd vss pump up upb dn dnb ipump propout cp_prop",
@@ -306,7 +305,7 @@ def detector_deck(name, offsets, coarse, vmid, band=None):
 def detector_run(folder, name, offsets, coarse, vmid, band=None):
     deck, stop = detector_deck(name, offsets, coarse, vmid, band)
     data = characterise.simulate(deck, folder, name, stop)
-    ref_edges, errors, _ = loop.phase_errors(data)
+    ref_edges, errors, _ = loopdeck.phase_errors(data)
     if ref_edges.size != len(offsets):
         raise measure.MeasureError(f"{name}: {ref_edges.size} reference edges, not {len(offsets)}")
     return data, ref_edges, errors

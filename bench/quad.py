@@ -9,8 +9,7 @@ import threading
 
 import numpy as np
 
-from bench import div, fit
-from pllsim import measure, ngspice, report
+from pllsim import division, fit, measure, ngspice, report
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 FREQUENCIES_GHZ = (6.5, 8.0)
@@ -452,7 +451,7 @@ def run_stepped(make_deck, folder, name, stop, retries):
         try:
             return attempt(step, True)
         except ngspice.SimulationError as error:
-            if not div.no_operating_point(error):
+            if not division.no_operating_point(error):
                 raise
         retries.append(f"{name} without nodeset")
         log(f"{name}: no operating point with the converter nodeset, run again without it")
@@ -742,7 +741,7 @@ class Runs:
             (self.folder / f"{name}.log").write_text(done.stdout + done.stderr)
             if done.returncode == 0 and not ngspice.ABORT.search(done.stdout + done.stderr):
                 return read_level(self.folder / f"{name}.txt")
-            if not hint or not div.no_operating_point(done.stdout + done.stderr):
+            if not hint or not division.no_operating_point(done.stdout + done.stderr):
                 break
         raise ngspice.SimulationError(f"{name}: no operating point (see {self.folder / name}.log)")
 
@@ -786,7 +785,7 @@ class Runs:
 
 class NominalDivider:
     """Trim trials on the replay deck without mismatch, each code run once, in the form that
-    div.find_dividing and div.edge call."""
+    division.find_dividing and division.edge call."""
 
     def __init__(self, runs, path, wave, ghz):
         self.runs, self.path, self.wave, self.ghz = runs, path, wave, ghz
@@ -805,11 +804,11 @@ class NominalDivider:
 def search_window(divider, ghz):
     """Dividing window on one path by the calibration's search: a binary search steered by the output
     frequency, then the last dividing code on each side, each side trying the end of the range first."""
-    inside = div.find_dividing(divider, ghz, None, 7)
+    inside = division.find_dividing(divider, ghz, None, 7)
     if inside is None:
         return None
-    high, high_open = div.edge(divider, ghz, None, inside, 15, +1)
-    low, low_open = div.edge(divider, ghz, None, inside, 0, -1)
+    high, high_open = division.edge(divider, ghz, None, inside, 15, +1)
+    low, low_open = division.edge(divider, ghz, None, inside, 0, -1)
     return {"low": low, "high": high, "low_open": low_open, "high_open": high_open}
 
 

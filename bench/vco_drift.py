@@ -8,8 +8,7 @@ import tomllib
 
 import numpy as np
 
-from bench import vco
-from pllsim import measure, report
+from pllsim import measure, oscillation, report
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff/weiqpll.limits.toml"
@@ -70,7 +69,7 @@ def measure_grid(processes, cells, top, params, workers=2):
 
     def one(job):
         process, vdd, temperature, band, coarse, folder, header = job
-        result = vco.run_points([(band, coarse, vmid(vdd))], folder, header, vdd, workers=1)[0]
+        result = oscillation.run_points([(band, coarse, vmid(vdd))], folder, header, vdd, workers=1)[0]
         return {"process": process, "vdd": vdd, "temperature": temperature, "band": band, "coarse": coarse,
                 "frequency": result["frequency"]}
 

@@ -6,7 +6,7 @@ import re
 
 import numpy as np
 
-from pllsim import measure, ngspice
+from pllsim import measure, ngspice, oscillation
 from pllsim import params as parameter_file
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -547,9 +547,7 @@ def kick_sources(plan):
 
 def oscillator_deck(band, coarse, fine, vdd, includes, plan, stop, step, vectors, name):
     """The vco bench's deck with its loads, and the kicks."""
-    from bench import vco
-
-    base = vco.deck(band, coarse, fine, vdd, includes, name)
+    base = oscillation.deck(band, coarse, fine, vdd, includes, name)
     head, marker, _ = base.partition(".options method=trap")
     if not marker:
         raise NoiseError("the vco bench's deck no longer has the expected analysis line")
@@ -980,9 +978,7 @@ def bias_noise(folder, floor, pc, includes, corner):
 
 def vbn_deck(setup, current, vdd, includes, name, step=VBN_STEP):
     """The kicked run's oscillator at its lock point, without kicks, with current pushed into vbn."""
-    from bench import vco
-
-    base = vco.deck(setup["band"], setup["coarse"], setup["fine"], vdd, includes, name)
+    base = oscillation.deck(setup["band"], setup["coarse"], setup["fine"], vdd, includes, name)
     head, marker, _ = base.partition(".options method=trap")
     if not marker or "Xvco vddvco 0 coarse fine vbn " not in head:
         raise NoiseError("the vco bench's deck no longer has the expected oscillator and analysis lines")

@@ -4,7 +4,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from bench import characterise
+from pllsim import characterise
 from pllsim.measure import MeasureError
 
 VDD = 0.7

@@ -4,12 +4,13 @@ import numpy as np
 import pytest
 
 from bench import div
+from pllsim import division
 from pllsim.measure import MeasureError
 
 VDD = 0.7
 FREQUENCY = 7.0e9
 DC = 0.4
-TIME = np.arange(0, div.STOP, 0.5e-12)
+TIME = np.arange(0, division.STOP, 0.5e-12)
 
 # the output's rising crossings fall an eighth of its period after ck's, clear of the window's ends
 START = 1 / (4 * FREQUENCY)
@@ -37,7 +38,7 @@ def run_data(ratio=1.0, drift=0.0, clk0=None, ck_delay=0.0):
         "cpu_seconds": 1.0,
     }
     data["ckb"] = 2 * DC - data["ck"]
-    for number, (plus, minus) in enumerate(div.STAGES, start=1):
+    for number, (plus, minus) in enumerate(division.STAGES, start=1):
         middle = 0.40 + 0.01 * number
         wave = swing * sine(output, START + (number - 1) / (4 * output))
         data[plus], data[minus] = middle + wave, middle - wave
@@ -50,7 +51,7 @@ def run_data(ratio=1.0, drift=0.0, clk0=None, ck_delay=0.0):
 # judge
 
 def test_clean_division():
-    result = div.judge(run_data(), FREQUENCY, VDD, DC)
+    result = division.judge(run_data(), FREQUENCY, VDD, DC)
     assert result["divides"]
     assert result["fout"] == pytest.approx(FREQUENCY / 2, rel=1e-4)
     assert result["spread_deg"] < 0.5
@@ -68,39 +69,39 @@ def test_phase_at_the_ambiguous_quarter_still_divides():
     # ck's rising crossings sit a quarter output period either side of the output's, and the
     # slight drift moves the nearer one across so that the raw phase jumps by 180 degrees
     data = run_data(drift=2e-4, ck_delay=START + 1 / (2 * FREQUENCY) - 0.6e-12)
-    result = div.judge(data, FREQUENCY, VDD, DC)
+    result = division.judge(data, FREQUENCY, VDD, DC)
     assert result["divides"]
     assert result["spread_deg"] < 1
 
 
 @pytest.mark.parametrize("ratio", [2.0, 0.5, 1.03, 0.97])
 def test_wrong_output_period_fails(ratio):
-    assert not div.judge(run_data(ratio=ratio), FREQUENCY, VDD, DC)["divides"]
+    assert not division.judge(run_data(ratio=ratio), FREQUENCY, VDD, DC)["divides"]
 
 
 @pytest.mark.parametrize("ratio", [2.0, 1.03, 0.97])
 def test_free_running_output_frequency(ratio):
-    result = div.judge(run_data(ratio=ratio), FREQUENCY, VDD, DC)
+    result = division.judge(run_data(ratio=ratio), FREQUENCY, VDD, DC)
     assert result["fout"] == pytest.approx(FREQUENCY / 2 * ratio, rel=1e-4)
 
 
 @pytest.mark.parametrize("drift, divides", [(2.2e-3, True), (-2.2e-3, True), (3.3e-3, False), (-3.3e-3, False)])
 def test_phase_drift_limit(drift, divides):
     # seven output edges after settling give six phases, five periods of drift apart
-    result = div.judge(run_data(drift=drift), FREQUENCY, VDD, DC)
+    result = division.judge(run_data(drift=drift), FREQUENCY, VDD, DC)
     assert result["spread_deg"] == pytest.approx(5 * 360 * abs(drift), rel=0.02)
     assert result["divides"] == divides
 
 
 @pytest.mark.parametrize("clk0", [square(FREQUENCY), square(FREQUENCY / 4), np.zeros_like(TIME)])
 def test_clk0_at_the_wrong_rate_fails(clk0):
-    assert not div.judge(run_data(clk0=clk0), FREQUENCY, VDD, DC)["divides"]
+    assert not division.judge(run_data(clk0=clk0), FREQUENCY, VDD, DC)["divides"]
 
 
 def test_flat_output_fails_without_a_frequency():
     data = run_data()
     data["i"] = data["ib"] = np.full_like(TIME, 0.4)
-    result = div.judge(data, FREQUENCY, VDD, DC)
+    result = division.judge(data, FREQUENCY, VDD, DC)
     assert not result["divides"]
     assert np.isnan(result["fout"])
 
@@ -109,13 +110,13 @@ def test_missing_vector_fails():
     data = run_data()
     del data["ib"]
     with pytest.raises(KeyError):
-        div.judge(data, FREQUENCY, VDD, DC)
+        division.judge(data, FREQUENCY, VDD, DC)
 
 
 def test_empty_run_fails():
     data = {key: np.array([]) for key in run_data() if key != "cpu_seconds"}
     with pytest.raises(MeasureError):
-        div.judge(data, FREQUENCY, VDD, DC)
+        division.judge(data, FREQUENCY, VDD, DC)
 
 
 # choose
@@ -125,41 +126,41 @@ def window(low, high, low_open=False, high_open=False):
 
 
 def test_closed_window_takes_its_centre():
-    assert div.choose({7.0: window(4, 10), 7.1: window(5, 12)}) == {7.0: 7, 7.1: 8}
+    assert division.choose({7.0: window(4, 10), 7.1: window(5, 12)}) == {7.0: 7, 7.1: 8}
 
 
 def test_open_low_end_steps_down_from_the_high_edge():
-    codes = div.choose({6.5: window(0, 5, low_open=True), 7.0: window(4, 10)})
+    codes = division.choose({6.5: window(0, 5, low_open=True), 7.0: window(4, 10)})
     assert codes[6.5] == 2
 
 
 def test_open_high_end_steps_up_from_the_low_edge():
-    codes = div.choose({7.0: window(4, 10), 8.0: window(11, 15, high_open=True)})
+    codes = division.choose({7.0: window(4, 10), 8.0: window(11, 15, high_open=True)})
     assert codes[8.0] == 14
 
 
 def test_lone_edge_uses_the_nearest_full_window():
     windows = {6.5: window(0, 9, low_open=True), 6.6: window(3, 5), 7.5: window(4, 12),
                8.0: window(6, 15, high_open=True)}
-    codes = div.choose(windows)
+    codes = division.choose(windows)
     assert codes[6.5] == 8
     assert codes[8.0] == 10
 
 
 def test_lone_edge_stays_inside_the_trim_range():
     windows = {6.5: window(0, 2, low_open=True), 7.0: window(2, 12), 8.0: window(13, 15, high_open=True)}
-    codes = div.choose(windows)
+    codes = division.choose(windows)
     assert codes[6.5] == 0
     assert codes[8.0] == 15
 
 
 def test_without_a_full_window_the_found_span_is_centred():
     windows = {6.5: window(0, 6, low_open=True), 8.0: window(9, 15, high_open=True), 7.0: window(0, 15, True, True)}
-    assert div.choose(windows) == {6.5: 3, 8.0: 12, 7.0: 7}
+    assert division.choose(windows) == {6.5: 3, 8.0: 12, 7.0: 7}
 
 
 def test_no_window_gives_no_code():
-    assert div.choose({7.0: None, 7.1: window(4, 10)}) == {7.0: None, 7.1: 7}
+    assert division.choose({7.0: None, 7.1: window(4, 10)}) == {7.0: None, 7.1: 7}
 
 
 # predicted_trim
@@ -177,17 +178,17 @@ FREE = {0: FREE_FAST, 15: 1 / (1 / FREE_FAST + 15 * SLOPE)}
 
 @pytest.mark.parametrize("trim", range(16))
 def test_prediction_lands_on_the_code(trim):
-    assert div.predicted_trim(FREE, input_for(trim)) == trim
+    assert division.predicted_trim(FREE, input_for(trim)) == trim
 
 
 @pytest.mark.parametrize("between, expected", [(6.4, 6), (6.6, 7)])
 def test_prediction_rounds_to_the_nearer_code(between, expected):
-    assert div.predicted_trim(FREE, input_for(between)) == expected
+    assert division.predicted_trim(FREE, input_for(between)) == expected
 
 
 @pytest.mark.parametrize("ghz, expected", [(12.0, 0), (3.0, 15)])
 def test_prediction_is_clamped(ghz, expected):
-    assert div.predicted_trim(FREE, ghz) == expected
+    assert division.predicted_trim(FREE, ghz) == expected
 
 
 # searches
@@ -233,8 +234,8 @@ def test_edge_finds_both_ends_from_any_start():
         for inside in range(low, high + 1):
             for guess in range(16):
                 divider = FakeDivider({7.0: span})
-                assert div.edge(divider, 7.0, 0.5, inside, guess, +1) == (high, high_open)
-                assert div.edge(divider, 7.0, 0.5, inside, guess, -1) == (low, low_open)
+                assert division.edge(divider, 7.0, 0.5, inside, guess, +1) == (high, high_open)
+                assert division.edge(divider, 7.0, 0.5, inside, guess, -1) == (low, low_open)
                 assert len(divider.calls) <= 14
 
 
@@ -242,7 +243,7 @@ def test_edge_finds_both_ends_from_any_start():
                                                       ((3, 7), 3, -1, (3, False)), ((0, 4), 0, -1, (0, True))])
 def test_edge_next_to_a_guess_on_it_takes_one_run(span, inside, step, edge):
     divider = FakeDivider({7.0: span})
-    assert div.edge(divider, 7.0, 0.5, inside, inside, step) == edge
+    assert division.edge(divider, 7.0, 0.5, inside, inside, step) == edge
     assert len(divider.calls) <= 1
 
 
@@ -251,20 +252,20 @@ def test_find_dividing_reaches_any_window_within_five_runs():
         low, high, _, _ = clipped(span)
         for guess in range(16):
             divider = FakeDivider({7.0: span})
-            trim = div.find_dividing(divider, 7.0, 0.5, guess)
+            trim = division.find_dividing(divider, 7.0, 0.5, guess)
             assert trim is not None and low <= trim <= high
             assert len(divider.calls) <= 5
 
 
 def test_find_dividing_without_a_window():
     divider = FakeDivider({})
-    assert div.find_dividing(divider, 7.0, 0.5, 8) is None
+    assert division.find_dividing(divider, 7.0, 0.5, 8) is None
     assert len(divider.calls) <= 5
 
 
 def test_first_dividing_guess_is_kept():
     divider = FakeDivider({7.0: (6, 9)})
-    assert div.find_dividing(divider, 7.0, 0.5, 7) == 7
+    assert division.find_dividing(divider, 7.0, 0.5, 7) == 7
     assert divider.calls == [(7.0, 7)]
 
 
@@ -432,23 +433,23 @@ def test_nearby_guess_follows_the_trend():
 
 @pytest.mark.parametrize("ghz, stop", [(8.0, 4.0e-9), (6.5, 4.0e-9), (4.0, 5.25e-9), (3.25, 6.0e-9)])
 def test_runs_below_the_grid_keep_their_judged_periods(ghz, stop):
-    assert div.stop_time(ghz) == pytest.approx(stop, abs=1e-13)
+    assert division.stop_time(ghz) == pytest.approx(stop, abs=1e-13)
 
 
 @pytest.mark.parametrize("ghz, step", [(2.5, 1.8e-12), (7.9, 1.8e-12), (8.0, 1.786e-12), (11.2, 1.276e-12),
                                        (13.7, 1.043e-12), (16.0, 1e-12)])
 def test_step_keeps_seventy_steps_an_input_cycle(ghz, step):
-    assert div.step_limit(ghz) == pytest.approx(step, rel=1e-3)
-    assert div.step_limit(ghz, div.FINE_STEP) == pytest.approx(1e-12)
-    assert 1 / (ghz * 1e9 * div.step_limit(ghz)) >= min(70, 1 / (ghz * 1e9 * div.FINE_STEP)) - 1e-9
+    assert division.step_limit(ghz) == pytest.approx(step, rel=1e-3)
+    assert division.step_limit(ghz, division.FINE_STEP) == pytest.approx(1e-12)
+    assert 1 / (ghz * 1e9 * division.step_limit(ghz)) >= min(70, 1 / (ghz * 1e9 * division.FINE_STEP)) - 1e-9
 
 
 def test_deck_carries_its_step_and_stop():
     wave = {"ck": np.sin(2 * np.pi * np.arange(64) / 64), "ckb": -np.sin(2 * np.pi * np.arange(64) / 64), "dc": DC}
-    deck = div.divider_deck("driven", VDD, "* corner", 3, (13.65e9, 0.6, wave), div.STOP, div.PROBES, True,
-                            div.step_limit(13.65))
+    deck = division.divider_deck("driven", VDD, "* corner", 3, (13.65e9, 0.6, wave), division.STOP, division.PROBES, True,
+                            division.step_limit(13.65))
     assert "tran 1p 4e-09 0 1.05p" in deck.splitlines()
-    assert step_of(free_deck(True, div.FINE_STEP)) == pytest.approx(1e-12)
+    assert step_of(free_deck(True, division.FINE_STEP)) == pytest.approx(1e-12)
 
 
 # operating-point and step retries
@@ -462,14 +463,14 @@ def fake_runs(monkeypatch, errors):
         decks.append(deck)
         error = queue.pop(0)
         if error:
-            raise div.ngspice.SimulationError(error)
+            raise division.ngspice.SimulationError(error)
         return {"deck": deck}
-    monkeypatch.setattr(div.ngspice, "run", run)
+    monkeypatch.setattr(division.ngspice, "run", run)
     return decks
 
 
 def free_deck(hint, step):
-    return div.divider_deck("free", VDD, "* corner", 0, None, div.FREE_STOP, div.PROBES, hint, step)
+    return division.divider_deck("free", VDD, "* corner", 0, None, division.FREE_STOP, division.PROBES, hint, step)
 
 
 def step_of(deck):
@@ -479,7 +480,7 @@ def step_of(deck):
 
 def test_converging_deck_runs_once_with_its_nodeset(monkeypatch):
     decks = fake_runs(monkeypatch, [None])
-    div.run_deck(free_deck, "folder", "free", div.FREE_STOP)
+    division.run_deck(free_deck, "folder", "free", division.FREE_STOP)
     assert len(decks) == 1 and ".nodeset" in decks[0]
 
 
@@ -487,7 +488,7 @@ def test_converging_deck_runs_once_with_its_nodeset(monkeypatch):
                                      "free: Error: The operating point could not be simulated successfully."])
 def test_missing_operating_point_retries_without_the_nodeset(monkeypatch, message):
     decks = fake_runs(monkeypatch, [message, None])
-    result = div.run_deck(free_deck, "folder", "free", div.FREE_STOP)
+    result = division.run_deck(free_deck, "folder", "free", division.FREE_STOP)
     assert len(decks) == 2
     assert ".nodeset" in decks[0] and ".nodeset" not in decks[1]
     assert result["deck"] == decks[1]
@@ -495,56 +496,56 @@ def test_missing_operating_point_retries_without_the_nodeset(monkeypatch, messag
 
 def test_step_too_small_retries_at_the_fine_step(monkeypatch):
     decks = fake_runs(monkeypatch, ["free: Error: timestep too small; time = 2.1e-09, timestep = 1.25e-20", None])
-    result = div.run_deck(free_deck, "folder", "free", div.FREE_STOP, div.COARSE_STEP)
-    assert [step_of(deck) for deck in decks] == [pytest.approx(div.COARSE_STEP), pytest.approx(1e-12)]
+    result = division.run_deck(free_deck, "folder", "free", division.FREE_STOP, division.COARSE_STEP)
+    assert [step_of(deck) for deck in decks] == [pytest.approx(division.COARSE_STEP), pytest.approx(1e-12)]
     assert ".nodeset" in decks[1] and result["deck"] == decks[1]
 
 
 def test_repeated_stop_time_is_dropped(monkeypatch):
     time = np.array([0.0, 1e-12, 2e-12, 3e-12, 3e-12])
-    monkeypatch.setattr(div.ngspice, "run", lambda deck, folder, name, stop=None: {
+    monkeypatch.setattr(division.ngspice, "run", lambda deck, folder, name, stop=None: {
         "time": time, "v(i)": np.arange(5.0), "cpu_seconds": 1.0})
-    data = div.run_deck(free_deck, "folder", "free", 3e-12, div.COARSE_STEP)
+    data = division.run_deck(free_deck, "folder", "free", 3e-12, division.COARSE_STEP)
     assert list(data["time"]) == [0.0, 1e-12, 2e-12, 3e-12]
     assert list(data["v(i)"]) == [0.0, 1.0, 2.0, 3.0] and data["cpu_seconds"] == 1.0
 
 
 def test_step_too_small_at_the_fine_step_fails(monkeypatch):
     decks = fake_runs(monkeypatch, ["free: Error: timestep too small; time = 2.1e-09, timestep = 1.25e-20"])
-    with pytest.raises(div.ngspice.SimulationError):
-        div.run_deck(free_deck, "folder", "free", div.FREE_STOP, div.FINE_STEP)
+    with pytest.raises(division.ngspice.SimulationError):
+        division.run_deck(free_deck, "folder", "free", division.FREE_STOP, division.FINE_STEP)
     assert len(decks) == 1
 
 
 def test_both_retries_in_turn(monkeypatch):
     decks = fake_runs(monkeypatch, ["free: Error: Transient op failed, timestep too small",
                                     "free: Error: timestep too small; time = 2.1e-09", None])
-    div.run_deck(free_deck, "folder", "free", div.FREE_STOP, div.COARSE_STEP)
+    division.run_deck(free_deck, "folder", "free", division.FREE_STOP, division.COARSE_STEP)
     assert [(".nodeset" in deck, step_of(deck)) for deck in decks] == [
-        (True, pytest.approx(div.COARSE_STEP)), (False, pytest.approx(div.COARSE_STEP)), (False, pytest.approx(1e-12))]
+        (True, pytest.approx(division.COARSE_STEP)), (False, pytest.approx(division.COARSE_STEP)), (False, pytest.approx(1e-12))]
 
 
 @pytest.mark.parametrize("message", ["free: Error: no such vector v(i)", "free: exit code 1",
                                      "free: the transient stopped at 1e-09 s, before 4e-09 s"])
 def test_other_failures_are_not_retried(monkeypatch, message):
     decks = fake_runs(monkeypatch, [message])
-    with pytest.raises(div.ngspice.SimulationError):
-        div.run_deck(free_deck, "folder", "free", div.FREE_STOP, div.COARSE_STEP)
+    with pytest.raises(division.ngspice.SimulationError):
+        division.run_deck(free_deck, "folder", "free", division.FREE_STOP, division.COARSE_STEP)
     assert len(decks) == 1
 
 
 def test_failed_retry_fails(monkeypatch):
     message = "free: Error: Transient op failed, timestep too small"
     decks = fake_runs(monkeypatch, [message, message])
-    with pytest.raises(div.ngspice.SimulationError):
-        div.run_deck(free_deck, "folder", "free", div.FREE_STOP)
+    with pytest.raises(division.ngspice.SimulationError):
+        division.run_deck(free_deck, "folder", "free", division.FREE_STOP)
     assert len(decks) == 2
 
 
 @pytest.mark.parametrize("stalled", [0, 15])
 def test_prediction_without_a_free_running_end_takes_the_middle_code(stalled):
-    assert div.predicted_trim(FREE | {stalled: None}, input_for(3)) == div.MID_TRIM
-    assert div.predicted_trim({0: FREE[0]} if stalled == 15 else {15: FREE[15]}, input_for(3)) == div.MID_TRIM
+    assert division.predicted_trim(FREE | {stalled: None}, input_for(3)) == division.MID_TRIM
+    assert division.predicted_trim({0: FREE[0]} if stalled == 15 else {15: FREE[15]}, input_for(3)) == division.MID_TRIM
 
 
 def test_stalled_ring_gives_none_and_other_failures_raise(monkeypatch):

@@ -1,6 +1,6 @@
 import pytest
 
-from bench import fit, vco
+from pllsim import fit, oscillation
 
 # bands 120 MHz apart, except a wider step between 6 and 7
 BANDS = [6.2e9 + 120e6 * band + (200e6 if band > 6 else 0.0) for band in range(16)]
@@ -17,7 +17,7 @@ def asked(monkeypatch):
         calls.append(band)
         return [{"frequency": BANDS[band], "cpu_seconds": 1.0}]
 
-    monkeypatch.setattr(vco, "run_points", run_points)
+    monkeypatch.setattr(oscillation, "run_points", run_points)
     return calls
 
 
@@ -65,7 +65,7 @@ def test_above_band_fifteen(asked):
 
 
 def test_nearest_band_picks_the_closer_neighbour():
-    from bench.fit import nearest_band
+    from pllsim.fit import nearest_band
     bands = {band: 4.0e9 + 0.5e9 * band for band in range(16)}
     assert nearest_band(bands.get, 7.0e9) == 6
     assert nearest_band(bands.get, 7.1e9) == 6

@@ -3,13 +3,13 @@ import time
 import numpy as np
 import pytest
 
-from bench import fit, loop, vco
-from pllsim import model, ngspice
+from bench import loop
+from pllsim import fit, loopdeck, model, ngspice, oscillation
 from pllsim.measure import MeasureError
 from pllsim.params import ParamsError
 
 VDD = 0.7
-PERIOD = loop.PERIOD
+PERIOD = loopdeck.PERIOD
 FIRST = 10e-9
 SAMPLE = 5e-12
 EDGE = 20e-12
@@ -63,7 +63,7 @@ def decaying(count=60, first=-100e-12, ratio=0.8):
 # phase_errors
 
 def test_leading_feedback_gives_a_negative_error():
-    edges, errors, counts = loop.phase_errors(waves(np.full(12, -100e-12)))
+    edges, errors, counts = loopdeck.phase_errors(waves(np.full(12, -100e-12)))
     assert edges == pytest.approx(reference_edges(12), abs=1e-15)
     assert errors == pytest.approx(np.full(12, -100e-12), abs=1e-15)
     assert counts.tolist() == [1] * 11
@@ -71,36 +71,36 @@ def test_leading_feedback_gives_a_negative_error():
 
 @pytest.mark.parametrize("error", [37e-12, -37e-12, 0.3 * PERIOD, -0.3 * PERIOD])
 def test_error_keeps_its_size_and_sign(error):
-    _, errors, _ = loop.phase_errors(waves(np.full(8, error)))
+    _, errors, _ = loopdeck.phase_errors(waves(np.full(8, error)))
     assert errors == pytest.approx(np.full(8, error), abs=1e-15)
 
 
 def test_error_per_edge_follows_the_feedback():
     expected = decaying(10, first=80e-12)
-    _, errors, _ = loop.phase_errors(waves(expected))
+    _, errors, _ = loopdeck.phase_errors(waves(expected))
     assert errors == pytest.approx(expected, abs=1e-15)
 
 
 def test_lag_past_half_a_period_pairs_with_the_next_reference_edge():
-    _, errors, _ = loop.phase_errors(waves(np.full(8, 0.6 * PERIOD)))
+    _, errors, _ = loopdeck.phase_errors(waves(np.full(8, 0.6 * PERIOD)))
     assert errors[1:] == pytest.approx(np.full(7, -0.4 * PERIOD), abs=1e-15)
 
 
 def test_start_drops_earlier_reference_edges():
-    edges, errors, counts = loop.phase_errors(waves(decaying(10)), start=FIRST + 2.5 * PERIOD)
+    edges, errors, counts = loopdeck.phase_errors(waves(decaying(10)), start=FIRST + 2.5 * PERIOD)
     assert edges == pytest.approx(reference_edges(10)[3:], abs=1e-15)
     assert errors == pytest.approx(decaying(10)[3:], abs=1e-15)
     assert counts.size == 6
 
 
 def test_extra_feedback_edge_counts_two():
-    _, errors, counts = loop.phase_errors(waves(np.full(10, -20e-12), extra=[6]))
+    _, errors, counts = loopdeck.phase_errors(waves(np.full(10, -20e-12), extra=[6]))
     assert counts.tolist() == [1] * 6 + [2] + [1] * 2
     assert errors == pytest.approx(np.full(10, -20e-12), abs=1e-15)
 
 
 def test_missing_feedback_edge_counts_none():
-    _, errors, counts = loop.phase_errors(waves(np.zeros(10), missing=[5]))
+    _, errors, counts = loopdeck.phase_errors(waves(np.zeros(10), missing=[5]))
     assert counts.tolist() == [1] * 5 + [0] + [1] * 3
     assert abs(errors[5]) == pytest.approx(PERIOD, rel=1e-9)
 
@@ -109,26 +109,26 @@ def test_missing_feedback_vector_fails():
     data = waves(np.zeros(6))
     del data["fb"]
     with pytest.raises(KeyError):
-        loop.phase_errors(data)
+        loopdeck.phase_errors(data)
 
 
 def test_empty_waveforms_fail():
     with pytest.raises(MeasureError):
-        loop.phase_errors({"time": np.array([]), "ref": np.array([]), "fb": np.array([])})
+        loopdeck.phase_errors({"time": np.array([]), "ref": np.array([]), "fb": np.array([])})
 
 
 def test_flat_feedback_fails():
     data = waves(np.zeros(6))
     data["fb"] = np.zeros_like(data["time"])
     with pytest.raises(MeasureError):
-        loop.phase_errors(data)
+        loopdeck.phase_errors(data)
 
 
 # settle_figures
 
 def test_decaying_lead_locks():
     errors = decaying()
-    _, measured, figures = loop.settle_figures(waves(errors), FIRST)
+    _, measured, figures = loopdeck.settle_figures(waves(errors), FIRST)
     assert measured == pytest.approx(errors, abs=1e-15)
     assert figures["settle_locked"] == 1
     assert figures["settle_first_error_ps"] == pytest.approx(-100.0)
@@ -141,7 +141,7 @@ def test_decaying_lead_locks():
 
 
 def test_decaying_lag_locks_with_a_positive_first_error():
-    _, _, figures = loop.settle_figures(waves(decaying(first=100e-12)), FIRST)
+    _, _, figures = loopdeck.settle_figures(waves(decaying(first=100e-12)), FIRST)
     assert figures["settle_locked"] == 1
     assert figures["settle_first_error_ps"] == pytest.approx(100.0)
     assert figures["settle_error_ps"] == pytest.approx(100 * 0.8 ** 20, rel=1e-6)
@@ -149,7 +149,7 @@ def test_decaying_lag_locks_with_a_positive_first_error():
 
 def test_prefix_and_xpll_names():
     data = waves(decaying(), coarse=0.42, names=("xpll.fb", "xpll.coarse", "xpll.fine"))
-    _, _, figures = loop.settle_figures(data, FIRST, fb="xpll.fb", prefix="run")
+    _, _, figures = loopdeck.settle_figures(data, FIRST, fb="xpll.fb", prefix="run")
     assert figures["run_locked"] == 1
     assert figures["run_coarse_v"] == pytest.approx(0.42)
     assert figures["run_fine_v"] == pytest.approx(0.31)
@@ -165,14 +165,14 @@ def test_prefix_and_xpll_names():
 def test_lock_window_is_the_last_forty_cycles_within_ten_ps(index, error, locked):
     errors = np.zeros(60)
     errors[index] = error
-    _, _, figures = loop.settle_figures(waves(errors), FIRST)
+    _, _, figures = loopdeck.settle_figures(waves(errors), FIRST)
     assert figures["settle_locked"] == locked
 
 
 def test_late_excursion_moves_the_settling_time():
     errors = np.zeros(60)
     errors[20] = -10.5e-12
-    _, _, figures = loop.settle_figures(waves(errors), FIRST)
+    _, _, figures = loopdeck.settle_figures(waves(errors), FIRST)
     assert figures["settle_time_us"] == pytest.approx(21 * PERIOD * 1e6, rel=1e-9)
 
 
@@ -181,18 +181,18 @@ def test_settle_error_is_the_largest_of_the_window(first, last):
     errors = np.zeros(60)
     errors[-40], errors[-1] = first, last
     errors[-20] = 2e-12
-    _, _, figures = loop.settle_figures(waves(errors), FIRST)
+    _, _, figures = loopdeck.settle_figures(waves(errors), FIRST)
     assert figures["settle_error_ps"] == pytest.approx(9.0, rel=1e-9)
 
 
 def test_extra_feedback_edge_late_fails_lock():
-    _, _, figures = loop.settle_figures(waves(decaying(), extra=[50]), FIRST)
+    _, _, figures = loopdeck.settle_figures(waves(decaying(), extra=[50]), FIRST)
     assert figures["settle_locked"] == 0
     assert figures["settle_error_ps"] < 2
 
 
 def test_missing_feedback_edge_late_fails_lock():
-    _, _, figures = loop.settle_figures(waves(decaying(), missing=[50]), FIRST)
+    _, _, figures = loopdeck.settle_figures(waves(decaying(), missing=[50]), FIRST)
     assert figures["settle_locked"] == 0
 
 
@@ -201,20 +201,20 @@ def test_feedback_at_half_or_twice_the_reference_fails_lock(divide):
     data = waves(np.zeros(60))
     rises = FIRST + PERIOD * divide * np.arange(int(60 / divide))
     data["fb"] = clock(data["time"], [(rise, rise + PERIOD * divide / 2) for rise in rises])
-    _, _, figures = loop.settle_figures(data, FIRST)
+    _, _, figures = loopdeck.settle_figures(data, FIRST)
     assert figures["settle_locked"] == 0
 
 
 @pytest.mark.parametrize("coarse, locked", [(0.55, 0), (0.51, 0), (0.5, 1), (0.2, 1), (0.19, 0), (0.15, 0)])
 def test_coarse_must_sit_inside_its_range(coarse, locked):
-    _, _, figures = loop.settle_figures(waves(decaying(), coarse=coarse), FIRST)
+    _, _, figures = loopdeck.settle_figures(waves(decaying(), coarse=coarse), FIRST)
     assert figures["settle_locked"] == locked
     assert figures["settle_coarse_v"] == pytest.approx(coarse)
 
 
 @pytest.mark.parametrize("count, locked", [(40, 0), (41, 1)])
 def test_lock_needs_more_than_forty_edges(count, locked):
-    _, _, figures = loop.settle_figures(waves(np.zeros(count)), FIRST)
+    _, _, figures = loopdeck.settle_figures(waves(np.zeros(count)), FIRST)
     assert figures["settle_locked"] == locked
 
 
@@ -222,17 +222,17 @@ def test_missing_coarse_fails():
     data = waves(decaying())
     del data["coarse"]
     with pytest.raises(KeyError):
-        loop.settle_figures(data, FIRST)
+        loopdeck.settle_figures(data, FIRST)
 
 
 def test_empty_waveforms_fail_to_settle():
     empty = {key: np.array([]) for key in ("time", "ref", "fb", "coarse", "fine")}
     with pytest.raises(MeasureError):
-        loop.settle_figures(empty, FIRST)
+        loopdeck.settle_figures(empty, FIRST)
 
 
 def test_unsettled_loop_reports_no_settling_time():
-    _, _, figures = loop.settle_figures(waves(np.full(60, -30e-12)), FIRST)
+    _, _, figures = loopdeck.settle_figures(waves(np.full(60, -30e-12)), FIRST)
     assert figures["settle_locked"] == 0
     span_us = 59 * PERIOD * 1e6
     assert not figures["settle_time_us"] < span_us
@@ -311,7 +311,7 @@ def test_drift_moves_the_error_the_way_the_model_applies_it():
     drift = -3e-12
     _, measured = loop.start_edge(FIRST + (PERIOD + drift) * np.arange(8), settle=0.0)
     expected = -100e-12 + measured * np.arange(8)
-    _, errors, _ = loop.phase_errors(waves(expected))
+    _, errors, _ = loopdeck.phase_errors(waves(expected))
     assert np.diff(errors) == pytest.approx(np.full(7, drift), abs=1e-15)
 
 
@@ -386,7 +386,7 @@ def test_pump_reference_current_is_the_resistor_drop():
 
 
 def test_model_and_transistor_errors_share_their_sign():
-    _, measured, _ = loop.phase_errors(waves(TRANSISTOR))
+    _, measured, _ = loopdeck.phase_errors(waves(TRANSISTOR))
     predicted = model.phase_errors(reference_edges(TRANSISTOR.size), reference_edges(TRANSISTOR.size) + TRANSISTOR,
                                    period=PERIOD)
     assert measured == pytest.approx(TRANSISTOR, abs=1e-15)
@@ -532,7 +532,7 @@ def test_settling_analysis_sets_its_step_as_the_limit():
 def test_settling_checks_lie_inside_the_run_and_rise():
     checks = np.array(loop.SETTLE_CHECKS)
     assert np.all(np.diff(checks) > 0) and checks[-1] < loop.SETTLE_STOP
-    assert np.max(np.diff(checks)) <= 5 * loop.PERIOD * (1 + 1e-9)
+    assert np.max(np.diff(checks)) <= 5 * loopdeck.PERIOD * (1 + 1e-9)
 
 
 # the oscillator's fit
@@ -551,7 +551,7 @@ def test_the_fit_reuses_the_searched_point(monkeypatch):
             results.append({"frequency": frequency, "cpu_seconds": 10.0})
         return results
 
-    monkeypatch.setattr(vco, "run_points", run_points)
+    monkeypatch.setattr(oscillation, "run_points", run_points)
     monkeypatch.setattr(fit, "input_capacitance", lambda folder, coarse: {"coarse": 3e-15, "fine": 4e-16})
     band, fitted = fit.oscillator("folder", 7.0e9)
     assert band == 9
@@ -591,8 +591,8 @@ def test_a_proportional_gain_error_reads_at_its_own_size(model_binary, tmp_path,
     band, trim, drift = PHASE_STEPS[corner]
 
     def record(gain):
-        return model.phase_step(model_binary, scaled_pumps(corner, gain, tmp_path), band, trim, loop.RATIO, 0.35,
-                                loop.VMID_PRESET, drift, loop.STEP, folder=tmp_path)
+        return model.phase_step(model_binary, scaled_pumps(corner, gain, tmp_path), band, trim, loopdeck.RATIO, 0.35,
+                                loopdeck.VMID_PRESET, drift, loop.STEP, folder=tmp_path)
 
     nominal = record(1.0)
     readings = {gain: loop.model_agreement(record(gain), nominal, drift) for gain in (0.7, 0.9, 1.1, 1.4)}

@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from bench import characterise, pfdcp
+from bench import pfdcp
+from pllsim import characterise
 from pllsim.measure import MeasureError
 
 VDD = 0.7

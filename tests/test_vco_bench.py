@@ -2,13 +2,13 @@ import numpy as np
 import pytest
 
 from bench import vco
-from pllsim import ngspice
+from pllsim import ngspice, oscillation
 from pllsim.measure import MeasureError
 
 VDD = 0.7
 FREQUENCY = 7.0e9
 PERIOD = 1 / FREQUENCY
-TIME = np.arange(0, vco.STOP, 1e-12)
+TIME = np.arange(0, oscillation.STOP, 1e-12)
 
 
 def square(time, delay, rising_first=True, edge=10e-12):
@@ -28,7 +28,7 @@ def data(skew=0.0, tail_gain=0.9, drift=0.0):
 
 
 def test_clean_clock():
-    result = vco.measure_point(data(), VDD)
+    result = oscillation.measure_point(data(), VDD)
     assert result["frequency"] == pytest.approx(FREQUENCY, rel=1e-6)
     assert result["duty"] == pytest.approx(0.5, abs=1e-6)
     assert result["skew"] == pytest.approx(0.0, abs=1e-15)
@@ -38,11 +38,11 @@ def test_clean_clock():
 
 @pytest.mark.parametrize("skew", [3e-12, -3e-12])
 def test_skew_keeps_its_sign(skew):
-    assert vco.measure_point(data(skew=skew), VDD)["skew"] == pytest.approx(skew, abs=1e-14)
+    assert oscillation.measure_point(data(skew=skew), VDD)["skew"] == pytest.approx(skew, abs=1e-14)
 
 
 def test_tail_swing_leaves_out_the_settling_drift():
-    result = vco.measure_point(data(tail_gain=0.5, drift=0.3), VDD)
+    result = oscillation.measure_point(data(tail_gain=0.5, drift=0.3), VDD)
     assert result["swing_tail"] == pytest.approx(0.5 * VDD, rel=0.03)
 
 
@@ -50,14 +50,14 @@ def test_flat_clock_fails():
     flat = data()
     flat["ck"] = np.full_like(TIME, VDD)
     with pytest.raises(MeasureError):
-        vco.measure_point(flat, VDD)
+        oscillation.measure_point(flat, VDD)
 
 
 def test_missing_tail_fails():
     partial = data()
     del partial["xdiv.tail1"]
     with pytest.raises(KeyError):
-        vco.measure_point(partial, VDD)
+        oscillation.measure_point(partial, VDD)
 
 
 def test_overlap_takes_the_narrower_band_in_either_order():
@@ -81,13 +81,13 @@ def test_steps_are_counted_per_period():
     keep = np.arange(TIME.size) % 2 == 0
     for key in ("time", "ck", "ckb", "xdiv.tail1", "i(vvco)"):
         coarse[key] = coarse[key][keep]
-    assert vco.measure_point(data(), VDD)["cycle_steps"] == 142
-    assert vco.measure_point(coarse, VDD)["cycle_steps"] == 71
+    assert oscillation.measure_point(data(), VDD)["cycle_steps"] == 142
+    assert oscillation.measure_point(coarse, VDD)["cycle_steps"] == 71
 
 
 def test_steps_need_a_whole_period():
     with pytest.raises(MeasureError):
-        vco.fewest_steps(TIME, np.array([1e-9]))
+        oscillation.fewest_steps(TIME, np.array([1e-9]))
 
 
 class Runs:
@@ -98,7 +98,7 @@ class Runs:
         self.stalls = set(stalls)
         self.calls = []
 
-    def __call__(self, points, folder, includes=None, vdd=None, workers=2, step=1e-12, stop=vco.STOP):
+    def __call__(self, points, folder, includes=None, vdd=None, workers=2, step=1e-12, stop=oscillation.STOP):
         assert stop == vco.SWEEP_STOP
         results = []
         for point in points:
@@ -169,7 +169,7 @@ def test_other_errors_are_not_retried(monkeypatch):
 
 
 def test_every_converter_drives_its_driver_into_a_lane_load():
-    deck = vco.deck(8, 0.35, 0.35, 0.7, "* corner", "point")
+    deck = oscillation.deck(8, 0.35, 0.35, 0.7, "* corner", "point")
     for phase in (0, 90, 180, 270):
         assert f"Xdrv{phase} vddload 0 p{phase} clk{phase} drv" in deck
         assert f"Clane{phase} clk{phase} 0 20f" in deck

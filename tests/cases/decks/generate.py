@@ -1,9 +1,4 @@
-"""Writes every deck that the benches build, from fixed arguments and a fixed header and netlist, to the golden
-files beside this script. tests/test_decks.py builds them again and compares them byte for byte.
-
-    PYTHONPATH=. python3 tests/cases/decks/generate.py
-
-The corner's include paths read <CORNER> and the checkout's root reads <ROOT> in the files."""
+"""Writes the golden decks beside this script: PYTHONPATH=. python3 tests/cases/decks/generate.py"""
 import contextlib
 import os
 import pathlib
@@ -50,8 +45,8 @@ def wave():
 
 def decks():
     """Every deck as {file name: text}, with the environment set as signoff sets it."""
-    from bench import characterise, div, loop, pfdcp, quad, vco
-    from pllsim import noise
+    from bench import loop, pfdcp, quad
+    from pllsim import characterise, division, loopdeck, noise, oscillation
 
     includes = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     includes = "\n".join(f'.include "{path}"' for path in includes)
@@ -63,24 +58,26 @@ def decks():
     device = {"d": "d1", "g": "g1", "s": "0", "b": "0", "model": "nmos_lvt", "size": "nfin=2 l=21n"}
     voltages = {"d1": 0.4, "g1": 0.45, "0": 0.0, "s1": 0.1}
     found = {
-        "vco_deck.sp": vco.deck(8, 0.35, 0.35, VDD, includes, "vco_b08_c350_f350"),
-        "vco_deck_short.sp": vco.deck(3, 0.2, 0.5, VDD, includes, "vco_b03", step=1.5e-12, stop=2.5e-9),
-        "div_divider_free.sp": div.divider_deck("div_free_t00", VDD, includes, 0, None, div.FREE_STOP, div.PROBES),
-        "div_divider_driven.sp": div.divider_deck("div_7000mhz_t08_300mv", VDD, includes, 8, (7e9, 0.3, recorded),
-                                                  div.stop_time(7.0), div.PROBES, False, 1.8e-12),
-        "div_vco.sp": div.vco_deck("div_vco_b08", VDD, includes, 8, div.PROBES),
-        "div_vco_no_hint.sp": div.vco_deck("div_vco_b08", VDD, includes, 5, div.PROBES, False, 1.8e-12),
+        "vco_deck.sp": oscillation.deck(8, 0.35, 0.35, VDD, includes, "vco_b08_c350_f350"),
+        "vco_deck_short.sp": oscillation.deck(3, 0.2, 0.5, VDD, includes, "vco_b03", step=1.5e-12, stop=2.5e-9),
+        "div_divider_free.sp": division.divider_deck("div_free_t00", VDD, includes, 0, None, division.FREE_STOP,
+                                                     division.PROBES),
+        "div_divider_driven.sp": division.divider_deck("div_7000mhz_t08_300mv", VDD, includes, 8,
+                                                       (7e9, 0.3, recorded), division.stop_time(7.0), division.PROBES,
+                                                       False, 1.8e-12),
+        "div_vco.sp": division.vco_deck("div_vco_b08", VDD, includes, 8, division.PROBES),
+        "div_vco_no_hint.sp": division.vco_deck("div_vco_b08", VDD, includes, 5, division.PROBES, False, 1.8e-12),
         "quad_recording.sp": quad.recording_deck("quad_rec", VDD, Path(), 8, 0.3512, 9),
         "quad_whole_op.sp": quad.whole_deck("quad_whole", VDD, Path(), 8, 0.3512, 9, 3e-9),
         "quad_whole_tran.sp": quad.whole_deck("quad_whole", VDD, Path(), 8, 0.3512, 9, 3e-9, False, (0.40, 0.401)),
         "quad_replay_op.sp": quad.replay_deck("quad_replay", VDD, Path(), recorded, 7.0, 9, 3e-9, 1.0),
         "quad_replay_tran.sp": quad.replay_deck("quad_replay", VDD, Path(), recorded, 7.0, 9, 3e-9, 1.1, True,
                                                 (0.40, 0.401)),
-        "loop_pll.sp": loop.pll_deck("whole loop", 8, 9, 28, 0.35, 42e-9, 40e-9, 1.5e-6,
-                                     "v(xpll.fb) v(ref)", "whole", hold_until=40e-9),
-        "loop_pll_preset.sp": loop.pll_deck("probe", 7, 3, 32, 0.33, None, None, 57e-9,
-                                            loop.PROBE_WATCHED, "probe", preset=preset,
-                                            checks=loop.PROBE_CHECKS, watched=loop.PROBE_WATCHED),
+        "loop_pll.sp": loopdeck.pll_deck("whole loop", 8, 9, 28, 0.35, 42e-9, 40e-9, 1.5e-6,
+                                         "v(xpll.fb) v(ref)", "whole", hold_until=40e-9),
+        "loop_pll_preset.sp": loopdeck.pll_deck("probe", 7, 3, 32, 0.33, None, None, 57e-9,
+                                                loop.PROBE_WATCHED, "probe", preset=preset,
+                                                checks=loop.PROBE_CHECKS, watched=loop.PROBE_WATCHED),
         "loop_settling.sp": loop.settling_deck(fitted, 1e-9, 2e-9),
         "loop_settling_no_pumps.sp": loop.settling_deck(fitted, 1e-9, None, pumps=False),
         "loop_bias.sp": loop.bias_deck(loop.BIAS_STOP, "bias"),

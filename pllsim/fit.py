@@ -3,8 +3,7 @@ import sys
 
 import numpy as np
 
-from pllsim import measure, ngspice
-from bench import div, vco
+from pllsim import division, measure, ngspice, oscillation
 
 VMID = 0.35
 FIT_COARSE = (0.25, 0.35, 0.45)
@@ -25,7 +24,7 @@ def band_search(folder, target, runs=None):
 
     def at(band):
         if band not in seen:
-            result = vco.run_points([(band, VMID, VMID)], folder, workers=1)[0]
+            result = oscillation.run_points([(band, VMID, VMID)], folder, workers=1)[0]
             seen[band] = result["frequency"]
             if runs is not None:
                 runs[(band, VMID, VMID)] = result
@@ -93,7 +92,7 @@ def oscillator(folder, target):
     # the search has already run the chosen band at vmid
     points = [(band, coarse, VMID) for coarse in FIT_COARSE] + [(band, VMID, fine) for fine in FIT_FINE]
     fresh = [point for point in points if point not in runs]
-    runs |= dict(zip(fresh, vco.run_points(fresh, folder)))
+    runs |= dict(zip(fresh, oscillation.run_points(fresh, folder)))
     results = [runs[point] for point in points]
     coarse = np.array([point[1] for point in points])
     fine = np.array([point[2] for point in points])
@@ -122,4 +121,4 @@ def oscillator(folder, target):
 
 
 def divider_trim(folder, target):
-    return div.calibrated_trim(folder, round(target / 1e9, 3))
+    return division.calibrated_trim(folder, round(target / 1e9, 3))

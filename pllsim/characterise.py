@@ -7,8 +7,7 @@ import threading
 
 import numpy as np
 
-from bench import div, loop, vco
-from pllsim import measure, ngspice, report
+from pllsim import division, loopdeck, measure, ngspice, oscillation, report
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BANDS = range(16)
@@ -33,7 +32,7 @@ OSC_SETTLE = 0.5e-9
 # 50 steps a cycle up to 13 GHz. A 2 ps limit lowers the frequency by 0.02% at band 7 and 0.045% at band 15,
 # which moves the curvature of Kf against coarse by 2.8%, so it is not used.
 OSC_MAX_STEP = 1.5e-12
-LOCK_TARGET = 28 * loop.REFERENCE
+LOCK_TARGET = 28 * loopdeck.REFERENCE
 
 # divider: the div bench's free-running window, since at slow the highest codes still wander by several
 # percent from period to period
@@ -139,11 +138,11 @@ def simulate_stepped(deck, folder, name, stop, steps):
 
 def simulate_divider(make_deck, folder, name, stop, steps):
     """simulate_stepped for a divider deck, run once more without the converter nodeset if it finds
-    no operating point (see div.run_deck)."""
+    no operating point (see division.run_deck)."""
     try:
         return simulate_stepped(make_deck(True), folder, name, stop, steps)
     except ngspice.SimulationError as error:
-        if not div.no_operating_point(error):
+        if not division.no_operating_point(error):
             raise
         log(f"{name}: no operating point with the converter nodeset, run again without it")
         return simulate_stepped(make_deck(False), folder, name, stop, steps)
@@ -320,8 +319,8 @@ def interpolate(at, known):
 # bias
 
 def idle_detector():
-    return [loop.static_line("up", "up", False), loop.static_line("upb", "upb", True),
-            loop.static_line("dn", "dn", False), loop.static_line("dnb", "dnb", True)]
+    return [loopdeck.static_line("up", "up", False), loopdeck.static_line("upb", "upb", True),
+            loopdeck.static_line("dn", "dn", False), loopdeck.static_line("dnb", "dnb", True)]
 
 
 def control_path():
@@ -337,10 +336,10 @@ def bias_deck(name, vdd):
         ngspice.corner_includes(),
         ".option method=trap",
         # with en low most nodes float and the operating point fails at fast, so the run starts from a supply ramp
-        loop.supply(ramp=1e-9),
-        loop.logic_source("en", "en", [(0, "0"), (BIAS_ENABLE - 10e-12, "{vdd}")]),
-        loop.static_line("hold", "hold", True),
-        loop.static_line("pump", "pump", False),
+        loopdeck.supply(ramp=1e-9),
+        loopdeck.logic_source("en", "en", [(0, "0"), (BIAS_ENABLE - 10e-12, "{vdd}")]),
+        loopdeck.static_line("hold", "hold", True),
+        loopdeck.static_line("pump", "pump", False),
         *idle_detector(),
         *control_path(),
         ngspice.control_block(f"tran 20p {BIAS_STOP:g} 0 20p uic", "v(en) v(vmid) v(ipump)", name),
@@ -367,7 +366,7 @@ def oscillator_point(folder, band, coarse, fine):
     vdd = supply_level()
     name = f"char_osc_b{band:02d}_c{round(coarse * 1000):03d}_f{round(fine * 1000):03d}"
     # the oscillator bench's own deck, with its transient cut short
-    deck = vco.deck(band, coarse, fine, vdd, ngspice.corner_includes(), name)
+    deck = oscillation.deck(band, coarse, fine, vdd, ngspice.corner_includes(), name)
     data = simulate_stepped(deck, folder, name, OSC_STOP, (OSC_MAX_STEP,))
     keep = data["time"] >= OSC_SETTLE
     try:
@@ -449,7 +448,8 @@ def free_running(folder, trim, steps=(FREE_MAX_STEP, FALLBACK_STEP)):
     vdd = supply_level()
     name = f"char_div_free_t{trim:02d}"
     includes = ngspice.corner_includes()
-    data = simulate_divider(lambda hint: div.divider_deck(name, vdd, includes, trim, None, FREE_STOP, div.PROBES, hint),
+    data = simulate_divider(lambda hint: division.divider_deck(name, vdd, includes, trim, None, FREE_STOP,
+                                                               division.PROBES, hint),
                             folder, name, FREE_STOP, steps)
     keep = data["time"] >= FREE_SETTLE
     try:
@@ -479,9 +479,10 @@ class Windows:
         name = f"char_div_{round(frequency / 1e6)}mhz_t{trim:02d}_{round(swing * 1000):03d}mv"
         clock = (frequency, swing, self.wave)
         data = simulate_divider(
-            lambda hint: div.divider_deck(name, self.vdd, self.includes, trim, clock, div.STOP, div.PROBES, hint),
-            self.folder, name, div.STOP, steps_for(self.steps, frequency, DRIVEN_STEPS))
-        result = div.judge(data, frequency, self.vdd, self.wave["dc"])
+            lambda hint: division.divider_deck(name, self.vdd, self.includes, trim, clock, division.STOP,
+                                               division.PROBES, hint),
+            self.folder, name, division.STOP, steps_for(self.steps, frequency, DRIVEN_STEPS))
+        result = division.judge(data, frequency, self.vdd, self.wave["dc"])
         result["data"] = data
         log(f"{name}: " + ("divides" if result["divides"] else f"free at {result['fout'] / 1e9:.4f} GHz"))
         with self.lock:
@@ -493,9 +494,9 @@ class Windows:
         """The source swing that gives the tail gate the oscillator's own swing."""
         wave = self.wave
         trial = self.run(wave["frequency"], PATH_TRIM, wave["swing"])["data"]
-        part = div.window(trial, div.SETTLE)
+        part = division.window(trial, division.SETTLE)
         edges = measure.crossings(part["time"], part["ck"], wave["dc"], "rise")
-        gain = vco.peak_to_peak(part["time"], part["xdiv.tail1"], edges) / wave["swing"]
+        gain = oscillation.peak_to_peak(part["time"], part["xdiv.tail1"], edges) / wave["swing"]
         return wave["tail"] / gain
 
     def inside(self, trim, fself, swing):
@@ -557,7 +558,7 @@ def path_deck(name, vdd, vmid, band, trim=PATH_TRIM):
     for bit in range(4):
         level = vdd if (band >> bit) & 1 else 0.0
         bits += [f"Vband{bit} bandsrc{bit} 0 {level}", f"Rband{bit} bandsrc{bit} band{bit} {{1k*rscale}}"]
-    m0, m1 = loop.MULT[28]
+    m0, m1 = loopdeck.MULT[28]
     lines = [
         f"feedback path, band {band}, trim {trim}, divide by 28",
         ngspice.corner_includes(),
@@ -576,7 +577,7 @@ def path_deck(name, vdd, vmid, band, trim=PATH_TRIM):
         "Rfine finesrc fine {1k*rscale}",
         *bits,
         "Xvco vddvco 0 coarse fine vbn band0 band1 band2 band3 ck ckb vco",
-        *div.trim_sources(trim, vdd),
+        *division.trim_sources(trim, vdd),
         "Xdiv vddpath 0 ck ckb vtail trim0 trim1 trim2 trim3 i ib q qb div2",
         "Xc2c0 vddpath 0 i ib p0 c2c",
         "Xc2c90 vddpath 0 q qb p90 c2c",
@@ -606,7 +607,7 @@ def path_deck(name, vdd, vmid, band, trim=PATH_TRIM):
         "Cvdiv vdiv 0 1f",
         "Codiv odiv 0 1f",
         f".ic v(xvco.p0)=0 v(xvco.n0)={vdd} v(i)={vdd - 0.1} v(ib)={vdd - 0.25}",
-        div.nodeset(vdd),
+        division.nodeset(vdd),
         ".options method=trap",
         ngspice.control_block(f"tran 1p {PATH_STOP:g} 0 1p", PATH_VECTORS, name),
         ".end",
@@ -626,7 +627,7 @@ class PathNotDividing(measure.MeasureError):
     pass
 
 
-def divided_from(rises, ck_rate, periods=PATH_DIVIDED_PERIODS, tolerance=div.PERIOD_TOLERANCE):
+def divided_from(rises, ck_rate, periods=PATH_DIVIDED_PERIODS, tolerance=division.PERIOD_TOLERANCE):
     """First rising edge of the divider's output from which every period lasts two periods of ck within
     tolerance, up to the last edge."""
     rises = np.asarray(rises, dtype=float)
@@ -691,7 +692,7 @@ def feedback_path(folder, vmid, band, trim=PATH_TRIM):
                                  divider_output, ck_rises], nearest_source=True)
     pre = chain_delays(vdiv_rises, [edges("xpre.v3", "rise"), edges("xpre.v2", "rise"), edges("xpre.v1", "rise"),
                                     edges("xpre.ckn", "rise"), ck_falls, ck_rises])
-    wave = div.record_wave(data, vdd)
+    wave = division.record_wave(data, vdd)
     log(f"feedback path at {ck_rate / 1e9:.4f} GHz, trim {trim} dividing from {start * 1e9:.3f} ns: "
         f"fb {np.median(fb) * 1e12:.1f} ps ({fb.size} edges), vdiv {np.median(pre) * 1e12:.1f} ps ({pre.size} edges)")
     return {"fb_delay": float(np.median(fb)), "pre_delay": float(np.median(pre))}, wave, data["cpu_seconds"]
@@ -700,7 +701,7 @@ def feedback_path(folder, vmid, band, trim=PATH_TRIM):
 # detector
 
 def detector_deck(name, vdd, vmid):
-    period = 1 / loop.REFERENCE
+    period = 1 / loopdeck.REFERENCE
     first = DETECTOR_FIRST
     stop = first + (DETECTOR_EDGES + 0.25) * period
     return "\n".join([
@@ -710,13 +711,13 @@ def detector_deck(name, vdd, vmid):
         ".option method=trap",
         # the flops have no clean operating point and the run stopped at fast in its first 0.2 ns, so it starts
         # from a supply ramp
-        loop.supply(ramp=1e-9),
-        loop.reference_source(first),
+        loopdeck.supply(ramp=1e-9),
+        loopdeck.reference_source(first),
         f"Vfb fbsrc vss PULSE(0 {{vdd}} {first - 10e-12:.6e} 20p 20p {period / 2 - 20e-12:.6e} {period:.6e})",
         "Rfb fbsrc fb 200",
-        loop.static_line("en", "en", True),
-        loop.static_line("pump", "pump", True),
-        loop.static_line("hold", "hold", False),
+        loopdeck.static_line("en", "en", True),
+        loopdeck.static_line("pump", "pump", True),
+        loopdeck.static_line("hold", "hold", False),
         "Xbias vdd vss en vbn vbp vmid vtail ipump bias",
         "Xpfd vdd vss ref fb up upb dn dnb pfd",
         "Xprop vdd vss pump up upb dn dnb ipump fine cp_prop",
@@ -753,13 +754,13 @@ def pump_deck(name, vdd, level):
         f"pump currents, output held at {level:.3f} V",
         ngspice.corner_includes(),
         ".option method=trap",
-        loop.supply(),
-        loop.static_line("en", "en", True),
-        loop.static_line("pump", "pump", True),
-        loop.logic_source("up", "up", up),
-        loop.logic_source("upb", "upb", upb),
-        loop.logic_source("dn", "dn", dn),
-        loop.logic_source("dnb", "dnb", dnb),
+        loopdeck.supply(),
+        loopdeck.static_line("en", "en", True),
+        loopdeck.static_line("pump", "pump", True),
+        loopdeck.logic_source("up", "up", up),
+        loopdeck.logic_source("upb", "upb", upb),
+        loopdeck.logic_source("dn", "dn", dn),
+        loopdeck.logic_source("dnb", "dnb", dnb),
         "Xbias vdd vss en vbn vbp vmid vtail ipump bias",
         "Xprop vdd vss pump up upb dn dnb ipump fine cp_prop",
         "Xint vdd vss pump up upb dn dnb ipump coarse cp_int",
@@ -827,9 +828,9 @@ def filter_deck(name, vdd, vmid, node):
         ngspice.corner_includes(),
         f"Vsupply vdd 0 {vdd}",
         "Vground vss 0 0",
-        loop.static_line("en", "en", True),
-        loop.static_line("pump", "pump", True),
-        loop.static_line("hold", "hold", False),
+        loopdeck.static_line("en", "en", True),
+        loopdeck.static_line("pump", "pump", True),
+        loopdeck.static_line("hold", "hold", False),
         *idle_detector(),
         *[f"Vband{bit} band{bit} 0 0" for bit in range(4)],
         *control_path(),
