@@ -179,7 +179,7 @@ The logic also goes through the stock OpenROAD-flow-scripts flow for asap7 (`flo
 
 ## Benches
 
-The benches are Python command scripts in `bench/` that write ngspice decks, run them at the corner that `signoff` hands them and print `name = number` figures. Edge times, frequency, duty cycle and the phase from zero crossings (section 3.1.4 of the divider thesis) are measured by `pllsim/measure.py`, which has its own tests in `tests/`.
+The benches are Python command scripts in `bench/` that write ngspice decks, run them at the corner that `signoff` hands them and print `name = number` figures. Edge times, frequency, duty cycle and the phase from zero crossings (section 3.1.4 of the divider thesis) are measured by `pllsim/measure.py`, which has its own tests in `tests/`. A bench imports only `pllsim/`, never another bench. Code that several benches share lives there: the characterisation of the blocks (`pllsim/characterise.py`), the oscillator fit and band search (`pllsim/fit.py`), the oscillator deck with its loads and its runs (`pllsim/oscillation.py`), the divider's decks, runs and trim calibration (`pllsim/division.py`), and the whole-loop deck, control lines and settling figures (`pllsim/loopdeck.py`). `tests/test_decks.py` builds every deck of the benches and of the noise budget from fixed arguments and compares it with the golden files in `tests/cases/decks/`, which `tests/cases/decks/generate.py` writes.
 
 | bench | what it runs |
 |---|---|
