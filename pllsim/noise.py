@@ -3,6 +3,7 @@ import math
 import os
 import pathlib
 import re
+import sys
 
 import numpy as np
 
@@ -37,6 +38,10 @@ RING_SPACING = 3
 CONTROL_SPACING = 5
 RING_SETTLE = 1.2
 CONTROL_SETTLE = 2.1
+# a kick that lands on a node's crossing can push it back over the mid-level for about a picosecond (ckb at
+# 3.799 ns at ss, 0.665 V, -40 C, multiplier 28), and the edges counted after it then read a half-period step;
+# two crossings of one node closer than this share of a period are such a glitch, not two edges
+GLITCH_SHARE = 0.1
 
 # device noise, one-sided PSD read at these frequencies
 NOISE_SWEEP = "dec 1 1k 1g"
@@ -569,11 +574,57 @@ def increasing(data):
             for key, values in data.items()}
 
 
-def crossing_times(data, node, edge="rise", start=0.0):
-    time, signal = data["time"], data[node]
+def without_glitches(times, rising, gap):
+    """Crossing times and directions (in time order) without the glitches: each pair of neighbouring
+    crossings closer than gap is dropped, taken from the earliest on, so that of a run of close crossings
+    the last one stays when their count is odd. Returns the kept times and directions and the dropped times.
+    Crossings gap or more apart are all kept and none is moved."""
+    times, rising = np.asarray(times, dtype=float), np.asarray(rising, dtype=bool)
+    if times.ndim != 1 or times.shape != rising.shape:
+        raise NoiseError("crossing times and directions must be one-dimensional and of equal length")
+    if not (np.all(np.isfinite(times)) and np.all(np.diff(times) >= 0)):
+        raise NoiseError("crossing times must be finite and in order")
+    if not (np.isfinite(gap) and gap > 0):
+        raise NoiseError(f"a glitch gap of {gap!r} s is not positive")
+    keep = np.ones(times.size, dtype=bool)
+    index = 0
+    while index + 1 < times.size:
+        if times[index + 1] - times[index] < gap:
+            keep[index:index + 2] = False
+            index += 2
+        else:
+            index += 1
+    return times[keep], rising[keep], times[~keep]
+
+
+def crossing_times(data, node, edge="rise", start=0.0, gap=None):
+    """Crossings of node through its mid-level from start on; with gap, those of a kick's glitch (see
+    without_glitches) are left out."""
+    time, signal = np.asarray(data["time"], dtype=float), np.asarray(data[node], dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape:
+        raise measure.MeasureError(f"{node} is not sampled with the run's time")
     keep = time >= start
+    if np.count_nonzero(keep) < 2 or not np.all(np.isfinite(signal[keep])):
+        raise measure.MeasureError(f"{node} has no finite record from {start * 1e9:.3f} ns")
     level = (signal[keep].max() + signal[keep].min()) / 2
-    return measure.crossings(time[keep], signal[keep], level, edge)
+    if gap is None:
+        return measure.crossings(time[keep], signal[keep], level, edge)
+    if edge not in ("rise", "fall", "both"):
+        raise NoiseError(f"edge must be rise, fall or both, not {edge!r}")
+    rises = measure.crossings(time[keep], signal[keep], level, "rise")
+    falls = measure.crossings(time[keep], signal[keep], level, "fall")
+    times = np.concatenate([rises, falls])
+    order = np.argsort(times, kind="stable")
+    rising = np.concatenate([np.ones(rises.size, bool), np.zeros(falls.size, bool)])[order]
+    times, rising, dropped = without_glitches(times[order], rising, gap)
+    if dropped.size:
+        print(f"{node}: {dropped.size} crossings within {gap * 1e12:.3g} ps of a neighbour dropped as a kick's "
+              f"glitch, near {', '.join(f'{moment * 1e9:.3f}' for moment in dropped[::2])} ns", file=sys.stderr)
+    if edge == "rise":
+        return times[rising]
+    if edge == "fall":
+        return times[~rising]
+    return times
 
 
 def oscillator(folder, params, mult, includes, corner, library, linearity_groups=LINEARITY_GROUPS,
@@ -615,8 +666,9 @@ def analyse_kicks(data, setup):
     """Timing step per charge for every kick, and each kicked node's phase reference."""
     plan = setup["plan"]
     first_kick = plan[0]["time"]
-    ck_rises = crossing_times(data, "ck", "rise", start=SETTLE / 2)
-    ckb_rises = crossing_times(data, "ckb", "rise", start=SETTLE / 2)
+    gap = GLITCH_SHARE * setup["period"]
+    ck_rises = crossing_times(data, "ck", "rise", start=SETTLE / 2, gap=gap)
+    ckb_rises = crossing_times(data, "ckb", "rise", start=SETTLE / 2, gap=gap)
     edges = np.concatenate([ck_rises, ckb_rises])
     series = np.concatenate([np.zeros(ck_rises.size, int), np.ones(ckb_rises.size, int)])
     period = float(np.median(np.diff(ck_rises[ck_rises < first_kick])))

@@ -488,3 +488,115 @@ def test_last_rise_before_the_second_reference_edge_fails():
 def test_detector_run_covers_the_second_reference_cycle():
     assert noise.SECOND_REFERENCE == pytest.approx(6e-9)
     assert noise.SECOND_REFERENCE + 0.7e-9 < noise.PFD_STOP <= 10e-9
+
+
+
+# glitches of a kick that lands on a crossing
+
+GLITCH_PERIOD = 1 / (28 * noise.REFERENCE)
+GLITCH_STEPS = (0.21e-12, -0.13e-12, 0.3e-12, 0.17e-12, -0.24e-12, 0.09e-12)
+GLITCH_FRACTIONS = (0.3, 0.8, 0.55, None, 0.1, 0.65)
+RING_LAGS = {"p0": 1 / 6, "n0": 4 / 6, "p1": 2 / 6, "n1": 5 / 6}
+
+
+def glitch_record(glitch=True, step=0.05e-12):
+    """A ring at multiplier 28 whose edges move by GLITCH_STEPS after six kicks, on ck and ckb in turn. The fourth
+    kick's pulse peaks 1 ps after ckb's falling crossing, and with glitch ckb is pushed back over its mid-level for
+    about a picosecond there, as at ss, 0.665 V and -40 C."""
+    period = GLITCH_PERIOD
+    origin = 2e-9
+    kicks, shift = [], 0.0
+    for index, (moved, fraction) in enumerate(zip(GLITCH_STEPS, GLITCH_FRACTIONS)):
+        if fraction is None:
+            # ck rises, and ckb falls, at whole cycles of (t - shift) / period
+            crossing = (round((origin + 3 * index * period - shift) / period) + 0) * period + shift
+            kicks.append(crossing + 1e-12)
+        else:
+            kicks.append(origin + (3 * index + fraction) * period)
+        shift += moved
+    time = np.arange(0.0, kicks[-1] + 5 * period, step)
+    shift = sum(np.where(time >= kick, moved, 0.0) for kick, moved in zip(kicks, GLITCH_STEPS))
+    cycles = (time - shift) / period
+
+    def wave(lag=0.0):
+        return 0.35 + 0.35 * np.tanh(6 * np.sin(2 * np.pi * (cycles - lag)))
+
+    data = {"time": time, "ck": wave(), "ckb": wave(0.5)}
+    data.update({noise.global_node(node): wave(lag) for node, lag in RING_LAGS.items()})
+    if glitch:
+        data["ckb"] = data["ckb"] + 0.2 * np.exp(-((time - kicks[3] + 0.3e-12) / 0.3e-12) ** 2)
+    plan = [{"node": ("ck", "ckb")[index % 2], "charge": noise.KICK_CHARGE, "time": kick, "role": "isf"}
+            for index, kick in enumerate(kicks)]
+    return data, {"plan": plan, "period": period}, kicks
+
+
+def test_glitch_record_holds_one_glitch_on_ckb():
+    data, _, kicks = glitch_record()
+    clean, _, _ = glitch_record(glitch=False)
+    both = noise.crossing_times(data, "ckb", "both", start=noise.SETTLE / 2)
+    extra = both[~np.isin(both, noise.crossing_times(clean, "ckb", "both", start=noise.SETTLE / 2))]
+    assert extra.size == 3
+    assert np.all(np.abs(extra - kicks[3]) < 1.5e-12)
+    assert np.ptp(extra) < 0.1 * GLITCH_PERIOD
+
+
+def test_glitch_does_not_shift_the_kick_steps():
+    data, setup, _ = glitch_record()
+    clean, _, _ = glitch_record(glitch=False)
+    found = [kick["step"] for kick in noise.analyse_kicks(data, setup)[0]]
+    expected = [kick["step"] for kick in noise.analyse_kicks(clean, setup)[0]]
+    assert found == pytest.approx(expected, abs=1e-17)
+    assert found == pytest.approx(GLITCH_STEPS, abs=0.02e-12)
+    for node in ("ck", "ckb"):
+        assert np.array_equal(noise.crossing_times(data, node, "rise", noise.SETTLE / 2, 0.1 * GLITCH_PERIOD),
+                              noise.crossing_times(clean, node, "rise", noise.SETTLE / 2))
+
+
+def test_glitch_counted_as_an_edge_shifts_a_step(monkeypatch):
+    """The record bites: taken as edges, the glitch's crossings move a step by a sizeable share of a period."""
+    data, setup, _ = glitch_record()
+    monkeypatch.setattr(noise, "GLITCH_SHARE", 1e-6)
+    found = np.array([kick["step"] for kick in noise.analyse_kicks(data, setup)[0]])
+    assert np.max(np.abs(found - np.array(GLITCH_STEPS))) > 0.1 * GLITCH_PERIOD
+
+
+def test_clean_record_keeps_its_crossings():
+    data, _, _ = glitch_record(glitch=False)
+    for node in ("ck", "ckb", "xvco.p0"):
+        for edge in ("rise", "fall", "both"):
+            plain = noise.crossing_times(data, node, edge, noise.SETTLE / 2)
+            assert np.array_equal(noise.crossing_times(data, node, edge, noise.SETTLE / 2, 0.1 * GLITCH_PERIOD), plain)
+
+
+@pytest.mark.parametrize("times, rising, kept", [
+    ([1.0, 2.0, 2.05, 2.1, 3.0], [1, 0, 1, 0, 1], [1.0, 2.1, 3.0]),
+    ([1.0, 2.0, 2.05, 3.0], [1, 0, 1, 0], [1.0, 3.0]),
+    ([1.0, 1.5, 2.0], [1, 0, 1], [1.0, 1.5, 2.0]),
+    ([], [], []),
+])
+def test_close_crossings_drop_in_pairs_from_the_earliest(times, rising, kept):
+    found, directions, dropped = noise.without_glitches(np.array(times) * 1e-9, np.array(rising, bool), 0.1e-9)
+    assert found == pytest.approx(np.array(kept) * 1e-9, abs=0)
+    assert found.size + dropped.size == len(times) and directions.size == found.size
+
+
+@pytest.mark.parametrize("times, gap", [([2.0, 1.0], 0.1e-9), ([1.0, float("nan")], 0.1e-9), ([1.0, 2.0], 0.0),
+                                        ([1.0, 2.0], float("nan"))])
+def test_glitch_filter_of_garbled_crossings_fails(times, gap):
+    with pytest.raises(noise.NoiseError):
+        noise.without_glitches(np.array(times) * 1e-9, np.ones(len(times), bool), gap)
+
+
+@pytest.mark.parametrize("change", ["empty", "nan", "short", "before"])
+def test_crossings_of_a_garbled_or_empty_record_fail(change):
+    data, setup, _ = glitch_record(glitch=False, step=0.5e-12)
+    if change == "empty":
+        data = {key: np.array([]) for key in data}
+    elif change == "nan":
+        data["ckb"] = np.where(data["time"] > 3e-9, np.nan, data["ckb"])
+    elif change == "short":
+        data["ck"] = data["ck"][:-5]
+    else:
+        data = {key: values[data["time"] < 0.5e-9] for key, values in data.items()}
+    with pytest.raises((noise.NoiseError, noise.measure.MeasureError)):
+        noise.analyse_kicks(data, setup)
