@@ -97,13 +97,14 @@ def simulate(deck, folder, name, stop=None):
 
 
 def with_analysis(deck, name, stop, step):
-    """The deck with the stop time and step limit of its one tran line replaced; None keeps the deck's own."""
-    lines = re.findall(r"(?m)^tran \S+ \S+ 0 \S+$", deck)
+    """The deck with the stop time and step limit of its one tran line replaced; None keeps the deck's own.
+    A uic at the line's end stays."""
+    lines = re.findall(r"(?m)^tran \S+ \S+ 0 \S+(?: uic)?$", deck)
     if len(lines) != 1:
         raise ngspice.SimulationError(f"{name}: the deck has {len(lines)} tran lines with a step limit, not one")
-    first, own_stop, _, own_step = lines[0].split()[1:]
+    first, own_stop, _, own_step, *uic = lines[0].split()[1:]
     line = f"tran {first} {own_stop if stop is None else f'{stop:g}'} 0 {own_step if step is None else f'{step:.3g}'}"
-    return deck.replace(lines[0], line)
+    return deck.replace(lines[0], " ".join([line, *uic]))
 
 
 def step_ladder(steps):
@@ -121,19 +122,23 @@ def simulate_stepped(deck, folder, name, stop, steps):
     """Run deck to stop under each coarser step limit of steps in turn, and last at the deck's own.
 
     A limit that stops on a step too small is logged and the next one is run. The data's "step" is the
-    limit that ran through, None for the deck's own."""
+    limit that ran through, None for the deck's own, and its "cpu_seconds" counts the stopped runs too."""
     ladder = step_ladder(steps)
+    stopped = 0.0
     for step in (*ladder, None):
         try:
             data = simulate(with_analysis(deck, name, stop, step), folder, name, stop)
         except ngspice.SimulationError as error:
             if step is None or "timestep too small" not in str(error).lower():
                 raise
+            stopped += error.cpu_seconds
             following = ladder.index(step) + 1
             finer = f"{ladder[following] * 1e12:g} ps" if following < len(ladder) else "the deck's own"
             log(f"{name}: step too small under a {step * 1e12:g} ps limit, run again at {finer}")
             continue
         data["step"] = step
+        if "cpu_seconds" in data:
+            data["cpu_seconds"] += stopped
         return data
 
 

@@ -18,7 +18,10 @@ SETTLED_CYCLE = 6
 # the copy of fbdiv's output stage delays fb by about 7 ps, so the source leads by as much to start in phase
 FEEDBACK_LEAD = 7e-12
 # the net charge is a small difference of two 3 fC pulses, and 4 ps steps moved it by a quarter, so 2 ps
-MAX_STEP = "2p"
+MAX_STEP = 2e-12
+# A run that stops on a step too small under MAX_STEP is run once more at the deck's own limit. At ff, 0.735 V,
+# -40 C with slow passives the lock run stopped at 17.987 ns under 2 ps and ran through at 1 ps.
+RETRY_STEP = "1p"
 
 TRANSFER_OFFSETS = [step * 1e-12 for step in (0, 2.5, -2.5, 5, -5, 7.5, -7.5, 10, -10, 15, -15, 20, -20, 25, -25)]
 SLOPE_AT = 20e-12
@@ -297,15 +300,21 @@ def detector_deck(name, offsets, coarse, vmid, band=None):
         # the dummy nodes sit on 2 pF and 0.5 pF, so they start at their outputs' levels
         f".ic v(fine)={vmid:.6f} v(coarse)={coarse:.6f} v(vmid)={vmid:.6f}",
         f".ic v(xprop.dummy)={vmid:.6f} v(xint.dummy)={coarse:.6f}",
-        ngspice.control_block(f"tran 1p {stop:.6e} 0 {MAX_STEP} uic", vectors, name),
+        ngspice.control_block(f"tran 1p {stop:.6e} 0 {RETRY_STEP} uic", vectors, name),
         ".end",
     ])
     return deck, stop
 
 
+def simulate_detector(deck, folder, name, stop):
+    """Run a detector deck under MAX_STEP, and once more at its own RETRY_STEP if it stops on a step too small;
+    a stop at RETRY_STEP, or any other failure, fails. The data's cpu_seconds counts both runs."""
+    return characterise.simulate_stepped(deck, folder, name, stop, (MAX_STEP,))
+
+
 def detector_run(folder, name, offsets, coarse, vmid, band=None):
     deck, stop = detector_deck(name, offsets, coarse, vmid, band)
-    data = characterise.simulate(deck, folder, name, stop)
+    data = simulate_detector(deck, folder, name, stop)
     ref_edges, errors, _ = loop.phase_errors(data)
     if ref_edges.size != len(offsets):
         raise measure.MeasureError(f"{name}: {ref_edges.size} reference edges, not {len(offsets)}")

@@ -9,7 +9,9 @@ import numpy as np
 
 
 class SimulationError(RuntimeError):
-    pass
+    """A run that failed; cpu_seconds is the CPU time the failed run took, 0 where no run was made."""
+
+    cpu_seconds = 0.0
 
 
 class Cancelled(SimulationError):
@@ -85,19 +87,25 @@ def run(deck, folder, name, stop=None, watch=None, poll=0.5, cancel=None):
             process.returncode = os.waitstatus_to_exitcode(status)
     except FileNotFoundError:
         raise SimulationError(f"{name}: ngspice is not on the PATH") from None
-    text = log_path.read_text(errors="replace")
-    bad = ABORT.search(text)
-    if process.returncode != 0 or bad:
-        reason = bad.group(0).strip() if bad else f"exit code {process.returncode}"
-        raise SimulationError(f"{name}: {reason} (see {log_path})")
-    if not data_path.is_file():
-        raise SimulationError(f"{name}: ngspice wrote no {data_path.name} (see {log_path})")
-    data = read_wrdata(data_path)
-    if stop is not None and "time" not in data:
-        raise SimulationError(f"{name}: {data_path.name} has no time column to check the stop time against")
-    if stop is not None and data["time"][-1] < stop * (1 - 1e-6):
-        raise SimulationError(f"{name}: the transient stopped at {data['time'][-1]:.4g} s, before {stop:.4g} s")
-    data["cpu_seconds"] = usage.ru_utime + usage.ru_stime
+    spent = usage.ru_utime + usage.ru_stime
+    try:
+        text = log_path.read_text(errors="replace")
+        bad = ABORT.search(text)
+        if process.returncode != 0 or bad:
+            reason = bad.group(0).strip() if bad else f"exit code {process.returncode}"
+            raise SimulationError(f"{name}: {reason} (see {log_path})")
+        if not data_path.is_file():
+            raise SimulationError(f"{name}: ngspice wrote no {data_path.name} (see {log_path})")
+        data = read_wrdata(data_path)
+        if stop is not None and "time" not in data:
+            raise SimulationError(f"{name}: {data_path.name} has no time column to check the stop time against")
+        if stop is not None and data["time"][-1] < stop * (1 - 1e-6):
+            raise SimulationError(f"{name}: the transient stopped at {data['time'][-1]:.4g} s, before {stop:.4g} s")
+    except SimulationError as error:
+        # a run that is retried still counts its CPU time
+        error.cpu_seconds = spent
+        raise
+    data["cpu_seconds"] = spent
     return data
 
 

@@ -505,3 +505,22 @@ def test_division_must_hold_for_enough_periods_at_the_end(steady, divides):
 def test_divided_from_with_garbled_edges_fails(rises, ck):
     with pytest.raises(MeasureError):
         characterise.divided_from(rises, ck)
+
+
+def test_analysis_keeps_a_uic():
+    deck = DECK.replace("tran 1p 3e-09 0 1p\n", "tran 1p 3e-09 0 1p uic\n")
+    assert "\ntran 1p 3e-09 0 2e-12 uic\n" in characterise.with_analysis(deck, "x", None, 2e-12)
+    assert "\ntran 1p 3e-09 0 1p uic\n" in characterise.with_analysis(deck, "x", None, None)
+
+
+def test_stepped_run_counts_the_stopped_runs_cpu(monkeypatch):
+    def simulate(deck, folder, name, stop=None):
+        if " 0 2e-12\n" in deck:
+            error = characterise.ngspice.SimulationError(f"{name}: doAnalyses: TRAN:  Timestep too small")
+            error.cpu_seconds = 40.0
+            raise error
+        return {"time": np.array([0.0, stop]), "cpu_seconds": 60.0}
+
+    monkeypatch.setattr(characterise, "simulate", simulate)
+    monkeypatch.setattr(characterise, "log", lambda text: None)
+    assert characterise.simulate_stepped(DECK, ".", "x", 3e-9, (2e-12,))["cpu_seconds"] == 100.0

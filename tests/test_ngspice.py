@@ -220,3 +220,10 @@ def test_corner_outside_signoff(monkeypatch):
     with pytest.raises(SimulationError, match="avt_mv_um"):
         ngspice.corner_param("avt_mv_um")
     assert ngspice.corner_param("avt_mv_um", "1.1") == "1.1"
+
+
+def test_a_failed_run_carries_its_cpu_seconds(folder):
+    with pytest.raises(SimulationError) as stopped:
+        ngspice.run(rc_deck("1n"), folder, "rc", stop=2e-9)
+    assert "cpu_seconds" in vars(stopped.value) and stopped.value.cpu_seconds >= 0
+    assert SimulationError("no run").cpu_seconds == 0.0

@@ -311,3 +311,72 @@ def test_ring_average_wider_than_the_run_fails():
     time = np.arange(0, 1e-9, 0.5e-12)
     with pytest.raises(MeasureError):
         pfdcp.ring_average(time, ripple(time, 84e-6), 0.6e-9)
+
+
+# detector runs that stop on a step too small
+
+@pytest.fixture
+def lock_deck(tmp_path, monkeypatch):
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = tmp_path / variable
+        path.write_text("* corner\n")
+        monkeypatch.setenv(variable, str(path))
+    return pfdcp.detector_deck("pfdcp_lock", [1e-12] * 12, 0.35, 0.35, band=7)
+
+
+def fake_runs(monkeypatch, failing, message="doAnalyses: TRAN:  Timestep too small; time = 1.79871e-08, timestep = 1.25e-20"):
+    """A fake simulation that fails with message under the step limits in failing, each run taking 100 CPU s.
+    Returns the limits tried and the lines logged."""
+    tried, logged = [], []
+
+    def simulate(deck, folder, name, stop=None):
+        line = [line for line in deck.splitlines() if line.startswith("tran ")]
+        assert len(line) == 1 and line[0].endswith(" uic")
+        tried.append(line[0].split()[4])
+        if tried[-1] in failing:
+            error = characterise.ngspice.SimulationError(f"{name}: {message}")
+            error.cpu_seconds = 100.0
+            raise error
+        return {"time": np.array([0.0, stop]), "cpu_seconds": 100.0}
+
+    monkeypatch.setattr(characterise, "simulate", simulate)
+    monkeypatch.setattr(characterise, "log", logged.append)
+    return tried, logged
+
+
+def test_detector_deck_runs_first_under_two_picoseconds(monkeypatch, lock_deck):
+    deck, stop = lock_deck
+    tried, logged = fake_runs(monkeypatch, set())
+    data = pfdcp.simulate_detector(deck, ".", "pfdcp_lock", stop)
+    assert tried == ["2e-12"] and not logged
+    assert data["cpu_seconds"] == 100.0
+    assert f"\ntran 1p {stop:.6e} 0 1p uic\n" in deck
+    assert f"{stop:.6e}" == "4.900000e-08"
+
+
+def test_detector_run_stopped_at_two_picoseconds_runs_again_at_one(monkeypatch, lock_deck):
+    deck, stop = lock_deck
+    tried, logged = fake_runs(monkeypatch, {"2e-12"})
+    data = pfdcp.simulate_detector(deck, ".", "pfdcp_lock", stop)
+    assert tried == ["2e-12", "1p"]
+    assert data["cpu_seconds"] == 200.0
+    # the retry's line names the run and the step, and no " = " with a number that signoff would read
+    assert len(logged) == 1 and logged[0].startswith("pfdcp_lock: ") and "2 ps" in logged[0] and " = " not in logged[0]
+
+
+def test_detector_run_stopped_at_one_picosecond_fails(monkeypatch, lock_deck):
+    deck, stop = lock_deck
+    tried, _ = fake_runs(monkeypatch, {"2e-12", "1p"})
+    with pytest.raises(characterise.ngspice.SimulationError, match="(?i)timestep too small"):
+        pfdcp.simulate_detector(deck, ".", "pfdcp_lock", stop)
+    assert tried == ["2e-12", "1p"]
+
+
+@pytest.mark.parametrize("message", ["no such vector v(ck)", "the transient stopped at 1.7e-08 s, before 4.9e-08 s",
+                                     "exit code 1"])
+def test_detector_run_is_not_retried_on_other_errors(monkeypatch, lock_deck, message):
+    deck, stop = lock_deck
+    tried, logged = fake_runs(monkeypatch, {"2e-12"}, message)
+    with pytest.raises(characterise.ngspice.SimulationError, match=message.split()[0]):
+        pfdcp.simulate_detector(deck, ".", "pfdcp_lock", stop)
+    assert tried == ["2e-12"] and not logged
