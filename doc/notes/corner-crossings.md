@@ -23,7 +23,7 @@ The four `vco` runs, the `div` run at `ff_hot` and the first `div` runs at `ss_c
 
 ## Oscillator, divider, pumps and quadrature
 
-Schematic, `signoff sim build/crossings/weiqpll-crossings.toml BENCH --corner CROSSING` with the benches of b3d3fa9, one run at a time on three processors. The `quad` runs started three seeded runs at a time instead of four, which changes no figure. These runs replace the `vco` and `div` tables of earlier forms of the design, whose divider had 40-fin pairs.
+Schematic, `signoff sim build/crossings/weiqpll-crossings.toml BENCH --corner CROSSING` with the benches of b3d3fa9, one run at a time on three processors, except `pfdcp` at `ff_slow_rc`, which was run again with the step retry of 5c00454 (below). The `quad` runs started three seeded runs at a time instead of four, which changes no figure. These runs replace the `vco` and `div` tables of earlier forms of the design, whose divider had 40-fin pairs.
 
 | figure | limit | ss_cold | ff_hot | ss_fast_rc | ff_slow_rc |
 |---|---|---|---|---|---|
@@ -37,10 +37,10 @@ Schematic, `signoff sim build/crossings/weiqpll-crossings.toml BENCH --corner CR
 | `fhigh_ghz` (`div_high`) | ≥ 8.0 | 12.15 | 14.15 | 13.30 | 11.70 |
 | `gap_mhz` (`div_gap`) | ≤ 0 | 0 | 0 | 0 | 0 |
 | `div` CPU seconds | | 675 | 655 | 721 | 723 |
-| `dead_zone_ps` (`pfdcp_dead_zone`) | ≤ 2.5 | 0 | 0 | 0 | stopped |
-| `mismatch_pct` (`pfdcp_mismatch`) | ≤ 5 | 1.41 | 2.34 | 1.60 | stopped |
-| `spur_dbc` (`spur`, stretch) | ≤ −35 | −86.9 | −75.6 | −69.1 | stopped |
-| `pfdcp` CPU seconds | | 306 | 277 | 269 | not printed |
+| `dead_zone_ps` (`pfdcp_dead_zone`) | ≤ 2.5 | 0 | 0 | 0 | 0 |
+| `mismatch_pct` (`pfdcp_mismatch`) | ≤ 5 | 1.41 | 2.34 | 1.60 | 2.56 |
+| `spur_dbc` (`spur`, stretch) | ≤ −35 | −86.9 | −75.6 | −69.1 | −87.2 |
+| `pfdcp` CPU seconds | | 306 | 277 | 269 | 499 |
 | `spacing_err_deg` (`quad_spacing`) | ≤ 3.0 | stopped | 2.24 | 2.25 | stopped |
 | `duty_min_pct`, `duty_max_pct` | 47 to 53 | stopped | 50.01, 51.63 | 49.88, 51.37 | stopped |
 | `undivided_runs` (`quad_undivided`) | 0 | stopped | 0 | 0 | stopped |
@@ -48,9 +48,16 @@ Schematic, `signoff sim build/crossings/weiqpll-crossings.toml BENCH --corner CR
 
 The `vco` and `div` rows are met at every crossing. The least margins are 0.38 GHz for `vco_vmid_high` at `ss_fast_rc` and 15.4 points of overlap at `ff_slow_rc`, and the divider's window reaches from 5.65 GHz at `ss_fast_rc` to 11.70 GHz at `ff_slow_rc`. `quad_spacing` is met at `ff_hot` and `ss_fast_rc`, where the 1.5° stretch row is missed.
 
-Three runs stopped without a figure, so their rows count as failed:
+The `pfdcp` bench of b3d3fa9 stopped at `ff_slow_rc` in its lock run (detector and pumps at the static offset, with the oscillator as the filter's load) on "timestep too small" at 17.987 ns, with the 2 ps step limit. The same deck run alone at a 1 ps limit finished in 257 CPU seconds. Since 5c00454 the bench runs a detector or lock run that stops on a step too small under 2 ps once more at 1 ps (`pfdcp.simulate_detector`, through `characterise.simulate_stepped`, which the oscillator and feedback path runs of the `model` bench already use). A stop at 1 ps, or any other failure, still fails the bench. The retry logs one line that names the run and the step, `pfdcp_lock: step too small under a 2 ps limit, run again at the deck's own`, since ngspice's own message quotes the time with " = ". `cpu_seconds` always counted a stopped run, and since 5c00454 the run's own figure (`transfer_cpu_seconds`, `lock_cpu_seconds`) counts it too, as do the figures of every other run through `simulate_stepped` (`ngspice.SimulationError.cpu_seconds`). A deck that runs through under 2 ps is the same deck as before: its tran line reads `tran 1p 4.9e-08 0 2e-12 uic` where it read `tran 1p 4.900000e-08 0 2p uic`.
 
-- `pfdcp` at `ff_slow_rc` stopped in its lock run (detector and pumps at the static offset, with the oscillator as the filter's load) on "timestep too small" at 17.987 ns, with the 2 ps step limit. The same deck run alone at a 1 ps limit finished in 257 CPU seconds, so a 1 ps retry of that run is the likely mend. It is not in the bench yet.
+Run again with 5c00454 as
+
+    taskset -c 4,5 signoff sim build/crossings/weiqpll-crossings.toml pfdcp --corner ff_slow_rc --out build/pfdcp-ff_slow_rc
+
+on the schematic, the lock run stopped under 2 ps and ran through at 1 ps, and the bench met its three rows: mismatch 2.56% (the proportional pump at vmid, 31.66 µA up against 32.48 µA down), dead zone 0 and spur −87.2 dBc at harmonic 1 (−86.3 dBc the period before) on band 8 at 7.924 GHz, with the phase held at +3.03 ps. The lock runs took 327 CPU seconds together and the bench 499. To show the corners unchanged, `taskset -c 2,3 signoff sim signoff/weiqpll.toml pfdcp --corner fast --out build/pfdcp-fast` with 5c00454 ran through under 2 ps without a retry and gave mismatch 2.87%, dead zone 0 and spur −71.45 dBc, as the CI of b3d3fa9 (2.87%, 0, −71.4 dBc), in 330 CPU seconds.
+
+Two runs stopped without a figure, so their rows count as failed:
+
 - `quad` at `ss_cold` stopped because 8 of its 40 seeded runs did not simulate. Seeds 12, 16 and 19 stopped at the first time point of their band runs on a step too small at the bias enable node `en`, and seed 9's 6.5 GHz replay failed its operating point at the same node. The 32 runs that finished gave 4.33° and 2 undivided runs.
 - `quad` at `ff_slow_rc` stopped because seed 10 at 6.5 GHz failed the replay check (two ckb falls in the replay's last two periods against none in the recorded period). The 39 other runs gave 3.26°, duty up to 56.96% and 17 undivided runs, which miss `quad_spacing`, `duty_high` and `quad_undivided` there in any case.
 
@@ -62,18 +69,22 @@ The `model` bench characterises the bias cell, detector and flop, pumps, filter,
 
     taskset -c 6,7 signoff sim build/crossings/weiqpll-crossings.toml model --corner CROSSING --out build/crossings/model.CROSSING
 
-one crossing at a time, on the analog design and benches of the commit given in the table. The `ss_cold` run predates the feedback path judge of Feedback path start-up at ff and −40 °C with slow passives. That judge gives the same figures on its path run. Commits 7f6b0e4 and 923ec33 differ only in a comment. Lock times are the model's cold starts with the control logic's RTL. Jitter is an estimate from simulated sensitivities and device noise.
+one crossing at a time, on the analog design and benches of the commit given in the table. The `ss_cold` run was made again with the kick analysis mended (8796228, below) as
+
+    taskset -c 6,7 signoff sim build/crossings/weiqpll-crossings.toml model --corner ss_cold --out build/model-ss_cold
+
+on the analog design of b3d3fa9, with the feedback path judge of Feedback path start-up at ff and −40 °C with slow passives and the control logic of the present tree. Commits 7f6b0e4 and 923ec33 differ only in a comment. Lock times are the model's cold starts with the control logic's RTL. Jitter is an estimate from simulated sensitivities and device noise.
 
 | figure | limit | ss_cold | ff_hot | ss_fast_rc | ff_slow_rc |
 |---|---|---|---|---|---|
 | `bw_min_mhz` (`bandwidth_low`) | ≥ 7 | 8.22 | **6.96** | 8.60 | **6.42** |
 | `bw_max_mhz` (`bandwidth_high`) | ≤ 13 | 12.44 | 9.93 | **15.54** | 8.15 |
 | `peaking_db` (`peaking`) | ≤ 1.5 | 0.45 | 0.78 | 0.64 | 0.54 |
-| `lock_us` (`lock_time`) | ≤ 3.0 | 2.748 | 1.872 | 2.120 | 2.940 |
-| `lock_us_n26`, `_n28`, `_n30`, `_n32` | | 2.060, 2.124, 2.748, 2.588 | 1.840, 1.732, 1.872, 1.584 | 2.024, 1.580, 2.096, 2.120 | 2.460, 2.940, 2.480, 2.460 |
-| `flag_us` (lock flag, no row) | | 2.858 | 2.842 | 2.858 | 3.094 |
-| `jitter_ps` (`jitter`) | ≤ 4.0 | **54.74** | **4.07** | 3.69 | **4.17** |
-| jitter at multipliers 26, 28, 30, 32 | | 5.13, 54.74, 5.15, 4.79 ps | 4.07, 4.00, 4.00, 3.95 ps | 3.69, 3.67, 3.65, 3.32 ps | 4.00, 3.97, 4.17, 3.81 ps |
+| `lock_us` (`lock_time`) | ≤ 3.0 | 2.528 | 1.872 | 2.120 | 2.940 |
+| `lock_us_n26`, `_n28`, `_n30`, `_n32` | | 1.516, 2.024, 2.528, 2.336 | 1.840, 1.732, 1.872, 1.584 | 2.024, 1.580, 2.096, 2.120 | 2.460, 2.940, 2.480, 2.460 |
+| `flag_us` (lock flag, no row) | | 2.774 | 2.842 | 2.858 | 3.094 |
+| `jitter_ps` (`jitter`) | ≤ 4.0 | **5.20** | **4.07** | 3.69 | **4.17** |
+| jitter at multipliers 26, 28, 30, 32 | | 5.13, 5.20, 5.15, 4.79 ps | 4.07, 4.00, 4.00, 3.95 ps | 3.69, 3.67, 3.65, 3.32 ps | 4.00, 3.97, 4.17, 3.81 ps |
 | band and trim calibrated at 26, 28, 30, 32 | | 12/5, 13/3, 14/1, 15/0 | 4/7, 6/7, 7/7, 9/7 | 11/11, 13/7, 14/7, 15/5 | 4/5, 6/2, 7/1, 8/0 |
 | vmid, bias settling | | 0.334 V, 24.0 ns | 0.339 V, 12.2 ns | 0.344 V, 20.4 ns | 0.361 V, 10.4 ns |
 | Ip up and down | | 26.9, 27.3 µA | 38.0, 38.9 µA | 34.2, 34.7 µA | 31.7, 32.5 µA |
@@ -82,12 +93,14 @@ one crossing at a time, on the analog design and benches of the commit given in 
 | detector reset | | 97 ps | 92 ps | 121 ps | 67 ps |
 | ck to fb, ck to vdiv (trim 0) | | 75.7, 185.7 ps | 56.7, 171.0 ps | 78.4, 197.0 ps | 55.4, 152.5 ps |
 | divider self-oscillation, trim 0 and 15 | | 4.47, 2.02 GHz | 5.67, 2.95 GHz | 7.27, 3.01 GHz | 3.86, 1.81 GHz |
-| CPU seconds (characterisation, noise, whole) | | 566, 466, 1101 | 461, 402, 914 | 444, 379, 872 | 509, 430, 1003 |
-| commit | | 1062e49 | 923ec33 | 923ec33 | 7f6b0e4 |
+| CPU seconds (characterisation, noise, whole) | | 464, 495, 1025 | 461, 402, 914 | 444, 379, 872 | 509, 430, 1003 |
+| commit | | 8796228 | 923ec33 | 923ec33 | 7f6b0e4 |
 
-The lock time is met at every crossing. The longest is 2.940 µs at `ff_slow_rc` (multiplier 28), 0.06 µs below the limit, and the next is 2.748 µs at `ss_cold` (multiplier 30). These runs had the logic of 1062e49. The shorter search and calibration of 2217229, run in the model on the same four parameter files, gave 2.528, 1.648, 2.044 and 2.652 µs at `ss_cold`, `ff_hot`, `ss_fast_rc` and `ff_slow_rc`, and 2.892 µs at worst when the oscillator scale was also swept from 0.998 to 1.002 (Cold start time).
+The lock time is met at every crossing. The longest is 2.940 µs at `ff_slow_rc` (multiplier 28), 0.06 µs below the limit. The runs at `ff_hot`, `ss_fast_rc` and `ff_slow_rc` had the logic of 1062e49. The shorter search and calibration of 2217229, run in the model on the same four parameter files, gave 2.528, 1.648, 2.044 and 2.652 µs at `ss_cold`, `ff_hot`, `ss_fast_rc` and `ff_slow_rc`, and 2.892 µs at worst when the oscillator scale was also swept from 0.998 to 1.002 (Cold start time). The run at `ss_cold` of 8796228 has that logic and gives the same 2.528 µs (multiplier 30), against 2.748 µs with the logic of 1062e49. Its block figures (bias, pumps, detector, feedback path, divider, calibrated band and trim) are those of the run of 1062e49.
 
-Six figures miss. At `ss_cold` the jitter of multiplier 28 is 54.74 ps, and the other three multipliers are also above the limit at 4.79 to 5.15 ps. Read from that run's stored simulations, 54.57 ps of it is the oscillator's own share, from a sensitivity of 17.8 ps/fC against 0.09 to 0.23 ps/fC elsewhere. A 1 fC kick into ckb at 3.799 ns fell on ckb's falling crossing and pushed it back over the mid-level for about a picosecond, and the kick analysis of `pllsim/noise.py` counted that glitch as an edge, so the ck kick before it read a half-period step. The figure is therefore a fault of the measurement, not of the oscillator, and only multiplier 28 had a kick that close to a crossing. Dropping crossings closer than a tenth of a period is the mend, and it is not in the tree yet. The row misses at `ss_cold` in any case, with the bias cell's noise on vbn as its largest share. At `ff_hot` the least bandwidth is 6.96 MHz (multiplier 32, coarse 0.5 V) and the jitter 4.07 ps (multiplier 26). At `ss_fast_rc` the largest bandwidth is 15.54 MHz (multiplier 26, coarse 0.2 V). At `ff_slow_rc` the least bandwidth is 6.42 MHz (multiplier 28, coarse 0.5 V) and the jitter 4.17 ps (multiplier 30). The loop gain goes as Kf·Ip·R_p, and Ip·R_p stays between 1.24 and 1.53 V at every corner and crossing, read from the parameter files. Against the fast corner, Kf is 15% lower at `ff_slow_rc` (0.651 against 0.770 GHz/V), and at `ff_hot` Kf is unchanged while Ip is 10% lower (38.4 against 42.7 µA). Against slow, Kf is 33% higher at `ss_fast_rc` (1.256 against 0.946 GHz/V). Kf moves against the resistor scale, so a pump current that follows the fine control's resistor would cancel most of it. That is not designed. At `ss_fast_rc` the self-oscillation is not monotonic in the trim (code 4 at 7.68 GHz above code 0 at 7.27 GHz, code 7 at 5.43 GHz above code 6 at 5.29 GHz), as in a stopped run on an earlier form of the design. No row judges it.
+Six figures miss. At `ss_cold` the jitter is 5.20 ps (multiplier 28), and the four multipliers read 4.79 to 5.20 ps. The bias cell's noise on vbn is the largest share (4.17 ps at multiplier 28) and the oscillator's own the next (2.97 ps).
+
+The run of 1062e49 printed 54.74 ps at multiplier 28. Read from that run's stored simulations, 54.57 ps of it was the oscillator's own share, from a sensitivity of 17.8 ps/fC against 0.09 to 0.23 ps/fC elsewhere. A 1 fC kick into ckb at 3.799 ns fell on ckb's falling crossing and pushed it back over the mid-level for about a picosecond, and the kick analysis of `pllsim/noise.py` counted that glitch as an edge, so the ck kick before it read a half-period step. The figure was a fault of the measurement, not of the oscillator. The run of 8796228 shows the glitch in its kicked record (`noise/osc_kicks_m28.dat`): ckb falls at 3.7974 ns, rises at 3.7985 ns and falls again at 3.7995 ns, 1.1 and 1.0 ps apart, under the kick whose pulse peaks at 3.7986 ns. Every other pair of neighbouring crossings of ck or ckb in the four kicked runs at `ss_cold`, and in those at tt, is at least 0.48 of a period apart. Since 8796228 `analyse_kicks` therefore drops two neighbouring crossings of one node that are closer than a tenth of a period (`GLITCH_SHARE`, 14.3 ps at multiplier 28) before the kick fit, taken in pairs from the earliest, so that of an odd run of close crossings the last one stays (`without_glitches`). A crossing that has no such neighbour is neither dropped nor moved, and each dropped glitch is logged with its node and time. At `ss_cold` it dropped the fall at 3.7974 ns and the rise at 3.7985 ns on ckb and nothing else. The ck kick at 3.4246 ns then reads 0.66 ps/fC and the ckb kick at 3.7986 ns 0.89 ps/fC, the oscillator's share at multiplier 28 is 2.97 ps, and multipliers 26, 30 and 32 read 5.13, 5.15 and 4.79 ps as before. The unit tests build a ring record with a known step at each of six kicks and a 1 ps glitch on ckb under the fourth: the steps are those of the same record without the glitch (counted as an edge, the glitch moves the step before it from 0.30 to 35.9 ps), a clean record gives the same crossings as before, and a garbled or empty record fails. At `ff_hot` the least bandwidth is 6.96 MHz (multiplier 32, coarse 0.5 V) and the jitter 4.07 ps (multiplier 26). At `ss_fast_rc` the largest bandwidth is 15.54 MHz (multiplier 26, coarse 0.2 V). At `ff_slow_rc` the least bandwidth is 6.42 MHz (multiplier 28, coarse 0.5 V) and the jitter 4.17 ps (multiplier 30). The loop gain goes as Kf·Ip·R_p, and Ip·R_p stays between 1.24 and 1.53 V at every corner and crossing, read from the parameter files. Against the fast corner, Kf is 15% lower at `ff_slow_rc` (0.651 against 0.770 GHz/V), and at `ff_hot` Kf is unchanged while Ip is 10% lower (38.4 against 42.7 µA). Against slow, Kf is 33% higher at `ss_fast_rc` (1.256 against 0.946 GHz/V). Kf moves against the resistor scale, so a pump current that follows the fine control's resistor would cancel most of it. That is not designed. At `ss_fast_rc` the self-oscillation is not monotonic in the trim (code 4 at 7.68 GHz above code 0 at 7.27 GHz, code 7 at 5.43 GHz above code 6 at 5.29 GHz), as in a stopped run on an earlier form of the design. No row judges it.
 
 The feedback path run used to judge division from 1.5 ns. At `ff_slow_rc` the divider divides only from 1.880 ns at trim 0 and 2.164 ns at trim 1, so that check failed at both codes and the bench stopped before its loop rows. Division is now judged from the divider's first edge that holds two ck periods to the end of the run (Feedback path start-up at ff and −40 °C with slow passives). Trim 0 then serves as at the corners. At `ss_fast_rc` the divider divides from 2.262 ns. The former judge passed there as well but also took the fb edge at 1.52 ns, which gives 78.5 ps against 78.4 ps from the later edge alone. At `ss_cold` and `ff_hot` the divider divides from 0.633 and 1.469 ns, and the figures are the same under either judge.
 
@@ -95,7 +108,11 @@ The runs in this section replace those of an earlier form of the design, which g
 
 ## Not run
 
-The `loop` bench was run at `ff_slow_rc` only, and the `logic` bench at no crossing. The stopped `pfdcp` and `quad` runs were not repeated with a mend. The bench changes above leave every converging deck at tt, slow and fast as it was, and the benches were not rerun at those corners for them.
+The `loop` bench was run at `ff_slow_rc` only, and the `logic` bench at no crossing. The stopped `quad` runs were not repeated with a mend. The bench changes above leave every converging deck at tt, slow and fast as it was. For the two mends of this note, `pfdcp` was run again at fast (above) and `model` at tt (blocks on the schematic, loop rows on the model), with 5c00454:
+
+    taskset -c 0,1 signoff sim signoff/weiqpll.toml model --corner tt --out build/model-tt
+
+It dropped no crossing and gave the figures of the CI of b3d3fa9: jitter 4.81 ps at multiplier 32 (4.47, 4.58, 4.69 and 4.81 ps at 26 to 32, still above the 4.0 ps limit), bandwidth 7.59 to 11.89 MHz, peaking 0.552 dB and lock 2.248 µs, in 1004 CPU seconds (491 characterisation, 452 noise). The other benches were not rerun at the corners for these mends.
 
 ## History
 
