@@ -1,15 +1,23 @@
 import concurrent.futures
 import pathlib
 import sys
+import threading
 
 import numpy as np
 
 from pllsim import measure, ngspice, report
 
+# a single run from a cold start, as the fit, model, drift and noise benches call it
 STOP = 3.0e-9
-# the sweep ends sooner, as its frequencies move by under 0.02 % between 2.5 and 3 ns
-SWEEP_STOP = 2.5e-9
 SETTLE = 1.3e-9
+# the sweep runs each band's points one after another in one transient from a settled start (band_deck):
+# the first point is measured from BAND_SETTLE for WINDOW, and coarse or fine ramps over RAMP to each next
+# point RETUNE before its window (doc/notes/vco-cpu.md)
+BAND_SETTLE = 0.5e-9
+RETUNE = 0.25e-9
+WINDOW = 1.0e-9
+RAMP = 10e-12
+KICK = 0.1
 STEPS = (1.5e-12, 1e-12)
 CYCLE_STEPS = 50
 MID_BAND = 8
@@ -18,14 +26,64 @@ VMID = 0.35
 STEP = 0.05
 TRIM = 8
 PHASES = (0, 90, 180, 270)
+VECTORS = "v(ck) v(ckb) v(xdiv.tail1) i(vvco)"
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 
 def deck(band, coarse, fine, vdd, includes, name, step=1e-12, stop=STOP):
+    """One point from a cold start: the deck of run_points and of the other benches that call it."""
+    return _deck(band, f"{coarse}", f"{fine}", vdd, includes, name, step, stop,
+                 f"* vco point band {band} coarse {coarse} fine {fine}", f".ic v(xvco.p0)=0 v(xvco.n0)={vdd}")
+
+
+def windows(count, settle=BAND_SETTLE, retune=RETUNE, window=WINDOW):
+    """(start, end) of the measured window of each of count points run one after another in one transient."""
+    result = []
+    start = settle
+    for _ in range(count):
+        result.append((start, start + window))
+        start += window + retune
+    return result
+
+
+def stepped(values, moments, ramp=RAMP):
+    """A pwl source that holds values[0], and at each of moments ramps over ramp to the next value."""
+    if len(moments) != len(values) - 1:
+        raise ValueError("one moment is needed between each pair of values")
+    words = [f"0 {values[0]:g}"]
+    for before, after, moment in zip(values, values[1:], moments):
+        words += [f"{moment * 1e12:.6g}p {before:g}", f"{(moment + ramp) * 1e12:.6g}p {after:g}"]
+    return f"pwl({' '.join(words)})"
+
+
+def band_deck(band, settings, vdd, includes, name, step):
+    """One band's (coarse, fine) settings in one transient, each held from RETUNE before its window to its end.
+
+    A cold start leaves ck, ckb and the ring's nodes at the rails, and the 30 fF couplers of the divider's
+    tails and of the ring's dummy loads, fed through 50 kohm, then settle for nanoseconds; so do the band's
+    open switch nodes when the band bits rise after the start. Here the band bits hold from the start, and the
+    ring and its outputs start at mid-supply with the stages around ring node 0 kicked 0.1 V apart, so those
+    nodes start near their mean and the frequency settles within half a nanosecond. The run writes ck at the
+    end of the first window, so that run_band can stop it there if the step is too coarse."""
+    spans = windows(len(settings))
+    moments = [start - RETUNE for start, _ in spans[1:]]
+    coarse = stepped([value for value, _ in settings], moments)
+    fine = stepped([value for _, value in settings], moments)
+    listed = ", ".join(f"{c:g}/{f:g}" for c, f in settings)
+    mid = vdd / 2
+    start = " ".join([f"v(xvco.p0)={mid - KICK:g}", f"v(xvco.n0)={mid + KICK:g}",
+                      *(f"v({node})={mid:g}" for node in ("xvco.p1", "xvco.n1", "ck", "ckb"))])
+    return _deck(band, coarse, fine, vdd, includes, name, step, spans[-1][1],
+                 f"* vco band {band}, coarse/fine {listed} in turn", f".ic {start}", bits_held=True,
+                 check=spans[0][1])
+
+
+def _deck(band, coarse, fine, vdd, includes, name, step, stop, title, start, bits_held=False, check=None):
     bits = []
     for bit in range(4):
         level = vdd if (band >> bit) & 1 else 0.0
-        bits += [f"Vband{bit} bandsrc{bit} 0 pwl(0 0 10p 0 30p {level})",
+        source = f"{level}" if bits_held else f"pwl(0 0 10p 0 30p {level})"
+        bits += [f"Vband{bit} bandsrc{bit} 0 {source}",
                  f"Rband{bit} bandsrc{bit} band{bit} {{1k*rscale}}"]
 
     # the real next stages on their own supply: divider, converters, drivers and lane loads, and the prescaler
@@ -46,8 +104,9 @@ def deck(band, coarse, fine, vdd, includes, name, step=1e-12, stop=STOP):
         "Codiv odiv 0 1f",
     ]
 
+    analysis = f"tran {step:g} {stop:g} 0 {step:g}"
     body = [
-        f"* vco point band {band} coarse {coarse} fine {fine}",
+        title,
         includes,
         f'.include "{ROOT}/analog/pre.sp"',
         f"Vbias vddbias 0 {vdd}",
@@ -61,9 +120,10 @@ def deck(band, coarse, fine, vdd, includes, name, step=1e-12, stop=STOP):
         "Xvco vddvco 0 coarse fine vbn band0 band1 band2 band3 ck ckb vco",
         *loads,
         # kick the ring so that every run starts the same way
-        f".ic v(xvco.p0)=0 v(xvco.n0)={vdd}",
+        start,
         ".options method=trap",
-        ngspice.control_block(f"tran {step:g} {stop:g} 0 {step:g}", "v(ck) v(ckb) v(xdiv.tail1) i(vvco)", name),
+        ngspice.checkpoint_block(analysis, VECTORS, name, [check], "v(ck)") if check is not None
+        else ngspice.control_block(analysis, VECTORS, name),
         ".end",
     ]
     return "\n".join(body) + "\n"
@@ -89,9 +149,12 @@ def fewest_steps(time, edges):
     return min(counts)
 
 
-def measure_point(data, vdd):
+def measure_point(data, vdd, start=SETTLE, stop=None):
+    """Figures of the run's ck, ckb, divider tail and supply current from start to stop (or the end)."""
     time = data["time"]
-    keep = time >= SETTLE
+    keep = time >= start
+    if stop is not None:
+        keep &= time <= stop
     time = time[keep]
     ck, ckb, tail = data["ck"][keep], data["ckb"][keep], data["xdiv.tail1"][keep]
     level = vdd / 2
@@ -148,39 +211,118 @@ def run_points(points, folder, includes=None, vdd=None, workers=2, step=1e-12, s
         return list(pool.map(one, points))
 
 
-def run_bands(bands, folder, includes, vdd, workers=2):
-    """Run each band's points at the coarsest step of STEPS that gives every period CYCLE_STEPS steps.
+class CoarseStep(ngspice.SimulationError):
+    """A band run stopped after its first window, which had fewer than CYCLE_STEPS steps in a period."""
 
-    A band lists its fastest point first, and bands go up in frequency, so a band starts at the step
-    that the band below needed. A run that stops on "timestep too small" repeats its band one step finer,
-    and the bands above keep that step, because a corner that stalls once stalls in most bands."""
-    level = 0
+    def __init__(self, message, fewest, cpu_seconds):
+        super().__init__(message)
+        self.fewest = fewest
+        self.cpu_seconds = cpu_seconds
+
+
+def point_name(band, coarse, fine):
+    return f"vco_b{band:02d}_c{round(coarse * 1000):03d}_f{round(fine * 1000):03d}"
+
+
+def write_window(path, data, start, stop):
+    """The rows of one point's window, in the layout of read_wrdata, so that each point keeps a file of its own."""
+    keep = (data["time"] >= start) & (data["time"] <= stop)
+    names = ["time", "ck", "ckb", "xdiv.tail1", "i(vvco)"]
+    lines = [" ".join(names)]
+    lines += [" ".join(f"{value:.12e}" for value in row) for row in zip(*(data[name][keep] for name in names))]
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+def run_band(points, folder, includes, vdd, step):
+    """Simulate one band's points (band, coarse, fine) in turn in one transient at a step limit of step.
+
+    Returns one dict a point, in order, as run_points does, each measured in its own window of windows(),
+    with cpu_seconds the run's share a point. Each point's window is also written to its own NAME.dat.
+    The first point should be the band's fastest: if its window has fewer than CYCLE_STEPS steps in a
+    period, the run is stopped there and CoarseStep raised."""
+    band = points[0][0]
+    if any(point[0] != band for point in points):
+        raise ValueError("a band run holds the points of one band")
+    folder = pathlib.Path(folder)
+    name = f"vco_band{band:02d}"
+    spans = windows(len(points))
+    text = band_deck(band, [(coarse, fine) for _, coarse, fine in points], vdd, includes, name, step)
+    first, last = spans[0]
+    cancel = threading.Event()
+
+    def watch(part):
+        # the fastest point comes first, so its window tells whether the step is fine enough for the band
+        keep = (part["time"] >= first) & (part["time"] <= last)
+        try:
+            rises = measure.crossings(part["time"][keep], part["ck"][keep], vdd / 2, "rise")
+            fewest = fewest_steps(part["time"][keep], rises)
+        except measure.MeasureError:
+            return
+        if fewest < CYCLE_STEPS:
+            watch.fewest = fewest
+            cancel.set()
+
+    try:
+        data = ngspice.run(text, folder, name, stop=spans[-1][1], watch=watch, cancel=cancel)
+    except ngspice.Cancelled as stopped:
+        raise CoarseStep(f"{name}: {watch.fewest} steps a period in the first window at {step * 1e12:g} ps",
+                         watch.fewest, stopped.cpu_seconds) from None
     results = []
-    for points in bands:
+    for point, (start, stop) in zip(points, spans):
+        label = point_name(*point)
+        try:
+            result = measure_point(data, vdd, start, stop)
+        except measure.MeasureError as error:
+            raise ngspice.SimulationError(f"{label}: {error}") from None
+        result.update(band=band, coarse=point[1], fine=point[2], step=step,
+                      cpu_seconds=data["cpu_seconds"] / len(points))
+        write_window(folder / f"{label}.dat", data, start, stop)
+        print(f"{label}: {result['frequency'] / 1e9:.4f} GHz, {result['cycle_steps']} steps a period at "
+              f"{step * 1e12:g} ps, {start * 1e9:.2f} to {stop * 1e9:.2f} ns of {name} "
+              f"({data['cpu_seconds']:.1f} CPU s)", file=sys.stderr)
+        results.append(result)
+    return results
+
+
+def run_bands(bands, folder, includes, vdd, workers=2):
+    """Run each band's points in one transient at the coarsest step of STEPS that gives every period CYCLE_STEPS steps.
+
+    Bands go up in frequency and run workers at a time, and a band starts at the finest step that any band
+    has needed so far. A band with too few steps in a period, or whose run stops on "timestep too small",
+    runs again one step finer, and the bands that start after it keep that step, because a corner that
+    stalls once stalls in most bands."""
+    lock = threading.Lock()
+    shared = {"level": 0}
+
+    def one(points):
+        band = points[0][0]
+        with lock:
+            level = shared["level"]
         while True:
             step = STEPS[level]
             try:
-                runs = run_points(points[:1], folder, includes, vdd, workers, step, SWEEP_STOP)
-                if runs[0]["cycle_steps"] >= CYCLE_STEPS:
-                    runs += run_points(points[1:], folder, includes, vdd, workers, step, SWEEP_STOP)
+                runs = run_band(points, folder, includes, vdd, step)
+                fewest = min(run["cycle_steps"] for run in runs)
+                if fewest >= CYCLE_STEPS:
+                    return runs
+                reason = f"{fewest} steps a period"
+            except CoarseStep as stopped:
+                reason = f"{stopped.fewest} steps a period"
             except ngspice.SimulationError as error:
                 if "timestep too small" not in str(error).lower() or level + 1 == len(STEPS):
                     raise
-
                 # signoff voids a bench that prints ngspice's abort message, so the retry is reported in other words
-                print(f"band {points[0][0]}: a run stalled at a {step * 1e12:g} ps step limit, "
-                      f"so this band and those above run at {STEPS[level + 1] * 1e12:g} ps", file=sys.stderr)
-                level += 1
-                continue
-
-            fewest = min(run["cycle_steps"] for run in runs)
-            if len(runs) == len(points) and fewest >= CYCLE_STEPS:
-                break
+                reason = "a run stalled"
             if level + 1 == len(STEPS):
-                raise ngspice.SimulationError(f"band {points[0][0]}: {fewest} steps a period at the finest step")
+                raise ngspice.SimulationError(f"band {band}: {reason} at the finest step, {step * 1e12:g} ps")
+            print(f"band {band}: {reason} at a {step * 1e12:g} ps step limit, "
+                  f"so this band and those that start after it run at {STEPS[level + 1] * 1e12:g} ps", file=sys.stderr)
             level += 1
-        results += runs
-    return results
+            with lock:
+                shared["level"] = max(shared["level"], level)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        return [result for runs in pool.map(one, bands) for result in runs]
 
 
 def overlaps(spans):

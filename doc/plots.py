@@ -28,7 +28,8 @@ def tuning(corner="tt"):
     for path in sorted(folder.glob("vco_b*_c*_f350.dat")):
         band, coarse = (int(value) for value in re.findall(r"vco_b(\d+)_c(\d+)_f350", path.name)[0])
         data = ngspice.read_wrdata(path)
-        keep = data["time"] >= 1.3e-9
+        # the vco bench writes each point's measured window alone; a file from a cold start settles for 1.3 ns
+        keep = data["time"] >= (data["time"][0] if data["time"][0] > 0 else 1.3e-9)
         level = float(np.mean(data["ck"][keep]))
         points.setdefault(band, []).append((coarse / 1000, measure.frequency(data["time"][keep], data["ck"][keep], level) / 1e9))
     if not points:

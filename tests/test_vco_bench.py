@@ -1,8 +1,10 @@
+import threading
+
 import numpy as np
 import pytest
 
 from bench import vco
-from pllsim import ngspice
+from pllsim import measure, ngspice
 from pllsim.measure import MeasureError
 
 VDD = 0.7
@@ -90,35 +92,192 @@ def test_steps_need_a_whole_period():
         vco.fewest_steps(TIME, np.array([1e-9]))
 
 
-class Runs:
-    """Stands in for the simulator: a point's period holds period / step steps."""
+def chirp(frequencies, spans, vdd=VDD, step=1e-12):
+    """Data of a band run whose ck runs at frequencies[j] from RETUNE before spans[j] to its end."""
+    time = np.arange(0, spans[-1][1] + step / 2, step)
+    rate = np.full_like(time, frequencies[0])
+    for frequency, (start, _) in zip(frequencies[1:], spans[1:]):
+        rate[time >= start - vco.RETUNE] = frequency
+    phase = np.concatenate([[0.0], np.cumsum(rate[1:] * step)])
+    ck = vdd / 2 * (1 + np.clip(3 * np.sin(2 * np.pi * phase), -1, 1))
+    return {"time": time, "ck": ck, "ckb": vdd - ck, "xdiv.tail1": 0.42 + 0.1 * (ck - vdd / 2),
+            "i(vvco)": np.full_like(time, -2e-3), "cpu_seconds": 12.0}
+
+
+def test_windows_follow_one_another():
+    spans = vco.windows(3)
+    assert spans[0] == pytest.approx((vco.BAND_SETTLE, vco.BAND_SETTLE + vco.WINDOW))
+    for (_, end), (start, stop) in zip(spans[:-1], spans[1:]):
+        assert start - end == pytest.approx(vco.RETUNE)
+        assert stop - start == pytest.approx(vco.WINDOW)
+
+
+def pwl_value(source, moment):
+    words = source[len("pwl("):-1].split()
+    times = [float(word[:-1]) * 1e-12 if word.endswith("p") else float(word) for word in words[::2]]
+    return float(np.interp(moment, times, [float(word) for word in words[1::2]]))
+
+
+def test_a_stepped_source_holds_each_value_until_its_moment():
+    source = vco.stepped([0.5, 0.35, 0.2], [1.5e-9, 2.75e-9])
+    assert pwl_value(source, 0) == pytest.approx(0.5)
+    assert pwl_value(source, 1.5e-9) == pytest.approx(0.5)
+    assert pwl_value(source, 1.5e-9 + vco.RAMP) == pytest.approx(0.35)
+    assert pwl_value(source, 2.75e-9) == pytest.approx(0.35)
+    assert pwl_value(source, 5e-9) == pytest.approx(0.2)
+    with pytest.raises(ValueError):
+        vco.stepped([0.5, 0.35], [])
+
+
+def test_a_band_deck_holds_each_setting_through_its_window():
+    settings = [(0.5, 0.35), (0.35, 0.35), (0.35, 0.4)]
+    deck = vco.band_deck(11, settings, VDD, "* corner", "vco_band11", 1.5e-12)
+    lines = {line.split()[0]: line for line in deck.splitlines() if line and not line.startswith("*")}
+    coarse = lines["Vcoarse"].split(" 0 ", 1)[1]
+    fine = lines["Vfine"].split(" 0 ", 1)[1]
+    for (start, stop), (want_coarse, want_fine) in zip(vco.windows(3), settings):
+        for moment in (start - vco.RETUNE + vco.RAMP, start, stop):
+            assert pwl_value(coarse, moment) == pytest.approx(want_coarse)
+            assert pwl_value(fine, moment) == pytest.approx(want_fine)
+    assert f"tran 1.5e-12 {vco.windows(3)[-1][1]:g} 0 1.5e-12" in deck
+    # the band bits hold from the start, and the ring starts at mid-supply with a kick
+    assert [lines[f"Vband{bit}"] for bit in range(4)] == [
+        "Vband0 bandsrc0 0 0.7", "Vband1 bandsrc1 0 0.7", "Vband2 bandsrc2 0 0.0", "Vband3 bandsrc3 0 0.7"]
+    assert lines[".ic"] == ".ic v(xvco.p0)=0.25 v(xvco.n0)=0.45 v(xvco.p1)=0.35 v(xvco.n1)=0.35 v(ck)=0.35 v(ckb)=0.35"
+
+
+def test_the_single_point_deck_keeps_its_cold_start():
+    # the fit, model, drift and noise benches call deck and run_points, and their runs are left as they were
+    deck = vco.deck(11, 0.35, 0.4, VDD, "* corner", "point")
+    assert deck.startswith("* vco point band 11 coarse 0.35 fine 0.4\n* corner\n")
+    assert "Vcoarse coarsesrc 0 0.35\n" in deck and "Vfine finesrc 0 0.4\n" in deck
+    assert "Vband3 bandsrc3 0 pwl(0 0 10p 0 30p 0.7)" in deck
+    assert "Vband2 bandsrc2 0 pwl(0 0 10p 0 30p 0.0)" in deck
+    assert "\n.ic v(xvco.p0)=0 v(xvco.n0)=0.7\n" in deck
+    assert f"tran 1e-12 {vco.STOP:g} 0 1e-12" in deck
+
+
+def test_a_window_measures_only_its_own_span():
+    spans = vco.windows(2)
+    run = chirp([5e9, 7e9], spans)
+    for frequency, (start, stop) in zip([5e9, 7e9], spans):
+        result = vco.measure_point(run, VDD, start, stop)
+        assert result["frequency"] == pytest.approx(frequency, rel=1e-4)
+        assert result["duty"] == pytest.approx(0.5, abs=1e-3)
+    # the first window alone, taken up to the end of the run, mixes in the second point
+    assert vco.measure_point(run, VDD, spans[0][0])["frequency"] > 5.5e9
+
+
+def test_a_band_run_gives_each_point_its_window_and_file(monkeypatch, tmp_path):
+    points = [(3, 0.5, 0.35), (3, 0.35, 0.35), (3, 0.2, 0.35)]
+    frequencies = [6e9, 5.5e9, 5e9]
+    spans = vco.windows(3)
+    decks = []
+
+    def simulate(deck, folder, name, stop=None, **kwargs):
+        decks.append((deck, name, stop))
+        return chirp(frequencies, spans)
+
+    monkeypatch.setattr(vco.ngspice, "run", simulate)
+    results = vco.run_band(points, tmp_path, "* corner", VDD, 1.5e-12)
+    assert [(deck.splitlines()[0], name, stop) for deck, name, stop in decks] == [
+        ("* vco band 3, coarse/fine 0.5/0.35, 0.35/0.35, 0.2/0.35 in turn", "vco_band03", spans[-1][1])]
+    assert [(r["band"], r["coarse"], r["fine"]) for r in results] == points
+    assert [r["frequency"] for r in results] == pytest.approx(frequencies, rel=1e-4)
+    assert all(r["step"] == 1.5e-12 and r["cpu_seconds"] == pytest.approx(4.0) for r in results)
+
+    # each point's file holds its window alone, in the layout that doc/plots.py reads
+    for (band, coarse, fine), frequency, (start, stop) in zip(points, frequencies, spans):
+        data = ngspice.read_wrdata(tmp_path / f"{vco.point_name(band, coarse, fine)}.dat")
+        assert data["time"][0] >= start and data["time"][-1] <= stop
+        assert measure.frequency(data["time"], data["ck"], VDD / 2) == pytest.approx(frequency, rel=1e-4)
+        assert set(data) == {"time", "ck", "ckb", "xdiv.tail1", "i(vvco)"}
+
+
+def test_a_band_deck_writes_ck_at_the_end_of_the_first_window():
+    deck = vco.band_deck(2, [(0.5, 0.35), (0.2, 0.35)], VDD, "* corner", "vco_band02", 1.5e-12)
+    assert f"stop when time > {vco.windows(2)[0][1]:.6e}" in deck
+    assert "wrdata vco_band02_00.dat v(ck)\n" in deck
+    assert "wrdata vco_band02.dat v(ck) v(ckb) v(xdiv.tail1) i(vvco)\n" in deck
+
+
+@pytest.mark.parametrize("frequency, stopped", [(14e9, True), (12e9, False)])
+def test_a_band_run_stops_after_a_first_window_with_too_few_steps(monkeypatch, frequency, stopped):
+    step = vco.STEPS[0]
+    points = [(14, 0.5, 0.35), (14, 0.35, 0.35)]
+    spans = vco.windows(2)
+    run = chirp([frequency, 0.9 * frequency], spans, step=step)
+
+    def simulate(deck, folder, name, stop=None, watch=None, cancel=None, **kwargs):
+        # the checkpoint's data reach a little past the first window
+        watch({key: run[key][run["time"] <= spans[0][1] + 20e-12] for key in ("time", "ck")})
+        if cancel.is_set():
+            raise ngspice.Cancelled(f"{name}: cancelled", 3.0)
+        return run
+
+    monkeypatch.setattr(vco.ngspice, "run", simulate)
+    if stopped:
+        with pytest.raises(vco.CoarseStep) as caught:
+            vco.run_band(points, "folder", "* corner", VDD, step)
+        assert caught.value.fewest == int(1 / (frequency * step))
+        assert caught.value.cpu_seconds == 3.0
+    else:
+        monkeypatch.setattr(vco, "write_window", lambda *args: None)
+        results = vco.run_band(points, "folder", "* corner", VDD, step)
+        assert results[0]["cycle_steps"] >= vco.CYCLE_STEPS
+
+
+def test_a_band_stopped_for_too_few_steps_runs_again_finer(monkeypatch, capsys):
+    coarse, fine = vco.STEPS
+    table = [band(0, 4e9, 5e9), band(1, 12e9, 14e9), band(2, 5e9, 6e9)]
+    runs = Bands({point: frequency for points in table for point, frequency in points})
+
+    def stopping(points, folder, includes, vdd, step):
+        if (points[0][0], step) == (1, coarse):
+            runs.calls.append((1, coarse))
+            raise vco.CoarseStep("vco_band01: too few steps", 47, 3.0)
+        return runs(points, folder, includes, vdd, step)
+
+    monkeypatch.setattr(vco, "run_band", stopping)
+    results = vco.run_bands([[point for point, _ in points] for points in table], "folder", "", VDD, 1)
+    assert [result["step"] for result in results] == [coarse, coarse, fine, fine, fine, fine]
+    assert runs.calls == [(0, coarse), (1, coarse), (1, fine), (2, fine)]
+    assert "band 1: 47 steps a period at a 1.5 ps step limit" in capsys.readouterr().err
+
+
+def test_a_band_run_holds_one_band():
+    with pytest.raises(ValueError):
+        vco.run_band([(3, 0.5, 0.35), (4, 0.5, 0.35)], "folder", "", VDD, 1.5e-12)
+
+
+class Bands:
+    """Stands in for run_band: a point's period holds period / step steps."""
 
     def __init__(self, frequency, stalls=()):
         self.frequency = frequency
         self.stalls = set(stalls)
         self.calls = []
+        self.lock = threading.Lock()
 
-    def __call__(self, points, folder, includes=None, vdd=None, workers=2, step=1e-12, stop=vco.STOP):
-        assert stop == vco.SWEEP_STOP
-        results = []
-        for point in points:
-            self.calls.append((point, step))
-            if (point, step) in self.stalls:
-                raise ngspice.SimulationError(f"{point}: doAnalyses: TRAN:  Timestep too small")
-            steps = int(1 / (self.frequency[point] * step))
-            results.append({"band": point[0], "coarse": point[1], "step": step, "cycle_steps": steps})
-        return results
+    def __call__(self, points, folder, includes, vdd, step):
+        band = points[0][0]
+        with self.lock:
+            self.calls.append((band, step))
+        if (band, step) in self.stalls:
+            raise ngspice.SimulationError(f"vco_band{band:02d}: doAnalyses: TRAN:  Timestep too small")
+        return [{"band": band, "coarse": point[1], "step": step, "cycle_steps": int(1 / (self.frequency[point] * step))}
+                for point in points]
 
 
 def band(number, low, high):
     return [((number, 0.5, 0.35), high), ((number, 0.2, 0.35), low)]
 
 
-def simulate(monkeypatch, table, stalls=()):
-    runs = Runs({point: frequency for points in table for point, frequency in points}, stalls)
-    monkeypatch.setattr(vco, "run_points", runs)
+def simulate(monkeypatch, table, stalls=(), workers=1):
+    runs = Bands({point: frequency for points in table for point, frequency in points}, stalls)
+    monkeypatch.setattr(vco, "run_band", runs)
     bands = [[point for point, _ in points] for points in table]
-    return vco.run_bands(bands, "folder", "", VDD), runs
+    return vco.run_bands(bands, "folder", "", VDD, workers), runs
 
 
 def test_each_band_takes_the_coarsest_step_that_holds(monkeypatch):
@@ -128,17 +287,25 @@ def test_each_band_takes_the_coarsest_step_that_holds(monkeypatch):
     results, runs = simulate(monkeypatch, table)
     assert [result["step"] for result in results] == [coarse, coarse, fine, fine, fine, fine]
 
-    # only the fastest point is run again, and the next band starts where this one ended
-    assert [step for point, step in runs.calls if point[0] == 1] == [coarse, fine, fine]
-    assert [step for point, step in runs.calls if point[0] == 2] == [fine, fine]
+    # the band runs again one step finer, and the next band starts where this one ended
+    assert runs.calls == [(0, coarse), (1, coarse), (1, fine), (2, fine)]
+
+
+def test_a_band_started_beside_a_slower_one_checks_its_own_steps(monkeypatch):
+    coarse, fine = vco.STEPS
+    table = [band(0, 4e9, 5e9), band(1, 12e9, 14e9), band(2, 14e9, 15e9), band(3, 5e9, 6e9)]
+    results, runs = simulate(monkeypatch, table, workers=2)
+    assert [result["band"] for result in results] == [0, 0, 1, 1, 2, 2, 3, 3]
+    assert [result["step"] for result in results] == [coarse, coarse, fine, fine, fine, fine, fine, fine]
+    assert sorted(runs.calls).count((2, fine)) == 1
 
 
 def test_a_stalled_run_repeats_its_band_one_step_finer(monkeypatch, capsys):
     coarse, fine = vco.STEPS
     table = [band(0, 4e9, 5e9), band(1, 4.5e9, 5.5e9), band(2, 5e9, 6e9)]
-    results, runs = simulate(monkeypatch, table, stalls=[((1, 0.2, 0.35), coarse)])
+    results, runs = simulate(monkeypatch, table, stalls=[(1, coarse)])
     assert [result["step"] for result in results] == [coarse, coarse, fine, fine, fine, fine]
-    assert [step for point, step in runs.calls if point[0] == 1] == [coarse, coarse, fine, fine]
+    assert runs.calls == [(0, coarse), (1, coarse), (1, fine), (2, fine)]
     printed = capsys.readouterr().err
     assert "band 1: a run stalled" in printed
     assert "timestep too small" not in printed.lower()
@@ -150,22 +317,22 @@ def test_a_band_too_fast_for_the_finest_step_fails(monkeypatch):
 
 
 def test_a_stall_at_the_finest_step_fails(monkeypatch):
-    stalls = [((0, 0.5, 0.35), step) for step in vco.STEPS]
+    stalls = [(0, step) for step in vco.STEPS]
     with pytest.raises(ngspice.SimulationError):
         simulate(monkeypatch, [band(0, 4e9, 5e9)], stalls)
 
 
 def test_other_errors_are_not_retried(monkeypatch):
-    runs = Runs({(0, 0.5, 0.35): 5e9})
+    calls = []
 
     def broken(points, *args, **kwargs):
-        runs.calls.append(points)
+        calls.append(points)
         raise ngspice.SimulationError("no such vector ck")
 
-    monkeypatch.setattr(vco, "run_points", broken)
+    monkeypatch.setattr(vco, "run_band", broken)
     with pytest.raises(ngspice.SimulationError):
         vco.run_bands([[(0, 0.5, 0.35)]], "folder", "", VDD)
-    assert len(runs.calls) == 1
+    assert len(calls) == 1
 
 
 def test_every_converter_drives_its_driver_into_a_lane_load():
