@@ -6,18 +6,27 @@ import numpy as np
 
 from pllsim import measure, ngspice
 
+# a single run from a cold start, as the fit, model, drift and noise benches call it
 STOP = 3.0e-9
 SETTLE = 1.3e-9
 TRIM = 8
 PHASES = (0, 90, 180, 270)
+VECTORS = "v(ck) v(ckb) v(xdiv.tail1) i(vvco)"
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 
 def deck(band, coarse, fine, vdd, includes, name, step=1e-12, stop=STOP):
+    """One point from a cold start: the deck of run_points and of the other benches that call it."""
+    return ring_deck(band, f"{coarse}", f"{fine}", vdd, includes, name, step, stop,
+                 f"* vco point band {band} coarse {coarse} fine {fine}", f".ic v(xvco.p0)=0 v(xvco.n0)={vdd}")
+
+
+def ring_deck(band, coarse, fine, vdd, includes, name, step, stop, title, start, bits_held=False, check=None):
     bits = []
     for bit in range(4):
         level = vdd if (band >> bit) & 1 else 0.0
-        bits += [f"Vband{bit} bandsrc{bit} 0 pwl(0 0 10p 0 30p {level})",
+        source = f"{level}" if bits_held else f"pwl(0 0 10p 0 30p {level})"
+        bits += [f"Vband{bit} bandsrc{bit} 0 {source}",
                  f"Rband{bit} bandsrc{bit} band{bit} {{1k*rscale}}"]
 
     # the real next stages on their own supply: divider, converters, drivers and lane loads, and the prescaler
@@ -38,8 +47,9 @@ def deck(band, coarse, fine, vdd, includes, name, step=1e-12, stop=STOP):
         "Codiv odiv 0 1f",
     ]
 
+    analysis = f"tran {step:g} {stop:g} 0 {step:g}"
     body = [
-        f"* vco point band {band} coarse {coarse} fine {fine}",
+        title,
         includes,
         f'.include "{ROOT}/analog/pre.sp"',
         f"Vbias vddbias 0 {vdd}",
@@ -53,9 +63,10 @@ def deck(band, coarse, fine, vdd, includes, name, step=1e-12, stop=STOP):
         "Xvco vddvco 0 coarse fine vbn band0 band1 band2 band3 ck ckb vco",
         *loads,
         # kick the ring so that every run starts the same way
-        f".ic v(xvco.p0)=0 v(xvco.n0)={vdd}",
+        start,
         ".options method=trap",
-        ngspice.control_block(f"tran {step:g} {stop:g} 0 {step:g}", "v(ck) v(ckb) v(xdiv.tail1) i(vvco)", name),
+        ngspice.checkpoint_block(analysis, VECTORS, name, [check], "v(ck)") if check is not None
+        else ngspice.control_block(analysis, VECTORS, name),
         ".end",
     ]
     return "\n".join(body) + "\n"
@@ -81,9 +92,12 @@ def fewest_steps(time, edges):
     return min(counts)
 
 
-def measure_point(data, vdd):
+def measure_point(data, vdd, start=SETTLE, stop=None):
+    """Figures of the run's ck, ckb, divider tail and supply current from start to stop (or the end)."""
     time = data["time"]
-    keep = time >= SETTLE
+    keep = time >= start
+    if stop is not None:
+        keep &= time <= stop
     time = time[keep]
     ck, ckb, tail = data["ck"][keep], data["ckb"][keep], data["xdiv.tail1"][keep]
     level = vdd / 2
