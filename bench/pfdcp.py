@@ -4,12 +4,11 @@ import sys
 
 import numpy as np
 
-from bench import characterise, fit, loop, vco
-from pllsim import measure, ngspice, report
+from pllsim import characterise, fit, loopdeck, measure, ngspice, oscillation, report
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-REFERENCE = loop.REFERENCE
-PERIOD = loop.PERIOD
+REFERENCE = loopdeck.REFERENCE
+PERIOD = loopdeck.PERIOD
 FIRST_EDGE = 2e-9
 
 # the pump servos settle within about 30 ns of the supply ramp, so the detector runs in phase until then
@@ -18,7 +17,10 @@ SETTLED_CYCLE = 6
 # the copy of fbdiv's output stage delays fb by about 7 ps, so the source leads by as much to start in phase
 FEEDBACK_LEAD = 7e-12
 # the net charge is a small difference of two 3 fC pulses, and 4 ps steps moved it by a quarter, so 2 ps
-MAX_STEP = "2p"
+MAX_STEP = 2e-12
+# A run that stops on a step too small under MAX_STEP is run once more at the deck's own limit. At ff, 0.735 V,
+# -40 C with slow passives the lock run stopped at 17.987 ns under 2 ps and ran through at 1 ps.
+RETRY_STEP = "1p"
 
 TRANSFER_OFFSETS = [step * 1e-12 for step in (0, 2.5, -2.5, 5, -5, 7.5, -7.5, 10, -10, 15, -15, 20, -20, 25, -25)]
 SLOPE_AT = 20e-12
@@ -252,8 +254,8 @@ def oscillator_load(band):
     although that costs the lock run more than twice its time. Started three periods before the measured
     period, it kicked the bias, and the proportional pump's net charge per cycle was still half its settled
     value in the measured period."""
-    bits = [loop.static_line(f"band{bit}", f"band{bit}", (band >> bit) & 1) for bit in range(4)]
-    trims = [loop.static_line(f"trim{bit}", f"trim{bit}", (vco.TRIM >> bit) & 1) for bit in range(4)]
+    bits = [loopdeck.static_line(f"band{bit}", f"band{bit}", (band >> bit) & 1) for bit in range(4)]
+    trims = [loopdeck.static_line(f"trim{bit}", f"trim{bit}", (oscillation.TRIM >> bit) & 1) for bit in range(4)]
     return [
         "* oscillator and divider",
         "Vosc vddosc_src vss PWL(0 0 1n {vdd})",
@@ -279,12 +281,12 @@ def detector_deck(name, offsets, coarse, vmid, band=None):
         f'.include "{ROOT}/analog/pfd.sp"',
         ".option method=trap",
         # the flops have no clean operating point, so the run starts from a supply ramp
-        loop.supply(ramp=1e-9),
-        loop.reference_source(FIRST_EDGE),
+        loopdeck.supply(ramp=1e-9),
+        loopdeck.reference_source(FIRST_EDGE),
         feedback_driver(edges),
-        loop.static_line("en", "en", True),
-        loop.static_line("pump", "pump", True),
-        loop.static_line("hold", "hold", False),
+        loopdeck.static_line("en", "en", True),
+        loopdeck.static_line("pump", "pump", True),
+        loopdeck.static_line("hold", "hold", False),
         "Xbias vdd vss en vbn vbp vmid vtail ipump bias",
         "Xpfd vdd vss ref fb up upb dn dnb pfd",
         "Xprop vdd vss pump up upb dn dnb ipump propout cp_prop",
@@ -297,16 +299,22 @@ def detector_deck(name, offsets, coarse, vmid, band=None):
         # the dummy nodes sit on 2 pF and 0.5 pF, so they start at their outputs' levels
         f".ic v(fine)={vmid:.6f} v(coarse)={coarse:.6f} v(vmid)={vmid:.6f}",
         f".ic v(xprop.dummy)={vmid:.6f} v(xint.dummy)={coarse:.6f}",
-        ngspice.control_block(f"tran 1p {stop:.6e} 0 {MAX_STEP} uic", vectors, name),
+        ngspice.control_block(f"tran 1p {stop:.6e} 0 {RETRY_STEP} uic", vectors, name),
         ".end",
     ])
     return deck, stop
 
 
+def simulate_detector(deck, folder, name, stop):
+    """Run a detector deck under MAX_STEP, and once more at its own RETRY_STEP if it stops on a step too small;
+    a stop at RETRY_STEP, or any other failure, fails. The data's cpu_seconds counts both runs."""
+    return characterise.simulate_stepped(deck, folder, name, stop, (MAX_STEP,))
+
+
 def detector_run(folder, name, offsets, coarse, vmid, band=None):
     deck, stop = detector_deck(name, offsets, coarse, vmid, band)
-    data = characterise.simulate(deck, folder, name, stop)
-    ref_edges, errors, _ = loop.phase_errors(data)
+    data = simulate_detector(deck, folder, name, stop)
+    ref_edges, errors, _ = loopdeck.phase_errors(data)
     if ref_edges.size != len(offsets):
         raise measure.MeasureError(f"{name}: {ref_edges.size} reference edges, not {len(offsets)}")
     return data, ref_edges, errors

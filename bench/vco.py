@@ -1,186 +1,192 @@
 import concurrent.futures
 import pathlib
 import sys
+import threading
 
-import numpy as np
 
-from pllsim import measure, ngspice, report
+from pllsim import measure, ngspice, oscillation, report
+from pllsim.oscillation import fewest_steps, measure_point
 
-STOP = 3.0e-9
-# the sweep ends sooner, as its frequencies move by under 0.02 % between 2.5 and 3 ns
-SWEEP_STOP = 2.5e-9
-SETTLE = 1.3e-9
+# the sweep runs each band's points one after another in one transient from a settled start (band_deck):
+# the first point is measured from BAND_SETTLE for WINDOW, and coarse or fine ramps over RAMP to each next
+# point RETUNE before its window (doc/notes/vco-cpu.md)
+BAND_SETTLE = 0.5e-9
+RETUNE = 0.25e-9
+WINDOW = 1.0e-9
+RAMP = 10e-12
+KICK = 0.1
 STEPS = (1.5e-12, 1e-12)
 CYCLE_STEPS = 50
 MID_BAND = 8
 RANGE_COARSE = (0.2, 0.35, 0.5)
 VMID = 0.35
 STEP = 0.05
-TRIM = 8
-PHASES = (0, 90, 180, 270)
-ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 
-def deck(band, coarse, fine, vdd, includes, name, step=1e-12, stop=STOP):
-    bits = []
-    for bit in range(4):
-        level = vdd if (band >> bit) & 1 else 0.0
-        bits += [f"Vband{bit} bandsrc{bit} 0 pwl(0 0 10p 0 30p {level})",
-                 f"Rband{bit} bandsrc{bit} band{bit} {{1k*rscale}}"]
-
-    # the real next stages on their own supply: divider, converters, drivers and lane loads, and the prescaler
-    # their supply ramps, because the prescaler's toggle flops have no clean operating point
-    # a converter output left without its driver ran away at a 2 ps step, and the stop named the bias cell
-    trims = [f"Vtrim{bit} trim{bit} 0 {vdd if (TRIM >> bit) & 1 else 0.0}" for bit in range(4)]
-    loads = [
-        f"Vload vddload 0 pwl(0 0 100p {vdd})",
-        *trims,
-        "Xdiv vddload 0 ck ckb vtail trim0 trim1 trim2 trim3 i ib q qb div2",
-        "Xc2c0 vddload 0 i ib p0 c2c",
-        "Xc2c90 vddload 0 q qb p90 c2c",
-        "Xc2c180 vddload 0 ib i p180 c2c",
-        "Xc2c270 vddload 0 qb q p270 c2c",
-        *[f"Xdrv{phase} vddload 0 p{phase} clk{phase} drv\nClane{phase} clk{phase} 0 20f" for phase in PHASES],
-        "Xpre vddload 0 ck ckb clk180 vdiv odiv pre",
-        "Cvdiv vdiv 0 1f",
-        "Codiv odiv 0 1f",
-    ]
-
-    body = [
-        f"* vco point band {band} coarse {coarse} fine {fine}",
-        includes,
-        f'.include "{ROOT}/analog/pre.sp"',
-        f"Vbias vddbias 0 {vdd}",
-        f"Vvco vddvco 0 {vdd}",
-        "Xbias vddbias 0 vddbias vbn vbp vmid vtail ipump bias",
-        f"Vcoarse coarsesrc 0 {coarse}",
-        "Rcoarse coarsesrc coarse {1k*rscale}",
-        f"Vfine finesrc 0 {fine}",
-        "Rfine finesrc fine {1k*rscale}",
-        *bits,
-        "Xvco vddvco 0 coarse fine vbn band0 band1 band2 band3 ck ckb vco",
-        *loads,
-        # kick the ring so that every run starts the same way
-        f".ic v(xvco.p0)=0 v(xvco.n0)={vdd}",
-        ".options method=trap",
-        ngspice.control_block(f"tran {step:g} {stop:g} 0 {step:g}", "v(ck) v(ckb) v(xdiv.tail1) i(vvco)", name),
-        ".end",
-    ]
-    return "\n".join(body) + "\n"
+def windows(count, settle=BAND_SETTLE, retune=RETUNE, window=WINDOW):
+    """(start, end) of the measured window of each of count points run one after another in one transient."""
+    result = []
+    start = settle
+    for _ in range(count):
+        result.append((start, start + window))
+        start += window + retune
+    return result
 
 
-def peak_to_peak(time, signal, edges):
-    """Mean of the swing within each whole period, so the tail node's slow settling is left out."""
-    spans = []
-    for start, stop in zip(edges[:-1], edges[1:]):
-        inside = signal[(time >= start) & (time < stop)]
-        if inside.size:
-            spans.append(inside.max() - inside.min())
-    if not spans:
-        raise measure.MeasureError("no whole period to take a swing from")
-    return float(np.mean(spans))
+def stepped(values, moments, ramp=RAMP):
+    """A pwl source that holds values[0], and at each of moments ramps over ramp to the next value."""
+    if len(moments) != len(values) - 1:
+        raise ValueError("one moment is needed between each pair of values")
+    words = [f"0 {values[0]:g}"]
+    for before, after, moment in zip(values, values[1:], moments):
+        words += [f"{moment * 1e12:.6g}p {before:g}", f"{(moment + ramp) * 1e12:.6g}p {after:g}"]
+    return f"pwl({' '.join(words)})"
 
 
-def fewest_steps(time, edges):
-    """Fewest time points in any whole period, the step count that sets the frequency's error."""
-    counts = [np.count_nonzero((time >= start) & (time < stop)) for start, stop in zip(edges[:-1], edges[1:])]
-    if not counts:
-        raise measure.MeasureError("no whole period to count the steps of")
-    return min(counts)
+def band_deck(band, settings, vdd, includes, name, step):
+    """One band's (coarse, fine) settings in one transient, each held from RETUNE before its window to its end.
+
+    A cold start leaves ck, ckb and the ring's nodes at the rails, and the 30 fF couplers of the divider's
+    tails and of the ring's dummy loads, fed through 50 kohm, then settle for nanoseconds; so do the band's
+    open switch nodes when the band bits rise after the start. Here the band bits hold from the start, and the
+    ring and its outputs start at mid-supply with the stages around ring node 0 kicked 0.1 V apart, so those
+    nodes start near their mean and the frequency settles within half a nanosecond. The run writes ck at the
+    end of the first window, so that run_band can stop it there if the step is too coarse."""
+    spans = windows(len(settings))
+    moments = [start - RETUNE for start, _ in spans[1:]]
+    coarse = stepped([value for value, _ in settings], moments)
+    fine = stepped([value for _, value in settings], moments)
+    listed = ", ".join(f"{c:g}/{f:g}" for c, f in settings)
+    mid = vdd / 2
+    start = " ".join([f"v(xvco.p0)={mid - KICK:g}", f"v(xvco.n0)={mid + KICK:g}",
+                      *(f"v({node})={mid:g}" for node in ("xvco.p1", "xvco.n1", "ck", "ckb"))])
+    return oscillation.ring_deck(band, coarse, fine, vdd, includes, name, step, spans[-1][1],
+                 f"* vco band {band}, coarse/fine {listed} in turn", f".ic {start}", bits_held=True,
+                 check=spans[0][1])
 
 
-def measure_point(data, vdd):
-    time = data["time"]
-    keep = time >= SETTLE
-    time = time[keep]
-    ck, ckb, tail = data["ck"][keep], data["ckb"][keep], data["xdiv.tail1"][keep]
-    level = vdd / 2
-    rises = measure.crossings(time, ck, level, "rise")
-    falls = measure.crossings(time, ckb, level, "fall")
-    if rises.size < 3 or falls.size < 2:
-        raise measure.MeasureError("ck or ckb has too few crossings after settling")
-    frequency = measure.frequency(time, ck, level)
-
-    # pair each ck rise with the ckb fall beside it, and drop a rise whose partner fell before the window
-    skews = []
-    for edge in rises:
-        nearest = falls[np.argmin(np.abs(falls - edge))]
-        if abs(nearest - edge) < 0.25 / frequency:
-            skews.append(nearest - edge)
-    if not skews:
-        raise measure.MeasureError("no ckb fall lies within a quarter period of a ck rise")
-    return {
-        "frequency": frequency,
-        "duty": measure.duty(time, ck, level),
-        "skew": float(np.mean(skews)),
-        "swing_ck": peak_to_peak(time, ck, rises),
-        "swing_tail": peak_to_peak(time, tail, rises),
-        "supply_current": float(-np.mean(data["i(vvco)"][keep])),
-        "cycle_steps": fewest_steps(time, rises),
-        "cpu_seconds": data["cpu_seconds"],
-    }
 
 
-def run_points(points, folder, includes=None, vdd=None, workers=2, step=1e-12, stop=STOP):
-    """Simulate each (band, coarse, fine) to stop at a step limit of step and return one dict a point, in order.
 
-    Each dict holds frequency (Hz), duty (share of the period), skew (s, ckb
-    falling after ck rising), swing_ck and swing_tail (V peak to peak),
-    supply_current (A, the oscillator alone), cycle_steps (fewest time points
-    in a period) and cpu_seconds."""
-    includes = includes if includes is not None else ngspice.corner_includes()
-    vdd = float(vdd if vdd is not None else ngspice.corner_param("vdd"))
 
-    def one(point):
-        band, coarse, fine = point
-        name = f"vco_b{band:02d}_c{round(coarse * 1000):03d}_f{round(fine * 1000):03d}"
-        data = ngspice.run(deck(band, coarse, fine, vdd, includes, name, step, stop), folder, name, stop=stop)
+
+
+
+
+
+
+class CoarseStep(ngspice.SimulationError):
+    """A band run stopped after its first window, which had fewer than CYCLE_STEPS steps in a period."""
+
+    def __init__(self, message, fewest, cpu_seconds):
+        super().__init__(message)
+        self.fewest = fewest
+        self.cpu_seconds = cpu_seconds
+
+
+def point_name(band, coarse, fine):
+    return f"vco_b{band:02d}_c{round(coarse * 1000):03d}_f{round(fine * 1000):03d}"
+
+
+def write_window(path, data, start, stop):
+    """The rows of one point's window, in the layout of read_wrdata, so that each point keeps a file of its own."""
+    keep = (data["time"] >= start) & (data["time"] <= stop)
+    names = ["time", "ck", "ckb", "xdiv.tail1", "i(vvco)"]
+    lines = [" ".join(names)]
+    lines += [" ".join(f"{value:.12e}" for value in row) for row in zip(*(data[name][keep] for name in names))]
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+def run_band(points, folder, includes, vdd, step):
+    """Simulate one band's points (band, coarse, fine) in turn in one transient at a step limit of step.
+
+    Returns one dict a point, in order, as run_points does, each measured in its own window of windows(),
+    with cpu_seconds the run's share a point. Each point's window is also written to its own NAME.dat.
+    The first point should be the band's fastest: if its window has fewer than CYCLE_STEPS steps in a
+    period, the run is stopped there and CoarseStep raised."""
+    band = points[0][0]
+    if any(point[0] != band for point in points):
+        raise ValueError("a band run holds the points of one band")
+    folder = pathlib.Path(folder)
+    name = f"vco_band{band:02d}"
+    spans = windows(len(points))
+    text = band_deck(band, [(coarse, fine) for _, coarse, fine in points], vdd, includes, name, step)
+    first, last = spans[0]
+    cancel = threading.Event()
+
+    def watch(part):
+        # the fastest point comes first, so its window tells whether the step is fine enough for the band
+        keep = (part["time"] >= first) & (part["time"] <= last)
         try:
-            result = measure_point(data, vdd)
-        except measure.MeasureError as error:
-            raise ngspice.SimulationError(f"{name}: {error}") from None
-        result.update(band=band, coarse=coarse, fine=fine, step=step)
-        print(f"{name}: {result['frequency'] / 1e9:.4f} GHz, {result['cycle_steps']} steps a period at {step * 1e12:g} ps",
-              file=sys.stderr)
-        return result
+            rises = measure.crossings(part["time"][keep], part["ck"][keep], vdd / 2, "rise")
+            fewest = fewest_steps(part["time"][keep], rises)
+        except measure.MeasureError:
+            return
+        if fewest < CYCLE_STEPS:
+            watch.fewest = fewest
+            cancel.set()
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(one, points))
+    try:
+        data = ngspice.run(text, folder, name, stop=spans[-1][1], watch=watch, cancel=cancel)
+    except ngspice.Cancelled as stopped:
+        raise CoarseStep(f"{name}: {watch.fewest} steps a period in the first window at {step * 1e12:g} ps",
+                         watch.fewest, stopped.cpu_seconds) from None
+    results = []
+    for point, (start, stop) in zip(points, spans):
+        label = point_name(*point)
+        try:
+            result = measure_point(data, vdd, start, stop)
+        except measure.MeasureError as error:
+            raise ngspice.SimulationError(f"{label}: {error}") from None
+        result.update(band=band, coarse=point[1], fine=point[2], step=step,
+                      cpu_seconds=data["cpu_seconds"] / len(points))
+        write_window(folder / f"{label}.dat", data, start, stop)
+        print(f"{label}: {result['frequency'] / 1e9:.4f} GHz, {result['cycle_steps']} steps a period at "
+              f"{step * 1e12:g} ps, {start * 1e9:.2f} to {stop * 1e9:.2f} ns of {name} "
+              f"({data['cpu_seconds']:.1f} CPU s)", file=sys.stderr)
+        results.append(result)
+    return results
 
 
 def run_bands(bands, folder, includes, vdd, workers=2):
-    """Run each band's points at the coarsest step of STEPS that gives every period CYCLE_STEPS steps.
+    """Run each band's points in one transient at the coarsest step of STEPS that gives every period CYCLE_STEPS steps.
 
-    A band lists its fastest point first, and bands go up in frequency, so a band starts at the step
-    that the band below needed. A run that stops on "timestep too small" repeats its band one step finer,
-    and the bands above keep that step, because a corner that stalls once stalls in most bands."""
-    level = 0
-    results = []
-    for points in bands:
+    Bands go up in frequency and run workers at a time, and a band starts at the finest step that any band
+    has needed so far. A band with too few steps in a period, or whose run stops on "timestep too small",
+    runs again one step finer, and the bands that start after it keep that step, because a corner that
+    stalls once stalls in most bands."""
+    lock = threading.Lock()
+    shared = {"level": 0}
+
+    def one(points):
+        band = points[0][0]
+        with lock:
+            level = shared["level"]
         while True:
             step = STEPS[level]
             try:
-                runs = run_points(points[:1], folder, includes, vdd, workers, step, SWEEP_STOP)
-                if runs[0]["cycle_steps"] >= CYCLE_STEPS:
-                    runs += run_points(points[1:], folder, includes, vdd, workers, step, SWEEP_STOP)
+                runs = run_band(points, folder, includes, vdd, step)
+                fewest = min(run["cycle_steps"] for run in runs)
+                if fewest >= CYCLE_STEPS:
+                    return runs
+                reason = f"{fewest} steps a period"
+            except CoarseStep as stopped:
+                reason = f"{stopped.fewest} steps a period"
             except ngspice.SimulationError as error:
                 if "timestep too small" not in str(error).lower() or level + 1 == len(STEPS):
                     raise
-
                 # signoff voids a bench that prints ngspice's abort message, so the retry is reported in other words
-                print(f"band {points[0][0]}: a run stalled at a {step * 1e12:g} ps step limit, "
-                      f"so this band and those above run at {STEPS[level + 1] * 1e12:g} ps", file=sys.stderr)
-                level += 1
-                continue
-
-            fewest = min(run["cycle_steps"] for run in runs)
-            if len(runs) == len(points) and fewest >= CYCLE_STEPS:
-                break
+                reason = "a run stalled"
             if level + 1 == len(STEPS):
-                raise ngspice.SimulationError(f"band {points[0][0]}: {fewest} steps a period at the finest step")
+                raise ngspice.SimulationError(f"band {band}: {reason} at the finest step, {step * 1e12:g} ps")
+            print(f"band {band}: {reason} at a {step * 1e12:g} ps step limit, "
+                  f"so this band and those that start after it run at {STEPS[level + 1] * 1e12:g} ps", file=sys.stderr)
             level += 1
-        results += runs
-    return results
+            with lock:
+                shared["level"] = max(shared["level"], level)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        return [result for runs in pool.map(one, bands) for result in runs]
 
 
 def overlaps(spans):
