@@ -44,7 +44,7 @@ At e2180ba every transient of the bench costs about the same, 4 to 5 s of CPU at
 
 A code divides over one interval of input frequency (its locking range), as a window is one interval of codes. At full swing the bench therefore takes a code's verdict without a run when the code divides at a lower and at a higher frequency (it divides), or fails at a frequency between the one asked and one where it divides (it fails). A window found at a frequency gives every code's verdict there. Verdicts that contradict the interval stop the bench with an error. No verdict at 6 dB below is inferred, so `gap_mhz` and the edge figures come from runs alone. The log names each inferred verdict ("divides by the code's other runs").
 
-The grid is searched in rounds of bisection over frequency (6.5 and 8.0 GHz, then 7.2 GHz, then the quarters and so on), each frequency from the nearest windows already found, so that most verdicts are bracketed by the neighbours' runs. The two searches of a round run side by side, and each infers only from the runs made before the round and its own, so the set of runs does not depend on the threads' timing. The walk outward from the grid takes 3.2 GHz steps instead of 1.6 GHz and then bisects to 50 MHz. At tt and fast it skips the probes at 4.9 and 9.6 GHz, which pass, and at fast it reaches 16 GHz in three probes instead of five. At slow the first step fails on both sides, and the bisection probes the same frequencies as before. As before, the walk stops at the first failure it meets. `edge`, `find_dividing` and `calibrated_trim`, which the quad, loop and model benches call, are unchanged, and so are their decks.
+The grid is searched in rounds of bisection over frequency (6.5 and 8.0 GHz, then 7.2 GHz, then the quarters and so on), each frequency from the nearest windows already found, so that most verdicts are bracketed by the neighbours' runs. The two searches of a round run side by side, and each infers only from the runs made before the round and its own, so the set of runs does not depend on the threads' timing. The walk outward from the grid takes 3.2 GHz steps instead of 1.6 GHz and then bisects to 50 MHz. At tt and fast it skips the probes at 4.9 and 9.6 GHz, which pass, and at fast it reaches 16 GHz in three probes instead of five. At slow the first step fails on both sides, and the bisection probes the same frequencies as before. As before, the walk stops at the first failure it meets. The inference sits in the `Divider` of `pllsim/division.py` and stays off unless a bench sets its `inferred_swing`. `edge`, `find_dividing` and `calibrated_trim`, which the quad, loop and model benches call, are unchanged, and so are their decks (`tests/test_decks.py` passes).
 
 The runs by phase at tt (before e2180ba, after 9de018d, CPU seconds of the runs alone, `signoff sim signoff/weiqpll.toml div --corner tt`, schematic):
 
@@ -73,4 +73,4 @@ Every printed figure of the three corners is the same before and after, to the l
 | transients | 134 | 87 | 134 | 84 | 115 | 70 |
 | `cpu_seconds` | 732 | 472 | 659 | 422 | 698 | 479 |
 
-Before is e2180ba, with one line on stderr a run giving its CPU seconds, and after 9de018d, each by `signoff sim signoff/weiqpll.toml div --corner C --out build/...` on the schematic, one bench at a time on a machine shared with other simulations (load average about 25 on 8 cores). The load moves a run's CPU seconds by 10 to 20%, so the accepted time points are a steadier measure of the work: they fell by 34% at tt, 38% at slow and 35% at fast. The CPU seconds fell by 36%, 36% and 31%, 34% over the three corners. In the CI of b3d3fa9 the bench took 847, 730 and 773 s.
+Before is e2180ba, with one line on stderr a run giving its CPU seconds, and after 9de018d, each by `signoff sim signoff/weiqpll.toml div --corner C --out build/...` on the schematic, one bench at a time on a machine shared with other simulations (load average about 25 on 8 cores). The load moves a run's CPU seconds by 10 to 20%, so the accepted time points are a steadier measure of the work: they fell by 34% at tt, 38% at slow and 35% at fast. The CPU seconds fell by 36%, 36% and 31%, 34% over the three corners. In the CI of b3d3fa9 the bench took 847, 730 and 773 s. After the merge of main, which moved the divider code into `pllsim/division.py`, the bench at 8aa71c4 ran the same 87 transients at tt and printed the same figures, in 482 CPU seconds.
