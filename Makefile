@@ -3,7 +3,7 @@ CONFIG := signoff/weiqpll.toml
 LOOP_RUN := build/signoff/weiqpll.sim.loop/spec/loop/tt
 WIRE_CONFIG := build/wire2x/weiqpll.toml
 
-.PHONY: setup test lock vco div loop settle-full crossings quad quad-split quad-check plots wire-load clean
+.PHONY: setup test lock vco div loop settle-full crossings crossing-loop quad quad-split quad-check plots wire-load clean
 
 setup:
 	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
@@ -38,7 +38,8 @@ wire-load: setup
 	-signoff run $(WIRE_CONFIG) --only spec
 	$(PYTHON) doc/wire_load.py build/signoff/weiqpll/report.json build/signoff/weiqpll-wire2x/report.json
 
-# corner crossings, run once outside CI, one run at a time
+# corner crossings, run once outside CI, one run at a time; `make crossing-loop CROSSING=ff_slow_rc` runs the loop
+# bench at one crossing in the same way, with the parameters that the model bench fitted there
 CROSSINGS := ss_cold ff_hot ss_fast_rc ff_slow_rc
 CROSSING_BENCHES := vco div pfdcp quad model
 CROSSING_CONFIG := build/crossings/weiqpll-crossings.toml
@@ -49,6 +50,15 @@ CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING
 crossings: setup $(CROSSING_LOGS)
 	@grep -H "^exit " $(CROSSING_LOGS) || true
 	@grep -H "^cpu_seconds = " build/crossings/*/spec/*/*/command.log || true
+
+CROSSING ?= ff_slow_rc
+
+crossing-loop: setup tests/cases/params_$(CROSSING).txt build/crossings/loop.$(CROSSING).log
+	@grep -H "^exit " build/crossings/loop.$(CROSSING).log || true
+	@grep -H "^cpu_seconds = " build/crossings/loop.$(CROSSING)/spec/*/*/command.log || true
+
+tests/cases/params_%.txt:
+	@echo "tests/cases/params_$*.txt is missing: the model bench fits it at the crossing (doc/notes/corner-crossings.md)"; exit 1
 
 $(CROSSING_CONFIG): signoff/weiqpll.toml signoff/weiqpll.limits.toml pllsim/crossings.py
 	PYTHONPATH=. $(PYTHON) -m pllsim.crossings $@

@@ -40,6 +40,10 @@ PROBE_CHECKS = tuple(moment * 1e-9 for moment in range(10, 42, 2))
 PROBE_WATCHED = "v(xpll.fb) v(xpll.vmid) v(xpll.vbn) v(xpll.xbias.rx) v(vdd)"
 DRIFT_PERIODS = 2
 CYCLES = 10
+# a probe whose step's edge leaves no CYCLES periods before PROBE_STOP is run again, longer, at most twice and to
+# no more than this many reference periods
+PROBE_RUNS = 3
+PROBE_MOST_PERIODS = 20
 START_TOLERANCE = 0.02
 # below this the model's rate is no scale to judge the transistors' against
 LEAST_RATE = 0.01
@@ -415,6 +419,66 @@ def early_start(run_probe, decide, run_step):
     return probe, run_step(edge, None), wasted
 
 
+def probe_for_cycles(run_probe, edges, watch):
+    """Run the probe until CYCLES feedback periods follow the step's edge, wherever that edge falls.
+
+    run_probe(stop, name, watch, cancel) runs a probe to stop; edges(record) gives its feedback edges and the step's
+    edge, which has its DRIFT_PERIODS before it, or raises MeasureError. The first run stops at PROBE_STOP. It is cut
+    short when the first checkpoint that gives an edge puts it too late for CYCLES steady periods before the stop,
+    and made again to one period past the tenth (or to the limit when the whole run gave no edge), at most
+    PROBE_RUNS runs and PROBE_MOST_PERIODS reference periods in all. Runs that did not stand add their CPU seconds
+    to the returned probe's."""
+    stop, name, spent = PROBE_STOP, "probe", 0.0
+    longest = PROBE_MOST_PERIODS * PERIOD
+    for attempt in range(1, PROBE_RUNS + 1):
+        seen, cancel = {}, threading.Event()
+
+        def watch_stop(partial, stop=stop, seen=seen, cancel=cancel):
+            watch(partial)
+            if seen:
+                return
+            try:
+                seen["edge"] = edges(partial)[1]
+            except measure.MeasureError:
+                return
+            # even with every period 2% short, the tenth would fall after the stop
+            if seen["edge"] + CYCLES * 0.98 * PERIOD > stop:
+                cancel.set()
+
+        try:
+            probe = run_probe(stop, name, watch_stop, cancel)
+        except ngspice.Cancelled as stopped:
+            spent += stopped.cpu_seconds
+            target = seen["edge"]
+        else:
+            try:
+                fb_edges, target = edges(probe)
+            except measure.MeasureError as missing:
+                if stop >= longest:
+                    raise measure.MeasureError(f"the step's edge does not come within the probe's limit of "
+                                               f"{PROBE_MOST_PERIODS} reference periods: {missing}") from None
+                target = None
+            else:
+                index = np.nonzero(np.abs(np.asarray(fb_edges) - target) < 1e-15)[0]
+                if index.size == 1 and index[0] + CYCLES < len(fb_edges):
+                    probe["cpu_seconds"] += spent
+                    return probe
+            spent += probe["cpu_seconds"]
+        following = longest if target is None else math.ceil((target + (CYCLES + 1) * PERIOD) * 1e9 - 1e-6) * 1e-9
+        if following > longest * (1 + 1e-9):
+            raise measure.MeasureError(f"the step's edge falls at {target * 1e9:.2f} ns, too late for {CYCLES} feedback "
+                                       f"periods within the probe's limit of {PROBE_MOST_PERIODS} reference periods "
+                                       f"({longest * 1e9:.0f} ns)")
+        where = "" if target is None else f" at {target * 1e9:.2f} ns"
+        if following <= stop * (1 + 1e-9) or attempt == PROBE_RUNS:
+            raise measure.MeasureError(f"{CYCLES} feedback periods do not follow the step's edge{where} within "
+                                       f"{attempt} probe runs, the last of {stop * 1e9:.1f} ns")
+        log(f"loop probe of {stop * 1e9:.1f} ns holds no {CYCLES} periods after the step's edge{where}, so it runs "
+            f"again to {following * 1e9:.1f} ns")
+        stop, name = following, f"probe{attempt}"
+    raise AssertionError("unreachable")
+
+
 def transistor_run(folder, band, trim, coarse, preset):
     """Ten reference cycles on transistors, started in lock with the feedback 100 ps ahead.
 
@@ -438,11 +502,13 @@ def transistor_run(folder, band, trim, coarse, preset):
     def decide(record):
         return step_edge(record, rscale, level)[2]
 
+    def run_probe(stop, name, watch, cancel):
+        return ngspice.run(pll_deck("loop, feedback edges", band, trim, RATIO, coarse, None, None, stop, vectors, name,
+                                    preset=preset, checks=PROBE_CHECKS, watched=PROBE_WATCHED),
+                           folder, name, stop=stop, watch=watch, cancel=cancel)
+
     probe, data, wasted = early_start(
-        lambda watch: ngspice.run(pll_deck("loop, feedback edges", band, trim, RATIO, coarse, None, None, PROBE_STOP,
-                                           vectors, "probe", preset=preset, checks=PROBE_CHECKS,
-                                           watched=PROBE_WATCHED),
-                                  folder, "probe", stop=PROBE_STOP, watch=watch),
+        lambda watch: probe_for_cycles(run_probe, lambda record: step_edge(record, rscale, level)[1:3], watch),
         decide, cycles_run)
     settle, fb_free, target, drift_before = step_edge(probe, rscale, level)
 

@@ -717,3 +717,110 @@ def test_a_failing_probe_cancels_the_early_step():
 def test_a_probe_that_never_decides_fails():
     with pytest.raises(MeasureError):
         loop.early_start(fake_probe([(12e-9, None)], None), decide, lambda edge, cancel: {"cpu_seconds": 0.0})
+
+
+# the probe runs until ten feedback periods follow the step's edge
+
+def probe_runs(edge, known=1e-9, fb_start=2e-9):
+    """A probe whose feedback rises every period from fb_start, and whose step's edge (None for none) is known to
+    the checkpoints from known after it. Each run's CPU seconds are its stop in ns, or its last checkpoint's when it
+    is cut short. Returns run_probe and the list of (stop, name) it was called with."""
+    calls = []
+
+    def record(end, final=False):
+        fb = fb_start + PERIOD * np.arange(40)
+        fb = fb[fb < end - 0.1e-9]
+        decided = edge if edge is not None and (final or edge + known <= end) else None
+        return {"time": np.array([0.0, end]), "fb": fb, "edge": decided}
+
+    def run_probe(stop, name, watch, cancel):
+        calls.append((stop, name))
+        for moment in loop.PROBE_CHECKS:
+            if moment > stop:
+                break
+            watch(record(moment))
+            if cancel.is_set():
+                raise ngspice.Cancelled(f"{name}: cancelled", moment * 1e9)
+        return dict(record(stop, final=True), cpu_seconds=stop * 1e9)
+    return run_probe, calls
+
+
+def probe_edges(record):
+    if record["edge"] is None:
+        raise MeasureError("no feedback edge yet")
+    return record["fb"], record["edge"]
+
+
+def nothing(partial):
+    pass
+
+
+def test_an_early_edge_keeps_the_probe_as_it_was():
+    # the corners' edges fall by 16 ns, so the probe stops at 57 ns as before
+    run_probe, calls = probe_runs(2e-9 + 3 * PERIOD)
+    seen = []
+    probe = loop.probe_for_cycles(run_probe, probe_edges, seen.append)
+    assert calls == [(loop.PROBE_STOP, "probe")]
+    assert probe["cpu_seconds"] == pytest.approx(57.0)
+    assert len(seen) == len(loop.PROBE_CHECKS)
+
+
+def test_an_edge_known_too_late_at_a_checkpoint_cuts_the_probe_short_and_runs_it_longer():
+    # ff_slow_rc: the edge at 18.30 ns is known at the 20 ns checkpoint, and its tenth period ends near 58.3 ns
+    edge = 2.3e-9 + 4 * PERIOD
+    run_probe, calls = probe_runs(edge, fb_start=2.3e-9)
+    probe = loop.probe_for_cycles(run_probe, probe_edges, nothing)
+    assert calls == [(loop.PROBE_STOP, "probe"), (pytest.approx(63e-9), "probe1")]
+    assert probe["edge"] == edge
+    assert np.count_nonzero(probe["fb"] > edge) >= loop.CYCLES
+    # the cut run's 20 ns count with the whole longer run's 63
+    assert probe["cpu_seconds"] == pytest.approx(20 + 63)
+
+
+def test_an_edge_known_only_from_the_whole_probe_runs_it_again_longer():
+    edge = 1.7e-9 + 4 * PERIOD
+    run_probe, calls = probe_runs(edge, known=50e-9, fb_start=1.7e-9)
+    probe = loop.probe_for_cycles(run_probe, probe_edges, nothing)
+    assert calls == [(loop.PROBE_STOP, "probe"), (pytest.approx(62e-9), "probe1")]
+    assert probe["cpu_seconds"] == pytest.approx(57 + 62)
+
+
+def test_an_edge_that_never_comes_fails_at_the_limit():
+    run_probe, calls = probe_runs(None)
+    with pytest.raises(MeasureError, match="does not come within the probe's limit of 20 reference periods"):
+        loop.probe_for_cycles(run_probe, probe_edges, nothing)
+    assert calls == [(loop.PROBE_STOP, "probe"), (pytest.approx(80e-9), "probe1")]
+
+
+def test_an_edge_too_late_for_the_limit_fails_plainly():
+    run_probe, calls = probe_runs(2e-9 + 9 * PERIOD)
+    with pytest.raises(MeasureError, match="falls at 38.00 ns, too late for 10 feedback periods"):
+        loop.probe_for_cycles(run_probe, probe_edges, nothing)
+    assert calls == [(loop.PROBE_STOP, "probe")]
+
+
+def test_periods_that_never_follow_the_edge_fail_by_count():
+    edge = 2.3e-9 + 4 * PERIOD
+    run_probe, calls = probe_runs(edge, fb_start=2.3e-9)
+
+    def short_train(record):
+        fb, target = probe_edges(record)
+        return fb[fb < target + 5 * PERIOD], target
+    with pytest.raises(MeasureError, match="do not follow the step's edge at 18.30 ns"):
+        loop.probe_for_cycles(run_probe, short_train, nothing)
+    assert len(calls) == 2
+
+
+def test_the_early_step_stands_on_the_longer_probe():
+    edge = 2.3e-9 + 4 * PERIOD
+    run_probe, calls = probe_runs(edge, fb_start=2.3e-9)
+    started = []
+
+    def run_step(target, cancel):
+        started.append((target, cancel is not None))
+        return {"edge": target, "cpu_seconds": 2.0}
+
+    probe, step, wasted = loop.early_start(lambda watch: loop.probe_for_cycles(run_probe, probe_edges, watch),
+                                           lambda record: probe_edges(record)[1], run_step)
+    assert started == [(edge, True)]
+    assert wasted == 0.0 and len(calls) == 2

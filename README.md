@@ -191,7 +191,7 @@ The benches are Python command scripts in `bench/` that write ngspice decks, run
 | `logic` | the control logic around the model with each corner's fitted parameters (`tests/cases/params_*.txt`): cold starts, failures, trim windows, lock and slips, drift across the temperature range, overrides and resets, then the Icarus reset test |
 | `loop` | the two-run form: a settling run with transistor bias, detector, pumps and filter around a behavioural oscillator and dividers fitted at the corner, judged every 0.1 µs from 0.5 µs and ended once settled (2 µs at most), and beside it ten reference cycles of the whole loop on transistors started in lock with a 100 ps step |
 
-`make crossings` runs the `vco`, `div`, `pfdcp`, `quad` and `model` benches at the four corner crossings (`pllsim/crossings.py` writes their configuration), and `make wire-load` runs the sign-off's rows again with `cwire` doubled and writes `doc/wire_load.rst` from the two reports (`signoff/wire2x.py`, `doc/wire_load.py`). `doc/wire_load.rst` compares the `.ci/run` of b3d3fa9 (1×) with `make wire-load` on the design of b3d3fa9 (2×, schematic and model), whose spec run took 3206 s on five to eight shared cores, against 2912 s for the CI run's spec check. At 2× the `quad` bench stopped at slow on one seed's retune, `model_agreement` rose to 26.9% at slow, and the top band at vmid kept 0.14 GHz at slow. Both are sweeps outside CI. `make settle-full` runs the whole settling run on transistors at tt, and `PYTHONPATH=. python3 bench/vco_drift.py --process P` (P is tt, ss or ff) measures how far bands 0, 8 and 15 move over supply and temperature and whether coarse holds every case of calibration at one temperature and operation at another. `make quad-split` runs the `quad` bench with mismatch on one block at a time, and on the bias with each block, at tt and at `QUAD_CORNER`, and `make quad-check` compares two seeds a corner of the replay with the whole path on transistors.
+`make crossings` runs the `vco`, `div`, `pfdcp`, `quad` and `model` benches at the four corner crossings (`pllsim/crossings.py` writes their configuration), `make crossing-loop CROSSING=ff_slow_rc` runs the `loop` bench at one crossing with the parameters that the `model` bench fitted there (`tests/cases/params_CROSSING.txt`), and `make wire-load` runs the sign-off's rows again with `cwire` doubled and writes `doc/wire_load.rst` from the two reports (`signoff/wire2x.py`, `doc/wire_load.py`). `doc/wire_load.rst` compares the `.ci/run` of b3d3fa9 (1×) with `make wire-load` on the design of b3d3fa9 (2×, schematic and model), whose spec run took 3206 s on five to eight shared cores, against 2912 s for the CI run's spec check. At 2× the `quad` bench stopped at slow on one seed's retune, `model_agreement` rose to 26.9% at slow, and the top band at vmid kept 0.14 GHz at slow. Both are sweeps outside CI. `make settle-full` runs the whole settling run on transistors at tt, and `PYTHONPATH=. python3 bench/vco_drift.py --process P` (P is tt, ss or ff) measures how far bands 0, 8 and 15 move over supply and temperature and whether coarse holds every case of calibration at one temperature and operation at another. `make quad-split` runs the `quad` bench with mismatch on one block at a time, and on the bias with each block, at tt and at `QUAD_CORNER`, and `make quad-check` compares two seeds a corner of the replay with the whole path on transistors.
 
 ## Documents
 
