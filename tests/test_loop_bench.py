@@ -604,7 +604,7 @@ def test_a_proportional_gain_error_reads_at_its_own_size(model_binary, tmp_path,
 
 # model_parameters
 
-@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast", "ff_slow_rc"])
 def test_every_corner_has_its_fitted_parameters(corner):
     path = loop.model_parameters(corner)
     assert path.name == f"params_{corner}.txt"

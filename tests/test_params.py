@@ -94,7 +94,7 @@ def test_write_refuses_an_unknown_name(tmp_path):
         params.write({"osc_gain": 1.0}, tmp_path / "params.txt")
 
 
-@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast", "ff_slow_rc"])
 def test_corner_files_read(corner):
     path = CASES / f"params_{corner}.txt"
     if not path.is_file():
