@@ -186,6 +186,7 @@ The Makefile also has these targets, which run outside CI:
 - `make quad-split` runs it with mismatch on one block at a time, and on the bias with each block, at tt and at `QUAD_CORNER`.
 - `make quad-check` compares two seeds a corner of the replay with the whole path on transistors (`doc/notes/quad-bench-replay.md`).
 - `make crossings` runs the `vco`, `div`, `pfdcp`, `quad` and `model` benches at the four corner crossings.
+- `make crossing-loop CROSSING=ff_slow_rc` runs the `loop` bench at one crossing with the parameters that the `model` bench fitted there (`tests/cases/params_CROSSING.txt`).
 - `make wire-load` runs the sign-off's rows again with `cwire` doubled and writes `doc/wire_load.rst` from the two reports (`doc/notes/wire-load-check.md`).
 - `make settle-full` runs the whole settling run on transistors at tt.
 - `make plots` draws `doc/plots/`, and `python3 doc/plots.py SPEC_FOLDER [LOOP_SPEC_FOLDER [NOISE_SPECTRA]]` draws them from `signoff sim` runs.
