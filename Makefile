@@ -15,9 +15,15 @@ test: setup
 	@sed 's/^/  /' signoff/pending
 	signoff run $(CONFIG)
 
-# typical lock on transistors
+# typical lock on transistors. signoff sim keeps the bench's output in command.log and prints only its verdict at
+# the end, so the bench's progress lines (each stage with its CPU seconds, the settling run's checks and the summary,
+# all starting "loop") are followed in that log as it is written. signoff sim still judges the run, and its exit code
+# is the target's.
 lock: setup
-	signoff sim $(CONFIG) loop --corner tt
+	@rm -f $(LOOP_RUN)/command.log
+	@signoff sim $(CONFIG) loop --corner tt & sim=$$!; \
+	tail -n +1 -F --pid=$$sim $(LOOP_RUN)/command.log 2>/dev/null | grep --line-buffered '^loop '; \
+	wait $$sim
 
 vco div loop: setup
 	signoff sim $(CONFIG) $@ --corner tt

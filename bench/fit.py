@@ -121,5 +121,64 @@ def oscillator(folder, target):
     return band, model
 
 
+def last_dividing(divides, inside, beyond):
+    """The last code from inside (which divides) toward beyond (which does not) that divides, by bisection."""
+    while abs(beyond - inside) > 1:
+        probe = (inside + beyond) // 2
+        if divides(probe):
+            inside = probe
+        else:
+            beyond = probe
+    return inside
+
+
+def trim_window(divides, find_inside):
+    """The window of dividing codes as the div bench's search finds it: low and high, and whether each runs to
+    the end of the trim range. None when no code divides.
+
+    The window is taken to be one interval of codes, as the div bench's bisection takes it. Its ends go first:
+    at full swing code 0 divides at every corner, and at fast every code does, so one edge is then known and
+    the other is bisected between the ends. Only when neither end divides is find_inside() asked for a dividing
+    code, and each edge is bisected between it and its end."""
+    bottom, top = divides(0), divides(15)
+    if bottom and top:
+        low, high = 0, 15
+    elif bottom:
+        low, high = 0, last_dividing(divides, 0, 15)
+    elif top:
+        low, high = last_dividing(divides, 15, 0), 15
+    else:
+        inside = find_inside()
+        if inside is None:
+            return None
+        low, high = last_dividing(divides, inside, 0), last_dividing(divides, inside, 15)
+    return {"low": low, "high": high, "low_open": low == 0, "high_open": high == 15}
+
+
 def divider_trim(folder, target):
-    return div.calibrated_trim(folder, round(target / 1e9, 3))
+    """The code that calibration picks at the target, at the oscillator's full swing, as div.calibrated_trim picks
+    it: the same oscillator run sets the swing, and the code is the centre of the same window. The window is
+    found from its ends first (trim_window), which takes fewer divider runs than the div bench's search from a
+    guessed code, and needs no free-running runs to guess from."""
+    ghz = round(target / 1e9, 3)
+    includes = ngspice.corner_includes()
+    vdd = float(ngspice.corner_param("vdd"))
+    _, divider, full, _ = div.delivered(folder, includes, vdd, div.FINE_STEP)
+
+    def divides(code):
+        return divider.divides(ghz, code, full)
+
+    def find_inside():
+        # as calibrated_trims, a steered search and then every code, though from the middle code, with no guess
+        inside = div.find_dividing(divider, ghz, full, div.MID_TRIM)
+        if inside is None:
+            inside = next((code for code in range(1, 15) if divides(code)), None)
+        return inside
+
+    window = trim_window(divides, find_inside)
+    code = div.choose({ghz: window})[ghz]
+    if code is None:
+        raise measure.MeasureError(f"no trim code divides {ghz} GHz at full swing")
+    print(f"trim search at {ghz} GHz: window {window['low']} to {window['high']}, code {code}, "
+          f"{len(divider.results)} divider runs", file=sys.stderr)
+    return code

@@ -2,6 +2,7 @@ import concurrent.futures
 import math
 import os
 import pathlib
+import re
 import sys
 import threading
 import time as clock
@@ -47,6 +48,74 @@ LEAST_RATE = 0.01
 
 def log(text):
     print(text, file=sys.stderr, flush=True)
+
+
+# Progress lines for the designer go to stderr, which signoff keeps in command.log with the figures of stdout, and
+# `make lock` shows them as the run goes. signoff reads a line that starts with a name and "=" as a figure, and some
+# words anywhere in a line as a failed run (its spice.errors), so a progress line holds no "=" and none of them.
+PROGRESS_PREFIX = "loop |"
+NOT_PROGRESS = re.compile(r"=|^\s*(error|fatal)\b|error:|simulation\(s\) aborted|interrupted due to error|"
+                          r"timestep too small|no such command|is not a valid|undefined parameter|unable to open|"
+                          r"failed to|cannot open|mismatched|too (few|many) parameters", re.I)
+
+
+def progress_line(text, now=None):
+    """The line that progress prints: the prefix, the wall-clock time and the text."""
+    stamp = clock.strftime("%H:%M:%S", clock.localtime(now))
+    if NOT_PROGRESS.search(text) or "\n" in text:
+        raise ValueError(f"a progress line must be one line and read as neither a figure nor an error: {text!r}")
+    return f"{PROGRESS_PREFIX} {stamp} | {text}"
+
+
+def progress(text):
+    print(progress_line(text), file=sys.stderr, flush=True)
+
+
+def figure(figures, name):
+    """A figure that a progress line quotes; a missing or unfinite one fails rather than print a blank."""
+    value = figures.get(name)
+    if value is None or not math.isfinite(float(value)):
+        raise measure.MeasureError(f"the figure {name} is {'missing' if value is None else value}, so it cannot be shown")
+    return value
+
+
+def check_line(moment, errors, figures):
+    """What a check of the settling run shows: the phase error at the last reference edge, the worst of the last
+    WINDOW cycles against the lock limit, coarse, and whether the check finds lock."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size == 0:
+        raise measure.MeasureError("a settling check has no phase error to show")
+    verdict = "locked" if figure(figures, "settle_locked") else "not locked yet"
+    return (f"settling run at {moment * 1e6:.3f} us: phase error {errors[-1] * 1e12:+.1f} ps, worst "
+            f"{figure(figures, 'settle_error_ps'):.1f} ps over the last {min(WINDOW, errors.size)} cycles "
+            f"(limit {LIMIT * 1e12:g} ps), coarse {figure(figures, 'settle_coarse_v'):.3f} V, {verdict}")
+
+
+def stage_line(stage, cpu=None, detail=""):
+    """A stage's start (cpu None) or end, with its CPU seconds."""
+    if cpu is None:
+        return f"{stage}: started"
+    if not (math.isfinite(cpu) and cpu >= 0):
+        raise measure.MeasureError(f"the CPU time {cpu!r} of the {stage} is not a time")
+    return f"{stage}: done{', ' + detail if detail else ''}, {cpu:.0f} CPU s"
+
+
+SUMMARY = ("band", "trim", "settle_locked", "settle_time_us", "power_mw", "model_err_pct", "locked", "cpu_seconds")
+
+
+def summary_lines(figures):
+    """The short account that ends the run, from the printed figures; a missing one fails."""
+    value = {name: figure(figures, name) for name in SUMMARY}
+    yes = {1: "yes", 0: "no"}
+    return [
+        "summary",
+        f"  band {value['band']}, divider trim {value['trim']}",
+        f"  settling run: settled {value['settle_time_us']:.3f} us after the first reference edge, "
+        f"lock held over the last {WINDOW} cycles: {yes[int(value['settle_locked'])]}",
+        f"  power {value['power_mw']:.2f} mW over the ten transistor cycles",
+        f"  model against transistors: {value['model_err_pct']:.1f}% apart in correction rate",
+        f"  lock: {yes[int(value['locked'])]}, in {value['cpu_seconds']:.0f} CPU s",
+    ]
 
 
 def logic_source(name, node, levels):
@@ -185,9 +254,17 @@ def settling_run(folder, model, band):
             if number + 1 == len(SETTLE_STEPS) or not too_small(error):
                 raise
             log_retry("settle", step, SETTLE_STEPS[number + 1])
+            progress(f"settling run: made again at a {SETTLE_STEPS[number + 1] * 1e12:g} ps step limit")
     # both runs are in this thread's library, so its time holds every attempt
     figures["settle_cpu_seconds"] = clock.thread_time() - begin
     return figures
+
+
+def settling_check(partial, first_ref):
+    """Whether the settling run has locked by the end of the record so far, shown as a progress line."""
+    _, errors, figures = settle_figures(partial, first_ref)
+    progress(check_line(float(partial["time"][-1]), errors, figures))
+    return bool(figures["settle_locked"])
 
 
 def settling_attempt(folder, model, step):
@@ -206,7 +283,7 @@ def settling_attempt(folder, model, step):
     # the run ends at the first check that finds it settled, as the whole run would be judged there
     data = shared.run_until(settling_deck(model, planned - STEP, reference_start), folder, "settle",
                             settle_analysis(SETTLE_STOP, step), SETTLE_STOP, SETTLE_VECTORS.split(), SETTLE_CHECKS,
-                            lambda partial: bool(settle_figures(partial, first_ref)[2]["settle_locked"]))
+                            lambda partial: settling_check(partial, first_ref))
     edges, errors, figures = settle_figures(data, first_ref)
     figures["settle_stop_us"] = data["time"][-1] * 1e6
     figures["settle_step_ps"] = step * 1e12
@@ -431,6 +508,8 @@ def transistor_run(folder, band, trim, coarse, preset):
     def cycles_run(target, cancel=None):
         first_ref = target + STEP
         stop = first_ref + CYCLES * PERIOD + 0.5e-9
+        progress(stage_line("ten cycles") + f" on transistors, 1 ps, the step on the feedback edge at "
+                 f"{target * 1e9:.3f} ns, to {stop * 1e9:.1f} ns")
         return ngspice.run(pll_deck("loop, ten reference cycles", band, trim, RATIO, coarse, first_ref - PERIOD,
                                     target - 1e-9, stop, vectors, "cycles", preset=preset),
                            folder, "cycles", stop=stop, cancel=cancel)
@@ -438,6 +517,7 @@ def transistor_run(folder, band, trim, coarse, preset):
     def decide(record):
         return step_edge(record, rscale, level)[2]
 
+    progress(stage_line("transistor probe") + f", pumps off, 1 ps, to {PROBE_STOP * 1e9:g} ns")
     probe, data, wasted = early_start(
         lambda watch: ngspice.run(pll_deck("loop, feedback edges", band, trim, RATIO, coarse, None, None, PROBE_STOP,
                                            vectors, "probe", preset=preset, checks=PROBE_CHECKS,
@@ -445,6 +525,9 @@ def transistor_run(folder, band, trim, coarse, preset):
                                   folder, "probe", stop=PROBE_STOP, watch=watch),
         decide, cycles_run)
     settle, fb_free, target, drift_before = step_edge(probe, rscale, level)
+    progress(stage_line("transistor probe", probe["cpu_seconds"], f"bias settled {settle * 1e9:.2f} ns after en"))
+    progress(stage_line("ten cycles", data["cpu_seconds"] + wasted,
+                        "with its early start made again" if wasted else ""))
 
     # the ring, divider and converters still settle after the bias does, so the free-running drift is taken over the
     # ten cycles themselves, and the transistors' record is compared with what the pumps added to it
@@ -499,6 +582,7 @@ def transistor_run(folder, band, trim, coarse, preset):
         "cycles_clk_per_fb_max": max(per_cycle) if per_cycle else 0,
         "power_mw": current * vdd * 1e3,
         "cycles_cpu_seconds": probe["cpu_seconds"] + data["cpu_seconds"] + wasted,
+        "probe_cpu_seconds": probe["cpu_seconds"],
     }
 
 
@@ -565,11 +649,52 @@ def model_comparison(folder, binary, path, band, trim, coarse, fine, errors, dri
     }
 
 
+def fit_stage(folder, target):
+    stage = "band search and oscillator fit"
+    progress(stage_line(stage))
+    band, fitted = fit.oscillator(folder, target)
+    progress(stage_line(stage, fitted["search_cpu_seconds"] + fitted["cpu_seconds"],
+                        f"band {band}, {fitted['f0'] / 1e9:.3f} GHz at vmid, coarse at lock {fitted['coarse_lock']:.3f} V"))
+    return band, fitted
+
+
+def trim_stage(folder, target):
+    stage = "trim search"
+    progress(stage_line(stage))
+    trim = fit.divider_trim(folder, target)
+    # the divider's runs are the only ones named div_
+    cpu = ngspice.spent("div_")
+    progress(stage_line(stage, cpu, f"trim {trim}"))
+    return trim, cpu
+
+
+def settling_stage(folder, fitted, band):
+    stage = "settling run"
+    progress(stage_line(stage) + f", behavioural oscillator, checked every 5 reference cycles from "
+             f"{SETTLE_CHECKS[0] * 1e6:g} us")
+    figures = settling_run(folder, fitted, band)
+    verdict = "locked" if figures["settle_locked"] else "not locked"
+    progress(stage_line(stage, figures["settle_cpu_seconds"],
+                        f"{verdict} at {figures['settle_stop_us']:.3f} us, settled "
+                        f"{figures['settle_time_us']:.3f} us after the first reference edge"))
+    return figures
+
+
+def bias_stage(folder):
+    stage = "bias start"
+    progress(stage_line(stage))
+    preset, figures = bias_start(folder)
+    progress(stage_line(stage, figures["bias_cpu_seconds"],
+                        f"settled {figures['bias_alone_settle_ns']:.1f} ns after en, vmid {preset['vmid']:.4f} V"))
+    return preset, figures
+
+
 def main():
     folder = ngspice.work_folder()
     target = RATIO * REFERENCE
     path = model_parameters(os.environ.get("SIGNOFF_CORNER"))
     log(f"model parameters from {path}")
+    progress(f"loop bench at {os.environ.get('SIGNOFF_CORNER')}, run folder {folder}")
 
     # the model builds beside the fits
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as builder:
@@ -577,31 +702,39 @@ def main():
 
         # the oscillator's fit and the divider's trim are found side by side, from the target alone
         with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-            oscillator = pool.submit(fit.oscillator, folder, target)
-            divider = pool.submit(fit.divider_trim, folder, target)
+            oscillator = pool.submit(fit_stage, folder, target)
+            divider = pool.submit(trim_stage, folder, target)
             band, fitted = oscillator.result()
             log(f"band {band}, model {fitted}")
 
             # the settling run needs the oscillator's fit alone, so it takes the core that the fit leaves
-            settling = pool.submit(settling_run, folder, fitted, band)
-            trim = divider.result()
+            settling = pool.submit(settling_stage, folder, fitted, band)
+            trim, trim_cpu = divider.result()
             log(f"trim {trim}")
-            preset, bias_figures = bias_start(folder)
+            preset, bias_figures = bias_stage(folder)
             binary = build.result()
             cycles = pool.submit(transistor_run, folder, band, trim, fitted["coarse_lock"], preset)
             figures = {"band": band, "trim": trim, "fit_f0_ghz": fitted["f0"] / 1e9,
                        "fit_kc_ghz_per_v": fitted["kc"] / 1e9, "fit_kf_ghz_per_v": fitted["kf"] / 1e9,
-                       "fit_cpu_seconds": fitted["cpu_seconds"], "search_cpu_seconds": fitted["search_cpu_seconds"]}
+                       "fit_cpu_seconds": fitted["cpu_seconds"], "search_cpu_seconds": fitted["search_cpu_seconds"],
+                       "trim_cpu_seconds": trim_cpu}
             figures |= bias_figures
             figures |= settling.result()
             errors, cycle_figures = cycles.result()
             figures |= cycle_figures
 
+    progress(stage_line("model comparison"))
     figures |= model_comparison(folder, binary, path, band, trim, fitted["coarse_lock"], preset["vmid"], errors,
                                 figures["cycles_free_drift_ps"] * 1e-12)
+    progress(stage_line("model comparison", figures["model_cpu_seconds"],
+                        f"{figures['model_err_pct']:.1f}% apart in correction rate"))
     figures["locked"] = int(figures["settle_locked"] and figures["cycles_count_ok"] and figures["cycles_sign_ok"])
     figures["cpu_seconds"] = report.cpu_seconds()
+    lines = summary_lines(figures)
     report.emit(figures)
+    sys.stdout.flush()
+    for line in lines:
+        progress(line)
 
 
 if __name__ == "__main__":

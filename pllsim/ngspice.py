@@ -3,6 +3,7 @@ import pathlib
 import re
 import signal
 import subprocess
+import threading
 import time
 
 import numpy as np
@@ -24,6 +25,23 @@ class Cancelled(SimulationError):
 # stepping is only a warning when the stepping then completes, so it is not among them
 ABORT = re.compile(r"(?im)^.*(timestep too small|simulation\(s\) aborted|operating point could not|error on line|"
                    r"unable to find|unable to open|no such vector|could not find|unknown model type).*$")
+
+
+# (name, CPU seconds) of every run that has ended, cancelled or failed ones too, so that a bench can add up a stage's
+# runs by their names
+_ledger = []
+_ledger_lock = threading.Lock()
+
+
+def _book(name, usage):
+    with _ledger_lock:
+        _ledger.append((name, usage.ru_utime + usage.ru_stime))
+
+
+def spent(prefix=""):
+    """CPU seconds of the ended runs of this process whose names start with prefix."""
+    with _ledger_lock:
+        return sum(seconds for name, seconds in _ledger if name.startswith(prefix))
 
 
 def corner_includes():
@@ -75,13 +93,16 @@ def run(deck, folder, name, stop=None, watch=None, poll=0.5, cancel=None):
                                        stdout=stream, stderr=subprocess.STDOUT, text=True)
             try:
                 status, usage = _wait(process, folder, name, watch, poll, cancel)
-            except Cancelled:
+            except Cancelled as stopped:
+                with _ledger_lock:
+                    _ledger.append((name, stopped.cpu_seconds))
                 raise
             except BaseException:
                 # a watch can fail after the run has ended and been reaped
                 if process.returncode is None:
-                    _kill(process)
+                    _book(name, _kill(process))
                 raise
+            _book(name, usage)
             process.returncode = os.waitstatus_to_exitcode(status)
     except FileNotFoundError:
         raise SimulationError(f"{name}: ngspice is not on the PATH") from None

@@ -717,3 +717,111 @@ def test_a_failing_probe_cancels_the_early_step():
 def test_a_probe_that_never_decides_fails():
     with pytest.raises(MeasureError):
         loop.early_start(fake_probe([(12e-9, None)], None), decide, lambda edge, cancel: {"cpu_seconds": 0.0})
+
+
+# what the run shows as it goes
+
+# signoff's own patterns for a figure line and for a line that voids a run (signoff.spice _VALUE and _ERROR)
+SIGNOFF_FIGURE = r"\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*)\s*=\s*(\S*)(.*)"
+SIGNOFF_ERROR = (r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
+                 r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
+                 r"Unable to open input file|Message: .*(failed to|cannot open|mismatched)|"
+                 r"^Too (few|many) parameters for subcircuit")
+
+LOCKED_FIGURES = {"band": 9, "trim": 7, "settle_locked": 1, "settle_time_us": 1.0363, "power_mw": 5.73662,
+                  "model_err_pct": 24.3148, "locked": 1, "cpu_seconds": 2216.4}
+
+
+def neither_figure_nor_error(line):
+    import re
+    return re.match(SIGNOFF_FIGURE, line) is None and re.search(SIGNOFF_ERROR, line) is None
+
+
+def test_a_progress_line_carries_the_time_and_reads_as_no_figure():
+    line = loop.progress_line("trim search: started", now=0)
+    assert line.startswith(loop.PROGRESS_PREFIX) and line.endswith("| trim search: started")
+    assert neither_figure_nor_error(line)
+
+
+@pytest.mark.parametrize("text", ["time = 4.1e-08", "settle_time_us = 1.0", "a=1", "Error: no such vector",
+                                  "doAnalyses: TRAN:  Timestep too small", "two\nlines"])
+def test_a_progress_line_that_could_read_as_a_figure_or_an_error_fails(text):
+    with pytest.raises(ValueError):
+        loop.progress_line(text)
+
+
+def test_a_settling_check_line_shows_the_last_and_worst_phase_error():
+    errors = decaying(60, first=-100e-12)
+    errors[-1] = 3.25e-12
+    figures = {"settle_locked": 0, "settle_error_ps": 12.5, "settle_coarse_v": 0.3621}
+    text = loop.check_line(0.52e-6, errors, figures)
+    assert text == ("settling run at 0.520 us: phase error +3.2 ps, worst 12.5 ps over the last 40 cycles "
+                    "(limit 10 ps), coarse 0.362 V, not locked yet")
+    assert neither_figure_nor_error(loop.progress_line(text))
+    assert loop.check_line(1.2e-6, errors, figures | {"settle_locked": 1}).endswith(", locked")
+
+
+def test_a_settling_check_on_the_waves_of_a_settling_loop():
+    data = waves(decaying(60))
+    _, errors, figures = loop.settle_figures(data, FIRST)
+    text = loop.check_line(data["time"][-1], errors, figures)
+    assert text.endswith("coarse 0.350 V, locked") and "phase error -0.0 ps" in text
+
+
+@pytest.mark.parametrize("missing", ["settle_locked", "settle_error_ps", "settle_coarse_v"])
+def test_a_settling_check_without_a_figure_fails(missing):
+    figures = {"settle_locked": 0, "settle_error_ps": 12.5, "settle_coarse_v": 0.36}
+    del figures[missing]
+    with pytest.raises(MeasureError):
+        loop.check_line(0.5e-6, [1e-12], figures)
+
+
+def test_a_settling_check_without_errors_fails():
+    with pytest.raises(MeasureError):
+        loop.check_line(0.5e-6, [], {"settle_locked": 0, "settle_error_ps": 1.0, "settle_coarse_v": 0.36})
+
+
+def test_a_stage_shows_its_start_and_its_end_with_cpu_seconds():
+    assert loop.stage_line("trim search") == "trim search: started"
+    assert loop.stage_line("trim search", 412.4, "trim 7") == "trim search: done, trim 7, 412 CPU s"
+    assert loop.stage_line("bias start", 19.6) == "bias start: done, 20 CPU s"
+    with pytest.raises(MeasureError):
+        loop.stage_line("bias start", float("nan"))
+
+
+def test_the_summary_from_known_figures():
+    assert loop.summary_lines(LOCKED_FIGURES) == [
+        "summary",
+        "  band 9, divider trim 7",
+        "  settling run: settled 1.036 us after the first reference edge, lock held over the last 40 cycles: yes",
+        "  power 5.74 mW over the ten transistor cycles",
+        "  model against transistors: 24.3% apart in correction rate",
+        "  lock: yes, in 2216 CPU s",
+    ]
+    for line in loop.summary_lines(LOCKED_FIGURES):
+        assert neither_figure_nor_error(loop.progress_line(line))
+
+
+def test_the_summary_of_a_loop_that_did_not_lock_says_so():
+    lines = loop.summary_lines(LOCKED_FIGURES | {"settle_locked": 0, "locked": 0})
+    assert lines[2].endswith("cycles: no") and lines[-1].startswith("  lock: no")
+
+
+@pytest.mark.parametrize("name", loop.SUMMARY)
+def test_a_missing_figure_fails_the_summary_rather_than_print_a_blank(name):
+    figures = dict(LOCKED_FIGURES)
+    del figures[name]
+    with pytest.raises(MeasureError, match=name):
+        loop.summary_lines(figures)
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf")])
+def test_an_unfinite_figure_fails_the_summary(value):
+    with pytest.raises(MeasureError, match="power_mw"):
+        loop.summary_lines(LOCKED_FIGURES | {"power_mw": value})
+
+
+def test_progress_goes_to_stderr_and_leaves_stdout_to_the_figures(capsys):
+    loop.progress("bias start: started")
+    out, err = capsys.readouterr()
+    assert out == "" and err.rstrip("\n").endswith("| bias start: started")

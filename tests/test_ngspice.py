@@ -161,6 +161,32 @@ def test_a_cancelled_run_raises_with_its_cpu_seconds(folder):
     assert not (folder / "rc.dat").is_file()
 
 
+def named_rc_deck(stop, name):
+    return rc_deck(stop).replace('"rc"', f'"{name}"').replace("rc.dat", f"{name}.dat")
+
+
+def test_spent_adds_up_the_cpu_seconds_of_ended_runs_by_name(folder, monkeypatch):
+    monkeypatch.setattr(ngspice, "_ledger", [])
+    first = ngspice.run(named_rc_deck("3n", "div_one"), folder, "div_one", stop=3e-9)
+    second = ngspice.run(named_rc_deck("3n", "div_two"), folder, "div_two", stop=3e-9)
+    other = ngspice.run(named_rc_deck("3n", "vco_one"), folder, "vco_one", stop=3e-9)
+    assert ngspice.spent("div_") == pytest.approx(first["cpu_seconds"] + second["cpu_seconds"])
+    assert ngspice.spent() == pytest.approx(first["cpu_seconds"] + second["cpu_seconds"] + other["cpu_seconds"])
+    assert ngspice.spent("settle") == 0
+
+
+def test_spent_counts_cancelled_and_failed_runs(folder, monkeypatch):
+    import threading
+    monkeypatch.setattr(ngspice, "_ledger", [])
+    cancel = threading.Event()
+    cancel.set()
+    with pytest.raises(ngspice.Cancelled):
+        ngspice.run(named_rc_deck("2u", "div_cancelled"), folder, "div_cancelled", stop=2e-6, cancel=cancel, poll=0.01)
+    with pytest.raises(SimulationError):
+        ngspice.run(named_rc_deck("3n", "div_short"), folder, "div_short", stop=5e-9)
+    assert [name for name, _ in ngspice._ledger] == ["div_cancelled", "div_short"]
+
+
 # runs that must fail
 
 def test_run_unknown_model(folder):
