@@ -825,3 +825,11 @@ def test_progress_goes_to_stderr_and_leaves_stdout_to_the_figures(capsys):
     loop.progress("bias start: started")
     out, err = capsys.readouterr()
     assert out == "" and err.rstrip("\n").endswith("| bias start: started")
+
+
+def test_each_settling_check_prints_its_line_and_judges_lock(capsys):
+    assert loop.settling_check(waves(decaying(60)), FIRST)
+    assert not loop.settling_check(waves(np.full(60, 30e-12)), FIRST)
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 2 and lines[0].endswith(", locked") and lines[1].endswith("not locked yet")
+    assert all(neither_figure_nor_error(line) for line in lines)

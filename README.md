@@ -18,7 +18,7 @@ The divider is carried from a 65 nm, 1.2 V design ("Analysis and Design of High-
 
 ## Running it
 
-Two commands do all the set-up on a fresh machine. The first runs the main job, the closed loop on transistors at the typical corner, and prints its figures. The second runs the unit tests, prints the open list and runs the whole sign-off.
+Two commands do all the set-up on a fresh machine. The first runs the main job, the closed loop on transistors at the typical corner, which takes 20 to 40 minutes on two cores. It prints each stage as it starts and ends with its CPU seconds, the settling run's phase error at each check and a summary, and then `signoff sim`'s own line of figures and verdict. The second runs the unit tests, prints the open list and runs the whole sign-off.
 
 ```
 make lock
