@@ -54,3 +54,49 @@ At every corner the whole probe gave the edge of the early start. The wall times
 A 1.5 ps limit on the probe and the ten cycles was tried as well, with the oscillator deck's converter loads of `bias-enable-node-step.md`. It ran at every corner and saved 13 to 18% of `cycles_cpu_seconds`, but it lengthened the free-running feedback period by 0.8 ps (2 ps by 1.9 ps, in a probe at tt run by hand) and moved `model_err_pct` to 23.78, 22.41 and 23.81% at tt, slow and fast. The limit stays at 1 ps.
 
 The first `.ci/run` of this form failed one unit test, `test_a_failing_watch_stops_the_run`. A 3 ns deck can end before its first checkpoint is read, and when the watch then raised, the run was killed with `Popen.kill`, which reaps an ended process itself, so the `wait4` that followed found no child. A run is now killed by its pid and reaped once, and only when it has not been reaped yet, and `test_a_watch_that_fails_after_the_run_has_ended_raises_its_own_error` holds the ended case. The test suite of `tests/test_ngspice.py` passed eight times in a row after the change.
+
+## Trim search from the ends of the trim range, stage CPU seconds
+
+The bench now prints the CPU seconds of every stage: `search_cpu_seconds`, `fit_cpu_seconds` (oscillator runs), `trim_cpu_seconds` (every run named `div_`, which `ngspice.spent` adds up from a ledger of ended runs), `bias_cpu_seconds`, `settle_cpu_seconds`, `probe_cpu_seconds` and `cycles_cpu_seconds` (probe, ten cycles and a cancelled early start) and `model_cpu_seconds`. The rest of `cpu_seconds` is the Verilator build of the model and Python itself. The same figures appear in the progress lines that `make lock` shows.
+
+**Trim search.** `fit.divider_trim` called `div.calibrated_trim`: the oscillator run of band 8 and a divider run at its frequency that set the full swing, the two free-running runs at codes 0 and 15 that guess a code, a search steered from that guess, and each edge of the window walked for three codes and then bisected, 9 to 12 divider runs at 7.0 GHz. The code is the centre of the window, `(low + high) // 2`, since the one window has no full neighbour to take a width from. At full swing code 0 divides at every corner, and at tt and fast every code does. The search now keeps the oscillator run and the swing run and drops the free-running runs. It runs codes 0 and 15 first. When both divide the window is the whole range; when one divides the other edge is bisected between the ends (four runs at most); only when neither divides is a dividing code searched from the middle code as before, and each edge bisected between it and its end (`fit.trim_window`). Like the div bench's bisection it takes the window to be one interval of codes. `tests/test_fit.py` runs both searches on every such window of 0 to 15, from every guess of the old one, and they find the same window and code.
+
+The old search was run alone at each corner through `signoff sim` of a copy of `weiqpll.toml` whose `loop` command ran only `fit.divider_trim` of e2180ba, and the new one in the bench runs below, on the same machine:
+
+| Corner | window | code, old and new | old divider runs | old CPU s | new divider runs | new CPU s |
+|---|---|---|---|---|---|---|
+| tt | 0 to 15 | 7, 7 | 13 | 137 | 3 | 42 |
+| slow | 0 to 8 | 4, 4 | 10 | 112 | 7 | 72 |
+| fast | 0 to 15 | 7, 7 | 13 | 139 | 3 | 42 |
+
+The runs counted are the swing run and the divider runs at 7.0 GHz. The oscillator run comes on top of both, and the two free-running runs on top of the old ones. With the same code every deck after the search is the same as before, so no other figure can move. The saving is 95, 40 and 97 CPU seconds, about 4% of the bench.
+
+**Settling run.** No cut of the settling run was found that keeps its figures. With the supply ideal (no 0.1 Ω and 20 pF, whose 2 ps time constant is the "node vdd" of the earlier failures), limits of 8 and 10 ps stopped on a step too small at the first reference edge, 3.27 ns in, at node ref (the 50 Ω reference source into the detector's flop). Gear integration at 8 ps stopped at the same edge (at node ref with the ideal supply, at vdd without it), and so did 10 ps at 4.8 ns, and a 0.5 ps first step under the 8 ps limit changed nothing. A 6 ps limit with the deck as it is stopped at release, 40 ns in, as before. These were 150 ns settling runs at tt alone (`/tmp` scripts, a rough oscillator fit), so they say nothing of accuracy, only that the run does not get past the first reference edge. The step limit stays at 4 ps, with the retry at 3 ps.
+
+**Runs.** The bench of cf8a366 ran at the three corners from a clean copy of that commit (`git archive`): `taskset -c 2,3 make lock` at tt, which runs `signoff sim signoff/weiqpll.toml loop --corner tt`, and `taskset -c 6,7 signoff sim signoff/weiqpll.toml loop --corner slow` and `taskset -c 4,5 ... --corner fast`, schematic. For want of time the three ran side by side, not one at a time, and other sessions' benches kept the machine's load between 11 and 33 on 8 cores. Contention makes CPU seconds read high, so the whole-bench figures lie 8 to 11% above CI's of b3d3fa9, and only the trim search's before and after were measured under the same load. CPU seconds by stage:
+
+| Stage | tt | slow | fast |
+|---|---|---|---|
+| band search (oscillator runs) | 71 | 71 | 76 |
+| oscillator fit points | 63 | 73 | 77 |
+| trim search, old search alone → bench | 137 → 42 | 112 → 72 | 139 → 42 |
+| bias start | 11 | 11 | 10 |
+| settling run | 778 (4 ps, locked at the 1.24 µs check) | 431 (4 ps, 0.62 µs) | 773 (4 ps stopped at release, then 3 ps, 0.88 µs) |
+| transistor probe | 702 | 641 | 723 |
+| ten cycles | 668 | 554 | 641 |
+| rest: Verilator build, model run, Python | 51 | 50 | 48 |
+| whole bench (CI of b3d3fa9) | 2386 (2216) | 1903 (1716) | 2391 (2154) |
+
+The figures against CI's of b3d3fa9, the same analog design:
+
+| Figure | tt | slow | fast | CI of b3d3fa9 |
+|---|---|---|---|---|
+| band, trim | 9, 7 | 13, 4 | 3, 7 | (codes as the old search alone) |
+| locked | 1 | 1 | 1 | 1, 1, 1 |
+| power_mw | 5.73662 | 4.46933 | 7.92641 | 5.74 at tt |
+| model_err_pct | 24.316 | 23.2841 | 23.1242 | 24.3, 23.3, 23.1 |
+| settle_time_us | 1.036 | 0.412 | 0.668 | 1.036 at tt in the run of b3c45a5 above |
+
+The transistor probe and the ten cycles take 57 to 63% of the bench and the settling run 23 to 33%, and neither moved. The bench comes down by about 4% at tt and fast and 2% at slow, far short of what CI needs: the cut that would count has to come from the settling run's step limit or from the transistor runs' 1 ps, and both have so far moved or stopped the runs.
+
+**Progress.** The bench now writes a line to stderr as each stage starts and ends, with the stage's CPU seconds, one for each check of the settling run (the phase error at the last reference edge, the worst of the last 40 cycles against the 10 ps limit, coarse, and whether the check finds lock) and a summary at the end (band, trim, settling time, power, model agreement, lock, CPU seconds). `signoff sim` sends the command's stdout and stderr together to `command.log` in the run folder and prints nothing of them while the command runs, only its own summary at the end, so `make lock` follows that log with `tail -F` while `signoff sim` runs and shows the lines that begin with `loop`. `signoff sim` still judges the run, and its exit code is the target's. signoff reads any line that begins with a name and "=" as a figure, and lines with words such as "Timestep too small" as a failed run. Every progress line therefore begins with `loop |` and the time, and `loop.progress_line` refuses text with "=" or any of those words.
