@@ -31,7 +31,7 @@ RECORD_STOP = 3.0e-9
 RECORD_FROM = 1.8e-9
 PROBE_STOP = 2.2e-9
 PROBE_FROM = 1.3e-9
-RETUNE_RUNS = 4
+RETUNE_RUNS = 6
 CLOCK_TOLERANCE = 0.005
 
 # The replay source stands for the ring's last stage behind its output resistance. The source voltage
@@ -45,6 +45,16 @@ KICK = 0.002
 # the replay starts cold and is measured over the last 16 clock cycles, one prescaler count
 SETTLE = 5.0e-9
 MEASURED_CYCLES = 16
+
+# a deck whose operating point fails starts from its seed's bias cell, settled alone from the levels
+# without mismatch. The core and the outputs that the phases see must hold within BIAS_DRIFT over the
+# last BIAS_CHECK. The pump servo settles over tens of nanoseconds, but only the pumps see ipump.
+BIAS_SETTLE = 40e-9
+BIAS_STEP = "10p"
+BIAS_CHECK = 5e-9
+BIAS_DRIFT = 2e-4
+BIAS_OUTPUTS = ("vbn", "vbp", "vmid", "vtail", "ipump")
+BIAS_HELD = ("vbn", "vbp", "vtail", "xbias.cn", "xbias.cp")
 
 # the whole path starts cold with the oscillator, which settles more slowly than the replay
 CHECK_SEEDS = (0, 1)
@@ -69,6 +79,40 @@ SOURCES = ("fbdiv", "pre", "weiqpll")
 INPUT_ONLY = {"fbdiv", "pre"}
 
 UNIT = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def workers():
+    """WORKERS, or fewer when the process may use fewer processors (taskset)."""
+    return max(1, min(WORKERS, len(os.sched_getaffinity(0))))
+
+
+def parse_seeds(text, seeds):
+    """Seed indices from a comma list such as QUAD_SEEDS; empty or None means every seed."""
+    if not text or not text.strip():
+        return list(range(seeds))
+    try:
+        chosen = sorted({int(item) for item in text.split(",") if item.strip()})
+    except ValueError:
+        raise measure.MeasureError(f"QUAD_SEEDS {text!r} is not a comma list of seed indices") from None
+    if not chosen or chosen[0] < 0 or chosen[-1] >= seeds:
+        raise measure.MeasureError(f"QUAD_SEEDS {text!r} names no seed or one outside 0 to {seeds - 1}")
+    return chosen
+
+
+def parse_frequencies(text):
+    """Frequencies from a comma list such as QUAD_GHZ, each one of FREQUENCIES_GHZ; empty or None means both."""
+    if not text or not text.strip():
+        return list(FREQUENCIES_GHZ)
+    chosen = []
+    for item in text.split(","):
+        try:
+            ghz = float(item)
+        except ValueError:
+            raise measure.MeasureError(f"QUAD_GHZ {text!r} is not a comma list of frequencies") from None
+        if ghz not in FREQUENCIES_GHZ:
+            raise measure.MeasureError(f"QUAD_GHZ names {ghz} GHz; the bench runs {FREQUENCIES_GHZ}")
+        chosen.append(ghz)
+    return [ghz for ghz in FREQUENCIES_GHZ if ghz in chosen]
 
 
 def log(text):
@@ -419,10 +463,67 @@ def operating_point(name):
     return "\n".join([".control", "op", f"print v(i) v(ib) > {name}.op", ".endc"])
 
 
+def bias_deck(name, vdd, path, levels=None):
+    """The bias cell alone: its operating point printed in full, or with levels a transient of BIAS_SETTLE
+    from those node voltages."""
+    copies, instances = path.instances({"bias"}, set())
+    lines = controls(f"* bias cell, seed {path.seed}", copies, vdd, 0, VMID, 0) + instances
+    if levels is None:
+        lines += [".control", "op", f"print all > {name}.txt", ".endc"]
+    else:
+        lines += [bias_start(levels), ".options method=trap",
+                  ngspice.control_block(f"tran {BIAS_STEP} {BIAS_SETTLE:g} 0 {BIAS_STEP}",
+                                        [f"v({node})" for node in sorted(levels)], name)]
+    return "\n".join(lines + [".end"]) + "\n"
+
+
+def read_bias_levels(text):
+    """Node voltages of the bias cell from a full operating point printout."""
+    found = {node: float(level) for node, level in
+             re.findall(r"(?im)^\s*((?:xbias\.[a-z0-9_]+)|vbn|vbp|vmid|vtail|ipump)\s*=\s*([-+0-9.e]+)\s*$", text)}
+    missing = [node for node in BIAS_OUTPUTS if node not in found]
+    if missing or not any(node.startswith("xbias.") for node in found):
+        raise ngspice.SimulationError(f"the bias operating point gives no level of {', '.join(missing) or 'its own nodes'}")
+    if not all(math.isfinite(level) for level in found.values()):
+        raise ngspice.SimulationError("the bias operating point gives a level that is not finite")
+    return found
+
+
+def settled_levels(data, levels):
+    """The last levels of a bias transient, whose BIAS_HELD nodes must have moved by at most BIAS_DRIFT over
+    BIAS_CHECK."""
+    time = data["time"]
+    before = int(np.searchsorted(time, time[-1] - BIAS_CHECK))
+    found = {}
+    for node in levels:
+        trace = data.get(node)
+        if trace is None:
+            raise ngspice.SimulationError(f"the bias transient holds no {node}")
+        drift = float(np.max(np.abs(trace[before:] - trace[-1])))
+        if node in BIAS_HELD and drift > BIAS_DRIFT:
+            raise ngspice.SimulationError(f"the bias cell has not settled, {node} moves by {1e3 * drift:.2f} mV in its "
+                                          f"last {BIAS_CHECK * 1e9:g} ns")
+        found[node] = float(trace[-1])
+    return found
+
+
+def bias_start(levels):
+    return ".ic " + " ".join(f"v({node})={level:.6f}" for node, level in sorted(levels.items()))
+
+
+def from_bias(text, start):
+    """A deck with the bias cell's nodes held at start for its operating point, and an op analysis made a
+    transient of one step, whose first point is that operating point."""
+    if "\n.options method=trap" not in text:
+        raise ngspice.SimulationError("the deck has no .options line to put the bias start before")
+    text = text.replace("\n.options method=trap", f"\n{start}\n.options method=trap", 1)
+    return re.sub(r"(?m)^op\nprint v\(i\) v\(ib\)", "tran 1p 1p\nprint v(i)[0] v(ib)[0]", text)
+
+
 def read_level(path):
     """Balanced level of the divider's first stage from an operating point printout."""
     text = pathlib.Path(path).read_text() if pathlib.Path(path).is_file() else ""
-    found = dict(re.findall(r"(?im)^\s*v\((i|ib)\)\s*=\s*([-+0-9.e]+)\s*$", text))
+    found = dict(re.findall(r"(?im)^\s*v\((i|ib)\)(?:\[0\])?\s*=\s*([-+0-9.e]+)\s*$", text))
     if set(found) != {"i", "ib"}:
         raise ngspice.SimulationError(f"{path} gives no level of i and ib")
     levels = (float(found["i"]), float(found["ib"]))
@@ -458,10 +559,11 @@ def run_stepped(make_deck, folder, name, stop, retries):
         log(f"{name}: no operating point with the converter nodeset, run again without it")
         return attempt(step, False)
 
+    # an operating point that fails is not rerun at the finer step, which does not enter it
     try:
         return with_hint(STEP)
     except ngspice.SimulationError as error:
-        if "timestep too small" not in str(error).lower():
+        if "timestep too small" not in str(error).lower() or div.no_operating_point(error):
             raise
     retries.append(f"{name} at {FINE_STEP}")
     log(f"{name}: timestep too small at {STEP}, rerun at {FINE_STEP}")
@@ -520,6 +622,17 @@ def replay_error(data, wave, ghz):
     return worst
 
 
+def recorded_crossings(wave, net, level, edge, period):
+    """Crossings of level in the recorded period of net, taken round the period as the replay repeats it.
+    The period starts where ck and ckb cross, so a ckb edge through half the supply can fall just outside
+    either end of the recorded samples, and only the wrap finds it."""
+    share, levels = wave["share"], wave[f"raw_{net}"]
+    time = np.concatenate([share, share[1:] + 1.0]) * period
+    found = measure.crossings(time, np.concatenate([levels, levels[1:]]), level, edge)
+    found = found[(found >= period / 2) & (found < 1.5 * period)]
+    return np.sort(np.mod(found, period))
+
+
 def replay_skew(data, wave, ghz, vdd):
     """Largest shift in seconds of a ck or ckb crossing of half the supply in the replay's last period
     against the recording, after the mean shift of all of them, which moves no phase between outputs."""
@@ -528,7 +641,7 @@ def replay_skew(data, wave, ghz, vdd):
     shifts = []
     for net in ("ck", "ckb"):
         for edge in ("rise", "fall"):
-            recorded = measure.crossings(wave["share"] * period, wave[f"raw_{net}"], vdd / 2, edge)
+            recorded = recorded_crossings(wave, net, vdd / 2, edge, period)
             replayed = measure.crossings(part["time"], part[net], vdd / 2, edge)
             if recorded.size < 1 or replayed.size < 1:
                 raise measure.MeasureError(f"{net} has {replayed.size} {edge} crossings in the replay's last two "
@@ -627,6 +740,11 @@ def on_target(frequency, target):
     return abs(frequency / target - 1) <= CLOCK_TOLERANCE
 
 
+class OutOfReach(measure.MeasureError):
+    """The oscillator misses the target at the end of the band range with coarse at its limit, a miss of
+    the design rather than of the search."""
+
+
 def retune(point, target, probe, runs=RETUNE_RUNS, first_full=True, scale=None):
     """Band and coarse that bring an oscillator with mismatch within CLOCK_TOLERANCE of the target, as the
     loop would, and the last run's result. probe(band, coarse, full) runs a recording, or a short frequency
@@ -636,8 +754,10 @@ def retune(point, target, probe, runs=RETUNE_RUNS, first_full=True, scale=None):
 
     Mismatch scales the whole tuning map, so the first run in a band scales the nominal band's coarse curve
     to what it measured and solves it again, and later runs in the same band take the slope between the
-    last two. When coarse would leave its range, the band moves by as many band steps as the remaining
-    ratio asks for, and the next run is at vmid. Fails after runs runs."""
+    last two, kept inside the coarse levels that already bracket the target. When coarse would leave its
+    range, the band moves by as many band steps as the remaining ratio asks for, and the next run is at
+    vmid. In band 0 or 15 coarse goes to its limit instead, and a run there that still misses the target
+    raises OutOfReach. Fails after runs runs."""
     band, coarse = point["band"], point["coarse"]
     if scale is not None:
         band, coarse = rescaled(point, target, band, scale)
@@ -652,32 +772,53 @@ def retune(point, target, probe, runs=RETUNE_RUNS, first_full=True, scale=None):
             continue
         same = [(level, frequency) for code, level, frequency in history if code == band]
         history.append((band, coarse, measured))
+        limit = COARSE_LIMITS[1] if measured < target else COARSE_LIMITS[0]
+        if coarse == limit and band == (15 if measured < target else 0):
+            raise OutOfReach(f"the clock reads {measured / 1e9:.4f} GHz in band {band} at coarse {coarse:g} V, the "
+                             f"end of its range, against {target / 1e9} GHz")
         found = None
         if same and abs(coarse - same[-1][0]) > 1e-4 and (measured > same[-1][1]) == (coarse > same[-1][0]):
             found = coarse + (target - measured) * (coarse - same[-1][0]) / (measured - same[-1][1])
+            low, high = bracket(history, band, target)
+            if low is not None and high is not None and not min(low, high) < found < max(low, high):
+                found = (low + high) / 2
             if COARSE_LIMITS[0] <= found <= COARSE_LIMITS[1]:
                 coarse = found
             else:
-                band, coarse = band_step(point, target, band, measured / np.polyval(point["curve"], coarse - VMID))
+                band, coarse = band_step(point, target, band, measured / np.polyval(point["curve"], coarse - VMID),
+                                         limit)
             continue
-        band, coarse = rescaled(point, target, band, measured / np.polyval(point["curve"], coarse - VMID))
+        band, coarse = rescaled(point, target, band, measured / np.polyval(point["curve"], coarse - VMID), limit)
     raise measure.MeasureError(f"the clock is not within {100 * CLOCK_TOLERANCE:g}% of {target / 1e9} GHz "
                                f"after {runs} runs")
 
 
-def rescaled(point, target, band, scale):
+def bracket(history, band, target):
+    """The coarse levels of the band's nearest runs below and above the target, None where there is none."""
+    below = [(target - frequency, level) for code, level, frequency in history if code == band and frequency < target]
+    above = [(frequency - target, level) for code, level, frequency in history if code == band and frequency > target]
+    return (min(below)[1] if below else None), (min(above)[1] if above else None)
+
+
+def rescaled(point, target, band, scale, limit=None):
     """Band and coarse from the nominal coarse curve scaled by scale, the band moved when coarse leaves its range."""
     found = solve(point["curve"], target / scale)
     if found is not None:
         return band, found
-    return band_step(point, target, band, scale)
+    return band_step(point, target, band, scale, limit)
 
 
-def band_step(point, target, band, scale):
-    """The band as many steps away as the remaining ratio asks for, at vmid."""
+def band_step(point, target, band, scale, limit=None):
+    """The band as many steps away as the remaining ratio asks for, at vmid. At the end of the band range
+    the band stays, and coarse goes to limit, or to the limit on the side of the target when limit is None."""
     ratio = target / (scale * np.polyval(point["curve"], 0.0))
     move = int(round(math.log(ratio) / math.log(point["step"]))) or (1 if ratio > 1 else -1)
-    return min(15, max(0, band + move)), VMID
+    moved = min(15, max(0, band + move))
+    if moved != band:
+        return moved, VMID
+    if limit is None:
+        limit = COARSE_LIMITS[1] if ratio > 1 else COARSE_LIMITS[0]
+    return band, limit
 
 
 def pick(window, width):
@@ -725,32 +866,76 @@ class Runs:
                 future.set_exception(error)
         return future.result()
 
-    def run(self, make_deck, name, stop):
-        data = run_stepped(make_deck, self.folder, name, stop, self.retries)
+    def run(self, make_deck, name, stop, path=None):
+        """A transient, started from the settled bias cell of path when its operating point fails."""
+        try:
+            data = run_stepped(make_deck, self.folder, name, stop, self.retries)
+        except ngspice.SimulationError as error:
+            if path is None or not div.no_operating_point(error):
+                raise
+            start = bias_start(self.bias_levels(path))
+            with self.lock:
+                self.retries.append(f"{name} from the settled bias cell")
+            log(f"{name}: no operating point, run again from the bias cell settled alone")
+            data = run_stepped(lambda hint: from_bias(make_deck(hint), start), self.folder, name, stop, self.retries)
         with self.lock:
             self.cpu[name] = data["cpu_seconds"]
         return data
 
-    def level(self, make_deck, name):
-        """The divider's balanced level from the replay deck's operating point."""
-        for hint in (True, False):
-            deck = make_deck(hint).replace(f"> {name[:-3]}.op", f"> {name}.txt")
-            (self.folder / f"{name}.sp").write_text(deck)
+    def level(self, make_deck, name, path=None):
+        """The divider's balanced level from the replay deck's operating point, with the bias cell of path
+        held at its settled levels when the operating point fails without."""
+        decks = [lambda: make_deck(True), lambda: make_deck(False)]
+        if path is not None:
+            decks.append(lambda: from_bias(make_deck(True), bias_start(self.bias_levels(path))))
+        for attempt, deck in enumerate(decks):
+            if attempt == 2:
+                log(f"{name}: no operating point, read it again with the bias cell settled alone")
+                with self.lock:
+                    self.retries.append(f"{name} from the settled bias cell")
+            (self.folder / f"{name}.sp").write_text(deck().replace(f"> {name[:-3]}.op", f"> {name}.txt"))
             (self.folder / f"{name}.txt").unlink(missing_ok=True)
             done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, capture_output=True, text=True,
                                   stdin=subprocess.DEVNULL)
             (self.folder / f"{name}.log").write_text(done.stdout + done.stderr)
             if done.returncode == 0 and not ngspice.ABORT.search(done.stdout + done.stderr):
                 return read_level(self.folder / f"{name}.txt")
-            if not hint or not div.no_operating_point(done.stdout + done.stderr):
+            if not div.no_operating_point(done.stdout + done.stderr):
                 break
         raise ngspice.SimulationError(f"{name}: no operating point (see {self.folder / name}.log)")
+
+    def bias_levels(self, path):
+        """The node voltages of the bias cell of path, settled alone from those of the cell without mismatch."""
+        def nominal():
+            name = "quad_bias_op"
+            (self.folder / f"{name}.sp").write_text(bias_deck(name, self.vdd, Path(path.mismatch.cells, 0.0, None)))
+            (self.folder / f"{name}.txt").unlink(missing_ok=True)
+            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, capture_output=True, text=True,
+                                  stdin=subprocess.DEVNULL)
+            (self.folder / f"{name}.log").write_text(done.stdout + done.stderr)
+            if done.returncode != 0 or ngspice.ABORT.search(done.stdout + done.stderr):
+                raise ngspice.SimulationError(f"{name}: no operating point of the bias cell without mismatch "
+                                              f"(see {self.folder / name}.log)")
+            text = (self.folder / f"{name}.txt").read_text() if (self.folder / f"{name}.txt").is_file() else ""
+            return read_bias_levels(text)
+
+        def settle():
+            levels = self.once(("bias", None), nominal)
+            name = f"quad_bias_s{path.seed:02d}" if path.seed is not None else "quad_bias_nominal"
+            data = ngspice.run(bias_deck(name, self.vdd, path, levels), self.folder, name, stop=BIAS_SETTLE)
+            with self.lock:
+                self.cpu[name] = data["cpu_seconds"]
+            found = settled_levels(data, levels)
+            log(f"{name}: bias settled alone, vbn {found['vbn']:.4f} V, vtail {found['vtail']:.4f} V")
+            return found
+
+        return self.once(("bias", path.seed, tuple(sorted(path.mismatch.blocks))), settle)
 
     def record(self, path, band, coarse, trim, tag, full=True):
         """A recording, or with full false a shorter run that only reads the clock frequency."""
         name = f"{tag}_b{band:02d}_c{round(coarse * 10000):04d}{'' if full else '_p'}"
         stop, start = (RECORD_STOP, RECORD_FROM) if full else (PROBE_STOP, PROBE_FROM)
-        data = self.run(lambda hint: recording_deck(name, self.vdd, path, band, coarse, trim, stop), name, stop)
+        data = self.run(lambda hint: recording_deck(name, self.vdd, path, band, coarse, trim, stop), name, stop, path)
         wave = record_wave(data, start)
         log(f"{name}: {wave['frequency'] / 1e9:.4f} GHz")
         return wave
@@ -760,9 +945,9 @@ class Runs:
         period = 1 / (ghz * 1e9)
         stop = round(settle + MEASURED_CYCLES * period, 13)
         level = self.level(lambda hint: replay_deck(name, self.vdd, path, wave, ghz, trim, stop, self.rscale, hint),
-                           f"{name}_op")
+                           f"{name}_op", path)
         data = self.run(lambda hint: replay_deck(name, self.vdd, path, wave, ghz, trim, stop, self.rscale, hint,
-                                                 level), name, stop)
+                                                 level), name, stop, path)
         start = stop - MEASURED_CYCLES * period - 0.25 * period
         outcome = {"name": name, "trim": trim, "ghz": ghz, "seed": path.seed,
                    "replay_error_v": replay_error(data, wave, ghz),
@@ -911,7 +1096,7 @@ def compare(runs, cells, avt, ghz, point, trim, seed):
 def check(runs, cells, avt, points, trims):
     """Figures of the replay against the whole path for CHECK_SEEDS at both frequencies."""
     cases = [(ghz, seed) for seed in CHECK_SEEDS for ghz in FREQUENCIES_GHZ]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers()) as pool:
         found = list(pool.map(lambda case: compare(runs, cells, avt, case[0], points[case[0]], trims[case[0]], case[1]),
                               cases))
     figures = {}
@@ -952,7 +1137,7 @@ def main():
     runs = Runs(folder, vdd, rscale)
 
     # band, coarse and the calibrated trim without mismatch
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(FREQUENCIES_GHZ)) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(len(FREQUENCIES_GHZ), workers())) as pool:
         found = dict(zip(FREQUENCIES_GHZ, pool.map(lambda ghz: nominal(runs, cells, avt, ghz), FREQUENCIES_GHZ)))
     width = full_width([found[ghz][1] for ghz in FREQUENCIES_GHZ])
     figures, points, trims, nominal_runs = {}, {}, {}, []
@@ -980,23 +1165,34 @@ def main():
         report.emit(figures)
         return
 
-    cases = [(ghz, seed) for seed in range(seeds) for ghz in FREQUENCIES_GHZ]
+    # QUAD_SEEDS and QUAD_GHZ narrow a run to some seeds or one frequency, for debugging only
+    chosen = parse_seeds(os.environ.get("QUAD_SEEDS"), seeds)
+    frequencies = parse_frequencies(os.environ.get("QUAD_GHZ"))
+    if len(chosen) < seeds or len(frequencies) < len(FREQUENCIES_GHZ):
+        log(f"partial run: seeds {chosen} at {frequencies} GHz")
+    cases = [(ghz, seed) for seed in chosen for ghz in frequencies]
     # every run finishes, so that one failed seed does not hide the others
-    outcomes, failures = [], []
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    outcomes, failures, unreached = [], [], []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers()) as pool:
         futures = [pool.submit(simulate, runs, cells, avt, blocks, ghz, points, trims, seed) for ghz, seed in cases]
         for (ghz, seed), future in zip(cases, futures):
             try:
                 outcomes.append(future.result())
+            except OutOfReach as error:
+                unreached.append(f"seed {seed} at {ghz} GHz: {error}")
             except (ngspice.SimulationError, measure.MeasureError) as error:
                 failures.append(f"seed {seed} at {ghz} GHz: {error}")
     if failures:
         raise measure.MeasureError(f"{len(failures)} of {len(cases)} seeded runs failed: " + "; ".join(failures))
 
+    # an oscillator that cannot reach the frequency is a miss of the design, which no row of its own
+    # judges, so it counts as a run that does not divide
     undivided = [outcome for outcome in outcomes if not outcome["divides"]]
     divided = [outcome for outcome in outcomes if outcome["divides"]]
     for outcome in undivided:
         log(f"undivided: seed {outcome['seed']} at {outcome['ghz']} GHz, trim {outcome['trim']}, {outcome['reason']}")
+    for text in unreached:
+        log(f"frequency not reached, counted as undivided: {text}")
     if not divided:
         raise measure.MeasureError(f"none of the {len(outcomes)} seeded runs divides")
 
@@ -1004,7 +1200,8 @@ def main():
     figures["nominal_spacing_err_deg"] = nominal_worst["spacing_err_deg"]
     figures["nominal_duty_min_pct"] = nominal_worst["duty_min_pct"]
     figures["nominal_duty_max_pct"] = nominal_worst["duty_max_pct"]
-    figures["undivided_runs"] = len(undivided)
+    figures["undivided_runs"] = len(undivided) + len(unreached)
+    figures["unreached_runs"] = len(unreached)
     figures |= worst_cases(divided)
     errors = [error for outcome in divided for error in outcome["spacing"].values()]
     figures["spacing_rms_deg"] = float(np.sqrt(np.mean(np.square(errors))))

@@ -350,6 +350,53 @@ def test_replay_skew_of_a_flat_node_fails():
         quad.replay_skew(data, wave, 8.0, VDD)
 
 
+def boundary_wave(offset):
+    """A recorded period whose ckb falls through half the supply offset after the period's start, wrapped,
+    as when ck and ckb cross at exactly half the supply."""
+    share = np.linspace(0.0, 1.0, 401)
+    ck = 0.35 + 0.3 * np.sin(2 * np.pi * (share - offset))
+    return {"share": share, "raw_ck": ck, "raw_ckb": 0.7 - ck}
+
+
+@pytest.mark.parametrize("offset", [-1e-4, 1e-4, 0.0, 0.3])
+def test_recorded_crossings_wrap_round_the_period(offset):
+    wave = boundary_wave(offset)
+    for net, edge, at in (("ck", "rise", offset), ("ck", "fall", offset + 0.5), ("ckb", "fall", offset),
+                          ("ckb", "rise", offset + 0.5)):
+        found = quad.recorded_crossings(wave, net, VDD / 2, edge, 1.0)
+        assert found.size == 1
+        assert found[0] == pytest.approx(np.mod(at, 1.0), abs=1e-6) or found[0] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_a_crossing_at_the_period_ends_is_found_once():
+    # ckb already below half the supply at the start of the samples and still above it at their end
+    for offset, end in ((-1e-4, -1), (1e-4, 0)):
+        wave = boundary_wave(offset)
+        wave["raw_ckb"][end] = 0.3501 if end else 0.3499
+        assert quad.measure.crossings(wave["share"], wave["raw_ckb"], VDD / 2, "fall").size == 0
+        found = quad.recorded_crossings(wave, "ckb", VDD / 2, "fall", 1.0)
+        assert found.size == 1
+        assert min(found[0], 1 - found[0]) < 1e-3
+
+
+def test_replay_of_a_boundary_recording_passes_and_a_wrong_one_fails():
+    ghz = 6.5
+    period = 1 / (ghz * 1e9)
+    wave = boundary_wave(-1e-4)
+    wave["raw_ckb"][-1] = 0.3501
+    time = np.arange(0, 2e-9, 0.25e-12)
+    ck = 0.35 + 0.3 * np.sin(2 * np.pi * (time / period + 1e-4))
+    data = {"time": time, "ck": ck, "ckb": 0.7 - ck}
+    assert quad.replay_skew(data, wave, ghz, VDD) < 20e-15
+    # a replayed ckb that never falls through half the supply
+    with pytest.raises(MeasureError, match="ckb has 0 "):
+        quad.replay_skew(dict(data, ckb=np.full_like(time, 0.6)), wave, ghz, VDD)
+    # a recording that never crosses
+    flat = dict(wave, raw_ckb=np.full_like(wave["share"], 0.6))
+    with pytest.raises(MeasureError, match="0 in the recording"):
+        quad.replay_skew(data, flat, ghz, VDD)
+
+
 def test_recording_without_load_current_fails():
     data = recording()
     del data["i(vprobeckb)"]
@@ -434,11 +481,78 @@ def test_retune_from_a_wrong_scale_still_reaches_the_target():
         assert len(probes) >= 2
 
 
-def test_retune_out_of_reach_fails():
-    probe, probes = fake_oscillator(0.2)
+@pytest.mark.parametrize("scale, band, limit", [(0.2, 15, 0.5), (5.0, 0, 0.2)])
+def test_retune_out_of_reach_stops_at_the_end_of_the_range(scale, band, limit):
+    probe, probes = fake_oscillator(scale)
+    with pytest.raises(quad.OutOfReach, match=f"band {band} at coarse {limit:g} V"):
+        quad.retune(POINT, 6.5e9, probe)
+    assert probes[-1][:2] == (band, limit)
+    assert len(probes) <= quad.RETUNE_RUNS
+
+
+def test_retune_that_never_settles_fails_after_its_runs():
+    def probe(band, coarse, full):
+        probes.append((band, coarse))
+        return {"frequency": 6.5e9 * (1.02 if len(probes) % 2 else 0.98)}
+    probes = []
     with pytest.raises(MeasureError, match="not within"):
         quad.retune(POINT, 6.5e9, probe)
     assert len(probes) == quad.RETUNE_RUNS
+
+
+# the top band with a seed whose coarse gain is above the nominal curve's, so the scaled curve puts the
+# target beyond 0.5 V although the seed reaches it near 0.45 V
+TOP = dict(POINT, band=15)
+
+
+def steep_oscillator(scale, gain):
+    probes = []
+
+    def probe(band, coarse, full):
+        probes.append((band, coarse, full))
+        return {"frequency": scale * 1.065 ** (band - 15) * (6.5e9 + gain * (coarse - 0.35))}
+    return probe, probes
+
+
+@pytest.mark.parametrize("known", [None, 0.9])
+def test_retune_tries_the_coarse_limit_in_the_top_band(known):
+    assert quad.solve(TOP["curve"], 6.5e9 / 0.9) is None
+    probe, probes = steep_oscillator(0.9, 7.0e9)
+    band, coarse, result = quad.retune(TOP, 6.5e9, probe, scale=known)
+    assert band == 15 and quad.on_target(result["frequency"], 6.5e9)
+    assert coarse == pytest.approx(0.35 + (6.5e9 / 0.9 - 6.5e9) / 7.0e9, abs=0.01)
+    assert (15, 0.5) in [run[:2] for run in probes]
+    # no run repeats another
+    assert len({run[:2] for run in probes}) == len(probes)
+
+
+def test_retune_tries_the_coarse_limit_in_the_bottom_band():
+    bottom = dict(POINT, band=0)
+    probes = []
+
+    def probe(band, coarse, full):
+        probes.append((band, coarse))
+        return {"frequency": 1.12 * 1.065 ** band * (6.5e9 + 7.0e9 * (coarse - 0.35))}
+    band, coarse, result = quad.retune(bottom, 6.5e9, probe)
+    assert band == 0 and quad.on_target(result["frequency"], 6.5e9)
+    assert (0, 0.2) in probes
+
+
+def test_retune_bisects_when_the_slope_overshoots():
+    # the secant on the last two runs below the target would leave the bracket of the runs around it
+    history = [(15, 0.30, 6.0e9), (15, 0.50, 7.0e9), (15, 0.40, 6.2e9)]
+    assert quad.bracket(history, 15, 6.5e9) == (0.40, 0.50)
+    assert quad.bracket(history, 14, 6.5e9) == (None, None)
+    assert quad.bracket(history[:1], 15, 6.5e9) == (0.30, None)
+
+    def probe(band, coarse, full):
+        probes.append(coarse)
+        # flat near the bottom of the range and steep near the top
+        return {"frequency": 6.0e9 + 0.9e9 * ((coarse - 0.2) / 0.3) ** 3}
+    probes = []
+    band, coarse, result = quad.retune(TOP, 6.5e9, probe, runs=12)
+    assert quad.on_target(result["frequency"], 6.5e9)
+    assert all(0.2 <= level <= 0.5 for level in probes)
 
 
 def test_clock_check_is_tight():
@@ -554,3 +668,109 @@ def test_a_failed_shared_run_fails_every_caller(tmp_path):
     for _ in range(2):
         with pytest.raises(quad.ngspice.SimulationError):
             runs.once(("band", 3), broken)
+
+
+# processors, seeds and frequencies
+
+@pytest.mark.parametrize("cpus, expected", [(1, 1), (2, 2), (4, 4), (8, 4)])
+def test_workers_are_capped_at_the_usable_processors(monkeypatch, cpus, expected):
+    monkeypatch.setattr(quad.os, "sched_getaffinity", lambda pid: set(range(cpus)))
+    assert quad.workers() == expected
+
+
+def test_seeds_and_frequencies_of_a_partial_run():
+    assert quad.parse_seeds(None, 20) == list(range(20))
+    assert quad.parse_seeds(" ", 20) == list(range(20))
+    assert quad.parse_seeds("12, 9,12", 20) == [9, 12]
+    assert quad.parse_frequencies("") == [6.5, 8.0]
+    assert quad.parse_frequencies("8.0,6.5") == [6.5, 8.0]
+    assert quad.parse_frequencies("8") == [8.0]
+
+
+@pytest.mark.parametrize("text", ["twelve", "20", "-1", "3;4", ","])
+def test_garbled_seeds_fail(text):
+    with pytest.raises(MeasureError):
+        quad.parse_seeds(text, 20)
+
+
+@pytest.mark.parametrize("text", ["7.0", "fast", "6.5;8.0"])
+def test_garbled_frequencies_fail(text):
+    with pytest.raises(MeasureError):
+        quad.parse_frequencies(text)
+
+
+# start from the settled bias cell
+
+BIAS_PRINTOUT = """vbn = 3.7791658793e-01
+vbp = 2.5266099181e-01
+vmid = 3.3352183078e-01
+vtail = 4.1929932457e-01
+ipump = 4.2425515309e-01
+xbias.cn = 3.7791657897e-01
+xbias.cp = 2.4535158508e-01
+n.xbias.n1#di = 1.4692126814e-08
+ck = 3.3e-01
+"""
+
+
+def test_bias_levels_are_read_from_the_printout():
+    levels = quad.read_bias_levels(BIAS_PRINTOUT)
+    assert levels["vbn"] == pytest.approx(0.37791658793)
+    assert levels["xbias.cp"] == pytest.approx(0.24535158508)
+    # internal device nodes and nodes outside the bias cell are left out
+    assert set(levels) == {"vbn", "vbp", "vmid", "vtail", "ipump", "xbias.cn", "xbias.cp"}
+
+
+@pytest.mark.parametrize("text", ["", BIAS_PRINTOUT.replace("vtail", "vtal"), BIAS_PRINTOUT.replace("3.7791658793e-01", "nan"),
+                                  "\n".join(line for line in BIAS_PRINTOUT.splitlines() if "xbias" not in line)])
+def test_garbled_bias_printout_fails(text):
+    with pytest.raises(quad.ngspice.SimulationError):
+        quad.read_bias_levels(text)
+
+
+def bias_run(drift_node=None, drift=0.0):
+    time = np.linspace(0, quad.BIAS_SETTLE, 4001)
+    data = {"time": time}
+    for node, level in quad.read_bias_levels(BIAS_PRINTOUT).items():
+        data[node] = level + 0.05 * np.exp(-time / 1e-9)
+        if node == drift_node:
+            data[node] = data[node] + drift * time / quad.BIAS_SETTLE
+    return data
+
+
+def test_settled_bias_levels_are_the_last_ones():
+    levels = quad.read_bias_levels(BIAS_PRINTOUT)
+    found = quad.settled_levels(bias_run(), levels)
+    assert found["vbn"] == pytest.approx(levels["vbn"], abs=1e-6)
+    # the pump servo may still move, since the phases never see it
+    assert quad.settled_levels(bias_run("ipump", 0.02), levels)["ipump"] == pytest.approx(levels["ipump"] + 0.02, abs=1e-6)
+
+
+@pytest.mark.parametrize("node", ["vbn", "vtail", "xbias.cn"])
+def test_a_bias_cell_still_moving_fails(node):
+    levels = quad.read_bias_levels(BIAS_PRINTOUT)
+    with pytest.raises(quad.ngspice.SimulationError, match=node.replace(".", r"\.")):
+        quad.settled_levels(bias_run(node, 0.02), levels)
+    data = bias_run()
+    del data[node]
+    with pytest.raises(quad.ngspice.SimulationError, match="holds no"):
+        quad.settled_levels(data, levels)
+
+
+def test_bias_start_holds_the_levels_and_turns_the_operating_point_into_a_transient():
+    start = quad.bias_start({"vbn": 0.31888, "xbias.cn": 0.29348})
+    assert start == ".ic v(vbn)=0.318880 v(xbias.cn)=0.293480"
+    deck = "* deck\nXbias vdd vss en vbn bias\n.options method=trap\n" + quad.operating_point("x_op") + "\n.end\n"
+    held = quad.from_bias(deck, start)
+    assert held.index(start) < held.index(".options method=trap")
+    assert "\nop\n" not in held and "tran 1p 1p\nprint v(i)[0] v(ib)[0] > x_op.op" in held
+    transient = "* deck\n.options method=trap\n.control\ntran 2p 3e-09 0 2p\n.endc\n.end\n"
+    assert quad.from_bias(transient, start).count("tran 2p 3e-09 0 2p") == 1
+    with pytest.raises(quad.ngspice.SimulationError):
+        quad.from_bias("* deck\n.end\n", start)
+
+
+def test_level_of_a_transient_start_is_read(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text("v(i)[0] = 5.1723e-01\nv(ib)[0] = 5.1700e-01\n")
+    assert quad.read_level(path) == pytest.approx((0.51723, 0.517))
