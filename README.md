@@ -109,14 +109,14 @@ The `loop` bench starts last, since signoff runs the benches in the order of the
 
 ### Corner crossings
 
-The specification's ranges also allow four crossings that the sign-off corners do not cover: ss at 0.665 V and −40 °C with slow passives (`ss_cold`), ff at 0.665 V and 125 °C with fast passives (`ff_hot`), ss at 0.665 V and 125 °C with fast passives (`ss_fast_rc`) and ff at 0.735 V and −40 °C with slow passives (`ff_slow_rc`). Each bench ran there once, outside CI, on the schematic, by `signoff sim` of the configuration that `pllsim/crossings.py` writes (`doc/notes/corner-crossings.md`). The `vco`, `div`, `pfdcp`, `quad` and `loop` runs used the benches of b3d3fa9, and the `model` runs the same analog blocks.
+The specification's ranges also allow four crossings that the sign-off corners do not cover: ss at 0.665 V and −40 °C with slow passives (`ss_cold`), ff at 0.665 V and 125 °C with fast passives (`ff_hot`), ss at 0.665 V and 125 °C with fast passives (`ss_fast_rc`) and ff at 0.735 V and −40 °C with slow passives (`ff_slow_rc`). Each bench ran there once, outside CI, on the schematic, by `signoff sim` of the configuration that `pllsim/crossings.py` writes (`doc/notes/corner-crossings.md`). The `quad` bench was run again at `ss_cold` and `ff_slow_rc` after the mends of `doc/notes/quad-bench-stops.md`. The `vco`, `div`, `pfdcp`, `quad` and `loop` runs used the benches of b3d3fa9, and the `model` runs the same analog blocks.
 
 | bench | ss_cold | ff_hot | ss_fast_rc | ff_slow_rc |
 |---|---|---|---|---|
 | `vco`, every row | met | met | met | met |
 | `div`, every row | met | met | met | met |
 | `pfdcp`, every row | met | met | met | **stopped**, step too small in its lock run |
-| `quad` | **stopped**, 8 of 40 seeded runs did not simulate (step too small at the bias enable node) | met (2.24°) | met (2.25°) | **stopped**, one replay check failed, 17 of the other 39 runs undivided |
+| `quad` | **4.33°**, **8 runs undivided**, 2 of them unable to reach 8.0 GHz | met (2.24°) | met (2.25°) | **3.26°**, **duty 56.96%**, **17 runs undivided** |
 | `model`, `lock_time` | 2.75 µs | 1.87 µs | 2.12 µs | 2.94 µs |
 | `model`, other rows | **jitter** | **bandwidth_low 6.96 MHz**, **jitter 4.07 ps** | **bandwidth_high 15.54 MHz** | **bandwidth_low 6.42 MHz**, **jitter 4.17 ps** |
 | `loop` | not run | not run | not run | **stopped**, its probe ends before ten feedback periods follow the step |

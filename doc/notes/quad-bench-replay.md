@@ -19,13 +19,13 @@ A seed is measured at that nominal code, as a die calibrated on the nominal wind
 
 ## Retuning
 
-A seed's bias and oscillator draws move its clock by −8 to −15% at the nominal band and coarse, so each seed is retuned. The first run is a probe at the nominal band and coarse of 6.5 GHz, and it serves both frequencies, because the draws scale every band alike (seeds 2 and 13 at tt read 0.9786 and 0.9224 of the nominal clock in band 8 and 0.9778 and 0.9202 in band 12). It scales the nominal band's coarse curve to the measured frequency and solves it for the target. Later runs in the same band take the slope between the last two runs. When coarse would leave 0.2 to 0.5 V, the band moves by as many steps as the remaining ratio asks for, and the next run is at vmid. Only a recording within 0.5% of the target ends the search, and a seed that takes more than four runs fails the bench. The bench prints the largest remaining offset as `clock_offset_max_pct`. In 6 ns recordings of seeds 18 and 19 at tt, the clock read from 1.8 to 3.0 ns lay 0.04% above its value from 5 to 6 ns, and a probe read from 1.3 to 2.2 ns lay 0.08% above it.
+A seed's bias and oscillator draws move its clock by −8 to −15% at the nominal band and coarse, so each seed is retuned. The first run is a probe at the nominal band and coarse of 6.5 GHz, and it serves both frequencies, because the draws scale every band alike (seeds 2 and 13 at tt read 0.9786 and 0.9224 of the nominal clock in band 8 and 0.9778 and 0.9202 in band 12). It scales the nominal band's coarse curve to the measured frequency and solves it for the target. Later runs in the same band take the slope between the last two runs. When coarse would leave 0.2 to 0.5 V, the band moves by as many steps as the remaining ratio asks for, and the next run is at vmid. In band 15 or band 0 coarse goes to its limit instead, and a slope that would leave the levels already bracketing the target is replaced by their midpoint. Only a recording within 0.5% of the target ends the search, and a seed that takes more than six runs fails the bench. A seed that misses the target in band 15 at 0.5 V (or band 0 at 0.2 V) cannot reach it, and it is printed in `unreached_runs` and counted in `undivided_runs` (`quad-bench-stops.md`). The bench prints the largest remaining offset as `clock_offset_max_pct`. In 6 ns recordings of seeds 18 and 19 at tt, the clock read from 1.8 to 3.0 ns lay 0.04% above its value from 5 to 6 ns, and a probe read from 1.3 to 2.2 ns lay 0.08% above it.
 
 ## Why the replay is exact
 
 The replay source stands for the ring's output stage behind a source resistance R of 200 Ω × rscale. Its voltage is the recorded node voltage plus R times the recorded load current, which zero-volt probes between the ring and its loads read in the recording. The replay deck's load on ck and ckb is the recording's load (the same copies of the seed's divider and prescaler input devices, at the same trim, with the same wire load), so the loaded node repeats the recorded waveform whatever R is. R only sets how strongly the node follows a difference between the two loads, and it is a resistor, so no ideal source sits on the node.
 
-The bench checks the replay in every run. Over the replay's last period it compares ck and ckb with the recording (largest difference printed as `replay_error_mv`), and it compares the times of their crossings of half the supply, less their common shift, which moves no output phase (`replay_skew_fs`).
+The bench checks the replay in every run. Over the replay's last period it compares ck and ckb with the recording (largest difference printed as `replay_error_mv`), and it compares the times of their crossings of half the supply, less their common shift, which moves no output phase (`replay_skew_fs`). The recorded crossings are taken round the period, as the replay repeats it, and a net with no crossing of an edge in either fails the bench (`quad-bench-stops.md`).
 
 Two things are not carried over. The recording is one clock period, so any difference between even and odd clock periods that the divider's half-rate load current imposes on ck is averaged away, and the oscillator's drift after 3 ns is left out. The whole-path check below measures both together. The time scaling to the target changes the edge rates by at most the 0.5% retune tolerance.
 
@@ -37,7 +37,7 @@ The harmonic source starts at the recorded rising crossing of ck − ckb. A star
 
 ## Cold start and settling
 
-Every replay starts from its operating point. The divider ring is kicked by `.ic` on i and ib at ±2 mV around their balanced operating level, read first from an operating point of the same deck, and a seed whose ring already sits 2 mV or more off balance is not kicked. The earlier kick of the whole-path bench (i at vdd − 0.1 V, ib at vdd − 0.25 V) charged the converters' 60 fF coupling capacitors to the forced imbalance, which then decayed through the 40 kΩ self-bias resistors. In the nominal replay at 6.5 GHz and trim 8 (PWL form, scratch run at tt) the worst pair read 4.64° in the 16 cycles to 4.46 ns and 0.10° to 10.46 ns with that kick, and 0.51° and 0.04° with the small one. The converters' operating points are hinted at half the supply, and a deck with no operating point under the hint runs again without it.
+Every replay starts from its operating point. The divider ring is kicked by `.ic` on i and ib at ±2 mV around their balanced operating level, read first from an operating point of the same deck, and a seed whose ring already sits 2 mV or more off balance is not kicked. The earlier kick of the whole-path bench (i at vdd − 0.1 V, ib at vdd − 0.25 V) charged the converters' 60 fF coupling capacitors to the forced imbalance, which then decayed through the 40 kΩ self-bias resistors. In the nominal replay at 6.5 GHz and trim 8 (PWL form, scratch run at tt) the worst pair read 4.64° in the 16 cycles to 4.46 ns and 0.10° to 10.46 ns with that kick, and 0.51° and 0.04° with the small one. The converters' operating points are hinted at half the supply, and a deck with no operating point under the hint runs again without it. A deck that still finds none starts from its seed's bias cell settled alone (`quad-bench-stops.md`).
 
 The settle was chosen from the worst pair of two seeds in 10.46 ns replays (harmonic form, scratch runs at tt, 6.5 GHz, trim 8), measured over the 16 clock cycles before each time.
 
