@@ -553,7 +553,8 @@ def run_stepped(make_deck, folder, name, stop, retries):
         try:
             return attempt(step, True)
         except ngspice.SimulationError as error:
-            if not div.no_operating_point(error):
+            # the recording deck carries no converter nodeset, so the same deck is not run twice
+            if not div.no_operating_point(error) or make_deck(True) == make_deck(False):
                 raise
         retries.append(f"{name} without nodeset")
         log(f"{name}: no operating point with the converter nodeset, run again without it")

@@ -774,3 +774,70 @@ def test_level_of_a_transient_start_is_read(tmp_path):
     path = tmp_path / "op.txt"
     path.write_text("v(i)[0] = 5.1723e-01\nv(ib)[0] = 5.1700e-01\n")
     assert quad.read_level(path) == pytest.approx((0.51723, 0.517))
+
+
+# reruns
+
+def fake_runs(monkeypatch, errors):
+    """ngspice.run replaced by one that raises the listed errors in turn, then succeeds; records each deck."""
+    decks = []
+
+    def run(text, folder, name, stop=None):
+        decks.append(text)
+        if len(decks) <= len(errors):
+            raise quad.ngspice.SimulationError(errors[len(decks) - 1])
+        return {"cpu_seconds": 1.0}
+    monkeypatch.setattr(quad.ngspice, "run", run)
+    return decks
+
+
+def deck_maker(hinted):
+    return lambda hint: ("hinted\n" if hint and hinted else "") + "tran 2p 3e-09 0 2p\n"
+
+
+OP_FAILED = "Error: Transient op failed, timestep too small"
+
+
+def test_a_deck_without_a_hint_is_not_run_twice_on_a_failed_operating_point(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, [OP_FAILED])
+    with pytest.raises(quad.ngspice.SimulationError, match="op failed"):
+        quad.run_stepped(deck_maker(False), tmp_path, "x", 3e-9, [])
+    assert len(decks) == 1
+
+
+def test_a_hinted_deck_runs_again_without_its_hint(monkeypatch, tmp_path):
+    decks, retries = fake_runs(monkeypatch, [OP_FAILED]), []
+    quad.run_stepped(deck_maker(True), tmp_path, "x", 3e-9, retries)
+    assert decks[0].startswith("hinted") and not decks[1].startswith("hinted")
+    assert retries == ["x without nodeset"]
+
+
+def test_a_failed_operating_point_is_not_rerun_at_the_finer_step(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, [OP_FAILED, OP_FAILED])
+    with pytest.raises(quad.ngspice.SimulationError):
+        quad.run_stepped(deck_maker(True), tmp_path, "x", 3e-9, [])
+    assert len(decks) == 2 and all("tran 2p" in deck for deck in decks)
+
+
+def test_a_step_too_small_runs_again_at_the_finer_step(monkeypatch, tmp_path):
+    decks, retries = fake_runs(monkeypatch, ["doAnalyses: TRAN:  Timestep too small; trouble with node xosc.p0"]), []
+    quad.run_stepped(deck_maker(False), tmp_path, "x", 3e-9, retries)
+    assert "tran 1p 3e-09 0 1p" in decks[-1]
+    assert retries == ["x at 1p"]
+
+
+def test_a_failed_operating_point_starts_again_from_the_settled_bias_cell(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, [OP_FAILED])
+    runs = quad.Runs(tmp_path, VDD, 1.0)
+    monkeypatch.setattr(runs, "bias_levels", lambda path: {"vbn": 0.31888})
+    make = lambda hint: "* deck\n.options method=trap\n.control\ntran 2p 3e-09 0 2p\n.endc\n.end\n"
+    runs.run(make, "x", 3e-9, path=object())
+    assert ".ic v(vbn)=0.318880\n.options method=trap" in decks[-1]
+    assert runs.retries == ["x from the settled bias cell"]
+    # without a path, or on another error, the failure stands
+    fake_runs(monkeypatch, [OP_FAILED])
+    with pytest.raises(quad.ngspice.SimulationError):
+        runs.run(make, "y", 3e-9)
+    fake_runs(monkeypatch, ["Error: unknown model type"])
+    with pytest.raises(quad.ngspice.SimulationError):
+        runs.run(make, "z", 3e-9, path=object())
