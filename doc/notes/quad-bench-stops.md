@@ -22,7 +22,7 @@ At `ss_cold` (ss, 0.665 V, −40 °C, slow passives) the transient operating poi
 
 The seed's cell has a normal operating point, which a transient finds. Started by `.ic` from the levels without mismatch, seed 19's cell moves its core from cn 0.378 V and cp 0.245 V to 0.293 V and 0.335 V within 1 ns, and vbn settles at 0.3189 V and vtail at 0.3029 V within 5 ns, near seed 16's operating point (0.309 and 0.313 V). In the whole deck started that way, vbn still fell through the recording, so the clock moved from 6.13 to 5.93 GHz between 0.6 and 3 ns, and that start alone would change what is measured.
 
-A deck whose operating point fails with and without the converter nodeset now runs again with its seed's bias cell held by `.ic` at the levels that the cell reaches alone. The cell runs 40 ns at a 10 ps step from the levels without mismatch, and its core, vbn, vbp and vtail must have moved by at most 0.2 mV over the last 5 ns, or the bench fails. The pump servo still moves then, but only the pumps see ipump. The replay's level is read at the first point of a 1 ps transient under the same `.ic`, where the operating point fails. Each seed's cell is settled once and costs about 1 CPU second. Such a rerun prints "run again from the bias cell settled alone" and counts in `step_retries`. A failed operating point is no longer rerun at 1 ps, which left it as it was.
+A deck whose operating point fails, with and without the converter nodeset where it carries one, now runs again with its seed's bias cell held by `.ic` at the levels that the cell reaches alone. The cell runs 40 ns at a 10 ps step from the levels without mismatch, and its core, vbn, vbp and vtail must have moved by at most 0.2 mV over the last 5 ns, or the bench fails. The pump servo still moves then, but only the pumps see ipump. The replay's level is read at the first point of a 1 ps transient under the same `.ic`, where the operating point fails. Each seed's cell is settled once and costs about 1 CPU second. Such a rerun prints "run again from the bias cell settled alone" and counts in `step_retries`. A failed operating point is no longer rerun at 1 ps, which left it as it was, and a recording deck, which carries no converter nodeset, is no longer run a second time unchanged.
 
 The start does not change the measurement. Seeds 9 and 16 at `ss_cold` (band 12, 0.33 V, trim 7) and seeds 3 and 12 at 2× wire load and slow (band 12, 0.357 V, trim 3), whose operating points converge, were recorded from both starts. The clock frequencies agreed within 1.7 parts per million and the recorded ck and ckb within 3.7 µV.
 
@@ -38,7 +38,7 @@ The bench ran four seeded runs at a time whatever processors it could use. It no
 
 ## Results
 
-The four runs used the bench of commit 3be5715 on the analog design of b3d3fa9 (schematic), each with `signoff sim CONFIG quad --corner C --out build/quad-C`, all four at once with four workers each while other sessions' benches loaded the 8 processors (load average 25 to 30). The crossings configuration is that of `make build/crossings/weiqpll-crossings.toml`, and the 2× configuration that of `python3 signoff/wire2x.py`.
+The tt, 2× slow and `ff_slow_rc` runs used the bench of commit 3be5715 on the analog design of b3d3fa9 (schematic), each with `signoff sim CONFIG quad --corner C --out build/quad-C`, all at once with four workers each while other sessions' benches loaded the 8 processors (load average 25 to 30). The `ss_cold` run used the bench of 1e80cbb, which differs only in not running an unchanged recording deck twice, with the fast corner beside it on a machine that was otherwise nearly idle. The crossings configuration is that of `make build/crossings/weiqpll-crossings.toml`, and the 2× configuration that of `python3 signoff/wire2x.py`.
 
 | figure | tt, `signoff/weiqpll.toml` | slow, `build/wire2x/weiqpll.toml` | `ss_cold`, crossings | `ff_slow_rc`, crossings |
 |---|---|---|---|---|
@@ -48,18 +48,20 @@ The four runs used the bench of commit 3be5715 on the analog design of b3d3fa9 (
 | of which `unreached_runs` | 0 | 0 | 2 | 0 |
 | largest clock offset after retuning | 0.495% | 0.428% | 0.481% | 0.488% |
 | replay against the recording | 4.72 mV, 142 fs | 3.93 mV, 131 fs | 8.36 mV, 326 fs | 10.75 mV, 488 fs |
-| `step_retries` | 0 | 0 | 38 | 6 |
+| `step_retries` | 0 | 0 | 26 | 6 |
 | runs | 142 | 141 | 156 | 142 |
-| CPU seconds | 1015 | 949 | 1403 | 1190 |
+| CPU seconds | 1015 | 949 | 1167 | 1190 |
 
 At tt the figures are those of the `.ci/run` of b3d3fa9 (2.60°, 48.08 to 50.89%, 3 undivided runs), and its 142 runs are those of the shared-probe run of `quad-bench-cpu.md`, so the changes left every converging seed as it was. The CPU seconds rose from 978 in CI to 1015 under this load.
 
 At 2× wire load and slow, seed 12 reached 8.0 GHz in three runs of band 15 (8.124 GHz at 0.5 V, 7.982 GHz at 0.469 V, within 0.5%). The rows are met there, against 2.52° and 49.48 to 50.68% at 1× in CI.
 
-At `ss_cold` every seed simulated. Nineteen runs started from their seed's settled bias cell (16 transients and 3 replay levels, seeds 9, 12, 16 and 19), which made up the retries with the 19 reruns without the converter nodeset that precede them. The settled levels of seeds 9, 12 and 16 agree within 0.2 mV with the operating points of their bias cells alone, which converge. Two runs cannot reach 8.0 GHz. In band 15 at 0.5 V seed 12 reads 7.822 GHz (2.2% short) and seed 16 7.949 GHz (0.64% short). They count with six runs that do not divide at the nominal code (seeds 12, 16, 18 and 19 at 6.5 GHz, 18 and 19 at 8.0 GHz), and the worst pair of the 32 runs that divide, 4.33°, equals that of the stopped run.
+At `ss_cold` every seed simulated. Nineteen runs started from their seed's settled bias cell (16 transients and 3 replay levels, seeds 9, 12, 16 and 19), and seven replays reran without the converter nodeset first. The same run on the bench of 3be5715 gave the same figures with 38 retries in 1403 CPU seconds, because it ran each failing recording deck twice. The settled levels of seeds 9, 12 and 16 agree within 0.2 mV with the operating points of their bias cells alone, which converge. Two runs cannot reach 8.0 GHz. In band 15 at 0.5 V seed 12 reads 7.822 GHz (2.2% short) and seed 16 7.949 GHz (0.64% short). They count with six runs that do not divide at the nominal code (seeds 12, 16, 18 and 19 at 6.5 GHz, 18 and 19 at 8.0 GHz), and the worst pair of the 32 runs that divide, 4.33°, equals that of the stopped run.
 
 At `ff_slow_rc` seed 10 at 6.5 GHz now passes the check (272 fs, 8.41 mV), and the figures are those of the 39 other runs of the stopped run (3.26°, 56.96%, 17 undivided). The misses at `ss_cold` and `ff_slow_rc` are the design's and are held in `signoff/pending`.
 
+The fast corner (`signoff/weiqpll.toml`, bench of 1e80cbb) gave 5.147° (seed 13, 8.0 GHz), duty 50.287 to 56.012%, 8 undivided runs, 4.59 mV and 226 fs, 1 step retry and 137 runs in 915 CPU seconds, the figures of the `.ci/run` of b3d3fa9 (5.15°, 50.29 to 56.01%, 8).
+
 ## Open
 
-A recording deck whose operating point fails still runs a second time without the converter nodeset, which it does not carry, before it starts from the bias cell. Skipping that rerun would save part of the 400 CPU seconds by which `ss_cold` exceeds the other runs. The fast corner and the other two crossings were not run again with this bench. Its changes touch only a seed whose retune reaches the end of the band range, a deck whose operating point fails, and the check of a recorded crossing at the period's ends.
+`ff_hot` and `ss_fast_rc` were not run again with this bench. Its changes touch only a seed whose retune reaches the end of the band range, a deck whose operating point fails, and the check of a recorded crossing at the period's ends, and at tt and fast none of them occurred.
