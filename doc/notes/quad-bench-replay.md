@@ -61,7 +61,7 @@ Three of the seeds read high at 5 ns, by up to 0.15°, but seed 12 at 8.0 GHz re
 
 ## Restricting mismatch
 
-`QUAD_BLOCKS` (a comma list of bias, vco, div2, c2c, drv and load, where load is the phase loads and the input stages of fbdiv and pre) keeps the draws of the other blocks at zero. Every transistor still takes its draw in the same order, so a block's draws do not depend on the others. `make quad-split` runs the bench with mismatch on each of bias, vco, div2, c2c and drv alone, and on the bias with each of the others, at tt and at `QUAD_CORNER` (slow by default), pinned with `taskset -c $(CORES)`. Each run's figures go to `build/quad-split/CORNER.BLOCKS.txt`.
+`QUAD_BLOCKS` (a comma list of bias, vco, div2, c2c, drv and load, where load is the phase loads and the input stages of fbdiv and pre) keeps the draws of the other blocks at zero. Every transistor still takes its draw in the same order, so a block's draws do not depend on the others. `make quad-split` runs the bench with mismatch on each of bias, vco, div2, c2c and drv alone, and on the bias with each of the others, at tt and at `QUAD_CORNER` (slow by default), pinned with `taskset -c $(CORES)`. Each run's figures go to `build/quad-split/CORNER.BLOCKS.txt`. For debugging, `QUAD_SEEDS` (a comma list of seed indices) and `QUAD_GHZ` (6.5 or 8.0) narrow a run to some seeds at one frequency, after the same nominal search as a whole run.
 
 ## Check against the whole path
 
