@@ -168,7 +168,7 @@ def test_divider_trim_picks_the_centre_of_the_window_at_the_target(monkeypatch, 
         swings.append((ghz, swing))
         return FakeDivider.run(divider, ghz, trim, swing)
 
-    monkeypatch.setattr(div, "delivered", delivered)
+    monkeypatch.setattr(division, "delivered", delivered)
     monkeypatch.setattr(divider, "run", run)
     monkeypatch.setattr(fit.ngspice, "corner_includes", lambda: "")
     monkeypatch.setattr(fit.ngspice, "corner_param", lambda name: "0.7")
@@ -179,7 +179,7 @@ def test_divider_trim_picks_the_centre_of_the_window_at_the_target(monkeypatch, 
 def test_divider_trim_fails_when_no_code_divides(monkeypatch):
     divider = FakeDivider(16, 16)
     divider.results = {}
-    monkeypatch.setattr(div, "delivered", lambda folder, includes, vdd, largest: ({}, divider, 0.6, 0.3))
+    monkeypatch.setattr(division, "delivered", lambda folder, includes, vdd, largest: ({}, divider, 0.6, 0.3))
     monkeypatch.setattr(fit.ngspice, "corner_includes", lambda: "")
     monkeypatch.setattr(fit.ngspice, "corner_param", lambda name: "0.7")
     with pytest.raises(fit.measure.MeasureError):

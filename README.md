@@ -52,7 +52,7 @@ Each bench runs at tt (0.70 V, 25 °C), slow (ss, 0.665 V, 125 °C, R +15%, C +1
 | worst setup slack, slow and fast libraries, 5% derate (`flow_setup`) | ≥ 0 ns | 0.480 |  |  | `flow` bench, extracted routed layout |
 | worst hold slack, slow and fast libraries, 5% derate (`flow_hold`) | ≥ 0 ns | 0.021 |  |  | `flow` bench, extracted routed layout |
 
-The `vco_vmid_high`, `vco_vmid_low`, `pfdcp_dead_zone`, `pfdcp_mismatch`, `quad_undivided` and `band_drift_hold` rows are the project's own. The whole transistor settling run was stopped unfinished after 79.8 CPU minutes, so the `loop` bench takes the two-run form (`doc/notes/loop-whole-run.md`).
+The `vco_vmid_high`, `vco_vmid_low`, `pfdcp_dead_zone`, `pfdcp_mismatch`, `quad_undivided`, `quad_unreached` and `band_drift_hold` rows are the project's own. The whole transistor settling run was stopped unfinished after 79.8 CPU minutes, so the `loop` bench takes the two-run form (`doc/notes/loop-whole-run.md`).
 
 The `div` rows are the window edges of the calibrated code at 6 dB below the delivered swing (`doc/notes/div-window-edges.md`). `model_agreement` compares the correction rates fitted to the ten transistor cycles and to the model, and the transistors' first corrections are about 1.2 times the model's (`doc/notes/loop-model-agreement.md`). The bandwidth and peaking rows are the extremes over coarse at 0.2, 0.35 and 0.5 V and the four multipliers, with Kf measured at each point (`doc/notes/loop-bandwidth-coarse-kf.md`). The lock time runs from the enable write until the phase error stays within 10 ps (`doc/notes/cold-start.md`). The jitter estimate takes the BSIM-CMG flicker defaults, because the ASAP7 cards set none, and its largest share is the bias cell's noise on vbn, which stays open until a quieter vbn settles within the 0.08 µs bias wait (`doc/noise.rst`, `doc/notes/noise-bias-vbn.md`). The `logic` bench has `trim_off_high` as a listed miss (`tests/cases/logic_misses.txt`). The drift cases that miss pick the farther of two bands because of the band search's resolution (design review R30, `doc/notes/cold-start.md`).
 
@@ -101,14 +101,14 @@ The cuts since the `.ci/run` of b0cc50a are recorded in the notes on each bench'
 
 ## Corner crossings
 
-The specification's ranges also allow four crossings that the sign-off corners do not cover: ss at 0.665 V and −40 °C with slow passives (`ss_cold`), ff at 0.665 V and 125 °C with fast passives (`ff_hot`), ss at 0.665 V and 125 °C with fast passives (`ss_fast_rc`) and ff at 0.735 V and −40 °C with slow passives (`ff_slow_rc`). Each bench ran there once, outside CI, on the schematic, by `signoff sim` of the configuration that `pllsim/crossings.py` writes (`doc/notes/corner-crossings.md`). The `vco`, `div`, `pfdcp`, `quad` and `loop` runs used the benches of b3d3fa9, and the `model` runs the same analog blocks.
+The specification's ranges also allow four crossings that the sign-off corners do not cover: ss at 0.665 V and −40 °C with slow passives (`ss_cold`), ff at 0.665 V and 125 °C with fast passives (`ff_hot`), ss at 0.665 V and 125 °C with fast passives (`ss_fast_rc`) and ff at 0.735 V and −40 °C with slow passives (`ff_slow_rc`). Each bench ran there once, outside CI, on the schematic, by `signoff sim` of the configuration that `pllsim/crossings.py` writes (`doc/notes/corner-crossings.md`). The `quad` bench was run again at `ss_cold` and `ff_slow_rc` after the mends of `doc/notes/quad-bench-stops.md`. The `vco`, `div`, `pfdcp`, `quad` and `loop` runs used the benches of b3d3fa9, and the `model` runs the same analog blocks.
 
 | bench | ss_cold | ff_hot | ss_fast_rc | ff_slow_rc |
 |---|---|---|---|---|
 | `vco`, every row | met | met | met | met |
 | `div`, every row | met | met | met | met |
 | `pfdcp`, every row | met | met | met | **stopped**, step too small in its lock run |
-| `quad` | **stopped**, 8 of 40 seeded runs did not simulate (step too small at the bias enable node) | met (2.24°) | met (2.25°) | **stopped**, one replay check failed, 17 of the other 39 runs undivided |
+| `quad` | **4.33°**, **6 runs undivided**, **2 unable to reach 8.0 GHz** (`quad_unreached`) | met (2.24°) | met (2.25°) | **3.26°**, **duty 56.96%**, **17 runs undivided** |
 | `model`, `lock_time` | 2.75 µs | 1.87 µs | 2.12 µs | 2.94 µs |
 | `model`, other rows | **jitter** | **bandwidth_low 6.96 MHz**, **jitter 4.07 ps** | **bandwidth_high 15.54 MHz** | **bandwidth_low 6.42 MHz**, **jitter 4.17 ps** |
 | `loop` | not run | not run | not run | **stopped**, its probe ends before ten feedback periods follow the step |
