@@ -101,19 +101,19 @@ The cuts since the `.ci/run` of b0cc50a are recorded in the notes on each bench'
 
 ## Corner crossings
 
-The specification's ranges also allow four crossings that the sign-off corners do not cover: ss at 0.665 V and −40 °C with slow passives (`ss_cold`), ff at 0.665 V and 125 °C with fast passives (`ff_hot`), ss at 0.665 V and 125 °C with fast passives (`ss_fast_rc`) and ff at 0.735 V and −40 °C with slow passives (`ff_slow_rc`). Each bench ran there once, outside CI, on the schematic, by `signoff sim` of the configuration that `pllsim/crossings.py` writes (`doc/notes/corner-crossings.md`). The `quad` bench was run again at `ss_cold` and `ff_slow_rc` after the mends of `doc/notes/quad-bench-stops.md`. The `vco`, `div`, `pfdcp`, `quad` and `loop` runs used the benches of b3d3fa9, and the `model` runs the same analog blocks.
+The specification's ranges also allow four crossings that the sign-off corners do not cover: ss at 0.665 V and −40 °C with slow passives (`ss_cold`), ff at 0.665 V and 125 °C with fast passives (`ff_hot`), ss at 0.665 V and 125 °C with fast passives (`ss_fast_rc`) and ff at 0.735 V and −40 °C with slow passives (`ff_slow_rc`). Each bench ran there once, outside CI, on the schematic, by `signoff sim` of the configuration that `pllsim/crossings.py` writes (`doc/notes/corner-crossings.md`). The analog design is that of b3d3fa9 throughout. The `vco` and `div` runs used its benches, and the `pfdcp`, `quad`, `model` and `loop` runs that stopped or misread there were made again with the mended benches of 5c00454, 1e80cbb and 3be5715, 8796228 and 63ba84d.
 
 | bench | ss_cold | ff_hot | ss_fast_rc | ff_slow_rc |
 |---|---|---|---|---|
 | `vco`, every row | met | met | met | met |
 | `div`, every row | met | met | met | met |
-| `pfdcp`, every row | met | met | met | **stopped**, step too small in its lock run |
+| `pfdcp`, every row | met | met | met | met (2.56%, 0 ps, −87.2 dBc) |
 | `quad` | **4.33°**, **6 runs undivided**, **2 unable to reach 8.0 GHz** (`quad_unreached`) | met (2.24°) | met (2.25°) | **3.26°**, **duty 56.96%**, **17 runs undivided** |
-| `model`, `lock_time` | 2.75 µs | 1.87 µs | 2.12 µs | 2.94 µs |
-| `model`, other rows | **jitter** | **bandwidth_low 6.96 MHz**, **jitter 4.07 ps** | **bandwidth_high 15.54 MHz** | **bandwidth_low 6.42 MHz**, **jitter 4.17 ps** |
-| `loop` | not run | not run | not run | **stopped**, its probe ends before ten feedback periods follow the step |
+| `model`, `lock_time` | 2.53 µs | 1.87 µs | 2.12 µs | 2.65 µs |
+| `model`, other rows | **jitter 5.20 ps** | **bandwidth_low 6.96 MHz**, **jitter 4.07 ps** | **bandwidth_high 15.54 MHz** | **bandwidth_low 6.42 MHz**, **jitter 4.17 ps** |
+| `loop` | not run | not run | not run | locked, **`model_agreement` 28.2%** |
 
-The lock times are with the logic of 1062e49. None of the misses is mended yet, and the `crossings` entry of `signoff/pending` holds them.
+The lock times at `ff_hot` and `ss_fast_rc` are with the logic of 1062e49, the others with the present logic. The misses are those of the sign-off corners, larger: the quadrature rows follow the bias cell's mismatch, and the bandwidth, jitter and agreement rows the loop gain and the bias cell's vbn noise. None is mended yet, and the `crossings` entry of `signoff/pending` holds them.
 
 ## Blocks
 
@@ -178,7 +178,7 @@ The benches are Python command scripts in `bench/` that write ngspice decks, run
 | `quad` | each of the corner's 20 fixed seeds, with `delvtrand` on every device, retuned to 6.5 and 8.0 GHz on its own bias cell and oscillator, then one recorded period of ck and ckb replayed through 200 Ω into a cold start of the same seed's divider, converters, drivers, lane loads and the input stages of the feedback divider and prescaler, at the code calibrated without mismatch; spacing and duty over the last 16 clock cycles |
 | `model` | the blocks measured at the corner with short runs, the real-number model fitted to them and run under Verilator: bandwidth and peaking over coarse 0.2, 0.35 and 0.5 V and the four multipliers, cold start from reset at the four multipliers, and the jitter estimate of the noise budget |
 | `logic` | the control logic around the model with each corner's fitted parameters (`tests/cases/params_*.txt`): cold starts, failures, trim windows, lock and slips, drift across the temperature range, overrides and resets, then the Icarus reset test |
-| `loop` | the two-run form: a settling run with transistor bias, detector, pumps and filter around a behavioural oscillator and dividers fitted at the corner, judged every 0.1 µs from 0.5 µs and ended once settled (2 µs at most), and beside it ten reference cycles of the whole loop on transistors started in lock with a 100 ps step |
+| `loop` | the two-run form: a settling run with transistor bias, detector, pumps and filter around a behavioural oscillator and dividers fitted at the corner, judged every five reference cycles from 0.3 µs and ended once settled (2 µs at most), and beside it ten reference cycles of the whole loop on transistors started in lock with a 100 ps step |
 
 The Makefile also has these targets, which run outside CI:
 

@@ -23,7 +23,7 @@ The four `vco` runs, the `div` run at `ff_hot` and the first `div` runs at `ss_c
 
 ## Oscillator, divider, pumps and quadrature
 
-Schematic, `signoff sim build/crossings/weiqpll-crossings.toml BENCH --corner CROSSING` with the benches of b3d3fa9, one run at a time on three processors, except `pfdcp` at `ff_slow_rc`, which was run again with the step retry of 5c00454 (below). The `quad` runs started three seeded runs at a time instead of four, which changes no figure. These runs replace the `vco` and `div` tables of earlier forms of the design, whose divider had 40-fin pairs.
+Schematic, `signoff sim build/crossings/weiqpll-crossings.toml BENCH --corner CROSSING` with the benches of b3d3fa9, one run at a time on three processors, except `pfdcp` at `ff_slow_rc`, which was run again with the step retry of 5c00454, and `quad` at `ss_cold` and `ff_slow_rc`, which were run again with the mends of 3be5715 and 1e80cbb (below). The `quad` runs started three seeded runs at a time instead of four, which changes no figure. These runs replace the `vco` and `div` tables of earlier forms of the design, whose divider had 40-fin pairs.
 
 | figure | limit | ss_cold | ff_hot | ss_fast_rc | ff_slow_rc |
 |---|---|---|---|---|---|
@@ -41,12 +41,13 @@ Schematic, `signoff sim build/crossings/weiqpll-crossings.toml BENCH --corner CR
 | `mismatch_pct` (`pfdcp_mismatch`) | ≤ 5 | 1.41 | 2.34 | 1.60 | 2.56 |
 | `spur_dbc` (`spur`, stretch) | ≤ −35 | −86.9 | −75.6 | −69.1 | −87.2 |
 | `pfdcp` CPU seconds | | 306 | 277 | 269 | 499 |
-| `spacing_err_deg` (`quad_spacing`) | ≤ 3.0 | stopped | 2.24 | 2.25 | stopped |
-| `duty_min_pct`, `duty_max_pct` | 47 to 53 | stopped | 50.01, 51.63 | 49.88, 51.37 | stopped |
-| `undivided_runs` (`quad_undivided`) | 0 | stopped | 0 | 0 | stopped |
-| `quad` CPU seconds | | not printed | 755 | 852 | not printed |
+| `spacing_err_deg` (`quad_spacing`) | ≤ 3.0 | **4.33** | 2.24 | 2.25 | **3.26** |
+| `duty_min_pct`, `duty_max_pct` | 47 to 53 | 47.66, 50.25 | 50.01, 51.63 | 49.88, 51.37 | 50.03, **56.96** |
+| `undivided_runs` (`quad_undivided`) | 0 | **6** | 0 | 0 | **17** |
+| `unreached_runs` (`quad_unreached`) | 0 | **2** | not printed | not printed | 0 |
+| `quad` CPU seconds | | 1167 | 755 | 852 | 1190 |
 
-The `vco` and `div` rows are met at every crossing. The least margins are 0.38 GHz for `vco_vmid_high` at `ss_fast_rc` and 15.4 points of overlap at `ff_slow_rc`, and the divider's window reaches from 5.65 GHz at `ss_fast_rc` to 11.70 GHz at `ff_slow_rc`. `quad_spacing` is met at `ff_hot` and `ss_fast_rc`, where the 1.5° stretch row is missed.
+The `vco` and `div` rows are met at every crossing. The least margins are 0.38 GHz for `vco_vmid_high` at `ss_fast_rc` and 15.4 points of overlap at `ff_slow_rc`, and the divider's window reaches from 5.65 GHz at `ss_fast_rc` to 11.70 GHz at `ff_slow_rc`. `quad_spacing` is met at `ff_hot` and `ss_fast_rc`, where the 1.5° stretch row is missed. The `quad` runs of b3d3fa9 at `ff_hot` and `ss_fast_rc` had no `unreached_runs` figure, but that bench stopped on any seed it could not retune, so none was short there.
 
 The `pfdcp` bench of b3d3fa9 stopped at `ff_slow_rc` in its lock run (detector and pumps at the static offset, with the oscillator as the filter's load) on "timestep too small" at 17.987 ns, with the 2 ps step limit. The same deck run alone at a 1 ps limit finished in 257 CPU seconds. Since 5c00454 the bench runs a detector or lock run that stops on a step too small under 2 ps once more at 1 ps (`pfdcp.simulate_detector`, through `characterise.simulate_stepped`, which the oscillator and feedback path runs of the `model` bench already use). A stop at 1 ps, or any other failure, still fails the bench. The retry logs one line that names the run and the step, `pfdcp_lock: step too small under a 2 ps limit, run again at the deck's own`, since ngspice's own message quotes the time with " = ". `cpu_seconds` always counted a stopped run, and since 5c00454 the run's own figure (`transfer_cpu_seconds`, `lock_cpu_seconds`) counts it too, as do the figures of every other run through `simulate_stepped` (`ngspice.SimulationError.cpu_seconds`). A deck that runs through under 2 ps is the same deck as before: its tran line reads `tran 1p 4.9e-08 0 2e-12 uic` where it read `tran 1p 4.900000e-08 0 2p uic`.
 
@@ -56,10 +57,11 @@ Run again with 5c00454 as
 
 on the schematic, the lock run stopped under 2 ps and ran through at 1 ps, and the bench met its three rows: mismatch 2.56% (the proportional pump at vmid, 31.66 µA up against 32.48 µA down), dead zone 0 and spur −87.2 dBc at harmonic 1 (−86.3 dBc the period before) on band 8 at 7.924 GHz, with the phase held at +3.03 ps. The lock runs took 327 CPU seconds together and the bench 499. To show the corners unchanged, `taskset -c 2,3 signoff sim signoff/weiqpll.toml pfdcp --corner fast --out build/pfdcp-fast` with 5c00454 ran through under 2 ps without a retry and gave mismatch 2.87%, dead zone 0 and spur −71.45 dBc, as the CI of b3d3fa9 (2.87%, 0, −71.4 dBc), in 330 CPU seconds.
 
-Two runs stopped without a figure, so their rows count as failed:
+The `quad` bench of b3d3fa9 stopped at `ss_cold` and at `ff_slow_rc`. At `ss_cold` 8 of its 40 seeded runs did not simulate: seeds 12, 16 and 19 stopped at the first time point of their band runs, and seed 9's 6.5 GHz replay failed its operating point, each naming the bias enable node `en`. At `ff_slow_rc` seed 10's 6.5 GHz replay failed its check (two ckb falls in the replay's last two periods against none in the recorded period). The first is a failed operating point of the seed's bias cell at −40 °C, and such a deck now starts from the seed's own bias cell settled alone. The second came from a recorded crossing that fell just outside the recorded period, and recorded crossings are now taken round the period (`quad-bench-stops.md`). Run again as
 
-- `quad` at `ss_cold` stopped because 8 of its 40 seeded runs did not simulate. Seeds 12, 16 and 19 stopped at the first time point of their band runs on a step too small at the bias enable node `en`, and seed 9's 6.5 GHz replay failed its operating point at the same node. The 32 runs that finished gave 4.33° and 2 undivided runs.
-- `quad` at `ff_slow_rc` stopped because seed 10 at 6.5 GHz failed the replay check (two ckb falls in the replay's last two periods against none in the recorded period). The 39 other runs gave 3.26°, duty up to 56.96% and 17 undivided runs, which miss `quad_spacing`, `duty_high` and `quad_undivided` there in any case.
+    signoff sim build/crossings/weiqpll-crossings.toml quad --corner CROSSING --out build/quad-CROSSING
+
+with the bench of 1e80cbb at `ss_cold` and of 3be5715 at `ff_slow_rc` (schematic), every seeded run simulated. At `ss_cold` the worst pair is 4.33° (seed 13, 8.0 GHz), six runs do not divide at the nominal code (seeds 12, 16, 18 and 19 at 6.5 GHz, 18 and 19 at 8.0 GHz), and seeds 12 and 16 cannot reach 8.0 GHz in band 15 at coarse 0.5 V (7.822 and 7.949 GHz), which the project row `quad_unreached` counts. At `ff_slow_rc` the worst pair is 3.26° (seed 3, 6.5 GHz), the duty reaches 56.96% and 17 runs do not divide. `quad_spacing`, `duty_high`, `quad_undivided` and `quad_unreached` miss there, by the same mechanism as at fast (the bias cell's mismatch, `quad-spacing-attempts.md`), and stand in the open list.
 
 The `loop` bench ran at `ff_slow_rc`, where the model leaves the least margin (least bandwidth 6.42 MHz and the latest start of division, lock 2.94 µs in the run of 7f6b0e4 below), with `make crossing-loop CROSSING=ff_slow_rc CROSSING_CPUS=6,7`, that is `taskset -c 6,7 signoff sim build/crossings/weiqpll-crossings.toml loop --corner ff_slow_rc --out build/crossings/loop.ff_slow_rc`, at 63ba84d (the analog design of e2180ba), on the schematic, with the model on `tests/cases/params_ff_slow_rc.txt`. That file was fitted for this run by `taskset -c 6,7 signoff sim build/crossings/weiqpll-crossings.toml model --corner ff_slow_rc --out build/model-ff_slow_rc` at e2180ba in 996 CPU seconds (least bandwidth 6.415 MHz, lock 2.652 µs with the logic of e2180ba, jitter 4.167 ps). The bench took 3413 CPU seconds and 42.4 minutes, on cores that other runs shared for part of the time, so the wall time is not the bench's own. It chose band 6 and trim 5. `locked` is 1, so `lock_corners` is met. `model_err_pct` is 28.23%, so `model_agreement` (at most 20%) is missed: the transistors corrected at a rate of 0.1916 a cycle and the model at 0.1495, with 10.01 ps as the largest difference. The settling run stopped on a step too small at 4 ps and ran again at 3 ps. It settled at 1.24 µs and ended at 1.44 µs, with `settle_error_ps` 9.87, first error −100.03 ps, coarse 0.3223 V and fine 0.3601 V, in 1206 CPU seconds. The ten cycles counted 14 clocks a feedback period and corrected the right way (first error −100.06 ps, last 8.38 ps, fine step −19.59 mV, correction 45.63 ps). The free-running drift was +2.67 ps a period over the ten cycles and −2.82 ps before the step, with a bend of 4.41 ps. The pumps turned on at 17.30 ns, and the power was 8.156 mW. `cycles_cpu_seconds` is 1862.6, for both probe runs and the ten cycles.
 
@@ -82,9 +84,9 @@ on the analog design of b3d3fa9, with the feedback path judge of Feedback path s
 | `bw_min_mhz` (`bandwidth_low`) | ≥ 7 | 8.22 | **6.96** | 8.60 | **6.42** |
 | `bw_max_mhz` (`bandwidth_high`) | ≤ 13 | 12.44 | 9.93 | **15.54** | 8.15 |
 | `peaking_db` (`peaking`) | ≤ 1.5 | 0.45 | 0.78 | 0.64 | 0.54 |
-| `lock_us` (`lock_time`) | ≤ 3.0 | 2.528 | 1.872 | 2.120 | 2.940 |
-| `lock_us_n26`, `_n28`, `_n30`, `_n32` | | 1.516, 2.024, 2.528, 2.336 | 1.840, 1.732, 1.872, 1.584 | 2.024, 1.580, 2.096, 2.120 | 2.460, 2.940, 2.480, 2.460 |
-| `flag_us` (lock flag, no row) | | 2.774 | 2.842 | 2.858 | 3.094 |
+| `lock_us` (`lock_time`) | ≤ 3.0 | 2.528 | 1.872 | 2.120 | 2.652 |
+| `lock_us_n26`, `_n28`, `_n30`, `_n32` | | 1.516, 2.024, 2.528, 2.336 | 1.840, 1.732, 1.872, 1.584 | 2.024, 1.580, 2.096, 2.120 | 2.652, 2.644, 2.300, 2.092 |
+| `flag_us` (lock flag, no row) | | 2.774 | 2.842 | 2.858 | 2.774 |
 | `jitter_ps` (`jitter`) | ≤ 4.0 | **5.20** | **4.07** | 3.69 | **4.17** |
 | jitter at multipliers 26, 28, 30, 32 | | 5.13, 5.20, 5.15, 4.79 ps | 4.07, 4.00, 4.00, 3.95 ps | 3.69, 3.67, 3.65, 3.32 ps | 4.00, 3.97, 4.17, 3.81 ps |
 | band and trim calibrated at 26, 28, 30, 32 | | 12/5, 13/3, 14/1, 15/0 | 4/7, 6/7, 7/7, 9/7 | 11/11, 13/7, 14/7, 15/5 | 4/5, 6/2, 7/1, 8/0 |
@@ -95,10 +97,10 @@ on the analog design of b3d3fa9, with the feedback path judge of Feedback path s
 | detector reset | | 97 ps | 92 ps | 121 ps | 67 ps |
 | ck to fb, ck to vdiv (trim 0) | | 75.7, 185.7 ps | 56.7, 171.0 ps | 78.4, 197.0 ps | 55.4, 152.5 ps |
 | divider self-oscillation, trim 0 and 15 | | 4.47, 2.02 GHz | 5.67, 2.95 GHz | 7.27, 3.01 GHz | 3.86, 1.81 GHz |
-| CPU seconds (characterisation, noise, whole) | | 464, 495, 1025 | 461, 402, 914 | 444, 379, 872 | 509, 430, 1003 |
-| commit | | 8796228 | 923ec33 | 923ec33 | 7f6b0e4 |
+| CPU seconds (characterisation, noise, whole) | | 464, 495, 1025 | 461, 402, 914 | 444, 379, 872 | 485, 443, 996 |
+| commit | | 8796228 | 923ec33 | 923ec33 | e2180ba (loop rows), 7f6b0e4 (block rows) |
 
-The lock time is met at every crossing. The longest is 2.940 µs at `ff_slow_rc` (multiplier 28), 0.06 µs below the limit. The runs at `ff_hot`, `ss_fast_rc` and `ff_slow_rc` had the logic of 1062e49. The shorter search and calibration of 2217229, run in the model on the same four parameter files, gave 2.528, 1.648, 2.044 and 2.652 µs at `ss_cold`, `ff_hot`, `ss_fast_rc` and `ff_slow_rc`, and 2.892 µs at worst when the oscillator scale was also swept from 0.998 to 1.002 (Cold start time). The run at `ss_cold` of 8796228 has that logic and gives the same 2.528 µs (multiplier 30), against 2.748 µs with the logic of 1062e49. Its block figures (bias, pumps, detector, feedback path, divider, calibrated band and trim) are those of the run of 1062e49.
+The lock time is met at every crossing. The `ff_slow_rc` column's loop rows come from the run of e2180ba that fitted `tests/cases/params_ff_slow_rc.txt` (above), with the present control logic; its block rows are those of the run of 7f6b0e4, whose loop rows gave 2.940 µs (multiplier 28) with the logic of 1062e49. The longest lock time with the present logic is 2.652 µs at `ff_slow_rc` (multiplier 26). The runs at `ff_hot` and `ss_fast_rc` had the logic of 1062e49. The shorter search and calibration of 2217229, run in the model on the same four parameter files, gave 2.528, 1.648, 2.044 and 2.652 µs at `ss_cold`, `ff_hot`, `ss_fast_rc` and `ff_slow_rc`, and 2.892 µs at worst when the oscillator scale was also swept from 0.998 to 1.002 (Cold start time). The run at `ss_cold` of 8796228 has that logic and gives the same 2.528 µs (multiplier 30), against 2.748 µs with the logic of 1062e49. Its block figures (bias, pumps, detector, feedback path, divider, calibrated band and trim) are those of the run of 1062e49.
 
 Six figures miss. At `ss_cold` the jitter is 5.20 ps (multiplier 28), and the four multipliers read 4.79 to 5.20 ps. The bias cell's noise on vbn is the largest share (4.17 ps at multiplier 28) and the oscillator's own the next (2.97 ps).
 
@@ -110,7 +112,7 @@ The runs in this section replace those of an earlier form of the design, which g
 
 ## Not run
 
-The `loop` bench was run at `ff_slow_rc` only, and the `logic` bench at no crossing. The stopped `quad` runs were not repeated with a mend. The bench changes above leave every converging deck at tt, slow and fast as it was. For the two mends of this note, `pfdcp` was run again at fast (above) and `model` at tt (blocks on the schematic, loop rows on the model), with 5c00454:
+The `loop` bench was run at `ff_slow_rc` only, and the `logic` bench at no crossing. The `quad` runs at `ff_hot` and `ss_fast_rc` were not repeated with the bench of 3be5715. The bench changes above leave every converging deck at tt, slow and fast as it was. For the two mends of this note, `pfdcp` was run again at fast (above) and `model` at tt (blocks on the schematic, loop rows on the model), with 5c00454:
 
     taskset -c 0,1 signoff sim signoff/weiqpll.toml model --corner tt --out build/model-tt
 
