@@ -15,10 +15,8 @@ test: setup
 	@sed 's/^/  /' signoff/pending
 	signoff run $(CONFIG)
 
-# typical lock on transistors. signoff sim keeps the bench's output in command.log and prints only its verdict at
-# the end, so the bench's progress lines (each stage with its CPU seconds, the settling run's checks and the summary,
-# all starting "loop") are followed in that log as it is written. signoff sim still judges the run, and its exit code
-# is the target's.
+# typical lock on transistors
+# signoff sim prints only its verdict at the end, so the bench's progress lines are followed in its command.log
 lock: setup
 	@rm -f $(LOOP_RUN)/command.log
 	@signoff sim $(CONFIG) loop --corner tt & sim=$$!; \
