@@ -94,6 +94,8 @@ def main():
 
     figures["cpu_seconds"] = report.cpu_seconds()
     report.emit(figures)
+    # every simulation's own CPU time, for the cost note
+    (folder / "cpu_runs.txt").write_text("".join(f"{name} {seconds:.2f}\n" for name, seconds in ngspice.runs()))
     if failures:
         raise ngspice.SimulationError(f"{len(failures)} parts failed: {', '.join(map(str, failures))}")
 

@@ -40,6 +40,12 @@ def _book(name, usage):
         _ledger.append((name, usage.ru_utime + usage.ru_stime))
 
 
+def runs():
+    """(name, CPU seconds) of every ended run of this process, in the order they ended."""
+    with _ledger_lock:
+        return list(_ledger)
+
+
 def spent(prefix=""):
     """CPU seconds of the ended runs of this process whose names start with prefix."""
     with _ledger_lock:

@@ -64,7 +64,10 @@ RAMP = 1e-9
 # after it; up to there it is the same run as one to 10 ns
 SECOND_REFERENCE = 2 * RAMP + 1 / REFERENCE
 PFD_STOP = SECOND_REFERENCE + 1.5e-9
-PFD_STEP = 1e-12
+# The edges' slopes and sampled voltages move jitter_pfd_fb_ps by 4% at 2 ps against 1 ps (0.004 ps at tt),
+# while the run takes half the CPU. A run that stops at 2 ps runs again at 1 ps.
+PFD_STEP = 2e-12
+PFD_FALLBACK_STEP = 1e-12
 REFERENCE_EDGE = 20e-12
 SOURCE_OHMS = 50.0
 EDGE_MARGIN = 10e-12
@@ -863,7 +866,7 @@ def edge_variances(edges, results, admittances, corner):
     return figures
 
 
-def detector_deck(includes, vdd, mult, stop, vectors, name):
+def detector_deck(includes, vdd, mult, stop, vectors, name, step=PFD_STEP):
     m0, m1 = MULTIPLIERS[mult]
     output = 1 / (mult * REFERENCE / 2)
     lines = [
@@ -892,13 +895,13 @@ def detector_deck(includes, vdd, mult, stop, vectors, name):
         f"Vfine fine 0 {vdd / 2}",
         f"Vcoarse coarse 0 {vdd / 2}",
         ".options method=trap",
-        ngspice.control_block(f"tran {PFD_STEP:g} {stop:.6e} 0 {PFD_STEP:g} uic", vectors, name),
+        ngspice.control_block(f"tran {step:g} {stop:.6e} 0 {step:g} uic", vectors, name),
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def detector(library, mult, includes, corner):
+def detector(library, mult, includes, corner, step=PFD_STEP):
     parts = [flatten(library, cell, instance, nodes) for cell, instance, nodes in (
         ("pfd", "xpfd", ["vdd", "0", "ref", "fb", "up", "upb", "dn", "dnb"]),
         ("fbdiv", "xfbdiv", ["vdd", "0", "clk0", "m0", "m1", "fb"]),
@@ -907,8 +910,28 @@ def detector(library, mult, includes, corner):
     netlist = tuple(sum((part[index] for part in parts), []) for index in range(3))
     nodes = sorted(({d[role] for d in netlist[0] for role in "dgsb"} | {"ref", "refsrc"}) - {"0"})
     name = f"detector_m{mult}"
-    deck = detector_deck(includes, corner["vdd"], mult, PFD_STOP, [f"v({node})" for node in nodes], name)
+    deck = detector_deck(includes, corner["vdd"], mult, PFD_STOP, [f"v({node})" for node in nodes], name, step)
     return {"deck": deck, "name": name, "netlist": netlist}
+
+
+def detector_run(folder, library, mult, includes, corner, steps=(PFD_STEP, PFD_FALLBACK_STEP)):
+    """The detector run under each step limit of steps in turn until one runs through; returns its setup and
+    data, whose cpu_seconds count the stopped runs too."""
+    stopped = 0.0
+    for number, step in enumerate(steps):
+        setup = detector(library, mult, includes, corner, step)
+        try:
+            data = ngspice.run(setup["deck"], folder, setup["name"], PFD_STOP)
+        except ngspice.SimulationError as error:
+            if number + 1 == len(steps) or "timestep too small" not in str(error).lower():
+                raise
+            stopped += error.cpu_seconds
+            print(f"{setup['name']}: step too small under a {step * 1e12:g} ps limit, run again at "
+                  f"{steps[number + 1] * 1e12:g} ps", file=sys.stderr)
+            continue
+        data["cpu_seconds"] += stopped
+        return setup, data
+    raise NoiseError("the detector run has no step limit to run at")
 
 
 REFERENCE_PATH = ("xpfd.xref.qn", "xpfd.qu", "xpfd.u1", "up")
@@ -1134,15 +1157,15 @@ def budget(folder, params, mults=None, band=None):
     # keeps its every kick.
     setups = {mult: oscillator(folder, params, mult, includes, corner, library, *((LINEARITY_GROUPS, RING_KICKS)
                                if mult == edge_mult else (0, len(RING)))) for mult in mults}
-    detector_setup = detector(library, edge_mult, includes, corner)
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         kicked_jobs = {mult: pool.submit(ngspice.run, setup["deck"], folder, setup["name"], setup["stop"])
                        for mult, setup in setups.items()}
-        detector_job = pool.submit(ngspice.run, detector_setup["deck"], folder, detector_setup["name"], PFD_STOP)
+        detector_job = pool.submit(detector_run, folder, library, edge_mult, includes, corner)
         offset_jobs = {(mult, current): pool.submit(vbn_point, folder, setup, current, includes, corner)
                        for mult, setup in setups.items() for current in (-VBN_CURRENT, VBN_CURRENT)}
         kicked = {mult: increasing(job.result()) for mult, job in kicked_jobs.items()}
-        detector_data = increasing(detector_job.result())
+        detector_setup, detector_data = detector_job.result()
+        detector_data = increasing(detector_data)
         offsets_run = {key: job.result() for key, job in offset_jobs.items()}
     seconds = sum(data["cpu_seconds"] for data in kicked.values()) + detector_data["cpu_seconds"]
     seconds += sum(point["cpu_seconds"] for point in offsets_run.values())

@@ -175,6 +175,18 @@ def test_spent_adds_up_the_cpu_seconds_of_ended_runs_by_name(folder, monkeypatch
     assert ngspice.spent("settle") == 0
 
 
+def test_runs_lists_each_ended_run_once_in_order(folder, monkeypatch):
+    monkeypatch.setattr(ngspice, "_ledger", [])
+    first = ngspice.run(named_rc_deck("3n", "div_one"), folder, "div_one", stop=3e-9)
+    with pytest.raises(SimulationError):
+        ngspice.run(named_rc_deck("3n", "div_short"), folder, "div_short", stop=5e-9)
+    listed = ngspice.runs()
+    assert [name for name, _ in listed] == ["div_one", "div_short"]
+    assert listed[0][1] == pytest.approx(first["cpu_seconds"])
+    listed.clear()
+    assert len(ngspice.runs()) == 2
+
+
 def test_spent_counts_cancelled_and_failed_runs(folder, monkeypatch):
     import threading
     monkeypatch.setattr(ngspice, "_ledger", [])

@@ -490,6 +490,58 @@ def test_detector_run_covers_the_second_reference_cycle():
     assert noise.SECOND_REFERENCE + 0.7e-9 < noise.PFD_STOP <= 10e-9
 
 
+def detector_library():
+    cells = ("bias", "cp_prop", "cp_int", "tspc_dff", "pfd", "fbdiv")
+    return noise.read_library([(noise.ROOT / "analog" / f"{cell}.sp").read_text() for cell in cells])
+
+
+def fake_detector_runs(monkeypatch, outcomes):
+    steps = []
+
+    def fake_run(deck, folder, name, stop=None):
+        steps.append(next(line for line in deck.splitlines() if line.startswith("tran ")).split()[4])
+        outcome = outcomes[len(steps) - 1]
+        if isinstance(outcome, Exception):
+            outcome.cpu_seconds = 3.0
+            raise outcome
+        return {"time": np.array([0.0, stop]), "cpu_seconds": outcome}
+
+    monkeypatch.setattr(noise.ngspice, "run", fake_run)
+    monkeypatch.setattr(noise.ngspice, "corner_includes", lambda: "* corner")
+    return steps
+
+
+def test_detector_runs_at_two_picoseconds(monkeypatch, tmp_path):
+    steps = fake_detector_runs(monkeypatch, [5.0])
+    setup, data = noise.detector_run(tmp_path, detector_library(), 28, "* corner", {"vdd": 0.7})
+    assert steps == ["2e-12"]
+    assert setup["name"] == "detector_m28"
+    assert data["cpu_seconds"] == 5.0
+
+
+def test_detector_run_stopped_at_two_picoseconds_runs_again_at_one(monkeypatch, tmp_path):
+    stopped = noise.ngspice.SimulationError("detector_m28: doAnalyses: TRAN:  Timestep too small; time = 3.1e-09")
+    steps = fake_detector_runs(monkeypatch, [stopped, 11.0])
+    _, data = noise.detector_run(tmp_path, detector_library(), 28, "* corner", {"vdd": 0.7})
+    assert steps == ["2e-12", "1e-12"]
+    assert data["cpu_seconds"] == 14.0
+
+
+def test_detector_run_passes_other_errors(monkeypatch, tmp_path):
+    steps = fake_detector_runs(monkeypatch, [noise.ngspice.SimulationError("detector_m28: exit code 1"), 4.0])
+    with pytest.raises(noise.ngspice.SimulationError, match="exit code"):
+        noise.detector_run(tmp_path, detector_library(), 28, "* corner", {"vdd": 0.7})
+    assert steps == ["2e-12"]
+
+
+def test_detector_run_stopped_at_one_picosecond_fails(monkeypatch, tmp_path):
+    stopped = [noise.ngspice.SimulationError("detector_m28: Timestep too small") for _ in range(2)]
+    steps = fake_detector_runs(monkeypatch, stopped)
+    with pytest.raises(noise.ngspice.SimulationError, match="(?i)timestep too small"):
+        noise.detector_run(tmp_path, detector_library(), 28, "* corner", {"vdd": 0.7})
+    assert steps == ["2e-12", "1e-12"]
+
+
 
 # glitches of a kick that lands on a crossing
 
