@@ -55,7 +55,7 @@ Other sources
 
 Each pump is simulated with ``.noise`` on its own real bias cell, with up and down both asserted and its output held at the lock voltage (vmid for ``cp_prop``, each multiplier's coarse lock point for ``cp_int``) through a sense source. A steering pump delivers its source noise only during the reset overlap, so its white PSD is scaled by ``pfd_reset`` times the reference frequency and its flicker coefficient by the square of that. R_p adds 4kT/R_p into the fine node.
 
-The reference's noise is the thermal noise of the 50 Ω source averaged over the reference edge up to its crossing at the detector's input, over that edge's slope. The source's own phase noise is outside the design and is not counted. The detector, feedback divider, divider, converter and driver are taken edge by edge. In a short transient of the detector with both pumps and the feedback divider clocked through a driver, and in the oscillator run for the divider chain, each node on the path to the ``up``, ``dn`` and ``fb`` rising edges and to the ``clk0`` rising edge is examined at its crossing. The white noise of the devices that drive the node and of its resistors is integrated on the node's capacitance from the start of the edge to its crossing, over the node's slope. The capacitance and conductance come from an ac analysis of the node with every element on it and their other terminals held at their sampled voltages. A node that settles within that time is limited to white/(4GC). Errors of the detector and feedback divider repeat once a reference period, and those of the divider chain once an output period, so each is white up to its own Nyquist frequency.
+The reference's noise is the thermal noise of the 50 Ω source averaged over the reference edge up to its crossing at the detector's input, over that edge's slope. The source's own phase noise is outside the design and is not counted. The detector, feedback divider, divider, converter and driver are taken edge by edge. In a short transient of the detector with both pumps and the feedback divider clocked through a driver, and in the oscillator run for the divider chain, each node on the path to the ``up``, ``dn`` and ``fb`` rising edges and to the ``clk0`` rising edge is examined at its crossing. The white noise of the devices that drive the node and of its resistors is integrated on the node's capacitance from the start of the edge to its crossing, over the node's slope. The capacitance and conductance come from an ac analysis of the node with every element on it and their other terminals held at their sampled voltages. A node that settles within that time is limited to white/(4GC). The detector's transient runs under a 2 ps step limit, and once more under 1 ps if it stops on a step too small. Errors of the detector and feedback divider repeat once a reference period, and those of the divider chain once an output period, so each is white up to its own Nyquist frequency.
 
 Figures
 -------

@@ -66,3 +66,80 @@ Part of the difference at slow is the load of CI, which the baseline figures car
 The target of 1300 CPU seconds a corner is not reached. What remains is mostly the kicked oscillator runs (about 600 s), the oscillator points (about 300 s), the divider runs (about 270 to 370 s) and the Verilator build with the Python around it (about 75 to 90 s). The fast corner was not run after the change.
 
 The jitter figures are estimates from simulated sensitivities and device noise with the BSIM-CMG default flicker parameters, because the ASAP7 model cards set none.
+
+## Cost of each run at 840e54d
+
+The bench writes the CPU seconds of every ngspice run to `cpu_runs.txt` in its run folder, one run a line in the order the runs ended, with the runs that stopped and ran again counted too. The groups below are from that file of the tt run of 37c0d0f (`signoff sim signoff/weiqpll.toml model --corner tt --out build/change_tt`, schematic). Every deck but the detector run of the noise budget is the same as at 840e54d. The machine had a load average of about 22 on its 8 cores during these runs.
+
+| Runs at tt | Count | CPU (s) |
+|---|---|---|
+| Kicked oscillator runs of the noise budget | 4 | 307 |
+| Oscillator points | 32 | 181 |
+| Driven divider runs (window edges) | 24 | 99 |
+| Free-running divider runs | 16 | 58 |
+| vbn gain runs of the noise budget | 8 | 39 |
+| Feedback path | 1 | 34 |
+| Pumps | 14 | 22 |
+| Detector run of the noise budget (2 ps) | 1 | 15 |
+| Device noise decks | 41 | 8 |
+| Detector (characterisation) | 1 | 8 |
+| Bias, filter, edge capacitance, pump noise and vbn noise decks | 10 | 8 |
+| All ngspice runs | 152 | 780 |
+
+The remaining 54 of the bench's 833 CPU seconds are the Verilator build, the 16 runs of the model (7 s) and the Python around them. The largest kicked run is the one at multiplier 28 (104 s), which carries the linearity groups and twelve ring kicks.
+
+## Detector run at 2 ps
+
+The noise budget's detector run (`detector_m28`, 7.5 ns) runs under a 2 ps step limit instead of 1 ps, and once more at 1 ps if it stops on a step too small (`noise.detector_run`). It took 30 s at 1 ps and 15 s at 2 ps. Only the edges of the detector and the feedback divider come from it, and their share of the jitter is small, so `jitter_pfd_fb_ps` moves by 0.004 ps and the totals by 0.0001 ps. The step did not stop at tt, slow or fast.
+
+Both tt runs are `signoff sim signoff/weiqpll.toml model --corner tt` on the schematic, one after the other on the same machine, with 840e54d as the baseline (`--out build/base_tt`) and 37c0d0f as the change (`--out build/change_tt`). Every figure that is not listed is the same in both runs to the printed digit, and so is every value of the parameter file.
+
+| Figure at tt | 840e54d | 37c0d0f |
+|---|---|---|
+| jitter_m26_ps | 4.46573 | 4.46583 |
+| jitter_m28_ps | 4.58392 | 4.58401 |
+| jitter_m30_ps | 4.69195 | 4.69204 |
+| jitter_m32_ps (jitter_ps) | 4.81282 | 4.81291 |
+| jitter_pfd_fb_ps | 0.103066 | 0.107034 |
+| jitter_flicker10_ps | 6.54799 | 6.54806 |
+| jitter_ref_ps | 0.00194685 | 0.00194684 |
+| bw_min_mhz, bw_max_mhz | 7.58884, 11.892 | same |
+| peaking_db | 0.551543 | same |
+| lock_us (lock_us_n26 to n32) | 2.248 (1.712, 1.652, 2.248, 1.724) | same |
+| char_cpu_seconds | 406.3 | 408.8 |
+| noise_cpu_seconds | 384.3 | 370.6 |
+| cpu_seconds | 842 | 833 |
+
+The oscillator group read 174 s in the baseline and 181 s after the change with the same decks, so the load of the machine moves a group by a few percent between runs.
+
+## Cuts measured and not made
+
+No other cut kept the figures within their resolution (bandwidths 0.02 MHz, peaking 0.01 dB, lock within one reference period with the same decisions, jitter 0.02 ps at every multiplier, parameters 0.1%), so the bench at 37c0d0f saves only the 15 s of the detector run, about 2% of its CPU, against the third that was aimed at. That is less than the spread between two runs under load, so the totals of the two tt runs differ by 9 s only.
+
+The kicked oscillator runs were tried at fewer steps a cycle. The noise budget was run alone (`noise.budget` on the parameter file of the baseline tt run above, with that run's corner files, schematic), with the kicked runs at 100 and at 150 steps a cycle instead of 200 and the detector run at 2.5 and 2 ps.
+
+| Figure at tt | 200 steps (bench of 840e54d) | 100 steps | 150 steps |
+|---|---|---|---|
+| jitter_m26_ps | 4.46573 | 4.44272 | 4.49755 |
+| jitter_m28_ps | 4.58392 | 4.58187 | 4.58452 |
+| jitter_m30_ps | 4.69195 | 4.69305 | 4.69243 |
+| jitter_m32_ps | 4.81282 | 4.81460 | 4.81556 |
+| isf_ring_rms_ps_per_fc | 0.104085 | 0.092009 | 0.100397 |
+| isf_second_order | 0.0478614 | 0.0323354 | 0.0486085 |
+| isf_double_miss | 0.0884167 | 0.0509397 | 0.0794735 |
+| isf_residual_fs | 17.30 | 17.47 | 19.29 |
+| noise_cpu_seconds | 384.3 | 223.5 | 306.9 |
+
+The steps of the ring and rail kicks lie within a few times the fit's residual, and they moved by 10% to 40% with the step (the vp1 kick at multiplier 32 read −72.9 fs at 200 steps and −40.3 fs at 100). The multiplier 26 figure missed 0.02 ps at both, so the kicked runs keep 200 steps a cycle. Their 1.5 ns settle and their spacing were left as they are for the reasons given under Single decks.
+
+The oscillator points were measured again from the same tt runs over 0.5 to 1.2 ns instead of 0.5 to 1.3 ns (a shorter run is the longer one's first part, point for point). `osc_f` moved by up to 0.037%, `osc_kf` by 0.9%, `osc_kfc` by 13% and `osc_kfc2` by 55%, because the curvatures are second differences of frequencies that differ by a few parts in 10^4. The points and their window stay. Every one of the 32 points enters the fit.
+
+Three cuts keep their figures at tt but save little, and were not made:
+
+| Cut | Change at tt | CPU saved at tt |
+|---|---|---|
+| Free-running divider runs to 3.5 ns instead of 4 ns | `div_fself` by at most 0.008% | about 7 s |
+| Characterisation detector with two reference edges (11 ns) instead of three (15 ns) | `pfd_delay` and `pfd_reset` by 0.002% | about 2 s |
+| Driven divider runs stopped at a checkpoint once an output period in the judged window is off by more than 2% | no verdict changes (9 of the 24 runs are decided at 2.5 ns and 3 at 3 ns) | about 17 s |
+
+The free-running run at trim 0 also picks the step limit of every divider deck from its own run at fast, so a shorter run there could change the limits. The third cut needs a checkpointed divider deck, which the div bench shares.
