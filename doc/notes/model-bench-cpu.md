@@ -69,7 +69,7 @@ The jitter figures are estimates from simulated sensitivities and device noise w
 
 ## Cost of each run at 840e54d
 
-The bench writes the CPU seconds of every ngspice run to `cpu_runs.txt` in its run folder, one run a line in the order the runs ended, with the runs that stopped and ran again counted too. The groups below are from that file of the tt run of 37c0d0f (`signoff sim signoff/weiqpll.toml model --corner tt --out build/change_tt`, schematic). Every deck but the detector run of the noise budget is the same as at 840e54d. The machine had a load average of about 22 on its 8 cores during these runs.
+The bench writes the CPU seconds of every ngspice run to `cpu_runs.txt` in its run folder, one run a line in the order the runs ended, with the runs that stopped and ran again counted too. The groups below are from that file of the tt run of 37c0d0f (`signoff sim signoff/weiqpll.toml model --corner tt --out build/change_tt`, schematic). Every deck but the detector run of the noise budget is the same as at 840e54d. The machine had a load average of 22 to 29 on its 8 cores during these runs.
 
 | Runs at tt | Count | CPU (s) |
 |---|---|---|
@@ -90,7 +90,7 @@ The remaining 54 of the bench's 833 CPU seconds are the Verilator build, the 16 
 
 ## Detector run at 2 ps
 
-The noise budget's detector run (`detector_m28`, 7.5 ns) runs under a 2 ps step limit instead of 1 ps, and once more at 1 ps if it stops on a step too small (`noise.detector_run`). It took 30 s at 1 ps and 15 s at 2 ps. Only the edges of the detector and the feedback divider come from it, and their share of the jitter is small, so `jitter_pfd_fb_ps` moves by 0.004 ps and the totals by 0.0001 ps. The step did not stop at tt, slow or fast.
+The noise budget's detector run (`detector_m28`, 7.5 ns) runs under a 2 ps step limit instead of 1 ps, and once more at 1 ps if it stops on a step too small (`noise.detector_run`). At tt it took about 30 s at 1 ps (the wall time of the baseline's run) and 15.3 CPU seconds at 2 ps. Only the edges of the detector and the feedback divider come from it, and their share of the jitter is small, so `jitter_pfd_fb_ps` moves by 0.004 ps and the totals by 0.0001 ps. The step did not stop at tt, slow or fast.
 
 Both tt runs are `signoff sim signoff/weiqpll.toml model --corner tt` on the schematic, one after the other on the same machine, with 840e54d as the baseline (`--out build/base_tt`) and 37c0d0f as the change (`--out build/change_tt`). Every figure that is not listed is the same in both runs to the printed digit, and so is every value of the parameter file.
 
@@ -111,6 +111,24 @@ Both tt runs are `signoff sim signoff/weiqpll.toml model --corner tt` on the sch
 | cpu_seconds | 842 | 833 |
 
 The oscillator group read 174 s in the baseline and 181 s after the change with the same decks, so the load of the machine moves a group by a few percent between runs.
+
+At slow and fast the baseline was run as well, with the same command, `--corner slow` or `--corner fast` and its own `--out` folder, before or after the change on the same machine. As at tt, every figure not listed and every parameter is the same, the divider runs took the same step limits and verdicts, and the detector run ran through at 2 ps. The worst multiplier is 28 at slow and 30 at fast in both runs.
+
+| Figure | 840e54d slow | 37c0d0f slow | 840e54d fast | 37c0d0f fast |
+|---|---|---|---|---|
+| jitter_m26_ps | 4.46887 | 4.46899 | 3.86269 | 3.86276 |
+| jitter_m28_ps | 4.59655 | 4.59666 | 3.95283 | 3.95289 |
+| jitter_m30_ps | 4.42828 | 4.42840 | 3.97179 | 3.97186 |
+| jitter_m32_ps | 4.50049 | 4.50061 | 3.82542 | 3.82548 |
+| jitter_pfd_fb_ps | 0.156675 | 0.160006 | 0.0695572 | 0.0732308 |
+| bw_min_mhz, bw_max_mhz | 7.18618, 11.4945 | same | 7.86787, 10.8148 | same |
+| peaking_db | 0.491371 | same | 0.674278 | same |
+| lock_us | 2.360 | same | 1.740 | same |
+| detector_m28 CPU (s) | about 27 | 17.0 | about 29 | 15.5 |
+| noise_cpu_seconds | 347.8 | 350.9 | 389.7 | 358.7 |
+| cpu_seconds | 758 | 778 | 915 | 889 |
+
+The detector time of the baselines is the wall time of that run from its deck to its data file, because the baseline does not write `cpu_runs.txt`. The noise group of the change at slow read more than its baseline although its detector run took 10 s less, because its kicked runs, whose decks did not change, ran 10 to 20 s longer under the load.
 
 ## Cuts measured and not made
 
