@@ -108,3 +108,7 @@ The figures against CI's of b3d3fa9, the same analog design:
 The transistor probe and the ten cycles take 57 to 63% of the bench and the settling run 23 to 33%, and neither moved. The bench comes down by about 4% at tt and fast and 2% at slow, far short of what CI needs: the cut that would count has to come from the settling run's step limit or from the transistor runs' 1 ps, and both have so far moved or stopped the runs.
 
 **Progress.** The bench now writes a line to stderr as each stage starts and ends, with the stage's CPU seconds, one for each check of the settling run (the phase error at the last reference edge, the worst of the last 40 cycles against the 10 ps limit, coarse, and whether the check finds lock) and a summary at the end (band, trim, settling time, power, model agreement, lock, CPU seconds). `signoff sim` sends the command's stdout and stderr together to `command.log` in the run folder and prints nothing of them while the command runs, only its own summary at the end, so `make lock` follows that log with `tail -F` while `signoff sim` runs and shows the lines that begin with `loop`. `signoff sim` still judges the run, and its exit code is the target's. signoff reads any line that begins with a name and "=" as a figure, and lines with words such as "Timestep too small" as a failed run. Every progress line therefore begins with `loop |` and the time, and `loop.progress_line` refuses text with "=" or any of those words.
+
+## Ten cycles from the probe's own start (not kept)
+
+The probe and the ten-cycle run are the same deck until the reference source starts, about 2.9 ns before the pumps are enabled. A form was tried in which the first probe runs in ngspice's shared library in a worker process that pauses every 0.5 ns from 5 ns (by point count, so that no time point is added) and forks a waiting copy of itself at each pause, and the ten cycles continue from the latest copy that paused before the reference starts, with the reference and pump sources changed by `alter`. At tt (`signoff sim signoff/weiqpll.toml loop --corner tt`, schematic, on a machine with a load of 25 to 31) both records kept every time point, the feedback and clk0 edges moved by at most 0.00025 ps, and `model_err_pct` read 24.3157 against 24.316. The ten cycles took 535 CPU seconds from the copy at 9.0 ns against 610 from 0 ns, about 3 to 5% of the bench. The slow and fast runs of that form stopped on a record cut at the unrounded stop time, and the form with that mended was not run at those corners, so it is not in the tree. A pause moved node voltages by up to 0.3 µV on a test ring, for a cause not found in ngspice.
