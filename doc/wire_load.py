@@ -11,6 +11,8 @@ CONFIG = "signoff/weiqpll.toml"
 BASE = "build/signoff/weiqpll/report.json"
 DOUBLED = "build/signoff/weiqpll-wire2x/report.json"
 REMARKS = "doc/wire_load_remarks.txt"
+# the remark under this key names the runs behind the two reports, below their table
+RUNS = "runs"
 OUTPUT = "doc/wire_load.rst"
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -154,7 +156,7 @@ def read_remarks(path, names):
         words = line.split(maxsplit=1)
         if len(words) < 2:
             raise ReportError(f"{path}, line {number}: a row name and a sentence are needed")
-        if words[0] not in names:
+        if words[0] not in names and words[0] != RUNS:
             raise ReportError(f"{path}, line {number}: {words[0]} is not a row")
         if words[0] in remarks:
             raise ReportError(f"{path}, line {number}: {words[0]} has a remark already")
@@ -212,6 +214,8 @@ def render(rows, corners, base, doubled, remarks, sources):
     lines += table(["Wire load", "Report", "Configuration", "Verdict"],
                    [[label, f"``{report['path']}``", f"``{report['name']}``", report["verdict"]]
                     for label, report in (("1×", base), ("2×", doubled))], [15, 45, 20, 20])
+    if RUNS in remarks:
+        lines += ["", remarks[RUNS]]
     lines += [
         "",
         "Margins",

@@ -228,3 +228,19 @@ def test_configuration_with_a_name_fails(copy):
     config.write_text('name = "other"\n' + config.read_text())
     with pytest.raises(wire2x.ConfigError):
         wire2x.write(copy)
+
+
+def test_the_runs_remark_stands_under_the_runs_table(project, tmp_path):
+    remarks = tmp_path / "remarks.txt"
+    remarks.write_text((CASES / "remarks.txt").read_text() + "runs  Both reports come from runs of one commit.\n")
+    status, output = run(tmp_path, CASES / "base" / "report.json", CASES / "doubled" / "report.json", remarks)
+    text = output.read_text()
+    assert status == 0
+    assert text.index("Both reports come from runs of one commit.") < text.index("Margins\n")
+    assert text.index("Runs\n") < text.index("Both reports come from runs of one commit.")
+
+
+def test_a_second_runs_remark_fails(project, tmp_path):
+    remarks = tmp_path / "remarks.txt"
+    remarks.write_text("runs  One.\nruns  Two.\n")
+    assert run(tmp_path, CASES / "base" / "report.json", CASES / "doubled" / "report.json", remarks)[0] == 1

@@ -18,14 +18,14 @@ The divider is carried from a 65 nm, 1.2 V design ("Analysis and Design of High-
 
 ## Results
 
-Each bench runs at tt (0.70 V, 25 °C), slow (ss, 0.665 V, 125 °C, R +15%, C +10%) and fast (ff, 0.735 V, −40 °C, R −15%, C −10%). The figures below come from the `.ci/run` of a clean clone of b3d3fa9, whose spec check ended OPEN with only the rows of `signoff/pending` failing. The source is the schematic (no layout is drawn), or the real-number model fitted to block simulations of the schematic at the same corner where the run column says model. The jitter figures are estimates from simulated sensitivities and device noise. The limits are the specification's. A figure in bold misses its limit and stands in `signoff/pending`.
+Each bench runs at tt (0.70 V, 25 °C), slow (ss, 0.665 V, 125 °C, R +15%, C +10%) and fast (ff, 0.735 V, −40 °C, R −15%, C −10%). The figures below come from the `.ci/run` of a clean clone of a7a9cea, whose spec check ended OPEN with only the rows of `signoff/pending` failing. The source is the schematic (no layout is drawn), or the real-number model fitted to block simulations of the schematic at the same corner where the run column says model. The jitter figures are estimates from simulated sensitivities and device noise. The limits are the specification's. A figure in bold misses its limit and stands in `signoff/pending`.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
 | lowest band, lowest frequency (`vco_low`) | ≤ 6.5 GHz | 4.05 | 2.97 | 5.69 | `vco` bench |
-| highest band, highest frequency (`vco_high`) | ≥ 8.0 GHz | 11.05 | 8.98 | 13.64 | `vco` bench |
-| least band overlap (`band_overlap`) | ≥ 25% | 59.28 | 59.67 | 59.67 | `vco` bench |
-| top band with controls at vmid (`vco_vmid_high`) | ≥ 8.0 GHz | 10.25 | 8.27 | 12.73 | `vco` bench |
+| highest band, highest frequency (`vco_high`) | ≥ 8.0 GHz | 11.03 | 8.98 | 13.62 | `vco` bench |
+| least band overlap (`band_overlap`) | ≥ 25% | 59.45 | 59.73 | 59.72 | `vco` bench |
+| top band with controls at vmid (`vco_vmid_high`) | ≥ 8.0 GHz | 10.23 | 8.27 | 12.71 | `vco` bench |
 | bottom band with controls at vmid (`vco_vmid_low`) | ≤ 6.5 GHz | 4.54 | 3.36 | 6.29 | `vco` bench |
 | lowest input divided at −6 dB (`div_low`) | ≤ 6.5 GHz | 3.30 | 3.35 | 2.75 | `div` bench, window edge within 50 MHz |
 | highest input divided at −6 dB (`div_high`) | ≥ 8.0 GHz | 13.65 | 9.70 | ≥ 16 | `div` bench, window edge within 50 MHz, 16 GHz is the search bound |
@@ -34,6 +34,7 @@ Each bench runs at tt (0.70 V, 25 °C), slow (ss, 0.665 V, 125 °C, R +15%, C +1
 | lowest duty cycle under mismatch (`duty_low`) | ≥ 47% | 48.08 | 49.48 | 50.29 | `quad` bench |
 | highest duty cycle under mismatch (`duty_high`) | ≤ 53% | 50.89 | 50.68 | **56.01** | `quad` bench |
 | seeded runs not divided at the nominal trim (`quad_undivided`) | 0 | **3** | 0 | **8** | `quad` bench |
+| seeded runs whose oscillator cannot reach the frequency (`quad_unreached`) | 0 | 0 | 0 | 0 | `quad` bench |
 | closed loop locks on transistors (`lock_typical` at tt, `lock_corners`) | ≥ 1 | 1 | 1 | 1 | `loop` bench, settling and ten-cycle runs |
 | supply power in lock (`power`, tt only) | ≤ 20 mW | 5.74 |  |  | `loop` bench, ten-cycle run |
 | model against the ten transistor cycles (`model_agreement`) | ≤ 20% | **24.3** | **23.3** | **23.1** | `loop` bench, correction rates, model and schematic |
@@ -84,20 +85,20 @@ The bias moves vtail and with it the divider's window, and a divider near its wi
 
 ## Cost
 
-The benches print their own CPU seconds. These are from the `.ci/run` of a clean clone of b3d3fa9 on 8 cores shared with other runs, so every count reads high by an unknown share (`doc/notes/loop-bench-cost.md`).
+The benches print their own CPU seconds. These are from the `.ci/run` of a clean clone of a7a9cea on 8 cores with an empty HOME, where the last part of a doubled-wire-load sweep and other bench runs shared the machine for the first half hour, so the counts read a little high.
 
 | bench | tt | slow | fast |
 |---|---|---|---|
-| `vco` | 565 | 497 | 630 |
-| `div` | 847 | 730 | 773 |
-| `quad` | 978 | 946 | 1111 |
-| `model` | 999 | 944 | 1047 |
-| `pfdcp` | 350 | 328 | 355 |
-| `loop` | 2216 | 1716 | 2154 |
-| `logic` | 115 | | |
-| `flow` | 501 | | |
+| `vco` | 260 | 236 | 300 |
+| `div` | 468 | 379 | 420 |
+| `quad` | 839 | 807 | 949 |
+| `model` | 892 | 842 | 969 |
+| `pfdcp` | 327 | 309 | 338 |
+| `loop` | 2116 | 1749 | 2099 |
+| `logic` | 116 | | |
+| `flow` | 540 | | |
 
-The cuts since the `.ci/run` of b0cc50a are recorded in the notes on each bench's CPU time (`vco-cpu.md`, `div-bench-cpu.md`, `quad-bench-cpu.md`, `model-bench-cpu.md` and `loop-bench-cost.md` in `doc/notes/`).
+The spec check took 2563 s and about 14,950 CPU seconds, the faults check (the `model` and `pfdcp` benches at three corners, `logic` and `flow` once) 696 s and about 4,050 CPU seconds, and the whole `.ci/run` 3323 s (55 minutes). CI thus needs about 19,000 CPU seconds, against about 21,900 in the `.ci/run` of b3d3fa9. On a machine of 2 cores that is at least 2.6 hours, over CI's limit of two hours, and the aim of 15,000 CPU seconds is not reached. The `loop` bench is 40% of the spec check, and its transistor runs and settling run could not be cut without moving its figures (`doc/notes/loop-bench-cost.md`). The cuts and what was tried are recorded in the notes on each bench's CPU time (`vco-cpu.md`, `div-bench-cpu.md`, `quad-bench-cpu.md`, `model-bench-cpu.md` and `loop-bench-cost.md` in `doc/notes/`).
 
 ## Corner crossings
 
@@ -200,6 +201,6 @@ The Makefile also has these targets, which run outside CI:
 - `doc/logic.rst`: the control logic, its sequence, registers and parameters.
 - `doc/model.rst`: the real-number model, its equations, parameters and assertions.
 - `doc/noise.rst`: the noise budget and how the jitter estimate is made.
-- `doc/wire_load.rst`: every row at the locked wire load and at twice it.
+- `doc/wire_load.rst`: every row at the locked wire load and at twice it (`make wire-load` of 584f27d against the `.ci/run` of a7a9cea). No row changes its verdict at twice the load, and the thinnest margin is `vco_vmid_high` at slow, 0.14 GHz.
 - `doc/plots/`: the 16 bands at tt from the `vco` bench (`tuning_tt.png`), the phase error of the two loop runs at tt (`lock_tt.png`) and the phase noise by source at tt and multiplier 32 from the `model` bench's noise budget (`phase_noise_tt.png`), all from the CI run of b3d3fa9, and the routed logic block (`logic_layout.png`).
 - `doc/notes/`: one short note for each design failure met, with its cause and fix.

@@ -30,7 +30,7 @@ Two things drift after a cold start:
 
 The step rule is kept. Each band lists its fastest point first, and the run writes ck at the end of that point's window. If a period there has fewer than 50 time points, the run is stopped (about 7 of 15 CPU s at band 15) and the band runs again at 1 ps. The bands run two at a time, and a band starts at the finest step that any band has needed so far. A stall repeats the band at 1 ps as before. At fast, band 15 got 48 steps a period at 1.5 ps and ran again at 1 ps. Band 14, which needed 1 ps before, now reads 12.848 GHz at coarse 0.5 V with 51 steps a period and stays at 1.5 ps. No run stalled at any corner.
 
-The single-point runs (`deck`, `run_points`) that `bench/fit.py`, `bench/characterise.py`, `bench/pfdcp.py`, `bench/vco_drift.py` and `pllsim/noise.py` use keep their cold start, 3 ns and 1 ps: their decks were compared with those of e2180ba, byte for byte, over 576 cases of band, coarse, fine, supply, step and stop.
+The single-point runs (`deck`, `run_points`) that `pllsim/fit.py`, `pllsim/characterise.py`, `bench/pfdcp.py`, `bench/vco_drift.py` and `pllsim/noise.py` use (now in `pllsim/oscillation.py`) keep their cold start, 3 ns and 1 ps: their decks were compared with those of e2180ba, byte for byte, over 576 cases of band, coarse, fine, supply, step and stop.
 
 **Resolution.** The frequency is the count of whole periods over the time between the first and last rising crossing of ck in the window. A crossing misplaced by a whole step would move a 1 ns window's frequency by 0.15% at 1.5 ps and 0.10% at 1 ps, against 0.125% for the old 1.2 ns window at 1.5 ps. Interpolating the crossings does much better. The per-period frequencies at band 15 scatter by about ±0.03%, and the new figures agree with the 6 to 8 ns cold-start runs within 0.02% (table above). Every frequency of the bench moved by −0.061 to −0.153% at tt, each toward its settled value. The largest, band 15 at coarse 0.2 V, is at the new window's 0.15% and is the old window's own error there (+0.137% against the cold-start run). At tt the overlaps and the least width moved by less than 0.17 percentage points and kc and kf by under 0.07%.
 

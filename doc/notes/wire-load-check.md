@@ -22,3 +22,5 @@ A whole sweep costs about the CPU time of one CI spec check. From the last CI (v
 ## Whole sweep
 
 `make wire-load` was run on the design of b3d3fa9 (schematic, and the model where the `model` and `logic` benches use it), against the `.ci/run` of b3d3fa9 at 1×. Its spec run took 3206 s of wall time on five to eight shared cores, against 2912 s for the spec check of that `.ci/run`, within the estimate above. `doc/wire_load.rst` gives every row at both loads. At 2× the `quad` bench stopped at slow on one seed's retune, `model_agreement` rose to 26.9% at slow, and the top band at vmid kept 0.14 GHz above 8.0 GHz at slow.
+
+The sweep was made again on 584f27d, whose `quad` bench reaches the coarse limit in the end bands (`quad-bench-stops.md`), with `python3 signoff/wire2x.py` and `signoff run build/wire2x/weiqpll.toml --only spec` in a clean clone, against the `.ci/run` of a7a9cea at 1×. Its spec run took 5147 s of wall time and 16,143 CPU seconds on 8 cores that other runs shared, against 2563 s and about 14,950 CPU seconds for the spec check of that `.ci/run`, so the sweep costs about one CI run in CPU. Every bench ran at every corner. No row changed its verdict. At slow the `quad` bench gave 2.49° and duty 49.39 to 50.81% at 2×, and the rise of `model_agreement` to 26.9% there comes from the transistor run at trim 3 instead of 4 and from the loop bench's model running on the parameters fitted at 1×, which account for 0.7 points (`doc/wire_load.rst`, Remarks).
