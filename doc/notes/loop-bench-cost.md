@@ -81,7 +81,7 @@ The runs counted are the swing run and the divider runs at 7.0 GHz. The oscillat
 
 **Settling run.** No cut of the settling run was found that keeps its figures. With the supply ideal (no 0.1 Ω and 20 pF, whose 2 ps time constant is the "node vdd" of the earlier failures), limits of 8 and 10 ps stopped on a step too small at the first reference edge, 3.27 ns in, at node ref (the 50 Ω reference source into the detector's flop). Gear integration at 8 ps stopped at the same edge (at node ref with the ideal supply, at vdd without it), and so did 10 ps at 4.8 ns, and a 0.5 ps first step under the 8 ps limit changed nothing. A 6 ps limit with the deck as it is stopped at release, 40 ns in, as before. These were 150 ns settling runs at tt alone (scratch decks outside the benches with a rough oscillator fit), so they say nothing of accuracy, only that the run does not get past the first reference edge. The step limit stays at 4 ps, with the retry at 3 ps.
 
-**Runs.** The bench of cf8a366 ran at the three corners from a clean copy of that commit (`git archive`): `taskset -c 2,3 make lock` at tt, which runs `signoff sim signoff/weiqpll.toml loop --corner tt`, and `taskset -c 6,7 signoff sim signoff/weiqpll.toml loop --corner slow` and `taskset -c 4,5 ... --corner fast`, schematic. For want of time the three ran side by side, not one at a time, and other sessions' benches kept the machine's load between 11 and 33 on 8 cores. Contention makes CPU seconds read high, so the whole-bench figures lie 8 to 11% above CI's of b3d3fa9, and only the trim search's before and after were measured under the same load. CPU seconds by stage:
+**Runs.** The bench of cf8a366 ran at the three corners from a clean copy of that commit (`git archive`): `taskset -c 2,3 make lock` at tt, which runs `signoff sim signoff/weiqpll.toml loop --corner tt`, and `taskset -c 6,7 signoff sim signoff/weiqpll.toml loop --corner slow` and `taskset -c 4,5 ... --corner fast`, schematic. The three ran side by side, not one at a time, and other bench runs kept the machine's load between 11 and 33 on 8 cores. Contention makes CPU seconds read high, so the whole-bench figures lie 8 to 11% above CI's of b3d3fa9, and only the trim search's before and after were measured under the same load. CPU seconds by stage:
 
 | Stage | tt | slow | fast |
 |---|---|---|---|

@@ -1,6 +1,6 @@
 # CPU time of the model bench
 
-The model bench characterises every block on the schematic, runs the model of the loop and estimates the jitter. In CI under load it took 2252 CPU seconds at tt and 1936 at slow (`/work/baseline/model`, design of 16a870b). Most of it goes to four groups of ngspice runs: the oscillator points, the divider runs, the feedback path and the kicked oscillator runs of the noise budget.
+The model bench characterises every block on the schematic, runs the model of the loop and estimates the jitter. In CI under load it took 2252 CPU seconds at tt and 1936 at slow (design of 16a870b). Most of it goes to four groups of ngspice runs: the oscillator points, the divider runs, the feedback path and the kicked oscillator runs of the noise budget.
 
 ## Failure
 

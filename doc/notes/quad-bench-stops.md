@@ -38,7 +38,7 @@ The bench ran four seeded runs at a time whatever processors it could use. It no
 
 ## Results
 
-The tt, 2× slow and `ff_slow_rc` runs used the bench of commit 3be5715 on the analog design of b3d3fa9 (schematic), each with `signoff sim CONFIG quad --corner C --out build/quad-C`, all at once with four workers each while other sessions' benches loaded the 8 processors (load average 25 to 30). The `ss_cold` run used the bench of 1e80cbb, which differs only in not running an unchanged recording deck twice, with the fast corner beside it on a machine that was otherwise nearly idle. The crossings configuration is that of `make build/crossings/weiqpll-crossings.toml`, and the 2× configuration that of `python3 signoff/wire2x.py`.
+The tt, 2× slow and `ff_slow_rc` runs used the bench of commit 3be5715 on the analog design of b3d3fa9 (schematic), each with `signoff sim CONFIG quad --corner C --out build/quad-C`, all at once with four workers each while other bench runs loaded the 8 processors (load average 25 to 30). The `ss_cold` run used the bench of 1e80cbb, which differs only in not running an unchanged recording deck twice, with the fast corner beside it on a machine that was otherwise nearly idle. The crossings configuration is that of `make build/crossings/weiqpll-crossings.toml`, and the 2× configuration that of `python3 signoff/wire2x.py`.
 
 | figure | tt, `signoff/weiqpll.toml` | slow, `build/wire2x/weiqpll.toml` | `ss_cold`, crossings | `ff_slow_rc`, crossings |
 |---|---|---|---|---|

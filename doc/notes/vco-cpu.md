@@ -34,7 +34,7 @@ The single-point runs (`deck`, `run_points`) that `pllsim/fit.py`, `pllsim/chara
 
 **Resolution.** The frequency is the count of whole periods over the time between the first and last rising crossing of ck in the window. A crossing misplaced by a whole step would move a 1 ns window's frequency by 0.15% at 1.5 ps and 0.10% at 1 ps, against 0.125% for the old 1.2 ns window at 1.5 ps. Interpolating the crossings does much better. The per-period frequencies at band 15 scatter by about ±0.03%, and the new figures agree with the 6 to 8 ns cold-start runs within 0.02% (table above). Every frequency of the bench moved by −0.061 to −0.153% at tt, each toward its settled value. The largest, band 15 at coarse 0.2 V, is at the new window's 0.15% and is the old window's own error there (+0.137% against the cold-start run). At tt the overlaps and the least width moved by less than 0.17 percentage points and kc and kf by under 0.07%.
 
-**Results.** `signoff sim signoff/weiqpll.toml vco --corner C --out DIR` (schematic) was run at tt, slow and fast one at a time, on the tree committed as 1a2d835, on 8 cores that other sessions' benches were also using (load 15 to 30). The baseline was the same command on a copy of e2180ba, run on the same machine the same day (tt before the change, slow and fast after it).
+**Results.** `signoff sim signoff/weiqpll.toml vco --corner C --out DIR` (schematic) was run at tt, slow and fast one at a time, on the tree committed as 1a2d835, on 8 cores that other bench runs were also using (load 15 to 30). The baseline was the same command on a copy of e2180ba, run on the same machine the same day (tt before the change, slow and fast after it).
 
 | Corner | CI of b3d3fa9 (CPU s) | e2180ba here (CPU s) | 1a2d835 (CPU s) | Runs after |
 |---|---|---|---|---|
