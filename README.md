@@ -98,7 +98,7 @@ The benches print their own CPU seconds. These are from the `.ci/run` of a clean
 | `logic` | 116 | | |
 | `flow` | 540 | | |
 
-The spec check took 2563 s and about 14,950 CPU seconds, the faults check (the `model` and `pfdcp` benches at three corners, `logic` and `flow` once) 696 s and about 4,050 CPU seconds, and the whole `.ci/run` 3323 s (55 minutes). CI thus needs about 19,000 CPU seconds, against about 21,900 in the `.ci/run` of b3d3fa9. On a machine of 2 cores that is at least 2.6 hours, over CI's limit of two hours, and the aim of 15,000 CPU seconds is not reached. The `loop` bench is 40% of the spec check, and its transistor runs and settling run could not be cut without moving its figures (`doc/notes/loop-bench-cost.md`). The cuts and what was tried are recorded in the notes on each bench's CPU time (`vco-cpu.md`, `div-bench-cpu.md`, `quad-bench-cpu.md`, `model-bench-cpu.md` and `loop-bench-cost.md` in `doc/notes/`).
+The spec check took 2563 s and about 14,950 CPU seconds, the faults check (the `model` and `pfdcp` benches at three corners, `logic` and `flow` once) 696 s and about 4,050 CPU seconds, and the whole `.ci/run` 3323 s (55 minutes). CI thus needs about 19,000 CPU seconds, against about 21,900 in the `.ci/run` of b3d3fa9. A second `.ci/run`, of 038531f on an otherwise idle machine, took 2925 s (49 minutes), with 2168 s and about 15,900 CPU seconds in the spec check and 713 s and about 4,100 in the faults check, so a whole CI costs 19,000 to 20,000 CPU seconds. On a machine of 2 cores that is at least 2.6 hours, over CI's limit of two hours, and the aim of 15,000 CPU seconds is not reached. The `loop` bench is 40% of the spec check, and its transistor runs and settling run could not be cut without moving its figures (`doc/notes/loop-bench-cost.md`). The cuts and what was tried are recorded in the notes on each bench's CPU time (`vco-cpu.md`, `div-bench-cpu.md`, `quad-bench-cpu.md`, `model-bench-cpu.md` and `loop-bench-cost.md` in `doc/notes/`).
 
 ## Corner crossings
 
