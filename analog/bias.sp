@@ -49,10 +49,8 @@ Nrefsw rbot en vss vss nmos_lvt nfin=2 l=21n $ 2.5 uA, its drop is under 1 mV
 Cref vrefh vdd {50f*cscale}
 
 * servo holding 9/28 of the supply across half of R_p
-* the pump diode sits in series with the resistor, so ipump carries the resistor current itself
-* and no mirror error enters
-* a second stage lets the gate of Nser sit well below the first stage output without starving
-* its input pair
+* the pump diode carries the resistor current itself, so no mirror error enters
+* the second stage lets Nser's gate sit well below o1 without starving the input pair
 Nota vtop cn vss vss nmos_lvt nfin=2 l=42n $ 10 uA tail, half of N1
 Nina om rx vtop vss nmos_lvt nfin=2 l=84n $ long for gain
 Ninb o1 vrefh vtop vss nmos_lvt nfin=2 l=84n $ matches Nina
@@ -70,8 +68,7 @@ Npoff ipump enb vss vss nmos_lvt nfin=1 l=21n $ clamp
 Cpump ipump vss {50f*cscale}
 
 * vmid, split diodes
-* about 30 uA, for 0.8 kOhm at tt and 1.2 kOhm at slow. the pmos has twice the fins of the nmos,
-* which centres vmid at half the supply
+* about 30 uA for 0.8 kOhm at tt and 1.2 kOhm at slow, twice the pmos fins centre vmid
 Nmidsw mtop enb vdd vdd pmos_lvt nfin=24 l=21n $ wide, a few mV across it
 Nmidp vmid vmid mtop vdd pmos_lvt nfin=24 l=42n
 Nmidn vmid vmid vss vss nmos_lvt nfin=12 l=42n

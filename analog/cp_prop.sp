@@ -1,13 +1,12 @@
 .subckt cp_prop vdd vss en up upb dn dnb ipump out
 
 * enable
-* en only gates the steering. the sources, replica, servo and dummy buffer run whenever ipump
-* does, because the servo needs tens of ns to settle and a pump enabled cold sinks too little
+* en gates only the steering, as the servo needs tens of ns to settle after ipump starts
 Nenp enb en vdd vdd pmos_lvt nfin=1 l=21n
 Nenn enb en vss vss nmos_lvt nfin=1 l=21n
 
 * pump current, set here
-* Ip is about 4.8 uA at tt for each fin of Nset, which runs at the density of the ipump diode
+* about 4.8 uA of Ip for each fin of Nset at tt, at the density of the ipump diode
 Nset pbias ipump vss vss nmos_lvt nfin=7 l=84n $ 33 uA, sets Ip
 Npd pbias pbias vdd vdd pmos_lvt nfin=24 l=84n $ 1.4 uA a fin, low for headroom at the top of the range
 
@@ -22,9 +21,8 @@ Ndnd dummy steer_dnb nsnk vss nmos_lvt nfin=16 l=21n $ matches Ndno
 Nsnk nsnk nbias vss vss nmos_lvt nfin=24 l=84n $ 1.4 uA a fin, gate set by the servo
 
 * steering gates
-* each switch gate is driven by a tristate inverter with a clamp. the two gates of a complementary
-* pair are alike, so they keep the detector's alignment, and with en low the clamps park both
-* currents on dummy. the pmos stacks are stronger than the nmos to centre the skew over the range
+* matched tristate inverters keep the detector's alignment, and with en low the clamps park both
+* currents on dummy
 Nsup1 steer_upb up steer_upb_p vdd pmos_lvt nfin=6 l=21n $ centres the up pair's skew
 Nsup2 steer_upb_p enb vdd vdd pmos_lvt nfin=12 l=21n $ wide, so the stack costs little delay
 Nsun1 steer_upb up steer_upb_n vss nmos_lvt nfin=4 l=21n $ sized for the 16-fin switch gate
@@ -51,15 +49,13 @@ Nrsrc rps pbias vdd vdd pmos_lvt nfin=6 l=84n $ a quarter of Nsrc
 Nrup replica vss rps vdd pmos_lvt nfin=4 l=21n $ a quarter of Nupo, always on
 Nrdn replica vdd rns vss nmos_lvt nfin=4 l=21n $ a quarter of Ndno, always on
 Nrsnk rns nbias vss vss nmos_lvt nfin=6 l=84n $ a quarter of Nsnk
-* Rmil puts the Miller zero in the left half plane. without it the zero lies near crossover,
-* because the replica sink has barely more gm than the servo
+* Rmil moves the Miller zero from near crossover into the left half plane
 Rmil nbias miller {7k*rscale} $ about 1/gm of Nrsnk
 Cmil miller replica {200f*cscale}
 
 * matching servo, replica against out, drives nbias
-* both input pairs are needed to cover 0.15 to 0.55 V at 0.7 V. their currents are summed in diode
-* loads and mirrored to the output, so nbias can sit anywhere without starving a pair. every device
-* is 84 nm long for gain and carries about 2.5 uA
+* both input pairs cover 0.15 to 0.55 V at 0.7 V, summed in diode loads so no pair starves
+* every device is 84 nm long for gain and carries about 2.5 uA
 Nsn1 sp1 out snt vss nmos_lvt nfin=2 l=84n $ inputs long for gain
 Nsn2 sp2 replica snt vss nmos_lvt nfin=2 l=84n
 Nsnt snt ipump vss vss nmos_lvt nfin=1 l=84n $ 5 uA from ipump

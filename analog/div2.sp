@@ -1,8 +1,7 @@
 .subckt div2 vdd vss ck ckb vtail trim0 trim1 trim2 trim3 i ib q qb
 
 * tail bias and clock coupling
-* The clock is coupled through a capacitor so that the mean tail current stays set by vtail.
-* Stages 2 and 4 carry the same capacitor to ground, so all four tails settle alike.
+* stages 2 and 4 carry the same capacitor to ground so all four tails settle alike
 Rb1 vtail tail1 {50k*rscale}
 Rb2 vtail tail2 {50k*rscale}
 Rb3 vtail tail3 {50k*rscale}
@@ -13,9 +12,8 @@ Cgnd2 tail2 vss {30f*cscale}
 Cgnd4 tail4 vss {30f*cscale}
 
 * ring
-* Loads of 800 ohm at about 450 uA put the outputs near 0.52 V. Each tail copies vtail ten times.
-* At ss and 125 C the pair's gm, not the tail current, sets the stage gain. Pairs of 40 fins left
-* it at 1.4 with fast passives, the threshold of a four-stage ring, and 80 fins give 2.0.
+* 800 ohm at about 450 uA puts the outputs near 0.52 V, and each tail copies vtail ten times
+* 80-fin pairs hold a stage gain of 2.0 at ss and 125 C, where 40 fins left the four-stage ring at 1.4
 Rp1 vdd i {800*rscale}
 Rn1 vdd ib {800*rscale}
 Na1 ib s4n src1 vss nmos_lvt nfin=80 l=21n $ wide, more gm at the same current
@@ -37,13 +35,11 @@ Na4 s4n q src4 vss nmos_lvt nfin=80 l=21n $ as stage 1
 Nb4 s4p qb src4 vss nmos_lvt nfin=80 l=21n $ as stage 1
 Nt4 src4 tail4 vss vss nmos_lvt nfin=56 l=42n $ as Nt1
 
-* The clocked tails turn on near threshold every cycle, so their threshold offset moves stage 1
-* against stage 3 in time and was the divider's largest share of the quadrature error. 56 fins at
-* 42 nm carry the current of the former 40 fins at 21 nm within 1% at every corner and have 2.8
-* times the gate area. The larger gate takes about 7% of the clock swing at the tail.
+* the clocked tails turn on near threshold every cycle, so their offset moves stage 1 against stage 3
+* 56 fins at 42 nm carry the current of 40 fins at 21 nm with 2.8 times the gate area
 
 * fixed load, sets about 4.8 GHz at trim 0 at tt
-* The converters load I, IB, Q and QB with about 21 fF in series, so these four carry less.
+* i, ib, q and qb carry less because each converter adds about 21 fF in series
 Cf_i i vss {25f*cscale}
 Cf_ib ib vss {25f*cscale}
 Cf_s2p s2p vss {37f*cscale}
@@ -54,12 +50,8 @@ Cf_s4p s4p vss {37f*cscale}
 Cf_s4n s4n vss {37f*cscale}
 
 * trim bank
-* The switches sit at the ground end of each capacitor, so they see the full supply on the gate
-* although the outputs sit near 0.5 V. Each has 4 fins for every 3.5 fF, an on time constant
-* near 5 ps. A resistor from the output to each switch node holds an open node at the output's
-* common mode, so it never swings below ground, where it would turn its switch back on, nor above
-* the supply. Its time constant is 5.6 ns at every bit. Tied to vdd, the open node swung up to
-* 0.84 V at tt.
+* switches at the ground end get the full supply on the gate, 4 fins for every 3.5 fF (about 5 ps)
+* the resistors hold an open plate at the output's common mode so it never turns its switch back on
 Ct0_i i x0_i {3.5f*cscale}
 Ns0_i x0_i trim0 vss vss nmos_lvt nfin=4 l=21n
 Rk0_i i x0_i {1600k*rscale}

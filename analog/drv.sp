@@ -1,9 +1,7 @@
 .subckt drv vdd vss in out
 
 * taper of about three into 20 fF
-* Delay mismatch of the 8 and 10 fin first stage gave 0.49 deg rms of spacing error, so both
-* stages have three times the fins, for a third of the variance and about 0.02 mW more a driver.
-* The pmos has 5 fins for every 4 nmos fins.
+* a first stage of 8 and 10 fins gave 0.49 deg rms of spacing error, so both stages are three times wider
 Npa mid in vdd vdd pmos_lvt nfin=30 l=21n
 Nna mid in vss vss nmos_lvt nfin=24 l=21n
 Npb out mid vdd vdd pmos_lvt nfin=100 l=21n

@@ -1,8 +1,7 @@
 .subckt lpf vdd vss vmid hold fine coarse
 
 * loop filter
-* Crip is what remains of the 56 fF wanted on fine once the pump, oscillator, switch and wire
-* loads are counted
+* Crip brings fine to 56 fF with the pump, oscillator, switch and wire loads
 Rp fine vmid {41k*rscale} $ below the 45k of the bias units, so the bandwidth stays under 13 MHz where Kf peaks at coarse 0.2 V
 Crip fine vss {53f*cscale} $ pump 1.1 fF, oscillator gate about 1.2 fF, switches and wires 0.4 fF
 Cint coarse vss {1.5p*cscale}
@@ -15,8 +14,7 @@ Nhn holdb hold vss vss nmos_lvt nfin=1 l=21n
 * fine already returns to vmid through Rp, so its switch is small to keep the ripple capacitance low
 Nfn fine hold vmid vss nmos_lvt nfin=2 l=21n $ about 4 kOhm, beside Rp
 Nfp fine holdb vmid vdd pmos_lvt nfin=2 l=21n
-* coarse has no pmos half. with its gate at the supply a pmos leaked 1.2 nA from coarse at 0.55 V
-* at slow, and the long nmos alone leaks 0.3 nA at worst
+* no pmos on coarse, as one leaked 1.2 nA at slow against 0.3 nA for the long nmos alone
 Ncn coarse hold vmid vss nmos_lvt nfin=32 l=42n $ long against leakage, 1.1 kOhm at mid-rail at slow
 
 Cw_fine fine vss {cwire}

@@ -19,7 +19,7 @@ NN4 qn clk s4 vss nmos_lvt nfin=2 l=21n $ stacked pull-down sets clk-to-q
 NN5 s4 b vss vss nmos_lvt nfin=2 l=21n $ as NN4
 
 * keeper
-* a weak feedback inverter holds qn through the long clock-low phases of the detector and gives the cell a defined dc state
+* holds qn through the detector's long clock-low phases and gives a defined dc state
 NPK qn q vdd vdd pmos_lvt nfin=1 l=126n $ six times minimum length so evaluation wins easily
 NNK qn q vss vss nmos_lvt nfin=1 l=126n $ weaker than NP4 so reset and evaluation win
 

@@ -1,14 +1,10 @@
 .subckt vco vdd vss coarse fine vbn band0 band1 band2 band3 ck ckb
 
 * control current
-* At a fixed control current the ring runs faster as it warms, so the current must fall with
-* temperature. Nsupply, in strong inversion with its gate on the supply, falls with temperature and
-* ignores rscale. The floor from vbn and the current that Ncoarse takes away both rise with
-* temperature, and the three are sized so that a band holds within about 3% of its 25 C frequency.
-* The whole control path, mirrors included, runs at twice the current the ring needs and the
-* headers copy it six times, which halves the mirror noise that reaches the ring.
-* Coarse is a pmos that takes current away from the summing diode, so the gain stays positive.
-* An nmos in its place ran out of drain headroom near coarse = 0.5 V at the slow corner.
+* the current falls with temperature so a band holds within about 3% of its 25 C frequency
+* Nsupply falls with temperature and ignores rscale, against the rising vbn floor and Ncoarse draw
+* the path runs at twice the ring current, and the six-fold headers halve the mirror noise
+* coarse steals from the summing diode through a pmos, as an nmos ran out of headroom at slow
 Nfloor pc vbn vss vss nmos_lvt nfin=12 l=42n $ three vbn units, about 60 uA, small for a low temperature slope
 Nsupply pc vdd vss vss nmos_lvt nfin=10 l=84n $ about 200 uA, long for flicker noise and a small drain conductance
 Ncoarse pc coarse scoarse vdd pmos_lvt nfin=192 l=21n $ wide and short, so the gain holds near coarse = 0.5 V at ss and cold
@@ -22,9 +18,8 @@ Npm nc pc vdd vdd pmos_lvt nfin=48 l=42n $ one to one
 Nnd nc nc vss vss nmos_lvt nfin=48 l=42n $ footer diode
 
 * ring
-* Headers copy pc six times. Footers have 252 fins against 288 because the nmos is stronger,
-* which centres the duty cycle of ck. The inverters are wide against the node load, so the
-* starving sets the delay, and each latch is under a third of its inverter.
+* 252 footer fins against 288 centre the duty cycle of ck
+* wide inverters leave the delay to the starving, and each latch is under a third of its inverter
 Nhead0 vp0 pc vdd vdd pmos_lvt nfin=288 l=42n
 Nfoot0 vn0 nc vss vss nmos_lvt nfin=252 l=42n
 Nmp0a p0 ck vp0 vdd pmos_lvt nfin=288 l=21n
@@ -69,12 +64,8 @@ Nsp3 sel3 band3 vdd vdd pmos_lvt nfin=4 l=21n $ six switch gates
 Nsn3 sel3 band3 vss vss nmos_lvt nfin=4 l=21n
 
 * band bank
-* The slow corner is hot and the fast corner cold, and the flat temperature response no longer
-* narrows the spread between them, so the unit is 4.8 fF. Band 15 at vmid then stays above
-* 8.0 GHz at the slow corner and band 0 below 6.5 GHz at the fast one.
-* Each switch has 6 fins for every 4.8 fF, an on time constant near 2.7 ps. A keeper lifts an open
-* switch node to the supply, so the node never swings below ground and the switch stays off. One
-* short fin settles a newly opened node within about 2 ns.
+* a 4.8 fF unit keeps band 15 above 8.0 GHz at slow and band 0 below 6.5 GHz at fast
+* 6 fins for every 4.8 fF (about 2.7 ps), and a one-fin keeper holds an open switch node at the supply
 Cfix_p0 p0 vss {1.5f*cscale} $ sets the top band
 Cb0_p0 p0 x0_p0 {4.8f*cscale}
 Nsw0_p0 x0_p0 sel0 vss vss nmos_lvt nfin=6 l=21n
@@ -160,8 +151,8 @@ Nsw3_ckb x3_ckb sel3 vss vss nmos_lvt nfin=48 l=21n
 Nkp3_ckb x3_ckb sel3 vdd vdd pmos_lvt nfin=1 l=21n
 
 * dummy loads
-* The untapped nodes carry copies of the loads on ck and ckb, a divider tail gate behind 30 fF and
-* a prescaler input. 37 fins at 0.35 V match the 40-fin tail at 0.43 V.
+* the untapped nodes copy the tail gate behind 30 fF and the prescaler input on ck and ckb
+* 37 fins at 0.35 V match the 40-fin tail at 0.43 V
 Rdtop vdd dref {100k*rscale}
 Rdbot dref vss {100k*rscale}
 Cdc_p0 p0 dg_p0 {30f*cscale}
