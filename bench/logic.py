@@ -23,8 +23,8 @@ RESOLUTION = 0.005
 DRIFT = {"tt": (0.0230, 0.0302), "slow": (0.0271, 0.0265), "fast": (0.0234, 0.0267)}
 DRIFT_RAMP_US = 40.0
 DRIFT_PREFIX = "drift_"
-# the oscillator's first edge late by 0, 4, 8 and 12 ck cycles, which puts the vdiv edges at four phases a
-# quarter of a period apart, since a count of a few edges can pick either of two bands by where its window falls
+# first oscillator edge late by 0, 4, 8 and 12 ck cycles, because a short count can pick either of two bands
+# by where its window falls
 DRIFT_STARTS = (0, 4, 8, 12)
 
 # half width of the trim windows built around the target
@@ -49,8 +49,7 @@ FIGURES = re.compile(r"^logic_tb (\S+)((?: \w+=\S+)+)$")
 ERROR = re.compile(r"%Error")
 MODEL_ERROR = "model_params.fail"
 
-# what each case asks of the model's assertions: none at all but compliance in pull-in, none but compliance,
-# or nothing
+# model assertions each case keeps
 RULES = ("strict", "errors", "any")
 
 
@@ -229,8 +228,7 @@ def cases(corner_params, folder, write_params):
         add(name, changed_path, "strict", case="cold", band_ok=band_ok,
             trim_ok=f"{mask(trim_choices(changed, frequency)):x}")
 
-    # lock detection, with the band held where even its top can't reach the target, so the lock time limit
-    # passes without a recalibration
+    # lock detection with the band held below the target
     band = nearest[0]
     reach = frequency / highest(params, band)
     add("lock_hold", path, "strict", case="cold", hold_us=20, band_ok=band_ok, trim_ok=trim_ok)
@@ -242,8 +240,7 @@ def cases(corner_params, folder, write_params):
     add("lock_step", path, "any", case="step", vco_scale_end=1.12, band_ok=band_ok, trim_ok=trim_ok,
         band_ok_after=f"{mask(band_choices(params, frequency, 1.12)):x}")
 
-    # drift across the temperature range after calibration at one end, which must leave coarse within the pumps'
-    # compliance once lock is flagged
+    # drift across the temperature range after calibration at one end
     for corner in CORNERS:
         corner_values, corner_path = corner_params[corner]
         for move, ratio in drift_moves(*DRIFT[corner]):

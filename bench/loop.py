@@ -33,8 +33,7 @@ PROBE_CHECKS = tuple(moment * 1e-9 for moment in range(10, 42, 2))
 PROBE_WATCHED = "v(xpll.fb) v(xpll.vmid) v(xpll.vbn) v(xpll.xbias.rx) v(vdd)"
 DRIFT_PERIODS = 2
 CYCLES = 10
-# a probe whose step's edge leaves no CYCLES periods before PROBE_STOP is run again, longer, at most twice and to
-# no more than this many reference periods
+# probe extension, at most twice
 PROBE_RUNS = 3
 PROBE_MOST_PERIODS = 20
 START_TOLERANCE = 0.02
@@ -46,8 +45,8 @@ def log(text):
     print(text, file=sys.stderr, flush=True)
 
 
-# progress lines go to stderr, which signoff keeps in command.log and make lock follows; signoff reads a line with
-# a name and "=" as a figure and some words as a failed run, so a progress line must hold neither
+# progress goes to stderr and must hold no "=" and no failure words, which signoff would read as a figure or a
+# failed run
 PROGRESS_PREFIX = "loop |"
 NOT_PROGRESS = re.compile(r"=|^\s*(error|fatal)\b|error:|simulation\(s\) aborted|interrupted due to error|"
                           r"timestep too small|no such command|is not a valid|undefined parameter|unable to open|"
@@ -156,10 +155,8 @@ def settling_deck(model, first_fb, first_ref, pumps=True):
 def settling_run(folder, model, band):
     """Transistor bias, detector, pumps and filter around the behavioural oscillator and dividers.
 
-    The controls move while the bias starts, so a short run without the reference finds
-    where the first feedback edge after release falls, with the pumps off. The reference then runs from the
-    start, placed so that this edge comes 100 ps ahead of it, and the detector has paired every
-    edge before the pumps turn on."""
+    A short run without the reference first finds the first feedback edge after release, and the reference
+    is then placed 100 ps behind it so the detector has paired every edge before the pumps turn on."""
     begin = clock.thread_time()
     for number, step in enumerate(SETTLE_STEPS):
         try:
@@ -258,10 +255,9 @@ def bias_deck(stop, name):
 
 
 def bias_start(folder):
-    """The bias cell from en, loaded as in the loop; returns its settled node voltages for the loop's start.
+    """The bias cell from en, loaded as in the loop; returns its settled node voltages.
 
-    The gates of the oscillator, divider and pumps draw no DC current, and Rp carries none once fine sits at
-    vmid, so the settled state of this run is the state that the loop's own bias reaches."""
+    Nothing it drives draws DC current once fine sits at vmid, so this is the state the loop's own bias reaches."""
     name = "bias_start"
     data = ngspice.run(bias_deck(BIAS_STOP, name), folder, name, stop=BIAS_STOP)
     vdd = float(np.mean(data["vdd"][data["time"] >= BIAS_STOP / 2]))
@@ -278,9 +274,8 @@ def bias_start(folder):
 def start_edge(fb_edges, settle, lead=1e-9, periods=DRIFT_PERIODS):
     """The feedback edge that the step is placed on, and the free-running drift just before it.
 
-    It is the first edge whose pump turn-on, lead ahead of it, comes BIAS_WAITS bias settling times after en,
-    with periods steady feedback periods before it that all start after the bias has settled. The drift is
-    how much longer than a reference period those periods are."""
+    The edge is the first whose pump turn-on comes BIAS_WAITS settling times after en, with its steady periods
+    all after the bias has settled."""
     fb_edges = np.asarray(fb_edges, dtype=float)
     if not (math.isfinite(settle) and settle >= 0):
         raise measure.MeasureError(f"the bias settling time {settle!r} is not a time")
@@ -316,12 +311,10 @@ def step_edge(probe, rscale, level):
 
 
 def early_start(run_probe, decide, run_step):
-    """Run the probe, and start the step as soon as a checkpoint of the probe gives its edge.
+    """Run the probe, and start the step as soon as a probe checkpoint gives its edge.
 
-    run_probe(watch) runs the probe and calls watch with the record of each checkpoint; decide(record) gives the
-    edge or raises MeasureError; run_step(edge, cancel) makes the step. The step stands only if the whole probe
-    gives the same edge, and is otherwise cancelled and made again on the whole probe's edge. Returns the probe,
-    the step and the CPU seconds of a step that did not stand."""
+    The step is made again on the whole probe's edge if that differs. Returns the probe, the step and the
+    CPU seconds of a step that did not stand."""
     early = {}
     cancel = threading.Event()
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
@@ -356,14 +349,10 @@ def early_start(run_probe, decide, run_step):
 
 
 def probe_for_cycles(run_probe, edges, watch):
-    """Run the probe until CYCLES feedback periods follow the step's edge, wherever that edge falls.
+    """Run the probe until CYCLES feedback periods follow the step's edge.
 
-    run_probe(stop, name, watch, cancel) runs a probe to stop; edges(record) gives its feedback edges and the step's
-    edge, which has its DRIFT_PERIODS before it, or raises MeasureError. The first run stops at PROBE_STOP. It is cut
-    short when the first checkpoint that gives an edge puts it too late for CYCLES steady periods before the stop,
-    and made again to one period past the tenth (or to the limit when the whole run gave no edge), at most
-    PROBE_RUNS runs and PROBE_MOST_PERIODS reference periods in all. Runs that did not stand add their CPU seconds
-    to the returned probe's."""
+    A probe whose edge leaves too few periods before the stop is cut short and made again longer, within
+    PROBE_RUNS runs and PROBE_MOST_PERIODS reference periods. Discarded runs add their CPU seconds."""
     stop, name, spent = PROBE_STOP, "probe", 0.0
     longest = PROBE_MOST_PERIODS * PERIOD
     for attempt in range(1, PROBE_RUNS + 1):
@@ -418,11 +407,8 @@ def probe_for_cycles(run_probe, edges, watch):
 def transistor_run(folder, band, trim, coarse, preset):
     """Ten reference cycles on transistors, started in lock with the feedback 100 ps ahead.
 
-    A first run with the pumps off finds how long the bias takes to settle and where the feedback edges fall.
-    The second run repeats it exactly up to the pumps' turn-on, BIAS_WAITS settling times after en at least,
-    with the reference placed 100 ps behind a feedback edge, so that the loop starts in lock with a step.
-    The second run starts as soon as the probe's record so far gives an edge, and is made again if the whole
-    probe gives another."""
+    A probe with the pumps off finds the bias settling and the feedback edges. The step run repeats it up to
+    the pumps' turn-on, with the reference placed 100 ps behind a feedback edge."""
     vectors = ("v(xpll.fb) v(xpll.fine) v(xpll.coarse) v(clk0) v(clk180) v(ref) vsupply#branch "
                "v(xpll.vmid) v(xpll.vbn) v(xpll.xbias.rx) v(vdd)")
     rscale = float(ngspice.corner_param("rscale"))
@@ -454,8 +440,7 @@ def transistor_run(folder, band, trim, coarse, preset):
     progress(stage_line("ten cycles", data["cpu_seconds"] + wasted,
                         "with its early start made again" if wasted else ""))
 
-    # the ring, divider and converters still settle after the bias does, so the free-running drift is taken over the
-    # ten cycles themselves, and the transistors' record is compared with what the pumps added to it
+    # drift taken over the ten cycles themselves, as the ring, divider and converters still settle after the bias
     free = free_errors(fb_free, target)
     drift = float(free[-1] - free[0]) / CYCLES
     bend = free - free[0] - drift * np.arange(free.size)
@@ -470,8 +455,7 @@ def transistor_run(folder, band, trim, coarse, preset):
     fb_rises = fb_rises[fb_rises >= first_ref - PERIOD / 2]
     per_cycle = [int(np.count_nonzero((clk_rises >= a) & (clk_rises < b))) for a, b in zip(fb_rises[:-1], fb_rises[1:])]
     count_ok = len(per_cycle) >= 9 and all(count == RATIO // 2 for count in per_cycle) and np.all(counts == 1)
-    # the feedback is ahead, so the first correction must pull fine down and leave the phase error above the one
-    # that the same edge has with the pumps off
+    # the feedback is ahead, so the first correction must pull fine down
     fine_start = float(np.interp(first_ref - 0.1e-9, data["time"], data["xpll.fine"]))
     fine_after = float(np.interp(edges[1] - 0.1e-9, data["time"], data["xpll.fine"]))
     if errors.size != free.size:

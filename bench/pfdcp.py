@@ -18,8 +18,7 @@ SETTLED_CYCLE = 6
 FEEDBACK_LEAD = 7e-12
 # the net charge is a small difference of two 3 fC pulses, and 4 ps steps moved it by a quarter, so 2 ps
 MAX_STEP = 2e-12
-# A run that stops on a step too small under MAX_STEP is run once more at the deck's own limit. At ff, 0.735 V,
-# -40 C with slow passives the lock run stopped at 17.987 ns under 2 ps and ran through at 1 ps.
+# a run that stops on a step too small is retried once at 1 ps, which the lock run at ff, 0.735 V and -40 C needs
 RETRY_STEP = "1p"
 
 TRANSFER_OFFSETS = [step * 1e-12 for step in (0, 2.5, -2.5, 5, -5, 7.5, -7.5, 10, -10, 15, -15, 20, -20, 25, -25)]
@@ -249,11 +248,8 @@ def feedback_driver(edges):
 def oscillator_load(band):
     """The oscillator on coarse and fine, with the divider on ck and ckb, on a supply of its own.
 
-    The ring is not locked to the reference here, so on the detector's supply its current beat with the
-    reference and the ripple changed by 0.5 dB from one period to the next. It runs from the supply ramp on,
-    although that costs the lock run more than twice its time. Started three periods before the measured
-    period, it kicked the bias, and the proportional pump's net charge per cycle was still half its settled
-    value in the measured period."""
+    On the detector's supply the unlocked ring's current beat with the reference and moved the ripple by 0.5 dB.
+    It runs from the supply ramp, as a later start kicked the bias and left the proportional pump unsettled."""
     bits = [loopdeck.static_line(f"band{bit}", f"band{bit}", (band >> bit) & 1) for bit in range(4)]
     trims = [loopdeck.static_line(f"trim{bit}", f"trim{bit}", (oscillation.TRIM >> bit) & 1) for bit in range(4)]
     return [
@@ -353,8 +349,8 @@ def lock(folder, vmid, offset, gains, vdd):
     result = {"cpu_seconds": data["cpu_seconds"], "phase": float(errors[-1]),
               "frequency": ring_frequency(time, data["ck"], start, start + PERIOD, vdd / 2, gains["frequency"],
                                           OSCILLATOR_TOLERANCE)}
-    # the ring's feedthrough on fine is about 0.6 mV peak to peak, and where a period's ends fall on it moved the
-    # first harmonic by 0.5 dB, so the ripple is taken from the average over one ring period, corrected for its sinc
+    # average over one ring period, corrected for its sinc, as the ring's 0.6 mV feedthrough moved the first harmonic
+    # by 0.5 dB
     correction = np.sinc(np.arange(1, HARMONICS + 1) * REFERENCE / result["frequency"])
     for node in ("coarse", "fine"):
         averaged = ring_average(time, data[node], 1 / result["frequency"])

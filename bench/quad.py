@@ -24,8 +24,8 @@ WORKERS = 4
 STEP = "2p"
 FINE_STEP = "1p"
 
-# The recording starts cold. The ring and the bias cell settle within about 1.3 ns, and the clock is
-# read over the last 1.2 ns. A probe that only steers the search reads it from 1.3 ns, about 0.1% high.
+# recording from cold, settled within about 1.3 ns
+# a probe that only steers the search reads the clock from 1.3 ns, about 0.1% high
 RECORD_STOP = 3.0e-9
 RECORD_FROM = 1.8e-9
 PROBE_STOP = 2.2e-9
@@ -33,9 +33,7 @@ PROBE_FROM = 1.3e-9
 RETUNE_RUNS = 6
 CLOCK_TOLERANCE = 0.005
 
-# The replay source stands for the ring's last stage behind its output resistance. The source voltage
-# is the recorded node voltage plus that resistance times the recorded load current, so the loaded node
-# repeats the recording.
+# replay source, the recorded voltage plus SOURCE_OHMS times the recorded load current
 SOURCE_OHMS = 200.0
 SAMPLES = 48
 HARMONICS = 16
@@ -45,9 +43,8 @@ KICK = 0.002
 SETTLE = 5.0e-9
 MEASURED_CYCLES = 16
 
-# a deck whose operating point fails starts from its seed's bias cell, settled alone from the levels
-# without mismatch. The core and the outputs that the phases see must hold within BIAS_DRIFT over the
-# last BIAS_CHECK. The pump servo settles over tens of nanoseconds, but only the pumps see ipump.
+# a deck whose operating point fails starts from its seed's bias cell, settled alone
+# ipump is not held, as its servo takes tens of ns and only the pumps see it
 BIAS_SETTLE = 40e-9
 BIAS_STEP = "10p"
 BIAS_CHECK = 5e-9
@@ -181,9 +178,8 @@ def parse_blocks(text):
 
 class Mismatch:
     """Copies of every subcircuit under the top instances, one for each placed instance, each transistor
-    with its own delvtrand. Every transistor takes a draw in the same order whatever the blocks, and a
-    block left out keeps zero, so a seed's draws in one block do not depend on the others. A rng of None
-    gives the copies without mismatch."""
+    with its own delvtrand. Draws are taken in a fixed order and a block left out keeps zero, so one block's
+    draws do not depend on the others. A rng of None gives the copies without mismatch."""
 
     def __init__(self, cells, avt_mv_um, rng, blocks=BLOCKS):
         self.cells, self.avt, self.rng, self.blocks = cells, avt_mv_um, rng, set(blocks)
@@ -748,16 +744,12 @@ class OutOfReach(measure.MeasureError):
 def retune(point, target, probe, runs=RETUNE_RUNS, first_full=True, scale=None):
     """Band and coarse that bring an oscillator with mismatch within CLOCK_TOLERANCE of the target, as the
     loop would, and the last run's result. probe(band, coarse, full) runs a recording, or a short frequency
-    probe when full is false, which never ends the search. With first_full false the first run is a probe.
-    A scale already measured on the same oscillator (its clock against the nominal coarse curve) takes the
-    place of that probe, and every run is then a recording.
+    probe when full is false, which never ends the search. A scale already measured on the same oscillator
+    replaces the first probe.
 
-    Mismatch scales the whole tuning map, so the first run in a band scales the nominal band's coarse curve
-    to what it measured and solves it again, and later runs in the same band take the slope between the
-    last two, kept inside the coarse levels that already bracket the target. When coarse would leave its
-    range, the band moves by as many band steps as the remaining ratio asks for, and the next run is at
-    vmid. In band 0 or 15 coarse goes to its limit instead, and a run there that still misses the target
-    raises OutOfReach. Fails after runs runs."""
+    Coarse follows the nominal curve scaled to the first run in a band, then the slope of the last two runs.
+    Where coarse would leave its range the band moves and the next run is at vmid. In band 0 or 15 a miss with
+    coarse at its limit raises OutOfReach. Fails after runs runs."""
     band, coarse = point["band"], point["coarse"]
     if scale is not None:
         band, coarse = rescaled(point, target, band, scale)

@@ -7,9 +7,7 @@ import threading
 from pllsim import measure, ngspice, oscillation, report
 from pllsim.oscillation import fewest_steps, measure_point
 
-# the sweep runs each band's points one after another in one transient from a settled start (band_deck):
-# the first point is measured from BAND_SETTLE for WINDOW, and coarse or fine ramps over RAMP to each next
-# point RETUNE before its window (doc/notes/vco-cpu.md)
+# one transient a band, its points in turn (doc/notes/vco-cpu.md)
 BAND_SETTLE = 0.5e-9
 RETUNE = 0.25e-9
 WINDOW = 1.0e-9
@@ -46,12 +44,9 @@ def stepped(values, moments, ramp=RAMP):
 def band_deck(band, settings, vdd, includes, name, step):
     """One band's (coarse, fine) settings in one transient, each held from RETUNE before its window to its end.
 
-    A cold start leaves ck, ckb and the ring's nodes at the rails, and the 30 fF couplers of the divider's
-    tails and of the ring's dummy loads, fed through 50 kohm, then settle for nanoseconds; so do the band's
-    open switch nodes when the band bits rise after the start. Here the band bits hold from the start, and the
-    ring and its outputs start at mid-supply with the stages around ring node 0 kicked 0.1 V apart, so those
-    nodes start near their mean and the frequency settles within half a nanosecond. The run writes ck at the
-    end of the first window, so that run_band can stop it there if the step is too coarse."""
+    The band bits hold from the start and the ring starts at mid-supply with a 0.1 V kick, because a cold start
+    leaves the 30 fF couplers and open switch nodes settling for nanoseconds. ck is written at the end of the
+    first window so that run_band can stop there if the step is too coarse."""
     spans = windows(len(settings))
     moments = [start - RETUNE for start, _ in spans[1:]]
     coarse = stepped([value for value, _ in settings], moments)
@@ -100,10 +95,8 @@ def write_window(path, data, start, stop):
 def run_band(points, folder, includes, vdd, step):
     """Simulate one band's points (band, coarse, fine) in turn in one transient at a step limit of step.
 
-    Returns one dict a point, in order, as run_points does, each measured in its own window of windows(),
-    with cpu_seconds the run's share a point. Each point's window is also written to its own NAME.dat.
-    The first point should be the band's fastest: if its window has fewer than CYCLE_STEPS steps in a
-    period, the run is stopped there and CoarseStep raised."""
+    Returns one dict a point, as run_points does, and writes each window to its own NAME.dat. The first point
+    should be the fastest, as CoarseStep is raised there when its period has fewer than CYCLE_STEPS steps."""
     band = points[0][0]
     if any(point[0] != band for point in points):
         raise ValueError("a band run holds the points of one band")
@@ -151,10 +144,8 @@ def run_band(points, folder, includes, vdd, step):
 def run_bands(bands, folder, includes, vdd, workers=2):
     """Run each band's points in one transient at the coarsest step of STEPS that gives every period CYCLE_STEPS steps.
 
-    Bands go up in frequency and run workers at a time, and a band starts at the finest step that any band
-    has needed so far. A band with too few steps in a period, or whose run stops on "timestep too small",
-    runs again one step finer, and the bands that start after it keep that step, because a corner that
-    stalls once stalls in most bands."""
+    A band that needs a finer step runs again one step finer, and later bands keep that step, because a corner
+    that stalls once stalls in most bands."""
     lock = threading.Lock()
     shared = {"level": 0}
 
