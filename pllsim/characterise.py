@@ -16,8 +16,7 @@ SLOTS_COUNT = 3
 SLOTS = threading.BoundedSemaphore(SLOTS_COUNT)
 # the tasks only wait for SLOTS, so a pool a little larger than SLOTS keeps every slot busy
 WORKERS = SLOTS_COUNT + 2
-# Tried last before a deck's own 1 ps. At tt and fast a 2 ps limit stopped the divider and path decks, some
-# only after most of their run, and 1.5 ps runs through.
+# 2 ps stopped the divider and path decks at tt and fast
 FALLBACK_STEP = 1.5e-12
 
 # oscillator: every band at vmid, the gains at a few bands
@@ -29,8 +28,7 @@ FINE_STEP = 0.05
 # a ring kicked by .ic is within 0.05% of its period from 0.5 ns on
 OSC_STOP = 1.3e-9
 OSC_SETTLE = 0.5e-9
-# 50 steps a cycle up to 13 GHz. A 2 ps limit lowers the frequency by 0.02% at band 7 and 0.045% at band 15,
-# which moves the curvature of Kf against coarse by 2.8%, so it is not used.
+# 50 steps a cycle up to 13 GHz, as 2 ps moved the curvature of Kf against coarse by 2.8%
 OSC_MAX_STEP = 1.5e-12
 LOCK_TARGET = 28 * loopdeck.REFERENCE
 
@@ -714,8 +712,7 @@ def detector_deck(name, vdd, vmid):
         ngspice.corner_includes(),
         f'.include "{ROOT}/analog/pfd.sp"',
         ".option method=trap",
-        # the flops have no clean operating point and the run stopped at fast in its first 0.2 ns, so it starts
-        # from a supply ramp
+        # supply ramp, as the flops have no clean operating point
         loopdeck.supply(ramp=1e-9),
         loopdeck.reference_source(first),
         f"Vfb fbsrc vss PULSE(0 {{vdd}} {first - 10e-12:.6e} 20p 20p {period / 2 - 20e-12:.6e} {period:.6e})",
@@ -899,8 +896,7 @@ def measure_all(folder):
     cpu = {"bias": start.pop("cpu_seconds")}
     params = dict(start)
 
-    # every simulation is its own task and waits for one of SLOTS, in the order submitted, so the
-    # bands that choose the feedback path's band go first
+    # tasks take SLOTS in the order submitted, so the bands that choose the path's band go first
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         centre_jobs = {band: pool.submit(oscillator_point, folder, band, vmid, vmid) for band in BANDS}
         free_jobs = {TRIMS[0]: pool.submit(free_running, folder, TRIMS[0])}
@@ -920,8 +916,7 @@ def measure_all(folder):
 
         fself = {trim: job.result()[0] for trim, job in free_jobs.items()}
         cpu["divider"] = sum(job.result()[1] for job in free_jobs.values())
-        # trim 0 divides the lock band's rate at tt, slow and fast. Where it does not (ff at 0.665 V),
-        # the path is run again near the code that calibration would pick.
+        # trim 0 fails at ff and 0.665 V, so the path then runs again near the calibrated code
         path_code = PATH_TRIM
         try:
             delays, wave, cpu["path"] = path_job.result()

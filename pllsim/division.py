@@ -23,10 +23,8 @@ FREE_SETTLE = 2.0e-9
 STOP = 4.0e-9
 SETTLE = 2.0e-9
 
-# 70 steps an input cycle, between 1 and 1.8 ps. At 2 ps the driven deck stops on a step too small at the
-# bias cell's enable inverter 0.2 ns in. At 50 steps a cycle code 0 divided 13.70 GHz at 6 dB below at tt,
-# which fails at 1 ps, so the edge searches above the grid keep 70. A run that stops on a step too small
-# runs again at 1 ps.
+# 70 steps an input cycle, as 50 let code 0 divide 13.70 GHz at tt where 1 ps does not
+# a run that stops on a step too small runs again at 1 ps
 COARSE_STEP = 1.8e-12
 FINE_STEP = 1e-12
 STEPS_PER_CYCLE = 70
@@ -169,9 +167,7 @@ def run_deck(make_deck, folder, name, stop, step=FINE_STEP, hint=True):
     """Run make_deck(hint, step) with the converter nodeset, and once more without it if no operating
     point is found. A transient that stops on a step too small runs again at FINE_STEP.
 
-    At ss, 0.665 V and -40 C the nodeset leaves the free-running divider with no operating point
-    through gmin and source stepping, and the same deck without it converges. Each retry is taken
-    only on its own failure, so every deck that converges runs as written."""
+    The nodeset leaves the free-running divider with no operating point at ss, 0.665 V and -40 C."""
     try:
         data = ngspice.run(make_deck(hint, step), folder, name, stop=stop)
     except ngspice.SimulationError as error:

@@ -135,10 +135,8 @@ def trim_window(divides, find_inside):
     """The window of dividing codes as the div bench's search finds it: low and high, and whether each runs to
     the end of the trim range. None when no code divides.
 
-    The window is taken to be one interval of codes, as the div bench's bisection takes it. Its ends go first:
-    at full swing code 0 divides at every corner, and at fast every code does, so one edge is then known and
-    the other is bisected between the ends. Only when neither end divides is find_inside() asked for a dividing
-    code, and each edge is bisected between it and its end."""
+    The ends are tried first and the edges bisected from a dividing code, which find_inside() gives only
+    when neither end divides."""
     bottom, top = divides(0), divides(15)
     if bottom and top:
         low, high = 0, 15
@@ -155,10 +153,8 @@ def trim_window(divides, find_inside):
 
 
 def divider_trim(folder, target):
-    """The code that calibration picks at the target, at the oscillator's full swing, as division.calibrated_trim picks
-    it: the same oscillator run sets the swing, and the code is the centre of the same window. The window is
-    found from its ends first (trim_window), which takes fewer divider runs than the div bench's search from a
-    guessed code, and needs no free-running runs to guess from."""
+    """The code that calibration picks at the target, at the oscillator's full swing, as
+    division.calibrated_trim picks it, with the window found from its ends (trim_window)."""
     ghz = round(target / 1e9, 3)
     includes = ngspice.corner_includes()
     vdd = float(ngspice.corner_param("vdd"))

@@ -38,9 +38,8 @@ RING_SPACING = 3
 CONTROL_SPACING = 5
 RING_SETTLE = 1.2
 CONTROL_SETTLE = 2.1
-# a kick that lands on a node's crossing can push it back over the mid-level for about a picosecond (ckb at
-# 3.799 ns at ss, 0.665 V, -40 C, multiplier 28), and the edges counted after it then read a half-period step;
-# two crossings of one node closer than this share of a period are such a glitch, not two edges
+# a kick on a crossing can push the node back over mid-level for about a picosecond, so crossings closer than
+# this share of a period count as one edge
 GLITCH_SHARE = 0.1
 
 # device noise, one-sided PSD read at these frequencies
@@ -60,12 +59,10 @@ VBN_STEP = 1.5e-12
 
 # edges outside the oscillator
 RAMP = 1e-9
-# the edges read are those after the second reference edge (6.0 to 6.7 ns at tt), so the run ends 1.5 ns
-# after it; up to there it is the same run as one to 10 ns
+# the edges read follow the second reference edge, so the run ends 1.5 ns after it
 SECOND_REFERENCE = 2 * RAMP + 1 / REFERENCE
 PFD_STOP = SECOND_REFERENCE + 1.5e-9
-# The edges' slopes and sampled voltages move jitter_pfd_fb_ps by 4% at 2 ps against 1 ps (0.004 ps at tt),
-# while the run takes half the CPU. A run that stops at 2 ps runs again at 1 ps.
+# 2 ps moves jitter_pfd_fb_ps by 4% for half the CPU of 1 ps, the retry step
 PFD_STEP = 2e-12
 PFD_FALLBACK_STEP = 1e-12
 REFERENCE_EDGE = 20e-12
@@ -1151,10 +1148,8 @@ def budget(folder, params, mults=None, band=None):
     # oscillator's band move them little
     edge_mult = 28 if 28 in mults else mults[0]
 
-    # transients: the kicked oscillator and its vbn offsets at each lock point, the detector
-    # The other multipliers' runs have one kick on each ring node and no linearity kicks, a check of the
-    # method, so that the four runs fit the bench's time. The mirror, which sets the oscillator's share,
-    # keeps its every kick.
+    # kicked oscillator and vbn offsets at each lock point
+    # the other multipliers take one kick a ring node and no linearity kicks, to fit the bench's time
     setups = {mult: oscillator(folder, params, mult, includes, corner, library, *((LINEARITY_GROUPS, RING_KICKS)
                                if mult == edge_mult else (0, len(RING)))) for mult in mults}
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:

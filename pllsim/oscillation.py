@@ -29,9 +29,8 @@ def ring_deck(band, coarse, fine, vdd, includes, name, step, stop, title, start,
         bits += [f"Vband{bit} bandsrc{bit} 0 {source}",
                  f"Rband{bit} bandsrc{bit} band{bit} {{1k*rscale}}"]
 
-    # the real next stages on their own supply: divider, converters, drivers and lane loads, and the prescaler
-    # their supply ramps, because the prescaler's toggle flops have no clean operating point
-    # a converter output left without its driver ran away at a 2 ps step, and the stop named the bias cell
+    # next stages on their own ramped supply, as the prescaler's flops have no clean operating point
+    # a converter output left without its driver runs away at a 2 ps step
     trims = [f"Vtrim{bit} trim{bit} 0 {vdd if (TRIM >> bit) & 1 else 0.0}" for bit in range(4)]
     loads = [
         f"Vload vddload 0 pwl(0 0 100p {vdd})",

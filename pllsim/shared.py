@@ -1,9 +1,3 @@
-"""ngspice as a library in this process, for a transient that ends once it has shown what it is for.
-
-A settling run only has to go on until the loop has settled, so it stops at a breakpoint, its
-waveforms are read and judged, and it resumes only when they are not yet enough. The library holds
-one circuit at a time for the whole process, so runs here take turns.
-"""
 import contextlib
 import ctypes
 import ctypes.util
@@ -29,6 +23,7 @@ _PRINT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_
 _EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
 _RUNNING = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
 
+# the library holds one circuit for the whole process, so runs take turns
 _turn = threading.Lock()
 _library = None
 _lines = []
