@@ -35,8 +35,8 @@ settle-full: $(LOOP_RUN)/header.spice
 $(LOOP_RUN)/header.spice:
 	$(MAKE) lock
 
-# every row again with cwire doubled, then doc/wire_load.rst against the report of the last `make test`;
-# a row that fails at twice the load must still reach the page, so the run's own verdict is not final here
+# every row again with cwire doubled, then doc/wire_load.rst
+# a row that fails at twice the load must still reach the page, so the run's verdict is ignored
 wire-load: setup
 	$(PYTHON) signoff/wire2x.py
 	-signoff run $(WIRE_CONFIG) --only spec
@@ -68,8 +68,7 @@ $(CROSSING_CONFIG): signoff/weiqpll.toml signoff/weiqpll.limits.toml pllsim/cros
 	PYTHONPATH=. $(PYTHON) -m pllsim.crossings $@
 	signoff validate $@
 
-# A missed row still leaves its log and the remaining runs go on. The exit code ends the log, and each
-# run keeps its own folder of decks and logs.
+# a missed row still leaves its log, with the exit code as its last line
 build/crossings/%.log: | $(CROSSING_CONFIG)
 	taskset -c $(CROSSING_CPUS) signoff sim $(CROSSING_CONFIG) $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
 		--out build/crossings/$* > $@.part 2>&1; echo "exit $$?" >> $@.part
@@ -80,8 +79,7 @@ quad: setup
 	signoff sim $(CONFIG) quad --corner tt,slow,fast --out build/quad
 
 # quadrature error by block, run once outside CI
-# Mismatch goes on one block at a time, then on the bias together with each other block, at tt and at
-# QUAD_CORNER. Each run keeps its folder, and its figures go to build/quad-split/CORNER.BLOCKS.txt.
+# one block at a time, then the bias with each other block, at tt and QUAD_CORNER
 CORES ?= 0,1,2,3
 QUAD_CORNER ?= slow
 QUAD_SPLIT_BLOCKS := bias vco div2 c2c drv bias,vco bias,div2 bias,c2c bias,drv
