@@ -144,9 +144,8 @@ module weiqpll_band_search #(
             end
 
           // successive approximation, higher code is higher frequency
-          // a short count exactly at its target may come from a band just above it, so when the kept result
-          // rests on such a count, the long window counts that band itself rather than the next one up, and the
-          // neighbour step then looks on the side its long count points to
+          // a short count exactly at its target may come from a band just above it, so the long window then
+          // recounts that band itself and the neighbour step follows its count
           STEPS:
             if (measured) begin
               if (bit_index != 2'd0) begin
