@@ -17,8 +17,7 @@ module div_model (
   logic [3:0] loaded_trim;
   logic loaded;
 
-  // The input frequency is taken from the last whole ck period, rising edge to rising edge, and the
-  // decision to divide or to free-run is made again at every ck rising edge.
+  // input frequency from the last whole ck period, judged again at every rising edge
   real last_rise;
   real input_frequency;
 

@@ -15,7 +15,7 @@ module lpf_model #(
 
   real rp, crip, cint, vdd, comp_low, comp_high;
 
-  // The hold switches are ideal ties to vmid unless the file gives their resistance.
+  // hold switches are ideal ties to vmid unless the file gives their resistance
   real hold_r_fine, hold_r_coarse;
   logic ideal_hold_fine, ideal_hold_coarse;
 
@@ -30,7 +30,7 @@ module lpf_model #(
   logic fine_outside = 1'b0;
   logic coarse_outside = 1'b0;
 
-  // Exact solution of crip dV/dt = I - (V - vm)/rp - hold (V - vm)/r over dt, inputs constant.
+  // exact solution of crip dV/dt = I - (V - vm)/rp - hold (V - vm)/r over dt, inputs constant
   function automatic real settle_fine(real value, real dt);
     real conductance = 1.0 / rp;
     real target;

@@ -15,18 +15,15 @@ module osc_model (
   real frequency;
   logic [3:0] loaded_band;
 
-  // The controls are taken as linear between the filter's updates, and the phase is integrated
-  // exactly under that, while the next edge is extrapolated at the latest frequency. The filter
-  // publishes only the updates that change a control, so a control is held from the last change
-  // seen until the filter's update before the present one.
+  // controls linear between the filter's updates, phase integrated exactly under them
+  // the filter publishes only changes, so a control is held from its last change until the update before this one
   real phase;
   real next_edge;
   real update_time;
   real coarse_seen, fine_seen, scale_seen;
   real due;
 
-  // A killed waiter stays queued in Verilator until its trigger fires, so a timer cancelled at every
-  // edge would pile up. Timers are left to run out instead, and a stale one only wakes the loop.
+  // timers run out rather than being killed, because a killed waiter stays queued in Verilator until it fires
   event edge_due;
   real scheduled = -1.0;
 

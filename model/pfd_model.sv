@@ -10,8 +10,8 @@ module pfd_model (
   real delay;
   real reset_width;
 
-  // A flop is set while it has seen more edges than the resets have absorbed. Edges that arrive
-  // while the reset is pending are absorbed with it, as the flops are held in reset then.
+  // a flop is set while it has seen more edges than the resets have absorbed
+  // edges during a pending reset are absorbed with it, as the flops are held in reset then
   int ref_edges = 0;
   int fb_edges = 0;
   int ref_absorbed = 0;

@@ -179,8 +179,7 @@ module tb_model;
     {tb_m1, tb_m0} = 2'(mult / 2 - 13);
   endtask
 
-  // Waits for two feedback edges with the pumps off and returns the time of the feedback edge two
-  // periods after the second, which the controls, held constant, make exact.
+  // feedback edge two periods after two measured ones, exact with the controls held
   task automatic predict_feedback(output real target);
     real first, second;
     @(posedge fb);
