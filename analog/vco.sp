@@ -152,7 +152,7 @@ Nkp3_ckb x3_ckb sel3 vdd vdd pmos_lvt nfin=1 l=21n
 
 * dummy loads
 * the untapped nodes copy the tail gate behind 30 fF and the prescaler input on ck and ckb
-* 37 fins at 0.35 V match the 40-fin tail at 0.43 V
+* 37 fins at 0.35 V match the former 40-fin 21 nm tail, not the 56-fin 42 nm tail of div2 (doc/notes/vco-dummy-tail.md)
 Rdtop vdd dref {100k*rscale}
 Rdbot dref vss {100k*rscale}
 Cdc_p0 p0 dg_p0 {30f*cscale}
