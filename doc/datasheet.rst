@@ -1,0 +1,859 @@
+weiqpll datasheet
+=================
+
+weiqpll is the four-phase forwarded clock of a die-to-die link transmitter. A dual-path charge-pump PLL locks a three-stage current-starved ring oscillator at 6.5 to 8.0 GHz to a 250 MHz reference, and a tail-injected CML ring divider with no cross-coupled pair halves it into four phases at 3.25 to 4.0 GHz (0°, 90°, 180° and 270°). Each phase is converted to CMOS levels and drives a 20 fF lane load. The oscillator has 16 bands, and a four-bit trim moves the divider's self-oscillation to follow the band. The control logic, clocked by the reference, enables the bias, searches the band, calibrates the trim, closes the loop and reports lock. The circuits are hand-written SPICE for ngspice on the ASAP7 predictive FinFET models (nmos_lvt, pmos_lvt) at 0.7 V, with ideal resistors and capacitors scaled by each corner's spread and 0.15 fF of wire load on every local net. The logic is synthesisable SystemVerilog.
+
+The design is pre-layout. No layout of the analog blocks is drawn or extracted, so every analog figure here comes from the schematic or from the real-number model fitted to block simulations of the schematic at the same corner. Only the control logic is taken through the stock OpenROAD flow to a routed block, whose parasitics the flow extracts for its timing. Jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in a transient. No figure here is the jitter of a noise simulation of the closed loop.
+
+::
+
+    ref ──► pfd ──up/dn──► cp_prop ──► fine ──┐  R_p to vmid, C_rip
+             ▲    └──────► cp_int  ──► coarse ┤  C_int
+             │                                ▼
+             │                 band[3:0] ──► vco ──ck/ckb──┬──► div2 ◄── trim[3:0], vtail
+             │                                             │     │ i, q, ib, qb
+             │                                      pre ◄──┘   c2c ×4 ──► drv ×4 ──► clk0 clk90 clk180 clk270
+             │                                       │ vdiv = ck/16, odiv = clk180/8
+             └────── fb ◄── fbdiv (÷13..16) ◄── clk0
+    bias: vbn, vbp, vmid, vtail, ipump
+    weiqpll_ctrl (ref_clk): vdiv, odiv, fb ──► en, hold, pump, band[3:0], trim[3:0], m0, m1, lock
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Quantity
+     - Value
+   * - Supply
+     - 0.70 V within 5% either way (0.665 to 0.735 V)
+   * - Temperature
+     - −40 to 125 °C
+   * - Reference
+     - 250 MHz, driven through a 50 Ω source in the benches
+   * - Total divide N
+     - 26, 28, 30 or 32, set by ``mult`` (feedback divide N/2 = 13 to 16, on clk0)
+   * - Oscillator
+     - 6.5, 7.0, 7.5 or 8.0 GHz in lock
+   * - Outputs
+     - 3.25, 3.5, 3.75 or 4.0 GHz, four phases, 20 fF lane load each
+   * - Loop bandwidth
+     - 7 to 13 MHz, about 10 MHz nominal
+   * - Wire load
+     - 0.15 fF on every local net (``cwire``)
+   * - Mismatch
+     - threshold offset per device with σ = 1.2 mV·µm / sqrt(W·L) (``avt_mv_um``), 20 fixed seeds where matching matters
+   * - Trimmed
+     - the divider alone. Phase spacing and duty cycle are untrimmed.
+
+Every row is judged at the three corners of ``signoff/weiqpll.limits.toml``. Resistor and capacitor values are multiplied by ``rscale`` and ``cscale``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 16 14 14
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - rscale
+     - cscale
+   * - tt
+     - tt
+     - 0.70 V
+     - 25 °C
+     - 1.00
+     - 1.00
+   * - slow
+     - ss
+     - 0.665 V
+     - 125 °C
+     - 1.15
+     - 1.10
+   * - fast
+     - ff
+     - 0.735 V
+     - −40 °C
+     - 0.85
+     - 0.90
+
+Four crossings of the same ranges are run outside CI (Corner crossings, below).
+
+Pins
+----
+
+The analog top level is the subcircuit ``weiqpll`` in ``analog/weiqpll.sp``. The lane loads are outside it. Its control inputs are CMOS levels from the control logic, which change only on the reference clock and are static while the loop runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 24 50
+
+   * - Pin
+     - Dir
+     - Domain
+     - Function
+   * - vdd
+     - in
+     - supply
+     - 0.70 V supply
+   * - vss
+     - in
+     - supply
+     - ground
+   * - ref
+     - in
+     - reference, 250 MHz
+     - Reference clock into the detector
+   * - en
+     - in
+     - logic
+     - Bias enable
+   * - pump
+     - in
+     - logic
+     - Enables both charge pumps
+   * - hold
+     - in
+     - logic
+     - Ties fine and coarse to vmid for the band search and the trim calibration
+   * - band0 to band3
+     - in
+     - logic
+     - Oscillator band, band0 the least significant. A set bit removes its bank capacitors, so a higher code is a higher frequency.
+   * - trim0 to trim3
+     - in
+     - logic
+     - Divider trim, trim0 the least significant. A set bit adds capacitance and lowers the self-oscillation.
+   * - m0, m1
+     - in
+     - logic
+     - Feedback divide select (``{m1, m0}`` = 0 to 3 for 13 to 16, N = 26 to 32)
+   * - clk0, clk90, clk180, clk270
+     - out
+     - output clock, 3.25 to 4.0 GHz
+     - The four phases, CMOS, each for a 20 fF lane load
+   * - vdiv
+     - out
+     - ck/16
+     - Oscillator divided by 16 for the logic's counters, 406 to 500 MHz in lock and up to about 810 MHz during the band search
+   * - odiv
+     - out
+     - clk180/8
+     - clk180 divided by 8. It runs at the rate of vdiv while the divider divides.
+
+The control logic is the module ``weiqpll_ctrl`` in ``logic/``. Its outputs come from flops, except ``reg_rdata``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 8 16 44
+
+   * - Port
+     - Dir
+     - Width
+     - Domain
+     - Function
+   * - ref_clk
+     - in
+     - 1
+     - reference
+     - Buffered 250 MHz reference, the clock of the logic
+   * - rst_n
+     - in
+     - 1
+     - asynchronous
+     - Reset, active low, asserted asynchronously and released on the second ``ref_clk`` edge
+   * - vdiv, odiv
+     - in
+     - 1 each
+     - own clocks
+     - Prescaler outputs, counted in Gray code and read into the reference domain
+   * - fb
+     - in
+     - 1
+     - own clock
+     - Feedback divider output, counted and read on the reference's falling edge
+   * - reg_we, reg_addr, reg_wdata
+     - in
+     - 1, 3, 8
+     - ref_clk
+     - Register write, sampled on ``ref_clk``. The top three bits of a write are not stored.
+   * - reg_rdata
+     - out
+     - 8
+     - ref_clk
+     - Register read, combinational from ``reg_addr``. Unused addresses read zero.
+   * - en, hold, pump
+     - out
+     - 1 each
+     - ref_clk
+     - To the pins of the same names. After reset en is 0, hold 1 and pump 0.
+   * - band, trim
+     - out
+     - 4 each
+     - ref_clk
+     - Oscillator band and divider trim, 8 each after reset
+   * - m0, m1
+     - out
+     - 1 each
+     - ref_clk
+     - Equal to ``mult``, so N = 28 after reset
+   * - lock
+     - out
+     - 1
+     - ref_clk
+     - Lock status, 0 after reset
+
+The feedback divider's output ``fb`` is an internal net of the analog top level and not one of its pins, so the logic's ``fb`` input has no pin to connect to in ``analog/weiqpll.sp``. No netlist joins the logic to the analog top level. The logic runs with the model, and the analog benches drive the control pins from preset codes.
+
+Registers
+---------
+
+The registers are clocked by ``ref_clk`` and reset by the synchronised ``rst_n``. Bits above those listed read zero and are not stored. Width is the number of bits that the register holds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 12 12 7 8 55
+
+   * - Addr
+     - Name
+     - Access
+     - Width
+     - Reset
+     - Fields and function
+   * - 0
+     - ctrl
+     - RW
+     - 4
+     - 0x06
+     - [0] enable, [1] auto_recal, [3:2] mult (0 to 3 for N = 26, 28, 30, 32). The reset value has enable clear, auto_recal set and N = 28. Setting enable starts the sequence, and clearing it returns the sequencer to idle within one cycle. A change of mult in states 2 to 6 returns the sequencer to the preset.
+   * - 1
+     - band_ovr
+     - RW
+     - 5
+     - 0x08
+     - [3:0] band, loaded at every preset. [4] override skips the band search and keeps that band.
+   * - 2
+     - trim_ovr
+     - RW
+     - 5
+     - 0x08
+     - [3:0] trim, loaded at every preset. [4] override skips the trim calibration and keeps that code.
+   * - 3
+     - status
+     - RO, [1] W1C
+     - 8
+     - 0x00
+     - [0] lock, [1] lost (held until a write of one or an enable cycle), [2] band_fail, [3] trim_fail, [4] busy, [7:5] state
+   * - 4
+     - result
+     - RO
+     - 8
+     - 0x88
+     - [3:0] band and [7:4] trim on the outputs
+   * - 5
+     - recal
+     - RO
+     - 8
+     - 0x00
+     - Recalibrations after a loss of lock or a lock timeout since enable was last set, saturating at 255
+   * - 6
+     - alarm
+     - RO, [0] W1C
+     - 1
+     - 0x00
+     - [0] timeout, set when lock is not declared within ``LOCK_LIMIT`` (512) reference cycles of entering state 6
+
+Both override bits are taken on the last cycle of the preset, so a write during the search or the calibration acts at the next preset. ``lost`` is not cleared by a recalibration, so software that polls the status sees every loss of lock. ``band_fail`` and ``trim_fail`` are cleared by clearing enable. The parameters of ``weiqpll_ctrl`` and their defaults are listed in ``doc/logic.rst``.
+
+Start-up
+--------
+
+A cold start is a release of ``rst_n`` followed by a write of ctrl with enable set. The sequencer then steps through the states below, with times from the default parameters at 250 MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 10 6 6 8 43 20
+
+   * - State
+     - Name
+     - en
+     - hold
+     - pump
+     - Action
+     - Time
+   * - 0
+     - idle
+     - 0
+     - 1
+     - 0
+     - Waits for enable
+     -
+   * - 1
+     - bias
+     - 1
+     - 1
+     - 0
+     - Waits for the bias cell to settle
+     - 20 cycles, 0.08 µs
+   * - 2
+     - preset
+     - 1
+     - 1
+     - 0
+     - Loads band and trim from band_ovr and trim_ovr
+     - 4 cycles
+   * - 3
+     - band
+     - 1
+     - 1
+     - 0
+     - Successive-approximation search on the vdiv count with both controls at vmid, then the nearer of the chosen band and its neighbour. A target that no end band reaches ends in state 7 with band_fail.
+     - 161 cycles (0.64 µs), or 102 when the neighbour needs no count, plus 59 for each band of the walk
+   * - 4
+     - trim
+     - 1
+     - 1
+     - 0
+     - A code divides when the vdiv and odiv counts agree within one. Both edges of the dividing window are found and the centre is taken. No dividing code ends in state 7 with trim_fail.
+     - 21 cycles a code, 2 codes when codes 0 and 15 divide, at most 9 codes (0.76 µs)
+   * - 5
+     - settle
+     - 1
+     - 0
+     - 0, then 1
+     - Opens the hold switches, turns the pumps on two cycles later and waits
+     - 250 cycles, 1.0 µs
+   * - 6
+     - detect
+     - 1
+     - 0
+     - 1
+     - Lock after four consecutive 32-cycle windows of exactly 32 feedback edges, lost on the first window off by one. A loss, or no lock within 512 cycles, returns to state 2 when auto_recal is set.
+     - lock flag after 128 cycles (0.51 µs)
+   * - 7
+     - fail
+     - 1
+     - 1
+     - 0
+     - Stops after band_fail or trim_fail until enable is cleared
+     -
+
+From enable to the closing of the loop the sequence takes 0.92 µs when codes 0 and 15 both divide, at most 1.26 µs when the divider's window runs past one end of the trim range and at most 1.51 µs when both of its edges lie inside it. Each band of the walk adds 0.24 µs.
+
+The lock time is taken in the model with the logic's RTL, from the write of enable until the phase error stays within ±10 ps, at each multiplier. The worst multiplier at each corner is the ``lock_time`` row of the performance table (``model`` bench, a7a9cea). The lock flag rises later, after the settle wait and the four detection windows. Its time (``flag_us``) at the sign-off corners in that run is not recorded in the project's documents. At the four crossings the ``model`` bench gave flag times of 2.774 to 2.858 µs, in the runs named under Corner crossings.
+
+Performance
+-----------
+
+Every figure in this table comes from the spec check of the ``.ci/run`` of a clean clone of a7a9cea (``make test``, which runs ``signoff run signoff/weiqpll.toml``), whose verdict was OPEN with only the rows of the open list failing. The figures are those of the README's results table. The source column says whether a figure is from the schematic, from the model fitted to the schematic at the same corner, or from the logic's routed layout. A figure in bold misses its limit and is listed as unmet. A stretch row gates nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 9 8 8 8 13 18 14
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Source
+     - Run, a7a9cea
+     - Verdict
+   * - Lowest band, lowest frequency (``vco_low``)
+     - ≤ 6.5 GHz
+     - 4.05
+     - 2.97
+     - 5.69
+     - schematic
+     - ``vco`` bench
+     - met
+   * - Highest band, highest frequency (``vco_high``)
+     - ≥ 8.0 GHz
+     - 11.03
+     - 8.98
+     - 13.62
+     - schematic
+     - ``vco`` bench
+     - met
+   * - Least band overlap (``band_overlap``)
+     - ≥ 25%
+     - 59.45
+     - 59.73
+     - 59.72
+     - schematic
+     - ``vco`` bench
+     - met
+   * - Top band with controls at vmid (``vco_vmid_high``, project)
+     - ≥ 8.0 GHz
+     - 10.23
+     - 8.27
+     - 12.71
+     - schematic
+     - ``vco`` bench
+     - met
+   * - Bottom band with controls at vmid (``vco_vmid_low``, project)
+     - ≤ 6.5 GHz
+     - 4.54
+     - 3.36
+     - 6.29
+     - schematic
+     - ``vco`` bench
+     - met
+   * - Lowest input divided at −6 dB (``div_low``)
+     - ≤ 6.5 GHz
+     - 3.30
+     - 3.35
+     - 2.75
+     - schematic
+     - ``div`` bench, window edge within 50 MHz
+     - met
+   * - Highest input divided at −6 dB (``div_high``)
+     - ≥ 8.0 GHz
+     - 13.65
+     - 9.70
+     - ≥ 16
+     - schematic
+     - ``div`` bench, window edge within 50 MHz, 16 GHz is the search bound
+     - met
+   * - Input not divided by any code (``div_gap``)
+     - ≤ 0 MHz
+     - 0
+     - 0
+     - 0
+     - schematic
+     - ``div`` bench
+     - met
+   * - Worst quadrature spacing error under mismatch (``quad_spacing``)
+     - ≤ 3.0°
+     - 2.60
+     - 2.52
+     - **5.15**
+     - schematic
+     - ``quad`` bench, 20 seeds at 6.5 and 8.0 GHz
+     - unmet at fast
+   * - Worst quadrature spacing error, stretch (``quad_spacing_stretch``)
+     - ≤ 1.5°
+     - **2.60**
+     - **2.52**
+     - **5.15**
+     - schematic
+     - ``quad`` bench, the figure of ``quad_spacing``
+     - stretch, missed
+   * - Lowest duty cycle under mismatch (``duty_low``)
+     - ≥ 47%
+     - 48.08
+     - 49.48
+     - 50.29
+     - schematic
+     - ``quad`` bench
+     - met
+   * - Highest duty cycle under mismatch (``duty_high``)
+     - ≤ 53%
+     - 50.89
+     - 50.68
+     - **56.01**
+     - schematic
+     - ``quad`` bench
+     - unmet at fast
+   * - Seeded runs not divided at the nominal trim (``quad_undivided``, project)
+     - 0
+     - **3**
+     - 0
+     - **8**
+     - schematic
+     - ``quad`` bench
+     - unmet at tt and fast
+   * - Seeded runs whose oscillator cannot reach the frequency (``quad_unreached``, project)
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic
+     - ``quad`` bench
+     - met
+   * - Closed loop locks on transistors (``lock_typical`` at tt, ``lock_corners``)
+     - ≥ 1
+     - 1
+     - 1
+     - 1
+     - schematic, with a behavioural oscillator and dividers in the settling run
+     - ``loop`` bench, settling and ten-cycle runs
+     - met
+   * - Supply power in lock (``power``, tt only)
+     - ≤ 20 mW
+     - 5.74
+     -
+     -
+     - schematic
+     - ``loop`` bench, ten-cycle run
+     - met
+   * - Model against the ten transistor cycles (``model_agreement``)
+     - ≤ 20%
+     - **24.3**
+     - **23.3**
+     - **23.1**
+     - model and schematic
+     - ``loop`` bench, correction rates
+     - unmet
+   * - Detector and pump dead zone (``pfdcp_dead_zone``, project)
+     - ≤ 2.5 ps
+     - 0.00
+     - 0.00
+     - 0.00
+     - schematic
+     - ``pfdcp`` bench
+     - met
+   * - Worst up and down current mismatch (``pfdcp_mismatch``, project)
+     - ≤ 5%
+     - 2.06
+     - 1.51
+     - 2.87
+     - schematic
+     - ``pfdcp`` bench
+     - met
+   * - Reference spur at the oscillator (``spur``, stretch)
+     - ≤ −35 dBc
+     - −74.9
+     - −78.5
+     - −71.4
+     - schematic
+     - ``pfdcp`` bench, with the oscillator's gain
+     - stretch, met
+   * - Least bandwidth (``bandwidth_low``)
+     - ≥ 7 MHz
+     - 7.59
+     - 7.19
+     - 7.87
+     - model
+     - ``model`` bench
+     - met
+   * - Largest bandwidth (``bandwidth_high``)
+     - ≤ 13 MHz
+     - 11.89
+     - 11.49
+     - 10.81
+     - model
+     - ``model`` bench
+     - met
+   * - Peaking (``peaking``)
+     - ≤ 1.5 dB
+     - 0.552
+     - 0.491
+     - 0.674
+     - model
+     - ``model`` bench
+     - met
+   * - Cold start to lock, worst multiplier (``lock_time``)
+     - ≤ 3 µs
+     - 2.25
+     - 2.36
+     - 1.74
+     - model with the logic's RTL
+     - ``model`` bench
+     - met
+   * - Integrated jitter, 10 kHz to 125 MHz, worst multiplier (``jitter``)
+     - ≤ 4 ps
+     - **4.81 (N 32)**
+     - **4.60 (N 28)**
+     - 3.97 (N 30)
+     - model, estimate from simulated sensitivities and device noise
+     - ``model`` bench, noise budget
+     - unmet at tt and slow
+   * - Logic cases failed (``logic_bench``, tt only)
+     - 0
+     - 0
+     -
+     -
+     - model with every corner's parameters
+     - ``logic`` bench
+     - met
+   * - Outputs unknown after reset (``logic_reset``, tt only)
+     - 0
+     - 0
+     -
+     -
+     - RTL in Icarus
+     - ``logic`` bench
+     - met
+   * - Drift cases that lose lock, leave compliance or pick an unexpected band (``band_drift_hold``, project, tt only)
+     - 0
+     - **6** (of 48)
+     -
+     -
+     - model with every corner's parameters
+     - ``logic`` bench
+     - unmet
+   * - Detailed-route violations of the logic (``flow_violations``)
+     - 0
+     - 0
+     -
+     -
+     - routed layout of the logic
+     - ``flow`` bench, stock flow
+     - met
+   * - Worst setup slack, slow and fast libraries, 5% derate (``flow_setup``)
+     - ≥ 0 ns
+     - 0.480
+     -
+     -
+     - extracted routed layout of the logic
+     - ``flow`` bench
+     - met
+   * - Worst hold slack, slow and fast libraries, 5% derate (``flow_hold``)
+     - ≥ 0 ns
+     - 0.021
+     -
+     -
+     - extracted routed layout of the logic
+     - ``flow`` bench
+     - met
+
+Rows marked project are the project's own and not the specification's. The ``logic`` and ``flow`` rows run once, without a process corner, and the ``flow`` bench times its own slow and fast library corners. The ``quad_spacing_stretch`` row is judged on the ``quad_spacing`` figure, and the sign-off report lists stretch rows among its notes.
+
+The ``loop`` bench takes the specification's two-run form, because the whole transistor settling run (``make settle-full`` at tt) was stopped unfinished after 79.8 CPU minutes. Its settling run has transistor bias, detector, pumps and filter around a behavioural oscillator and dividers fitted at the corner. Its second run has every analog block on transistors for ten reference cycles, started in lock with a 100 ps step, and gives the power and the record that the model is held to.
+
+The ``div`` rows are the window edges of the calibrated code at 6 dB below the oscillator's delivered swing. The bandwidth and peaking rows are the extremes over coarse at 0.2, 0.35 and 0.5 V and the four multipliers. The jitter estimate takes the BSIM-CMG flicker defaults, because the ASAP7 cards set none, and its largest share is the bias cell's noise on vbn. The ``logic`` bench has ``trim_off_high`` as a listed miss (``tests/cases/logic_misses.txt``).
+
+Plots
+-----
+
+The plots below are drawn by ``doc/plots.py`` (``make plots``) from the spec check of the ``.ci/run`` of b3d3fa9, and the layout by ``flow/plot.py`` from the ``flow`` bench of the same run. The analog design of b3d3fa9 is that of a7a9cea, whose figures are in the tables above.
+
+.. figure:: plots/tuning_tt.png
+
+   The 16 oscillator bands at tt against coarse, with fine at 0.35 V (schematic, ``vco`` bench, b3d3fa9). The shaded band is 6.5 to 8.0 GHz.
+
+.. figure:: plots/lock_tt.png
+
+   Phase error of the two ``loop`` bench runs at tt (schematic, b3d3fa9). The settling run has a behavioural oscillator and dividers, and the ten cycles have every block on transistors, started in lock with a 100 ps step.
+
+.. figure:: plots/phase_noise_tt.png
+
+   Phase noise at the output by source at tt and multiplier 32, from the ``model`` bench's noise budget (b3d3fa9). It is an estimate from simulated sensitivities on the schematic and device noise, combined through the model's transfer functions.
+
+.. figure:: plots/logic_layout.png
+
+   The routed control logic, metal 1 to 7, from the stock flow in the ``flow`` bench (b3d3fa9).
+
+.. figure:: plots/sensitivity_tt.png
+
+   The divider's sensitivity curve at tt, the lowest and highest input frequency divided at each input amplitude. Its run, the locking phase and the comparison with the injection-locking relations are in the divider report (``doc/divider_report.rst``).
+
+Corner crossings
+----------------
+
+The specification's ranges also allow four crossings that the sign-off corners do not cover. Each bench ran there once, outside CI, on the schematic (the ``model`` rows on the model), by ``signoff sim build/crossings/weiqpll-crossings.toml BENCH --corner CROSSING`` on the configuration that ``python3 -m pllsim.crossings`` writes (``make crossings`` and ``make crossing-loop``). The analog design is that of b3d3fa9 throughout, and ``doc/notes/corner-crossings.md`` holds every figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 16 14 14
+
+   * - Crossing
+     - Process
+     - Supply
+     - Temperature
+     - rscale
+     - cscale
+   * - ss_cold
+     - ss
+     - 0.665 V
+     - −40 °C
+     - 1.15
+     - 1.10
+   * - ff_hot
+     - ff
+     - 0.665 V
+     - 125 °C
+     - 0.85
+     - 0.90
+   * - ss_fast_rc
+     - ss
+     - 0.665 V
+     - 125 °C
+     - 0.85
+     - 0.90
+   * - ff_slow_rc
+     - ff
+     - 0.735 V
+     - −40 °C
+     - 1.15
+     - 1.10
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 15 13 13 15 32
+
+   * - Bench
+     - ss_cold
+     - ff_hot
+     - ss_fast_rc
+     - ff_slow_rc
+     - Run
+   * - ``vco``, every row
+     - met
+     - met
+     - met
+     - met
+     - bench of b3d3fa9
+   * - ``div``, every row
+     - met
+     - met
+     - met
+     - met
+     - bench of b3d3fa9
+   * - ``pfdcp``, every row
+     - met
+     - met
+     - met
+     - met (2.56%, 0 ps, −87.2 dBc)
+     - bench of b3d3fa9, at ff_slow_rc of 5c00454
+   * - ``quad``
+     - **4.33°**, **6 runs undivided**, **2 unable to reach 8.0 GHz** (``quad_unreached``)
+     - met (2.24°)
+     - met (2.25°)
+     - **3.26°**, **duty 56.96%**, **17 runs undivided**
+     - bench of 1e80cbb at ss_cold, of 3be5715 at ff_slow_rc, of b3d3fa9 at ff_hot and ss_fast_rc
+   * - ``model``, ``lock_time``
+     - 2.53 µs
+     - 1.87 µs
+     - 2.12 µs
+     - 2.65 µs
+     - 8796228 at ss_cold, 923ec33 at ff_hot and ss_fast_rc, e2180ba at ff_slow_rc
+   * - ``model``, other rows
+     - **jitter 5.20 ps**
+     - **bandwidth_low 6.96 MHz**, **jitter 4.07 ps**
+     - **bandwidth_high 15.54 MHz**
+     - **bandwidth_low 6.42 MHz**, **jitter 4.17 ps**
+     - as ``lock_time``, block rows at ff_slow_rc from 7f6b0e4
+   * - ``loop``
+     - not run
+     - not run
+     - not run
+     - locked, ``model_agreement`` **28.2%**
+     - 63ba84d, ``make crossing-loop CROSSING=ff_slow_rc``
+
+The lock times at ff_hot and ss_fast_rc are with the logic of 1062e49, and the others with the present logic. The jitter figures are estimates from simulated sensitivities and device noise. The ``logic`` bench was not run at any crossing, and the ``loop`` bench only at ff_slow_rc. The misses are those of the sign-off corners, larger. The quadrature rows follow the bias cell's mismatch, and the bandwidth, jitter and agreement rows the loop gain and the bias cell's vbn noise.
+
+Doubled wire load
+-----------------
+
+Every row was judged again with ``cwire`` doubled at every corner (``make wire-load``), against the same limits. The 1× figures are the spec check of the ``.ci/run`` of a7a9cea, and the 2× figures come from ``signoff run build/wire2x/weiqpll.toml --only spec`` on a clean clone of 584f27d, with the same analog design and benches. Both are on the schematic, with the model where the row says so. No row changes its verdict at twice the load. The rows whose margin moved most are listed below, with the worst corner's figure. ``doc/wire_load.rst`` gives every row at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 16 16 12 12 10
+
+   * - Row
+     - Limit
+     - 1×
+     - 2×
+     - Margin 1×
+     - Margin 2×
+     - Verdict
+   * - ``vco_high``
+     - ≥ 8 GHz
+     - 8.98 at slow
+     - 8.835 at slow
+     - 0.98
+     - 0.83
+     - met
+   * - ``vco_vmid_high``
+     - ≥ 8 GHz
+     - 8.273 at slow
+     - 8.138 at slow
+     - 0.27
+     - 0.14
+     - met
+   * - ``div_high``
+     - ≥ 8 GHz
+     - 9.7 at slow
+     - 9.6 at slow
+     - 1.7
+     - 1.6
+     - met
+   * - ``duty_low``
+     - ≥ 47%
+     - 48.08 at tt
+     - 47.96 at tt
+     - 1.08
+     - 0.96
+     - met
+   * - ``lock_time``
+     - ≤ 3 µs
+     - 2.36 at slow
+     - 2.368 at slow
+     - 0.64
+     - 0.63
+     - met
+   * - ``quad_spacing``
+     - ≤ 3°
+     - 5.147 at fast
+     - 5.215 at fast
+     - −2.15
+     - −2.22
+     - unmet
+   * - ``duty_high``
+     - ≤ 53%
+     - 56.01 at fast
+     - 55.83 at fast
+     - −3.01
+     - −2.83
+     - unmet
+   * - ``jitter`` (estimate)
+     - ≤ 4 ps
+     - 4.813 at tt
+     - 4.818 at slow
+     - −0.81
+     - −0.82
+     - unmet
+   * - ``model_agreement``
+     - ≤ 20%
+     - 24.32 at tt
+     - 26.88 at slow
+     - −4.32
+     - −6.89
+     - unmet
+
+The thinnest margin at twice the load is ``vco_vmid_high`` at slow, 0.14 GHz, so a drawn ring must keep its node load within about twice the schematic's estimate. The cold start at fast took 2.00 µs at 2× against 1.74 µs at 1×. ``model_agreement`` rose at slow because the 2× run calibrated trim 3 instead of 4 and its transistor cycles corrected faster, while the model ran on the parameters fitted at 1×.
+
+Open items
+----------
+
+No release is cut while an item of the open list (``signoff/pending``) stands. Each item is listed below with its reason, and the figures are those of the performance table unless a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 20 62
+
+   * - Item
+     - Figure
+     - Reason
+   * - ``quad_spacing``
+     - 5.15° at fast
+     - The bias cell's mismatch moves vtail and with it the divider's window, and three attempts are recorded. The larger tails, converters and drivers were kept, 84 nm converter inputs were reverted, and a higher calibration code left no code under 4.5° at fast and was not kept.
+   * - ``duty_high``
+     - 56.01% at fast
+     - Mismatch on the bias cell alone gives 55.6% at fast (``make quad-split`` on b3d3fa9), and code 15 would bring the duty to about 52.2% but raises the spacing error at fast.
+   * - ``quad_undivided``
+     - 3 at tt, 8 at fast
+     - The seeds that do not divide at fast divided at none of codes 7 to 15 in replays of their own recordings, so their windows are closed, and mismatch on the bias cell alone gives all eight (``make quad-split`` on b3d3fa9).
+   * - ``model_agreement``
+     - 24.3%, 23.3%, 23.1%
+     - The transistors' first corrections and fine step are about 1.2 times the model's, which points at the charge of short pump pulses beyond the pump current times the pulse width, and that charge has not been simulated.
+   * - ``jitter``
+     - 4.81 ps at tt, 4.60 ps at slow (estimates)
+     - The bias cell's noise on vbn into the oscillator's floor current is the largest share, a 2 pF decoupling of vbn removed only a tenth of it, and a quieter vbn that settles within the 0.08 µs bias wait is not designed yet.
+   * - ``band_drift_hold``
+     - 6 of 48 drift cases
+     - The last step of the band search compares two 56-cycle counts taken apart, which can be off by two counts (2% at N = 28) against the 1% by which each case places its target nearer one band. Lock holds and coarse stays within 0.30 to 0.43 V in all six, and a search whose counts share a window edge is not designed yet.
+   * - ``divider_report``
+     -
+     - The divider's sensitivity curve and locking-phase report are not written yet.
+   * - ``datasheet``
+     -
+     - The open list holds this datasheet as not yet written.
+   * - ``crossings``
+     - see Corner crossings
+     - The quadrature, jitter and agreement misses at the crossings are those of rows already open at the corners and wait on the same design. The bandwidth misses follow Kf against the resistor scale, and Ip at ff_hot, and need a retune of Ip or R_p that is not made yet. The ``loop`` bench was not run at three crossings.

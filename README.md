@@ -196,6 +196,7 @@ The Makefile also has these targets, which run outside CI:
 
 ## Documents
 
+- `doc/datasheet.rst`: the reference manual of the block, with its pins, registers, start-up, every row at each corner, the crossings, the doubled wire load and the open list.
 - `doc/design_review.rst`: the faults found in the plan, their fixes and the test or run for each.
 - `doc/divider_port.rst`: what changed from the 65 nm divider, and why.
 - `doc/logic.rst`: the control logic, its sequence, registers and parameters.
