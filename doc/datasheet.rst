@@ -48,7 +48,7 @@ Operating conditions
    * - Trimmed
      - the divider alone. Phase spacing and duty cycle are untrimmed.
 
-Every row is judged at the three corners of ``signoff/weiqpll.limits.toml``. Resistor and capacitor values are multiplied by ``rscale`` and ``cscale``.
+The sign-off corners are those of ``signoff/weiqpll.limits.toml``. Resistor and capacitor values are multiplied by ``rscale`` and ``cscale``.
 
 .. list-table::
    :header-rows: 1
@@ -84,7 +84,7 @@ Four crossings of the same ranges are run outside CI (Corner crossings, below).
 Pins
 ----
 
-The analog top level is the subcircuit ``weiqpll`` in ``analog/weiqpll.sp``. The lane loads are outside it. Its control inputs are CMOS levels from the control logic, which change only on the reference clock and are static while the loop runs.
+The analog top level is the subcircuit ``weiqpll`` in ``analog/weiqpll.sp``. The lane loads are outside it. Its control inputs are CMOS levels from the control logic, which change only on edges of the reference clock.
 
 .. list-table::
    :header-rows: 1
@@ -739,7 +739,7 @@ The lock times at ff_hot and ss_fast_rc are with the logic of 1062e49, and the o
 Doubled wire load
 -----------------
 
-Every row was judged again with ``cwire`` doubled at every corner (``make wire-load``), against the same limits. The 1× figures are the spec check of the ``.ci/run`` of a7a9cea, and the 2× figures come from ``signoff run build/wire2x/weiqpll.toml --only spec`` on a clean clone of 584f27d, with the same analog design and benches. Both are on the schematic, with the model where the row says so. No row changes its verdict at twice the load. The rows whose margin moved most are listed below, with the worst corner's figure. ``doc/wire_load.rst`` gives every row at every corner.
+Every row was judged again with ``cwire`` doubled at every corner (``make wire-load``), against the same limits. The 1× figures are the spec check of the ``.ci/run`` of a7a9cea, and the 2× figures come from ``signoff run build/wire2x/weiqpll.toml --only spec`` on a clean clone of 584f27d, with the same analog design and benches except the step limit of the noise budget's detector run (1 ps against 2 ps, with the same figures). Both are on the schematic, with the model where the row says so. No row changes its verdict at twice the load. The rows whose margin moved most are listed below, with the worst corner's figure. ``doc/wire_load.rst`` gives every row at every corner.
 
 .. list-table::
    :header-rows: 1
