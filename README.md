@@ -1,6 +1,6 @@
 # weiqpll
 
-weiqpll is the four-phase forwarded clock of a die-to-die link transmitter. A dual-path charge-pump PLL locks a ring oscillator at 6.5 to 8.0 GHz to a 250 MHz reference, and a tail-injected CML ring divider halves it into four phases at 3.25 to 4.0 GHz (0°, 90°, 180° and 270°), each driving a 20 fF lane load. The design is pre-layout, on the ASAP7 predictive FinFET models (nmos_lvt, pmos_lvt) at 0.7 V, with ideal resistors and capacitors scaled by each corner's spread and 0.15 fF of wire load on every local net. Every block is a hand-written SPICE subcircuit for ngspice in `analog/`.
+weiqpll is the four-phase forwarded clock of a die-to-die link transmitter. A dual-path charge-pump PLL locks a ring oscillator at 6.5 to 8.0 GHz to a 250 MHz reference, and a tail-injected CML ring divider halves it into four phases at 3.25 to 4.0 GHz (0°, 90°, 180° and 270°), each driving a 20 fF lane load. The design is pre-layout, on the ASAP7 predictive FinFET models (nmos_lvt, pmos_lvt) at 0.7 V, with ideal resistors and capacitors scaled by each corner's spread and 0.15 fF of wire load on each local net. The blocks are hand-written SPICE subcircuits for ngspice in `analog/`.
 
 ```
  ref ──► pfd ──up/dn──► cp_prop ──► fine ──┐  R_p to vmid, C_rip
@@ -14,7 +14,7 @@ weiqpll is the four-phase forwarded clock of a die-to-die link transmitter. A du
  bias: vbn, vbp, vmid, vtail, ipump
 ```
 
-The divider is carried from a 65 nm, 1.2 V design ("Analysis and Design of High-Speed CMOS Frequency Dividers", section 3.2) to 0.7 V. At this supply a tail current source has no headroom, so the clock device is the tail. The oscillator's ck and ckb reach the tails of stages 1 and 3 through 30 fF, and all four tails are biased from `vtail` through 50 kΩ. Each change from the 65 nm design is listed in `doc/divider_port.rst`.
+The divider is carried from a 65 nm, 1.2 V design ("Analysis and Design of High-Speed CMOS Frequency Dividers", section 3.2) to 0.7 V. Because a tail current source has no headroom at this supply, the clock device is the tail. The oscillator's ck and ckb reach the tails of stages 1 and 3 through 30 fF, and all four tails are biased from `vtail` through 50 kΩ. Each change from the 65 nm design is listed in `doc/divider_port.rst`.
 
 ## Results
 
@@ -53,13 +53,13 @@ Each bench runs at tt (0.70 V, 25 °C), slow (ss, 0.665 V, 125 °C, R +15%, C +1
 | worst setup slack, slow and fast libraries, 5% derate (`flow_setup`) | ≥ 0 ns | 0.480 |  |  | `flow` bench, extracted routed layout |
 | worst hold slack, slow and fast libraries, 5% derate (`flow_hold`) | ≥ 0 ns | 0.021 |  |  | `flow` bench, extracted routed layout |
 
-The `vco_vmid_high`, `vco_vmid_low`, `pfdcp_dead_zone`, `pfdcp_mismatch`, `quad_undivided`, `quad_unreached` and `band_drift_hold` rows are the project's own. The whole transistor settling run was stopped unfinished after 79.8 CPU minutes, so the `loop` bench takes the two-run form (`doc/notes/loop-whole-run.md`).
+The `vco_vmid_high`, `vco_vmid_low`, `pfdcp_dead_zone`, `pfdcp_mismatch`, `quad_undivided`, `quad_unreached` and `band_drift_hold` rows are added by the project and are not in the specification. The whole transistor settling run was stopped unfinished after 79.8 CPU minutes, so the `loop` bench takes the two-run form (`doc/notes/loop-whole-run.md`).
 
 The `div` rows are the window edges of the calibrated code at 6 dB below the delivered swing (`doc/notes/div-window-edges.md`). `model_agreement` compares the correction rates fitted to the ten transistor cycles and to the model, and the transistors' first corrections are about 1.2 times the model's (`doc/notes/loop-model-agreement.md`). The bandwidth and peaking rows are the extremes over coarse at 0.2, 0.35 and 0.5 V and the four multipliers, with Kf measured at each point (`doc/notes/loop-bandwidth-coarse-kf.md`). The lock time runs from the enable write until the phase error stays within 10 ps (`doc/notes/cold-start.md`). The jitter estimate takes the BSIM-CMG flicker defaults, because the ASAP7 cards set none, and its largest share is the bias cell's noise on vbn, which stays open until a quieter vbn settles within the 0.08 µs bias wait (`doc/noise.rst`, `doc/notes/noise-bias-vbn.md`). The `logic` bench has `trim_off_high` as a listed miss (`tests/cases/logic_misses.txt`). The drift cases that miss pick the farther of two bands because of the band search's resolution (design review R30, `doc/notes/cold-start.md`).
 
 ## Running it
 
-Two commands do all the set-up on a fresh machine. The first runs the main job, the closed loop on transistors at the typical corner, which takes 20 to 40 minutes on two cores. It prints each stage as it starts and ends with its CPU seconds, the settling run's phase error at each check and a summary, and then `signoff sim`'s own line of figures and verdict. The second runs the unit tests, prints the open list and runs the whole sign-off.
+Two commands do all the set-up on a fresh machine. The first runs the main job, the closed loop on transistors at the typical corner, which takes 20 to 40 minutes on two cores. It prints each stage as it starts and ends with its CPU seconds, the settling run's phase error at each check and a summary, and then the line of figures and the verdict from `signoff sim`. The second runs the unit tests, prints the open list and runs the whole sign-off.
 
 ```
 make lock
@@ -81,11 +81,11 @@ The error was split by block at tt and 8.0 GHz over 20 seeds, before the blocks 
 | drivers | 1.15° | 0.42° |
 | bias and divider | 4.64° | 1.13° |
 
-The bias moves vtail and with it the divider's window, and a divider near its window's edge turns its own mismatch into a much larger error. With the divider's clocked tails, the converters' input inverters and the drivers enlarged, the same deck gave 2.60° at tt and 2.47° at slow (8.0 GHz), and the `quad` bench then gave the figures of the results table. At fast the bias cell's mismatch alone leaves all eight undivided runs and 55.6% duty (`make quad-split` on b3d3fa9, schematic), so its tail reference is the next step there.
+The bias moves vtail and with it the divider's window, and a divider near the edge of its window turns its mismatch into a much larger error. With the divider's clocked tails, the converters' input inverters and the drivers enlarged, the same deck gave 2.60° at tt and 2.47° at slow (8.0 GHz), and the `quad` bench then gave the figures of the results table. At fast the bias cell's mismatch alone leaves all eight undivided runs and 55.6% duty (`make quad-split` on b3d3fa9, schematic). Its tail reference is therefore the next step at fast.
 
 ## Cost
 
-The benches print their own CPU seconds. These are from the `.ci/run` of a clean clone of a7a9cea on 8 cores with an empty HOME, where the last part of a doubled-wire-load sweep and other bench runs shared the machine for the first half hour, so the counts read a little high.
+Each bench prints its CPU seconds. These are from the `.ci/run` of a clean clone of a7a9cea on 8 cores with an empty HOME, where the last part of a doubled-wire-load sweep and other bench runs shared the machine for the first half hour, so the counts read a little high.
 
 | bench | tt | slow | fast |
 |---|---|---|---|
@@ -98,7 +98,7 @@ The benches print their own CPU seconds. These are from the `.ci/run` of a clean
 | `logic` | 116 | | |
 | `flow` | 540 | | |
 
-The spec check took 2563 s and about 14,950 CPU seconds, the faults check (the `model` and `pfdcp` benches at three corners, `logic` and `flow` once) 696 s and about 4,050 CPU seconds, and the whole `.ci/run` 3323 s (55 minutes). CI thus needs about 19,000 CPU seconds, against about 21,900 in the `.ci/run` of b3d3fa9. A second `.ci/run`, of 038531f on an otherwise idle machine, took 2925 s (49 minutes), with 2168 s and about 15,900 CPU seconds in the spec check and 713 s and about 4,100 in the faults check, so a whole CI costs 19,000 to 20,000 CPU seconds. On a machine of 2 cores that is at least 2.6 hours, over CI's limit of two hours, and the aim of 15,000 CPU seconds is not reached. The `loop` bench is 40% of the spec check, and its transistor runs and settling run could not be cut without moving its figures (`doc/notes/loop-bench-cost.md`). The cuts and what was tried are recorded in the notes on each bench's CPU time (`vco-cpu.md`, `div-bench-cpu.md`, `quad-bench-cpu.md`, `model-bench-cpu.md` and `loop-bench-cost.md` in `doc/notes/`).
+The spec check took 2563 s and about 14,950 CPU seconds, the faults check (the `model` and `pfdcp` benches at three corners, `logic` and `flow` once) 696 s and about 4,050 CPU seconds, and the whole `.ci/run` 3323 s (55 minutes). CI therefore needs about 19,000 CPU seconds, against about 21,900 in the `.ci/run` of b3d3fa9. A second `.ci/run`, of 038531f on an otherwise idle machine, took 2925 s (49 minutes), with 2168 s and about 15,900 CPU seconds in the spec check and 713 s and about 4,100 in the faults check. A whole CI therefore costs 19,000 to 20,000 CPU seconds. On a machine of 2 cores that is at least 2.6 hours, over CI's limit of two hours, and the aim of 15,000 CPU seconds is not reached. The `loop` bench is 40% of the spec check, and its transistor runs and settling run could not be cut without moving its figures (`doc/notes/loop-bench-cost.md`). The cuts and what was tried are recorded in the notes on each bench's CPU time (`vco-cpu.md`, `div-bench-cpu.md`, `quad-bench-cpu.md`, `model-bench-cpu.md` and `loop-bench-cost.md` in `doc/notes/`).
 
 ## Corner crossings
 
@@ -114,7 +114,7 @@ The specification's ranges also allow four crossings that the sign-off corners d
 | `model`, other rows | **jitter 5.20 ps** | **bandwidth_low 6.96 MHz**, **jitter 4.07 ps** | **bandwidth_high 15.54 MHz** | **bandwidth_low 6.42 MHz**, **jitter 4.17 ps** |
 | `loop` | not run | not run | not run | locked, **`model_agreement` 28.2%** |
 
-The lock times at `ff_hot` and `ss_fast_rc` are with the logic of 1062e49, the others with the present logic. The misses are those of the sign-off corners, larger: the quadrature rows follow the bias cell's mismatch, and the bandwidth, jitter and agreement rows the loop gain and the bias cell's vbn noise. None is mended yet, and the `crossings` entry of `signoff/pending` holds them.
+The lock times at `ff_hot` and `ss_fast_rc` are with the logic of 1062e49, the others with the present logic. The misses are those of the sign-off corners, made larger. The quadrature rows follow the bias cell's mismatch, and the bandwidth, jitter and agreement rows follow the loop gain and the bias cell's vbn noise. None is mended yet, and the `crossings` entry of `signoff/pending` holds them.
 
 ## Blocks
 
@@ -169,14 +169,14 @@ The logic also goes through the stock OpenROAD-flow-scripts flow for asap7 (`flo
 
 ## Benches
 
-The benches are Python command scripts in `bench/` that write ngspice decks, run them at the corner that `signoff` hands them and print `name = number` figures. Edge times, frequency, duty cycle and the phase from zero crossings (section 3.1.4 of the divider thesis) are measured by `pllsim/measure.py`, which has its own tests in `tests/`. A bench imports only `pllsim/`, never another bench. Code that several benches share lives there: the characterisation of the blocks (`pllsim/characterise.py`), the oscillator fit and band search (`pllsim/fit.py`), the oscillator deck with its loads and its runs (`pllsim/oscillation.py`), the divider's decks, runs and trim calibration (`pllsim/division.py`), and the whole-loop deck, control lines and settling figures (`pllsim/loopdeck.py`). `tests/test_decks.py` builds every deck of the benches and of the noise budget from fixed arguments and compares it with the golden files in `tests/cases/decks/`, which `tests/cases/decks/generate.py` writes.
+The benches are Python command scripts in `bench/` that write ngspice decks, run them at the corner that `signoff` hands them and print `name = number` figures. Edge times, frequency, duty cycle and the phase from zero crossings (section 3.1.4 of the divider thesis) are measured by `pllsim/measure.py`, which is tested in `tests/`. A bench imports only `pllsim/`, never another bench. Code that several benches share lives there: the characterisation of the blocks (`pllsim/characterise.py`), the oscillator fit and band search (`pllsim/fit.py`), the oscillator deck with its loads and its runs (`pllsim/oscillation.py`), the divider's decks, runs and trim calibration (`pllsim/division.py`), and the whole-loop deck, control lines and settling figures (`pllsim/loopdeck.py`). `tests/test_decks.py` builds every deck of the benches and of the noise budget from fixed arguments and compares it with the golden files in `tests/cases/decks/`, which `tests/cases/decks/generate.py` writes.
 
 | bench | what it runs |
 |---|---|
 | `vco` | 16 bands at coarse 0.2, 0.35 and 0.5 V with fine at vmid, the gains at mid-band, the end bands at vmid, and ck against ckb |
 | `div` | the oscillator's delivered swing at the divider's tail, then each trim's window over 6.5 to 8.0 GHz at full swing, the calibrated code for each frequency, and that code at 6 dB below, then outward from each end of the grid in 3.2 GHz steps and by bisection to 50 MHz until the calibrated code at 6 dB below stops dividing (2.5 and 16 GHz bound the search) |
 | `pfdcp` | the detector and both pumps into the loop filter, with the reference from a 50 Ω source and the feedback edge through a copy of the feedback divider's output stage: reset pulse, pump currents at coarse 0.2, 0.35 and 0.5 V and vmid, charge per cycle from −25 to +25 ps, and the ripple in lock with the oscillator and divider as the filter's load, turned into the reference spur with the oscillator's Kc and Kf measured by the bench |
-| `quad` | each of the corner's 20 fixed seeds, with `delvtrand` on every device, retuned to 6.5 and 8.0 GHz on its own bias cell and oscillator, then one recorded period of ck and ckb replayed through 200 Ω into a cold start of the same seed's divider, converters, drivers, lane loads and the input stages of the feedback divider and prescaler, at the code calibrated without mismatch; spacing and duty over the last 16 clock cycles |
+| `quad` | each of the corner's 20 fixed seeds, with `delvtrand` on every device, retuned to 6.5 and 8.0 GHz on the seed's bias cell and oscillator, then one recorded period of ck and ckb replayed through 200 Ω into a cold start of the same seed's divider, converters, drivers, lane loads and the input stages of the feedback divider and prescaler, at the code calibrated without mismatch. Spacing and duty are taken over the last 16 clock cycles |
 | `model` | the blocks measured at the corner with short runs, the real-number model fitted to them and run under Verilator: bandwidth and peaking over coarse 0.2, 0.35 and 0.5 V and the four multipliers, cold start from reset at the four multipliers, and the jitter estimate of the noise budget |
 | `logic` | the control logic around the model with each corner's fitted parameters (`tests/cases/params_*.txt`): cold starts, failures, trim windows, lock and slips, drift across the temperature range, overrides and resets, then the Icarus reset test |
 | `loop` | the two-run form: a settling run with transistor bias, detector, pumps and filter around a behavioural oscillator and dividers fitted at the corner, judged every five reference cycles from 0.3 µs and ended once settled (2 µs at most), and beside it ten reference cycles of the whole loop on transistors started in lock with a 100 ps step |
