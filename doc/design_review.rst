@@ -15,12 +15,12 @@ Severity is high where the fault loses lock or fails a row at a corner, and medi
      - Fix
      - Test or run
    * - R1
-     - A binary band bank adds capacitance in equal steps, so its frequency steps are unequal. With 5% bands over 5.4 to 9.8 GHz the top step of 5.3 to 5.7% left the top pair with no overlap, and about half the pairs under 25%.
+     - Because a binary band bank adds capacitance in equal steps, its frequency steps are unequal. With 5% bands over 5.4 to 9.8 GHz the top step of 5.3 to 5.7% left the top pair with no overlap, and about half the pairs under 25%.
      - high
      - Each band is at least 8% of its frequency wide over coarse 0.2 to 0.5 V, sized for the largest step, which lies at the top.
      - ``vco`` bench at every corner: row ``band_overlap``, with each pair's overlap (``overlap_NN_pct``) and the narrowest band (``width_min_pct``) printed.
    * - R2
-     - The range ends did not close with the plan's own spreads. A 9.8 GHz top band at -20% reaches 7.84 GHz at slow, and the divider's slowest trim sat at 3.40 GHz at fast while 3.25 GHz is needed.
+     - The range ends did not close with the spreads of the plan. A 9.8 GHz top band at -20% reaches 7.84 GHz at slow, and the divider's slowest trim sat at 3.40 GHz at fast while 3.25 GHz is needed.
      - high
      - Bands span about 5.4 to 10.0 GHz at tt, and the four-bit divider trim spans about 2.45 to 5.1 GHz. The lock window at half amplitude must exceed the largest trim step plus one band width.
      - ``vco`` and ``div`` benches at every corner (rows ``vco_low``, ``vco_high``, ``div_low``, ``div_high``, ``div_gap``), and the crossings run before the corners close.
@@ -53,24 +53,24 @@ Severity is high where the fault loses lock or fails a row at a corner, and medi
      - A whole transistor settling run was estimated at 50 to 90 minutes a corner, and bisection sweeps of the divider and the quadrature bench at 47 and 17 minutes.
      - high
      - The whole run is measured once at tt as a make target. Above 30 minutes the ``loop`` bench takes the two-run form, and the full divider sweeps are make targets.
-     - ``make settle-full`` with its recorded CPU time; every bench prints its own CPU seconds; CI prints its wall time.
+     - ``make settle-full`` with its recorded CPU time. Each bench prints its CPU seconds, and CI prints its wall time.
    * - R9
      - A band chosen at a cold start keeps only about 1.7% of coarse range for drift. A die that then warms from -40 to 125 °C and sees its supply move by 5% can drift further, run out of coarse range and lose lock, while every row passes because each corner calibrates and runs at one temperature.
      - high
      - The drift of one fixed band over the supply and temperature range is measured (``bench/vco_drift.py``). The coarse range must cover half a band step plus that drift, and a model bench must calibrate at one extreme and lock at the other.
-     - ``logic`` bench, row ``band_drift_hold``: at each corner's parameters the loop is calibrated at one temperature and the oscillator is then moved to another at a fixed supply over 40 µs, with the target placed so that the drift pushes coarse further from vmid. The moves are between the two ends of the range both ways, and from room temperature to the end that differs most and back (``drift_tt_cold_to_hot`` to ``drift_fast_hot_to_room``). Lock must hold with coarse inside the pumps' compliance. The drift comes from ``bench/vco_drift.py`` on the schematic of each process (band 8 at 0.70 V). With the first control current (band 8 at tt −0.8% at −40 °C and +6.5% at 125 °C) the three cases calibrated hot failed at every corner, because coarse had to rise to 0.63 to 0.70 V. The control current was rebalanced and the coarse gain raised (vco band drift note), and band 8 now moves +2.3% and +3.0% at tt, so every case holds.
+     - ``logic`` bench, row ``band_drift_hold``. At each corner's parameters the loop is calibrated at one temperature and the oscillator is then moved to another at a fixed supply over 40 µs, with the target placed so that the drift pushes coarse further from vmid. The moves are between the two ends of the range both ways, and from room temperature to the end that differs most and back (``drift_tt_cold_to_hot`` to ``drift_fast_hot_to_room``). Lock must hold with coarse inside the pumps' compliance. The drift comes from ``bench/vco_drift.py`` on the schematic of each process (band 8 at 0.70 V). With the first control current (band 8 at tt −0.8% at −40 °C and +6.5% at 125 °C) the three cases calibrated hot failed at every corner, because coarse had to rise to 0.63 to 0.70 V. The control current was rebalanced and the coarse gain raised (vco band drift note), and band 8 now moves +2.3% and +3.0% at tt, and all cases hold.
    * - R10
      - Trim calibration at full amplitude can pick a wrong code when the trim range cuts off one window edge. At slow with mult 32 the centre of the found edges lands 13.6% from 4.0 GHz, outside the half-amplitude window.
      - high
      - When an edge lies beyond the trim range, the code is placed half a known full window from the edge that was found. Codes are chosen at full amplitude and tested at half.
      - ``logic`` bench: ``trim_end_low``, ``trim_end_high`` and ``trim_single_low`` (windows cut off by the end of the trim range, where the lone-edge rule places the code). The ``div`` bench chooses codes at full amplitude and tests them at −6 dB. On transistors trim 0 divides over the whole range at every corner, so the lone-edge rule is exercised on the model only.
    * - R11
-     - The quadrature bench as planned drives the divider from ideal ck and ckb, so the oscillator's own ck/ckb skew under mismatch (budgeted at 1.0°) never enters the spacing row.
+     - The quadrature bench as planned drives the divider from ideal ck and ckb, and the ck/ckb skew of the oscillator under mismatch (budgeted at 1.0°) does not enter the spacing row.
      - high
-     - The quadrature bench must be driven by the transistor oscillator with its own seeded mismatch, or apply the worst seeded ck/ckb skew in both directions.
-     - ``quad`` bench at every corner, by ``make quad`` (rows ``quad_spacing``, ``duty_low``, ``duty_high`` and ``quad_undivided``): each seed's own bias cell and oscillator, with ``delvtrand`` on every device, are retuned to 6.5 and 8.0 GHz, and one settled period of their ck and ckb is replayed into the same seed's divider, converters, drivers and loads. The ``vco`` bench prints the mismatch-free ck/ckb skew (``skew_ps``).
+     - The quadrature bench must be driven by the transistor oscillator with its seeded mismatch, or apply the worst seeded ck/ckb skew in both directions.
+     - ``quad`` bench at every corner, by ``make quad`` (rows ``quad_spacing``, ``duty_low``, ``duty_high`` and ``quad_undivided``). The bias cell and oscillator of each seed, with ``delvtrand`` on every device, are retuned to 6.5 and 8.0 GHz, and one settled period of their ck and ckb is replayed into the same seed's divider, converters, drivers and loads. The ``vco`` bench prints the mismatch-free ck/ckb skew (``skew_ps``).
    * - R12
-     - The range rows can pass while the band search fails. During the search the controls sit at vmid, so a top band that reaches 8.0 GHz only at coarse 0.5 V is never found at slow, and the sequencer stops with ``band_fail``.
+     - The range rows can pass while the band search fails. Because the controls sit at vmid during the search, a top band that reaches 8.0 GHz only at coarse 0.5 V is never found at slow, and the sequencer stops with ``band_fail``.
      - high
      - The top and bottom bands must reach 8.0 and 6.5 GHz with coarse and fine at vmid at every corner. Cold start must run at all four multipliers.
      - ``vco`` bench at every corner: rows ``vco_vmid_high`` and ``vco_vmid_low`` of the project's configuration, met on the schematic in the CI run of the README with the top band at vmid at 8.36 GHz (slow) and the bottom band at 6.32 GHz (fast). ``model`` bench at every corner: row ``lock_time``, the worst cold start from reset over the four multipliers. The ``logic`` bench's cold starts run at the four multipliers with each corner's parameters.
@@ -82,27 +82,27 @@ Severity is high where the fault loses lock or fails a row at a corner, and medi
    * - R14
      - Under bias and oscillator mismatch a seed's clock moves by −8 to −15% at a fixed band and coarse, and a seeded run started from the nominal band's settled state drifts for nanoseconds after a band change. The quadrature bench then judged dividers that ran off their target or were still settling.
      - high
-     - Each seed is retuned on its own oscillator to within 0.5% of 6.5 and 8.0 GHz, and its recorded period is replayed at exactly the target into a cold start of the rest of the path, which is measured after it settles. The trim is the code calibrated without mismatch, which is the conservative choice while the seed divides there.
-     - ``quad`` bench at every corner, by ``make quad``: ``clock_offset_max_pct`` (every seed within 0.5% or the bench stops), the replay's own check (``replay_error_mv``, ``replay_skew_fs``), and row ``quad_undivided``. ``make quad-check`` compares two seeds with the whole path on transistors.
+     - Each seed is retuned on its oscillator to within 0.5% of 6.5 and 8.0 GHz, and its recorded period is replayed at exactly the target into a cold start of the rest of the path, which is measured after it settles. The trim is the code calibrated without mismatch, which is the conservative choice while the seed divides there.
+     - ``quad`` bench at every corner, by ``make quad``: ``clock_offset_max_pct`` (every seed within 0.5% or the bench stops), the replay check (``replay_error_mv``, ``replay_skew_fs``), and row ``quad_undivided``. ``make quad-check`` compares two seeds with the whole path on transistors.
    * - R15
      - The trim bank's open plates were pulled to vdd and swung 0.34 to 0.82 V with the outputs, so an off switch saw up to 0.84 V from drain to gate, and its leakage against the pull-up set a plate level that settled over 5.6 ns.
      - medium
-     - Each pull-up returns to the output above its own capacitor, so an open plate rides at the output's common mode inside the supply.
+     - Each pull-up returns to the output above its capacitor, and an open plate therefore rides at the output's common mode inside the supply.
      - ``div`` and ``quad`` benches at every corner. The drift of the spacing error between two windows 2 ns apart is recorded in the trim plate note.
    * - R16
      - The ten transistor cycles of the ``loop`` bench began 10 to 15 ns after ``en``, while the bias cell's pump reference settles in about 32 ns at slow, so the drift probe and the step saw a moving bias and the drift at slow doubled.
      - high
-     - The bias starts from its own settled state, the pumps turn on after three measured settling times, and the free-running drift is taken with the pumps off over the same ten cycles.
+     - The bias starts from its settled state, the pumps turn on after three measured settling times, and the free-running drift is taken with the pumps off over the same ten cycles.
      - ``loop`` bench at every corner: the bias settling time and vmid, vbn and the pump reference current at the first and tenth edge are printed.
    * - R17
      - ``model_err_pct`` as the largest difference of the two phase records in percent of the step read any loop from 6.4 to 16.6 MHz of bandwidth under 20% against the nominal model.
      - high
-     - The agreement compares the correction rates fitted to the two ten-cycle records, which read a proportional gain error at about its own size (``doc/model.rst``).
+     - The agreement compares the correction rates fitted to the two ten-cycle records, which read a proportional gain error at about its actual size (``doc/model.rst``).
      - ``tests/test_loop_bench.py``: the model with its proportional current at 0.7 and 1.4 times must read above 20% against itself, and at 0.9 and 1.1 times below, at each corner's parameters. ``loop`` bench at every corner, row ``model_agreement``.
    * - R18
      - The jitter row was computed at multiplier 28 alone.
      - medium
-     - The budget is made at all four multipliers, each at its own lock point, and the worst is the row.
+     - The budget is made at all four multipliers, each at its lock point, and the worst is the row.
      - ``model`` bench at every corner: ``jitter_ps`` with ``jitter_mult`` and ``jitter_m26_ps`` to ``jitter_m32_ps``.
    * - R19
      - The ASAP7 model cards carry no flicker parameters, so the oscillator's flicker corner of about 0.6 MHz rests on the BSIM-CMG defaults.
@@ -110,7 +110,7 @@ Severity is high where the fault loses lock or fails a row at a corner, and medi
      - The noise budget says so, and the jitter with every flicker coefficient ten times higher is printed beside the row as a sensitivity.
      - ``model`` bench at every corner: ``jitter_flicker10_ps``.
    * - R20
-     - The bias cell's noise on vbn, which modulates the oscillator's floor current, was left out of the budget. Once counted it gave 3.57 ps at tt, more than the oscillator's own devices, and the total reached 4.46 ps.
+     - The bias cell's noise on vbn, which modulates the oscillator's floor current, was left out of the budget. Once counted it gave 3.57 ps at tt, more than the oscillator's devices, and the total reached 4.46 ps.
      - high
      - None yet. A 2 pF decoupling on vbn removed only a tenth of the share within the sequencer's bias wait, then 0.1 µs, and was taken out. The row stands in ``signoff/pending`` until vbn is quieter at the oscillator within that wait, which is now 0.08 µs.
      - ``model`` bench at every corner: ``jitter_bias_ps`` and row ``jitter``.
@@ -125,7 +125,7 @@ Severity is high where the fault loses lock or fails a row at a corner, and medi
      - The dummy's output carries 10 fF, about the gate of the driver's second stage that its twin in the driver drives. No spacing moved by more than 0.001° at a fixed step.
      - ``quad`` bench at every corner: ``cpu_seconds`` and ``step_retries``.
    * - R23
-     - The oscillator deck that the ``vco``, ``model``, ``pfdcp`` and ``loop`` benches share left the converter outputs with only their wire load and fed the prescaler from p180, so at fast the sweep stopped at 1.5 ps in bands 0 to 3 and ran at 1 ps. ngspice named the bias cell's enable node, which changes to that node did not affect.
+     - The oscillator deck that the ``vco``, ``model``, ``pfdcp`` and ``loop`` benches share left the converter outputs with only their wire load and fed the prescaler from p180, so at fast the sweep stopped at 1.5 ps in bands 0 to 3 and ran at 1 ps. ngspice named the bias cell's enable node, but changes to that node did not remove the stops.
      - low
      - Each converter drives its driver into a 20 fF lane load, and the prescaler takes clk180, as in ``analog/weiqpll.sp``. The fast sweep runs at 1.5 ps, and its rows moved by at most 0.014 points of overlap.
      - ``tests/test_vco_bench.py``: every converter drives its driver and lane load. ``vco`` bench at every corner: ``cpu_seconds``.
@@ -147,7 +147,7 @@ Severity is high where the fault loses lock or fails a row at a corner, and medi
    * - R27
      - An override cleared on the edge that leaves the preset left the band state waiting for a search that was never started, and the sequencer stayed busy with no lock 10 µs after the write. The trim state had the same hole on the edge that leaves the band state.
      - high
-     - Mended by the repair of R26, since the band and trim states wait on the bits taken at the preset.
+     - The repair of R26 mends it, because the band and trim states wait on the bits taken at the preset.
      - ``logic`` bench: ``override_cleared_band`` and ``override_cleared_trim``, with the write timed on those edges.
    * - R28
      - A ``mult`` written during calibration reached the feedback divider at once, but nothing recalibrated. Changed from 28 to 30 in the trim state, the loop locked on band 9, chosen for 28, with coarse at 0.535 V, outside 0.2 to 0.5 V, and status read locked.
@@ -160,7 +160,7 @@ Severity is high where the fault loses lock or fails a row at a corner, and medi
      - A code divides only when both counts reach ``TRIM_WINDOW`` counts, one a reference cycle.
      - ``logic`` bench: ``prescaler_dead``, which must end in state 7 with trim_fail.
    * - R30
-     - The last step of the band search keeps the nearer of two bands from two 56-cycle counts taken one after the other. Each count is off by less than one edge, so their difference is off by less than two counts, 2.0% of the frequency at N = 28, while each drift case of R9 places its target 1% nearer one band. The drift cases passed or failed by where their windows happened to fall among the vdiv edges. Run with the oscillator's first edge 0, 4, 8 and 12 ck cycles late, 6 of the 48 runs picked the farther band, at slow (band 13 for 14) and at fast (band 3 for 4 and band 4 for 3). Lock held and coarse stayed inside the pumps' compliance in all six.
+     - The last step of the band search keeps the nearer of two bands from two 56-cycle counts taken one after the other. Each count is off by less than one edge, so their difference is off by less than two counts, 2.0% of the frequency at N = 28, while each drift case of R9 places its target 1% nearer one band. The drift cases passed or failed by where their windows happened to fall among the vdiv edges. With the oscillator's first edge 0, 4, 8 and 12 ck cycles late, 6 of the 48 runs picked the farther band, at slow (band 13 for 14) and at fast (band 3 for 4 and band 4 for 3). Lock held and coarse stayed inside the pumps' compliance in all six.
      - medium
      - None yet. A resolution of 1% needs the two counts to share a window edge (a count over both windows less that of the gap between them) and windows of about 64 cycles. Row ``band_drift_hold`` stands in ``signoff/pending``.
      - ``logic`` bench: every drift case at four phases of the prescaler (``drift_tt_cold_to_hot_s00`` to ``drift_fast_hot_to_room_s12``), row ``band_drift_hold``.
