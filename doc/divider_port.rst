@@ -7,7 +7,7 @@ The clock is mixed at the tail, as in the single-balanced mixer of section 3.2 (
 
 A four-bit binary trim on all eight outputs moves the self-oscillation. Each bit is a capacitor of 3.5, 7, 14 or 28 fF with an nmos switch of 4, 8, 16 or 32 fins at its ground end. Switching the ground end gives each switch the full supply on its gate, whereas a switch in series with an output, which sits near 0.52 V, would have about 0.2 V of gate drive. A resistor from 1.6 MΩ (bit 0) to 200 kΩ (bit 3) between each output and its switch node holds an open node at the output's common mode, so that node never swings below ground, where it would turn its switch back on, nor above the supply (``doc/notes/div-trim-plate-rail.md``). A fixed 37 fF on S2 and S4 and 25 fF on I, IB, Q and QB, which also carry the converters, sets the top of the range. Resistors and capacitors are ideal and follow the corner's ``rscale`` and ``cscale``.
 
-Each phase is converted to CMOS levels by its own ``c2c`` and driven onto its 20 fF lane load by its own ``drv``.
+Each phase has a ``c2c`` that converts it to CMOS levels and a ``drv`` that drives its 20 fF lane load.
 
 Ports
 -----
@@ -63,7 +63,7 @@ The four phases are connected as follows.
 Changes from the 65 nm design
 -----------------------------
 
-Every figure below is from the ``div`` bench on the schematic at tt unless another corner is named, with the oscillator's own amplitude at the tail gate (0.59 V peak to peak at tt, ``amp_full_v``) and the trim that calibration picks at 7.0 GHz (code 6 at tt).
+The figures below are from the ``div`` bench on the schematic at tt unless another corner is named, with the oscillator's amplitude at the tail gate (0.59 V peak to peak at tt, ``amp_full_v``) and the trim that calibration picks at 7.0 GHz (code 6 at tt).
 
 .. list-table::
    :header-rows: 1
@@ -87,7 +87,7 @@ Every figure below is from the ``div`` bench on the schematic at tt unless anoth
    * - Clock coupling
      - DC, clock common mode 0.6 V
      - 30 fF onto a tail gate held at vtail through 50 kΩ
-     - A DC clock sets the mean tail current by its own waveform and pulls the common mode down (design review R7).
+     - A DC clock sets the mean tail current by its waveform and pulls the common mode down (design review R7).
      - Clocked tails 420 µA against 456 µA unclocked, 427 µA at −6 dB. Slow 318 and 378 µA, fast 552 and 480 µA (``tail_ua_sN_full``, ``tail_ua_sN_half``).
    * - Stage current
      - 600 µA
@@ -178,9 +178,9 @@ The figures come from ``signoff sim signoff/weiqpll.toml div --corner C`` at eac
 Converter and driver
 --------------------
 
-``c2c`` couples each input through 60 fF onto an inverter of 128 nmos and 160 pmos fins at 42 nm that is biased at its own switching point by a 24 kΩ feedback resistor. The two inverter outputs are held in antiphase by a cross-coupled pair of 32-fin inverters at 42 nm, which averages the two paths, so the common-mode ripple that the clocked tails leave on I and Q does not reach the duty cycle. An inverter of 32 and 40 fins drives ``out``, and its mirror image on the other path drives a copy of the ``drv`` input. ``drv`` is a taper of 24 and 30 fins, then 80 and 100 fins, into 20 fF.
+``c2c`` couples each input through 60 fF onto an inverter of 128 nmos and 160 pmos fins at 42 nm that is biased at its switching point by a 24 kΩ feedback resistor. The two inverter outputs are held in antiphase by a cross-coupled pair of 32-fin inverters at 42 nm, which averages the two paths, so the common-mode ripple that the clocked tails leave on I and Q does not reach the duty cycle. An inverter of 32 and 40 fins drives ``out``, and its mirror image on the other path drives a copy of the ``drv`` input. ``drv`` is a taper of 24 and 30 fins, then 80 and 100 fins, into 20 fF.
 
-The input inverters, the cross-coupled pair and the drivers were sized for the quadrature error under mismatch, since threshold offset falls only with the square root of gate area. The input inverters have four times the gate area of the former 64 and 80 fins at 21 nm. Their larger gate lowers the swing at the inverter from 0.84 to 0.65 of the divider's and loads each divider output with about 21 fF in series, for which the fixed load on I, IB, Q and QB was lowered. Wider or longer inverters than these lowered the divider's own swing and raised the error (attempt 2 in ``doc/notes/quad-spacing-attempts.md``).
+The input inverters, the cross-coupled pair and the drivers were sized for the quadrature error under mismatch, since threshold offset falls only with the square root of gate area. The input inverters have four times the gate area of the former 64 and 80 fins at 21 nm. Their larger gate lowers the swing at the inverter from 0.84 to 0.65 of the divider's and loads each divider output with about 21 fF in series, for which the fixed load on I, IB, Q and QB was lowered. Wider or longer inverters than these lowered the divider's swing and raised the error (attempt 2 in ``doc/notes/quad-spacing-attempts.md``).
 
 In the replay deck of ``doc/notes/quad-spacing-attempts.md`` at tt and 8.0 GHz (mean of 19 seeded runs), each converter takes 0.42 mW against 0.32 mW before the resizing, each driver 0.074 mW against 0.055 mW, and the divider 1.36 mW.
 

@@ -102,7 +102,7 @@ Ports
      - 1
      - Lock status
 
-Every output comes from a flop, except ``reg_rdata``.
+All outputs except ``reg_rdata`` come from flops.
 
 Registers
 ---------
@@ -288,7 +288,7 @@ The search runs with hold high, so both controls sit at vmid and the oscillator 
      - 0.95%
      - 0.89%
 
-Four successive-approximation steps set bits 3 to 0 of the band. A count at or below the target keeps the bit, because a higher code is a higher frequency. The window lengthens as the step narrows. Bits 3 and 2 use 8 cycles and bit 1 uses 16 cycles. A count is off by less than one edge and the target is a whole number, so a band at or below the target never counts above it, and a wrong decision there only happens when the tested band lies less than one count (6 to 8% over 8 cycles, 3 to 4% over 16) above the target and its count equals the target. The final band then stays next to the target. Bit 0 uses the 56-cycle window. A fifth step then counts the neighbour of the last band on the side its count points to, again over 56 cycles, and keeps the band whose count is nearer the target (R3 of the design review).
+Four successive-approximation steps set bits 3 to 0 of the band. A count at or below the target keeps the bit, because a higher code is a higher frequency. The window lengthens as the step narrows. Bits 3 and 2 use 8 cycles and bit 1 uses 16 cycles. Because a count is off by less than one edge and the target is a whole number, a band at or below the target never counts above it. A wrong decision there happens only when the tested band lies less than one count (6 to 8% over 8 cycles, 3 to 4% over 16) above the target and its count equals the target. The final band then stays next to the target. Bit 0 uses the 56-cycle window. A fifth step then counts the neighbour of the last band on the side its count points to, again over 56 cycles, and keeps the band whose count is nearer the target (R3 of the design review).
 
 When the band kept by bits 3 to 1 rests on a count equal to its target, the bit 0 step counts that band itself instead of the next one up, because it may lie just above the target. The fifth step then counts its neighbour on the side that the long count points to, so a band just above the target costs no walk.
 
@@ -304,12 +304,12 @@ When both edges lie inside the range, the code is the centre of the two, rounded
 Lock detection
 --------------
 
-The feedback counter is read on the falling edge of the reference. In lock the feedback edge lands on the rising edge, so the falling edge is 2 ns from any change of the count and every read is exact (R5). The detector compares reads 32 reference cycles apart. Lock is declared after four consecutive windows of exactly 32 feedback edges, counted from the entry to state 6, and is lost on the first window that differs by one or more. After a loss, the detector holds lock low until a recalibration starts or enable is cleared (R13), so with auto_recal clear the loop is never declared locked again on its own. The status bit lost is kept apart from the detector and stays set until it is cleared (R25).
+The feedback counter is read on the falling edge of the reference. In lock the feedback edge lands on the rising edge, so the falling edge is 2 ns from any change of the count and every read is exact (R5). The detector compares reads 32 reference cycles apart. Lock is declared after four consecutive windows of exactly 32 feedback edges, counted from the entry to state 6, and is lost on the first window that differs by one or more. After a loss, the detector holds lock low until a recalibration starts or enable is cleared (R13). With auto_recal clear, the loop is therefore not declared locked again by the detector alone. The status bit lost is kept apart from the detector and stays set until it is cleared (R25).
 
 Clock-domain crossing
 ---------------------
 
-The vdiv, odiv and fb counters are free-running Gray counters with a registered Gray output. They are never cleared, stopped or enabled, so no control crosses into their domains. The logic takes the difference of two reads, and the start value does not matter. Each counter is reset by ``rst_n`` and starts two of its own edges after the release, so that no counter flop changes on the edge at which its reset is released.
+The vdiv, odiv and fb counters are free-running Gray counters with a registered Gray output. They are never cleared, stopped or enabled, so no control crosses into their domains. The logic takes the difference of two reads, and the start value does not matter. Each counter is reset by ``rst_n`` and starts two of its clock edges after the release, so that no counter flop changes on the edge at which its reset is released.
 
 Each Gray count is read through two flops on ``ref_clk`` (on its falling edge for fb) and turned into binary in the reference domain. Because only one bit changes on each count, a read that coincides with a change gives either the old or the new count. The crossing holds only if the skew between the bits of one Gray bus is below one period of its source clock (about 1.2 ns at the fastest vdiv), which the synthesis constraints must set as a maximum delay on these paths. The falling-edge flops of the fb synchroniser hand their value to the rising-edge logic in half a reference period (2 ns).
 
@@ -368,7 +368,7 @@ The parameters of ``weiqpll_ctrl`` are counts of reference cycles unless stated.
 Verification
 ------------
 
-``pllsim/logic_rtl.py`` holds two checks, and ``tests/test_logic_rtl.py`` runs them with their own known-answer cases.
+``pllsim/logic_rtl.py`` holds two checks, and ``tests/test_logic_rtl.py`` runs them with known-answer cases.
 
 .. list-table::
    :header-rows: 1
@@ -385,7 +385,7 @@ Verification
    * - ``gray_sync_tb``
      - Counts through the crossing at 1243.7, 2461.3 and 3998.7 ps against the reference, each window within one count of the clock ratio, and checks that every Gray step changes one bit.
 
-The RTL is lint-clean under ``verilator --lint-only -Wall``. The self-checking bench around the model is ``logic/tb/logic_tb.sv`` with ``bench/logic.py`` (the ``logic`` bench of the sign-off). It builds the logic and the model into one Verilator binary and runs every case with the parameters that the ``model`` bench fitted at tt, slow and fast, kept in ``tests/cases/params_*.txt``. Each case prints its own verdict, and an assertion of the model outside its measured range fails the case. The bench prints ``failures`` over the logic's cases and, apart from them, ``drift_failures`` over the 48 temperature drift cases (twelve moves, each with the oscillator's first edge 0, 4, 8 and 12 ck cycles late, which places the vdiv edges at four phases a quarter period apart), because those judge the oscillator's coarse range rather than the logic (row ``band_drift_hold``). A case that fails and cannot be mended in the logic is listed with its reason in ``tests/cases/logic_misses.txt``, which holds ``trim_off_high`` on this revision. The design review names the cases that test each of its faults.
+The RTL is lint-clean under ``verilator --lint-only -Wall``. The self-checking bench around the model is ``logic/tb/logic_tb.sv`` with ``bench/logic.py`` (the ``logic`` bench of the sign-off). It builds the logic and the model into one Verilator binary and runs every case with the parameters that the ``model`` bench fitted at tt, slow and fast, kept in ``tests/cases/params_*.txt``. Each case prints a verdict, and an assertion of the model outside its measured range fails the case. The bench prints ``failures`` over the logic's cases and, apart from them, ``drift_failures`` over the 48 temperature drift cases (twelve moves, each with the oscillator's first edge 0, 4, 8 and 12 ck cycles late, which places the vdiv edges at four phases a quarter period apart), because those judge the oscillator's coarse range rather than the logic (row ``band_drift_hold``). A case that fails and cannot be mended in the logic is listed with its reason in ``tests/cases/logic_misses.txt``, which holds ``trim_off_high`` on this revision. The design review names the cases that test each of its faults.
 
 The planted fault ``tests/faults/logic_lock_rising_edge.patch`` moves the feedback read to the rising edge.
 
@@ -413,7 +413,7 @@ Synthesis maps to the kit's slow library (SS, 0.63 V, 100 °C). Placement, the c
    * - Register inputs and all outputs
      - 800 ps on ``ref_clk``
    * - ``rst_n``
-     - False path, since every domain releases reset through its own pipe
+     - False path, because each domain releases reset through a separate pipe
 
 The die is 30 µm square with the core 1.08 µm inside its edge, at a placement density of 0.55.
 

@@ -1,7 +1,7 @@
 Behavioural model
 =================
 
-The model is a set of real-number SystemVerilog modules in ``model/``, one for each block of the analog path, which Verilator runs together with the control logic's own RTL. Every number of the design is read from the parameter file named by ``+params=PATH`` at time 0, and none is typed into a module. The model bench writes that file from block simulations on the schematic at the corner it runs, so the model is refitted at every corner. Modules use ``timescale 1ps/1fs``, so delays inside the model are real numbers of picoseconds, while the file holds SI units.
+The model is a set of real-number SystemVerilog modules in ``model/``, one for each block of the analog path, which Verilator runs together with the RTL of the control logic. Every number of the design is read from the parameter file named by ``+params=PATH`` at time 0, and none is typed into a module. The model bench writes that file from block simulations on the schematic at the corner it runs, and the model is therefore refitted at each corner. Modules use ``timescale 1ps/1fs``, so delays inside the model are real numbers of picoseconds, while the file holds SI units.
 
 ``pllsim/model.py`` builds one binary of the model, the logic and the testbench ``model/tb_model.sv`` with ``verilator --binary --timing -O1 -j 1``, and runs its scenarios. The binary takes about 40 s to build. A run of 5 µs of loop time takes 0.1 to 0.3 CPU seconds.
 
@@ -90,7 +90,7 @@ In the equations below vm is the parameter ``vmid``, and V_mid(t) is the bias ou
      - div_flo_NN, div_fhi_NN, div_fself_NN
    * - phases
      - ``pll_model.sv``
-     - clk0, clk90, clk180 and clk270 are i, q, ib and qb with no delay of their own.
+     - clk0, clk90, clk180 and clk270 are i, q, ib and qb with no added delay.
      -
    * - prescalers
      - ``pre_model.sv``
@@ -101,7 +101,7 @@ In the equations below vm is the parameter ``vmid``, and V_mid(t) is the bias ou
      - fb rises every 13 to 16 clk0 rising edges and is high for the lower half of the count. The ratio is taken at the end of each count. fb follows its count by fb_delay.
      - fb_delay
 
-The characterisation measures kc and kc2 from coarse at 0.2 V, vmid and 0.5 V, and kf from fine at vmid ± 50 mV, at bands 0, 8 and 15, and interpolates them against frequency for the other bands. At band 8 it also measures the fine gain with coarse at 0.2 and 0.5 V. kfc and kfc2 are the slope and curvature of the fine gain against coarse through those three points, taken as shares of band 8's kf and scaled by each band's own kf, so K_f at the coarse points of the bandwidth and peaking extremes is the measured one. The ``model`` bench prints K_f at band 8 and coarse 0.2, 0.35 and 0.5 V (``kf_b08_c0p20_ghz_v`` and the like). At tt they were 0.941, 0.865 and 0.818 GHz/V in the bench of commit b675ad9 (``taskset -c 6 signoff sim build/weiqpll-patience.toml model --corner tt``, the project's configuration with ``patience = 3``), from block simulations on the schematic. A file without ``osc_kfc_NN`` and ``osc_kfc2_NN`` gives a K_f that does not follow coarse, and a file that gives only one of the two stops the run.
+The characterisation measures kc and kc2 from coarse at 0.2 V, vmid and 0.5 V, and kf from fine at vmid ± 50 mV, at bands 0, 8 and 15, and interpolates them against frequency for the other bands. At band 8 it also measures the fine gain with coarse at 0.2 and 0.5 V. kfc and kfc2 are the slope and curvature of the fine gain against coarse through those three points, taken as shares of band 8's kf and scaled by the kf of each band, so K_f at the coarse points of the bandwidth and peaking extremes is the measured one. The ``model`` bench prints K_f at band 8 and coarse 0.2, 0.35 and 0.5 V (``kf_b08_c0p20_ghz_v`` and the like). At tt they were 0.941, 0.865 and 0.818 GHz/V in the bench of commit b675ad9 (``taskset -c 6 signoff sim build/weiqpll-patience.toml model --corner tt``, the project's configuration with ``patience = 3``), from block simulations on the schematic. A file without ``osc_kfc_NN`` and ``osc_kfc2_NN`` gives a K_f that does not follow coarse, and a file that gives only one of the two stops the run.
 
 Because clk0 rises on a ck rising edge in the model, fb_delay and pre_delay carry the whole delay of the divider, converter, driver and divider or prescaler path.
 
@@ -117,7 +117,7 @@ The tick sets how closely the piecewise-linear controls follow the exponential o
 Assertions
 ----------
 
-Every assertion calls ``$error`` (printed for the first ten of a kind), is counted, and is listed with its time in the result file.
+Each assertion calls ``$error`` (printed for the first ten of a kind), is counted, and is listed with its time in the result file.
 
 .. list-table::
    :header-rows: 1
@@ -180,7 +180,7 @@ The scenario is chosen by ``+scenario=NAME`` and writes a plain result file name
    * - ``phase_step(binary, params, band, trim, mult, coarse_v, fine_v, drift_s, step_s, edges=10)``
      - The phase error (fb minus reference, s) at the first reference edge and at each of the edges that follow it, edges + 1 values. Every assertion count must be zero.
 
-Every function raises ``ModelError`` on a missing binary or parameter file, a run that exits non-zero, a result file that is incomplete or does not parse, or an assertion count that the scenario does not allow.
+Each function raises ``ModelError`` on a missing binary or parameter file, a run that exits non-zero, a result file that is incomplete or does not parse, or an assertion count that the scenario does not allow.
 
 Analyses
 --------
@@ -194,7 +194,7 @@ The lock time is the time from the write of enable to the first reference edge a
 Results
 -------
 
-Every figure here is from the model, with the parameters of ``tests/cases/params_tt.txt``, which the characterisation wrote from block simulations on the schematic at tt. These runs were made with the first oscillator control current, before it was rebalanced for the temperature drift (vco band drift note), so they describe that revision. The figures of the current revision, from the ``model`` and ``loop`` benches, are in the README.
+All figures in this section are from the model, with the parameters of ``tests/cases/params_tt.txt``, which the characterisation wrote from block simulations on the schematic at tt. These runs were made with the first oscillator control current, before it was rebalanced for the temperature drift (vco band drift note), so they describe that revision. The figures of the current revision, from the ``model`` and ``loop`` benches, are in the README.
 
 Closed loop at tt, 5 ps step (``closed_loop`` for each multiplier and coarse voltage):
 
@@ -304,7 +304,7 @@ Each record is reduced to its correction rate ρ, the share of the phase error t
 
 with ρ_t from the transistors and ρ_m from the model. The first errors of the two records must agree within 2 ps, because both runs place that edge by construction, and ρ_m must exceed 0.01. A record of other than the other's length, a value that is not finite or a model that fails either condition stops the bench.
 
-Over ten cycles the loop acts through its proportional path. A detector pulse of width |e| leaves the charge I_p·|e| on the fine node, which returns to vmid through R_p. While it does, the oscillator moves the feedback edge by K_f·I_p·R_p·|e|/f in all (f the oscillator frequency), most of it within the same reference cycle and the rest, exp(−T/(R_p·C_rip)) of it, in the next. While the error changes little from one cycle to the next, ρ is therefore close to K_f·I_p·R_p/f, so an error in K_f, I_p or R_p appears in ρ at its own size, and one in C_rip only through how the kick divides between two cycles. With the tt parameters of c1e5790 at band 9, trim 7, coarse 0.36 V, a drift of +2.65 ps and vco_scale 1.0137, K_f·I_p·R_p/f is 0.201 and the rate fitted to the model's own record 0.204. The largest difference of the two records, which the bench also prints (``model_largest_difference_ps``), reads a gain error at a third to a half of its size, because both records end near the same phase.
+Over ten cycles the loop acts through its proportional path. A detector pulse of width |e| leaves the charge I_p·|e| on the fine node, which returns to vmid through R_p. While it does, the oscillator moves the feedback edge by K_f·I_p·R_p·|e|/f in all (f the oscillator frequency), most of it within the same reference cycle and the rest, exp(−T/(R_p·C_rip)) of it, in the next. While the error changes little from one cycle to the next, ρ is therefore close to K_f·I_p·R_p/f, and an error in K_f, I_p or R_p therefore appears in ρ at its full size, and one in C_rip only through how the kick divides between two cycles. With the tt parameters of c1e5790 at band 9, trim 7, coarse 0.36 V, a drift of +2.65 ps and vco_scale 1.0137, K_f·I_p·R_p/f is 0.201 and the rate fitted to the model's record 0.204. The largest difference of the two records, which the bench also prints (``model_largest_difference_ps``), reads a gain error at a third to a half of its size, because both records end near the same phase.
 
 Both proportional pump currents of the model were scaled in its parameter file alone and compared with the unscaled model at each corner's band, trim and drift of the CI run of fc28595, in ``phase_step`` runs of the model built at c1e5790 (model only, no bench) (band 9, trim 7, +2.65 ps at tt, band 13, trim 4, +13.66 ps at slow, band 3, trim 7, −3.63 ps at fast, coarse 0.36 V at tt and 0.35 V elsewhere):
 

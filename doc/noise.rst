@@ -3,7 +3,7 @@ Noise budget
 
 ngspice has no periodic noise analysis, and its devices are silent in a transient. The jitter of weiqpll is therefore an estimate, made by ``pllsim.noise.budget`` from simulated sensitivities and the device noise that ``.noise`` gives at sampled bias points, and combined through the linear model of the loop. No figure here is the jitter of a noise simulation of the closed loop.
 
-The budget is made at each multiplier (26, 28, 30 and 32), and the row takes the worst. The oscillator runs at each multiplier's own lock point, so its sensitivities, its device noise, its gain from vbn, the integral pump's noise and the loop are taken there. The detector, the feedback divider and the divider chain are taken once, at multiplier 28, because their edges barely move with the divide ratio or the band, and the divider chain's errors are then repeated at each multiplier's own output rate.
+The budget is made at each multiplier (26, 28, 30 and 32), and the row takes the worst. The oscillator runs at the lock point of each multiplier, so its sensitivities, its device noise, its gain from vbn, the integral pump's noise and the loop are taken there. The detector, the feedback divider and the divider chain are taken once, at multiplier 28, because their edges barely move with the divide ratio or the band, and the divider chain's errors are then repeated at the output rate of each multiplier.
 
 Flicker noise
 -------------
@@ -15,7 +15,7 @@ Oscillator
 
 The oscillator runs as the ``vco`` bench builds it, with its bias cell, the divider, four converters and the prescaler as loads, plus a driver and its 20 fF lane load on phase 0. It runs in the band whose ``osc_f_NN`` lies nearest the target at vmid, with fine at vmid and coarse at the voltage that the parameter file's fit puts on target (for example 7.0 GHz for multiplier 28). The transient takes 200 steps a cycle. After 1.5 ns of settling, 28 charge kicks are placed in the one run. Each is a 2 ps triangle. The kicks go onto the six ring nodes (12 kicks of 1 fC), the starved rails ``vp0`` to ``vn2`` (6 of 1 fC), the control mirror's gates ``pc`` and ``nc`` (4 of 0.5 fC), and two linearity groups of +1, −1 and +2 fC at one phase each. A kick's fraction of the period follows the golden ratio, so each node is kicked at spread phases. That is the run at multiplier 28. The runs at the other multipliers have one kick on each ring node and no linearity groups (16 kicks), so that the four runs fit the bench's time, and the mirror's kicks, which set the oscillator's share, are kept.
 
-The timing step of each kick is fitted from the ck and ckb rising edges on both sides of it, with one period, one offset for each series and one for each side. Edges within 1.2 periods after a ring kick, or 2.1 periods after a control kick, are left out. The local fit keeps the slow drift of the period during the run out of the steps, so no unkicked run is needed. The six ring nodes share one sensitivity function of the phase after the node's own rising crossing, and so do the three ``vp`` rails and the three ``vn`` rails. The ``pc`` and ``nc`` sensitivities do not depend on phase.
+The timing step of each kick is fitted from the ck and ckb rising edges on both sides of it, with one period, one offset for each series and one for each side. Edges within 1.2 periods after a ring kick, or 2.1 periods after a control kick, are left out. The local fit keeps the slow drift of the period during the run out of the steps, so no unkicked run is needed. The six ring nodes share one sensitivity function of the phase after the node's rising crossing, and so do the three ``vp`` rails and the three ``vn`` rails. The ``pc`` and ``nc`` sensitivities do not depend on phase.
 
 Every device with its drain or source on a kicked node is then placed alone, at the terminal voltages of 16 instants of one cycle before the first kick, with every terminal on a source. A zero-volt source senses its drain current for ``.noise`` (``dec 1 1k 1g``). Every noise deck selects the Sparse solver, because ngspice refuses ``.noise`` under KLU. The PSD at 1 GHz is taken as white, and the flicker coefficient is the median of the excess below 1 MHz times the frequency. A device whose source is held only by a resistor to a rail (``Ncoarse``, ``Nfine``) keeps that resistor, so its degeneration and the resistor's noise are counted.
 
@@ -24,14 +24,14 @@ For each device, the sensitivity is that of its drain node less that of its sour
 Bias noise on vbn
 -----------------
 
-The floor device ``Nfloor`` takes its gate from the bias cell's ``vbn``, a diode-connected copy of the bias core's current, so the noise of the core and of the vbn branch modulates the oscillator's control current. Its noise voltage is found by ``.noise`` of ``v(vbn)`` (``dec 1 1k 100meg``) on the bias cell with both pumps idle on ``ipump`` and a copy of ``Nfloor`` as its load, that device's drain held at the mean ``pc`` voltage of the kicked run. The PSD at 100 MHz is taken as white, below the pole of ``vbn``'s 100 fF and diode, and the flicker coefficient is found as for the devices. The copy's own channel noise goes into the source that holds its drain, so it is not counted twice.
+The floor device ``Nfloor`` takes its gate from the bias cell's ``vbn``, a diode-connected copy of the bias core's current, so the noise of the core and of the vbn branch modulates the oscillator's control current. Its noise voltage is found by ``.noise`` of ``v(vbn)`` (``dec 1 1k 100meg``) on the bias cell with both pumps idle on ``ipump`` and a copy of ``Nfloor`` as its load, that device's drain held at the mean ``pc`` voltage of the kicked run. The PSD at 100 MHz is taken as white, below the pole of ``vbn``'s 100 fF and diode, and the flicker coefficient is found as for the devices. The channel noise of the copy goes into the source that holds its drain and is not counted twice.
 
-The oscillator's gain from vbn is measured at each multiplier's lock point, in two 1.1 ns runs of the same oscillator deck without kicks, with 3 µA pushed into and drawn out of ``vbn`` through the bias cell's own output impedance. The gain is the change of frequency over the change of the mean ``vbn``, both taken after 0.5 ns. The fractional frequency noise is (gain / f_osc)² times the vbn PSD, and it reaches the output clock through the same high-pass as the oscillator's own noise.
+The oscillator's gain from vbn is measured at each multiplier's lock point, in two 1.1 ns runs of the same oscillator deck without kicks, with 3 µA pushed into and drawn out of ``vbn`` through the output impedance of the bias cell. The gain is the change of frequency over the change of the mean ``vbn``, both taken after 0.5 ns. The fractional frequency noise is (gain / f_osc)² times the vbn PSD, and it reaches the output clock through the same high-pass as the oscillator's noise.
 
 Loop
 ----
 
-The loop is the linear charge-pump model of the parameter file's own values at each multiplier's lock point: Kf at the lock point's coarse voltage (``osc_kf``, ``osc_kfc`` and ``osc_kfc2`` of the band), the local slope of the coarse tuning there, the mean of the up and down currents of each pump, ``rp``, ``crip``, ``cint`` and N. The detector's sampling enters as a zero-order hold of one reference period. The shaping to the output's timing is:
+The loop is the linear charge-pump model of the parameter file's values at each multiplier's lock point: Kf at the lock point's coarse voltage (``osc_kf``, ``osc_kfc`` and ``osc_kfc2`` of the band), the local slope of the coarse tuning there, the mean of the up and down currents of each pump, ``rp``, ``crip``, ``cint`` and N. The detector's sampling enters as a zero-order hold of one reference period. The shaping to the output's timing is:
 
 .. list-table::
    :header-rows: 1
@@ -53,9 +53,9 @@ The loop is the linear charge-pump model of the parameter file's own values at e
 Other sources
 -------------
 
-Each pump is simulated with ``.noise`` on its own real bias cell, with up and down both asserted and its output held at the lock voltage (vmid for ``cp_prop``, each multiplier's coarse lock point for ``cp_int``) through a sense source. A steering pump delivers its source noise only during the reset overlap, so its white PSD is scaled by ``pfd_reset`` times the reference frequency and its flicker coefficient by the square of that. R_p adds 4kT/R_p into the fine node.
+Each pump is simulated with ``.noise`` on a transistor bias cell, with up and down both asserted and its output held at the lock voltage (vmid for ``cp_prop``, each multiplier's coarse lock point for ``cp_int``) through a sense source. A steering pump delivers its source noise only during the reset overlap, so its white PSD is scaled by ``pfd_reset`` times the reference frequency and its flicker coefficient by the square of that. R_p adds 4kT/R_p into the fine node.
 
-The reference's noise is the thermal noise of the 50 Ω source averaged over the reference edge up to its crossing at the detector's input, over that edge's slope. The source's own phase noise is outside the design and is not counted. The detector, feedback divider, divider, converter and driver are taken edge by edge. In a short transient of the detector with both pumps and the feedback divider clocked through a driver, and in the oscillator run for the divider chain, each node on the path to the ``up``, ``dn`` and ``fb`` rising edges and to the ``clk0`` rising edge is examined at its crossing. The white noise of the devices that drive the node and of its resistors is integrated on the node's capacitance from the start of the edge to its crossing, over the node's slope. The capacitance and conductance come from an ac analysis of the node with every element on it and their other terminals held at their sampled voltages. A node that settles within that time is limited to white/(4GC). The detector's transient runs under a 2 ps step limit, and once more under 1 ps if it stops on a step too small. Errors of the detector and feedback divider repeat once a reference period, and those of the divider chain once an output period, so each is white up to its own Nyquist frequency.
+The reference's noise is the thermal noise of the 50 Ω source averaged over the reference edge up to its crossing at the detector's input, over that edge's slope. The phase noise of the source itself is outside the design and is not counted. The detector, feedback divider, divider, converter and driver are taken edge by edge. In a short transient of the detector with both pumps and the feedback divider clocked through a driver, and in the oscillator run for the divider chain, each node on the path to the ``up``, ``dn`` and ``fb`` rising edges and to the ``clk0`` rising edge is examined at its crossing. The white noise of the devices that drive the node and of its resistors is integrated on the node's capacitance from the start of the edge to its crossing, over the node's slope. The capacitance and conductance come from an ac analysis of the node with every element on it and their other terminals held at their sampled voltages. A node that settles within that time is limited to white/(4GC). The detector's transient runs under a 2 ps step limit, and once more under 1 ps if it stops on a step too small. Errors of the detector and feedback divider repeat once a reference period, and those of the divider chain once an output period, and each is therefore white up to its Nyquist frequency.
 
 Figures
 -------
@@ -158,11 +158,11 @@ The figures below are estimates on the schematic from the ``model`` bench of com
      - 839
      - 916
 
-The bias cell's noise on vbn is the largest source at tt. It reaches the ring through the floor device, a three-to-one copy of the vbn diode, and the oscillator's gain from vbn is about 17 times its fine gain. Without it the total would be about 3.0 ps at tt. A decoupling of 2 pF on vbn was tried and taken out again, because it removed only about a tenth of this share within the sequencer's bias wait, then 0.1 µs and now 0.08 µs (Oscillator noise from the bias on vbn). R_p was lowered from 45 to 41 kΩ to hold the largest bandwidth under 13 MHz, which lowers the bandwidth by about 9% and lets a little more of the oscillator's own noise through. In the run of commit b675ad9, with R_p at 45 kΩ, the budget gave 4.46 ps at tt (N = 28), with 2.51 ps from the oscillator and 3.57 ps from vbn.
+The bias cell's noise on vbn is the largest source at tt. It reaches the ring through the floor device, a three-to-one copy of the vbn diode, and the oscillator's gain from vbn is about 17 times its fine gain. Without it the total would be about 3.0 ps at tt. A decoupling of 2 pF on vbn was tried and taken out again, because it removed only about a tenth of this share within the sequencer's bias wait, then 0.1 µs and now 0.08 µs (Oscillator noise from the bias on vbn). R_p was lowered from 45 to 41 kΩ to hold the largest bandwidth under 13 MHz, which lowers the bandwidth by about 9% and lets a little more of the oscillator's noise through. In the run of commit b675ad9, with R_p at 45 kΩ, the budget gave 4.46 ps at tt (N = 28), with 2.51 ps from the oscillator and 3.57 ps from vbn.
 
 Accuracy and omissions
 ----------------------
 
 The ring kicks are nearly linear. With each step taken as a·q + b·q², the +1 and −1 fC kicks of the linearity groups give b·q, and the +2 fC kick is checked against the step that they predict. These checks hold only while a group's three kicks meet one phase, which needs the oscillator within about 0.2% of the parameter file's frequency, so ``budget`` prints the spread of phase within a group (``isf_group_spread``). The mirror's sensitivity, which sets the oscillator's figure, comes from 0.5 fC kicks that settle within two periods.
 
-The following are not counted: the noise of vmid behind R_p, the band and trim switches, supply noise and the reference source's own phase noise. Flicker noise is taken as one process modulated over the cycle. The divider is injection locked to the oscillator, which suppresses its own noise, and the chain's noise enters the loop through the feedback from phase 0, but both are ignored, so the divider chain's figure is an upper estimate.
+The following are not counted: the noise of vmid behind R_p, the band and trim switches, supply noise and the phase noise of the reference source. Flicker noise is taken as one process modulated over the cycle. The divider is injection locked to the oscillator, which suppresses the divider's noise, and the chain's noise enters the loop through the feedback from phase 0, but both are ignored, so the divider chain's figure is an upper estimate.
