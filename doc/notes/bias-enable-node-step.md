@@ -2,11 +2,11 @@
 
 **Failure.** Benches that hold the bias cell stopped on "timestep too small" above a certain step limit, and ngspice named `xbias.enb`. In the `vco` bench at tt, 9 of 34 runs of a 2 ps sweep stopped (bands 1, 5 to 9 and 11 to 13), and at fast runs stopped at 1.5 and 1.25 ps in bands 0 to 3, so the fast sweep ran at 1 ps (`vco-cpu.md`). The `div` bench's driven decks stopped 0.2 ns into a 2 ps run at tt, and the `model` bench's free-running divider decks all stopped at 2 ps at tt and none at slow (`div-bench-cpu.md`, `model-bench-cpu.md`). The last step before each stop was 2.5e-24 s, so Newton's iteration failed outright rather than the truncation error check.
 
-**The named node is not the cause.** With `en` high, `enb` is the output of a 2-fin inverter held at ground. Four fast `vco` decks that stopped at 2 ps (bands 3, 5 and 14 at coarse 0.5 V, schematic, run by hand from the decks of `signoff sim signoff/weiqpll.toml vco --corner fast`) were run again with the cell changed in a copy. Every one of these still stopped at 2 ps with `xbias.enb` named, mostly at the same time:
+**The named node is not the cause.** With `en` high, `enb` is the output of a 2-fin inverter held at ground. Four fast `vco` decks that stopped at 2 ps (bands 3, 5 and 14 at coarse 0.5 V, schematic, run outside the bench from the decks of `signoff sim signoff/weiqpll.toml vco --corner fast`) were run again with the cell changed in a copy. Every one of these still stopped at 2 ps with `xbias.enb` named, mostly at the same time:
 
 - 2 fF more on `enb`, or its pull-down at 4 fins
 - the clamps' gates on ground instead of `enb`, or the pull-ups' gates on ground
-- every load taken off `enb` but its own inverter
+- every load taken off `enb` except its inverter
 - `enb` held 6 mV off ground by a weak pmos, or by 500 kΩ or 5 MΩ to the supply
 - Gear integration, `vntol` of 10 µV, `abstol` of 0.1 nA (one deck of three ran through with each of the last two)
 

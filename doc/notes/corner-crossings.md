@@ -17,9 +17,9 @@ Every crossing carries cwire 0.15f, avt_mv_um 1.2 and mismatch_seeds 20, as the 
 
     taskset -c 0,1 signoff sim build/crossings/weiqpll-crossings.toml BENCH --corner CROSSING --out build/crossings/BENCH.CROSSING
 
-The printed figures go to `build/crossings/BENCH.CROSSING.log`, and each run keeps its decks, logs and `command.log` (every figure, CPU seconds included) in its own folder. `signoff sim` accepts the generated configuration, so no header or cells file is written by hand. The benches run in the order `vco`, `div`, `pfdcp`, `quad`, `model`. `make crossing-loop CROSSING=C` runs the `loop` bench at one crossing with the same command. It needs `tests/cases/params_C.txt` from the `model` bench at that crossing, which exists for `ff_slow_rc` only.
+The printed figures go to `build/crossings/BENCH.CROSSING.log`, and each run keeps its decks, logs and `command.log` (every figure, CPU seconds included) in a folder of its own. `signoff sim` accepts the generated configuration, so no header or cells file is written by hand. The benches run in the order `vco`, `div`, `pfdcp`, `quad`, `model`. `make crossing-loop CROSSING=C` runs the `loop` bench at one crossing with the same command. It needs `tests/cases/params_C.txt` from the `model` bench at that crossing, which exists for `ff_slow_rc` only.
 
-The four `vco` runs, the `div` run at `ff_hot` and the first `div` runs at `ss_cold` and `ss_fast_rc` were made with an earlier form of the target that had no `--out`, so each run folder was emptied by the next run. Their printed figures were saved, and the `div` runs' own output was copied out while they ran, but the CPU seconds of the `vco` runs at `ss_cold`, `ff_hot` and `ss_fast_rc` were lost. Their wall time is given instead (the bench runs two ngspice runs at once, about two CPU seconds a wall second at `ff_slow_rc`).
+The four `vco` runs, the `div` run at `ff_hot` and the first `div` runs at `ss_cold` and `ss_fast_rc` were made with an earlier form of the target that had no `--out`, so each run folder was emptied by the next run. Their printed figures were saved, and the output of the `div` runs was copied out while they ran, but the CPU seconds of the `vco` runs at `ss_cold`, `ff_hot` and `ss_fast_rc` were lost. Their wall time is given instead (the bench runs two ngspice runs at once, about two CPU seconds a wall second at `ff_slow_rc`).
 
 ## Oscillator, divider, pumps and quadrature
 
@@ -49,7 +49,7 @@ Schematic, `signoff sim build/crossings/weiqpll-crossings.toml BENCH --corner CR
 
 The `vco` and `div` rows are met at every crossing. The least margins are 0.38 GHz for `vco_vmid_high` at `ss_fast_rc` and 15.4 points of overlap at `ff_slow_rc`, and the divider's window reaches from 5.65 GHz at `ss_fast_rc` to 11.70 GHz at `ff_slow_rc`. `quad_spacing` is met at `ff_hot` and `ss_fast_rc`, where the 1.5° stretch row is missed. The `quad` runs of b3d3fa9 at `ff_hot` and `ss_fast_rc` had no `unreached_runs` figure, but that bench stopped on any seed it could not retune, so none was short there.
 
-The `pfdcp` bench of b3d3fa9 stopped at `ff_slow_rc` in its lock run (detector and pumps at the static offset, with the oscillator as the filter's load) on "timestep too small" at 17.987 ns, with the 2 ps step limit. The same deck run alone at a 1 ps limit finished in 257 CPU seconds. Since 5c00454 the bench runs a detector or lock run that stops on a step too small under 2 ps once more at 1 ps (`pfdcp.simulate_detector`, through `characterise.simulate_stepped`, which the oscillator and feedback path runs of the `model` bench already use). A stop at 1 ps, or any other failure, still fails the bench. The retry logs one line that names the run and the step, `pfdcp_lock: step too small under a 2 ps limit, run again at the deck's own`, since ngspice's own message quotes the time with " = ". `cpu_seconds` always counted a stopped run, and since 5c00454 the run's own figure (`transfer_cpu_seconds`, `lock_cpu_seconds`) counts it too, as do the figures of every other run through `simulate_stepped` (`ngspice.SimulationError.cpu_seconds`). A deck that runs through under 2 ps is the same deck as before: its tran line reads `tran 1p 4.9e-08 0 2e-12 uic` where it read `tran 1p 4.900000e-08 0 2p uic`.
+The `pfdcp` bench of b3d3fa9 stopped at `ff_slow_rc` in its lock run (detector and pumps at the static offset, with the oscillator as the filter's load) on "timestep too small" at 17.987 ns, with the 2 ps step limit. The same deck run alone at a 1 ps limit finished in 257 CPU seconds. Since 5c00454 the bench runs a detector or lock run that stops on a step too small under 2 ps once more at 1 ps (`pfdcp.simulate_detector`, through `characterise.simulate_stepped`, which the oscillator and feedback path runs of the `model` bench already use). A stop at 1 ps, or any other failure, still fails the bench. The retry logs one line that names the run and the step, `pfdcp_lock: step too small under a 2 ps limit, run again at the deck's own`, since the message of ngspice quotes the time with " = ". `cpu_seconds` always counted a stopped run, and since 5c00454 the figure of the run itself (`transfer_cpu_seconds`, `lock_cpu_seconds`) counts it too, as do the figures of every other run through `simulate_stepped` (`ngspice.SimulationError.cpu_seconds`). A deck that runs through under 2 ps is the same deck as before: its tran line reads `tran 1p 4.9e-08 0 2e-12 uic` where it read `tran 1p 4.900000e-08 0 2p uic`.
 
 Run again with 5c00454 as
 
@@ -57,13 +57,13 @@ Run again with 5c00454 as
 
 on the schematic, the lock run stopped under 2 ps and ran through at 1 ps, and the bench met its three rows: mismatch 2.56% (the proportional pump at vmid, 31.66 µA up against 32.48 µA down), dead zone 0 and spur −87.2 dBc at harmonic 1 (−86.3 dBc the period before) on band 8 at 7.924 GHz, with the phase held at +3.03 ps. The lock runs took 327 CPU seconds together and the bench 499. To show the corners unchanged, `taskset -c 2,3 signoff sim signoff/weiqpll.toml pfdcp --corner fast --out build/pfdcp-fast` with 5c00454 ran through under 2 ps without a retry and gave mismatch 2.87%, dead zone 0 and spur −71.45 dBc, as the CI of b3d3fa9 (2.87%, 0, −71.4 dBc), in 330 CPU seconds.
 
-The `quad` bench of b3d3fa9 stopped at `ss_cold` and at `ff_slow_rc`. At `ss_cold` 8 of its 40 seeded runs did not simulate: seeds 12, 16 and 19 stopped at the first time point of their band runs, and seed 9's 6.5 GHz replay failed its operating point, each naming the bias enable node `en`. At `ff_slow_rc` seed 10's 6.5 GHz replay failed its check (two ckb falls in the replay's last two periods against none in the recorded period). The first is a failed operating point of the seed's bias cell at −40 °C, and such a deck now starts from the seed's own bias cell settled alone. The second came from a recorded crossing that fell just outside the recorded period, and recorded crossings are now taken round the period (`quad-bench-stops.md`). Run again as
+The `quad` bench of b3d3fa9 stopped at `ss_cold` and at `ff_slow_rc`. At `ss_cold` 8 of its 40 seeded runs did not simulate: seeds 12, 16 and 19 stopped at the first time point of their band runs, and seed 9's 6.5 GHz replay failed its operating point, each naming the bias enable node `en`. At `ff_slow_rc` seed 10's 6.5 GHz replay failed its check (two ckb falls in the replay's last two periods against none in the recorded period). The first is a failed operating point of the seed's bias cell at −40 °C, and such a deck now starts from the seed's bias cell settled alone. The second came from a recorded crossing that fell just outside the recorded period, and recorded crossings are now taken round the period (`quad-bench-stops.md`). Run again as
 
     signoff sim build/crossings/weiqpll-crossings.toml quad --corner CROSSING --out build/quad-CROSSING
 
 with the bench of 1e80cbb at `ss_cold` and of 3be5715 at `ff_slow_rc` (schematic), every seeded run simulated. At `ss_cold` the worst pair is 4.33° (seed 13, 8.0 GHz), six runs do not divide at the nominal code (seeds 12, 16, 18 and 19 at 6.5 GHz, 18 and 19 at 8.0 GHz), and seeds 12 and 16 cannot reach 8.0 GHz in band 15 at coarse 0.5 V (7.822 and 7.949 GHz), which the project row `quad_unreached` counts. At `ff_slow_rc` the worst pair is 3.26° (seed 3, 6.5 GHz), the duty reaches 56.96% and 17 runs do not divide. `quad_spacing`, `duty_high`, `quad_undivided` and `quad_unreached` miss there, by the same mechanism as at fast (the bias cell's mismatch, `quad-spacing-attempts.md`), and stand in the open list.
 
-The `loop` bench ran at `ff_slow_rc`, where the model leaves the least margin (least bandwidth 6.42 MHz and the latest start of division, lock 2.94 µs in the run of 7f6b0e4 below), with `make crossing-loop CROSSING=ff_slow_rc CROSSING_CPUS=6,7`, that is `taskset -c 6,7 signoff sim build/crossings/weiqpll-crossings.toml loop --corner ff_slow_rc --out build/crossings/loop.ff_slow_rc`, at 63ba84d (the analog design of e2180ba), on the schematic, with the model on `tests/cases/params_ff_slow_rc.txt`. That file was fitted for this run by `taskset -c 6,7 signoff sim build/crossings/weiqpll-crossings.toml model --corner ff_slow_rc --out build/model-ff_slow_rc` at e2180ba in 996 CPU seconds (least bandwidth 6.415 MHz, lock 2.652 µs with the logic of e2180ba, jitter 4.167 ps). The bench took 3413 CPU seconds and 42.4 minutes, on cores that other runs shared for part of the time, so the wall time is not the bench's own. It chose band 6 and trim 5. `locked` is 1, so `lock_corners` is met. `model_err_pct` is 28.23%, so `model_agreement` (at most 20%) is missed: the transistors corrected at a rate of 0.1916 a cycle and the model at 0.1495, with 10.01 ps as the largest difference. The settling run stopped on a step too small at 4 ps and ran again at 3 ps. It settled at 1.24 µs and ended at 1.44 µs, with `settle_error_ps` 9.87, first error −100.03 ps, coarse 0.3223 V and fine 0.3601 V, in 1206 CPU seconds. The ten cycles counted 14 clocks a feedback period and corrected the right way (first error −100.06 ps, last 8.38 ps, fine step −19.59 mV, correction 45.63 ps). The free-running drift was +2.67 ps a period over the ten cycles and −2.82 ps before the step, with a bend of 4.41 ps. The pumps turned on at 17.30 ns, and the power was 8.156 mW. `cycles_cpu_seconds` is 1862.6, for both probe runs and the ten cycles.
+The `loop` bench ran at `ff_slow_rc`, where the model leaves the least margin (least bandwidth 6.42 MHz and the latest start of division, lock 2.94 µs in the run of 7f6b0e4 below), with `make crossing-loop CROSSING=ff_slow_rc CROSSING_CPUS=6,7`, that is `taskset -c 6,7 signoff sim build/crossings/weiqpll-crossings.toml loop --corner ff_slow_rc --out build/crossings/loop.ff_slow_rc`, at 63ba84d (the analog design of e2180ba), on the schematic, with the model on `tests/cases/params_ff_slow_rc.txt`. That file was fitted for this run by `taskset -c 6,7 signoff sim build/crossings/weiqpll-crossings.toml model --corner ff_slow_rc --out build/model-ff_slow_rc` at e2180ba in 996 CPU seconds (least bandwidth 6.415 MHz, lock 2.652 µs with the logic of e2180ba, jitter 4.167 ps). The bench took 3413 CPU seconds and 42.4 minutes, on cores that other runs shared for part of the time, so the wall time does not belong to the bench alone. It chose band 6 and trim 5. `locked` is 1, so `lock_corners` is met. `model_err_pct` is 28.23%, so `model_agreement` (at most 20%) is missed: the transistors corrected at a rate of 0.1916 a cycle and the model at 0.1495, with 10.01 ps as the largest difference. The settling run stopped on a step too small at 4 ps and ran again at 3 ps. It settled at 1.24 µs and ended at 1.44 µs, with `settle_error_ps` 9.87, first error −100.03 ps, coarse 0.3223 V and fine 0.3601 V, in 1206 CPU seconds. The ten cycles counted 14 clocks a feedback period and corrected the right way (first error −100.06 ps, last 8.38 ps, fine step −19.59 mV, correction 45.63 ps). The free-running drift was +2.67 ps a period over the ten cycles and −2.82 ps before the step, with a bend of 4.41 ps. The pumps turned on at 17.30 ns, and the power was 8.156 mW. `cycles_cpu_seconds` is 1862.6, for both probe runs and the ten cycles.
 
 An earlier run there, on parameters from an earlier `model` run at that crossing, stopped after 20.8 minutes without a figure, although its settling run had settled. Its 57 ns probe with the pumps off put the step's edge at 18.30 ns, and the tenth feedback period after that edge ends near 58.3 ns, after the probe. The probe now runs until ten feedback periods follow the step's edge (`probe_for_cycles` in `bench/loop.py`). The first run still stops at 57 ns. When the first checkpoint that gives an edge leaves no room for ten periods before the stop, even if each were 2% short, that run is cut short and the probe is run again to one period past the tenth, rounded up to the next nanosecond. A probe whose whole record gives no edge is run again to the limit. The probe runs at most three times and to at most 20 reference periods (80 ns), and past that the bench fails with a message that names the edge. At tt, slow and fast the edge comes by 16 ns (Early start of the ten cycles in `loop-bench-cost.md`), and a cut needs an edge after 17.8 ns, so their probe stops at 57 ns as before. At `ff_slow_rc` the first deciding checkpoint, at 20 ns, gave the edge at 18.30 ns, so the probe was cut there and run again to 63 ns. The ten cycles, started at that checkpoint, stood on the same edge, which the longer probe gave as well. The bench was not run at the other crossings.
 
@@ -100,11 +100,11 @@ on the analog design of b3d3fa9, with the feedback path judge of Feedback path s
 | CPU seconds (characterisation, noise, whole) | | 464, 495, 1025 | 461, 402, 914 | 444, 379, 872 | 485, 443, 996 |
 | commit | | 8796228 | 923ec33 | 923ec33 | e2180ba (loop rows), 7f6b0e4 (block rows) |
 
-The lock time is met at every crossing. The `ff_slow_rc` column's loop rows come from the run of e2180ba that fitted `tests/cases/params_ff_slow_rc.txt` (above), with the present control logic; its block rows are those of the run of 7f6b0e4, whose loop rows gave 2.940 µs (multiplier 28) with the logic of 1062e49. The longest lock time with the present logic is 2.652 µs at `ff_slow_rc` (multiplier 26). The runs at `ff_hot` and `ss_fast_rc` had the logic of 1062e49. The shorter search and calibration of 2217229, run in the model on the same four parameter files, gave 2.528, 1.648, 2.044 and 2.652 µs at `ss_cold`, `ff_hot`, `ss_fast_rc` and `ff_slow_rc`, and 2.892 µs at worst when the oscillator scale was also swept from 0.998 to 1.002 (Cold start time). The run at `ss_cold` of 8796228 has that logic and gives the same 2.528 µs (multiplier 30), against 2.748 µs with the logic of 1062e49. Its block figures (bias, pumps, detector, feedback path, divider, calibrated band and trim) are those of the run of 1062e49.
+The lock time is met at every crossing. The `ff_slow_rc` column's loop rows come from the run of e2180ba that fitted `tests/cases/params_ff_slow_rc.txt` (above), with the present control logic. Its block rows are those of the run of 7f6b0e4, whose loop rows gave 2.940 µs (multiplier 28) with the logic of 1062e49. The longest lock time with the present logic is 2.652 µs at `ff_slow_rc` (multiplier 26). The runs at `ff_hot` and `ss_fast_rc` had the logic of 1062e49. The shorter search and calibration of 2217229, run in the model on the same four parameter files, gave 2.528, 1.648, 2.044 and 2.652 µs at `ss_cold`, `ff_hot`, `ss_fast_rc` and `ff_slow_rc`, and 2.892 µs at worst when the oscillator scale was also swept from 0.998 to 1.002 (Cold start time). The run at `ss_cold` of 8796228 has that logic and gives the same 2.528 µs (multiplier 30), against 2.748 µs with the logic of 1062e49. Its block figures (bias, pumps, detector, feedback path, divider, calibrated band and trim) are those of the run of 1062e49.
 
-Six figures miss. At `ss_cold` the jitter is 5.20 ps (multiplier 28), and the four multipliers read 4.79 to 5.20 ps. The bias cell's noise on vbn is the largest share (4.17 ps at multiplier 28) and the oscillator's own the next (2.97 ps).
+Six figures miss. At `ss_cold` the jitter is 5.20 ps (multiplier 28), and the four multipliers read 4.79 to 5.20 ps. The bias cell's noise on vbn is the largest share (4.17 ps at multiplier 28) and the oscillator's the next (2.97 ps).
 
-The run of 1062e49 printed 54.74 ps at multiplier 28. Read from that run's stored simulations, 54.57 ps of it was the oscillator's own share, from a sensitivity of 17.8 ps/fC against 0.09 to 0.23 ps/fC elsewhere. A 1 fC kick into ckb at 3.799 ns fell on ckb's falling crossing and pushed it back over the mid-level for about a picosecond, and the kick analysis of `pllsim/noise.py` counted that glitch as an edge, so the ck kick before it read a half-period step. The figure was a fault of the measurement, not of the oscillator. The run of 8796228 shows the glitch in its kicked record (`noise/osc_kicks_m28.dat`): ckb falls at 3.7974 ns, rises at 3.7985 ns and falls again at 3.7995 ns, 1.1 and 1.0 ps apart, under the kick whose pulse peaks at 3.7986 ns. Every other pair of neighbouring crossings of ck or ckb in the four kicked runs at `ss_cold`, and in those at tt, is at least 0.48 of a period apart. Since 8796228 `analyse_kicks` therefore drops two neighbouring crossings of one node that are closer than a tenth of a period (`GLITCH_SHARE`, 14.3 ps at multiplier 28) before the kick fit, taken in pairs from the earliest, so that of an odd run of close crossings the last one stays (`without_glitches`). A crossing that has no such neighbour is neither dropped nor moved, and each dropped glitch is logged with its node and time. At `ss_cold` it dropped the fall at 3.7974 ns and the rise at 3.7985 ns on ckb and nothing else. The ck kick at 3.4246 ns then reads 0.66 ps/fC and the ckb kick at 3.7986 ns 0.89 ps/fC, the oscillator's share at multiplier 28 is 2.97 ps, and multipliers 26, 30 and 32 read 5.13, 5.15 and 4.79 ps as before. The unit tests build a ring record with a known step at each of six kicks and a 1 ps glitch on ckb under the fourth: the steps are those of the same record without the glitch (counted as an edge, the glitch moves the step before it from 0.30 to 35.9 ps), a clean record gives the same crossings as before, and a garbled or empty record fails. At `ff_hot` the least bandwidth is 6.96 MHz (multiplier 32, coarse 0.5 V) and the jitter 4.07 ps (multiplier 26). At `ss_fast_rc` the largest bandwidth is 15.54 MHz (multiplier 26, coarse 0.2 V). At `ff_slow_rc` the least bandwidth is 6.42 MHz (multiplier 28, coarse 0.5 V) and the jitter 4.17 ps (multiplier 30). The loop gain goes as Kf·Ip·R_p, and Ip·R_p stays between 1.24 and 1.53 V at every corner and crossing, read from the parameter files. Against the fast corner, Kf is 15% lower at `ff_slow_rc` (0.651 against 0.770 GHz/V), and at `ff_hot` Kf is unchanged while Ip is 10% lower (38.4 against 42.7 µA). Against slow, Kf is 33% higher at `ss_fast_rc` (1.256 against 0.946 GHz/V). Kf moves against the resistor scale, so a pump current that follows the fine control's resistor would cancel most of it. That is not designed. At `ss_fast_rc` the self-oscillation is not monotonic in the trim (code 4 at 7.68 GHz above code 0 at 7.27 GHz, code 7 at 5.43 GHz above code 6 at 5.29 GHz), as in a stopped run on an earlier form of the design. No row judges it.
+The run of 1062e49 printed 54.74 ps at multiplier 28. Read from that run's stored simulations, 54.57 ps of it was the oscillator's share, from a sensitivity of 17.8 ps/fC against 0.09 to 0.23 ps/fC elsewhere. A 1 fC kick into ckb at 3.799 ns fell on ckb's falling crossing and pushed it back over the mid-level for about a picosecond, and the kick analysis of `pllsim/noise.py` counted that glitch as an edge, so the ck kick before it read a half-period step. The figure was a fault of the measurement, not of the oscillator. The run of 8796228 shows the glitch in its kicked record (`noise/osc_kicks_m28.dat`): ckb falls at 3.7974 ns, rises at 3.7985 ns and falls again at 3.7995 ns, 1.1 and 1.0 ps apart, under the kick whose pulse peaks at 3.7986 ns. Every other pair of neighbouring crossings of ck or ckb in the four kicked runs at `ss_cold`, and in those at tt, is at least 0.48 of a period apart. Since 8796228 `analyse_kicks` therefore drops two neighbouring crossings of one node that are closer than a tenth of a period (`GLITCH_SHARE`, 14.3 ps at multiplier 28) before the kick fit, taken in pairs from the earliest, so that of an odd run of close crossings the last one stays (`without_glitches`). A crossing that has no such neighbour is neither dropped nor moved, and each dropped glitch is logged with its node and time. At `ss_cold` it dropped the fall at 3.7974 ns and the rise at 3.7985 ns on ckb and nothing else. The ck kick at 3.4246 ns then reads 0.66 ps/fC and the ckb kick at 3.7986 ns 0.89 ps/fC, the oscillator's share at multiplier 28 is 2.97 ps, and multipliers 26, 30 and 32 read 5.13, 5.15 and 4.79 ps as before. The unit tests build a ring record with a known step at each of six kicks and a 1 ps glitch on ckb under the fourth: the steps are those of the same record without the glitch (counted as an edge, the glitch moves the step before it from 0.30 to 35.9 ps), a clean record gives the same crossings as before, and a garbled or empty record fails. At `ff_hot` the least bandwidth is 6.96 MHz (multiplier 32, coarse 0.5 V) and the jitter 4.07 ps (multiplier 26). At `ss_fast_rc` the largest bandwidth is 15.54 MHz (multiplier 26, coarse 0.2 V). At `ff_slow_rc` the least bandwidth is 6.42 MHz (multiplier 28, coarse 0.5 V) and the jitter 4.17 ps (multiplier 30). The loop gain goes as Kf·Ip·R_p, and Ip·R_p stays between 1.24 and 1.53 V at every corner and crossing, read from the parameter files. Against the fast corner, Kf is 15% lower at `ff_slow_rc` (0.651 against 0.770 GHz/V), and at `ff_hot` Kf is unchanged while Ip is 10% lower (38.4 against 42.7 µA). Against slow, Kf is 33% higher at `ss_fast_rc` (1.256 against 0.946 GHz/V). Kf moves against the resistor scale, so a pump current that follows the fine control's resistor would cancel most of it. That is not designed. At `ss_fast_rc` the self-oscillation is not monotonic in the trim (code 4 at 7.68 GHz above code 0 at 7.27 GHz, code 7 at 5.43 GHz above code 6 at 5.29 GHz), as in a stopped run on an earlier form of the design. No row judges it.
 
 The feedback path run used to judge division from 1.5 ns. At `ff_slow_rc` the divider divides only from 1.880 ns at trim 0 and 2.164 ns at trim 1, so that check failed at both codes and the bench stopped before its loop rows. Division is now judged from the divider's first edge that holds two ck periods to the end of the run (Feedback path start-up at ff and −40 °C with slow passives). Trim 0 then serves as at the corners. At `ss_fast_rc` the divider divides from 2.262 ns. The former judge passed there as well but also took the fb edge at 1.52 ns, which gives 78.5 ps against 78.4 ps from the later edge alone. At `ss_cold` and `ff_hot` the divider divides from 0.633 and 1.469 ns, and the figures are the same under either judge.
 

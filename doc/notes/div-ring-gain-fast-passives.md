@@ -2,7 +2,7 @@
 
 At the `ss_fast_rc` crossing (ss, 0.665 V, 125 °C, rscale 0.85, cscale 0.90) the divider divides no input of the grid from 6.5 to 8.0 GHz at any code, at the oscillator's full swing. The `div` bench prints `gap_mhz = 1500` and no `flow_ghz` or `fhigh_ghz`, so `div_low`, `div_high` and `div_gap` are missed there. The 69 driven runs of the search all show a small output at an unrelated rate (1.9 to 8.6 GHz), and the swing of I at 7.0 GHz and trim 8 is 0.092 V against 0.29 to 0.40 V at the chosen code at the other three crossings. The figures come from `signoff sim build/crossings/weiqpll-crossings.toml div --corner ss_fast_rc` (schematic, `make crossings`).
 
-The ring barely runs on its own at this condition. Free-running runs of the div bench's deck, with header files written as signoff writes them (`build/crossings/debug/`, schematic, outside signoff), give the differential swing of I−IB between 2 and 4 ns:
+The ring barely runs on its at this condition. Free-running runs of the div bench's deck, with header files written as signoff writes them (`build/crossings/debug/`, schematic, outside signoff), give the differential swing of I−IB between 2 and 4 ns:
 
 | condition | trim 0 | trim 15 | stage 1 tail current |
 |---|---|---|---|

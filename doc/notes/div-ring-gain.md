@@ -22,7 +22,7 @@ At `ss_fast_rc` the gain sits on the threshold, which is why the ring swings ±0
 
 ## Candidates
 
-Each candidate was run free for 4 ns at trims 0 and 15 at the three corners and the four crossings with the div bench's own deck (`divider_deck` with no clock, converters and drivers as loads, the bias cell on its own supply). The header files were written as signoff writes them, and the runs are in `build/free/VARIANT/CONDITION_tNN` (schematic, outside signoff, script `build/free/free.py`). The table gives the differential swing of I−IB from 2 to 4 ns at trim 0 and trim 15. A swing of ±0.03 V or less is a decaying ring.
+Each candidate was run free for 4 ns at trims 0 and 15 at the three corners and the four crossings with the div bench's deck (`divider_deck` with no clock, converters and drivers as loads, the bias cell on a separate supply). The header files were written as signoff writes them, and the runs are in `build/free/VARIANT/CONDITION_tNN` (schematic, outside signoff, script `build/free/free.py`). The table gives the differential swing of I−IB from 2 to 4 ns at trim 0 and trim 15. A swing of ±0.03 V or less is a decaying ring.
 
 | condition | 40-fin pairs (before) | tail ∝ vdd/R, 50 µA | tail ∝ vdd/R, 60 µA | 48-fin tails | 64-fin pairs | 80-fin pairs |
 |---|---|---|---|---|---|---|

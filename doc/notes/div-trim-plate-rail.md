@@ -2,7 +2,7 @@
 
 The open plates of the trim bank were pulled up to vdd through 200 kΩ to 1.6 MΩ (`div-trim-open-plate.md`). With the divider's 80-fin pairs the outputs swing 0.42 V, so an open plate rose above the supply. In a nominal run at tt (8.0 GHz, trim 4, scratch replay deck described in `quad-spacing-attempts.md`, commit c1e5790) the open plates of I swung from 0.419 to 0.838 V (bit 3) and from 0.428 to 0.832 V (bit 0). Each switch then held up to 0.84 V from drain to gate while off, and the plate's mean was set by the switch's leakage against the pull-up, which differs from switch to switch under mismatch and settles with the 5.6 ns time constant.
 
-Each pull-up now goes from the output above its capacitor to the plate instead of to vdd. The open plate sits at the output's common mode with the output's swing on it, from 0.238 to 0.643 V at bit 3 in the same run with the new design (commit 5e48a0a, but with 21 fF instead of 25 fF of fixed load on I, IB, Q and QB). The resistor lies across its own capacitor, so it carries no signal current while the switch is open. With the switch closed it draws at most 2.6 µA (bit 3) from the output, which lowers the output's common mode by about 2 mV. vtail carries none of it.
+Each pull-up now goes from the output above its capacitor to the plate instead of to vdd. The open plate sits at the output's common mode with the output's swing on it, from 0.238 to 0.643 V at bit 3 in the same run with the new design (commit 5e48a0a, but with 21 fF instead of 25 fF of fixed load on I, IB, Q and QB). The resistor lies across its capacitor, so it carries no signal current while the switch is open. With the switch closed it draws at most 2.6 µA (bit 3) from the output, which lowers the output's common mode by about 2 mV. vtail carries none of it.
 
 ## Drift after settling
 

@@ -12,7 +12,7 @@ Each run now reports its own CPU time, which `wait4` reads for the ngspice proce
 
 ## Cost on the resized divider
 
-With the resized divider and R_p at 41k, the bench at tt (`signoff sim signoff/weiqpll.toml loop --corner tt` on two cores, schematic) took 4880 CPU seconds at ea798af and 4014 at b3c45a5 of branch cpu-loop. Other simulations shared the two cores for part of both runs, so both figures read high and their wall times (59.6 and 57.7 minutes) are not the bench's own. The rows did not move: `locked` stayed 1, `model_err_pct` went from 23.9451 to 23.9459 and `power_mw` from 5.66484 to 5.66483.
+With the resized divider and R_p at 41k, the bench at tt (`signoff sim signoff/weiqpll.toml loop --corner tt` on two cores, schematic) took 4880 CPU seconds at ea798af and 4014 at b3c45a5 of branch cpu-loop. Other simulations shared the two cores for part of both runs, so both figures read high and their wall times (59.6 and 57.7 minutes) do not belong to the bench alone. The rows did not move: `locked` stayed 1, `model_err_pct` went from 23.9451 to 23.9459 and `power_mw` from 5.66484 to 5.66483.
 
 | Run | ea798af | b3c45a5 |
 |---|---|---|
@@ -51,7 +51,7 @@ Runs of `signoff sim signoff/weiqpll.toml loop --corner C` at the three corners 
 
 At every corner the whole probe gave the edge of the early start. The wall times are on idle cores and are not CI's.
 
-A 1.5 ps limit on the probe and the ten cycles was tried as well, with the oscillator deck's converter loads of `bias-enable-node-step.md`. It ran at every corner and saved 13 to 18% of `cycles_cpu_seconds`, but it lengthened the free-running feedback period by 0.8 ps (2 ps by 1.9 ps, in a probe at tt run by hand) and moved `model_err_pct` to 23.78, 22.41 and 23.81% at tt, slow and fast. The limit stays at 1 ps.
+A 1.5 ps limit on the probe and the ten cycles was tried as well, with the oscillator deck's converter loads of `bias-enable-node-step.md`. It ran at every corner and saved 13 to 18% of `cycles_cpu_seconds`, but it lengthened the free-running feedback period by 0.8 ps (2 ps by 1.9 ps, in a probe at tt run outside the bench) and moved `model_err_pct` to 23.78, 22.41 and 23.81% at tt, slow and fast. The limit stays at 1 ps.
 
 The first `.ci/run` of this form failed one unit test, `test_a_failing_watch_stops_the_run`. A 3 ns deck can end before its first checkpoint is read, and when the watch then raised, the run was killed with `Popen.kill`, which reaps an ended process itself, so the `wait4` that followed found no child. A run is now killed by its pid and reaped once, and only when it has not been reaped yet, and `test_a_watch_that_fails_after_the_run_has_ended_raises_its_own_error` holds the ended case. The test suite of `tests/test_ngspice.py` passed eight times in a row after the change.
 
@@ -67,7 +67,7 @@ The `loop` bench starts last, because `signoff` runs the benches in the order of
 
 The bench now prints the CPU seconds of every stage: `search_cpu_seconds`, `fit_cpu_seconds` (oscillator runs), `trim_cpu_seconds` (every run named `div_`, which `ngspice.spent` adds up from a ledger of ended runs), `bias_cpu_seconds`, `settle_cpu_seconds`, `probe_cpu_seconds` and `cycles_cpu_seconds` (probe, ten cycles and a cancelled early start) and `model_cpu_seconds`. The rest of `cpu_seconds` is the Verilator build of the model and Python itself. The same figures appear in the progress lines that `make lock` shows.
 
-**Trim search.** `fit.divider_trim` called `div.calibrated_trim`: the oscillator run of band 8 and a divider run at its frequency that set the full swing, the two free-running runs at codes 0 and 15 that guess a code, a search steered from that guess, and each edge of the window walked for three codes and then bisected, 9 to 12 divider runs at 7.0 GHz. The code is the centre of the window, `(low + high) // 2`, since the one window has no full neighbour to take a width from. At full swing code 0 divides at every corner, and at tt and fast every code does. The search now keeps the oscillator run and the swing run and drops the free-running runs. It runs codes 0 and 15 first. When both divide the window is the whole range; when one divides the other edge is bisected between the ends (four runs at most); only when neither divides is a dividing code searched from the middle code as before, and each edge bisected between it and its end (`fit.trim_window`). Like the div bench's bisection it takes the window to be one interval of codes. `tests/test_fit.py` runs both searches on every such window of 0 to 15, from every guess of the old one, and they find the same window and code.
+**Trim search.** `fit.divider_trim` called `div.calibrated_trim`: the oscillator run of band 8 and a divider run at its frequency that set the full swing, the two free-running runs at codes 0 and 15 that guess a code, a search steered from that guess, and each edge of the window walked for three codes and then bisected, 9 to 12 divider runs at 7.0 GHz. The code is the centre of the window, `(low + high) // 2`, since the one window has no full neighbour to take a width from. At full swing code 0 divides at every corner, and at tt and fast every code does. The search now keeps the oscillator run and the swing run and drops the free-running runs. It runs codes 0 and 15 first. When both divide, the window is the whole range. When one divides, the other edge is bisected between the ends (four runs at most). Only when neither divides is a dividing code searched from the middle code as before, and each edge bisected between it and its end (`fit.trim_window`). Like the div bench's bisection it takes the window to be one interval of codes. `tests/test_fit.py` runs both searches on every such window of 0 to 15, from every guess of the old one, and they find the same window and code.
 
 The old search was run alone at each corner through `signoff sim` of a copy of `weiqpll.toml` whose `loop` command ran only `fit.divider_trim` of e2180ba, and the new one in the bench runs below, on the same machine:
 
@@ -107,8 +107,8 @@ The figures against CI's of b3d3fa9, the same analog design:
 
 The transistor probe and the ten cycles take 57 to 63% of the bench and the settling run 23 to 33%, and neither moved. The bench comes down by about 4% at tt and fast and 2% at slow, far short of what CI needs: the cut that would count has to come from the settling run's step limit or from the transistor runs' 1 ps, and both have so far moved or stopped the runs.
 
-**Progress.** The bench now writes a line to stderr as each stage starts and ends, with the stage's CPU seconds, one for each check of the settling run (the phase error at the last reference edge, the worst of the last 40 cycles against the 10 ps limit, coarse, and whether the check finds lock) and a summary at the end (band, trim, settling time, power, model agreement, lock, CPU seconds). `signoff sim` sends the command's stdout and stderr together to `command.log` in the run folder and prints nothing of them while the command runs, only its own summary at the end, so `make lock` follows that log with `tail -F` while `signoff sim` runs and shows the lines that begin with `loop`. `signoff sim` still judges the run, and its exit code is the target's. signoff reads any line that begins with a name and "=" as a figure, and lines with words such as "Timestep too small" as a failed run. Every progress line therefore begins with `loop |` and the time, and `loop.progress_line` refuses text with "=" or any of those words.
+**Progress.** The bench now writes a line to stderr as each stage starts and ends, with the stage's CPU seconds, one for each check of the settling run (the phase error at the last reference edge, the worst of the last 40 cycles against the 10 ps limit, coarse, and whether the check finds lock) and a summary at the end (band, trim, settling time, power, model agreement, lock, CPU seconds). `signoff sim` sends the command's stdout and stderr together to `command.log` in the run folder and prints nothing of them while the command runs, only its summary at the end, so `make lock` follows that log with `tail -F` while `signoff sim` runs and shows the lines that begin with `loop`. `signoff sim` still judges the run, and its exit code is the target's. signoff reads any line that begins with a name and "=" as a figure, and lines with words such as "Timestep too small" as a failed run. Every progress line therefore begins with `loop |` and the time, and `loop.progress_line` refuses text with "=" or any of those words.
 
-## Ten cycles from the probe's own start (not kept)
+## Ten cycles from the probe's start (not kept)
 
 The probe and the ten-cycle run are the same deck until the reference source starts, about 2.9 ns before the pumps are enabled. A form was tried in which the first probe runs in ngspice's shared library in a worker process that pauses every 0.5 ns from 5 ns (by point count, so that no time point is added) and forks a waiting copy of itself at each pause, and the ten cycles continue from the latest copy that paused before the reference starts, with the reference and pump sources changed by `alter`. At tt (`signoff sim signoff/weiqpll.toml loop --corner tt`, schematic, on a machine with a load of 25 to 31) both records kept every time point, the feedback and clk0 edges moved by at most 0.00025 ps, and `model_err_pct` read 24.3157 against 24.316. The ten cycles took 535 CPU seconds from the copy at 9.0 ns against 610 from 0 ns, about 3 to 5% of the bench. The slow and fast runs of that form stopped on a record cut at the unrounded stop time, and the form with that mended was not run at those corners, so it is not in the tree. A pause moved node voltages by up to 0.3 µV on a test ring, for a cause not found in ngspice.

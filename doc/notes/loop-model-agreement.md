@@ -4,7 +4,7 @@ The loop bench checks the real-number model against its ten-cycle transistor run
 
 Both records give the phase error as the feedback edge minus the reference edge, so the feedback's 100 ps head start at the first edge gives a negative error in both. The drift is the free-running feedback period minus the reference period in both, so a positive drift raises the error by that amount each cycle with the pumps off.
 
-`model_err_pct` compares the correction rates of the two records, the share of the phase error that the loop takes back each reference cycle, fitted by least squares over the ten cycles. It is the difference of the transistors' rate from the model's in percent of the model's, and the limit is 20% (`model_agreement`). `doc/model.rst` (Comparison with the transistors) gives the equation and why it reads a gain error at its own size. The transistor record is first cleared of the part of its free-running error that departs from a constant drift (`doc/notes/loop-bias-start.md`). The first errors of the two records must agree within 2 ps, and records of unequal length or a value that is not finite fail the bench. The bench also prints both rates (`cycles_rate`, `model_rate`), the largest difference of the two records (`model_largest_difference_ps`), `model_last_error_ps` beside `cycles_last_error_ps`, and `model_cpu_seconds`, and writes both records to `model_errors.txt` and the free-running one to `free_errors.txt`.
+`model_err_pct` compares the correction rates of the two records, the share of the phase error that the loop takes back each reference cycle, fitted by least squares over the ten cycles. It is the difference of the transistors' rate from the model's in percent of the model's, and the limit is 20% (`model_agreement`). `doc/model.rst` (Comparison with the transistors) gives the equation and why it reads a gain error at its full size. The transistor record is first cleared of the part of its free-running error that departs from a constant drift (`doc/notes/loop-bias-start.md`). The first errors of the two records must agree within 2 ps, and records of unequal length or a value that is not finite fail the bench. The bench also prints both rates (`cycles_rate`, `model_rate`), the largest difference of the two records (`model_largest_difference_ps`), `model_last_error_ps` beside `cycles_last_error_ps`, and `model_cpu_seconds`, and writes both records to `model_errors.txt` and the free-running one to `free_errors.txt`.
 
 The model is built by Verilator beside the fit and the transistor runs. The build takes about 70 CPU seconds and the phase step 0.01 s, so the bench's wall time does not grow.
 

@@ -4,13 +4,13 @@ The model bench characterises every block on the schematic, runs the model of th
 
 ## Failure
 
-At tt every free-running divider deck and a third of the driven ones stopped on "timestep too small" under the 2 ps limit, always on the bias cell's enable node `xbias.enb`, and were run again at the deck's own 1 ps. Some stopped early and some late. Trim 1 free-running stopped at 0.42 ns after 3.4 s, and the driven run at 6.82 GHz stopped at 3.47 ns of its 4 ns after 9.0 s. At slow no run stopped.
+At tt every free-running divider deck and a third of the driven ones stopped on "timestep too small" under the 2 ps limit, always on the bias cell's enable node `xbias.enb`, and were run again at the deck's default 1 ps. Some stopped early and some late. Trim 1 free-running stopped at 0.42 ns after 3.4 s, and the driven run at 6.82 GHz stopped at 3.47 ns of its 4 ns after 9.0 s. At slow no run stopped.
 
 ## Changes
 
-The divider decks run under a ladder of step limits (2 ps, 1.5 ps, then the deck's own 1 ps). Trim 0 free-running runs first. A limit that stops it is not tried again by the other divider decks of the same invocation, so at tt they start at 1.5 ps. The CI baseline at fast had 21 such stops, so fast is expected to behave as tt, but it was not run. At slow the probe runs through at 2 ps and nothing changes. The outcome of the probe depends only on the corner, so every invocation picks the same limits.
+The divider decks run under a ladder of step limits (2 ps, 1.5 ps, then the deck's default 1 ps). Trim 0 free-running runs first. A limit that stops it is not tried again by the other divider decks of the same invocation, so at tt they start at 1.5 ps. The CI baseline at fast had 21 such stops, so fast is expected to behave as tt, but it was not run. At slow the probe runs through at 2 ps and nothing changes. The outcome of the probe depends only on the corner, so every invocation picks the same limits.
 
-The feedback path runs at 1.5 ps instead of 1 ps, with the deck's own limit as its fallback. A 2 ps limit stopped it at 2.7 ns on the same node.
+The feedback path runs at 1.5 ps instead of 1 ps, with the deck's default limit as its fallback. A 2 ps limit stopped it at 2.7 ns on the same node.
 
 The detector run of the noise budget stops at 7.5 ns instead of 10 ns. The edges it reads are the last ones after the second reference edge at 6 ns (6.0 to 6.7 ns at tt). Up to 7.5 ns the run is the same as the 10 ns run, point for point, and the budget now fails if one of those edges comes before 6 ns.
 
@@ -18,7 +18,7 @@ The characterisation pool has five threads for its three simulation slots instea
 
 ## Single decks
 
-These decks are from the baseline tt run (ea798af, schematic), each run by hand with its limit changed, two at a time on the two cores:
+These decks are from the baseline tt run (ea798af, schematic), each run outside the bench with its limit changed, two at a time on the two cores:
 
 | Deck | Limit | CPU (s) | Result |
 |---|---|---|---|
@@ -160,4 +160,4 @@ Three cuts keep their figures at tt but save little, and were not made:
 | Characterisation detector with two reference edges (11 ns) instead of three (15 ns) | `pfd_delay` and `pfd_reset` by 0.002% | about 2 s |
 | Driven divider runs stopped at a checkpoint once an output period in the judged window is off by more than 2% | no verdict changes (9 of the 24 runs are decided at 2.5 ns and 3 at 3 ns) | about 17 s |
 
-The free-running run at trim 0 also picks the step limit of every divider deck from its own run at fast, so a shorter run there could change the limits. The third cut needs a checkpointed divider deck, which the div bench shares.
+The free-running run at trim 0 also picks the step limit of every divider deck from its run at fast, so a shorter run there could change the limits. The third cut needs a checkpointed divider deck, which the div bench shares.

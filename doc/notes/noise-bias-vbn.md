@@ -4,7 +4,7 @@ The noise budget counts the bias cell's noise on `vbn`, which reaches the ring t
 
 ## Before the change
 
-In the `model` bench of commit b675ad9 at tt (`taskset -c 6 signoff sim build/weiqpll-patience.toml model --corner tt`, the project's configuration with `patience = 3`, schematic characterisation and model), vbn carried 25.7 nV/√Hz at 1 MHz and 20.5 nV/√Hz at 100 MHz with its 100 fF decoupling. The bias source alone gave 3.57 ps, the oscillator's own devices 2.51 ps, and the total estimate was 4.46 ps at multiplier 28 against the 4.0 ps limit. Most of the vbn noise comes from the constant-gm core through `Nbn1`. In a `.noise` run of the bias cell at tt with `Nbn1` and `Nbn2` at two and four times their fins, vbn fell only from 25.7 to 24.5 and 23.9 nV/√Hz at 1 MHz, so a larger vbn branch current was not pursued.
+In the `model` bench of commit b675ad9 at tt (`taskset -c 6 signoff sim build/weiqpll-patience.toml model --corner tt`, the project's configuration with `patience = 3`, schematic characterisation and model), vbn carried 25.7 nV/√Hz at 1 MHz and 20.5 nV/√Hz at 100 MHz with its 100 fF decoupling. The bias source alone gave 3.57 ps, the oscillator's devices 2.51 ps, and the total estimate was 4.46 ps at multiplier 28 against the 4.0 ps limit. Most of the vbn noise comes from the constant-gm core through `Nbn1`. In a `.noise` run of the bias cell at tt with `Nbn1` and `Nbn2` at two and four times their fins, vbn fell only from 25.7 to 24.5 and 23.9 nV/√Hz at 1 MHz, so a larger vbn branch current was not pursued.
 
 ## Decoupling
 
@@ -37,7 +37,7 @@ The `model` bench at tt on commit a90d9bd, with R_p at 41 kOhm (`taskset -c 5,6,
 | divider and buffers | 0.04 |
 | reference | 0.002 |
 
-The bias figure is too low. The budget fits the vbn spectrum as a white level, taken at its 100 MHz point, plus flicker, so a pole below 100 MHz is read as a white level about 20 times too low and the noise between the loop bandwidth and the pole is lost. The bench prints 16.1 nV/√Hz at 1 MHz for vbn, where `.noise` gives 25.6 nV/√Hz. The bench's own vbn deck was rerun at 20 points a decade, and the bias column of its spectra was scaled by the ratio of that spectrum to the fit. This raises the bias share at multiplier 30 from 1.44 to about 3.2 ps and the totals to about 4.19, 4.32, 4.29 and 4.17 ps at multipliers 26, 28, 30 and 32. The same correction changes the b675ad9 run by only 1%, to 4.52 ps at multiplier 28, because its vbn was flat to 100 MHz. The decoupling therefore removes about a tenth of the bias share and the total stays above 4.0 ps at tt. The fit in `pllsim/noise.py` has to take in the pole of vbn before the bench's jitter figure can be trusted with this decoupling.
+The bias figure is too low. The budget fits the vbn spectrum as a white level, taken at its 100 MHz point, plus flicker, so a pole below 100 MHz is read as a white level about 20 times too low and the noise between the loop bandwidth and the pole is lost. The bench prints 16.1 nV/√Hz at 1 MHz for vbn, where `.noise` gives 25.6 nV/√Hz. The bench's vbn deck was rerun at 20 points a decade, and the bias column of its spectra was scaled by the ratio of that spectrum to the fit. This raises the bias share at multiplier 30 from 1.44 to about 3.2 ps and the totals to about 4.19, 4.32, 4.29 and 4.17 ps at multipliers 26, 28, 30 and 32. The same correction changes the b675ad9 run by only 1%, to 4.52 ps at multiplier 28, because its vbn was flat to 100 MHz. The decoupling therefore removes about a tenth of the bias share and the total stays above 4.0 ps at tt. The fit in `pllsim/noise.py` has to take in the pole of vbn before the bench's jitter figure can be trusted with this decoupling.
 
 At slow the same bench on the same commit (`taskset -c 5,6,7 signoff sim signoff/weiqpll.toml model --corner slow --out build/sim-model-slow`, 1771 CPU s) prints 3.62 ps at multiplier 28, with 3.17 ps from the oscillator, 1.24 ps from the bias on vbn and 1.15 ps from the pumps. The same correction raises the bias share to about 2.7 ps and the totals to about 4.21, 4.33, 4.20 and 4.15 ps at multipliers 26, 28, 30 and 32. Fast has not been run.
 
@@ -51,4 +51,4 @@ The sequencer's bias wait is now 20 cycles, 0.08 µs, since the shorter cold sta
 
 ## Share in CI
 
-In the `model` bench of the `.ci/run` of b3d3fa9 (schematic characterisation and model, `Cbn` at 100 fF, 0.08 µs bias wait), the bias cell's noise on vbn gives 3.76 ps of the 4.81 ps at tt and multiplier 32, against 2.85 ps from the oscillator's own devices. With every flicker coefficient ten times higher the estimate at tt is 6.55 ps. That figure is a sensitivity and no row judges it, because the flicker parts rest on the BSIM-CMG defaults.
+In the `model` bench of the `.ci/run` of b3d3fa9 (schematic characterisation and model, `Cbn` at 100 fF, 0.08 µs bias wait), the bias cell's noise on vbn gives 3.76 ps of the 4.81 ps at tt and multiplier 32, against 2.85 ps from the oscillator's devices. With every flicker coefficient ten times higher the estimate at tt is 6.55 ps. That figure is a sensitivity and no row judges it, because the flicker parts rest on the BSIM-CMG defaults.

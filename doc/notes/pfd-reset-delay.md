@@ -16,4 +16,4 @@ The chain is kept as it is. The `pfdcp` bench (`signoff sim signoff/weiqpll.toml
 
 The longer pulse at slow only lengthens the time during which both pumps run against each other, and with the pumps matched to within 1.5% that leaves a fine ripple whose spur is 43 dB under the specification's −35 dBc stretch limit. Neither the spur nor the mismatch needs a shorter chain, so the 78 ps stays as a recorded excess over the 40 to 60 ps of the plan.
 
-With the reset driver's gate moved from the end of the chain to the NAND output, which removes the chain, the tt transfer still rose linearly from −25 to +25 ps (no dead zone at 2.5 ps steps, integral path balanced at +2.26 ps). That run was stopped after its transfer and gave no other figure. So at tt the flops' own reset and the NAND keep the pulses wide enough to switch the pumps, and the chain is margin rather than what closes the dead zone.
+With the reset driver's gate moved from the end of the chain to the NAND output, which removes the chain, the tt transfer still rose linearly from −25 to +25 ps (no dead zone at 2.5 ps steps, integral path balanced at +2.26 ps). That run was stopped after its transfer and gave no other figure. So at tt the flops' reset and the NAND keep the pulses wide enough to switch the pumps, and the chain is margin rather than what closes the dead zone.

@@ -8,7 +8,7 @@ The step limit sets the accuracy of the charge. At tt with fb 7 ps behind, the p
 
 The lock run loads the loop filter with the oscillator (`vco`) at the band that the gain search picks, with its vbn from the bench's bias instance and the divider (`div2` at trim 8) on ck and ckb. The gain search therefore runs before the lock run. The oscillator and divider have a supply of their own behind 0.1 Ohm, ramped with the bench's supply, and the ring runs over the whole lock run. The bench checks that ck runs within 3% of the band's frequency from the gain search in the measured period.
 
-The ring is not locked to the reference in this bench, and three arrangements were tried at tt (schematic) before this one. Started three reference periods before the measured period from its own supply, with the converters and prescaler on ck and ckb as well (a trial of the `pfdcp_lock` deck run outside signoff with the tt header), the oscillator kicked coarse by 1.3 mV and fine by 3.5 mV. The proportional pump's net charge per cycle then fell from 15 aC to 8 aC and had not recovered in the measured period, and that run took 201 CPU seconds because the 2 ps step limit sets the number of steps whether or not the ring runs. On the detector's own supply (`signoff sim signoff/weiqpll.toml pfdcp --corner tt` at commit c10ef17) the first harmonic on fine changed by 0.5 dB from one period to the next. The ring's feedthrough on fine is about 0.6 mV peak to peak, and where a period's ends fall on it moved the first harmonic by as much as that, so the ripple is now taken from the average over one ring period and corrected for the average's sinc.
+The ring is not locked to the reference in this bench, and three arrangements were tried at tt (schematic) before this one. Started three reference periods before the measured period from a separate supply, with the converters and prescaler on ck and ckb as well (a trial of the `pfdcp_lock` deck run outside signoff with the tt header), the oscillator kicked coarse by 1.3 mV and fine by 3.5 mV. The proportional pump's net charge per cycle then fell from 15 aC to 8 aC and had not recovered in the measured period, and that run took 201 CPU seconds because the 2 ps step limit sets the number of steps whether or not the ring runs. With the oscillator on the detector's supply (`signoff sim signoff/weiqpll.toml pfdcp --corner tt` at commit c10ef17) the first harmonic on fine changed by 0.5 dB from one period to the next. The ring's feedthrough on fine is about 0.6 mV peak to peak, and where a period's ends fall on it moved the first harmonic by as much as that, so the ripple is now taken from the average over one ring period and corrected for the average's sinc.
 
 | lock run at tt (schematic) | fine, first harmonic | coarse, first harmonic | spur_dbc | lock CPU seconds |
 |---|---|---|---|---|

@@ -1,6 +1,6 @@
 # Steering gate skew
 
-Each steering switch is driven by its own tristate inverter, and en acts on the inverters' stacks and clamps, not on the detector signals. The two gates of a complementary pair (steer_upb and steer_up, steer_dn and steer_dnb) are built alike, so the pair keeps the alignment of the detector's outputs. The skew of a pair is taken as the time of the rising gate's mid-supply crossing minus that of the falling gate.
+Each steering switch is driven by its tristate inverter, and en acts on the inverters' stacks and clamps, not on the detector signals. The two gates of a complementary pair (steer_upb and steer_up, steer_dn and steer_dnb) are built alike, so the pair keeps the alignment of the detector's outputs. The skew of a pair is taken as the time of the rising gate's mid-supply crossing minus that of the falling gate.
 
 ## What was seen
 
@@ -23,4 +23,4 @@ Skew of the steering gates with aligned inputs, over out = 0.15 to 0.55 V, and t
 | fast | cp_prop | −0.7 to +1.4 | −1.9 to +1.0 | 5.6 to 11.0 | 20 |
 | fast | cp_int | +0.1 to +0.9 | −0.9 to +0.3 | 8.7 to 15.9 | 25 |
 
-Driven by the real detector in the closed-loop enable testbench, where the detector's own pairs differ by up to 1.3 ps at slow, the steering gates stay within −1.1 to +2.2 ps at every corner.
+Driven by the real detector in the closed-loop enable testbench, where the detector's pairs differ by up to 1.3 ps at slow, the steering gates stay within −1.1 to +2.2 ps at every corner.

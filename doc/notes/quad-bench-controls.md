@@ -6,7 +6,7 @@ The whole-path form of the bench described here was replaced by the replay form 
 
 **Cause.** The loop would pull the oscillator back to its target, through coarse, and the band search would pick another band where coarse runs out. The frozen controls left both out, so the bench judged an oscillator that the loop never presents to the divider.
 
-**Fix.** Each seed starts from the nominal band and coarse, and a 1 ns probe of the whole mismatched deck, started from the settled nominal state (`quad-bench-settling.md`), measures the clock from 0.3 ns on. The probe scales the nominal band's fitted coarse curve to what it measured and solves it for coarse. When coarse would leave 0.2 to 0.5 V, the band moves by as many steps as the remaining ratio needs, and the next probe runs there at vmid. The divider's trim is then calibrated on the seed's own path (`quad-divider-lock-mismatch.md`).
+**Fix.** Each seed starts from the nominal band and coarse, and a 1 ns probe of the whole mismatched deck, started from the settled nominal state (`quad-bench-settling.md`), measures the clock from 0.3 ns on. The probe scales the nominal band's fitted coarse curve to what it measured and solves it for coarse. When coarse would leave 0.2 to 0.5 V, the band moves by as many steps as the remaining ratio needs, and the next probe runs there at vmid. The divider's trim is then calibrated on the seed's path (`quad-divider-lock-mismatch.md`).
 
 **Result.** In the tt run of the retuning bench (`signoff sim signoff/weiqpll.toml quad --corner tt`, schematic), the 27 seeded runs that completed ran at 6.465 to 6.556 GHz and 7.963 to 8.048 GHz, in bands 8 and 10 for 6.5 GHz and 11 and 13 for 8.0 GHz. Seed 12 needed three band steps at both frequencies (5.53 GHz in band 8, 6.87 GHz in band 11).
 

@@ -1,6 +1,6 @@
 # CPU time of the quad bench
 
-The quad bench must stay under 2500 CPU seconds a corner under CI load, about 1800 on a quiet machine. On attempt 1 it took 3454 s at tt, 2110 s at slow and 3107 s at fast (`quad-spacing-attempts.md`), with other simulations on the machine. At tt its runs are about 52 probes of 2.2 ns, 64 recordings of 3 ns and 52 replays, each replay with its own operating point (4 CPU seconds). Nearly every replay stopped on "timestep too small" at 2 ps and ran again at 1 ps, so a nominal replay at 6.5 GHz cost 43 CPU seconds in a scratch run at tt, and the replays took about two thirds of the total.
+The quad bench must stay under 2500 CPU seconds a corner under CI load, about 1800 on a quiet machine. On attempt 1 it took 3454 s at tt, 2110 s at slow and 3107 s at fast (`quad-spacing-attempts.md`), with other simulations on the machine. At tt its runs are about 52 probes of 2.2 ns, 64 recordings of 3 ns and 52 replays, each replay with a separate operating point (4 CPU seconds). Nearly every replay stopped on "timestep too small" at 2 ps and ran again at 1 ps, so a nominal replay at 6.5 GHz cost 43 CPU seconds in a scratch run at tt, and the replays took about two thirds of the total.
 
 ## Changes
 
@@ -10,7 +10,7 @@ The quad bench must stay under 2500 CPU seconds a corner under CI load, about 18
 | band probes at vmid shared by the two frequencies' band searches | bench | none, the same deck ran twice before (bands 8, 10 and 12 at tt) |
 | one probe a seed, at 6.5 GHz, steers the retune at both frequencies | bench | the 8.0 GHz search starts with a recording, and only a recording within 0.5% ends it |
 
-The probe's scale carries over because the draws act on the control current, which every band shares. At tt seeds 2 and 13 read 0.9786 and 0.9224 of the nominal clock in band 8 and 0.9778 and 0.9202 in band 12, so the 8.0 GHz coarse solved from the 6.5 GHz probe lands about as close as its own probe did. The tt run then needed 61 recordings against 64.
+The probe's scale carries over because the draws act on the control current, which every band shares. At tt seeds 2 and 13 read 0.9786 and 0.9224 of the nominal clock in band 8 and 0.9778 and 0.9202 in band 12, so the 8.0 GHz coarse solved from the 6.5 GHz probe lands about as close as its probe did. The tt run then needed 61 recordings against 64.
 
 The 5 ns settle was kept. At tt the worst pair of seed 12 at 8.0 GHz still grew by 0.21° between 5 and 10 ns (`quad-bench-replay.md`), so a shorter settle would read some seeds lower still. Probes at a 4 ps step cost 3.5 against 5.7 CPU seconds but read 0.16% low, and they were left at 2 ps.
 

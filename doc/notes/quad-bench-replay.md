@@ -15,7 +15,7 @@ Without mismatch, the band search of the logic (four successive-approximation st
 
 The nominal trim is found on the replay deck without mismatch by the rule of the trim calibration (`doc/logic.rst`). A binary search steered by the output frequency finds a dividing code, and two searches find the last dividing code on each side, each trying the end of the range first. The code is the centre of a window with both edges or neither in the range, or `TRIM_FULL_WIDTH`/2 (6) codes from a lone edge, with the width of a closed window at the other frequency when there is one. Each trial is a full replay run, so the trial at the picked code also gives the nominal spacing and duty.
 
-A seed is measured at that nominal code, as a die calibrated on the nominal window would be. A seed's own calibration would move toward its own window centre, so the nominal code is the conservative choice while it divides. A seeded replay that does not divide there (output periods beyond 2% of two clock periods, or clk0 moving by more than 5° against the clock) counts in `undivided_runs` and is left out of the spacing and duty figures.
+A seed is measured at that nominal code, as a die calibrated on the nominal window would be. A seed's calibration would move toward its window centre, so the nominal code is the conservative choice while it divides. A seeded replay that does not divide there (output periods beyond 2% of two clock periods, or clk0 moving by more than 5° against the clock) counts in `undivided_runs` and is left out of the spacing and duty figures.
 
 ## Retuning
 
@@ -48,7 +48,7 @@ The settle was chosen from the worst pair of two seeds in 10.46 ns replays (harm
 
 At 5 ns every pair of both seeds lies within 0.07° of its value at 8 ns, and the worst pair within +0.04°. The readings at 6 to 8 ns differ by up to 0.03° from window to window with no trend. The bench uses 5 ns.
 
-With the converters of attempt 1 (`quad-spacing-attempts.md`) the settling is slower and not one-sided. Replays of 10 ns and 16 cycles (scratch runs of the bench's functions at tt, schematic, branch quad3, design of commit a80ee43, each seed's own recording and nominal code) gave these worst pairs:
+With the converters of attempt 1 (`quad-spacing-attempts.md`) the settling is slower and not one-sided. Replays of 10 ns and 16 cycles (scratch runs of the bench's functions at tt, schematic, branch quad3, design of commit a80ee43, each seed's recording and nominal code) gave these worst pairs:
 
 | settle before the 16 cycles | 3 ns | 4 ns | 5 ns | 6 ns | 8 ns | 10 ns |
 |---|---|---|---|---|---|---|
@@ -65,14 +65,14 @@ Three of the seeds read high at 5 ns, by up to 0.15°, but seed 12 at 8.0 GHz re
 
 ## Check against the whole path
 
-`make quad-check` runs seeds 0 and 1 at both frequencies through the replay and through the whole path, a cold 12 ns run of the transistor oscillator into the same path, at the seed's retuned band and coarse. It was first not run to its end, because the three corner runs below took the cores, and tt has only the scratch runs described here. In its place, scratch runs at tt (the bench's own functions, schematic, commit 69183bb) compared seed 0 at both frequencies, at the band, coarse and trim of its bench run. The whole path was still settling at its end, by up to 0.04° a nanosecond, and each pair was moving toward its replay value.
+`make quad-check` runs seeds 0 and 1 at both frequencies through the replay and through the whole path, a cold 12 ns run of the transistor oscillator into the same path, at the seed's retuned band and coarse. It was first not run to its end, because the three corner runs below took the cores, and tt has only the scratch runs described here. In its place, scratch runs at tt (the bench's functions, schematic, commit 69183bb) compared seed 0 at both frequencies, at the band, coarse and trim of its bench run. The whole path was still settling at its end, by up to 0.04° a nanosecond, and each pair was moving toward its replay value.
 
 | seed 0 | replay, 5 ns settle | whole path, 16 cycles to 14.46 ns | largest pair difference |
 |---|---|---|---|
 | 6.5 GHz, band 8, coarse 0.389 V, trim 7 | −0.42, −0.78, +0.18, +1.03°, duty 49.85 to 50.22% | −0.27, −0.97, +0.35, +0.89°, duty 49.84 to 50.25% | 0.18° |
 | 8.0 GHz, band 11, coarse 0.457 V, trim 8 | −1.18, +0.22, −0.34, +1.31°, duty 49.43 to 49.86% | −1.00, −0.04, −0.21, +1.23°, duty 49.47 to 49.88% (to 14.0 ns) | 0.26° |
 
-The worst pair read 0.06° and 0.07° higher in the replay than in the whole path, and the duty agreed within 0.04%. The pair differences are of the size of the whole path's own drift over its last 2 ns, so the runs do not separate the replay's error from the whole path's settling. The replays took 26 and 18 CPU seconds with 12 and 8 for their recordings, against 65 and 55 for the whole path.
+The worst pair read 0.06° and 0.07° higher in the replay than in the whole path, and the duty agreed within 0.04%. The pair differences are of the size of the whole path's drift over its last 2 ns, so the runs do not separate the replay's error from the whole path's settling. The replays took 26 and 18 CPU seconds with 12 and 8 for their recordings, against 65 and 55 for the whole path.
 
 `make quad-check QUAD_CHECK_CORNERS="slow fast"` then ran to its end at slow and fast on the design of b3d3fa9 (schematic, 380 and 366 CPU seconds). Each seed runs through the replay (5 ns settle) and through the whole path, a cold run of the transistor oscillator into the same path measured over the 16 clock cycles to 12 ns plus those cycles. The worst pair of each run, in degrees:
 

@@ -32,7 +32,7 @@ The warm form reads the worst pair up to 0.24° low, so it does not meet the 0.2
 
 ## Band changes
 
-The settled state belongs to the nominal band. A seed that the retune moves to another band starts with the oscillator's internal nodes at the nominal band's levels, and its clock then drifts for several nanoseconds. Seed 12 at 6.5 GHz in the tt run of commit ba94e48 (band 10 against the nominal 8, coarse 0.333 V) started near 7.0 GHz and fell to 6.59, 6.38, 6.28, 6.23 and 6.20 GHz over its first six output periods. A 6 ns warm run of the same case in a scratch deck was still at 6.149 GHz at 4.5 ns. Its frequency probe read 6.576 GHz at 0.35 V, and every trim trial ran during the drift, so no code divided. Starting the band's capacitor switch nodes from the operating point instead of the state gave the same drift (6.206 GHz at 1.0 ns against 6.206 GHz), so the drift does not come from those nodes. Seeds in the nominal band settle within about 2.5 ns (seed 13 at 6.5 GHz, 6.588 GHz at 0.5 ns and 6.555 GHz from 2.0 ns). Until a seed in another band starts from a state of its own band, the bench's results for such seeds (seed 12 and 16 at both frequencies at tt) are not valid.
+The settled state belongs to the nominal band. A seed that the retune moves to another band starts with the oscillator's internal nodes at the nominal band's levels, and its clock then drifts for several nanoseconds. Seed 12 at 6.5 GHz in the tt run of commit ba94e48 (band 10 against the nominal 8, coarse 0.333 V) started near 7.0 GHz and fell to 6.59, 6.38, 6.28, 6.23 and 6.20 GHz over its first six output periods. A 6 ns warm run of the same case in a scratch deck was still at 6.149 GHz at 4.5 ns. Its frequency probe read 6.576 GHz at 0.35 V, and every trim trial ran during the drift, so no code divided. Starting the band's capacitor switch nodes from the operating point instead of the state gave the same drift (6.206 GHz at 1.0 ns against 6.206 GHz), so the drift does not come from those nodes. Seeds in the nominal band settle within about 2.5 ns (seed 13 at 6.5 GHz, 6.588 GHz at 0.5 ns and 6.555 GHz from 2.0 ns). Until a seed in another band starts from a state of its band, the bench's results for such seeds (seed 12 and 16 at both frequencies at tt) are not valid.
 
 ## Cost
 

@@ -1,6 +1,6 @@
 # Quad bench stops at the crossings and at twice the wire load
 
-Three runs of the `quad` bench stopped on a seed before giving figures, on the design of b3d3fa9 (schematic). Each was reproduced on its own seed with `QUAD_SEEDS` and `QUAD_GHZ`, which narrow a run to a comma list of seeds and to one of the two frequencies. The nominal band, coarse and trim are found as in a whole run, so a narrowed run measures its seeds exactly as the whole run does. Neither variable is set in CI.
+Three runs of the `quad` bench stopped on a seed before giving figures, on the design of b3d3fa9 (schematic). Each was reproduced with its seed alone, with `QUAD_SEEDS` and `QUAD_GHZ`, which narrow a run to a comma list of seeds and to one of the two frequencies. The nominal band, coarse and trim are found as in a whole run, so a narrowed run measures its seeds exactly as the whole run does. Neither variable is set in CI.
 
 | stop | configuration and corner | cause | fix |
 |---|---|---|---|
@@ -12,13 +12,13 @@ Three runs of the `quad` bench stopped on a seed before giving figures, on the d
 
 At 2× wire load and slow, 8.0 GHz is calibrated in band 15, the top band, at 0.325 V. Its nominal coarse curve reads 7.569, 8.133 and 8.623 GHz at 0.25, 0.35 and 0.45 V. Seed 12's mismatch scales the 6.5 GHz probe by 0.90, so the scaled curve put 8.0 GHz above 0.5 V. The band step then clamped at 15 and set vmid, and each of the four runs repeated band 15 at 0.35 V (7.3315 GHz).
 
-The seed reaches the frequency. Its own recordings in band 15 (trim 7, scratch runs of the bench's functions) read 7.332, 7.891 and 8.123 GHz at 0.35, 0.45 and 0.5 V, so 8.0 GHz lies near 0.474 V. Its coarse gain is about 10% above the scaled nominal curve's, which is why the curve gave up 0.3% short of the target at the limit.
+The seed reaches the frequency. Its recordings in band 15 (trim 7, scratch runs of the bench's functions) read 7.332, 7.891 and 8.123 GHz at 0.35, 0.45 and 0.5 V, so 8.0 GHz lies near 0.474 V. Its coarse gain is about 10% above the scaled nominal curve's, which is why the curve gave up 0.3% short of the target at the limit.
 
 In band 15 (band 0) the retune now sets coarse to 0.5 V (0.2 V) where it moved to vmid before. A run at that limit that still falls short of the target ends the search with "the clock reads F GHz in band 15 at coarse 0.5 V, the end of its range", which is a miss of the design and not of the simulation. The bench then goes on and prints the count as `unreached_runs`, which the project row `quad_unreached` (max 0) judges, so a seed without a figure is never left out. A slope between two runs in a band that would leave the coarse levels already bracketing the target takes their midpoint, and the search has six runs instead of four. At tt every seed took the same runs as before (Results).
 
 ## Operating point at ss_cold
 
-At `ss_cold` (ss, 0.665 V, −40 °C, slow passives) the transient operating point of some seeded decks failed. Dynamic gmin stepping, true gmin stepping and source stepping all failed, and every node read NaN. ngspice names the first node of its list, `en`, but the node is not the cause, as in `bias-enable-node-step.md`. Seed 19's probe deck (band 12, 0.33 V, trim 7) was narrowed by setting halves of its 185 draws to zero. Its failure needs the draws of the bias cell's first 23 transistors (enable, core, clamps and start-up), and either half of those alone converges. The bias cell alone with seed 19's draws fails the same way, but converges at 27 °C or with `en` low. A `.nodeset` of every node at the levels without mismatch, or at the seed's own levels at 27 °C, gmin of 1e-10 and `rshunt` did not help. Which decks fail is close to chance. Seed 16's probe deck failed at a coarse of 0.329985 V and converged at 0.330000 V with nothing else changed, and seed 9's recording converged while its replay did not.
+At `ss_cold` (ss, 0.665 V, −40 °C, slow passives) the transient operating point of some seeded decks failed. Dynamic gmin stepping, true gmin stepping and source stepping all failed, and every node read NaN. ngspice names the first node of its list, `en`, but the node is not the cause, as in `bias-enable-node-step.md`. Seed 19's probe deck (band 12, 0.33 V, trim 7) was narrowed by setting halves of its 185 draws to zero. Its failure needs the draws of the bias cell's first 23 transistors (enable, core, clamps and start-up), and either half of those alone converges. The bias cell alone with seed 19's draws fails the same way, but converges at 27 °C or with `en` low. A `.nodeset` of every node at the levels without mismatch, or at the seed's levels at 27 °C, gmin of 1e-10 and `rshunt` did not help. Which decks fail is close to chance. Seed 16's probe deck failed at a coarse of 0.329985 V and converged at 0.330000 V with nothing else changed, and seed 9's recording converged while its replay did not.
 
 The seed's cell has a normal operating point, which a transient finds. Started by `.ic` from the levels without mismatch, seed 19's cell moves its core from cn 0.378 V and cp 0.245 V to 0.293 V and 0.335 V within 1 ns, and vbn settles at 0.3189 V and vtail at 0.3029 V within 5 ns, near seed 16's operating point (0.309 and 0.313 V). In the whole deck started that way, vbn still fell through the recording, so the clock moved from 6.13 to 5.93 GHz between 0.6 and 3 ns, and that start alone would change what is measured.
 
@@ -30,7 +30,7 @@ The start does not change the measurement. Seeds 9 and 16 at `ss_cold` (band 12,
 
 The recorded period starts at a rising crossing of ck − ckb, where ck and ckb meet. At `ff_slow_rc` seed 10's ck and ckb met at 0.36748 V at the start and 0.36767 V at the end of its recorded period (band 4, 0.2599 V, 6.5124 GHz), against half the supply at 0.3675 V. ckb was already below half the supply at the first sample and still above it at the last, so its fall lay just outside both ends. The replay was right. Measured round the period the recording has one ckb fall, and the replay of that run then reads 272 fs and 8.41 mV against it, within the other runs' figures.
 
-The check now takes the recorded crossings from the period followed by its own repeat, over half a period on either side of the wrap, modulo the period. A ck rise at the ends was counted twice before and is counted once now. A replayed net without a crossing of an edge that the recording has, or a recording without it, still fails the bench.
+The check now takes the recorded crossings from the period followed by its repeat, over half a period on either side of the wrap, modulo the period. A ck rise at the ends was counted twice before and is counted once now. A replayed net without a crossing of an edge that the recording has, or a recording without it, still fails the bench.
 
 ## Workers
 

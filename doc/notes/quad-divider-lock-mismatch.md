@@ -15,12 +15,12 @@ At tt, seed 12 at 6.5 GHz ran band 11, coarse 0.329 V and trim 7. Its clk0 and c
 
 **Cause.** Not isolated. No run has yet split the error between the oscillator, the divider and the converters. Two causes are likely and were not separated:
 
-- The divider keeps the code that calibration picks without mismatch. The seed's own divider mismatch and the oscillator's swing in the band that the seed needs (up to three bands from the nominal one) move the lock window, so some seeds sit at or past its edge. A divider near the edge of its window shows a large spacing error before it stops dividing. The loop's own trim calibration runs on each die with its mismatch, which the bench does not repeat.
+- The divider keeps the code that calibration picks without mismatch. The seed's divider mismatch and the oscillator's swing in the band that the seed needs (up to three bands from the nominal one) move the lock window, so some seeds sit at or past its edge. A divider near the edge of its window shows a large spacing error before it stops dividing. The loop's trim calibration runs on each die with its mismatch, which the bench does not repeat.
 - The converters' input inverters, which gave up to 2.19° in ten seeds with mismatch in converters and drivers alone (`div-c2c-mismatch.md`). At slow the divider swing and the edge rate are lower, so the same offset gives more phase.
 
 The tt deck of seed 12 at 6.5 GHz was rerun outside the bench with other codes (2 ps step, 13.5 ns, measured from 12 ns). Trim 8 did not divide either, trim 6 divided with spacing errors up to 6.92° and duty down to 47.08%, and trim 5 divided with up to 4.13° and 49.03 to 49.31%. The window of this seed lies below the nominal code 7, and the error grows toward its edge. Codes under 5 were not run.
 
-**Fix.** The bench now calibrates the trim of every seeded run on its own mismatched path, by the rule of the trim calibration in `doc/logic.rst`. A trial runs the whole path from the settled nominal state (`quad-bench-settling.md`) at one code, and the code divides when every output period over 10.5 clock cycles is within 2% of two clock periods and clk0 moves by at most 5° against the clock. The search tries the centre and the two edges of the window found without mismatch, then a binary search steered by the output frequency, then `edge` of the div bench on each side. The code is the centre of a window with both edges or neither inside the range, or half the full window found without mismatch from a lone edge, or half of the default 12 codes when that window is open too. A run with no dividing code, or whose code does not divide over the 16 measured cycles, is counted in `undivided_runs` (row `quad_undivided`, max 0) and left out of the spacing and duty figures.
+**Fix.** The bench now calibrates the trim of every seeded run on its mismatched path, by the rule of the trim calibration in `doc/logic.rst`. A trial runs the whole path from the settled nominal state (`quad-bench-settling.md`) at one code, and the code divides when every output period over 10.5 clock cycles is within 2% of two clock periods and clk0 moves by at most 5° against the clock. The search tries the centre and the two edges of the window found without mismatch, then a binary search steered by the output frequency, then `edge` of the div bench on each side. The code is the centre of a window with both edges or neither inside the range, or half the full window found without mismatch from a lone edge, or half of the default 12 codes when that window is open too. A run with no dividing code, or whose code does not divide over the 16 measured cycles, is counted in `undivided_runs` (row `quad_undivided`, max 0) and left out of the spacing and duty figures.
 
 **Result at tt.** The tt run of this bench (`signoff sim signoff/weiqpll.toml quad --corner tt`, schematic, 2 ps, commit ba94e48) stopped at its end on two runs whose clock ran 2.3% below 8.0 GHz (seeds 1 and 18), so it printed no figures. The bench now prints that offset instead of stopping on it. The figures below come from its per-run lines.
 

@@ -6,7 +6,7 @@ The spacing error of the four phases comes from the divider, the converters and 
 
 Every figure here comes from a scratch deck outside the project's benches (schematic, not committed), run through `signoff sim` of a scratch configuration with the corner's header and the listed cells. The clock is the `div` bench's recorded oscillator period (band 8, coarse and fine at 0.35 V), rebuilt from seven harmonics at the target frequency, scaled to the oscillator's swing at the tail gate (`amp_full_v`) and driven through 200 Ω into ck and ckb. Behind it are the bias cell, div2, four c2c, four drv, 20 fF on each phase and two copies of `phase_load` on each phase (the input of fbdiv or pre stands in as its copy). Each run starts cold, lasts 12 ns at a 2 ps step (1 ps after a "timestep too small") and is measured over its last 16 clock cycles with the quad bench's `measure_run`. A run that does not divide is counted and left out of the figures.
 
-Mismatch is `delvtrand` with σ = 1.2 mV·µm / sqrt(fins × 0.0705 µm × L). Each block instance draws from its own generator, seeded by the seed and the instance, so a block carries the same draws whether or not the others carry mismatch. Seeds 0 to 19 are therefore other dies than seeds 0 to 19 of the quad bench. The trim is fixed at 4 for 8.0 GHz and 7 for 6.5 GHz at tt, the codes that calibration picked without mismatch before these changes. The quad bench calibrates each seed's own code instead.
+Mismatch is `delvtrand` with σ = 1.2 mV·µm / sqrt(fins × 0.0705 µm × L). Each block instance draws from a separate generator, seeded by the seed and the instance, so a block carries the same draws whether or not the others carry mismatch. Seeds 0 to 19 are therefore other dies than seeds 0 to 19 of the quad bench. The trim is fixed at 4 for 8.0 GHz and 7 for 6.5 GHz at tt, the codes that calibration picked without mismatch before these changes. The quad bench calibrates each seed's code instead.
 
 ## Split before the changes
 
@@ -26,7 +26,7 @@ Commit c1e5790, tt, 8.0 GHz, trim 4. Worst and rms are taken over the four adjac
 | divider input pairs | 10 | 0.39° | 0.13° | 49.95 to 50.13% |
 | divider tails | 10 | 1.27° | 0.60° | 49.98 to 50.11% |
 
-Seed 16 did not divide at trim 4 whenever the bias carried mismatch. The bias alone adds little, but with the divider it gave 4.64° at seed 9 against 0.20° and 0.26° for the two alone, because the bias moves vtail and with it the divider's window, and a divider near its window's edge turns its own mismatch into a much larger spacing error. A fixed code therefore overstates the error of such seeds, and a code calibrated on each die's own path lowers it. Within the divider the tails carry the error, not the pairs. Within the converter the input inverters carry most of it, then the cross-coupled pair.
+Seed 16 did not divide at trim 4 whenever the bias carried mismatch. The bias alone adds little, but with the divider it gave 4.64° at seed 9 against 0.20° and 0.26° for the two alone, because the bias moves vtail and with it the divider's window, and a divider near its window's edge turns its mismatch into a much larger spacing error. A fixed code therefore overstates the error of such seeds, and a code calibrated on each die's path lowers it. Within the divider the tails carry the error, not the pairs. Within the converter the input inverters carry most of it, then the cross-coupled pair.
 
 ## Attempt 1 (commit 5e48a0a)
 
@@ -50,7 +50,7 @@ Seed 7 stays near 2° at every code tried: 1.98, 2.17 and 2.38° at codes 1, 2 a
 
 ## Attempt 2 (not kept)
 
-Attempt 1 with input inverters of 208 and 256 fins at 84 nm (as strong as attempt 1, 3.25 times the gate area), feedback resistors of 15 kΩ, a cross-coupled pair of 52 fins at 84 nm and 10 fF of fixed load on I, IB, Q and QB. The swing at the inverter gate fell to 0.41 of the divider's, and the divider's own swing at I fell from 0.412 to 0.352 V peak to peak, because the self-biased inverter presents its feedback resistor divided by its gain as a resistive load through the coupling capacitor.
+Attempt 1 with input inverters of 208 and 256 fins at 84 nm (as strong as attempt 1, 3.25 times the gate area), feedback resistors of 15 kΩ, a cross-coupled pair of 52 fins at 84 nm and 10 fF of fixed load on I, IB, Q and QB. The swing at the inverter gate fell to 0.41 of the divider's, and the divider's swing at I fell from 0.412 to 0.352 V peak to peak, because the self-biased inverter presents its feedback resistor divided by its gain as a resistive load through the coupling capacitor.
 
 At tt and 8.0 GHz with code 4, the first 14 seeds reached 3.27° (seed 9) with 1.07° rms and a duty cycle down to 47.18%, against 1.94° and 50.4% for the same seed in attempt 1. Seeds 7 and 9 stayed worse at codes 1 to 3 (2.41 to 3.05°), and seed 9 reached 3.46° and 46.8% duty at code 5. The converters' gain in offset did not make up for the divider's lower swing, and the attempt was reverted.
 
@@ -60,9 +60,9 @@ Attempt 1 at slow, 8.0 GHz, code 1 (the code picked at 8.0 GHz at slow in the la
 
 ## Where it stands
 
-Attempt 1 meets the 3.0° limit in every run made (2.60° worst at tt, 2.47° at slow at 8.0 GHz) and misses the 2.0° target, with seed 7 as the outlier at every code and corner tried. The larger devices cost about 0.5 mW of supply power. Its error sits on clk90, and the blocks alone account for less than half of it (on the clk0 to clk90 pair at tt, 0.80° from the converter input inverters, 0.31° from the clocked tails and 0.05° from the drivers, against 2.60° with every block), so the rest comes from parts not split with the new sizes (the converters' cross-coupled pair and output stage, the divider's pairs and the bias) and from their interaction through the divider's swing. The next steps are a split of seed 7 by device group and a converter whose offset is cancelled by more than the self-bias's factor of about two, for example a duty-cycle loop around the pair of inverters. The replay's fixed code also leaves out the calibration of each die's own code, which lowered seed 9 from 1.94° to 0.92° at tt.
+Attempt 1 meets the 3.0° limit in every run made (2.60° worst at tt, 2.47° at slow at 8.0 GHz) and misses the 2.0° target, with seed 7 as the outlier at every code and corner tried. The larger devices cost about 0.5 mW of supply power. Its error sits on clk90, and the blocks alone account for less than half of it (on the clk0 to clk90 pair at tt, 0.80° from the converter input inverters, 0.31° from the clocked tails and 0.05° from the drivers, against 2.60° with every block), so the rest comes from parts not split with the new sizes (the converters' cross-coupled pair and output stage, the divider's pairs and the bias) and from their interaction through the divider's swing. The next steps are a split of seed 7 by device group and a converter whose offset is cancelled by more than the self-bias's factor of about two, for example a duty-cycle loop around the pair of inverters. The replay's fixed code also leaves out the calibration of each die's code, which lowered seed 9 from 1.94° to 0.92° at tt.
 
-The replay runs took 3786 CPU s (first split), 1618 (split inside the blocks), 2282 and 2257 (attempt 1 and its split), 732 (attempt 2), 500 (plates to vdd) and 701 (slow) by ngspice's own count, and the code scans of seeds 7 and 9 954 more.
+The replay runs took 3786 CPU s (first split), 1618 (split inside the blocks), 2282 and 2257 (attempt 1 and its split), 732 (attempt 2), 500 (plates to vdd) and 701 (slow) by ngspice's count, and the code scans of seeds 7 and 9 954 more.
 
 The `div` bench on commit 5e48a0a (`signoff sim signoff/weiqpll.toml div --corner C`, schematic) meets its rows at every corner: `flow_ghz` 3.30, 3.35 and 2.75 GHz, `fhigh_ghz` 13.65, 9.70 and 16.0 GHz (the bound), `gap_mhz` 0 at tt, slow and fast, with self-oscillation from 2.37 to 4.77 GHz at tt, 1.89 to 3.79 GHz at slow and 2.97 to 6.18 GHz at fast. The divider's core and the load on its outputs changed, so the model's divider window parameters fitted before no longer describe it.
 
@@ -76,7 +76,7 @@ The `quad` bench (`signoff sim signoff/weiqpll.toml quad --corner C`, schematic,
 | slow | 4 / 0 | 2.51° (seed 13, clk270 to clk0, 8.0 GHz) | 49.48 to 50.68% | 0 | 2110 |
 | fast | 7 / 7 | 5.14° (seed 2, clk270 to clk0, 6.5 GHz) | 50.27 to 56.01% | 8 | 3107 |
 
-At fast the code is 7 at both ends because every code divides without mismatch at full amplitude, and the centre of the codes is taken. At 6.5 GHz that code runs the divider near the edge of its window, where a seed's own offsets either stop the division (seeds 12, 16, 18 and 19) or give a large spacing and duty error. The figures of every run were taken with other simulations on the machine, so the CPU seconds are high by an unknown share, and the tt and fast runs reran 45 and 50 of their transients at a 1 ps step.
+At fast the code is 7 at both ends because every code divides without mismatch at full amplitude, and the centre of the codes is taken. At 6.5 GHz that code runs the divider near the edge of its window, where a seed's offsets either stop the division (seeds 12, 16, 18 and 19) or give a large spacing and duty error. The figures of every run were taken with other simulations on the machine, so the CPU seconds are high by an unknown share, and the tt and fast runs reran 45 and 50 of their transients at a 1 ps step.
 
 ## Attempt 3 (not kept)
 
@@ -95,7 +95,7 @@ Seeds 12, 16, 18 and 19 divided at none of the codes tried. At 6.5 GHz their out
 
 Code 15 would bring the fast duty from 56.01% down to about 52.2%, inside the 47 to 53% rows, but it raises seed 13 at 6.5 GHz from 5.09 to 6.33°, and the codes between 11 and 13 are worse still for seeds 2 and 13 there. No code tried brings the fast spacing under 4.5°, so the calibration rule was left as it is, and `pick()` still mirrors it. The largest errors at fast and the undivided seeds come from something other than the code's place in the window. A split of seeds 2, 13 and the four undivided seeds by block at fast is the next step, ahead of a trim bank of another span or a converter with better offset cancellation.
 
-The replays were scratch runs of the quad bench's own functions through `signoff sim` at fast and tt (schematic, branch quad3, design of commit a80ee43), each from the seed's last recording in the runs of the next table, 39 replays and 961 CPU seconds in all.
+The replays were scratch runs of the quad bench's functions through `signoff sim` at fast and tt (schematic, branch quad3, design of commit a80ee43), each from the seed's last recording in the runs of the next table, 39 replays and 961 CPU seconds in all.
 
 | corner | codes 6.5 / 8.0 GHz | worst spacing | duty | undivided runs | CPU s |
 |---|---|---|---|---|---|
@@ -121,4 +121,4 @@ These are `signoff sim bench/quad.toml quad --corner C` of the bench of commit e
 | bias and drivers | 0.63° | 55.63% | 8 |
 | every block (`quad` bench in CI) | 5.15° | 56.01% | 8 |
 
-At fast the bias cell's mismatch alone leaves all eight undivided runs and raises the duty to 55.6%. It moves vtail, and with it the divider's window, while the code that calibration picks without mismatch (7) sits near the window's edge at 6.5 GHz. On that shifted operating point the divider's and the converters' own mismatch add up to more than 3°, against 1.4° each without the bias. The next attempt at fast is therefore the bias cell's tail reference (its mirror devices' area, or vtail taken from a replica of the divider's operating point), before any further change to the divider or the converters.
+At fast the bias cell's mismatch alone leaves all eight undivided runs and raises the duty to 55.6%. It moves vtail, and with it the divider's window, while the code that calibration picks without mismatch (7) sits near the window's edge at 6.5 GHz. On that shifted operating point the divider's and the converters' mismatch add up to more than 3°, against 1.4° each without the bias. The next attempt at fast is therefore the bias cell's tail reference (its mirror devices' area, or vtail taken from a replica of the divider's operating point), before any further change to the divider or the converters.

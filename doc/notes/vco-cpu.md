@@ -32,7 +32,7 @@ The step rule is kept. Each band lists its fastest point first, and the run writ
 
 The single-point runs (`deck`, `run_points`) that `pllsim/fit.py`, `pllsim/characterise.py`, `bench/pfdcp.py`, `bench/vco_drift.py` and `pllsim/noise.py` use (now in `pllsim/oscillation.py`) keep their cold start, 3 ns and 1 ps: their decks were compared with those of e2180ba, byte for byte, over 576 cases of band, coarse, fine, supply, step and stop.
 
-**Resolution.** The frequency is the count of whole periods over the time between the first and last rising crossing of ck in the window. A crossing misplaced by a whole step would move a 1 ns window's frequency by 0.15% at 1.5 ps and 0.10% at 1 ps, against 0.125% for the old 1.2 ns window at 1.5 ps. Interpolating the crossings does much better. The per-period frequencies at band 15 scatter by about ±0.03%, and the new figures agree with the 6 to 8 ns cold-start runs within 0.02% (table above). Every frequency of the bench moved by −0.061 to −0.153% at tt, each toward its settled value. The largest, band 15 at coarse 0.2 V, is at the new window's 0.15% and is the old window's own error there (+0.137% against the cold-start run). At tt the overlaps and the least width moved by less than 0.17 percentage points and kc and kf by under 0.07%.
+**Resolution.** The frequency is the count of whole periods over the time between the first and last rising crossing of ck in the window. A crossing misplaced by a whole step would move a 1 ns window's frequency by 0.15% at 1.5 ps and 0.10% at 1 ps, against 0.125% for the old 1.2 ns window at 1.5 ps. Interpolating the crossings does much better. The per-period frequencies at band 15 scatter by about ±0.03%, and the new figures agree with the 6 to 8 ns cold-start runs within 0.02% (table above). Every frequency of the bench moved by −0.061 to −0.153% at tt, each toward its settled value. The largest, band 15 at coarse 0.2 V, is at the new window's 0.15% and is the old window's error there (+0.137% against the cold-start run). At tt the overlaps and the least width moved by less than 0.17 percentage points and kc and kf by under 0.07%.
 
 **Results.** `signoff sim signoff/weiqpll.toml vco --corner C --out DIR` (schematic) was run at tt, slow and fast one at a time, on the tree committed as 1a2d835, on 8 cores that other bench runs were also using (load 15 to 30). The baseline was the same command on a copy of e2180ba, run on the same machine the same day (tt before the change, slow and fast after it).
 
@@ -79,7 +79,7 @@ Every printed figure, before (e2180ba) and after (1a2d835):
 
 The rows' figures against the README's, from the CI run of b3d3fa9: `vco_low` 4.047 / 2.969 / 5.689 GHz (4.05 / 2.97 / 5.69), `vco_high` 11.035 / 8.980 / 13.624 GHz (11.05 / 8.98 / 13.64), `band_overlap` 59.45 / 59.73 / 59.72% (59.28 / 59.67 / 59.67), `vco_vmid_high` 10.235 / 8.273 / 12.713 GHz (10.25 / 8.27 / 12.73) and `vco_vmid_low` 4.536 / 3.356 / 6.287 GHz (4.54 / 3.36 / 6.29), at tt / slow / fast. Every row keeps its margin.
 
-Every point's frequency moved by −0.153 to −0.061% at tt, −0.092 to +0.059% at slow and −0.114 to −0.040% at fast. At slow some points had read low in the old window (bands 8 and 10 at coarse 0.2 V below), perhaps where the keeper's settling (`vco-bank-keeper.md`) outweighed the tails'; they moved up, toward the cold-start runs, as the others moved down. The overlaps moved by less than 0.2 percentage points, except the one of bands 7 and 8 at slow, by −0.52 points: an overlap is a difference of two frequencies over a band's width of about 19%, so 0.1% on one end moves it by about 0.5 points. The gains moved by under 0.25% (kf is a difference of 0.07 to 0.10 GHz over 0.1 V of fine).
+Every point's frequency moved by −0.153 to −0.061% at tt, −0.092 to +0.059% at slow and −0.114 to −0.040% at fast. At slow some points had read low in the old window (bands 8 and 10 at coarse 0.2 V below), perhaps where the keeper's settling (`vco-bank-keeper.md`) outweighed the tails'. They moved up, toward the cold-start runs, as the others moved down. The overlaps moved by less than 0.2 percentage points, except the one of bands 7 and 8 at slow, by −0.52 points: an overlap is a difference of two frequencies over a band's width of about 19%, so 0.1% on one end moves it by about 0.5 points. The gains moved by under 0.25% (kf is a difference of 0.07 to 0.10 GHz over 0.1 V of fine).
 
 Duty, skew and the tail's swing moved most, because they settle with the tails and the old window caught them on the way. At tt the new values agree with the 6 to 8 ns cold-start runs (table above). So do they at slow and fast, at the points that set the worst duty and skew, the ends of bands 7 and 8 at slow (the overlap that moved most), the points that moved most and band 15. The cold-start runs were 8 ns at 1.5 ps, measured from 6 to 8 ns. Before is e2180ba, after is 1a2d835, and the percentages are against the cold-start run:
 
