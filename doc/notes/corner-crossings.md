@@ -17,7 +17,7 @@ Every crossing carries cwire 0.15f, avt_mv_um 1.2 and mismatch_seeds 20, as the 
 
     taskset -c 0,1 signoff sim build/crossings/weiqpll-crossings.toml BENCH --corner CROSSING --out build/crossings/BENCH.CROSSING
 
-The printed figures go to `build/crossings/BENCH.CROSSING.log`, and each run keeps its decks, logs and `command.log` (every figure, CPU seconds included) in a folder of its own. `signoff sim` accepts the generated configuration, so no header or cells file is written by hand. The benches run in the order `vco`, `div`, `pfdcp`, `quad`, `model`. `make crossing-loop CROSSING=C` runs the `loop` bench at one crossing with the same command. It needs `tests/cases/params_C.txt` from the `model` bench at that crossing, which exists for `ff_slow_rc` only.
+The printed figures go to `build/crossings/BENCH.CROSSING.log`, and each run keeps its decks, logs and `command.log` (every figure, CPU seconds included) in a folder of its own. Because `signoff sim` accepts the generated configuration, no header or cells file has to be written separately. The benches run in the order `vco`, `div`, `pfdcp`, `quad`, `model`. `make crossing-loop CROSSING=C` runs the `loop` bench at one crossing with the same command. It needs `tests/cases/params_C.txt` from the `model` bench at that crossing, which exists for `ff_slow_rc` only.
 
 The four `vco` runs, the `div` run at `ff_hot` and the first `div` runs at `ss_cold` and `ss_fast_rc` were made with an earlier form of the target that had no `--out`, so each run folder was emptied by the next run. Their printed figures were saved, and the output of the `div` runs was copied out while they ran, but the CPU seconds of the `vco` runs at `ss_cold`, `ff_hot` and `ss_fast_rc` were lost. Their wall time is given instead (the bench runs two ngspice runs at once, about two CPU seconds a wall second at `ff_slow_rc`).
 
@@ -63,7 +63,7 @@ The `quad` bench of b3d3fa9 stopped at `ss_cold` and at `ff_slow_rc`. At `ss_col
 
 with the bench of 1e80cbb at `ss_cold` and of 3be5715 at `ff_slow_rc` (schematic), every seeded run simulated. At `ss_cold` the worst pair is 4.33° (seed 13, 8.0 GHz), six runs do not divide at the nominal code (seeds 12, 16, 18 and 19 at 6.5 GHz, 18 and 19 at 8.0 GHz), and seeds 12 and 16 cannot reach 8.0 GHz in band 15 at coarse 0.5 V (7.822 and 7.949 GHz), which the project row `quad_unreached` counts. At `ff_slow_rc` the worst pair is 3.26° (seed 3, 6.5 GHz), the duty reaches 56.96% and 17 runs do not divide. `quad_spacing`, `duty_high`, `quad_undivided` and `quad_unreached` miss there, by the same mechanism as at fast (the bias cell's mismatch, `quad-spacing-attempts.md`), and stand in the open list.
 
-The `loop` bench ran at `ff_slow_rc`, where the model leaves the least margin (least bandwidth 6.42 MHz and the latest start of division, lock 2.94 µs in the run of 7f6b0e4 below), with `make crossing-loop CROSSING=ff_slow_rc CROSSING_CPUS=6,7`, that is `taskset -c 6,7 signoff sim build/crossings/weiqpll-crossings.toml loop --corner ff_slow_rc --out build/crossings/loop.ff_slow_rc`, at 63ba84d (the analog design of e2180ba), on the schematic, with the model on `tests/cases/params_ff_slow_rc.txt`. That file was fitted for this run by `taskset -c 6,7 signoff sim build/crossings/weiqpll-crossings.toml model --corner ff_slow_rc --out build/model-ff_slow_rc` at e2180ba in 996 CPU seconds (least bandwidth 6.415 MHz, lock 2.652 µs with the logic of e2180ba, jitter 4.167 ps). The bench took 3413 CPU seconds and 42.4 minutes, on cores that other runs shared for part of the time, so the wall time does not belong to the bench alone. It chose band 6 and trim 5. `locked` is 1, so `lock_corners` is met. `model_err_pct` is 28.23%, so `model_agreement` (at most 20%) is missed: the transistors corrected at a rate of 0.1916 a cycle and the model at 0.1495, with 10.01 ps as the largest difference. The settling run stopped on a step too small at 4 ps and ran again at 3 ps. It settled at 1.24 µs and ended at 1.44 µs, with `settle_error_ps` 9.87, first error −100.03 ps, coarse 0.3223 V and fine 0.3601 V, in 1206 CPU seconds. The ten cycles counted 14 clocks a feedback period and corrected the right way (first error −100.06 ps, last 8.38 ps, fine step −19.59 mV, correction 45.63 ps). The free-running drift was +2.67 ps a period over the ten cycles and −2.82 ps before the step, with a bend of 4.41 ps. The pumps turned on at 17.30 ns, and the power was 8.156 mW. `cycles_cpu_seconds` is 1862.6, for both probe runs and the ten cycles.
+The `loop` bench ran at `ff_slow_rc`, where the model leaves the least margin (least bandwidth 6.42 MHz and the latest start of division, lock 2.94 µs in the run of 7f6b0e4 below), with `make crossing-loop CROSSING=ff_slow_rc CROSSING_CPUS=6,7`, that is `taskset -c 6,7 signoff sim build/crossings/weiqpll-crossings.toml loop --corner ff_slow_rc --out build/crossings/loop.ff_slow_rc`, at 63ba84d (the analog design of e2180ba), on the schematic, with the model on `tests/cases/params_ff_slow_rc.txt`. That file was fitted for this run by `taskset -c 6,7 signoff sim build/crossings/weiqpll-crossings.toml model --corner ff_slow_rc --out build/model-ff_slow_rc` at e2180ba in 996 CPU seconds (least bandwidth 6.415 MHz, lock 2.652 µs with the logic of e2180ba, jitter 4.167 ps). The bench took 3413 CPU seconds and 42.4 minutes, on cores that other runs shared for part of the time, so the wall time does not belong to the bench alone. It chose band 6 and trim 5. `locked` is 1, and `lock_corners` is met. `model_err_pct` is 28.23%, so `model_agreement` (at most 20%) is missed. The transistors corrected at a rate of 0.1916 a cycle and the model at 0.1495, with 10.01 ps as the largest difference. The settling run stopped on a step too small at 4 ps and ran again at 3 ps. It settled at 1.24 µs and ended at 1.44 µs, with `settle_error_ps` 9.87, first error −100.03 ps, coarse 0.3223 V and fine 0.3601 V, in 1206 CPU seconds. The ten cycles counted 14 clocks a feedback period and corrected the right way (first error −100.06 ps, last 8.38 ps, fine step −19.59 mV, correction 45.63 ps). The free-running drift was +2.67 ps a period over the ten cycles and −2.82 ps before the step, with a bend of 4.41 ps. The pumps turned on at 17.30 ns, and the power was 8.156 mW. `cycles_cpu_seconds` is 1862.6, for both probe runs and the ten cycles.
 
 An earlier run there, on parameters from an earlier `model` run at that crossing, stopped after 20.8 minutes without a figure, although its settling run had settled. Its 57 ns probe with the pumps off put the step's edge at 18.30 ns, and the tenth feedback period after that edge ends near 58.3 ns, after the probe. The probe now runs until ten feedback periods follow the step's edge (`probe_for_cycles` in `bench/loop.py`). The first run still stops at 57 ns. When the first checkpoint that gives an edge leaves no room for ten periods before the stop, even if each were 2% short, that run is cut short and the probe is run again to one period past the tenth, rounded up to the next nanosecond. A probe whose whole record gives no edge is run again to the limit. The probe runs at most three times and to at most 20 reference periods (80 ns), and past that the bench fails with a message that names the edge. At tt, slow and fast the edge comes by 16 ns (Early start of the ten cycles in `loop-bench-cost.md`), and a cut needs an edge after 17.8 ns, so their probe stops at 57 ns as before. At `ff_slow_rc` the first deciding checkpoint, at 20 ns, gave the edge at 18.30 ns, so the probe was cut there and run again to 63 ns. The ten cycles, started at that checkpoint, stood on the same edge, which the longer probe gave as well. The bench was not run at the other crossings.
 

@@ -38,7 +38,7 @@ Each candidate was run free for 4 ns at trims 0 and 15 at the three corners and 
 
 **More tail fins.** Tails of 48 fins raise the stage current by about 11% at every corner (slow 399 µA, `ss_fast_rc` 464 µA at the operating point). gm rose by 4.5%, the gain at `ss_fast_rc` only from 1.41 to 1.46, and the common mode fell by 16 mV, which took the tail drain down to 0.147 V. The ring at `ss_fast_rc` still decays. A different load to tail ratio was not run. A larger load would raise gm·R directly, but it moves the self-oscillation and the trim range at every corner, and it lowers the common mode unless the current falls with it, which gives back part of the gm.
 
-**Wider pairs.** At the same current a wider pair runs at a lower density and has more gm. The tail drain rises, because the pair needs less gate-source voltage, so the tail gains headroom. The added gate and drain capacitance of the pair is small beside the 37 fF fixed load and the trim bank. With 80 fins the operating points become:
+**Wider pairs.** At the same current a wider pair runs at a lower density and has more gm. Because the pair needs less gate-source voltage, the tail drain rises and the tail gains headroom. The added gate and drain capacitance of the pair is small beside the 37 fF fixed load and the trim bank. With 80 fins the operating points become:
 
 | condition | tail current | common mode | tail drain | gm | gm/Id | stage gain |
 |---|---|---|---|---|---|---|
@@ -93,4 +93,4 @@ The pairs draw their current through a higher tail drain, so the stage current r
 
 ## Not run
 
-The div bench at tt to its end, the `vco`, `model`, `loop`, `pfdcp` and `quad` benches, and the crossings `ss_cold`, `ff_hot` and `ff_slow_rc` were not rerun with 80-fin pairs. The oscillator drives only the tail gates through 30 fF, which did not change, so its load is the same. Each pair device's threshold mismatch falls by √2 (σ of 3.5 mV against 4.9 mV) and the window at slow is wider, so the quad bench's failures at slow may change. They stay on the open list until the quad bench is run.
+The div bench at tt to its end, the `vco`, `model`, `loop`, `pfdcp` and `quad` benches, and the crossings `ss_cold`, `ff_hot` and `ff_slow_rc` were not rerun with 80-fin pairs. The oscillator drives only the tail gates through 30 fF, which did not change, and its load is therefore the same. Each pair device's threshold mismatch falls by √2 (σ of 3.5 mV against 4.9 mV) and the window at slow is wider, so the quad bench's failures at slow may change. They stay on the open list until the quad bench is run.

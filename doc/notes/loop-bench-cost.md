@@ -1,10 +1,10 @@
 # Loop bench cost in CI
 
-**Failure.** A whole `.ci/run` did not finish within CI's 120 minutes. `signoff run` runs the nine bench runs (three benches at three corners) on eight worker threads, so one loop run waited for a `vco` or `div` run to end. Each loop run then took fit, settling run, feedback probe and ten-cycle run one after another. Alone on the machine, the loop bench at fast took 2874 CPU seconds and 47 minutes: fit 188 s, settling run 1487 s (2 µs at a 3 ps step limit), transistor probe and ten-cycle run 1079 s. With every bench running at once, each run is slower, and one loop run started about a quarter of an hour late.
+**Failure.** A whole `.ci/run` did not finish within CI's 120 minutes. `signoff run` runs the nine bench runs (three benches at three corners) on eight worker threads, and one loop run therefore waited for a `vco` or `div` run to end. Each loop run then took fit, settling run, feedback probe and ten-cycle run one after another. Alone on the machine, the loop bench at fast took 2874 CPU seconds and 47 minutes: fit 188 s, settling run 1487 s (2 µs at a 3 ps step limit), transistor probe and ten-cycle run 1079 s. With every bench running at once, each run is slower, and one loop run started about a quarter of an hour late.
 
 **Cause.** The settling run always went to 2 µs, although the loop at fast had settled after 0.84 µs. The settling run and the transistor runs share only the fit, but they ran in series.
 
-**Fix.** The settling run runs in ngspice's shared library (`pllsim/shared.py`). It stops every 0.1 µs from 0.5 µs on, and it ends at the first stop where the last 40 reference cycles lie within ±10 ps, with one feedback edge each and coarse inside 0.2 to 0.5 V. That is the same test that judged the whole 2 µs run at its end, and 2 µs is still the limit. The settling run and the transistor runs now run side by side, so the loop bench takes two cores. The step limit stays at 3 ps. A 10 ps limit stopped on "timestep too small" at the first feedback edge, at fast and at tt alike. A 5 ps limit had already stopped the run at fast. The kit's models are known to need small steps (tool notes).
+**Fix.** The settling run runs in ngspice's shared library (`pllsim/shared.py`). It stops every 0.1 µs from 0.5 µs on, and it ends at the first stop where the last 40 reference cycles lie within ±10 ps, with one feedback edge each and coarse inside 0.2 to 0.5 V. That is the same test that judged the whole 2 µs run at its end, and 2 µs is still the limit. The settling run and the transistor runs now run side by side, and the loop bench takes two cores. The step limit stays at 3 ps. A 10 ps limit stopped on "timestep too small" at the first feedback edge, at fast and at tt alike. A 5 ps limit had already stopped the run at fast. The kit's models are known to need small steps (tool notes).
 
 Each run now reports its own CPU time, which `wait4` reads for the ngspice process or the thread reads for the library, so figures from runs that ran side by side do not mix.
 
@@ -33,11 +33,11 @@ The transistor runs and the settling run take about nine tenths of the bench. Th
 
 Because the run now ends at the first check that finds lock, the 40 cycles that `settle_error_ps` is taken over begin just after the last excursion, so it read 9.89 ps against 6.30 ps when the run went on to 1.3 µs. `settle_time_us` moved from 1.012 to 1.036 µs, and `settle_coarse_v` and `settle_fine_v` by less than 0.4 mV. Every transistor figure stayed within 0.02 ps and 0.001 mW.
 
-A 2 ps limit on the transistor runs stopped on a step too small at tt, early in the probe, so they stay at 1 ps. The b3c45a5 run still made that attempt, and its transistor figure includes it. At fast, the 4 ps settling run stopped at 40.01 ns on a step too small and was being run again at 3 ps when the fast run was stopped unfinished, so no fast figure exists for this form. Neither the slow corner nor a run on quiet cores has been made.
+The transistor runs stay at 1 ps, because a 2 ps limit stopped on a step too small at tt, early in the probe. The b3c45a5 run still made that attempt, and its transistor figure includes it. At fast, the 4 ps settling run stopped at 40.01 ns on a step too small and was being run again at 3 ps when the fast run was stopped unfinished, so no fast figure exists for this form. Neither the slow corner nor a run on quiet cores has been made.
 
 ## Early start of the ten cycles
 
-In the CI run of b0cc50a the three loop runs started 28 to 40 minutes into the spec check and took 40 to 47 minutes each, so the loop set the end of CI. The probe (57 ns with the pumps off) and the ten-cycle run (about 55 ns) went one after the other, although the ten cycles need only the probe's edge, which is known 14 to 16 ns in.
+In the CI run of b0cc50a the three loop runs started 28 to 40 minutes into the spec check and took 40 to 47 minutes each, and the loop therefore set the end of CI. The probe (57 ns with the pumps off) and the ten-cycle run (about 55 ns) went one after the other, although the ten cycles need only the probe's edge, which is known 14 to 16 ns in.
 
 The probe now halts every 2 ns from 10 to 40 ns, writes the feedback and bias vectors so far, and goes on (`ngspice.checkpoint_block`). The bench reads each checkpoint while the probe runs, and the ten-cycle run starts at the first one whose record gives the step's edge. The edge is then taken again from the whole probe, as before, and the ten cycles stand only if it is the same edge. Otherwise they are stopped and made again, and both attempts count in `cycles_cpu_seconds`. The halts add time points to the probe, which moved no printed figure.
 
@@ -77,11 +77,11 @@ The old search was run alone at each corner through `signoff sim` of a copy of `
 | slow | 0 to 8 | 4, 4 | 10 | 112 | 7 | 72 |
 | fast | 0 to 15 | 7, 7 | 13 | 139 | 3 | 42 |
 
-The runs counted are the swing run and the divider runs at 7.0 GHz. The oscillator run comes on top of both, and the two free-running runs on top of the old ones. With the same code every deck after the search is the same as before, so no other figure can move. The saving is 95, 40 and 97 CPU seconds, about 4% of the bench.
+The runs counted are the swing run and the divider runs at 7.0 GHz. The oscillator run comes on top of both, and the two free-running runs on top of the old ones. With the same code every deck after the search is the same as before, and no other figure can move. The saving is 95, 40 and 97 CPU seconds, about 4% of the bench.
 
 **Settling run.** No cut of the settling run was found that keeps its figures. With the supply ideal (no 0.1 Ω and 20 pF, whose 2 ps time constant is the "node vdd" of the earlier failures), limits of 8 and 10 ps stopped on a step too small at the first reference edge, 3.27 ns in, at node ref (the 50 Ω reference source into the detector's flop). Gear integration at 8 ps stopped at the same edge (at node ref with the ideal supply, at vdd without it), and so did 10 ps at 4.8 ns, and a 0.5 ps first step under the 8 ps limit changed nothing. A 6 ps limit with the deck as it is stopped at release, 40 ns in, as before. These were 150 ns settling runs at tt alone (scratch decks outside the benches with a rough oscillator fit), so they say nothing of accuracy, only that the run does not get past the first reference edge. The step limit stays at 4 ps, with the retry at 3 ps.
 
-**Runs.** The bench of cf8a366 ran at the three corners from a clean copy of that commit (`git archive`): `taskset -c 2,3 make lock` at tt, which runs `signoff sim signoff/weiqpll.toml loop --corner tt`, and `taskset -c 6,7 signoff sim signoff/weiqpll.toml loop --corner slow` and `taskset -c 4,5 ... --corner fast`, schematic. The three ran side by side, not one at a time, and other bench runs kept the machine's load between 11 and 33 on 8 cores. Contention makes CPU seconds read high, so the whole-bench figures lie 8 to 11% above CI's of b3d3fa9, and only the trim search's before and after were measured under the same load. CPU seconds by stage:
+**Runs.** The bench of cf8a366 ran at the three corners from a clean copy of that commit (`git archive`): `taskset -c 2,3 make lock` at tt, which runs `signoff sim signoff/weiqpll.toml loop --corner tt`, and `taskset -c 6,7 signoff sim signoff/weiqpll.toml loop --corner slow` and `taskset -c 4,5 ... --corner fast`, schematic. The three ran side by side, not one at a time, and other bench runs kept the machine's load between 11 and 33 on 8 cores. Because contention makes CPU seconds read high, the whole-bench figures lie 8 to 11% above CI's of b3d3fa9, and only the trim search's before and after were measured under the same load. CPU seconds by stage:
 
 | Stage | tt | slow | fast |
 |---|---|---|---|

@@ -8,7 +8,7 @@ At tt every free-running divider deck and a third of the driven ones stopped on 
 
 ## Changes
 
-The divider decks run under a ladder of step limits (2 ps, 1.5 ps, then the deck's default 1 ps). Trim 0 free-running runs first. A limit that stops it is not tried again by the other divider decks of the same invocation, so at tt they start at 1.5 ps. The CI baseline at fast had 21 such stops, so fast is expected to behave as tt, but it was not run. At slow the probe runs through at 2 ps and nothing changes. The outcome of the probe depends only on the corner, so every invocation picks the same limits.
+The divider decks run under a ladder of step limits (2 ps, 1.5 ps, then the deck's default 1 ps). Trim 0 free-running runs first. A limit that stops it is not tried again by the other divider decks of the same invocation, so at tt they start at 1.5 ps. The CI baseline at fast had 21 such stops, so fast is expected to behave as tt, but it was not run. At slow the probe runs through at 2 ps and nothing changes. Because the outcome of the probe depends only on the corner, each invocation picks the same limits.
 
 The feedback path runs at 1.5 ps instead of 1 ps, with the deck's default limit as its fallback. A 2 ps limit stopped it at 2.7 ns on the same node.
 
@@ -50,7 +50,7 @@ Both runs are `signoff sim signoff/weiqpll.toml model --corner tt` on the schema
 
 Every printed figure of the jitter estimate (including `jitter_flicker10_ps`), every lock and flag time and the window decisions of every driven divider run are unchanged at tt. The bandwidths moved by at most 0.064% and `peaking_db` rose from 0.5528 to 0.5555 dB, which is 0.3% of its margin. The self-oscillation and window edges moved by −0.02% and `fb_delay` by +0.12 ps.
 
-At slow the baseline is the CI run of 16a870b under load, because the baseline was not run again on these cores. The change ran on the same two cores as the tt runs. The probe ran through at 2 ps, so every divider deck ran as before. The window decisions, lock and flag times and every figure of the jitter estimate are unchanged. The bandwidths moved by at most 0.034% and `peaking_db` by 0.003%. `fb_delay` rose by 0.1 ps.
+At slow the baseline is the CI run of 16a870b under load, because the baseline was not run again on these cores. The change ran on the same two cores as the tt runs. The probe ran through at 2 ps, and each divider deck ran as before. The window decisions, lock and flag times and every figure of the jitter estimate are unchanged. The bandwidths moved by at most 0.034% and `peaking_db` by 0.003%. `fb_delay` rose by 0.1 ps.
 
 | CPU seconds at slow | 16a870b in CI | cpu-model |
 |---|---|---|

@@ -19,11 +19,11 @@ A seed is measured at that nominal code, as a die calibrated on the nominal wind
 
 ## Retuning
 
-A seed's bias and oscillator draws move its clock by −8 to −15% at the nominal band and coarse, so each seed is retuned. The first run is a probe at the nominal band and coarse of 6.5 GHz, and it serves both frequencies, because the draws scale every band alike (seeds 2 and 13 at tt read 0.9786 and 0.9224 of the nominal clock in band 8 and 0.9778 and 0.9202 in band 12). It scales the nominal band's coarse curve to the measured frequency and solves it for the target. Later runs in the same band take the slope between the last two runs. When coarse would leave 0.2 to 0.5 V, the band moves by as many steps as the remaining ratio asks for, and the next run is at vmid. In band 15 or band 0 coarse goes to its limit instead, and a slope that would leave the levels already bracketing the target is replaced by their midpoint. Only a recording within 0.5% of the target ends the search, and a seed that takes more than six runs fails the bench. A seed that misses the target in band 15 at 0.5 V (or band 0 at 0.2 V) cannot reach it, and it is printed in `unreached_runs` and counted in `undivided_runs` (`quad-bench-stops.md`). The bench prints the largest remaining offset as `clock_offset_max_pct`. In 6 ns recordings of seeds 18 and 19 at tt, the clock read from 1.8 to 3.0 ns lay 0.04% above its value from 5 to 6 ns, and a probe read from 1.3 to 2.2 ns lay 0.08% above it.
+Each seed is retuned, because its bias and oscillator draws move its clock by −8 to −15% at the nominal band and coarse. The first run is a probe at the nominal band and coarse of 6.5 GHz, and it serves both frequencies, because the draws scale every band alike (seeds 2 and 13 at tt read 0.9786 and 0.9224 of the nominal clock in band 8 and 0.9778 and 0.9202 in band 12). It scales the nominal band's coarse curve to the measured frequency and solves it for the target. Later runs in the same band take the slope between the last two runs. When coarse would leave 0.2 to 0.5 V, the band moves by as many steps as the remaining ratio asks for, and the next run is at vmid. In band 15 or band 0 coarse goes to its limit instead, and a slope that would leave the levels already bracketing the target is replaced by their midpoint. Only a recording within 0.5% of the target ends the search, and a seed that takes more than six runs fails the bench. A seed that misses the target in band 15 at 0.5 V (or band 0 at 0.2 V) cannot reach it, and it is printed in `unreached_runs` and counted in `undivided_runs` (`quad-bench-stops.md`). The bench prints the largest remaining offset as `clock_offset_max_pct`. In 6 ns recordings of seeds 18 and 19 at tt, the clock read from 1.8 to 3.0 ns lay 0.04% above its value from 5 to 6 ns, and a probe read from 1.3 to 2.2 ns lay 0.08% above it.
 
 ## Why the replay is exact
 
-The replay source stands for the ring's output stage behind a source resistance R of 200 Ω × rscale. Its voltage is the recorded node voltage plus R times the recorded load current, which zero-volt probes between the ring and its loads read in the recording. The replay deck's load on ck and ckb is the recording's load (the same copies of the seed's divider and prescaler input devices, at the same trim, with the same wire load), so the loaded node repeats the recorded waveform whatever R is. R only sets how strongly the node follows a difference between the two loads, and it is a resistor, so no ideal source sits on the node.
+The replay source stands for the ring's output stage behind a source resistance R of 200 Ω × rscale. Its voltage is the recorded node voltage plus R times the recorded load current, which zero-volt probes between the ring and its loads read in the recording. The replay deck's load on ck and ckb is the recording's load (the same copies of the seed's divider and prescaler input devices, at the same trim, with the same wire load), so the loaded node repeats the recorded waveform whatever R is. R only sets how strongly the node follows a difference between the two loads. Because R is a resistor, no ideal source sits on the node.
 
 The bench checks the replay in every run. Over the replay's last period it compares ck and ckb with the recording (largest difference printed as `replay_error_mv`), and it compares the times of their crossings of half the supply, less their common shift, which moves no output phase (`replay_skew_fs`). The recorded crossings are taken round the period, as the replay repeats it, and a net with no crossing of an edge in either fails the bench (`quad-bench-stops.md`).
 
@@ -61,7 +61,7 @@ Three of the seeds read high at 5 ns, by up to 0.15°, but seed 12 at 8.0 GHz re
 
 ## Restricting mismatch
 
-`QUAD_BLOCKS` (a comma list of bias, vco, div2, c2c, drv and load, where load is the phase loads and the input stages of fbdiv and pre) keeps the draws of the other blocks at zero. Every transistor still takes its draw in the same order, so a block's draws do not depend on the others. `make quad-split` runs the bench with mismatch on each of bias, vco, div2, c2c and drv alone, and on the bias with each of the others, at tt and at `QUAD_CORNER` (slow by default), pinned with `taskset -c $(CORES)`. Each run's figures go to `build/quad-split/CORNER.BLOCKS.txt`. For debugging, `QUAD_SEEDS` (a comma list of seed indices) and `QUAD_GHZ` (6.5 or 8.0) narrow a run to some seeds at one frequency, after the same nominal search as a whole run.
+`QUAD_BLOCKS` (a comma list of bias, vco, div2, c2c, drv and load, where load is the phase loads and the input stages of fbdiv and pre) keeps the draws of the other blocks at zero. Each transistor still takes its draw in the same order, and a block's draws therefore do not depend on the others. `make quad-split` runs the bench with mismatch on each of bias, vco, div2, c2c and drv alone, and on the bias with each of the others, at tt and at `QUAD_CORNER` (slow by default), pinned with `taskset -c $(CORES)`. Each run's figures go to `build/quad-split/CORNER.BLOCKS.txt`. For debugging, `QUAD_SEEDS` (a comma list of seed indices) and `QUAD_GHZ` (6.5 or 8.0) narrow a run to some seeds at one frequency, after the same nominal search as a whole run.
 
 ## Check against the whole path
 

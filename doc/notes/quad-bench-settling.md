@@ -1,6 +1,6 @@
 # Quadrature bench settling and step
 
-This note covers the earlier whole-path form of the bench, with warm starts from a settled state. The replay form in `quad-bench-replay.md` starts every run cold and has no oscillator in its measured deck.
+The settling described here is that of the earlier whole-path form of the bench, with warm starts from a settled state. The replay form in `quad-bench-replay.md` starts every run cold and has no oscillator in its measured deck.
 
 The bench runs the whole path without mismatch once at each frequency from a cold start, for 13.5 ns, and measures it from 12 ns. The last point of that run holds every node of the path. Every seeded run (frequency probes, trim trials and the measurement) starts from it through `.ic`, with the supplies already up, coarse at its new source value and band and trim set by their sources. The clock, the divider, the converters and the flops then start at their running state and at one clock phase, so a seeded run needs no cold start.
 

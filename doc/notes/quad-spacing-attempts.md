@@ -1,6 +1,6 @@
 # Quadrature spacing under mismatch, by block
 
-The spacing error of the four phases comes from the divider, the converters and the drivers, with the bias cell acting through vtail. This note splits it by block and records each resizing.
+The spacing error of the four phases comes from the divider, the converters and the drivers, with the bias cell acting through vtail. It is split below by block, with each resizing.
 
 ## Replay deck
 
