@@ -57,7 +57,7 @@ Run again with 5c00454 as
 
 on the schematic, the lock run stopped under 2 ps and ran through at 1 ps, and the bench met its three rows: mismatch 2.56% (the proportional pump at vmid, 31.66 µA up against 32.48 µA down), dead zone 0 and spur −87.2 dBc at harmonic 1 (−86.3 dBc the period before) on band 8 at 7.924 GHz, with the phase held at +3.03 ps. The lock runs took 327 CPU seconds together and the bench 499. To show the corners unchanged, `taskset -c 2,3 signoff sim signoff/weiqpll.toml pfdcp --corner fast --out build/pfdcp-fast` with 5c00454 ran through under 2 ps without a retry and gave mismatch 2.87%, dead zone 0 and spur −71.45 dBc, as the CI of b3d3fa9 (2.87%, 0, −71.4 dBc), in 330 CPU seconds.
 
-The `quad` bench of b3d3fa9 stopped at `ss_cold` and at `ff_slow_rc`. At `ss_cold` 8 of its 40 seeded runs did not simulate: seeds 12, 16 and 19 stopped at the first time point of their band runs, and seed 9's 6.5 GHz replay failed its operating point, each naming the bias enable node `en`. At `ff_slow_rc` seed 10's 6.5 GHz replay failed its check (two ckb falls in the replay's last two periods against none in the recorded period). The first is a failed operating point of the seed's bias cell at −40 °C, and such a deck now starts from the seed's bias cell settled alone. The second came from a recorded crossing that fell just outside the recorded period, and recorded crossings are now taken round the period (`quad-bench-stops.md`). Run again as
+The `quad` bench of b3d3fa9 stopped at `ss_cold` and at `ff_slow_rc`. At `ss_cold` 8 of its 40 seeded runs did not simulate. Seeds 12, 16 and 19 stopped at the first time point of their band runs, and seed 9's 6.5 GHz replay failed its operating point, each naming the bias enable node `en`. At `ff_slow_rc` seed 10's 6.5 GHz replay failed its check (two ckb falls in the replay's last two periods against none in the recorded period). The first is a failed operating point of the seed's bias cell at −40 °C, and such a deck now starts from the seed's bias cell settled alone. The second came from a recorded crossing that fell just outside the recorded period, and recorded crossings are now taken round the period (`quad-bench-stops.md`). Run again as
 
     signoff sim build/crossings/weiqpll-crossings.toml quad --corner CROSSING --out build/quad-CROSSING
 
@@ -104,7 +104,7 @@ The lock time is met at every crossing. The `ff_slow_rc` column's loop rows come
 
 Six figures miss. At `ss_cold` the jitter is 5.20 ps (multiplier 28), and the four multipliers read 4.79 to 5.20 ps. The bias cell's noise on vbn is the largest share (4.17 ps at multiplier 28) and the oscillator's the next (2.97 ps).
 
-The run of 1062e49 printed 54.74 ps at multiplier 28. Read from that run's stored simulations, 54.57 ps of it was the oscillator's share, from a sensitivity of 17.8 ps/fC against 0.09 to 0.23 ps/fC elsewhere. A 1 fC kick into ckb at 3.799 ns fell on ckb's falling crossing and pushed it back over the mid-level for about a picosecond, and the kick analysis of `pllsim/noise.py` counted that glitch as an edge, so the ck kick before it read a half-period step. The figure was a fault of the measurement, not of the oscillator. The run of 8796228 shows the glitch in its kicked record (`noise/osc_kicks_m28.dat`): ckb falls at 3.7974 ns, rises at 3.7985 ns and falls again at 3.7995 ns, 1.1 and 1.0 ps apart, under the kick whose pulse peaks at 3.7986 ns. Every other pair of neighbouring crossings of ck or ckb in the four kicked runs at `ss_cold`, and in those at tt, is at least 0.48 of a period apart. Since 8796228 `analyse_kicks` therefore drops two neighbouring crossings of one node that are closer than a tenth of a period (`GLITCH_SHARE`, 14.3 ps at multiplier 28) before the kick fit, taken in pairs from the earliest, so that of an odd run of close crossings the last one stays (`without_glitches`). A crossing that has no such neighbour is neither dropped nor moved, and each dropped glitch is logged with its node and time. At `ss_cold` it dropped the fall at 3.7974 ns and the rise at 3.7985 ns on ckb and nothing else. The ck kick at 3.4246 ns then reads 0.66 ps/fC and the ckb kick at 3.7986 ns 0.89 ps/fC, the oscillator's share at multiplier 28 is 2.97 ps, and multipliers 26, 30 and 32 read 5.13, 5.15 and 4.79 ps as before. The unit tests build a ring record with a known step at each of six kicks and a 1 ps glitch on ckb under the fourth: the steps are those of the same record without the glitch (counted as an edge, the glitch moves the step before it from 0.30 to 35.9 ps), a clean record gives the same crossings as before, and a garbled or empty record fails. At `ff_hot` the least bandwidth is 6.96 MHz (multiplier 32, coarse 0.5 V) and the jitter 4.07 ps (multiplier 26). At `ss_fast_rc` the largest bandwidth is 15.54 MHz (multiplier 26, coarse 0.2 V). At `ff_slow_rc` the least bandwidth is 6.42 MHz (multiplier 28, coarse 0.5 V) and the jitter 4.17 ps (multiplier 30). The loop gain goes as Kf·Ip·R_p, and Ip·R_p stays between 1.24 and 1.53 V at every corner and crossing, read from the parameter files. Against the fast corner, Kf is 15% lower at `ff_slow_rc` (0.651 against 0.770 GHz/V), and at `ff_hot` Kf is unchanged while Ip is 10% lower (38.4 against 42.7 µA). Against slow, Kf is 33% higher at `ss_fast_rc` (1.256 against 0.946 GHz/V). Kf moves against the resistor scale, so a pump current that follows the fine control's resistor would cancel most of it. That is not designed. At `ss_fast_rc` the self-oscillation is not monotonic in the trim (code 4 at 7.68 GHz above code 0 at 7.27 GHz, code 7 at 5.43 GHz above code 6 at 5.29 GHz), as in a stopped run on an earlier form of the design. No row judges it.
+The run of 1062e49 printed 54.74 ps at multiplier 28. Read from that run's stored simulations, 54.57 ps of it was the oscillator's share, from a sensitivity of 17.8 ps/fC against 0.09 to 0.23 ps/fC elsewhere. A 1 fC kick into ckb at 3.799 ns fell on ckb's falling crossing and pushed it back over the mid-level for about a picosecond, and the kick analysis of `pllsim/noise.py` counted that glitch as an edge, so the ck kick before it read a half-period step. The figure was a fault of the measurement, not of the oscillator. The run of 8796228 shows the glitch in its kicked record (`noise/osc_kicks_m28.dat`): ckb falls at 3.7974 ns, rises at 3.7985 ns and falls again at 3.7995 ns, 1.1 and 1.0 ps apart, under the kick whose pulse peaks at 3.7986 ns. Every other pair of neighbouring crossings of ck or ckb in the four kicked runs at `ss_cold`, and in those at tt, is at least 0.48 of a period apart. Since 8796228 `analyse_kicks` therefore drops two neighbouring crossings of one node that are closer than a tenth of a period (`GLITCH_SHARE`, 14.3 ps at multiplier 28) before the kick fit, taken in pairs from the earliest, so that of an odd run of close crossings the last one stays (`without_glitches`). A crossing that has no such neighbour is neither dropped nor moved, and each dropped glitch is logged with its node and time. At `ss_cold` it dropped the fall at 3.7974 ns and the rise at 3.7985 ns on ckb and nothing else. The ck kick at 3.4246 ns then reads 0.66 ps/fC and the ckb kick at 3.7986 ns 0.89 ps/fC, the oscillator's share at multiplier 28 is 2.97 ps, and multipliers 26, 30 and 32 read 5.13, 5.15 and 4.79 ps as before. The unit tests build a ring record with a known step at each of six kicks and a 1 ps glitch on ckb under the fourth. The steps are those of the same record without the glitch (counted as an edge, the glitch moves the step before it from 0.30 to 35.9 ps), a clean record gives the same crossings as before, and a garbled or empty record fails. At `ff_hot` the least bandwidth is 6.96 MHz (multiplier 32, coarse 0.5 V) and the jitter 4.07 ps (multiplier 26). At `ss_fast_rc` the largest bandwidth is 15.54 MHz (multiplier 26, coarse 0.2 V). At `ff_slow_rc` the least bandwidth is 6.42 MHz (multiplier 28, coarse 0.5 V) and the jitter 4.17 ps (multiplier 30). The loop gain goes as Kf·Ip·R_p, and Ip·R_p stays between 1.24 and 1.53 V at every corner and crossing, read from the parameter files. Against the fast corner, Kf is 15% lower at `ff_slow_rc` (0.651 against 0.770 GHz/V), and at `ff_hot` Kf is unchanged while Ip is 10% lower (38.4 against 42.7 µA). Against slow, Kf is 33% higher at `ss_fast_rc` (1.256 against 0.946 GHz/V). Kf moves against the resistor scale, so a pump current that follows the fine control's resistor would cancel most of it. That is not designed. At `ss_fast_rc` the self-oscillation is not monotonic in the trim (code 4 at 7.68 GHz above code 0 at 7.27 GHz, code 7 at 5.43 GHz above code 6 at 5.29 GHz), as in a stopped run on an earlier form of the design. No row judges it.
 
 The feedback path run used to judge division from 1.5 ns. At `ff_slow_rc` the divider divides only from 1.880 ns at trim 0 and 2.164 ns at trim 1, so that check failed at both codes and the bench stopped before its loop rows. Division is now judged from the divider's first edge that holds two ck periods to the end of the run (Feedback path start-up at ff and −40 °C with slow passives). Trim 0 then serves as at the corners. At `ss_fast_rc` the divider divides from 2.262 ns. The former judge passed there as well but also took the fb edge at 1.52 ns, which gives 78.5 ps against 78.4 ps from the later edge alone. At `ss_cold` and `ff_hot` the divider divides from 0.633 and 1.469 ns, and the figures are the same under either judge.
 

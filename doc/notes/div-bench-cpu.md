@@ -73,4 +73,4 @@ Every printed figure of the three corners is the same before and after, to the l
 | transients | 134 | 87 | 134 | 84 | 115 | 70 |
 | `cpu_seconds` | 732 | 472 | 659 | 422 | 698 | 479 |
 
-Before is e2180ba, with one line on stderr a run giving its CPU seconds, and after 9de018d, each by `signoff sim signoff/weiqpll.toml div --corner C --out build/...` on the schematic, one bench at a time on a machine shared with other simulations (load average about 25 on 8 cores). The load moves a run's CPU seconds by 10 to 20%, so the accepted time points are a steadier measure of the work: they fell by 34% at tt, 38% at slow and 35% at fast. The CPU seconds fell by 36%, 36% and 31%, 34% over the three corners. In the CI of b3d3fa9 the bench took 847, 730 and 773 s. After the merge of main, which moved the divider code into `pllsim/division.py`, the bench at 8aa71c4 ran the same 87 transients at tt and printed the same figures, in 482 CPU seconds.
+Before is e2180ba, with one line on stderr a run giving its CPU seconds, and after 9de018d, each by `signoff sim signoff/weiqpll.toml div --corner C --out build/...` on the schematic, one bench at a time on a machine shared with other simulations (load average about 25 on 8 cores). The load moves a run's CPU seconds by 10 to 20%, so the accepted time points are a steadier measure of the work. They fell by 34% at tt, 38% at slow and 35% at fast. The CPU seconds fell by 36%, 36% and 31%, 34% over the three corners. In the CI of b3d3fa9 the bench took 847, 730 and 773 s. After the merge of main, which moved the divider code into `pllsim/division.py`, the bench at 8aa71c4 ran the same 87 transients at tt and printed the same figures, in 482 CPU seconds.

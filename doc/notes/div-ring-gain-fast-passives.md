@@ -13,7 +13,7 @@ The ring barely runs on its at this condition. Free-running runs of the div benc
 | ss, −40 °C, slow passives (`ss_cold`) | ±0.16 V | ±0.18 V | 321 µA |
 | ff, −40 °C, 0.735 V, slow passives (`ff_slow_rc`) | ±0.16 V | ±0.19 V | 320 µA |
 
-The resistors, not the capacitors, stop the ring. The load resistors follow rscale, while the tail current from the bias cell rises only 15% when they fall by 26% from slow passives to fast, so the stage gain falls. At 125 °C on ss devices the gain is already low: the slow corner's ring swings ±0.11 V against ±0.16 V at the cold crossings, and still divides over the whole grid. With the resistors 15% low the ring drops below its oscillation threshold at the higher codes, and the tail-injected clock then has no oscillation to lock.
+The resistors, not the capacitors, stop the ring. The load resistors follow rscale, while the tail current from the bias cell rises only 15% when they fall by 26% from slow passives to fast, so the stage gain falls. At 125 °C on ss devices the gain is already low. The slow corner's ring swings ±0.11 V against ±0.16 V at the cold crossings, and still divides over the whole grid. With the resistors 15% low the ring drops below its oscillation threshold at the higher codes, and the tail-injected clock then has no oscillation to lock.
 
 The pairs were then widened from 40 to 80 fins, which lifts the stage gain at this crossing from 1.41 to 2.04, and the div bench meets its rows here (Divider ring gain over corners). The figures above are from the 40-fin pairs.
 

@@ -57,7 +57,7 @@ The first `.ci/run` of this form failed one unit test, `test_a_failing_watch_sto
 
 ## The `.ci/run` of b3d3fa9
 
-The `.ci/run` of a clean clone of b3d3fa9 ran on 8 cores with an empty HOME. Up to eight benches ran at once and each started several ngspice runs, which raises every CPU count by an unknown share. Other runs shared the machine as well: a sweep held three of the cores throughout, and three more bench runs at the lowest priority took what CI left.
+The `.ci/run` of a clean clone of b3d3fa9 ran on 8 cores with an empty HOME. Up to eight benches ran at once and each started several ngspice runs, which raises every CPU count by an unknown share. Other runs shared the machine as well. A sweep held three of the cores throughout, and three more bench runs at the lowest priority took what CI left.
 
 The spec check took 2912 s of wall time and about 17,800 CPU seconds in the benches. The faults check, which runs the `model`, `pfdcp`, `logic` and `flow` benches again at their rows' corners, took 802 s and about 4,100 CPU seconds. The whole `.ci/run` took 3761 s (63 minutes), against 5854 s for that of b0cc50a, and about 21,900 CPU seconds, or about 3.0 hours on 2 cores.
 
@@ -105,7 +105,7 @@ The figures against CI's of b3d3fa9, the same analog design:
 | model_err_pct | 24.316 | 23.2841 | 23.1242 | 24.3, 23.3, 23.1 |
 | settle_time_us | 1.036 | 0.412 | 0.668 | 1.036 at tt in the run of b3c45a5 above |
 
-The transistor probe and the ten cycles take 57 to 63% of the bench and the settling run 23 to 33%, and neither moved. The bench comes down by about 4% at tt and fast and 2% at slow, far short of what CI needs: the cut that would count has to come from the settling run's step limit or from the transistor runs' 1 ps, and both have so far moved or stopped the runs.
+The transistor probe and the ten cycles take 57 to 63% of the bench and the settling run 23 to 33%, and neither moved. The bench comes down by about 4% at tt and fast and 2% at slow, far short of what CI needs. The cut that would count has to come from the settling run's step limit or from the transistor runs' 1 ps, and both have so far moved or stopped the runs.
 
 **Progress.** The bench now writes a line to stderr as each stage starts and ends, with the stage's CPU seconds, one for each check of the settling run (the phase error at the last reference edge, the worst of the last 40 cycles against the 10 ps limit, coarse, and whether the check finds lock) and a summary at the end (band, trim, settling time, power, model agreement, lock, CPU seconds). `signoff sim` sends the command's stdout and stderr together to `command.log` in the run folder and prints nothing of them while the command runs, only its summary at the end, so `make lock` follows that log with `tail -F` while `signoff sim` runs and shows the lines that begin with `loop`. `signoff sim` still judges the run, and its exit code is the target's. signoff reads any line that begins with a name and "=" as a figure, and lines with words such as "Timestep too small" as a failed run. Every progress line therefore begins with `loop |` and the time, and `loop.progress_line` refuses text with "=" or any of those words.
 

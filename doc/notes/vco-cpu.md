@@ -26,11 +26,11 @@ Two things drift after a cold start:
 - The operating point holds ring node p0 and ck at ground and n0 and ckb at the supply. When the ring starts, the mean of each node steps by about half the supply, and the 30 fF couplers behind 50 kΩ take the step: the divider's tails on ck and ckb, and the ring's dummy loads on p0, n0, p1 and n1. They return with a time constant of about 2 ns. At band 0 and coarse 0.35 V, `xdiv.tail1` averaged 0.70 V in the first periods, 0.51 V at 2.5 ns and 0.43 V at 8 ns against a vtail of 0.426 V, and the frequency fell with it as the tail gates' load on ck changed. The tail on ck starts high and the one on ckb low, which is why skew and duty moved too.
 - The band bits rose at 10 to 30 ps, so the switch nodes that a set bit opens start at ground and the keeper lifts them over about 2 ns (`vco-bank-keeper.md`). Band 15 at coarse 0.5 V started at 10.57 GHz, overshot to 11.05 GHz at 1.25 ns and came down to 11.034 GHz.
 
-**Change.** `band_deck` starts p1, n1, ck and ckb at half the supply and p0 and n0 0.1 V below and above it, and holds the band bits from the operating point. The ring starts at once. At band 0 and coarse 0.5 V the frequency read 4.9264, 4.9264, 4.9261 and 4.9261 GHz over 0.3–1.3, 0.5–1.5, 1.5–2.5 and 2–3 ns, and at band 15 11.0348, 11.0325 and 11.0328 GHz over 0.5–1.5, 1.5–2.5 and 2–3 ns. The band's points then follow one another in the same transient: the first is measured from 0.5 to 1.5 ns, and for each next one coarse or fine ramps over 10 ps to its value 0.25 ns before its 1 ns window. After a step the frequency settles within three periods: at band 15, from coarse 0.5 to 0.35 V, the period after the one that holds the step was 0.40% long, the next 0.06%, and the following ones were within the period-to-period scatter of about 0.03%. At 0.25 ns that is 2.5 periods before the window at band 15 and one at band 0. A band of three points is one 4.0 ns run with one operating point instead of three 2.5 ns runs with three, and band 8 with seven points is one 9.0 ns run. Each point's window is written to its own `vco_bBB_cCCC_fFFF.dat`, which `doc/plots.py` reads whole.
+**Change.** `band_deck` starts p1, n1, ck and ckb at half the supply and p0 and n0 0.1 V below and above it, and holds the band bits from the operating point. The ring starts at once. At band 0 and coarse 0.5 V the frequency read 4.9264, 4.9264, 4.9261 and 4.9261 GHz over 0.3–1.3, 0.5–1.5, 1.5–2.5 and 2–3 ns, and at band 15 11.0348, 11.0325 and 11.0328 GHz over 0.5–1.5, 1.5–2.5 and 2–3 ns. The band's points then follow one another in the same transient. The first is measured from 0.5 to 1.5 ns, and for each next one coarse or fine ramps over 10 ps to its value 0.25 ns before its 1 ns window. After a step the frequency settles within three periods: at band 15, from coarse 0.5 to 0.35 V, the period after the one that holds the step was 0.40% long, the next 0.06%, and the following ones were within the period-to-period scatter of about 0.03%. At 0.25 ns that is 2.5 periods before the window at band 15 and one at band 0. A band of three points is one 4.0 ns run with one operating point instead of three 2.5 ns runs with three, and band 8 with seven points is one 9.0 ns run. Each point's window is written to its own `vco_bBB_cCCC_fFFF.dat`, which `doc/plots.py` reads whole.
 
 The step rule is kept. Each band lists its fastest point first, and the run writes ck at the end of that point's window. If a period there has fewer than 50 time points, the run is stopped (about 7 of 15 CPU s at band 15) and the band runs again at 1 ps. The bands run two at a time, and a band starts at the finest step that any band has needed so far. A stall repeats the band at 1 ps as before. At fast, band 15 got 48 steps a period at 1.5 ps and ran again at 1 ps. Band 14, which needed 1 ps before, now reads 12.848 GHz at coarse 0.5 V with 51 steps a period and stays at 1.5 ps. No run stalled at any corner.
 
-The single-point runs (`deck`, `run_points`) that `pllsim/fit.py`, `pllsim/characterise.py`, `bench/pfdcp.py`, `bench/vco_drift.py` and `pllsim/noise.py` use (now in `pllsim/oscillation.py`) keep their cold start, 3 ns and 1 ps: their decks were compared with those of e2180ba, byte for byte, over 576 cases of band, coarse, fine, supply, step and stop.
+The single-point runs (`deck`, `run_points`) that `pllsim/fit.py`, `pllsim/characterise.py`, `bench/pfdcp.py`, `bench/vco_drift.py` and `pllsim/noise.py` use (now in `pllsim/oscillation.py`) keep their cold start, 3 ns and 1 ps. Their decks were compared with those of e2180ba, byte for byte, over 576 cases of band, coarse, fine, supply, step and stop.
 
 **Resolution.** The frequency is the count of whole periods over the time between the first and last rising crossing of ck in the window. A crossing misplaced by a whole step would move a 1 ns window's frequency by 0.15% at 1.5 ps and 0.10% at 1 ps, against 0.125% for the old 1.2 ns window at 1.5 ps. Interpolating the crossings does much better. The per-period frequencies at band 15 scatter by about ±0.03%, and the new figures agree with the 6 to 8 ns cold-start runs within 0.02% (table above). Every frequency of the bench moved by −0.061 to −0.153% at tt, each toward its settled value. The largest, band 15 at coarse 0.2 V, is at the new window's 0.15% and is the old window's error there (+0.137% against the cold-start run). At tt the overlaps and the least width moved by less than 0.17 percentage points and kc and kf by under 0.07%.
 
@@ -79,7 +79,7 @@ Every printed figure, before (e2180ba) and after (1a2d835):
 
 The rows' figures against the README's, from the CI run of b3d3fa9: `vco_low` 4.047 / 2.969 / 5.689 GHz (4.05 / 2.97 / 5.69), `vco_high` 11.035 / 8.980 / 13.624 GHz (11.05 / 8.98 / 13.64), `band_overlap` 59.45 / 59.73 / 59.72% (59.28 / 59.67 / 59.67), `vco_vmid_high` 10.235 / 8.273 / 12.713 GHz (10.25 / 8.27 / 12.73) and `vco_vmid_low` 4.536 / 3.356 / 6.287 GHz (4.54 / 3.36 / 6.29), at tt / slow / fast. Every row keeps its margin.
 
-Every point's frequency moved by −0.153 to −0.061% at tt, −0.092 to +0.059% at slow and −0.114 to −0.040% at fast. At slow some points had read low in the old window (bands 8 and 10 at coarse 0.2 V below), perhaps where the keeper's settling (`vco-bank-keeper.md`) outweighed the tails'. They moved up, toward the cold-start runs, as the others moved down. The overlaps moved by less than 0.2 percentage points, except the one of bands 7 and 8 at slow, by −0.52 points: an overlap is a difference of two frequencies over a band's width of about 19%, so 0.1% on one end moves it by about 0.5 points. The gains moved by under 0.25% (kf is a difference of 0.07 to 0.10 GHz over 0.1 V of fine).
+Every point's frequency moved by −0.153 to −0.061% at tt, −0.092 to +0.059% at slow and −0.114 to −0.040% at fast. At slow some points had read low in the old window (bands 8 and 10 at coarse 0.2 V below), perhaps where the keeper's settling (`vco-bank-keeper.md`) outweighed the tails'. They moved up, toward the cold-start runs, as the others moved down. The overlaps moved by less than 0.2 percentage points, except the one of bands 7 and 8 at slow, by −0.52 points. An overlap is a difference of two frequencies over a band's width of about 19%, so 0.1% on one end moves it by about 0.5 points. The gains moved by under 0.25% (kf is a difference of 0.07 to 0.10 GHz over 0.1 V of fine).
 
 Duty, skew and the tail's swing moved most, because they settle with the tails and the old window caught them on the way. At tt the new values agree with the 6 to 8 ns cold-start runs (table above). So do they at slow and fast, at the points that set the worst duty and skew, the ends of bands 7 and 8 at slow (the overlap that moved most), the points that moved most and band 15. The cold-start runs were 8 ns at 1.5 ps, measured from 6 to 8 ns. Before is e2180ba, after is 1a2d835, and the percentages are against the cold-start run:
 
@@ -97,7 +97,7 @@ Duty, skew and the tail's swing moved most, because they settle with the tails a
 
 Band 15 at fast runs at 1 ps in the bench against 1.5 ps in the cold-start run, which reads about 0.06% low there (13.6156 GHz at 1.5 ps against 13.6240 GHz at 1 ps in a fast run of this change before the first-window stop was added, which ran band 15 through at 1.5 ps and then at 1 ps, 306 CPU s in all). The old overlap of bands 7 and 8 at slow took band 7's top 0.068% high and band 8's bottom 0.045% low, which is the 0.5 points it lost.
 
-The worst duty and skew are taken over all 48 range points, so where the worst point changes the figure moves by more than any one point: at fast the old worst duty and skew were band 15's at coarse 0.5 V (49.66%, −0.40 ps), read before band 15 had settled, and the new ones are band 3's and band 1's at coarse 0.2 V (50.45%, 0.72 ps), which the cold-start runs confirm. The supply current (`power_mw`, band 8 at vmid) moved by −0.06 to −0.42%.
+The worst duty and skew are taken over all 48 range points, so where the worst point changes the figure moves by more than any one point. At fast the old worst duty and skew were band 15's at coarse 0.5 V (49.66%, −0.40 ps), read before band 15 had settled, and the new ones are band 3's and band 1's at coarse 0.2 V (50.45%, 0.72 ps), which the cold-start runs confirm. The supply current (`power_mw`, band 8 at vmid) moved by −0.06 to −0.42%.
 
 
 ## Earlier changes: 1.5 ps and 2.5 ns
