@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed against the specification alone before any circuit was drawn. The faults that could be shown with a concrete case are R1 to R8, and the plan was revised for each. A second reading of the revised plan gave R9 to R13, and a reading of the quadrature bench, the loop comparison and the noise budget against the built design gave R14 to R21. R22 and R23 came from later runs of the benches. R24 to R29 came from cases of the ``logic`` bench that cut a signal or write a register in the middle of the sequence, and R30 from the shorter band search. Their failing figures are from the model at tt's parameters, with the testbench of the repair run on the logic before it (``python3 -m bench.logic --only NAME`` on the logic of ddfa409). Each now has a test that runs in the sign-off, named in the table. The logic cases run in the ``logic`` bench, where the control logic closes its loops around the real-number model with the parameters fitted at each corner, and the loop figures in the ``model`` bench, which fits the model from block simulations at the corner.
 
-Severity is high where the fault loses lock or fails a row at a corner, and medium where it erodes a margin.
+Severity is high where the fault loses lock or fails a row at a corner, medium where it erodes a margin, and low where it costs simulation time or a bench's resolution.
 
 .. list-table::
    :header-rows: 1
@@ -73,7 +73,7 @@ Severity is high where the fault loses lock or fails a row at a corner, and medi
      - The range rows can pass while the band search fails. Because the controls sit at vmid during the search, a top band that reaches 8.0 GHz only at coarse 0.5 V is never found at slow, and the sequencer stops with ``band_fail``.
      - high
      - The top and bottom bands must reach 8.0 and 6.5 GHz with coarse and fine at vmid at every corner. Cold start must run at all four multipliers.
-     - ``vco`` bench at every corner: rows ``vco_vmid_high`` and ``vco_vmid_low`` of the project's configuration, met on the schematic in the CI run of the README with the top band at vmid at 8.36 GHz (slow) and the bottom band at 6.32 GHz (fast). ``model`` bench at every corner: row ``lock_time``, the worst cold start from reset over the four multipliers. The ``logic`` bench's cold starts run at the four multipliers with each corner's parameters.
+     - ``vco`` bench at every corner: rows ``vco_vmid_high`` and ``vco_vmid_low`` of the project's configuration, met on the schematic in the ``.ci/run`` of a7a9cea with the top band at vmid at 8.27 GHz (slow) and the bottom band at 6.29 GHz (fast). ``model`` bench at every corner: row ``lock_time``, the worst cold start from reset over the four multipliers. The ``logic`` bench's cold starts run at the four multipliers with each corner's parameters.
    * - R13
      - With ``auto_recal`` clear, a loop 0.1% below its target with its controls at a limit slips one count every 1000 reference cycles. One short window clears lock, four exact windows set it again, and status reads locked about 26 of every 31 windows.
      - medium

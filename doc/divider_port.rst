@@ -63,7 +63,7 @@ The four phases are connected as follows.
 Changes from the 65 nm design
 -----------------------------
 
-The figures below are from the ``div`` bench on the schematic at tt unless another corner is named, with the oscillator's amplitude at the tail gate (0.59 V peak to peak at tt, ``amp_full_v``) and the trim that calibration picks at 7.0 GHz (code 6 at tt).
+The figures below are from the ``div`` bench on the schematic at tt unless another corner is named, with the oscillator's amplitude at the tail gate (``amp_full_v``, 0.546 V at tt in the lock window table below) and the trim that calibration picks at 7.0 GHz (code 6 at tt).
 
 .. list-table::
    :header-rows: 1
@@ -184,4 +184,4 @@ The input inverters, the cross-coupled pair and the drivers were sized for the q
 
 In the replay deck of ``doc/notes/quad-spacing-attempts.md`` at tt and 8.0 GHz (mean of 19 seeded runs), each converter takes 0.42 mW against 0.32 mW before the resizing, each driver 0.074 mW against 0.055 mW, and the divider 1.36 mW.
 
-With mismatch on the bias, the divider, the converters and the drivers, over 20 fixed seeds at tt with the code that calibration picks without mismatch, the worst spacing error was 2.60° at 8.0 GHz and 2.15° at 6.5 GHz, against 4.70° before the resizing (scratch replay deck, schematic, ``doc/notes/quad-spacing-attempts.md``). The ``quad`` bench, which calibrates each seed's own code on the whole path, judges the rows.
+With mismatch on the bias, the divider, the converters and the drivers, over 20 fixed seeds at tt with the code that calibration picks without mismatch, the worst spacing error was 2.60° at 8.0 GHz and 2.15° at 6.5 GHz, against 4.70° before the resizing (scratch replay deck, schematic, ``doc/notes/quad-spacing-attempts.md``). The ``quad`` bench, which replays each seed on the whole path at the code calibrated without mismatch, judges the rows.

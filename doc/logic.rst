@@ -368,7 +368,7 @@ The parameters of ``weiqpll_ctrl`` are counts of reference cycles unless stated.
 Verification
 ------------
 
-``pllsim/logic_rtl.py`` holds two checks, and ``tests/test_logic_rtl.py`` runs them with known-answer cases.
+``pllsim/logic_rtl.py`` holds the first two checks and ``logic/tb/`` the two testbenches. ``tests/test_logic_rtl.py`` runs all four with known-answer cases.
 
 .. list-table::
    :header-rows: 1
