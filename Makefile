@@ -3,7 +3,7 @@ CONFIG := signoff/weiqpll.toml
 LOOP_RUN := build/signoff/weiqpll.sim.loop/spec/loop/tt
 WIRE_CONFIG := build/wire2x/weiqpll.toml
 
-.PHONY: setup test lock vco div loop settle-full crossings crossing-loop quad quad-split quad-check plots wire-load clean
+.PHONY: setup test lock vco div loop settle-full crossings crossing-loop quad quad-split quad-check plots wire-load divider-report clean
 
 setup:
 	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
@@ -107,6 +107,26 @@ quad-check: setup
 			> build/quad-check/$$corner.log 2>&1; echo "$$corner: exit $$?"; \
 		grep -h "^check_\|^cpu_seconds " build/quad-check/$$corner/spec/quad/*/command.log || true; \
 	done
+
+# the divider alone at tt, slow and fast, run once outside CI, one corner after another on four cores;
+# a corner that fails still reaches the page with its reason
+REPORT_DIR := build/divider-report
+REPORT_CONFIG := $(REPORT_DIR)/weiqpll-divider-report.toml
+REPORT_CORNERS := tt slow fast
+REPORT_CPUS ?= 4,5,6,7
+
+divider-report: setup
+	PYTHONPATH=. $(PYTHON) -m pllsim.reportconfig $(REPORT_CONFIG)
+	signoff validate $(REPORT_CONFIG)
+	@git rev-parse --short HEAD > $(REPORT_DIR)/commit.txt
+	@git diff --quiet HEAD || echo "modified" >> $(REPORT_DIR)/commit.txt
+	for corner in $(REPORT_CORNERS); do \
+		taskset -c $(REPORT_CPUS) signoff sim $(REPORT_CONFIG) divider_report --corner $$corner --out $(REPORT_DIR)/$$corner \
+			> $(REPORT_DIR)/$$corner.log 2>&1; echo "exit $$?" >> $(REPORT_DIR)/$$corner.log; \
+		tail -n 1 $(REPORT_DIR)/$$corner.log; \
+		grep -h "^cpu_seconds = " $(REPORT_DIR)/$$corner/spec/divider_report/$$corner/command.log || true; \
+	done
+	PYTHONPATH=. $(PYTHON) doc/divider_report.py $(REPORT_DIR)
 
 plots: setup
 	PYTHONPATH=. $(PYTHON) doc/plots.py
