@@ -16,6 +16,7 @@ EDGE_SHARES = (0.4, 0.8)
 FIT_POINTS = 5
 PAIR = ("@n.xdiv.nb1[ids]", "@n.xdiv.na1[ids]")
 PROBES = division.PROBES + list(PAIR)
+# Rp1, Rn1, Cf_i and Cf_ib of analog/div2.sp, to be changed with them
 LOAD_OHMS = 800
 LOAD_FARADS = 25e-15
 SLOTS = 4

@@ -198,7 +198,7 @@ The Makefile also has these targets, which run outside CI:
 
 - `doc/design_review.rst`: the faults found in the plan, their fixes and the test or run for each.
 - `doc/divider_port.rst`: what changed from the 65 nm divider, and why.
-- `doc/divider_report.rst`: the divider alone at tt, slow and fast (`make divider-report`): self-oscillation at every code, the sensitivity curve at trims 0 and 15, and the locking phase of stage 1 against the thesis and the paper.
+- `doc/divider_report.rst`: the divider alone at tt, slow and fast (`make divider-report` of 102cd07): self-oscillation at every code, the sensitivity curve at trims 0 and 15, and the locking phase of stage 1 against the thesis and the paper.
 - `doc/logic.rst`: the control logic, its sequence, registers and parameters.
 - `doc/model.rst`: the real-number model, its equations, parameters and assertions.
 - `doc/noise.rst`: the noise budget and how the jitter estimate is made.
