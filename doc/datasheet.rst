@@ -637,9 +637,9 @@ The plots below are drawn by ``doc/plots.py`` (``make plots``) from the spec che
 
    The routed control logic, metal 1 to 7, from the stock flow in the ``flow`` bench (b3d3fa9).
 
-.. figure:: plots/sensitivity_tt.png
+.. figure:: plots/divider_sensitivity.png
 
-   The divider's sensitivity curve at tt, the lowest and highest input frequency divided at each input amplitude. Its run, the locking phase and the comparison with the injection-locking relations are in the divider report (``doc/divider_report.rst``).
+   The divider's sensitivity curve at tt, slow and fast for trims 0 and 15, the lowest and highest input frequency divided at each clock amplitude at the tail gate (schematic, ``make divider-report`` on 102cd07). Its run, the locking phase and the comparison with the injection-locking relations are in the divider report (``doc/divider_report.rst``).
 
 Corner crossings
 ----------------
@@ -848,12 +848,11 @@ No release is cut while an item of the open list (``signoff/pending``) stands. E
    * - ``band_drift_hold``
      - 6 of 48 drift cases
      - The last step of the band search compares two 56-cycle counts taken apart, which can be off by two counts (2% at N = 28) against the 1% by which each case places its target nearer one band. Lock holds and coarse stays within 0.30 to 0.43 V in all six, and a search whose counts share a window edge is not designed yet.
-   * - ``divider_report``
-     -
-     - The divider's sensitivity curve and locking-phase report are not written yet.
-   * - ``datasheet``
-     -
-     - The open list holds this datasheet as not yet written.
    * - ``crossings``
      - see Corner crossings
      - The quadrature, jitter and agreement misses at the crossings are those of rows already open at the corners and wait on the same design. The bandwidth misses follow Kf against the resistor scale, and Ip at ff_hot, and need a retune of Ip or R_p that is not made yet. The ``loop`` bench was not run at three crossings.
+   * - ``fb_port``
+     -
+     - The analog top level does not bring out ``fb``, which the lock detector counts (see Pins).
+
+The design attempts made on each unmet row, with their figures, are in ``doc/notes/open-rows.md``.
