@@ -66,7 +66,7 @@ make lock
 make test
 ```
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45, the ASAP7 kit under `$PDK_ROOT` and Python 3 with NumPy. `make` installs the Python packages in `requirements.txt`. `signoff run signoff/weiqpll.toml` judges every row of the specification at the tt, slow and fast corners. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the open list, `signoff/pending`, which `make test` prints first.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45, the ASAP7 kit under `$PDK_ROOT` and Python 3 with NumPy. `make` installs the Python packages in `requirements.txt`. `signoff run signoff/weiqpll.toml` judges every row of the specification at the tt, slow and fast corners. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the open list, `signoff/pending`, which `make test` prints first. A release run (`signoff run signoff/weiqpll.toml --release`) admits no open item. Its one run so far, on 67b4505, is recorded in `doc/notes/release-run.md`, and the attempts on each unmet row are in `doc/notes/open-rows.md`.
 
 ## Quadrature under mismatch
 
@@ -204,5 +204,5 @@ The Makefile also has these targets, which run outside CI:
 - `doc/model.rst`: the real-number model, its equations, parameters and assertions.
 - `doc/noise.rst`: the noise budget and how the jitter estimate is made.
 - `doc/wire_load.rst`: every row at the locked wire load and at twice it (`make wire-load` of 584f27d against the `.ci/run` of a7a9cea). No row changes its verdict at twice the load, and the thinnest margin is `vco_vmid_high` at slow, 0.14 GHz.
-- `doc/plots/`: the 16 bands at tt from the `vco` bench (`tuning_tt.png`), the phase error of the two loop runs at tt (`lock_tt.png`) and the phase noise by source at tt and multiplier 32 from the `model` bench's noise budget (`phase_noise_tt.png`), all from the CI run of b3d3fa9, and the routed logic block (`logic_layout.png`).
+- `doc/plots/`: the 16 bands at tt from the `vco` bench (`tuning_tt.png`), the phase error of the two loop runs at tt (`lock_tt.png`) and the phase noise by source at tt and multiplier 32 from the `model` bench's noise budget (`phase_noise_tt.png`), all from the CI run of b3d3fa9, the routed logic block (`logic_layout.png`), and the divider report's self-oscillation, sensitivity and locking-phase plots (`divider_*.png`, `make divider-report` of 102cd07).
 - `doc/notes/`: one short note for each design failure met, with its cause and fix.
