@@ -94,6 +94,12 @@ def stage_line(stage, cpu=None, detail=""):
     return f"{stage}: done{', ' + detail if detail else ''}, {cpu:.0f} CPU s"
 
 
+def children_cpu(before, after):
+    """CPU seconds of the children waited for between two os.times() readings."""
+    # each clock is differenced alone: summing first can leave -3e-14 for no time at all
+    return (after.children_user - before.children_user) + (after.children_system - before.children_system)
+
+
 SUMMARY = ("band", "trim", "settle_locked", "settle_time_us", "power_mw", "model_err_pct", "locked", "cpu_seconds")
 
 
@@ -554,7 +560,7 @@ def model_comparison(folder, binary, path, band, trim, coarse, fine, errors, dri
         "model_first_error_ps": float(behaviour[0]) * 1e12,
         "model_last_error_ps": float(behaviour[-1]) * 1e12,
         # every ngspice run has been waited for by now, so the children's time over the call is the model's alone
-        "model_cpu_seconds": after.children_user + after.children_system - spent.children_user - spent.children_system,
+        "model_cpu_seconds": children_cpu(spent, after),
     }
 
 

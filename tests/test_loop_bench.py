@@ -1,3 +1,4 @@
+import collections
 import time
 
 import numpy as np
@@ -940,3 +941,11 @@ def test_each_settling_check_prints_its_line_and_judges_lock(capsys):
     lines = capsys.readouterr().err.splitlines()
     assert len(lines) == 2 and lines[0].endswith(", locked") and lines[1].endswith("not locked yet")
     assert all(neither_figure_nor_error(line) for line in lines)
+
+
+def test_children_cpu_is_exact_when_no_child_ran():
+    times = collections.namedtuple("times", "children_user children_system")
+    reading = times(403.09, 254.23)
+    assert loop.children_cpu(reading, reading) == 0.0
+    assert loop.stage_line("model comparison", loop.children_cpu(reading, reading)) == "model comparison: done, 0 CPU s"
+    assert loop.children_cpu(reading, times(405.59, 254.73)) == pytest.approx(3.0)
