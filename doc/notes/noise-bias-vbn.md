@@ -52,3 +52,7 @@ The sequencer's bias wait is now 20 cycles, 0.08 µs, since the shorter cold sta
 ## Share in CI
 
 In the `model` bench of the `.ci/run` of b3d3fa9 (schematic characterisation and model, `Cbn` at 100 fF, 0.08 µs bias wait), the bias cell's noise on vbn gives 3.76 ps of the 4.81 ps at tt and multiplier 32, against 2.85 ps from the oscillator's devices. With every flicker coefficient ten times higher the estimate at tt is 6.55 ps. That figure is a sensitivity and no row judges it, because the flicker parts rest on the BSIM-CMG defaults.
+
+## Larger bias core
+
+The core and its copies were enlarged to reduce their mismatch (`bias-core-mismatch.md`), which also lowers their flicker noise. `Cbn` stays at 100 fF, so the pole of vbn stays above the 100 MHz point of the fit. In the `model` bench at tt on 0391f04 (`signoff sim signoff/weiqpll.toml model --corner tt --out build/model_tt`, schematic characterisation and model, 749 CPU s), vbn carries 11.4 nV/√Hz at 1 MHz and the bias share is 1.64 ps of 3.25 ps at multiplier 30, against 2.66 ps from the oscillator's devices. The multipliers 26, 28 and 32 give 3.20, 3.24 and 3.06 ps, and with every flicker coefficient ten times higher the estimate is 4.49 ps. The cell settles within 1% in 36 ns at worst over tt, slow, fast and `ss_cold`, inside the 0.08 µs bias wait. Slow and fast were not run.
