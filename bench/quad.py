@@ -12,7 +12,7 @@ import numpy as np
 from pllsim import division, fit, measure, ngspice, report
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-FREQUENCIES_GHZ = (6.5, 8.0)
+FREQUENCIES_GHZ = (6.5, 7.25, 8.0)
 FIN_PITCH_UM = 0.0705
 VMID = 0.35
 COARSE_POINTS = (0.25, 0.45)
@@ -23,6 +23,7 @@ WORKERS = 4
 
 STEP = "2p"
 FINE_STEP = "1p"
+FINEST_STEP = "0.5p"
 
 # recording from cold, settled within about 1.3 ns
 # a probe that only steers the search reads the clock from 1.3 ns, about 0.1% high
@@ -31,6 +32,7 @@ RECORD_FROM = 1.8e-9
 PROBE_STOP = 2.2e-9
 PROBE_FROM = 1.3e-9
 RETUNE_RUNS = 6
+BISECT_RUNS = 10
 CLOCK_TOLERANCE = 0.005
 
 # replay source, the recorded voltage plus SOURCE_OHMS times the recorded load current
@@ -74,6 +76,11 @@ SOURCES = ("fbdiv", "pre", "weiqpll")
 # only the input devices of these see a phase, so the rest of them is left out
 INPUT_ONLY = {"fbdiv", "pre"}
 
+# the divider's tails return through a probe in the replay deck
+TAIL_PORT = "tailreturn"
+TAIL_NET = "divtail"
+TAIL_PROBE = "i(vprobetail)"
+
 UNIT = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -83,20 +90,29 @@ def workers():
 
 
 def parse_seeds(text, seeds):
-    """Seed indices from a comma list such as QUAD_SEEDS; empty or None means every seed."""
+    """Seeds from a comma list of seeds and ranges such as QUAD_SEEDS=3,20-39; empty or None means seeds 0 to
+    seeds - 1. A listed seed may lie beyond them, which a run for debugging only may use."""
     if not text or not text.strip():
         return list(range(seeds))
-    try:
-        chosen = sorted({int(item) for item in text.split(",") if item.strip()})
-    except ValueError:
-        raise measure.MeasureError(f"QUAD_SEEDS {text!r} is not a comma list of seed indices") from None
-    if not chosen or chosen[0] < 0 or chosen[-1] >= seeds:
-        raise measure.MeasureError(f"QUAD_SEEDS {text!r} names no seed or one outside 0 to {seeds - 1}")
-    return chosen
+    chosen = set()
+    for item in (item.strip() for item in text.split(",")):
+        if not item:
+            continue
+        match = re.fullmatch(r"(\d+)(?:\s*-\s*(\d+))?", item)
+        if not match:
+            raise measure.MeasureError(f"QUAD_SEEDS {text!r} is not a comma list of seeds and ranges")
+        first = int(match.group(1))
+        last = int(match.group(2)) if match.group(2) is not None else first
+        if last < first:
+            raise measure.MeasureError(f"QUAD_SEEDS {text!r} holds the empty range {item}")
+        chosen.update(range(first, last + 1))
+    if not chosen:
+        raise measure.MeasureError(f"QUAD_SEEDS {text!r} names no seed")
+    return sorted(chosen)
 
 
 def parse_frequencies(text):
-    """Frequencies from a comma list such as QUAD_GHZ, each one of FREQUENCIES_GHZ; empty or None means both."""
+    """Frequencies from a comma list such as QUAD_GHZ, each one of FREQUENCIES_GHZ; empty or None means all."""
     if not text or not text.strip():
         return list(FREQUENCIES_GHZ)
     chosen = []
@@ -239,6 +255,32 @@ class Mismatch:
         self.copies[stage] = {"ports": [port for port, _ in pairs], "body": kept}
         return stage, [net for _, net in pairs]
 
+    def tail_return(self, name):
+        """A copy of copy name whose tail transistors return to vss through an extra last port, so that a probe
+        in series with it reads the tail current. A tail transistor has its source on vss and its gate on the
+        port vtail or on a net that a resistor joins to it."""
+        ports = [port.lower() for port in self.copies[name]["ports"]]
+        if "vtail" not in ports or "vss" not in ports:
+            raise ngspice.SimulationError(f"{name} has no vtail and vss ports to find its tails by")
+        gates = {"vtail"}
+        for line in self.copies[name]["body"]:
+            words = line.lower().split()
+            if words[0][0] == "r" and "vtail" in words[1:3]:
+                gates.update(words[1:3])
+        body, found = [], 0
+        for line in self.copies[name]["body"]:
+            words = line.split()
+            if words[0][0].lower() == "n" and words[2].lower() in gates and words[3].lower() == "vss":
+                words[3] = TAIL_PORT
+                line = " ".join(words)
+                found += 1
+            body.append(line)
+        if not found:
+            raise ngspice.SimulationError(f"{name} has no tail transistor on vtail")
+        probed = f"{name}_tail"
+        self.copies[probed] = {"ports": [*self.copies[name]["ports"], TAIL_PORT], "body": body}
+        return probed
+
     def text(self, names):
         """The copies that the named subcircuits need, children first."""
         wanted, order = set(), []
@@ -277,8 +319,9 @@ class Path:
         for words in top_instances(cells):
             self.placed.append((words, self.mismatch.place(words[-1].lower(), words[0].lower())))
 
-    def instances(self, wanted, driven):
-        """Instance lines of the wanted top cells, the input-only ones cut to the devices on driven nets."""
+    def instances(self, wanted, driven, tail=False):
+        """Instance lines of the wanted top cells, the input-only ones cut to the devices on driven nets. With
+        tail set, the divider's tails return to vss through the net TAIL_NET."""
         lines, names = [], []
         for words, name in self.placed:
             cell = words[-1].lower()
@@ -289,6 +332,8 @@ class Path:
                 if not driven & {net.lower() for net in nets}:
                     continue
                 name, nets = self.mismatch.input_stage(name, nets, driven)
+            if tail and cell == "div2":
+                name, nets = self.mismatch.tail_return(name), [*nets, TAIL_NET]
             lines.append(" ".join([words[0], *nets, name]))
             names.append(name)
         return self.mismatch.text(names), lines
@@ -297,7 +342,7 @@ class Path:
         return self.instances({"bias", "vco", "div2", "pre"}, {"ck", "ckb"})
 
     def replay(self):
-        return self.instances({"bias", "div2", "c2c", "drv", "fbdiv", "pre", "phase_load"}, set(PHASE_NETS))
+        return self.instances({"bias", "div2", "c2c", "drv", "fbdiv", "pre", "phase_load"}, set(PHASE_NETS), True)
 
     def whole(self):
         return self.instances({"bias", "vco", "div2", "c2c", "drv", "fbdiv", "pre", "phase_load"}, set(PHASE_NETS))
@@ -389,7 +434,7 @@ def whole_deck(name, vdd, path, band, coarse, trim, stop, hint=True, level=None)
     if level is None:
         lines.append(operating_point(name))
     else:
-        lines += [f".ic v(xosc.p0)=0 v(xosc.n0)={vdd}", transient(name, stop, REPLAY_PROBES)]
+        lines += [f".ic v(xosc.p0)=0 v(xosc.n0)={vdd}", transient(name, stop, PATH_PROBES)]
     return "\n".join(lines + [".end"]) + "\n"
 
 
@@ -413,7 +458,8 @@ def harmonic_sources(wave, frequency, rscale):
     return lines
 
 
-REPLAY_PROBES = ["v(ck)", "v(ckb)", *[f"v({output})" for output in OUTPUTS]]
+PATH_PROBES = ["v(ck)", "v(ckb)", *[f"v({output})" for output in OUTPUTS]]
+REPLAY_PROBES = [*PATH_PROBES, TAIL_PROBE]
 
 
 def replay_deck(name, vdd, path, wave, ghz, trim, stop, rscale, hint=True, level=None):
@@ -434,6 +480,7 @@ def replay_deck(name, vdd, path, wave, ghz, trim, stop, rscale, hint=True, level
         "Cw_ckload ck vss {cwire}",
         "Cw_ckbload ckb vss {cwire}",
         *instances,
+        f"Vprobetail {TAIL_NET} vss 0",
         *[f"Clane{output[3:]} {output} vss 20f" for output in OUTPUTS],
         kick(level) if level is not None else "",
         converter_nodeset(vdd) if hint else "",
@@ -535,9 +582,10 @@ def converter_nodeset(vdd):
     return ".nodeset " + " ".join(f"v({node})={vdd / 2}" for node in nodes)
 
 
-def run_stepped(make_deck, folder, name, stop, retries):
-    """A run at the 2 ps step limit, rerun once at 1 ps if it stops on "timestep too small", and once
-    without the converter nodeset if that finds no operating point."""
+def run_stepped(make_deck, folder, name, stop, retries, recoveries=None):
+    """A run at the 2 ps step limit, rerun at 1 ps and then at 0.5 ps while it stops on "timestep too small",
+    and once without the converter nodeset if that finds no operating point. The 0.5 ps rerun counts in
+    recoveries; without that list it is not tried."""
     def attempt(step, hint):
         text = make_deck(hint)
         if step != STEP:
@@ -555,15 +603,28 @@ def run_stepped(make_deck, folder, name, stop, retries):
         log(f"{name}: no operating point with the converter nodeset, run again without it")
         return attempt(step, False)
 
-    # an operating point that fails is not rerun at the finer step, which does not enter it
-    try:
-        return with_hint(STEP)
-    except ngspice.SimulationError as error:
-        if "timestep too small" not in str(error).lower() or division.no_operating_point(error):
-            raise
-    retries.append(f"{name} at {FINE_STEP}")
-    log(f"{name}: timestep too small at {STEP}, rerun at {FINE_STEP}")
-    return with_hint(FINE_STEP)
+    # an operating point that fails is not rerun at a finer step, which does not enter it
+    steps = [STEP, FINE_STEP] + ([FINEST_STEP] if recoveries is not None else [])
+    for count, step in enumerate(steps):
+        if count == 2:
+            recoveries.append(f"{name} at {step}")
+        elif count == 1:
+            retries.append(f"{name} at {step}")
+        try:
+            return with_hint(step)
+        except ngspice.SimulationError as error:
+            if ("timestep too small" not in str(error).lower() or division.no_operating_point(error)
+                    or count == len(steps) - 1):
+                raise
+        log(f"{name}: timestep too small at {step}, rerun at {steps[count + 1]}")
+
+
+def without_operating_point(text):
+    """A transient deck started from its initial conditions alone (uic), every node not named by .ic at zero."""
+    found, count = re.subn(r"(?m)^(tran \S+ \S+ \S+ \S+)$", r"\1 uic", text)
+    if count != 1:
+        raise ngspice.SimulationError("the deck has no single tran line to start without an operating point")
+    return found
 
 
 # measurement
@@ -629,19 +690,22 @@ def recorded_crossings(wave, net, level, edge, period):
     return np.sort(np.mod(found, period))
 
 
-def replay_skew(data, wave, ghz, vdd):
-    """Largest shift in seconds of a ck or ckb crossing of half the supply in the replay's last period
-    against the recording, after the mean shift of all of them, which moves no phase between outputs."""
+def replay_skew(data, wave, ghz, level):
+    """Largest shift in seconds of a ck or ckb crossing of level in the replay's last period against the
+    recording, after the mean shift of all of them, which moves no phase between outputs. A level of None
+    takes each net at the middle of its recorded swing."""
     period = 1 / (ghz * 1e9)
     part = window(data, data["time"][-1] - 2 * period)
     shifts = []
     for net in ("ck", "ckb"):
+        recorded_levels = wave[f"raw_{net}"]
+        at = level if level is not None else (float(np.max(recorded_levels)) + float(np.min(recorded_levels))) / 2
         for edge in ("rise", "fall"):
-            recorded = recorded_crossings(wave, net, vdd / 2, edge, period)
-            replayed = measure.crossings(part["time"], part[net], vdd / 2, edge)
+            recorded = recorded_crossings(wave, net, at, edge, period)
+            replayed = measure.crossings(part["time"], part[net], at, edge)
             if recorded.size < 1 or replayed.size < 1:
-                raise measure.MeasureError(f"{net} has {replayed.size} {edge} crossings in the replay's last two "
-                                           f"periods and {recorded.size} in the recording's period")
+                raise measure.MeasureError(f"{net} has {replayed.size} {edge} crossings of {at:.4f} V in the replay's "
+                                           f"last two periods and {recorded.size} in the recording's period")
             # a slow edge at fast can cross twice, so each recorded crossing takes its nearest replayed one
             for crossing in recorded:
                 wrapped = np.mod(replayed - crossing + period / 2, period) - period / 2
@@ -721,6 +785,61 @@ def worst_cases(results):
     }
 
 
+def mean_current(data, key, start, stop):
+    """Mean of the current key from start to stop, by the trapezoid rule with both ends interpolated. The
+    current must be positive, as a tail current into vss is."""
+    if "time" not in data or key not in data:
+        raise measure.MeasureError(f"the run holds no {key}")
+    time, current = data["time"], data[key]
+    if time.size < 2 or time.size != current.size or not stop > start:
+        raise measure.MeasureError(f"{key} has no samples from {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+    if time[0] > start or time[-1] < stop * (1 - 1e-9):
+        raise measure.MeasureError(f"{key} covers {time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns, not "
+                                   f"{start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    levels = np.interp(grid, time, current)
+    if not np.all(np.isfinite(levels)):
+        raise measure.MeasureError(f"{key} is not finite")
+    mean = float(np.sum((levels[1:] + levels[:-1]) * np.diff(grid)) / 2 / (stop - start))
+    if not mean > 0:
+        raise measure.MeasureError(f"{key} averages {mean:.4g} A, so no tail current returns through its probe")
+    return mean
+
+
+def tail_spread(outcomes, nominal):
+    """Departure in percent of each run's mean tail current from the run without mismatch at its frequency.
+    Gives the largest departure in size with its sign, seed and frequency (ties keep the first), and the
+    largest over the frequencies of the sample standard deviation over the seeds. nominal maps each
+    frequency to its current."""
+    departures = []
+    for outcome in outcomes:
+        reference = nominal.get(outcome["ghz"])
+        current = outcome.get("tail_a")
+        if reference is None or current is None or not reference > 0 or not math.isfinite(current):
+            raise measure.MeasureError(f"seed {outcome['seed']} at {outcome['ghz']} GHz has no tail current to "
+                                       "compare with the run without mismatch")
+        departures.append((100 * (current / reference - 1), outcome["seed"], outcome["ghz"]))
+    if not departures:
+        raise measure.MeasureError("no run gives a tail current")
+    worst = max(departures, key=lambda entry: abs(entry[0]))
+    sigma = {}
+    for ghz in sorted({entry[2] for entry in departures}):
+        values = [entry[0] for entry in departures if entry[2] == ghz]
+        if len(values) > 1:
+            sigma[ghz] = float(np.std(values, ddof=1))
+    return {"spread_pct": worst[0], "seed": worst[1], "ghz": worst[2], "sigma_by_ghz": sigma,
+            "sigma_pct": max(sigma.values()) if sigma else None}
+
+
+def spacing_rms(results):
+    """Root mean square of the spacing error over every pair of every run, in degrees."""
+    errors = [error for result in results for error in result["spacing"].values()]
+    if not errors or not all(math.isfinite(error) for error in errors):
+        raise measure.MeasureError("no finite spacing error to take the rms of")
+    return float(np.sqrt(np.mean(np.square(errors))))
+
+
 # operating points
 
 def solve(curve, frequency):
@@ -781,8 +900,64 @@ def retune(point, target, probe, runs=RETUNE_RUNS, first_full=True, scale=None):
                                          limit)
             continue
         band, coarse = rescaled(point, target, band, measured / np.polyval(point["curve"], coarse - VMID), limit)
-    raise measure.MeasureError(f"the clock is not within {100 * CLOCK_TOLERANCE:g}% of {target / 1e9} GHz "
-                               f"after {runs} runs")
+    raise NotSettled(f"the clock is not within {100 * CLOCK_TOLERANCE:g}% of {target / 1e9} GHz after {runs} runs",
+                     band, history)
+
+
+class NotSettled(measure.MeasureError):
+    """A retune that ran out of runs, with the band it would try next and its runs as (band, coarse, frequency)."""
+
+    def __init__(self, message, band, history):
+        super().__init__(message)
+        self.band, self.history = band, list(history)
+
+
+def bisect_retune(target, probe, band, history=(), runs=BISECT_RUNS):
+    """Band and coarse within CLOCK_TOLERANCE of the target by bisecting coarse, and the last run's result,
+    for a seed that the retune did not bring there. probe(band, coarse, full) runs a recording.
+
+    A band without runs is tried at vmid, a band whose runs lie on one side of the target is tried at the
+    coarse limit on the other side, and a band whose runs bracket the target is bisected. A band whose
+    limit misses the target is left for the next band that way. In band 0 or 15, or where the target falls
+    between the limits of two adjacent bands, this raises OutOfReach. Fails after runs runs."""
+    history = [tuple(entry) for entry in history]
+
+    def at(code, level):
+        return [frequency for known, coarse, frequency in history if known == code and abs(coarse - level) < 1e-6]
+
+    for count in range(runs):
+        while True:
+            low, high = bracket(history, band, target)
+            if low is not None and high is not None:
+                coarse = (low + high) / 2
+                break
+            if low is None and high is None:
+                coarse = VMID
+                break
+            # every run of the band lies on one side, so its limit on the other side decides
+            upward = high is None
+            limit = COARSE_LIMITS[1] if upward else COARSE_LIMITS[0]
+            if not at(band, limit):
+                coarse = limit
+                break
+            moved = band + (1 if upward else -1)
+            if not 0 <= moved <= 15:
+                raise OutOfReach(f"the clock reads {at(band, limit)[-1] / 1e9:.4f} GHz in band {band} at coarse "
+                                 f"{limit:g} V, the end of its range, against {target / 1e9} GHz")
+            other = COARSE_LIMITS[0] if upward else COARSE_LIMITS[1]
+            beyond = at(moved, other)
+            if beyond and (beyond[-1] > target) == upward:
+                ends = sorted([(band, limit, at(band, limit)[-1]), (moved, other, beyond[-1])])
+                raise OutOfReach(f"{target / 1e9} GHz falls between band {ends[0][0]} at coarse {ends[0][1]:g} V "
+                                 f"({ends[0][2] / 1e9:.4f} GHz) and band {ends[1][0]} at {ends[1][1]:g} V "
+                                 f"({ends[1][2] / 1e9:.4f} GHz)")
+            band = moved
+        result = probe(band, coarse, True)
+        if on_target(result["frequency"], target):
+            return band, coarse, result
+        history.append((band, coarse, result["frequency"]))
+    raise measure.MeasureError(f"the clock is not within {100 * CLOCK_TOLERANCE:g}% of {target / 1e9} GHz after "
+                               f"{runs} runs of bisection")
 
 
 def bracket(history, band, target):
@@ -826,12 +1001,16 @@ def pick(window, width):
     return min(15, window["low"] + half)
 
 
-def full_width(windows):
-    """Width of a window with both edges inside the range, nearest the middle of the list, or None."""
-    for found in windows:
-        if found is not None and not found["low_open"] and not found["high_open"]:
-            return found["high"] - found["low"]
-    return None
+def full_width(windows, ghz):
+    """Width of the window with both edges inside the range whose frequency is nearest ghz, the lower
+    frequency on a tie, or None. windows maps each frequency to its window."""
+    closed = [(abs(known - ghz), known, found["high"] - found["low"]) for known, found in windows.items()
+              if found is not None and not found["low_open"] and not found["high_open"]]
+    return min(closed)[2] if closed else None
+
+
+class NoOperatingPoint(ngspice.SimulationError):
+    """Every start of an operating point deck failed to converge."""
 
 
 class Runs:
@@ -842,6 +1021,8 @@ class Runs:
         self.lock = threading.Lock()
         self.cpu = {}
         self.retries = []
+        self.recoveries = []
+        self.levels = {}
         self.shared = {}
 
     def once(self, key, make):
@@ -859,9 +1040,10 @@ class Runs:
         return future.result()
 
     def run(self, make_deck, name, stop, path=None):
-        """A transient, started from the settled bias cell of path when its operating point fails."""
+        """A transient, started from the settled bias cell of path when its operating point fails, and from
+        that cell without an operating point when it fails again."""
         try:
-            data = run_stepped(make_deck, self.folder, name, stop, self.retries)
+            data = run_stepped(make_deck, self.folder, name, stop, self.retries, self.recoveries)
         except ngspice.SimulationError as error:
             if path is None or not division.no_operating_point(error):
                 raise
@@ -869,10 +1051,24 @@ class Runs:
             with self.lock:
                 self.retries.append(f"{name} from the settled bias cell")
             log(f"{name}: no operating point, run again from the bias cell settled alone")
-            data = run_stepped(lambda hint: from_bias(make_deck(hint), start), self.folder, name, stop, self.retries)
+            try:
+                data = run_stepped(lambda hint: from_bias(make_deck(hint), start), self.folder, name, stop,
+                                   self.retries, self.recoveries)
+            except ngspice.SimulationError as again:
+                if not division.no_operating_point(again):
+                    raise
+                self.recover(name, "no operating point from the settled bias cell either, so the transient starts "
+                                   "from it without one")
+                data = run_stepped(lambda hint: without_operating_point(from_bias(make_deck(hint), start)),
+                                   self.folder, name, stop, self.retries, self.recoveries)
         with self.lock:
             self.cpu[name] = data["cpu_seconds"]
         return data
+
+    def recover(self, name, text):
+        with self.lock:
+            self.recoveries.append(f"{name} {text}")
+        log(f"{name}: {text}")
 
     def level(self, make_deck, name, path=None):
         """The divider's balanced level from the replay deck's operating point, with the bias cell of path
@@ -894,7 +1090,7 @@ class Runs:
                 return read_level(self.folder / f"{name}.txt")
             if not division.no_operating_point(done.stdout + done.stderr):
                 break
-        raise ngspice.SimulationError(f"{name}: no operating point (see {self.folder / name}.log)")
+        raise NoOperatingPoint(f"{name}: no operating point (see {self.folder / name}.log)")
 
     def bias_levels(self, path):
         """The node voltages of the bias cell of path, settled alone from those of the cell without mismatch."""
@@ -936,14 +1132,26 @@ class Runs:
         name = f"{tag}_t{trim:02d}"
         period = 1 / (ghz * 1e9)
         stop = round(settle + MEASURED_CYCLES * period, 13)
-        level = self.level(lambda hint: replay_deck(name, self.vdd, path, wave, ghz, trim, stop, self.rscale, hint),
-                           f"{name}_op", path)
+        try:
+            level = self.level(lambda hint: replay_deck(name, self.vdd, path, wave, ghz, trim, stop, self.rscale,
+                                                        hint), f"{name}_op", path)
+        except NoOperatingPoint:
+            # the level only places the kick, so the level without mismatch serves
+            level = self.levels.get((ghz, trim))
+            if path.seed is None or level is None:
+                raise
+            self.recover(name, "no operating point from any start, so the divider is kicked from the level without "
+                               "mismatch")
+        if path.seed is None:
+            with self.lock:
+                self.levels[(ghz, trim)] = level
         data = self.run(lambda hint: replay_deck(name, self.vdd, path, wave, ghz, trim, stop, self.rscale, hint,
                                                  level), name, stop, path)
         start = stop - MEASURED_CYCLES * period - 0.25 * period
         outcome = {"name": name, "trim": trim, "ghz": ghz, "seed": path.seed,
                    "replay_error_v": replay_error(data, wave, ghz),
-                   "replay_skew_s": replay_skew(data, wave, ghz, self.vdd)}
+                   "replay_skew_s": self.checked_skew(name, data, wave, ghz),
+                   "tail_a": mean_current(data, TAIL_PROBE, stop - MEASURED_CYCLES * period, stop)}
         try:
             outcome.update(measure_run(data, self.vdd, start), divides=True)
         except measure.MeasureError as error:
@@ -959,6 +1167,16 @@ class Runs:
             + ", duty " + " ".join(f"{pct:.2f}" for pct in outcome["duty"].values())
             + f", replay within {1e3 * outcome['replay_error_v']:.2f} mV and {1e15 * outcome['replay_skew_s']:.0f} fs")
         return outcome
+
+
+    def checked_skew(self, name, data, wave, ghz):
+        """The replay's skew at half the supply, or at the middle of each net's recorded swing where the
+        recording only grazes half the supply."""
+        try:
+            return replay_skew(data, wave, ghz, self.vdd / 2)
+        except measure.MeasureError as error:
+            self.recover(name, f"{error}, so the replay is checked at the middle of each net's swing")
+        return replay_skew(data, wave, ghz, None)
 
 
 class NominalDivider:
@@ -1023,12 +1241,22 @@ def nominal(runs, cells, avt, ghz):
     path = Path(cells, avt, None)
     point = control_point(runs, path, ghz)
     tag = f"quad_{round(ghz * 1000)}mhz_nominal"
-    band, coarse, wave = retune(point, ghz * 1e9,
-                                lambda band, coarse, full: runs.record(path, band, coarse, SEARCH_TRIM, tag, full))
+    band, coarse, wave = tune(runs, tag, point, ghz * 1e9,
+                              lambda band, coarse, full: runs.record(path, band, coarse, SEARCH_TRIM, tag, full))
     point.update(band=band, coarse=coarse)
     divider = NominalDivider(runs, path, wave, ghz)
     found = search_window(divider, ghz)
     return point, found, divider
+
+
+def tune(tracker, tag, point, target, probe, **options):
+    """The retune, and where it does not land within CLOCK_TOLERANCE, the bisection from its runs, counted
+    by tracker.recover."""
+    try:
+        return retune(point, target, probe, **options)
+    except NotSettled as error:
+        tracker.recover(tag, f"{error}, so coarse is bisected from band {error.band}")
+        return bisect_retune(target, probe, error.band, error.history)
 
 
 def simulate(runs, cells, avt, blocks, ghz, points, trims, seed):
@@ -1043,8 +1271,8 @@ def simulate(runs, cells, avt, blocks, ghz, points, trims, seed):
                                                             trims[first], f"quad_{round(first * 1000)}mhz_s{seed:02d}",
                                                             False))
     scale = probed["frequency"] / np.polyval(points[first]["curve"], points[first]["coarse"] - VMID)
-    band, coarse, wave = retune(point, ghz * 1e9,
-                                lambda band, coarse, full: runs.record(path, band, coarse, trim, tag, full), scale=scale)
+    band, coarse, wave = tune(runs, tag, point, ghz * 1e9,
+                              lambda band, coarse, full: runs.record(path, band, coarse, trim, tag, full), scale=scale)
     outcome = runs.replay(path, wave, ghz, trim, tag)
     outcome.update(band=band, coarse=coarse, clock=wave["frequency"])
     outcome.pop("data", None)
@@ -1056,8 +1284,8 @@ def compare(runs, cells, avt, ghz, point, trim, seed):
     oscillator, both at the same band, coarse and trim and both measured over the last 16 clock cycles."""
     tag = f"quad_{round(ghz * 1000)}mhz_s{seed:02d}"
     path = Path(cells, avt, seed)
-    band, coarse, wave = retune(point, ghz * 1e9,
-                                lambda band, coarse, full: runs.record(path, band, coarse, trim, tag, full), first_full=False)
+    band, coarse, wave = tune(runs, tag, point, ghz * 1e9,
+                              lambda band, coarse, full: runs.record(path, band, coarse, trim, tag, full), first_full=False)
     replayed = runs.replay(path, wave, ghz, trim, tag)
     replayed.pop("data", None)
 
@@ -1115,6 +1343,12 @@ def check(runs, cells, avt, points, trims):
     return figures
 
 
+def recovered(entries):
+    """The (frequency in MHz, seed) of every seeded run named in a list of retries or recoveries."""
+    return sorted({(int(mhz), int(seed)) for entry in entries
+                   for mhz, seed in re.findall(r"\bquad_(\d+)mhz_s(\d+)(?!\d)", entry)})
+
+
 def main():
     folder = ngspice.work_folder()
     vdd = float(ngspice.corner_param("vdd"))
@@ -1131,11 +1365,10 @@ def main():
     # band, coarse and the calibrated trim without mismatch
     with concurrent.futures.ThreadPoolExecutor(max_workers=min(len(FREQUENCIES_GHZ), workers())) as pool:
         found = dict(zip(FREQUENCIES_GHZ, pool.map(lambda ghz: nominal(runs, cells, avt, ghz), FREQUENCIES_GHZ)))
-    width = full_width([found[ghz][1] for ghz in FREQUENCIES_GHZ])
     figures, points, trims, nominal_runs = {}, {}, {}, []
     for ghz in FREQUENCIES_GHZ:
         point, window_found, divider = found[ghz]
-        trim = pick(window_found, width)
+        trim = pick(window_found, full_width({known: found[known][1] for known in FREQUENCIES_GHZ}, ghz))
         if trim is None:
             raise measure.MeasureError(f"no trim code divides {ghz} GHz without mismatch")
         tag = f"{round(ghz * 1000)}mhz"
@@ -1160,7 +1393,7 @@ def main():
     # QUAD_SEEDS and QUAD_GHZ narrow a run to some seeds or one frequency, for debugging only
     chosen = parse_seeds(os.environ.get("QUAD_SEEDS"), seeds)
     frequencies = parse_frequencies(os.environ.get("QUAD_GHZ"))
-    if len(chosen) < seeds or len(frequencies) < len(FREQUENCIES_GHZ):
+    if chosen != list(range(seeds)) or len(frequencies) < len(FREQUENCIES_GHZ):
         log(f"partial run: seeds {chosen} at {frequencies} GHz")
     cases = [(ghz, seed) for seed in chosen for ghz in frequencies]
     # every run finishes, so that one failed seed does not hide the others
@@ -1193,8 +1426,29 @@ def main():
     figures["undivided_runs"] = len(undivided)
     figures["unreached_runs"] = len(unreached)
     figures |= worst_cases(divided)
-    errors = [error for outcome in divided for error in outcome["spacing"].values()]
-    figures["spacing_rms_deg"] = float(np.sqrt(np.mean(np.square(errors))))
+    figures["spacing_rms_deg"] = spacing_rms(divided)
+    for ghz in frequencies:
+        tag = f"{round(ghz * 1000)}mhz"
+        here = [outcome for outcome in divided if outcome["ghz"] == ghz]
+        if not here:
+            log(f"no seeded run divides at {ghz} GHz, so it has no spacing figures")
+            continue
+        figures[f"spacing_err_{tag}_deg"] = worst_cases(here)["spacing_err_deg"]
+        figures[f"spacing_rms_{tag}_deg"] = spacing_rms(here)
+
+    # every replayed run has a tail current, divided or not
+    tails = {outcome["ghz"]: outcome["tail_a"] for outcome in nominal_runs}
+    spread = tail_spread(outcomes, tails)
+    for ghz in frequencies:
+        figures[f"tail_{round(ghz * 1000)}mhz_ua"] = 1e6 * tails[ghz]
+    figures["tail_spread_pct"] = abs(spread["spread_pct"])
+    figures["tail_spread_seed"] = spread["seed"]
+    figures["tail_spread_ghz"] = spread["ghz"]
+    log(f"largest tail departure {spread['spread_pct']:+.3f}% (seed {spread['seed']}, {spread['ghz']} GHz)")
+    if spread["sigma_pct"] is not None:
+        figures["tail_sigma_pct"] = spread["sigma_pct"]
+    for ghz, sigma in spread["sigma_by_ghz"].items():
+        figures[f"tail_sigma_{round(ghz * 1000)}mhz_pct"] = sigma
     offsets = [outcome["clock"] / (outcome["ghz"] * 1e9) - 1 for outcome in outcomes]
     figures["clock_offset_max_pct"] = 100 * max(abs(offset) for offset in offsets)
     figures["band_min"] = min(outcome["band"] for outcome in outcomes)
@@ -1204,6 +1458,10 @@ def main():
     figures["replay_error_mv"] = 1e3 * max(outcome["replay_error_v"] for outcome in outcomes + nominal_runs)
     figures["replay_skew_fs"] = 1e15 * max(outcome["replay_skew_s"] for outcome in outcomes + nominal_runs)
     figures["step_retries"] = len(runs.retries)
+    figures["recoveries"] = len(runs.recoveries)
+    figures["recovered_runs"] = len(recovered(runs.retries + runs.recoveries))
+    for text in runs.recoveries:
+        log(f"recovery: {text}")
     figures["runs"] = len(runs.cpu)
     figures["cpu_seconds"] = report.cpu_seconds()
     report.emit(figures)

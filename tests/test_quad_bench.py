@@ -332,12 +332,12 @@ def test_replay_error_of_an_exact_replay_is_small_and_a_wrong_one_shows():
     ck = 0.35 + 0.3 * np.sin(2 * np.pi * ghz * 1e9 * time)
     data = {"time": time, "ck": ck, "ckb": 0.7 - ck}
     assert quad.replay_error(data, wave, ghz) < 2e-3
-    assert quad.replay_skew(data, wave, ghz, VDD) < 20e-15
+    assert quad.replay_skew(data, wave, ghz, VDD / 2) < 20e-15
     # ckb 0.5 ps late against ck shows as a skew, and a smaller swing as an error
     late = 0.7 - (0.35 + 0.3 * np.sin(2 * np.pi * ghz * 1e9 * (time - 0.5e-12)))
-    assert quad.replay_skew(dict(data, ckb=late), wave, ghz, VDD) == pytest.approx(0.25e-12, rel=0.05)
+    assert quad.replay_skew(dict(data, ckb=late), wave, ghz, VDD / 2) == pytest.approx(0.25e-12, rel=0.05)
     assert quad.replay_skew(dict(data, ck=0.35 + 0.3 * np.sin(2 * np.pi * ghz * 1e9 * (time - 0.5e-12))), wave, ghz,
-                            VDD) == pytest.approx(0.25e-12, rel=0.05)
+                            VDD / 2) == pytest.approx(0.25e-12, rel=0.05)
     data["ckb"] = 0.7 - 0.35 - 0.2 * np.sin(2 * np.pi * ghz * 1e9 * time)
     assert quad.replay_error(data, wave, ghz) > 0.05
 
@@ -347,7 +347,7 @@ def test_replay_skew_of_a_flat_node_fails():
     time = np.arange(0, 2e-9, 0.25e-12)
     data = {"time": time, "ck": np.full_like(time, 0.6), "ckb": np.full_like(time, 0.1)}
     with pytest.raises(MeasureError):
-        quad.replay_skew(data, wave, 8.0, VDD)
+        quad.replay_skew(data, wave, 8.0, VDD / 2)
 
 
 def boundary_wave(offset):
@@ -387,14 +387,14 @@ def test_replay_of_a_boundary_recording_passes_and_a_wrong_one_fails():
     time = np.arange(0, 2e-9, 0.25e-12)
     ck = 0.35 + 0.3 * np.sin(2 * np.pi * (time / period + 1e-4))
     data = {"time": time, "ck": ck, "ckb": 0.7 - ck}
-    assert quad.replay_skew(data, wave, ghz, VDD) < 20e-15
+    assert quad.replay_skew(data, wave, ghz, VDD / 2) < 20e-15
     # a replayed ckb that never falls through half the supply
     with pytest.raises(MeasureError, match="ckb has 0 "):
-        quad.replay_skew(dict(data, ckb=np.full_like(time, 0.6)), wave, ghz, VDD)
+        quad.replay_skew(dict(data, ckb=np.full_like(time, 0.6)), wave, ghz, VDD / 2)
     # a recording that never crosses
     flat = dict(wave, raw_ckb=np.full_like(wave["share"], 0.6))
     with pytest.raises(MeasureError, match="0 in the recording"):
-        quad.replay_skew(data, flat, ghz, VDD)
+        quad.replay_skew(data, flat, ghz, VDD / 2)
 
 
 def test_recording_without_load_current_fails():
@@ -614,9 +614,21 @@ def test_pick_follows_the_calibration_rule():
 def test_full_width_takes_a_closed_window_only():
     open_low = {"low": 0, "high": 13, "low_open": True, "high_open": False}
     closed = {"low": 3, "high": 11, "low_open": False, "high_open": False}
-    assert quad.full_width([open_low, None]) is None
-    assert quad.full_width([open_low, closed]) == 8
-    assert quad.full_width([closed, open_low]) == 8
+    assert quad.full_width({6.5: open_low, 7.25: None, 8.0: open_low}, 6.5) is None
+    assert quad.full_width({6.5: open_low, 8.0: closed}, 6.5) == 8
+    assert quad.full_width({6.5: closed, 8.0: open_low}, 8.0) == 8
+
+
+@pytest.mark.parametrize("order", [(6.5, 7.25, 8.0), (8.0, 7.25, 6.5)])
+def test_full_width_takes_the_nearest_closed_window(order):
+    found = {6.5: {"low": 2, "high": 12, "low_open": False, "high_open": False},
+             7.25: {"low": 0, "high": 9, "low_open": True, "high_open": False},
+             8.0: {"low": 4, "high": 10, "low_open": False, "high_open": False}}
+    windows = {ghz: found[ghz] for ghz in order}
+    assert quad.full_width(windows, 6.5) == 10
+    assert quad.full_width(windows, 8.0) == 6
+    # 7.25 GHz lies as far from either, so the lower frequency's width is taken
+    assert quad.full_width(windows, 7.25) == 10
 
 
 # operating point of the replay
@@ -682,12 +694,15 @@ def test_seeds_and_frequencies_of_a_partial_run():
     assert quad.parse_seeds(None, 20) == list(range(20))
     assert quad.parse_seeds(" ", 20) == list(range(20))
     assert quad.parse_seeds("12, 9,12", 20) == [9, 12]
-    assert quad.parse_frequencies("") == [6.5, 8.0]
+    assert quad.parse_seeds("20-39", 20) == list(range(20, 40))
+    assert quad.parse_seeds("3, 25 - 27,1", 20) == [1, 3, 25, 26, 27]
+    assert quad.parse_frequencies("") == [6.5, 7.25, 8.0]
     assert quad.parse_frequencies("8.0,6.5") == [6.5, 8.0]
     assert quad.parse_frequencies("8") == [8.0]
+    assert quad.parse_frequencies("7.25") == [7.25]
 
 
-@pytest.mark.parametrize("text", ["twelve", "20", "-1", "3;4", ","])
+@pytest.mark.parametrize("text", ["twelve", "-1", "3;4", ",", "39-20", "20-", "2-b"])
 def test_garbled_seeds_fail(text):
     with pytest.raises(MeasureError):
         quad.parse_seeds(text, 20)
@@ -841,3 +856,276 @@ def test_a_failed_operating_point_starts_again_from_the_settled_bias_cell(monkey
     fake_runs(monkeypatch, ["Error: unknown model type"])
     with pytest.raises(quad.ngspice.SimulationError):
         runs.run(make, "z", 3e-9, path=object())
+
+
+# divider tail current
+
+def test_tail_transistors_return_through_the_probe():
+    path = quad.Path(analog_cells(), 1.2, 2)
+    copies, lines = path.replay()
+    divider = next(line.split() for line in lines if line.lower().startswith("xdiv "))
+    assert divider[-2] == quad.TAIL_NET
+    copy = path.mismatch.copies[divider[-1]]
+    assert copy["ports"][-1] == quad.TAIL_PORT
+    moved = sorted(line.split()[0] for line in copy["body"] if line.split()[3] == quad.TAIL_PORT)
+    assert moved == ["Nt1", "Nt2", "Nt3", "Nt4"]
+    # the draws are those of the divider's own copy
+    plain = path.mismatch.copies[divider[-1][:-len("_tail")]]["body"]
+    assert [line.split()[-1] for line in copy["body"]] == [line.split()[-1] for line in plain]
+    # the recording and the whole path keep the divider as it is
+    for _, found in (path.recording(), path.whole()):
+        assert not any(quad.TAIL_NET in line.split() for line in found)
+
+
+def test_a_divider_without_tails_on_vtail_fails():
+    cells = quad.read_subckts(".subckt div2 vdd vss ck ckb vtail i\nR1 vdd i 800\n"
+                              "Nt1 i ck vss vss nmos_lvt nfin=56 l=42n\n.ends div2\n")
+    mismatch = quad.Mismatch(cells, 1.2, None)
+    name = mismatch.place("div2", "xdiv")
+    with pytest.raises(quad.ngspice.SimulationError, match="no tail"):
+        mismatch.tail_return(name)
+
+
+def current_run(mean, ripple, stop=3e-9, step=0.7e-12, ghz=7.25):
+    time = np.arange(0.0, stop + step / 2, step)
+    return {"time": time, quad.TAIL_PROBE: mean + ripple * np.sin(2 * np.pi * ghz * 1e9 * time)}
+
+
+def test_mean_tail_current_of_a_known_signal():
+    period = 1 / 7.25e9
+    data = current_run(450e-6, 300e-6)
+    start, stop = 3e-9 - 16 * period, 3e-9
+    assert quad.mean_current(data, quad.TAIL_PROBE, start, stop) == pytest.approx(450e-6, rel=2e-4)
+    # uneven steps and ends between samples: a ramp averages to its middle
+    time = np.sort(np.concatenate([np.linspace(0, 1e-9, 37), [0.123e-9, 0.1231e-9]]))
+    ramp = {"time": time, "i": 1e-3 + 2e5 * time}
+    assert quad.mean_current(ramp, "i", 0.2e-9, 0.9e-9) == pytest.approx(1e-3 + 2e5 * 0.55e-9, rel=1e-9)
+
+
+def test_a_reversed_or_missing_tail_current_fails():
+    period = 1 / 7.25e9
+    start, stop = 3e-9 - 16 * period, 3e-9
+    with pytest.raises(MeasureError, match="no tail current"):
+        quad.mean_current(current_run(-450e-6, 100e-6), quad.TAIL_PROBE, start, stop)
+    with pytest.raises(MeasureError, match="no tail current"):
+        quad.mean_current(current_run(0.0, 0.0), quad.TAIL_PROBE, start, stop)
+    with pytest.raises(MeasureError, match="holds no"):
+        quad.mean_current({"time": np.arange(10.0)}, quad.TAIL_PROBE, 1.0, 2.0)
+    # a window the run does not cover, a garbled value and an empty window
+    with pytest.raises(MeasureError, match="covers"):
+        quad.mean_current(current_run(450e-6, 0.0), quad.TAIL_PROBE, start, stop + period)
+    garbled = current_run(450e-6, 0.0)
+    garbled[quad.TAIL_PROBE][-3] = np.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        quad.mean_current(garbled, quad.TAIL_PROBE, start, stop)
+    with pytest.raises(MeasureError):
+        quad.mean_current(current_run(450e-6, 0.0), quad.TAIL_PROBE, stop, start)
+
+
+TAILS = [
+    {"seed": 3, "ghz": 6.5, "tail_a": 420e-6},
+    {"seed": 4, "ghz": 6.5, "tail_a": 410e-6},
+    {"seed": 3, "ghz": 8.0, "tail_a": 480e-6},
+    {"seed": 4, "ghz": 8.0, "tail_a": 600e-6},
+]
+NOMINAL_TAILS = {6.5: 400e-6, 8.0: 500e-6}
+
+
+@pytest.mark.parametrize("runs", [TAILS, TAILS[::-1]])
+def test_tail_spread_takes_the_largest_departure_in_either_order(runs):
+    spread = quad.tail_spread(runs, NOMINAL_TAILS)
+    assert spread["spread_pct"] == pytest.approx(20.0)
+    assert (spread["seed"], spread["ghz"]) == (4, 8.0)
+    # departures of 5 and 2.5% at 6.5 GHz, -4 and 20% at 8.0 GHz
+    assert spread["sigma_by_ghz"][6.5] == pytest.approx(2.5 / math.sqrt(2))
+    assert spread["sigma_by_ghz"][8.0] == pytest.approx(24 / math.sqrt(2))
+    assert spread["sigma_pct"] == pytest.approx(24 / math.sqrt(2))
+
+
+@pytest.mark.parametrize("runs", [TAILS[:2], TAILS[1::-1]])
+def test_tail_spread_keeps_the_sign_of_a_low_seed(runs):
+    low = [dict(runs[0], tail_a=300e-6 if runs[0]["seed"] == 4 else runs[0]["tail_a"]),
+           dict(runs[1], tail_a=300e-6 if runs[1]["seed"] == 4 else runs[1]["tail_a"])]
+    spread = quad.tail_spread(low, NOMINAL_TAILS)
+    assert spread["spread_pct"] == pytest.approx(-25.0)
+    assert spread["seed"] == 4
+
+
+def test_tail_spread_without_a_reference_or_a_current_fails():
+    with pytest.raises(MeasureError, match="no tail current"):
+        quad.tail_spread(TAILS, {6.5: 400e-6})
+    with pytest.raises(MeasureError, match="no tail current"):
+        quad.tail_spread(TAILS, {6.5: 400e-6, 8.0: 0.0})
+    with pytest.raises(MeasureError, match="no tail current"):
+        quad.tail_spread([{"seed": 3, "ghz": 6.5}], NOMINAL_TAILS)
+    with pytest.raises(MeasureError, match="no run"):
+        quad.tail_spread([], NOMINAL_TAILS)
+    # a single seed has no spread to take
+    assert quad.tail_spread(TAILS[:1], NOMINAL_TAILS)["sigma_pct"] is None
+
+
+def test_spacing_rms_over_every_frequency():
+    runs = [{"ghz": ghz, "spacing": {"clk0": error, "clk90": -error, "clk180": 0.0, "clk270": 0.0}}
+            for ghz, error in ((6.5, 1.0), (7.25, 3.0), (8.0, 2.0))]
+    assert quad.spacing_rms(runs) == pytest.approx(math.sqrt((2 * 1 + 2 * 9 + 2 * 4) / 12))
+    assert quad.spacing_rms(runs[1:2]) == pytest.approx(math.sqrt(18 / 4))
+    assert quad.spacing_rms(runs[::-1]) == quad.spacing_rms(runs)
+    with pytest.raises(MeasureError):
+        quad.spacing_rms([])
+    with pytest.raises(MeasureError):
+        quad.spacing_rms([{"spacing": {"clk0": float("nan")}}])
+
+
+# recovery of seeds that do not simulate
+
+def banded_oscillator(scale, gap=1.0):
+    """6.5% band steps and a coarse gain of 4.4 GHz/V, with gap above 1 widening every band step."""
+    probes = []
+
+    def probe(band, coarse, full):
+        probes.append((band, coarse, full))
+        return {"frequency": scale * (1.065 * gap) ** (band - 8) * (6.5e9 + 4.4e9 * (coarse - 0.35))}
+    return probe, probes
+
+
+def test_bisection_lands_on_a_known_curve():
+    probe, probes = banded_oscillator(1.0)
+    band, coarse, result = quad.bisect_retune(6.5e9 * 1.06, probe, 8)
+    assert band == 8 and quad.on_target(result["frequency"], 6.5e9 * 1.06)
+    assert coarse == pytest.approx(0.35 + 0.06 * 6.5e9 / 4.4e9, abs=0.008)
+    assert all(full for _, _, full in probes) and probes[0][:2] == (8, 0.35)
+    # a bracket from the retune's runs is bisected at once
+    probe, probes = banded_oscillator(1.0)
+    history = [(8, 0.40, probe(8, 0.40, True)["frequency"]), (8, 0.45, probe(8, 0.45, True)["frequency"])]
+    probes.clear()
+    band, coarse, result = quad.bisect_retune(6.5e9 * 1.06, probe, 8, history)
+    assert probes[0][1] == pytest.approx(0.425) and quad.on_target(result["frequency"], 6.5e9 * 1.06)
+
+
+@pytest.mark.parametrize("scale, band, limit", [(0.87, 9, 0.5), (1.14, 7, 0.2)])
+def test_bisection_changes_band_at_the_coarse_limits(scale, band, limit):
+    probe, probes = banded_oscillator(scale)
+    found, coarse, result = quad.bisect_retune(6.5e9, probe, 8)
+    assert found == band and quad.on_target(result["frequency"], 6.5e9)
+    assert (8, limit) in [run[:2] for run in probes]
+    assert len(probes) <= quad.BISECT_RUNS
+
+
+@pytest.mark.parametrize("scale, band, limit", [(0.3, 15, 0.5), (3.0, 0, 0.2)])
+def test_bisection_stops_at_the_end_of_the_band_range(scale, band, limit):
+    probe, probes = banded_oscillator(scale)
+    with pytest.raises(quad.OutOfReach, match=f"band {band} at coarse {limit:g} V"):
+        quad.bisect_retune(6.5e9, probe, 14 if band == 15 else 1, runs=30)
+
+
+def test_bisection_stops_where_the_target_falls_between_bands():
+    # every band step of 40% leaves a gap that coarse cannot close
+    probe, probes = banded_oscillator(1.0, gap=1.4 / 1.065)
+    with pytest.raises(quad.OutOfReach, match=r"falls between band 8 at coarse 0.5 V \(7.16"):
+        quad.bisect_retune(6.5e9 * 1.18, probe, 8)
+
+
+def test_bisection_gives_up_after_its_runs():
+    probe, probes = banded_oscillator(1.0)
+    with pytest.raises(MeasureError, match="after 3 runs of bisection"):
+        quad.bisect_retune(6.5e9 * 1.06, probe, 8, runs=3)
+    assert len(probes) == 3
+
+
+class Recorder:
+    def __init__(self):
+        self.recoveries = []
+
+    def recover(self, name, text):
+        self.recoveries.append(f"{name} {text}")
+
+
+def test_an_unsettled_retune_is_bisected_and_counted():
+    # a curved tuning map that the retune does not reach in two runs
+    probe, probes = fake_oscillator(0.9, curvature=-4e10)
+    with pytest.raises(quad.NotSettled):
+        quad.retune(POINT, 6.5e9, probe, runs=2)
+    probe, probes = fake_oscillator(0.9, curvature=-4e10)
+    runs = Recorder()
+    band, coarse, result = quad.tune(runs, "quad_6500mhz_s22", POINT, 6.5e9, probe, runs=2)
+    assert quad.on_target(result["frequency"], 6.5e9) and len(probes) > 2
+    assert len(runs.recoveries) == 1 and runs.recoveries[0].startswith("quad_6500mhz_s22 the clock is not within")
+    assert quad.recovered(runs.recoveries) == [(6500, 22)]
+    # a retune that lands needs no recovery, and a seed out of reach is not bisected
+    runs = Recorder()
+    quad.tune(runs, "t", POINT, 6.5e9, fake_oscillator(0.97)[0])
+    assert runs.recoveries == []
+    with pytest.raises(quad.OutOfReach):
+        quad.tune(runs, "t", POINT, 6.5e9, fake_oscillator(0.2)[0])
+    assert runs.recoveries == []
+
+
+def test_recovered_runs_are_named_by_frequency_and_seed():
+    entries = ["quad_6500mhz_s22_b01_c3719_p at 0.5p", "quad_6500mhz_s22_t07 x", "quad_7250mhz_s103 y",
+               "quad_8000mhz_nominal_t07 z", "quad_6500mhz_band_b01_c4500_p w"]
+    assert quad.recovered(entries) == [(6500, 22), (7250, 103)]
+    assert quad.recovered([]) == []
+
+
+STEP_TOO_SMALL = "doAnalyses: TRAN:  Timestep too small; trouble with node xosc.p0"
+
+
+def test_a_step_too_small_at_1_ps_runs_again_at_half_a_picosecond(monkeypatch, tmp_path):
+    decks, retries, recoveries = fake_runs(monkeypatch, [STEP_TOO_SMALL] * 2), [], []
+    quad.run_stepped(deck_maker(False), tmp_path, "x", 3e-9, retries, recoveries)
+    assert [deck.split()[1] for deck in decks] == ["2p", "1p", "0.5p"]
+    assert retries == ["x at 1p"] and recoveries == ["x at 0.5p"]
+    # it gives up after the finest step, and without a list of recoveries after 1 ps
+    decks = fake_runs(monkeypatch, [STEP_TOO_SMALL] * 3)
+    with pytest.raises(quad.ngspice.SimulationError, match="Timestep too small"):
+        quad.run_stepped(deck_maker(False), tmp_path, "x", 3e-9, [], [])
+    assert len(decks) == 3
+    decks = fake_runs(monkeypatch, [STEP_TOO_SMALL] * 2)
+    with pytest.raises(quad.ngspice.SimulationError):
+        quad.run_stepped(deck_maker(False), tmp_path, "x", 3e-9, [])
+    assert len(decks) == 2
+
+
+def test_a_start_without_an_operating_point_keeps_the_initial_conditions():
+    text = "* deck\n.ic v(vbn)=0.318880\n.control\ntran 2p 3e-09 0 2p\n.endc\n"
+    assert "tran 2p 3e-09 0 2p uic\n" in quad.without_operating_point(text)
+    with pytest.raises(quad.ngspice.SimulationError):
+        quad.without_operating_point("* deck\n.control\nop\n.endc\n")
+
+
+def test_a_failed_settled_start_runs_without_an_operating_point_then_gives_up(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, [OP_FAILED, OP_FAILED])
+    runs = quad.Runs(tmp_path, VDD, 1.0)
+    monkeypatch.setattr(runs, "bias_levels", lambda path: {"vbn": 0.31888})
+    make = lambda hint: "* deck\n.options method=trap\n.control\ntran 2p 3e-09 0 2p\n.endc\n.end\n"
+    runs.run(make, "quad_6500mhz_s22_b01_c3719", 3e-9, path=object())
+    assert "uic" not in decks[1] and ".ic v(vbn)=0.318880" in decks[1]
+    assert "tran 2p 3e-09 0 2p uic" in decks[2] and ".ic v(vbn)=0.318880" in decks[2]
+    assert runs.retries == ["quad_6500mhz_s22_b01_c3719 from the settled bias cell"]
+    assert len(runs.recoveries) == 1 and "without one" in runs.recoveries[0]
+    decks = fake_runs(monkeypatch, [OP_FAILED] * 3)
+    with pytest.raises(quad.ngspice.SimulationError, match="op failed"):
+        runs.run(make, "y", 3e-9, path=object())
+    assert len(decks) == 3
+
+
+def test_a_grazing_recording_is_checked_at_the_middle_of_its_swing(tmp_path):
+    ghz = 6.5
+    period = 1 / (ghz * 1e9)
+    share = np.linspace(0.0, 1.0, 401)
+    # ckb's trough reaches half the supply only in the replay, which lies 0.3 mV below the recording
+    wave = {"share": share, "raw_ck": 0.35 + 0.3 * np.sin(2 * np.pi * share),
+            "raw_ckb": 0.4502 - 0.1 * np.sin(2 * np.pi * share)}
+    time = np.arange(0, 2e-9, 0.25e-12)
+    data = {"time": time, "ck": 0.35 + 0.3 * np.sin(2 * np.pi * time / period),
+            "ckb": 0.4499 - 0.1 * np.sin(2 * np.pi * time / period)}
+    with pytest.raises(MeasureError, match="ckb has 2 rise crossings"):
+        quad.replay_skew(data, wave, ghz, VDD / 2)
+    runs = quad.Runs(tmp_path, VDD, 1.0)
+    # the offset moves ckb's crossings of its middle level by 0.3 mV over its slope there
+    slope = 0.1 * 2 * np.pi * ghz * 1e9
+    assert runs.checked_skew("quad_7250mhz_s27_t07", data, wave, ghz) == pytest.approx(0.3e-3 / slope, rel=0.05)
+    assert quad.recovered(runs.recoveries) == [(7250, 27)]
+    # a replay that misses the recording still fails at the middle of the swing
+    with pytest.raises(MeasureError):
+        runs.checked_skew("x", dict(data, ckb=np.full_like(time, 0.4)), wave, ghz)

@@ -31,7 +31,7 @@ class Path:
                                   "Xdiv vdd vss ck ckb vtail trim0 trim1 trim2 trim3 i ib q qb div2_s7"]
 
     def replay(self):
-        return "* replay copies", ["Xdiv vdd vss ck ckb vtail trim0 trim1 trim2 trim3 i ib q qb div2_s7"]
+        return "* replay copies", ["Xdiv vdd vss ck ckb vtail trim0 trim1 trim2 trim3 i ib q qb divtail div2_s7_tail"]
 
 
 def wave():
