@@ -45,6 +45,10 @@ KICK = 0.002
 SETTLE = 5.0e-9
 MEASURED_CYCLES = 16
 
+# a deck that finds no operating point from the settled bias cell either starts without one, this much early,
+# so that the divider's tails (50 kohm and 30 fF) and the converters settle before the saved run
+UIC_LEAD = 5e-9
+
 # a deck whose operating point fails starts from its seed's bias cell, settled alone
 # ipump is not held, as its servo takes tens of ns and only the pumps see it
 BIAS_SETTLE = 40e-9
@@ -589,7 +593,7 @@ def run_stepped(make_deck, folder, name, stop, retries, recoveries=None):
     def attempt(step, hint):
         text = make_deck(hint)
         if step != STEP:
-            text = re.sub(r"(?m)^tran \S+ (\S+) (\S+) \S+$", rf"tran {step} \1 \2 {step}", text)
+            text = re.sub(r"(?m)^tran \S+ (\S+) (\S+) \S+( uic)?$", rf"tran {step} \1 \2 {step}\3", text)
         return ngspice.run(text, folder, name, stop=stop)
 
     def with_hint(step):
@@ -619,11 +623,26 @@ def run_stepped(make_deck, folder, name, stop, retries, recoveries=None):
         log(f"{name}: timestep too small at {step}, rerun at {steps[count + 1]}")
 
 
-def without_operating_point(text):
-    """A transient deck started from its initial conditions alone (uic), every node not named by .ic at zero."""
-    found, count = re.subn(r"(?m)^(tran \S+ \S+ \S+ \S+)$", r"\1 uic", text)
-    if count != 1:
+def without_operating_point(text, lead):
+    """A transient deck started from its initial conditions alone (uic), every node not named by .ic at zero,
+    that runs lead seconds longer and saves from lead on."""
+    match = re.search(r"(?m)^tran (\S+) (\S+) (\S+) (\S+)$", text)
+    if match is None or len(re.findall(r"(?m)^tran ", text)) != 1:
         raise ngspice.SimulationError("the deck has no single tran line to start without an operating point")
+    step, stop, start, largest = match.groups()
+    if float(start) != 0.0:
+        raise ngspice.SimulationError("the deck saves from a later start already")
+    line = f"tran {step} {float(stop) + lead:.6e} {lead:.6e} {largest} uic"
+    return text[:match.start()] + line + text[match.end():]
+
+
+def shifted(data, lead):
+    """The data of a run started lead seconds early, with its time moved back by lead and earlier points dropped."""
+    if "time" not in data:
+        raise measure.MeasureError("the run holds no time to move back")
+    keep = data["time"] >= lead * (1 - 1e-9)
+    found = {key: item[keep] if isinstance(item, np.ndarray) else item for key, item in data.items()}
+    found["time"] = np.clip(found["time"] - lead, 0.0, None)
     return found
 
 
@@ -1039,9 +1058,10 @@ class Runs:
                 future.set_exception(error)
         return future.result()
 
-    def run(self, make_deck, name, stop, path=None):
+    def run(self, make_deck, name, stop, path=None, period=None):
         """A transient, started from the settled bias cell of path when its operating point fails, and from
-        that cell without an operating point when it fails again."""
+        that cell without an operating point when it fails again. That start comes UIC_LEAD early, rounded
+        up to whole periods of a replayed clock, so that the replay's sources keep their phase."""
         try:
             data = run_stepped(make_deck, self.folder, name, stop, self.retries, self.recoveries)
         except ngspice.SimulationError as error:
@@ -1057,10 +1077,11 @@ class Runs:
             except ngspice.SimulationError as again:
                 if not division.no_operating_point(again):
                     raise
-                self.recover(name, "no operating point from the settled bias cell either, so the transient starts "
-                                   "from it without one")
-                data = run_stepped(lambda hint: without_operating_point(from_bias(make_deck(hint), start)),
-                                   self.folder, name, stop, self.retries, self.recoveries)
+                lead = UIC_LEAD if period is None else math.ceil(UIC_LEAD / period) * period
+                self.recover(name, f"no operating point from the settled bias cell either, so the transient starts "
+                                   f"from it without one, {lead * 1e9:.3g} ns early")
+                data = shifted(run_stepped(lambda hint: without_operating_point(from_bias(make_deck(hint), start), lead),
+                                           self.folder, name, stop + lead, self.retries, self.recoveries), lead)
         with self.lock:
             self.cpu[name] = data["cpu_seconds"]
         return data
@@ -1146,7 +1167,7 @@ class Runs:
             with self.lock:
                 self.levels[(ghz, trim)] = level
         data = self.run(lambda hint: replay_deck(name, self.vdd, path, wave, ghz, trim, stop, self.rscale, hint,
-                                                 level), name, stop, path)
+                                                 level), name, stop, path, period)
         start = stop - MEASURED_CYCLES * period - 0.25 * period
         outcome = {"name": name, "trim": trim, "ghz": ghz, "seed": path.seed,
                    "replay_error_v": replay_error(data, wave, ghz),

@@ -1087,25 +1087,57 @@ def test_a_step_too_small_at_1_ps_runs_again_at_half_a_picosecond(monkeypatch, t
 
 
 def test_a_start_without_an_operating_point_keeps_the_initial_conditions():
-    text = "* deck\n.ic v(vbn)=0.318880\n.control\ntran 2p 3e-09 0 2p\n.endc\n"
-    assert "tran 2p 3e-09 0 2p uic\n" in quad.without_operating_point(text)
+    text = "* deck\n.ic v(vbn)=0.318880\n.control\ntran 2p 3e-09 0 2p\nwrdata x.dat v(ck)\n.endc\n"
+    found = quad.without_operating_point(text, 5e-9)
+    assert "\ntran 2p 8.000000e-09 5.000000e-09 2p uic\nwrdata" in found and ".ic v(vbn)=0.318880" in found
     with pytest.raises(quad.ngspice.SimulationError):
-        quad.without_operating_point("* deck\n.control\nop\n.endc\n")
+        quad.without_operating_point("* deck\n.control\nop\n.endc\n", 5e-9)
+    with pytest.raises(quad.ngspice.SimulationError):
+        quad.without_operating_point(found, 5e-9)
+
+
+def test_an_early_start_is_moved_back_by_its_lead():
+    time = np.arange(0.0, 8.0001e-9, 0.5e-9)
+    data = quad.shifted({"time": time, "v(ck)": time * 2, "cpu_seconds": 3.0}, 5e-9)
+    assert data["time"][0] == 0.0 and data["time"][-1] == pytest.approx(3e-9)
+    assert data["v(ck)"][0] == pytest.approx(10e-9) and data["cpu_seconds"] == 3.0
+    with pytest.raises(MeasureError):
+        quad.shifted({"v(ck)": time}, 5e-9)
 
 
 def test_a_failed_settled_start_runs_without_an_operating_point_then_gives_up(monkeypatch, tmp_path):
-    decks = fake_runs(monkeypatch, [OP_FAILED, OP_FAILED])
+    decks = []
+
+    def run(text, folder, name, stop=None):
+        decks.append((text, stop))
+        if len(decks) <= 2:
+            raise quad.ngspice.SimulationError(OP_FAILED)
+        return {"time": np.linspace(0, stop, 11), "cpu_seconds": 1.0}
+    monkeypatch.setattr(quad.ngspice, "run", run)
     runs = quad.Runs(tmp_path, VDD, 1.0)
     monkeypatch.setattr(runs, "bias_levels", lambda path: {"vbn": 0.31888})
     make = lambda hint: "* deck\n.options method=trap\n.control\ntran 2p 3e-09 0 2p\n.endc\n.end\n"
-    runs.run(make, "quad_6500mhz_s22_b01_c3719", 3e-9, path=object())
-    assert "uic" not in decks[1] and ".ic v(vbn)=0.318880" in decks[1]
-    assert "tran 2p 3e-09 0 2p uic" in decks[2] and ".ic v(vbn)=0.318880" in decks[2]
+    data = runs.run(make, "quad_6500mhz_s22_b01_c3719", 3e-9, path=object())
+    assert "uic" not in decks[1][0] and ".ic v(vbn)=0.318880" in decks[1][0]
+    assert "tran 2p 8.000000e-09 5.000000e-09 2p uic" in decks[2][0] and ".ic v(vbn)=0.318880" in decks[2][0]
+    assert decks[2][1] == pytest.approx(8e-9) and data["time"][-1] == pytest.approx(3e-9)
     assert runs.retries == ["quad_6500mhz_s22_b01_c3719 from the settled bias cell"]
     assert len(runs.recoveries) == 1 and "without one" in runs.recoveries[0]
+
+    # a replay starts whole periods early, so its sources keep their phase
+    decks.clear()
+    runs.run(make, "quad_7250mhz_s22_t07", 3e-9, path=object(), period=0.3e-9)
+    assert "tran 2p 8.100000e-09 5.100000e-09 2p uic" in decks[2][0]
+
+    # the finer steps still apply to that start, and it gives up after them
+    decks = fake_runs(monkeypatch, [OP_FAILED, OP_FAILED, STEP_TOO_SMALL, STEP_TOO_SMALL, STEP_TOO_SMALL])
+    with pytest.raises(quad.ngspice.SimulationError, match="Timestep too small"):
+        runs.run(make, "y", 3e-9, path=object())
+    assert [deck.split("\ntran ")[1].split()[0] for deck in decks[2:]] == ["2p", "1p", "0.5p"]
+    assert all("uic" in deck for deck in decks[2:])
     decks = fake_runs(monkeypatch, [OP_FAILED] * 3)
     with pytest.raises(quad.ngspice.SimulationError, match="op failed"):
-        runs.run(make, "y", 3e-9, path=object())
+        runs.run(make, "z", 3e-9, path=object())
     assert len(decks) == 3
 
 
