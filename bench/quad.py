@@ -1236,7 +1236,7 @@ def control_point(runs, path, ghz):
     tag = f"quad_{round(ghz * 1000)}mhz_band"
     seen = {}
 
-    # both frequencies' searches start from the same bands, so each probe at vmid runs once
+    # every frequency's search start from the same bands, so each probe at vmid runs once
     def at(band):
         if band not in seen:
             seen[band] = runs.once(("band", band), lambda: runs.record(path, band, VMID, SEARCH_TRIM, "quad_band",
@@ -1286,7 +1286,7 @@ def simulate(runs, cells, avt, blocks, ghz, points, trims, seed):
     point, trim = points[ghz], trims[ghz]
     path = Path(cells, avt, seed, blocks)
 
-    # one probe a seed steers both frequencies, because mismatch scales every band alike
+    # one probe a seed steers every frequency, because mismatch scales every band alike
     first = FREQUENCIES_GHZ[0]
     probed = runs.once(("probe", seed), lambda: runs.record(path, points[first]["band"], points[first]["coarse"],
                                                             trims[first], f"quad_{round(first * 1000)}mhz_s{seed:02d}",
@@ -1335,7 +1335,7 @@ def compare(runs, cells, avt, ghz, point, trim, seed):
 
 
 def check(runs, cells, avt, points, trims):
-    """Figures of the replay against the whole path for CHECK_SEEDS at both frequencies."""
+    """Figures of the replay against the whole path for CHECK_SEEDS at every frequency."""
     cases = [(ghz, seed) for seed in CHECK_SEEDS for ghz in FREQUENCIES_GHZ]
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers()) as pool:
         found = list(pool.map(lambda case: compare(runs, cells, avt, case[0], points[case[0]], trims[case[0]], case[1]),

@@ -35,3 +35,7 @@ Every run is `signoff sim bench/quad.toml quad --corner C` (schematic). The firs
 | slow, CPU seconds | 2110 | not run | not run |
 
 The fast run of the middle column shared its two processors with scratch replays for part of its time. Against attempt 1 the worst spacing moved by at most +0.015° and the duty by at most 0.03%, and the two runs of this branch agree within 0.002° at tt. At fast the shared probe moved seed 13 at 8.0 GHz to another recording within the 0.5% tolerance, and its worst pair by −0.008°. Both corners now take under 1700 CPU seconds on a loaded machine. Slow, the cheapest corner before, was not run. The attempt 1 runs are those of commits f6cae20 and a406880, whose per-seed lines were not kept, so only the printed worst figures can be compared with them.
+
+## Three frequencies
+
+With 7.25 GHz added, the bench runs about 196 to 203 decks a corner against 137 to 142. On the bench of 3048f1e at tt and 3f11fb3 at slow and fast, one bench at a time on a shared machine, it took 1235, 1120 and 1185 CPU seconds, and 1122 and 1329 with seeds 20 to 39 at slow and fast (`quad-bench-stops.md`). That is under 2000 at every corner, so nothing was cut.

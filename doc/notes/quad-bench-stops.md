@@ -1,6 +1,6 @@
-# Quad bench stops at the crossings and at twice the wire load
+# Quad bench stops
 
-Three runs of the `quad` bench stopped on a seed before giving figures, on the design of b3d3fa9 (schematic). Each was reproduced with its seed alone, with `QUAD_SEEDS` and `QUAD_GHZ`, which narrow a run to a comma list of seeds and to one of the two frequencies. The nominal band, coarse and trim are found as in a whole run, so a narrowed run measures its seeds exactly as the whole run does. Neither variable is set in CI.
+Three runs of the `quad` bench stopped on a seed before giving figures, on the design of b3d3fa9 (schematic). Each was reproduced with its seed alone, with `QUAD_SEEDS` and `QUAD_GHZ`. `QUAD_SEEDS` takes a comma list of seeds and ranges (`3,20-39`), which may name seeds beyond the corner's `mismatch_seeds`, and `QUAD_GHZ` a comma list of the bench's frequencies. The nominal band, coarse and trim are found as in a whole run, so a narrowed run measures its seeds exactly as the whole run does. Neither variable is set in CI, which runs seeds 0 to `mismatch_seeds` − 1 at 6.5, 7.25 and 8.0 GHz.
 
 | stop | configuration and corner | cause | fix |
 |---|---|---|---|
@@ -32,6 +32,36 @@ The recorded period starts at a rising crossing of ck − ckb, where ck and ckb 
 
 The check now takes the recorded crossings from the period followed by its repeat, over half a period on either side of the wrap, modulo the period. A ck rise at the ends was counted twice before and is counted once now. A replayed net without a crossing of an edge that the recording has, or a recording without it, still fails the bench.
 
+## Seeds 20 to 39
+
+A copy of the bench on e2180ba, run with seeds 20 to 39 at 6.5, 7.25 and 8.0 GHz, stopped at fast and at slow. At fast one recording deck found no operating point, even at 1 ps and without the converter nodeset, and one seed's retune was not within 0.5% of 6.5 GHz after four runs. At slow one replay at 7.25 GHz failed its check with two falling crossings of ckb in the replay's last two periods against none in the recording's period. The seed numbers were not kept. The bench of e2180ba has none of the three fixes above (3be5715 and 1e80cbb came after it), and its three stops are those that the fixes address.
+
+The same seeds were run on the bench of 3f11fb3 with `QUAD_SEEDS=20-39 signoff sim signoff/weiqpll.toml quad --corner C` (schematic, analog design of 68e34e3). Every seed simulated at both corners.
+
+| corner | seeds that needed more than the plain deck | result |
+|---|---|---|
+| fast | seed 22, whose bias cell has no operating point in every deck (4 recordings, 3 replay levels and 3 replays) | each deck ran from the seed's settled bias cell, 13 step retries |
+| fast | seed 39 at 6.5 GHz, 6.597 GHz in band 0 at 0.2 V | counted in `unreached_runs`, a miss of the design |
+| slow | none | every run simulated at 2 ps from its operating point, and every replay passed its check at half the supply |
+
+The stopping recording deck at fast is most likely seed 22's, and the failed retune seed 39's, which four runs of the old retune could not bring to the end of the band range.
+
+## Recoveries
+
+A seeded run that still fails after the reruns above now goes on through further recoveries before it stops the bench. Each is logged with its deck name and counted in `recoveries`, and `recovered_runs` counts the seeded runs (a seed at a frequency) that needed any rerun or recovery.
+
+| failure | recovery |
+|---|---|
+| "timestep too small" at 1 ps | the deck runs again at 0.5 ps |
+| no operating point from the settled bias cell | the transient starts without one (`uic`) from the settled bias cell and the deck's own `.ic`, 5 ns early, and the first 5 ns are dropped |
+| no operating point of the replay deck for the divider's level | the kick is placed from the level without mismatch at the same frequency and trim |
+| the retune is not within 0.5% after six runs | coarse is bisected from the retune's runs, and the band moves by one where a coarse limit misses the target |
+| the replay check finds a ck or ckb crossing of half the supply in only one of the recording and the replay | the check is made again at the middle of each net's recorded swing |
+
+The early start of a replay is rounded up to whole periods of the replayed clock, so its sine sources keep their phase against the recorded period. The divider's tails (50 kΩ and 30 fF) and the converters start from zero there, which is why 5 ns is added. A recording deck of seed 22 at fast started this way 5 ns early read 6.5269 GHz against 6.5166 GHz from the settled bias cell, and its recorded ck and ckb agreed within 2.3 mV. The bisection tries vmid in a band without runs, the coarse limit on the far side of the target where the band's runs all lie on one side, and the middle of the nearest bracket otherwise. It ends with `OutOfReach` in band 0 or 15, or where the target falls between the limits of two adjacent bands. Both cases count in `unreached_runs`. It gives up after ten runs. Run outside the bench on the decks of 3f11fb3 at fast, it brought seed 22 to 7.2403 GHz in band 4 at 0.4438 V in five recordings, and for seed 39 at 6.5 GHz it moved from band 1 (6.742 GHz at 0.2 V) to band 0 and stopped at 6.597 GHz at 0.2 V, as the retune did.
+
+A seed that fails after every recovery still stops the bench, with a nonzero exit and the seed and frequency in the error. None of these recoveries occurred at tt, slow or fast with seeds 0 to 19, or with seeds 20 to 39 at slow and fast.
+
 ## Workers
 
 The bench ran four seeded runs at a time whatever processors it could use. It now runs as many as `os.sched_getaffinity` allows, at most four, so under `taskset -c 0,1` two ngspice runs go at once. The nominal search's two frequencies are capped the same way.
@@ -61,6 +91,32 @@ At `ss_cold` every seed simulated. Nineteen runs started from their seed's settl
 At `ff_slow_rc` seed 10 at 6.5 GHz now passes the check (272 fs, 8.41 mV), and the figures are those of the 39 other runs of the stopped run (3.26°, 56.96%, 17 undivided). The misses at `ss_cold` and `ff_slow_rc` are the design's and are held in `signoff/pending`.
 
 The fast corner (`signoff/weiqpll.toml`, bench of 1e80cbb) gave 5.147° (seed 13, 8.0 GHz), duty 50.287 to 56.012%, 8 undivided runs, 4.59 mV and 226 fs, 1 step retry and 137 runs in 915 CPU seconds, the figures of the `.ci/run` of b3d3fa9 (5.15°, 50.29 to 56.01%, 8).
+
+## Results at three frequencies
+
+The bench now measures 6.5, 7.25 and 8.0 GHz, each at its own band, coarse and trim calibrated without mismatch, and every worst, rms and count is taken over all three. The columns are `signoff sim signoff/weiqpll.toml quad --corner C`, the tt run on the bench of 3048f1e and the others on 3f11fb3, which differs from it only in the start without an operating point that no run needed. The last two columns add `QUAD_SEEDS=20-39`. All are schematic runs on the analog design of 68e34e3, one bench at a time with four workers on a machine that other sessions shared.
+
+| figure | tt | slow | fast | slow, seeds 20 to 39 | fast, seeds 20 to 39 |
+|---|---|---|---|---|---|
+| `spacing_err_deg` | 2.595° (seed 13, 6.5 GHz) | 2.518° (seed 13, 8.0 GHz) | **7.201°** (seed 13, 7.25 GHz) | 2.548° (seed 27, 8.0 GHz) | **8.342°** (seed 35, 7.25 GHz) |
+| worst at 6.5, 7.25 and 8.0 GHz | 2.595, 2.507, 2.539° | 2.262, 2.400, 2.518° | 5.140, 7.201, 5.147° | 2.459, 2.466, 2.548° | 5.376, 8.342, 4.325° |
+| `spacing_rms_deg` | 0.726° | 0.685° | 1.486° | 0.889° | 1.653° |
+| rms at 6.5, 7.25 and 8.0 GHz | 0.687, 0.693, 0.796° | 0.645, 0.686, 0.721° | 1.613, 1.700, 1.065° | 0.844, 0.890, 0.932° | 1.770, 2.000, 1.045° |
+| duty | 48.083 to 50.888% | 49.477 to 50.787% | 50.287 to **56.012%** | 49.433 to 50.828% | 50.347 to **57.327%** |
+| `undivided_runs` | **5** | 0 | **12** | 0 | **15** |
+| `unreached_runs` | 0 | 0 | 0 | 0 | **1** |
+| divider tail without mismatch, 6.5, 7.25 and 8.0 GHz | 1963, 1961, 1958 µA | 1576, 1584, 1583 µA | 2280, 2300, 2311 µA | as slow | as fast |
+| `tail_spread_pct` | 43.45 (seed 19, 8.0 GHz, low) | 23.70 (seed 19, 8.0 GHz, low) | 56.29 (seed 19, 8.0 GHz, low) | 21.73 (seed 23, 7.25 GHz, low) | 52.12 (seed 23, 8.0 GHz, low) |
+| `tail_sigma_pct` | 20.05 | 9.50 | 28.98 | 10.37 | 28.61 |
+| largest clock offset after retuning | 0.499% | 0.460% | 0.494% | 0.455% | 0.483% |
+| replay against the recording | 4.95 mV, 146 fs | 3.85 mV, 129 fs | 4.59 mV, 226 fs | 4.01 mV, 141 fs | 5.15 mV, 184 fs |
+| `step_retries`, `recoveries`, `recovered_runs` | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 13, 0, 3 |
+| runs | 198 | 203 | 196 | 191 | 196 |
+| CPU seconds | 1235 | 1120 | 1185 | 1122 | 1329 |
+
+The tail current is the mean over the replay's last 16 clock periods of the current through a zero-volt source between the divider's four tail transistors and vss, in the bench's copy of the divider. Every replayed run counts, divided or not. `tail_spread_pct` is the size of the largest departure of a seed from the run without mismatch at the same frequency, and the log gives its sign. `tail_sigma_pct` is the largest over the frequencies of the sample standard deviation of the departures over the seeds.
+
+At 6.5 and 8.0 GHz the seeds 0 to 19 give the figures of the CI run of 12e1d25 at every corner (2.60°, 2.52° and 5.15°, duty 48.08 to 50.89%, 49.48 to 50.68% and 50.29 to 56.01%, 3, 0 and 8 undivided runs). The middle frequency adds two undivided runs at tt (seeds 16 and 19) and four at fast (seeds 12, 16, 18 and 19, which do not divide at either end either), and at fast it holds the worst pair, as it did in the copy on e2180ba. The seeds that do not divide are those whose tails carry the least current. At 8.0 GHz, read from the replays' saved runs, seeds 19 and 16 carry the two lowest at tt (1107 and 1155 µA against 1958 µA), and seeds 19, 12, 16 and 18 the four lowest at fast (1010 to 1310 µA against 2311 µA). Seed 13, which holds the worst pair at tt and fast, comes next. Each corner stays under 1340 CPU seconds with the middle frequency.
 
 ## Open
 
