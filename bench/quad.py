@@ -1236,7 +1236,7 @@ def control_point(runs, path, ghz):
     tag = f"quad_{round(ghz * 1000)}mhz_band"
     seen = {}
 
-    # every frequency's search start from the same bands, so each probe at vmid runs once
+    # every frequency's search starts from the same bands, so each probe at vmid runs once
     def at(band):
         if band not in seen:
             seen[band] = runs.once(("band", band), lambda: runs.record(path, band, VMID, SEARCH_TRIM, "quad_band",
