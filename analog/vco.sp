@@ -151,26 +151,30 @@ Nsw3_ckb x3_ckb sel3 vss vss nmos_lvt nfin=48 l=21n
 Nkp3_ckb x3_ckb sel3 vdd vdd pmos_lvt nfin=1 l=21n
 
 * dummy loads
-* the untapped nodes copy the tail gate behind 30 fF and the prescaler input on ck and ckb
-* 37 fins at 0.35 V match the former 40-fin 21 nm tail, not the 56-fin 42 nm tail of div2 (doc/notes/vco-dummy-tail.md)
-Rdtop vdd dref {100k*rscale}
-Rdbot dref vss {100k*rscale}
+* each untapped node copies what ck and ckb drive, a div2 tail gate behind 30 fF and the prescaler input
+* a 51-fin 42 nm gate with its channel grounded loads its node as the 56-fin tail does in saturation
+* dref copies the bias cell's vtail branch from vbn at half its current, because a resistor divider
+* cannot follow vtail (0.54 to 0.67 of the supply) and the dummy's load moves about 8% for every 50 mV of dref
+Nrs rs vbn vss vss nmos_lvt nfin=2 l=42n $ as the bias cell's Nbn2, 10 uA
+Nrp rs rs vdd vdd pmos_lvt nfin=2 l=42n $ as N3
+Nrm dref rs vdd vdd pmos_lvt nfin=5 l=42n $ as Ntl1, 25 uA
+Nrd dref dref vss vss nmos_lvt nfin=2 l=21n $ as Ntl2
 Cdc_p0 p0 dg_p0 {30f*cscale}
 Rdg_p0 dg_p0 dref {50k*rscale}
-Ndg_p0 vss dg_p0 vss vss nmos_lvt nfin=37 l=21n
-Cdp_p0 p0 vss {1.5f*cscale}
+Ndg_p0 vss dg_p0 vss vss nmos_lvt nfin=51 l=42n
+Cdp_p0 p0 vss {0.25f*cscale} $ prescaler input
 Cdc_n0 n0 dg_n0 {30f*cscale}
 Rdg_n0 dg_n0 dref {50k*rscale}
-Ndg_n0 vss dg_n0 vss vss nmos_lvt nfin=37 l=21n
-Cdp_n0 n0 vss {1.5f*cscale}
+Ndg_n0 vss dg_n0 vss vss nmos_lvt nfin=51 l=42n
+Cdp_n0 n0 vss {0.25f*cscale} $ prescaler input
 Cdc_p1 p1 dg_p1 {30f*cscale}
 Rdg_p1 dg_p1 dref {50k*rscale}
-Ndg_p1 vss dg_p1 vss vss nmos_lvt nfin=37 l=21n
-Cdp_p1 p1 vss {1.5f*cscale}
+Ndg_p1 vss dg_p1 vss vss nmos_lvt nfin=51 l=42n
+Cdp_p1 p1 vss {0.25f*cscale} $ prescaler input
 Cdc_n1 n1 dg_n1 {30f*cscale}
 Rdg_n1 dg_n1 dref {50k*rscale}
-Ndg_n1 vss dg_n1 vss vss nmos_lvt nfin=37 l=21n
-Cdp_n1 n1 vss {1.5f*cscale}
+Ndg_n1 vss dg_n1 vss vss nmos_lvt nfin=51 l=42n
+Cdp_n1 n1 vss {0.25f*cscale} $ prescaler input
 
 * wire load
 Cw_pc pc vss {cwire}
@@ -218,6 +222,7 @@ Cw_x1_ckb x1_ckb vss {cwire}
 Cw_x2_ckb x2_ckb vss {cwire}
 Cw_x3_ckb x3_ckb vss {cwire}
 Cw_dref dref vss {cwire}
+Cw_rs rs vss {cwire}
 Cw_dg_p0 dg_p0 vss {cwire}
 Cw_dg_n0 dg_n0 vss {cwire}
 Cw_dg_p1 dg_p1 vss {cwire}
