@@ -153,12 +153,13 @@ Nkp3_ckb x3_ckb sel3 vdd vdd pmos_lvt nfin=1 l=21n
 * dummy loads
 * each untapped node copies what ck and ckb drive, a div2 tail gate behind 30 fF and the prescaler input
 * a 51-fin 42 nm gate with its channel grounded loads its node as the 56-fin tail does in saturation
-* dref copies the bias cell's vtail branch from vbn at half its current, because a resistor divider
-* cannot follow vtail (0.54 to 0.67 of the supply) and the dummy's load moves about 8% for every 50 mV of dref
-Nrs rs vbn vss vss nmos_lvt nfin=2 l=42n $ as the bias cell's Nbn2, 10 uA
-Nrp rs rs vdd vdd pmos_lvt nfin=2 l=42n $ as N3
-Nrm dref rs vdd vdd pmos_lvt nfin=5 l=42n $ as Ntl1, 25 uA
-Nrd dref dref vss vss nmos_lvt nfin=2 l=21n $ as Ntl2
+* dref rebuilds vtail's level from vbn at half the current, because a resistor divider cannot follow vtail
+* (0.54 to 0.67 of the supply) and the dummy's load moves about 8% for every 50 mV of dref
+* short devices do here, as dref only has to land within about 16 mV of vtail, not match it under mismatch
+Nrs rs vbn vss vss nmos_lvt nfin=2 l=42n $ half of the bias cell's Nbn2, 10 uA
+Nrp rs rs vdd vdd pmos_lvt nfin=2 l=42n
+Nrm dref rs vdd vdd pmos_lvt nfin=5 l=42n $ 25 uA
+Nrd dref dref vss vss nmos_lvt nfin=2 l=21n $ half of a 4-fin 21 nm diode, which sits at vtail's level
 Cdc_p0 p0 dg_p0 {30f*cscale}
 Rdg_p0 dg_p0 dref {50k*rscale}
 Ndg_p0 vss dg_p0 vss vss nmos_lvt nfin=51 l=42n
