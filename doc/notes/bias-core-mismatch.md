@@ -93,3 +93,5 @@ Benches after the change, each `signoff sim signoff/weiqpll.toml BENCH --corner 
 | | `vco_vmid_high`, `vco_vmid_low` | 10.23, 4.54 GHz | 10.27, 4.55 GHz | |
 
 At slow the divider's self-oscillation is unchanged (1.89 and 3.79 GHz, as in `doc/divider_port.rst`), and the calibration now picks code 1 rather than code 0 at the top of the grid, whose window closes at 9.15 GHz. The `quad` bench was not run at tt or slow, and the `loop` bench and the crossings were not run on this design.
+
+After the merge of main with the oscillator's new dummy loads and the bench's third frequency (7.25 GHz), the `quad` bench at fast on 26131b2 (`--out build/quad_fast_merged`, schematic, 1326 CPU s) reads 3.04° (seed 15, clk180), duty 50.18 to 51.87% and no run undivided or unreached, so `quad_spacing` misses by 0.04° at fast on that design.
