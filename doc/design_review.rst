@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification alone before any circuit was drawn. The faults that could be shown with a concrete case are R1 to R8, and the plan was revised for each. A second reading of the revised plan gave R9 to R13, and a reading of the quadrature bench, the loop comparison and the noise budget against the built design gave R14 to R21. R22 and R23 came from later runs of the benches. R24 to R29 came from cases of the ``logic`` bench that cut a signal or write a register in the middle of the sequence, and R30 from the shorter band search. Their failing figures are from the model at tt's parameters, with the testbench of the repair run on the logic before it (``python3 -m bench.logic --only NAME`` on the logic of ddfa409). Each now has a test that runs in the sign-off, named in the table. The logic cases run in the ``logic`` bench, where the control logic closes its loops around the real-number model with the parameters fitted at each corner, and the loop figures in the ``model`` bench, which fits the model from block simulations at the corner.
+The plan was reviewed against the specification alone before any circuit was drawn. The faults that could be shown with a concrete case are R1 to R8, and the plan was revised for each. A second reading of the revised plan gave R9 to R13, and a reading of the quadrature bench, the loop comparison and the noise budget against the built design gave R14 to R21. R22 and R23 came from later runs of the benches. R24 to R29 came from cases of the ``logic`` bench that cut a signal or write a register in the middle of the sequence, and R30 from the shorter band search. R31 to R33 came from the ``quad`` bench run with other seeds and the middle of the range, and from a reading of the bias cell against its mismatch. Their failing figures are from the model at tt's parameters, with the testbench of the repair run on the logic before it (``python3 -m bench.logic --only NAME`` on the logic of ddfa409). Each now has a test that runs in the sign-off, named in the table. The logic cases run in the ``logic`` bench, where the control logic closes its loops around the real-number model with the parameters fitted at each corner, and the loop figures in the ``model`` bench, which fits the model from block simulations at the corner.
 
 Severity is high where the fault loses lock or fails a row at a corner, medium where it erodes a margin, and low where it costs simulation time or a bench's resolution.
 
@@ -164,3 +164,18 @@ Severity is high where the fault loses lock or fails a row at a corner, medium w
      - medium
      - None yet. A resolution of 1% needs the two counts to share a window edge (a count over both windows less that of the gap between them) and windows of about 64 cycles. Row ``band_drift_hold`` stands in ``signoff/pending``.
      - ``logic`` bench: every drift case at four phases of the prescaler (``drift_tt_cold_to_hot_s00`` to ``drift_fast_hot_to_room_s12``), row ``band_drift_hold``.
+   * - R31
+     - Every output of the bias cell, vtail included, was copied from a constant-gm core of 4 and 16 fins at 42 nm, whose offsets (about 11 mV for N1, N3 and N4) stood in series with 72 mV across R1. In 100 seeds of the cell alone the divider's tail current spread by 29% (σ) at tt and 46% at fast, with a worst seed 97% low. In the ``quad`` bench at fast the cell's mismatch alone left 8 of 40 runs undivided and 55.6% duty (``make quad-split`` of b3d3fa9).
+     - high
+     - The core and every copy of it are 1008 nm long with 48, 384 and 72 fins, eight to one, with 118 mV across R1, and the vtail diode is 64 fins at 672 nm. The tail current spreads by 0.97% (σ) at tt and 1.75% at fast in the same 100 seeds, every output stays within 1.9% of its former level, and the cell settles within 36 ns of en at every corner and crossing against the 80 ns bias wait (``doc/notes/bias-core-mismatch.md``).
+     - ``quad`` bench at every corner: ``tail_spread_pct`` and ``tail_sigma_pct`` printed, rows ``quad_spacing``, ``duty_low``, ``duty_high`` and ``quad_undivided``.
+   * - R32
+     - The ``quad`` bench measured its own 20 seeds at 6.5 and 8.0 GHz only. With 20 other seeds and 7.25 GHz added (bench of e2180ba, schematic) it read 4.87° with 6 of 60 runs undivided at tt, and 8.34° with duty up to 57.3% and 14 of 56 undivided at fast, where the middle of the range was worse than both ends (8.34° against 5.38° and 4.33°).
+     - medium
+     - The bench runs 6.5, 7.25 and 8.0 GHz, each with its own band, coarse and calibrated code, and prints the rms spacing error of each frequency and of all beside the worst. The spacing row is aimed at 2.0° to leave margin for dies that 20 seeds do not show, and 1.5° stands as the stretch row.
+     - ``quad`` bench at every corner: ``spacing_err_7250mhz_deg``, ``spacing_rms_deg`` and the rows above; ``QUAD_SEEDS=20-39`` for other seeds outside CI (``doc/notes/quad-bench-stops.md``).
+   * - R33
+     - The same run stopped on seeds that did not simulate. At fast one recording deck found no operating point even at 1 ps without the converter nodeset, and one retune was not within 0.5% of 6.5 GHz after four runs. At slow one replay failed its check with ckb crossings in the replay that the recording's period did not hold.
+     - medium
+     - A deck without an operating point starts from the seed's bias cell settled alone, then without an operating point, a failed step reruns at 0.5 ps, a retune that does not land bisects coarse and changes band at a coarse limit, and the replay check takes the recorded crossings round the period and then at each net's mid-swing. A seed still failing after these stops the bench with its name, and a seed that cannot reach its frequency counts in ``quad_unreached``.
+     - ``tests/test_quad_bench.py`` (each recovery and its limit), and ``quad`` with ``QUAD_SEEDS=20-39`` at slow and fast on 3f11fb3, where every seed simulated.
