@@ -702,7 +702,7 @@ The specification's ranges also allow four crossings that the sign-off corners d
      - met
      - met
      - met
-     - bench of b3d3fa9
+     - design of 30eeef5
    * - ``pfdcp``, every row
      - met
      - met
@@ -710,11 +710,11 @@ The specification's ranges also allow four crossings that the sign-off corners d
      - met (2.56%, 0 ps, −87.2 dBc)
      - bench of b3d3fa9, at ff_slow_rc of 5c00454
    * - ``quad``
-     - **4.33°**, **6 runs undivided**, **2 unable to reach 8.0 GHz** (``quad_unreached``)
-     - met (2.24°)
-     - met (2.25°)
-     - **3.26°**, **duty 56.96%**, **17 runs undivided**
-     - bench of 1e80cbb at ss_cold, of 3be5715 at ff_slow_rc, of b3d3fa9 at ff_hot and ss_fast_rc
+     - met (2.15°)
+     - met (1.86°)
+     - met (2.20°)
+     - **3.30°**, every run divided, duty 49.97 to 51.24%
+     - design of 30eeef5, 20 seeds at 6.5, 7.25 and 8.0 GHz
    * - ``model``, ``lock_time``
      - 2.53 µs
      - 1.87 µs
@@ -734,7 +734,7 @@ The specification's ranges also allow four crossings that the sign-off corners d
      - locked, ``model_agreement`` **28.2%**
      - 63ba84d, ``make crossing-loop CROSSING=ff_slow_rc``
 
-The lock times at ff_hot and ss_fast_rc are with the logic of 1062e49, and the others with the present logic. The jitter figures are estimates from simulated sensitivities and device noise. The ``logic`` bench was not run at any crossing, and the ``loop`` bench only at ff_slow_rc. The misses are those of the sign-off corners, larger. The quadrature rows follow the bias cell's mismatch, and the bandwidth, jitter and agreement rows the loop gain and the bias cell's vbn noise.
+The lock times at ff_hot and ss_fast_rc are with the logic of 1062e49, and the others with the present logic. The jitter figures are estimates from simulated sensitivities and device noise. The ``logic`` bench was not run at any crossing, and the ``loop`` bench only at ff_slow_rc. The misses are those of the sign-off corners, larger. The ``div`` and ``quad`` runs are on the design with the long bias core, and the other benches on that of b3d3fa9, before it. The quadrature miss at ff_slow_rc is the fast corner's seed and pair, and the bandwidth and agreement rows follow the loop gain.
 
 Doubled wire load
 -----------------
@@ -808,6 +808,8 @@ Every row was judged again with ``cwire`` doubled at every corner (``make wire-l
      - −0.81
      - −0.82
      - unmet
+
+The rows above are from the sweep of 584f27d, before the long bias core. On the design of 30eeef5 the ``quad`` bench at fast reads 3.04° and 51.87% at 1× and 2.99° and 51.82% at 2× (``signoff sim build/wire2x/weiqpll.toml quad --corner fast``), with every run divided at both loads. The other rows were not swept again on that design.
    * - ``model_agreement``
      - ≤ 20%
      - 24.32 at tt
@@ -831,26 +833,17 @@ No release is cut while an item of the open list (``signoff/pending``) stands. E
      - Figure
      - Reason
    * - ``quad_spacing``
-     - 5.15° at fast
-     - The bias cell's mismatch moves vtail and with it the divider's window, and three attempts are recorded. The larger tails, converters and drivers were kept, 84 nm converter inputs were reverted, and a higher calibration code left no code under 4.5° at fast and was not kept.
-   * - ``duty_high``
-     - 56.01% at fast
-     - Mismatch on the bias cell alone gives 55.6% at fast (``make quad-split`` on b3d3fa9), and code 15 would bring the duty to about 52.2% but raises the spacing error at fast.
-   * - ``quad_undivided``
-     - 3 at tt, 8 at fast
-     - The seeds that do not divide at fast divided at none of codes 7 to 15 in replays of their own recordings, so their windows are closed, and mismatch on the bias cell alone gives all eight (``make quad-split`` on b3d3fa9).
+     - 3.04° at fast
+     - Four attempts are recorded. The larger tails, converters and drivers were kept, 84 nm converter inputs were reverted, a higher calibration code was not kept, and the long bias core was kept. With it every seed divides and the duty holds at every corner, and the fast error of 3.04° (``quad`` bench of 30eeef5) comes from the divider and the converters, about 2° each with mismatch on one block alone.
    * - ``model_agreement``
      - 24.3%, 23.3%, 23.1%
      - The transistors' first corrections and fine step are about 1.2 times the model's, which points at the charge of short pump pulses beyond the pump current times the pulse width, and that charge has not been simulated.
-   * - ``jitter``
-     - 4.81 ps at tt, 4.60 ps at slow (estimates)
-     - The bias cell's noise on vbn into the oscillator's floor current is the largest share, a 2 pF decoupling of vbn removed only a tenth of it, and a quieter vbn that settles within the 0.08 µs bias wait is not designed yet.
    * - ``band_drift_hold``
      - 6 of 48 drift cases
      - The last step of the band search compares two 56-cycle counts taken apart, which can be off by two counts (2% at N = 28) against the 1% by which each case places its target nearer one band. Lock holds and coarse stays within 0.30 to 0.43 V in all six, and a search whose counts share a window edge is not designed yet.
    * - ``crossings``
      - see Corner crossings
-     - The quadrature, jitter and agreement misses at the crossings are those of rows already open at the corners and wait on the same design. The bandwidth misses follow Kf against the resistor scale, and Ip at ff_hot, and need a retune of Ip or R_p that is not made yet. The ``loop`` bench was not run at three crossings.
+     - The quadrature miss at ff_slow_rc (3.30°) and the agreement miss are those of rows open at the corners and wait on the same design. The jitter misses were measured before the long bias core and not rerun on it. The bandwidth misses follow Kf against the resistor scale, and Ip at ff_hot, and need a retune of Ip or R_p that is not made yet. The ``loop`` bench was not run at three crossings.
    * - ``fb_port``
      -
      - The analog top level does not bring out ``fb``, which the lock detector counts (see Pins).

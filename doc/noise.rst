@@ -92,7 +92,7 @@ Figures
 Results
 -------
 
-The figures below are estimates on the schematic from the ``model`` bench of commit 20bcfbb (``signoff sim signoff/weiqpll.toml model --corner tt`` and ``--corner slow``), with R_p at 41 kΩ and the resized divider, converters and drivers. The run at fast stopped in the budget, when a vbn gain run failed on its time step, and the bench now reruns that run once at half the step, so fast has no figure from this commit. The limit is the specification's 4.0 ps, and the row misses it at tt and slow.
+The figures below are estimates on the schematic from the ``model`` bench of commit 30eeef5 (``signoff sim signoff/weiqpll.toml model --corner C``), with the bias core of 1008 nm devices, R_p at 41 kΩ and the resized divider, converters and drivers. The runs shared the machine with other bench runs. The limit is the specification's 4.0 ps, and the row holds at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -104,61 +104,79 @@ The figures below are estimates on the schematic from the ``model`` bench of com
      - N = 30
      - N = 32
    * - tt
-     - 4.46
-     - 4.59
-     - 4.70
-     - **4.82**
+     - 2.67
+     - 2.67
+     - 2.81
+     - 2.69
    * - slow
-     - 4.48
-     - **4.60**
-     - 4.45
-     - 4.50
+     - 3.40
+     - 3.27
+     - 3.64
+     - 3.44
+   * - fast
+     - 2.20
+     - 2.29
+     - 2.32
+     - 2.35
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 25 25
+   :widths: 46 18 18 18
 
    * - at the worst multiplier
-     - tt (N = 32)
-     - slow (N = 28)
+     - tt (N = 30)
+     - slow (N = 30)
+     - fast (N = 32)
    * - oscillator, high-passed
-     - 2.86
-     - 3.20
+     - 2.03
+     - 2.93
+     - 1.82
    * - bias cell's noise on vbn
-     - 3.76
-     - 3.09
+     - 1.71
+     - 1.79
+     - 1.30
    * - pumps
      - 0.88
      - 1.13
+     - 0.67
    * - R_p
      - 0.27
      - 0.34
+     - 0.20
    * - detector and feedback divider
-     - 0.10
+     - 0.11
      - 0.16
+     - 0.07
    * - divider, converter, driver
      - 0.04
-     - 0.11
+     - 0.12
+     - 0.03
    * - total
-     - 4.82
-     - 4.60
+     - 2.81
+     - 3.64
+     - 2.35
    * - every flicker coefficient ten times higher (sensitivity)
-     - 6.55
-     - 6.31
+     - 3.88
+     - 4.61
+     - 3.24
    * - band, coarse (V), Kf (GHz/V)
-     - 12, 0.299, 1.063
-     - 13, 0.354, 0.938
+     - 11, 0.317, 0.985
+     - 14, 0.324, 1.005
+     - 7, 0.340, 0.963
    * - oscillator's gain from vbn (GHz/V), vbn noise at 1 MHz (nV/√Hz)
-     - 17.5, 25.3
-     - 13.7, 22.9
+     - 16.2, 11.4
+     - 14.4, 13.1
+     - 16.2, 9.0
    * - free-running oscillator at 1 MHz (dBc/Hz), flicker corner (MHz)
-     - −72.6, 0.47
-     - −73.3, 0.37
+     - −75.8, 0.66
+     - −73.6, 0.30
+     - −76.1, 0.72
    * - CPU seconds of ``budget``
-     - 839
-     - 916
+     - 464
+     - 380
+     - 385
 
-The bias cell's noise on vbn is the largest source at tt. It reaches the ring through the floor device, a three-to-one copy of the vbn diode, and the oscillator's gain from vbn is about 17 times its fine gain. Without it the total would be about 3.0 ps at tt. A decoupling of 2 pF on vbn was tried and taken out again, because it removed only about a tenth of this share within the sequencer's bias wait, then 0.1 µs and now 0.08 µs (Oscillator noise from the bias on vbn). R_p was lowered from 45 to 41 kΩ to hold the largest bandwidth under 13 MHz, which lowers the bandwidth by about 9% and lets a little more of the oscillator's noise through. In the run of commit b675ad9, with R_p at 45 kΩ, the budget gave 4.46 ps at tt (N = 28), with 2.51 ps from the oscillator and 3.57 ps from vbn.
+The oscillator's own devices are now the largest source at every corner. The bias cell's noise on vbn reaches the ring through the floor device, a three-to-one copy of the vbn diode, and the oscillator's gain from vbn is about 16 times its fine gain. With the core of 4 and 16 fins at 42 nm, vbn's noise at 1 MHz was 25.3 nV/√Hz at tt and this share 3.76 ps of 4.82 ps (``model`` bench of 20bcfbb). The core of 1008 nm devices lowered it to 11.4 nV/√Hz and 1.71 ps (Oscillator noise from the bias on vbn). A decoupling of 2 pF on vbn was tried before and taken out again, because it removed only about a tenth of the former share within the sequencer's bias wait of 0.08 µs. R_p was lowered from 45 to 41 kΩ to hold the largest bandwidth under 13 MHz, which lowers the bandwidth by about 9% and lets a little more of the oscillator's noise through. With ten times the flicker coefficients the estimate would reach 4.61 ps at slow, so the row's margin rests on the BSIM-CMG defaults.
 
 Accuracy and omissions
 ----------------------

@@ -81,7 +81,9 @@ The error was split by block at tt and 8.0 GHz over 20 seeds, before the blocks 
 | drivers | 1.15° | 0.42° |
 | bias and divider | 4.64° | 1.13° |
 
-The bias moves vtail and with it the divider's window, and a divider near the edge of its window turns its mismatch into a much larger error. With the divider's clocked tails, the converters' input inverters and the drivers enlarged, the same deck gave 2.60° at tt and 2.47° at slow (8.0 GHz), and the `quad` bench then gave the figures of the results table. At fast the bias cell's mismatch alone leaves all eight undivided runs and 55.6% duty (`make quad-split` on b3d3fa9, schematic). Its tail reference is therefore the next step at fast.
+The bias moves vtail and with it the divider's window, and a divider near the edge of its window turns its mismatch into a much larger error. With the divider's clocked tails, the converters' input inverters and the drivers enlarged, the same deck gave 2.60° at tt and 2.47° at slow (8.0 GHz). At fast the bias cell's mismatch alone then left all eight undivided runs and 55.6% duty (`make quad-split` on b3d3fa9, schematic).
+
+The bias cell's core and every copy of it are therefore 1008 nm long, eight to one with 118 mV across R1 (`doc/notes/bias-core-mismatch.md`). Over the `quad` bench's seeds the divider's tail current now spreads by 1.06%, 0.65% and 1.24% (σ) at tt, slow and fast, against 20.05%, 9.50% and 28.98% on 68e34e3, and every seed divides at every corner and crossing. The worst spacing error is 1.80°, 2.16° and 3.04° at tt, slow and fast (`quad` bench of 30eeef5 at 6.5, 7.25 and 8.0 GHz, schematic), so the row still misses at fast by 0.04° (`doc/notes/quad-spacing-attempts.md`, attempt 4).
 
 ## Cost
 
@@ -102,19 +104,19 @@ The spec check took 2563 s and about 14,950 CPU seconds, the faults check (the `
 
 ## Corner crossings
 
-The specification's ranges also allow four crossings that the sign-off corners do not cover: ss at 0.665 V and −40 °C with slow passives (`ss_cold`), ff at 0.665 V and 125 °C with fast passives (`ff_hot`), ss at 0.665 V and 125 °C with fast passives (`ss_fast_rc`) and ff at 0.735 V and −40 °C with slow passives (`ff_slow_rc`). Each bench ran there once, outside CI, on the schematic, by `signoff sim` of the configuration that `pllsim/crossings.py` writes (`doc/notes/corner-crossings.md`). The analog design is that of b3d3fa9 throughout. The `vco` and `div` runs used its benches, and the `pfdcp`, `quad`, `model` and `loop` runs that stopped or misread there were made again with the mended benches of 5c00454, 1e80cbb and 3be5715, 8796228 and 63ba84d.
+The specification's ranges also allow four crossings that the sign-off corners do not cover: ss at 0.665 V and −40 °C with slow passives (`ss_cold`), ff at 0.665 V and 125 °C with fast passives (`ff_hot`), ss at 0.665 V and 125 °C with fast passives (`ss_fast_rc`) and ff at 0.735 V and −40 °C with slow passives (`ff_slow_rc`). Each bench ran there once, outside CI, on the schematic, by `signoff sim` of the configuration that `pllsim/crossings.py` writes (`doc/notes/corner-crossings.md`). The `div` and `quad` rows are from the design of 30eeef5, with the long bias core, and the other rows from that of b3d3fa9. The `vco` run used the benches of b3d3fa9, and the `pfdcp`, `quad`, `model` and `loop` runs that stopped or misread there were made again with the mended benches of 5c00454, 1e80cbb and 3be5715, 8796228 and 63ba84d.
 
 | bench | ss_cold | ff_hot | ss_fast_rc | ff_slow_rc |
 |---|---|---|---|---|
 | `vco`, every row | met | met | met | met |
-| `div`, every row | met | met | met | met |
+| `div`, every row (30eeef5) | met | met | met | met |
 | `pfdcp`, every row | met | met | met | met (2.56%, 0 ps, −87.2 dBc) |
-| `quad` | **4.33°**, **6 runs undivided**, **2 unable to reach 8.0 GHz** (`quad_unreached`) | met (2.24°) | met (2.25°) | **3.26°**, **duty 56.96%**, **17 runs undivided** |
+| `quad` (30eeef5) | met (2.15°) | met (1.86°) | met (2.20°) | **3.30°**, every run divided, duty 49.97 to 51.24% |
 | `model`, `lock_time` | 2.53 µs | 1.87 µs | 2.12 µs | 2.65 µs |
 | `model`, other rows | **jitter 5.20 ps** | **bandwidth_low 6.96 MHz**, **jitter 4.07 ps** | **bandwidth_high 15.54 MHz** | **bandwidth_low 6.42 MHz**, **jitter 4.17 ps** |
 | `loop` | not run | not run | not run | locked, **`model_agreement` 28.2%** |
 
-The lock times at `ff_hot` and `ss_fast_rc` are with the logic of 1062e49, the others with the present logic. The misses are those of the sign-off corners, made larger. The quadrature rows follow the bias cell's mismatch, and the bandwidth, jitter and agreement rows follow the loop gain and the bias cell's vbn noise. None is mended yet, and the `crossings` entry of `signoff/pending` holds them.
+The lock times at `ff_hot` and `ss_fast_rc` are with the logic of 1062e49, the others with the present logic. The misses are those of the sign-off corners, made larger. The quadrature miss at `ff_slow_rc` is the fast corner's seed and pair. The `model` and `loop` figures predate the long bias core, which lowered the jitter estimate at every sign-off corner, and were not rerun on it. The bandwidth and agreement rows follow the loop gain. The `crossings` entry of `signoff/pending` holds these misses.
 
 ## Blocks
 
@@ -176,7 +178,7 @@ The benches are Python command scripts in `bench/` that write ngspice decks, run
 | `vco` | 16 bands at coarse 0.2, 0.35 and 0.5 V with fine at vmid, the gains at mid-band, the end bands at vmid, and ck against ckb |
 | `div` | the oscillator's delivered swing at the divider's tail, then each trim's window over 6.5 to 8.0 GHz at full swing, the calibrated code for each frequency, and that code at 6 dB below, then outward from each end of the grid in 3.2 GHz steps and by bisection to 50 MHz until the calibrated code at 6 dB below stops dividing (2.5 and 16 GHz bound the search) |
 | `pfdcp` | the detector and both pumps into the loop filter, with the reference from a 50 Ω source and the feedback edge through a copy of the feedback divider's output stage: reset pulse, pump currents at coarse 0.2, 0.35 and 0.5 V and vmid, charge per cycle from −25 to +25 ps, and the ripple in lock with the oscillator and divider as the filter's load, turned into the reference spur with the oscillator's Kc and Kf measured by the bench |
-| `quad` | each of the corner's 20 fixed seeds, with `delvtrand` on every device, retuned to 6.5 and 8.0 GHz on the seed's bias cell and oscillator, then one recorded period of ck and ckb replayed through 200 Ω into a cold start of the same seed's divider, converters, drivers, lane loads and the input stages of the feedback divider and prescaler, at the code calibrated without mismatch. Spacing and duty are taken over the last 16 clock cycles |
+| `quad` | each of the corner's 20 fixed seeds, with `delvtrand` on every device, retuned to 6.5, 7.25 and 8.0 GHz on the seed's bias cell and oscillator, then one recorded period of ck and ckb replayed through 200 Ω into a cold start of the same seed's divider, converters, drivers, lane loads and the input stages of the feedback divider and prescaler, at the code calibrated without mismatch. Spacing, duty and the divider's mean tail current against the run without mismatch are taken over the last 16 clock cycles |
 | `model` | the blocks measured at the corner with short runs, the real-number model fitted to them and run under Verilator: bandwidth and peaking over coarse 0.2, 0.35 and 0.5 V and the four multipliers, cold start from reset at the four multipliers, and the jitter estimate of the noise budget |
 | `logic` | the control logic around the model with each corner's fitted parameters (`tests/cases/params_*.txt`): cold starts, failures, trim windows, lock and slips, drift across the temperature range, overrides and resets, then the Icarus reset test |
 | `loop` | the two-run form: a settling run with transistor bias, detector, pumps and filter around a behavioural oscillator and dividers fitted at the corner, judged every five reference cycles from 0.3 µs and ended once settled (2 µs at most), and beside it ten reference cycles of the whole loop on transistors started in lock with a 100 ps step |

@@ -110,6 +110,27 @@ The feedback path run used to judge division from 1.5 ns. At `ff_slow_rc` the di
 
 The runs in this section replace those of an earlier form of the design, which gave 3.08 µs at `ff_slow_rc` and had no `ss_fast_rc` run to its end.
 
+## Divider and quadrature with the long bias core
+
+The bias core of 1008 nm devices (`bias-core-mismatch.md`) and the matched oscillator dummy loads (`vco-dummy-tail.md`) change what the `div` and `quad` benches see, so both ran again at the four crossings on the design of 30eeef5, with the three-frequency `quad` bench (`make crossings` targets `build/crossings/div.CROSSING.log` and `build/crossings/quad.CROSSING.log` with `CROSSING_CPUS=0-7`, schematic, eight runs at once with other runs on the machine, so the CPU seconds read high).
+
+| figure | limit | ss_cold | ff_hot | ss_fast_rc | ff_slow_rc |
+|---|---|---|---|---|---|
+| `flow_ghz` (`div_low`) | ≤ 6.5 | 2.50 | 5.05 | 5.60 | 2.50 |
+| `fhigh_ghz` (`div_high`) | ≥ 8.0 | 12.20 | 14.15 | 13.20 | 11.75 |
+| `gap_mhz` (`div_gap`) | ≤ 0 | 0 | 0 | 0 | 0 |
+| `div` CPU seconds | | 445 | 419 | 554 | 514 |
+| `spacing_err_deg` (`quad_spacing`) | ≤ 3.0 | 2.15 | 1.86 | 2.20 | **3.30** |
+| `spacing_rms_deg` | | 0.72 | 0.69 | 0.80 | 1.14 |
+| `duty_min_pct` (`duty_low`) | ≥ 47 | 49.31 | 49.97 | 49.71 | 49.97 |
+| `duty_max_pct` (`duty_high`) | ≤ 53 | 50.17 | 51.52 | 51.62 | 51.24 |
+| `undivided_runs` (`quad_undivided`) | 0 | 0 | 0 | 0 | 0 |
+| `unreached_runs` (`quad_unreached`) | 0 | 0 | 0 | 0 | 0 |
+| `tail_sigma_pct` | | 1.18 | 0.76 | 0.59 | 1.15 |
+| `quad` CPU seconds | | 1813 | 1144 | 1262 | 1568 |
+
+2.50 GHz is the lower bound of the `div` search. Every seed divides at every crossing, against 6 and 17 undivided runs at `ss_cold` and `ff_slow_rc` on b3d3fa9, and the two seeds that could not reach 8.0 GHz at `ss_cold` now reach it. The spacing row misses at `ff_slow_rc` only, with seed 15 at 8.0 GHz (clk180 to clk270), the seed and pair of the fast corner's miss. It stands with `quad_spacing` in `signoff/pending`. The `vco`, `pfdcp` and `model` benches were not rerun at the crossings on this design, so their tables above are those of b3d3fa9.
+
 ## Not run
 
 The `loop` bench was run at `ff_slow_rc` only, and the `logic` bench at no crossing. The `quad` runs at `ff_hot` and `ss_fast_rc` were not repeated with the bench of 3be5715. The bench changes above leave every converging deck at tt, slow and fast as it was. For the two mends of this note, `pfdcp` was run again at fast (above) and `model` at tt (blocks on the schematic, loop rows on the model), with 5c00454:

@@ -56,3 +56,5 @@ In the `model` bench of the `.ci/run` of b3d3fa9 (schematic characterisation and
 ## Larger bias core
 
 The core and its copies were enlarged to reduce their mismatch (`bias-core-mismatch.md`), which also lowers their flicker noise. `Cbn` stays at 100 fF, so the pole of vbn stays above the 100 MHz point of the fit. In the `model` bench at tt on 0391f04 (`signoff sim signoff/weiqpll.toml model --corner tt --out build/model_tt`, schematic characterisation and model, 749 CPU s), vbn carries 11.4 nV/√Hz at 1 MHz and the bias share is 1.64 ps of 3.25 ps at multiplier 30, against 2.66 ps from the oscillator's devices. The multipliers 26, 28 and 32 give 3.20, 3.24 and 3.06 ps, and with every flicker coefficient ten times higher the estimate is 4.49 ps. The cell settles within 1% in 36 ns at worst over tt, slow, fast and `ss_cold`, inside the 0.08 µs bias wait. Slow and fast were not run.
+
+With the oscillator's matched dummy loads as well, the `model` bench on 30eeef5 (`signoff sim signoff/weiqpll.toml model --corner C`, schematic characterisation and model, runs sharing the machine) gives 2.81, 3.64 and 2.35 ps at tt, slow and fast (multipliers 30, 30 and 32), with bias shares of 1.71, 1.79 and 1.30 ps and oscillator shares of 2.03, 2.93 and 1.82 ps. The jitter row is met at every corner. These are estimates from simulated sensitivities and device noise.

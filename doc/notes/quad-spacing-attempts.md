@@ -122,3 +122,32 @@ These are `signoff sim bench/quad.toml quad --corner C` of the bench of commit e
 | every block (`quad` bench in CI) | 5.15° | 56.01% | 8 |
 
 At fast the bias cell's mismatch alone leaves all eight undivided runs and raises the duty to 55.6%. It moves vtail, and with it the divider's window, while the code that calibration picks without mismatch (7) sits near the window's edge at 6.5 GHz. On that shifted operating point the divider's and the converters' mismatch add up to more than 3°, against 1.4° each without the bias. The next attempt at fast is therefore the bias cell's tail reference (its mirror devices' area, or vtail taken from a replica of the divider's operating point), before any further change to the divider or the converters.
+
+## Attempt 4 (kept)
+
+The bias cell's core and every copy of it were made 1008 nm long, eight to one with 118 mV across R1, and the vtail diode 64 fins at 672 nm (`bias-core-mismatch.md`). In the `quad` bench the spread of the divider's mean tail current over the seeds (`tail_sigma_pct`) fell from 20.05% at tt and 28.98% at fast on 68e34e3 to 1.06% and 1.24%. The oscillator's dummy loads were matched to the 56-fin tail in the same change (`vco-dummy-tail.md`), which moved the spacing by about 0.05° on its own.
+
+The `quad` bench now runs 6.5, 7.25 and 8.0 GHz. Its runs below are `signoff sim signoff/weiqpll.toml quad --corner C` (schematic, 20 seeds, the code calibrated without mismatch), on the design of 68e34e3 with the three-frequency bench of 3f11fb3 and on that of 30eeef5.
+
+| corner | design | worst spacing | rms | duty | undivided runs | tail σ | CPU s |
+|---|---|---|---|---|---|---|---|
+| tt | 68e34e3 | 2.60° | 0.73° | 48.08 to 50.89% | 5 | 20.05% | 1235 |
+| tt | 30eeef5 | 1.80° (seed 15, clk180 to clk270, 6.5 GHz) | 0.56° | 49.60 to 50.91% | 0 | 1.06% | 1217 |
+| slow | 68e34e3 | 2.52° | 0.69° | 49.48 to 50.79% | 0 | 9.50% | 1120 |
+| slow | 30eeef5 | 2.16° (8.0 GHz) | 0.65° | 49.67 to 50.80% | 0 | 0.65% | 1334 |
+| fast | 68e34e3 | 7.20° (7.25 GHz) | 1.49° | 50.29 to 56.01% | 12 | 28.98% | 1185 |
+| fast | 30eeef5 | 3.04° (seed 15, clk180 to clk270, 6.5 GHz) | 0.98° | 50.18 to 51.87% | 0 | 1.24% | 1437 |
+
+At fast the worst pair of each frequency is 3.04°, 2.38° and 1.95° at 6.5, 7.25 and 8.0 GHz. Every seed divides at every corner, and the duty rows hold with more than 1.1 points of margin. The spacing row holds at tt and slow and misses at fast by 0.04°, so `quad_spacing` stays open. The 2.0° aim is met at tt only, and the 1.5° stretch row at no corner.
+
+The four single-block runs of `make quad-split` at fast were made again on 30eeef5 (`QUAD_BLOCKS=BLOCK signoff sim signoff/weiqpll.toml quad --corner fast`, three frequencies, schematic). The runs with the bias and each other block, and those at tt, were not repeated. The runs of 30eeef5 in this section shared the machine with other bench runs, so their CPU seconds read high.
+
+| mismatch on | worst spacing | rms | highest duty | undivided runs | tail σ | CPU s |
+|---|---|---|---|---|---|---|
+| bias | 0.24° | 0.15° | 51.40% | 0 | 0.87% | 1305 |
+| divider | 1.96° (seed 8, 6.5 GHz) | 0.75° | 51.63% | 0 | 0.79% | 1211 |
+| converters | 2.22° (seed 1, 6.5 GHz) | 0.59° | 51.74% | 0 | 0.00% | 1380 |
+| drivers | 0.68° | 0.21° | 51.38% | 0 | 0.00% | 1255 |
+| every block | 3.04° (seed 15, 6.5 GHz) | 0.98° | 51.87% | 0 | 1.24% | 1437 |
+
+The bias cell alone now gives 0.24° and no undivided run, against 0.48° and eight undivided runs on b3d3fa9. What is left at fast comes from the divider and the converters, which reach about 2° each at 6.5 GHz, where the calibrated code sits nearest its window's edge. The next attempt on `quad_spacing` is therefore the converters' offset (a larger input pair or a duty-cycle loop) or the code that calibration takes when every code divides, not the bias cell.
