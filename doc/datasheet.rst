@@ -809,7 +809,7 @@ Every row was judged again with ``cwire`` doubled at every corner (``make wire-l
      - −0.82
      - unmet
 
-The rows above are from the sweep of 584f27d, before the long bias core. On the design of 30eeef5 the ``quad`` bench at fast reads 3.04° and 51.87% at 1× and 2.99° and 51.82% at 2× (``signoff sim build/wire2x/weiqpll.toml quad --corner fast``), with every run divided at both loads. The other rows were not swept again on that design.
+The rows above are from the sweep of 584f27d, before the long bias core. On the design of 30eeef5 the ``quad`` bench at fast reads 3.04° and 51.87% at 1× and 2.99° and 51.82% at 2× (``signoff sim build/wire2x/weiqpll.toml quad --corner fast``), with every run divided at both loads, and tt and slow read 1.79° and 2.23° at 2×. The other rows were not swept again on that design.
    * - ``model_agreement``
      - ≤ 20%
      - 24.32 at tt

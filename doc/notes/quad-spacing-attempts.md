@@ -151,3 +151,15 @@ The four single-block runs of `make quad-split` at fast were made again on 30eee
 | every block | 3.04° (seed 15, 6.5 GHz) | 0.98° | 51.87% | 0 | 1.24% | 1437 |
 
 The bias cell alone now gives 0.24° and no undivided run, against 0.48° and eight undivided runs on b3d3fa9. What is left at fast comes from the divider and the converters, which reach about 2° each at 6.5 GHz, where the calibrated code sits nearest its window's edge. The next attempt on `quad_spacing` is therefore the converters' offset (a larger input pair or a duty-cycle loop) or the code that calibration takes when every code divides, not the bias cell.
+
+### Code at fast on the long core
+
+At fast every code divides at all three frequencies without mismatch, so calibration takes the centre code 7, as in attempt 3. With the long core the higher codes now help at 6.5 GHz, where the worst pair lies. A scratch copy of the bench of d4c3671 with the code forced for every seed (`QUAD_GHZ=6.5 signoff sim signoff/weiqpll.toml quad --corner fast`, schematic, analog design of 30eeef5, not committed) gave, over the 20 seeds at 6.5 GHz:
+
+| code | worst spacing | rms | duty | undivided runs | CPU s |
+|---|---|---|---|---|---|
+| 7 (calibrated, `quad` bench of 30eeef5) | 3.04° (seed 15) | 1.20° | 50.18 to 51.87% | 0 | |
+| 11 | 2.41° (seed 15) | 0.93° | 50.51 to 51.34% | 0 | 609 |
+| 15 | 1.84° (seed 15) | 0.66° | 50.21 to 50.98% | 0 | 644 |
+
+7.25 and 8.0 GHz were not run at the other codes, and neither tt, where every code divides at 6.5 and 7.25 GHz as well, nor the crossings. A rule that takes the top code when both edges lie outside the range would change `logic/weiqpll_trim_cal.sv`, the bench's `pick()` that mirrors it and the `logic` bench's trim cases, and is the next attempt on `quad_spacing`. It is not made yet.
