@@ -29,13 +29,14 @@ BIAS_NODES = ("vmid", "vbn", "vbp", "vtail", "ipump", "xbias.cn", "xbias.cp", "x
 PUMP_REFERENCE_OHMS = 22.5e3
 PROBE_STOP = 57e-9
 # the probe is read as it runs, so that the ten cycles can start once their edge is known
-PROBE_CHECKS = tuple(moment * 1e-9 for moment in range(10, 42, 2))
+PROBE_CHECKS = tuple(moment * 1e-9 for moment in range(10, 62, 2))
 PROBE_WATCHED = "v(xpll.fb) v(xpll.vmid) v(xpll.vbn) v(xpll.xbias.rx) v(vdd)"
 DRIFT_PERIODS = 2
 CYCLES = 10
 # probe extension, at most twice
 PROBE_RUNS = 3
-PROBE_MOST_PERIODS = 20
+# the long bias core settles within about 15 ns of en in the probe, which puts the step's edge near 45 ns
+PROBE_MOST_PERIODS = 24
 START_TOLERANCE = 0.02
 # below this the model's rate is no scale to judge the transistors' against
 LEAST_RATE = 0.01
@@ -354,6 +355,11 @@ def early_start(run_probe, decide, run_step):
     return probe, run_step(edge, None), wasted
 
 
+def probe_checks(stop):
+    """The checkpoints that fall inside a probe run to stop."""
+    return tuple(moment for moment in PROBE_CHECKS if moment < stop)
+
+
 def probe_for_cycles(run_probe, edges, watch):
     """Run the probe until CYCLES feedback periods follow the step's edge.
 
@@ -434,7 +440,7 @@ def transistor_run(folder, band, trim, coarse, preset):
 
     def run_probe(stop, name, watch, cancel):
         return ngspice.run(pll_deck("loop, feedback edges", band, trim, RATIO, coarse, None, None, stop, vectors, name,
-                                    preset=preset, checks=PROBE_CHECKS, watched=PROBE_WATCHED),
+                                    preset=preset, checks=probe_checks(stop), watched=PROBE_WATCHED),
                            folder, name, stop=stop, watch=watch, cancel=cancel)
 
     progress(stage_line("transistor probe") + f", pumps off, 1 ps, to {PROBE_STOP * 1e9:g} ns")

@@ -736,9 +736,7 @@ def probe_runs(edge, known=1e-9, fb_start=2e-9):
 
     def run_probe(stop, name, watch, cancel):
         calls.append((stop, name))
-        for moment in loop.PROBE_CHECKS:
-            if moment > stop:
-                break
+        for moment in loop.probe_checks(stop):
             watch(record(moment))
             if cancel.is_set():
                 raise ngspice.Cancelled(f"{name}: cancelled", moment * 1e9)
@@ -763,7 +761,13 @@ def test_an_early_edge_keeps_the_probe_as_it_was():
     probe = loop.probe_for_cycles(run_probe, probe_edges, seen.append)
     assert calls == [(loop.PROBE_STOP, "probe")]
     assert probe["cpu_seconds"] == pytest.approx(57.0)
-    assert len(seen) == len(loop.PROBE_CHECKS)
+    assert len(seen) == len(loop.probe_checks(loop.PROBE_STOP)) == 24
+
+
+def test_probe_checks_stay_inside_the_run():
+    assert loop.probe_checks(57e-9)[-1] == pytest.approx(56e-9)
+    assert loop.probe_checks(89e-9)[-1] == pytest.approx(60e-9)
+    assert loop.probe_checks(10e-9) == ()
 
 
 def test_an_edge_known_too_late_at_a_checkpoint_cuts_the_probe_short_and_runs_it_longer():
@@ -788,14 +792,14 @@ def test_an_edge_known_only_from_the_whole_probe_runs_it_again_longer():
 
 def test_an_edge_that_never_comes_fails_at_the_limit():
     run_probe, calls = probe_runs(None)
-    with pytest.raises(MeasureError, match="does not come within the probe's limit of 20 reference periods"):
+    with pytest.raises(MeasureError, match="does not come within the probe's limit of 24 reference periods"):
         loop.probe_for_cycles(run_probe, probe_edges, nothing)
-    assert calls == [(loop.PROBE_STOP, "probe"), (pytest.approx(80e-9), "probe1")]
+    assert calls == [(loop.PROBE_STOP, "probe"), (pytest.approx(96e-9), "probe1")]
 
 
 def test_an_edge_too_late_for_the_limit_fails_plainly():
-    run_probe, calls = probe_runs(2e-9 + 9 * PERIOD)
-    with pytest.raises(MeasureError, match="falls at 38.00 ns, too late for 10 feedback periods"):
+    run_probe, calls = probe_runs(2e-9 + 13 * PERIOD)
+    with pytest.raises(MeasureError, match="falls at 54.00 ns, too late for 10 feedback periods"):
         loop.probe_for_cycles(run_probe, probe_edges, nothing)
     assert calls == [(loop.PROBE_STOP, "probe")]
 

@@ -77,7 +77,7 @@ def decks():
                                          "v(xpll.fb) v(ref)", "whole", hold_until=40e-9),
         "loop_pll_preset.sp": loopdeck.pll_deck("probe", 7, 3, 32, 0.33, None, None, 57e-9,
                                                 loop.PROBE_WATCHED, "probe", preset=preset,
-                                                checks=loop.PROBE_CHECKS, watched=loop.PROBE_WATCHED),
+                                                checks=loop.probe_checks(loop.PROBE_STOP), watched=loop.PROBE_WATCHED),
         "loop_settling.sp": loop.settling_deck(fitted, 1e-9, 2e-9),
         "loop_settling_no_pumps.sp": loop.settling_deck(fitted, 1e-9, None, pumps=False),
         "loop_bias.sp": loop.bias_deck(loop.BIAS_STOP, "bias"),

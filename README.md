@@ -22,18 +22,18 @@ Each bench runs at tt (0.70 V, 25 °C), slow (ss, 0.665 V, 125 °C, R +15%, C +1
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
-| lowest band, lowest frequency (`vco_low`) | ≤ 6.5 GHz | 4.05 | 2.97 | 5.69 | `vco` bench |
-| highest band, highest frequency (`vco_high`) | ≥ 8.0 GHz | 11.03 | 8.98 | 13.62 | `vco` bench |
-| least band overlap (`band_overlap`) | ≥ 25% | 59.45 | 59.73 | 59.72 | `vco` bench |
-| top band with controls at vmid (`vco_vmid_high`) | ≥ 8.0 GHz | 10.23 | 8.27 | 12.71 | `vco` bench |
-| bottom band with controls at vmid (`vco_vmid_low`) | ≤ 6.5 GHz | 4.54 | 3.36 | 6.29 | `vco` bench |
-| lowest input divided at −6 dB (`div_low`) | ≤ 6.5 GHz | 3.30 | 3.35 | 2.75 | `div` bench, window edge within 50 MHz |
-| highest input divided at −6 dB (`div_high`) | ≥ 8.0 GHz | 13.65 | 9.70 | ≥ 16 | `div` bench, window edge within 50 MHz, 16 GHz is the search bound |
+| lowest band, lowest frequency (`vco_low`) | ≤ 6.5 GHz | 4.04 | 2.99 | 5.61 | `vco` bench |
+| highest band, highest frequency (`vco_high`) | ≥ 8.0 GHz | 10.93 | 8.97 | 13.37 | `vco` bench |
+| least band overlap (`band_overlap`) | ≥ 25% | 59.76 | 59.58 | 60.71 | `vco` bench |
+| top band with controls at vmid (`vco_vmid_high`) | ≥ 8.0 GHz | 10.14 | 8.27 | 12.46 | `vco` bench |
+| bottom band with controls at vmid (`vco_vmid_low`) | ≤ 6.5 GHz | 4.53 | 3.37 | 6.21 | `vco` bench |
+| lowest input divided at −6 dB (`div_low`) | ≤ 6.5 GHz | 3.10 | 3.35 | ≤ 2.5 | `div` bench, window edge within 50 MHz, 2.5 GHz is the search bound |
+| highest input divided at −6 dB (`div_high`) | ≥ 8.0 GHz | 13.65 | 9.15 | ≥ 16 | `div` bench, window edge within 50 MHz, 16 GHz is the search bound |
 | input not divided by any code (`div_gap`) | ≤ 0 MHz | 0 | 0 | 0 | `div` bench |
-| worst quadrature spacing error under mismatch (`quad_spacing`) | ≤ 3.0° | 2.60 | 2.52 | **5.15** | `quad` bench, 20 seeds at 6.5 and 8.0 GHz |
-| lowest duty cycle under mismatch (`duty_low`) | ≥ 47% | 48.08 | 49.48 | 50.29 | `quad` bench |
-| highest duty cycle under mismatch (`duty_high`) | ≤ 53% | 50.89 | 50.68 | **56.01** | `quad` bench |
-| seeded runs not divided at the nominal trim (`quad_undivided`) | 0 | **3** | 0 | **8** | `quad` bench |
+| worst quadrature spacing error under mismatch (`quad_spacing`) | ≤ 3.0° | 1.80 | 2.16 | **3.04** | `quad` bench, 20 seeds at 6.5, 7.25 and 8.0 GHz |
+| lowest duty cycle under mismatch (`duty_low`) | ≥ 47% | 49.60 | 49.67 | 50.18 | `quad` bench |
+| highest duty cycle under mismatch (`duty_high`) | ≤ 53% | 50.91 | 50.80 | 51.87 | `quad` bench |
+| seeded runs not divided at the nominal trim (`quad_undivided`) | 0 | 0 | 0 | 0 | `quad` bench |
 | seeded runs whose oscillator cannot reach the frequency (`quad_unreached`) | 0 | 0 | 0 | 0 | `quad` bench |
 | closed loop locks on transistors (`lock_typical` at tt, `lock_corners`) | ≥ 1 | 1 | 1 | 1 | `loop` bench, settling and ten-cycle runs |
 | supply power in lock (`power`, tt only) | ≤ 20 mW | 5.74 |  |  | `loop` bench, ten-cycle run |
@@ -41,11 +41,11 @@ Each bench runs at tt (0.70 V, 25 °C), slow (ss, 0.665 V, 125 °C, R +15%, C +1
 | detector and pump dead zone (`pfdcp_dead_zone`) | ≤ 2.5 ps | 0.00 | 0.00 | 0.00 | `pfdcp` bench |
 | worst up and down current mismatch (`pfdcp_mismatch`) | ≤ 5% | 2.06 | 1.51 | 2.87 | `pfdcp` bench |
 | reference spur at the oscillator (`spur`, stretch) | ≤ −35 dBc | −74.9 | −78.5 | −71.4 | `pfdcp` bench |
-| least bandwidth (`bandwidth_low`) | ≥ 7 MHz | 7.59 | 7.19 | 7.87 | `model` bench, model |
-| largest bandwidth (`bandwidth_high`) | ≤ 13 MHz | 11.89 | 11.49 | 10.81 | `model` bench, model |
-| peaking (`peaking`) | ≤ 1.5 dB | 0.552 | 0.491 | 0.674 | `model` bench, model |
-| cold start to lock, worst multiplier (`lock_time`) | ≤ 3 µs | 2.25 | 2.36 | 1.74 | `model` bench, model with the logic's RTL |
-| integrated jitter, 10 kHz to 125 MHz, worst multiplier (`jitter`) | ≤ 4 ps | **4.81 (N 32)** | **4.60 (N 28)** | 3.97 (N 30) | `model` bench, estimate from simulated sensitivities and device noise |
+| least bandwidth (`bandwidth_low`) | ≥ 7 MHz | 7.56 | 7.09 | 7.91 | `model` bench, model |
+| largest bandwidth (`bandwidth_high`) | ≤ 13 MHz | 11.66 | 11.30 | 10.87 | `model` bench, model |
+| peaking (`peaking`) | ≤ 1.5 dB | 0.554 | 0.498 | 0.673 | `model` bench, model |
+| cold start to lock, worst multiplier (`lock_time`) | ≤ 3 µs | 2.15 | 2.30 | 1.73 | `model` bench, model with the logic's RTL |
+| integrated jitter, 10 kHz to 125 MHz, worst multiplier (`jitter`) | ≤ 4 ps | 2.81 (N 30) | 3.64 (N 30) | 2.35 (N 32) | `model` bench, estimate from simulated sensitivities and device noise |
 | logic cases failed (`logic_bench`, tt only) | 0 | 0 |  |  | `logic` bench, model with every corner's parameters |
 | outputs unknown after reset (`logic_reset`, tt only) | 0 | 0 |  |  | `logic` bench, Icarus |
 | drift cases that lose lock, leave compliance or pick an unexpected band (`band_drift_hold`, tt only) | 0 | **6** (of 48) |  |  | `logic` bench |
@@ -55,7 +55,7 @@ Each bench runs at tt (0.70 V, 25 °C), slow (ss, 0.665 V, 125 °C, R +15%, C +1
 
 The `vco_vmid_high`, `vco_vmid_low`, `pfdcp_dead_zone`, `pfdcp_mismatch`, `quad_undivided`, `quad_unreached` and `band_drift_hold` rows are added by the project and are not in the specification. The whole transistor settling run was stopped unfinished after 79.8 CPU minutes, so the `loop` bench takes the two-run form (`doc/notes/loop-whole-run.md`).
 
-The `div` rows are the window edges of the calibrated code at 6 dB below the delivered swing (`doc/notes/div-window-edges.md`). `model_agreement` compares the correction rates fitted to the ten transistor cycles and to the model, and the transistors' first corrections are about 1.2 times the model's (`doc/notes/loop-model-agreement.md`). The bandwidth and peaking rows are the extremes over coarse at 0.2, 0.35 and 0.5 V and the four multipliers, with Kf measured at each point (`doc/notes/loop-bandwidth-coarse-kf.md`). The lock time runs from the enable write until the phase error stays within 10 ps (`doc/notes/cold-start.md`). The jitter estimate takes the BSIM-CMG flicker defaults, because the ASAP7 cards set none, and its largest share is the bias cell's noise on vbn, which stays open until a quieter vbn settles within the 0.08 µs bias wait (`doc/noise.rst`, `doc/notes/noise-bias-vbn.md`). The `logic` bench has `trim_off_high` as a listed miss (`tests/cases/logic_misses.txt`). The drift cases that miss pick the farther of two bands because of the band search's resolution (design review R30, `doc/notes/cold-start.md`).
+The `div` rows are the window edges of the calibrated code at 6 dB below the delivered swing (`doc/notes/div-window-edges.md`). `model_agreement` compares the correction rates fitted to the ten transistor cycles and to the model, and the transistors' first corrections are about 1.2 times the model's (`doc/notes/loop-model-agreement.md`). The bandwidth and peaking rows are the extremes over coarse at 0.2, 0.35 and 0.5 V and the four multipliers, with Kf measured at each point (`doc/notes/loop-bandwidth-coarse-kf.md`). The lock time runs from the enable write until the phase error stays within 10 ps (`doc/notes/cold-start.md`). The jitter estimate takes the BSIM-CMG flicker defaults, because the ASAP7 cards set none, and its largest share is the oscillator's own devices since the bias core was lengthened, which took the bias cell's share at tt from 3.76 to 1.71 ps (`doc/noise.rst`, `doc/notes/noise-bias-vbn.md`). The `logic` bench has `trim_off_high` as a listed miss (`tests/cases/logic_misses.txt`). The drift cases that miss pick the farther of two bands because of the band search's resolution (design review R30, `doc/notes/cold-start.md`).
 
 ## Running it
 

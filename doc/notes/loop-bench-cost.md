@@ -112,3 +112,11 @@ The transistor probe and the ten cycles take 57 to 63% of the bench and the sett
 ## Ten cycles from the probe's start (not kept)
 
 The probe and the ten-cycle run are the same deck until the reference source starts, about 2.9 ns before the pumps are enabled. A form was tried in which the first probe runs in ngspice's shared library in a worker process that pauses every 0.5 ns from 5 ns (by point count, so that no time point is added) and forks a waiting copy of itself at each pause, and the ten cycles continue from the latest copy that paused before the reference starts, with the reference and pump sources changed by `alter`. At tt (`signoff sim signoff/weiqpll.toml loop --corner tt`, schematic, on a machine with a load of 25 to 31) both records kept every time point, the feedback and clk0 edges moved by at most 0.00025 ps, and `model_err_pct` read 24.3157 against 24.316. The ten cycles took 535 CPU seconds from the copy at 9.0 ns against 610 from 0 ns, about 3 to 5% of the bench. The slow and fast runs of that form stopped on a record cut at the unrounded stop time, and the form with that mended was not run at those corners, so it is not in the tree. A pause moved node voltages by up to 0.3 µV on a test ring, for a cause not found in ngspice.
+
+## Probe limit with the long bias core
+
+**Failure.** In the `.ci/run` of 8225722 the `loop` bench stopped at tt and slow with "the step's edge falls at 44.86 ns (41.29 ns at slow), too late for 10 feedback periods within the probe's limit of 20 reference periods (80 ns)".
+
+**Cause.** The step is placed on the first feedback edge at least three bias settling times after en. With the bias core of 1008 nm devices and their larger gates, the bias in the probe settles in about 15 ns instead of 2.75 ns, so the edge moved from about 16 ns to about 45 ns, and its ten periods no longer fit in 80 ns.
+
+**Fix.** The probe may run to 24 reference periods (96 ns), and the checkpoints that start the ten cycles early reach 60 ns, each probe run taking those that fall before its stop (`probe_checks`). The probe still starts at 57 ns and is run again longer when the edge is late, as before. No run of the bench with this limit had finished when this note was written, so its CPU seconds and figures are not known yet. The later edge lengthens both the probe and the ten-cycle run, which repeats the probe up to the edge.
