@@ -342,12 +342,12 @@ A cold start is a release of ``rst_n`` followed by a write of ctrl with enable s
 
 From enable to the closing of the loop the sequence takes 0.92 µs when codes 0 and 15 both divide, at most 1.26 µs when the divider's window runs past one end of the trim range and at most 1.51 µs when both of its edges lie inside it. Each band of the walk adds 0.24 µs.
 
-The lock time is taken in the model with the logic's RTL, from the write of enable until the phase error stays within ±10 ps, at each multiplier. The worst multiplier at each corner is the ``lock_time`` row of the performance table (``model`` bench, a7a9cea). The lock flag rises later, after the settle wait and the four detection windows. Its time (``flag_us``) at the sign-off corners in that run is not recorded in the project's documents. At the four crossings the ``model`` bench gave flag times of 2.774 to 2.858 µs, in the runs named under Corner crossings.
+The lock time is taken in the model with the logic's RTL, from the write of enable until the phase error stays within ±10 ps, at each multiplier. The worst multiplier at each corner is the ``lock_time`` row of the performance table (``model`` bench, 8225722). The lock flag rises later, after the settle wait and the four detection windows. Its time (``flag_us``) at the sign-off corners in that run is not recorded in the project's documents. At the four crossings the ``model`` bench gave flag times of 2.774 to 2.858 µs, in the runs named under Corner crossings.
 
 Performance
 -----------
 
-Every figure in this table comes from the spec check of the ``.ci/run`` of a clean clone of a7a9cea (``make test``, which runs ``signoff run signoff/weiqpll.toml``), whose verdict was OPEN with only the rows of the open list failing. The figures are those of the README's results table. The source column says whether a figure is from the schematic, from the model fitted to the schematic at the same corner, or from the logic's routed layout. A figure in bold misses its limit and is listed as unmet. A stretch row gates nothing.
+Every figure in this table comes from the spec check of a ``.ci/run`` of a clean clone (``make test``, which runs ``signoff run signoff/weiqpll.toml``). The rows whose run names 8225722 are from that run, on the design with the long bias core, where the ``loop`` bench stopped on its probe's limit. The other rows are from the run of a7a9cea, on the design before it, whose verdict was OPEN with only the rows then open failing. The figures are those of the README's results table. The source column says whether a figure is from the schematic, from the model fitted to the schematic at the same corner, or from the logic's routed layout. A figure in bold misses its limit and is listed as unmet. A stretch row gates nothing.
 
 .. list-table::
    :header-rows: 1
@@ -359,63 +359,63 @@ Every figure in this table comes from the spec check of the ``.ci/run`` of a cle
      - slow
      - fast
      - Source
-     - Run, a7a9cea
+     - Run
      - Verdict
    * - Lowest band, lowest frequency (``vco_low``)
      - ≤ 6.5 GHz
-     - 4.05
-     - 2.97
-     - 5.69
+     - 4.04
+     - 2.99
+     - 5.61
      - schematic
-     - ``vco`` bench
+     - ``vco`` bench, 8225722
      - met
    * - Highest band, highest frequency (``vco_high``)
      - ≥ 8.0 GHz
-     - 11.03
-     - 8.98
-     - 13.62
+     - 10.93
+     - 8.97
+     - 13.37
      - schematic
-     - ``vco`` bench
+     - ``vco`` bench, 8225722
      - met
    * - Least band overlap (``band_overlap``)
      - ≥ 25%
-     - 59.45
-     - 59.73
-     - 59.72
+     - 59.76
+     - 59.58
+     - 60.71
      - schematic
-     - ``vco`` bench
+     - ``vco`` bench, 8225722
      - met
    * - Top band with controls at vmid (``vco_vmid_high``, project)
      - ≥ 8.0 GHz
-     - 10.23
+     - 10.14
      - 8.27
-     - 12.71
+     - 12.46
      - schematic
-     - ``vco`` bench
+     - ``vco`` bench, 8225722
      - met
    * - Bottom band with controls at vmid (``vco_vmid_low``, project)
      - ≤ 6.5 GHz
-     - 4.54
-     - 3.36
-     - 6.29
+     - 4.53
+     - 3.37
+     - 6.21
      - schematic
-     - ``vco`` bench
+     - ``vco`` bench, 8225722
      - met
    * - Lowest input divided at −6 dB (``div_low``)
      - ≤ 6.5 GHz
-     - 3.30
+     - 3.10
      - 3.35
-     - 2.75
+     - ≤ 2.5
      - schematic
-     - ``div`` bench, window edge within 50 MHz
+     - ``div`` bench, 8225722, 2.5 GHz is the search bound
      - met
    * - Highest input divided at −6 dB (``div_high``)
      - ≥ 8.0 GHz
      - 13.65
-     - 9.70
+     - 9.15
      - ≥ 16
      - schematic
-     - ``div`` bench, window edge within 50 MHz, 16 GHz is the search bound
+     - ``div`` bench, 8225722, 16 GHz is the search bound
      - met
    * - Input not divided by any code (``div_gap``)
      - ≤ 0 MHz
@@ -423,55 +423,55 @@ Every figure in this table comes from the spec check of the ``.ci/run`` of a cle
      - 0
      - 0
      - schematic
-     - ``div`` bench
+     - ``div`` bench, 8225722
      - met
    * - Worst quadrature spacing error under mismatch (``quad_spacing``)
      - ≤ 3.0°
-     - 2.60
-     - 2.52
-     - **5.15**
+     - 1.80
+     - 2.16
+     - **3.04**
      - schematic
-     - ``quad`` bench, 20 seeds at 6.5 and 8.0 GHz
+     - ``quad`` bench, 8225722, 20 seeds at 6.5, 7.25 and 8.0 GHz
      - unmet at fast
    * - Worst quadrature spacing error, stretch (``quad_spacing_stretch``)
      - ≤ 1.5°
-     - **2.60**
-     - **2.52**
-     - **5.15**
+     - **1.80**
+     - **2.16**
+     - **3.04**
      - schematic
-     - ``quad`` bench, the figure of ``quad_spacing``
+     - ``quad`` bench, 8225722, the figure of ``quad_spacing``
      - stretch, missed
    * - Lowest duty cycle under mismatch (``duty_low``)
      - ≥ 47%
-     - 48.08
-     - 49.48
-     - 50.29
+     - 49.60
+     - 49.67
+     - 50.18
      - schematic
-     - ``quad`` bench
+     - ``quad`` bench, 8225722
      - met
    * - Highest duty cycle under mismatch (``duty_high``)
      - ≤ 53%
-     - 50.89
-     - 50.68
-     - **56.01**
+     - 50.91
+     - 50.80
+     - 51.87
      - schematic
-     - ``quad`` bench
-     - unmet at fast
+     - ``quad`` bench, 8225722
+     - met
    * - Seeded runs not divided at the nominal trim (``quad_undivided``, project)
      - 0
-     - **3**
      - 0
-     - **8**
+     - 0
+     - 0
      - schematic
-     - ``quad`` bench
-     - unmet at tt and fast
+     - ``quad`` bench, 8225722
+     - met
    * - Seeded runs whose oscillator cannot reach the frequency (``quad_unreached``, project)
      - 0
      - 0
      - 0
      - 0
      - schematic
-     - ``quad`` bench
+     - ``quad`` bench, 8225722
      - met
    * - Closed loop locks on transistors (``lock_typical`` at tt, ``lock_corners``)
      - ≥ 1
@@ -523,44 +523,44 @@ Every figure in this table comes from the spec check of the ``.ci/run`` of a cle
      - stretch, met
    * - Least bandwidth (``bandwidth_low``)
      - ≥ 7 MHz
-     - 7.59
-     - 7.19
-     - 7.87
+     - 7.56
+     - 7.09
+     - 7.91
      - model
-     - ``model`` bench
+     - ``model`` bench, 8225722
      - met
    * - Largest bandwidth (``bandwidth_high``)
      - ≤ 13 MHz
-     - 11.89
-     - 11.49
-     - 10.81
+     - 11.66
+     - 11.30
+     - 10.87
      - model
-     - ``model`` bench
+     - ``model`` bench, 8225722
      - met
    * - Peaking (``peaking``)
      - ≤ 1.5 dB
-     - 0.552
-     - 0.491
-     - 0.674
+     - 0.554
+     - 0.498
+     - 0.673
      - model
-     - ``model`` bench
+     - ``model`` bench, 8225722
      - met
    * - Cold start to lock, worst multiplier (``lock_time``)
      - ≤ 3 µs
-     - 2.25
-     - 2.36
-     - 1.74
+     - 2.15
+     - 2.30
+     - 1.73
      - model with the logic's RTL
-     - ``model`` bench
+     - ``model`` bench, 8225722
      - met
    * - Integrated jitter, 10 kHz to 125 MHz, worst multiplier (``jitter``)
      - ≤ 4 ps
-     - **4.81 (N 32)**
-     - **4.60 (N 28)**
-     - 3.97 (N 30)
+     - 2.81 (N 30)
+     - 3.64 (N 30)
+     - 2.35 (N 32)
      - model, estimate from simulated sensitivities and device noise
-     - ``model`` bench, noise budget
-     - unmet at tt and slow
+     - ``model`` bench, 8225722
+     - met
    * - Logic cases failed (``logic_bench``, tt only)
      - 0
      - 0

@@ -18,7 +18,7 @@ The divider is carried from a 65 nm, 1.2 V design ("Analysis and Design of High-
 
 ## Results
 
-Each bench runs at tt (0.70 V, 25 °C), slow (ss, 0.665 V, 125 °C, R +15%, C +10%) and fast (ff, 0.735 V, −40 °C, R −15%, C −10%). The figures below come from the `.ci/run` of a clean clone of a7a9cea, whose spec check ended OPEN with only the rows of `signoff/pending` failing. The source is the schematic (no layout is drawn), or the real-number model fitted to block simulations of the schematic at the same corner where the run column says model. The jitter figures are estimates from simulated sensitivities and device noise. The limits are the specification's. A figure in bold misses its limit and stands in `signoff/pending`.
+Each bench runs at tt (0.70 V, 25 °C), slow (ss, 0.665 V, 125 °C, R +15%, C +10%) and fast (ff, 0.735 V, −40 °C, R −15%, C −10%). The `vco`, `div`, `quad` and `model` rows come from the `.ci/run` of a clean clone of 8225722, the design with the long bias core, whose `loop` bench stopped on its probe's limit (`doc/notes/loop-bench-cost.md`). The other rows come from the `.ci/run` of a7a9cea, on the design before it, whose spec check ended OPEN with only the rows then open failing. The source is the schematic (no layout is drawn), or the real-number model fitted to block simulations of the schematic at the same corner where the run column says model. The jitter figures are estimates from simulated sensitivities and device noise. The limits are the specification's. A figure in bold misses its limit and stands in `signoff/pending`.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
@@ -87,7 +87,7 @@ The bias cell's core and every copy of it are therefore 1008 nm long, eight to o
 
 ## Cost
 
-Each bench prints its CPU seconds. These are from the `.ci/run` of a clean clone of a7a9cea on 8 cores with an empty HOME, where the last part of a doubled-wire-load sweep and other bench runs shared the machine for the first half hour, so the counts read a little high.
+Each bench prints its CPU seconds. The `quad` bench, which now runs three frequencies, took 1346, 1371 and 1598 CPU seconds at tt, slow and fast in the `.ci/run` of 8225722, where other bench runs shared the machine. The table is from the `.ci/run` of a clean clone of a7a9cea on 8 cores with an empty HOME, where the last part of a doubled-wire-load sweep and other bench runs shared the machine for the first half hour, so the counts read a little high.
 
 | bench | tt | slow | fast |
 |---|---|---|---|
