@@ -115,8 +115,8 @@ The probe and the ten-cycle run are the same deck until the reference source sta
 
 ## Probe limit with the long bias core
 
-**Failure.** In the `.ci/run` of 8225722 the `loop` bench stopped at tt and slow with "the step's edge falls at 44.86 ns (41.29 ns at slow), too late for 10 feedback periods within the probe's limit of 20 reference periods (80 ns)".
+**Failure.** In the `.ci/run` of 8225722 the `loop` bench stopped at tt and fast with "the step's edge falls at 44.86 ns (41.29 ns at fast), too late for 10 feedback periods within the probe's limit of 20 reference periods (80 ns)".
 
-**Cause.** The step is placed on the first feedback edge at least three bias settling times after en. With the bias core of 1008 nm devices and their larger gates, the bias in the probe settles in about 15 ns instead of 2.75 ns, so the edge moved from about 16 ns to about 45 ns, and its ten periods no longer fit in 80 ns.
+**Cause.** The step is placed on the first feedback edge at least three bias settling times after en. With the bias core of 1008 nm devices and their larger gates, the bias in the probe settles in about 15 ns instead of 2.75 ns, so the edge moved from about 16 ns to 45 ns at tt and 41 ns at fast, and its ten periods no longer fit in 80 ns. At slow it stays near 15 ns.
 
 **Fix.** The probe may run to 24 reference periods (96 ns), and the checkpoints that start the ten cycles early reach 60 ns, each probe run taking those that fall before its stop (`probe_checks`). The probe still starts at 57 ns and is run again longer when the edge is late, as before. No run of the bench with this limit had finished when this note was written, so its CPU seconds and figures are not known yet. The later edge lengthens both the probe and the ten-cycle run, which repeats the probe up to the edge.
