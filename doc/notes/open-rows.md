@@ -1,12 +1,12 @@
 # Open rows and their attempts
 
-Three rows of the specification are unmet on the design of 30eeef5 (schematic). `duty_high`, `quad_undivided` and `jitter`, unmet in the `.ci/run` of a7a9cea, are met at every corner since the bias core of attempt 4. Each design attempt made on a row is listed with its figures, so that a row can be judged against three recorded attempts. Bench changes that only measured a row more closely are not counted as attempts.
+Three rows of the specification are unmet (schematic). `quad_spacing` is measured on the design of 30eeef5, and the other two rows come from runs before it. `duty_high`, `quad_undivided` and `jitter`, unmet in the `.ci/run` of a7a9cea, are met at every corner since the bias core of attempt 4. Each design attempt made on a row is listed with its figures, so that a row can be judged against three recorded attempts. Bench changes that only measured a row more closely are not counted as attempts.
 
 | row | limit | figure (tt / slow / fast) | attempts | recorded in |
 |---|---|---|---|---|
 | `quad_spacing` | 3.0° | 1.80 / 2.16 / 3.04° (`quad` bench of 30eeef5) | 4 | `quad-spacing-attempts.md` |
-| `model_agreement` | 20% | 24.3 / 23.3 / 23.1% | 0 on the design | `loop-model-agreement.md` |
-| `band_drift_hold` | 0 cases | 6 of 48 | 0 on the design | `cold-start.md` |
+| `model_agreement` | 20% | 24.3 / 23.3 / 23.1% (`.ci/run` of a7a9cea, before the long bias core) | 0 on the design | `loop-model-agreement.md` |
+| `band_drift_hold` | 0 cases | 6 of 48 (`.ci/run` of a7a9cea, logic unchanged since) | 0 on the design | `cold-start.md` |
 
 ## Quadrature rows
 
