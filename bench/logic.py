@@ -6,7 +6,7 @@ import re
 import subprocess
 import sys
 
-from pllsim import logic_rtl, model, params as parameters, report
+from pllsim import division, logic_rtl, model, params as parameters, report
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 TESTBENCH = ROOT / "logic/tb/logic_tb.sv"
@@ -227,6 +227,12 @@ def cases(corner_params, folder, write_params):
         changed_path = write_params(changed, folder / f"params_{name}.txt", f"tt parameters with {name} windows")
         add(name, changed_path, "strict", case="cold", band_ok=band_ok,
             trim_ok=f"{mask(trim_choices(changed, frequency)):x}")
+
+    # every code divides, so the code lies half a full window below the top code
+    changed = windows(params, frequency, 7, 22)
+    changed_path = write_params(changed, folder / "params_trim_every_code.txt", "tt parameters with trim_every_code windows")
+    add("trim_every_code", changed_path, "strict", case="cold", band_ok=band_ok,
+        trim_ok=f"{mask([15 - division.TRIM_FULL_WIDTH // 2]):x}")
 
     # lock detection with the band held below the target
     band = nearest[0]

@@ -18,7 +18,6 @@ VMID = 0.35
 COARSE_POINTS = (0.25, 0.45)
 COARSE_LIMITS = (0.2, 0.5)
 SEARCH_TRIM = 8
-TRIM_FULL_WIDTH = 12
 WORKERS = 4
 
 STEP = "2p"
@@ -1008,13 +1007,14 @@ def band_step(point, target, band, scale, limit=None):
 
 
 def pick(window, width):
-    """The code that calibration takes from a window: its centre when both edges or neither lie in the
-    range, else half the full width from the lone edge, clipped to the range."""
+    """The code that calibration takes from a window: its centre when both edges lie in the range, else
+    half the full width from the lone edge, clipped to the range, taking the top code as the edge when
+    neither lies in it."""
     if window is None:
         return None
-    if window["low_open"] == window["high_open"]:
+    if not window["low_open"] and not window["high_open"]:
         return (window["low"] + window["high"]) // 2
-    half = (width if width is not None else TRIM_FULL_WIDTH) // 2
+    half = (width if width is not None else division.TRIM_FULL_WIDTH) // 2
     if window["low_open"]:
         return max(0, window["high"] - half)
     return min(15, window["low"] + half)

@@ -84,7 +84,8 @@ module weiqpll_trim_cal #(
     end
 
     // lone-edge rule: half a full window from the edge that was found
-    if ((next_low_pass == 6'sd0) == (next_high_pass == 6'sd15)) centre = (next_low_pass + next_high_pass) >>> 1;
+    // with both ends open the top end stands in for the upper edge, the one that moves with corner and frequency
+    if (next_low_pass != 6'sd0 && next_high_pass != 6'sd15) centre = (next_low_pass + next_high_pass) >>> 1;
     else if (next_low_pass == 6'sd0) centre = next_high_pass > HALF_WIDTH ? next_high_pass - HALF_WIDTH : 6'sd0;
     else centre = next_low_pass + HALF_WIDTH < 6'sd15 ? next_low_pass + HALF_WIDTH : 6'sd15;
 

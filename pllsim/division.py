@@ -11,6 +11,8 @@ from pllsim.oscillation import peak_to_peak
 
 MID_BAND = 8
 MID_TRIM = 8
+# the controller's TRIM_FULL_WIDTH
+TRIM_FULL_WIDTH = 12
 CONTROL = 0.35
 SOURCE_OHMS = 200
 SAMPLES = 64
@@ -423,7 +425,8 @@ def edge(divider, ghz, swing, inside, guess, step):
 
 def choose(windows):
     """The calibration's pick: the centre of a window with both edges found, or half the nearest
-    known full window from the one edge found."""
+    known full window (TRIM_FULL_WIDTH without one) from the one edge found, the top code standing
+    in for the upper edge when neither lies in the range."""
     full = {ghz: w["high"] - w["low"] for ghz, w in windows.items()
             if w and not w["low_open"] and not w["high_open"]}
     codes = {}
@@ -434,8 +437,8 @@ def choose(windows):
         if full:
             width = full[min(full, key=lambda known: abs(known - ghz))]
         else:
-            width = None
-        if w["low_open"] == w["high_open"] or width is None:
+            width = TRIM_FULL_WIDTH
+        if not w["low_open"] and not w["high_open"]:
             codes[ghz] = (w["low"] + w["high"]) // 2
         elif w["low_open"]:
             codes[ghz] = max(0, w["high"] - width // 2)

@@ -156,9 +156,15 @@ def test_lone_edge_stays_inside_the_trim_range():
     assert codes[8.0] == 15
 
 
-def test_without_a_full_window_the_found_span_is_centred():
-    windows = {6.5: window(0, 6, low_open=True), 8.0: window(9, 15, high_open=True), 7.0: window(0, 15, True, True)}
-    assert division.choose(windows) == {6.5: 3, 8.0: 12, 7.0: 7}
+def test_without_a_full_window_the_controllers_width_is_taken():
+    windows = {6.5: window(0, 7, low_open=True), 8.0: window(8, 15, high_open=True), 7.0: window(0, 15, True, True)}
+    assert division.choose(windows) == {6.5: 1, 8.0: 14, 7.0: 9}
+
+
+def test_a_window_open_at_both_ends_steps_down_from_the_top_code():
+    windows = {6.5: window(0, 15, True, True), 7.5: window(3, 11)}
+    assert division.choose(windows)[6.5] == 15 - 4
+    assert division.choose({7.0: window(0, 15, True, True)}) == {7.0: 15 - division.TRIM_FULL_WIDTH // 2}
 
 
 def test_no_window_gives_no_code():

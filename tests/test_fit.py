@@ -119,13 +119,22 @@ def new_search(divider):
 WINDOWS = [(low, high) for low in range(16) for high in range(low, 16)]
 
 
+def controller_code(low, high):
+    """weiqpll_trim_cal's pick with its full width of 12 codes, written out."""
+    if low > 0 and high < 15:
+        return (low + high) // 2
+    if low == 0:
+        return max(0, high - 6)
+    return min(15, low + 6)
+
+
 @pytest.mark.parametrize("low, high", WINDOWS)
 def test_the_trim_window_and_code_are_the_div_benchs_from_any_guess(low, high):
     found = new_search(FakeDivider(low, high))
     assert found == {"low": low, "high": high, "low_open": low == 0, "high_open": high == 15}
     for guess in range(16):
         assert old_search(FakeDivider(low, high), guess) == found
-    assert division.choose({7.0: found})[7.0] == (low + high) // 2
+    assert division.choose({7.0: found})[7.0] == controller_code(low, high)
 
 
 @pytest.mark.parametrize("high", range(16))
@@ -154,8 +163,8 @@ def test_last_dividing_bisects_toward_the_failing_code(inside, beyond, edge):
     assert fit.last_dividing(lambda code: divider.divides(7.0, code, 0.6), inside, beyond) == edge
 
 
-@pytest.mark.parametrize("low, high, code", [(0, 14, 7), (0, 5, 2), (0, 15, 7), (3, 11, 7)])
-def test_divider_trim_picks_the_centre_of_the_window_at_the_target(monkeypatch, low, high, code):
+@pytest.mark.parametrize("low, high, code", [(0, 14, 8), (0, 5, 0), (0, 15, 9), (3, 11, 7), (4, 15, 10)])
+def test_divider_trim_picks_the_controllers_code_at_the_target(monkeypatch, low, high, code):
     divider = FakeDivider(low, high)
     divider.results = {}
     swings = []

@@ -607,7 +607,8 @@ def test_pick_follows_the_calibration_rule():
     assert quad.pick({"low": 0, "high": 13, "low_open": True, "high_open": False}, 8) == 9
     assert quad.pick({"low": 0, "high": 4, "low_open": True, "high_open": False}, None) == 0
     assert quad.pick({"low": 6, "high": 15, "low_open": False, "high_open": True}, None) == 12
-    assert quad.pick({"low": 0, "high": 15, "low_open": True, "high_open": True}, None) == 7
+    assert quad.pick({"low": 0, "high": 15, "low_open": True, "high_open": True}, None) == 15 - 6
+    assert quad.pick({"low": 0, "high": 15, "low_open": True, "high_open": True}, 8) == 11
     assert quad.pick(None, None) is None
 
 
