@@ -316,7 +316,7 @@ A cold start is a release of ``rst_n`` followed by a write of ctrl with enable s
      - 1
      - 1
      - 0
-     - A code divides when the vdiv and odiv counts agree within one. Both edges of the dividing window are found and the centre is taken. No dividing code ends in state 7 with trim_fail.
+     - A code divides when the vdiv and odiv counts agree within one. Both edges of the dividing window are found and the centre is taken, or half a full window from the one edge inside the range, from code 15 when both ends divide. No dividing code ends in state 7 with trim_fail.
      - 21 cycles a code, 2 codes when codes 0 and 15 divide, at most 9 codes (0.76 µs)
    * - 5
      - settle

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification alone before any circuit was drawn. The faults that could be shown with a concrete case are R1 to R8, and the plan was revised for each. A second reading of the revised plan gave R9 to R13, and a reading of the quadrature bench, the loop comparison and the noise budget against the built design gave R14 to R21. R22 and R23 came from later runs of the benches. R24 to R29 came from cases of the ``logic`` bench that cut a signal or write a register in the middle of the sequence, and R30 from the shorter band search. R31 to R33 came from the ``quad`` bench run with other seeds and the middle of the range, and from a reading of the bias cell against its mismatch. Their failing figures are from the model at tt's parameters, with the testbench of the repair run on the logic before it (``python3 -m bench.logic --only NAME`` on the logic of ddfa409). Each now has a test that runs in the sign-off, named in the table. The logic cases run in the ``logic`` bench, where the control logic closes its loops around the real-number model with the parameters fitted at each corner, and the loop figures in the ``model`` bench, which fits the model from block simulations at the corner.
+The plan was reviewed against the specification alone before any circuit was drawn. The faults that could be shown with a concrete case are R1 to R8, and the plan was revised for each. A second reading of the revised plan gave R9 to R13, and a reading of the quadrature bench, the loop comparison and the noise budget against the built design gave R14 to R21. R22 and R23 came from later runs of the benches. R24 to R29 came from cases of the ``logic`` bench that cut a signal or write a register in the middle of the sequence, and R30 from the shorter band search. R31 to R33 came from the ``quad`` bench run with other seeds and the middle of the range, and from a reading of the bias cell against its mismatch, and R34 from the ``quad`` bench run at fixed codes. Their failing figures are from the model at tt's parameters, with the testbench of the repair run on the logic before it (``python3 -m bench.logic --only NAME`` on the logic of ddfa409). Each now has a test that runs in the sign-off, named in the table. The logic cases run in the ``logic`` bench, where the control logic closes its loops around the real-number model with the parameters fitted at each corner, and the loop figures in the ``model`` bench, which fits the model from block simulations at the corner.
 
 Severity is high where the fault loses lock or fails a row at a corner, medium where it erodes a margin, and low where it costs simulation time or a bench's resolution.
 
@@ -63,7 +63,7 @@ Severity is high where the fault loses lock or fails a row at a corner, medium w
      - Trim calibration at full amplitude can pick a wrong code when the trim range cuts off one window edge. At slow with mult 32 the centre of the found edges lands 13.6% from 4.0 GHz, outside the half-amplitude window.
      - high
      - When an edge lies beyond the trim range, the code is placed half a known full window from the edge that was found. Codes are chosen at full amplitude and tested at half.
-     - ``logic`` bench: ``trim_end_low``, ``trim_end_high`` and ``trim_single_low`` (windows cut off by the end of the trim range, where the lone-edge rule places the code). The ``div`` bench chooses codes at full amplitude and tests them at −6 dB. On transistors trim 0 divides over the whole range at every corner, so the lone-edge rule is exercised on the model only.
+     - ``logic`` bench: ``trim_end_low``, ``trim_end_high`` and ``trim_single_low`` (windows cut off by the end of the trim range, where the lone-edge rule places the code). The ``div`` bench chooses codes at full amplitude and tests them at −6 dB. On transistors trim 0 divides over the whole range at every corner, so the rule from the upper edge sets every code there (R34), and the rule from the lower edge is exercised on the model only.
    * - R11
      - The quadrature bench as planned drives the divider from ideal ck and ckb, and the ck/ckb skew of the oscillator under mismatch (budgeted at 1.0°) does not enter the spacing row.
      - high
@@ -179,3 +179,8 @@ Severity is high where the fault loses lock or fails a row at a corner, medium w
      - medium
      - A deck without an operating point starts from the seed's bias cell settled alone, then without an operating point, a failed step reruns at 0.5 ps, a retune that does not land bisects coarse and changes band at a coarse limit, and the replay check takes the recorded crossings round the period and then at each net's mid-swing. A seed still failing after these stops the bench with its name, and a seed that cannot reach its frequency counts in ``quad_unreached``.
      - ``tests/test_quad_bench.py`` (each recovery and its limit), and ``quad`` with ``QUAD_SEEDS=20-39`` at slow and fast on 3f11fb3, where every seed simulated.
+   * - R34
+     - When both ends of the trim range divided, calibration took the centre code 7. On transistors code 0 divides at every corner, every code divides over the whole range at fast and below 8.0 GHz at tt, and the divider then runs fast against its input, so code 7 lay well below the codes of the smallest spacing error. The ``quad`` bench read 3.04° at fast (seed 15, 6.5 GHz) in the ``.ci/run`` of 350ed12, and 2.24° and 2.10° at worst with codes 12 and 15 in scratch runs.
+     - medium
+     - Code 15 stands in for the upper edge when both ends divide, and the lone-edge rule places the code ``TRIM_FULL_WIDTH``/2 below it (code 9), with the margin that the rule keeps to a found edge. The ``quad`` bench of cd0a60e reads 1.69, 2.16 and 2.70° at tt, slow and fast (``doc/notes/quad-spacing-attempts.md``, attempt 5).
+     - ``logic`` bench: ``trim_every_code`` (every code divides, the code must be 9). ``tests/test_fit.py`` checks ``division.choose`` against the rule written out for every window, and ``tests/test_quad_bench.py`` checks ``pick()``. ``quad`` bench at every corner.

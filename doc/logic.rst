@@ -299,7 +299,7 @@ Trim calibration
 
 The calibration runs with hold high on the band just chosen. A trim code divides when the vdiv and odiv counts over a 16-cycle window differ by at most one and both reach ``TRIM_WINDOW`` counts, one a reference cycle (R4, R29). The minimum lies well below the 26 counts of the slowest target and keeps a stopped prescaler (no count against no count) from passing as a dividing code. Otherwise odiv above vdiv means that the divider runs fast and needs a higher code. The first code tried is 0. If it does not divide, a binary search over codes 1 to 15, steered by that sign, finds a dividing code. Two more binary searches then find the last dividing code on each side of it. Each of them tries the end of the range first, because the divider's window often runs past one end, and codes that have failed bound each search, so no code is tried twice. When codes 0 and 15 both divide, the code is found after two trials. A search also ends once the code no longer depends on the edge that is still open, which happens when code 0 divides and the upper edge is known to lie at code ``TRIM_FULL_WIDTH``/2 or below, or in the mirror case at the top.
 
-When both edges lie inside the range, the code is the centre of the two, rounded down. When code 0 or code 15 still divides, that edge lies beyond the range, and the code is placed ``TRIM_FULL_WIDTH``/2 codes from the edge that was found and clipped to the range (R10). The default full width of 12 codes must be replaced by the width measured on the divider once a window with both edges inside the range is known. If the first search runs out of codes, the sequencer stops with trim_fail.
+When both edges lie inside the range, the code is the centre of the two, rounded down. When code 0 or code 15 still divides, that edge lies beyond the range, and the code is placed ``TRIM_FULL_WIDTH``/2 codes from the edge that was found and clipped to the range (R10). When both do, code 15 stands in for the upper edge, the one that moves with the corner and the frequency on transistors, and the code is 9 (R34). The default full width of 12 codes must be replaced by the width measured on the divider once a window with both edges inside the range is known. If the first search runs out of codes, the sequencer stops with trim_fail.
 
 Lock detection
 --------------

@@ -18,7 +18,7 @@ The divider is carried from a 65 nm, 1.2 V design ("Analysis and Design of High-
 
 ## Results
 
-Each bench runs at tt (0.70 V, 25 °C), slow (ss, 0.665 V, 125 °C, R +15%, C +10%) and fast (ff, 0.735 V, −40 °C, R −15%, C −10%). The `vco`, `div`, `quad` and `model` rows come from the `.ci/run` of a clean clone of 8225722, the design with the long bias core, whose `loop` bench stopped on its probe's limit (`doc/notes/loop-bench-cost.md`). The other rows come from the `.ci/run` of a7a9cea, on the design before it, whose spec check ended OPEN with only the rows then open failing. The source is the schematic (no layout is drawn), or the real-number model fitted to block simulations of the schematic at the same corner where the run column says model. The jitter figures are estimates from simulated sensitivities and device noise. The limits are the specification's. A figure in bold misses its limit and stands in `signoff/pending`.
+Each bench runs at tt (0.70 V, 25 °C), slow (ss, 0.665 V, 125 °C, R +15%, C +10%) and fast (ff, 0.735 V, −40 °C, R −15%, C −10%). The `vco` and `model` rows come from the `.ci/run` of a clean clone of 8225722, the design with the long bias core. The `div` rows at tt and fast, the `quad` rows at tt and fast and the `loop` rows come from the benches of cd0a60e, which adds the calibration rule of design review R34, and the `div` and `quad` rows at slow, which that rule does not move, from 8225722. The other rows come from the `.ci/run` of a7a9cea, on the design before the long bias core, whose spec check ended OPEN with only the rows then open failing. The source is the schematic (no layout is drawn), or the real-number model fitted to block simulations of the schematic at the same corner where the run column says model. The jitter figures are estimates from simulated sensitivities and device noise. The limits are the specification's. A figure in bold misses its limit and stands in `signoff/pending`.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
@@ -27,17 +27,17 @@ Each bench runs at tt (0.70 V, 25 °C), slow (ss, 0.665 V, 125 °C, R +15%, C +1
 | least band overlap (`band_overlap`) | ≥ 25% | 59.76 | 59.58 | 60.71 | `vco` bench |
 | top band with controls at vmid (`vco_vmid_high`) | ≥ 8.0 GHz | 10.14 | 8.27 | 12.46 | `vco` bench |
 | bottom band with controls at vmid (`vco_vmid_low`) | ≤ 6.5 GHz | 4.53 | 3.37 | 6.21 | `vco` bench |
-| lowest input divided at −6 dB (`div_low`) | ≤ 6.5 GHz | 3.10 | 3.35 | ≤ 2.5 | `div` bench, window edge within 50 MHz, 2.5 GHz is the search bound |
+| lowest input divided at −6 dB (`div_low`) | ≤ 6.5 GHz | 3.15 | 3.35 | ≤ 2.5 | `div` bench, window edge within 50 MHz, 2.5 GHz is the search bound |
 | highest input divided at −6 dB (`div_high`) | ≥ 8.0 GHz | 13.65 | 9.15 | ≥ 16 | `div` bench, window edge within 50 MHz, 16 GHz is the search bound |
 | input not divided by any code (`div_gap`) | ≤ 0 MHz | 0 | 0 | 0 | `div` bench |
-| worst quadrature spacing error under mismatch (`quad_spacing`) | ≤ 3.0° | 1.80 | 2.16 | **3.04** | `quad` bench, 20 seeds at 6.5, 7.25 and 8.0 GHz |
-| lowest duty cycle under mismatch (`duty_low`) | ≥ 47% | 49.60 | 49.67 | 50.18 | `quad` bench |
-| highest duty cycle under mismatch (`duty_high`) | ≤ 53% | 50.91 | 50.80 | 51.87 | `quad` bench |
+| worst quadrature spacing error under mismatch (`quad_spacing`) | ≤ 3.0° | 1.69 | 2.16 | 2.70 | `quad` bench, 20 seeds at 6.5, 7.25 and 8.0 GHz |
+| lowest duty cycle under mismatch (`duty_low`) | ≥ 47% | 49.60 | 49.67 | 49.98 | `quad` bench |
+| highest duty cycle under mismatch (`duty_high`) | ≤ 53% | 50.74 | 50.80 | 51.57 | `quad` bench |
 | seeded runs not divided at the nominal trim (`quad_undivided`) | 0 | 0 | 0 | 0 | `quad` bench |
 | seeded runs whose oscillator cannot reach the frequency (`quad_unreached`) | 0 | 0 | 0 | 0 | `quad` bench |
 | closed loop locks on transistors (`lock_typical` at tt, `lock_corners`) | ≥ 1 | 1 | 1 | 1 | `loop` bench, settling and ten-cycle runs |
-| supply power in lock (`power`, tt only) | ≤ 20 mW | 5.74 |  |  | `loop` bench, ten-cycle run |
-| model against the ten transistor cycles (`model_agreement`) | ≤ 20% | **24.3** | **23.3** | **23.1** | `loop` bench, correction rates, model and schematic |
+| supply power in lock (`power`, tt only) | ≤ 20 mW | 5.85 |  |  | `loop` bench, ten-cycle run |
+| model against the ten transistor cycles (`model_agreement`) | ≤ 20% | 11.1 | 15.0 | 11.2 | `loop` bench, correction rates, model and schematic |
 | detector and pump dead zone (`pfdcp_dead_zone`) | ≤ 2.5 ps | 0.00 | 0.00 | 0.00 | `pfdcp` bench |
 | worst up and down current mismatch (`pfdcp_mismatch`) | ≤ 5% | 2.06 | 1.51 | 2.87 | `pfdcp` bench |
 | reference spur at the oscillator (`spur`, stretch) | ≤ −35 dBc | −74.9 | −78.5 | −71.4 | `pfdcp` bench |
@@ -55,7 +55,7 @@ Each bench runs at tt (0.70 V, 25 °C), slow (ss, 0.665 V, 125 °C, R +15%, C +1
 
 The `vco_vmid_high`, `vco_vmid_low`, `pfdcp_dead_zone`, `pfdcp_mismatch`, `quad_undivided`, `quad_unreached` and `band_drift_hold` rows are added by the project and are not in the specification. The whole transistor settling run was stopped unfinished after 79.8 CPU minutes, so the `loop` bench takes the two-run form (`doc/notes/loop-whole-run.md`).
 
-The `div` rows are the window edges of the calibrated code at 6 dB below the delivered swing (`doc/notes/div-window-edges.md`). `model_agreement` compares the correction rates fitted to the ten transistor cycles and to the model, and the transistors' first corrections are about 1.2 times the model's (`doc/notes/loop-model-agreement.md`). The bandwidth and peaking rows are the extremes over coarse at 0.2, 0.35 and 0.5 V and the four multipliers, with Kf measured at each point (`doc/notes/loop-bandwidth-coarse-kf.md`). The lock time runs from the enable write until the phase error stays within 10 ps (`doc/notes/cold-start.md`). The jitter estimate takes the BSIM-CMG flicker defaults, because the ASAP7 cards set none, and its largest share is the oscillator's own devices since the bias core was lengthened, which took the bias cell's share at tt from 3.76 to 1.71 ps (`doc/noise.rst`, `doc/notes/noise-bias-vbn.md`). The `logic` bench has `trim_off_high` as a listed miss (`tests/cases/logic_misses.txt`). The drift cases that miss pick the farther of two bands because of the band search's resolution (design review R30, `doc/notes/cold-start.md`).
+The `div` rows are the window edges of the calibrated code at 6 dB below the delivered swing (`doc/notes/div-window-edges.md`). `model_agreement` compares the correction rates fitted to the ten transistor cycles and to the model, and the transistors correct 1.11 to 1.15 times as fast as the model (`doc/notes/loop-model-agreement.md`). The bandwidth and peaking rows are the extremes over coarse at 0.2, 0.35 and 0.5 V and the four multipliers, with Kf measured at each point (`doc/notes/loop-bandwidth-coarse-kf.md`). The lock time runs from the enable write until the phase error stays within 10 ps (`doc/notes/cold-start.md`). The jitter estimate takes the BSIM-CMG flicker defaults, because the ASAP7 cards set none, and its largest share is the oscillator's own devices since the bias core was lengthened, which took the bias cell's share at tt from 3.76 to 1.71 ps (`doc/noise.rst`, `doc/notes/noise-bias-vbn.md`). The `logic` bench has `trim_off_high` as a listed miss (`tests/cases/logic_misses.txt`). The drift cases that miss pick the farther of two bands because of the band search's resolution (design review R30, `doc/notes/cold-start.md`).
 
 ## Running it
 
@@ -83,7 +83,7 @@ The error was split by block at tt and 8.0 GHz over 20 seeds, before the blocks 
 
 The bias moves vtail and with it the divider's window, and a divider near the edge of its window turns its mismatch into a much larger error. With the divider's clocked tails, the converters' input inverters and the drivers enlarged, the same deck gave 2.60° at tt and 2.47° at slow (8.0 GHz). At fast the bias cell's mismatch alone then left all eight undivided runs and 55.6% duty (`make quad-split` on b3d3fa9, schematic).
 
-The bias cell's core and every copy of it are therefore 1008 nm long, eight to one with 118 mV across R1 (`doc/notes/bias-core-mismatch.md`). Over the `quad` bench's seeds the divider's tail current now spreads by 1.06%, 0.65% and 1.24% (σ) at tt, slow and fast, against 20.05%, 9.50% and 28.98% on 68e34e3, and every seed divides at every corner and crossing. The worst spacing error is 1.80°, 2.16° and 3.04° at tt, slow and fast (`quad` bench of 30eeef5 at 6.5, 7.25 and 8.0 GHz, schematic), so the row still misses at fast by 0.04° (`doc/notes/quad-spacing-attempts.md`, attempt 4).
+The bias cell's core and every copy of it are therefore 1008 nm long, eight to one with 118 mV across R1 (`doc/notes/bias-core-mismatch.md`). Over the `quad` bench's seeds the divider's tail current now spreads by 1.06%, 0.65% and 1.24% (σ) at tt, slow and fast, against 20.05%, 9.50% and 28.98% on 68e34e3, and every seed divides at every corner and crossing. The worst spacing error was then 1.80°, 2.16° and 3.04° at tt, slow and fast (`quad` bench of 30eeef5 at 6.5, 7.25 and 8.0 GHz, schematic). Where both ends of the trim range divide, which on transistors happens over the whole range at fast and below 8.0 GHz at tt, calibration now places the code half a full window below code 15 (code 9) instead of taking the centre code 7 (design review R34). The `quad` bench of cd0a60e then reads 1.69° at tt and 2.70° at fast, and slow keeps 2.16° because its windows all have an upper edge inside the range (`doc/notes/quad-spacing-attempts.md`, attempt 5).
 
 ## Cost
 
@@ -104,19 +104,19 @@ The spec check took 2563 s and about 14,950 CPU seconds, the faults check (the `
 
 ## Corner crossings
 
-The specification's ranges also allow four crossings that the sign-off corners do not cover: ss at 0.665 V and −40 °C with slow passives (`ss_cold`), ff at 0.665 V and 125 °C with fast passives (`ff_hot`), ss at 0.665 V and 125 °C with fast passives (`ss_fast_rc`) and ff at 0.735 V and −40 °C with slow passives (`ff_slow_rc`). Each bench ran there once, outside CI, on the schematic, by `signoff sim` of the configuration that `pllsim/crossings.py` writes (`doc/notes/corner-crossings.md`). The `div` and `quad` rows are from the design of 30eeef5, with the long bias core, and the other rows from that of b3d3fa9. The `vco` run used the benches of b3d3fa9, and the `pfdcp`, `quad`, `model` and `loop` runs that stopped or misread there were made again with the mended benches of 5c00454, 1e80cbb and 3be5715, 8796228 and 63ba84d.
+The specification's ranges also allow four crossings that the sign-off corners do not cover: ss at 0.665 V and −40 °C with slow passives (`ss_cold`), ff at 0.665 V and 125 °C with fast passives (`ff_hot`), ss at 0.665 V and 125 °C with fast passives (`ss_fast_rc`) and ff at 0.735 V and −40 °C with slow passives (`ff_slow_rc`). Each bench ran there once, outside CI, on the schematic, by `signoff sim` of the configuration that `pllsim/crossings.py` writes (`doc/notes/corner-crossings.md`). The `div` and `quad` rows are from the design of cd0a60e, with the long bias core and the calibration rule of R34, and the other rows from that of b3d3fa9. The `vco` run used the benches of b3d3fa9, and the `pfdcp`, `quad`, `model` and `loop` runs that stopped or misread there were made again with the mended benches of 5c00454, 1e80cbb and 3be5715, 8796228 and 63ba84d.
 
 | bench | ss_cold | ff_hot | ss_fast_rc | ff_slow_rc |
 |---|---|---|---|---|
 | `vco`, every row | met | met | met | met |
-| `div`, every row (30eeef5) | met | met | met | met |
+| `div`, every row (cd0a60e) | met | met | met | met |
 | `pfdcp`, every row | met | met | met | met (2.56%, 0 ps, −87.2 dBc) |
-| `quad` (30eeef5) | met (2.15°) | met (1.86°) | met (2.20°) | **3.30°**, every run divided, duty 49.97 to 51.24% |
+| `quad` (cd0a60e) | met (2.15°) | met (1.74°) | met (2.20°) | **3.30°**, every run divided, duty 49.97 to 51.24% |
 | `model`, `lock_time` | 2.53 µs | 1.87 µs | 2.12 µs | 2.65 µs |
 | `model`, other rows | **jitter 5.20 ps** | **bandwidth_low 6.96 MHz**, **jitter 4.07 ps** | **bandwidth_high 15.54 MHz** | **bandwidth_low 6.42 MHz**, **jitter 4.17 ps** |
 | `loop` | not run | not run | not run | locked, **`model_agreement` 28.2%** |
 
-The lock times at `ff_hot` and `ss_fast_rc` are with the logic of 1062e49, the others with the present logic. The misses are those of the sign-off corners, made larger. The quadrature miss at `ff_slow_rc` is the fast corner's seed and pair. The `model` and `loop` figures predate the long bias core, which lowered the jitter estimate at every sign-off corner, and were not rerun on it. The bandwidth and agreement rows follow the loop gain. The `crossings` entry of `signoff/pending` holds these misses.
+The lock times at `ff_hot` and `ss_fast_rc` are with the logic of 1062e49, the others with the present logic. The misses are those of the sign-off corners, made larger. The quadrature miss at `ff_slow_rc` is seed 15 at 8.0 GHz, whose code is set by the lone-edge rule there, while the sign-off corners meet the row. The `model` and `loop` figures predate the long bias core, which lowered the jitter estimate at every sign-off corner, and were not rerun on it. The bandwidth and agreement rows follow the loop gain. The `crossings` entry of `signoff/pending` holds these misses.
 
 ## Blocks
 

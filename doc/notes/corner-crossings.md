@@ -131,6 +131,27 @@ The bias core of 1008 nm devices (`bias-core-mismatch.md`) and the matched oscil
 
 2.50 GHz is the lower bound of the `div` search. Every seed divides at every crossing, against 6 and 17 undivided runs at `ss_cold` and `ff_slow_rc` on b3d3fa9, and the two seeds that could not reach 8.0 GHz at `ss_cold` now reach it. The spacing row misses at `ff_slow_rc` only, with seed 15 at 8.0 GHz (clk180 to clk270), the seed and pair of the fast corner's miss. It stands with `quad_spacing` in `signoff/pending`. The `vco`, `pfdcp` and `model` benches were not rerun at the crossings on this design, so their tables above are those of b3d3fa9.
 
+## Divider and quadrature with the calibration rule of cd0a60e
+
+Where both ends of the trim range divide, calibration now takes code 9 instead of the centre code 7 (`quad-spacing-attempts.md`, attempt 5). The `div` and `quad` benches ran again at the four crossings on cd0a60e (the `make crossings` targets of both benches, each held to two processors with `taskset`, four runs at once while three `loop` runs shared the machine at low priority, schematic).
+
+| figure | limit | ss_cold | ff_hot | ss_fast_rc | ff_slow_rc |
+|---|---|---|---|---|---|
+| `flow_ghz` (`div_low`) | ≤ 6.5 | 2.50 | 5.15 | 5.60 | 2.50 |
+| `fhigh_ghz` (`div_high`) | ≥ 8.0 | 12.20 | 15.05 | 13.20 | 11.75 |
+| `gap_mhz` (`div_gap`) | ≤ 0 | 0 | 0 | 0 | 0 |
+| `div` CPU seconds | | 414 | 405 | 517 | 477 |
+| codes at 6.5, 7.25 and 8.0 GHz | | 7, 4, 2 | 9, 9, 9 | 7, 9, 6 | 7, 4, 1 |
+| `spacing_err_deg` (`quad_spacing`) | ≤ 3.0 | 2.15 | 1.74 | 2.20 | **3.30** |
+| `spacing_rms_deg` | | 0.72 | 0.65 | 0.79 | 1.14 |
+| `duty_min_pct` (`duty_low`) | ≥ 47 | 49.31 | 49.80 | 49.71 | 49.97 |
+| `duty_max_pct` (`duty_high`) | ≤ 53 | 50.17 | 51.32 | 51.62 | 51.24 |
+| `undivided_runs` (`quad_undivided`) | 0 | 0 | 0 | 0 | 0 |
+| `unreached_runs` (`quad_unreached`) | 0 | 0 | 0 | 0 | 0 |
+| `quad` CPU seconds | | 1752 | 1110 | 1183 | 1482 |
+
+Only `ff_hot` and one frequency of `ss_fast_rc` have every code dividing, so the rule moved those codes alone. At `ff_hot` the spacing fell from 1.86 to 1.74° and the `div` window reaches 15.05 GHz instead of 14.15 GHz. The other crossings read as on 30eeef5, because their windows have a lone edge (or, at `ss_fast_rc` and 6.5 GHz, a lower edge inside the range). The miss at `ff_slow_rc` stays at 3.30° (seed 15, clk180 to clk270, 8.0 GHz, code 1 of the window 0 to 7), where slow passives close the window below code 8 and the lone-edge rule sets the code. It is listed under `crossings` in `signoff/pending`. Other codes were not tried there.
+
 ## Not run
 
 The `loop` bench was run at `ff_slow_rc` only, and the `logic` bench at no crossing. The `quad` runs at `ff_hot` and `ss_fast_rc` were not repeated with the bench of 3be5715. The bench changes above leave every converging deck at tt, slow and fast as it was. For the two mends of this note, `pfdcp` was run again at fast (above) and `model` at tt (blocks on the schematic, loop rows on the model), with 5c00454:

@@ -62,3 +62,15 @@ With the bias settled the free-running feedback period still moved, from 7.54 ps
 The correction rate is 0.2403 on transistors and 0.1979 in the model, so `model_err_pct` is 21.4% and the row still misses at slow. The largest difference of the two records is 12.1 ps. The bench took 5047 CPU seconds: 151 for the fit, 29 for the bias-alone run, 2016 for the settling run and 2414 for the probe and the ten-cycle run (113 ns of loop time). The machine was shared with other simulations, and the tt run that started beside it was stopped during its transistor runs, so these times are above what CI would see, but the transistor runs hold about 50% more loop time than before (57 ns of probe against 24 ns).
 
 The difference lies in the size of the corrections, not in the drift. What the pumps added to the transistors' phase error, against the run with the pumps off, was 18.2, 39.7, 57.5 and 70.3 ps at the first four edges, and the model's, against its constant drift, 15.0, 32.1, 46.9 and 58.4 ps, 1.22 to 1.24 times less. The ratio falls to 1.11 by the tenth edge, as both loops approach the whole step. The fine control fell by 16.7 mV over the first cycle on transistors and by 13.9 mV in the model (at its first feedback edge), 1.20 times less, so each detector pulse moves the fine node about 20% further on transistors than the model's I_p/C_rip predicts. The model's I_p comes from 1 ns pulses into an output held at vmid (`tests/cases/params_slow.txt`), while the pulses here are 100 ps and shorter, so charge that each pulse carries beyond I_p times its width (switch charge, the detector's reset pulse) is the first suspect. It was not simulated. The same shortfall was seen at tt and fast in the first form (fine step 13.6 against 16.3 mV at tt, 11.8 against 16.3 mV at fast), so if the rate follows the fine step there as it does at slow, tt would read about 20% and fast about 38%. That is an estimate from the first form's figures, because tt and fast were not run with this form of the bench.
+
+## On the long bias core
+
+The `loop` bench ran at every corner on cd0a60e (`signoff sim signoff/weiqpll.toml loop --corner C`, schematic, the analog design of 30eeef5 with the long bias core, and trim codes 9, 2 and 9 from the calibration rule of design review R34). The three runs shared the machine at low priority with the `quad` and `div` runs of that commit, so their CPU seconds read high.
+
+| corner | band, trim | `cycles_rate` | `model_rate` | `model_err_pct` | `power_mw` | CPU s (probe, ten cycles) |
+|---|---|---|---|---|---|---|
+| tt | 9, 9 | 0.1925 | 0.1733 | 11.1 | 5.85 | 3554 (1573, 2532) |
+| slow | 13, 2 | 0.1928 | 0.1677 | 15.0 | 4.41 | 1852 (664, 1293) |
+| fast | 4, 9 | 0.2254 | 0.2027 | 11.2 | 7.87 | 3558 (1550, 2515) |
+
+The row is met at every corner, against 24.3, 23.3 and 23.1% before the long core. The `.ci/run` of 350ed12, on the same analog design with trim 7, 4 and 7, reported the row met as well. The transistors still correct 1.11 to 1.15 times as fast as the model. The probe at tt and fast ran twice, to 57 ns and again to 90 ns, because the step's edge now falls near 45 ns (`loop-bench-cost.md`), which is where the extra CPU seconds of those corners go.

@@ -163,3 +163,20 @@ At fast every code divides at all three frequencies without mismatch, so calibra
 | 15 | 1.84° (seed 15) | 0.66° | 50.21 to 50.98% | 0 | 644 |
 
 7.25 and 8.0 GHz were not run at the other codes, and neither tt, where every code divides at 6.5 and 7.25 GHz as well, nor the crossings. A rule that takes the top code when both edges lie outside the range would change `logic/weiqpll_trim_cal.sv`, the bench's `pick()` that mirrors it and the `logic` bench's trim cases, and is the next attempt on `quad_spacing`. It is not made yet.
+
+## Attempt 5 (kept)
+
+On transistors code 0 divides at every corner and frequency, so the lower edge of the window never lies inside the range, and the upper edge is the one that follows the corner and the frequency (code 12 at tt and 8.0 GHz, codes 10, 7 and 5 at slow). At fast and at tt below 8.0 GHz code 15 divides as well, and calibration took the centre code 7. The divider runs fast against its input there, so code 7 sat well below the codes with the smallest spacing error, and the fast miss of attempt 4 lay at 6.5 GHz.
+
+The codes were compared in scratch copies of the bench of 350ed12 whose `pick()` returned a fixed code when both ends divide, and were otherwise unchanged (`signoff sim signoff/weiqpll.toml quad --corner C`, schematic, the analog design of 30eeef5, 20 seeds, with `QUAD_GHZ=6.5,7.25` at tt because 8.0 GHz keeps its lone-edge code 6). Code 7 is the bench in the `.ci/run` of 350ed12, and code 9 the bench of cd0a60e.
+
+| code where every code divides | tt 6.5 / 7.25 GHz | fast 6.5 / 7.25 / 8.0 GHz | worst over both | fast duty | CPU s tt, fast |
+|---|---|---|---|---|---|
+| 7 (centre) | 1.80 / 1.61° | 3.04 / 2.38 / 1.95° | 3.04° | 50.18 to 51.87% | 1355, 1580 (three frequencies) |
+| 9 | 1.60 / 1.69° | 2.70 / 2.07 / 1.67° | 2.70° | 49.98 to 51.57% | 1135, 1117 (three frequencies) |
+| 12 | 1.68 / 1.95° | 2.24 / 1.73 / 1.66° | 2.24° | 49.66 to 51.21% | 918, 1132 |
+| 15 | 1.88 / 2.10° | 1.84 / 1.60 / 2.09° | 2.10° | 49.28 to 50.98% | 900, 1299 |
+
+The best code moves with the corner and the frequency, from about 15 at fast and 6.5 GHz to 9 or below at tt and 7.25 GHz. Codes 12 and 15 give the lowest worst figure, but they leave 3 codes and none to an upper edge that may lie just beyond the range. At tt the edge is at 12 for 8.0 GHz and beyond 15 for 7.25 GHz, so it lies near 16 there, and the band's frequency at vmid, at which calibration runs, can sit a few percent below the target, where the window reaches higher codes (the `trim_off_high` case of the `logic` bench fails in that way). The rule kept therefore treats code 15 as the upper edge when both ends divide and applies the lone-edge rule to it, which places the code `TRIM_FULL_WIDTH`/2 below it (code 9) with the same margin that the rule keeps to a found edge. `logic/weiqpll_trim_cal.sv`, `division.choose` (used by the `div` and `loop` benches) and `pick()` of the `quad` bench follow it. `division.choose` also takes `TRIM_FULL_WIDTH` when no window with both edges is known, as the controller does, where it used to centre the found span, so the `loop` bench's code at slow moves from 4 to 2 (window 0 to 8 at 7.0 GHz).
+
+With code 9, the `quad` bench of cd0a60e meets `quad_spacing` at every corner: 1.69° at tt (seed 1, clk0 to clk90, 7.25 GHz), 2.16° at slow (unchanged, its windows all have a lone edge) and 2.70° at fast (seed 15, clk180 to clk270, 6.5 GHz), with rms 0.56, 0.65 and 0.85°, duty 49.60 to 51.57% and every run dividing. The 2.0° aim is met at tt only, and the 1.5° stretch row at no corner.
