@@ -342,12 +342,12 @@ A cold start is a release of ``rst_n`` followed by a write of ctrl with enable s
 
 From enable to the closing of the loop the sequence takes 0.92 µs when codes 0 and 15 both divide, at most 1.26 µs when the divider's window runs past one end of the trim range and at most 1.51 µs when both of its edges lie inside it. Each band of the walk adds 0.24 µs.
 
-The lock time is taken in the model with the logic's RTL, from the write of enable until the phase error stays within ±10 ps, at each multiplier. The worst multiplier at each corner is the ``lock_time`` row of the performance table (``model`` bench, 8225722). The lock flag rises later, after the settle wait and the four detection windows. Its time (``flag_us``) at the sign-off corners in that run is not recorded in the project's documents. At the four crossings the ``model`` bench gave flag times of 2.774 to 2.858 µs, in the runs named under Corner crossings.
+The lock time is taken in the model with the logic's RTL, from the write of enable until the phase error stays within ±10 ps, at each multiplier. The worst multiplier at each corner is the ``lock_time`` row of the performance table (``model`` bench of the ``.ci/run`` of 4f4af6d). The lock flag rises later, after the settle wait and the four detection windows. Its time (``flag_us``) at the sign-off corners in that run is not recorded in the project's documents. At the four crossings the ``model`` bench gave flag times of 2.774 to 2.858 µs, in the runs named under Corner crossings.
 
 Performance
 -----------
 
-Every figure in this table comes from the spec check of a ``.ci/run`` of a clean clone (``make test``, which runs ``signoff run signoff/weiqpll.toml``). The rows whose run names 8225722 are from that run, on the design with the long bias core, where the ``loop`` bench stopped on its probe's limit. The other rows are from the run of a7a9cea, on the design before it, whose verdict was OPEN with only the rows then open failing. The figures are those of the README's results table. The source column says whether a figure is from the schematic, from the model fitted to the schematic at the same corner, or from the logic's routed layout. A figure in bold misses its limit and is listed as unmet. A stretch row gates nothing.
+Every figure in this table comes from the spec check of the ``.ci/run`` of a clean clone of 4f4af6d (``make test``, which runs ``signoff run signoff/weiqpll.toml``), on the design with the long bias core and the calibration rule of design review R34, whose verdict was OPEN with only ``band_drift_hold`` failing. The figures are those of the README's results table. The source column says whether a figure is from the schematic, from the model fitted to the schematic at the same corner, or from the logic's routed layout. A figure in bold misses its limit and is listed as unmet. A stretch row gates nothing.
 
 .. list-table::
    :header-rows: 1
@@ -367,7 +367,7 @@ Every figure in this table comes from the spec check of a ``.ci/run`` of a clean
      - 2.99
      - 5.61
      - schematic
-     - ``vco`` bench, 8225722
+     - ``vco`` bench
      - met
    * - Highest band, highest frequency (``vco_high``)
      - ≥ 8.0 GHz
@@ -375,7 +375,7 @@ Every figure in this table comes from the spec check of a ``.ci/run`` of a clean
      - 8.97
      - 13.37
      - schematic
-     - ``vco`` bench, 8225722
+     - ``vco`` bench
      - met
    * - Least band overlap (``band_overlap``)
      - ≥ 25%
@@ -383,7 +383,7 @@ Every figure in this table comes from the spec check of a ``.ci/run`` of a clean
      - 59.58
      - 60.71
      - schematic
-     - ``vco`` bench, 8225722
+     - ``vco`` bench
      - met
    * - Top band with controls at vmid (``vco_vmid_high``, project)
      - ≥ 8.0 GHz
@@ -391,7 +391,7 @@ Every figure in this table comes from the spec check of a ``.ci/run`` of a clean
      - 8.27
      - 12.46
      - schematic
-     - ``vco`` bench, 8225722
+     - ``vco`` bench
      - met
    * - Bottom band with controls at vmid (``vco_vmid_low``, project)
      - ≤ 6.5 GHz
@@ -399,23 +399,23 @@ Every figure in this table comes from the spec check of a ``.ci/run`` of a clean
      - 3.37
      - 6.21
      - schematic
-     - ``vco`` bench, 8225722
+     - ``vco`` bench
      - met
    * - Lowest input divided at −6 dB (``div_low``)
      - ≤ 6.5 GHz
      - 3.10
-     - 3.35
+     - 3.50
      - ≤ 2.5
      - schematic
-     - ``div`` bench, 8225722, 2.5 GHz is the search bound
+     - ``div`` bench, 2.5 GHz is the search bound
      - met
    * - Highest input divided at −6 dB (``div_high``)
      - ≥ 8.0 GHz
      - 13.65
-     - 9.15
+     - 9.70
      - ≥ 16
      - schematic
-     - ``div`` bench, 8225722, 16 GHz is the search bound
+     - ``div`` bench, 16 GHz is the search bound
      - met
    * - Input not divided by any code (``div_gap``)
      - ≤ 0 MHz
@@ -423,39 +423,39 @@ Every figure in this table comes from the spec check of a ``.ci/run`` of a clean
      - 0
      - 0
      - schematic
-     - ``div`` bench, 8225722
+     - ``div`` bench
      - met
    * - Worst quadrature spacing error under mismatch (``quad_spacing``)
      - ≤ 3.0°
-     - 1.80
+     - 1.69
      - 2.16
-     - **3.04**
+     - 2.70
      - schematic
-     - ``quad`` bench, 8225722, 20 seeds at 6.5, 7.25 and 8.0 GHz
-     - unmet at fast
+     - ``quad`` bench, 20 seeds at 6.5, 7.25 and 8.0 GHz
+     - met
    * - Worst quadrature spacing error, stretch (``quad_spacing_stretch``)
      - ≤ 1.5°
-     - **1.80**
+     - **1.69**
      - **2.16**
-     - **3.04**
+     - **2.70**
      - schematic
-     - ``quad`` bench, 8225722, the figure of ``quad_spacing``
+     - ``quad`` bench, the figure of ``quad_spacing``
      - stretch, missed
    * - Lowest duty cycle under mismatch (``duty_low``)
      - ≥ 47%
      - 49.60
      - 49.67
-     - 50.18
+     - 49.98
      - schematic
-     - ``quad`` bench, 8225722
+     - ``quad`` bench
      - met
    * - Highest duty cycle under mismatch (``duty_high``)
      - ≤ 53%
-     - 50.91
+     - 50.74
      - 50.80
-     - 51.87
+     - 51.57
      - schematic
-     - ``quad`` bench, 8225722
+     - ``quad`` bench
      - met
    * - Seeded runs not divided at the nominal trim (``quad_undivided``, project)
      - 0
@@ -463,7 +463,7 @@ Every figure in this table comes from the spec check of a ``.ci/run`` of a clean
      - 0
      - 0
      - schematic
-     - ``quad`` bench, 8225722
+     - ``quad`` bench
      - met
    * - Seeded runs whose oscillator cannot reach the frequency (``quad_unreached``, project)
      - 0
@@ -471,7 +471,7 @@ Every figure in this table comes from the spec check of a ``.ci/run`` of a clean
      - 0
      - 0
      - schematic
-     - ``quad`` bench, 8225722
+     - ``quad`` bench
      - met
    * - Closed loop locks on transistors (``lock_typical`` at tt, ``lock_corners``)
      - ≥ 1
@@ -483,7 +483,7 @@ Every figure in this table comes from the spec check of a ``.ci/run`` of a clean
      - met
    * - Supply power in lock (``power``, tt only)
      - ≤ 20 mW
-     - 5.74
+     - 5.85
      -
      -
      - schematic
@@ -491,12 +491,12 @@ Every figure in this table comes from the spec check of a ``.ci/run`` of a clean
      - met
    * - Model against the ten transistor cycles (``model_agreement``)
      - ≤ 20%
-     - **24.3**
-     - **23.3**
-     - **23.1**
+     - 11.1
+     - 15.0
+     - 11.2
      - model and schematic
      - ``loop`` bench, correction rates
-     - unmet
+     - met
    * - Detector and pump dead zone (``pfdcp_dead_zone``, project)
      - ≤ 2.5 ps
      - 0.00
@@ -516,8 +516,8 @@ Every figure in this table comes from the spec check of a ``.ci/run`` of a clean
    * - Reference spur at the oscillator (``spur``, stretch)
      - ≤ −35 dBc
      - −74.9
-     - −78.5
-     - −71.4
+     - −80.5
+     - −71.1
      - schematic
      - ``pfdcp`` bench, with the oscillator's gain
      - stretch, met
@@ -527,7 +527,7 @@ Every figure in this table comes from the spec check of a ``.ci/run`` of a clean
      - 7.09
      - 7.91
      - model
-     - ``model`` bench, 8225722
+     - ``model`` bench
      - met
    * - Largest bandwidth (``bandwidth_high``)
      - ≤ 13 MHz
@@ -535,7 +535,7 @@ Every figure in this table comes from the spec check of a ``.ci/run`` of a clean
      - 11.30
      - 10.87
      - model
-     - ``model`` bench, 8225722
+     - ``model`` bench
      - met
    * - Peaking (``peaking``)
      - ≤ 1.5 dB
@@ -543,7 +543,7 @@ Every figure in this table comes from the spec check of a ``.ci/run`` of a clean
      - 0.498
      - 0.673
      - model
-     - ``model`` bench, 8225722
+     - ``model`` bench
      - met
    * - Cold start to lock, worst multiplier (``lock_time``)
      - ≤ 3 µs
@@ -551,7 +551,7 @@ Every figure in this table comes from the spec check of a ``.ci/run`` of a clean
      - 2.30
      - 1.73
      - model with the logic's RTL
-     - ``model`` bench, 8225722
+     - ``model`` bench
      - met
    * - Integrated jitter, 10 kHz to 125 MHz, worst multiplier (``jitter``)
      - ≤ 4 ps
@@ -559,7 +559,7 @@ Every figure in this table comes from the spec check of a ``.ci/run`` of a clean
      - 3.64 (N 30)
      - 2.35 (N 32)
      - model, estimate from simulated sensitivities and device noise
-     - ``model`` bench, 8225722
+     - ``model`` bench
      - met
    * - Logic cases failed (``logic_bench``, tt only)
      - 0
@@ -595,7 +595,7 @@ Every figure in this table comes from the spec check of a ``.ci/run`` of a clean
      - met
    * - Worst setup slack, slow and fast libraries, 5% derate (``flow_setup``)
      - ≥ 0 ns
-     - 0.480
+     - 0.476
      -
      -
      - extracted routed layout of the logic
@@ -603,7 +603,7 @@ Every figure in this table comes from the spec check of a ``.ci/run`` of a clean
      - met
    * - Worst hold slack, slow and fast libraries, 5% derate (``flow_hold``)
      - ≥ 0 ns
-     - 0.021
+     - 0.024
      -
      -
      - extracted routed layout of the logic
@@ -702,7 +702,7 @@ The specification's ranges also allow four crossings that the sign-off corners d
      - met
      - met
      - met
-     - design of 30eeef5
+     - design of cd0a60e
    * - ``pfdcp``, every row
      - met
      - met
@@ -711,10 +711,10 @@ The specification's ranges also allow four crossings that the sign-off corners d
      - bench of b3d3fa9, at ff_slow_rc of 5c00454
    * - ``quad``
      - met (2.15°)
-     - met (1.86°)
+     - met (1.74°)
      - met (2.20°)
      - **3.30°**, every run divided, duty 49.97 to 51.24%
-     - design of 30eeef5, 20 seeds at 6.5, 7.25 and 8.0 GHz
+     - design of cd0a60e, 20 seeds at 6.5, 7.25 and 8.0 GHz
    * - ``model``, ``lock_time``
      - 2.53 µs
      - 1.87 µs
@@ -734,7 +734,7 @@ The specification's ranges also allow four crossings that the sign-off corners d
      - locked, ``model_agreement`` **28.2%**
      - 63ba84d, ``make crossing-loop CROSSING=ff_slow_rc``
 
-The lock times at ff_hot and ss_fast_rc are with the logic of 1062e49, and the others with the present logic. The jitter figures are estimates from simulated sensitivities and device noise. The ``logic`` bench was not run at any crossing, and the ``loop`` bench only at ff_slow_rc. The misses are those of the sign-off corners, larger. The ``div`` and ``quad`` runs are on the design with the long bias core, and the other benches on that of b3d3fa9, before it. The quadrature miss at ff_slow_rc is the fast corner's seed and pair, and the bandwidth and agreement rows follow the loop gain.
+The lock times at ff_hot and ss_fast_rc are with the logic of 1062e49, and the others with the present logic. The jitter figures are estimates from simulated sensitivities and device noise. The ``logic`` bench was not run at any crossing, and the ``loop`` bench only at ff_slow_rc. The misses are those of the sign-off corners, larger. The ``div`` and ``quad`` runs are on the design with the long bias core and the calibration rule of design review R34, and the other benches on that of b3d3fa9, before it. The quadrature miss at ff_slow_rc is seed 15 at 8.0 GHz, whose code the lone-edge rule sets from the window 0 to 7, while the sign-off corners meet the row. The bandwidth and agreement rows follow the loop gain.
 
 Doubled wire load
 -----------------
@@ -809,7 +809,7 @@ Every row was judged again with ``cwire`` doubled at every corner (``make wire-l
      - −0.82
      - unmet
 
-The rows above are from the sweep of 584f27d, before the long bias core. On the design of 30eeef5 the ``quad`` bench at fast reads 3.04° and 51.87% at 1× and 2.99° and 51.82% at 2× (``signoff sim build/wire2x/weiqpll.toml quad --corner fast``), with every run divided at both loads, and tt and slow read 1.79° and 2.23° at 2×. The other rows were not swept again on that design.
+The rows above are from the sweep of 584f27d, before the long bias core. On the design of 30eeef5 the ``quad`` bench at fast reads 3.04° and 51.87% at 1× and 2.99° and 51.82% at 2× (``signoff sim build/wire2x/weiqpll.toml quad --corner fast``), with every run divided at both loads, and tt and slow read 1.79° and 2.23° at 2×. With the calibration rule of cd0a60e the same runs read 1.78°, 2.23° and 2.65° at tt, slow and fast at 2× against 1.69°, 2.16° and 2.70° at 1×, with the highest duty 51.53% and every run divided. The other rows were not swept again on that design.
    * - ``model_agreement``
      - ≤ 20%
      - 24.32 at tt
@@ -832,18 +832,12 @@ No release is cut while an item of the open list (``signoff/pending``) stands. E
    * - Item
      - Figure
      - Reason
-   * - ``quad_spacing``
-     - 3.04° at fast
-     - Four attempts are recorded. The larger tails, converters and drivers were kept, 84 nm converter inputs were reverted, a higher calibration code was not kept, and the long bias core was kept. With it every seed divides and the duty holds at every corner, and the fast error of 3.04° (``quad`` bench of 30eeef5) comes from the divider and the converters, about 2° each with mismatch on one block alone.
-   * - ``model_agreement``
-     - 24.3%, 23.3%, 23.1%
-     - The transistors' first corrections and fine step are about 1.2 times the model's, which points at the charge of short pump pulses beyond the pump current times the pulse width, and that charge has not been simulated.
    * - ``band_drift_hold``
      - 6 of 48 drift cases
      - The last step of the band search compares two 56-cycle counts taken apart, which can be off by two counts (2% at N = 28) against the 1% by which each case places its target nearer one band. Lock holds and coarse stays within 0.30 to 0.43 V in all six, and a search whose counts share a window edge is not designed yet.
    * - ``crossings``
      - see Corner crossings
-     - The quadrature miss at ff_slow_rc (3.30°) and the agreement miss are those of rows open at the corners and wait on the same design. The jitter misses were measured before the long bias core and not rerun on it. The bandwidth misses follow Kf against the resistor scale, and Ip at ff_hot, and need a retune of Ip or R_p that is not made yet. The ``loop`` bench was not run at three crossings.
+     - The quadrature miss at ff_slow_rc (3.30°) is set by the lone-edge code there, and the agreement miss (28.2%) predates the long bias core, which met the row at every corner. The jitter misses were measured before the long bias core and not rerun on it. The bandwidth misses follow Kf against the resistor scale, and Ip at ff_hot, and need a retune of Ip or R_p that is not made yet. The ``loop`` bench was not run at three crossings.
    * - ``fb_port``
      -
      - The analog top level does not bring out ``fb``, which the lock detector counts (see Pins).

@@ -18,7 +18,7 @@ The divider is carried from a 65 nm, 1.2 V design ("Analysis and Design of High-
 
 ## Results
 
-Each bench runs at tt (0.70 V, 25 °C), slow (ss, 0.665 V, 125 °C, R +15%, C +10%) and fast (ff, 0.735 V, −40 °C, R −15%, C −10%). The `vco` and `model` rows come from the `.ci/run` of a clean clone of 8225722, the design with the long bias core. The `div` rows at tt and fast, the `quad` rows at tt and fast and the `loop` rows come from the benches of cd0a60e, which adds the calibration rule of design review R34, and the `div` and `quad` rows at slow, which that rule does not move, from 8225722. The other rows come from the `.ci/run` of a7a9cea, on the design before the long bias core, whose spec check ended OPEN with only the rows then open failing. The source is the schematic (no layout is drawn), or the real-number model fitted to block simulations of the schematic at the same corner where the run column says model. The jitter figures are estimates from simulated sensitivities and device noise. The limits are the specification's. A figure in bold misses its limit and stands in `signoff/pending`.
+Each bench runs at tt (0.70 V, 25 °C), slow (ss, 0.665 V, 125 °C, R +15%, C +10%) and fast (ff, 0.735 V, −40 °C, R −15%, C −10%). Every row comes from the spec check of the `.ci/run` of a clean clone of 4f4af6d (8 cores, empty HOME), the design with the long bias core and the calibration rule of design review R34, which ended OPEN with only `band_drift_hold` failing. The source is the schematic (no layout is drawn), or the real-number model fitted to block simulations of the schematic at the same corner where the run column says model. The jitter figures are estimates from simulated sensitivities and device noise. The limits are the specification's. A figure in bold misses its limit and stands in `signoff/pending`.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
@@ -27,8 +27,8 @@ Each bench runs at tt (0.70 V, 25 °C), slow (ss, 0.665 V, 125 °C, R +15%, C +1
 | least band overlap (`band_overlap`) | ≥ 25% | 59.76 | 59.58 | 60.71 | `vco` bench |
 | top band with controls at vmid (`vco_vmid_high`) | ≥ 8.0 GHz | 10.14 | 8.27 | 12.46 | `vco` bench |
 | bottom band with controls at vmid (`vco_vmid_low`) | ≤ 6.5 GHz | 4.53 | 3.37 | 6.21 | `vco` bench |
-| lowest input divided at −6 dB (`div_low`) | ≤ 6.5 GHz | 3.15 | 3.35 | ≤ 2.5 | `div` bench, window edge within 50 MHz, 2.5 GHz is the search bound |
-| highest input divided at −6 dB (`div_high`) | ≥ 8.0 GHz | 13.65 | 9.15 | ≥ 16 | `div` bench, window edge within 50 MHz, 16 GHz is the search bound |
+| lowest input divided at −6 dB (`div_low`) | ≤ 6.5 GHz | 3.15 | 3.50 | ≤ 2.5 | `div` bench, window edge within 50 MHz, 2.5 GHz is the search bound |
+| highest input divided at −6 dB (`div_high`) | ≥ 8.0 GHz | 13.65 | 9.70 | ≥ 16 | `div` bench, window edge within 50 MHz, 16 GHz is the search bound |
 | input not divided by any code (`div_gap`) | ≤ 0 MHz | 0 | 0 | 0 | `div` bench |
 | worst quadrature spacing error under mismatch (`quad_spacing`) | ≤ 3.0° | 1.69 | 2.16 | 2.70 | `quad` bench, 20 seeds at 6.5, 7.25 and 8.0 GHz |
 | lowest duty cycle under mismatch (`duty_low`) | ≥ 47% | 49.60 | 49.67 | 49.98 | `quad` bench |
@@ -40,7 +40,7 @@ Each bench runs at tt (0.70 V, 25 °C), slow (ss, 0.665 V, 125 °C, R +15%, C +1
 | model against the ten transistor cycles (`model_agreement`) | ≤ 20% | 11.1 | 15.0 | 11.2 | `loop` bench, correction rates, model and schematic |
 | detector and pump dead zone (`pfdcp_dead_zone`) | ≤ 2.5 ps | 0.00 | 0.00 | 0.00 | `pfdcp` bench |
 | worst up and down current mismatch (`pfdcp_mismatch`) | ≤ 5% | 2.06 | 1.51 | 2.87 | `pfdcp` bench |
-| reference spur at the oscillator (`spur`, stretch) | ≤ −35 dBc | −74.9 | −78.5 | −71.4 | `pfdcp` bench |
+| reference spur at the oscillator (`spur`, stretch) | ≤ −35 dBc | −74.9 | −80.5 | −71.1 | `pfdcp` bench |
 | least bandwidth (`bandwidth_low`) | ≥ 7 MHz | 7.56 | 7.09 | 7.91 | `model` bench, model |
 | largest bandwidth (`bandwidth_high`) | ≤ 13 MHz | 11.66 | 11.30 | 10.87 | `model` bench, model |
 | peaking (`peaking`) | ≤ 1.5 dB | 0.554 | 0.498 | 0.673 | `model` bench, model |
@@ -50,8 +50,8 @@ Each bench runs at tt (0.70 V, 25 °C), slow (ss, 0.665 V, 125 °C, R +15%, C +1
 | outputs unknown after reset (`logic_reset`, tt only) | 0 | 0 |  |  | `logic` bench, Icarus |
 | drift cases that lose lock, leave compliance or pick an unexpected band (`band_drift_hold`, tt only) | 0 | **6** (of 48) |  |  | `logic` bench |
 | detailed-route violations of the logic (`flow_violations`) | 0 | 0 |  |  | `flow` bench, stock flow, routed layout |
-| worst setup slack, slow and fast libraries, 5% derate (`flow_setup`) | ≥ 0 ns | 0.480 |  |  | `flow` bench, extracted routed layout |
-| worst hold slack, slow and fast libraries, 5% derate (`flow_hold`) | ≥ 0 ns | 0.021 |  |  | `flow` bench, extracted routed layout |
+| worst setup slack, slow and fast libraries, 5% derate (`flow_setup`) | ≥ 0 ns | 0.476 |  |  | `flow` bench, extracted routed layout |
+| worst hold slack, slow and fast libraries, 5% derate (`flow_hold`) | ≥ 0 ns | 0.024 |  |  | `flow` bench, extracted routed layout |
 
 The `vco_vmid_high`, `vco_vmid_low`, `pfdcp_dead_zone`, `pfdcp_mismatch`, `quad_undivided`, `quad_unreached` and `band_drift_hold` rows are added by the project and are not in the specification. The whole transistor settling run was stopped unfinished after 79.8 CPU minutes, so the `loop` bench takes the two-run form (`doc/notes/loop-whole-run.md`).
 
@@ -87,20 +87,20 @@ The bias cell's core and every copy of it are therefore 1008 nm long, eight to o
 
 ## Cost
 
-Each bench prints its CPU seconds. The `quad` bench, which now runs three frequencies, took 1346, 1371 and 1598 CPU seconds at tt, slow and fast in the `.ci/run` of 8225722, where other bench runs shared the machine. The table is from the `.ci/run` of a clean clone of a7a9cea on 8 cores with an empty HOME, where the last part of a doubled-wire-load sweep and other bench runs shared the machine for the first half hour, so the counts read a little high.
+Each bench prints its CPU seconds. The table is from the `.ci/run` of a clean clone of 4f4af6d on 8 cores with an empty HOME, on an otherwise idle machine.
 
 | bench | tt | slow | fast |
 |---|---|---|---|
-| `vco` | 260 | 236 | 300 |
-| `div` | 468 | 379 | 420 |
-| `quad` | 839 | 807 | 949 |
-| `model` | 892 | 842 | 969 |
-| `pfdcp` | 327 | 309 | 338 |
-| `loop` | 2116 | 1749 | 2099 |
-| `logic` | 116 | | |
-| `flow` | 540 | | |
+| `vco` | 306 | 273 | 361 |
+| `div` | 544 | 493 | 402 |
+| `quad` | 1340 | 1337 | 1303 |
+| `model` | 1003 | 931 | 1029 |
+| `pfdcp` | 335 | 314 | 322 |
+| `loop` | 3126 | 1567 | 3053 |
+| `logic` | 113 | | |
+| `flow` | 519 | | |
 
-The spec check took 2563 s and about 14,950 CPU seconds, the faults check (the `model` and `pfdcp` benches at three corners, `logic` and `flow` once) 696 s and about 4,050 CPU seconds, and the whole `.ci/run` 3323 s (55 minutes). CI therefore needs about 19,000 CPU seconds, against about 21,900 in the `.ci/run` of b3d3fa9. A second `.ci/run`, of 038531f on an otherwise idle machine, took 2925 s (49 minutes), with 2168 s and about 15,900 CPU seconds in the spec check and 713 s and about 4,100 in the faults check. A whole CI therefore costs 19,000 to 20,000 CPU seconds. On a machine of 2 cores that is at least 2.6 hours, over CI's limit of two hours, and the aim of 15,000 CPU seconds is not reached. The `loop` bench is 40% of the spec check, and its transistor runs and settling run could not be cut without moving its figures (`doc/notes/loop-bench-cost.md`). The cuts and what was tried are recorded in the notes on each bench's CPU time (`vco-cpu.md`, `div-bench-cpu.md`, `quad-bench-cpu.md`, `model-bench-cpu.md` and `loop-bench-cost.md` in `doc/notes/`).
+The spec check took 2800 s and about 18,700 CPU seconds, the faults check (the `model` and `pfdcp` benches at three corners, `logic` and `flow` once) 708 s and about 4,050 CPU seconds, and the whole `.ci/run` 3553 s (59 minutes). CI therefore needs about 22,700 CPU seconds, against 19,000 to 20,000 in the `.ci/runs` of a7a9cea and 038531f. The `quad` bench grew by about 1,400 CPU seconds when it took the middle of the range, and the `loop` bench by about 1,000 at each of tt and fast, where the long bias core puts the step's edge near 45 ns and the probe runs a second time to 90 ns (`doc/notes/loop-bench-cost.md`). On a machine of 2 cores that is at least 3.2 hours, over CI's limit of two hours, and the aim of 15,000 CPU seconds is not reached. The `loop` bench is 40% of the spec check, and its transistor runs and settling run could not be cut without moving its figures (`doc/notes/loop-bench-cost.md`). The cuts and what was tried are recorded in the notes on each bench's CPU time (`vco-cpu.md`, `div-bench-cpu.md`, `quad-bench-cpu.md`, `model-bench-cpu.md` and `loop-bench-cost.md` in `doc/notes/`).
 
 ## Corner crossings
 

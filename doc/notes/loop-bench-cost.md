@@ -119,4 +119,6 @@ The probe and the ten-cycle run are the same deck until the reference source sta
 
 **Cause.** The step is placed on the first feedback edge at least three bias settling times after en. With the bias core of 1008 nm devices and their larger gates, the bias in the probe settles in about 15 ns instead of 2.75 ns, so the edge moved from about 16 ns to 45 ns at tt and 41 ns at fast, and its ten periods no longer fit in 80 ns. At slow it stays near 15 ns.
 
-**Fix.** The probe may run to 24 reference periods (96 ns), and the checkpoints that start the ten cycles early reach 60 ns, each probe run taking those that fall before its stop (`probe_checks`). The probe still starts at 57 ns and is run again longer when the edge is late, as before. No run of the bench with this limit had finished when this note was written, so its CPU seconds and figures are not known yet. The later edge lengthens both the probe and the ten-cycle run, which repeats the probe up to the edge.
+**Fix.** The probe may run to 24 reference periods (96 ns), and the checkpoints that start the ten cycles early reach 60 ns, each probe run taking those that fall before its stop (`probe_checks`). The probe still starts at 57 ns and is run again longer when the edge is late, as before. The later edge lengthens both the probe and the ten-cycle run, which repeats the probe up to the edge.
+
+**Result.** In the `.ci/run` of a clean clone of 4f4af6d the bench locked at every corner, with `model_agreement` 11.1, 15.0 and 11.2% and 5.85 mW at tt. It took 3126, 1567 and 3053 CPU seconds at tt, slow and fast, against 2116, 1749 and 2099 in the `.ci/run` of a7a9cea. At tt and fast the probe ran to 57 ns, found the edge near 45 ns and ran again to 90 ns, so a first probe of 90 ns would save one probe run there and lengthen the one at slow. That change is not made.
