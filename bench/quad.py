@@ -1006,20 +1006,6 @@ def band_step(point, target, band, scale, limit=None):
     return band, limit
 
 
-def pick(window, width):
-    """The code that calibration takes from a window: its centre when both edges lie in the range, else
-    half the full width from the lone edge, clipped to the range, taking the top code as the edge when
-    neither lies in it."""
-    if window is None:
-        return None
-    if not window["low_open"] and not window["high_open"]:
-        return (window["low"] + window["high"]) // 2
-    half = (width if width is not None else division.TRIM_FULL_WIDTH) // 2
-    if window["low_open"]:
-        return max(0, window["high"] - half)
-    return min(15, window["low"] + half)
-
-
 def full_width(windows, ghz):
     """Width of the window with both edges inside the range whose frequency is nearest ghz, the lower
     frequency on a tie, or None. windows maps each frequency to its window."""
@@ -1389,7 +1375,7 @@ def main():
     figures, points, trims, nominal_runs = {}, {}, {}, []
     for ghz in FREQUENCIES_GHZ:
         point, window_found, divider = found[ghz]
-        trim = pick(window_found, full_width({known: found[known][1] for known in FREQUENCIES_GHZ}, ghz))
+        trim = division.pick(window_found, full_width({known: found[known][1] for known in FREQUENCIES_GHZ}, ghz))
         if trim is None:
             raise measure.MeasureError(f"no trim code divides {ghz} GHz without mismatch")
         tag = f"{round(ghz * 1000)}mhz"

@@ -183,4 +183,4 @@ Severity is high where the fault loses lock or fails a row at a corner, medium w
      - When both ends of the trim range divided, calibration took the centre code 7. On transistors code 0 divides at every corner, every code divides over the whole range at fast and below 8.0 GHz at tt, and the divider then runs fast against its input, so code 7 lay well below the codes of the smallest spacing error. The ``quad`` bench read 3.04° at fast (seed 15, 6.5 GHz) in the ``.ci/run`` of 350ed12, and 2.24° and 2.10° at worst with codes 12 and 15 in scratch runs.
      - medium
      - Code 15 stands in for the upper edge when both ends divide, and the lone-edge rule places the code ``TRIM_FULL_WIDTH``/2 below it (code 9), with the margin that the rule keeps to a found edge. The ``quad`` bench of cd0a60e reads 1.69, 2.16 and 2.70° at tt, slow and fast (``doc/notes/quad-spacing-attempts.md``, attempt 5).
-     - ``logic`` bench: ``trim_every_code`` (every code divides, the code must be 9). ``tests/test_fit.py`` checks ``division.choose`` against the rule written out for every window, and ``tests/test_quad_bench.py`` checks ``pick()``. ``quad`` bench at every corner.
+     - ``logic`` bench: ``trim_every_code`` (every code divides, the code must be 9). ``tests/test_fit.py`` checks ``division.choose`` against the rule written out for every window, and ``tests/test_quad_bench.py`` checks ``division.pick``, which the ``quad`` bench calls, on single windows. ``tests/test_div_bench.py`` checks that ``division.TRIM_FULL_WIDTH`` is the controller's parameter. ``quad`` bench at every corner.

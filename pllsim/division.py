@@ -423,28 +423,27 @@ def edge(divider, ghz, swing, inside, guess, step):
     return inside, beyond == end + step
 
 
+def pick(window, width=None):
+    """The calibration's code from one window: the centre when both edges lie in the range, else half
+    the full width (TRIM_FULL_WIDTH when None) from the lone edge, clipped to the range, the top code
+    standing in for the upper edge when neither lies in it."""
+    if window is None:
+        return None
+    if not window["low_open"] and not window["high_open"]:
+        return (window["low"] + window["high"]) // 2
+    half = (width if width is not None else TRIM_FULL_WIDTH) // 2
+    if window["low_open"]:
+        return max(0, window["high"] - half)
+    return min(15, window["low"] + half)
+
+
 def choose(windows):
-    """The calibration's pick: the centre of a window with both edges found, or half the nearest
-    known full window (TRIM_FULL_WIDTH without one) from the one edge found, the top code standing
-    in for the upper edge when neither lies in the range."""
+    """pick() for every frequency, with the full width of the nearest window whose edges both lie in
+    the range."""
     full = {ghz: w["high"] - w["low"] for ghz, w in windows.items()
             if w and not w["low_open"] and not w["high_open"]}
-    codes = {}
-    for ghz, w in windows.items():
-        if w is None:
-            codes[ghz] = None
-            continue
-        if full:
-            width = full[min(full, key=lambda known: abs(known - ghz))]
-        else:
-            width = TRIM_FULL_WIDTH
-        if not w["low_open"] and not w["high_open"]:
-            codes[ghz] = (w["low"] + w["high"]) // 2
-        elif w["low_open"]:
-            codes[ghz] = max(0, w["high"] - width // 2)
-        else:
-            codes[ghz] = min(15, w["low"] + width // 2)
-    return codes
+    width = {ghz: full[min(full, key=lambda known: abs(known - ghz))] if full else None for ghz in windows}
+    return {ghz: pick(w, width[ghz]) for ghz, w in windows.items()}
 
 
 def predicted_trim(free, ghz):

@@ -1,4 +1,6 @@
 import concurrent.futures
+import pathlib
+import re
 import itertools
 import threading
 
@@ -707,3 +709,9 @@ def test_stalled_ring_gives_none_and_other_failures_raise(monkeypatch):
     monkeypatch.setattr(div, "free_running", crashed)
     with pytest.raises(div.ngspice.SimulationError):
         div.free_or_none(None, 15)
+
+
+def test_the_full_width_is_the_controllers():
+    source = (pathlib.Path(__file__).resolve().parents[1] / "logic/weiqpll_ctrl.sv").read_text()
+    found = re.search(r"parameter int TRIM_FULL_WIDTH = (\d+)", source)
+    assert found and int(found.group(1)) == division.TRIM_FULL_WIDTH

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from bench import quad
+from pllsim import division
 from pllsim.measure import MeasureError
 
 ROOT = quad.ROOT
@@ -601,15 +602,15 @@ def test_window_search_without_a_dividing_code_gives_none():
     assert quad.search_window(FakeDivider([]), 6.5) is None
 
 
-def test_pick_follows_the_calibration_rule():
-    assert quad.pick({"low": 2, "high": 9, "low_open": False, "high_open": False}, None) == 5
-    assert quad.pick({"low": 0, "high": 13, "low_open": True, "high_open": False}, None) == 13 - 6
-    assert quad.pick({"low": 0, "high": 13, "low_open": True, "high_open": False}, 8) == 9
-    assert quad.pick({"low": 0, "high": 4, "low_open": True, "high_open": False}, None) == 0
-    assert quad.pick({"low": 6, "high": 15, "low_open": False, "high_open": True}, None) == 12
-    assert quad.pick({"low": 0, "high": 15, "low_open": True, "high_open": True}, None) == 15 - 6
-    assert quad.pick({"low": 0, "high": 15, "low_open": True, "high_open": True}, 8) == 11
-    assert quad.pick(None, None) is None
+def test_division_pick_follows_the_calibration_rule():
+    assert division.pick({"low": 2, "high": 9, "low_open": False, "high_open": False}, None) == 5
+    assert division.pick({"low": 0, "high": 13, "low_open": True, "high_open": False}, None) == 13 - 6
+    assert division.pick({"low": 0, "high": 13, "low_open": True, "high_open": False}, 8) == 9
+    assert division.pick({"low": 0, "high": 4, "low_open": True, "high_open": False}, None) == 0
+    assert division.pick({"low": 6, "high": 15, "low_open": False, "high_open": True}, None) == 12
+    assert division.pick({"low": 0, "high": 15, "low_open": True, "high_open": True}, None) == 15 - 6
+    assert division.pick({"low": 0, "high": 15, "low_open": True, "high_open": True}, 8) == 11
+    assert division.pick(None, None) is None
 
 
 def test_full_width_takes_a_closed_window_only():

@@ -177,6 +177,6 @@ The codes were compared in scratch copies of the bench of 350ed12 whose `pick()`
 | 12 | 1.68 / 1.95° | 2.24 / 1.73 / 1.66° | 2.24° | 49.66 to 51.21% | 918, 1132 |
 | 15 | 1.88 / 2.10° | 1.84 / 1.60 / 2.09° | 2.10° | 49.28 to 50.98% | 900, 1299 |
 
-The best code moves with the corner and the frequency, from about 15 at fast and 6.5 GHz to 9 or below at tt and 7.25 GHz. Codes 12 and 15 give the lowest worst figure, but they leave 3 codes and none to an upper edge that may lie just beyond the range. At tt the edge is at 12 for 8.0 GHz and beyond 15 for 7.25 GHz, so it lies near 16 there, and the band's frequency at vmid, at which calibration runs, can sit a few percent below the target, where the window reaches higher codes (the `trim_off_high` case of the `logic` bench fails in that way). The rule kept therefore treats code 15 as the upper edge when both ends divide and applies the lone-edge rule to it, which places the code `TRIM_FULL_WIDTH`/2 below it (code 9) with the same margin that the rule keeps to a found edge. `logic/weiqpll_trim_cal.sv`, `division.choose` (used by the `div` and `loop` benches) and `pick()` of the `quad` bench follow it. `division.choose` also takes `TRIM_FULL_WIDTH` when no window with both edges is known, as the controller does, where it used to centre the found span, so the `loop` bench's code at slow moves from 4 to 2 (window 0 to 8 at 7.0 GHz), and the `div` bench's window edges at slow move from 3.35 and 9.15 GHz to 3.50 and 9.70 GHz (`.ci/run` of 4f4af6d), still inside `div_low` and `div_high`.
+The best code moves with the corner and the frequency, from about 15 at fast and 6.5 GHz to 9 or below at tt and 7.25 GHz. Codes 12 and 15 give the lowest worst figure, but they leave 3 codes and none to an upper edge that may lie just beyond the range. At tt the edge is at 12 for 8.0 GHz and beyond 15 for 7.25 GHz, so it lies near 16 there, and the band's frequency at vmid, at which calibration runs, can sit a few percent below the target, where the window reaches higher codes (the `trim_off_high` case of the `logic` bench fails in that way). The rule kept therefore treats code 15 as the upper edge when both ends divide and applies the lone-edge rule to it, which places the code `TRIM_FULL_WIDTH`/2 below it (code 9) with the same margin that the rule keeps to a found edge. `logic/weiqpll_trim_cal.sv` and `division.pick` follow it, and the `quad` bench and `division.choose` (used by the `div` and `loop` benches) call `division.pick`. `division.choose` also takes `TRIM_FULL_WIDTH` when no window with both edges is known, as the controller does, where it used to centre the found span, so the `loop` bench's code at slow moves from 4 to 2 (window 0 to 8 at 7.0 GHz), and the `div` bench's window edges at slow move from 3.35 and 9.15 GHz to 3.50 and 9.70 GHz (`.ci/run` of 4f4af6d), still inside `div_low` and `div_high`.
 
 With code 9, the `quad` bench of cd0a60e meets `quad_spacing` at every corner: 1.69° at tt (seed 1, clk0 to clk90, 7.25 GHz), 2.16° at slow (unchanged, its windows all have a lone edge) and 2.70° at fast (seed 15, clk180 to clk270, 6.5 GHz), with rms 0.56, 0.65 and 0.85°, duty 49.60 to 51.57% and every run dividing. The 2.0° aim is met at tt only, and the 1.5° stretch row at no corner.
