@@ -614,7 +614,7 @@ Rows marked project are the project's own and not the specification's. The ``log
 
 The ``loop`` bench takes the specification's two-run form, because the whole transistor settling run (``make settle-full`` at tt) was stopped unfinished after 79.8 CPU minutes. Its settling run has transistor bias, detector, pumps and filter around a behavioural oscillator and dividers fitted at the corner. Its second run has every analog block on transistors for ten reference cycles, started in lock with a 100 ps step, and gives the power and the record that the model is held to.
 
-The ``div`` rows are the window edges of the calibrated code at 6 dB below the oscillator's delivered swing. The bandwidth and peaking rows are the extremes over coarse at 0.2, 0.35 and 0.5 V and the four multipliers. The jitter estimate takes the BSIM-CMG flicker defaults, because the ASAP7 cards set none, and its largest share is the bias cell's noise on vbn. The ``logic`` bench has ``trim_off_high`` as a listed miss (``tests/cases/logic_misses.txt``).
+The ``div`` rows are the window edges of the calibrated code at 6 dB below the oscillator's delivered swing. The bandwidth and peaking rows are the extremes over coarse at 0.2, 0.35 and 0.5 V and the four multipliers. The jitter estimate takes the BSIM-CMG flicker defaults, because the ASAP7 cards set none. It reads low, because the budget takes vbn's white level at 100 MHz, above the pole that the long bias core puts near 20 to 30 MHz. With vbn's spectrum taken as simulated the ``model`` bench of 6130f98 read 3.73 ps at tt and 3.96 ps at slow (design review R20). The ``logic`` bench has ``trim_off_high`` as a listed miss (``tests/cases/logic_misses.txt``).
 
 Plots
 -----
@@ -644,7 +644,7 @@ The plots below are drawn by ``doc/plots.py`` (``make plots``) from the spec che
 Corner crossings
 ----------------
 
-The specification's ranges also allow four crossings that the sign-off corners do not cover. Each bench ran there once, outside CI, on the schematic (the ``model`` rows on the model), by ``signoff sim build/crossings/weiqpll-crossings.toml BENCH --corner CROSSING`` on the configuration that ``python3 -m pllsim.crossings`` writes (``make crossings`` and ``make crossing-loop``). The analog design is that of b3d3fa9 throughout, and ``doc/notes/corner-crossings.md`` holds every figure.
+The specification's ranges also allow four crossings that the sign-off corners do not cover. Each bench ran there once, outside CI, on the schematic (the ``model`` rows on the model), by ``signoff sim build/crossings/weiqpll-crossings.toml BENCH --corner CROSSING`` on the configuration that ``python3 -m pllsim.crossings`` writes (``make crossings`` and ``make crossing-loop``). ``doc/notes/corner-crossings.md`` holds every figure.
 
 .. list-table::
    :header-rows: 1
@@ -696,50 +696,62 @@ The specification's ranges also allow four crossings that the sign-off corners d
      - met
      - met
      - met
-     - bench of b3d3fa9
+     - ff4703e
    * - ``div``, every row
      - met
      - met
      - met
      - met
-     - design of cd0a60e
+     - cd0a60e
    * - ``pfdcp``, every row
      - met
      - met
      - met
-     - met (2.56%, 0 ps, −87.2 dBc)
-     - bench of b3d3fa9, at ff_slow_rc of 5c00454
-   * - ``quad``
-     - met (2.15°)
-     - met (1.74°)
-     - met (2.20°)
-     - **3.30°**, every run divided, duty 49.97 to 51.24%
-     - design of cd0a60e, 20 seeds at 6.5, 7.25 and 8.0 GHz
+     - met
+     - ff4703e
+   * - ``quad``, spacing
+     - 2.15°
+     - 1.74°
+     - 2.20°
+     - **3.30°**
+     - cd0a60e, 20 seeds at 6.5, 7.25 and 8.0 GHz, every run divided
+   * - ``model``, bandwidth
+     - 7.79 to 11.87 MHz
+     - **6.90** to 9.93 MHz
+     - 8.44 to **15.24** MHz
+     - **6.43** to 8.18 MHz
+     - ff4703e
+   * - ``model``, peaking
+     - 0.48 dB
+     - 0.79 dB
+     - 0.65 dB
+     - 0.54 dB
+     - ff4703e
    * - ``model``, ``lock_time``
-     - 2.53 µs
-     - 1.87 µs
-     - 2.12 µs
-     - 2.65 µs
-     - 8796228 at ss_cold, 923ec33 at ff_hot and ss_fast_rc, e2180ba at ff_slow_rc
-   * - ``model``, other rows
-     - **jitter 5.20 ps**
-     - **bandwidth_low 6.96 MHz**, **jitter 4.07 ps**
-     - **bandwidth_high 15.54 MHz**
-     - **bandwidth_low 6.42 MHz**, **jitter 4.17 ps**
-     - as ``lock_time``, block rows at ff_slow_rc from 7f6b0e4
+     - 2.62 µs
+     - 1.65 µs
+     - 2.01 µs
+     - 2.62 µs
+     - ff4703e, with the logic's RTL
+   * - ``model``, ``jitter``
+     - 3.25 ps
+     - 3.53 ps
+     - 3.10 ps
+     - 2.71 ps
+     - ff4703e, estimate, reads low (below)
    * - ``loop``
      - not run
      - not run
      - not run
-     - locked, ``model_agreement`` **28.2%**
-     - 63ba84d, ``make crossing-loop CROSSING=ff_slow_rc``
+     - locked, ``model_agreement`` 14.3%
+     - ff4703e, ``make crossing-loop CROSSING=ff_slow_rc``
 
-The lock times at ff_hot and ss_fast_rc are with the logic of 1062e49, and the others with the present logic. The jitter figures are estimates from simulated sensitivities and device noise. The ``logic`` bench was not run at any crossing, and the ``loop`` bench only at ff_slow_rc. The misses are those of the sign-off corners, larger. The ``div`` and ``quad`` runs are on the design with the long bias core and the calibration rule of design review R34, and the other benches on that of b3d3fa9, before it. The quadrature miss at ff_slow_rc is seed 15 at 8.0 GHz, whose code the lone-edge rule sets from the window 0 to 7, while the sign-off corners meet the row. The bandwidth and agreement rows follow the loop gain.
+The ``div`` and ``quad`` runs of cd0a60e have the decks of ff4703e. The jitter figures are estimates from simulated sensitivities and device noise, and they read low because the budget takes vbn's white level at 100 MHz, above the pole that the long bias core puts near 20 to 30 MHz (design review R20). The ``logic`` bench was not run at any crossing, and the ``loop`` bench only at ff_slow_rc, where the model's bandwidth margin is least. The bandwidth misses follow Kf against the resistor scale, and Ip at ff_hot, and need a retune of Ip or R_p that is not made yet. The quadrature miss at ff_slow_rc is seed 15 at 8.0 GHz, whose code the lone-edge rule sets from the window 0 to 7, while the sign-off corners meet the row.
 
 Doubled wire load
 -----------------
 
-Every row was judged again with ``cwire`` doubled at every corner (``make wire-load``), against the same limits. The 1× figures are the spec check of the ``.ci/run`` of a7a9cea, and the 2× figures come from ``signoff run build/wire2x/weiqpll.toml --only spec`` on a clean clone of 584f27d, with the same analog design and benches except the step limit of the noise budget's detector run (1 ps against 2 ps, with the same figures). Both are on the schematic, with the model where the row says so. No row changes its verdict at twice the load. The rows whose margin moved most are listed below, with the worst corner's figure. ``doc/wire_load.rst`` gives every row at every corner.
+Every row was judged again with ``cwire`` doubled at every corner (``make wire-load``), against the same limits. The 1× figures are the spec check of the ``.ci/run`` of 4f4af6d, and the 2× figures come from ``signoff run build/wire2x/weiqpll.toml --only spec`` on a clean clone of ff4703e, whose decks are those of 4f4af6d. In that run the ``pfdcp`` bench at tt exceeded the 25-minute limit on a shared machine, so its rows at 2× come from ``signoff sim build/wire2x/weiqpll.toml pfdcp`` run alone at each corner on the same clone (dead zone 0 ps, worst mismatch 2.87% at fast, as at 1×). Both are on the schematic, with the model where the row says so. No row changes its verdict at twice the load. The rows whose margin moved most are listed below, with the worst corner's figure, and ``doc/wire_load.rst`` gives every row at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -754,15 +766,15 @@ Every row was judged again with ``cwire`` doubled at every corner (``make wire-l
      - Verdict
    * - ``vco_high``
      - ≥ 8 GHz
-     - 8.98 at slow
-     - 8.835 at slow
-     - 0.98
+     - 8.97 at slow
+     - 8.83 at slow
+     - 0.97
      - 0.83
      - met
    * - ``vco_vmid_high``
      - ≥ 8 GHz
-     - 8.273 at slow
-     - 8.138 at slow
+     - 8.27 at slow
+     - 8.14 at slow
      - 0.27
      - 0.14
      - met
@@ -773,52 +785,36 @@ Every row was judged again with ``cwire`` doubled at every corner (``make wire-l
      - 1.7
      - 1.6
      - met
-   * - ``duty_low``
-     - ≥ 47%
-     - 48.08 at tt
-     - 47.96 at tt
-     - 1.08
-     - 0.96
+   * - ``quad_spacing``
+     - ≤ 3°
+     - 2.70 at fast
+     - 2.65 at fast
+     - 0.30
+     - 0.35
      - met
    * - ``lock_time``
      - ≤ 3 µs
-     - 2.36 at slow
-     - 2.368 at slow
-     - 0.64
-     - 0.63
+     - 2.30 at slow
+     - 2.22 at slow
+     - 0.70
+     - 0.78
      - met
-   * - ``quad_spacing``
-     - ≤ 3°
-     - 5.147 at fast
-     - 5.215 at fast
-     - −2.15
-     - −2.22
-     - unmet
-   * - ``duty_high``
-     - ≤ 53%
-     - 56.01 at fast
-     - 55.83 at fast
-     - −3.01
-     - −2.83
-     - unmet
-   * - ``jitter`` (estimate)
+   * - ``jitter`` (estimate, reads low)
      - ≤ 4 ps
-     - 4.813 at tt
-     - 4.818 at slow
-     - −0.81
-     - −0.82
-     - unmet
-
-The rows above are from the sweep of 584f27d, before the long bias core. On the design of 30eeef5 the ``quad`` bench at fast reads 3.04° and 51.87% at 1× and 2.99° and 51.82% at 2× (``signoff sim build/wire2x/weiqpll.toml quad --corner fast``), with every run divided at both loads, and tt and slow read 1.79° and 2.23° at 2×. With the calibration rule of cd0a60e the same runs read 1.78°, 2.23° and 2.65° at tt, slow and fast at 2× against 1.69°, 2.16° and 2.70° at 1×, with the highest duty 51.53% and every run divided. The other rows were not swept again on that design.
+     - 3.64 at slow
+     - 3.65 at slow
+     - 0.36
+     - 0.35
+     - met
    * - ``model_agreement``
      - ≤ 20%
-     - 24.32 at tt
-     - 26.88 at slow
-     - −4.32
-     - −6.89
-     - unmet
+     - 15.0 at slow
+     - 18.6 at slow
+     - 5.0
+     - 1.4
+     - met
 
-The thinnest margin at twice the load is ``vco_vmid_high`` at slow, 0.14 GHz, so a drawn ring must keep its node load within about twice the schematic's estimate. The cold start at fast took 2.00 µs at 2× against 1.74 µs at 1×. ``model_agreement`` rose at slow because the 2× run calibrated trim 3 instead of 4 and its transistor cycles corrected faster, while the model ran on the parameters fitted at 1×.
+The thinnest margins at twice the load are ``vco_vmid_high`` at slow, 0.14 GHz, so a drawn ring must keep its node load within about twice the schematic's estimate, and ``model_agreement`` at slow, 1.4 points, where the loop bench calibrated trim 1 instead of 2 at 2× while its model ran on the parameters fitted at 1×.
 
 Open items
 ----------
@@ -837,7 +833,7 @@ No release is cut while an item of the open list (``signoff/pending``) stands. E
      - The last step of the band search compares two 56-cycle counts taken apart, which can be off by two counts (2% at N = 28) against the 1% by which each case places its target nearer one band. Lock holds and coarse stays within 0.30 to 0.43 V in all six, and a search whose counts share a window edge is not designed yet.
    * - ``crossings``
      - see Corner crossings
-     - The quadrature miss at ff_slow_rc (3.30°) is set by the lone-edge code there, and the agreement miss (28.2%) predates the long bias core, which met the row at every corner. The jitter misses were measured before the long bias core and not rerun on it. The bandwidth misses follow Kf against the resistor scale, and Ip at ff_hot, and need a retune of Ip or R_p that is not made yet. The ``loop`` bench was not run at three crossings.
+     - The quadrature miss at ff_slow_rc (3.30°) is set by the lone-edge code there. The bandwidth misses (6.90 MHz at ff_hot, 6.43 MHz at ff_slow_rc, 15.24 MHz at ss_fast_rc) follow Kf against the resistor scale, and Ip at ff_hot, and need a retune of Ip or R_p that is not made yet. The ``loop`` bench was not run at three crossings.
    * - ``fb_port``
      -
      - The analog top level does not bring out ``fb``, which the lock detector counts (see Pins).

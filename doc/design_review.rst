@@ -112,7 +112,7 @@ Severity is high where the fault loses lock or fails a row at a corner, medium w
    * - R20
      - The bias cell's noise on vbn, which modulates the oscillator's floor current, was left out of the budget. Once counted it gave 3.57 ps at tt, more than the oscillator's devices, and the total reached 4.46 ps.
      - high
-     - None yet. A 2 pF decoupling on vbn removed only a tenth of the share within the sequencer's bias wait, then 0.1 µs, and was taken out. The row stands in ``signoff/pending`` until vbn is quieter at the oscillator within that wait, which is now 0.08 µs.
+     - The bias core and every copy of it are 1008 nm long (R31), which lowered the vbn share, and the row is met at every corner in the ``.ci/run`` of 4f4af6d (2.81, 3.64 and 2.35 ps at tt, slow and fast). A 2 pF decoupling on vbn removed only a tenth of the share within the sequencer's bias wait, then 0.1 µs, and was taken out. These figures read low: the budget takes vbn's white level at its 100 MHz point, and the long core's gate capacitance puts vbn's pole near 20 to 30 MHz, inside the band. With the spectrum taken as simulated (``model`` bench of 6130f98, schematic characterisation and model) the estimate is 3.73 ps at tt and 3.96 ps at slow (multiplier 30). That budget is not yet in this design.
      - ``model`` bench at every corner: ``jitter_bias_ps`` and row ``jitter``.
    * - R21
      - Kf was measured at coarse = vmid only, while it is 9% higher at 0.2 V. With Kf followed over coarse the largest bandwidth at tt reached 13.36 MHz.

@@ -55,7 +55,7 @@ Each bench runs at tt (0.70 V, 25 °C), slow (ss, 0.665 V, 125 °C, R +15%, C +1
 
 The `vco_vmid_high`, `vco_vmid_low`, `pfdcp_dead_zone`, `pfdcp_mismatch`, `quad_undivided`, `quad_unreached` and `band_drift_hold` rows are added by the project and are not in the specification. The whole transistor settling run was stopped unfinished after 79.8 CPU minutes, so the `loop` bench takes the two-run form (`doc/notes/loop-whole-run.md`).
 
-The `div` rows are the window edges of the calibrated code at 6 dB below the delivered swing (`doc/notes/div-window-edges.md`). `model_agreement` compares the correction rates fitted to the ten transistor cycles and to the model, and the transistors correct 1.11 to 1.15 times as fast as the model (`doc/notes/loop-model-agreement.md`). The bandwidth and peaking rows are the extremes over coarse at 0.2, 0.35 and 0.5 V and the four multipliers, with Kf measured at each point (`doc/notes/loop-bandwidth-coarse-kf.md`). The lock time runs from the enable write until the phase error stays within 10 ps (`doc/notes/cold-start.md`). The jitter estimate takes the BSIM-CMG flicker defaults, because the ASAP7 cards set none, and its largest share is the oscillator's own devices since the bias core was lengthened, which took the bias cell's share at tt from 3.76 to 1.71 ps (`doc/noise.rst`, `doc/notes/noise-bias-vbn.md`). The `logic` bench has `trim_off_high` as a listed miss (`tests/cases/logic_misses.txt`). The drift cases that miss pick the farther of two bands because of the band search's resolution (design review R30, `doc/notes/cold-start.md`).
+The `div` rows are the window edges of the calibrated code at 6 dB below the delivered swing (`doc/notes/div-window-edges.md`). `model_agreement` compares the correction rates fitted to the ten transistor cycles and to the model, and the transistors correct 1.11 to 1.15 times as fast as the model (`doc/notes/loop-model-agreement.md`). The bandwidth and peaking rows are the extremes over coarse at 0.2, 0.35 and 0.5 V and the four multipliers, with Kf measured at each point (`doc/notes/loop-bandwidth-coarse-kf.md`). The lock time runs from the enable write until the phase error stays within 10 ps (`doc/notes/cold-start.md`). The jitter estimate takes the BSIM-CMG flicker defaults, because the ASAP7 cards set none. It reads low, because the budget takes vbn's white level at 100 MHz and the long bias core puts vbn's pole near 20 to 30 MHz: with vbn's spectrum taken as simulated, the `model` bench of 6130f98 read 3.73 ps at tt and 3.96 ps at slow (design review R20, `doc/notes/noise-bias-vbn.md`). The `logic` bench has `trim_off_high` as a listed miss (`tests/cases/logic_misses.txt`). The drift cases that miss pick the farther of two bands because of the band search's resolution (design review R30, `doc/notes/cold-start.md`).
 
 ## Running it
 
@@ -70,7 +70,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Quadrature under mismatch
 
-The error was split by block at tt and 8.0 GHz over 20 seeds, before the blocks were resized, on a replay deck outside the benches at commit c1e5790 (schematic, `doc/notes/quad-spacing-attempts.md`):
+The error was split by block at tt and 8.0 GHz over 20 seeds, before the blocks were resized, on a replay deck at commit c1e5790 (schematic, `doc/notes/quad-spacing-attempts.md`):
 
 | mismatch on | worst | rms |
 |---|---|---|
@@ -81,9 +81,7 @@ The error was split by block at tt and 8.0 GHz over 20 seeds, before the blocks 
 | drivers | 1.15° | 0.42° |
 | bias and divider | 4.64° | 1.13° |
 
-The bias moves vtail and with it the divider's window, and a divider near the edge of its window turns its mismatch into a much larger error. With the divider's clocked tails, the converters' input inverters and the drivers enlarged, the same deck gave 2.60° at tt and 2.47° at slow (8.0 GHz). At fast the bias cell's mismatch alone then left all eight undivided runs and 55.6% duty (`make quad-split` on b3d3fa9, schematic).
-
-The bias cell's core and every copy of it are therefore 1008 nm long, eight to one with 118 mV across R1 (`doc/notes/bias-core-mismatch.md`). Over the `quad` bench's seeds the divider's tail current now spreads by 1.06%, 0.65% and 1.24% (σ) at tt, slow and fast, against 20.05%, 9.50% and 28.98% on 68e34e3, and every seed divides at every corner and crossing. The worst spacing error was then 1.80°, 2.16° and 3.04° at tt, slow and fast (`quad` bench of 30eeef5 at 6.5, 7.25 and 8.0 GHz, schematic). Where both ends of the trim range divide, which on transistors happens over the whole range at fast and below 8.0 GHz at tt, calibration now places the code half a full window below code 15 (code 9) instead of taking the centre code 7 (design review R34). The `quad` bench of cd0a60e then reads 1.69° at tt and 2.70° at fast, and slow keeps 2.16° because its windows all have an upper edge inside the range (`doc/notes/quad-spacing-attempts.md`, attempt 5).
+The bias cell moves vtail and with it the divider's window, and a divider near the edge of its window turns its mismatch into a much larger error. The divider's clocked tails, the converters' input inverters and the drivers were enlarged, the bias core was lengthened to 1008 nm (`doc/notes/bias-core-mismatch.md`), and calibration places the code half a full window below code 15 where both ends of the trim range divide (design review R34). The attempts and their figures are in `doc/notes/quad-spacing-attempts.md`.
 
 ## Cost
 
@@ -100,23 +98,24 @@ Each bench prints its CPU seconds. The table is from the `.ci/run` of a clean cl
 | `logic` | 113 | | |
 | `flow` | 519 | | |
 
-The spec check took 2800 s and about 18,700 CPU seconds, the faults check (the `model` and `pfdcp` benches at three corners, `logic` and `flow` once) 708 s and about 4,050 CPU seconds, and the whole `.ci/run` 3553 s (59 minutes). CI therefore needs about 22,700 CPU seconds, against 19,000 to 20,000 in the `.ci/runs` of a7a9cea and 038531f. The `quad` bench grew by about 1,400 CPU seconds when it took the middle of the range, and the `loop` bench by about 1,000 at each of tt and fast, where the long bias core puts the step's edge near 45 ns and the probe runs a second time to 90 ns (`doc/notes/loop-bench-cost.md`). On a machine of 2 cores that is at least 3.2 hours, over CI's limit of two hours, and the aim of 15,000 CPU seconds is not reached. The `loop` bench is 40% of the spec check, and its transistor runs and settling run could not be cut without moving its figures (`doc/notes/loop-bench-cost.md`). The cuts and what was tried are recorded in the notes on each bench's CPU time (`vco-cpu.md`, `div-bench-cpu.md`, `quad-bench-cpu.md`, `model-bench-cpu.md` and `loop-bench-cost.md` in `doc/notes/`).
+The spec check took 2800 s and about 18,700 CPU seconds, the faults check 708 s and about 4,050 CPU seconds, and the whole `.ci/run` 3553 s (59 minutes). CI needs about 22,700 CPU seconds, at least 3.2 hours on 2 cores, so a machine of 2 cores exceeds CI's limit of two hours and the aim of 15,000 CPU seconds is not reached. The `loop` bench is 40% of the spec check (`doc/notes/loop-bench-cost.md`), and the cuts made and tried are recorded in each bench's note on its CPU time (`vco-cpu.md`, `div-bench-cpu.md`, `quad-bench-cpu.md`, `model-bench-cpu.md`).
 
 ## Corner crossings
 
-The specification's ranges also allow four crossings that the sign-off corners do not cover: ss at 0.665 V and −40 °C with slow passives (`ss_cold`), ff at 0.665 V and 125 °C with fast passives (`ff_hot`), ss at 0.665 V and 125 °C with fast passives (`ss_fast_rc`) and ff at 0.735 V and −40 °C with slow passives (`ff_slow_rc`). Each bench ran there once, outside CI, on the schematic, by `signoff sim` of the configuration that `pllsim/crossings.py` writes (`doc/notes/corner-crossings.md`). The `div` and `quad` rows are from the design of cd0a60e, with the long bias core and the calibration rule of R34, and the other rows from that of b3d3fa9. The `vco` run used the benches of b3d3fa9, and the `pfdcp`, `quad`, `model` and `loop` runs that stopped or misread there were made again with the mended benches of 5c00454, 1e80cbb and 3be5715, 8796228 and 63ba84d.
+The specification's ranges also allow four crossings that the sign-off corners do not cover: ss at 0.665 V and −40 °C with slow passives (`ss_cold`), ff at 0.665 V and 125 °C with fast passives (`ff_hot`), ss at 0.665 V and 125 °C with fast passives (`ss_fast_rc`) and ff at 0.735 V and −40 °C with slow passives (`ff_slow_rc`). Each bench ran there once, outside CI, on the schematic, by `signoff sim` of the configuration that `pllsim/crossings.py` writes (`doc/notes/corner-crossings.md`). The `vco`, `pfdcp`, `model` and `loop` runs are on ff4703e, and the `div` and `quad` runs on cd0a60e, whose decks are the same.
 
 | bench | ss_cold | ff_hot | ss_fast_rc | ff_slow_rc |
 |---|---|---|---|---|
 | `vco`, every row | met | met | met | met |
-| `div`, every row (cd0a60e) | met | met | met | met |
-| `pfdcp`, every row | met | met | met | met (2.56%, 0 ps, −87.2 dBc) |
-| `quad` (cd0a60e) | met (2.15°) | met (1.74°) | met (2.20°) | **3.30°**, every run divided, duty 49.97 to 51.24% |
-| `model`, `lock_time` | 2.53 µs | 1.87 µs | 2.12 µs | 2.65 µs |
-| `model`, other rows | **jitter 5.20 ps** | **bandwidth_low 6.96 MHz**, **jitter 4.07 ps** | **bandwidth_high 15.54 MHz** | **bandwidth_low 6.42 MHz**, **jitter 4.17 ps** |
-| `loop` | not run | not run | not run | locked, **`model_agreement` 28.2%** |
+| `div`, every row | met | met | met | met |
+| `pfdcp`, every row | met | met | met | met |
+| `quad`, spacing | 2.15° | 1.74° | 2.20° | **3.30°** |
+| `model`, bandwidth | 7.79 to 11.87 MHz | **6.90** to 9.93 MHz | 8.44 to **15.24** MHz | **6.43** to 8.18 MHz |
+| `model`, peaking, lock time | 0.48 dB, 2.62 µs | 0.79 dB, 1.65 µs | 0.65 dB, 2.01 µs | 0.54 dB, 2.62 µs |
+| `model`, jitter (low, see below) | 3.25 ps | 3.53 ps | 3.10 ps | 2.71 ps |
+| `loop` | not run | not run | not run | locked, `model_agreement` 14.3% |
 
-The lock times at `ff_hot` and `ss_fast_rc` are with the logic of 1062e49, the others with the present logic. The misses are those of the sign-off corners, made larger. The quadrature miss at `ff_slow_rc` is seed 15 at 8.0 GHz, whose code is set by the lone-edge rule there, while the sign-off corners meet the row. The `model` and `loop` figures predate the long bias core, which lowered the jitter estimate at every sign-off corner, and were not rerun on it. The bandwidth and agreement rows follow the loop gain. The `crossings` entry of `signoff/pending` holds these misses.
+The bandwidth misses follow Kf against the resistor scale and the pump current at `ff_hot`, and need a retune of Ip or R_p that is not made yet. The quadrature miss at `ff_slow_rc` is seed 15 at 8.0 GHz, whose code is set by the lone-edge rule. The jitter estimates read low because the budget takes vbn's white level above the long core's pole (design review R20). The `crossings` entry of `signoff/pending` holds these misses.
 
 ## Blocks
 
@@ -205,6 +204,6 @@ The Makefile also has these targets, which run outside CI:
 - `doc/logic.rst`: the control logic, its sequence, registers and parameters.
 - `doc/model.rst`: the real-number model, its equations, parameters and assertions.
 - `doc/noise.rst`: the noise budget and how the jitter estimate is made.
-- `doc/wire_load.rst`: every row at the locked wire load and at twice it (`make wire-load` of 584f27d against the `.ci/run` of a7a9cea). No row changes its verdict at twice the load, and the thinnest margin is `vco_vmid_high` at slow, 0.14 GHz.
+- `doc/wire_load.rst`: every row at the locked wire load and at twice it (`make wire-load` of ff4703e against the `.ci/run` of 4f4af6d, same decks). No row changes its verdict at twice the load, and the thinnest margins are `vco_vmid_high` at slow, 0.14 GHz, and `model_agreement` at slow, 1.4 points.
 - `doc/plots/`: the 16 bands at tt from the `vco` bench (`tuning_tt.png`), the phase error of the two loop runs at tt (`lock_tt.png`) and the phase noise by source at tt and multiplier 32 from the `model` bench's noise budget (`phase_noise_tt.png`), all from the CI run of b3d3fa9, the routed logic block (`logic_layout.png`), and the divider report's self-oscillation, sensitivity and locking-phase plots (`divider_*.png`, `make divider-report` of 102cd07).
 - `doc/notes/`: one short note for each design failure met, with its cause and fix.

@@ -21,7 +21,50 @@ The printed figures go to `build/crossings/BENCH.CROSSING.log`, and each run kee
 
 The four `vco` runs, the `div` run at `ff_hot` and the first `div` runs at `ss_cold` and `ss_fast_rc` were made with an earlier form of the target that had no `--out`, so each run folder was emptied by the next run. Their printed figures were saved, and the output of the `div` runs was copied out while they ran, but the CPU seconds of the `vco` runs at `ss_cold`, `ff_hot` and `ss_fast_rc` were lost. Their wall time is given instead (the bench runs two ngspice runs at once, about two CPU seconds a wall second at `ff_slow_rc`).
 
-## Oscillator, divider, pumps and quadrature
+## Every bench on the design of ff4703e
+
+The `vco`, `pfdcp` and `model` benches ran at the four crossings on ff4703e, the design with the bias core of 1008 nm devices and the calibration rule of R34, whose decks are those of cd0a60e. The `div` and `quad` rows are the runs of cd0a60e below (same decks, schematic). Each run was
+
+    signoff sim build/crossings/weiqpll-crossings.toml BENCH --corner CROSSING --out build/crossings/BENCH.CROSSING
+
+on the schematic, three runs at a time beside a doubled-wire-load sweep, so the CPU seconds read high and the wall time does not belong to the bench alone. The `model` rows come from the model fitted to block simulations at the crossing, and the jitter is an estimate from simulated sensitivities and device noise.
+
+| figure | limit | ss_cold | ff_hot | ss_fast_rc | ff_slow_rc |
+|---|---|---|---|---|---|
+| `fmin_ghz` (`vco_low`) | ≤ 6.5 | 2.95 | 5.08 | 3.23 | 5.07 |
+| `fmax_ghz` (`vco_high`) | ≥ 8.0 | 9.08 | 11.90 | 9.24 | 12.95 |
+| `overlap_min_pct` (`band_overlap`) | ≥ 25 | 53.4 | 62.5 | 73.1 | 41.4 |
+| `fvmid_high_ghz` (`vco_vmid_high`) | ≥ 8.0 | 8.51 | 11.11 | 8.35 | 12.25 |
+| `fvmid_low_ghz` (`vco_vmid_low`) | ≤ 6.5 | 3.36 | 5.60 | 3.79 | 5.48 |
+| `vco` CPU seconds | | 346 | 342 | 308 | 357 |
+| `div`, every row (cd0a60e) | | met | met | met | met |
+| `dead_zone_ps` (`pfdcp_dead_zone`) | ≤ 2.5 | 0 | 0 | 0 | 0 |
+| `mismatch_pct` (`pfdcp_mismatch`) | ≤ 5 | 1.41 | 2.34 | 1.60 | 2.56 |
+| `spur_dbc` (`spur`, stretch) | ≤ −35 | −102.9 | −76.2 | −70.2 | −87.2 |
+| `reset_ps`, `prop_slope_ua` | | 96.9, 26.9 | 90.5, 43.4 | 121.0, 37.0 | 65.8, 32.8 |
+| `pfdcp` CPU seconds | | 362 | 340 | 335 | 311 |
+| `quad`, spacing (cd0a60e) | ≤ 3.0° | 2.15° | 1.74° | 2.20° | **3.30°** |
+| `bw_min_mhz` (`bandwidth_low`) | ≥ 7 | 7.79 | **6.90** | 8.44 | **6.43** |
+| `bw_max_mhz` (`bandwidth_high`) | ≤ 13 | 11.87 | 9.93 | **15.24** | 8.18 |
+| `peaking_db` (`peaking`) | ≤ 1.5 | 0.48 | 0.79 | 0.65 | 0.54 |
+| `lock_us` (`lock_time`) | ≤ 3.0 | 2.616 | 1.652 | 2.008 | 2.620 |
+| `lock_us_n26`, `_n28`, `_n30`, `_n32` | | 2.616, 2.188, 2.536, 1.744 | 1.356, 1.196, 1.244, 1.652 | 2.008, 1.444, 1.608, 1.988 | 1.972, 2.620, 2.324, 2.340 |
+| `jitter_ps` (`jitter`) | ≤ 4.0 | 3.25 (N 30) | 3.53 (N 28) | 3.10 (N 30) | 2.71 (N 30) |
+| oscillator, bias and pump shares at that N | | 2.51, 1.85, 0.88 ps | 3.01, 1.56, 0.93 ps | 2.34, 1.62, 1.12 ps | 2.29, 1.26, 0.68 ps |
+| Ip up and down | | 26.9, 27.3 µA | 38.0, 38.9 µA | 34.2, 34.7 µA | 31.7, 32.5 µA |
+| `model` CPU seconds (characterisation, noise, whole) | | 489, 485, 1044 | 479, 473, 1013 | 515, 450, 1071 | 526, 489, 1077 |
+| `loop`: `locked` (`lock_corners`), `model_err_pct` (`model_agreement`, ≤ 20) | | not run | not run | not run | 1, 14.3 |
+| `loop` CPU seconds | | | | | 3931 |
+
+Every `vco`, `div` and `pfdcp` row is met at every crossing, and so are peaking and lock time. The least `vco` margins are 0.35 GHz for `vco_vmid_high` at `ss_fast_rc` and 16.4 points of overlap at `ff_slow_rc`. The lock time reaches 2.62 µs at `ff_slow_rc` (multiplier 28).
+
+The `loop` bench ran at `ff_slow_rc`, where the model's bandwidth margin is least (6.43 MHz), with `make crossing-loop CROSSING=ff_slow_rc CROSSING_CPUS=0-7` on ff4703e, on the parameters its `model` run fitted there (`tests/cases/params_ff_slow_rc.txt`, fitted again for this run). It chose band 6 and trim 4 (window 0 to 10 at 7.0 GHz), and its settling run locked, settled 1.148 µs after the first reference edge with coarse at 0.335 V. The probe's first run of 57 ns gave the step's edge at 46.02 ns, so it ran again to 91 ns. The ten transistor cycles counted 14 clocks a feedback period and corrected the right way (first error −100.06 ps, last 28.81 ps) with a free drift of +7.67 ps a period, and the power was 7.93 mW. They corrected at 0.1616 a cycle against the model's 0.1414, 14.3% apart, so `model_agreement` is met there, against 28.2% before the long bias core.
+
+The bandwidth misses are those of b3d3fa9 and barely moved with the long core: `bandwidth_low` 6.90 MHz at `ff_hot` (multiplier 32, coarse 0.5 V), 6.43 MHz at `ff_slow_rc` (multiplier 28, coarse 0.5 V), and `bandwidth_high` 15.24 MHz at `ss_fast_rc` (multiplier 26, coarse 0.2 V). They follow Kf against the resistor scale and Ip at `ff_hot`, as traced below, and need a retune of Ip or R_p that is not made in this design. At `ss_fast_rc` the feedback path run found trim 0 not dividing to the run's end and took trim 12, as the bench does.
+
+The jitter row is met at every crossing with the budget of this design, where the long core took the bias share from 4.17 to 1.85 ps at `ss_cold`. That budget reads vbn's white level at its 100 MHz point, and the long core puts vbn's pole near 20 to 30 MHz, so these figures read low. With vbn's spectrum taken as simulated, the `model` bench of 6130f98 read 3.73 ps at tt and 3.96 ps at slow against 2.81 and 3.64 ps (schematic characterisation and model), and the crossings were not run with it.
+
+## Earlier runs: oscillator, divider, pumps and quadrature on b3d3fa9
 
 Schematic, `signoff sim build/crossings/weiqpll-crossings.toml BENCH --corner CROSSING` with the benches of b3d3fa9, one run at a time on three processors, except `pfdcp` at `ff_slow_rc`, which was run again with the step retry of 5c00454, and `quad` at `ss_cold` and `ff_slow_rc`, which were run again with the mends of 3be5715 and 1e80cbb (below). The `quad` runs started three seeded runs at a time instead of four, which changes no figure. These runs replace the `vco` and `div` tables of earlier forms of the design, whose divider had 40-fin pairs.
 
@@ -67,7 +110,7 @@ The `loop` bench ran at `ff_slow_rc`, where the model leaves the least margin (l
 
 An earlier run there, on parameters from an earlier `model` run at that crossing, stopped after 20.8 minutes without a figure, although its settling run had settled. Its 57 ns probe with the pumps off put the step's edge at 18.30 ns, and the tenth feedback period after that edge ends near 58.3 ns, after the probe. The probe now runs until ten feedback periods follow the step's edge (`probe_for_cycles` in `bench/loop.py`). The first run still stops at 57 ns. When the first checkpoint that gives an edge leaves no room for ten periods before the stop, even if each were 2% short, that run is cut short and the probe is run again to one period past the tenth, rounded up to the next nanosecond. A probe whose whole record gives no edge is run again to the limit. The probe runs at most three times and to at most 20 reference periods (80 ns), and past that the bench fails with a message that names the edge. At tt, slow and fast the edge comes by 16 ns (Early start of the ten cycles in `loop-bench-cost.md`), and a cut needs an edge after 17.8 ns, so their probe stops at 57 ns as before. At `ff_slow_rc` the first deciding checkpoint, at 20 ns, gave the edge at 18.30 ns, so the probe was cut there and run again to 63 ns. The ten cycles, started at that checkpoint, stood on the same edge, which the longer probe gave as well. The bench was not run at the other crossings.
 
-## Blocks and loop model (`model` bench)
+## Earlier runs: blocks and loop model (`model` bench) before the long bias core
 
 The `model` bench characterises the bias cell, detector and flop, pumps, filter, feedback divider and prescaler, oscillator and divider on the schematic at the crossing, fits the model to them and runs the loop rows on the model. Each run below was made with
 
@@ -154,7 +197,7 @@ Only `ff_hot` and one frequency of `ss_fast_rc` have every code dividing, so the
 
 ## Not run
 
-The `loop` bench was run at `ff_slow_rc` only, and the `logic` bench at no crossing. The `quad` runs at `ff_hot` and `ss_fast_rc` were not repeated with the bench of 3be5715. The bench changes above leave every converging deck at tt, slow and fast as it was. For the two mends of this note, `pfdcp` was run again at fast (above) and `model` at tt (blocks on the schematic, loop rows on the model), with 5c00454:
+On ff4703e the `loop` bench was run at `ff_slow_rc` only, and the `logic` bench at no crossing, because it runs the model on parameter files and `ff_slow_rc` is the only crossing with one. The bench changes of the earlier runs leave every converging deck at tt, slow and fast as it was. For the two mends of this note, `pfdcp` was run again at fast (above) and `model` at tt (blocks on the schematic, loop rows on the model), with 5c00454:
 
     taskset -c 0,1 signoff sim signoff/weiqpll.toml model --corner tt --out build/model-tt
 
