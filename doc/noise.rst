@@ -176,7 +176,7 @@ The figures below are estimates on the schematic from the ``model`` bench of com
      - 380
      - 385
 
-The oscillator's own devices are now the largest source at every corner. The bias cell's noise on vbn reaches the ring through the floor device, a three-to-one copy of the vbn diode, and the oscillator's gain from vbn is about 16 times its fine gain. With the core of 4 and 16 fins at 42 nm, vbn's noise at 1 MHz was 25.3 nV/√Hz at tt and this share 3.76 ps of 4.82 ps (``model`` bench of 20bcfbb). The core of 1008 nm devices lowered it to 11.4 nV/√Hz and 1.71 ps (Oscillator noise from the bias on vbn). Part of that fall is a fault of the budget, which takes vbn's white level at its 100 MHz point while the long core's gate capacitance puts vbn's pole near 20 to 30 MHz. With the spectrum taken as simulated the share is 2.99 ps at tt and the estimate 3.73 ps at tt and 3.96 ps at slow (``model`` bench of 6130f98), and that budget is not yet in this design. A decoupling of 2 pF on vbn was tried before and taken out again, because it removed only about a tenth of the former share within the sequencer's bias wait of 0.08 µs. R_p was lowered from 45 to 41 kΩ to hold the largest bandwidth under 13 MHz, which lowers the bandwidth by about 9% and lets a little more of the oscillator's noise through. With ten times the flicker coefficients the estimate would reach 4.61 ps at slow, so the row's margin rests on the BSIM-CMG defaults.
+In this budget the oscillator's own devices are the largest source at every corner. The bias cell's noise on vbn reaches the ring through the floor device, a three-to-one copy of the vbn diode, and the oscillator's gain from vbn is about 16 times its fine gain. With the core of 4 and 16 fins at 42 nm, vbn's noise at 1 MHz was 25.3 nV/√Hz at tt and this share 3.76 ps of 4.82 ps (``model`` bench of 20bcfbb). The core of 1008 nm devices lowered it to 11.4 nV/√Hz and 1.71 ps (Oscillator noise from the bias on vbn). Part of that fall is a fault of the budget, which takes vbn's white level at its 100 MHz point while the long core's gate capacitance puts vbn's pole near 20 to 30 MHz. With the spectrum taken as simulated the share is 2.99 ps at tt and the estimate 3.73 ps at tt and 3.96 ps at slow (``model`` bench of 6130f98), and that budget is not yet in this design. A decoupling of 2 pF on vbn was tried before and taken out again, because it removed only about a tenth of the former share within the sequencer's bias wait of 0.08 µs. R_p was lowered from 45 to 41 kΩ to hold the largest bandwidth under 13 MHz, which lowers the bandwidth by about 9% and lets a little more of the oscillator's noise through. With ten times the flicker coefficients the estimate would reach 4.61 ps at slow, so the row's margin rests on the BSIM-CMG defaults.
 
 Accuracy and omissions
 ----------------------

@@ -62,7 +62,7 @@ The `loop` bench ran at `ff_slow_rc`, where the model's bandwidth margin is leas
 
 The bandwidth misses are those of b3d3fa9 and barely moved with the long core: `bandwidth_low` 6.90 MHz at `ff_hot` (multiplier 32, coarse 0.5 V), 6.43 MHz at `ff_slow_rc` (multiplier 28, coarse 0.5 V), and `bandwidth_high` 15.24 MHz at `ss_fast_rc` (multiplier 26, coarse 0.2 V). They follow Kf against the resistor scale and Ip at `ff_hot`, as traced below, and need a retune of Ip or R_p that is not made in this design. At `ss_fast_rc` the feedback path run found trim 0 not dividing to the run's end and took trim 12, as the bench does.
 
-The jitter row is met at every crossing with the budget of this design, where the long core took the bias share from 4.17 to 1.85 ps at `ss_cold`. That budget reads vbn's white level at its 100 MHz point, and the long core puts vbn's pole near 20 to 30 MHz, so these figures read low. With vbn's spectrum taken as simulated, the `model` bench of 6130f98 read 3.73 ps at tt and 3.96 ps at slow against 2.81 and 3.64 ps (schematic characterisation and model), and the crossings were not run with it.
+The jitter row is met at every crossing with the budget of this design, whose bias share at `ss_cold` reads 1.85 ps at multiplier 30 against 4.17 ps at multiplier 28 on b3d3fa9. That budget reads vbn's white level at its 100 MHz point, and the long core puts vbn's pole near 20 to 30 MHz, so these figures read low. With vbn's spectrum taken as simulated, the `model` bench of 6130f98 read 3.73 ps at tt and 3.96 ps at slow against 2.81 and 3.64 ps (schematic characterisation and model), and the crossings were not run with it.
 
 ## Earlier runs: oscillator, divider, pumps and quadrature on b3d3fa9
 
