@@ -25,11 +25,8 @@ def closed_loop(binary, path, folder, mult, coarse):
     return result
 
 
-def cold_start(binary, path, folder, mult):
-    result = model.cold_start(binary, path, mult, folder=folder / f"cold_n{mult}")
-    log(f"cold start, N {mult}: lock {result['lock_us']:.3f} us, flag {result['flag_us']:.3f} us, "
-        f"band {result['band']}, trim {result['trim']}")
-    return result
+def cold_start(binary, path, folder, mult, vco_scale, osc_start):
+    return model.cold_start(binary, path, mult, vco_scale=vco_scale, osc_start=osc_start, folder=folder / f"cold_n{mult}")
 
 
 def collect(jobs, failures):
@@ -70,7 +67,8 @@ def main():
         # the jitter estimate runs its own ngspice simulations beside the model
         jitter = pool.submit(noise.budget, folder / "noise", path)
         loop_jobs = {case: pool.submit(closed_loop, binary, path, folder, *case) for case in cases}
-        start_jobs = {mult: pool.submit(cold_start, binary, path, folder, mult) for mult in MULTIPLIERS}
+        start_jobs = {(mult, scale, start): pool.submit(cold_start, binary, path, folder, mult, scale, start)
+                      for mult in MULTIPLIERS for scale in model.SWEEP_SCALES for start in model.SWEEP_STARTS}
         loops = collect(loop_jobs, failures)
         starts = collect(start_jobs, failures)
         estimate = collect({"noise budget": jitter}, failures)
@@ -82,12 +80,29 @@ def main():
         figures["bw_min_mhz"] = min(result["bw_mhz"] for result in loops.values())
         figures["bw_max_mhz"] = max(result["bw_mhz"] for result in loops.values())
         figures["peaking_db"] = max(result["peaking_db"] for result in loops.values())
-    for mult, result in starts.items():
+    # the nominal start, and the slowest over the sweep of the closing phase
+    nominal = {mult: starts[(mult, 1.0, 0)] for mult in MULTIPLIERS if (mult, 1.0, 0) in starts}
+    for mult, result in nominal.items():
         figures[f"lock_us_n{mult}"] = result["lock_us"]
         figures[f"flag_us_n{mult}"] = result["flag_us"]
-    if len(starts) == len(MULTIPLIERS):
-        figures["lock_us"] = max(result["lock_us"] for result in starts.values())
-        figures["flag_us"] = max(result["flag_us"] for result in starts.values())
+        log(f"cold start, N {mult}: lock {result['lock_us']:.3f} us, flag {result['flag_us']:.3f} us, "
+            f"band {result['band']}, trim {result['trim']}")
+    if len(nominal) == len(MULTIPLIERS):
+        figures["lock_us"] = max(result["lock_us"] for result in nominal.values())
+        figures["flag_us"] = max(result["flag_us"] for result in nominal.values())
+    runs = len(model.SWEEP_SCALES) * len(model.SWEEP_STARTS)
+    for mult in MULTIPLIERS:
+        locks = {(scale, start): result["lock_us"] for (each, scale, start), result in starts.items() if each == mult}
+        if len(locks) != runs:
+            continue
+        slowest, (scale, start) = model.slowest_start(locks)
+        figures[f"lock_sweep_us_n{mult}"] = slowest
+        figures[f"lock_sweep_scale_n{mult}"] = scale
+        figures[f"lock_sweep_start_n{mult}"] = start
+        log(f"cold starts, N {mult}: slowest {slowest:.3f} us of {runs}, at vco_scale {scale} and osc_start {start}, "
+            f"fastest {min(locks.values()):.3f} us")
+    if len(starts) == len(start_jobs):
+        figures["lock_sweep_us"] = max(figures[f"lock_sweep_us_n{mult}"] for mult in MULTIPLIERS)
     figures["model_cpu_seconds"] = sum(result["cpu_seconds"] for result in [*loops.values(), *starts.values()])
     # an estimate from simulated sensitivities and device noise, not a noise simulation of the loop
     figures |= estimate.get("noise budget", {})

@@ -20,6 +20,11 @@ ERROR_KINDS = ("compliance", "window", "clock", "edges")
 LOCK_LIMIT = 10e-12
 LOCK_TAIL = 40
 
+# the phase at which the loop closes decides whether coarse or fine takes up the band's residual, and nothing
+# sets it, so a cold start is run over a sweep that places the closing across a whole reference period
+SWEEP_SCALES = tuple(round(0.998 + 0.0004 * step, 4) for step in range(11))
+SWEEP_STARTS = tuple(range(0, 40, 5))
+
 # the step is measured against the mean error of the reference edges just before it, and the
 # loop must have followed it to within 5% by the end of the record
 BEFORE_STEP = 20
@@ -340,10 +345,10 @@ def closed_loop(binary, params, mult, coarse_v, band=None, trim=None, step_s=5e-
 
 
 def cold_start(binary, params, mult, stop_s=6e-6, auto_recal=1, vco_scale=1.0, div_scale=1.0, vco_scale_end=None,
-               ramp_s=None, folder=None):
+               ramp_s=None, osc_start=0.0, folder=None):
     """Lock time from the enable write, with the control logic driving the model from reset.
 
-    With vco_scale_end, the oscillator is moved linearly from vco_scale to vco_scale_end over
+    osc_start delays the oscillator's first edge by that many ck cycles. With vco_scale_end, the oscillator is moved linearly from vco_scale to vco_scale_end over
     ramp_s once lock is flagged, as a die calibrated at one end of the supply and temperature
     range drifts to the other, and held shows whether lock and the phase error survived it."""
     if mult not in MULTIPLIERS:
@@ -357,12 +362,26 @@ def cold_start(binary, params, mult, stop_s=6e-6, auto_recal=1, vco_scale=1.0, d
         drift = {"vco_scale_end": f"{vco_scale_end:.9f}", "ramp_ns": f"{ramp_s * 1e9:.3f}"}
     result, seconds = run(binary, params, "cold_start", folder, mult=mult, stop_ns=f"{stop_s * 1e9:.3f}",
                           auto_recal=int(auto_recal), vco_scale=f"{vco_scale:.9f}", div_scale=f"{div_scale:.9f}",
-                          **drift)
+                          osc_start=f"{osc_start:.6f}", **drift)
     figures = cold_start_figures(result)
     if drift:
         figures |= drift_figures(result)
     figures["cpu_seconds"] = seconds
     return figures
+
+
+def slowest_start(locks):
+    """The slowest of a sweep of cold starts, from their lock times keyed by (vco_scale, osc_start).
+
+    Returns that lock time and its key. Of equal times the lowest key is taken, so the pick does not
+    depend on the order in which the runs finished."""
+    if not locks:
+        raise ModelError("a sweep of cold starts holds no run")
+    for key, value in locks.items():
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise ModelError(f"the cold start at {key} gave lock time {value!r}")
+    key = min(locks, key=lambda key: (-locks[key], key))
+    return locks[key], key
 
 
 def drift_figures(result):

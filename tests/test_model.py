@@ -377,3 +377,31 @@ def test_cold_start_needs_the_logic_in_the_binary(tmp_path):
 def test_unknown_multiplier_fails(tmp_path):
     with pytest.raises(ModelError):
         model.closed_loop(tmp_path / "Vtb_model", tmp_path / "params.txt", 27, 0.35)
+
+
+# slowest_start
+
+def test_the_slowest_start_is_picked_in_either_order():
+    locks = {(0.998, 35): 3.016, (1.0, 0): 1.744, (1.002, 10): 2.2}
+    assert model.slowest_start(locks) == (3.016, (0.998, 35))
+    assert model.slowest_start(dict(reversed(list(locks.items())))) == (3.016, (0.998, 35))
+
+
+def test_equal_starts_give_the_lowest_key_in_either_order():
+    locks = {(1.0, 25): 2.5, (0.998, 30): 2.5, (1.002, 0): 1.0}
+    assert model.slowest_start(locks) == (2.5, (0.998, 30))
+    assert model.slowest_start(dict(reversed(list(locks.items())))) == (2.5, (0.998, 30))
+
+
+@pytest.mark.parametrize("locks", [{}, {(1.0, 0): float("nan")}, {(1.0, 0): -1.0}, {(1.0, 0): None},
+                                   {(1.0, 0): 2.0, (1.0, 5): float("inf")}])
+def test_a_sweep_without_good_lock_times_fails(locks):
+    with pytest.raises(ModelError):
+        model.slowest_start(locks)
+
+
+def test_the_sweep_places_the_nominal_start_and_spans_a_reference_period():
+    assert 1.0 in model.SWEEP_SCALES and 0 in model.SWEEP_STARTS
+    assert min(model.SWEEP_SCALES) == 0.998 and max(model.SWEEP_SCALES) == 1.002
+    # the feedback divider's period is up to 32 ck cycles, so the later first edges cover all of it
+    assert max(model.SWEEP_STARTS) >= 32
