@@ -4,7 +4,7 @@
 * Crip brings fine to 56 fF with the pump, oscillator, switch and wire loads
 Rp fine vmid {41k*rscale} $ below the 45k of the bias units, so the bandwidth stays under 13 MHz where Kf peaks at coarse 0.2 V
 Crip fine vss {53f*cscale} $ pump 1.1 fF, oscillator gate about 1.2 fF, switches and wires 0.4 fF
-Cint coarse vss {1.0p*cscale} $ zero near 1 MHz at tt, so coarse takes the band's residual from fine in 0.16 to 0.29 us
+Cint coarse vss {1.0p*cscale} $ zero near 0.9 MHz at tt, so coarse takes the band's residual from fine in 0.13 to 0.29 us
 
 * hold inverter, minimum size
 Nhp holdb hold vdd vdd pmos_lvt nfin=1 l=21n

@@ -342,12 +342,12 @@ A cold start is a release of ``rst_n`` followed by a write of ctrl with enable s
 
 From enable to the closing of the loop the sequence takes 0.92 µs when codes 0 and 15 both divide, at most 1.26 µs when the divider's window runs past one end of the trim range and at most 1.51 µs when both of its edges lie inside it. Each band of the walk adds 0.24 µs.
 
-The lock time is taken in the model with the logic's RTL, from the write of enable until the phase error stays within ±10 ps, at each multiplier. The worst multiplier at each corner is the ``lock_time`` row of the performance table (``model`` bench of the ``.ci/run`` of 4f4af6d). The lock flag rises later, after the settle wait and the four detection windows. Its time (``flag_us``) at the sign-off corners in that run is not recorded in the project's documents. At the four crossings the ``model`` bench gave flag times of 2.774 to 2.858 µs, in the runs named under Corner crossings.
+The lock time is taken in the model with the logic's RTL, from the write of enable until the phase error stays within ±10 ps, at each multiplier. Nothing sets the phase at which the loop closes, and that phase decides whether coarse slews through the band's residual at once or fine holds the residual as a static phase error, which the integral path then works off with a time constant of 0.13 to 0.29 µs. Each multiplier is therefore started 88 times, with the oscillator scaled by 0.998 to 1.002 and its first edge 0 to 35 ck cycles late, which places the closing over a whole reference period. The slowest of those starts at the worst multiplier is the ``lock_time_sweep`` row of the performance table, 2.03, 2.18 and 1.73 µs at tt, slow and fast, and the start at scale 1.0 with no delay is the ``lock_time`` row (``model`` bench of the ``.ci/run`` of db97f95). At the crossings the slowest start takes 2.36 µs, at ss_cold and N = 32 (Corner crossings). The lock flag rises later, after the settle wait and the four detection windows, at 2.77, 2.77 and 2.67 µs at tt, slow and fast in that run and at 2.44 to 2.77 µs at the crossings.
 
 Performance
 -----------
 
-Every figure in this table comes from the spec check of the ``.ci/run`` of a clean clone of 4f4af6d (``make test``, which runs ``signoff run signoff/weiqpll.toml``), on the design with the long bias core and the calibration rule of design review R34, whose verdict was OPEN with only ``band_drift_hold`` failing. The figures are those of the README's results table. The source column says whether a figure is from the schematic, from the model fitted to the schematic at the same corner, or from the logic's routed layout. A figure in bold misses its limit and is listed as unmet. A stretch row gates nothing.
+Every figure in this table comes from the spec check of the ``.ci/run`` of a clean clone of db97f95 (``make test``, which runs ``signoff run signoff/weiqpll.toml``), on the design with the long bias core, the calibration rule of design review R34 and C_int at 1.0 pF, whose verdict was OPEN with only ``band_drift_hold`` failing. The figures are those of the README's results table. The source column says whether a figure is from the schematic, from the model fitted to the schematic at the same corner, or from the logic's routed layout. A figure in bold misses its limit and is listed as unmet. A stretch row gates nothing.
 
 .. list-table::
    :header-rows: 1
@@ -491,9 +491,9 @@ Every figure in this table comes from the spec check of the ``.ci/run`` of a cle
      - met
    * - Model against the ten transistor cycles (``model_agreement``)
      - ≤ 20%
-     - 11.1
-     - 15.0
-     - 11.2
+     - 10.9
+     - 16.4
+     - 10.6
      - model and schematic
      - ``loop`` bench, correction rates
      - met
@@ -516,47 +516,55 @@ Every figure in this table comes from the spec check of the ``.ci/run`` of a cle
    * - Reference spur at the oscillator (``spur``, stretch)
      - ≤ −35 dBc
      - −74.9
-     - −80.5
+     - −80.4
      - −71.1
      - schematic
      - ``pfdcp`` bench, with the oscillator's gain
      - stretch, met
    * - Least bandwidth (``bandwidth_low``)
      - ≥ 7 MHz
-     - 7.56
-     - 7.09
-     - 7.91
+     - 7.85
+     - 7.34
+     - 8.26
      - model
      - ``model`` bench
      - met
    * - Largest bandwidth (``bandwidth_high``)
      - ≤ 13 MHz
+     - 12.11
      - 11.66
-     - 11.30
-     - 10.87
+     - 11.41
      - model
      - ``model`` bench
      - met
    * - Peaking (``peaking``)
      - ≤ 1.5 dB
-     - 0.554
-     - 0.498
-     - 0.673
+     - 0.781
+     - 0.701
+     - 0.940
      - model
      - ``model`` bench
      - met
    * - Cold start to lock, worst multiplier (``lock_time``)
      - ≤ 3 µs
-     - 2.15
-     - 2.30
-     - 1.73
+     - 1.90
+     - 2.07
+     - 1.52
      - model with the logic's RTL
      - ``model`` bench
      - met
+   * - Cold start to lock, slowest closing phase and multiplier (``lock_time_sweep``, project)
+     - ≤ 3 µs
+     - 2.03
+     - 2.18
+     - 1.73
+     - model with the logic's RTL
+     - ``model`` bench, 88 starts a multiplier
+     - met
    * - Integrated jitter, 10 kHz to 125 MHz, worst multiplier (``jitter``)
      - ≤ 4 ps
-     - 2.81 (N 30)
-     - 3.64 (N 30)
+     - 2.82 (N 30)
+     - 3.65 (N 30)
      - 2.35 (N 32)
      - model, estimate from simulated sensitivities and device noise
      - ``model`` bench
@@ -619,19 +627,19 @@ The ``div`` rows are the window edges of the calibrated code at 6 dB below the o
 Plots
 -----
 
-The plots below are drawn by ``doc/plots.py`` (``make plots``) from the spec check of the ``.ci/run`` of b3d3fa9, and the layout by ``flow/plot.py`` from the ``flow`` bench of the same run. The analog design of b3d3fa9 is that of a7a9cea, whose figures are in the tables above.
+The first three plots are drawn by ``doc/plots.py`` (``make plots``) from the spec check of the ``.ci/run`` of db97f95, whose figures are in the tables above. The layout is drawn by ``flow/plot.py`` from the ``flow`` bench of the ``.ci/run`` of b3d3fa9, and the logic has not changed since.
 
 .. figure:: plots/tuning_tt.png
 
-   The 16 oscillator bands at tt against coarse, with fine at 0.35 V (schematic, ``vco`` bench, b3d3fa9). The shaded band is 6.5 to 8.0 GHz.
+   The 16 oscillator bands at tt against coarse, with fine at 0.35 V (schematic, ``vco`` bench, db97f95). The shaded band is 6.5 to 8.0 GHz.
 
 .. figure:: plots/lock_tt.png
 
-   Phase error of the two ``loop`` bench runs at tt (schematic, b3d3fa9). The settling run has a behavioural oscillator and dividers, and the ten cycles have every block on transistors, started in lock with a 100 ps step.
+   Phase error of the two ``loop`` bench runs at tt (schematic, db97f95). The settling run has a behavioural oscillator and dividers, and the ten cycles have every block on transistors, started in lock with a 100 ps step.
 
 .. figure:: plots/phase_noise_tt.png
 
-   Phase noise at the output by source at tt and multiplier 32, from the ``model`` bench's noise budget (b3d3fa9). It is an estimate from simulated sensitivities on the schematic and device noise, combined through the model's transfer functions.
+   Phase noise at the output by source at tt and multiplier 32, from the ``model`` bench's noise budget (db97f95). It is an estimate from simulated sensitivities on the schematic and device noise, combined through the model's transfer functions.
 
 .. figure:: plots/logic_layout.png
 
@@ -708,7 +716,7 @@ The specification's ranges also allow four crossings that the sign-off corners d
      - met
      - met
      - met
-     - ff4703e
+     - db97f95
    * - ``quad``, spacing
      - 2.15°
      - 1.74°
@@ -716,42 +724,48 @@ The specification's ranges also allow four crossings that the sign-off corners d
      - **3.30°**
      - cd0a60e, 20 seeds at 6.5, 7.25 and 8.0 GHz, every run divided
    * - ``model``, bandwidth
-     - 7.79 to 11.87 MHz
-     - **6.90** to 9.93 MHz
-     - 8.44 to **15.24** MHz
-     - **6.43** to 8.18 MHz
-     - ff4703e
+     - 7.95 to 12.30 MHz
+     - 7.29 to 10.42 MHz
+     - 8.85 to **15.85** MHz
+     - **6.67** to 8.51 MHz
+     - db97f95
    * - ``model``, peaking
-     - 0.48 dB
-     - 0.79 dB
-     - 0.65 dB
-     - 0.54 dB
-     - ff4703e
+     - 0.68 dB
+     - 1.10 dB
+     - 0.91 dB
+     - 0.76 dB
+     - db97f95
    * - ``model``, ``lock_time``
-     - 2.62 µs
-     - 1.65 µs
-     - 2.01 µs
-     - 2.62 µs
-     - ff4703e, with the logic's RTL
+     - 2.27 µs
+     - 1.46 µs
+     - 1.75 µs
+     - 2.27 µs
+     - db97f95, with the logic's RTL
+   * - ``model``, ``lock_time_sweep``
+     - 2.36 µs
+     - 1.70 µs
+     - 1.85 µs
+     - 2.28 µs
+     - db97f95, slowest of 88 closing phases a multiplier
    * - ``model``, ``jitter``
      - 3.25 ps
-     - 3.53 ps
-     - 3.10 ps
+     - 3.55 ps
+     - 3.12 ps
      - 2.71 ps
-     - ff4703e, estimate, reads low (below)
+     - db97f95, estimate, reads low (below)
    * - ``loop``
      - not run
      - not run
      - not run
-     - locked, ``model_agreement`` 14.3%
-     - ff4703e, ``make crossing-loop CROSSING=ff_slow_rc``
+     - locked, ``model_agreement`` 13.8%
+     - db97f95, ``make crossing-loop CROSSING=ff_slow_rc``
 
-The ``div`` and ``quad`` runs of cd0a60e have the decks of ff4703e. The jitter figures are estimates from simulated sensitivities and device noise, and they read low because the budget takes vbn's white level at 100 MHz, above the pole that the long bias core puts near 20 to 30 MHz (design review R20). The ``logic`` bench was not run at any crossing, and the ``loop`` bench only at ff_slow_rc, where the model's bandwidth margin is least. The bandwidth misses follow Kf against the resistor scale, and Ip at ff_hot, and need a retune of Ip or R_p that is not made yet. The quadrature miss at ff_slow_rc is seed 15 at 8.0 GHz, whose code the lone-edge rule sets from the window 0 to 7, while the sign-off corners meet the row.
+The ``vco``, ``div`` and ``quad`` decks hold no loop filter and are the same on cd0a60e, ff4703e and db97f95, the design with C_int at 1.0 pF. The jitter figures are estimates from simulated sensitivities and device noise, and they read low because the budget takes vbn's white level at 100 MHz, above the pole that the long bias core puts near 20 to 30 MHz (design review R20). The ``logic`` bench was not run at any crossing, and the ``loop`` bench only at ff_slow_rc, where the model's bandwidth margin is least. The bandwidth misses follow Kf against the resistor scale and need a retune of Ip or R_p that is not made yet. C_int at 1.0 pF raised every bandwidth by 2 to 6%, which brought ff_hot within ``bandwidth_low`` and took ss_fast_rc from 15.24 to 15.85 MHz (``doc/notes/cold-start-closing-phase.md``). The quadrature miss at ff_slow_rc is seed 15 at 8.0 GHz, whose code the lone-edge rule sets from the window 0 to 7, while the sign-off corners meet the row.
 
 Doubled wire load
 -----------------
 
-Every row was judged again with ``cwire`` doubled at every corner (``make wire-load``), against the same limits. The 1× figures are the spec check of the ``.ci/run`` of 4f4af6d, and the 2× figures come from ``signoff run build/wire2x/weiqpll.toml --only spec`` on a clean clone of ff4703e, whose decks are those of 4f4af6d. In that run the ``pfdcp`` bench at tt exceeded the 25-minute limit on a shared machine, so its rows at 2× come from ``signoff sim build/wire2x/weiqpll.toml pfdcp`` run alone at each corner on the same clone (dead zone 0 ps, worst mismatch 2.87% at fast, as at 1×). Both are on the schematic, with the model where the row says so. No row changes its verdict at twice the load. The rows whose margin moved most are listed below, with the worst corner's figure, and ``doc/wire_load.rst`` gives every row at every corner.
+Every row was judged again with ``cwire`` doubled at every corner (``make wire-load``), against the same limits. The 1× figures are the spec check of the ``.ci/run`` of 4f4af6d, and the 2× figures come from ``signoff run build/wire2x/weiqpll.toml --only spec`` on a clean clone of ff4703e, whose decks are those of 4f4af6d. In that run the ``pfdcp`` bench at tt exceeded the 25-minute limit on a shared machine, so its rows at 2× come from ``signoff sim build/wire2x/weiqpll.toml pfdcp`` run alone at each corner on the same clone (dead zone 0 ps, worst mismatch 2.87% at fast, as at 1×). Both are on the schematic, with the model where the row says so, and both have C_int at 1.5 pF, so the rows of the ``pfdcp``, ``model`` and ``loop`` benches were not judged at twice the load with the present 1.0 pF. No row changes its verdict at twice the load. The rows whose margin moved most are listed below, with the worst corner's figure, and ``doc/wire_load.rst`` gives every row at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -833,7 +847,7 @@ No release is cut while an item of the open list (``signoff/pending``) stands. E
      - The last step of the band search compares two 56-cycle counts taken apart, which can be off by two counts (2% at N = 28) against the 1% by which each case places its target nearer one band. Lock holds and coarse stays within 0.30 to 0.43 V in all six, and a search whose counts share a window edge is not designed yet.
    * - ``crossings``
      - see Corner crossings
-     - The quadrature miss at ff_slow_rc (3.30°) is set by the lone-edge code there. The bandwidth misses (6.90 MHz at ff_hot, 6.43 MHz at ff_slow_rc, 15.24 MHz at ss_fast_rc) follow Kf against the resistor scale, and Ip at ff_hot, and need a retune of Ip or R_p that is not made yet. The ``loop`` bench was not run at three crossings.
+     - The quadrature miss at ff_slow_rc (3.30°) is set by the lone-edge code there. The bandwidth misses (6.67 MHz at ff_slow_rc, 15.85 MHz at ss_fast_rc) follow Kf against the resistor scale and need a retune of Ip or R_p that is not made yet. The ``loop`` bench was not run at three crossings.
    * - ``fb_port``
      -
      - The analog top level does not bring out ``fb``, which the lock detector counts (see Pins).

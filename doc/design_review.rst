@@ -184,3 +184,8 @@ Severity is high where the fault loses lock or fails a row at a corner, medium w
      - medium
      - Code 15 stands in for the upper edge when both ends divide, and the lone-edge rule places the code ``TRIM_FULL_WIDTH``/2 below it (code 9), with the margin that the rule keeps to a found edge. The ``quad`` bench of cd0a60e reads 1.69, 2.16 and 2.70° at tt, slow and fast (``doc/notes/quad-spacing-attempts.md``, attempt 5).
      - ``logic`` bench: ``trim_every_code`` (every code divides, the code must be 9). ``tests/test_fit.py`` checks ``division.choose`` against the rule written out for every window, and ``tests/test_quad_bench.py`` checks ``division.pick``, which the ``quad`` bench calls, on single windows. ``tests/test_div_bench.py`` checks that ``division.TRIM_FULL_WIDTH`` is the controller's parameter. ``quad`` bench at every corner.
+   * - R35
+     - At ``ss_cold``, N = 32, a loop closing at an unlucky phase left band 14's residual on fine, and locked after 3.016 µs.
+     - high
+     - C_int 1.0 pF, 2.364 µs at worst.
+     - ``model`` bench, row ``lock_time_sweep`` over 88 closing phases.

@@ -160,7 +160,7 @@ The scenario is chosen by ``+scenario=NAME`` and writes a plain result file name
      - band, trim, mult, coarse0, fine0, drift_ps, step_ps, edges (10)
      - The start of the loop bench's ten-cycle transistor run. vco_scale makes the free-running feedback period 4 ns plus drift_ps at fine = vm. The reference edge trails the predicted feedback edge by step_ps, one reference edge precedes it to pair the detector, and the pumps turn on 1 ns before it. The run ends after edges more reference edges.
    * - cold_start
-     - mult, stop_ns (6000), auto_recal (1), vco_scale, div_scale, vco_scale_end, ramp_ns
+     - mult, stop_ns (6000), auto_recal (1), vco_scale, div_scale, osc_start, vco_scale_end, ramp_ns
      - The control logic drives the model. rst_n is released after four reference edges, and four edges later ctrl is written with enable, auto_recal and mult. The logic's state, band, trim and lock are recorded at every reference edge. With vco_scale_end, vco_scale moves linearly to it over ramp_ns from the first cycle with lock high, one step a reference period.
 
 ``pllsim/model.py`` gives one function for each scenario.
@@ -176,7 +176,7 @@ The scenario is chosen by ``+scenario=NAME`` and writes a plain result file name
    * - ``closed_loop(binary, params, mult, coarse_v)``
      - bw_mhz and peaking_db from a 5 ps step, the same from a 10 ps step (bw_check_mhz, peaking_check_db), linearity_pct, band, trim, vco_scale and the final controls. Every assertion count must be zero.
    * - ``cold_start(binary, params, mult)``
-     - lock_us, flag_us, flag_drops, the final band, trim, state and status, and compliance_errors. Window, clock and edge assertions must be zero, and compliance assertions must be zero once lock is flagged. With ``vco_scale_end`` and ``ramp_s`` it also returns held (lock high throughout and the last 40 errors within ±10 ps), drift_drops, drift_error_ps and coarse_end_v, and lock_us is judged before the drift starts.
+     - With ``vco_scale`` and ``osc_start`` for the sweep below. lock_us, flag_us, flag_drops, the final band, trim, state and status, and compliance_errors. Window, clock and edge assertions must be zero, and compliance assertions must be zero once lock is flagged. With ``vco_scale_end`` and ``ramp_s`` it also returns held (lock high throughout and the last 40 errors within ±10 ps), drift_drops, drift_error_ps and coarse_end_v, and lock_us is judged before the drift starts.
    * - ``phase_step(binary, params, band, trim, mult, coarse_v, fine_v, drift_s, step_s, edges=10)``
      - The phase error (fb minus reference, s) at the first reference edge and at each of the edges that follow it, edges + 1 values. Every assertion count must be zero.
 
@@ -190,6 +190,8 @@ The phase error at a reference edge is the nearest feedback edge minus that edge
 For bandwidth and peaking, the closed-loop scenario is run three times, without a step and with the two steps. The step response is the difference between the errors of a stepped run and of the run without the step, measured against the unstepped reference and divided by the step, from the first stepped edge on. Subtracting the run without the step removes the slow settling from the preset start and the offset that pump mismatch leaves. The response must end within 5% of 1. The impulse response h[n] is its first difference, the magnitude ``|H(f)|`` of its transform is taken zero-padded to at least 65536 points, the peaking is the largest ``|H|`` in dB over its DC value, and the bandwidth is the first frequency where ``|H|`` falls 3 dB below the DC value. On a sampled second-order loop of known natural frequency and damping the analysis returns the closed-form −3 dB frequency within 1% (``tests/test_model.py``).
 
 The lock time is the time from the write of enable to the first reference edge after which the phase error stays within ±10 ps to the end of the run. At least 40 reference edges must follow it, or the run is too short to show lock and fails. The flag time is the first reference cycle with lock high after enable.
+
+The phase at which the loop closes decides whether coarse slews through the band's residual at once or fine holds the residual as a static phase error that the integral path works off, and a change of 0.01% in the oscillator can move a start from one case to the other. The ``model`` bench therefore runs each multiplier's cold start over a sweep (``SWEEP_SCALES`` and ``SWEEP_STARTS`` of ``pllsim/model.py``): ``vco_scale`` from 0.998 to 1.002 in 11 steps, which moves the feedback's phase at closing by about ±2.4 ns and the residual by ±0.2%, and the first edge 0 to 35 ck cycles late in 8 steps, which places the closing over a whole reference period. ``slowest_start`` takes the slowest of the 88 runs, the lowest ``vco_scale`` and then ``osc_start`` on a tie, and the bench prints it with its case as ``lock_sweep_us_nNN``, ``lock_sweep_scale_nNN`` and ``lock_sweep_start_nNN``, and the slowest multiplier as ``lock_sweep_us`` (row ``lock_time_sweep``). ``lock_us`` is the run at ``vco_scale`` 1.0 and ``osc_start`` 0. The sweep takes about 90 CPU seconds a corner.
 
 Results
 -------
@@ -344,4 +346,4 @@ The drift enters both fits, so an error δ in it moves ρ_t by δ·Σe[n]/Σe[n]
 
 In ``taskset -c 5,7 signoff sim signoff/weiqpll.toml loop --corner slow`` at d92ada5 (schematic against ``params_slow.txt``) ρ_t was 0.2403 and ρ_m 0.1979, so ``model_err_pct`` read 21.4%. The transistors' first corrections are 1.22 to 1.24 times the model's, in step with the fine control's fall over the first cycle (16.7 mV against 13.9 mV). ``doc/notes/loop-model-agreement.md`` gives the records.
 
-Ten cycles are far shorter than the integral path's time constant (its zero lies near 0.55 MHz), so the comparison does not test K_c, I_i or C_int. Those are compared with the circuit only through the block benches that fit them (the oscillator, pump and filter runs of the ``model`` bench) and through the settling run of the ``loop`` bench, which closes the loop on transistor pumps and filter around the behavioural oscillator.
+Ten cycles are far shorter than the integral path's time constant (its zero lies near 0.9 MHz at tt), so the comparison does not test K_c, I_i or C_int. Those are compared with the circuit only through the block benches that fit them (the oscillator, pump and filter runs of the ``model`` bench) and through the settling run of the ``loop`` bench, which closes the loop on transistor pumps and filter around the behavioural oscillator.

@@ -18,7 +18,7 @@ The divider is carried from a 65 nm, 1.2 V design ("Analysis and Design of High-
 
 ## Results
 
-Each bench runs at tt (0.70 V, 25 °C), slow (ss, 0.665 V, 125 °C, R +15%, C +10%) and fast (ff, 0.735 V, −40 °C, R −15%, C −10%). Every row comes from the spec check of the `.ci/run` of a clean clone of 4f4af6d (8 cores, empty HOME), the design with the long bias core and the calibration rule of design review R34, which ended OPEN with only `band_drift_hold` failing. The source is the schematic (no layout is drawn), or the real-number model fitted to block simulations of the schematic at the same corner where the run column says model. The jitter figures are estimates from simulated sensitivities and device noise. The limits are the specification's. A figure in bold misses its limit and stands in `signoff/pending`.
+Each bench runs at tt (0.70 V, 25 °C), slow (ss, 0.665 V, 125 °C, R +15%, C +10%) and fast (ff, 0.735 V, −40 °C, R −15%, C −10%). Every row comes from the spec check of the `.ci/run` of a clean clone of db97f95 (8 cores, empty HOME), the design with the long bias core, the calibration rule of design review R34 and C_int at 1.0 pF, which ended OPEN with only `band_drift_hold` failing. The source is the schematic (no layout is drawn), or the real-number model fitted to block simulations of the schematic at the same corner where the run column says model. The jitter figures are estimates from simulated sensitivities and device noise. The limits are the specification's. A figure in bold misses its limit and stands in `signoff/pending`.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
@@ -37,15 +37,16 @@ Each bench runs at tt (0.70 V, 25 °C), slow (ss, 0.665 V, 125 °C, R +15%, C +1
 | seeded runs whose oscillator cannot reach the frequency (`quad_unreached`) | 0 | 0 | 0 | 0 | `quad` bench |
 | closed loop locks on transistors (`lock_typical` at tt, `lock_corners`) | ≥ 1 | 1 | 1 | 1 | `loop` bench, settling and ten-cycle runs |
 | supply power in lock (`power`, tt only) | ≤ 20 mW | 5.85 |  |  | `loop` bench, ten-cycle run |
-| model against the ten transistor cycles (`model_agreement`) | ≤ 20% | 11.1 | 15.0 | 11.2 | `loop` bench, correction rates, model and schematic |
+| model against the ten transistor cycles (`model_agreement`) | ≤ 20% | 10.9 | 16.4 | 10.6 | `loop` bench, correction rates, model and schematic |
 | detector and pump dead zone (`pfdcp_dead_zone`) | ≤ 2.5 ps | 0.00 | 0.00 | 0.00 | `pfdcp` bench |
 | worst up and down current mismatch (`pfdcp_mismatch`) | ≤ 5% | 2.06 | 1.51 | 2.87 | `pfdcp` bench |
-| reference spur at the oscillator (`spur`, stretch) | ≤ −35 dBc | −74.9 | −80.5 | −71.1 | `pfdcp` bench |
-| least bandwidth (`bandwidth_low`) | ≥ 7 MHz | 7.56 | 7.09 | 7.91 | `model` bench, model |
-| largest bandwidth (`bandwidth_high`) | ≤ 13 MHz | 11.66 | 11.30 | 10.87 | `model` bench, model |
-| peaking (`peaking`) | ≤ 1.5 dB | 0.554 | 0.498 | 0.673 | `model` bench, model |
-| cold start to lock, worst multiplier (`lock_time`) | ≤ 3 µs | 2.15 | 2.30 | 1.73 | `model` bench, model with the logic's RTL |
-| integrated jitter, 10 kHz to 125 MHz, worst multiplier (`jitter`) | ≤ 4 ps | 2.81 (N 30) | 3.64 (N 30) | 2.35 (N 32) | `model` bench, estimate from simulated sensitivities and device noise |
+| reference spur at the oscillator (`spur`, stretch) | ≤ −35 dBc | −74.9 | −80.4 | −71.1 | `pfdcp` bench |
+| least bandwidth (`bandwidth_low`) | ≥ 7 MHz | 7.85 | 7.34 | 8.26 | `model` bench, model |
+| largest bandwidth (`bandwidth_high`) | ≤ 13 MHz | 12.11 | 11.66 | 11.41 | `model` bench, model |
+| peaking (`peaking`) | ≤ 1.5 dB | 0.781 | 0.701 | 0.940 | `model` bench, model |
+| cold start to lock, worst multiplier (`lock_time`) | ≤ 3 µs | 1.90 | 2.07 | 1.52 | `model` bench, model with the logic's RTL |
+| cold start to lock, slowest closing phase and multiplier (`lock_time_sweep`) | ≤ 3 µs | 2.03 | 2.18 | 1.73 | `model` bench, 88 starts a multiplier, model with the logic's RTL |
+| integrated jitter, 10 kHz to 125 MHz, worst multiplier (`jitter`) | ≤ 4 ps | 2.82 (N 30) | 3.65 (N 30) | 2.35 (N 32) | `model` bench, estimate from simulated sensitivities and device noise |
 | logic cases failed (`logic_bench`, tt only) | 0 | 0 |  |  | `logic` bench, model with every corner's parameters |
 | outputs unknown after reset (`logic_reset`, tt only) | 0 | 0 |  |  | `logic` bench, Icarus |
 | drift cases that lose lock, leave compliance or pick an unexpected band (`band_drift_hold`, tt only) | 0 | **6** (of 48) |  |  | `logic` bench |
@@ -53,9 +54,9 @@ Each bench runs at tt (0.70 V, 25 °C), slow (ss, 0.665 V, 125 °C, R +15%, C +1
 | worst setup slack, slow and fast libraries, 5% derate (`flow_setup`) | ≥ 0 ns | 0.476 |  |  | `flow` bench, extracted routed layout |
 | worst hold slack, slow and fast libraries, 5% derate (`flow_hold`) | ≥ 0 ns | 0.024 |  |  | `flow` bench, extracted routed layout |
 
-The `vco_vmid_high`, `vco_vmid_low`, `pfdcp_dead_zone`, `pfdcp_mismatch`, `quad_undivided`, `quad_unreached` and `band_drift_hold` rows are added by the project and are not in the specification. The whole transistor settling run was stopped unfinished after 79.8 CPU minutes, so the `loop` bench takes the two-run form (`doc/notes/loop-whole-run.md`).
+The `vco_vmid_high`, `vco_vmid_low`, `pfdcp_dead_zone`, `pfdcp_mismatch`, `quad_undivided`, `quad_unreached`, `lock_time_sweep` and `band_drift_hold` rows are added by the project and are not in the specification. The whole transistor settling run was stopped unfinished after 79.8 CPU minutes, so the `loop` bench takes the two-run form (`doc/notes/loop-whole-run.md`).
 
-The `div` rows are the window edges of the calibrated code at 6 dB below the delivered swing (`doc/notes/div-window-edges.md`). `model_agreement` compares the correction rates fitted to the ten transistor cycles and to the model, and the transistors correct 1.11 to 1.15 times as fast as the model (`doc/notes/loop-model-agreement.md`). The bandwidth and peaking rows are the extremes over coarse at 0.2, 0.35 and 0.5 V and the four multipliers, with Kf measured at each point (`doc/notes/loop-bandwidth-coarse-kf.md`). The lock time runs from the enable write until the phase error stays within 10 ps (`doc/notes/cold-start.md`). The jitter estimate takes the BSIM-CMG flicker defaults, because the ASAP7 cards set none. It reads low, because the budget takes vbn's white level at 100 MHz and the long bias core puts vbn's pole near 20 to 30 MHz: with vbn's spectrum taken as simulated, the `model` bench of 6130f98 read 3.73 ps at tt and 3.96 ps at slow (design review R20, `doc/notes/noise-bias-vbn.md`). The `logic` bench has `trim_off_high` as a listed miss (`tests/cases/logic_misses.txt`). The drift cases that miss pick the farther of two bands because of the band search's resolution (design review R30, `doc/notes/cold-start.md`).
+The `div` rows are the window edges of the calibrated code at 6 dB below the delivered swing (`doc/notes/div-window-edges.md`). `model_agreement` compares the correction rates fitted to the ten transistor cycles and to the model, and the transistors correct 1.11 to 1.16 times as fast as the model (`doc/notes/loop-model-agreement.md`). The bandwidth and peaking rows are the extremes over coarse at 0.2, 0.35 and 0.5 V and the four multipliers, with Kf measured at each point (`doc/notes/loop-bandwidth-coarse-kf.md`). The lock time runs from the enable write until the phase error stays within 10 ps (`doc/notes/cold-start.md`). `lock_time` is the start at `vco_scale` 1.0 and `osc_start` 0, and `lock_time_sweep` the slowest of 88 starts a multiplier that place the closing of the loop over a whole reference period (`doc/notes/cold-start-closing-phase.md`). The jitter estimate takes the BSIM-CMG flicker defaults, because the ASAP7 cards set none. It reads low, because the budget takes vbn's white level at 100 MHz and the long bias core puts vbn's pole near 20 to 30 MHz: with vbn's spectrum taken as simulated, the `model` bench of 6130f98 read 3.73 ps at tt and 3.96 ps at slow (design review R20, `doc/notes/noise-bias-vbn.md`). The `logic` bench has `trim_off_high` as a listed miss (`tests/cases/logic_misses.txt`). The drift cases that miss pick the farther of two bands because of the band search's resolution (design review R30, `doc/notes/cold-start.md`).
 
 ## Running it
 
@@ -98,11 +99,11 @@ Each bench prints its CPU seconds. The table is from the `.ci/run` of a clean cl
 | `logic` | 113 | | |
 | `flow` | 519 | | |
 
-The spec check took 2800 s and about 18,700 CPU seconds, the faults check 708 s and about 4,050 CPU seconds, and the whole `.ci/run` 3553 s (59 minutes). CI needs about 22,700 CPU seconds, at least 3.2 hours on 2 cores, so a machine of 2 cores exceeds CI's limit of two hours and the aim of 15,000 CPU seconds is not reached. The `loop` bench is 40% of the spec check (`doc/notes/loop-bench-cost.md`), and the cuts made and tried are recorded in each bench's note on its CPU time (`vco-cpu.md`, `div-bench-cpu.md`, `quad-bench-cpu.md`, `model-bench-cpu.md`).
+The spec check took 2800 s and about 18,700 CPU seconds, the faults check 708 s and about 4,050 CPU seconds, and the whole `.ci/run` 3553 s (59 minutes). The `model` bench has since gained its sweep of the closing phase, 352 model runs that cost about 100 CPU seconds a corner (`model_cpu_seconds` 98, 111 and 93 at tt, slow and fast), in the spec check and again in the `model_prop_pump_double` fault. The `.ci/run` of db97f95 took 4949 s (82 minutes), with 3749 s for the spec check and 1142 s for the faults, but it shared the machine with a two-core `loop` run for its first 58 minutes, and it read 22,400 CPU seconds in the spec check, each bench 11 to 27% above its figure in the table, and 6,400 in the faults. CI needs about 22,700 CPU seconds, at least 3.2 hours on 2 cores, so a machine of 2 cores exceeds CI's limit of two hours and the aim of 15,000 CPU seconds is not reached. The `loop` bench is 40% of the spec check (`doc/notes/loop-bench-cost.md`), and the cuts made and tried are recorded in each bench's note on its CPU time (`vco-cpu.md`, `div-bench-cpu.md`, `quad-bench-cpu.md`, `model-bench-cpu.md`).
 
 ## Corner crossings
 
-The specification's ranges also allow four crossings that the sign-off corners do not cover: ss at 0.665 V and −40 °C with slow passives (`ss_cold`), ff at 0.665 V and 125 °C with fast passives (`ff_hot`), ss at 0.665 V and 125 °C with fast passives (`ss_fast_rc`) and ff at 0.735 V and −40 °C with slow passives (`ff_slow_rc`). Each bench ran there once, outside CI, on the schematic, by `signoff sim` of the configuration that `pllsim/crossings.py` writes (`doc/notes/corner-crossings.md`). The `vco`, `pfdcp`, `model` and `loop` runs are on ff4703e, and the `div` and `quad` runs on cd0a60e, whose decks are the same.
+The specification's ranges also allow four crossings that the sign-off corners do not cover: ss at 0.665 V and −40 °C with slow passives (`ss_cold`), ff at 0.665 V and 125 °C with fast passives (`ff_hot`), ss at 0.665 V and 125 °C with fast passives (`ss_fast_rc`) and ff at 0.735 V and −40 °C with slow passives (`ff_slow_rc`). Each bench ran there once, outside CI, on the schematic, by `signoff sim` of the configuration that `pllsim/crossings.py` writes (`doc/notes/corner-crossings.md`). The `pfdcp`, `model` and `loop` runs are on db97f95, the design with C_int at 1.0 pF, the `vco` runs on ff4703e, and the `div` and `quad` runs on cd0a60e. The `vco`, `div` and `quad` decks hold no loop filter and are the same on all three.
 
 | bench | ss_cold | ff_hot | ss_fast_rc | ff_slow_rc |
 |---|---|---|---|---|
@@ -110,12 +111,13 @@ The specification's ranges also allow four crossings that the sign-off corners d
 | `div`, every row | met | met | met | met |
 | `pfdcp`, every row | met | met | met | met |
 | `quad`, spacing | 2.15° | 1.74° | 2.20° | **3.30°** |
-| `model`, bandwidth | 7.79 to 11.87 MHz | **6.90** to 9.93 MHz | 8.44 to **15.24** MHz | **6.43** to 8.18 MHz |
-| `model`, peaking, lock time | 0.48 dB, 2.62 µs | 0.79 dB, 1.65 µs | 0.65 dB, 2.01 µs | 0.54 dB, 2.62 µs |
-| `model`, jitter (low, see below) | 3.25 ps | 3.53 ps | 3.10 ps | 2.71 ps |
-| `loop` | not run | not run | not run | locked, `model_agreement` 14.3% |
+| `model`, bandwidth | 7.95 to 12.30 MHz | 7.29 to 10.42 MHz | 8.85 to **15.85** MHz | **6.67** to 8.51 MHz |
+| `model`, peaking | 0.68 dB | 1.10 dB | 0.91 dB | 0.76 dB |
+| `model`, lock time, slowest closing phase (`lock_time_sweep`) | 2.36 µs | 1.70 µs | 1.85 µs | 2.28 µs |
+| `model`, jitter (low, see below) | 3.25 ps | 3.55 ps | 3.12 ps | 2.71 ps |
+| `loop` | not run | not run | not run | locked, `model_agreement` 13.8% |
 
-The bandwidth misses follow Kf against the resistor scale and the pump current at `ff_hot`, and need a retune of Ip or R_p that is not made yet. The quadrature miss at `ff_slow_rc` is seed 15 at 8.0 GHz, whose code is set by the lone-edge rule. The jitter estimates read low because the budget takes vbn's white level above the long core's pole (design review R20). The `crossings` entry of `signoff/pending` holds these misses.
+The bandwidth misses follow Kf against the resistor scale and need a retune of Ip or R_p that is not made yet. C_int at 1.0 pF raised every bandwidth by 2 to 6%, which brought `ff_hot` within `bandwidth_low` and took `ss_fast_rc` from 15.24 to 15.85 MHz. With C_int at 1.5 pF the slowest closing phase at `ss_cold` took 3.02 µs. The quadrature miss at `ff_slow_rc` is seed 15 at 8.0 GHz, whose code is set by the lone-edge rule. The jitter estimates read low because the budget takes vbn's white level above the long core's pole (design review R20). The `crossings` entry of `signoff/pending` holds these misses.
 
 ## Blocks
 
@@ -178,7 +180,7 @@ The benches are Python command scripts in `bench/` that write ngspice decks, run
 | `div` | the oscillator's delivered swing at the divider's tail, then each trim's window over 6.5 to 8.0 GHz at full swing, the calibrated code for each frequency, and that code at 6 dB below, then outward from each end of the grid in 3.2 GHz steps and by bisection to 50 MHz until the calibrated code at 6 dB below stops dividing (2.5 and 16 GHz bound the search) |
 | `pfdcp` | the detector and both pumps into the loop filter, with the reference from a 50 Ω source and the feedback edge through a copy of the feedback divider's output stage: reset pulse, pump currents at coarse 0.2, 0.35 and 0.5 V and vmid, charge per cycle from −25 to +25 ps, and the ripple in lock with the oscillator and divider as the filter's load, turned into the reference spur with the oscillator's Kc and Kf measured by the bench |
 | `quad` | each of the corner's 20 fixed seeds, with `delvtrand` on every device, retuned to 6.5, 7.25 and 8.0 GHz on the seed's bias cell and oscillator, then one recorded period of ck and ckb replayed through 200 Ω into a cold start of the same seed's divider, converters, drivers, lane loads and the input stages of the feedback divider and prescaler, at the code calibrated without mismatch. Spacing, duty and the divider's mean tail current against the run without mismatch are taken over the last 16 clock cycles |
-| `model` | the blocks measured at the corner with short runs, the real-number model fitted to them and run under Verilator: bandwidth and peaking over coarse 0.2, 0.35 and 0.5 V and the four multipliers, cold start from reset at the four multipliers, and the jitter estimate of the noise budget |
+| `model` | the blocks measured at the corner with short runs, the real-number model fitted to them and run under Verilator: bandwidth and peaking over coarse 0.2, 0.35 and 0.5 V and the four multipliers, 88 cold starts from reset at each multiplier over a sweep of the phase at which the loop closes, and the jitter estimate of the noise budget |
 | `logic` | the control logic around the model with each corner's fitted parameters (`tests/cases/params_*.txt`): cold starts, failures, trim windows, lock and slips, drift across the temperature range, overrides and resets, then the Icarus reset test |
 | `loop` | the two-run form: a settling run with transistor bias, detector, pumps and filter around a behavioural oscillator and dividers fitted at the corner, judged every five reference cycles from 0.3 µs and ended once settled (2 µs at most), and beside it ten reference cycles of the whole loop on transistors started in lock with a 100 ps step |
 
@@ -204,6 +206,6 @@ The Makefile also has these targets, which run outside CI:
 - `doc/logic.rst`: the control logic, its sequence, registers and parameters.
 - `doc/model.rst`: the real-number model, its equations, parameters and assertions.
 - `doc/noise.rst`: the noise budget and how the jitter estimate is made.
-- `doc/wire_load.rst`: every row at the locked wire load and at twice it (`make wire-load` of ff4703e against the `.ci/run` of 4f4af6d, same decks). No row changes its verdict at twice the load, and the thinnest margins are `vco_vmid_high` at slow, 0.14 GHz, and `model_agreement` at slow, 1.4 points.
-- `doc/plots/`: the 16 bands at tt from the `vco` bench (`tuning_tt.png`), the phase error of the two loop runs at tt (`lock_tt.png`) and the phase noise by source at tt and multiplier 32 from the `model` bench's noise budget (`phase_noise_tt.png`), all from the CI run of b3d3fa9, the routed logic block (`logic_layout.png`), and the divider report's self-oscillation, sensitivity and locking-phase plots (`divider_*.png`, `make divider-report` of 102cd07).
+- `doc/wire_load.rst`: every row at the locked wire load and at twice it (`make wire-load` of ff4703e against the `.ci/run` of 4f4af6d, same decks, both with C_int at 1.5 pF and not run again with 1.0 pF). No row changes its verdict at twice the load, and the thinnest margins are `vco_vmid_high` at slow, 0.14 GHz, and `model_agreement` at slow, 1.4 points.
+- `doc/plots/`: the 16 bands at tt from the `vco` bench (`tuning_tt.png`), the phase error of the two loop runs at tt (`lock_tt.png`) and the phase noise by source at tt and multiplier 32 from the `model` bench's noise budget (`phase_noise_tt.png`), all from the CI run of db97f95, the routed logic block from that of b3d3fa9 (`logic_layout.png`), and the divider report's self-oscillation, sensitivity and locking-phase plots (`divider_*.png`, `make divider-report` of 102cd07).
 - `doc/notes/`: one short note for each design failure met, with its cause and fix.

@@ -4,9 +4,9 @@
 
 **Cause.** Band 14 runs at 7.72 GHz with both controls at vmid, 3.5% below the 8.0 GHz target, and band 15 is 5.2% above it, so coarse has to move from vmid (0.334 V) to about 0.397 V after the loop closes. Where coarse gets there depends on the phase at which the loop closes. In some starts the up pump runs for most of each cycle with fine at the supply, and coarse slews there within about 150 ns. In the others the proportional path catches the phase first and fine holds most of the residual as a static phase error of about 500 ps. The integral path then works that error off with the time constant Kf·Ip·R_p·C_int/(Kc·Ii), 0.43 µs at this crossing and N = 32, and the error passes 10 ps only about 1.7 µs after closing. A change of 0.01% in the oscillator moves a start from one case to the other, far less than the model can resolve, so a real die can take the slow case.
 
-**Fix.** C_int was lowered from 1.5 to 1.0 pF (`analog/lpf.sp`), which brings the time constant to 0.29 µs at `ss_cold` and N = 32 and to 0.16 to 0.25 µs at tt, slow and fast, and moves the loop's zero from about 0.64 to 0.95 MHz at tt. The proportional path, and with it the phase-step response that `model_agreement` judges, is unchanged. The `model` bench now judges every cold start at the slowest of the sweep, in row `lock_time_sweep` at every corner, and `lock_us` stays the start at `vco_scale` 1.0 and `osc_start` 0. The sweep adds 352 model runs, about 90 CPU seconds a corner.
+**Fix.** C_int was lowered from 1.5 to 1.0 pF (`analog/lpf.sp`), which brings the time constant at the lock point to 0.29 µs at `ss_cold` and N = 32, 0.14 to 0.21 µs at tt, slow and fast and 0.13 to 0.24 µs at the other crossings, and moves the loop's zero at tt from about 0.6 to 0.9 MHz (the linear loop of `pllsim.noise.Loop` on the parameter files fitted again). The proportional path is unchanged. The `loop` bench's model side reads the parameter files of `tests/cases`, which were fitted again on this design, and the `.ci/run` of db97f95 reads `model_agreement` 10.9, 16.4 and 10.6% at tt, slow and fast, against 11.1, 15.0 and 11.2% before. At `ff_slow_rc` the `loop` bench reads 13.8% against 14.3% (`corner-crossings.md`). The `model` bench now judges every cold start at the slowest of the sweep, in row `lock_time_sweep` at every corner, and `lock_us` stays the start at `vco_scale` 1.0 and `osc_start` 0. The sweep adds 352 model runs, about 90 CPU seconds a corner.
 
-The figures below are from the `model` bench on the working tree of the fix (model fitted to block simulations of the schematic at each corner or crossing, 1.5 pF from c0b9a0c and its crossing runs above). The jitter figures are estimates from simulated sensitivities and device noise, and read low as design review R20 says.
+The 1.0 pF figures below are from the `model` bench on the tree of db97f95 (`signoff sim signoff/weiqpll.toml model --corner C` at tt, slow and fast, whose figures the `.ci/run` of db97f95 repeated to the printed digit, and the crossings' configuration at the crossings), with the model fitted to block simulations of the schematic at each corner or crossing. The jitter figures are estimates from simulated sensitivities and device noise, and read low as design review R20 says.
 
 | figure | C_int | tt | slow | fast | `ss_cold` | `ff_hot` | `ss_fast_rc` | `ff_slow_rc` |
 |---|---|---|---|---|---|---|---|---|

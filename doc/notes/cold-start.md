@@ -96,4 +96,6 @@ Doubling Ii halves the tail's time constant (0.101 µs at tt and 0.133 µs at sl
 | × 2 | 0.993, 8.20 to 12.77 | 0.885, 7.71 to 12.22 | 1.205, 8.44 to 11.85 | 0.825, 8.50 to 13.29 | 1.374, 7.74 to 10.92 | 1.132, 9.39 to 16.75 | 0.970, 6.88 to 8.80 |
 | × 3 | 1.371, 8.73 to 13.61 | 1.230, 8.20 to 12.89 | 1.656, 9.12 to 12.83 | | | | |
 
-With Ii doubled the peaking stays below 1.5 dB everywhere (1.374 dB at `ff_hot`), so the loop stays stable with margin while the boost lasts. Tripled, it reaches 1.656 dB at fast. The next design step is therefore an integral pump that runs at twice its current from the closing of the loop to the entry into detection. The boost applies only while the loop pulls in, so the bandwidth and peaking rows, which judge the loop in lock, keep their present figures. The return of Ii to its normal value at the entry into detection was not examined beyond the lock times above, which include it.
+With Ii doubled the peaking stays below 1.5 dB everywhere (1.374 dB at `ff_hot`), so the loop stays stable with margin while the boost lasts. Tripled, it reaches 1.656 dB at fast. The return of Ii to its normal value at the entry into detection was not examined beyond the lock times above, which include it.
+
+No boost was built. When the `model` bench took the slowest of a sweep of the closing phase (row `lock_time_sweep`), `ss_cold` at N = 32 read 3.016 µs, and C_int was lowered from 1.5 to 1.0 pF instead, which speeds the integral path by the same factor in lock as during the pull-in (`cold-start-closing-phase.md`). The sweep there now reads 2.364 µs at `ss_cold` and 2.032, 2.180 and 1.732 µs at tt, slow and fast.

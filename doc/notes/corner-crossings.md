@@ -17,9 +17,34 @@ Every crossing carries cwire 0.15f, avt_mv_um 1.2 and mismatch_seeds 20, as the 
 
     taskset -c 0,1 signoff sim build/crossings/weiqpll-crossings.toml BENCH --corner CROSSING --out build/crossings/BENCH.CROSSING
 
-The printed figures go to `build/crossings/BENCH.CROSSING.log`, and each run keeps its decks, logs and `command.log` (every figure, CPU seconds included) in a folder of its own. Because `signoff sim` accepts the generated configuration, no header or cells file has to be written separately. The benches run in the order `vco`, `div`, `pfdcp`, `quad`, `model`. `make crossing-loop CROSSING=C` runs the `loop` bench at one crossing with the same command. It needs `tests/cases/params_C.txt` from the `model` bench at that crossing, which exists for `ff_slow_rc` only.
+The printed figures go to `build/crossings/BENCH.CROSSING.log`, and each run keeps its decks, logs and `command.log` (every figure, CPU seconds included) in a folder of its own. Because `signoff sim` accepts the generated configuration, no header or cells file has to be written separately. The benches run in the order `vco`, `div`, `pfdcp`, `quad`, `model`. `make crossing-loop CROSSING=C` runs the `loop` bench at one crossing with the same command. It needs `tests/cases/params_C.txt` from the `model` bench at that crossing, which is kept for each of the four.
 
 The four `vco` runs, the `div` run at `ff_hot` and the first `div` runs at `ss_cold` and `ss_fast_rc` were made with an earlier form of the target that had no `--out`, so each run folder was emptied by the next run. Their printed figures were saved, and the output of the `div` runs was copied out while they ran, but the CPU seconds of the `vco` runs at `ss_cold`, `ff_hot` and `ss_fast_rc` were lost. Their wall time is given instead (the bench runs two ngspice runs at once, about two CPU seconds a wall second at `ff_slow_rc`).
+
+## Detector, pumps and model with C_int at 1.0 pF
+
+With C_int lowered from 1.5 to 1.0 pF (`cold-start-closing-phase.md`) the `pfdcp` and `model` benches ran again at the four crossings, on the tree of db97f95, with the `model` bench's sweep of the closing phase (row `lock_time_sweep`). Each run was `signoff sim build/crossings/weiqpll-crossings.toml BENCH --corner CROSSING` on the schematic, up to three runs at a time on eight processors, and the `model` rows come from the model fitted to block simulations at the crossing. The jitter is an estimate from simulated sensitivities and device noise, and reads low (below). The `vco`, `div` and `quad` benches carry no loop filter, so their runs below stand.
+
+| figure | limit | ss_cold | ff_hot | ss_fast_rc | ff_slow_rc |
+|---|---|---|---|---|---|
+| `dead_zone_ps` (`pfdcp_dead_zone`) | ≤ 2.5 | 0 | 0 | 0 | 0 |
+| `mismatch_pct` (`pfdcp_mismatch`) | ≤ 5 | 1.41 | 2.34 | 1.60 | 2.56 |
+| `spur_dbc` (`spur`, stretch) | ≤ −35 | −102.8 | −76.2 | −70.2 | −87.3 |
+| `pfdcp` CPU seconds | | 368 | 336 | 379 | 396 |
+| `bw_min_mhz` (`bandwidth_low`) | ≥ 7 | 7.95 | 7.29 | 8.85 | **6.67** |
+| `bw_max_mhz` (`bandwidth_high`) | ≤ 13 | 12.30 | 10.42 | **15.85** | 8.51 |
+| `peaking_db` (`peaking`) | ≤ 1.5 | 0.683 | 1.104 | 0.910 | 0.763 |
+| `lock_us` (`lock_time`) | ≤ 3.0 | 2.268 | 1.460 | 1.748 | 2.272 |
+| `lock_sweep_us` (`lock_time_sweep`) | ≤ 3.0 | 2.364 | 1.700 | 1.848 | 2.284 |
+| `lock_sweep_us_n26`, `_n28`, `_n30`, `_n32` | | 2.260, 2.260, 2.188, 2.364 | 1.468, 1.472, 1.484, 1.700 | 1.836, 1.796, 1.848, 1.844 | 2.272, 2.212, 2.284, 1.896 |
+| `flag_us` | | 2.774 | 2.438 | 2.774 | 2.774 |
+| `jitter_ps` (`jitter`) | ≤ 4.0 | 3.25 (N 30) | 3.55 (N 28) | 3.12 (N 28) | 2.71 (N 30) |
+| oscillator, bias and pump shares at that N | | 2.49, 1.84, 0.93 ps | 3.01, 1.56, 1.00 ps | 2.32, 1.65, 1.18 ps | 2.28, 1.26, 0.72 ps |
+| `model` CPU seconds (characterisation, noise, whole) | | 511, 483, 1159 | 523, 506, 1202 | 584, 437, 1238 | 632, 546, 1343 |
+
+Every `pfdcp` row is met at every crossing, with figures within 0.2 dB and 0.01 points of the 1.5 pF runs below. So are peaking, lock time, the sweep and jitter. At 1.5 pF the same sweep read 3.016 µs at `ss_cold` (N = 32, `vco_scale` 0.998, `osc_start` 35, bench of c0b9a0c), the one miss of `lock_time_sweep`. The faster integral path raises every bandwidth by 2 to 6%, so `ff_hot` now meets `bandwidth_low` (7.29 against 6.90 MHz) and `ff_slow_rc` misses it by less (6.67 against 6.43 MHz), while `ss_fast_rc` misses `bandwidth_high` by more (15.85 against 15.24 MHz, multiplier 26, coarse 0.2 V). The parameter files of these runs are `tests/cases/params_CROSSING.txt`.
+
+The `loop` bench ran again at `ff_slow_rc` on db97f95 with those parameters (`make crossing-loop CROSSING=ff_slow_rc CROSSING_CPUS=6,7`, schematic, beside a `.ci/run`). It chose band 6 and trim 4 as before, and its settling run locked and settled 0.744 µs after the first reference edge, against 1.148 µs with 1.5 pF, with coarse at 0.335 V. The ten transistor cycles counted 14 clocks a feedback period and corrected the right way (first error −100.04 ps, last 23.80 ps), and corrected at 0.1652 a cycle against the model's 0.1452, so `model_agreement` reads 13.8% (14.3% before). The power was 7.93 mW, and the run took 4501 CPU seconds.
 
 ## Every bench on the design of ff4703e
 

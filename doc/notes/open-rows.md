@@ -21,3 +21,5 @@ The jitter row had two attempts of its own. The control mirror was widened and t
 `model_agreement` had no design attempt of its own. The bench's comparison was changed three times (the first form, the bias preset, the rate comparison), and the transistors' first corrections were about 1.2 times the model's. With the long bias core the row is met: the `loop` bench of cd0a60e reads 11.1, 15.0 and 11.2% at tt, slow and fast (`loop-model-agreement.md`).
 
 `band_drift_hold` has had no design attempt on its own. The cold-start steps changed the band search for lock time, and the 1% resolution needs counts that share a window edge (design review R30).
+
+`lock_time_sweep` had one design attempt. With C_int at 1.5 pF the slowest closing phase at `ss_cold` took 3.016 µs at N = 32, and C_int of 1.0 pF (db97f95, kept) brought it to 2.364 µs there and to 2.032, 2.180 and 1.732 µs at tt, slow and fast (`model` benches on that tree, `cold-start-closing-phase.md`).
