@@ -42,7 +42,7 @@ With C_int lowered from 1.5 to 1.0 pF (`cold-start-closing-phase.md`) the `pfdcp
 | oscillator, bias and pump shares at that N | | 2.49, 1.84, 0.93 ps | 3.01, 1.56, 1.00 ps | 2.32, 1.65, 1.18 ps | 2.28, 1.26, 0.72 ps |
 | `model` CPU seconds (characterisation, noise, whole) | | 511, 483, 1159 | 523, 506, 1202 | 584, 437, 1238 | 632, 546, 1343 |
 
-Every `pfdcp` row is met at every crossing, with figures within 0.2 dB and 0.01 points of the 1.5 pF runs below. So are peaking, lock time, the sweep and jitter. At 1.5 pF the same sweep read 3.016 µs at `ss_cold` (N = 32, `vco_scale` 0.998, `osc_start` 35, bench of c0b9a0c), the one miss of `lock_time_sweep`. The faster integral path raises every bandwidth by 2 to 6%, so `ff_hot` now meets `bandwidth_low` (7.29 against 6.90 MHz) and `ff_slow_rc` misses it by less (6.67 against 6.43 MHz), while `ss_fast_rc` misses `bandwidth_high` by more (15.85 against 15.24 MHz, multiplier 26, coarse 0.2 V). The parameter files of these runs are `tests/cases/params_CROSSING.txt`.
+Every `pfdcp` row is met at every crossing, with figures within 0.2 dB and 0.01 points of the 1.5 pF runs below. So are peaking, lock time, the sweep and jitter. At 1.5 pF the same sweep read 3.016 µs at `ss_cold` (N = 32, `vco_scale` 0.998, `osc_start` 35, bench of c0b9a0c), the one miss of `lock_time_sweep`. The faster integral path raises every bandwidth by 2 to 6%, so `ff_hot` now meets `bandwidth_low` (7.29 against 6.90 MHz) and `ff_slow_rc` misses it by less (6.67 against 6.43 MHz), while `ss_fast_rc` misses `bandwidth_high` by more (15.85 against 15.24 MHz, 4.0% higher, multiplier 26, coarse 0.2 V). The parameter files of these runs are `tests/cases/params_CROSSING.txt`.
 
 The `loop` bench ran again at `ff_slow_rc` on db97f95 with those parameters (`make crossing-loop CROSSING=ff_slow_rc CROSSING_CPUS=6,7`, schematic, beside a `.ci/run`). It chose band 6 and trim 4 as before, and its settling run locked and settled 0.744 µs after the first reference edge, against 1.148 µs with 1.5 pF, with coarse at 0.335 V. The ten transistor cycles counted 14 clocks a feedback period and corrected the right way (first error −100.04 ps, last 23.80 ps), and corrected at 0.1652 a cycle against the model's 0.1452, so `model_agreement` reads 13.8% (14.3% before). The power was 7.93 mW, and the run took 4501 CPU seconds.
 
