@@ -1,6 +1,6 @@
 # Cold start and the closing phase
 
-**Failure.** At `ss_cold` (ss, 0.665 V, −40 °C, R +15%, C +10%) a cold start at multiplier 32 took up to 3.016 µs, against the 3 µs of `lock_time`. The `model` bench ran one start a multiplier, at `vco_scale` 1.0 and `osc_start` 0, and that start gave 1.744 µs at N = 32, so the bench and the crossings showed the row met with 2.62 µs. With the closing phase swept (`vco_scale` 0.998 to 1.002 in 11 steps, first edge 0 to 35 ck cycles late in 8), the same bench read `lock_sweep_us` 3.016 µs at N = 32 (`vco_scale` 0.998, `osc_start` 35), while N = 26, 28 and 30 stayed within 2.66 µs (`signoff sim build/crossings/weiqpll-crossings.toml model --corner ss_cold` on c0b9a0c, model fitted to the schematic, 1284 CPU seconds). The logic took band 14 and trim 1 in every run and closed the loop 1.29 µs after enable.
+**Failure.** At `ss_cold` (ss, 0.665 V, −40 °C, R +15%, C +10%) a cold start at multiplier 32 took up to 3.016 µs, against the 3 µs of `lock_time`. The `model` bench ran one start a multiplier, at `vco_scale` 1.0 and `osc_start` 0, and that start gave 1.744 µs at N = 32, so the bench and the crossings showed the row met with 2.62 µs. With the closing phase swept (`vco_scale` 0.998 to 1.002 in 11 steps, first edge 0 to 35 ck cycles late in 8), the same bench read `lock_sweep_us` 3.016 µs at N = 32 (`vco_scale` 0.998, `osc_start` 35), while N = 26, 28 and 30 stayed within 2.66 µs (`signoff sim build/crossings/weiqpll-crossings.toml model --corner ss_cold` on c0b9a0c, model fitted to the schematic, 1284 CPU seconds). In 23 of the 88 starts at N = 32 the lock took more than 2.9 µs. Each of them took band 14 and trim 1 and turned the pumps on 1.27 µs after enable, and 2 of the 88 starts took band 15 (the same sweep run with `pllsim.model.cold_start` on that bench's parameter file).
 
 **Cause.** Band 14 runs at 7.72 GHz with both controls at vmid, 3.5% below the 8.0 GHz target, and band 15 is 5.2% above it, so coarse has to move from vmid (0.334 V) to about 0.397 V after the loop closes. Where coarse gets there depends on the phase at which the loop closes. In some starts the up pump runs for most of each cycle with fine at the supply, and coarse slews there within about 150 ns. In the others the proportional path catches the phase first and fine holds most of the residual as a static phase error of about 500 ps. The integral path then works that error off with the time constant Kf·Ip·R_p·C_int/(Kc·Ii), 0.43 µs at this crossing and N = 32, and the error passes 10 ps only about 1.7 µs after closing. A change of 0.01% in the oscillator moves a start from one case to the other, far less than the model can resolve, so a real die can take the slow case.
 
