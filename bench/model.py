@@ -25,10 +25,6 @@ def closed_loop(binary, path, folder, mult, coarse):
     return result
 
 
-def cold_start(binary, path, folder, mult, vco_scale, osc_start):
-    return model.cold_start(binary, path, mult, vco_scale=vco_scale, osc_start=osc_start, folder=folder / f"cold_n{mult}")
-
-
 def collect(jobs, failures):
     """Results of the jobs that ran; each failure is logged and counted, and the bench fails at the end."""
     results = {}
@@ -67,7 +63,8 @@ def main():
         # the jitter estimate runs its own ngspice simulations beside the model
         jitter = pool.submit(noise.budget, folder / "noise", path)
         loop_jobs = {case: pool.submit(closed_loop, binary, path, folder, *case) for case in cases}
-        start_jobs = {(mult, scale, start): pool.submit(cold_start, binary, path, folder, mult, scale, start)
+        start_jobs = {(mult, scale, start): pool.submit(model.cold_start, binary, path, mult, vco_scale=scale,
+                                                        osc_start=start, folder=folder / f"cold_n{mult}")
                       for mult in MULTIPLIERS for scale in model.SWEEP_SCALES for start in model.SWEEP_STARTS}
         loops = collect(loop_jobs, failures)
         starts = collect(start_jobs, failures)

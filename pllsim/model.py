@@ -348,9 +348,10 @@ def cold_start(binary, params, mult, stop_s=6e-6, auto_recal=1, vco_scale=1.0, d
                ramp_s=None, osc_start=0.0, folder=None):
     """Lock time from the enable write, with the control logic driving the model from reset.
 
-    osc_start delays the oscillator's first edge by that many ck cycles. With vco_scale_end, the oscillator is moved linearly from vco_scale to vco_scale_end over
-    ramp_s once lock is flagged, as a die calibrated at one end of the supply and temperature
-    range drifts to the other, and held shows whether lock and the phase error survived it."""
+    osc_start delays the oscillator's first edge by that many ck cycles. With vco_scale_end, the
+    oscillator is moved linearly from vco_scale to vco_scale_end over ramp_s once lock is flagged,
+    as a die calibrated at one end of the supply and temperature range drifts to the other, and
+    held shows whether lock and the phase error survived it."""
     if mult not in MULTIPLIERS:
         raise ModelError(f"mult {mult} is not one of {MULTIPLIERS}")
     if not with_logic(binary):

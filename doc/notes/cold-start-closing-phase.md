@@ -25,4 +25,4 @@ The 1.5 pF sweeps at tt, slow, fast and `ff_slow_rc` were run with `pllsim.model
 
 Before the circuit was changed, C_int was scaled in copies of the parameter files and the model alone was run. At 0.75 pF (half of 1.5 pF) the sweep at `ss_cold` would have fallen further, but the largest bandwidth at tt reached 12.77 MHz on the older tt parameters and the peaking at fast 1.21 dB, so 1.0 pF was taken. A larger Ii gives the same loop as a smaller C_int, with less of the integral pump's noise on coarse, but it changes the pump's source, replica and sink. An integral pump boosted only while the loop pulls in would leave the rows in lock as they were, and needs a new pin, a new logic output and a pump that settles its servo at each change of current. Neither was built.
 
-The logic bench, run with the parameter files of tt, slow and fast fitted again on this design (`SIGNOFF_DIR=build/logic1 python3 -m bench.logic`, model, 160 CPU seconds), reads 0 failures with `trim_off_high` as its listed miss and `drift_failures` 6 of 48, as before.
+The logic bench, run with the parameter files of tt, slow and fast fitted again on this design (`SIGNOFF_DIR=build/logic1 python3 -m bench.logic`, model, 160 CPU seconds), reads 0 failures with `trim_off_high` as its listed miss and `drift_failures` 6 of 48, the count of before, though the six cases are others (`cold-start.md`, resolution of the last step).

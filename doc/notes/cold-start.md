@@ -51,7 +51,7 @@ The `logic` bench (`python3 -m bench.logic`, model at tt, slow and fast) passes 
 
 The search keeps the nearer of two bands that straddle the target from two 56-cycle counts taken apart. Each count is off by less than one edge, so the difference of the two distances is off by less than two counts, which is 2.0% of the frequency at N = 28. The `logic` bench counts a band as right when its distance lies within 0.5% of the nearest band's, and each drift case places the target 1% nearer one band of its pair. Such a case passes or fails with the phase at which the windows fall among the vdiv edges. In `drift_fast_cold_to_hot` (fast, N = 28, oscillator scaled by 0.976) band 3 lies 3.38% below the target and band 4 2.38% above it, about 3.3 and 2.3 counts. A Python rendering of the search with the count phase stepped over sixteen points picks band 3 at five of them, both with the rules of 1062e49 and with those of f023c0b. The bench passed on 1062e49 and on f023c0b because its windows fell elsewhere. A resolution of 1% would need the two counts to share a window edge, for example a total count across both windows less the edges of the gap between them, and windows of about 64 cycles. This was not designed.
 
-The `logic` bench now runs every drift case four times, with the oscillator's first edge 0, 4, 8 and 12 ck cycles late (`+osc_start`), which puts the vdiv edges at four phases a quarter of a period apart. On the logic of 2217229 it printed `drift_failures = 6` of 48 (`SIGNOFF_DIR=... python3 -m bench.logic`, model, 118 CPU seconds for the whole bench): `drift_slow_hot_to_cold_s04` and `drift_slow_room_to_cold_s04` picked band 13 for 14, `drift_fast_cold_to_hot_s08` and `drift_fast_room_to_hot_s08` band 3 for 4, and `drift_fast_hot_to_cold_s12` and `drift_fast_hot_to_room_s12` band 4 for 3. Lock held and coarse stayed within 0.30 to 0.43 V in all six, so the miss is the band alone. Row `band_drift_hold` stays open with that figure.
+The `logic` bench now runs every drift case four times, with the oscillator's first edge 0, 4, 8 and 12 ck cycles late (`+osc_start`), which puts the vdiv edges at four phases a quarter of a period apart. On the logic of 2217229 it printed `drift_failures = 6` of 48 (`SIGNOFF_DIR=... python3 -m bench.logic`, model, 118 CPU seconds for the whole bench): `drift_slow_hot_to_cold_s04` and `drift_slow_room_to_cold_s04` picked band 13 for 14, `drift_fast_cold_to_hot_s08` and `drift_fast_room_to_hot_s08` band 3 for 4, and `drift_fast_hot_to_cold_s12` and `drift_fast_hot_to_room_s12` band 4 for 3. Lock held and coarse stayed within 0.30 to 0.43 V in all six, so the miss is the band alone. Row `band_drift_hold` stays open with that figure. With the parameter files fitted again on db97f95 (C_int at 1.0 pF) the `.ci/run` of db97f95 still printed 6 of 48, but other cases: `drift_tt_cold_to_hot_s04` and `drift_tt_room_to_hot_s04` picked band 11 for 12, `drift_fast_cold_to_hot_s00` and `drift_fast_room_to_hot_s00` band 3 for 4, and `drift_fast_hot_to_cold_s04` and `drift_fast_hot_to_room_s04` band 4 for 3, again with lock held and coarse within 0.30 to 0.43 V.
 
 ## Corner crossings
 

@@ -4,7 +4,7 @@ One row of the specification is unmet (schematic), `band_drift_hold`, from runs 
 
 | row | limit | figure (tt / slow / fast) | attempts | recorded in |
 |---|---|---|---|---|
-| `band_drift_hold` | 0 cases | 6 of 48 (`.ci/run` of a7a9cea, logic unchanged since) | 0 on the design | `cold-start.md` |
+| `band_drift_hold` | 0 cases | 6 of 48 (`.ci/run` of db97f95, logic unchanged since a7a9cea) | 0 on the design | `cold-start.md` |
 
 ## Quadrature rows
 
